@@ -22,7 +22,7 @@ if {$jobs eq ""} { set jobs [exec nproc] }
 ox_kit
 file mkdir $outdir
 
-set corners {tt ss}
+set corners $ox_corner_order
 set t0 [clock milliseconds]
 
 # Specs of every cell, and the decks to run.

@@ -19,7 +19,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 ox_kit
 set t0 [clock milliseconds]
 set work [file join $ox_root build char report]
-set corners {tt ss}
+set corners $ox_corner_order
 set ramps {1e-9 1e-8 1e-7 1e-6}
 set hold 10e-9
 set eload 5e-15

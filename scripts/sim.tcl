@@ -2,7 +2,7 @@
 # Sourced by tests/stage_*.tcl, char/*.tcl and by every lab's check.tcl:
 #   source [file join $root scripts sim.tcl]
 #
-#   ox_corner CORNER                 -> dict name models temp vdd   (tt | ss)
+#   ox_corner CORNER                 -> dict name models temp vdd rc (tech/signoff.tcl)
 #   ox_subckt_pins FILE CELL ?NEED?  -> the .subckt pin list (error naming FILE when it or a NEEDed pin
 #                                       is absent; NEED defaults to PC NC VDD VSS)
 #   ox_cell_inputs PINS              -> input pins (all but Y PC NC VDD VSS), sorted
@@ -17,13 +17,12 @@ if {![info exists ::ox_root]} {
     source [file join [file dirname [info script]] oxrail.tcl]
 }
 
-# Simulation corners: kit model section, temperature, supply.
+# Simulation corners (tech/signoff.tcl): dict name models temp vdd rc.
 proc ox_corner {corner} {
-    switch -- $corner {
-        tt { return {name tt_025C_1v80 models tt temp 25 vdd 1.8} }
-        ss { return {name ss_100C_1v60 models ss temp 100 vdd 1.6} }
-        default { error "unknown corner '$corner' (tt or ss)" }
+    if {![info exists ::ox_corners($corner)]} {
+        error "unknown corner '$corner' ([join $::ox_corner_order { or }])"
     }
+    return $::ox_corners($corner)
 }
 
 # Deck header lines for a corner (fast combined model library).
@@ -213,7 +212,7 @@ set ::ox_sim(load)  5e-15
 set ::ox_sim(ramp)  10e-9
 set ::ox_sim(hold)  10e-9
 set ::ox_sim(full_hi) 0.90   ;# full rails: Y=1 above 90 % of VDD, Y=0 below 10 %
-set ::ox_sim(benn_hi) 0.95   ;# Bennett: Y=1 at least 95 % of VDD, Y=0 at most 5 %
+set ::ox_sim(benn_hi) $::ox_bennett(swing_min_fraction)   ;# Bennett: Y=1 at least 95 % of VDD, Y=0 at most 5 %
 
 # Check the extracted netlist RC of CELL at CORNER in folder DIR.
 # (a) full rails: PC = VDD, NC = 0, every input vector, Y against the Verilog model.

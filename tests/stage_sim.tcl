@@ -17,7 +17,7 @@ dict for {cell src} [ox_cells] {
     }
     if {![llength [ox_cell_inputs $pins]]} continue
     lappend sim_cells $cell
-    foreach corner {tt ss} {
+    foreach corner $ox_corner_order {
         ox_test "sim $cell $corner" {
             lassign [ox_sim_check $cell $rc $corner [file join $sim_dir $cell] $sim_v] ok msg
             if {!$ok} { ox_fail $msg }
