@@ -1,0 +1,1253 @@
+# oxrail tests/bench: independent SPICE benches for the Liberty views and reports/characterisation.md.
+#
+# Shares no code with char/ or scripts/sim.tcl. From the project it uses only ox_read, ox_write, ox_kit,
+# ox_cells (scripts/oxrail.tcl) and the values of tech/signoff.tcl (ox_corners, ox_corner_order, ox_limit,
+# ox_conv, ox_bennett). Everything else is here: cell and function readers, deck writers, a parallel
+# ngspice runner, a parser of ngspice output, a Liberty reader, a reader of the report's markdown tables,
+# the comparisons and their tolerances.
+#
+# Sections:
+#   1. definitions (the library's claimed bench definitions) and tolerances (bn_tol)
+#   2. cells, functions, vectors, arcs
+#   3. deck writers: timing (.tran + .meas), leakage (.op + print), Bennett (.tran + control-mode meas)
+#   4. runner and output parser
+#   5. simulation plan and results (a Tcl dict, saved to build/tests/bench/results.tcl)
+#   6. Liberty reader and comparison
+#   7. report reader and comparison
+
+# ---------------------------------------------------------------------------------------------------
+# 1. Definitions and tolerances
+# ---------------------------------------------------------------------------------------------------
+# Timing bench (clocks held at full rails): the related input rises at t1 and falls win later;
+# each edge owns the window [edge, edge + win]. Input ramps are linear; 0-100 % lasts slew/0.6 (slew is
+# the 20-80 % time). Input capacitance at ref_slew / ref_load, integrated over the ramp only.
+array set bn {
+    t1          1e-9
+    win         10e-9
+    ref_slew    0.05
+    ref_load    0.005
+    b_t0        1e-9
+    b_hold      10e-9
+    b_rest      10e-9
+    b_load      5e-15
+    b_cycles    2
+    min_short   0.8
+    min_long    1.25
+}
+# Time step control. Timing decks: max step = the deck's shortest input ramp (0-100 %) / bn(t_div).
+# Bennett decks: max step = the deck's shortest clock ramp / bn(b_div) (at most b_hold / (b_div / 10)),
+# with tight tolerances bn(b_opts)
+# (the dissipated energy is a small difference of large reactive flows). The stage halves both steps on
+# the most demanding decks and reports how far every value moves (tests/stage_bench.tcl).
+set bn(t_div) 20
+set bn(b_div) 200
+set bn(b_opts) {reltol=1e-6 abstol=1e-15 vntol=1e-8 chgtol=1e-19}
+# Bennett decks: ramps grouped so that a deck's longest ramp is at most b_group times its shortest.
+set bn(b_group) 10
+
+# Tolerances, per gate: a figure F under test agrees with the simulated S when
+#   |F - S| <= rel * |S| + abs + q(F)
+# where q(F) is half a unit of the last digit printed in F (rounding of the file itself).
+# The values and their reasons are set from the measured agreement: see tests/stage_bench.tcl.
+set bn_tol [dict create \
+    delay      {rel 0.01  abs 5e-5   unit ns} \
+    transition {rel 0.01  abs 5e-5   unit ns} \
+    cap        {rel 0.005 abs 0      unit pF} \
+    power      {rel 0.01  abs 5e-6   unit pJ} \
+    leak       {rel 0.002 abs 0      unit nW} \
+    rep_delay  {rel 0.01  abs 0      unit ps} \
+    rep_cap    {rel 0.005 abs 0      unit fF} \
+    rep_energy {rel 0.005 abs 0      unit fJ} \
+    rep_leak   {rel 0.002 abs 0      unit pW} \
+    ben_energy {rel 0.01  abs 2e-4   unit fJ} \
+    ben_resid  {rel 0     abs 5e-4   unit V} \
+    min_energy {rel 0.01  abs 2e-4   unit fJ} \
+    min_side   {rel 0.01  abs 2e-4   unit fJ} \
+    parked     {rel 0.01  abs 0      unit pW} \
+]
+
+# Half a unit of the last printed digit of the number text S (0 for a number with no text).
+proc bn_quantum {s} {
+    set s [string trim $s]
+    if {![regexp {\d} $s] || ![regexp {^[-+]?(\d*)(?:\.(\d*))?(?:[eE]([-+]?\d+))?$} $s - ip fp ex]} { return 0 }
+    if {$ex eq ""} { set ex 0 }
+    return [expr {0.5 * pow(10.0, -[string length $fp] + $ex)}]
+}
+
+# The limit of gate KIND for simulated S and printed F (text): rel*|S| + abs + q(F).
+proc bn_limit {kind sim {ftext ""}} {
+    set t [dict get $::bn_tol $kind]
+    return [expr {[dict get $t rel] * abs($sim) + [dict get $t abs] + [bn_quantum $ftext]}]
+}
+
+# Compare figure text FTEXT with simulated SIM under gate KIND. Returns {ok dev limit}.
+proc bn_within {kind ftext sim} {
+    if {![string is double -strict $ftext]} { return [list 0 NaN 0] }
+    set lim [bn_limit $kind $sim $ftext]
+    set dev [expr {$ftext - $sim}]
+    return [list [expr {abs($dev) <= $lim}] $dev $lim]
+}
+
+# ---------------------------------------------------------------------------------------------------
+# 2. Cells, functions, vectors, arcs
+# ---------------------------------------------------------------------------------------------------
+set bn(input_names) {A B C D S}
+set bn_cache [dict create]
+
+proc bn_kit_spice {} { return [file join [ox_kit] libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] }
+proc bn_models {} { return [file join [ox_kit] libs.tech combined sky130.lib.spice] }
+
+# Pins of subcircuit CELL in spice FILE, in order.
+proc bn_subckt_pins {file cell} {
+    global bn_cache
+    if {![dict exists $bn_cache text $file]} {
+        if {![file readable $file]} { error "$file: no such netlist" }
+        dict set bn_cache text $file [regsub -all {\n\+} [ox_read $file] " "]
+    }
+    set t [dict get $bn_cache text $file]
+    if {![regexp -nocase -line "^\\.subckt\\s+[string map {. \\.} $cell]\\s+(\[^\\n\]*)$" $t - pins]} {
+        error "$file: no subcircuit $cell"
+    }
+    set out {}
+    foreach p $pins { if {[string first = $p] < 0} { lappend out $p } }
+    return $out
+}
+
+# Logic function text of oxrail cell CELL (function.txt in its source folder), "" if none.
+proc bn_function_of {cell} {
+    set cells [ox_cells]
+    if {![dict exists $cells $cell]} { return "" }
+    set f [file join [dict get $cells $cell] function.txt]
+    if {![file exists $f]} { return "" }
+    return [string trim [ox_read $f]]
+}
+
+# Cell description: name netlist pins inputs out func roles{pwr gnd nwell pwell}.
+# oxrail cells: extracted R+C netlist; kit cells (sky130_fd_sc_hd__X): the kit netlist, with the function of
+# oxrail__X (the twin it is compared with), or none.
+proc bn_cell {name} {
+    global bn bn_cache
+    if {[dict exists $bn_cache cell $name]} { return [dict get $bn_cache cell $name] }
+    if {[string match oxrail__* $name]} {
+        set nl [file join $::ox_root build cells $name.rc.spice]
+        set roles {pwr PC gnd NC nwell VDD pwell VSS}
+        set func [bn_function_of $name]
+    } elseif {[string match sky130_fd_sc_hd__* $name]} {
+        set nl [bn_kit_spice]
+        set roles {pwr VPWR gnd VGND nwell VPB pwell VNB}
+        set func [bn_function_of oxrail__[string range $name [string length sky130_fd_sc_hd__] end]]
+    } else {
+        error "bench: unknown cell family '$name'"
+    }
+    set pins [bn_subckt_pins $nl $name]
+    foreach {r p} $roles {
+        if {$p ni $pins} { error "$nl: $name has no $r pin $p (pins: $pins)" }
+    }
+    set inputs [lsort [lmap p $pins { expr {$p in $bn(input_names) ? $p : [continue]} }]]
+    set c [dict create name $name netlist $nl pins $pins inputs $inputs out Y func $func roles $roles]
+    if {[llength $inputs]} {
+        if {"Y" ni $pins} { error "$nl: $name has inputs but no output Y" }
+        if {$func ne ""} { bn_func_eval $func $inputs [lrepeat [llength $inputs] 0] }
+    }
+    dict set bn_cache cell $name $c
+    return $c
+}
+
+# Liberty function evaluator (recursive descent): ! and postfix ' (not), & * (and), ^ (xor),
+# | + (or), parentheses, 0 1; precedence not > and > xor > or.
+proc bn_func_eval {func inputs bits} {
+    set ::bn_ftok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*^|+()]} $func]
+    set stripped [regsub -all {[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*^|+()]|\s} $func ""]
+    if {$stripped ne ""} { error "function '$func': cannot read '$stripped'" }
+    set ::bn_fpos 0
+    set ::bn_fenv [dict create]
+    foreach p $inputs b $bits { dict set ::bn_fenv $p $b }
+    set v [bn_f_or $func]
+    if {$::bn_fpos < [llength $::bn_ftok]} { error "function '$func': stray '[lindex $::bn_ftok $::bn_fpos]'" }
+    return $v
+}
+proc bn_f_peek {} { return [lindex $::bn_ftok $::bn_fpos] }
+proc bn_f_or {f} {
+    set v [bn_f_xor $f]
+    while {[bn_f_peek] in {| +}} { incr ::bn_fpos; set w [bn_f_xor $f]; set v [expr {$v || $w}] }
+    return $v
+}
+proc bn_f_xor {f} {
+    set v [bn_f_and $f]
+    while {[bn_f_peek] eq "^"} { incr ::bn_fpos; set w [bn_f_and $f]; set v [expr {$v ^ $w}] }
+    return $v
+}
+proc bn_f_and {f} {
+    set v [bn_f_not $f]
+    while {[bn_f_peek] in {& *}} { incr ::bn_fpos; set w [bn_f_not $f]; set v [expr {$v && $w}] }
+    return $v
+}
+proc bn_f_not {f} {
+    if {[bn_f_peek] eq "!"} { incr ::bn_fpos; return [expr {![bn_f_not $f]}] }
+    set t [bn_f_peek]
+    incr ::bn_fpos
+    if {$t eq "("} {
+        set v [bn_f_or $f]
+        if {[bn_f_peek] ne ")"} { error "function '$f': missing )" }
+        incr ::bn_fpos
+    } elseif {$t in {0 1}} {
+        set v $t
+    } elseif {[dict exists $::bn_fenv $t]} {
+        set v [dict get $::bn_fenv $t]
+    } else {
+        error "function '$f': '$t' is not an input"
+    }
+    while {[bn_f_peek] eq "'"} { incr ::bn_fpos; set v [expr {!$v}] }
+    return $v
+}
+
+# Input vector I of N inputs as bits, the first input the most significant.
+proc bn_bits {i n} {
+    set b {}
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} { lappend b [expr {($i >> $k) & 1}] }
+    return $b
+}
+proc bn_when {inputs bits} { join [lmap p $inputs b $bits { expr {$b ? $p : "!$p"} }] & }
+proc bn_vecname {inputs bits} { join [lmap p $inputs b $bits { string cat $p = $b }] , }
+
+# Vector index named by a Liberty `when` ("A&!B") for INPUTS, or -1 when it is not one full vector.
+proc bn_when_index {inputs when} {
+    set lits [split [string map {" " ""} $when] &]
+    if {[llength $lits] != [llength $inputs]} { return -1 }
+    set val [dict create]
+    foreach l $lits {
+        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $l - neg p] || $p ni $inputs || [dict exists $val $p]} { return -1 }
+        dict set val $p [expr {$neg eq "" ? 1 : 0}]
+    }
+    set i 0
+    foreach p $inputs { set i [expr {2 * $i + [dict get $val $p]}] }
+    return $i
+}
+# Vector index named by a report vector "A=0,B=1", or -1.
+proc bn_vecname_index {inputs name} {
+    set i 0
+    set parts [split [string map {" " ""} $name] ,]
+    if {[llength $parts] != [llength $inputs]} { return -1 }
+    foreach p $inputs part $parts {
+        if {![regexp "^${p}=(\[01\])\$" $part - b]} { return -1 }
+        set i [expr {2 * $i + $b}]
+    }
+    return $i
+}
+
+# Arc of input PIN of cell C: dict side (bits of the first vector in which PIN controls Y, PIN's own bit
+# 0), sense (timing_sense over all vectors), ydir_rise (Y edge when PIN rises on the side vector: rise/fall).
+# "" when PIN never controls Y.
+proc bn_arc {c pin} {
+    set in [dict get $c inputs]
+    set n [llength $in]
+    set k [lsearch -exact $in $pin]
+    set side ""; set senses {}
+    for {set i 0} {$i < (1 << $n)} {incr i} {
+        set b0 [lreplace [bn_bits $i $n] $k $k 0]
+        set b1 [lreplace $b0 $k $k 1]
+        set y0 [bn_func_eval [dict get $c func] $in $b0]
+        set y1 [bn_func_eval [dict get $c func] $in $b1]
+        if {$y0 == $y1} continue
+        lappend senses [expr {$y1 ? "positive_unate" : "negative_unate"}]
+        if {$side eq ""} { set side $b0; set yd [expr {$y1 ? "rise" : "fall"}] }
+    }
+    if {$side eq ""} { return "" }
+    set senses [lsort -unique $senses]
+    return [dict create side $side ydir_rise $yd \
+        sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]]
+}
+
+# ---------------------------------------------------------------------------------------------------
+# 3. Deck writers. Each returns a dict: name, text, and what the parser needs.
+# ---------------------------------------------------------------------------------------------------
+proc bn_num {x} { return [format %.9g $x] }
+proc bn_key {x} { return [format %.6g $x] }
+
+proc bn_header {corner title opts} {
+    set c $::ox_corners($corner)
+    set t "* oxrail tests/bench: $title ([dict get $c name])\n"
+    append t ".lib \"[bn_models]\" [dict get $c models]\n"
+    append t ".temp [dict get $c temp]\n"
+    append t ".options gmin=$::ox_bennett(gmin) $opts\n"
+    return $t
+}
+
+# Subcircuit call: instance X of cell C, NODES: pin -> node.
+proc bn_inst {x c nodes} {
+    set l "X$x"
+    foreach p [dict get $c pins] {
+        if {![dict exists $nodes $p]} { error "bench: no node for pin $p of [dict get $c name]" }
+        append l " " [dict get $nodes $p]
+    }
+    return "$l [dict get $c name]\n"
+}
+
+proc bn_includes {cells} {
+    set t ""
+    foreach nl [lsort -unique [lmap c $cells {dict get [bn_cell $c] netlist}]] { append t ".include \"$nl\"\n" }
+    return $t
+}
+
+# Timing deck at CORNER: ITEMS is a list of {cell pin slew_ns load_pf}; one independent copy each, with its
+# own input source, supply source and load. DIV: max step = shortest ramp / DIV.
+proc bn_deck_timing {name corner items div} {
+    global bn
+    set vdd [dict get $::ox_corners($corner) vdd]
+    set t1 $bn(t1); set t2 [expr {$t1 + $bn(win)}]; set tend [expr {$t2 + $bn(win)}]
+    set mid [expr {$vdd * $::ox_conv(delay_pct) / 100.0}]
+    set lo [expr {$vdd * $::ox_conv(slew_lower_pct) / 100.0}]
+    set hi [expr {$vdd * $::ox_conv(slew_upper_pct) / 100.0}]
+    set txt [bn_header $corner "timing $name" ""]
+    append txt [bn_includes [lsort -unique [lmap it $items {lindex $it 0}]]]
+    append txt "Vbias vbias 0 $vdd\n"
+    set minramp Inf
+    set k 0
+    foreach it $items {
+        lassign $it cell pin slew load
+        set c [bn_cell $cell]
+        set arc [bn_arc $c $pin]
+        if {$arc eq ""} { error "bench: $cell input $pin never controls Y" }
+        set ramp [expr {$slew * 1e-9 / (($::ox_conv(slew_upper_pct) - $::ox_conv(slew_lower_pct)) / 100.0)}]
+        if {$ramp < $minramp} { set minramp $ramp }
+        append txt "* copy $k: $cell $pin slew $slew ns load $load pF\n"
+        append txt "Vi$k i$k 0 PWL(0 0 [bn_num $t1] 0 [bn_num [expr {$t1 + $ramp}]] $vdd [bn_num $t2] $vdd [bn_num [expr {$t2 + $ramp}]] 0)\n"
+        append txt "Vp$k p$k 0 $vdd\n"
+        set roles [dict get $c roles]
+        set nodes [dict create [dict get $roles pwr] p$k [dict get $roles gnd] 0 \
+            [dict get $roles nwell] vbias [dict get $roles pwell] 0 Y y$k $pin i$k]
+        foreach p [dict get $c inputs] b [dict get $arc side] {
+            if {$p ne $pin} { dict set nodes $p [expr {$b ? "vbias" : "0"}] }
+        }
+        append txt [bn_inst $k $c $nodes]
+        append txt "Cl$k y$k 0 [bn_num [expr {$load * 1e-12}]]\n"
+        set y1 [string toupper [dict get $arc ydir_rise]]
+        set y2 [expr {$y1 eq "RISE" ? "FALL" : "RISE"}]
+        foreach e {1 2} te [list $t1 $t2] idir {RISE FALL} ydir [list $y1 $y2] {
+            append txt ".meas tran k${k}d$e TRIG v(i$k) VAL=$mid $idir=1 TARG v(y$k) VAL=$mid TD=[bn_num $te] $ydir=1\n"
+            lassign [expr {$ydir eq "RISE" ? [list $lo $hi] : [list $hi $lo]}] a b
+            append txt ".meas tran k${k}s$e TRIG v(y$k) VAL=$a TD=[bn_num $te] $ydir=1 TARG v(y$k) VAL=$b TD=[bn_num $te] $ydir=1\n"
+            append txt ".meas tran k${k}q$e INTEG i(Vi$k) FROM=[bn_num $te] TO=[bn_num [expr {$te + $ramp}]]\n"
+            append txt ".meas tran k${k}e$e INTEG i(Vp$k) FROM=[bn_num $te] TO=[bn_num [expr {$te + $bn(win)}]]\n"
+        }
+        incr k
+    }
+    set tmax [expr {$minramp / $div}]
+    append txt ".tran [bn_num $tmax] [bn_num $tend] 0 [bn_num $tmax]\n.end\n"
+    return [dict create name $name kind timing corner $corner items $items tmax $tmax text $txt]
+}
+
+# Timing results of a parsed deck: list (per item) of dicts cell_rise cell_fall rise_transition
+# fall_transition (ns), rise_power fall_power (pJ), rise_cap fall_cap (pF), energy (pJ: supply energy over
+# both windows).
+proc bn_result_timing {deck vals log} {
+    set vdd [dict get $::ox_corners([dict get $deck corner]) vdd]
+    set out {}
+    set k 0
+    foreach it [dict get $deck items] {
+        lassign $it cell pin slew load
+        set arc [bn_arc [bn_cell $cell] $pin]
+        foreach q {d1 d2 s1 s2 q1 q2 e1 e2} { set $q [bn_need $vals k$k$q $log] }
+        # i(V) flows into the source's + terminal: delivered charge = -integral i.
+        set E1 [expr {-$e1 * $vdd * 1e12}]; set E2 [expr {-$e2 * $vdd * 1e12}]
+        if {[dict get $arc ydir_rise] eq "rise"} {
+            lassign [list $d1 $s1 $E1 $d2 $s2 $E2] dr sr er df sf ef
+        } else {
+            lassign [list $d2 $s2 $E2 $d1 $s1 $E1] dr sr er df sf ef
+        }
+        lappend out [dict create cell_rise [expr {$dr * 1e9}] cell_fall [expr {$df * 1e9}] \
+            rise_transition [expr {$sr * 1e9}] fall_transition [expr {$sf * 1e9}] \
+            rise_power [expr {$er - $load * $vdd * $vdd}] fall_power $ef \
+            rise_cap [expr {-$q1 / $vdd * 1e12}] fall_cap [expr {$q2 / $vdd * 1e12}] \
+            energy [expr {$E1 + $E2}]]
+        incr k
+    }
+    return $out
+}
+
+# Leakage deck at CORNER: ITEMS is a list of {cell vector mode}, mode full (pwr = VDD, gnd = 0) or parked
+# (pwr = gnd = rest_v_fraction * VDD); bias nwell = VDD, pwell = 0; inputs at full levels. `.op`, then the
+# power delivered by every source (supply, ground, both biases, every input) is printed.
+proc bn_deck_leak {name corner items} {
+    set vdd [dict get $::ox_corners($corner) vdd]
+    set half [expr {$vdd * $::ox_bennett(rest_v_fraction)}]
+    set txt [bn_header $corner "leakage $name" ""]
+    append txt [bn_includes [lsort -unique [lmap it $items {lindex $it 0}]]]
+    set ctl ".control\nop\n"
+    set k 0
+    foreach it $items {
+        lassign $it cell vec mode
+        set c [bn_cell $cell]
+        set roles [dict get $c roles]
+        set in [dict get $c inputs]
+        set lv [expr {$mode eq "parked" ? [list $half $half $vdd 0] : [list $vdd 0 $vdd 0]}]
+        set nodes [dict create]
+        set srcs {}
+        foreach r {pwr gnd nwell pwell} v $lv {
+            append txt "V${r}$k ${r}$k 0 $v\n"
+            dict set nodes [dict get $roles $r] ${r}$k
+            lappend srcs ${r}$k
+        }
+        foreach p $in b [bn_bits $vec [llength $in]] {
+            append txt "Vin${p}$k in${p}$k 0 [expr {$b ? $vdd : 0}]\n"
+            dict set nodes $p in${p}$k
+            lappend srcs in${p}$k
+        }
+        if {"Y" in [dict get $c pins]} { dict set nodes Y y$k }
+        append txt [bn_inst $k $c $nodes]
+        append ctl "let lk$k = -([join [lmap s $srcs {string cat "v($s)*i(v$s)"}] { + }])\nprint lk$k\n"
+        incr k
+    }
+    append txt $ctl ".endc\n.end\n"
+    return [dict create name $name kind leak corner $corner items $items tmax - text $txt]
+}
+
+proc bn_result_leak {deck vals log} {
+    set out {}
+    for {set k 0} {$k < [llength [dict get $deck items]]} {incr k} { lappend out [bn_need $vals lk$k $log] }
+    return $out
+}
+
+# Bennett deck at CORNER: ITEMS is a list of {cell vector T_ns}; inputs at full levels, load b_load on Y;
+# own PC, NC, bias and input sources per copy. PC/NC rest at rest_v_fraction*VDD, ramp to VDD / 0 over T,
+# hold b_hold, ramp back over T, rest b_rest; b_cycles cycles from b_t0. Measured over the last cycle:
+# ep (J, delivered by PC and NC), eb (J, by the n-well bias, substrate bias and input sources), and V(Y) at
+# its end. DIV: max step = shortest ramp / DIV.
+proc bn_deck_bennett {name corner items div opts} {
+    global bn
+    set vdd [dict get $::ox_corners($corner) vdd]
+    set half [expr {$vdd * $::ox_bennett(rest_v_fraction)}]
+    set txt [bn_header $corner "Bennett $name" $opts]
+    append txt [bn_includes [lsort -unique [lmap it $items {lindex $it 0}]]]
+    set ctl ""
+    set tstop 0; set minramp Inf
+    set k 0
+    foreach it $items {
+        lassign $it cell vec Tns
+        set c [bn_cell $cell]
+        set roles [dict get $c roles]
+        set in [dict get $c inputs]
+        set T [expr {$Tns * 1e-9}]
+        if {$T < $minramp} { set minramp $T }
+        set per [expr {2 * $T + $bn(b_hold) + $bn(b_rest)}]
+        set pc [list 0 $half]; set nc [list 0 $half]
+        for {set cy 0} {$cy < $bn(b_cycles)} {incr cy} {
+            set s [expr {$bn(b_t0) + $cy * $per}]
+            foreach dt [list 0 $T [expr {$T + $bn(b_hold)}] [expr {2 * $T + $bn(b_hold)}]] \
+                    vp [list $half $vdd $vdd $half] vn [list $half 0 0 $half] {
+                lappend pc [bn_num [expr {$s + $dt}]] $vp
+                lappend nc [bn_num [expr {$s + $dt}]] $vn
+            }
+        }
+        set from [expr {$bn(b_t0) + ($bn(b_cycles) - 1) * $per}]
+        set to [expr {$bn(b_t0) + $bn(b_cycles) * $per}]
+        if {$to > $tstop} { set tstop $to }
+        append txt "* copy $k: $cell vector $vec ramp $Tns ns\n"
+        # the substrate bias is the ground node itself: at 0 V it delivers no power
+        append txt "Vpc$k pc$k 0 PWL($pc)\nVnc$k nc$k 0 PWL($nc)\nVnw$k nw$k 0 $vdd\n"
+        set nodes [dict create [dict get $roles pwr] pc$k [dict get $roles gnd] nc$k \
+            [dict get $roles nwell] nw$k [dict get $roles pwell] 0 Y y$k]
+        set bsrc [list nw$k]
+        foreach p $in b [bn_bits $vec [llength $in]] {
+            append txt "Vin${p}$k in${p}$k 0 [expr {$b ? $vdd : 0}]\n"
+            dict set nodes $p in${p}$k
+            lappend bsrc in${p}$k
+        }
+        append txt [bn_inst $k $c $nodes]
+        append txt "Cl$k y$k 0 [bn_num $bn(b_load)]\n"
+        append ctl "let pp$k = -(v(pc$k)*i(vpc$k) + v(nc$k)*i(vnc$k))\n"
+        append ctl "let pb$k = -([join [lmap s $bsrc {string cat "v($s)*i(v$s)"}] { + }])\n"
+        append ctl "meas tran b${k}ep integ pp$k from=[bn_num $from] to=[bn_num $to]\n"
+        append ctl "meas tran b${k}eb integ pb$k from=[bn_num $from] to=[bn_num $to]\n"
+        append ctl "meas tran b${k}y find v(y$k) at=[bn_num $to]\n"
+        incr k
+    }
+    # max step: the shortest ramp / DIV, and at most the hold / (DIV / 10) so that the settling after
+    # each ramp is resolved at slow ramps too
+    set tmax [expr {min($minramp / $div, $bn(b_hold) * 10.0 / $div)}]
+    set tstop [expr {$tstop + 1e-9}]
+    append txt ".control\ntran [bn_num $tmax] [bn_num $tstop] 0 [bn_num $tmax]\n$ctl.endc\n.end\n"
+    return [dict create name $name kind bennett corner $corner items $items tmax $tmax text $txt]
+}
+
+proc bn_result_bennett {deck vals log} {
+    set out {}
+    for {set k 0} {$k < [llength [dict get $deck items]]} {incr k} {
+        lappend out [dict create ep [bn_need $vals b${k}ep $log] eb [bn_need $vals b${k}eb $log] \
+            y [bn_need $vals b${k}y $log]]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------------------------------------------
+# 4. Runner and output parser
+# ---------------------------------------------------------------------------------------------------
+# Run DECKS (dicts with name and text) with ngspice, JOBS at a time, each in its own folder DIR/<name>
+# holding deck.sp, .spiceinit (the kit's spinit plus one thread) and run.log. Returns name -> log path.
+proc bn_run {decks dir jobs} {
+    global env
+    set spinit [ox_read [file join [ox_kit] libs.tech combined spinit]]
+    append spinit "\nset num_threads=1\n"
+    set ::bn_q {}
+    set logs [dict create]
+    foreach d $decks {
+        set w [file join $dir [dict get $d name]]
+        file delete -force $w
+        file mkdir $w
+        ox_write [file join $w deck.sp] [dict get $d text]
+        ox_write [file join $w .spiceinit] $spinit
+        lappend ::bn_q $w
+        dict set logs [dict get $d name] [file join $w run.log]
+    }
+    set ::bn_running 0
+    set ::bn_errors {}
+    set env(OMP_NUM_THREADS) 1
+    while {[llength $::bn_q] || $::bn_running} {
+        while {[llength $::bn_q] && $::bn_running < $jobs} {
+            set w [lindex $::bn_q 0]
+            set ::bn_q [lrange $::bn_q 1 end]
+            set ch [open [list | sh -c {cd "$1" && exec ngspice -b -o run.log deck.sp 2>stderr.log} sh $w] r]
+            fconfigure $ch -blocking 0
+            fileevent $ch readable [list bn_run_event $ch $w]
+            set ::bn_t0($w) [clock milliseconds]
+            incr ::bn_running
+        }
+        vwait ::bn_running
+    }
+    if {[llength $::bn_errors]} { error "ngspice failed: [join $::bn_errors {; }]" }
+    return $logs
+}
+proc bn_run_event {ch w} {
+    read $ch
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    if {[catch {close $ch} e]} { lappend ::bn_errors "$w: $e (see [file join $w run.log])" }
+    set ::bn_secs([file tail $w]) [expr {([clock milliseconds] - $::bn_t0($w)) / 1000.0}]
+    incr ::bn_running -1
+}
+
+# "name = value" lines of an ngspice log (.meas results and printed vectors): dict lowercase name -> value.
+proc bn_values {log} {
+    if {![file exists $log]} { error "$log: no ngspice log" }
+    set v [dict create]
+    foreach line [split [ox_read $log] \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)} $line - n x]} {
+            dict set v [string tolower $n] $x
+        }
+    }
+    return $v
+}
+proc bn_need {vals name log} {
+    set name [string tolower $name]
+    if {![dict exists $vals $name]} { error "$log: no value for $name (measurement failed?)" }
+    return [dict get $vals $name]
+}
+
+# ---------------------------------------------------------------------------------------------------
+# 5. Plan and results
+# ---------------------------------------------------------------------------------------------------
+# The library file under test for CORNER.
+proc bn_lib_file {corner} {
+    return [file join $::ox_root views oxrail__[dict get $::ox_corners($corner) name].lib]
+}
+proc bn_report_file {} { return [file join $::ox_root reports characterisation.md] }
+
+# Oxrail cells with inputs.
+proc bn_logic_cells {} {
+    set out {}
+    dict for {cell src} [ox_cells] {
+        if {[llength [dict get [bn_cell $cell] inputs]]} { lappend out $cell }
+    }
+    return $out
+}
+
+# Kit twin of oxrail cell CELL: sky130_fd_sc_hd__<same suffix> when the kit has it with the same inputs
+# and Y, else sky130_fd_sc_hd__inv_1.
+proc bn_twin {cell} {
+    set k sky130_fd_sc_hd__[string range $cell [string length oxrail__] end]
+    if {![catch {bn_cell $k} c] && [dict get $c inputs] eq [dict get [bn_cell $cell] inputs]} { return $k }
+    return sky130_fd_sc_hd__inv_1
+}
+
+# Timing grid points to simulate: for each Liberty file present, its table corner (smallest slew and load)
+# and its middle grid point; the reference point of the report and input capacitance; the limits point.
+proc bn_points {} {
+    global bn
+    set pts [list [list $bn(ref_slew) $bn(ref_load)] [list $::ox_limit(max_transition_ns) $::ox_limit(max_capacitance_pf)]]
+    foreach corner $::ox_corner_order {
+        set f [bn_lib_file $corner]
+        if {![file exists $f]} continue
+        if {[catch {bn_lib_read $f} lib]} continue
+        foreach tb [bn_lib_find $lib cell_rise] {
+            lassign [bn_lib_table $lib $tb] i1 i2
+            if {![llength $i1] || ![llength $i2]} continue
+            lappend pts [list [lindex $i1 0] [lindex $i2 0]]
+            lappend pts [list [lindex $i1 [expr {[llength $i1] / 2}]] [lindex $i2 [expr {[llength $i2] / 2}]]]
+        }
+    }
+    set out {}
+    foreach p $pts { lappend out [list [bn_key [lindex $p 0]] [bn_key [lindex $p 1]]] }
+    return [lsort -unique $out]
+}
+
+# Report-driven extras: kit cells named in it, Bennett ramps of its sweep, rows of its minimum table.
+proc bn_report_plan {} {
+    set r [dict create kit {} ramps {} minima {}]
+    set f [bn_report_file]
+    if {![file exists $f] || [catch {bn_md_tables [ox_read $f]} tabs]} { return $r }
+    foreach t $tabs {
+        set h [dict get $t header]
+        foreach row [dict get $t rows] {
+            set c [lindex $row 0]
+            if {[string match sky130_fd_sc_hd__* $c]} { dict lappend r kit $c }
+        }
+        if {[lrange $h 0 2] eq {cell vector quantity}} {
+            foreach col [lrange $h 3 end] {
+                if {[regexp {^([0-9.eE+-]+) ns$} $col - T]} { dict lappend r ramps $T }
+            }
+        }
+        if {[lrange $h 0 2] eq {cell vector {minimum-energy ramp ns}}} {
+            foreach row [dict get $t rows] {
+                lassign $row c v T
+                if {[string is double -strict $T] && $T > 0} { dict lappend r minima [list $c $v $T] }
+            }
+        }
+    }
+    return $r
+}
+
+# Every simulation, run JOBS at a time in DIR. Returns the results dict:
+#   timing CELL CORNER PIN {slew load} -> dict (see bn_result_timing)
+#   sense CELL PIN -> timing_sense
+#   leak CELL CORNER -> list (per vector, W);  parked CELL -> list (W)
+#   bennett CELL VECTOR T_ns -> dict ep eb y
+#   conv -> list of {what quantity gate value value_at_half_step}
+#   decks -> list of {name kind corner copies tmax}
+proc bn_simulate {dir jobs} {
+    global bn
+    set cells [bn_logic_cells]
+    set rp [bn_report_plan]
+    set kit [lsort -unique [concat [dict get $rp kit] [lmap c $cells {bn_twin $c}] \
+        sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1]]
+    set pts [bn_points]
+    set decks {}
+    set R [dict create]
+    foreach cell $cells {
+        set c [bn_cell $cell]
+        foreach pin [dict get $c inputs] {
+            set a [bn_arc $c $pin]
+            if {$a ne ""} { dict set R sense $cell $pin [dict get $a sense] }
+        }
+    }
+    foreach corner $::ox_corner_order {
+        # timing: every logic cell, every controlling pin, every point; kit twins at the reference point
+        set items {}
+        foreach cell $cells {
+            set c [bn_cell $cell]
+            foreach pin [dict get $c inputs] {
+                if {[bn_arc $c $pin] eq ""} continue
+                foreach p $pts { lappend items [list $cell $pin {*}$p] }
+            }
+        }
+        foreach k $kit {
+            set c [bn_cell $k]
+            if {[dict get $c func] eq ""} continue
+            foreach pin [dict get $c inputs] {
+                if {[bn_arc $c $pin] ne ""} { lappend items [list $k $pin $bn(ref_slew) $bn(ref_load)] }
+            }
+        }
+        lappend decks [bn_deck_timing timing_$corner $corner $items $bn(t_div)]
+        # leakage: full rails for all; parked for the oxrail cells at tt (the report's table)
+        set items {}
+        foreach cell [concat $cells $kit] {
+            set n [llength [dict get [bn_cell $cell] inputs]]
+            for {set i 0} {$i < (1 << $n)} {incr i} { lappend items [list $cell $i full] }
+            if {$corner eq "tt" && [string match oxrail__* $cell]} {
+                for {set i 0} {$i < (1 << $n)} {incr i} { lappend items [list $cell $i parked] }
+            }
+        }
+        lappend decks [bn_deck_leak leak_$corner $corner $items]
+    }
+    # convergence: the fastest corner's timing deck (its ff copies) with the step halved
+    set fast [lindex [lmap d $decks {expr {[dict get $d kind] eq "timing" && [dict get $d corner] eq "ff" ? $d : [continue]}}] 0]
+    if {$fast ne ""} {
+        lappend decks [bn_deck_timing timing_ff_half ff [dict get $fast items] [expr {2 * $bn(t_div)}]]
+    }
+    # Bennett (tt): signoff ramps and the report's columns; the minima and their neighbours
+    set ramps [lsort -real -unique [lmap T [concat $::ox_bennett(ramps_ns) [dict get $rp ramps]] {bn_key $T}]]
+    set bitems {}
+    foreach cell $cells {
+        set n [llength [dict get [bn_cell $cell] inputs]]
+        for {set i 0} {$i < (1 << $n)} {incr i} {
+            foreach T $ramps { lappend bitems [list $cell $i $T] }
+        }
+    }
+    foreach m [dict get $rp minima] {
+        lassign $m cell vname T
+        if {$cell ni $cells} continue
+        set i [bn_vecname_index [dict get [bn_cell $cell] inputs] $vname]
+        if {$i < 0} continue
+        foreach f [list $bn(min_short) 1 $bn(min_long)] { lappend bitems [list $cell $i [bn_key [expr {$T * $f}]]] }
+    }
+    set bitems [lsort -unique $bitems]
+    set groups [bn_group_ramps $bitems]
+    set g 0
+    foreach grp $groups {
+        lappend decks [bn_deck_bennett bennett_$g tt $grp $bn(b_div) $bn(b_opts)]
+        incr g
+    }
+    # convergence: the fastest and the slowest Bennett groups with the step halved
+    lappend decks [bn_deck_bennett bennett_0_half tt [lindex $groups 0] [expr {2 * $bn(b_div)}] $bn(b_opts)]
+    if {[llength $groups] > 1} {
+        lappend decks [bn_deck_bennett bennett_[expr {$g - 1}]_half tt [lindex $groups end] [expr {2 * $bn(b_div)}] $bn(b_opts)]
+    }
+
+    set logs [bn_run $decks $dir $jobs]
+    set half [dict create]
+    foreach d $decks {
+        set name [dict get $d name]
+        set log [dict get $logs $name]
+        set vals [bn_values $log]
+        set corner [dict get $d corner]
+        dict lappend R decks [list $name [dict get $d kind] $corner [llength [dict get $d items]] [dict get $d tmax] $::bn_secs($name)]
+        switch [dict get $d kind] {
+            timing {
+                set res [bn_result_timing $d $vals $log]
+                if {[string match *_half $name]} { dict set half $name [list $d $res]; continue }
+                foreach it [dict get $d items] r $res {
+                    lassign $it cell pin s l
+                    dict set R timing $cell $corner $pin [list $s $l] $r
+                }
+            }
+            leak {
+                set lk [dict create]
+                foreach it [dict get $d items] p [bn_result_leak $d $vals $log] {
+                    lassign $it cell i mode
+                    dict lappend lk [list $cell $mode] $p
+                }
+                dict for {cm l} $lk {
+                    lassign $cm cell mode
+                    if {$mode eq "parked"} { dict set R parked $cell $l } else { dict set R leak $cell $corner $l }
+                }
+            }
+            bennett {
+                set res [bn_result_bennett $d $vals $log]
+                if {[string match *_half $name]} { dict set half $name [list $d $res]; continue }
+                foreach it [dict get $d items] r $res {
+                    lassign $it cell i T
+                    dict set R bennett $cell $i $T $r
+                }
+            }
+        }
+    }
+    # convergence table: every value of the halved decks against the same copy at the normal step
+    set conv {}
+    dict for {name dr} $half {
+        lassign $dr d res
+        foreach it [dict get $d items] r $res {
+            if {[dict get $d kind] eq "timing"} {
+                lassign $it cell pin s l
+                set base [dict get $R timing $cell [dict get $d corner] $pin [list $s $l]]
+                dict for {q v} $r {
+                    set gate [dict get {cell_rise delay cell_fall delay rise_transition transition fall_transition transition
+                        rise_power power fall_power power rise_cap cap fall_cap cap energy power} $q]
+                    lappend conv [list "$cell [dict get $d corner] $pin slew $s load $l" $q $gate [dict get $base $q] $v]
+                }
+            } else {
+                lassign $it cell i T
+                set base [dict get $R bennett $cell $i $T]
+                foreach {q gate a b} [list "dissipated fJ" ben_energy \
+                        [expr {([dict get $base ep] + [dict get $base eb]) * 1e15}] [expr {([dict get $r ep] + [dict get $r eb]) * 1e15}] \
+                        "PC + NC fJ" ben_energy [expr {[dict get $base ep] * 1e15}] [expr {[dict get $r ep] * 1e15}] \
+                        "residual V" ben_resid [dict get $base y] [dict get $r y]] {
+                    lappend conv [list "$cell vector $i ramp $T ns" $q $gate $a $b]
+                }
+            }
+        }
+    }
+    dict set R conv $conv
+    return $R
+}
+
+# Group Bennett items {cell vector T} into decks whose longest ramp is at most b_group x the shortest.
+proc bn_group_ramps {items} {
+    set items [lsort -real -index 2 $items]
+    set groups {}; set cur {}; set t0 0
+    foreach it $items {
+        set T [lindex $it 2]
+        if {[llength $cur] && $T > $::bn(b_group) * $t0} { lappend groups $cur; set cur {} }
+        if {![llength $cur]} { set t0 $T }
+        lappend cur $it
+    }
+    if {[llength $cur]} { lappend groups $cur }
+    return $groups
+}
+
+proc bn_results_file {} { return [file join $::ox_root build tests bench results.tcl] }
+proc bn_save {R} { ox_write [bn_results_file] $R }
+proc bn_load {} {
+    set f [bn_results_file]
+    if {![file exists $f]} { error "$f is missing: run the bench stage first (tclsh tests/run.tcl bench)" }
+    return [ox_read $f]
+}
+
+# ---------------------------------------------------------------------------------------------------
+# 6. Liberty reader and comparison
+# ---------------------------------------------------------------------------------------------------
+# A node: {g NAME ARGS CHILDREN} group, {a NAME VALUE} simple attribute, {c NAME ARGS} complex attribute.
+# Strings lose their quotes. bn_lib_read returns the library group.
+proc bn_lib_read {file} {
+    if {![file exists $file]} { error "$file is missing" }
+    set t [ox_read $file]
+    set t [regsub -all {/\*.*?\*/} $t " "]
+    set t [regsub -all {\\\r?\n} $t " "]
+    set ::bn_ltok [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $t]
+    set ::bn_lpos 0
+    set ::bn_lfile $file
+    set top [bn_lib_stmts 0]
+    set libs [lmap n $top { expr {[lindex $n 0] eq "g" && [lindex $n 1] eq "library" ? $n : [continue]} }]
+    if {[llength $libs] != 1} { error "$file: [llength $libs] library groups (want 1)" }
+    return [lindex $libs 0]
+}
+proc bn_lib_unq {s} { expr {[string index $s 0] eq "\"" ? [string range $s 1 end-1] : $s} }
+proc bn_lib_stmts {depth} {
+    set out {}
+    set n [llength $::bn_ltok]
+    while {$::bn_lpos < $n} {
+        set name [lindex $::bn_ltok $::bn_lpos]
+        if {$name eq "\}"} {
+            if {$depth == 0} { error "$::bn_lfile: unbalanced \}" }
+            incr ::bn_lpos
+            return $out
+        }
+        if {$name eq ";"} { incr ::bn_lpos; continue }
+        set op [lindex $::bn_ltok [incr ::bn_lpos]]
+        incr ::bn_lpos
+        if {$op eq ":"} {
+            set v {}
+            while {$::bn_lpos < $n && [lindex $::bn_ltok $::bn_lpos] ne ";"} {
+                lappend v [lindex $::bn_ltok $::bn_lpos]; incr ::bn_lpos
+            }
+            incr ::bn_lpos
+            lappend out [list a $name [bn_lib_unq [join $v " "]]]
+        } elseif {$op eq "("} {
+            set args {}
+            while {$::bn_lpos < $n && [set tk [lindex $::bn_ltok $::bn_lpos]] ne ")"} {
+                if {$tk ne ","} { lappend args [bn_lib_unq $tk] }
+                incr ::bn_lpos
+            }
+            incr ::bn_lpos
+            if {[lindex $::bn_ltok $::bn_lpos] eq "\{"} {
+                incr ::bn_lpos
+                lappend out [list g $name $args [bn_lib_stmts [expr {$depth + 1}]]]
+            } else {
+                lappend out [list c $name $args]
+            }
+        } else {
+            error "$::bn_lfile: unexpected '$op' after '$name'"
+        }
+    }
+    if {$depth > 0} { error "$::bn_lfile: unterminated group" }
+    return $out
+}
+# Child groups of NODE named NAME (and, when ARG is given, whose first argument is ARG).
+proc bn_lib_groups {node name {arg ""}} {
+    set out {}
+    foreach ch [lindex $node 3] {
+        if {[lindex $ch 0] eq "g" && [lindex $ch 1] eq $name && ($arg eq "" || [lindex $ch 2 0] eq $arg)} { lappend out $ch }
+    }
+    return $out
+}
+# Simple attribute NAME of NODE, or "" (list of all values when several).
+proc bn_lib_attr {node name} {
+    set out {}
+    foreach ch [lindex $node 3] {
+        if {[lindex $ch 0] eq "a" && [lindex $ch 1] eq $name} { lappend out [lindex $ch 2] }
+    }
+    return [expr {[llength $out] == 1 ? [lindex $out 0] : $out}]
+}
+proc bn_lib_complex {node name} {
+    foreach ch [lindex $node 3] {
+        if {[lindex $ch 0] eq "c" && [lindex $ch 1] eq $name} { return [lindex $ch 2] }
+    }
+    return ""
+}
+# Every group named NAME anywhere under NODE.
+proc bn_lib_find {node name} {
+    set out {}
+    foreach ch [lindex $node 3] {
+        if {[lindex $ch 0] ne "g"} continue
+        if {[lindex $ch 1] eq $name} { lappend out $ch }
+        lappend out {*}[bn_lib_find $ch $name]
+    }
+    return $out
+}
+proc bn_lib_nums {s} { return [lmap x [split $s ,] { string trim $x }] }
+# A table group -> {index_1 index_2 rows} (number texts), indexes from the template when absent.
+proc bn_lib_table {lib tb} {
+    set tmpl [lindex $tb 2 0]
+    set i1 [bn_lib_complex $tb index_1]; set i2 [bn_lib_complex $tb index_2]
+    foreach kind {lu_table_template power_lut_template} {
+        foreach g [bn_lib_groups $lib $kind $tmpl] {
+            if {$i1 eq ""} { set i1 [bn_lib_complex $g index_1] }
+            if {$i2 eq ""} { set i2 [bn_lib_complex $g index_2] }
+        }
+    }
+    set rows [lmap r [bn_lib_complex $tb values] { bn_lib_nums $r }]
+    return [list [bn_lib_nums [lindex $i1 0]] [bn_lib_nums [lindex $i2 0]] $rows]
+}
+
+# A comparison record: {ok kind entry gate figure simulated limit}.
+proc bn_rec {kind entry gate fig sim} {
+    lassign [bn_within $gate $fig $sim] ok dev lim
+    return [list $ok $kind $entry $gate $fig $sim $lim]
+}
+proc bn_bad {kind entry msg} { return [list 0 $kind $entry - $msg "" ""] }
+proc bn_rec_text {r} {
+    lassign $r ok kind entry gate fig sim lim
+    if {$gate eq "-"} { return "$entry: $fig" }
+    if {![string is double -strict $sim] || ![string is double -strict $fig]} { return "$entry: $fig, want $sim" }
+    if {$gate in {= <= >=}} { return [format "%s: %s, want %s %.6g" $entry $fig $gate $sim] }
+    return [format "%s: %s vs simulated %.6g (limit %.3g)" $entry $fig $sim $lim]
+}
+proc bn_fails {recs} { lmap r $recs { expr {[lindex $r 0] ? [continue] : $r} } }
+
+# Compare Liberty FILE (corner CORNER) with the results R. Returns a list of records.
+proc bn_cmp_lib {file corner R} {
+    global bn
+    if {[catch {bn_lib_read $file} lib]} { return [list [bn_bad library $file $lib]] }
+    set recs {}
+    set vdd [dict get $::ox_corners($corner) vdd]
+    set ref [list [bn_key $bn(ref_slew)] [bn_key $bn(ref_load)]]
+    foreach cell [bn_logic_cells] {
+        set cg [bn_lib_groups $lib cell $cell]
+        if {[llength $cg] != 1} { lappend recs [bn_bad cell $cell "[llength $cg] cell groups in $file"]; continue }
+        set cg [lindex $cg 0]
+        set c [bn_cell $cell]
+        set in [dict get $c inputs]
+        # leakage, per vector by its `when`, and the mean
+        if {![dict exists $R leak $cell $corner]} {
+            lappend recs [bn_bad leakage_power $cell "no simulated leakage at $corner"]
+        } else {
+            set lk [lmap p [dict get $R leak $cell $corner] { expr {$p * 1e9} }]
+            set seen {}
+            foreach g [bn_lib_groups $cg leakage_power] {
+                set w [bn_lib_attr $g when]
+                set i [bn_when_index $in $w]
+                set e "$cell leakage_power when \"$w\""
+                if {$i < 0 || $i in $seen} { lappend recs [bn_bad leakage_power $e "not one new input vector"]; continue }
+                lappend seen $i
+                lappend recs [bn_rec leakage_power $e leak [bn_lib_attr $g value] [lindex $lk $i]]
+            }
+            for {set i 0} {$i < [llength $lk]} {incr i} {
+                if {$i ni $seen} { lappend recs [bn_bad leakage_power "$cell leakage_power when \"[bn_when $in [bn_bits $i [llength $in]]]\"" "missing"] }
+            }
+            lappend recs [bn_rec cell_leakage_power "$cell cell_leakage_power" leak \
+                [bn_lib_attr $cg cell_leakage_power] [expr {[tcl::mathop::+ {*}$lk] / [llength $lk]}]]
+        }
+        # input pins: capacitance and limits
+        foreach pin $in {
+            set pg [bn_lib_groups $cg pin $pin]
+            if {[llength $pg] != 1} { lappend recs [bn_bad pin "$cell pin $pin" "[llength $pg] pin groups"]; continue }
+            set pg [lindex $pg 0]
+            lappend recs [bn_rec_eq max_transition "$cell pin $pin max_transition" [bn_lib_attr $pg max_transition] $::ox_limit(max_transition_ns)]
+            if {![dict exists $R timing $cell $corner $pin $ref]} {
+                lappend recs [bn_bad capacitance "$cell pin $pin capacitance" "not simulated"]; continue
+            }
+            set t [dict get $R timing $cell $corner $pin $ref]
+            set cr [dict get $t rise_cap]; set cf [dict get $t fall_cap]
+            lappend recs [bn_rec rise_capacitance "$cell pin $pin rise_capacitance" cap [bn_lib_attr $pg rise_capacitance] $cr]
+            lappend recs [bn_rec fall_capacitance "$cell pin $pin fall_capacitance" cap [bn_lib_attr $pg fall_capacitance] $cf]
+            lappend recs [bn_rec capacitance "$cell pin $pin capacitance" cap [bn_lib_attr $pg capacitance] [expr {($cr + $cf) / 2.0}]]
+        }
+        # output Y: limit, timing arcs, internal power
+        set yg [bn_lib_groups $cg pin Y]
+        if {[llength $yg] != 1} { lappend recs [bn_bad pin "$cell pin Y" "[llength $yg] pin groups"]; continue }
+        set yg [lindex $yg 0]
+        lappend recs [bn_rec_eq max_capacitance "$cell pin Y max_capacitance" [bn_lib_attr $yg max_capacitance] $::ox_limit(max_capacitance_pf)]
+        foreach pin $in {
+            if {![dict exists $R sense $cell $pin]} continue
+            set arc "$cell $pin->Y"
+            set tg [lmap g [bn_lib_groups $yg timing] { expr {[bn_lib_attr $g related_pin] eq $pin ? $g : [continue]} }]
+            if {[llength $tg] != 1} { lappend recs [bn_bad timing "$arc timing" "[llength $tg] timing groups"] } else {
+                set tg [lindex $tg 0]
+                set s [bn_lib_attr $tg timing_sense]
+                set want [dict get $R sense $cell $pin]
+                lappend recs [list [expr {$s eq $want}] timing_sense "$arc timing_sense" = $s $want ""]
+                foreach {tab gate} {cell_rise delay cell_fall delay rise_transition transition fall_transition transition} {
+                    lappend recs {*}[bn_cmp_table $lib $tg $tab $gate $arc $R $cell $corner $pin]
+                }
+            }
+            set pg [lmap g [bn_lib_groups $yg internal_power] { expr {[bn_lib_attr $g related_pin] eq $pin ? $g : [continue]} }]
+            if {[llength $pg] != 1} { lappend recs [bn_bad internal_power "$arc internal_power" "[llength $pg] internal_power groups"] } else {
+                foreach tab {rise_power fall_power} {
+                    lappend recs {*}[bn_cmp_table $lib [lindex $pg 0] $tab power $arc $R $cell $corner $pin]
+                }
+            }
+        }
+    }
+    return $recs
+}
+# Equality of a Liberty limit attribute with the sign-off value (within the printed digits).
+proc bn_rec_eq {kind entry fig want} {
+    set ok [expr {[string is double -strict $fig] && abs($fig - $want) <= [bn_quantum $fig]}]
+    return [list $ok $kind $entry = $fig $want [bn_quantum $fig]]
+}
+# Records for table TAB of group G at every grid point that was simulated (at least 2 wanted).
+proc bn_cmp_table {lib g tab gate arc R cell corner pin} {
+    set tb [bn_lib_groups $g $tab]
+    if {[llength $tb] != 1} { return [list [bn_bad $tab "$arc $tab" "[llength $tb] tables"]] }
+    lassign [bn_lib_table $lib [lindex $tb 0]] i1 i2 rows
+    set recs {}
+    set n 0
+    for {set i 0} {$i < [llength $i1]} {incr i} {
+        for {set j 0} {$j < [llength $i2]} {incr j} {
+            set p [list [bn_key [lindex $i1 $i]] [bn_key [lindex $i2 $j]]]
+            if {![dict exists $R timing $cell $corner $pin $p]} continue
+            set fig [lindex $rows $i $j]
+            lappend recs [bn_rec $tab "$arc $tab at slew [lindex $p 0] load [lindex $p 1]" $gate $fig \
+                [dict get $R timing $cell $corner $pin $p $tab]]
+            incr n
+        }
+    }
+    if {$n < 2} { lappend recs [bn_bad $tab "$arc $tab" "only $n grid points simulated (want 2 or more)"] }
+    return $recs
+}
+
+# Limits gate: at input slew = max_transition and load = max_capacitance (tech/signoff.tcl), Y's rise and
+# fall transitions stay within max_transition. Records carry the measured transitions.
+proc bn_under_limit {meas limit} { expr {$meas <= $limit} }
+proc bn_check_limits {R corner} {
+    set lim $::ox_limit(max_transition_ns)
+    set p [list [bn_key $lim] [bn_key $::ox_limit(max_capacitance_pf)]]
+    set recs {}
+    foreach cell [bn_logic_cells] {
+        dict for {pin -} [dict get $R sense $cell] {
+            if {![dict exists $R timing $cell $corner $pin $p]} {
+                lappend recs [bn_bad limits "$cell $pin->Y at the limits" "not simulated"]; continue
+            }
+            foreach q {rise_transition fall_transition} {
+                set v [dict get $R timing $cell $corner $pin $p $q]
+                lappend recs [list [bn_under_limit $v $lim] limits "$cell $pin->Y $q at slew $lim load [lindex $p 1]" <= $v $lim 0]
+            }
+        }
+    }
+    return $recs
+}
+
+# ---------------------------------------------------------------------------------------------------
+# 7. Report reader and comparison
+# ---------------------------------------------------------------------------------------------------
+# Markdown tables of TEXT: list of dicts heading (the last heading above), header (column names), rows.
+proc bn_md_tables {text} {
+    set out {}; set head ""; set cur ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^#+\s+(.*)$} $line - h]} { set head $h }
+        if {[string index $line 0] eq "|"} {
+            set cells [lmap x [split [string trim $line |] |] { string trim $x }]
+            if {$cur eq ""} {
+                set cur [dict create heading $head header $cells rows {} sep 0]
+            } elseif {![dict get $cur sep]} {
+                foreach x $cells { if {![regexp {^:?-+:?$} $x]} { error "table under '$head': second row is not a separator" } }
+                dict set cur sep 1
+            } else {
+                dict lappend cur rows $cells
+            }
+        } elseif {$cur ne ""} {
+            lappend out $cur; set cur ""
+        }
+    }
+    if {$cur ne ""} { lappend out $cur }
+    return $out
+}
+
+# Compare the report FILE with the results R. Returns records.
+proc bn_cmp_report {file R} {
+    global bn
+    if {![file exists $file]} { return [list [bn_bad report $file "missing"]] }
+    if {[catch {bn_md_tables [ox_read $file]} tabs]} { return [list [bn_bad report $file $tabs]] }
+    set recs {}
+    set cells [bn_logic_cells]
+    set ref [list [bn_key $bn(ref_slew)] [bn_key $bn(ref_load)]]
+    # 1. full-rail tables, one per corner
+    set seen [dict create]
+    foreach t $tabs {
+        set h [dict get $t header]
+        if {"tpLH ps" ni $h} continue
+        set corner ""
+        foreach c $::ox_corner_order {
+            if {[lindex [dict get $t heading] 0] eq [dict get $::ox_corners($c) name]} { set corner $c }
+        }
+        if {$corner eq ""} { lappend recs [bn_bad full_rail "table under '[dict get $t heading]'" "not a corner of tech/signoff.tcl"]; continue }
+        set vdd [dict get $::ox_corners($corner) vdd]
+        foreach row [dict get $t rows] {
+            set r [dict create]
+            foreach k $h v $row { dict set r $k $v }
+            set name [dict get $r cell]
+            if {![regexp {^(\w+)->Y$} [dict get $r arc] - pin]} { lappend recs [bn_bad full_rail "$corner $name" "arc '[dict get $r arc]'"]; continue }
+            set e "$corner $name $pin->Y"
+            dict set seen "$corner $name $pin" 1
+            if {![dict exists $R timing $name $corner $pin $ref]} { lappend recs [bn_bad full_rail $e "not simulated"]; continue }
+            set s [dict get $R timing $name $corner $pin $ref]
+            foreach {col q gate} {{tpLH ps} cell_rise rep_delay {tpHL ps} cell_fall rep_delay
+                                  {tr ps} rise_transition rep_delay {tf ps} fall_transition rep_delay} {
+                lappend recs [bn_rec $col "$e $col" $gate [dict get $r $col] [expr {[dict get $s $q] * 1e3}]]
+            }
+            lappend recs [bn_rec {Cin fF} "$e Cin fF" rep_cap [dict get $r {Cin fF}] \
+                [expr {([dict get $s rise_cap] + [dict get $s fall_cap]) / 2.0 * 1e3}]]
+            lappend recs [bn_rec {energy/cycle fJ} "$e energy/cycle fJ" rep_energy [dict get $r {energy/cycle fJ}] \
+                [expr {[dict get $s energy] * 1e3}]]
+            if {[dict exists $R leak $name $corner]} {
+                set lk [dict get $R leak $name $corner]
+                lappend recs [bn_rec {leakage pW} "$e leakage pW" rep_leak [dict get $r {leakage pW}] \
+                    [expr {[tcl::mathop::+ {*}$lk] / [llength $lk] * 1e12}]]
+            } else { lappend recs [bn_bad {leakage pW} "$e leakage pW" "not simulated"] }
+        }
+    }
+    foreach corner $::ox_corner_order {
+        foreach cell $cells {
+            foreach name [list $cell [bn_twin $cell]] {
+                dict for {pin -} [dict get $R sense $cell] {
+                    if {![dict exists $seen "$corner $name $pin"]} {
+                        lappend recs [bn_bad full_rail "$corner $name $pin->Y" "no row in the full-rail table of [dict get $::ox_corners($corner) name]"]
+                    }
+                }
+            }
+        }
+    }
+    # 2. Bennett sweep
+    set bt [lmap t $tabs { expr {[lrange [dict get $t header] 0 2] eq {cell vector quantity} ? $t : [continue]} }]
+    if {[llength $bt] != 1} {
+        lappend recs [bn_bad bennett "Bennett table" "[llength $bt] tables with columns cell | vector | quantity"]
+    } else {
+        set t [lindex $bt 0]
+        set ramps [lmap col [lrange [dict get $t header] 3 end] { regexp {^([0-9.eE+-]+) ns$} $col - T; bn_key $T }]
+        set want [lmap T $::ox_bennett(ramps_ns) {bn_key $T}]
+        lappend recs [list [expr {$ramps eq $want}] bennett_ramps "Bennett ramps (ns)" = $ramps $want ""]
+        set seen [dict create]
+        foreach row [dict get $t rows] {
+            lassign $row cell vname qty
+            set vals [lrange $row 3 end]
+            dict set seen "$cell $vname $qty" 1
+            if {$cell ni $cells} { lappend recs [bn_bad bennett "Bennett $cell" "not a logic cell"]; continue }
+            set in [dict get [bn_cell $cell] inputs]
+            set nv [expr {1 << [llength $in]}]
+            set vecs [expr {$vname eq "mean" ? [lsearch -all [lrepeat $nv x] x] : [bn_vecname_index $in $vname]}]
+            if {$vecs eq "-1"} { lappend recs [bn_bad bennett "Bennett $cell $vname" "not a vector"]; continue }
+            foreach T $ramps fig $vals {
+                set e "Bennett $cell $vname $qty at $T ns"
+                set sims {}
+                foreach i $vecs {
+                    if {![dict exists $R bennett $cell $i $T]} { set sims {}; break }
+                    set b [dict get $R bennett $cell $i $T]
+                    switch -- $qty {
+                        "dissipated fJ"    { lappend sims [expr {([dict get $b ep] + [dict get $b eb]) * 1e15}] }
+                        "of it PC + NC fJ" { lappend sims [expr {[dict get $b ep] * 1e15}] }
+                        "residual V(Y) V"  { lappend sims [dict get $b y] }
+                        default            { set sims {}; break }
+                    }
+                }
+                if {![llength $sims]} { lappend recs [bn_bad bennett $e "not simulated (quantity '$qty')"]; continue }
+                set sim [expr {[tcl::mathop::+ {*}$sims] / [llength $sims]}]
+                lappend recs [bn_rec [expr {$qty eq "residual V(Y) V" ? "Bennett residual" : "Bennett $qty"}] $e \
+                    [expr {$qty eq "residual V(Y) V" ? "ben_resid" : "ben_energy"}] $fig $sim]
+            }
+        }
+        foreach cell $cells {
+            set in [dict get [bn_cell $cell] inputs]
+            for {set i 0} {$i < (1 << [llength $in])} {incr i} {
+                foreach qty {{dissipated fJ} {of it PC + NC fJ} {residual V(Y) V}} {
+                    set vn [bn_vecname $in [bn_bits $i [llength $in]]]
+                    if {![dict exists $seen "$cell $vn $qty"]} { lappend recs [bn_bad bennett "Bennett $cell $vn $qty" "no row"] }
+                }
+            }
+        }
+    }
+    # 3. minimum-energy ramps
+    set mt [lmap t $tabs { expr {[lrange [dict get $t header] 0 2] eq {cell vector {minimum-energy ramp ns}} ? $t : [continue]} }]
+    if {[llength $mt] != 1} {
+        lappend recs [bn_bad minimum "minimum-energy table" "[llength $mt] tables | cell | vector | minimum-energy ramp ns | energy fJ |"]
+    } else {
+        set seen [dict create]
+        foreach row [dict get $mt rows] {
+            lassign $row cell vname T fig
+            set e "minimum $cell $vname"
+            dict set seen "$cell $vname" 1
+            if {$cell ni $cells || [set i [bn_vecname_index [dict get [bn_cell $cell] inputs] $vname]] < 0} {
+                lappend recs [bn_bad minimum $e "not a logic cell and vector"]; continue
+            }
+            set ks [lmap f [list 1 $bn(min_short) $bn(min_long)] { bn_key [expr {$T * $f}] }]
+            if {![string is double -strict $T] || ![dict exists $R bennett $cell $i [lindex $ks 0]]} {
+                lappend recs [bn_bad minimum $e "ramp $T ns not simulated"]; continue
+            }
+            set E [lmap k $ks { set b [dict get $R bennett $cell $i $k]; expr {([dict get $b ep] + [dict get $b eb]) * 1e15} }]
+            lappend recs [bn_rec "minimum energy" "$e energy fJ at $T ns" min_energy $fig [lindex $E 0]]
+            foreach k [lrange $ks 1 end] Es [lrange $E 1 end] {
+                # the neighbours may not lie below the reported minimum beyond the gate's limit
+                set ok [expr {[string is double -strict $fig] && $Es >= $fig - [bn_limit min_side $fig $fig]}]
+                lappend recs [list $ok "minimum ramp" "$e: energy at $k ns not below the minimum" >= $fig $Es [bn_limit min_side $fig $fig]]
+            }
+        }
+        foreach cell $cells {
+            set in [dict get [bn_cell $cell] inputs]
+            for {set i 0} {$i < (1 << [llength $in])} {incr i} {
+                set vn [bn_vecname $in [bn_bits $i [llength $in]]]
+                if {![dict exists $seen "$cell $vn"]} { lappend recs [bn_bad minimum "minimum $cell $vn" "no row"] }
+            }
+        }
+    }
+    # 4. parked and full-rail leakage (tt)
+    set pt [lmap t $tabs { expr {[dict get $t header] eq {cell supplies vector {leakage pW}} ? $t : [continue]} }]
+    if {[llength $pt] != 1} {
+        lappend recs [bn_bad parked "parked-leakage table" "[llength $pt] tables | cell | supplies | vector | leakage pW |"]
+    } else {
+        set seen [dict create]
+        set half [expr {[dict get $::ox_corners(tt) vdd] * $::ox_bennett(rest_v_fraction)}]
+        foreach row [lindex $pt 0 5] {}
+        foreach row [dict get [lindex $pt 0] rows] {
+            lassign $row name sup vname fig
+            set e "leakage $name $sup $vname"
+            if {[catch {bn_cell $name} c]} { lappend recs [bn_bad parked $e "unknown cell"]; continue }
+            set i [bn_vecname_index [dict get $c inputs] $vname]
+            if {$sup eq "full rails"} {
+                set key [list leak $name tt]; set kind "full-rail leakage"
+            } elseif {[regexp {^PC = NC = ([0-9.]+) V$} $sup - v]} {
+                set key [list parked $name]; set kind "parked leakage"
+                if {abs($v - $half) > [bn_quantum $v]} { lappend recs [bn_bad $kind $e "clocks at $v V, not [bn_num $half] V"] }
+            } else { lappend recs [bn_bad parked $e "supplies '$sup'"]; continue }
+            dict set seen "$name $sup $vname" 1
+            if {$i < 0 || ![dict exists $R {*}$key]} { lappend recs [bn_bad $kind $e "not simulated"]; continue }
+            lappend recs [bn_rec $kind $e parked $fig [expr {[lindex [dict get $R {*}$key] $i] * 1e12}]]
+        }
+        set need {}
+        foreach cell $cells { lappend need [list $cell "PC = NC = [bn_fmt_v $half] V"] [list $cell "full rails"] }
+        foreach k {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} { lappend need [list $k "full rails"] }
+        foreach nd $need {
+            lassign $nd name sup
+            set in [dict get [bn_cell $name] inputs]
+            for {set i 0} {$i < (1 << [llength $in])} {incr i} {
+                set vn [bn_vecname $in [bn_bits $i [llength $in]]]
+                if {![dict exists $seen "$name $sup $vn"]} { lappend recs [bn_bad parked "leakage $name $sup $vn" "no row"] }
+            }
+        }
+    }
+    return $recs
+}
+proc bn_fmt_v {v} { return [format %g $v] }
+
+# Worst |deviation| / limit and worst relative deviation per gate of RECS: dict gate -> {n worst_rel worst_frac}.
+proc bn_agreement {recs} {
+    set g [dict create]
+    foreach r $recs {
+        lassign $r ok kind entry gate fig sim lim
+        if {$gate in {- = <= >=} || ![string is double -strict $fig] || ![string is double -strict $sim]} continue
+        set rel [expr {$sim != 0 ? abs($fig - $sim) / abs($sim) : 0}]
+        set frac [expr {$lim > 0 ? abs($fig - $sim) / $lim : 0}]
+        if {![dict exists $g $gate]} { dict set g $gate [list 0 0 0 ""] }
+        lassign [dict get $g $gate] n wr wf we
+        if {$rel > $wr} { set wr $rel; set we $entry }
+        dict set g $gate [list [incr n] $wr [expr {max($wf, $frac)}] $we]
+    }
+    return $g
+}
