@@ -41,9 +41,13 @@ dict for {cell src} [ox_cells] {
         lappend deckwhat [list leak $cell $corner ""]
         foreach pin [dict get $spec inputs] {
             if {[ox_arc $spec $pin] eq ""} continue
-            lappend deckjobs [ox_bench_timing $spec $corner $pin $ox_char(slews) $ox_char(loads) \
-                [file join $base timing_${cell}_$pin]]
-            lappend deckwhat [list timing $cell $corner $pin]
+            set si 0
+            foreach slew $ox_char(slews) {
+                lappend deckjobs [ox_bench_timing $spec $corner $pin [list $slew] $ox_char(loads) \
+                    [file join $base timing_${cell}_${pin}_s$si]]
+                lappend deckwhat [list timing $cell $corner $pin $slew]
+                incr si
+            }
         }
     }
 }
@@ -52,14 +56,19 @@ if {[catch {set logs [ox_spice_parallel $jobs $deckjobs]} e]} {
 }
 set res [dict create]
 foreach w $deckwhat job $deckjobs log $logs {
-    lassign $w kind cell corner pin
+    lassign $w kind cell corner pin slew
     set spec [dict get $specs $cell]
     set where [file join [lindex $job 0] [lindex $job 1].sp]
     if {[catch {
         if {$kind eq "leak"} {
             dict set res $cell $corner leak [ox_parse_leak $spec $log $where]
         } else {
-            dict set res $cell $corner pin $pin [ox_parse_timing $spec $corner $pin $ox_char(slews) $ox_char(loads) $log $where]
+            # one row (this slew) of every table, appended in slew order
+            set r [ox_parse_timing $spec $corner $pin [list $slew] $ox_char(loads) $log $where]
+            dict for {k v} $r {
+                set old [expr {[dict exists $res $cell $corner pin $pin $k] ? [dict get $res $cell $corner pin $pin $k] : {}}]
+                dict set res $cell $corner pin $pin $k [expr {$k eq "sense" ? $v : [concat $old $v]}]
+            }
         }
     } e]} { puts stderr "characterize: $e"; exit 1 }
 }
@@ -92,6 +101,13 @@ proc ref_index {l x} {
     return $k
 }
 
+# The tables must reach the limits the library declares (no extrapolation up to them).
+foreach {lim grid} {max_transition_ns slews max_capacitance_pf loads} {
+    if {[lindex $ox_char($grid) end] != $ox_limit($lim)} {
+        puts stderr "characterize: the $grid grid ends at [lindex $ox_char($grid) end], the limit $lim is $ox_limit($lim) (tech/signoff.tcl)"
+        exit 1
+    }
+}
 set nsl [llength $ox_char(slews)]; set nld [llength $ox_char(loads)]
 set tmpl_t "del_${nsl}x$nld"
 set tmpl_p "energy_${nsl}x$nld"
@@ -105,23 +121,24 @@ foreach corner $corners {
     set L "/* $lname: oxrail split-rail Bennett-clocked cells, characterised by char/characterize.tcl\n"
     append L "   with ngspice on the extracted R+C netlists, sky130 '[dict get $c models]' models,\n"
     append L "   [dict get $c temp] C, PC = $vdd V and NC = 0 V held (full rails), VDD = $vdd V / VSS = 0 V bias.\n"
-    append L "   Input ramps linear, slew 20-80 %; delays 50 % -> 50 %; leakage with gmin 1e-18. */\n"
+    append L "   Input ramps linear, slew $ox_conv(slew_lower_pct)-$ox_conv(slew_upper_pct) %; delays $ox_conv(delay_pct) % -> $ox_conv(delay_pct) %; leakage with gmin $ox_bennett(gmin). */\n"
     append L "library (\"$lname\") \{\n"
     append L "    technology (cmos);\n    delay_model : table_lookup;\n"
-    append L "    time_unit : \"1ns\";\n    voltage_unit : \"1V\";\n    current_unit : \"1mA\";\n"
-    append L "    pulling_resistance_unit : \"1kohm\";\n    leakage_power_unit : \"1nW\";\n"
-    append L "    capacitive_load_unit (1, pf);\n"
+    append L "    time_unit : \"$ox_conv(time_unit)\";\n    voltage_unit : \"1V\";\n    current_unit : \"1mA\";\n"
+    append L "    pulling_resistance_unit : \"1kohm\";\n    leakage_power_unit : \"$ox_conv(leakage_unit)\";\n"
+    append L "    capacitive_load_unit (1, $ox_conv(cap_unit));\n"
     append L "    nom_process : 1;\n    nom_temperature : [dict get $c temp];\n    nom_voltage : $vdd;\n"
     append L "    operating_conditions (\"[dict get $c name]\") \{\n        process : 1;\n"
     append L "        temperature : [dict get $c temp];\n        voltage : $vdd;\n    \}\n"
     append L "    default_operating_conditions : \"[dict get $c name]\";\n"
     foreach {p v} [list PC $vdd NC 0 VDD $vdd VSS 0] { append L "    voltage_map (\"$p\", $v);\n" }
     foreach d {rise fall} {
-        append L "    input_threshold_pct_$d : 50;\n    output_threshold_pct_$d : 50;\n"
-        append L "    slew_lower_threshold_pct_$d : 20;\n    slew_upper_threshold_pct_$d : 80;\n"
+        append L "    input_threshold_pct_$d : $ox_conv(delay_pct);\n    output_threshold_pct_$d : $ox_conv(delay_pct);\n"
+        append L "    slew_lower_threshold_pct_$d : $ox_conv(slew_lower_pct);\n    slew_upper_threshold_pct_$d : $ox_conv(slew_upper_pct);\n"
     }
     append L "    slew_derate_from_library : 1;\n"
-    append L "    default_max_transition : [f6 [lindex $ox_char(slews) end]];\n"
+    append L "    default_max_transition : [f6 $ox_limit(max_transition_ns)];\n"
+    append L "    default_max_fanout : $ox_limit(max_fanout);\n"
     append L "    default_input_pin_cap : 0;\n    default_output_pin_cap : 0;\n    default_inout_pin_cap : 0;\n"
     append L "    default_fanout_load : 1;\n    default_cell_leakage_power : 0;\n    default_leakage_power_density : 0;\n"
     append L "    lu_table_template (\"$tmpl_t\") \{\n        variable_1 : input_net_transition;\n"
@@ -164,14 +181,14 @@ foreach corner $corners {
             append L "        pin (\"$pin\") \{\n            direction : input;\n"
             append L "            capacitance : [f6 [expr {($cr + $cf) / 2.0}]];\n"
             append L "            rise_capacitance : [f6 $cr];\n            fall_capacitance : [f6 $cf];\n"
-            append L "            max_transition : [f6 [lindex $ox_char(slews) end]];\n"
+            append L "            max_transition : [f6 $ox_limit(max_transition_ns)];\n"
             append L "            related_power_pin : \"PC\";\n            related_ground_pin : \"NC\";\n            related_bias_pin : \"VDD VSS\";\n"
             append L "        \}\n"
         }
         if {[llength $inputs]} {
             append L "        pin (\"Y\") \{\n            direction : output;\n"
             append L "            function : \"[dict get $spec func]\";\n"
-            append L "            max_capacitance : [f6 [lindex $ox_char(loads) end]];\n"
+            append L "            max_capacitance : [f6 $ox_limit(max_capacitance_pf)];\n"
             append L "            related_power_pin : \"PC\";\n            related_ground_pin : \"NC\";\n            related_bias_pin : \"VDD VSS\";\n"
             foreach pin $inputs {
                 if {![dict exists $res $cell $corner pin $pin]} continue
@@ -182,7 +199,7 @@ foreach corner $corners {
                     append L [lib_table "                " $t $tmpl_t [dict get $r $t]]
                 }
                 append L "            \}\n"
-                append L "            internal_power () \{\n                related_pin : \"$pin\";\n"
+                append L "            internal_power () \{\n                related_pin : \"$pin\";\n                related_pg_pin : \"PC\";\n"
                 foreach t {rise_power fall_power} {
                     append L [lib_table "                " $t $tmpl_p [dict get $r $t]]
                 }

@@ -6,15 +6,16 @@
 # oxrail cells: pwr PC, gnd NC, nwell VDD, pwell VSS (extracted R+C netlist build/cells/<cell>.rc.spice);
 # kit cells (for comparison): pwr VPWR, gnd VGND, nwell VPB, pwell VNB.
 #
-# Timing bench (ox_bench_timing): one deck per cell, corner and input pin; every (slew, load) point is an
+# Timing bench (ox_bench_timing): one deck per cell, corner, input pin and slew (the time step is
+# tied to the slew: at most 1/30 of the 0-100 % ramp, and 5 ps); every (slew, load) point is an
 # independent copy of the cell with its own input and supply sources. Supply (pwr) = corner VDD,
 # gnd = 0, bias nwell = VDD, pwell = 0; the other inputs at the first (in vector order) values that make
 # the pin control Y. Input: linear ramp 0 -> VDD at T1, VDD -> 0 at T2; 20-80 % time = slew.
 # Delay 50 % in -> 50 % out; transition 20-80 % of Y; input capacitance = charge the input source gives
-# over an edge / VDD; internal energy = energy from the pwr source over the window of the output edge,
+# during its 0-100 % ramp / VDD (rise_capacitance on the rising ramp, fall_capacitance on the falling one); internal energy = energy from the pwr source over the window of the output edge,
 # less C_load*VDD^2 for a rising output (that part is the load's switching energy).
 # Leakage bench (ox_bench_leak): one deck per cell and corner, one copy per input vector, `.op` with
-# gmin 1e-18; leakage = power delivered by the pwr, gnd, nwell and pwell sources and the input sources.
+# the spec's gmin (tech/signoff.tcl); leakage = power delivered by the pwr, gnd, nwell and pwell sources and the input sources.
 
 source [file join [file dirname [info script]] .. scripts sim.tcl]
 
@@ -25,6 +26,7 @@ set ::ox_char(t1) 1e-9          ;# input rising edge starts (s)
 set ::ox_char(win) 10e-9        ;# window per edge (s): input falls at t1 + win
 set ::ox_char(ref_slew) 0.05    ;# the point used for Verilog delays, reports and input capacitance
 set ::ox_char(ref_load) 0.005
+set ::ox_char(steps_per_ramp) 30 ;# time steps at least per 0-100 % input ramp (convergence: see README)
 
 # Logic function of output Y (Liberty syntax: ! & | ^ and parentheses), from function.txt in
 # the cell's source folder (labs/NN_x or cells/x).
@@ -151,15 +153,18 @@ proc ox_bench_timing {spec corner pin slews loads dir} {
                 if {$dir_ eq "RISE"} { set a $lo; set b $hi } else { set a $hi; set b $lo }
                 append deck ".meas tran t${e}_$k TRIG v(y$k) VAL=$a $dir_=1 TARG v(y$k) VAL=$b $dir_=1\n"
             }
-            append deck ".meas tran q1_$k INTEG i(Vin$k) FROM=[ox_fmt $t1] TO=[ox_fmt $t2]\n"
-            append deck ".meas tran q2_$k INTEG i(Vin$k) FROM=[ox_fmt $t2] TO=[ox_fmt $tend]\n"
+            append deck ".meas tran q1_$k INTEG i(Vin$k) FROM=[ox_fmt $t1] TO=[ox_fmt [expr {$t1 + $ramp}]]\n"
+            append deck ".meas tran q2_$k INTEG i(Vin$k) FROM=[ox_fmt $t2] TO=[ox_fmt [expr {$t2 + $ramp}]]\n"
             append deck ".meas tran p1_$k INTEG i(Vpwr$k) FROM=[ox_fmt $t1] TO=[ox_fmt $t2]\n"
             append deck ".meas tran p2_$k INTEG i(Vpwr$k) FROM=[ox_fmt $t2] TO=[ox_fmt $tend]\n"
             incr j
         }
         incr i
     }
-    append deck ".tran 1p [ox_fmt $tend] 0 5p\n.end\n"
+    # time step tied to the fastest input ramp: at most 1/30 of it (and 5 ps)
+    set ramp0 [expr {[tcl::mathfunc::min {*}$slews] * 1e-9 / 0.6}]
+    set mstep [expr {min(5e-12, $ramp0 / $ox_char(steps_per_ramp))}]
+    append deck ".tran [ox_fmt [expr {$mstep / 5}]] [ox_fmt $tend] 0 [ox_fmt $mstep]\n.end\n"
     return [list $dir timing_${cell}_${pin}_$corner $deck]
 }
 
@@ -210,7 +215,11 @@ proc ox_parse_timing {spec corner pin slews loads log where} {
 # Leakage deck: one copy per input vector. PWR/GND: supply voltages (default VDD / 0);
 # WITH_INPUTS (default 1): count the input sources' power too (their gate leakage is dissipated in
 # the cell). Returns {dir name text}.
-proc ox_bench_leak {spec corner dir {pwr ""} {gnd 0} {with_inputs 1} {tag leak}} {
+# PROBE 1: also echo, per vector, the power of the devices' gate-induced drain/source leakage
+# (BSIM4 igidl, igisl, times the drain/source to body voltage) g<i> and of their channel current
+# (id times vds) c<i>, and of their source/drain junctions to the body (ibd, ibs times the junction
+# voltage) j<i>, summed over the cell's transistors.
+proc ox_bench_leak {spec corner dir {pwr ""} {gnd 0} {with_inputs 1} {tag leak} {probe 0}} {
     set vdd [dict get [ox_corner $corner] vdd]
     if {$pwr eq ""} { set pwr $vdd }
     set cell [dict get $spec cell]
@@ -218,7 +227,7 @@ proc ox_bench_leak {spec corner dir {pwr ""} {gnd 0} {with_inputs 1} {tag leak}}
     set roles [dict get $spec roles]
     set inputs [dict get $spec inputs]
     set n [llength $inputs]
-    set deck [ox_spice_header $corner gmin=1e-18]
+    set deck [ox_spice_header $corner gmin=$::ox_bennett(gmin)]
     append deck ".include [dict get $spec netlist]\n"
     set ctl ".control\nop\n"
     for {set i 0} {$i < (1 << $n)} {incr i} {
@@ -242,6 +251,19 @@ proc ox_bench_leak {spec corner dir {pwr ""} {gnd 0} {with_inputs 1} {tag leak}}
         set terms {}
         foreach {src node} $srcs { lappend terms "v($node)*[string tolower $src]#branch" }
         append ctl "let p$i = -([join $terms { + }])\necho OXV p$i \$&p$i\n"
+        if {$probe} {
+            set g {}; set ch {}; set jn {}
+            foreach d [ox_subckt_devices [dict get $spec netlist] $cell] {
+                lassign $d dn model
+                set at "@m.x$i.[string tolower $dn].m$model"
+                lappend g "abs($at\[igidl\]*($at\[vds\]-$at\[vbs\]))+abs($at\[igisl\]*$at\[vbs\])"
+                lappend ch "abs($at\[id\]*$at\[vds\])"
+                lappend jn "abs($at\[ibd\]*($at\[vbs\]-$at\[vds\]))+abs($at\[ibs\]*$at\[vbs\])"
+            }
+            append ctl "let j$i = [join $jn +]\necho OXV j$i \$&j$i\n"
+            append ctl "let g$i = [join $g +]\necho OXV g$i \$&g$i\n"
+            append ctl "let c$i = [join $ch +]\necho OXV c$i \$&c$i\n"
+        }
     }
     append ctl ".endc\n"
     append deck $ctl ".end\n"
@@ -249,11 +271,11 @@ proc ox_bench_leak {spec corner dir {pwr ""} {gnd 0} {with_inputs 1} {tag leak}}
 }
 
 # Leakage per vector (W), list indexed by vector.
-proc ox_parse_leak {spec log where} {
+proc ox_parse_leak {spec log where {what p}} {
     set v [ox_spice_values $log]
     set r {}
     for {set i 0} {$i < (1 << [llength [dict get $spec inputs]])} {incr i} {
-        lappend r [ox_need $v p$i $where]
+        lappend r [ox_need $v $what$i $where]
     }
     return $r
 }
@@ -263,22 +285,24 @@ proc ox_parse_leak {spec log where} {
 # Cycle: rest at VDD/2, PC/NC ramp out to the rails over T, hold HOLD, ramp back over T, rest HOLD.
 # Two cycles; the energy delivered by PC and NC over the second cycle (rest to rest) is the energy
 # dissipated per cycle (the state it starts and ends in is the same periodic rest state).
+# Every energy bench runs with the spec's gmin (tech/signoff.tcl); VECTORS: the input vectors (default all).
 # Measured: e<v>_<r> (J, from PC and NC), eb<v>_<r> (J, from the VDD bias and the input sources, which
-# also feed the cycle: reverse junction leakage from the n-well into PC) and the residual Y at the end of each cycle y1_<v>_<r>, y2_<v>_<r> (V).
-proc ox_bench_energy {spec corner ramps hold load dir {tag energy} {opts {reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18}} {steps 500}} {
+# feed the cell too) and V(Y) at the end of each cycle ya<v>_<r>, yb<v>_<r> (V).
+proc ox_bench_energy {spec corner ramps hold load dir {tag energy} {opts {reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18}} {steps 500} {vectors {}}} {
     set vdd [dict get [ox_corner $corner] vdd]
-    set half [expr {$vdd / 2.0}]
+    set half [expr {$vdd * $::ox_bennett(rest_v_fraction)}]
     set cell [dict get $spec cell]
     set pins [dict get $spec pins]
     set roles [dict get $spec roles]
     set inputs [dict get $spec inputs]
     set n [llength $inputs]
-    set deck [ox_spice_header $corner {*}$opts]
+    set deck [ox_spice_header $corner gmin=$::ox_bennett(gmin) {*}$opts]
     append deck ".include [dict get $spec netlist]\nVvdd vdd 0 $vdd\nVhi hi 0 $vdd\n"
     set tmin [lindex [lsort -real $ramps] 0]
     set t0 1e-9
     set tend 0
-    for {set i 0} {$i < (1 << $n)} {incr i} {
+    if {![llength $vectors]} { for {set i 0} {$i < (1 << $n)} {incr i} { lappend vectors $i } }
+    foreach i $vectors {
         set r 0
         foreach T $ramps {
             set k ${i}_$r

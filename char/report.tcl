@@ -4,13 +4,16 @@
 #     sky130_fd_sc_hd__inv_1 when the kit has none) on the same benches as char/characterize.tcl:
 #     delay / transition at 0.05 ns slew and 5 fF load, input capacitance, energy per input cycle,
 #     leakage (all at full rails);
-#  2. Bennett mission bench (tt): dissipated energy per clock cycle vs ramp time, and the residual Y;
-#  3. leakage with both clocks parked at VDD/2, beside kit inv_1 and nand2_1 at full rails.
+#  2. Bennett mission bench (tt): dissipated energy per clock cycle vs ramp time (the spec's ramps,
+#     every input vector), the residual Y, and per vector the minimum-energy ramp found by a finer
+#     sweep around the coarse minimum;
+#  3. leakage with both clocks parked at VDD/2, beside kit inv_1 and nand2_1 at full rails, and what
+#     dominates it (gate-induced drain leakage or channel current, from the devices' own currents).
 # Usage: tclsh char/report.tcl [-j N] [OUT.md]
 set here [file dirname [file normalize [info script]]]
 source [file join $here charlib.tcl]
 
-set jobs 2
+set jobs [exec nproc]
 set out [file join $ox_root reports characterisation.md]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
@@ -20,7 +23,8 @@ ox_kit
 set t0 [clock milliseconds]
 set work [file join $ox_root build char report]
 set corners $ox_corner_order
-set ramps {1e-9 1e-8 1e-7 1e-6}
+set ramps [lmap r $ox_bennett(ramps_ns) {expr {$r * 1e-9}}]
+set nfine 12                ;# ramps of the finer sweep around each vector's coarse minimum
 set hold 10e-9
 set eload 5e-15
 set eopts {reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18}
@@ -57,7 +61,8 @@ foreach corner $corners {
             add [ox_bench_timing $s $corner $pin [list $slew] [list $load] [file join $work $corner timing_${name}_$pin]] \
                 [list timing $name $corner $pin]
         }
-        add [ox_bench_leak $s $corner [file join $work $corner leak_$name]] [list leak $name $corner]
+        set probe [string match oxrail__* $name]
+        add [ox_bench_leak $s $corner [file join $work $corner leak_$name] "" 0 1 leak $probe] [list leak $name $corner]
     }
 }
 foreach k {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} {
@@ -68,35 +73,108 @@ foreach k {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} {
 foreach r $rows {
     set cell [lindex $r 0]
     set s [dict get $specs $cell]
-    set ri 0
-    foreach T $ramps {
-        add [ox_bench_energy $s tt [list $T] $hold $eload [file join $work tt energy_${cell}_$ri] energy_$ri $eopts 1000] \
-            [list energy $cell tt $ri]
-        incr ri
-    }
-    set half [expr {[dict get [ox_corner tt] vdd] / 2.0}]
-    add [ox_bench_leak $s tt [file join $work tt parked_$cell] $half $half 1 parked] [list parked $cell tt]
+    set half [expr {[dict get [ox_corner tt] vdd] * $ox_bennett(rest_v_fraction)}]
+    add [ox_bench_leak $s tt [file join $work tt parked_$cell] $half $half 1 parked 1] [list parked $cell tt]
 }
-if {[catch {set logs [ox_spice_parallel $jobs $deckjobs]} e]} { puts stderr "report: $e"; exit 1 }
 
 set R [dict create]
-foreach w $what job $deckjobs log $logs {
-    lassign $w kind name corner x
-    set s [dict get $specs $name]
-    set where [file join [lindex $job 0] [lindex $job 1].sp]
-    switch $kind {
-        timing { dict set R timing $name $corner $x [ox_parse_timing $s $corner $x [list $slew] [list $load] $log $where] }
-        leak   { dict set R leak $name $corner [ox_parse_leak $s $log $where] }
-        parked { dict set R parked $name [ox_parse_leak $s $log $where] }
-        energy {
-            set v [ox_spice_values $log]
-            set n [llength [dict get $s inputs]]
-            for {set i 0} {$i < (1 << $n)} {incr i} {
-                dict set R energy $name $i $x [list [ox_need $v e${i}_0 $where] [ox_need $v eb${i}_0 $where] \
-                    [ox_need $v ya${i}_0 $where] [ox_need $v yb${i}_0 $where]]
+# Run the decks queued with add; file their results in R.
+proc run_and_parse {} {
+    global deckjobs what jobs specs R slew load
+    if {[catch {set logs [ox_spice_parallel $jobs $deckjobs]} e]} { puts stderr "report: $e"; exit 1 }
+    foreach w $what job $deckjobs log $logs {
+        lassign $w kind name corner x
+        set s [dict get $specs $name]
+        set where [file join [lindex $job 0] [lindex $job 1].sp]
+        switch $kind {
+            timing { dict set R timing $name $corner $x [ox_parse_timing $s $corner $x [list $slew] [list $load] $log $where] }
+            leak {
+                dict set R leak $name $corner [ox_parse_leak $s $log $where]
+                if {[string match oxrail__* $name]} {
+                    dict set R leakg $name $corner [ox_parse_leak $s $log $where g]
+                    dict set R leakc $name $corner [ox_parse_leak $s $log $where c]
+                    dict set R leakj $name $corner [ox_parse_leak $s $log $where j]
+                }
+            }
+            parked {
+                foreach q {p g c j} k {parked parkedg parkedc parkedj} { dict set R $k $name [ox_parse_leak $s $log $where $q] }
+            }
+            energy - fine {
+                # x: {vector ramp(s)} pairs of the deck, in deck order (ramp index within a vector)
+                set v [ox_spice_values $log]
+                set ri -1; set last ""
+                foreach {i T} $x {
+                    if {$i ne $last} { set ri 0; set last $i } else { incr ri }
+                    set k ${i}_$ri
+                    dict set R $kind $name $i $T [list [ox_need $v e$k $where] [ox_need $v eb$k $where] \
+                        [ox_need $v ya$k $where] [ox_need $v yb$k $where]]
+                }
             }
         }
     }
+    set deckjobs {}; set what {}
+}
+# Energy decks: one per coarse ramp (every vector).
+foreach r $rows {
+    set cell [lindex $r 0]
+    set s [dict get $specs $cell]
+    set n [llength [dict get $s inputs]]
+    set ri 0
+    foreach T $ramps {
+        set x {}
+        for {set i 0} {$i < (1 << $n)} {incr i} { lappend x $i $T }
+        add [ox_bench_energy $s tt [list $T] $hold $eload [file join $work tt energy_${cell}_$ri] energy_$ri $eopts 1000] \
+            [list energy $cell tt $x]
+        incr ri
+    }
+}
+run_and_parse
+
+# Dissipated energy (J) of a result {e eb ya yb}.
+proc etot {r} { return [expr {[lindex $r 0] + [lindex $r 1]}] }
+
+# The finer sweep, per cell and vector, up to maxrounds rounds: while the lowest energy so far is
+# at the longest (or shortest) ramp sampled, nfine ramps evenly spaced in log over the decade past
+# it; once it is bracketed, one round of nfine ramps between the sampled ramps either side of it.
+set maxrounds 5
+set refined [dict create]
+proc sampled {cell i} {
+    set pts {}
+    foreach kind {energy fine} {
+        if {[dict exists $::R $kind $cell $i]} {
+            dict for {T e} [dict get $::R $kind $cell $i] { lappend pts [list $T [etot $e]] }
+        }
+    }
+    return [lsort -real -index 0 $pts]
+}
+for {set round 0} {$round < $maxrounds} {incr round} {
+    foreach r $rows {
+        set cell [lindex $r 0]
+        set s [dict get $specs $cell]
+        foreach i [dict keys [dict get $R energy $cell]] {
+            set pts [sampled $cell $i]
+            set best [lindex [lsort -real -index 1 $pts] 0 0]
+            set k [lsearch -exact -index 0 -real $pts $best]
+            if {$k == [llength $pts] - 1} {
+                set lo $best; set hi [expr {$best * 10.0}]
+            } elseif {$k == 0} {
+                set lo [expr {$best / 10.0}]; set hi $best
+            } elseif {![dict exists $refined $cell $i]} {
+                set lo [lindex $pts $k-1 0]; set hi [lindex $pts $k+1 0]
+                dict set refined $cell $i 1
+            } else continue
+            set fine {}
+            for {set j 1} {$j <= $nfine} {incr j} {
+                lappend fine [expr {$lo * pow($hi / $lo, double($j) / ($nfine + 1))}]
+            }
+            set x {}
+            foreach T $fine { lappend x $i $T }
+            add [ox_bench_energy $s tt $fine $hold $eload [file join $work tt fine${round}_${cell}_$i] fine $eopts 1000 [list $i]] \
+                [list fine $cell tt $x]
+        }
+    }
+    if {![llength $deckjobs]} break
+    run_and_parse
 }
 
 # Cell area (um2) from its LEF SIZE: oxrail cells from the regenerated views, kit cells from the kit.
@@ -150,16 +228,23 @@ foreach corner $corners {
     append M "\n"
 }
 
+set c [ox_corner tt]
+set vdd [dict get $c vdd]
+set half [expr {$vdd * $ox_bennett(rest_v_fraction)}]
+set through [expr {$ox_bennett(falls_through_ns) * 1e-9}]
 append M "## Bennett clocking: dissipated energy per cycle vs ramp time (tt, extracted)\n\n"
-append M "Inputs held at full levels, [expr {$eload * 1e15}] fF on Y. One cycle: PC and NC rest at 0.9 V, ramp out to 1.8 V / 0 V\n"
-append M "over the ramp time, hold [expr {$hold * 1e9}] ns, ramp back, rest [expr {$hold * 1e9}] ns. Two cycles simulated; the energy\n"
-append M "is that delivered over the second cycle (rest to rest, so stored energy cancels and what remains is dissipated)\n"
-append M "by all sources: PC and NC, plus the VDD bias and input sources (reverse junction leakage from the n-well\n"
-append M "flows into PC, so PC + NC alone can come out negative at slow ramps; both are shown).\n"
-append M "Residual: V(Y) at the end of the second cycle's rest (clocks back at 0.9 V); it is measured, not judged.\n\n"
+append M "Inputs held at full levels, [expr {$eload * 1e15}] fF on Y. One cycle: PC and NC rest at $half V, ramp out to $vdd V / 0 V\n"
+append M "over the ramp time, hold [expr {$hold * 1e9}] ns, ramp back, rest [expr {$hold * 1e9}] ns. Two cycles simulated, gmin $ox_bennett(gmin);\n"
+append M "the energy is that delivered over the second cycle (rest to rest, so stored energy cancels and what remains is\n"
+append M "dissipated) by all sources: PC and NC, plus the VDD bias and the input sources, which feed the cell too (both shown).\n"
+append M "Residual: V(Y) at the end of the second cycle's rest (clocks back at $half V); it is measured, not judged.\n"
+append M "Gate: the dissipated energy falls at every step up to $ox_bennett(falls_through_ns) ns (tech/signoff.tcl); past it, leakage over the\n"
+append M "longer cycle may win, and the minimum-energy ramp below says where.\n\n"
 set rh {}; foreach T $ramps { lappend rh "[format %g [expr {$T * 1e9}]] ns" }
 append M "| cell | vector | quantity | [join $rh { | }] |\n|---|---|---|[string repeat ---| [llength $ramps]]\n"
 set verdicts {}
+set minima {}
+set rns [lmap T $ramps {expr {$T * 1e9}}]
 foreach r $rows {
     set cell [lindex $r 0]
     set s [dict get $specs $cell]
@@ -167,38 +252,56 @@ foreach r $rows {
     set tot_by_ramp [lrepeat [llength $ramps] {}]
     for {set i 0} {$i < (1 << $n)} {incr i} {
         set tot {}; set pcnc {}; set res {}
-        for {set ri 0} {$ri < [llength $ramps]} {incr ri} {
-            lassign [dict get $R energy $cell $i $ri] e eb ya yb
-            lappend tot [expr {($e + $eb) * 1e15}]
-            lappend pcnc [expr {$e * 1e15}]
-            lappend res $yb
-            lset tot_by_ramp $ri [concat [lindex $tot_by_ramp $ri] [expr {($e + $eb) * 1e15}]]
+        set ri 0
+        foreach T $ramps {
+            set e [dict get $R energy $cell $i $T]
+            lappend tot [expr {[etot $e] * 1e15}]
+            lappend pcnc [expr {[lindex $e 0] * 1e15}]
+            lappend res [lindex $e 3]
+            lset tot_by_ramp $ri [concat [lindex $tot_by_ramp $ri] [expr {[etot $e] * 1e15}]]
+            incr ri
         }
         set vn [vecname $s $i]
         append M "| $cell | $vn | dissipated fJ | [join [lmap x $tot {format %.4g $x}] { | }] |\n"
         append M "| $cell | $vn | of it PC + NC fJ | [join [lmap x $pcnc {format %.4g $x}] { | }] |\n"
         append M "| $cell | $vn | residual V(Y) V | [join [lmap x $res {format %.3f $x}] { | }] |\n"
-        set falls 1
-        for {set ri 1} {$ri < [llength $tot]} {incr ri} { if {[lindex $tot $ri] >= [lindex $tot $ri-1]} { set falls 0 } }
-        lappend verdicts "$cell $vn: dissipated energy [expr {$falls ? "falls at every step" : "does NOT fall at every step"}]"
+        set bad [ox_energy_falls $rns $tot $ox_bennett(falls_through_ns)]
+        lappend verdicts "$cell $vn: [expr {[llength $bad] ? [join $bad {; }] : "falls at every step up to $ox_bennett(falls_through_ns) ns"}]"
+        # minimum over the coarse and the finer sweep; bracketed when sampled on both sides
+        set pts [sampled $cell $i]
+        lassign [lindex [lsort -real -index 1 $pts] 0] tmin emin
+        set k [lsearch -exact -index 0 -real $pts $tmin]
+        set lo none; set hi none
+        if {$k > 0} { set lo [format %.4g [expr {[lindex $pts $k-1 0] * 1e9}]] }
+        if {$k < [llength $pts] - 1} { set hi [format %.4g [expr {[lindex $pts $k+1 0] * 1e9}]] }
+        lappend minima [list $cell $vn $tmin $emin $lo $hi]
     }
     set means [lmap l $tot_by_ramp {mean $l}]
     append M "| $cell | mean | dissipated fJ | [join [lmap x $means {format %.4g $x}] { | }] |\n"
-    set falls 1
-    for {set ri 1} {$ri < [llength $means]} {incr ri} { if {[lindex $means $ri] >= [lindex $means $ri-1]} { set falls 0 } }
-    lappend verdicts "$cell mean over vectors: [expr {$falls ? "falls at every step" : "does NOT fall at every step"}]"
+    set bad [ox_energy_falls $rns $means $ox_bennett(falls_through_ns)]
+    lappend verdicts "$cell mean over vectors: [expr {[llength $bad] ? [join $bad {; }] : "falls at every step up to $ox_bennett(falls_through_ns) ns"}]"
 }
 append M "\n"
 foreach v $verdicts { append M "- $v\n" }
+append M "\n### Minimum-energy ramp per vector\n\n"
+append M "The coarse sweep refined in up to $maxrounds rounds of $nfine ramps evenly spaced in log: over the decade past the lowest\n"
+append M "energy while it is at the longest (or shortest) ramp sampled, then once between the sampled ramps either side of it.\n"
+append M "The ramp of the lowest energy found, with its sampled neighbours (\"none\": not bracketed on that side).\n\n"
+append M "| cell | vector | minimum-energy ramp ns | energy fJ | neighbours sampled ns |\n|---|---|---|---|---|\n"
+foreach m $minima {
+    lassign $m cell vn tmin emin lo hi
+    append M [format "| %s | %s | %.4g | %.4g | %s, %s |\n" $cell $vn [expr {$tmin * 1e9}] [expr {$emin * 1e15}] $lo $hi]
+}
+
 append M "\n## Leakage with both clocks parked at VDD/2 (tt)\n\n"
-append M "oxrail cells: PC = NC = 0.9 V, VDD = 1.8 V, VSS = 0, inputs at full levels; kit cells at full rails.\n"
-append M "Power delivered by every source (clocks or supplies, bias, inputs), `.op` with gmin 1e-18, per input vector.\n\n"
+append M "oxrail cells: PC = NC = $half V, VDD = $vdd V, VSS = 0, inputs at full levels; kit cells at full rails.\n"
+append M "Power delivered by every source (clocks or supplies, bias, inputs), `.op` with gmin $ox_bennett(gmin), per input vector.\n\n"
 append M "| cell | supplies | vector | leakage pW |\n|---|---|---|---|\n"
 foreach r $rows {
     set cell [lindex $r 0]
     set s [dict get $specs $cell]
     set i 0
-    foreach p [dict get $R parked $cell] { append M [format "| %s | PC = NC = 0.9 V | %s | %.4g |\n" $cell [vecname $s $i] [expr {$p * 1e12}]]; incr i }
+    foreach p [dict get $R parked $cell] { append M [format "| %s | PC = NC = %s V | %s | %.4g |\n" $cell $half [vecname $s $i] [expr {$p * 1e12}]]; incr i }
     set i 0
     foreach p [dict get $R leak $cell tt] { append M [format "| %s | full rails | %s | %.4g |\n" $cell [vecname $s $i] [expr {$p * 1e12}]]; incr i }
 }
@@ -207,6 +310,30 @@ foreach k {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} {
     set i 0
     foreach p [dict get $R leak $k tt] { append M [format "| %s | full rails | %s | %.4g |\n" $k [vecname $s $i] [expr {$p * 1e12}]]; incr i }
 }
+append M "\n### What leaks (oxrail cells, tt)\n\n"
+append M "From the transistors' own currents at the same operating points: the power of gate-induced drain and source\n"
+append M "leakage (BSIM4 igidl and igisl times the drain or source to body voltage), of the channel current (id times vds)\n"
+append M "and of the source/drain junctions to the body (ibd and ibs times their voltage), summed over the cell's transistors.\n"
+append M "The largest names what dominates. The extracted netlist has no n-well to substrate diode: that junction's leakage is\n"
+append M "a cost of the bias supplies, not counted here.\n\n"
+append M "| cell | supplies | vector | leakage pW | GIDL/GISL pW | channel pW | junction pW | dominates |\n|---|---|---|---|---|---|---|---|\n"
+foreach r $rows {
+    set cell [lindex $r 0]
+    set s [dict get $specs $cell]
+    foreach sup [list "PC = NC = $half V" "full rails"] p [list parked leak] g [list parkedg leakg] ch [list parkedc leakc] jn [list parkedj leakj] {
+        set P [expr {$p eq "parked" ? [dict get $R $p $cell] : [dict get $R $p $cell tt]}]
+        set G [expr {$p eq "parked" ? [dict get $R $g $cell] : [dict get $R $g $cell tt]}]
+        set C [expr {$p eq "parked" ? [dict get $R $ch $cell] : [dict get $R $ch $cell tt]}]
+        set J [expr {$p eq "parked" ? [dict get $R $jn $cell] : [dict get $R $jn $cell tt]}]
+        set i 0
+        foreach pp $P gg $G cc $C jj $J {
+            set dom [lindex [lsort -real -index 1 -decreasing [list [list GIDL $gg] [list channel $cc] [list junction $jj]]] 0 0]
+            append M [format "| %s | %s | %s | %.4g | %.4g | %.4g | %.4g | %s |\n" $cell $sup [vecname $s $i] \
+                [expr {$pp * 1e12}] [expr {$gg * 1e12}] [expr {$cc * 1e12}] [expr {$jj * 1e12}] $dom]
+            incr i
+        }
+    }
+}
 file mkdir [file dirname $out]
 ox_write $out $M
-puts [format "wrote %s (%d ngspice runs, -j %d, %.1f s)" $out [llength $deckjobs] $jobs [expr {([clock milliseconds] - $t0) / 1000.0}]]
+puts [format "wrote %s (-j %d, %.1f s)" $out $jobs [expr {([clock milliseconds] - $t0) / 1000.0}]]

@@ -312,3 +312,22 @@ proc ox_chk_sim {cell rc corner dir} {
     if {!$ok} { error $msg }
     return $msg
 }
+
+# Bennett energy sweep gate: the energy per cycle must fall at every step of the sweep up to
+# ramp THROUGH (same unit as RAMPS). Returns the failures (empty when it holds).
+proc ox_energy_falls {ramps energies through} {
+    if {[llength $ramps] != [llength $energies] || [llength $ramps] < 2} {
+        error "energy sweep: [llength $ramps] ramps, [llength $energies] energies"
+    }
+    set bad {}
+    for {set i 1} {$i < [llength $ramps]} {incr i} {
+        set r [lindex $ramps $i]
+        if {$r > $through} break
+        set a [lindex $energies $i-1]; set b [lindex $energies $i]
+        if {!($b < $a)} {
+            lappend bad [format "energy does not fall from %g to %g (%.4g -> %.4g, %+.2f %%)" \
+                [lindex $ramps $i-1] $r $a $b [expr {100.0 * ($b - $a) / abs($a)}]]
+        }
+    }
+    return $bad
+}

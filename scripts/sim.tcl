@@ -64,6 +64,23 @@ proc ox_subckt_pins {file cell {need {PC NC VDD VSS}}} {
     return $pins
 }
 
+# Transistors of subcircuit CELL in FILE: list of {name model} (X lines naming a sky130_fd_pr device).
+proc ox_subckt_devices {file cell} {
+    ox_subckt_pins $file $cell {}
+    set text [regsub -all {\n\+} [string map {"\r" ""} [ox_read $file]] " "]
+    set in 0; set devs {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\.ends} $line]} break
+        if {$in && [regexp -nocase {^(x\S+)\s} $line - name]} {
+            foreach tok [lrange $line 1 end] {
+                if {[string match sky130_fd_pr__* $tok]} { lappend devs [list $name $tok]; break }
+            }
+        }
+    }
+    return $devs
+}
+
 proc ox_cell_inputs {pins} {
     set in {}
     foreach p $pins { if {$p ni {Y PC NC VDD VSS}} { lappend in $p } }
