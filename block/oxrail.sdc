@@ -1,0 +1,22 @@
+# oxrail_chain: full-rail timing constraints of the routed block, written by hand.
+# Read by block/block_lib.tcl (ox_blk_sta) in OpenSTA with the corner's Liberty and SPEF;
+# tests/stage_spec.tcl compares every value with ../shared/spec/signoff.tcl.
+# Units are the Liberty's: ns and pF.
+
+# The chain has only the ports in and out: the clock is virtual (no source pin), and it
+# times the path in -> out from an external launch to an external capture.
+create_clock -name clk -period 10.0
+
+set_input_delay 0.5 -clock clk [all_inputs]
+set_output_delay 0.5 -clock clk [all_outputs]
+set_input_transition 0.05 [all_inputs]
+set_load 0.005 [all_outputs]
+
+# On-chip variation: early paths 5 % faster, late paths 5 % slower, in every corner.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Design rules on every pin and net of the block.
+set_max_transition 1.5 [current_design]
+set_max_capacitance 0.05 [current_design]
+set_max_fanout 8 [current_design]
