@@ -273,6 +273,9 @@ proc ox_blk_sta {out corner {sdc ""} {dir ""}} {
 
 # Why the timing in R (an ox_blk_sta result) fails: sta problems, a negative setup or hold slack,
 # a max_transition, max_capacitance or max_fanout violation. Empty when it passes.
+# A limit fails on its worst slack below 0, not only on sta's violator count: OpenSTA's count
+# (and report_check_types -violators) compares in SI units with a 1e-15 tolerance, so a
+# capacitance over its limit by less than 1 fF is not counted (measured: 0.1 fF over, count 0).
 proc ox_blk_sta_problems {r} {
     set out [dict get $r problems]
     set c [dict get $r corner]
@@ -280,12 +283,12 @@ proc ox_blk_sta_problems {r} {
         set v [dict get $r $k]
         if {$v ne "" && $v < 0} { lappend out [format "%s: %s %.4f ns < 0" $c $what $v] }
     }
-    foreach {k what unit} {slew max_transition ns cap max_capacitance pF fanout max_fanout ""} {
+    foreach {k what unit} {slew max_transition " ns" cap max_capacitance " pF" fanout max_fanout ""} {
         set n [dict get $r ${k}_count]
         set sl [dict get $r ${k}_slack]
         if {($n ne "" && $n > 0) || ($sl ne "" && $sl < 0)} {
-            lappend out [format "%s: %s violated on %s pins, worst %s %.6g%s against limit %.6g%s" \
-                $c $what $n [dict get $r ${k}_pin] [dict get $r ${k}_value] $unit [dict get $r ${k}_limit] $unit]
+            lappend out [format "%s: %s violated: worst %s %.6g%s against limit %.6g%s (slack %.3g; sta counts %s violating pins)" \
+                $c $what [dict get $r ${k}_pin] [dict get $r ${k}_value] $unit [dict get $r ${k}_limit] $unit $sl $n]
         }
     }
     return $out

@@ -102,7 +102,7 @@ foreach c $ox_corner_order {
         lappend lims [format "%.4f / %.4g %s (%s)" [dict get $r ${k}_value] [dict get $r ${k}_limit] $unit [dict get $r ${k}_pin]]
     }
     lappend lims [format "%g / %g (%s)" [dict get $r fanout_value] [dict get $r fanout_limit] [dict get $r fanout_pin]]
-    set viol [expr {[dict get $r slew_count] + [dict get $r cap_count] + [dict get $r fanout_count]}]
+    set viol [llength [lsearch -all [ox_blk_sta_problems $r] "*violated*"]]
     append rows2 "| $c | [join $lims { | }] | $viol |\n"
 }
 append md "\n## Timing per corner\n\n"
@@ -114,7 +114,7 @@ append md "| corner | Liberty | rc corner (rules) | nets | net C total (fF) | se
 append md "|---|---|---|---|---|---|---|---|\n"
 append md $rows1
 append md "\nWorst pin of each design-rule check (measured / limit, with the pin):\n\n"
-append md "| corner | max_transition | max_capacitance | max_fanout | violations |\n|---|---|---|---|---|\n"
+append md "| corner | max_transition | max_capacitance | max_fanout | limits violated |\n|---|---|---|---|---|\n"
 append md $rows2
 if {[llength $sta_problems]} {
     append md "\nTiming does not hold: [join $sta_problems {; }]\n"

@@ -1,67 +1,174 @@
-# Stage sta: OpenSTA reads both regenerated Liberty files (build/views) as corners tt and ss with no
-# error or warning, links block/oxrail_chain.v (module oxrail_chain), constrains it with a clock and
-# input/output delays, and report_checks gives an in -> out path at each corner.
-# Control: the same checker must fail on a Liberty file that lacks the chain's cell.
-
+# Stage sta: OpenSTA reads the regenerated Liberty file of every corner of tech/signoff.tcl
+# (build/views) with no error or warning and links block/oxrail_chain.v with them. Then the routed
+# block that stage block left in build/tests/block is timed at each corner with its Liberty, the
+# OpenRCX SPEF of its rc corner and block/oxrail.sdc: setup and hold slack >= 0, no max_transition,
+# max_capacitance or max_fanout violation (block/block_lib.tcl: ox_blk_sta, ox_blk_sta_problems).
+# Control: the Liberty reader fails on a Liberty file that lacks the chain's cell.
+# Gate cases, with the same checker on copies of block/oxrail.sdc with one value moved (build/tests/sta):
+# the setup slack (clock period) and the hold slack (min output delay) set to just below zero fail
+# and just above pass; a max_transition, max_capacitance and max_fanout limit just below the
+# measured worst value fails and just above passes.
+source [file join $ox_root block block_lib.tcl]
 set sta_dir [ox_scratch sta]
+set sta_blk [file join $ox_root build tests block]
 
-# Run sta on LIBS {corner file ...}; return {problems report}. Problems: any Error/Warning line,
-# a missing path or slack per corner.
-proc ox_sta_run {dir tag libs verilog top} {
-    set corners [dict keys $libs]
-    set s "define_corners [join $corners { }]\n"
+# How far past each limit the gate cases go.
+set sta_step_ns     0.001   ;# slack and transition (ns)
+set sta_step_pf     0.0001  ;# capacitance (pF)
+set sta_step_fanout 0.001   ;# fanout
+
+# Read the Liberty files LIBS {corner file ...} into sta as corners and link the chain netlist.
+# Returns the problems: missing files, any Error/Warning line, sta stopping early.
+proc ox_sta_read {dir tag libs} {
+    set probs {}
+    set s "define_corners [dict keys $libs]\n"
     dict for {c f} $libs {
-        if {![file exists $f]} { return [list "$f is missing" ""] }
-        append s "read_liberty -corner $c [file normalize $f]\n"
+        if {![file exists $f]} { lappend probs "$f is missing"; continue }
+        append s "read_liberty -corner $c [list [file normalize $f]]\n"
     }
-    append s "read_verilog [file normalize $verilog]\nlink_design $top\n"
-    append s "create_clock -name clk -period 10\n"
-    append s "set_input_delay 0 -clock clk \[all_inputs\]\nset_output_delay 0 -clock clk \[all_outputs\]\n"
-    append s "set_input_transition 0.05 \[all_inputs\]\nset_load 0.005 \[all_outputs\]\n"
-    foreach c $corners { append s "puts \"OXCORNER $c\"\nreport_checks -corner $c -path_delay max -digits 3\n" }
-    append s "exit\n"
+    if {[llength $probs]} { return $probs }
+    append s "read_verilog [list [file join $::ox_root block oxrail_chain.v]]\n"
+    append s "link_design $::ox_blk(top)\nputs OXEND\n"
     set tcl [file join $dir $tag.tcl]
-    ox_write $tcl $s
     set log [file join $dir $tag.log]
+    ox_write $tcl $s
     catch {exec sta -no_init -exit $tcl >& $log < /dev/null}
     set out [ox_read $log]
-    set probs {}
     foreach l [split $out \n] {
         if {[regexp {^(Error|Warning)} $l]} { lappend probs $l }
     }
-    set parts [lrange [split [string map [list "OXCORNER " \x01] $out] \x01] 1 end]
-    if {[llength $parts] != [llength $corners]} { lappend probs "sta stopped before reporting every corner (see $log)" }
-    foreach p $parts {
-        set c [lindex [split $p \n] 0]
-        if {![regexp {Startpoint: (\S+)} $p - sp] || ![regexp {Endpoint: (\S+)} $p - ep]
-            || ![regexp {([-0-9.]+)\s+data arrival time} $p - arr] || ![regexp {([-0-9.]+)\s+slack} $p - sl]} {
-            lappend probs "corner $c: report_checks gave no path (see $log)"
-        } else {
-            lappend rep "$c: $sp -> $ep arrival $arr ns slack $sl ns"
-        }
-    }
-    return [list $probs [expr {[info exists rep] ? [join $rep {; }] : ""}]]
+    if {![regexp -line {^OXEND$} $out]} { lappend probs "sta stopped before linking (see $log)" }
+    return $probs
 }
 
-set sta_libs [dict create \
-    tt [file join $ox_root build views oxrail__tt_025C_1v80.lib] \
-    ss [file join $ox_root build views oxrail__ss_100C_1v60.lib]]
+set sta_libs [dict create]
+foreach c $ox_corner_order { dict set sta_libs $c [ox_blk_corner_lib $c] }
 
-ox_test "sta oxrail_chain tt+ss" {
-    lassign [ox_sta_run $sta_dir chain $sta_libs [file join $ox_root block oxrail_chain.v] oxrail_chain] probs rep
-    if {[llength $probs]} { ox_fail [join $probs { | }] }
-    set rep
+ox_test "sta reads the [join $ox_corner_order {, }] Liberty files without error or warning" {
+    set sta_probs [ox_sta_read $sta_dir libs $sta_libs]
+    if {[llength $sta_probs]} { ox_fail [join $sta_probs { | }] }
+    string cat "[join [lmap {c f} $sta_libs {file tail $f}] {, }] read, oxrail_chain linked"
 }
 
 ox_test "sta control: a Liberty file without the cell fails" {
-    set f [dict get $sta_libs tt]
-    ox_expect {[file exists $f]} "$f is missing"
-    set t [ox_read $f]
-    set n [regsub -all {cell \("oxrail__inv_1"\)} $t {cell ("oxrail__inv_1_gone")} t]
-    ox_expect {$n == 1} "$f: no cell oxrail__inv_1 to rename"
-    ox_write [file join $sta_dir broken.lib] $t
-    lassign [ox_sta_run $sta_dir broken [dict create tt [file join $sta_dir broken.lib]] \
-        [file join $ox_root block oxrail_chain.v] oxrail_chain] probs rep
-    ox_expect {[llength $probs] > 0} "sta checker passed a library without oxrail__inv_1: $rep"
-    lindex $probs 0
+    set sta_lib [dict get $sta_libs tt]
+    ox_expect {[file exists $sta_lib]} "$sta_lib is missing"
+    set sta_text [ox_read $sta_lib]
+    set sta_n [regsub -all {cell \("oxrail__inv_1"\)} $sta_text {cell ("oxrail__inv_1_gone")} sta_text]
+    ox_expect {$sta_n == 1} "$sta_lib: no cell oxrail__inv_1 to rename"
+    ox_write [file join $sta_dir broken.lib] $sta_text
+    set sta_probs [ox_sta_read $sta_dir broken [dict create tt [file join $sta_dir broken.lib]]]
+    ox_expect {[llength $sta_probs] > 0} "the Liberty reader passed a library without oxrail__inv_1"
+    lindex $sta_probs 0
+}
+
+# ---- the routed block per corner ------------------------------------------------------
+proc ox_sta_detail {r} {
+    format "setup %.4f ns, hold %.4f ns (%s); transition %.4f/%.4g ns, cap %.4f/%.4g pF, fanout %g/%g" \
+        [dict get $r setup_slack] [dict get $r hold_slack] [dict get $r setup_path] \
+        [dict get $r slew_value] [dict get $r slew_limit] [dict get $r cap_value] [dict get $r cap_limit] \
+        [dict get $r fanout_value] [dict get $r fanout_limit]
+}
+
+set sta_res [dict create]
+foreach sta_c $ox_corner_order {
+    ox_test "sta $sta_c+[dict get $ox_corners($sta_c) rc]: routed oxrail_chain with its SPEF and block/oxrail.sdc, slacks >= 0, no limit violated" {
+        ox_expect {[file exists [ox_blk_file $sta_blk .sta.v]]} \
+            "[ox_blk_file $sta_blk .sta.v] is missing: stage block routes and extracts the block first"
+        set sta_r [ox_blk_sta $sta_blk $sta_c [ox_blk_sdc] $sta_dir]
+        dict set sta_res $sta_c $sta_r
+        set sta_probs [ox_blk_sta_problems $sta_r]
+        if {[llength $sta_probs]} { ox_fail "[join $sta_probs { | }] (see [dict get $sta_r log])" }
+        ox_sta_detail $sta_r
+    }
+}
+
+# ---- gate cases on the first corner ----------------------------------------------------
+set sta_gate_corner [lindex $ox_corner_order 0]
+
+# Copy of block/oxrail.sdc named NAME in the stage folder, with regsub EXP -> SUB applied to
+# exactly one line (when EXP is not "") and the line EXTRA appended.
+proc ox_sta_sdc_copy {name exp sub extra} {
+    set src [ox_blk_sdc]
+    set t [ox_read $src]
+    if {$exp ne ""} {
+        if {[regsub -line $exp $t $sub t] != 1} { error "$src: no single line matching '$exp'" }
+    }
+    append t "\n# gate case, added by tests/stage_sta.tcl\n$extra\n"
+    set f [file join $::sta_dir $name.sdc]
+    ox_write $f $t
+    return $f
+}
+
+# One gate pair on the gate corner: SDC copy BELOW (just past the limit) must fail with only
+# KIND problems, ABOVE (just inside) must pass. Returns {result-below result-above detail}.
+proc ox_sta_gate_pair {kind below above} {
+    global sta_blk sta_dir sta_gate_corner
+    set rb [ox_blk_sta $sta_blk $sta_gate_corner $below $sta_dir]
+    set pb [ox_blk_sta_problems $rb]
+    set ra [ox_blk_sta $sta_blk $sta_gate_corner $above $sta_dir]
+    set pa [ox_blk_sta_problems $ra]
+    if {![llength $pb]} { ox_fail "the timing check passed [file tail $below]: [ox_sta_detail $rb]" }
+    set other [lsearch -all -inline -not -glob $pb "*$kind*"]
+    if {[llength $other]} { ox_fail "[file tail $below] failed for another reason than $kind: [join $other { | }]" }
+    if {[llength $pa]} { ox_fail "the timing check failed [file tail $above]: [join $pa { | }]" }
+    return [list $rb $ra "[file tail $below]: [lindex $pb 0]; [file tail $above] passes"]
+}
+
+# The number captured by EXP in block/oxrail.sdc (WHAT names it in the error).
+proc ox_sta_sdc_value {exp what} {
+    set f [ox_blk_sdc]
+    if {![regexp -line $exp [ox_read $f] - v] || ![string is double -strict $v]} { error "$f: no $what" }
+    return $v
+}
+
+ox_test "sta gate: setup slack -$sta_step_ns ns fails, +$sta_step_ns ns passes (clock period moved)" {
+    ox_expect {[dict exists $sta_res $sta_gate_corner]} "no timing of corner $sta_gate_corner to move"
+    set sta_period [ox_sta_sdc_value {^create_clock.*-period\s+(\S+)} "create_clock -period"]
+    set sta_slack [dict get $sta_res $sta_gate_corner setup_slack]
+    set sta_files {}
+    foreach {sta_name sta_d} [list setup_below [expr {-$sta_step_ns}] setup_above $sta_step_ns] {
+        set sta_v [format %.6f [expr {$sta_period - $sta_slack + $sta_d}]]
+        lappend sta_files [ox_sta_sdc_copy $sta_name {(^create_clock.*-period\s+)\S+} "\\1$sta_v" ""]
+    }
+    lassign [ox_sta_gate_pair "setup (max) slack" {*}$sta_files] sta_rb sta_ra sta_detail
+    foreach sta_x [list $sta_rb $sta_ra] sta_want [list -$sta_step_ns $sta_step_ns] {
+        ox_expect {abs([dict get $sta_x setup_slack] - $sta_want) < 1e-4} \
+            "the moved period gave setup slack [dict get $sta_x setup_slack] ns, not $sta_want ns"
+    }
+    set sta_detail
+}
+
+ox_test "sta gate: hold slack -$sta_step_ns ns fails, +$sta_step_ns ns passes (min output delay moved)" {
+    ox_expect {[dict exists $sta_res $sta_gate_corner]} "no timing of corner $sta_gate_corner to move"
+    set sta_od [ox_sta_sdc_value {^set_output_delay\s+(\S+)} "set_output_delay"]
+    set sta_slack [dict get $sta_res $sta_gate_corner hold_slack]
+    set sta_files {}
+    foreach {sta_name sta_d} [list hold_below [expr {-$sta_step_ns}] hold_above $sta_step_ns] {
+        set sta_v [format %.6f [expr {$sta_od - $sta_slack + $sta_d}]]
+        lappend sta_files [ox_sta_sdc_copy $sta_name "" "" "set_output_delay -min $sta_v -clock clk \[all_outputs\]"]
+    }
+    lassign [ox_sta_gate_pair "hold (min) slack" {*}$sta_files] sta_rb sta_ra sta_detail
+    foreach sta_x [list $sta_rb $sta_ra] sta_want [list -$sta_step_ns $sta_step_ns] {
+        ox_expect {abs([dict get $sta_x hold_slack] - $sta_want) < 1e-4} \
+            "the moved output delay gave hold slack [dict get $sta_x hold_slack] ns, not $sta_want ns"
+    }
+    set sta_detail
+}
+
+foreach {sta_k sta_cmd sta_step sta_unit} [list slew max_transition $sta_step_ns " ns" \
+        cap max_capacitance $sta_step_pf " pF" fanout max_fanout $sta_step_fanout ""] {
+    ox_test "sta gate: $sta_cmd $sta_step below the worst value fails, $sta_step above passes" {
+        ox_expect {[dict exists $sta_res $sta_gate_corner]} "no timing of corner $sta_gate_corner to compare"
+        set sta_worst [dict get $sta_res $sta_gate_corner ${sta_k}_value]
+        set sta_files {}
+        foreach {sta_name sta_d} [list ${sta_k}_below [expr {-$sta_step}] ${sta_k}_above $sta_step] {
+            set sta_v [format %.6g [expr {$sta_worst + $sta_d}]]
+            lappend sta_files [ox_sta_sdc_copy $sta_name "" "" "set_$sta_cmd $sta_v \[current_design\]"]
+        }
+        lassign [ox_sta_gate_pair "$sta_cmd violated" {*}$sta_files] sta_rb sta_ra sta_detail
+        ox_expect {[dict get $sta_ra ${sta_k}_limit] < [dict get $sta_res $sta_gate_corner ${sta_k}_limit]} \
+            "[file tail [lindex $sta_files 1]]: sta kept the limit [dict get $sta_ra ${sta_k}_limit], not the SDC's"
+        string cat [format "worst %.6g%s; " $sta_worst $sta_unit] $sta_detail
+    }
 }

@@ -34,7 +34,7 @@ slack >= 0 and no limit violated.
 
 Worst pin of each design-rule check (measured / limit, with the pin):
 
-| corner | max_transition | max_capacitance | max_fanout | violations |
+| corner | max_transition | max_capacitance | max_fanout | limits violated |
 |---|---|---|---|---|
 | tt | 0.0868 / 1.5 ns (out) | 0.0060 / 0.05 pF (u23/Y) | 1 / 8 (in) | 0 |
 | ss | 0.1195 / 1.5 ns (out) | 0.0061 / 0.05 pF (u23/Y) | 1 / 8 (in) | 0 |
