@@ -142,11 +142,13 @@ ox_test "sta gate: setup slack -$sta_step_ns ns fails, +$sta_step_ns ns passes (
 ox_test "sta gate: hold slack -$sta_step_ns ns fails, +$sta_step_ns ns passes (min output delay moved)" {
     ox_expect {[dict exists $sta_res $sta_gate_corner]} "no timing of corner $sta_gate_corner to move"
     set sta_od [ox_sta_sdc_value {^set_output_delay\s+(\S+)} "set_output_delay"]
+    ox_expect {[regexp -line {^set_output_delay\s.*-clock\s+(\S+)} [ox_read [ox_blk_sdc]] - sta_clk]} \
+        "[ox_blk_sdc]: set_output_delay names no -clock"
     set sta_slack [dict get $sta_res $sta_gate_corner hold_slack]
     set sta_files {}
     foreach {sta_name sta_d} [list hold_below [expr {-$sta_step_ns}] hold_above $sta_step_ns] {
         set sta_v [format %.6f [expr {$sta_od - $sta_slack + $sta_d}]]
-        lappend sta_files [ox_sta_sdc_copy $sta_name "" "" "set_output_delay -min $sta_v -clock clk \[all_outputs\]"]
+        lappend sta_files [ox_sta_sdc_copy $sta_name "" "" "set_output_delay -min $sta_v -clock $sta_clk \[all_outputs\]"]
     }
     lassign [ox_sta_gate_pair "hold (min) slack" {*}$sta_files] sta_rb sta_ra sta_detail
     foreach sta_x [list $sta_rb $sta_ra] sta_want [list -$sta_step_ns $sta_step_ns] {
