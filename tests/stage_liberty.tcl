@@ -7,7 +7,17 @@ source [file join $ox_root char charlib.tcl]
 source [file join $ox_root char libcheck.tcl]
 
 set lib_dir [ox_scratch liberty]
-set lib_names {oxrail__tt_025C_1v80.lib oxrail__ss_100C_1v60.lib}
+set lib_names [lmap c $ox_corner_order { string cat oxrail__ [dict get [ox_corner $c] name] .lib }]
+
+# Re-simulation gate: a value re-simulated off the table grid against the table's bilinear
+# interpolation; the limit is 5 % of the simulated value or 2 ps, the larger. "" when it holds.
+proc ox_resim_judge {what sim tab} {
+    set lim [expr {max(0.05 * abs($sim), 0.002)}]
+    if {abs($tab - $sim) > $lim} {
+        return [format "%s: simulated %.4f ns, table interpolation %.4f ns (limit %.4f ns)" $what $sim $tab $lim]
+    }
+    return ""
+}
 
 foreach lib_n $lib_names {
     ox_test "liberty $lib_n matches views/" {
@@ -55,12 +65,25 @@ ox_test "liberty off-grid arc oxrail__inv_1 A->Y tt" {
     foreach t {cell_rise cell_fall rise_transition fall_transition} {
         set sim [lindex [dict get $r $t] 0 0]
         set tab [ox_lib_interp [ox_lib_table $flat oxrail__inv_1 Y A $t] $slew $load]
-        set lim [expr {max(0.05 * abs($sim), 0.002)}]
-        if {abs($tab - $sim) > $lim} {
-            ox_fail [format "%s at %g ns / %g pF: simulated %.4f ns, table interpolation %.4f ns (limit %.4f ns)" \
-                $t $slew $load $sim $tab $lim]
-        }
+        set bad [ox_resim_judge "$t at $slew ns / $load pF" $sim $tab]
+        if {$bad ne ""} { ox_fail $bad }
         lappend out [format "%s sim %.1f ps table %.1f ps" $t [expr {$sim * 1e3}] [expr {$tab * 1e3}]]
     }
     return "at $slew ns / [expr {$load * 1e3}] fF: [join $out {, }]"
+}
+
+# The re-simulation gate just past and just inside its limits: 5 % where it rules (a 100 ps value),
+# 2 ps where the absolute limit rules (a 20 ps value), on each side.
+ox_test "liberty re-simulation gate: 5 % / 2 ps, just past fails, just inside passes" {
+    set out {}
+    foreach {sim tab want} {
+        0.100 0.1051 fail  0.100 0.0949 fail  0.100 0.1049 pass  0.100 0.0951 pass
+        0.020 0.0221 fail  0.020 0.0179 fail  0.020 0.0219 pass  0.020 0.0181 pass
+    } {
+        set bad [ox_resim_judge test $sim $tab]
+        set got [expr {$bad eq "" ? "pass" : "fail"}]
+        ox_expect {$got eq $want} "simulated $sim ns, table $tab ns: $got, want $want ($bad)"
+        lappend out "$sim/$tab $got"
+    }
+    join $out ", "
 }

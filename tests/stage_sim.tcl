@@ -4,6 +4,7 @@
 #     VDD/2 out to the rails, 10 ns hold): Y within 5 % of the model's rail; the residual Y after the
 #     clocks are back at VDD/2 is reported in the PASS detail (measured, not judged).
 # Controls: the same check must fail on a wrong model, on a slowed pull-up and on a netlist without the cell.
+# (c) the Bennett energy sweep of reports/characterisation.md falls at every step up to falls_through_ns.
 source [file join $ox_root scripts sim.tcl]
 
 set sim_dir [ox_scratch sim]
@@ -63,4 +64,55 @@ if {[llength $sim_cells]} {
         ox_expect {$rc2 == 1 && [string match "*empty.spice*$cell*" $msg]} "expected an error naming the file, got: $msg"
         set msg
     }
+}
+
+# Bennett energy sweep (reports/characterisation.md, made by char/report.tcl; its figures are
+# re-simulated by the bench stage): for every cell and vector the dissipated energy falls at
+# every step up to the spec's falls_through_ns (tech/signoff.tcl).
+proc ox_report_sweeps {md} {
+    set t [ox_read $md]
+    if {![regexp -line {^\| cell \| vector \| quantity \| (.*) \|$} $t - head]} {
+        error "$md: no Bennett sweep table (| cell | vector | quantity | ...)"
+    }
+    set ramps {}
+    foreach h [split $head |] {
+        if {![regexp {^\s*([0-9.eE+-]+) ns\s*$} $h - r]} { error "$md: sweep column '$h' is not a ramp in ns" }
+        lappend ramps $r
+    }
+    set sw [dict create]
+    foreach {- cell vec vals} [regexp -all -inline -line {^\| (\S+) \| (\S+) \| dissipated fJ \| (.*) \|$} $t] {
+        set e [lmap v [split $vals |] {string trim $v}]
+        if {[llength $e] != [llength $ramps]} { error "$md: $cell $vec: [llength $e] energies for [llength $ramps] ramps" }
+        dict set sw "$cell $vec" $e
+    }
+    if {![dict size $sw]} { error "$md: no 'dissipated fJ' rows" }
+    return [list $ramps $sw]
+}
+ox_test "sim: Bennett energy falls at every step up to $ox_bennett(falls_through_ns) ns (reports/characterisation.md)" {
+    lassign [ox_report_sweeps [file join $ox_root reports characterisation.md]] ramps sw
+    set bad {}
+    dict for {k e} $sw {
+        foreach b [ox_energy_falls $ramps $e $ox_bennett(falls_through_ns)] { lappend bad "$k: $b" }
+    }
+    foreach c $sim_cells {
+        ox_expect {[llength [dict keys $sw "$c *"]] > 0} "no sweep of $c in reports/characterisation.md"
+    }
+    if {[llength $bad]} { ox_fail [join $bad "; "] }
+    format "%d sweeps over %s ns" [dict size $sw] [join $ramps ,]
+}
+ox_test "sim: energy-falls gate: one step rising 1 % fails, falling 1 % passes, past falls_through ignored" {
+    set r {1 3 10 30 100 300 1000}
+    set th $ox_bennett(falls_through_ns)
+    set down {100 50 25 12 6 3 1}
+    foreach k {1 6} {
+        set up $down; lset up $k [expr {[lindex $down $k-1] * 1.01}]
+        set ok $down; lset ok $k [expr {[lindex $down $k-1] * 0.99}]
+        ox_expect {[llength [ox_energy_falls $r $up $th]] == 1} "a 1 % rise at step $k passed: [ox_energy_falls $r $up $th]"
+        ox_expect {[llength [ox_energy_falls $r $ok $th]] == 0} "a 1 % fall at step $k failed: [ox_energy_falls $r $ok $th]"
+    }
+    set flat $down; lset flat 3 [lindex $down 2]
+    ox_expect {[llength [ox_energy_falls $r $flat $th]] == 1} "an equal step passed"
+    set late $down; lset late 6 [expr {[lindex $down 5] * 1.5}]
+    ox_expect {[llength [ox_energy_falls $r $late $th]] == 0} "a rise past $th ns failed"
+    return "rise 1 % at 3 ns and 300 ns fails, fall 1 % passes, equal fails, a rise 300 -> 1000 ns is past the gate"
 }
