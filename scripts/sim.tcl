@@ -13,6 +13,8 @@
 #                                       first input is the most significant bit)
 #   ox_sim_check CELL RC CORNER DIR ?VFILE? -> {1 detail} or {0 reason}: full-rail truth table and
 #                                       Bennett-clocked swing of the extracted netlist RC
+#   ox_sim_judge VDD Y_EXPECTED V_FULL V_BENNETT -> failure texts of one vector's levels (empty: pass);
+#                                       the judgement inside ox_sim_check
 if {![info exists ::ox_root]} {
     source [file join [file dirname [info script]] oxrail.tcl]
 }
@@ -214,6 +216,31 @@ set ::ox_sim(hold)  10e-9
 set ::ox_sim(full_hi) 0.90   ;# full rails: Y=1 above 90 % of VDD, Y=0 below 10 %
 set ::ox_sim(benn_hi) $::ox_bennett(swing_min_fraction)   ;# Bennett: Y=1 at least 95 % of VDD, Y=0 at most 5 %
 
+# The judgement of one input vector: VDD the corner voltage, Y_EXPECTED the model's output (0/1),
+# V_FULL Y at full rails and V_BENNETT Y at the end of the Bennett hold (V). Full rails: Y=1 above
+# full_hi of VDD, Y=0 below 1 - full_hi (strict). Bennett: Y=1 at least benn_hi of VDD, Y=0 at
+# most 1 - benn_hi (inclusive). Returns the failure texts (empty when both hold).
+proc ox_sim_judge {vdd y vf vb} {
+    global ox_sim
+    if {$y} {
+        set okf [expr {$vf > $ox_sim(full_hi) * $vdd}]
+        set okb [expr {$vb >= $ox_sim(benn_hi) * $vdd}]
+    } else {
+        set okf [expr {$vf < (1 - $ox_sim(full_hi)) * $vdd}]
+        set okb [expr {$vb <= (1 - $ox_sim(benn_hi)) * $vdd}]
+    }
+    set fails {}
+    if {!$okf} {
+        lappend fails [format "full rails: Y=%.3f V, model Y=%s (limit %s %.3f V)" $vf $y \
+            [expr {$y ? ">" : "<"}] [expr {$y ? $ox_sim(full_hi) * $vdd : (1 - $ox_sim(full_hi)) * $vdd}]]
+    }
+    if {!$okb} {
+        lappend fails [format "Bennett: Y=%.3f V at end of hold, model Y=%s (limit %s %.3f V)" $vb $y \
+            [expr {$y ? ">=" : "<="}] [expr {$y ? $ox_sim(benn_hi) * $vdd : (1 - $ox_sim(benn_hi)) * $vdd}]]
+    }
+    return $fails
+}
+
 # Check the extracted netlist RC of CELL at CORNER in folder DIR.
 # (a) full rails: PC = VDD, NC = 0, every input vector, Y against the Verilog model.
 # (b) Bennett clocking: inputs at full levels; PC/NC ramp from VDD/2 out to the rails (ramp),
@@ -278,21 +305,7 @@ proc ox_sim_check {cell rc corner dir {vfile ""}} {
         set vf [ox_need $vals full$i $where]
         set vb [ox_need $vals benn$i $where]
         set vr [ox_need $vals rest$i $where]
-        if {$y} {
-            set okf [expr {$vf > $ox_sim(full_hi) * $vdd}]
-            set okb [expr {$vb >= $ox_sim(benn_hi) * $vdd}]
-        } else {
-            set okf [expr {$vf < (1 - $ox_sim(full_hi)) * $vdd}]
-            set okb [expr {$vb <= (1 - $ox_sim(benn_hi)) * $vdd}]
-        }
-        if {!$okf} {
-            lappend fails [format "%s %s full rails: Y=%.3f V, model Y=%s (limit %s %.3f V)" $corner $vn $vf $y \
-                [expr {$y ? ">" : "<"}] [expr {$y ? $ox_sim(full_hi) * $vdd : (1 - $ox_sim(full_hi)) * $vdd}]]
-        }
-        if {!$okb} {
-            lappend fails [format "%s %s Bennett: Y=%.3f V at end of hold, model Y=%s (limit %s %.3f V)" $corner $vn $vb $y \
-                [expr {$y ? ">=" : "<="}] [expr {$y ? $ox_sim(benn_hi) * $vdd : (1 - $ox_sim(benn_hi)) * $vdd}]]
-        }
+        foreach f [ox_sim_judge $vdd $y $vf $vb] { lappend fails "$corner $vn $f" }
         lappend res [format "%s:Y=%s full %.3f swing %.3f residual %.3f" $vn $y $vf $vb $vr]
     }
     set head [format "%s %g V %g C, %g fF load, ramps %g ns hold %g ns; V(Y) per vector (residual = Y after clocks back at %.2f V for %g ns)" \

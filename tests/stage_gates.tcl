@@ -1,0 +1,493 @@
+# Stage gates: every pass/fail gate of the project, fed cases just past its limit (on each side
+# that can fail, of each kind) and just inside it, through the project's real checking code.
+# A past case must fail and its message must name the rule or key; an inside case must pass.
+# Inputs: tests/cases/gates/drc_shapes.tcl (the DRC shapes) and copies of the freshly built cell,
+# LEF, schematic netlist and Liberty, edited here; all scratch in build/tests/gates/.
+# The README's "Gates" table lists each gate with its limit and the names of these cases.
+if {[info exists argv0] && [file tail $argv0] eq "stage_gates.tcl"} {
+    source [file join [file dirname [info script]] lib.tcl]
+}
+source [file join $ox_root scripts sim.tcl]
+
+set gdir [ox_scratch gates]
+set g_cells [file join $ox_root build cells]
+set g_inv oxrail__inv_1
+set g_tap oxrail__tap_1
+
+# Run BODY in the caller; it must fail (error) with a message matching regexp WHY (the rule or key).
+# Returns the message.
+proc gates_fails {body why} {
+    if {![catch {uplevel 1 $body} res]} { ox_fail "passed, should fail: $res" }
+    if {![regexp -- $why $res]} { ox_fail "failed, but not for /$why/: $res" }
+    return $res
+}
+# Run BODY in the caller; it must pass. Returns its detail.
+proc gates_passes {body} {
+    if {[catch {uplevel 1 $body} res]} { ox_fail "failed, should pass: [string map {\n { | }} $res]" }
+    return $res
+}
+proc gates_um {v} { format %.3f $v }
+proc gates_verb {want} { expr {$want eq "pass" ? "passes" : "fails"} }
+proc gates_kind {want} { expr {$want eq "pass" ? "inside" : "past"} }
+
+# ---------------------------------------------------------------- a. DRC zero, both tools
+# tests/cases/gates/drc_shapes.tcl draws four cells: every shape at its rule, and one cell for
+# each rule with that shape one 5 nm grid step short. Each is judged as the project judges a
+# cell: tap | cell | tap (ox_drc_contexts), Magic drc(full) and KLayout sky130A_mr.drc with
+# floating_met on. A short case must be flagged by both tools on its own rule and on no other.
+set g_drc [file join $gdir drc]
+file mkdir $g_drc
+foreach ext {mag gds} { file copy -force [file join $g_cells $g_tap.$ext] $g_drc }
+set g_src [file join $ox_root tests cases gates drc_shapes.tcl]
+set g_drc_cells {gate_drc_at_rule gate_drc_li3_short gate_drc_li1_narrow gate_drc_m14_short}
+
+# Merged intervals of the paint TYPES of a .mag (ox_mag_paint) along a cut line: AXIS x is the
+# vertical line x = AT (intervals in y), AXIS y the horizontal line y = AT (intervals in x).
+proc gates_cut {paint types axis at} {
+    set iv {}
+    foreach t $types {
+        if {![dict exists $paint $t]} continue
+        foreach r [dict get $paint $t] {
+            lassign $r x1 y1 x2 y2
+            if {$axis eq "x" && $x1 < $at && $at < $x2} { lappend iv [list $y1 $y2] }
+            if {$axis eq "y" && $y1 < $at && $at < $y2} { lappend iv [list $x1 $x2] }
+        }
+    }
+    set out {}
+    foreach i [lsort -real -index 0 $iv] {
+        lassign $i a b
+        if {[llength $out] && $a <= [lindex $out end 1] + 1e-9} {
+            lset out end 1 [expr {max([lindex $out end 1], $b)}]
+        } else {
+            lappend out [list $a $b]
+        }
+    }
+    return $out
+}
+# The three drawn figures of one cell, measured on its .mag along cut lines through the shapes
+# (positions from drc_shapes.tcl): li1 gap (x = 0.5), li1 bar width (y = 2.9), met1 past the
+# mcon's top edge (x = 1.285).
+proc gates_drc_measure {mag} {
+    set p [ox_mag_paint $mag]
+    set li [gates_cut $p {locali viali} x 0.5]
+    set bar [lsearch -inline -all -index 0 -real [gates_cut $p {locali viali} y 2.9] 0.2]
+    set m1 [gates_cut $p {metal1 viali} x 1.285]
+    set ct [gates_cut $p {viali} x 1.285]
+    # the li1 bars are the two intervals starting at y 1.50 and above it, below y 2.5
+    set bars {}
+    foreach i $li { if {[lindex $i 0] >= 1.5 - 1e-9 && [lindex $i 1] <= 2.5} { lappend bars $i } }
+    set m1c [lsearch -inline -all -real -index 0 $m1 1.97]
+    set ctc [lsearch -inline -all -real -index 0 $ct 2.0]
+    if {[llength $bars] != 2 || [llength $bar] != 1 || [llength $m1c] != 1 || [llength $ctc] != 1} {
+        error "$mag: the test shapes of drc_shapes.tcl are not where the cut lines expect them"
+    }
+    return [dict create \
+        li.3 [gates_um [expr {[lindex $bars 1 0] - [lindex $bars 0 1]}]] \
+        li.1 [gates_um [expr {[lindex $bar 0 1] - [lindex $bar 0 0]}]] \
+        m1.4 [gates_um [expr {[lindex $m1c 0 1] - [lindex $ctc 0 1]}]]]
+}
+# Rules named by a failed DRC check: Magic's "(li.3)" at the end of each reason, KLayout's category.
+proc gates_drc_rules {tool msg} {
+    set rules {}
+    if {$tool eq "magic"} {
+        foreach {- r} [regexp -all -inline {\(([^()]+)\)(?:;|$)} $msg] { lappend rules $r }
+    } else {
+        regexp {errors: (.*)$} $msg - list
+        foreach item [split $list ";"] { lappend rules [lindex [string trim $item] 1] }
+    }
+    return [lsort -unique $rules]
+}
+
+set g_drc_ok [expr {![catch {
+    ox_magic $g_drc build.log [file join $ox_root scripts build_cell.tcl] $g_src
+    foreach c $g_drc_cells {
+        if {![file exists [file join $g_drc $c.mag]]} { error "$g_src drew no $c.mag (see [file join $g_drc build.log])" }
+        # one call per cell: each row GDS then holds only the tap and that cell
+        ox_drc_contexts $g_drc $g_drc [list $c] $g_tap
+        set g_meas($c) [gates_drc_measure [file join $g_drc $c.mag]]
+    }
+} g_drc_err]}]
+ox_test "gates DRC: test cells drawn from tests/cases/gates/drc_shapes.tcl, measured" {
+    if {!$g_drc_ok} { ox_fail $g_drc_err }
+    set d {}
+    foreach c $g_drc_cells {
+        lappend d "$c: [join [lmap {k v} $::g_meas($c) {string cat "$k $v"}] {, }]"
+    }
+    # each short cell differs from the at-rule cell in exactly its own figure, by 0.005
+    foreach {c rule} {gate_drc_li3_short li.3 gate_drc_li1_narrow li.1 gate_drc_m14_short m1.4} {
+        dict for {k v} $::g_meas(gate_drc_at_rule) {
+            set want [expr {$k eq $rule ? $v - 0.005 : $v}]
+            ox_expect {abs([dict get $::g_meas($c) $k] - $want) < 1e-6} \
+                "$c: $k is [dict get $::g_meas($c) $k], want [gates_um $want]"
+        }
+    }
+    ox_expect {[dict get $::g_meas(gate_drc_at_rule) li.3] == 0.170 && [dict get $::g_meas(gate_drc_at_rule) li.1] == 0.170
+               && [dict get $::g_meas(gate_drc_at_rule) m1.4] == 0.030} \
+        "gate_drc_at_rule is not at the rules (li.3 0.17, li.1 0.17, m1.4 0.03): $::g_meas(gate_drc_at_rule)"
+    join $d "; "
+}
+if {$g_drc_ok} {
+    set g_at gate_drc_at_rule
+    ox_test "gates DRC inside: li1 gap 0.170, li1 width 0.170, met1 past mcon 0.030 (all at rule): Magic passes" {
+        gates_passes { ox_chk_magic_drc $g_drc row_$g_at }
+    }
+    ox_test "gates DRC inside: li1 gap 0.170, li1 width 0.170, met1 past mcon 0.030 (all at rule): KLayout passes" {
+        gates_passes { ox_chk_klayout_drc [file join $g_drc row_$g_at.gds] 1 }
+    }
+    foreach {c what key mrule krule} {
+        gate_drc_li3_short  "li1 gap"             li.3 li.3   li.3
+        gate_drc_li1_narrow "li1 width"           li.1 li.1   li.1
+        gate_drc_m14_short  "met1 past mcon top"  m1.4 met1.4 791_m1.4
+    } {
+        set v [dict get $g_meas($c) $key]
+        ox_test "gates DRC past: $what $v ($c): Magic flags $mrule only" {
+            set msg [gates_fails { ox_chk_magic_drc $g_drc row_$c } "\\($mrule\\)"]
+            set r [gates_drc_rules magic $msg]
+            ox_expect {$r eq [list $mrule]} "flagged rules {$r}, want only $mrule: $msg"
+            set msg
+        }
+        ox_test "gates DRC past: $what $v ($c): KLayout flags $krule only" {
+            set msg [gates_fails { ox_chk_klayout_drc [file join $g_drc row_$c.gds] 1 } "\\m$krule\\M"]
+            set r [gates_drc_rules klayout $msg]
+            ox_expect {$r eq [list $krule]} "flagged rules {$r}, want only $krule: $msg"
+            set msg
+        }
+    }
+}
+
+# ---------------------------------------------------------------- b. LVS match (netgen)
+# Copies of the schematic netlist build/sch/oxrail__inv_1.spice with one device property changed,
+# against the built layout netlist. The kit's netgen setup gives W and L a tolerance of 0.01;
+# probed here: netgen fails a pair when 2|a - b| / (a + b) > 0.01 (1 % of the mean), so the cases
+# sit either side of that, closer than 1 % of either value would tell apart.
+set g_lvs [file join $gdir lvs]
+file mkdir $g_lvs
+set g_sch [file join $ox_root build sch $g_inv.spice]
+set g_lay [file join $g_cells $g_inv.lvs.spice]
+ox_test "gates LVS inside: the schematic netlist unchanged matches" {
+    gates_passes { ox_chk_lvs $g_lvs $g_inv $g_lay $g_sch }
+}
+# device (netlist instance), property, drawn value, new value, pass or fail
+foreach {dev prop was new want} {
+    XM2 W 0.65 0.65653 pass   XM2 W 0.65 0.65654 fail
+    XM2 W 0.65 0.64354 pass   XM2 W 0.65 0.64353 fail
+    XM1 W 1    1.01005 pass   XM1 W 1    1.01006 fail
+    XM1 W 1    0.99005 pass   XM1 W 1    0.99004 fail
+    XM2 L 0.15 0.151507 pass  XM2 L 0.15 0.151508 fail
+    XM2 L 0.15 0.148508 pass  XM2 L 0.15 0.148507 fail
+    XM1 L 0.15 0.151507 pass  XM1 L 0.15 0.151508 fail
+    XM1 L 0.15 0.148508 pass  XM1 L 0.15 0.148507 fail
+} {
+    set kind [expr {$dev eq "XM1" ? "pfet" : "nfet"}]
+    set rel [format %.5f [expr {200.0 * ($new - $was) / ($new + $was)}]]
+    set side [expr {$new > $was ? "wider/longer" : "narrower/shorter"}]
+    ox_test "gates LVS [gates_kind $want]: $kind $prop $was -> $new ($side, $rel % of the mean): LVS [gates_verb $want]" {
+        set t [ox_read $g_sch]
+        set n [regsub -line "^($dev .* $prop=)${was}( .*)\$" $t "\\1$new\\2" t]
+        ox_expect {$n == 1} "$g_sch: no '$prop=$was' on instance $dev"
+        set f [file join $g_lvs ${kind}_${prop}_$new.spice]
+        ox_write $f $t
+        if {$want eq "pass"} {
+            gates_passes { ox_chk_lvs $g_lvs $g_inv $g_lay $f }
+        } else {
+            set msg [gates_fails { ox_chk_lvs $g_lvs $g_inv $g_lay $f } "property errors"]
+            ox_expect {[regexp -nocase "\\m$prop circuit1: $was +circuit2: $new +\\((delta=\[^)\]*)\\)" $msg - delta]} \
+                "not a $prop property error of $was vs $new: $msg"
+            string cat "netgen: " [string tolower $prop] " $was vs $new ($delta)"
+        }
+    }
+}
+
+# ---------------------------------------------------------------- c. template and pins
+# Copies of build/cells/oxrail__inv_1.lef (the LEF stage template judges) with one figure 5 nm off.
+set g_tpl [file join $gdir template]
+file mkdir $g_tpl
+set g_lef_cell [file join $g_cells $g_inv.lef]
+set g_lef0 [ox_read $g_lef_cell]
+
+# TEXT with, inside MACRO CELL (and PIN PIN when given), the text OLD replaced by NEW (exactly once).
+proc gates_lef_edit {text cell pin old new} {
+    if {![regexp -indices "(?w)^MACRO $cell\$.*?^END $cell\$" $text m]} { ox_fail "LEF: no MACRO $cell" }
+    lassign $m a b
+    if {$pin ne ""} {
+        if {![regexp -indices -start $a "(?w)^\\s*PIN $pin\$.*?^\\s*END $pin\$" $text m] || [lindex $m 1] > $b} {
+            ox_fail "LEF: no PIN $pin in $cell"
+        }
+        lassign $m a b
+    }
+    set part [string range $text $a $b]
+    set n 0
+    for {set i [string first $old $part]} {$i >= 0} {set i [string first $old $part [expr {$i + 1}]]} { incr n }
+    if {$n != 1} { ox_fail "LEF: '$old' found $n times in $cell $pin (want 1)" }
+    return [string replace $text $a $b [string map [list $old $new] $part]]
+}
+proc gates_rect {x1 y1 x2 y2} { format "RECT %.3f %.3f %.3f %.3f ;" $x1 $y1 $x2 $y2 }
+# Write TEXT as NAME.lef in the template folder and run the template check on it.
+proc gates_template {name text} {
+    set f [file join $::g_tpl $name.lef]
+    ox_write $f $text
+    ox_chk_template $::g_inv $f $::g_sch
+}
+
+ox_test "gates template inside: oxrail__inv_1.lef as built (on the template)" {
+    gates_passes { gates_template as_built $g_lef0 }
+}
+# The cell's template shapes as built: pin -> rect, and the width.
+set g_w [lindex [dict get [ox_lef_macro $g_lef_cell $g_inv] size] 0]
+set g_tpl_rects [dict create]
+foreach p {VDD VSS PC NC} {
+    foreach r [dict get [ox_lef_macro $g_lef_cell $g_inv] pins $p] {
+        if {[lindex $r 0] in {met1 met2}} { dict set g_tpl_rects $p [lrange $r 1 end] }
+    }
+}
+# TEXT with the cell SIZE W x H and the rails and stripes spanning x 0..W, VDD on the top edge H.
+proc gates_resize {text w h} {
+    global ox g_inv g_tpl_rects g_w
+    set t [gates_lef_edit $text $g_inv "" "SIZE [gates_um $g_w] BY [gates_um $ox(height)] ;" "SIZE [gates_um $w] BY [gates_um $h] ;"]
+    dict for {p r} $g_tpl_rects {
+        lassign $r x1 y1 x2 y2
+        if {$p eq "VDD"} { set dy [expr {$h - $ox(height)}] } else { set dy 0 }
+        set t [gates_lef_edit $t $g_inv $p [gates_rect {*}$r] [gates_rect $x1 [expr {$y1 + $dy}] $w [expr {$y2 + $dy}]]]
+    }
+    return $t
+}
+foreach {h want} {6.125 fail 6.115 fail} {
+    ox_test "gates template past: height $h (VDD rail on the top edge with it)" {
+        gates_fails { gates_template height_$h [gates_resize $g_lef0 $g_w $h] } "height $h, template"
+    }
+}
+foreach {w want} {1.385 fail 1.375 fail 1.840 pass} {
+    set sites [format %.4f [expr {$w / $ox(site_w)}]]
+    ox_test "gates template [gates_kind $want]: width $w ($sites sites; rails and stripes span it)" {
+        if {$want eq "pass"} {
+            gates_passes { gates_template width_$w [gates_resize $g_lef0 $w $ox(height)] }
+        } else {
+            gates_fails { gates_template width_$w [gates_resize $g_lef0 $w $ox(height)] } "width $w is not a whole number"
+        }
+    }
+}
+foreach p {VDD VSS PC NC} {
+    ox_test "gates template past: $p rail/stripe moved up, down, narrowed at top, bottom, short at left, right by 0.005" {
+        lassign [dict get $g_tpl_rects $p] x1 y1 x2 y2
+        set msgs {}
+        foreach {what r} [list \
+            "moved up"       [list $x1 [expr {$y1 + 0.005}] $x2 [expr {$y2 + 0.005}]] \
+            "moved down"     [list $x1 [expr {$y1 - 0.005}] $x2 [expr {$y2 - 0.005}]] \
+            "top edge in"    [list $x1 $y1 $x2 [expr {$y2 - 0.005}]] \
+            "bottom edge in" [list $x1 [expr {$y1 + 0.005}] $x2 $y2] \
+            "left end in"    [list [expr {$x1 + 0.005}] $y1 $x2 $y2] \
+            "right end in"   [list $x1 $y1 [expr {$x2 - 0.005}] $y2]] {
+            set t [gates_lef_edit $g_lef0 $g_inv $p [gates_rect $x1 $y1 $x2 $y2] [gates_rect {*}$r]]
+            set msg [gates_fails { gates_template ${p}_[string map {" " _} $what] $t } "^$p is not the template's"]
+            ox_expect {[string first ";" $msg] < 0} "$p $what: more than the $p shape flagged: $msg"
+            lappend msgs "$what: [gates_rect {*}$r]"
+        }
+        string cat "each flagged '$p is not the template's ...' only (" [join $msgs "; "] ")"
+    }
+}
+# Signal pin A (li1 0.145 2.805 0.560 3.315 as built) cut down so that one edge sits on a pin grid
+# point (passes) or 0.005 short of it (fails). Grid points x 0.23 + i 0.46, y 0.17 + j 0.34.
+set g_a [lrange [lindex [dict get [ox_lef_macro $g_lef_cell $g_inv] pins A] 0] 1 end]
+lassign $g_a g_ax1 g_ay1 g_ax2 g_ay2
+foreach {side inside past} [list \
+    left   [list 0.230 $g_ay1 $g_ax2 $g_ay2] [list 0.235 $g_ay1 $g_ax2 $g_ay2] \
+    right  [list $g_ax1 $g_ay1 0.230 $g_ay2] [list $g_ax1 $g_ay1 0.225 $g_ay2] \
+    bottom [list $g_ax1 3.230 $g_ax2 $g_ay2] [list $g_ax1 3.235 $g_ax2 $g_ay2] \
+    top    [list $g_ax1 $g_ay1 $g_ax2 2.890] [list $g_ax1 $g_ay1 $g_ax2 2.885]] {
+    ox_test "gates pin grid: A's $side edge on a grid point passes ([gates_rect {*}$inside]), 0.005 short fails ([gates_rect {*}$past])" {
+        set old [gates_rect {*}$g_a]
+        gates_passes { gates_template pin_A_${side}_on [gates_lef_edit $g_lef0 $g_inv A $old [gates_rect {*}$inside]] }
+        gates_fails { gates_template pin_A_${side}_short [gates_lef_edit $g_lef0 $g_inv A $old [gates_rect {*}$past]] } \
+            [string map {. \\.} "^A covers no point of the $ox(site_w) x $ox(track) pin grid\$"]
+    }
+}
+
+# ---------------------------------------------------------------- d. LEF equality and pins on shapes
+set g_lefd [file join $gdir lef]
+file mkdir $g_lefd
+set g_lef_view [file join $ox_root views oxrail.lef]
+set g_view [ox_read $g_lef_view]
+ox_test "gates LEF equality inside: an identical copy of views/oxrail.lef passes" {
+    ox_write [file join $g_lefd same.lef] $g_view
+    gates_passes { ox_chk_same_file [file join $g_lefd same.lef] $g_lef_view }
+}
+ox_test "gates LEF equality past: one character changed, one newline added or dropped at the end" {
+    # the last digit of oxrail__inv_1's SIZE width
+    set i [string first "SIZE [gates_um $g_w] BY" $g_view [string first "MACRO $g_inv" $g_view]]
+    ox_expect {$i >= 0} "$g_lef_view: no SIZE [gates_um $g_w] in $g_inv"
+    set j [expr {$i + 9}]
+    set c [string index $g_view $j]
+    set line [llength [split [string range $g_view 0 $j] \n]]
+    set res {}
+    foreach {name text why} [list \
+        one_char [string replace $g_view $j $j [expr {($c + 1) % 10}]] "line $line: committed" \
+        newline_added "$g_view\n" "committed \\d+ lines, regenerated \\d+" \
+        newline_dropped [string range $g_view 0 end-1] "committed \\d+ lines, regenerated \\d+"] {
+        ox_write [file join $g_lefd $name.lef] $text
+        lappend res "$name: [gates_fails { ox_chk_same_file [file join $g_lefd $name.lef] $g_lef_view } $why]"
+    }
+    join $res " / "
+}
+ox_test "gates LEF pins inside: views/oxrail.lef pins exactly on their shapes pass" {
+    gates_passes { ox_chk_lef_pins $g_lef_view $g_inv [file join $g_cells $g_inv.mag] }
+}
+foreach {pin side} {A left A right A bottom A top PC top} {
+    set r [lrange [lsearch -inline -index 0 [dict get [ox_lef_macro $g_lef_view $g_inv] pins $pin] \
+        [expr {$pin eq "A" ? "li1" : "met2"}]] 1 end]
+    lassign $r x1 y1 x2 y2
+    switch $side {
+        left   { set x1 [expr {$x1 - 0.005}] }
+        right  { set x2 [expr {$x2 + 0.005}] }
+        bottom { set y1 [expr {$y1 - 0.005}] }
+        top    { set y2 [expr {$y2 + 0.005}] }
+    }
+    ox_test "gates LEF pins past: $pin reaching 0.005 past its shape on the $side ([gates_rect $x1 $y1 $x2 $y2])" {
+        set f [file join $g_lefd pin_${pin}_$side.lef]
+        ox_write $f [gates_lef_edit $g_view $g_inv $pin [gates_rect {*}$r] [gates_rect $x1 $y1 $x2 $y2]]
+        set area [format %.4f [expr {0.005 * ($side in {left right} ? $y2 - $y1 : $x2 - $x1)}]]
+        gates_fails { ox_chk_lef_pins $f $g_inv [file join $g_cells $g_inv.mag] } "$pin \\S+ .* is $area um2 off its shape"
+    }
+}
+
+# ---------------------------------------------------------------- e. XOR equal-to-kit
+# The exact copy of kit inv_1 reported equal is stage xor's self-test; here one kit shape grown
+# by 0.005: inv_1's input pad (li1 0.32..0.65 x 1.075..1.315) 0.005 wider on the right.
+ox_test "gates XOR past: kit inv_1 with its li1 input pad 0.005 wider is not equal, XOR 0.0012 um2" {
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} { ox_fail "PYTHON_EXE is not set" }
+    set hd [file join [ox_kit] libs.ref sky130_fd_sc_hd]
+    set py [list $::env(PYTHON_EXE) [file join $ox_root scripts kit_xor.py] \
+        --kit-gds [file join $hd gds sky130_fd_sc_hd.gds] --kit-lef [file join $hd lef sky130_fd_sc_hd.lef]]
+    set d [file join $gdir xor]
+    file mkdir $d
+    set g [file join $d oxrail__grown_1.gds]
+    if {[catch {exec {*}$py --extract sky130_fd_sc_hd__inv_1 oxrail__grown_1 $g --add-li1 0.65 1.075 0.655 1.315 2>@1} e]} {
+        ox_fail "kit_xor.py --extract: $e"
+    }
+    set tsv [file join $d grown.tsv]
+    if {[catch {exec {*}$py --out [file join $d grown.md] --tsv $tsv $g 2>@1} e]} { ox_fail "kit_xor.py exit non-zero: $e" }
+    set lines [split [string trim [ox_read $tsv]] \n]
+    set row [dict create]
+    foreach k [split [lindex $lines 0] \t] v [split [lindex $lines 1] \t] { dict set row $k $v }
+    set want [format %.4f [expr {0.005 * (1.315 - 1.075)}]]
+    ox_expect {[dict get $row equal] eq "-"} "reported equal to [dict get $row equal]"
+    ox_expect {[dict get $row nearest] eq "sky130_fd_sc_hd__inv_1" && [dict get $row xor_um2] eq $want} \
+        "nearest [dict get $row nearest] XOR [dict get $row xor_um2] um2, want sky130_fd_sc_hd__inv_1 $want"
+    format "equal: -, nearest %s, XOR %s um2 (0.005 x 0.240)" [dict get $row nearest] [dict get $row xor_um2]
+}
+
+# ---------------------------------------------------------------- f. Liberty comparison
+# Copies of build/views/oxrail__tt_025C_1v80.lib with one number changed, compared with the
+# original by ox_lib_compare (numbers 1 %; times in delay/transition tables 1 % or 0.5 ps).
+set g_libd [file join $gdir liberty]
+file mkdir $g_libd
+set g_lib [file join $ox_root build views oxrail__tt_025C_1v80.lib]
+set g_lib0 [ox_read $g_lib]
+set g_flat [ox_lib_parse $g_lib]
+
+# Number K (from 0) of attribute ATTR (KIND attr, such as capacitance) or of the values of the first
+# table ATTR (KIND table, such as cell_rise) of pin PIN of the inverter: {start end value} in the text.
+proc gates_lib_find {pin kind attr k} {
+    set t $::g_lib0
+    if {![regexp -indices "(?w)^\\s*cell \\(\"?$::g_inv\"?\\)" $t c]} { ox_fail "$::g_lib: no cell $::g_inv" }
+    if {![regexp -indices -start [lindex $c 0] "(?w)^\\s*pin \\(\"?$pin\"?\\)" $t p]} { ox_fail "$::g_lib: no pin $pin" }
+    if {$kind eq "table"} {
+        # "\\\u007b": a literal brace for the regexp, written so that Tcl's brace counting ignores it
+        set re "(?w)^\\s*$attr \\(\"\[^\"\]*\"\\) \\\u007b\[^\}\]*?values\\(\""
+    } else {
+        set re "(?w)^\\s*$attr : "
+    }
+    if {![regexp -indices -start [lindex $p 0] $re $t m]} { ox_fail "$::g_lib: no $attr in pin $pin" }
+    set at [expr {[lindex $m 1] + 1}]
+    for {set i 0} {$i <= $k} {incr i} {
+        if {![regexp -indices -start $at -- {-?[0-9.]+(?:[eE][-+]?\d+)?} $t n]} { ox_fail "$::g_lib: no number $k in $attr" }
+        set at [expr {[lindex $n 1] + 1}]
+    }
+    lassign $n a b
+    return [list $a $b [string range $t $a $b]]
+}
+# Write the library with that number set to NEW; compare; return the mismatches.
+proc gates_lib_try {name where new} {
+    lassign $where a b
+    set f [file join $::g_libd $name.lib]
+    ox_write $f [string replace $::g_lib0 $a $b [format %.9g $new]]
+    return [ox_lib_compare $::g_lib $f]
+}
+# Check one case: mismatches MM of a change that must PASS or FAIL naming KEYRE.
+proc gates_lib_judge {mm want keyre} {
+    if {$want eq "pass"} {
+        if {[llength $mm]} { ox_fail "failed, should pass: [join $mm {; }]" }
+        return "no mismatch"
+    }
+    if {[llength $mm] != 1} { ox_fail "want 1 mismatch, got [llength $mm]: [join $mm {; }]" }
+    if {![regexp -- $keyre [lindex $mm 0]]} { ox_fail "mismatch not on /$keyre/: [lindex $mm 0]" }
+    return [lindex $mm 0]
+}
+
+ox_test "gates Liberty inside: an identical copy compares equal" {
+    file copy -force $g_lib [file join $g_libd same.lib]
+    set mm [ox_lib_compare $g_lib [file join $g_libd same.lib]]
+    ox_expect {![llength $mm]} "mismatches between copies: [lrange $mm 0 2]"
+    format "%d attributes, no mismatch" [dict size $g_flat]
+}
+# non-time number: input capacitance of A; time where 1 % rules: the last cell_rise entry (slowest
+# corner, > 50 ps); time where 0.5 ps rules: the first fall_transition entry (< 50 ps).
+set g_cap [gates_lib_find A attr capacitance 0]
+set g_slow [gates_lib_find Y table cell_rise 6]
+set g_fast [gates_lib_find Y table fall_transition 0]
+foreach {label where unit cases keyre} [list \
+    "A capacitance" $g_cap pf {1.011 fail 0.989 fail 1.009 pass 0.991 pass} {pin\(A\)#0/capacitance#0\[0\]: .*\(limit 1 %\)} \
+    "Y cell_rise value 6" $g_slow ns {1.011 fail 0.989 fail 1.009 pass 0.991 pass} {cell_rise\([^)]*\)#0/values#0\[6\]: .*\(limit 1 % or 0.5 ps\)} \
+    "Y fall_transition value 0" $g_fast ns {+0.0006 fail -0.0006 fail +0.0004 pass -0.0004 pass} {fall_transition\([^)]*\)#0/values#0\[0\]: .*\(limit 1 % or 0.5 ps\)}] {
+    set v [lindex $where 2]
+    foreach {change want} $cases {
+        if {[string index $change 0] in {+ -}} {
+            set new [expr {$v + $change}]
+            set how "[format %+.1f [expr {$change * 1000}]] ps"
+        } else {
+            set new [expr {$v * $change}]
+            set how "[format %+.1f [expr {($change - 1) * 100}]] %"
+        }
+        ox_test "gates Liberty [gates_kind $want]: $label $v $unit $how -> [format %.9g $new]: [gates_verb $want]" {
+            if {$label eq "Y cell_rise value 6"} { ox_expect {$v > 0.05} "$label is $v ns, not above 50 ps: 1 % does not rule" }
+            if {$label eq "Y fall_transition value 0"} { ox_expect {$v < 0.05} "$label is $v ns, not below 50 ps: 0.5 ps does not rule" }
+            gates_lib_judge [gates_lib_try [string map {" " _} $label]_$change $where $new] $want $keyre
+        }
+    }
+}
+
+# ---------------------------------------------------------------- g. extracted simulation levels
+# ox_sim_judge (the judgement inside ox_sim_check) fed levels as fractions of the tt VDD; the other
+# level of the pair is held at its rail so that only the one judged can fail.
+set g_vdd [dict get [ox_corner tt] vdd]
+# kind, expected Y, level as a fraction of VDD ("limit": exactly at the limit, computed as
+# ox_sim_judge computes it), pass or fail
+foreach {kind y frac want} {
+    full 1 0.89 fail  full 1 0.91 pass  full 1 limit fail
+    full 0 0.11 fail  full 0 0.09 pass  full 0 limit fail
+    benn 1 0.94 fail  benn 1 0.96 pass  benn 1 limit pass
+    benn 0 0.06 fail  benn 0 0.04 pass  benn 0 limit pass
+} {
+    set what [expr {$kind eq "full" ? "full rails" : "Bennett"}]
+    set lim [expr {$kind eq "full" ? $ox_sim(full_hi) : $ox_sim(benn_hi)}]
+    if {$frac eq "limit"} {
+        set v [expr {$y ? $lim * $g_vdd : (1 - $lim) * $g_vdd}]
+        set name "at the limit"
+        set pct [expr {round(($y ? $lim : 1 - $lim) * 100)}]
+    } else {
+        set v [expr {$frac * $g_vdd}]
+        set name [gates_kind $want]
+        set pct [expr {round($frac * 100)}]
+    }
+    set rail [expr {$y ? $g_vdd : 0.0}]
+    ox_test "gates sim levels $name: $what Y=$y at $pct % of $g_vdd V ([format %.4f $v] V): [gates_verb $want]" {
+        if {$kind eq "full"} { set fails [ox_sim_judge $g_vdd $y $v $rail] } else { set fails [ox_sim_judge $g_vdd $y $rail $v] }
+        if {$want eq "pass"} {
+            ox_expect {![llength $fails]} "failed, should pass: [join $fails {; }]"
+            string cat "no failure"
+        } else {
+            ox_expect {[llength $fails] == 1 && [string match "$what: *" [lindex $fails 0]]} \
+                "want one '$what' failure, got: [join $fails {; }]"
+            lindex $fails 0
+        }
+    }
+}

@@ -7,3 +7,11 @@
   `labs/01_inv_1/check.tcl` must fail it, naming the device.
 - `oxrail__inv_1_truncated.mag`: the first 600 bytes of the reference layout (no `<< end >>`):
   a malformed layout the check must refuse with an error naming the file.
+- `gates/drc_shapes.tcl`: the DRC input of stage gates (tests/stage_gates.tcl), a Magic Tcl
+  script run by `scripts/build_cell.tcl` into `build/tests/gates/drc/`. It draws four 4-site
+  template cells with the same three test shapes, li1 spacing (li.3), li1 width (li.1) and met1
+  enclosure of an mcon (met1.4 / m1.4), in exact 5 nm units: `gate_drc_at_rule` (every shape at
+  its rule, clean in both DRC tools in tap | cell | tap), and `gate_drc_li3_short`,
+  `gate_drc_li1_narrow`, `gate_drc_m14_short`, each with one shape one grid step (0.005 um) short.
+  The stage measures the drawn figures back from the .mag files. Its other cases are copies of the
+  freshly built LEF, schematic netlist and Liberty, edited by the stage in `build/tests/gates/`.
