@@ -144,8 +144,13 @@ proc ox_chk_lvs {dir cell layout_spice sch_spice} {
         if {![regexp {Cell pin lists are equivalent} $t]} { error "netgen: pin lists differ (see $out)" }
         return "no devices in layout or schematic; pin lists equivalent"
     }
-    if {[regexp {Final result: Circuits match uniquely\.} $t]} {
+    # netgen prints "Circuits match uniquely." as its final result even when device properties
+    # (W, L) differ beyond the kit's tolerance; it adds "Property errors were found." below it
+    if {[regexp {Final result: Circuits match uniquely\.} $t] && ![regexp {Property errors were found} $t]} {
         return "netgen: circuits match uniquely ([join [lmap {k v} $lm {string cat "$v $k"}] {, }])"
+    }
+    if {[regexp {Netlists match uniquely with property errors\.\n(.*?)\n\s*\n} $t - props]} {
+        error "netgen: circuits match uniquely but with property errors: [regsub -all {\s+} [string trim $props] { }] (see $out)"
     }
     set why {}
     foreach m [lsort -unique [concat [dict keys $lm] [dict keys $sm]]] {
@@ -304,6 +309,8 @@ proc ox_chk_same_file {new old} {
             error "[file tail $old] line [expr {$i + 1}]: committed '[string trim [lindex $b $i]]', regenerated '[string trim [lindex $a $i]]' (make bless after a wanted change)"
         }
     }
+    # the lines that differ are past the end of the shorter file (lindex gives "" there)
+    error "[file tail $old]: committed [llength $b] lines, regenerated [llength $a]: they differ in empty lines at the end (make bless after a wanted change)"
 }
 
 # Extracted simulation of CELL at CORNER (scripts/sim.tcl's ox_sim_check) as a check.
