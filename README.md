@@ -105,11 +105,48 @@ The test run regenerates every view into `build/views/` and compares it with the
 | sta | OpenSTA reads both Liberty files and times the block netlist |
 | block | OpenROAD places and routes block/oxrail_chain.v (0 violations); the merged GDS passes both DRCs; netgen LVS matches it against the expanded netlist |
 | xor | no oxrail cell equals a same-width sky130_fd_sc_hd cell on diff/tap, poly, li1, met1 |
+| gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
 | damaged | damaged copies are each caught: a spacing cut (both DRCs), a removed contact (LVS), the cut drain link (LVS and simulation), a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check) |
 | lab | each lab's check.tcl passes its reference layout (.mag and GDS), fails the planted-fault case in tests/cases/ naming the device, and refuses malformed or missing input naming the file |
 
 Test inputs the project writes itself are in `tests/cases/`. Files taken from elsewhere go in
 `tests/fixtures/`.
+
+### Gates
+
+Every pass/fail gate of the project, its limit, the code that judges it, and the cases that
+probe it. A "past" case sits one step beyond the limit and must fail, its message naming the rule
+or key; an "inside" case sits on or just within the limit and must pass. The cases named
+`gates ...` are `ox_test` lines of `tests/stage_gates.tcl`; their inputs are
+`tests/cases/gates/drc_shapes.tcl` and copies of the built cell, LEF, netlist and Liberty edited in
+`build/tests/gates/`.
+
+| gate | limit | file: proc | past (must fail) | inside (must pass) |
+|---|---|---|---|---|
+| DRC zero, Magic | 0 errors, drc(full), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_magic_drc` | `gates DRC past: li1 gap 0.165 (gate_drc_li3_short)` flags li.3 only; `... li1 width 0.165 (gate_drc_li1_narrow)` li.1 only; `... met1 past mcon top 0.025 (gate_drc_m14_short)` met1.4 only | `gates DRC inside: ...(all at rule): Magic passes` (gate_drc_at_rule: li1 gap 0.170, width 0.170, met1 0.030 past the mcon) |
+| DRC zero, KLayout | 0 errors, kit sky130A_mr.drc (feol, beol, offgrid, floating_met), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_klayout_drc` | the same three cells: li.3 only, li.1 only, 791_m1.4 only | `gates DRC inside: ...: KLayout passes` |
+| LVS match | netgen "Circuits match uniquely" with no property errors; W and L within the kit's 0.01, which netgen applies as 2\|a-b\|/(a+b) <= 1 % (measured) | scripts/checks.tcl: `ox_chk_lvs` | `gates LVS past:` nfet W 0.65 -> 0.65654 and -> 0.64353; pfet W 1 -> 1.01006 and -> 0.99004; nfet and pfet L 0.15 -> 0.151508 and -> 0.148507 | `gates LVS inside:` the netlist unchanged; nfet W -> 0.65653, 0.64354; pfet W -> 1.01005, 0.99005; L -> 0.151507, 0.148508 |
+| template | height 6.12 (within 0.0005); width a whole number of 0.46 sites (within 0.001 site); VDD/VSS met1 rails and PC/NC met2 stripes exactly where tech/template.tcl puts them (within 0.0005); pins as the schematic's | scripts/checks.tcl: `ox_chk_template` | `gates template past:` height 6.125, 6.115; width 1.385, 1.375; each of VDD VSS PC NC moved up, down, top or bottom edge in, left or right end in by 0.005 | `gates template inside:` oxrail__inv_1.lef as built; width 1.840 (4 sites) |
+| pin grid | each signal pin covers a point (0.23 + 0.46 i, 0.17 + 0.34 j), edges inclusive | scripts/checks.tcl: `ox_chk_template` | `gates pin grid: A's left / right / bottom / top edge ...`: the edge 0.005 short of the grid point | the same tests: the edge exactly on the grid point |
+| full-rail logic levels | Y=1 above 90 % of VDD, Y=0 below 10 % (strict) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: full rails` Y=1 at 89 %, Y=0 at 11 %; `at the limit` Y=1 at 90 %, Y=0 at 10 % | `gates sim levels inside: full rails` Y=1 at 91 %, Y=0 at 9 % |
+| Bennett swing | Y=1 at least 95 % of VDD, Y=0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: Bennett` Y=1 at 94 %, Y=0 at 6 % | `gates sim levels inside: Bennett` Y=1 at 96 %, Y=0 at 4 %; `at the limit` 95 %, 5 % |
+| Liberty vs committed | numbers within 1 %; times in cell_rise/cell_fall/rise_transition/fall_transition within 1 % or 0.5 ps, the larger; text equal | char/libcheck.tcl: `ox_lib_compare` | `gates Liberty past:` A capacitance 0.002887 pF +1.1 %, -1.1 %; Y cell_rise values[6] 0.426 ns +1.1 %, -1.1 %; Y fall_transition values[0] 0.0118 ns +0.6 ps, -0.6 ps | `gates Liberty inside:` identical copy; the same values +0.9 %, -0.9 %, and +0.4 ps, -0.4 ps |
+| re-simulation | the off-grid inv_1 arc re-simulated within 5 % or 2 ps (the larger) of the table's interpolation | (stage liberty) | (stage liberty) | (stage liberty) |
+| LEF equality | regenerated LEF (and Verilog) line for line equal to the committed one | scripts/checks.tcl: `ox_chk_same_file` | `gates LEF equality past:` one character changed; one newline added, one dropped at the end | `gates LEF equality inside:` an identical copy of views/oxrail.lef |
+| LEF pin on shape | each pin rectangle on its layer's layout paint (no more than 1e-6 um2 off) | scripts/checks.tcl: `ox_chk_lef_pins` | `gates LEF pins past:` A 0.005 past its shape on the left, right, bottom, top; PC 0.005 past on the top | `gates LEF pins inside:` views/oxrail.lef as committed (pins exactly on the shapes' edges) |
+| XOR not equal to a kit cell | no oxrail cell has an empty XOR (diff/tap, poly, li1, met1) with a same-width sky130_fd_sc_hd cell | scripts/kit_xor.py (stage xor) | stage xor `xor self-test: kit inv_1 as a fake oxrail cell is equal` (an exact copy: reported equal) | `gates XOR past: kit inv_1 with its li1 input pad 0.005 wider is not equal, XOR 0.0012 um2` (one step from the copy: reported not equal, XOR 0.005 x 0.240) |
+| tap DC | in the tap's own extraction the n-well is node VDD and the substrate VSS | scripts/checks.tcl: `ox_chk_tap_dc` | (stage damaged: n-tap contact removed) | (stage tap) |
+| energy falling | energy per cycle falls at every ramp step up to 300 ns (tech/signoff.tcl falls_through_ns) | (lead) | (lead) | (lead) |
+| block router violations | 0 detailed-route violations; the merged block 0 DRC errors in both tools and LVS matched | (stage block) | (stage block) | (stage block) |
+| STA slack and limits | slack >= 0; max_transition 1.5 ns, max_capacitance 0.05 pF, max_fanout 8 | (stage sta) | (stage sta) | (stage sta) |
+| spec comparison | every project value equals ../shared/spec/signoff.tcl | (stage spec) | (stage spec) | (stage spec) |
+| independent bench tolerances | (stage bench) | (stage bench) | (stage bench) | (stage bench) |
+
+Measured with these cases: netgen judges W and L by their difference relative to the mean of the
+two values (nfet W 0.65 against 0.65653 passes at 0.99959 %, against 0.65654 fails at 1.00112 %;
+against 0.64354 passes, 0.64353 fails), so a one-grid-step (0.005 um) change of the 0.65 um nfet,
+0.77 %, is inside LVS; DRC flags the one-step-short li1 spacing, li1 width and met1 enclosure in
+both tools, each on its own rule only.
 
 ## Reports (reports/)
 
