@@ -417,6 +417,9 @@ proc ox_blk_lvs {out} {
     set r [ox_read $rpt]
     set res "no result"
     regexp {Final result: ([^\n]*)} $r - res
+    # netgen keeps "Circuits match uniquely." as the final result when device properties (W, L)
+    # differ past the kit's tolerance, and adds "Property errors were found." below it
+    if {[regexp {Property errors were found} $r]} { set res "[string trim $res] Property errors were found." }
     set dev 0
     foreach line [split [ox_read $lay] \n] {
         if {[regexp {^\s*X\S*\s.*sky130_fd_pr__} $line]} { incr dev }

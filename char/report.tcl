@@ -201,9 +201,9 @@ append M "`libs.tech/combined/sky130.lib.spice`). oxrail cells: extracted R+C ne
 append M "kit cells: `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, on the same benches (`char/charlib.tcl`).\n\n"
 append M "## Full rails (PC = VDD, NC = 0; kit VPWR = VDD, VGND = 0)\n\n"
 append M "Input ramp linear, slew $slew ns (20-80 %), load [expr {$load * 1e3}] fF. Delays 50 % -> 50 %, transitions 20-80 %.\n"
-append M "Cin: charge the input source gives over an edge / VDD (mean of rise and fall). Energy: from the supply\n"
+append M "Cin: charge the input source gives during its 0-100 % ramp / VDD (mean of rise and fall). Energy: from the supply\n"
 append M "(PC / VPWR) over one input cycle (rise and fall) with the load. Leakage: mean over input vectors of the power\n"
-append M "delivered by every source (supply, ground, bias, inputs), `.op` with gmin 1e-18.\n\n"
+append M "delivered by every source (supply, ground, bias, inputs), `.op` with gmin $ox_bennett(gmin).\n\n"
 foreach corner $corners {
     set c [ox_corner $corner]
     append M "### [dict get $c name] ([dict get $c models], [dict get $c temp] C, [dict get $c vdd] V)\n\n"

@@ -213,18 +213,20 @@ proc ox_drc_contexts {dir outdir cells tap} {
             [concat MX $cells $tap $rev $tap] \
             [concat R0 $tap [lrange $cells 1 end] [lindex $cells 0] $cells $tap]]
     }
-    set gds {}
+    set gds [dict create]
     foreach c [concat $cells [list $tap]] {
         set g [file join $dir $c.gds]
         if {![file exists $g]} { ox_magic $dir $c.gds.log [file join $::ox_root scripts magic_out.tcl] $c gds }
         if {![file exists $g]} { error "no GDS written for $c (see [file join $dir $c.gds.log])" }
-        lappend gds [file normalize $g]
+        dict set gds $c [file normalize $g]
     }
     dict for {top rows} $ctx {
         ox_array_mag $dir $top $rows $outdir
+        # only the GDS of the cells in these rows: any other would be a second top cell
+        set used [lsort -unique [concat {*}[lmap r $rows {lrange $r 1 end}]]]
         ox_run $outdir [file join $outdir $top.gds.log] $::env(PYTHON_EXE) \
             [file join $::ox_root scripts gds_array.py] [file normalize [file join $outdir $top.gds]] \
-            $top [join $rows ";"] {*}$gds
+            $top [join $rows ";"] {*}[lmap c $used {dict get $gds $c}]
         lappend tops $top
     }
     return $tops

@@ -1,6 +1,6 @@
 /* oxrail__ss_100C_1v60: oxrail split-rail Bennett-clocked cells, characterised by char/characterize.tcl
    with ngspice on the extracted R+C netlists, sky130 'ss' models,
-   100 C, PC = 1.6 V and NC = 0 V held (full rails), VDD = 1.6 V / VSS = 0 V bias.
+   100 C, PC = 1.60 V and NC = 0 V held (full rails), VDD = 1.60 V / VSS = 0 V bias.
    Input ramps linear, slew 20-80 %; delays 50 % -> 50 %; leakage with gmin 1e-18. */
 library ("oxrail__ss_100C_1v60") {
     technology (cmos);
@@ -13,16 +13,16 @@ library ("oxrail__ss_100C_1v60") {
     capacitive_load_unit (1, pf);
     nom_process : 1;
     nom_temperature : 100;
-    nom_voltage : 1.6;
+    nom_voltage : 1.60;
     operating_conditions ("ss_100C_1v60") {
         process : 1;
         temperature : 100;
-        voltage : 1.6;
+        voltage : 1.60;
     }
     default_operating_conditions : "ss_100C_1v60";
-    voltage_map ("PC", 1.6);
+    voltage_map ("PC", 1.60);
     voltage_map ("NC", 0);
-    voltage_map ("VDD", 1.6);
+    voltage_map ("VDD", 1.60);
     voltage_map ("VSS", 0);
     input_threshold_pct_rise : 50;
     output_threshold_pct_rise : 50;
@@ -34,6 +34,7 @@ library ("oxrail__ss_100C_1v60") {
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
     default_max_transition : 1.500000;
+    default_max_fanout : 8;
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_inout_pin_cap : 0;
@@ -111,9 +112,9 @@ library ("oxrail__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.002837;
-            rise_capacitance : 0.002840;
-            fall_capacitance : 0.002834;
+            capacitance : 0.002438;
+            rise_capacitance : 0.002491;
+            fall_capacitance : 0.002384;
             max_transition : 1.500000;
             related_power_pin : "PC";
             related_ground_pin : "NC";
@@ -133,71 +134,72 @@ library ("oxrail__ss_100C_1v60") {
                 cell_rise ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.044366, 0.050136, 0.067029, 0.094590, 0.149111, 0.311834, 0.582651", \
-                           "0.050434, 0.056281, 0.073417, 0.101292, 0.156141, 0.319174, 0.590124", \
-                           "0.061898, 0.067665, 0.084745, 0.112738, 0.167840, 0.331246, 0.602386", \
-                           "0.086272, 0.091923, 0.108746, 0.136578, 0.191749, 0.355519, 0.626949", \
-                           "0.144411, 0.154223, 0.178773, 0.210575, 0.265337, 0.429075, 0.700847", \
-                           "0.237790, 0.254819, 0.297216, 0.351582, 0.431966, 0.602926, 0.874448", \
+                    values("0.044573, 0.050371, 0.067293, 0.094873, 0.149406, 0.312134, 0.582951", \
+                           "0.050509, 0.056363, 0.073510, 0.101390, 0.156242, 0.319281, 0.590233", \
+                           "0.061902, 0.067677, 0.084770, 0.112763, 0.167873, 0.331281, 0.602424", \
+                           "0.086270, 0.091921, 0.108745, 0.136576, 0.191747, 0.355517, 0.626946", \
+                           "0.144424, 0.154240, 0.178783, 0.210576, 0.265337, 0.429075, 0.700847", \
+                           "0.237798, 0.254812, 0.297224, 0.351585, 0.431969, 0.602926, 0.874448", \
                            "0.401966, 0.431640, 0.506244, 0.602507, 0.744416, 1.021638, 1.324062");
                 }
                 rise_transition ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.038795, 0.046401, 0.069388, 0.107624, 0.184079, 0.413459, 0.795764", \
-                           "0.038870, 0.046486, 0.069414, 0.107616, 0.184078, 0.413459, 0.795764", \
-                           "0.038752, 0.046390, 0.069343, 0.107610, 0.184070, 0.413458, 0.795766", \
-                           "0.043935, 0.050067, 0.070341, 0.107623, 0.184063, 0.413461, 0.795762", \
-                           "0.073665, 0.079578, 0.094852, 0.122091, 0.187777, 0.413455, 0.795766", \
-                           "0.129328, 0.138787, 0.162480, 0.193857, 0.244147, 0.427318, 0.795765", \
+                    values("0.038721, 0.046373, 0.069328, 0.107567, 0.184029, 0.413438, 0.795756", \
+                           "0.038727, 0.046377, 0.069332, 0.107577, 0.184052, 0.413445, 0.795750", \
+                           "0.038757, 0.046409, 0.069345, 0.107577, 0.184059, 0.413451, 0.795762", \
+                           "0.043890, 0.050056, 0.070371, 0.107623, 0.184063, 0.413461, 0.795766", \
+                           "0.073611, 0.079659, 0.094849, 0.122070, 0.187792, 0.413455, 0.795767", \
+                           "0.129365, 0.138813, 0.162468, 0.193834, 0.244160, 0.427316, 0.795765", \
                            "0.234313, 0.251502, 0.293450, 0.346127, 0.423850, 0.586376, 0.866943");
                 }
                 cell_fall ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.024653, 0.027374, 0.035320, 0.048442, 0.074463, 0.152326, 0.281994", \
-                           "0.030660, 0.033401, 0.041550, 0.054775, 0.080902, 0.158842, 0.288539", \
-                           "0.040669, 0.043635, 0.051851, 0.065171, 0.091415, 0.169461, 0.299203", \
-                           "0.055502, 0.059992, 0.071347, 0.086231, 0.112547, 0.190708, 0.320517", \
-                           "0.082402, 0.090066, 0.109358, 0.134567, 0.172640, 0.254800, 0.384607", \
-                           "0.113792, 0.126752, 0.159297, 0.201447, 0.264578, 0.391712, 0.535030", \
+                    values("0.024832, 0.027557, 0.035556, 0.048674, 0.074715, 0.152584, 0.282253", \
+                           "0.030654, 0.033443, 0.041578, 0.054815, 0.080954, 0.158902, 0.288602", \
+                           "0.040700, 0.043639, 0.051842, 0.065176, 0.091426, 0.169479, 0.299224", \
+                           "0.055508, 0.060008, 0.071336, 0.086228, 0.112544, 0.190705, 0.320513", \
+                           "0.082399, 0.090065, 0.109374, 0.134576, 0.172640, 0.254800, 0.384607", \
+                           "0.113783, 0.126761, 0.159284, 0.201451, 0.264571, 0.391715, 0.535030", \
                            "0.136626, 0.159350, 0.216284, 0.289736, 0.398745, 0.615056, 0.852684");
                 }
                 fall_transition ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.017695, 0.021248, 0.031712, 0.048969, 0.083845, 0.188316, 0.362519", \
-                           "0.017983, 0.021381, 0.031617, 0.049041, 0.083837, 0.188323, 0.362520", \
-                           "0.020805, 0.023449, 0.032397, 0.049075, 0.083803, 0.188310, 0.362517", \
-                           "0.030737, 0.033541, 0.040880, 0.054169, 0.084994, 0.188324, 0.362520", \
-                           "0.054502, 0.058861, 0.070157, 0.085552, 0.110315, 0.194785, 0.362515", \
-                           "0.098889, 0.105844, 0.123342, 0.146477, 0.182592, 0.261456, 0.392511", \
+                    values("0.017610, 0.021081, 0.031520, 0.048930, 0.083764, 0.188283, 0.362500", \
+                           "0.017638, 0.021091, 0.031527, 0.048937, 0.083771, 0.188291, 0.362503", \
+                           "0.020505, 0.023251, 0.032367, 0.048980, 0.083780, 0.188300, 0.362507", \
+                           "0.030539, 0.033576, 0.040830, 0.054134, 0.084998, 0.188324, 0.362520", \
+                           "0.054581, 0.058953, 0.070181, 0.085561, 0.110322, 0.194785, 0.362515", \
+                           "0.098862, 0.105830, 0.123334, 0.146486, 0.182598, 0.261453, 0.392517", \
                            "0.188461, 0.200570, 0.230307, 0.268275, 0.325303, 0.444509, 0.586517");
                 }
             }
             internal_power () {
                 related_pin : "A";
+                related_pg_pin : "PC";
                 rise_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.00788709, 0.00792792, 0.00799968, 0.00805344, 0.0080944, 0.00812672, 0.00813904", \
-                           "0.00766349, 0.00771586, 0.00782533, 0.00792192, 0.00800656, 0.00807936, 0.00810896", \
-                           "0.00752246, 0.00756728, 0.00767267, 0.00778656, 0.00790688, 0.00802848, 0.0080832", \
-                           "0.00741795, 0.00744931, 0.00752862, 0.00763024, 0.00776336, 0.00793584, 0.00802832", \
-                           "0.00737104, 0.0073839, 0.00742059, 0.00747696, 0.00757104, 0.00775312, 0.00789552", \
-                           "0.0074715, 0.00746752, 0.0074636, 0.00746992, 0.00749744, 0.00759552, 0.00772368", \
+                    values("0.00788173, 0.00792467, 0.00799853, 0.00805216, 0.0080928, 0.00812672, 0.00813952", \
+                           "0.00767725, 0.00772941, 0.00783696, 0.00793312, 0.00801648, 0.00808896, 0.00811824", \
+                           "0.00752718, 0.00757186, 0.00767707, 0.00779104, 0.00791104, 0.0080328, 0.00808688", \
+                           "0.00741709, 0.00744866, 0.00752822, 0.00762992, 0.00776304, 0.00793552, 0.00802816", \
+                           "0.00737131, 0.00738403, 0.00742053, 0.00747712, 0.0075712, 0.00775312, 0.00789552", \
+                           "0.00747149, 0.0074675, 0.00746358, 0.00746992, 0.0074976, 0.00759552, 0.00772336", \
                            "0.00795101, 0.0079213, 0.00785608, 0.007788, 0.00771504, 0.00764864, 0.00765568");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("-0.00102145, -0.00099816, -0.000959424, -0.000933392, -0.000914922, -0.000901456, -0.000896627", \
-                           "-0.00118859, -0.00114274, -0.00105953, -0.000997163, -0.000950141, -0.000915264, -0.000902619", \
-                           "-0.00135836, -0.00130351, -0.00119269, -0.00109761, -0.00101673, -0.000950181, -0.000923933", \
-                           "-0.00152461, -0.00147658, -0.00136145, -0.00124017, -0.00111789, -0.00100127, -0.000951986", \
-                           "-0.00166387, -0.00163818, -0.00156184, -0.00145303, -0.00131194, -0.00112473, -0.00102523", \
-                           "-0.00160962, -0.00160742, -0.00159252, -0.00155372, -0.00146987, -0.00128833, -0.0011455", \
-                           "-0.00111935, -0.00115149, -0.0012198, -0.00128385, -0.00133513, -0.00132726, -0.00124378");
+                    values("-0.00103094, -0.00100581, -0.00096568, -0.00093912, -0.000920686, -0.00090732, -0.000902403", \
+                           "-0.00118868, -0.00114414, -0.00106417, -0.00100436, -0.000959187, -0.000924542, -0.000911453", \
+                           "-0.00135651, -0.00130322, -0.0011931, -0.00109807, -0.00101819, -0.000951446, -0.00092513", \
+                           "-0.00152826, -0.00147532, -0.0013533, -0.00123533, -0.00111707, -0.00100252, -0.000952787", \
+                           "-0.00166558, -0.00163941, -0.00156172, -0.00145323, -0.00131198, -0.00112431, -0.00102518", \
+                           "-0.00161038, -0.00160779, -0.00159275, -0.00155352, -0.00146958, -0.00128848, -0.00114545", \
+                           "-0.00111961, -0.00115153, -0.00121985, -0.00128404, -0.00133515, -0.00132733, -0.00124395");
                 }
             }
         }

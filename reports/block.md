@@ -28,9 +28,9 @@ slack >= 0 and no limit violated.
 
 | corner | Liberty | rc corner (rules) | nets | net C total (fF) | setup slack (ns) | hold slack (ns) | path |
 |---|---|---|---|---|---|---|---|
-| tt | oxrail__tt_025C_1v80.lib | nom (rules.openrcx.sky130A.nom.calibre) | 25 | 12.94 | 7.6184 | 2.2448 | in -> out |
-| ss | oxrail__ss_100C_1v60.lib | max (rules.openrcx.sky130A.max.calibre) | 25 | 13.61 | 6.9887 | 2.8131 | in -> out |
-| ff | oxrail__ff_n40C_1v95.lib | min (rules.openrcx.sky130A.min.calibre) | 25 | 11.90 | 7.9068 | 1.9844 | in -> out |
+| tt | oxrail__tt_025C_1v80.lib | nom (rules.openrcx.sky130A.nom.calibre) | 25 | 12.94 | 7.6908 | 2.1778 | in -> out |
+| ss | oxrail__ss_100C_1v60.lib | max (rules.openrcx.sky130A.max.calibre) | 25 | 13.61 | 7.1067 | 2.7038 | in -> out |
+| ff | oxrail__ff_n40C_1v95.lib | min (rules.openrcx.sky130A.min.calibre) | 25 | 11.90 | 7.9558 | 1.9395 | in -> out |
 
 Worst pin of each design-rule check (measured / limit, with the pin):
 
