@@ -104,7 +104,7 @@ ox_test "sim: energy-falls gate: one step rising 1 % fails, falling 1 % passes, 
     set r {1 3 10 30 100 300 1000}
     set th $ox_bennett(falls_through_ns)
     set down {100 50 25 12 6 3 1}
-    foreach k {1 6} {
+    foreach k {1 5} {
         set up $down; lset up $k [expr {[lindex $down $k-1] * 1.01}]
         set ok $down; lset ok $k [expr {[lindex $down $k-1] * 0.99}]
         ox_expect {[llength [ox_energy_falls $r $up $th]] == 1} "a 1 % rise at step $k passed: [ox_energy_falls $r $up $th]"
