@@ -80,8 +80,35 @@ writer, the block script and the checks all read it:
 |---|---|---|
 | `views/oxrail.lef` | Magic `lef write -pinonly` per cell (scripts/write_lef.tcl) | abstract of every cell: PC/NC USE POWER/GROUND on met2, VDD/VSS on met1 |
 | `tech/oxrail_site.lef` | scripts/write_lef.tcl, from the template | the SITE |
-| `views/oxrail__tt_025C_1v80.lib`, `views/oxrail__ss_100C_1v60.lib` | char/characterize.tcl: ngspice on the R+C extracted netlists | NLDM delay and transition tables, input capacitance, leakage and internal power. Clocks are held at full rails; PC/NC are primary power/ground pg_pins, VDD/VSS are nwell/pwell |
+| `views/oxrail__tt_025C_1v80.lib`, `views/oxrail__ss_100C_1v60.lib`, `views/oxrail__ff_n40C_1v95.lib` | char/characterize.tcl: ngspice on the R+C extracted netlists, one file per corner of tech/signoff.tcl | NLDM delay and transition tables, input capacitance, leakage and internal power. Clocks are held at full rails; PC/NC are primary power/ground pg_pins, VDD/VSS are nwell/pwell; internal_power names its related_pg_pin (PC) |
 | `views/oxrail.v` | char/write_verilog.tcl | functional model with `USE_POWER_PINS` ports; its specify delays are generated from the tt Liberty |
+
+The project's own sign-off values are written by hand in two files, and stage spec compares
+every value with the sign-off spec `../shared/spec/signoff.tcl` (never generated from it):
+- `tech/signoff.tcl`: the corners (tt 25 C 1.80 V with RC corner nom, ss 100 C 1.60 V with max,
+  ff -40 C 1.95 V with min), the Liberty limits (max_transition 1.5 ns, max_capacitance 0.05 pF,
+  max_fanout 8), the characterisation conventions and the Bennett bench (rest at VDD/2, swing 95 %,
+  ramps 1 to 1000 ns, energy falling through 300 ns, gmin 1e-18);
+- `block/oxrail.sdc`: the block's full-rail constraints: a virtual clock clk of 10 ns, input and
+  output delays, input transition, output load, derates (early 0.95, late 1.05) and the design limits.
+  OpenSTA times the routed block with it.
+
+How the Liberty figures are measured (char/charlib.tcl):
+- Delays go from 50 % of the input to 50 % of Y. Transitions are the 20-80 % time of Y. The input is a
+  linear ramp whose 20-80 % time is the table's slew, so its 0-100 % ramp lasts slew / 0.6.
+- rise_capacitance and fall_capacitance are the charge the input source gives during its rising
+  (falling) 0-100 % ramp, divided by VDD, at 0.05 ns and 5 fF. `capacitance` is their mean.
+- rise_power and fall_power are the energy from PC over the 10 ns window of the input edge. For a
+  rising Y, C_load VDD^2 is taken off.
+- Leakage is the `.op` power of every source, per input vector, with gmin 1e-18.
+- Each (cell, corner, pin, slew) is one ngspice deck. Its time step is at most 1/30 of the 0-100 % input
+  ramp, and never more than 5 ps. This was measured at the fastest table corner (0.01 ns, 0.5 fF, tt):
+  - with a fixed 5 ps step, fall_transition was 11.80 ps, 4 % off;
+  - with 1 ps it was 11.32 ps, with 0.5 ps 11.31 ps, with 0.25 and 0.1 ps 11.31 ps;
+  - the step now used there is 0.56 ps.
+- Magic lists the parasitic R and C of an R+C netlist in hash order, which differs between runs.
+  ngspice's last digits depend on that order, so scripts/magic_out.tcl sorts the elements into one
+  canonical order. That makes `make` repeat its reports digit for digit.
 
 The test run regenerates every view into `build/views/` and compares it with the committed one:
 - the LEFs and the Verilog must be equal;
@@ -95,15 +122,17 @@ The test run regenerates every view into `build/views/` and compares it with the
 |---|---|
 | kit | the kit is present; an unknown kit stops the entry points with `nokit` |
 | build | cells, GDS, netlists, LEF, Liberty and Verilog are rebuilt from source into build/ |
+| spec | tech/signoff.tcl, block/oxrail.sdc and views/oxrail__<corner>.lib carry every value of ../shared/spec/signoff.tcl (numbers compared numerically); each mismatch names the file, the key and both values |
 | template | size, rails, clock stripes and pins of every cell follow the template |
 | drc | Magic drc(full) and KLayout sky130A_mr.drc report 0 on tap \| cell \| tap and on a 3-row R0/MX/R0 array. The array's GDS is assembled by KLayout from the cells' own GDS |
 | lvs | netgen: each cell against its xschem netlist |
 | tap | tap DC test: in the tap's own extraction the n-well is on VDD and the substrate on VSS |
-| sim | extracted R+C simulation at tt and ss: full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported |
+| sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns |
 | lef | the regenerated LEF equals the committed one; every pin lies on its layout shape |
-| liberty | Liberty and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table |
-| sta | OpenSTA reads both Liberty files and times the block netlist |
-| block | OpenROAD places and routes block/oxrail_chain.v (0 violations); the merged GDS passes both DRCs; netgen LVS matches it against the expanded netlist |
+| liberty | Liberty (every corner) and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table (5 % or 2 ps) |
+| bench | BENCH_ROW |
+| block | OpenROAD places and routes block/oxrail_chain.v (0 violations); the merged GDS passes both DRCs; netgen LVS matches it against the expanded netlist, property errors included; OpenRCX writes one SPEF per RC corner |
+| sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation |
 | xor | no oxrail cell equals a same-width sky130_fd_sc_hd cell on diff/tap, poly, li1, met1 |
 | gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
 | damaged | damaged copies are each caught: a spacing cut (both DRCs), a removed contact (LVS), the cut drain link (LVS and simulation), a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check) |
@@ -131,15 +160,19 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | full-rail logic levels | Y=1 above 90 % of VDD, Y=0 below 10 % (strict) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: full rails` Y=1 at 89 %, Y=0 at 11 %; `at the limit` Y=1 at 90 %, Y=0 at 10 % | `gates sim levels inside: full rails` Y=1 at 91 %, Y=0 at 9 % |
 | Bennett swing | Y=1 at least 95 % of VDD, Y=0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: Bennett` Y=1 at 94 %, Y=0 at 6 % | `gates sim levels inside: Bennett` Y=1 at 96 %, Y=0 at 4 %; `at the limit` 95 %, 5 % |
 | Liberty vs committed | numbers within 1 %; times in cell_rise/cell_fall/rise_transition/fall_transition within 1 % or 0.5 ps, the larger; text equal | char/libcheck.tcl: `ox_lib_compare` | `gates Liberty past:` A capacitance 0.002887 pF +1.1 %, -1.1 %; Y cell_rise values[6] 0.426 ns +1.1 %, -1.1 %; Y fall_transition values[0] 0.0118 ns +0.6 ps, -0.6 ps | `gates Liberty inside:` identical copy; the same values +0.9 %, -0.9 %, and +0.4 ps, -0.4 ps |
-| re-simulation | the off-grid inv_1 arc re-simulated within 5 % or 2 ps (the larger) of the table's interpolation | (stage liberty) | (stage liberty) | (stage liberty) |
+| re-simulation | the off-grid inv_1 arc re-simulated within 5 % or 2 ps (the larger) of the table's interpolation | tests/stage_liberty.tcl: `ox_resim_judge` | `liberty re-simulation gate`: 100 ps simulated against 105.1 and 94.9 ps; 20 ps against 22.1 and 17.9 ps | the same test: 104.9 and 95.1 ps; 21.9 and 18.1 ps |
 | LEF equality | regenerated LEF (and Verilog) line for line equal to the committed one | scripts/checks.tcl: `ox_chk_same_file` | `gates LEF equality past:` one character changed; one newline added, one dropped at the end | `gates LEF equality inside:` an identical copy of views/oxrail.lef |
 | LEF pin on shape | each pin rectangle on its layer's layout paint (no more than 1e-6 um2 off) | scripts/checks.tcl: `ox_chk_lef_pins` | `gates LEF pins past:` A 0.005 past its shape on the left, right, bottom, top; PC 0.005 past on the top | `gates LEF pins inside:` views/oxrail.lef as committed (pins exactly on the shapes' edges) |
 | XOR not equal to a kit cell | no oxrail cell has an empty XOR (diff/tap, poly, li1, met1) with a same-width sky130_fd_sc_hd cell | scripts/kit_xor.py (stage xor) | stage xor `xor self-test: kit inv_1 as a fake oxrail cell is equal` (an exact copy: reported equal) | `gates XOR past: kit inv_1 with its li1 input pad 0.005 wider is not equal, XOR 0.0012 um2` (one step from the copy: reported not equal, XOR 0.005 x 0.240) |
 | tap DC | in the tap's own extraction the n-well is node VDD and the substrate VSS | scripts/checks.tcl: `ox_chk_tap_dc` | (stage damaged: n-tap contact removed) | (stage tap) |
-| energy falling | energy per cycle falls at every ramp step up to 300 ns (tech/signoff.tcl falls_through_ns) | (lead) | (lead) | (lead) |
-| block router violations | 0 detailed-route violations; the merged block 0 DRC errors in both tools and LVS matched | (stage block) | (stage block) | (stage block) |
-| STA slack and limits | slack >= 0; max_transition 1.5 ns, max_capacitance 0.05 pF, max_fanout 8 | (stage sta) | (stage sta) | (stage sta) |
-| spec comparison | every project value equals ../shared/spec/signoff.tcl | (stage spec) | (stage spec) | (stage spec) |
+| energy falling | energy per cycle strictly falls at every ramp step up to 300 ns (tech/signoff.tcl falls_through_ns) | scripts/checks.tcl: `ox_energy_falls` (stage sim, char/report.tcl) | `sim: energy-falls gate`: one step (at 3 ns, at 300 ns) rising 1 %; one step equal | the same test: that step falling 1 %; a 50 % rise from 300 to 1000 ns (past the gate) |
+| block router violations | 0 detailed-route violations (the router's log and drt.rpt must agree) | block/block_lib.tcl: `ox_blk_drt_problem` (stage block) | a synthetic log and drt.rpt with 1 violation; log and report disagreeing | 0 violations after 3 iterations |
+| STA setup slack | >= 0 at every corner | block/block_lib.tcl: `ox_blk_sta_problems` (stage sta) | -0.001 ns (the clock period moved) | +0.001 ns |
+| STA hold slack | >= 0 at every corner | `ox_blk_sta_problems` (stage sta) | -0.001 ns (the min output delay moved) | +0.001 ns |
+| STA limits | worst max_transition, max_capacitance, max_fanout within block/oxrail.sdc's limits | `ox_blk_sta_problems` (stage sta) | the limit set 0.001 ns, 0.0001 pF, 0.001 below the worst value | the limit that far above it |
+| spec: tech/signoff.tcl | every value equal (numeric) to ../shared/spec/signoff.tcl | tests/stage_spec.tcl | ff temperature -39, -41; gmin 1.1e-18, 0.9e-18; the ff corner removed | -40.0; 1.0e-18 |
+| spec: block/oxrail.sdc | equal (numeric) | tests/stage_spec.tcl | derate late 1.051, 1.049; output delay 0.501, 0.499 | 1.050; 0.50 |
+| spec: views/*.lib | equal (numeric) | tests/stage_spec.tcl | a pin max_transition 1.501, 1.499; a corner's Liberty missing | 1.5 |
 | independent bench tolerances | (stage bench) | (stage bench) | (stage bench) | (stage bench) |
 
 Measured with these cases: netgen judges W and L by their difference relative to the mean of the
@@ -153,9 +186,10 @@ both tools, each on its own rule only.
 `make reports` writes these short reports, every figure measured by the run:
 - `signoff.md`: DRC counts and LVS results;
 - `kit_xor.md`: for each cell, the nearest kit cell by XOR;
-- `characterisation.md`: characterised figures beside the kit's inv_1, energy per cycle vs ramp
-  time, and leakage with the clocks parked;
-- `block.md`: the routed block.
+- `characterisation.md`: characterised figures at every corner beside the kit's inv_1; the Bennett
+  energy per cycle over the spec's ramps for every input vector, with each vector's minimum-energy
+  ramp; leakage with the clocks parked; and what leaks, from the transistors' own currents;
+- `block.md`: the routed block, and its timing per corner with OpenRCX parasitics.
 
 Figures not yet met are listed in `UNMET.md`.
 
