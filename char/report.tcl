@@ -91,13 +91,12 @@ proc run_and_parse {} {
             leak {
                 dict set R leak $name $corner [ox_parse_leak $s $log $where]
                 if {[string match oxrail__* $name]} {
-                    dict set R leakg $name $corner [ox_parse_leak $s $log $where g]
-                    dict set R leakc $name $corner [ox_parse_leak $s $log $where c]
-                    dict set R leakj $name $corner [ox_parse_leak $s $log $where j]
+                    foreach q {g c j} { dict set R leak$q $name $corner [ox_parse_leak $s $log $where $q] }
                 }
             }
             parked {
-                foreach q {p g c j} k {parked parkedg parkedc parkedj} { dict set R $k $name [ox_parse_leak $s $log $where $q] }
+                dict set R parked $name $corner [ox_parse_leak $s $log $where]
+                foreach q {g c j} { dict set R parked$q $name $corner [ox_parse_leak $s $log $where $q] }
             }
             energy - fine {
                 # x: {vector ramp(s)} pairs of the deck, in deck order (ramp index within a vector)
@@ -297,19 +296,17 @@ append M "\n## Leakage with both clocks parked at VDD/2 (tt)\n\n"
 append M "oxrail cells: PC = NC = $half V, VDD = $vdd V, VSS = 0, inputs at full levels; kit cells at full rails.\n"
 append M "Power delivered by every source (clocks or supplies, bias, inputs), `.op` with gmin $ox_bennett(gmin), per input vector.\n\n"
 append M "| cell | supplies | vector | leakage pW |\n|---|---|---|---|\n"
+# Table rows of cell NAME's leakage KIND (parked or leak) at tt, per vector.
+proc leakrows {name sup kind} {
+    set s [dict get $::specs $name]
+    set i 0; set t ""
+    foreach p [dict get $::R $kind $name tt] { append t [format "| %s | %s | %s | %.4g |\n" $name $sup [vecname $s $i] [expr {$p * 1e12}]]; incr i }
+    return $t
+}
 foreach r $rows {
-    set cell [lindex $r 0]
-    set s [dict get $specs $cell]
-    set i 0
-    foreach p [dict get $R parked $cell] { append M [format "| %s | PC = NC = %s V | %s | %.4g |\n" $cell $half [vecname $s $i] [expr {$p * 1e12}]]; incr i }
-    set i 0
-    foreach p [dict get $R leak $cell tt] { append M [format "| %s | full rails | %s | %.4g |\n" $cell [vecname $s $i] [expr {$p * 1e12}]]; incr i }
+    append M [leakrows [lindex $r 0] "PC = NC = $half V" parked] [leakrows [lindex $r 0] "full rails" leak]
 }
-foreach k {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} {
-    set s [dict get $specs $k]
-    set i 0
-    foreach p [dict get $R leak $k tt] { append M [format "| %s | full rails | %s | %.4g |\n" $k [vecname $s $i] [expr {$p * 1e12}]]; incr i }
-}
+foreach k {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} { append M [leakrows $k "full rails" leak] }
 append M "\n### What leaks (oxrail cells, tt)\n\n"
 append M "From the transistors' own currents at the same operating points: the power of gate-induced drain and source\n"
 append M "leakage (BSIM4 igidl and igisl times the drain or source to body voltage), of the channel current (id times vds)\n"
@@ -320,13 +317,9 @@ append M "| cell | supplies | vector | leakage pW | GIDL/GISL pW | channel pW | 
 foreach r $rows {
     set cell [lindex $r 0]
     set s [dict get $specs $cell]
-    foreach sup [list "PC = NC = $half V" "full rails"] p [list parked leak] g [list parkedg leakg] ch [list parkedc leakc] jn [list parkedj leakj] {
-        set P [expr {$p eq "parked" ? [dict get $R $p $cell] : [dict get $R $p $cell tt]}]
-        set G [expr {$p eq "parked" ? [dict get $R $g $cell] : [dict get $R $g $cell tt]}]
-        set C [expr {$p eq "parked" ? [dict get $R $ch $cell] : [dict get $R $ch $cell tt]}]
-        set J [expr {$p eq "parked" ? [dict get $R $jn $cell] : [dict get $R $jn $cell tt]}]
+    foreach sup [list "PC = NC = $half V" "full rails"] k {parked leak} {
         set i 0
-        foreach pp $P gg $G cc $C jj $J {
+        foreach pp [dict get $R $k $cell tt] gg [dict get $R ${k}g $cell tt] cc [dict get $R ${k}c $cell tt] jj [dict get $R ${k}j $cell tt] {
             set dom [lindex [lsort -real -index 1 -decreasing [list [list GIDL $gg] [list channel $cc] [list junction $jj]]] 0 0]
             append M [format "| %s | %s | %s | %.4g | %.4g | %.4g | %.4g | %s |\n" $cell $sup [vecname $s $i] \
                 [expr {$pp * 1e12}] [expr {$gg * 1e12}] [expr {$cc * 1e12}] [expr {$jj * 1e12}] $dom]
