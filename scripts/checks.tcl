@@ -144,8 +144,13 @@ proc ox_chk_lvs {dir cell layout_spice sch_spice} {
         if {![regexp {Cell pin lists are equivalent} $t]} { error "netgen: pin lists differ (see $out)" }
         return "no devices in layout or schematic; pin lists equivalent"
     }
-    if {[regexp {Final result: Circuits match uniquely\.} $t]} {
+    # netgen prints "Circuits match uniquely." as its final result even when device properties
+    # (W, L) differ beyond the kit's tolerance; it adds "Property errors were found." below it
+    if {[regexp {Final result: Circuits match uniquely\.} $t] && ![regexp {Property errors were found} $t]} {
         return "netgen: circuits match uniquely ([join [lmap {k v} $lm {string cat "$v $k"}] {, }])"
+    }
+    if {[regexp {Netlists match uniquely with property errors\.\n(.*?)\n\s*\n} $t - props]} {
+        error "netgen: circuits match uniquely but with property errors: [regsub -all {\s+} [string trim $props] { }] (see $out)"
     }
     set why {}
     foreach m [lsort -unique [concat [dict keys $lm] [dict keys $sm]]] {
@@ -208,18 +213,20 @@ proc ox_drc_contexts {dir outdir cells tap} {
             [concat MX $cells $tap $rev $tap] \
             [concat R0 $tap [lrange $cells 1 end] [lindex $cells 0] $cells $tap]]
     }
-    set gds {}
+    set gds [dict create]
     foreach c [concat $cells [list $tap]] {
         set g [file join $dir $c.gds]
         if {![file exists $g]} { ox_magic $dir $c.gds.log [file join $::ox_root scripts magic_out.tcl] $c gds }
         if {![file exists $g]} { error "no GDS written for $c (see [file join $dir $c.gds.log])" }
-        lappend gds [file normalize $g]
+        dict set gds $c [file normalize $g]
     }
     dict for {top rows} $ctx {
         ox_array_mag $dir $top $rows $outdir
+        # only the GDS of the cells in these rows: any other would be a second top cell
+        set used [lsort -unique [concat {*}[lmap r $rows {lrange $r 1 end}]]]
         ox_run $outdir [file join $outdir $top.gds.log] $::env(PYTHON_EXE) \
             [file join $::ox_root scripts gds_array.py] [file normalize [file join $outdir $top.gds]] \
-            $top [join $rows ";"] {*}$gds
+            $top [join $rows ";"] {*}[lmap c $used {dict get $gds $c}]
         lappend tops $top
     }
     return $tops
@@ -304,6 +311,8 @@ proc ox_chk_same_file {new old} {
             error "[file tail $old] line [expr {$i + 1}]: committed '[string trim [lindex $b $i]]', regenerated '[string trim [lindex $a $i]]' (make bless after a wanted change)"
         }
     }
+    # the lines that differ are past the end of the shorter file (lindex gives "" there)
+    error "[file tail $old]: committed [llength $b] lines, regenerated [llength $a]: they differ in empty lines at the end (make bless after a wanted change)"
 }
 
 # Extracted simulation of CELL at CORNER (scripts/sim.tcl's ox_sim_check) as a check.
@@ -311,4 +320,23 @@ proc ox_chk_sim {cell rc corner dir} {
     lassign [ox_sim_check $cell $rc $corner $dir] ok msg
     if {!$ok} { error $msg }
     return $msg
+}
+
+# Bennett energy sweep gate: the energy per cycle must fall at every step of the sweep up to
+# ramp THROUGH (same unit as RAMPS). Returns the failures (empty when it holds).
+proc ox_energy_falls {ramps energies through} {
+    if {[llength $ramps] != [llength $energies] || [llength $ramps] < 2} {
+        error "energy sweep: [llength $ramps] ramps, [llength $energies] energies"
+    }
+    set bad {}
+    for {set i 1} {$i < [llength $ramps]} {incr i} {
+        set r [lindex $ramps $i]
+        if {$r > $through} break
+        set a [lindex $energies $i-1]; set b [lindex $energies $i]
+        if {!($b < $a)} {
+            lappend bad [format "energy does not fall from %g to %g (%.4g -> %.4g, %+.2f %%)" \
+                [lindex $ramps $i-1] $r $a $b [expr {100.0 * ($b - $a) / abs($a)}]]
+        }
+    }
+    return $bad
 }
