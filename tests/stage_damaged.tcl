@@ -101,3 +101,195 @@ ox_test "damaged: one Liberty delay halved (and one attribute dropped): Liberty 
     return "caught: [lindex $mm 0] | [lindex $mm2 0]"
 }
 
+
+# 7. Independent benches (tests/stage_bench.tcl, tests/bench/bench.tcl): mutated copies of the committed tt
+#    Liberty and of reports/characterisation.md must each fail the bench comparison, with new mismatches on
+#    the mutated entry only; the unmutated files pass; every bench gate fails just past its limit and passes
+#    just inside it. No re-simulation: the comparisons use the results the bench stage saved
+#    (build/tests/bench/results.tcl); without them every case below fails saying so.
+source [file join $ox_root tests bench bench.tcl]
+set bn_dmg [ox_scratch damaged/bench]
+set bn_dR ""
+catch {set bn_dR [bn_load]} bn_dR_err
+proc bn_dmg_R {} {
+    if {$::bn_dR eq ""} { ox_fail $::bn_dR_err }
+    return $::bn_dR
+}
+set bn_lib0 [bn_lib_file tt]
+set bn_rep0 [bn_report_file]
+
+# Mismatch records of a Liberty (corner tt) or report file.
+proc bn_dmg_cmp {what file} {
+    if {$what eq "lib"} { return [bn_cmp_lib $file tt [bn_dmg_R]] }
+    return [bn_cmp_report $file [bn_dmg_R]]
+}
+# Case: FILE (a mutated copy) must fail with new mismatches (not in the unmutated file's) on every kind of
+# KINDS and on no other kind.
+proc bn_dmg_check {what file kinds} {
+    set base [lmap r [bn_fails [bn_dmg_cmp $what [expr {$what eq "lib" ? $::bn_lib0 : $::bn_rep0}]]] {lindex $r 2}]
+    set new [lmap r [bn_fails [bn_dmg_cmp $what $file]] { expr {[lindex $r 2] in $base ? [continue] : $r} }]
+    if {![llength $new]} { ox_fail "the mutated copy passes the comparison (no new mismatch)" }
+    set got [lsort -unique [lmap r $new {lindex $r 1}]]
+    foreach k $kinds {
+        if {$k ni $got} {
+            set pre [lmap r [bn_fails [bn_dmg_cmp $what [expr {$what eq "lib" ? $::bn_lib0 : $::bn_rep0}]]] { expr {[lindex $r 1] eq $k ? [lindex $r 2] : [continue]} }]
+            ox_fail "no new mismatch on $k (new: [join $got {, }])[expr {[llength $pre] ? "; the unmutated file already mismatches on $k" : ""}]"
+        }
+    }
+    foreach k $got { if {$k ni $kinds} { ox_fail "a mismatch on $k too, which was not mutated: [bn_rec_text [lindex $new [lsearch -index 1 $new $k]]]" } }
+    return "caught: [join [lmap r [lrange $new 0 1] {bn_rec_text $r}] {; }][expr {[llength $new] > 2 ? " (+[expr {[llength $new] - 2}])" : ""}]"
+}
+# Liberty edits. The first group NAME ( ... ) { ... values( ... ) } after the first "cell (" with a pin:
+# every number of its values scaled by F.
+proc bn_dmg_scale_table {t name f} {
+    if {![regexp -indices "\\m$name \\(\"\[^\"\]*\"\\) \\{\[^\\}\]*?values\\((\[^;\]*)\\);" $t - idx]} { error "no $name table" }
+    lassign $idx a b
+    set v [string range $t $a $b]
+    set v [regsub -all {[-+]?\d+\.\d*(?:[eE][-+]?\d+)?} $v {[format %.6g [expr {\0 * $f}]]}]
+    return [string replace $t $a $b [subst -nobackslashes -novariables [string map [list {$f} $f] $v]]]
+}
+proc bn_dmg_swap {t a b} {
+    return [string map [list "\x01" $b "\x02" $a] [regsub -all "\\m$b \\(" [regsub -all "\\m$a \\(" $t "\x02 ("] "\x01 ("]]
+}
+set bn_libcases {
+    "a table times 2 (cell_rise)" {cell_rise} {bn_dmg_scale_table $t cell_rise 2}
+    "a table times 0.5 (fall_transition)" {fall_transition} {bn_dmg_scale_table $t fall_transition 0.5}
+    "cell_rise <-> cell_fall" {cell_rise cell_fall} {bn_dmg_swap $t cell_rise cell_fall}
+    "rise_transition <-> fall_transition" {rise_transition fall_transition} {bn_dmg_swap $t rise_transition fall_transition}
+    "rise_power <-> fall_power" {rise_power fall_power} {bn_dmg_swap $t rise_power fall_power}
+    "timing_sense flipped" {timing_sense} {
+        if {![regexp {timing_sense : (\w+);} $t - s]} { error "no timing_sense" }
+        set flip [expr {$s eq "negative_unate" ? "positive_unate" : "negative_unate"}]
+        regsub {timing_sense : \w+;} $t "timing_sense : $flip;"
+    }
+    "pin capacitance set to the smaller of rise/fall" {capacitance} {
+        if {![regexp -indices {\n(\s*)capacitance : ([0-9.eE+-]+);\s*rise_capacitance : ([0-9.eE+-]+);\s*fall_capacitance : ([0-9.eE+-]+);} $t - - - ci ri fi]} {
+            error "no capacitance / rise_capacitance / fall_capacitance lines"
+        }
+        set m [expr {min([string range $t {*}$ri], [string range $t {*}$fi])}]
+        string replace $t {*}$ci [format %.6f $m]
+    }
+    "a leakage when swapped" {leakage_power} {
+        set w [regexp -all -inline -indices {when : "([^"]*)";} $t]
+        if {[llength $w] < 4} { error "fewer than 2 leakage whens" }
+        lassign [lindex $w 1] a1 b1; lassign [lindex $w 3] a2 b2
+        set w1 [string range $t $a1 $b1]; set w2 [string range $t $a2 $b2]
+        string replace [string replace $t $a2 $b2 $w1] $a1 $b1 $w2
+    }
+}
+ox_test "damaged bench: unmutated [file tail $bn_lib0] passes the bench comparison" {
+    set bad [bn_fails [bn_dmg_cmp lib $bn_lib0]]
+    if {[llength $bad]} { ox_fail "[llength $bad] mismatches: [join [lmap r [lrange $bad 0 2] {bn_rec_text $r}] {; }]" }
+    set n [llength [bn_dmg_cmp lib $bn_lib0]]
+    format "%d entries agree" $n
+}
+set bn_k 0
+foreach {title kinds edit} $bn_libcases {
+    ox_test "damaged bench Liberty: $title fails on $kinds" {
+        set t [ox_read $bn_lib0]
+        set m [apply [list t $edit] $t]
+        ox_expect {$m ne $t} "the edit changed nothing"
+        set f [file join $bn_dmg lib[incr bn_k].lib]
+        ox_write $f $m
+        bn_dmg_check lib $f $kinds
+    }
+}
+
+# Report edits: the cell in column COL of the first row of the first table whose header holds COL and
+# whose row matches ROWPAT, scaled by F.
+proc bn_dmg_md {text col rowpat f} {
+    set lines [split $text \n]
+    set hdr ""
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set l [lindex $lines $i]
+        if {[string index $l 0] ne "|"} { set hdr ""; continue }
+        set cells [lmap x [split [string trim $l |] |] { string trim $x }]
+        if {$hdr eq ""} { set hdr $cells; continue }
+        set k [lsearch -exact $hdr $col]
+        if {$k < 0 || ![string match $rowpat $l]} continue
+        set v [lindex $cells $k]
+        if {![string is double -strict $v]} continue
+        set cells [lreplace $cells $k $k [format %.4g [expr {$v * $f}]]]
+        return [join [lreplace $lines $i $i "| [join $cells { | }] |"] \n]
+    }
+    error "no row '$rowpat' with a number in column '$col'"
+}
+set bn_repcases {
+    "a Bennett sweep value times 2" {{Bennett dissipated fJ}} {bn_dmg_md $t "1 ns" "*| dissipated fJ |*" 2}
+    "a delay times 0.5" {{tpLH ps}} {bn_dmg_md $t "tpLH ps" "| oxrail__*" 0.5}
+    "a parked leakage times 2" {{parked leakage}} {bn_dmg_md $t "leakage pW" "*| PC = NC =*" 2}
+}
+ox_test "damaged bench: unmutated reports/characterisation.md passes the bench comparison" {
+    set bad [bn_fails [bn_dmg_cmp rep $bn_rep0]]
+    if {[llength $bad]} { ox_fail "[llength $bad] mismatches: [join [lmap r [lrange $bad 0 2] {bn_rec_text $r}] {; }]" }
+    format "%d figures agree" [llength [bn_dmg_cmp rep $bn_rep0]]
+}
+foreach {title kinds edit} $bn_repcases {
+    ox_test "damaged bench report: $title fails on $kinds" {
+        set t [ox_read $bn_rep0]
+        set m [apply [list t $edit] $t]
+        set f [file join $bn_dmg rep[incr bn_k].md]
+        ox_write $f $m
+        bn_dmg_check rep $f $kinds
+    }
+}
+
+# Every gate just past its limit (1.1 x, both sides: fails) and just inside (0.9 x: passes), on a value of
+# the bench's own results.
+proc bn_dmg_sample {R gate} {
+    set ref [list [bn_key $::bn(ref_slew)] [bn_key $::bn(ref_load)]]
+    set cell [lindex [bn_logic_cells] 0]
+    set pin [lindex [dict keys [dict get $R sense $cell]] 0]
+    set t [dict get $R timing $cell tt $pin $ref]
+    set lk [lindex [dict get $R leak $cell tt] 0]
+    set b [lindex [lsort -real [lmap {T v} [dict get $R bennett $cell 0] {expr {([dict get $v ep] + [dict get $v eb]) * 1e15}}]] 0]
+    switch $gate {
+        delay      { dict get $t cell_rise }
+        transition { dict get $t rise_transition }
+        cap        { dict get $t rise_cap }
+        power      { dict get $t fall_power }
+        leak       { expr {$lk * 1e9} }
+        rep_delay  { expr {[dict get $t cell_fall] * 1e3} }
+        rep_cap    { expr {[dict get $t fall_cap] * 1e3} }
+        rep_energy { expr {[dict get $t energy] * 1e3} }
+        rep_leak   { expr {$lk * 1e12} }
+        ben_energy - min_energy - min_side { set b }
+        ben_resid  { dict get [lindex [dict values [dict get $R bennett $cell 0]] 0] y }
+        parked     { expr {[lindex [dict get $R parked $cell] 0] * 1e12} }
+        default    { error "no sample for gate $gate" }
+    }
+}
+foreach gate [dict keys $bn_tol] {
+    ox_test "damaged bench gate $gate: 1.1 x its limit fails on both sides, 0.9 x passes" {
+        set S [bn_dmg_sample [bn_dmg_R] $gate]
+        set L [bn_limit $gate $S]
+        set out {}
+        foreach sg {1 -1} {
+            if {$gate eq "min_side"} {
+                # one-sided: the neighbour's energy below the reported minimum S
+                ox_expect {![bn_not_below [expr {$S - 1.1 * $L}] [format %.17g $S]]} "min_side: 1.1 x below passes"
+                ox_expect {[bn_not_below [expr {$S - 0.9 * $L}] [format %.17g $S]]} "min_side: 0.9 x below fails"
+                ox_expect {[bn_not_below [expr {$S + 10 * $L}] [format %.17g $S]]} "min_side: above the minimum fails"
+                break
+            }
+            lassign [bn_within $gate [format %.17g [expr {$S + $sg * 1.1 * $L}]] $S] ok1
+            lassign [bn_within $gate [format %.17g [expr {$S + $sg * 0.9 * $L}]] $S] ok2
+            ox_expect {!$ok1} "[expr {$sg > 0 ? "+" : "-"}]1.1 x limit passes ($S, limit $L)"
+            ox_expect {$ok2} "[expr {$sg > 0 ? "+" : "-"}]0.9 x limit fails ($S, limit $L)"
+        }
+        format "%.6g +- %.3g (%s)" $S $L [dict get $bn_tol $gate unit]
+    }
+}
+ox_test "damaged bench gate limits (transition <= max_transition): just over fails, just under passes" {
+    set m $::ox_limit(max_transition_ns)
+    ox_expect {![bn_under_limit [expr {$m * 1.001}] $m]} "1.001 x max_transition passes"
+    ox_expect {[bn_under_limit [expr {$m * 0.999}] $m]} "0.999 x max_transition fails"
+    format "limit %s ns" $m
+}
+ox_test "damaged bench gate Liberty limit attributes (= tech/signoff.tcl within the printed digits)" {
+    set q [bn_quantum 1.500000]
+    foreach {want ok} [list [expr {1.5 + 1.1 * $q}] 0 [expr {1.5 - 1.1 * $q}] 0 [expr {1.5 + 0.9 * $q}] 1 [expr {1.5 - 0.9 * $q}] 1] {
+        ox_expect {[lindex [bn_rec_eq max_transition x 1.500000 $want] 0] == $ok} "1.500000 vs $want: expected [expr {$ok ? "pass" : "fail"}]"
+    }
+    format "1.500000 equals within +- %.3g" $q
+}

@@ -40,7 +40,7 @@ array set bn {
 # (the dissipated energy is a small difference of large reactive flows). The stage halves both steps on
 # the most demanding decks and reports how far every value moves (tests/stage_bench.tcl).
 set bn(t_div) 20
-set bn(b_div) 200
+set bn(b_div) 400
 set bn(b_opts) {reltol=1e-6 abstol=1e-15 vntol=1e-8 chgtol=1e-19}
 # Bennett decks: ramps grouped so that a deck's longest ramp is at most b_group times its shortest.
 set bn(b_group) 10
@@ -50,19 +50,19 @@ set bn(b_group) 10
 # where q(F) is half a unit of the last digit printed in F (rounding of the file itself).
 # The values and their reasons are set from the measured agreement: see tests/stage_bench.tcl.
 set bn_tol [dict create \
-    delay      {rel 0.01  abs 5e-5   unit ns} \
+    delay      {rel 0.005 abs 5e-5   unit ns} \
     transition {rel 0.01  abs 5e-5   unit ns} \
     cap        {rel 0.005 abs 0      unit pF} \
     power      {rel 0.01  abs 5e-6   unit pJ} \
     leak       {rel 0.002 abs 0      unit nW} \
-    rep_delay  {rel 0.01  abs 0      unit ps} \
+    rep_delay  {rel 0.005 abs 0      unit ps} \
     rep_cap    {rel 0.005 abs 0      unit fF} \
     rep_energy {rel 0.005 abs 0      unit fJ} \
     rep_leak   {rel 0.002 abs 0      unit pW} \
-    ben_energy {rel 0.01  abs 2e-4   unit fJ} \
+    ben_energy {rel 0.01  abs 2e-5   unit fJ} \
     ben_resid  {rel 0     abs 5e-4   unit V} \
-    min_energy {rel 0.01  abs 2e-4   unit fJ} \
-    min_side   {rel 0.01  abs 2e-4   unit fJ} \
+    min_energy {rel 0.01  abs 2e-5   unit fJ} \
+    min_side   {rel 0.01  abs 2e-5   unit fJ} \
     parked     {rel 0.01  abs 0      unit pW} \
 ]
 
@@ -1170,7 +1170,7 @@ proc bn_cmp_report {file R} {
         lappend recs [bn_bad minimum "minimum-energy table" "[llength $mt] tables | cell | vector | minimum-energy ramp ns | energy fJ |"]
     } else {
         set seen [dict create]
-        foreach row [dict get $mt rows] {
+        foreach row [dict get [lindex $mt 0] rows] {
             lassign $row cell vname T fig
             set e "minimum $cell $vname"
             dict set seen "$cell $vname" 1
@@ -1185,7 +1185,7 @@ proc bn_cmp_report {file R} {
             lappend recs [bn_rec "minimum energy" "$e energy fJ at $T ns" min_energy $fig [lindex $E 0]]
             foreach k [lrange $ks 1 end] Es [lrange $E 1 end] {
                 # the neighbours may not lie below the reported minimum beyond the gate's limit
-                set ok [expr {[string is double -strict $fig] && $Es >= $fig - [bn_limit min_side $fig $fig]}]
+                set ok [bn_not_below $Es $fig]
                 lappend recs [list $ok "minimum ramp" "$e: energy at $k ns not below the minimum" >= $fig $Es [bn_limit min_side $fig $fig]]
             }
         }
@@ -1198,27 +1198,33 @@ proc bn_cmp_report {file R} {
         }
     }
     # 4. parked and full-rail leakage (tt)
-    set pt [lmap t $tabs { expr {[dict get $t header] eq {cell supplies vector {leakage pW}} ? $t : [continue]} }]
-    if {[llength $pt] != 1} {
-        lappend recs [bn_bad parked "parked-leakage table" "[llength $pt] tables | cell | supplies | vector | leakage pW |"]
+    # (the first table | cell | supplies | vector | leakage pW | must hold every row; later tables that start
+    # with these columns, such as the leakage break-down, are compared on their leakage column)
+    set pt [lmap t $tabs { expr {[lrange [dict get $t header] 0 3] eq {cell supplies vector {leakage pW}} ? $t : [continue]} }]
+    if {![llength $pt]} {
+        lappend recs [bn_bad parked "parked-leakage table" "no table | cell | supplies | vector | leakage pW |"]
     } else {
         set seen [dict create]
         set half [expr {[dict get $::ox_corners(tt) vdd] * $::ox_bennett(rest_v_fraction)}]
-        foreach row [lindex $pt 0 5] {}
-        foreach row [dict get [lindex $pt 0] rows] {
+        set rows [dict get [lindex $pt 0] rows]
+        set nfirst [llength $rows]
+        foreach t [lrange $pt 1 end] { lappend rows {*}[dict get $t rows] }
+        set nrow 0
+        foreach row $rows {
             lassign $row name sup vname fig
-            set e "leakage $name $sup $vname"
+            set first [expr {[incr nrow] <= $nfirst}]
+            set e "leakage $name $sup $vname[expr {$first ? "" : " (break-down table)"}]"
             if {[catch {bn_cell $name} c]} { lappend recs [bn_bad parked $e "unknown cell"]; continue }
             set i [bn_vecname_index [dict get $c inputs] $vname]
             if {$sup eq "full rails"} {
-                set key [list leak $name tt]; set kind "full-rail leakage"
+                set key [list leak $name tt]; set kind "full-rail leakage"; set gate rep_leak
             } elseif {[regexp {^PC = NC = ([0-9.]+) V$} $sup - v]} {
-                set key [list parked $name]; set kind "parked leakage"
+                set key [list parked $name]; set kind "parked leakage"; set gate parked
                 if {abs($v - $half) > [bn_quantum $v]} { lappend recs [bn_bad $kind $e "clocks at $v V, not [bn_num $half] V"] }
             } else { lappend recs [bn_bad parked $e "supplies '$sup'"]; continue }
-            dict set seen "$name $sup $vname" 1
+            if {$first} { dict set seen "$name $sup $vname" 1 }
             if {$i < 0 || ![dict exists $R {*}$key]} { lappend recs [bn_bad $kind $e "not simulated"]; continue }
-            lappend recs [bn_rec $kind $e parked $fig [expr {[lindex [dict get $R {*}$key] $i] * 1e12}]]
+            lappend recs [bn_rec $kind $e $gate $fig [expr {[lindex [dict get $R {*}$key] $i] * 1e12}]]
         }
         set need {}
         foreach cell $cells { lappend need [list $cell "PC = NC = [bn_fmt_v $half] V"] [list $cell "full rails"] }
@@ -1235,6 +1241,11 @@ proc bn_cmp_report {file R} {
     return $recs
 }
 proc bn_fmt_v {v} { return [format %g $v] }
+# One-sided gate min_side: simulated energy ES may not lie below the reported minimum FIG (text) by more
+# than the gate's limit.
+proc bn_not_below {Es fig} {
+    expr {[string is double -strict $fig] && $Es >= $fig - [bn_limit min_side $fig $fig]}
+}
 
 # Worst |deviation| / limit and worst relative deviation per gate of RECS: dict gate -> {n worst_rel worst_frac}.
 proc bn_agreement {recs} {
