@@ -28,29 +28,38 @@
 #    1.25 T not below the reported minimum); parked (PC = NC = VDD/2) and full-rail leakage per vector.
 #
 # Time step: timing decks use max step = shortest input ramp / 20 (0.83 ps at slew 0.01 ns); Bennett
-# decks group ramps within a factor 10 and use max step = shortest ramp / 200 with reltol 1e-6,
-# abstol 1e-15, vntol 1e-8, chgtol 1e-19 (the dissipated energy at slow ramps is ~1e-3 of the reactive
-# energy that flows back and forth). The test "bench step convergence" re-runs the fastest corner's
-# timing deck and the fastest and slowest Bennett decks with the step halved: each value must move by at
-# most half its gate's limit. Measured (inv_1, ff, slew 0.01 ns / 0.5 fF): delays <= 0.005 %,
-# transitions <= 0.24 %, internal power <= 0.11 %, input capacitance <= 0.11 %; Bennett dissipated energy
-# <= 0.4 % (or 0.1 aJ); residual 0.
+# decks group ramps within a factor 10 and use max step = shortest ramp / 400, at most hold / 40 = 0.25 ns,
+# with reltol 1e-6, abstol 1e-15, vntol 1e-8, chgtol 1e-19 (the dissipated energy at slow ramps is ~1e-4
+# of the reactive energy that flows back and forth). The test "bench step convergence" re-runs the fastest
+# corner's timing deck and the fastest and slowest Bennett decks with the step halved: each value must
+# move by at most half its gate's limit. Measured (inv_1, ff, slew 0.01 ns / 0.5 fF, the worst point):
+# delays <= 0.005 %, transitions <= 0.24 %, internal power <= 0.11 %, input capacitance <= 0.11 %;
+# Bennett dissipated energy <= 0.4 % (A=0 at a 14 us ramp: 0.4231 / 0.4176 / 0.4169 aJ at max step
+# 0.5 / 0.25 / 0.125 ns), residual V(Y) unchanged.
 #
 # Tolerances (gate: |figure - simulated| <= rel*|simulated| + abs + half a unit of the figure's last
-# printed digit). Reasons: each is at least 4x this bench's step error above, tight enough to catch a
-# factor of 2, rise/fall swaps (the rise and fall values differ by >= 40 % at every compared point) and a
-# capacitance set to min(rise, fall) (2.7 % below the mean for oxrail inv_1, ~4 % for the kit's inv_1):
-#   delay, transition   1 % + 0.05 ps   (committed views agree within 0.15 % where their step resolves
-#                                        the ramp; their fixed 5 ps step is 4-8 % off at the table corner)
-#   input capacitance   0.5 %
-#   internal power      1 % + 5 aJ
-#   leakage             0.2 %           (full rails agree within 0.05 %)
-#   report tp/tr/tf 1 %, Cin 0.5 %, energy/cycle 0.5 %, leakage 0.2 %
-#   Bennett energy      1 % + 0.2 aJ    (the n-well bias term integrates to +-0.1 aJ of noise)
-#   Bennett residual    0.5 mV
-#   minimum energy      1 % + 0.2 aJ; neighbours at 0.8 T and 1.25 T not below the minimum by more
-#   parked leakage      1 %             (fW currents: ngspice's gmin terms are ~0.5 % of them; two
-#                                        independent benches agree within 0.6 %)
+# printed digit). Each is at least about 2x the measured agreement with the committed files (the lead's
+# views and report after the input-ramp capacitance change) and 4x this bench's own step error, and is
+# tight enough to catch a factor of 2, rise/fall swaps (rise and fall differ by >= 40 % at every compared
+# point) and a capacitance set to min(rise, fall) (2.7 % below the mean for oxrail inv_1):
+#   gate         tolerance          measured agreement
+#   delay        0.5 % + 0.05 ps    <= 0.094 %
+#   transition   1 % + 0.05 ps      <= 0.42 %   (the fastest point; step error 0.24 %)
+#   cap          0.5 %              <= 0.071 %
+#   power        1 % + 5 aJ         <= 0.29 %
+#   leak         0.2 %              <= 0.0075 %
+#   rep_delay    0.5 %              <= 0.37 %   (report prints 0.1 ps: the rounding is added)
+#   rep_cap      0.5 %              <= 0.095 %
+#   rep_energy   0.5 %              <= 0.035 %
+#   rep_leak     0.2 %              <= 0.042 %
+#   ben_energy   1 % + 0.02 aJ      <= 0.15 % from 1 to 100 ns (A=0 and the mean); A=1 <= 1.1 % (0.13 aJ)
+#                                   at 30-100 ns; 0.3-1.9 % at 300 ns; 1-3.2 % at 1000 ns and 14 % at the A=0
+#                                   minimum (14 us): the report's step (ramp / 1000, 1 ns at 1 us, 11 ns at
+#                                   14 us) no longer resolves the 10 ns hold and rest; this bench's is 0.25 ns
+#   ben_resid    0.5 mV             <= 0.1 mV
+#   min_energy   1 % + 0.02 aJ; min_side: neighbours at 0.8 T and 1.25 T not below the minimum by more
+#   parked       1 %                <= 0.58 %   (fW currents: ngspice's gmin terms are ~0.5 % of them)
+#   limits       Y transition <= max_transition (no tolerance)
 # Results are saved to build/tests/bench/results.tcl: the damaged stage compares mutated copies with them.
 source [file join $ox_root tests bench bench.tcl]
 

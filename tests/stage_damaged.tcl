@@ -149,7 +149,7 @@ proc bn_dmg_scale_table {t name f} {
     return [string replace $t $a $b [subst -nobackslashes -novariables [string map [list {$f} $f] $v]]]
 }
 proc bn_dmg_swap {t a b} {
-    return [string map [list "\x01" $b "\x02" $a] [regsub -all "\\m$b \\(" [regsub -all "\\m$a \\(" $t "\x02 ("] "\x01 ("]]
+    return [string map [list "\x02" $b "\x01" $a] [regsub -all "\\m$b \\(" [regsub -all "\\m$a \\(" $t "\x02 ("] "\x01 ("]]
 }
 set bn_libcases {
     "a table times 2 (cell_rise)" {cell_rise} {bn_dmg_scale_table $t cell_rise 2}
@@ -163,7 +163,7 @@ set bn_libcases {
         regsub {timing_sense : \w+;} $t "timing_sense : $flip;"
     }
     "pin capacitance set to the smaller of rise/fall" {capacitance} {
-        if {![regexp -indices {\n(\s*)capacitance : ([0-9.eE+-]+);\s*rise_capacitance : ([0-9.eE+-]+);\s*fall_capacitance : ([0-9.eE+-]+);} $t - - - ci ri fi]} {
+        if {![regexp -indices {\n(\s*)capacitance : ([0-9.eE+-]+);\s*rise_capacitance : ([0-9.eE+-]+);\s*fall_capacitance : ([0-9.eE+-]+);} $t - - ci ri fi]} {
             error "no capacitance / rise_capacitance / fall_capacitance lines"
         }
         set m [expr {min([string range $t {*}$ri], [string range $t {*}$fi])}]
