@@ -333,6 +333,8 @@ proc ox_bench_energy {spec corner ramps hold load dir {tag energy} {opts {reltol
             incr r
         }
     }
-    append deck ".tran [ox_fmt [expr {$tmin / $steps}]] [ox_fmt [expr {$tend + 1e-9}]] 0 [ox_fmt [expr {$tmin / $steps}]]\n.end\n"
+    # at least STEPS steps over the shortest ramp, and at least 50 over the hold and the rest
+    set mstep [expr {min($tmin / $steps, $hold / 50.0)}]
+    append deck ".tran [ox_fmt $mstep] [ox_fmt [expr {$tend + 1e-9}]] 0 [ox_fmt $mstep]\n.end\n"
     return [list $dir ${tag}_${cell}_$corner $deck]
 }

@@ -106,6 +106,9 @@ How the Liberty figures are measured (char/charlib.tcl):
   - with a fixed 5 ps step, fall_transition was 11.80 ps, 4 % off;
   - with 1 ps it was 11.32 ps, with 0.5 ps 11.31 ps, with 0.25 and 0.1 ps 11.31 ps;
   - the step now used there is 0.56 ps.
+- The Bennett energy bench (char/report.tcl) runs with gmin 1e-18 and reltol 1e-6, its time step at most
+  1/1000 of the ramp and 1/50 of the 10 ns hold. A coarser step (1/1000 of a 14 us ramp, 14 ns) skipped
+  over the hold and rest, and its minimum energy was 14 % off the independent bench.
 - Magic lists the parasitic R and C of an R+C netlist in hash order, which differs between runs.
   ngspice's last digits depend on that order, so scripts/magic_out.tcl sorts the elements into one
   canonical order. That makes `make` repeat its reports digit for digit.
@@ -130,12 +133,12 @@ The test run regenerates every view into `build/views/` and compares it with the
 | sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns |
 | lef | the regenerated LEF equals the committed one; every pin lies on its layout shape |
 | liberty | Liberty (every corner) and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table (5 % or 2 ps) |
-| bench | BENCH_ROW |
+| bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); a halved-step re-run proves its own convergence. Results go to build/tests/bench/results.tcl, which the damaged stage reads |
 | block | OpenROAD places and routes block/oxrail_chain.v (0 violations); the merged GDS passes both DRCs; netgen LVS matches it against the expanded netlist, property errors included; OpenRCX writes one SPEF per RC corner |
 | sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation |
 | xor | no oxrail cell equals a same-width sky130_fd_sc_hd cell on diff/tap, poly, li1, met1 |
 | gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
-| damaged | damaged copies are each caught: a spacing cut (both DRCs), a removed contact (LVS), the cut drain link (LVS and simulation), a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check) |
+| damaged | damaged copies are each caught: a spacing cut (both DRCs), a removed contact (LVS), the cut drain link (LVS and simulation), a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check); mutated copies of the tt Liberty (a table x2 and x0.5, cell_rise <-> cell_fall, rise_transition <-> fall_transition, rise_power <-> fall_power, timing_sense flipped, capacitance set to the smaller of rise/fall, a leakage `when` swapped) and of the report (a Bennett value x2, a delay x0.5, a parked leakage x2) each fail the bench comparison on the mutated entry, and the unmutated files pass |
 | lab | each lab's check.tcl passes its reference layout (.mag and GDS), fails the planted-fault case in tests/cases/ naming the device, and refuses malformed or missing input naming the file |
 
 Test inputs the project writes itself are in `tests/cases/`. Files taken from elsewhere go in
@@ -173,7 +176,25 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | spec: tech/signoff.tcl | every value equal (numeric) to ../shared/spec/signoff.tcl | tests/stage_spec.tcl | ff temperature -39, -41; gmin 1.1e-18, 0.9e-18; the ff corner removed | -40.0; 1.0e-18 |
 | spec: block/oxrail.sdc | equal (numeric) | tests/stage_spec.tcl | derate late 1.051, 1.049; output delay 0.501, 0.499 | 1.050; 0.50 |
 | spec: views/*.lib | equal (numeric) | tests/stage_spec.tcl | a pin max_transition 1.501, 1.499; a corner's Liberty missing | 1.5 |
-| independent bench tolerances | (stage bench) | (stage bench) | (stage bench) | (stage bench) |
+| bench: Liberty delay | \|figure - simulated\| <= 0.5 % + 0.05 ps + half the last printed digit | tests/bench/bench.tcl (stage bench) | `damaged bench gate delay`: 1.1 x the limit above and below | 0.9 x the limit above and below |
+| bench: Liberty transition | 1 % + 0.05 ps + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: input capacitance (rise, fall, mean) | 0.5 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: internal power | 1 % + 5 aJ + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: Liberty leakage | 0.2 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: report tp, tr, tf / Cin / energy per cycle / leakage | 0.5 % / 0.5 % / 0.5 % / 0.2 %, + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: Bennett energy | 1 % + 0.02 aJ + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: Bennett residual | 0.5 mV + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: minimum energy | 1 % + 0.02 aJ; at 0.8 T and 1.25 T not lower than the minimum by more | the same | 1.1 x, both sides; a neighbour 1.1 x the limit below | 0.9 x; a neighbour 0.9 x below, or above |
+| bench: parked leakage | 1 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: limits | Y transitions at max_transition input slew and max_capacitance load <= max_transition | the same | 1.001 x max_transition | 0.999 x max_transition |
+| bench: Liberty limit attributes | equal to tech/signoff.tcl within the printed digits | the same | 1.1 x half a digit, both sides | 0.9 x half a digit |
+
+The bench tolerances sit a few times above the agreement measured between the characteriser and the
+independent bench (delays within 0.1 %, transitions 0.4 %, capacitances 0.1 %, internal power 0.3 %,
+Liberty leakage 0.01 %, Bennett energies 0.4 %, the minimum energies 1.2 % at the microsecond ramps,
+parked leakage at fW 0.6 %), and every one is tight enough to catch a factor of 2, a rise/fall swap
+(rise and fall differ by 40 % or more at every compared point), a flipped timing_sense, the capacitance
+set to the smaller of rise and fall (2.7 % from the mean for oxrail__inv_1) and a swapped `when`.
 
 Measured with these cases: netgen judges W and L by their difference relative to the mean of the
 two values (nfet W 0.65 against 0.65653 passes at 0.99959 %, against 0.65654 fails at 1.00112 %;

@@ -44,13 +44,13 @@ longer cycle may win, and the minimum-energy ramp below says where.
 
 | cell | vector | quantity | 1 ns | 3 ns | 10 ns | 30 ns | 100 ns | 300 ns | 1000 ns |
 |---|---|---|---|---|---|---|---|---|---|
-| oxrail__inv_1 | A=0 | dissipated fJ | 1.042 | 0.4575 | 0.1782 | 0.07101 | 0.02405 | 0.008566 | 0.002729 |
-| oxrail__inv_1 | A=0 | of it PC + NC fJ | 1.042 | 0.4575 | 0.1782 | 0.071 | 0.02406 | 0.008547 | 0.00268 |
+| oxrail__inv_1 | A=0 | dissipated fJ | 1.042 | 0.4575 | 0.1783 | 0.07101 | 0.02405 | 0.008502 | 0.002633 |
+| oxrail__inv_1 | A=0 | of it PC + NC fJ | 1.042 | 0.4575 | 0.1783 | 0.07101 | 0.02406 | 0.008506 | 0.002629 |
 | oxrail__inv_1 | A=0 | residual V(Y) V | 0.901 | 0.901 | 0.901 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__inv_1 | A=1 | dissipated fJ | 0.2985 | 0.1083 | 0.03424 | 0.01164 | 0.003611 | 0.001458 | 0.001138 |
-| oxrail__inv_1 | A=1 | of it PC + NC fJ | 0.2985 | 0.1083 | 0.03418 | 0.01154 | 0.003497 | 0.001168 | 0.0003081 |
+| oxrail__inv_1 | A=1 | dissipated fJ | 0.2985 | 0.1083 | 0.03423 | 0.0117 | 0.003631 | 0.001432 | 0.001128 |
+| oxrail__inv_1 | A=1 | of it PC + NC fJ | 0.2985 | 0.1083 | 0.03418 | 0.01164 | 0.003522 | 0.001165 | 0.0003011 |
 | oxrail__inv_1 | A=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__inv_1 | mean | dissipated fJ | 0.6703 | 0.2829 | 0.1062 | 0.04132 | 0.01383 | 0.005012 | 0.001933 |
+| oxrail__inv_1 | mean | dissipated fJ | 0.6703 | 0.2829 | 0.1062 | 0.04135 | 0.01384 | 0.004967 | 0.00188 |
 
 - oxrail__inv_1 A=0: falls at every step up to 300 ns
 - oxrail__inv_1 A=1: falls at every step up to 300 ns
@@ -64,8 +64,8 @@ The ramp of the lowest energy found, with its sampled neighbours ("none": not br
 
 | cell | vector | minimum-energy ramp ns | energy fJ | neighbours sampled ns |
 |---|---|---|---|---|
-| oxrail__inv_1 | A=0 | 1.406e+04 | 0.0003579 | 1.368e+04, 1.425e+04 |
-| oxrail__inv_1 | A=1 | 701.8 | 0.001062 | 631.1, 780.5 |
+| oxrail__inv_1 | A=0 | 1.313e+04 | 0.000412 | 1.278e+04, 1.35e+04 |
+| oxrail__inv_1 | A=1 | 701.8 | 0.001054 | 631.1, 780.5 |
 
 ## Leakage with both clocks parked at VDD/2 (tt)
 
