@@ -98,6 +98,15 @@ if {$bn_R ne ""} {
         leakage     {leakage_power cell_leakage_power}
         limits      {max_transition max_capacitance cell library}
     }
+    # Fail on the records RECS that differ past their tolerance; else say how closely WHAT agree.
+    proc bn_judge {recs what} {
+        set bad [bn_fails $recs]
+        if {[llength $bad]} {
+            ox_fail "[llength $bad] of [llength $recs] differ: [join [lmap r [lrange $bad 0 3] {bn_rec_text $r}] {; }][expr {[llength $bad] > 4 ? " ..." : ""}]"
+        }
+        set txt [lmap {g v} [bn_agreement $recs] { format "%s worst %.2g %%" $g [expr {100 * [lindex $v 1]}] }]
+        format "%d %s agree%s" [llength $recs] $what [expr {[llength $txt] ? " ([join $txt {, }])" : ""}]
+    }
     foreach corner $ox_corner_order {
         set f [bn_lib_file $corner]
         if {![file exists $f]} {
@@ -109,13 +118,7 @@ if {$bn_R ne ""} {
             ox_test "bench $corner Liberty $grp" {
                 set mine [lmap r $recs { expr {[lindex $r 1] in $kinds ? $r : [continue]} }]
                 ox_expect {[llength $mine]} "no $grp entries compared in [file tail $f]"
-                set bad [bn_fails $mine]
-                if {[llength $bad]} {
-                    ox_fail "[llength $bad] of [llength $mine] differ: [join [lmap r [lrange $bad 0 3] {bn_rec_text $r}] {; }][expr {[llength $bad] > 4 ? " ..." : ""}]"
-                }
-                set ag [bn_agreement $mine]
-                set txt [lmap {g v} $ag { format "%s worst %.2g %%" $g [expr {100 * [lindex $v 1]}] }]
-                format "%d entries agree%s" [llength $mine] [expr {[llength $txt] ? " ([join $txt {, }])" : ""}]
+                bn_judge $mine entries
             }
         }
         ox_test "bench $corner limits gate: Y transitions at max_transition / max_capacitance" {
@@ -142,13 +145,7 @@ if {$bn_R ne ""} {
                 set mine [lmap r $bn_rrecs { expr {[lindex $r 1] in $sel ? $r : [continue]} }]
             }
             ox_expect {[llength $mine]} "nothing of '$title' found in reports/characterisation.md"
-            set bad [bn_fails $mine]
-            if {[llength $bad]} {
-                ox_fail "[llength $bad] of [llength $mine] differ: [join [lmap r [lrange $bad 0 3] {bn_rec_text $r}] {; }][expr {[llength $bad] > 4 ? " ..." : ""}]"
-            }
-            set ag [bn_agreement $mine]
-            set txt [lmap {g v} $ag { format "%s worst %.2g %%" $g [expr {100 * [lindex $v 1]}] }]
-            format "%d figures agree%s" [llength $mine] [expr {[llength $txt] ? " ([join $txt {, }])" : ""}]
+            bn_judge $mine figures
         }
     }
 }
