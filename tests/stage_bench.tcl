@@ -52,12 +52,12 @@
 #   rep_cap      0.5 %              <= 0.095 %
 #   rep_energy   0.5 %              <= 0.035 %
 #   rep_leak     0.2 %              <= 0.042 %
-#   ben_energy   1 % + 0.02 aJ      <= 0.15 % from 1 to 100 ns (A=0 and the mean); A=1 <= 1.1 % (0.13 aJ)
-#                                   at 30-100 ns; 0.3-1.9 % at 300 ns; 1-3.2 % at 1000 ns and 14 % at the A=0
-#                                   minimum (14 us): the report's step (ramp / 1000, 1 ns at 1 us, 11 ns at
-#                                   14 us) no longer resolves the 10 ns hold and rest; this bench's is 0.25 ns
+#   ben_energy   1 % + 0.02 aJ      <= 0.39 % over the whole sweep (1 ns to 1 us), since the report's
+#                                   energy bench steps at most 1/50 of the hold (at ramp / 1000 alone it
+#                                   skipped over the 10 ns hold and rest at us ramps: 3.2 % off at 1 us)
 #   ben_resid    0.5 mV             <= 0.1 mV
-#   min_energy   1 % + 0.02 aJ; min_side: neighbours at 0.8 T and 1.25 T not below the minimum by more
+#   min_energy   1 % + 0.02 aJ      <= 1.2 % (0.005 aJ, A=0 at 13 us: within the absolute part)
+#                min_side: neighbours at 0.8 T and 1.25 T not below the minimum by more
 #   parked       1 %                <= 0.58 %   (fW currents: ngspice's gmin terms are ~0.5 % of them)
 #   limits       Y transition <= max_transition (no tolerance)
 # Results are saved to build/tests/bench/results.tcl: the damaged stage compares mutated copies with them.
