@@ -12,10 +12,12 @@
 # gnd = 0, bias nwell = VDD, pwell = 0; the other inputs at the first (in vector order) values that make
 # the pin control Y. Input: linear ramp 0 -> VDD at T1, VDD -> 0 at T2; 20-80 % time = slew.
 # Delay 50 % in -> 50 % out; transition 20-80 % of Y; input capacitance = charge the input source gives
-# during its 0-100 % ramp / VDD (rise_capacitance on the rising ramp, fall_capacitance on the falling one); internal energy = energy from the pwr source over the window of the output edge,
-# less C_load*VDD^2 for a rising output (that part is the load's switching energy).
+# during its 0-100 % ramp / VDD (rise_capacitance on the rising ramp, fall_capacitance on the falling
+# one); internal energy = energy from the pwr source over the window of the output edge, less
+# C_load*VDD^2 for a rising output (that part is the load's switching energy).
 # Leakage bench (ox_bench_leak): one deck per cell and corner, one copy per input vector, `.op` with
-# the spec's gmin (tech/signoff.tcl); leakage = power delivered by the pwr, gnd, nwell and pwell sources and the input sources.
+# the spec's gmin (tech/signoff.tcl); leakage = power delivered by the pwr, gnd, nwell and pwell
+# sources and the input sources.
 
 source [file join [file dirname [info script]] .. scripts sim.tcl]
 
@@ -288,7 +290,7 @@ proc ox_parse_leak {spec log where {what p}} {
 # Every energy bench runs with the spec's gmin (tech/signoff.tcl); VECTORS: the input vectors (default all).
 # Measured: e<v>_<r> (J, from PC and NC), eb<v>_<r> (J, from the VDD bias and the input sources, which
 # feed the cell too) and V(Y) at the end of each cycle ya<v>_<r>, yb<v>_<r> (V).
-proc ox_bench_energy {spec corner ramps hold load dir {tag energy} {opts {reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18}} {steps 500} {vectors {}}} {
+proc ox_bench_energy {spec corner ramps hold load dir {tag energy} {vectors {}} {opts {reltol=1e-6 abstol=1e-15 vntol=1e-7 chgtol=1e-18}} {steps 1000}} {
     set vdd [dict get [ox_corner $corner] vdd]
     set half [expr {$vdd * $::ox_bennett(rest_v_fraction)}]
     set cell [dict get $spec cell]

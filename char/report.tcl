@@ -27,7 +27,6 @@ set ramps [lmap r $ox_bennett(ramps_ns) {expr {$r * 1e-9}}]
 set nfine 12                ;# ramps of the finer sweep around each vector's coarse minimum
 set hold 10e-9
 set eload 5e-15
-set eopts {reltol=1e-6 abstol=1e-15 vntol=1e-7 chgtol=1e-18}
 set slew $ox_char(ref_slew); set load $ox_char(ref_load)
 set kitnl [file join [ox_kit] libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
@@ -122,7 +121,7 @@ foreach r $rows {
     foreach T $ramps {
         set x {}
         for {set i 0} {$i < (1 << $n)} {incr i} { lappend x $i $T }
-        add [ox_bench_energy $s tt [list $T] $hold $eload [file join $work tt energy_${cell}_$ri] energy_$ri $eopts 1000] \
+        add [ox_bench_energy $s tt [list $T] $hold $eload [file join $work tt energy_${cell}_$ri] energy_$ri] \
             [list energy $cell tt $x]
         incr ri
     }
@@ -169,7 +168,7 @@ for {set round 0} {$round < $maxrounds} {incr round} {
             # one deck a ramp: a deck lasts as long as its longest ramp, and they run in parallel
             set j 0
             foreach T $fine {
-                add [ox_bench_energy $s tt [list $T] $hold $eload [file join $work tt fine${round}_${cell}_${i}_$j] fine $eopts 1000 [list $i]] \
+                add [ox_bench_energy $s tt [list $T] $hold $eload [file join $work tt fine${round}_${cell}_${i}_$j] fine [list $i]] \
                     [list fine $cell tt [list $i $T]]
                 incr j
             }
