@@ -3,7 +3,7 @@
 #   make test   rebuild from source and run every check (what CI runs)
 #   make bless  copy the regenerated views over the committed ones (views/, tech/oxrail_site.lef)
 TCLSH ?= tclsh
-NPROC := $(shell nproc)
+NPROC := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export OMP_NUM_THREADS := 1
 
 TOOLS := magic netgen xschem ngspice klayout iverilog openroad sta tclsh

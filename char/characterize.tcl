@@ -2,7 +2,7 @@
 # oxrail: characterise every cell (ox_cells) with ngspice on its extracted R+C netlist
 # build/cells/<cell>.rc.spice and write OUTDIR/oxrail__tt_025C_1v80.lib and oxrail__ss_100C_1v60.lib.
 # Clocks held at full rails (PC = supply, NC = 0): the views time the cells that way.
-# Usage: tclsh char/characterize.tcl [-j N] OUTDIR     (N parallel ngspice runs, default nproc)
+# Usage: tclsh char/characterize.tcl [-j N] OUTDIR     (N parallel ngspice runs, default: the cores this process may use)
 # Benches: see char/charlib.tcl. Work folders: build/char/<corner>/<deck>/ (one per ngspice run).
 set here [file dirname [file normalize [info script]]]
 source [file join $here charlib.tcl]
@@ -18,7 +18,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     } else { puts stderr "usage: tclsh char/characterize.tcl \[-j N\] OUTDIR"; exit 1 }
 }
 if {$outdir eq ""} { puts stderr "usage: tclsh char/characterize.tcl \[-j N\] OUTDIR"; exit 1 }
-if {$jobs eq ""} { set jobs [exec nproc] }
+if {$jobs eq ""} { set jobs [ox_nproc] }
 ox_kit
 file mkdir $outdir
 

@@ -13,7 +13,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here charlib.tcl]
 
-set jobs [exec nproc]
+set jobs [ox_nproc]
 set out [file join $ox_root reports characterisation.md]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]

@@ -26,6 +26,10 @@ proc ox_kit {} {
     return [file join $::env(PDK_ROOT) $::ox(pdk)]
 }
 
+# Cores this process may use (its CPU affinity): the count of parallel ngspice runs. Not plain
+# `nproc`, which answers OMP_NUM_THREADS, and the Makefile sets that to 1 for each ngspice run.
+proc ox_nproc {} { return [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc] }
+
 proc ox_magicrc {} { return [file join [ox_kit] libs.tech magic sky130A.magicrc] }
 
 # Run a Magic batch script in folder DIR; output to DIR/LOGNAME, which it returns.

@@ -66,7 +66,7 @@ source [file join $ox_root tests bench bench.tcl]
 set bn_dir [ox_scratch bench]
 set bn_R ""
 ox_test "bench simulations" {
-    set bn_jobs [exec nproc]
+    set bn_jobs [ox_nproc]
     set ::bn_R [bn_simulate [file join $bn_dir runs] $bn_jobs]
     bn_save $::bn_R
     set nd [llength [dict get $::bn_R decks]]

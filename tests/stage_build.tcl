@@ -1,7 +1,7 @@
 # Stage build: everything regenerated from source into build/ (cells, GDS, netlists, views).
 set tdir [ox_scratch build]
 foreach d {cells sch views} { file delete -force [file join $ox_root build $d] }
-set nproc [exec nproc]
+set nproc [ox_nproc]
 
 proc ox_build_step {name log args} {
     ox_test $name [list ox_run $::ox_root [file join $::tdir $log] {*}$args]
