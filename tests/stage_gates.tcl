@@ -102,10 +102,10 @@ set g_drc_ok [expr {![catch {
     ox_magic $g_drc build.log [file join $ox_root scripts build_cell.tcl] $g_src
     foreach c $g_drc_cells {
         if {![file exists [file join $g_drc $c.mag]]} { error "$g_src drew no $c.mag (see [file join $g_drc build.log])" }
-        # one call per cell: each row GDS then holds only the tap and that cell
-        ox_drc_contexts $g_drc $g_drc [list $c] $g_tap
         set g_meas($c) [gates_drc_measure [file join $g_drc $c.mag]]
     }
+    # tap | cell | tap for each (each row GDS holds only the tap and that cell)
+    ox_drc_contexts $g_drc $g_drc $g_drc_cells $g_tap
 } g_drc_err]}]
 ox_test "gates DRC: test cells drawn from tests/cases/gates/drc_shapes.tcl, measured" {
     if {!$g_drc_ok} { ox_fail $g_drc_err }
