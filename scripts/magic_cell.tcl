@@ -119,9 +119,15 @@ proc ox_end {class} {
 
 # A row of one transistor type. KIND n|p; diffusion from y0 to y0+wd; COLS a list,
 # left to right from x0, of "c" (source/drain contact column) and "g" (gate).
+# END, when given, is the diffusion's enclosure of the outer contacts in x at both ends, and the
+# first contact starts END past x0 (0.04 is the rule's minimum on two opposite sides, licon.5a/5c,
+# with 0.06 in y). By default the first contact starts 0.06 past x0, the diffusion encloses it by
+# 0.055 on the left and the last one by 0.06 on the right, as lab 1 is drawn.
 # Returns a list of {kind xleft xright} for each column drawn.
-proc ox_fetrow {kind x0 y0 wd cols} {
+proc ox_fetrow {kind x0 y0 wd cols {end ""}} {
     global oxr
+    set lend [expr {$end eq "" ? $oxr(gate_ct) : $end}]
+    set rend [expr {$end eq "" ? $oxr(diff_enc1) : $end}]
     if {$kind eq "n"} {
         set diff ndiff; set dc ndc; set fet nmos
     } else {
@@ -133,9 +139,10 @@ proc ox_fetrow {kind x0 y0 wd cols} {
     set prev ""
     foreach col $cols {
         if {$col eq "c"} {
-            if {$prev eq ""} { set x [expr {$x + $oxr(diff_enc1)}] } else { set x [expr {$x + $oxr(gate_ct)}] }
+            if {$prev eq ""} { set x [expr {$x + $rend}] } else { set x [expr {$x + $oxr(gate_ct)}] }
             set xr [expr {$x + $oxr(licon)}]
-            ox_rect $diff [expr {$x - $oxr(gate_ct)}] $y0 [expr {$xr + $oxr(gate_ct)}] $y1
+            set xl [expr {$x - ($prev eq "" ? $lend : $oxr(gate_ct))}]
+            ox_rect $diff $xl $y0 [expr {$xr + $oxr(gate_ct)}] $y1
             ox_rect $dc $x [expr {$y0 + $oxr(diff_enc)}] $xr [expr {$y1 - $oxr(diff_enc)}]
             lappend out [list c $x $xr]
         } else {
@@ -149,7 +156,7 @@ proc ox_fetrow {kind x0 y0 wd cols} {
         set prev $col
     }
     if {$prev eq "c"} {
-        ox_rect $diff [expr {$x - $oxr(licon)}] $y0 [expr {$x + $oxr(diff_enc1)}] $y1
+        ox_rect $diff [expr {$x - $oxr(licon)}] $y0 [expr {$x + $rend}] $y1
     }
     return $out
 }
