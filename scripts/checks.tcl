@@ -195,9 +195,63 @@ proc ox_chk_tap_dc {dir cell} {
     return "n-well on VDD, substrate on VSS"
 }
 
+# A sequence of NAMES in which every ordered pair (a, b), a beside itself included, stands side by
+# side at least once: an Euler circuit of the complete directed graph with loops (Hierholzer), from
+# and back to the first name, n*n + 1 long. Deterministic: edges are taken in list order.
+proc ox_pair_sequence {names} {
+    if {![llength $names]} { return {} }
+    foreach a $names { dict set next $a $names }
+    set stack [list [lindex $names 0]]
+    set seq {}
+    while {[llength $stack]} {
+        set v [lindex $stack end]
+        set out [dict get $next $v]
+        if {[llength $out]} {
+            dict set next $v [lrange $out 1 end]
+            lappend stack [lindex $out 0]
+        } else {
+            lappend seq $v
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    return [lreverse $seq]
+}
+
+# The ordered pairs (a b) of NAMES that do not stand side by side in both an R0 row and an MX row
+# of the abutment layout MAG (its "use" lines and transforms, as ox_array_mag writes them), each
+# as "ORIENT a|b". Empty when every pair abuts in both orientations.
+proc ox_pairs_missing {mag names} {
+    set rows [dict create]
+    set use ""
+    foreach line [split [ox_read $mag] \n] {
+        if {[regexp {^use (\S+) } $line - use]} continue
+        if {$use ne "" && [regexp {^transform (-?\d+) 0 (-?\d+) 0 (-?\d+) (-?\d+)$} $line - a x e y]} {
+            set o [expr {$a == 1 && $e == 1 ? "R0" : ($a == 1 && $e == -1 ? "MX" : "other")}]
+            dict lappend rows [list $o $y] [list $x $use]
+            set use ""
+        }
+    }
+    set have [dict create]
+    dict for {k cells} $rows {
+        set o [lindex $k 0]
+        set row [lmap c [lsort -integer -index 0 $cells] {lindex $c 1}]
+        for {set i 1} {$i < [llength $row]} {incr i} { dict set have "$o [lindex $row $i-1]|[lindex $row $i]" 1 }
+    }
+    set miss {}
+    foreach o {R0 MX} {
+        foreach a $names {
+            foreach b $names { if {![dict exists $have "$o $a|$b"]} { lappend miss "$o $a|$b" } }
+        }
+    }
+    return $miss
+}
+
 # Build the DRC contexts of the cells in DIR into OUTDIR:
 #   row_<cell>  tap | cell | tap, for each cell given
-#   array       three rows R0, MX, R0 of all the cells and taps, abutting in every pairing
+#   array       every cell beside every cell, the tap and each cell itself included, left and right
+#               (ox_pair_sequence of the cells and the tap, from and back to the tap), in three
+#               stacked rows R0, MX, R0 (the MX row runs the sequence reversed, which holds every
+#               pair too): rows abut rows on the VDD rail and on the VSS rail
 # Each as <top>.mag (Magic, for its DRC) and <top>.gds assembled by KLayout from the cells'
 # own GDS (DIR/<cell>.gds), so that nothing fills gaps between the cells.
 # Returns the list of top cell names.
@@ -207,11 +261,8 @@ proc ox_drc_contexts {dir outdir cells tap} {
         dict set ctx row_$c [list [list R0 $tap $c $tap]]
     }
     if {[llength $cells]} {
-        set rev [lreverse $cells]
-        dict set ctx array [list \
-            [concat R0 $tap $cells $tap $tap $rev $tap] \
-            [concat MX $cells $tap $rev $tap] \
-            [concat R0 $tap [lrange $cells 1 end] [lindex $cells 0] $cells $tap]]
+        set seq [ox_pair_sequence [concat [list $tap] $cells]]
+        dict set ctx array [list [concat R0 $seq] [concat MX [lreverse $seq]] [concat R0 $seq]]
     }
     set gds [dict create]
     foreach c [concat $cells [list $tap]] {

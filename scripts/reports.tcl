@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Write the short sign-off reports from a build (make reports):
 #   reports/signoff.md        per cell: template, DRC counts (both tools, tap | cell | tap and
-#                             the 3-row array), LVS result, tap DC test
+#                             the all-pairs abutment array), LVS result, tap DC test
 #   reports/kit_xor.md        the XOR against every same-width sky130_fd_sc_hd cell
 #   reports/characterisation.md  (char/report.tcl)
 # reports/block.md is written by block/run_block.tcl.

@@ -60,3 +60,48 @@ proc ox_scratch {name} {
 }
 source [file join $::ox_root scripts checks.tcl]
 source [file join $::ox_root char libcheck.tcl]
+
+# A scratch folder build/tests/NAME holding copies of the built .mag cells, CELL edited by Magic
+# with EDITS (scripts/magic_edit.tcl operations).
+proc ox_damaged {name cell edits} {
+    set d [ox_scratch $name]
+    foreach f [glob [file join $::ox_root build cells *.mag]] { file copy $f $d }
+    ox_magic $d edit.log [file join $::ox_root scripts magic_edit.tcl] $cell {*}$edits
+    return $d
+}
+
+# Planted-fault cases tests/cases/<cell>_<fault>.edits: Magic edit operations on the built cell
+# (scripts/magic_edit.tcl, one "erase|paint TYPE x1 y1 x2 y2" a line, in um), with comment lines
+# "# fault: WHAT" and one "# fails: CHECK" for each check that must catch it (LVS, sim).
+# Returns a list of dicts: file cell name fault fails edits. Errors naming a malformed file.
+proc ox_fault_cases {} {
+    set out {}
+    set cells [ox_cells]
+    foreach f [lsort [glob -nocomplain [file join $::ox_root tests cases *.edits]]] {
+        set base [file rootname [file tail $f]]
+        if {![regexp {^(oxrail__[a-z0-9]+_[0-9]+)_(\w+)$} $base - cell name] || ![dict exists $cells $cell]} {
+            error "$f: not named <cell>_<fault>.edits after a cell of the library"
+        }
+        set d [dict create file $f cell $cell name $name fault "" fails {} edits {}]
+        foreach line [split [ox_read $f] \n] {
+            set line [string trim $line]
+            if {$line eq ""} continue
+            if {[regexp {^#\s*fault:\s*(.+)$} $line - w]} { dict set d fault $w; continue }
+            if {[regexp {^#\s*fails:\s*(\S+)$} $line - w]} {
+                if {$w ni {LVS sim}} { error "$f: '# fails: $w' (LVS or sim)" }
+                dict lappend d fails $w; continue
+            }
+            if {[string match #* $line]} continue
+            if {[llength $line] != 6 || [lindex $line 0] ni {erase paint}
+                    || ![string is double -strict [lindex $line 2]] || ![string is double -strict [lindex $line 5]]} {
+                error "$f: not an edit 'erase|paint TYPE x1 y1 x2 y2': $line"
+            }
+            dict lappend d edits {*}$line
+        }
+        if {[dict get $d fault] eq "" || ![llength [dict get $d fails]] || ![llength [dict get $d edits]]} {
+            error "$f: needs a '# fault:' line, '# fails:' lines and edits"
+        }
+        lappend out $d
+    }
+    return $out
+}

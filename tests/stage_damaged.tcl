@@ -4,17 +4,9 @@ set cdir [file join $ox_root build cells]
 set inv oxrail__inv_1
 set tap oxrail__tap_1
 
-# A scratch folder holding copies of the built .mag cells, CELL edited by Magic with EDITS.
-proc ox_damaged {name cell edits} {
-    set d [ox_scratch damaged/$name]
-    foreach f [glob [file join $::cdir *.mag]] { file copy $f $d }
-    ox_magic $d edit.log [file join $::ox_root scripts magic_edit.tcl] $cell {*}$edits
-    return $d
-}
-
 # 1. A spacing cut below its rule: the pull-up source li1 column drawn down to 0.085 um from
 #    the A pad (li.3 asks 0.17). Both DRC tools, in tap | inv | tap, must flag it.
-set d [ox_damaged li_spacing $inv {paint locali 0.39 3.40 0.56 3.82}]
+set d [ox_damaged damaged/li_spacing $inv {paint locali 0.39 3.40 0.56 3.82}]
 ox_drc_contexts $d $d [list $inv] $tap
 ox_test "damaged li1 spacing: Magic DRC flags it" {
     if {![catch {ox_chk_magic_drc $d row_$inv} res]} { ox_fail "passed: $res" }
@@ -27,40 +19,34 @@ ox_test "damaged li1 spacing: KLayout DRC flags it" {
     set res
 }
 
-# 2. The only contact of a node removed: the poly contact of input A. LVS must fail.
-set d [ox_damaged no_polycont $inv {erase polycont 0.39 2.97 0.56 3.14}]
-ox_magic $d out.log [file join $ox_root scripts magic_out.tcl] $inv lvs
-ox_test "damaged: A's only poly contact removed: LVS fails" {
-    if {![catch {ox_chk_lvs $d $inv [file join $d $inv.lvs.spice] [file join $ox_root build sch $inv.spice]} res]} {
-        ox_fail "passed: $res"
+# 2. The planted faults of tests/cases/*.edits (ox_fault_cases), among them the inverter's drain link
+#    cut and its input's only poly contact removed: each copy fails every check its "# fails:" lines
+#    name (LVS: netgen; sim: the extracted simulation at tt).
+foreach fc [ox_fault_cases] {
+    set c [dict get $fc cell]
+    set d [ox_damaged damaged/[dict get $fc name] $c [dict get $fc edits]]
+    ox_magic $d out.log [file join $ox_root scripts magic_out.tcl] $c lvs rc
+    foreach chk [dict get $fc fails] {
+        ox_test "damaged $c: [dict get $fc fault]: $chk fails" {
+            if {$chk eq "LVS"} {
+                set rc [catch {ox_chk_lvs $d $c [file join $d $c.lvs.spice] [file join $ox_root build sch $c.spice]} res]
+            } else {
+                set rc [catch {ox_chk_sim $c [file join $d $c.rc.spice] tt [file join $d sim]} res]
+            }
+            if {!$rc} { ox_fail "passed: $res" }
+            set res
+        }
     }
-    set res
 }
 
-# 3. The inner node cut: the li1 drain link between pfet and nfet. LVS and simulation fail.
-set d [ox_damaged y_cut $inv {erase locali 0.80 2.40 1.25 2.60}]
-ox_magic $d out.log [file join $ox_root scripts magic_out.tcl] $inv lvs rc
-ox_test "damaged: drain link cut: LVS fails" {
-    if {![catch {ox_chk_lvs $d $inv [file join $d $inv.lvs.spice] [file join $ox_root build sch $inv.spice]} res]} {
-        ox_fail "passed: $res"
-    }
-    set res
-}
-ox_test "damaged: drain link cut: extracted simulation fails" {
-    if {![catch {ox_chk_sim $inv [file join $d $inv.rc.spice] tt [file join $d sim]} res]} {
-        ox_fail "passed: $res"
-    }
-    set res
-}
-
-# 4. The tap's n-tap contact removed: the tap DC test fails.
-set d [ox_damaged tap_no_ntap $tap {erase nsubdiffcont 0.0 5.5 0.46 6.12}]
+# 3. The tap's n-tap contact removed: the tap DC test fails.
+set d [ox_damaged damaged/tap_no_ntap $tap {erase nsubdiffcont 0.0 5.5 0.46 6.12}]
 ox_test "damaged: n-tap contact removed: tap DC test fails" {
     if {![catch {ox_chk_tap_dc $d $tap} res]} { ox_fail "passed: $res" }
     set res
 }
 
-# 5. A LEF pin moved off its shape: the committed LEF's A pin moved 0.5 um right.
+# 4. A LEF pin moved off its shape: the committed LEF's A pin moved 0.5 um right.
 set d [ox_scratch damaged/lef_pin]
 set lef [ox_read [file join $ox_root views oxrail.lef]]
 set pin [regexp -inline {PIN A\n(?:[^\n]*\n)*?\s*RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $lef]
@@ -77,7 +63,7 @@ ox_test "damaged: LEF pin A moved off its shape: LEF checks fail" {
     join $r " / "
 }
 
-# 6. A Liberty delay halved, and an attribute dropped: the Liberty comparison fails.
+# 5. A Liberty delay halved, and an attribute dropped: the Liberty comparison fails.
 set d [ox_scratch damaged/lib]
 ox_test "damaged: one Liberty delay halved (and one attribute dropped): Liberty check fails" {
     set new [file join $ox_root build views oxrail__tt_025C_1v80.lib]
@@ -102,7 +88,7 @@ ox_test "damaged: one Liberty delay halved (and one attribute dropped): Liberty 
 }
 
 
-# 7. Independent benches (tests/stage_bench.tcl, tests/bench/bench.tcl): mutated copies of the committed tt
+# 6. Independent benches (tests/stage_bench.tcl, tests/bench/bench.tcl): mutated copies of the committed tt
 #    Liberty and of reports/characterisation.md must each fail the bench comparison, with new mismatches on
 #    the mutated entry only; the unmutated files pass; every bench gate fails just past its limit and passes
 #    just inside it. No re-simulation: the comparisons use the results the bench stage saved

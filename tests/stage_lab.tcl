@@ -33,6 +33,31 @@ ox_test "lab 01_inv_1: pfet_01v8 pull-up (not hvt) fails LVS naming the device" 
         "no LVS failure naming sky130_fd_pr__pfet_01v8: $out"
     set line
 }
+# The planted faults of tests/cases/*.edits, each applied to the built cell: its lab's check.tcl
+# fails it on every check the case names, with the reason.
+foreach fc [ox_fault_cases] {
+    set c [dict get $fc cell]
+    set lab [dict get [ox_cells] $c]
+    if {![file exists [file join $lab check.tcl]]} continue
+    ox_test "lab [file tail $lab]: [dict get $fc fault]: check.tcl fails [join [dict get $fc fails] { and }]" {
+        set d [ox_damaged lab/[dict get $fc name] $c [dict get $fc edits]]
+        set f [file join $d [dict get $fc name].mag]
+        file rename [file join $d $c.mag] $f
+        set before [ox_read $f]
+        lassign [ox_lab_run $lab $f] rc out
+        ox_expect {[ox_read $f] eq $before} "the check changed its input $f"
+        ox_expect {$rc != 0} "passed the planted fault: $out"
+        set lines {}
+        foreach chk [dict get $fc fails] {
+            set pat [dict get {LVS "FAIL LVS*" sim "FAIL extracted simulation*"} $chk]
+            set line [lsearch -inline [split $out \n] $pat]
+            ox_expect {$line ne ""} "no line '$pat': $out"
+            lappend lines [string range $line 0 160]
+        }
+        join $lines " | "
+    }
+}
+
 foreach {what f} [list \
         truncated [file join $cases oxrail__inv_1_truncated.mag] \
         missing   [file join $ox_root build tests no_such_layout.gds]] {
