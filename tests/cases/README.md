@@ -7,6 +7,14 @@
   `labs/01_inv_1/check.tcl` must fail it, naming the device.
 - `oxrail__inv_1_truncated.mag`: the first 600 bytes of the reference layout (no `<< end >>`):
   a malformed layout the check must refuse with an error naming the file.
+- `<cell>_<fault>.edits`: planted faults, each a list of Magic edit operations on the freshly
+  built cell (`erase|paint TYPE x1 y1 x2 y2`, um, applied in order by `scripts/magic_edit.tcl`),
+  with a `# fault:` line saying what is wrong and one `# fails:` line for each check that must
+  catch it (`LVS`, `sim`). Stage damaged runs those checks on the edited copy; stage lab grades
+  the copy with the cell's `check.tcl`, which must fail it on each named check. New cases join
+  both stages by being here.
+  - `oxrail__inv_1_y_cut.edits`: the li1 drain link between pull-up and pull-down cut (LVS, sim).
+  - `oxrail__inv_1_no_polycont.edits`: input A's only poly contact removed (LVS).
 - `gates/drc_shapes.tcl`: the DRC input of stage gates (tests/stage_gates.tcl), a Magic Tcl
   script run by `scripts/build_cell.tcl` into `build/tests/gates/drc/`. It draws four 4-site
   template cells with the same three test shapes, li1 spacing (li.3), li1 width (li.1) and met1
