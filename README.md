@@ -127,7 +127,7 @@ The test run regenerates every view into `build/views/` and compares it with the
 | build | cells, GDS, netlists, LEF, Liberty and Verilog are rebuilt from source into build/ |
 | spec | tech/signoff.tcl, block/oxrail.sdc and views/oxrail__<corner>.lib carry every value of ../shared/spec/signoff.tcl (numbers compared numerically); each mismatch names the file, the key and both values |
 | template | size, rails, clock stripes and pins of every cell follow the template |
-| drc | Magic drc(full) and KLayout sky130A_mr.drc report 0 on tap \| cell \| tap and on a 3-row R0/MX/R0 array. The array's GDS is assembled by KLayout from the cells' own GDS |
+| drc | Magic drc(full) and KLayout sky130A_mr.drc report 0 on tap \| cell \| tap and on the abutment array: every cell beside every cell (the tap and each cell itself included), left and right, in three stacked rows R0/MX/R0. The rows run an Euler circuit of all ordered pairs (`ox_pair_sequence`), so the array grows by itself as cells are added; a check reads the array back and fails on any pair missing in R0 or MX. The array's GDS is assembled by KLayout from the cells' own GDS |
 | lvs | netgen: each cell against its xschem netlist |
 | tap | tap DC test: in the tap's own extraction the n-well is on VDD and the substrate on VSS |
 | sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns |
@@ -138,8 +138,8 @@ The test run regenerates every view into `build/views/` and compares it with the
 | sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation |
 | xor | no oxrail cell equals a same-width sky130_fd_sc_hd cell on diff/tap, poly, li1, met1 |
 | gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
-| damaged | damaged copies are each caught: a spacing cut (both DRCs), a removed contact (LVS), the cut drain link (LVS and simulation), a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check); mutated copies of the tt Liberty (a table x2 and x0.5, cell_rise <-> cell_fall, rise_transition <-> fall_transition, rise_power <-> fall_power, timing_sense flipped, capacitance set to the smaller of rise/fall, a leakage `when` swapped) and of the report (a Bennett value x2, a delay x0.5, a parked leakage x2) each fail the bench comparison on the mutated entry, and the unmutated files pass |
-| lab | each lab's check.tcl passes its reference layout (.mag and GDS), fails the planted-fault case in tests/cases/ naming the device, and refuses malformed or missing input naming the file |
+| damaged | damaged copies are each caught: a spacing cut (both DRCs); every planted fault of tests/cases/*.edits by each check its `# fails:` lines name (LVS, the extracted simulation at tt), such as the inverter's removed poly contact (LVS) and cut drain link (LVS and simulation); a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check); mutated copies of the tt Liberty (a table x2 and x0.5, cell_rise <-> cell_fall, rise_transition <-> fall_transition, rise_power <-> fall_power, timing_sense flipped, capacitance set to the smaller of rise/fall, a leakage `when` swapped) and of the report (a Bennett value x2, a delay x0.5, a parked leakage x2) each fail the bench comparison on the mutated entry, and the unmutated files pass |
+| lab | each lab's check.tcl passes its reference layout (.mag and GDS); fails the planted-fault layout of tests/cases/ naming the device, and every tests/cases/*.edits fault of its cell on each check the case names; and refuses malformed or missing input naming the file |
 
 Test inputs the project writes itself are in `tests/cases/`. Files taken from elsewhere go in
 `tests/fixtures/`.
@@ -156,6 +156,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | gate | limit | file: proc | past (must fail) | inside (must pass) |
 |---|---|---|---|---|
 | DRC zero, Magic | 0 errors, drc(full), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_magic_drc` | `gates DRC past: li1 gap 0.165 (gate_drc_li3_short)` flags li.3 only; `... li1 width 0.165 (gate_drc_li1_narrow)` li.1 only; `... met1 past mcon top 0.025 (gate_drc_m14_short)` met1.4 only | `gates DRC inside: ...(all at rule): Magic passes` (gate_drc_at_rule: li1 gap 0.170, width 0.170, met1 0.030 past the mcon) |
+| abutment pairs | every ordered pair of cells (tap included, each cell beside itself) side by side in an R0 row and in an MX row of the array | scripts/checks.tcl: `ox_pairs_missing` (stage drc) | `array pair check`: the R0 row without its only tap\|tap pair (exactly that pair reported missing) | `array: every ordered pair ...`: the array as built |
 | DRC zero, KLayout | 0 errors, kit sky130A_mr.drc (feol, beol, offgrid, floating_met), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_klayout_drc` | the same three cells: li.3 only, li.1 only, 791_m1.4 only | `gates DRC inside: ...: KLayout passes` |
 | LVS match | netgen "Circuits match uniquely" with no property errors; W and L within the kit's 0.01, which netgen applies as 2\|a-b\|/(a+b) <= 1 % (measured) | scripts/checks.tcl: `ox_chk_lvs` | `gates LVS past:` nfet W 0.65 -> 0.65654 and -> 0.64353; pfet W 1 -> 1.01006 and -> 0.99004; nfet and pfet L 0.15 -> 0.151508 and -> 0.148507 | `gates LVS inside:` the netlist unchanged; nfet W -> 0.65653, 0.64354; pfet W -> 1.01005, 0.99005; L -> 0.151507, 0.148508 |
 | template | height 6.12 (within 0.0005); width a whole number of 0.46 sites (within 0.001 site); VDD/VSS met1 rails and PC/NC met2 stripes exactly where tech/template.tcl puts them (within 0.0005); pins as the schematic's | scripts/checks.tcl: `ox_chk_template` | `gates template past:` height 6.125, 6.115; width 1.385, 1.375; each of VDD VSS PC NC moved up, down, top or bottom edge in, left or right end in by 0.005 | `gates template inside:` oxrail__inv_1.lef as built; width 1.840 (4 sites) |
