@@ -156,8 +156,8 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | gate | limit | file: proc | past (must fail) | inside (must pass) |
 |---|---|---|---|---|
 | DRC zero, Magic | 0 errors, drc(full), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_magic_drc` | `gates DRC past: li1 gap 0.165 (gate_drc_li3_short)` flags li.3 only; `... li1 width 0.165 (gate_drc_li1_narrow)` li.1 only; `... met1 past mcon top 0.025 (gate_drc_m14_short)` met1.4 only | `gates DRC inside: ...(all at rule): Magic passes` (gate_drc_at_rule: li1 gap 0.170, width 0.170, met1 0.030 past the mcon) |
-| abutment pairs | every ordered pair of cells (tap included, each cell beside itself) side by side in an R0 row and in an MX row of the array | scripts/checks.tcl: `ox_pairs_missing` (stage drc) | `array pair check`: the R0 row without its only tap\|tap pair (exactly that pair reported missing) | `array: every ordered pair ...`: the array as built |
 | DRC zero, KLayout | 0 errors, kit sky130A_mr.drc (feol, beol, offgrid, floating_met), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_klayout_drc` | the same three cells: li.3 only, li.1 only, 791_m1.4 only | `gates DRC inside: ...: KLayout passes` |
+| abutment pairs | every ordered pair of cells (tap included, each cell beside itself) side by side in an R0 row and in an MX row of the array | scripts/checks.tcl: `ox_pairs_missing` (stage drc) | `array pair check`: the R0 row without its only tap\|tap pair (exactly that pair reported missing) | `array: every ordered pair ...`: the array as built |
 | LVS match | netgen "Circuits match uniquely" with no property errors; W and L within the kit's 0.01, which netgen applies as 2\|a-b\|/(a+b) <= 1 % (measured) | scripts/checks.tcl: `ox_chk_lvs` | `gates LVS past:` nfet W 0.65 -> 0.65654 and -> 0.64353; pfet W 1 -> 1.01006 and -> 0.99004; nfet and pfet L 0.15 -> 0.151508 and -> 0.148507 | `gates LVS inside:` the netlist unchanged; nfet W -> 0.65653, 0.64354; pfet W -> 1.01005, 0.99005; L -> 0.151507, 0.148508 |
 | template | height 6.12 (within 0.0005); width a whole number of 0.46 sites (within 0.001 site); VDD/VSS met1 rails and PC/NC met2 stripes exactly where tech/template.tcl puts them (within 0.0005); pins as the schematic's | scripts/checks.tcl: `ox_chk_template` | `gates template past:` height 6.125, 6.115; width 1.385, 1.375; each of VDD VSS PC NC moved up, down, top or bottom edge in, left or right end in by 0.005 | `gates template inside:` oxrail__inv_1.lef as built; width 1.840 (4 sites) |
 | pin grid | each signal pin covers a point (0.23 + 0.46 i, 0.17 + 0.34 j), edges inclusive | scripts/checks.tcl: `ox_chk_template` | `gates pin grid: A's left / right / bottom / top edge ...`: the edge 0.005 short of the grid point | the same tests: the edge exactly on the grid point |
