@@ -366,11 +366,17 @@ proc ox_spec_rest {msgs} {
 }
 
 # Copy SRC to DIR/NAME/<tail> with regsub EXP -> SUB applied to exactly one match.
-proc ox_spec_mutant {src name exp sub} {
+proc ox_spec_mutant {src name exp sub {first 0}} {
     if {![file exists $src]} { error "[ox_spec_rel $src] is missing: no file to copy for the gate case" }
     set t [ox_read $src]
-    set n [regsub -all $exp $t $sub t]
-    if {$n != 1} { error "[ox_spec_rel $src]: $n matches of '$exp', the gate case needs exactly one" }
+    if {$first} {
+        # the first of several matches (e.g. the first pin of the first cell)
+        set n [regsub $exp $t $sub t]
+        if {$n != 1} { error "[ox_spec_rel $src]: no match of '$exp'" }
+    } else {
+        set n [regsub -all $exp $t $sub t]
+        if {$n != 1} { error "[ox_spec_rel $src]: $n matches of '$exp', the gate case needs exactly one" }
+    }
     set d [file join $::spec_dir $name]
     file mkdir $d
     set f [file join $d [file tail $src]]
@@ -383,13 +389,13 @@ proc ox_spec_mutant {src name exp sub} {
 # above and below) must fail with exactly one new mismatch that names its file, KEY, the moved
 # VALUE and the spec value WANT; the copy with EXP -> INSIDE (the same number written otherwise)
 # adds none.
-proc ox_spec_gate {check src name exp pasts inside key want} {
+proc ox_spec_gate {check src name exp pasts inside key want {first 0}} {
     set base [ox_spec_mutant $src $name-base {^} {}]
     set m0 [ox_spec_rest [{*}$check $base]]
     set res {}
     set k 0
     foreach {sub val} $pasts {
-        set fp [ox_spec_mutant $src $name-past[incr k] $exp $sub]
+        set fp [ox_spec_mutant $src $name-past[incr k] $exp $sub $first]
         set mp [{*}$check $fp]
         set new [lmap m $mp { expr {[regsub {^[^:]*: } $m ""] in $m0 ? [continue] : $m} }]
         if {[llength $new] != 1} {
@@ -401,7 +407,7 @@ proc ox_spec_gate {check src name exp pasts inside key want} {
         }
         lappend res $m
     }
-    set fi [ox_spec_mutant $src $name-inside $exp $inside]
+    set fi [ox_spec_mutant $src $name-inside $exp $inside $first]
     set mi [ox_spec_rest [{*}$check $fi]]
     set extra [lmap x $mi { expr {$x in $m0 ? [continue] : $x} }]
     if {[llength $extra]} { ox_fail "[ox_spec_rel $fi] (equal value written otherwise) fails: [join $extra { | }]" }
@@ -434,10 +440,10 @@ ox_test "spec gate: block/oxrail.sdc output delay 0.5 -> 0.501 and 0.499 fail, 0
         {(set_output_delay\s+)0\.5\M} {{\10.501} 0.501 {\10.499} 0.499} {\10.50} "set_output_delay" 0.5
 }
 
-ox_test "spec gate: views/oxrail__$spec_lib_corner.lib pin max_transition 1.5 -> 1.501 and 1.499 fail, 1.5 passes" {
+ox_test "spec gate: views/oxrail__$spec_lib_corner.lib first pin's max_transition 1.5 -> 1.501 and 1.499 fail, 1.5 passes" {
     ox_spec_gate [list ox_spec_check_lib [ox_spec_need] $spec_lib_corner] $spec_lib max_transition \
         {(\n\s+max_transition\s*:\s*)1\.50*\s*;} {{\11.501;} 1.501 {\11.499;} 1.499} {\11.5;} \
-        "cell(oxrail__inv_1)/pin(A)/max_transition" 1.5
+        "cell(oxrail__inv_1)/pin(A)/max_transition" 1.5 1
 }
 
 ox_test "spec gate: a spec corner with no project corner fails" {
