@@ -95,6 +95,16 @@ proc ox_maskhint {layer x1 y1 x2 y2} {
     foreach v [list $x1 $y1 $x2 $y2] { lappend ox(hint,$layer) [expr {round($v * 200)}] }
 }
 
+# The implant of a transistor row (KIND n: NSDM, p: PSDM) over the row's diffusion y0 .. y0+wd,
+# enclosed 0.125 in y (nsdm/psdm enclosure of diffusion) and across the full cell width: a mask hint,
+# so that the implants of cells abutting left and right meet at the shared edge and never face
+# each other across a gap narrower than the implant spacing (0.38).
+proc ox_row_implant {kind y0 wd} {
+    global ox
+    set e 0.125
+    ox_maskhint [expr {$kind eq "n" ? "NSDM" : "PSDM"}] 0 [expr {$y0 - $e}] $ox(w) [expr {$y0 + $wd + $e}]
+}
+
 # Finish: LEF properties and save as NAME.mag in the current folder.
 proc ox_end {class} {
     global ox
@@ -137,12 +147,16 @@ proc ox_fetrow {kind x0 y0 wd cols {end ""}} {
     set x $x0
     set out {}
     set prev ""
+    set i 0
     foreach col $cols {
+        incr i
         if {$col eq "c"} {
             if {$prev eq ""} { set x [expr {$x + $rend}] } else { set x [expr {$x + $oxr(gate_ct)}] }
             set xr [expr {$x + $oxr(licon)}]
             set xl [expr {$x - ($prev eq "" ? $lend : $oxr(gate_ct))}]
-            ox_rect $diff $xl $y0 [expr {$xr + $oxr(gate_ct)}] $y1
+            # the last column's diffusion ends END past it (drawn below), not gate_ct
+            set xe [expr {$i == [llength $cols] ? $xr : $xr + $oxr(gate_ct)}]
+            ox_rect $diff $xl $y0 $xe $y1
             ox_rect $dc $x [expr {$y0 + $oxr(diff_enc)}] $xr [expr {$y1 - $oxr(diff_enc)}]
             lappend out [list c $x $xr]
         } else {

@@ -11,6 +11,10 @@ lassign [lindex $n 0] - sx1 sx2
 lassign [lindex $n 1] - gx1 gx2
 lassign [lindex $n 2] - dx1 dx2
 
+# implants to the side edges: abutting cells' implants meet (no paint moves)
+ox_row_implant n 1.36 0.65
+ox_row_implant p 3.90 1.00
+
 # one poly gate through both devices
 ox_rect poly $gx1 1.23 $gx2 5.03
 # sources to the clock stripes
