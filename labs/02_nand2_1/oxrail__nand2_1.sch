@@ -24,7 +24,7 @@ N 20 0 180 0 {lab=Y}
 N 20 90 20 130 {lab=n1}
 N 20 190 20 220 {lab=NC}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -80 0 0 {name=M1
-W=1
+W=1.15
 L=0.15
 nf=1
 mult=1
@@ -38,7 +38,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 140 -80 0 1 {name=M2
-W=1
+W=1.15
 L=0.15
 nf=1
 mult=1
@@ -52,7 +52,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M3
-W=0.65
+W=0.75
 L=0.15
 nf=1
 mult=1
@@ -66,7 +66,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 40 160 0 1 {name=M4
-W=0.65
+W=0.75
 L=0.15
 nf=1
 mult=1

@@ -3,8 +3,15 @@
 # nfet_01v8 from Y to NC, A's next to Y, B's next to NC (the kit nand2_1's order). L 0.15.
 # Run by scripts/build_cell.tcl inside Magic; writes oxrail__nand2_1.mag in the current folder.
 
-set wn 0.65
-set wp 1.00
+# Sizes: nfets W 0.75, pfets W 1.15 (the kit nand2_1's 0.65 and 1.0, +15 %). At the kit's sizes
+# the extracted cell was more than 1.2x slower than sky130_fd_sc_hd__nand2_1 on char/report.tcl's
+# bench (0.05 ns slew, 5 fF): its drain diffusion and wiring capacitance, which the kit's netlist
+# lacks, load Y. Of the sizes tried (nfet / pfet 0.70 / 1.10, 0.75 / 1.15, 0.80 / 1.20, 0.90 / 1.30)
+# 0.75 / 1.15 is the smallest that keeps every arc (A and B, rise and fall) at tt, ss and ff within
+# 1.2x with margin (0.70 / 1.10 came within a hair of the limit at ff, B->Y fall); larger devices
+# only add input capacitance and energy. reports/characterisation.md has the figures.
+set wn 0.75
+set wp 1.15
 
 set w [ox_begin oxrail__nand2_1 3]
 
