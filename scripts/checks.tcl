@@ -159,6 +159,18 @@ proc ox_chk_lvs {dir cell layout_spice sch_spice} {
         if {$a != $b} { lappend why "layout has $a $m, schematic $b" }
     }
     if {[regexp {Final result: ([^\n]*)} $t - fr]} { lappend why "netgen: $fr" } else { lappend why "netgen gave no result" }
+    # what netgen says of the pins: nodes that connect to nothing, and the rows of the top cell's pin
+    # table (its last) that do not pair a pin with itself, e.g. two inputs swapped (B|A, A|B) or a pin
+    # cut off (NC|(no matching pin))
+    foreach {- n} [regexp -all -inline -line {disconnected node: (\S+)} $t] { lappend why "netgen: disconnected node $n" }
+    set last [lindex [regexp -all -inline {Subcircuit pins:\n[^\n]*\n[-|]+\n(?:[^\n]*\|[^\n]*\n)+} $t] end]
+    set pm {}
+    foreach line [lrange [split $last \n] 3 end] {
+        if {![regexp {^(.*?)\s*\|(.*?)\s*$} $line - a b]} continue
+        set b [regsub {\s*\*\*Mismatch\*\*$} $b ""]
+        if {$a ne $b} { lappend pm "$a|$b" }
+    }
+    if {[llength $pm]} { lappend why "netgen's pin pairs (layout|schematic): [join $pm {, }]" }
     error "[join $why {; }] (see $out)"
 }
 

@@ -15,6 +15,14 @@
   both stages by being here.
   - `oxrail__inv_1_y_cut.edits`: the li1 drain link between pull-up and pull-down cut (LVS, sim).
   - `oxrail__inv_1_no_polycont.edits`: input A's only poly contact removed (LVS).
+  - `oxrail__nand2_1_ab_swapped.edits`: A and B swapped in the NAND2's nfet series stack (B's nfet
+    next to Y, A's next to NC; the pfets unchanged), drawn DRC-clean by moving the Y link and the NC
+    tie between the stack's two outer contacts. The logic function is unchanged, so the extracted
+    simulation (logic levels) passes; netgen matches the two circuits only with A and B exchanged
+    and fails on pin matching (LVS).
+  - `oxrail__nand2_1_nc_mcon_missing.edits`: the mcon of the nfet stack's tie to the NC stripe
+    left out, li1 and met1 still drawn (LVS: NC a disconnected node). The simulation also fails
+    today, but only through leakage on the floating node (not named).
 - `gates/drc_shapes.tcl`: the DRC input of stage gates (tests/stage_gates.tcl), a Magic Tcl
   script run by `scripts/build_cell.tcl` into `build/tests/gates/drc/`. It draws four 4-site
   template cells with the same three test shapes, li1 spacing (li.3), li1 width (li.1) and met1
