@@ -159,10 +159,11 @@ proc ox_chk_lvs {dir cell layout_spice sch_spice} {
         if {$a != $b} { lappend why "layout has $a $m, schematic $b" }
     }
     if {[regexp {Final result: ([^\n]*)} $t - fr]} { lappend why "netgen: $fr" } else { lappend why "netgen gave no result" }
-    # what netgen says of the pins: nodes that connect to nothing, and the rows of the top cell's pin
-    # table (its last) that do not pair a pin with itself, e.g. two inputs swapped (B|A, A|B) or a pin
-    # cut off (NC|(no matching pin))
+    # what netgen says of the pins: nodes that connect to nothing, and, when the netlists matched but
+    # their pins did not, the rows of the top cell's pin table (its last) that do not pair a pin with
+    # itself, e.g. two inputs swapped (B|A, A|B) or a pin cut off (NC|(no matching pin))
     foreach {- n} [regexp -all -inline -line {disconnected node: (\S+)} $t] { lappend why "netgen: disconnected node $n" }
+    if {![regexp {Final result: [^\n]*pin matching} $t]} { error "[join $why {; }] (see $out)" }
     set last [lindex [regexp -all -inline {Subcircuit pins:\n[^\n]*\n[-|]+\n(?:[^\n]*\|[^\n]*\n)+} $t] end]
     set pm {}
     foreach line [lrange [split $last \n] 3 end] {

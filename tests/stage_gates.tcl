@@ -210,7 +210,9 @@ proc gates_lef_edit {text cell pin old new} {
     if {![regexp -indices "(?w)^MACRO $cell\$.*?^END $cell\$" $text m]} { ox_fail "LEF: no MACRO $cell" }
     lassign $m a b
     if {$pin ne ""} {
-        if {![regexp -indices -start $a "(?w)^\\s*PIN $pin\$.*?^\\s*END $pin\$" $text m] || [lindex $m 1] > $b} {
+        # \s*? non-greedy: a Tcl RE takes its preference from its first quantifier, and a greedy one
+        # made .*? run on to the last "END $pin" of the file (another cell's pin of the same name)
+        if {![regexp -indices -start $a "(?w)^\\s*?PIN $pin\$.*?^\\s*?END $pin\$" $text m] || [lindex $m 1] > $b} {
             ox_fail "LEF: no PIN $pin in $cell"
         }
         lassign $m a b

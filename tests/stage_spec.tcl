@@ -434,9 +434,12 @@ ox_test "spec gate: block/oxrail.sdc output delay 0.5 -> 0.501 and 0.499 fail, 0
         {(set_output_delay\s+)0\.5\M} {{\10.501} 0.501 {\10.499} 0.499} {\10.50} "set_output_delay" 0.5
 }
 
+# (the pin of that cell only: every cell's every input carries the same max_transition; the first
+#  quantifier .*? is non-greedy, which makes the whole Tcl RE prefer the shortest match)
 ox_test "spec gate: views/oxrail__$spec_lib_corner.lib pin max_transition 1.5 -> 1.501 and 1.499 fail, 1.5 passes" {
     ox_spec_gate [list ox_spec_check_lib [ox_spec_need] $spec_lib_corner] $spec_lib max_transition \
-        {(\n\s+max_transition\s*:\s*)1\.50*\s*;} {{\11.501;} 1.501 {\11.499;} 1.499} {\11.5;} \
+        {(cell \("oxrail__inv_1"\).*?pin \("A"\).*?\n\s+max_transition\s*:\s*)1\.50*\s*;} \
+        {{\11.501;} 1.501 {\11.499;} 1.499} {\11.5;} \
         "cell(oxrail__inv_1)/pin(A)/max_transition" 1.5
 }
 

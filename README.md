@@ -38,7 +38,7 @@ it prints `nokit` and fails. To run chosen stages only: `tclsh tests/run.tcl drc
 
 ## Labs
 
-Each lab is one folder: `labs/01_inv_1/`. It holds:
+Each lab is one folder: `labs/01_inv_1/` (the inverter), `labs/02_nand2_1/` (the NAND2). Lab 1 holds:
 - the xschem schematic `oxrail__inv_1.sch`, drawn from the kit symbols;
 - the Magic Tcl source `oxrail__inv_1.tcl` that draws the reference layout;
 - the one check script:
@@ -73,6 +73,10 @@ writer, the block script and the checks all read it:
 - **Signal pins:** on li1, each covering a point of the 0.46 x 0.34 pin grid.
 - **Wells:** the n-well is VDD and the p-well/substrate is VSS. Well ties are in the separate
   tap cell.
+- **Implants:** each transistor row's NSDM or PSDM spans the cell's full width (a mask hint,
+  `ox_row_implant` in scripts/magic_cell.tcl), so abutting cells' implants meet at the shared edge
+  instead of facing each other across a gap below the 0.38 um implant spacing. With it, diffusion
+  may come to 0.135 um of a side edge (0.27 um to the neighbour's), as the 3-site NAND2's does.
 
 ## Views (views/)
 
