@@ -42,8 +42,9 @@ ox_clk_tie $c2x1 $c2x2 0.70 [expr {$yn1 + 0.04}] $ox(nc_y)
 ox_clk_tie $c0x1 $c0x2 [expr {$yp0 - 0.04}] 5.42 $ox(pc_y)
 ox_clk_tie $c2x1 $c2x2 [expr {$yp0 - 0.04}] 5.42 $ox(pc_y)
 
-# inputs: poly contacts on pin grid row y = 2.89, A left of its gate, B right of its gate,
-# 0.135 from the side edges (their NPC stays 0.27 from a neighbour's)
+# inputs: poly contacts on pin grid row y = 2.89, A left of its gate, B right of its gate, their
+# NPC 0.135 from the side edges (0.27 from a neighbour's); the li1 pads cover the grid points
+# (0.23, 2.89) and (1.15, 2.89)
 set yc 2.89
 set k [expr {$oxr(licon) / 2.0}]
 set ax [expr {$ax1 - 0.165 + $k}]           ;# A contact centre: cut 0.235 .. 0.405
