@@ -1,6 +1,13 @@
 # oxrail block flow: the steps, shared by block/run_block.tcl and tests/stage_block.tcl.
 # Sourced from tclsh after scripts/oxrail.tcl. Each ox_blk_* step works in folder OUT,
 # errors naming the file or log on a tool failure, and returns what it measured.
+#   ox_blk_synth OUT          yosys (block/synth.tcl) maps block/oxrail_add2.v onto the tt Liberty ->
+#                             oxrail_add2.mapped.v (instances u<k> in level order) and oxrail_add2.levels
+#   ox_blk_netlist F          a flat cell-instance netlist F parsed: module, ports, wires, insts
+#   ox_blk_levels F ?MODELS?  dict instance -> logic level (1 + the highest level of its drivers;
+#                             input ports are level 0); ox_blk_write_levels / ox_blk_read_levels
+#   ox_blk_sim MAPPED DIR     iverilog: the mapped netlist with the cells' models against the RTL,
+#                             every input vector -> {vectors N mismatches {...}}
 #   ox_blk_pnr   OUT          OpenROAD (block/pnr.tcl) -> oxrail_chain.{def,odb,v}, drt.rpt, pnr.summary
 #   ox_blk_rcx   OUT          OpenRCX on the routed ODB -> oxrail_chain.<rc>.spef a rc corner of
 #                             tech/signoff.tcl, and oxrail_chain.sta.v (netlist without supply ports)
@@ -14,6 +21,8 @@
 #   ox_blk_lvs OUT            Magic extraction vs the netlist + xschem cells, in netgen
 
 set ox_blk(top) oxrail_chain
+# the Bennett block from RTL (block/oxrail_add2.v): synthesis, levels, simulation
+set ox_blk(design) oxrail_add2
 
 proc ox_blk_need {f what} {
     if {![file exists $f]} { error "$what $f is missing" }
@@ -37,6 +46,295 @@ proc ox_blk_spice_pins {f cell} {
 }
 
 proc ox_blk_file {out ext} { file join $out $::ox_blk(top)$ext }
+
+# ---- synthesis, the mapped netlist and its logic levels ----------------------------------
+# The block's RTL, module and the files the flow writes in OUT (build/block):
+#   oxrail_add2.yosys.v    yosys's netlist (block/synth.tcl)
+#   oxrail_add2.mapped.v   the same netlist, instances u1.. in level order, internal nets n<k>
+#                          named by their driver u<k>: what place and route, LVS and simulation use
+#   oxrail_add2.levels     Tcl dict instance -> logic level (ox_blk_levels of the mapped netlist)
+proc ox_blk_rtl {} { file join $::ox_root block $::ox_blk(design).v }
+proc ox_blk_models {} { file join $::ox_root build views oxrail.v }
+proc ox_blk_mapped {out} { file join $out $::ox_blk(design).mapped.v }
+proc ox_blk_levels_file {out} { file join $out $::ox_blk(design).levels }
+
+# Pin directions of every cell model in the Verilog models file F (char/write_verilog.tcl's
+# format): dict cell -> dict pin -> input|output (supply inouts left out).
+proc ox_blk_cell_dirs {{f ""}} {
+    if {$f eq ""} { set f [ox_blk_models] }
+    set t [ox_read [ox_blk_need $f "cell Verilog models (tclsh char/write_verilog.tcl build/views)"]]
+    set d [dict create]
+    foreach chunk [split [string map {endmodule \x01} $t] \x01] {
+        if {![regexp {(?:^|\n)module\s+(\w+)\s*\((.*)$} $chunk - cell body]} continue
+        set pins [dict create]
+        foreach {- dir p} [regexp -all -inline -line {^\s*(input|output)\s+(\w+)\s*;} $body] {
+            dict set pins $p $dir
+        }
+        dict set d $cell $pins
+    }
+    if {![dict size $d]} { error "$f: no cell modules" }
+    return $d
+}
+
+# A flat gate-level netlist F of plain cell instances (yosys write_verilog -noexpr, or the
+# mapped netlist): dict module M, ports {name dir ...} in port order, wires {...},
+# insts {name {master M conns {pin net ...}} ...} in file order. Errors naming F and the
+# statement on anything else: an assign, a constant, a bus, an escaped name.
+proc ox_blk_netlist {f} {
+    set t [ox_read [ox_blk_need $f "gate-level netlist"]]
+    regsub -all {/\*.*?\*/} $t "" t
+    regsub -all -line {//.*$} $t "" t
+    if {![regexp {^\s*module\s+(\w+)\s*\(([^)]*)\)\s*;(.*)\mendmodule\s*$} $t - mod plist body]} {
+        error "$f: not one module ... endmodule"
+    }
+    set order [lmap p [split $plist ,] {string trim $p}]
+    set dirs [dict create]
+    set wires {}
+    set insts [dict create]
+    foreach st [split $body ";"] {
+        set st [string trim [regsub -all {\s+} $st " "]]
+        if {$st eq ""} continue
+        if {[regexp {'|\\|\[} $st]} { error "$f: '$st': constants, buses and escaped names are not allowed" }
+        if {[regexp {^(input|output|inout) (\w+(?:\s*,\s*\w+)*)$} $st - dir names]} {
+            foreach n [split $names ,] { dict set dirs [string trim $n] $dir }
+        } elseif {[regexp {^wire (\w+(?:\s*,\s*\w+)*)$} $st - names]} {
+            foreach n [split $names ,] { lappend wires [string trim $n] }
+        } elseif {[regexp {^(\w+) (\w+) ?\((.*)\)$} $st - master name conns]} {
+            if {$master in {assign module}} { error "$f: '$st': only cell instances are allowed" }
+            if {[dict exists $insts $name]} { error "$f: instance $name twice" }
+            set c [dict create]
+            foreach part [split $conns ,] {
+                if {![regexp {^\s*\.(\w+)\s*\(\s*(\w+)\s*\)\s*$} $part - p n]} {
+                    error "$f: instance $name: connection '[string trim $part]' is not .PIN(net)"
+                }
+                dict set c $p $n
+            }
+            dict set insts $name [dict create master $master conns $c]
+        } else {
+            error "$f: '$st': only input/output/wire declarations and cell instances are allowed"
+        }
+    }
+    set ports {}
+    foreach p $order {
+        if {![dict exists $dirs $p]} { error "$f: port $p has no direction" }
+        lappend ports $p [dict get $dirs $p]
+    }
+    if {![dict size $insts]} { error "$f: no instances" }
+    return [dict create module $mod ports $ports wires [lsort -unique $wires] insts $insts]
+}
+
+# Logic levels of the netlist F: dict instance -> level, where an instance's level is one more
+# than the highest level among the drivers of its inputs and the block's input ports are level 0.
+# Cell pin directions from the models MODELS (default build/views/oxrail.v). Errors naming F on
+# an unknown cell or pin, a pin left open, a net with no driver or two, and a combinational loop.
+proc ox_blk_levels {f {models ""}} {
+    set nl [ox_blk_netlist $f]
+    set cells [ox_blk_cell_dirs $models]
+    set driver [dict create]
+    foreach {p dir} [dict get $nl ports] {
+        if {$dir eq "input"} { dict set driver $p "" }
+    }
+    dict for {name i} [dict get $nl insts] {
+        set m [dict get $i master]
+        if {![dict exists $cells $m]} { error "$f: instance $name of $m, a cell without a model" }
+        set c [dict get $i conns]
+        dict for {p dir} [dict get $cells $m] {
+            if {![dict exists $c $p]} { error "$f: instance $name ($m) leaves pin $p open" }
+            if {$dir ne "output"} continue
+            set n [dict get $c $p]
+            if {[dict exists $driver $n]} {
+                set o [dict get $driver $n]
+                error "$f: net $n is driven by $name and by [expr {$o eq "" ? "input port $n" : $o}]"
+            }
+            dict set driver $n $name
+        }
+        foreach p [dict keys $c] {
+            if {![dict exists $cells $m $p]} { error "$f: instance $name: $m has no pin $p" }
+        }
+    }
+    set level [dict create]
+    set todo [dict keys [dict get $nl insts]]
+    while {[llength $todo]} {
+        set left {}
+        foreach name $todo {
+            set i [dict get $nl insts $name]
+            set lv 0
+            set ready 1
+            dict for {p dir} [dict get $cells [dict get $i master]] {
+                if {$dir ne "input"} continue
+                set n [dict get $i conns $p]
+                if {![dict exists $driver $n]} { error "$f: net $n (pin $p of $name) has no driver" }
+                set d [dict get $driver $n]
+                if {$d eq ""} continue
+                if {![dict exists $level $d]} { set ready 0; break }
+                set lv [expr {max($lv, [dict get $level $d])}]
+            }
+            if {$ready} { dict set level $name [expr {$lv + 1}] } else { lappend left $name }
+        }
+        if {[llength $left] == [llength $todo]} { error "$f: combinational loop through [join [lsort $left] {, }]" }
+        set todo $left
+    }
+    foreach {p dir} [dict get $nl ports] {
+        if {$dir eq "output" && ![dict exists $driver $p]} { error "$f: output port $p has no driver" }
+    }
+    return $level
+}
+
+# Levels dict LEVELS as a file (one "instance level" line each, in level order: a Tcl dict).
+proc ox_blk_write_levels {f levels} {
+    set t "# $::ox_blk(design): logic level of each instance (block/block_lib.tcl ox_blk_levels)\n"
+    foreach {i l} [lsort -stride 2 -index 1 -integer $levels] { append t "$i $l\n" }
+    ox_write $f $t
+}
+proc ox_blk_read_levels {f} {
+    set t [ox_read [ox_blk_need $f "levels file"]]
+    regsub -all -line {^\s*#.*$} $t "" t
+    if {[catch {dict size $t}] || ![dict size $t]} { error "$f: not a Tcl dict of instance -> level" }
+    dict for {i l} $t {
+        if {![string is integer -strict $l] || $l < 1} { error "$f: instance $i has level '$l'" }
+    }
+    return [dict create {*}$t]
+}
+# Cells per level of LEVELS: dict level -> list of instances, levels ascending.
+proc ox_blk_level_cells {levels} {
+    set by [dict create]
+    foreach {i l} [lsort -stride 2 -index 1 -integer $levels] { dict lappend by $l $i }
+    return $by
+}
+
+# Synthesis: yosys runs block/synth.tcl on the RTL with the tt Liberty (build/views) into
+# OUT/<top>.yosys.v; the netlist is then renamed (instances u1.. by level, then yosys order;
+# the net a cell drives n<k> after its driver u<k>; ports keep their names) into
+# OUT/<top>.mapped.v, and its levels written to OUT/<top>.levels. Returns
+# {mapped F levels F cells {master n ...} depth D log F}.
+proc ox_blk_synth {out} {
+    set out [file normalize $out]
+    file mkdir $out
+    set top $::ox_blk(design)
+    set ys [file join $out $top.yosys.v]
+    set mapped [ox_blk_mapped $out]
+    set lvf [ox_blk_levels_file $out]
+    file delete $ys $mapped $lvf
+    set log [file join $out synth.log]
+    set lib [ox_blk_need [ox_blk_corner_lib [lindex $::ox_corner_order 0]] "Liberty"]
+    foreach {k v} [list OX_LIB $lib OX_RTL [ox_blk_rtl] OX_TOP $top OX_OUT $ys] { set ::env($k) $v }
+    set rc [catch {ox_run $out $log yosys -q -l [file join $out yosys.log] -c [file join $::ox_root block synth.tcl]} err]
+    if {$rc} {
+        set why [lsearch -inline -regexp [split [ox_read $log] \n] {synth.tcl:|ERROR}]
+        error "yosys: [expr {$why ne "" ? $why : $err}] (see $log)"
+    }
+    ox_blk_need $ys "yosys netlist (see $log)"
+    set nl [ox_blk_netlist $ys]
+    set lv [ox_blk_levels $ys]
+    set names [dict keys [dict get $nl insts]]
+    set pos [dict create]
+    set k 0
+    foreach n $names { dict set pos $n [incr k] }
+    set sorted [lsort -command [list apply {{lv pos a b} {
+        set d [expr {[dict get $lv $a] - [dict get $lv $b]}]
+        if {$d} { return $d }
+        expr {[dict get $pos $a] - [dict get $pos $b]}
+    }} $lv $pos] $names]
+    set cells [ox_blk_cell_dirs]
+    set inst_map [dict create]
+    set net_map [dict create]
+    foreach {p dir} [dict get $nl ports] { dict set net_map $p $p }
+    set k 0
+    foreach n $sorted {
+        incr k
+        dict set inst_map $n u$k
+        set i [dict get $nl insts $n]
+        dict for {p net} [dict get $i conns] {
+            if {[dict get $cells [dict get $i master] $p] eq "output" && ![dict exists $net_map $net]} {
+                dict set net_map $net n$k
+            }
+        }
+    }
+    set v "// $top mapped onto the oxrail cells: yosys with block/synth.tcl ([file tail $lib]),\n"
+    append v "// renamed by block/block_lib.tcl (ox_blk_synth): instances u1.. in level order, net n<k> driven by u<k>.\n"
+    append v "module $top ([join [dict keys [dict get $nl ports]] {, }]);\n"
+    foreach {p dir} [dict get $nl ports] { append v "  $dir $p;\n" }
+    set wires {}
+    foreach n $sorted {
+        set i [dict get $nl insts $n]
+        dict for {p net} [dict get $i conns] {
+            if {![dict exists $net_map $net]} { error "$ys: net $net of $n has no driver" }
+            set w [dict get $net_map $net]
+            if {$w ni [dict keys [dict get $nl ports]] && $w ni $wires} { lappend wires $w }
+        }
+    }
+    foreach w [lsort -dictionary $wires] { append v "  wire $w;\n" }
+    set counts [dict create]
+    foreach n $sorted {
+        set i [dict get $nl insts $n]
+        set m [dict get $i master]
+        dict incr counts $m
+        set conns {}
+        foreach p [lsort [dict keys [dict get $i conns]]] {
+            lappend conns ".$p\([dict get $net_map [dict get $i conns $p]]\)"
+        }
+        append v "  $m [dict get $inst_map $n] ([join $conns {, }]);\n"
+    }
+    append v "endmodule\n"
+    ox_write $mapped $v
+    set levels [ox_blk_levels $mapped]
+    dict for {n l} $lv {
+        if {[dict get $levels [dict get $inst_map $n]] != $l} { error "$mapped: renaming changed the level of $n" }
+    }
+    ox_blk_write_levels $lvf $levels
+    set depth [tcl::mathfunc::max {*}[dict values $levels]]
+    return [dict create mapped $mapped levels $lvf cells $counts depth $depth log $log]
+}
+
+# Simulation of the mapped netlist MAPPED (with the cells' Verilog models, default
+# build/views/oxrail.v) against the RTL (default block/<top>.v) in iverilog, for every input
+# vector. Work in DIR. Returns {vectors N mismatches {"a0=.. ...: RTL .. mapped .." ...}}.
+proc ox_blk_sim {mapped dir {rtl ""} {models ""}} {
+    if {$rtl eq ""} { set rtl [ox_blk_rtl] }
+    if {$models eq ""} { set models [ox_blk_models] }
+    set top $::ox_blk(design)
+    file mkdir $dir
+    set nl [ox_blk_netlist $mapped]
+    if {[dict get $nl module] ne $top} { error "$mapped: module [dict get $nl module], not $top" }
+    set rtext [ox_read [ox_blk_need $rtl "RTL"]]
+    if {[regsub "module\\s+$top\\M" $rtext "module ${top}_rtl" rtext] != 1} { error "$rtl: no module $top" }
+    ox_write [file join $dir rtl.v] $rtext
+    set ins {}; set outs {}
+    foreach {p d} [dict get $nl ports] {
+        if {$d eq "input"} { lappend ins $p } elseif {$d eq "output"} { lappend outs $p } else { error "$mapped: port $p is $d" }
+    }
+    set ni [llength $ins]
+    set tb "`timescale 1ns/1ps\nmodule tb;\n  reg [join $ins {, }];\n"
+    append tb "  wire [join [lmap o $outs {string cat m_$o}] {, }];\n  wire [join [lmap o $outs {string cat r_$o}] {, }];\n"
+    set pc [join [lmap p $ins {string cat ".$p\($p\)"}] {, }]
+    append tb "  $top dut ($pc, [join [lmap o $outs {string cat ".$o\(m_$o\)"}] {, }]);\n"
+    append tb "  ${top}_rtl ref ($pc, [join [lmap o $outs {string cat ".$o\(r_$o\)"}] {, }]);\n"
+    append tb "  integer i;\n  initial begin\n    for (i = 0; i < [expr {1 << $ni}]; i = i + 1) begin\n"
+    set k 0
+    foreach p $ins { append tb "      $p = (i >> $k) & 1;\n"; incr k }
+    append tb "      #20;\n"
+    set fmt [join [lmap p $ins {string cat "$p=%b"}] " "]
+    set ofmt [join [lmap o $outs {string cat "$o=%b"}] " "]
+    set rv [join [lmap o $outs {string cat r_$o}] ", "]
+    set mv [join [lmap o $outs {string cat m_$o}] ", "]
+    append tb "      \$display(\"OXVEC %0s $fmt: RTL $ofmt, mapped $ofmt\", ({$rv} === {$mv}) ? \"ok\" : \"MISMATCH\", [join $ins {, }], $rv, $mv);\n"
+    append tb "    end\n    \$display(\"OXEND\");\n    \$finish;\n  end\nendmodule\n"
+    ox_write [file join $dir tb.v] $tb
+    set log [file join $dir sim.log]
+    ox_run $dir [file join $dir iverilog.log] iverilog -o [file join $dir tb.vvp] [file join $dir tb.v] [file join $dir rtl.v] \
+        [file normalize $mapped] [file normalize [ox_blk_need $models "cell Verilog models"]]
+    ox_run $dir $log vvp -n [file join $dir tb.vvp]
+    set t [ox_read $log]
+    if {![regexp -line {^OXEND$} $t]} { error "vvp stopped before the last vector (see $log)" }
+    set n 0
+    set bad {}
+    foreach {- ok what} [regexp -all -inline -line {^OXVEC (ok|MISMATCH) (.*)$} $t] {
+        incr n
+        if {$ok ne "ok"} { lappend bad $what }
+    }
+    if {$n != (1 << $ni)} { error "$log: $n vectors, want [expr {1 << $ni}]" }
+    return [dict create vectors $n mismatches $bad log $log]
+}
 
 # Read the last "Number of violations = N" of the router's log and the violation entries
 # of its report; both must be there and agree. Returns N.
