@@ -8,21 +8,25 @@
 #                             input ports are level 0); ox_blk_write_levels / ox_blk_read_levels
 #   ox_blk_sim MAPPED DIR     iverilog: the mapped netlist with the cells' models against the RTL,
 #                             every input vector -> {vectors N mismatches {...}}
-#   ox_blk_pnr   OUT          OpenROAD (block/pnr.tcl) -> oxrail_chain.{def,odb,v}, drt.rpt, pnr.summary
-#   ox_blk_rcx   OUT          OpenRCX on the routed ODB -> oxrail_chain.<rc>.spef a rc corner of
-#                             tech/signoff.tcl, and oxrail_chain.sta.v (netlist without supply ports)
+#   ox_blk_pnr   OUT          OpenROAD (block/pnr.tcl), one row per level -> oxrail_add2.{placed.def,def,odb,v},
+#                             drt.rpt, pnr.summary
+#   ox_blk_row_check DEF LEVELS  problems: cells of level k not in row k (empty when all are)
+#   ox_blk_power_grid OUT ?CUT?  check_power_grid -net N of VDD VSS and every PC_k NC_k -> net -> ok
+#   ox_blk_rcx   OUT          OpenRCX on the routed ODB -> oxrail_add2.<rc>.spef a rc corner of
+#                             tech/signoff.tcl, and oxrail_add2.sta.v (netlist without supply ports)
 #   ox_blk_drt_problem OUT    "" when the router's log and drt.rpt agree on 0 violations, else why not
 #   ox_blk_spef OUT RC        the SPEF of rc corner RC checked against the routed netlist; nets, total C
 #   ox_blk_sta OUT CORNER ?SDC? OpenSTA: corner's Liberty + routed netlist + SPEF + SDC -> slacks, limits
 #   ox_blk_sta_problems RES   why the timing of one ox_blk_sta result fails (empty when it passes)
-#   ox_blk_merge OUT          Magic: DEF + cells' .mag -> oxrail_chain.gds
+#   ox_blk_merge OUT          Magic: DEF + cells' .mag -> oxrail_add2.gds
 #   ox_blk_magic_drc OUT      Magic drc(full) of the GDS -> magic_drc.rpt; count
 #   ox_blk_klayout_drc OUT    kit KLayout deck on the GDS -> klayout_drc.lyrdb; count and rules
-#   ox_blk_lvs OUT            Magic extraction vs the netlist + xschem cells, in netgen
+#   ox_blk_lvs OUT ?GDS? ?DIR?  Magic extraction vs the mapped netlist + levels + xschem cells, in netgen
+#   ox_blk_paint_gds ...      a copy of a GDS with one rectangle painted (damaged-block cases)
+#   ox_blk_png OUT            KLayout picture of the merged GDS -> oxrail_add2.png
 
-set ox_blk(top) oxrail_chain
-# the Bennett block from RTL (block/oxrail_add2.v): synthesis, levels, simulation
-set ox_blk(design) oxrail_add2
+# the Bennett block, from RTL (block/oxrail_add2.v)
+set ox_blk(top) oxrail_add2
 
 proc ox_blk_need {f what} {
     if {![file exists $f]} { error "$what $f is missing" }
@@ -53,10 +57,10 @@ proc ox_blk_file {out ext} { file join $out $::ox_blk(top)$ext }
 #   oxrail_add2.mapped.v   the same netlist, instances u1.. in level order, internal nets n<k>
 #                          named by their driver u<k>: what place and route, LVS and simulation use
 #   oxrail_add2.levels     Tcl dict instance -> logic level (ox_blk_levels of the mapped netlist)
-proc ox_blk_rtl {} { file join $::ox_root block $::ox_blk(design).v }
+proc ox_blk_rtl {} { file join $::ox_root block $::ox_blk(top).v }
 proc ox_blk_models {} { file join $::ox_root build views oxrail.v }
-proc ox_blk_mapped {out} { file join $out $::ox_blk(design).mapped.v }
-proc ox_blk_levels_file {out} { file join $out $::ox_blk(design).levels }
+proc ox_blk_mapped {out} { file join $out $::ox_blk(top).mapped.v }
+proc ox_blk_levels_file {out} { file join $out $::ox_blk(top).levels }
 
 # Pin directions of every cell model in the Verilog models file F (char/write_verilog.tcl's
 # format): dict cell -> dict pin -> input|output (supply inouts left out).
@@ -182,7 +186,7 @@ proc ox_blk_levels {f {models ""}} {
 
 # Levels dict LEVELS as a file (one "instance level" line each, in level order: a Tcl dict).
 proc ox_blk_write_levels {f levels} {
-    set t "# $::ox_blk(design): logic level of each instance (block/block_lib.tcl ox_blk_levels)\n"
+    set t "# $::ox_blk(top): logic level of each instance (block/block_lib.tcl ox_blk_levels)\n"
     foreach {i l} [lsort -stride 2 -index 1 -integer $levels] { append t "$i $l\n" }
     ox_write $f $t
 }
@@ -202,22 +206,23 @@ proc ox_blk_level_cells {levels} {
     return $by
 }
 
-# Synthesis: yosys runs block/synth.tcl on the RTL with the tt Liberty (build/views) into
+# Synthesis: yosys runs block/synth.tcl on the RTL (default block/<top>.v) with the tt Liberty (build/views) into
 # OUT/<top>.yosys.v; the netlist is then renamed (instances u1.. by level, then yosys order;
 # the net a cell drives n<k> after its driver u<k>; ports keep their names) into
 # OUT/<top>.mapped.v, and its levels written to OUT/<top>.levels. Returns
 # {mapped F levels F cells {master n ...} depth D log F}.
-proc ox_blk_synth {out} {
+proc ox_blk_synth {out {rtl ""}} {
+    if {$rtl eq ""} { set rtl [ox_blk_rtl] }
     set out [file normalize $out]
     file mkdir $out
-    set top $::ox_blk(design)
+    set top $::ox_blk(top)
     set ys [file join $out $top.yosys.v]
     set mapped [ox_blk_mapped $out]
     set lvf [ox_blk_levels_file $out]
     file delete $ys $mapped $lvf
     set log [file join $out synth.log]
     set lib [ox_blk_need [ox_blk_corner_lib [lindex $::ox_corner_order 0]] "Liberty"]
-    foreach {k v} [list OX_LIB $lib OX_RTL [ox_blk_rtl] OX_TOP $top OX_OUT $ys] { set ::env($k) $v }
+    foreach {k v} [list OX_LIB $lib OX_RTL [file normalize $rtl] OX_TOP $top OX_OUT $ys] { set ::env($k) $v }
     set rc [catch {ox_run $out $log yosys -q -l [file join $out yosys.log] -c [file join $::ox_root block synth.tcl]} err]
     if {$rc} {
         set why [lsearch -inline -regexp [split [ox_read $log] \n] {synth.tcl:|ERROR}]
@@ -292,7 +297,7 @@ proc ox_blk_synth {out} {
 proc ox_blk_sim {mapped dir {rtl ""} {models ""}} {
     if {$rtl eq ""} { set rtl [ox_blk_rtl] }
     if {$models eq ""} { set models [ox_blk_models] }
-    set top $::ox_blk(design)
+    set top $::ox_blk(top)
     file mkdir $dir
     set nl [ox_blk_netlist $mapped]
     if {[dict get $nl module] ne $top} { error "$mapped: module [dict get $nl module], not $top" }
@@ -406,13 +411,18 @@ proc ox_blk_pnr {out {threads 1}} {
     file mkdir $out
     set out [file normalize $out]
     ox_blk_need [ox_blk_lef] "cell LEF (tclsh scripts/write_lef.tcl build/views)"
-    foreach f [list def odb v sta.v gds] { file delete [ox_blk_file $out .$f] }
+    set mapped [ox_blk_need [ox_blk_mapped $out] "mapped netlist (ox_blk_synth first)"]
+    set lvf [ox_blk_need [ox_blk_levels_file $out] "levels file (ox_blk_synth first)"]
+    foreach f [list placed.def def odb v sta.v gds] { file delete [ox_blk_file $out .$f] }
     foreach f [glob -nocomplain [file join $out *.spef]] { file delete $f }
     file delete [file join $out drt.rpt] [file join $out pnr.summary]
     set log [file join $out pnr.log]
     set ::env(OX_BLOCK_OUT) $out
     set ::env(OX_LEF) [ox_blk_lef]
     set ::env(OX_THREADS) $threads
+    set ::env(OX_NETLIST) $mapped
+    set ::env(OX_LEVELS) $lvf
+    set ::env(OX_TOP) $::ox_blk(top)
     ox_run $out $log openroad -exit -no_init [file join $::ox_root block pnr.tcl]
     set sf [file join $out pnr.summary]
     if {![file exists $sf]} { error "OpenROAD wrote no $sf (see $log)" }
@@ -433,9 +443,9 @@ proc ox_blk_rcx_rules {rc} {
         "OpenRCX rule file of rc corner '$rc' (tech/signoff.tcl)"
 }
 
-# Parasitics of the routed block: OpenROAD reads OUT/oxrail_chain.odb and OpenRCX writes one
-# SPEF a rc corner (OUT/oxrail_chain.<rc>.spef); the netlist for OpenSTA, without the supply
-# ports, goes to OUT/oxrail_chain.sta.v (from the ODB: the pnr session would keep VDD VSS PC NC
+# Parasitics of the routed block: OpenROAD reads OUT/oxrail_add2.odb and OpenRCX writes one
+# SPEF a rc corner (OUT/oxrail_add2.<rc>.spef); the netlist for OpenSTA, without the supply
+# ports, goes to OUT/oxrail_add2.sta.v (from the ODB: the pnr session would keep VDD VSS PC_k NC_k
 # as inout ports, and the SDC's all_inputs/all_outputs would take them). Each SPEF is checked
 # with ox_blk_spef. Returns {rc {file F nets N total_pf C rules R} ...}.
 proc ox_blk_rcx {out} {
@@ -479,7 +489,7 @@ proc ox_blk_corner_lib {corner} {
 proc ox_blk_sdc {} { file join $::ox_root block oxrail.sdc }
 
 # OpenSTA on the routed block in OUT at CORNER: build/views/oxrail__<name>.lib, the routed
-# netlist oxrail_chain.sta.v, the corner's rc SPEF, and SDC (default block/oxrail.sdc).
+# netlist oxrail_add2.sta.v, the corner's rc SPEF, and SDC (default block/oxrail.sdc).
 # Script and log <corner>_<sdc name>.{tcl,log} go to DIR (default OUT/sta). Returns a dict:
 #   corner rc lib spef sdc log
 #   problems   Error/Warning lines of sta, unannotated drivers, a missing path or figure
@@ -512,6 +522,8 @@ proc ox_blk_sta {out corner {sdc ""} {dir ""}} {
         append s "puts \"OXVAL ${k}_limit \[sta::${f}_check_limit\]\"\n"
         append s "puts \"OXVAL ${k}_count \[sta::${f}_violation_count\]\"\n"
     }
+    append s {puts "OXPORTS [lsort [lmap p [concat [all_inputs] [all_outputs]] {get_full_name $p}]]"}
+    append s "\n"
     append s "puts OXEND\n"
     set tcl [file join $dir $tag.tcl]
     set log [file join $dir $tag.log]
@@ -565,6 +577,14 @@ proc ox_blk_sta {out corner {sdc ""} {dir ""}} {
             dict set r ${k}_value ""
         }
     }
+    # the SDC's all_inputs / all_outputs must take the signal ports only, never a supply or phase net
+    if {![regexp -line {^OXPORTS (.*)$} $t - ports]} {
+        lappend probs "sta listed no ports (see $log)"
+        set ports {}
+    }
+    dict set r ports $ports
+    set sup [lsearch -all -inline -regexp $ports {^(VDD|VSS|PC(_\d+)?|NC(_\d+)?)$}]
+    if {[llength $sup]} { lappend probs "all_inputs/all_outputs take supply or phase nets: [join $sup { }]" }
     dict set r problems $probs
     return $r
 }
@@ -649,78 +669,237 @@ proc ox_blk_klayout_drc {out} {
     return [list count $n rules $by]
 }
 
-# SPICE of the routed netlist (OpenROAD's write_verilog -include_pwr_gnd, taps included),
-# top subcircuit with ports in out PC NC VDD VSS, cells from their xschem netlists.
+# The block's ports in LVS: the mapped netlist's signal ports, then PC_1 NC_1 ... PC_n NC_n
+# (n = the number of levels), VDD VSS.
+proc ox_blk_lvs_ports {out} {
+    set nl [ox_blk_netlist [ox_blk_need [ox_blk_mapped $out] "mapped netlist"]]
+    set lv [ox_blk_read_levels [ox_blk_levels_file $out]]
+    set ports [dict keys [dict get $nl ports]]
+    for {set k 1} {$k <= [tcl::mathfunc::max {*}[dict values $lv]]} {incr k} { lappend ports PC_$k NC_$k }
+    lappend ports VDD VSS
+    return $ports
+}
+
+# The LVS reference, independent of place and route: the mapped netlist (OUT/<top>.mapped.v)
+# expanded with the cells' xschem netlists (build/sch), each instance's PC/NC on the phase nets
+# PC_k/NC_k of its level k (OUT/<top>.levels), VDD/VSS on every cell. The taps (no devices) are
+# not in it. Writes OUT/<top>.sch.spice and returns it.
 proc ox_blk_schematic {out} {
-    set v [ox_blk_need [ox_blk_file $out .v] "routed Verilog"]
-    set t [ox_read $v]
+    set mf [ox_blk_need [ox_blk_mapped $out] "mapped netlist"]
+    set nl [ox_blk_netlist $mf]
+    set lv [ox_blk_read_levels [ox_blk_levels_file $out]]
     set top $::ox_blk(top)
-    set sp "* $top: from [file tail $v] (OpenROAD write_verilog), by block/block_lib.tcl\n"
+    set sp "* $top: [file tail $mf] with its levels, each cell from its xschem netlist (block/block_lib.tcl)\n"
     set pins [dict create]
     foreach c [ox_blk_cells] {
         set f [ox_blk_need [file join $::ox_root build sch $c.spice] "xschem netlist"]
         append sp ".include $f\n"
         dict set pins $c [ox_blk_spice_pins $f $c]
     }
-    append sp ".subckt $top in out PC NC VDD VSS\n"
-    set n 0
-    # instances: master name ( .P(net), ... );
-    foreach {- master name conns} [regexp -all -inline {(?:^|\n)\s*(\w+)\s+(\S+)\s*\(([^;]*)\)\s*;} $t] {
-        if {$master eq "module"} continue
-        if {![dict exists $pins $master]} { error "$v: instance $name of unknown cell $master" }
-        set map [dict create]
-        foreach {- p net} [regexp -all -inline {\.(\w+)\s*\(\s*([^\s\)]*)\s*\)} $conns] {
-            dict set map $p [string trim $net "\\ "]
-        }
+    append sp ".subckt $top [ox_blk_lvs_ports $out]\n"
+    dict for {name i} [dict get $nl insts] {
+        set m [dict get $i master]
+        if {![dict exists $pins $m]} { error "$mf: instance $name of $m, a cell without an xschem netlist" }
+        if {![dict exists $lv $name]} { error "[ox_blk_levels_file $out]: no level for $name" }
+        set k [dict get $lv $name]
+        set map [dict merge [dict get $i conns] [dict create PC PC_$k NC NC_$k VDD VDD VSS VSS]]
         set nets {}
-        foreach p [dict get $pins $master] {
-            if {![dict exists $map $p] || [dict get $map $p] eq ""} {
-                error "$v: instance $name leaves pin $p of $master unconnected"
-            }
+        foreach p [dict get $pins $m] {
+            if {![dict exists $map $p]} { error "$mf: instance $name leaves pin $p of $m unconnected" }
             lappend nets [dict get $map $p]
         }
-        append sp "X$name $nets $master\n"
-        incr n
+        append sp "X$name $nets $m\n"
     }
-    if {!$n} { error "$v: no instances" }
     append sp ".ends\n"
-    set f [file join $out $top.sch.spice]
+    set f [ox_blk_file $out .sch.spice]
     ox_write $f $sp
     return $f
 }
 
-# Magic LVS extraction of the merged GDS (flat: the taps have no devices) and netgen.
-# Returns {result "..." layout ... schematic ... devices N}.
-proc ox_blk_lvs {out} {
+# Magic LVS extraction of the merged GDS (default OUT/<top>.gds; flat: the taps have no devices)
+# and netgen against ox_blk_schematic, in folder DIR (default OUT). Returns {ok 0|1 result "..."
+# ports_ok 0|1 ports {...} devices N layout F schematic F report F}: ok when netgen's final result
+# is "Circuits match uniquely." with no property error, and the layout's ports are the block's.
+proc ox_blk_lvs {out {gds ""} {dir ""}} {
     set out [file normalize $out]
     set top $::ox_blk(top)
-    set gds [ox_blk_need [ox_blk_file $out .gds] "merged GDS"]
-    set sch [ox_blk_schematic $out]
-    set dir [file join $out extract]
-    file delete -force $dir
+    if {$gds eq ""} { set gds [ox_blk_file $out .gds] }
+    if {$dir eq ""} { set dir $out }
+    set gds [ox_blk_need [file normalize $gds] "merged GDS"]
+    set dir [file normalize $dir]
     file mkdir $dir
-    set lay [file join $out $top.lvs.spice]
+    set sch [ox_blk_schematic $out]
+    set xdir [file join $dir extract]
+    file delete -force $xdir
+    file mkdir $xdir
+    # the extracted netlist is named after the GDS's top cell, which must be the block
+    set lay [file join $dir $top.lvs.spice]
     file delete $lay
-    ox_magic $dir extract.log [file join $::ox_root block magic_extract.tcl] $gds $lay
-    if {![file exists $lay]} { error "Magic wrote no $lay (see [file join $dir extract.log])" }
-    set rpt [file join $out lvs.out]
+    set g [file join $xdir $top.gds]
+    file copy -force $gds $g
+    ox_magic $xdir extract.log [file join $::ox_root block magic_extract.tcl] $g $lay
+    if {![file exists $lay]} { error "Magic wrote no $lay (see [file join $xdir extract.log])" }
+    set rpt [file join $dir lvs.out]
     file delete $rpt
-    ox_run $out [file join $out netgen.log] netgen -batch lvs "$lay $top" "$sch $top" \
+    ox_run $dir [file join $dir netgen.log] netgen -batch lvs "$lay $top" "$sch $top" \
         [file join [ox_kit] libs.tech netgen sky130A_setup.tcl] $rpt
-    if {![file exists $rpt]} { error "netgen wrote no $rpt (see [file join $out netgen.log])" }
+    if {![file exists $rpt]} { error "netgen wrote no $rpt (see [file join $dir netgen.log])" }
     set ports [ox_blk_spice_pins $lay $top]
-    if {[lsort $ports] ne [lsort {in out PC NC VDD VSS}]} {
-        error "$lay: layout ports {$ports}, want {in out PC NC VDD VSS} (a port label missing, or ports shorted, in the GDS?)"
-    }
+    set want [ox_blk_lvs_ports $out]
+    set ports_ok [expr {[lsort $ports] eq [lsort $want]}]
     set r [ox_read $rpt]
     set res "no result"
     regexp {Final result: ([^\n]*)} $r - res
     # netgen keeps "Circuits match uniquely." as the final result when device properties (W, L)
     # differ past the kit's tolerance, and adds "Property errors were found." below it
     if {[regexp {Property errors were found} $r]} { set res "[string trim $res] Property errors were found." }
+    set res [string trim $res]
     set dev 0
     foreach line [split [ox_read $lay] \n] {
         if {[regexp {^\s*X\S*\s.*sky130_fd_pr__} $line]} { incr dev }
     }
-    return [list result [string trim $res] devices $dev layout $lay schematic $sch report $rpt]
+    set ok [expr {$res eq "Circuits match uniquely." && $ports_ok}]
+    set why ""
+    if {!$ports_ok} {
+        set missing [lmap p $want {expr {$p in $ports ? [continue] : $p}}]
+        set extra [lmap p $ports {expr {$p in $want ? [continue] : $p}}]
+        set why "layout ports differ from the block's: missing {$missing}, extra {$extra} (a label lost, or nets shorted?)"
+    }
+    return [dict create ok $ok result $res ports_ok $ports_ok ports $ports why $why devices $dev \
+        layout $lay schematic $sch report $rpt]
+}
+
+# ---- placement and power-grid checks ------------------------------------------------
+# pnr.summary of the routed block in OUT (a Tcl dict, see block/pnr.tcl).
+proc ox_blk_summary {out} {
+    string trim [ox_read [ox_blk_need [file join $out pnr.summary] "place-and-route summary"]]
+}
+
+# Row-per-level check of a placed DEF: every instance of LEVELS (dict instance -> level) sits in
+# row k = its level (rows counted bottom-up), with the row's orientation. Returns the problems,
+# one for each instance out of place; empty when every cell is in its row.
+proc ox_blk_row_check {def levels} {
+    set t [ox_read [ox_blk_need $def "DEF"]]
+    set rows {}
+    foreach {- name site x y orient} [regexp -all -inline -line {^\s*ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)} $t] {
+        lappend rows [list $y $orient $name]
+    }
+    if {![llength $rows]} { error "$def: no ROW" }
+    set rows [lsort -integer -index 0 $rows]
+    if {![regexp {\nCOMPONENTS\s+\d+\s*;(.*?)\nEND COMPONENTS} $t - comps]} { error "$def: no COMPONENTS" }
+    set place [dict create]
+    foreach st [split $comps ";"] {
+        if {[regexp {^\s*-\s+(\S+)\s+(\S+).*\+\s+(PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)} $st - n m - x y o]} {
+            dict set place $n [list $x $y $o]
+        } elseif {[regexp {^\s*-\s+(\S+)} $st - n]} {
+            dict set place $n {}
+        }
+    }
+    set probs {}
+    dict for {n k} $levels {
+        if {![dict exists $place $n]} { lappend probs "$n (level $k) is not in $def"; continue }
+        if {[dict get $place $n] eq ""} { lappend probs "$n (level $k) is not placed"; continue }
+        lassign [dict get $place $n] x y o
+        set r 0
+        set at ""
+        foreach row $rows {
+            incr r
+            if {[lindex $row 0] == $y} { set at $r; break }
+        }
+        if {$k > [llength $rows]} {
+            lappend probs "$n (level $k): the DEF has only [llength $rows] rows"
+        } elseif {$at ne $k} {
+            lappend probs "$n (level $k) is in [expr {$at eq "" ? "no row (y $y)" : "row $at"}], not row $k"
+        } elseif {$o ne [lindex $rows [expr {$k - 1}] 1]} {
+            lappend probs "$n (level $k) is placed $o in row $k, whose orientation is [lindex $rows [expr {$k - 1}] 1]"
+        }
+    }
+    return $probs
+}
+
+# The supply and phase nets of the routed block in OUT: VDD VSS PC_1 NC_1 ...
+proc ox_blk_supply_nets {out} { concat VDD VSS [dict get [ox_blk_summary $out] phase_nets] }
+
+# OpenROAD check_power_grid -net N on the routed ODB in OUT for every supply and phase net.
+# CUT (optional) {net gap}: first cut that phase net's met2 rail across, GAP dbu wide, half-way
+# between its block pin and the core (gap 0: two abutting pieces). Works in DIR (default
+# OUT/power_grid). Returns dict net -> {ok 0|1 detail "..."}.
+proc ox_blk_power_grid {out {cut ""} {dir ""}} {
+    set out [file normalize $out]
+    if {$dir eq ""} { set dir [file join $out power_grid] }
+    set odb [ox_blk_need [ox_blk_file $out .odb] "routed ODB"]
+    set nets [ox_blk_supply_nets $out]
+    file mkdir $dir
+    set s "read_db [list $odb]\nset block \[ord::get_db_block\]\n"
+    if {$cut ne ""} {
+        lassign $cut cnet gap
+        set sm [ox_blk_summary $out]
+        if {![dict exists $sm phase_rails $cnet]} { error "no phase rail $cnet in [file join $out pnr.summary]" }
+        set xc [expr {([dict get $sm clock_pin_length] + [lindex [dict get $sm core_x] 0]) / 2.0}]
+        append s "set net \[\$block findNet $cnet\]\n"
+        append s {set sws [$net getSWires]
+if {[llength $sws] != 1} { puts "OXERR $cnet has [llength $sws] special wires" }
+set boxes [[lindex $sws 0] getWires]
+if {[llength $boxes] != 1} { puts "OXERR $cnet has [llength $boxes] rail boxes" }
+set b [lindex $boxes 0]
+set l [$b getTechLayer]
+lassign [list [$b xMin] [$b yMin] [$b xMax] [$b yMax]] x1 y1 x2 y2
+odb::dbSWire_destroy [lindex $sws 0]
+set sw [odb::dbSWire_create $net ROUTED]
+}
+        append s "set xc \[expr {round($xc * \[\$block getDefUnits\])}\]\n"
+        append s "odb::dbSBox_create \$sw \$l \$x1 \$y1 \$xc \$y2 FOLLOWPIN\n"
+        append s "odb::dbSBox_create \$sw \$l \[expr {\$xc + $gap}\] \$y1 \$x2 \$y2 FOLLOWPIN\n"
+        append s "puts \"OXCUT $cnet at \[expr {\$xc / double(\[\$block getDefUnits\])}\] um, gap $gap dbu\"\n"
+    }
+    foreach n $nets {
+        append s "set rc \[catch {check_power_grid -net $n -error_file [list [file join $dir $n.rpt]]} e\]\n"
+        append s "puts \"OXPG $n \$rc \[string map {\\n { }} \$e\]\"\n"
+    }
+    append s "puts OXEND\n"
+    set tcl [file join $dir pg.tcl]
+    set log [file join $dir pg.log]
+    ox_write $tcl $s
+    file delete $log
+    catch {exec openroad -exit -no_init $tcl >& $log < /dev/null}
+    set t [ox_read [ox_blk_need $log "OpenROAD log"]]
+    if {![regexp -line {^OXEND$} $t]} { error "OpenROAD stopped before the last check_power_grid (see $log)" }
+    if {[regexp -line {^OXERR (.*)$} $t - e]} { error "$odb: $e" }
+    set res [dict create]
+    foreach n $nets {
+        if {![regexp -line "^OXPG $n (\\d+) (.*)\$" $t - rc e]} { error "$log: no check_power_grid result for $n" }
+        if {$rc == 0 && $e eq "1"} {
+            if {![regexp -line "PSM-0040\\\] All shapes on net $n are connected" $t]} {
+                error "$log: check_power_grid passed $n without PSM-0040"
+            }
+            dict set res $n [dict create ok 1 detail "all shapes connected"]
+        } else {
+            dict set res $n [dict create ok 0 detail "$e ([file join $dir $n.rpt])"]
+        }
+    }
+    return $res
+}
+
+# Magic: a copy of GDS IN with a rectangle of LAYER (Magic name, e.g. metal2) painted at BOX
+# {x1 y1 x2 y2} (um) in its top cell, written to OUT (for damaged-block cases). Works in DIR.
+proc ox_blk_paint_gds {in outgds layer box dir} {
+    file mkdir $dir
+    set outgds [file normalize $outgds]
+    file delete $outgds
+    set log [ox_magic $dir paint.log [file join $::ox_root tests cases block_paint.tcl] \
+        [file normalize $in] $outgds $layer {*}$box]
+    if {![file exists $outgds]} { error "Magic wrote no $outgds (see $log)" }
+    return $outgds
+}
+
+# PNG of the merged GDS by KLayout (block/gds_png.py), the kit's layer properties when present.
+proc ox_blk_png {out} {
+    set out [file normalize $out]
+    set gds [ox_blk_need [ox_blk_file $out .gds] "merged GDS"]
+    set png [ox_blk_file $out .png]
+    file delete $png
+    set lyp [file join [ox_kit] libs.tech klayout tech sky130A.lyp]
+    if {![file exists $lyp]} { set lyp "" }
+    ox_run $out [file join $out png.log] $::env(PYTHON_EXE) [file join $::ox_root block gds_png.py] $gds $png $lyp
+    ox_blk_need $png "PNG (see [file join $out png.log])"
 }

@@ -1,10 +1,11 @@
-# oxrail_chain: full-rail timing constraints of the routed block, written by hand.
+# oxrail_add2: full-rail timing constraints of the routed block, written by hand.
 # Read by block/block_lib.tcl (ox_blk_sta) in OpenSTA with the corner's Liberty and SPEF;
 # tests/stage_spec.tcl compares every value with ../shared/spec/signoff.tcl.
 # Units are the Liberty's: ns and pF.
 
-# The chain has only the ports in and out: the clock is virtual (no source pin), and it
-# times the path in -> out from an external launch to an external capture.
+# The block has no clock port (its power clocks PC_k/NC_k are supplies, not in the timing netlist):
+# the clock is virtual (no source pin), and it times every input -> output path from an external
+# launch to an external capture, with the clocks held at full rails as in the Liberty.
 create_clock -name clk -period 10.0
 
 set_input_delay 0.5 -clock clk [all_inputs]

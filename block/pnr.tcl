@@ -1,16 +1,26 @@
-# oxrail block: place and route block/oxrail_chain.v with plain OpenROAD.
-#   OX_BLOCK_OUT=<outdir> openroad -exit -no_init block/pnr.tcl
-# (block/run_block.tcl sets the environment and runs this). Environment:
+# oxrail block: place and route the mapped Bennett block with plain OpenROAD, one row per logic level.
+#   OX_BLOCK_OUT=<outdir> OX_NETLIST=<mapped.v> OX_LEVELS=<levels> OX_TOP=<module> \
+#     openroad -exit -no_init block/pnr.tcl
+# (block/block_lib.tcl ox_blk_pnr sets the environment and runs this.) Environment:
 #   OX_BLOCK_OUT   output folder (required)
+#   OX_NETLIST     the mapped netlist (block/synth.tcl via ox_blk_synth)
+#   OX_LEVELS      its levels: a Tcl dict instance -> logic level (ox_blk_levels)
+#   OX_TOP         its module
 #   OX_LEF         cell LEF (default build/views/oxrail.lef)
 #   OX_THREADS     router threads (default 1)
-# Writes to OX_BLOCK_OUT: oxrail_chain.{def,odb,v}, drt.rpt (router violations),
-# pnr.summary (Tcl dict: cells, area, rows, wirelength, drt_violations ...).
+# Writes to OX_BLOCK_OUT: <top>.placed.def (after detailed placement), <top>.{def,odb,v}
+# (routed), drt.rpt (router violations), pnr.summary (Tcl dict: cells, area, rows, levels,
+# phase nets, wirelength, drt_violations ...).
 #
-# Power: VDD/VSS (well bias) on the cells' met1 rails (pdngen followpins); the power
-# clocks PC/NC are special nets, secondary supplies of the domain, with one met2
-# FOLLOWPIN rail per row over the cells' in-cell stripes (drawn here, before pdngen,
-# which ignores met2 inside cells); met4 straps for all four, with block pins on them.
+# Rows: one row per logic level, level 1 in the bottom row; rows alternate R0/MX from the bottom.
+# Every cell of level k is placed by this script in row k (legally, between the well taps), then
+# detailed placement legalizes; the taps fill every gap (filler_placement), so each row's n-well,
+# rails and clock stripes run unbroken.
+# Power: VDD/VSS (well bias) on the cells' met1 rails (pdngen followpins) and met4 straps, block
+# pins on the straps. Row k carries its own power clocks PC_k / NC_k: a met2 FOLLOWPIN rail over the
+# cells' in-cell stripes (an MX row has its stripes flipped about the row's middle), running from
+# the die's left edge, where its block pin is, to the right edge. Each instance's PC and NC pins
+# (taps too) are connected to the phase net of the rail their met2 shape lies on, by geometry.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
@@ -25,56 +35,99 @@ proc need_file {f what} {
     if {![file readable $f]} { puts stderr "pnr.tcl: $what $f is missing"; exit 1 }
     return $f
 }
+proc die {msg} { puts stderr "pnr.tcl: $msg"; exit 1 }
 
 set out     [file normalize [need_env OX_BLOCK_OUT]]
+set verilog [need_file [need_env OX_NETLIST] "mapped netlist"]
+set lvfile  [need_file [need_env OX_LEVELS] "levels file"]
+set top     [need_env OX_TOP]
 set celllef [need_env OX_LEF [file join $root build views oxrail.lef]]
 set threads [need_env OX_THREADS 1]
 set pdk     [need_env PDK_ROOT]
 set techlef [file join $pdk $ox(pdk) libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
 set sitelef [file join $root tech oxrail_site.lef]
-set verilog [file join $root block oxrail_chain.v]
 file mkdir $out
 
 # ---- block parameters (the design's choices, not the template's) --------------
-set top       oxrail_chain
-set nrows     4          ;# rows of cells
-set row_sites 40         ;# sites a row
+set row_fill  0.55       ;# the fullest row's cells take at most this share of the row (routing room)
+set row_extra 2          ;# sites added to every row besides
 set margin_x  2.76       ;# die edge to core in x (um), a multiple of the 0.46 site/met2 pitch
 set margin_y  $ox(height) ;# in y: initialize_floorplan snaps the core to the row height
 set tap_dist  14         ;# um between well taps (latch-up: every point within 15 um of a tap)
 set tapcell   oxrail__tap_1
 set strap_w   0.80       ;# met4 strap width
-set strap_sp  0.80       ;# met4 spacing between the four straps of a set
+set strap_sp  0.80       ;# met4 spacing between the two straps of a set
 set strap_pitch 12.88    ;# met4 strap set pitch (a multiple of the met4 track pitch)
 set strap_off 1.84       ;# met4 first strap offset from the core edge
+set clk_pin_l 1.00       ;# length of a phase net's met2 block pin at the left die edge
 
 set_thread_count $threads
 
 read_lef [need_file $techlef "kit tech LEF"]
 read_lef [need_file $sitelef "site LEF"]
 read_lef [need_file $celllef "cell LEF"]
-read_verilog [need_file $verilog "block netlist"]
+read_verilog $verilog
 link_design $top
 
 set block [ord::get_db_block]
 set tech  [[ord::get_db] getTech]
 set dbu   [$block getDefUnits]
 proc dbu {um} { return [expr {round($um * $::dbu)}] }
+proc um {d} { return [expr {$d / double($::dbu)}] }
 
-# ---- supply nets: special, with their use ------------------------------------
-foreach {name type} {VDD POWER VSS GROUND PC POWER NC GROUND} {
+# ---- levels: every logic instance has one, every level >= 1 --------------------
+set f [open $lvfile]; set lvtext [read $f]; close $f
+regsub -all -line {^\s*#.*$} $lvtext "" lvtext
+if {[catch {dict size $lvtext}]} { die "$lvfile: not a Tcl dict instance -> level" }
+set levels [dict create {*}$lvtext]
+set logic {}
+foreach i [$block getInsts] {
+    set n [$i getName]
+    if {![dict exists $levels $n]} { die "$lvfile: instance $n of $verilog has no level" }
+    lappend logic $n
+}
+if {[llength $logic] != [dict size $levels]} { die "$lvfile: [dict size $levels] instances, $verilog has [llength $logic]" }
+set nrows 0
+dict for {n l} $levels {
+    if {![string is integer -strict $l] || $l < 1} { die "$lvfile: instance $n has level '$l'" }
+    set nrows [expr {max($nrows, $l)}]
+}
+set bylevel [dict create]
+for {set k 1} {$k <= $nrows} {incr k} { dict set bylevel $k {} }
+foreach n $logic { dict lappend bylevel [dict get $levels $n] $n }
+dict for {k ns} $bylevel { if {![llength $ns]} { die "$lvfile: level $k has no instance" } }
+
+# ---- supply nets VDD/VSS, and the phase nets PC_k / NC_k of each row ----------
+foreach {name type} {VDD POWER VSS GROUND} {
     set n [$block findNet $name]
     if {$n eq "NULL"} { set n [odb::dbNet_create $block $name] }
     $n setSpecial
     $n setSigType $type
 }
+set phase_nets {}
+for {set k 1} {$k <= $nrows} {incr k} {
+    foreach {name type} [list PC_$k POWER NC_$k GROUND] {
+        if {[$block findNet $name] ne "NULL"} { die "$verilog already has a net $name" }
+        set n [odb::dbNet_create $block $name]
+        $n setSpecial
+        $n setSigType $type
+        lappend phase_nets $name
+    }
+}
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
-add_global_connection -net PC  -pin_pattern {^PC$}  -power
-add_global_connection -net NC  -pin_pattern {^NC$}  -ground
 global_connect
 
-# ---- floorplan: rows of the oxrail site, R0/MX alternating -------------------
+# ---- floorplan: one row per level, R0/MX alternating from the bottom ----------
+set site_dbu [dbu $ox(site_w)]
+proc sites {master} { return [expr {[$master getWidth] / $::site_dbu}] }
+set widest 0
+dict for {k ns} $bylevel {
+    set w 0
+    foreach n $ns { incr w [sites [[$block findInst $n] getMaster]] }
+    set widest [expr {max($widest, $w)}]
+}
+set row_sites [expr {int(ceil($widest / $row_fill)) + $row_extra}]
 set core_w [expr {$row_sites * $ox(site_w)}]
 set core_h [expr {$nrows * $ox(height)}]
 set die_w  [expr {$core_w + 2 * $margin_x}]
@@ -89,70 +142,184 @@ make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
 make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
 
-set rows [$block getRows]
-if {[llength $rows] != $nrows} {
-    puts stderr "pnr.tcl: floorplan made [llength $rows] rows, expected $nrows"; exit 1
-}
+# rows bottom-up: row k (1..nrows) is level k
+set rows [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]]
+if {[llength $rows] != $nrows} { die "floorplan made [llength $rows] rows, expected $nrows" }
 foreach r $rows {
-    if {[$r getSite] ne "" && [[$r getSite] getName] ne $ox(site)} {
-        puts stderr "pnr.tcl: row [$r getName] is not on site $ox(site)"; exit 1
-    }
+    if {[[$r getSite] getName] ne $ox(site)} { die "row [$r getName] is not on site $ox(site)" }
+    if {[$r getSiteCount] != $row_sites} { die "row [$r getName] has [$r getSiteCount] sites, expected $row_sites" }
 }
+set x0 [[[lindex $rows 0] getBBox] xMin]
 
 # ---- well taps ---------------------------------------------------------------
-set n_logic [llength [$block getInsts]]
 tapcell -distance $tap_dist -tapcell_master $tapcell
-set n_welltaps [expr {[llength [$block getInsts]] - $n_logic}]
+set welltaps {}
+foreach i [$block getInsts] { if {$i ne "" && [[$i getMaster] getName] eq $tapcell} { lappend welltaps $i } }
 
-# ---- I/O pins: in on the left edge, out on the right, met3 ------------------
-# centre on a met3 track (offset 0.34, pitch 0.68, as make_tracks above)
-set ymid [expr {0.34 + 0.68 * round(($margin_y + $core_h / 2.0 - 0.34) / 0.68)}]
-set pin_l 1.00   ;# met3 min area 0.24 um2 (m3.6)
-set pin_w 0.30
-place_pin -pin_name in  -layer met3 -location [list [expr {$pin_l / 2}] $ymid] -pin_size [list $pin_l $pin_w]
-place_pin -pin_name out -layer met3 -location [list [expr {$die_w - $pin_l / 2}] $ymid] -pin_size [list $pin_l $pin_w]
-
-# ---- placement ---------------------------------------------------------------
-global_placement -density 0.6 -skip_io
+# ---- placement: level k in row k ---------------------------------------------
+# Each row's free sites (the taps taken out); cells go in the row's order, spread evenly over its
+# width, each at the first free run of sites at or after its spot (or the nearest before it).
+# The order: level 1 as in the netlist; above it, by the mean x of each cell's drivers.
+proc row_of_y {y} {
+    set k 1
+    foreach r $::rows {
+        set b [$r getBBox]
+        if {$y >= [$b yMin] && $y < [$b yMax]} { return $k }
+        incr k
+    }
+    return 0
+}
+set used [dict create]
+foreach t $welltaps {
+    lassign [$t getLocation] tx ty
+    set k [row_of_y $ty]
+    if {!$k} { die "tap [$t getName] is in no row" }
+    set s0 [expr {($tx - $x0) / $site_dbu}]
+    for {set s $s0} {$s < $s0 + [sites [$t getMaster]]} {incr s} { dict set used $k $s 1 }
+}
+proc free_run {k s w} {
+    if {$s < 0 || $s + $w > $::row_sites} { return 0 }
+    for {set i $s} {$i < $s + $w} {incr i} { if {[dict exists $::used $k $i]} { return 0 } }
+    return 1
+}
+# net -> driver instance name (for the mean x of the drivers)
+set drv [dict create]
+foreach n $logic {
+    foreach it [[$block findInst $n] getITerms] {
+        if {[$it isOutputSignal] && [$it getNet] ne "NULL"} { dict set drv [[$it getNet] getName] $n }
+    }
+}
+set xpos [dict create]
+for {set k 1} {$k <= $nrows} {incr k} {
+    set ns [dict get $bylevel $k]
+    set r [lindex $rows [expr {$k - 1}]]
+    set orient [$r getOrient]
+    set ry [[$r getBBox] yMin]
+    if {$k > 1} {
+        set key [dict create]
+        set j 0
+        foreach n $ns {
+            set xs {}
+            foreach it [[$block findInst $n] getITerms] {
+                if {![$it isInputSignal] || [$it getNet] eq "NULL"} continue
+                set net [[$it getNet] getName]
+                if {[dict exists $drv $net]} { lappend xs [dict get $xpos [dict get $drv $net]] }
+            }
+            set m [expr {[llength $xs] ? [tcl::mathop::+ {*}$xs] / double([llength $xs]) : 0.0}]
+            dict set key $n [list $m [incr j]]
+        }
+        set ns [lsort -command [list apply {{key a b} {
+            lassign [dict get $key $a] ma ia
+            lassign [dict get $key $b] mb ib
+            if {$ma < $mb} { return -1 } elseif {$ma > $mb} { return 1 }
+            expr {$ia - $ib}
+        }} $key] $ns]
+    }
+    set wsum 0
+    foreach n $ns { incr wsum [sites [[$block findInst $n] getMaster]] }
+    set gap [expr {double($row_sites - $wsum) / [llength $ns]}]
+    set at [expr {$gap / 2.0}]
+    foreach n $ns {
+        set inst [$block findInst $n]
+        set w [sites [$inst getMaster]]
+        set want [expr {int(round($at))}]
+        set s -1
+        for {set d 0} {$d < $row_sites} {incr d} {
+            if {[free_run $k [expr {$want + $d}] $w]} { set s [expr {$want + $d}]; break }
+            if {[free_run $k [expr {$want - $d}] $w]} { set s [expr {$want - $d}]; break }
+        }
+        if {$s < 0} { die "row $k has no room for $n ([$inst getMaster] [$inst getName])" }
+        for {set i $s} {$i < $s + $w} {incr i} { dict set used $k $i 1 }
+        $inst setOrient $orient
+        $inst setLocation [expr {$x0 + $s * $site_dbu}] $ry
+        $inst setPlacementStatus PLACED
+        dict set xpos $n [expr {$s + $w / 2.0}]
+        set at [expr {$at + $w + $gap}]
+    }
+}
 detailed_placement
-# The tap is the only one-site cell: it fills the gaps, so that the n-well and the
-# rails run unbroken along each row (no separate fill cell exists yet).
+check_placement -verbose
+write_def [file join $out $top.placed.def]
+
+# ---- I/O pins on met3 (left/right) and met4 (top/bottom), placed by wirelength ----
+place_pins -hor_layers met3 -ver_layers met4 -corner_avoidance 3 -min_distance 2
+
+# The tap is the only one-site cell: it fills the gaps, so that the n-well, the rails and the
+# clock stripes run unbroken along each row.
 set n_before_fill [llength [$block getInsts]]
 filler_placement $tapcell
 set n_fill [expr {[llength [$block getInsts]] - $n_before_fill}]
 global_connect
 check_placement -verbose
 
-# ---- per-row met2 power-clock rails over the in-cell stripes (before pdngen) -
-set cw [expr {$ox(clk_w) / 2.0}]
-foreach {name} {PC NC} {
-    set net [$block findNet $name]
-    set sw [odb::dbSWire_create $net ROUTED]
-    set m2 [$tech findLayer $ox(clk_layer)]
-    foreach r $rows {
-        set bb [$r getBBox]
-        set y0 [$bb yMin]
-        set yc [expr {$name eq "PC" ? $ox(pc_y) : $ox(nc_y)}]
+# ---- per-row met2 phase rails and their block pins (before pdngen) ------------
+set m2 [$tech findLayer $ox(clk_layer)]
+set cw [dbu [expr {$ox(clk_w) / 2.0}]]
+set rails [dict create]   ;# net -> {ylo yhi}
+set k 0
+foreach r $rows {
+    incr k
+    set y0 [[$r getBBox] yMin]
+    foreach {name yc} [list PC_$k $ox(pc_y) NC_$k $ox(nc_y)] {
         # MX rows are flipped about their own middle
         if {[$r getOrient] eq "MX"} { set yc [expr {$ox(height) - $yc}] }
-        odb::dbSBox_create $sw $m2 [$bb xMin] [expr {$y0 + [dbu [expr {$yc - $cw}]]}] \
-            [$bb xMax] [expr {$y0 + [dbu [expr {$yc + $cw}]]}] FOLLOWPIN
+        set yc [expr {$y0 + [dbu $yc]}]
+        set net [$block findNet $name]
+        set sw [odb::dbSWire_create $net ROUTED]
+        odb::dbSBox_create $sw $m2 0 [expr {$yc - $cw}] [dbu $die_w] [expr {$yc + $cw}] FOLLOWPIN
+        dict set rails $name [list [expr {$yc - $cw}] [expr {$yc + $cw}]]
+        set bt [odb::dbBTerm_create $net $name]
+        $bt setIoType INOUT
+        $bt setSigType [$net getSigType]
+        set bp [odb::dbBPin_create $bt]
+        odb::dbBox_create $bp $m2 0 [expr {$yc - $cw}] [dbu $clk_pin_l] [expr {$yc + $cw}]
+        $bp setPlacementStatus FIRM
     }
 }
 
-# ---- power grid: met1 followpins (VDD/VSS), met4 straps for all four ----------
-set_voltage_domain -name CORE -power VDD -ground VSS -secondary_power {PC NC}
+# ---- each instance's PC / NC to the phase net of the rail its met2 shape lies on ----
+set n_clk 0
+foreach i [$block getInsts] {
+    foreach pin {PC NC} {
+        set it [$i findITerm $pin]
+        if {$it eq "NULL"} { die "instance [$i getName] ([[$i getMaster] getName]) has no pin $pin" }
+        # the pin's shapes are met2 only (the template's stripe): its bounding box is the stripe
+        foreach mp [[$it getMTerm] getMPins] {
+            foreach g [$mp getGeometry] {
+                if {[$g getTechLayer] ne $m2} { die "pin $pin of [[$i getMaster] getName] has a shape on [[$g getTechLayer] getName], not $ox(clk_layer)" }
+            }
+        }
+        set bb [$it getBBox]
+        set hit {}
+        dict for {name yy} $rails {
+            lassign $yy lo hi
+            if {[$bb yMin] >= $lo && [$bb yMax] <= $hi} { lappend hit $name }
+        }
+        set hit [lsort -unique $hit]
+        if {[llength $hit] != 1} {
+            die "pin $pin of [$i getName] lies on [expr {[llength $hit] ? [join $hit { and }] : {no phase rail}}]"
+        }
+        set name [lindex $hit 0]
+        if {![string match ${pin}_* $name]} {
+            die "pin $pin of [$i getName] ([$i getOrient]) lies on the $name rail: the cell is flipped the wrong way"
+        }
+        $it connect [$block findNet $name]
+        incr n_clk
+    }
+}
+
+# ---- power grid: met1 followpins (VDD/VSS), met4 straps ----------------------
+set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name grid -voltage_domains CORE
 add_pdn_stripe -grid grid -layer $ox(rail_layer) -width $ox(rail_w) -followpins
 add_pdn_stripe -grid grid -layer met4 -width $strap_w -spacing $strap_sp \
-    -pitch $strap_pitch -offset $strap_off -nets {VDD VSS PC NC}
+    -pitch $strap_pitch -offset $strap_off -nets {VDD VSS}
 add_pdn_connect -grid grid -layers [list $ox(rail_layer) met4]
-add_pdn_connect -grid grid -layers [list $ox(clk_layer) met4]
 pdngen
 
-# ---- block pins for the supplies on their first met4 strap ---------------------
+# ---- block pins for VDD/VSS on their first met4 strap ---------------------------
 set m4 [$tech findLayer met4]
-foreach name {VDD VSS PC NC} {
+foreach name {VDD VSS} {
     set net [$block findNet $name]
     set box ""
     foreach sw [$net getSWires] {
@@ -163,7 +330,7 @@ foreach name {VDD VSS PC NC} {
             }
         }
     }
-    if {$box eq ""} { puts stderr "pnr.tcl: pdngen drew no met4 strap for $name"; exit 1 }
+    if {$box eq ""} { die "pdngen drew no met4 strap for $name" }
     set bt [$block findBTerm $name]
     if {$bt eq "NULL"} { set bt [odb::dbBTerm_create $net $name] }
     $bt setIoType INOUT
@@ -192,7 +359,7 @@ foreach i [$block getInsts] {
     dict incr masters [$m getName]
     set a [expr {[$m getWidth] * double([$m getHeight]) / $dbu / $dbu}]
     set area [expr {$area + $a}]
-    if {[$m getType] eq "CORE"} { set logic_area [expr {$logic_area + $a}] }
+    if {[dict exists $levels [$i getName]]} { set logic_area [expr {$logic_area + $a}] }
 }
 set nviol 0
 set rpt [file join $out drt.rpt]
@@ -202,17 +369,31 @@ if {[file exists $rpt]} {
 } else {
     set nviol -1
 }
-set orients {}
-foreach r $rows { lappend orients [$r getOrient] }
+set rowinfo {}
+set k 0
+foreach r $rows {
+    incr k
+    set nt 0
+    foreach i [$block getInsts] {
+        if {[dict exists $levels [$i getName]]} continue
+        if {[row_of_y [lindex [$i getLocation] 1]] == $k} { incr nt }
+    }
+    lappend rowinfo [dict create row $k orient [$r getOrient] y [format %.2f [um [[$r getBBox] yMin]]] \
+        level $k cells [llength [dict get $bylevel $k]] taps $nt nets [list PC_$k NC_$k]]
+}
 set dbox [$block getDieArea]
 set summary [dict create \
     masters $masters cells [llength [$block getInsts]] \
-    logic_cells $n_logic welltaps $n_welltaps fill_taps $n_fill \
+    logic_cells [llength $logic] welltaps [llength $welltaps] fill_taps $n_fill \
     logic_area [format %.3f $logic_area] cell_area [format %.3f $area] \
-    die [format "%.2f x %.2f" [expr {[$dbox dx] / double($dbu)}] [expr {[$dbox dy] / double($dbu)}]] \
+    die [format "%.2f x %.2f" [um [$dbox dx]] [um [$dbox dy]]] \
+    die_area [format %.3f [expr {[um [$dbox dx]] * [um [$dbox dy]]}]] \
     core_area [format %.3f [expr {$core_w * $core_h}]] \
     logic_utilization [format %.1f [expr {100.0 * $logic_area / ($core_w * $core_h)}]] \
-    rows [llength $rows] row_orients $orients site $ox(site) \
+    rows $nrows row_sites $row_sites site $ox(site) row_info $rowinfo \
+    phase_nets $phase_nets clock_pins_connected $n_clk \
+    phase_rails [dict map {n yy} $rails {lmap y $yy {format %.3f [um $y]}}] clock_pin_length $clk_pin_l \
+    core_x [list [format %.3f [um $x0]] [format %.3f [expr {[um $x0] + $core_w}]]] \
     drt_violations $nviol]
 set f [open [file join $out pnr.summary] w]; puts $f $summary; close $f
 puts "pnr summary: $summary"

@@ -1,16 +1,22 @@
 #!/usr/bin/env tclsh
-# oxrail block: place and route block/oxrail_chain.v, extract and time it at every corner,
-# merge the GDS and sign it off.
+# oxrail block: the Bennett-clocked 2-bit adder block/oxrail_add2.v from RTL to a signed-off GDS.
+#   synthesis (yosys, block/synth.tcl) -> mapped netlist and logic levels -> simulation of the mapped
+#   netlist against the RTL -> place and route (block/pnr.tcl: one row per level, row k on its own
+#   phase nets PC_k / NC_k) -> row-per-level check -> check_power_grid of every supply and phase net
+#   -> OpenRCX SPEF per rc corner -> OpenSTA per corner -> merged GDS (Magic) -> Magic drc(full),
+#   KLayout DRC -> LVS against the mapped netlist -> PNG of the GDS.
 # Usage: tclsh block/run_block.tcl <outdir> [-threads N] [-report FILE]
-#   <outdir>   e.g. build/block: DEF, ODB, SPEF, GDS, logs, STA, DRC and LVS reports
+#   <outdir>   e.g. build/block: netlists, levels, DEF, ODB, SPEF, GDS, PNG, logs, reports
 #   -threads   OpenROAD router threads (default 1)
 #   -report    markdown report to write (default reports/block.md; "" for none)
-# Needs build/views/oxrail.lef, build/views/oxrail__<corner>.lib, build/cells/<cell>.gds,
-# build/sch/<cell>.spice (tclsh scripts/build_cells.tcl; scripts/write_lef.tcl and
-# char/characterize.tcl into build/views).
-# Timing: OpenRCX SPEF per rc corner, OpenSTA per corner of tech/signoff.tcl with block/oxrail.sdc.
-# Exits 1 on a tool failure; a check that does not hold (violations, negative slack, a limit
-# violated, DRC errors, LVS mismatch) is reported, and makes the exit status 2.
+# Needs build/views/oxrail.lef, oxrail.v, oxrail__<corner>.lib, build/cells/<cell>.mag,
+# build/sch/<cell>.spice (tclsh scripts/build_cells.tcl; scripts/write_lef.tcl, char/characterize.tcl
+# and char/write_verilog.tcl into build/views).
+# Exits 1 on a tool failure; a check that does not hold (a simulation mismatch, a cell out of its
+# row, violations, a power grid not connected, negative slack, a limit violated, DRC errors, LVS
+# mismatch) is reported, and makes the exit status 2.
+# The report is one markdown section per proc (ox_md_*), in the order of the list md_sections:
+# each takes the results dict R (one key per step below) and returns its markdown.
 source [file join [file dirname [info script]] .. scripts oxrail.tcl]
 source [file join $ox_root block block_lib.tcl]
 ox_kit
@@ -46,79 +52,198 @@ proc step {name body} {
     return $res
 }
 set times {}
+set R [dict create]
 set t_all [clock milliseconds]
-set pnr  [step "place and route" { ox_blk_pnr $out $threads }]
-set rcx  [step "OpenRCX"         { ox_blk_rcx $out }]
-set sta  [step "OpenSTA"         {
+dict set R synth [step "synthesis"     { ox_blk_synth $out }]
+dict set R sim   [step "simulation"    { ox_blk_sim [ox_blk_mapped $out] [file join $out sim] }]
+dict set R levels [ox_blk_read_levels [ox_blk_levels_file $out]]
+dict set R pnr   [step "place and route" { ox_blk_pnr $out $threads }]
+dict set R rowcheck [step "row check"  {
+    concat [ox_blk_row_check [ox_blk_file $out .placed.def] [dict get $R levels]] \
+           [ox_blk_row_check [ox_blk_file $out .def] [dict get $R levels]]
+}]
+dict set R pg    [step "power grid"    { ox_blk_power_grid $out }]
+dict set R rcx   [step "OpenRCX"       { ox_blk_rcx $out }]
+dict set R sta   [step "OpenSTA"       {
     set r {}
     foreach c $ox_corner_order { dict set r $c [ox_blk_sta $out $c] }
     set r
 }]
-set gds  [step "merge GDS"       { ox_blk_merge $out }]
-set mdrc [step "Magic DRC"       { ox_blk_magic_drc $out }]
-set kdrc [step "KLayout DRC"     { ox_blk_klayout_drc $out }]
-set lvs  [step "LVS"             { ox_blk_lvs $out }]
+dict set R gds   [step "merge GDS"     { ox_blk_merge $out }]
+dict set R mdrc  [step "Magic DRC"     { ox_blk_magic_drc $out }]
+dict set R kdrc  [step "KLayout DRC"   { ox_blk_klayout_drc $out }]
+dict set R lvs   [step "LVS"           { ox_blk_lvs $out }]
+dict set R png   [step "PNG"           { ox_blk_png $out }]
 set total [format %.1f [expr {([clock milliseconds] - $t_all) / 1000.0}]]
+dict set R times $times
+dict set R total $total
 
-set sta_problems {}
-dict for {c r} $sta { lappend sta_problems {*}[ox_blk_sta_problems $r] }
-set ok [expr {[dict get $pnr drt_violations] == 0 && [dict get $mdrc count] == 0 && ![llength $sta_problems] &&
-              [dict get $kdrc count] == 0 && [dict get $lvs result] eq "Circuits match uniquely."}]
+# Every gate of the block, with why it fails (empty when it holds).
+proc ox_blk_gates {R} {
+    set g [dict create]
+    set bad [dict get $R sim mismatches]
+    dict set g simulation [expr {[llength $bad] ? "[llength $bad] vectors differ: [join $bad {; }]" : ""}]
+    set n [dict get $R pnr drt_violations]
+    dict set g "router violations" [expr {$n ? "$n detailed-route violations" : ""}]
+    dict set g "row per level" [join [dict get $R rowcheck] {; }]
+    set pgbad [dict keys [dict filter [dict get $R pg] script {k v} {expr {![dict get $v ok]}}]]
+    dict set g "check_power_grid" [expr {[llength $pgbad] ? "not connected: [join $pgbad {, }]" : ""}]
+    set sp {}
+    dict for {c r} [dict get $R sta] { lappend sp {*}[ox_blk_sta_problems $r] }
+    dict set g timing [join $sp {; }]
+    foreach {k what} {mdrc "Magic DRC" kdrc "KLayout DRC"} {
+        set n [dict get $R $k count]
+        dict set g $what [expr {$n ? "$n errors" : ""}]
+    }
+    set l [dict get $R lvs]
+    dict set g LVS [expr {[dict get $l ok] ? "" : "[dict get $l result] [dict get $l why]"}]
+    return $g
+}
 
 proc rel {f} { string map [list $::ox_root/ ""] $f }
-set m [dict get $pnr masters]
-set md "# Block: oxrail_chain\n\n"
-append md "Generated by `tclsh block/run_block.tcl [rel $out]` (block/pnr.tcl in OpenROAD, OpenRCX, OpenSTA,\n"
-append md "block/magic_merge.tcl in Magic, Magic drc(full), the kit's KLayout deck sky130A_mr.drc, Magic extraction\n"
-append md "and netgen). Every number is from that run.\n\n"
-append md "| figure | value |\n|---|---|\n"
-append md "| netlist | block/oxrail_chain.v: [dict get $pnr logic_cells] inverters, in -> out |\n"
-append md "| cells placed | [dict get $pnr cells]: [join [lmap {k v} $m {string cat "$v $k"}] {, }] |\n"
-append md "| well taps (tapcell) / taps as fill | [dict get $pnr welltaps] / [dict get $pnr fill_taps] |\n"
-append md "| site, rows | [dict get $pnr site], [dict get $pnr rows] rows ([join [dict get $pnr row_orients] /]) |\n"
-append md "| die | [dict get $pnr die] um |\n"
-append md "| core area | [dict get $pnr core_area] um2 |\n"
-append md "| inverter area, utilization | [dict get $pnr logic_area] um2, [dict get $pnr logic_utilization] % |\n"
-append md "| signal wirelength (detailed route) | [dict get $pnr wirelength_um] um |\n"
-append md "| detailed-route violations | [dict get $pnr drt_violations] |\n"
-set mr [expr {[dict get $mdrc count] ? " ([join [dict get $mdrc rules] {; }])" : ""}]
-append md "| Magic drc(full) errors | [dict get $mdrc count]$mr |\n"
-set kr [expr {[dict get $kdrc count] ? " ([join [lmap {k v} [dict get $kdrc rules] {string cat "$v $k"}] {; }])" : ""}]
-append md "| KLayout sky130A_mr.drc errors | [dict get $kdrc count]$kr |\n"
-append md "| LVS (netgen) | [dict get $lvs result] ([dict get $lvs devices] devices) |\n"
-
-# Timing per corner: OpenRCX parasitics and OpenSTA with block/oxrail.sdc.
 proc ns {v} { format %.4f $v }
-set rows1 ""
-set rows2 ""
-foreach c $ox_corner_order {
-    set r [dict get $sta $c]
-    set x [dict get $rcx [dict get $r rc]]
-    append rows1 "| $c | [file tail [dict get $r lib]] | [dict get $r rc] ([file tail [dict get $x rules]]) |\
-        [dict get $x nets] | [format %.2f [expr {[dict get $x total_pf] * 1000}]] |\
-        [ns [dict get $r setup_slack]] | [ns [dict get $r hold_slack]] | [dict get $r setup_path] |\n"
-    set lims {}
-    foreach {k unit} {slew ns cap pF} {
-        lappend lims [format "%.4f / %.4g %s (%s)" [dict get $r ${k}_value] [dict get $r ${k}_limit] $unit [dict get $r ${k}_pin]]
+
+# ---- report sections ----------------------------------------------------------------
+proc ox_md_head {R} {
+    set md "# Block: $::ox_blk(top)\n\n"
+    append md "Generated by `tclsh block/run_block.tcl [rel $::out]`: yosys (block/synth.tcl), Icarus Verilog,\n"
+    append md "block/pnr.tcl in OpenROAD, check_power_grid, OpenRCX, OpenSTA, block/magic_merge.tcl in Magic,\n"
+    append md "Magic drc(full), the kit's KLayout deck sky130A_mr.drc, Magic extraction and netgen, KLayout for\n"
+    append md "the picture. Every number is from that run (total [dict get $R total] s: [join [lmap {k v} [dict get $R times] {string cat "$k $v"}] {, }]).\n"
+    return $md
+}
+
+proc ox_md_netlist {R} {
+    set s [dict get $R synth]
+    set sim [dict get $R sim]
+    set md "\n## Netlist\n\n| figure | value |\n|---|---|\n"
+    append md "| RTL | [rel [ox_blk_rtl]], module $::ox_blk(top) |\n"
+    append md "| mapped netlist | [rel [dict get $s mapped]] (yosys, abc -liberty, tt Liberty) |\n"
+    set n [tcl::mathop::+ {*}[dict values [dict get $s cells]]]
+    append md "| cells | $n: [join [lmap {k v} [dict get $s cells] {string cat "$v $k"}] {, }] |\n"
+    set bad [dict get $sim mismatches]
+    append md "| mapped vs RTL (iverilog, cell models build/views/oxrail.v) | [dict get $sim vectors] vectors,\
+        [expr {[llength $bad] ? "[llength $bad] differ: [join $bad {; }]" : "all equal"}] |\n"
+    return $md
+}
+
+proc ox_md_levels {R} {
+    set by [ox_blk_level_cells [dict get $R levels]]
+    set md "\n## Levels\n\n"
+    append md "An instance's level is one more than the highest level among its drivers; the inputs are level 0\n"
+    append md "([rel [ox_blk_levels_file $::out]], block/block_lib.tcl ox_blk_levels). [dict size $by] levels.\n\n"
+    append md "| level | cells | instances |\n|---|---|---|\n"
+    set nl [ox_blk_netlist [ox_blk_mapped $::out]]
+    dict for {k insts} $by {
+        set m [dict create]
+        foreach i $insts { dict incr m [dict get $nl insts $i master] }
+        append md "| $k | [llength $insts] ([join [lmap {c v} $m {string cat "$v $c"}] {, }]) | [join $insts { }] |\n"
     }
-    lappend lims [format "%g / %g (%s)" [dict get $r fanout_value] [dict get $r fanout_limit] [dict get $r fanout_pin]]
-    set viol [llength [lsearch -all [ox_blk_sta_problems $r] "*violated*"]]
-    append rows2 "| $c | [join $lims { | }] | $viol |\n"
+    return $md
 }
-append md "\n## Timing per corner\n\n"
-append md "OpenRCX (`extract_parasitics` in OpenROAD, the kit's rules.openrcx.sky130A.<rc>.calibre) on the routed\n"
-append md "block, one SPEF per rc corner; OpenSTA with the corner's Liberty (build/views), the routed netlist,\n"
-append md "its SPEF and block/oxrail.sdc (virtual clock clk, derates early/late, design limits). Gate: every\n"
-append md "slack >= 0 and no limit violated.\n\n"
-append md "| corner | Liberty | rc corner (rules) | nets | net C total (fF) | setup slack (ns) | hold slack (ns) | path |\n"
-append md "|---|---|---|---|---|---|---|---|\n"
-append md $rows1
-append md "\nWorst pin of each design-rule check (measured / limit, with the pin):\n\n"
-append md "| corner | max_transition | max_capacitance | max_fanout | limits violated |\n|---|---|---|---|---|\n"
-append md $rows2
-if {[llength $sta_problems]} {
-    append md "\nTiming does not hold: [join $sta_problems {; }]\n"
+
+proc ox_md_rows {R} {
+    set p [dict get $R pnr]
+    set md "\n## Rows\n\n"
+    append md "One row per level, level 1 at the bottom, rows R0/MX alternating; row k carries its own power clocks\n"
+    append md "PC_k / NC_k on a met2 rail over the cells' stripes, with a block pin at the left die edge. Each\n"
+    append md "instance's PC and NC (taps too) are connected to the rail their met2 shape lies on.\n\n"
+    append md "| row | orientation | y (um) | level | logic cells | taps | phase nets (rail y, um) |\n|---|---|---|---|---|---|---|\n"
+    set rails [dict get $p phase_rails]
+    foreach r [dict get $p row_info] {
+        set nets [lmap n [dict get $r nets] {
+            lassign [dict get $rails $n] lo hi
+            format "%s (%.3f-%.3f)" $n $lo $hi
+        }]
+        append md "| [dict get $r row] | [dict get $r orient] | [dict get $r y] | [dict get $r level] |\
+            [dict get $r cells] | [dict get $r taps] | [join $nets {, }] |\n"
+    }
+    set rc [dict get $R rowcheck]
+    append md "\nRow-per-level check of the placed and the routed DEF:\
+        [expr {[llength $rc] ? "[llength $rc] problems: [join $rc {; }]" : "every logic cell in the row of its level"}].\n"
+    return $md
 }
+
+proc ox_md_layout {R} {
+    set p [dict get $R pnr]
+    set m [dict get $p masters]
+    set md "\n## Layout\n\n| figure | value |\n|---|---|\n"
+    append md "| cells placed | [dict get $p cells]: [join [lmap {k v} $m {string cat "$v $k"}] {, }] |\n"
+    append md "| well taps (tapcell) / taps as fill | [dict get $p welltaps] / [dict get $p fill_taps] |\n"
+    append md "| site, rows | [dict get $p site], [dict get $p rows] rows of [dict get $p row_sites] sites |\n"
+    append md "| die | [dict get $p die] um, [dict get $p die_area] um2 |\n"
+    append md "| core area | [dict get $p core_area] um2 |\n"
+    append md "| logic cell area, utilization | [dict get $p logic_area] um2, [dict get $p logic_utilization] % |\n"
+    append md "| cell area with the taps | [dict get $p cell_area] um2 |\n"
+    append md "| signal wirelength (detailed route) | [dict get $p wirelength_um] um |\n"
+    append md "| picture | [rel [dict get $R png]] (KLayout, the kit's sky130A.lyp) |\n"
+    return $md
+}
+
+proc ox_md_checks {R} {
+    set p [dict get $R pnr]
+    set md "\n## Sign-off\n\n| check | result |\n|---|---|\n"
+    append md "| detailed-route violations | [dict get $p drt_violations] |\n"
+    set ok {}; set bad {}
+    dict for {n r} [dict get $R pg] { if {[dict get $r ok]} { lappend ok $n } else { lappend bad "$n ([dict get $r detail])" } }
+    append md "| check_power_grid, [dict size [dict get $R pg]] nets | [llength $ok] connected ([join $ok { }])[expr {[llength $bad] ? "; NOT connected: [join $bad {, }]" : ""}] |\n"
+    set mdrc [dict get $R mdrc]
+    set mr [expr {[dict get $mdrc count] ? " ([join [dict get $mdrc rules] {; }])" : ""}]
+    append md "| Magic drc(full) errors | [dict get $mdrc count]$mr |\n"
+    set kdrc [dict get $R kdrc]
+    set kr [expr {[dict get $kdrc count] ? " ([join [lmap {k v} [dict get $kdrc rules] {string cat "$v $k"}] {; }])" : ""}]
+    append md "| KLayout sky130A_mr.drc errors (feol beol offgrid floating_met) | [dict get $kdrc count]$kr |\n"
+    set l [dict get $R lvs]
+    append md "| LVS (netgen) against the mapped netlist with the cells' xschem netlists | [dict get $l result] ([dict get $l devices] devices)[expr {[dict get $l ports_ok] ? "" : "; [dict get $l why]"}] |\n"
+    append md "| block ports | [join [ox_blk_lvs_ports $::out] { }] |\n"
+    return $md
+}
+
+proc ox_md_timing {R} {
+    set rows1 ""
+    set rows2 ""
+    foreach c $::ox_corner_order {
+        set r [dict get $R sta $c]
+        set x [dict get $R rcx [dict get $r rc]]
+        append rows1 "| $c | [file tail [dict get $r lib]] | [dict get $r rc] ([file tail [dict get $x rules]]) |\
+            [dict get $x nets] | [format %.2f [expr {[dict get $x total_pf] * 1000}]] |\
+            [ns [dict get $r setup_slack]] | [ns [dict get $r hold_slack]] | [dict get $r setup_path] |\n"
+        set lims {}
+        foreach {k unit} {slew ns cap pF} {
+            lappend lims [format "%.4f / %.4g %s (%s)" [dict get $r ${k}_value] [dict get $r ${k}_limit] $unit [dict get $r ${k}_pin]]
+        }
+        lappend lims [format "%g / %g (%s)" [dict get $r fanout_value] [dict get $r fanout_limit] [dict get $r fanout_pin]]
+        set viol [llength [lsearch -all [ox_blk_sta_problems $r] "*violated*"]]
+        append rows2 "| $c | [join $lims { | }] | $viol |\n"
+    }
+    set md "\n## Timing per corner\n\n"
+    append md "OpenRCX (`extract_parasitics` in OpenROAD, the kit's rules.openrcx.sky130A.<rc>.calibre) on the routed\n"
+    append md "block, one SPEF per rc corner; OpenSTA with the corner's Liberty (build/views, clocks held at full\n"
+    append md "rails), the routed netlist, its SPEF and block/oxrail.sdc (virtual clock clk, derates early/late,\n"
+    append md "design limits). Gate: every slack >= 0 and no limit violated.\n\n"
+    append md "| corner | Liberty | rc corner (rules) | nets | net C total (fF) | setup slack (ns) | hold slack (ns) | path |\n"
+    append md "|---|---|---|---|---|---|---|---|\n"
+    append md $rows1
+    append md "\nWorst pin of each design-rule check (measured / limit, with the pin):\n\n"
+    append md "| corner | max_transition | max_capacitance | max_fanout | limits violated |\n|---|---|---|---|---|\n"
+    append md $rows2
+    return $md
+}
+
+proc ox_md_gates {R} {
+    set bad [dict filter [ox_blk_gates $R] value ?*]
+    if {![dict size $bad]} { return "" }
+    set md "\n## Not met\n\n"
+    dict for {k v} $bad { append md "- $k: $v\n" }
+    return $md
+}
+
+set md_sections {ox_md_head ox_md_netlist ox_md_levels ox_md_rows ox_md_layout ox_md_checks ox_md_timing ox_md_gates}
+set md ""
+foreach sec $md_sections { append md [$sec $R] }
+set gates [ox_blk_gates $R]
+set ok [expr {![dict size [dict filter $gates value ?*]]}]
+
 puts ""
 puts $md
 puts "run time $total s ([join [lmap {k v} $times {string cat "$k $v s"}] {, }])"

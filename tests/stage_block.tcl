@@ -1,18 +1,135 @@
-# Stage block: place and route block/oxrail_chain.v (OpenROAD), extract it (OpenRCX, one SPEF
-# per rc corner), merge the GDS (Magic), sign it off: Magic drc(full), the kit's KLayout deck,
-# netgen LVS. Works in build/tests/block from build/views/oxrail.lef and build/cells (the build
-# and lef stages make them); stage sta times the routed block left there.
+# Stage block: the Bennett-clocked block block/oxrail_add2.v from RTL to a signed-off GDS, in
+# build/tests/block from build/views and build/cells (the build and lef stages make them); stage sta
+# times the routed block left there.
+#   synthesis (yosys, block/synth.tcl): every logic cell of the library is used; an RTL yosys can
+#     only write with an assign (tests/cases/block_rtl_assign.v) or a constant (block_rtl_const.v) fails;
+#   levels (ox_blk_levels) of tests/cases/block_levels.v equal the levels worked out by hand;
+#   the mapped netlist equals the RTL on all 32 input vectors (iverilog); a copy with one NAND2
+#     swapped for a NOR2 fails, naming a vector;
+#   place and route (block/pnr.tcl): 0 detailed-route violations; every cell of level k in row k, in
+#     the placed and the routed DEF; a copy of the DEF with one cell moved to the next row fails, one
+#     with a cell moved a site along its row passes;
+#   check_power_grid passes for VDD, VSS and every PC_k / NC_k; with PC_1's rail cut 1 dbu wide
+#     between its block pin and the core it fails on PC_1 only; cut into two abutting pieces it passes;
+#   OpenRCX: one SPEF per rc corner with every net, total C min < nom < max;
+#   the merged GDS: Magic drc(full) 0, KLayout sky130A_mr.drc 0, netgen LVS against the mapped netlist
+#     expanded with the cells' xschem netlists (ports a0 .. co, PC_k, NC_k, VDD, VSS), property errors
+#     included; a copy with a met2 bar across the PC_1 and PC_2 block pins fails LVS;
+#   a PNG of the merged GDS.
 # Gate cases of the router check: synthetic router logs and drt.rpt in the router's own format
 # (build/tests/block_drt): one violation fails, zero passes, a log and report that disagree error.
 source [file join $ox_root block block_lib.tcl]
 set bdir [ox_scratch block]
+set bcase [ox_scratch block_cases]
 
-ox_test "block: place and route, 0 detailed-route violations" {
+# ---- synthesis, levels, simulation ------------------------------------------------
+ox_test "block: synthesis of block/oxrail_add2.v uses every logic cell, no assign, no constant" {
+    set blk_syn [ox_blk_synth $bdir]
+    set blk_logic [lsort [dict keys [dict filter [ox_blk_cell_dirs] script {c p} {expr {"output" in [dict values $p]}}]]]
+    set blk_used [lsort [dict keys [dict get $blk_syn cells]]]
+    ox_expect {$blk_used eq $blk_logic} "the mapped netlist uses {$blk_used}, the library's logic cells are {$blk_logic}"
+    string cat "[join [lmap {k v} [dict get $blk_syn cells] {string cat "$v $k"}] {, }], [dict get $blk_syn depth] levels"
+}
+
+foreach {blk_case blk_what} {assign "an assign (a buffer)" const "a constant (a tie cell)"} {
+    ox_test "block gate: synthesis of an RTL that needs $blk_what fails" {
+        set blk_d [file join $bcase synth_$blk_case]
+        set blk_rc [catch {ox_blk_synth $blk_d [file join $ox_root tests cases block_rtl_$blk_case.v]} blk_why]
+        ox_expect {$blk_rc} "synthesis passed tests/cases/block_rtl_$blk_case.v"
+        ox_expect {[string match "*cannot build*" $blk_why]} "synthesis failed for another reason: $blk_why"
+        set blk_why
+    }
+}
+
+ox_test "block: levels of tests/cases/block_levels.v as worked out by hand" {
+    set blk_lv [ox_blk_levels [file join $ox_root tests cases block_levels.v]]
+    set blk_want {x1 1 x2 1 x3 2 x4 3 x5 4 x6 2}
+    ox_expect {[lsort -stride 2 $blk_lv] eq [lsort -stride 2 $blk_want]} "levels {$blk_lv}, want {$blk_want}"
+    string cat $blk_lv
+}
+
+ox_test "block: levels of the mapped netlist" {
+    set blk_lv [ox_blk_read_levels [ox_blk_levels_file $bdir]]
+    ox_expect {$blk_lv eq [ox_blk_levels [ox_blk_mapped $bdir]]} "[ox_blk_levels_file $bdir] differs from ox_blk_levels"
+    join [lmap {k v} [ox_blk_level_cells $blk_lv] {string cat "$k: [llength $v]"}] {, }
+}
+
+ox_test "block: the mapped netlist equals the RTL on every input vector (iverilog)" {
+    set blk_sim [ox_blk_sim [ox_blk_mapped $bdir] [file join $bdir sim]]
+    if {[llength [dict get $blk_sim mismatches]]} { ox_fail "mapped vs RTL: [join [dict get $blk_sim mismatches] {; }]" }
+    string cat "[dict get $blk_sim vectors] vectors, all equal"
+}
+
+ox_test "block gate: the mapped netlist with one NAND2 swapped for a NOR2 fails, naming a vector" {
+    set blk_t [ox_read [ox_blk_mapped $bdir]]
+    ox_expect {[regsub {oxrail__nand2_1} $blk_t {oxrail__nor2_1} blk_t] == 1} "no NAND2 in [ox_blk_mapped $bdir]"
+    set blk_f [file join $bcase swapped.mapped.v]
+    ox_write $blk_f $blk_t
+    set blk_sim [ox_blk_sim $blk_f [file join $bcase sim_swapped]]
+    set blk_bad [dict get $blk_sim mismatches]
+    ox_expect {[llength $blk_bad]} "the simulation passed $blk_f"
+    ox_expect {[regexp {^a0=[01] a1=[01] b0=[01] b1=[01] ci=[01]: RTL} [lindex $blk_bad 0]]} "the mismatch names no vector: [lindex $blk_bad 0]"
+    string cat "[llength $blk_bad] of [dict get $blk_sim vectors] vectors differ, first: [lindex $blk_bad 0]"
+}
+
+# ---- place and route ----------------------------------------------------------------
+ox_test "block: place and route, one row per level, 0 detailed-route violations" {
     set blk_pnr [ox_blk_pnr $bdir]
     set blk_why [ox_blk_drt_problem $bdir]
     if {$blk_why ne ""} { ox_fail $blk_why }
     string cat "[dict get $blk_pnr cells] cells ([join [lmap {k v} [dict get $blk_pnr masters] {string cat "$v $k"}] {, }]),\
         [dict get $blk_pnr rows] rows of [dict get $blk_pnr site], wirelength [dict get $blk_pnr wirelength_um] um, 0 violations"
+}
+
+ox_test "block: every cell of level k in row k (placed and routed DEF)" {
+    set blk_lv [ox_blk_read_levels [ox_blk_levels_file $bdir]]
+    foreach blk_def [list [ox_blk_file $bdir .placed.def] [ox_blk_file $bdir .def]] {
+        set blk_p [ox_blk_row_check $blk_def $blk_lv]
+        if {[llength $blk_p]} { ox_fail "[file tail $blk_def]: [join $blk_p {; }]" }
+    }
+    string cat "[dict size $blk_lv] cells in the rows of their levels"
+}
+
+# Copy of the routed DEF with instance INST's placement moved by DX sites and DY rows.
+proc ox_blk_def_moved {inst dx dy name} {
+    global bdir bcase ox
+    set t [ox_read [ox_blk_file $bdir .def]]
+    set exp "(\\n\\s*-\\s+$inst\\s+\\S+\\s+\\+\\s+PLACED\\s+\\(\\s*)(-?\\d+)\\s+(-?\\d+)(\\s*\\))"
+    if {![regexp $exp $t - - x y]} { error "no placed $inst in [ox_blk_file $bdir .def]" }
+    set x2 [expr {$x + round($dx * $ox(site_w) * 1000)}]
+    set y2 [expr {$y + round($dy * $ox(height) * 1000)}]
+    if {[regsub $exp $t "\\1$x2 $y2\\4" t] != 1} { error "could not move $inst" }
+    set f [file join $bcase $name.def]
+    ox_write $f $t
+    return $f
+}
+
+ox_test "block gate: a cell moved to the next row fails the row check; moved a site along its row it passes" {
+    set blk_lv [ox_blk_read_levels [ox_blk_levels_file $bdir]]
+    set blk_i [lindex [dict keys $blk_lv] 0]
+    set blk_p [ox_blk_row_check [ox_blk_def_moved $blk_i 0 1 row_up] $blk_lv]
+    ox_expect {[llength $blk_p] == 1} "moved $blk_i up a row: [llength $blk_p] problems ({$blk_p}), want 1"
+    ox_expect {[string match "$blk_i (level *) is in row *" [lindex $blk_p 0]]} "the problem does not name $blk_i's row: $blk_p"
+    set blk_q [ox_blk_row_check [ox_blk_def_moved $blk_i 1 0 site_right] $blk_lv]
+    ox_expect {![llength $blk_q]} "moved $blk_i one site along its row: $blk_q"
+    string cat "[lindex $blk_p 0]; a site along its row passes"
+}
+
+ox_test "block: check_power_grid connects VDD, VSS and every phase net" {
+    set blk_pg [ox_blk_power_grid $bdir]
+    set blk_bad [dict filter $blk_pg script {k v} {expr {![dict get $v ok]}}]
+    if {[dict size $blk_bad]} { ox_fail "not connected: [join [lmap {k v} $blk_bad {string cat "$k [dict get $v detail]"}] {; }]" }
+    string cat "[dict size $blk_pg] nets connected: [join [dict keys $blk_pg] { }]"
+}
+
+ox_test "block gate: PC_1's rail cut 1 dbu wide fails check_power_grid on PC_1 only; cut with no gap passes" {
+    set blk_past [ox_blk_power_grid $bdir {PC_1 1} [file join $bcase pg_cut1]]
+    set blk_bad [dict keys [dict filter $blk_past script {k v} {expr {![dict get $v ok]}}]]
+    ox_expect {$blk_bad eq "PC_1"} "with PC_1's rail cut, the nets that fail are {$blk_bad}, want {PC_1}"
+    set blk_in [ox_blk_power_grid $bdir {PC_1 0} [file join $bcase pg_cut0]]
+    set blk_bad0 [dict keys [dict filter $blk_in script {k v} {expr {![dict get $v ok]}}]]
+    ox_expect {![llength $blk_bad0]} "with PC_1's rail in two abutting pieces, {$blk_bad0} fail"
+    string cat "cut: PC_1 [dict get $blk_past PC_1 detail]; abutting pieces: all connected"
 }
 
 ox_test "block: OpenRCX SPEF per rc corner, every net, C min < nom < max" {
@@ -74,6 +191,7 @@ ox_test "block gate: a log and drt.rpt that disagree are an error" {
     set why
 }
 
+# ---- the merged GDS -----------------------------------------------------------------
 ox_test "block: Magic drc(full) 0 on the merged GDS" {
     ox_blk_merge $bdir
     set blk_r [ox_blk_magic_drc $bdir]
@@ -91,10 +209,28 @@ ox_test "block: KLayout sky130A_mr.drc 0 on the merged GDS" {
     string cat "KLayout sky130A_mr.drc (feol beol offgrid floating_met) 0 errors"
 }
 
-ox_test "block: netgen LVS of the merged GDS against the netlist" {
+ox_test "block: netgen LVS of the merged GDS against the mapped netlist, per-level phase nets" {
     set blk_r [ox_blk_lvs $bdir]
-    if {[dict get $blk_r result] ne "Circuits match uniquely."} {
-        ox_fail "netgen: [dict get $blk_r result] (see [dict get $blk_r report])"
+    if {![dict get $blk_r ok]} {
+        ox_fail "netgen: [dict get $blk_r result] [dict get $blk_r why] (see [dict get $blk_r report])"
     }
-    string cat "netgen: circuits match uniquely ([dict get $blk_r devices] devices)"
+    string cat "netgen: circuits match uniquely ([dict get $blk_r devices] devices), ports [join [dict get $blk_r ports] { }]"
+}
+
+ox_test "block gate: a met2 bar across the PC_1 and PC_2 block pins fails LVS" {
+    set blk_sm [ox_blk_summary $bdir]
+    set blk_y1 [lindex [dict get $blk_sm phase_rails PC_1] 0]
+    set blk_y2 [lindex [dict get $blk_sm phase_rails PC_2] 1]
+    set blk_x2 [expr {min(0.5, [dict get $blk_sm clock_pin_length])}]
+    set blk_g [ox_blk_paint_gds [ox_blk_file $bdir .gds] [file join $bcase shorted.gds] metal2 \
+        [list 0 $blk_y1 $blk_x2 $blk_y2] [file join $bcase paint]]
+    set blk_r [ox_blk_lvs $bdir $blk_g [file join $bcase lvs_shorted]]
+    ox_expect {![dict get $blk_r ok]} "LVS passed $blk_g, with PC_1 and PC_2 shorted"
+    string cat "PC_1 shorted to PC_2: [dict get $blk_r result] [dict get $blk_r why]"
+}
+
+ox_test "block: PNG of the merged GDS (KLayout)" {
+    set blk_png [ox_blk_png $bdir]
+    ox_expect {[file size $blk_png] > 1000} "$blk_png is [file size $blk_png] bytes"
+    string cat "[file tail $blk_png], [file size $blk_png] bytes"
 }

@@ -1,9 +1,10 @@
 # Stage sta: OpenSTA reads the regenerated Liberty file of every corner of tech/signoff.tcl
-# (build/views) with no error or warning and links block/oxrail_chain.v with them. Then the routed
+# (build/views) with no error or warning and links the block's mapped netlist with them. Then the routed
 # block that stage block left in build/tests/block is timed at each corner with its Liberty, the
 # OpenRCX SPEF of its rc corner and block/oxrail.sdc: setup and hold slack >= 0, no max_transition,
-# max_capacitance or max_fanout violation (block/block_lib.tcl: ox_blk_sta, ox_blk_sta_problems).
-# Control: the Liberty reader fails on a Liberty file that lacks the chain's cell.
+# max_capacitance or max_fanout violation, and the SDC's all_inputs/all_outputs take the signal ports
+# only, never a supply or phase net (block/block_lib.tcl: ox_blk_sta, ox_blk_sta_problems).
+# Control: the Liberty reader fails on a Liberty file that lacks one of the block's cells.
 # Gate cases, with the same checker on copies of block/oxrail.sdc with one value moved (build/tests/sta):
 # the setup slack (clock period) and the hold slack (min output delay) set to just below zero fail
 # and just above pass; a max_transition, max_capacitance and max_fanout limit just below the
@@ -17,7 +18,8 @@ set sta_step_ns     0.001   ;# slack and transition (ns)
 set sta_step_pf     0.0001  ;# capacitance (pF)
 set sta_step_fanout 0.001   ;# fanout
 
-# Read the Liberty files LIBS {corner file ...} into sta as corners and link the chain netlist.
+# Read the Liberty files LIBS {corner file ...} into sta as corners and link the block's mapped
+# netlist (build/tests/block/oxrail_add2.mapped.v, left by stage block).
 # Returns the problems: missing files, any Error/Warning line, sta stopping early.
 proc ox_sta_read {dir tag libs} {
     set probs {}
@@ -27,7 +29,9 @@ proc ox_sta_read {dir tag libs} {
         append s "read_liberty -corner $c [list [file normalize $f]]\n"
     }
     if {[llength $probs]} { return $probs }
-    append s "read_verilog [list [file join $::ox_root block oxrail_chain.v]]\n"
+    set v [ox_blk_mapped $::sta_blk]
+    if {![file exists $v]} { return [list "$v is missing: stage block synthesizes the block first"] }
+    append s "read_verilog [list $v]\n"
     append s "link_design $::ox_blk(top)\nputs OXEND\n"
     set tcl [file join $dir $tag.tcl]
     set log [file join $dir $tag.log]
@@ -47,7 +51,7 @@ foreach c $ox_corner_order { dict set sta_libs $c [ox_blk_corner_lib $c] }
 ox_test "sta reads the [join $ox_corner_order {, }] Liberty files without error or warning" {
     set sta_probs [ox_sta_read $sta_dir libs $sta_libs]
     if {[llength $sta_probs]} { ox_fail [join $sta_probs { | }] }
-    string cat "[join [lmap {c f} $sta_libs {file tail $f}] {, }] read, oxrail_chain linked"
+    string cat "[join [lmap {c f} $sta_libs {file tail $f}] {, }] read, $::ox_blk(top) linked"
 }
 
 ox_test "sta control: a Liberty file without the cell fails" {
@@ -72,7 +76,7 @@ proc ox_sta_detail {r} {
 
 set sta_res [dict create]
 foreach sta_c $ox_corner_order {
-    ox_test "sta $sta_c+[dict get $ox_corners($sta_c) rc]: routed oxrail_chain with its SPEF and block/oxrail.sdc, slacks >= 0, no limit violated" {
+    ox_test "sta $sta_c+[dict get $ox_corners($sta_c) rc]: routed $::ox_blk(top) with its SPEF and block/oxrail.sdc, slacks >= 0, no limit violated" {
         ox_expect {[file exists [ox_blk_file $sta_blk .sta.v]]} \
             "[ox_blk_file $sta_blk .sta.v] is missing: stage block routes and extracts the block first"
         set sta_r [ox_blk_sta $sta_blk $sta_c [ox_blk_sdc] $sta_dir]
@@ -85,6 +89,23 @@ foreach sta_c $ox_corner_order {
 
 # ---- gate cases on the first corner ----------------------------------------------------
 set sta_gate_corner [lindex $ox_corner_order 0]
+
+ox_test "sta gate: a phase net among the block's ports fails (all_inputs would take it)" {
+    # a copy of the routed block's STA netlist and SPEF with PC_1 added as an input port
+    set sta_pd [file join $sta_dir ports_case]
+    file mkdir $sta_pd
+    set sta_v [ox_read [ox_blk_file $sta_blk .sta.v]]
+    ox_expect {[regsub {\(a0,} $sta_v {(PC_1, a0,} sta_v] == 1} "[ox_blk_file $sta_blk .sta.v]: no port list starting with a0"
+    ox_expect {[regsub {\n input a0;} $sta_v "\n input PC_1;\n input a0;" sta_v] == 1} "[ox_blk_file $sta_blk .sta.v]: no 'input a0;'"
+    ox_write [ox_blk_file $sta_pd .sta.v] $sta_v
+    set sta_rc [dict get $ox_corners($sta_gate_corner) rc]
+    file copy -force [ox_blk_file $sta_blk .$sta_rc.spef] [ox_blk_file $sta_pd .$sta_rc.spef]
+    set sta_r [ox_blk_sta $sta_pd $sta_gate_corner]
+    set sta_p [lsearch -all -inline [ox_blk_sta_problems $sta_r] "*supply or phase nets*"]
+    ox_expect {[llength $sta_p] == 1} "the timing check did not flag PC_1 among the ports: [ox_blk_sta_problems $sta_r]"
+    ox_expect {[string match "*PC_1*" [lindex $sta_p 0]]} "the problem does not name PC_1: $sta_p"
+    string cat "[lindex $sta_p 0]; the routed block's ports ([dict get $sta_res $sta_gate_corner ports]) pass"
+}
 
 # Copy of block/oxrail.sdc named NAME in the stage folder, with regsub EXP -> SUB applied to
 # exactly one line (when EXP is not "") and the line EXTRA appended.
