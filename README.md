@@ -134,8 +134,8 @@ The test run regenerates every view into `build/views/` and compares it with the
 | lef | the regenerated LEF equals the committed one; every pin lies on its layout shape |
 | liberty | Liberty (every corner) and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table (5 % or 2 ps) |
 | bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); a halved-step re-run proves its own convergence. Results go to build/tests/bench/results.tcl, which the damaged stage reads |
-| block | OpenROAD places and routes block/oxrail_chain.v (0 violations); the merged GDS passes both DRCs; netgen LVS matches it against the expanded netlist, property errors included; OpenRCX writes one SPEF per RC corner |
-| sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation |
+| block | the Bennett block block/oxrail_add2.v (2-bit adder with carry in) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, with no assign and no constant; the mapped netlist equals the RTL on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k; OpenROAD places every cell of level k in row k (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 ci s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws build/.../oxrail_add2.png |
+| sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation; all_inputs/all_outputs take the signal ports only, never a supply or phase net |
 | xor | no oxrail cell equals a same-width sky130_fd_sc_hd cell on diff/tap, poly, li1, met1 |
 | gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
 | damaged | damaged copies are each caught: a spacing cut (both DRCs); every planted fault of tests/cases/*.edits by each check its `# fails:` lines name (LVS, the extracted simulation at tt), such as the inverter's removed poly contact (LVS) and cut drain link (LVS and simulation); a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check); mutated copies of the tt Liberty (a table x2 and x0.5, cell_rise <-> cell_fall, rise_transition <-> fall_transition, rise_power <-> fall_power, timing_sense flipped, capacitance set to the smaller of rise/fall, a leakage `when` swapped) and of the report (a Bennett value x2, a delay x0.5, a parked leakage x2) each fail the bench comparison on the mutated entry, and the unmutated files pass |
@@ -170,6 +170,12 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | XOR not equal to a kit cell | no oxrail cell has an empty XOR (diff/tap, poly, li1, met1) with a same-width sky130_fd_sc_hd cell | scripts/kit_xor.py (stage xor) | stage xor `xor self-test: kit inv_1 as a fake oxrail cell is equal` (an exact copy: reported equal) | `gates XOR past: kit inv_1 with its li1 input pad 0.005 wider is not equal, XOR 0.0012 um2` (one step from the copy: reported not equal, XOR 0.005 x 0.240) |
 | tap DC | in the tap's own extraction the n-well is node VDD and the substrate VSS | scripts/checks.tcl: `ox_chk_tap_dc` | (stage damaged: n-tap contact removed) | (stage tap) |
 | energy falling | energy per cycle strictly falls at every ramp step up to 300 ns (tech/signoff.tcl falls_through_ns) | scripts/checks.tcl: `ox_energy_falls` (stage sim, char/report.tcl) | `sim: energy-falls gate`: one step (at 3 ns, at 300 ns) rising 1 %; one step equal | the same test: that step falling 1 %; a 50 % rise from 300 to 1000 ns (past the gate) |
+| block synthesis | no assign (buffer) and no constant (tie cell) left by yosys; no unmapped gate | block/synth.tcl (`ox_blk_synth`) | `block gate: synthesis of an RTL that needs an assign / a constant fails` (tests/cases/block_rtl_assign.v, block_rtl_const.v) | block/oxrail_add2.v |
+| block mapped vs RTL | every one of the 32 input vectors equal (iverilog, cell models build/views/oxrail.v) | block/block_lib.tcl: `ox_blk_sim` | the mapped netlist with one NAND2 swapped for a NOR2: fails naming the vector | the mapped netlist |
+| block row per level | every cell of level k in row k (bottom-up) with the row's orientation, placed and routed DEF | `ox_blk_row_check` | a copy of the DEF with one cell moved up one row | the same cell moved one site along its row |
+| block power grid | check_power_grid -net N passes (PSM-0040) for VDD, VSS and every PC_k, NC_k | `ox_blk_power_grid` | PC_1's met2 rail cut 1 dbu wide between its block pin and the core: PC_1 fails, only it | the rail cut into two abutting pieces (0 gap): all pass |
+| block LVS | netgen "Circuits match uniquely", no property error, layout ports = the block's | `ox_blk_lvs` | a copy of the merged GDS with a met2 bar across the PC_1 and PC_2 block pins | the merged GDS |
+| STA ports | all_inputs/all_outputs hold no VDD, VSS, PC_k, NC_k | `ox_blk_sta_problems` (stage sta) | the STA netlist with PC_1 added as an input port | the routed block's netlist |
 | block router violations | 0 detailed-route violations (the router's log and drt.rpt must agree) | block/block_lib.tcl: `ox_blk_drt_problem` (stage block) | a synthetic log and drt.rpt with 1 violation; log and report disagreeing | 0 violations after 3 iterations |
 | STA setup slack | >= 0 at every corner | block/block_lib.tcl: `ox_blk_sta_problems` (stage sta) | -0.001 ns (the clock period moved) | +0.001 ns |
 | STA hold slack | >= 0 at every corner | `ox_blk_sta_problems` (stage sta) | -0.001 ns (the min output delay moved) | +0.001 ns |
@@ -211,7 +217,8 @@ both tools, each on its own rule only.
 - `characterisation.md`: characterised figures at every corner beside the kit's inv_1; the Bennett
   energy per cycle over the spec's ramps for every input vector, with each vector's minimum-energy
   ramp; leakage with the clocks parked; and what leaks, from the transistors' own currents;
-- `block.md`: the routed block, and its timing per corner with OpenRCX parasitics.
+- `block.md`: the Bennett block: its netlist and levels, rows and phase nets, layout figures, sign-off
+  (router, check_power_grid, both DRCs, LVS), and its timing per corner with OpenRCX parasitics.
 
 Figures not yet met are listed in `UNMET.md`.
 
