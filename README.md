@@ -117,6 +117,26 @@ The test run regenerates every view into `build/views/` and compares it with the
 - the LEFs and the Verilog must be equal;
 - each Liberty figure must lie within 1 % (or 0.5 ps).
 
+## The block (block/)
+
+`make block` (`tclsh block/run_block.tcl build/block`) takes the Bennett-clocked block from RTL to a
+signed-off GDS and writes reports/block.md:
+- `block/oxrail_add2.v`: the RTL, a 2-bit adder with carry in (ports a0 a1 b0 b1 ci -> s0 s1 co).
+- `block/synth.tcl`: yosys maps it onto the tt Liberty with `abc -liberty` (ABC's `map`: its default
+  `&nf` stops on a library without a buffer) and fails on any assign or constant (no buffer, no tie
+  cell). The result, renamed u1.. in level order, is `build/block/oxrail_add2.mapped.v`; its logic
+  levels (1 + the highest level of an instance's drivers, inputs 0) are `build/block/oxrail_add2.levels`,
+  a Tcl dict instance -> level (`ox_blk_levels`, `ox_blk_read_levels` in block/block_lib.tcl).
+- `block/pnr.tcl` (OpenROAD): one row per level, level 1 at the bottom; row k has its own power clocks
+  PC_k / NC_k, a met2 rail over the cells' stripes with a block pin at the left die edge; each
+  instance's PC/NC pins (taps too) join the rail their met2 shape lies on. VDD/VSS: met1 rails and
+  met4 straps. Taps by tapcell, and the tap as filler.
+- `block/block_lib.tcl`: every step (synthesis, simulation against the RTL, the row-per-level check,
+  check_power_grid, OpenRCX, OpenSTA, the Magic merge into `build/block/oxrail_add2.gds`, both DRCs,
+  LVS against the mapped netlist with the cells' xschem netlists, the KLayout PNG).
+  The block's ports: a0 a1 b0 b1 ci s0 s1 co, PC_1 NC_1 ... PC_n NC_n (n levels), VDD VSS
+  (`ox_blk_lvs_ports`).
+
 ## Tests (tests/)
 
 `tests/run.tcl` runs the stages below in order. Each stage is a file `tests/stage_<name>.tcl`.
@@ -134,7 +154,7 @@ The test run regenerates every view into `build/views/` and compares it with the
 | lef | the regenerated LEF equals the committed one; every pin lies on its layout shape |
 | liberty | Liberty (every corner) and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table (5 % or 2 ps) |
 | bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); a halved-step re-run proves its own convergence. Results go to build/tests/bench/results.tcl, which the damaged stage reads |
-| block | the Bennett block block/oxrail_add2.v (2-bit adder with carry in) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, with no assign and no constant; the mapped netlist equals the RTL on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k; OpenROAD places every cell of level k in row k (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 ci s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws build/.../oxrail_add2.png |
+| block | the Bennett block block/oxrail_add2.v (2-bit adder with carry in) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, with no assign and no constant; the mapped netlist equals the RTL on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k; OpenROAD places every cell of level k in row k (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 ci s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws the merged GDS as a PNG (build/block/oxrail_add2.png from `make block`) |
 | sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation; all_inputs/all_outputs take the signal ports only, never a supply or phase net |
 | xor | no oxrail cell equals a same-width sky130_fd_sc_hd cell on diff/tap, poly, li1, met1 |
 | gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
