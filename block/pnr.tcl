@@ -374,12 +374,14 @@ set k 0
 foreach r $rows {
     incr k
     set nt 0
+    set filled 0
     foreach i [$block getInsts] {
-        if {[dict exists $levels [$i getName]]} continue
-        if {[row_of_y [lindex [$i getLocation] 1]] == $k} { incr nt }
+        if {[row_of_y [lindex [$i getLocation] 1]] != $k} continue
+        incr filled [sites [$i getMaster]]
+        if {![dict exists $levels [$i getName]]} { incr nt }
     }
     lappend rowinfo [dict create row $k orient [$r getOrient] y [format %.2f [um [[$r getBBox] yMin]]] \
-        level $k cells [llength [dict get $bylevel $k]] taps $nt nets [list PC_$k NC_$k]]
+        level $k cells [llength [dict get $bylevel $k]] taps $nt sites_filled $filled nets [list PC_$k NC_$k]]
 }
 set dbox [$block getDieArea]
 set summary [dict create \

@@ -148,7 +148,7 @@ proc ox_md_rows {R} {
     append md "One row per level, level 1 at the bottom, rows R0/MX alternating; row k carries its own power clocks\n"
     append md "PC_k / NC_k on a met2 rail over the cells' stripes, with a block pin at the left die edge. Each\n"
     append md "instance's PC and NC (taps too) are connected to the rail their met2 shape lies on.\n\n"
-    append md "| row | orientation | y (um) | level | logic cells | taps | phase nets (rail y, um) |\n|---|---|---|---|---|---|---|\n"
+    append md "| row | orientation | y (um) | level | logic cells | taps | sites filled | phase nets (rail y, um) |\n|---|---|---|---|---|---|---|---|\n"
     set rails [dict get $p phase_rails]
     foreach r [dict get $p row_info] {
         set nets [lmap n [dict get $r nets] {
@@ -156,7 +156,7 @@ proc ox_md_rows {R} {
             format "%s (%.3f-%.3f)" $n $lo $hi
         }]
         append md "| [dict get $r row] | [dict get $r orient] | [dict get $r y] | [dict get $r level] |\
-            [dict get $r cells] | [dict get $r taps] | [join $nets {, }] |\n"
+            [dict get $r cells] | [dict get $r taps] | [dict get $r sites_filled] / [dict get $p row_sites] | [join $nets {, }] |\n"
     }
     set rc [dict get $R rowcheck]
     append md "\nRow-per-level check of the placed and the routed DEF:\

@@ -6,7 +6,8 @@
 #   levels (ox_blk_levels) of tests/cases/block_levels.v equal the levels worked out by hand;
 #   the mapped netlist equals the RTL on all 32 input vectors (iverilog); a copy with one NAND2
 #     swapped for a NOR2 fails, naming a vector;
-#   place and route (block/pnr.tcl): 0 detailed-route violations; every cell of level k in row k, in
+#   place and route (block/pnr.tcl): 0 detailed-route violations; taps by tapcell and as fill, every
+#     row filled site for site; every cell of level k in row k, in
 #     the placed and the routed DEF; a copy of the DEF with one cell moved to the next row fails, one
 #     with a cell moved a site along its row passes;
 #   check_power_grid passes for VDD, VSS and every PC_k / NC_k; with PC_1's rail cut 1 dbu wide
@@ -77,6 +78,13 @@ ox_test "block: place and route, one row per level, 0 detailed-route violations"
     set blk_pnr [ox_blk_pnr $bdir]
     set blk_why [ox_blk_drt_problem $bdir]
     if {$blk_why ne ""} { ox_fail $blk_why }
+    # the tap as well tap and as fill: every row filled site for site, so it runs unbroken
+    ox_expect {[dict get $blk_pnr welltaps] > 0 && [dict get $blk_pnr fill_taps] > 0} \
+        "[dict get $blk_pnr welltaps] well taps, [dict get $blk_pnr fill_taps] taps as fill"
+    foreach blk_row [dict get $blk_pnr row_info] {
+        ox_expect {[dict get $blk_row sites_filled] == [dict get $blk_pnr row_sites]} \
+            "row [dict get $blk_row row]: [dict get $blk_row sites_filled] of [dict get $blk_pnr row_sites] sites filled"
+    }
     string cat "[dict get $blk_pnr cells] cells ([join [lmap {k v} [dict get $blk_pnr masters] {string cat "$v $k"}] {, }]),\
         [dict get $blk_pnr rows] rows of [dict get $blk_pnr site], wirelength [dict get $blk_pnr wirelength_um] um, 0 violations"
 }
