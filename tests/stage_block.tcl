@@ -81,6 +81,8 @@ ox_test "block: place and route, one row per level, 0 detailed-route violations"
     # the tap as well tap and as fill: every row filled site for site, so it runs unbroken
     ox_expect {[dict get $blk_pnr welltaps] > 0 && [dict get $blk_pnr fill_taps] > 0} \
         "[dict get $blk_pnr welltaps] well taps, [dict get $blk_pnr fill_taps] taps as fill"
+    ox_expect {[dict get $blk_pnr clock_pins_connected] == 2 * [dict get $blk_pnr cells]} \
+        "[dict get $blk_pnr clock_pins_connected] PC/NC pins connected to phase rails, [dict get $blk_pnr cells] cells"
     foreach blk_row [dict get $blk_pnr row_info] {
         ox_expect {[dict get $blk_row sites_filled] == [dict get $blk_pnr row_sites]} \
             "row [dict get $blk_row row]: [dict get $blk_row sites_filled] of [dict get $blk_pnr row_sites] sites filled"
