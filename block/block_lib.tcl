@@ -1,19 +1,32 @@
 # oxrail block flow: the steps, shared by block/run_block.tcl and tests/stage_block.tcl.
 # Sourced from tclsh after scripts/oxrail.tcl. Each ox_blk_* step works in folder OUT,
 # errors naming the file or log on a tool failure, and returns what it measured.
-#   ox_blk_pnr   OUT          OpenROAD (block/pnr.tcl) -> oxrail_chain.{def,odb,v}, drt.rpt, pnr.summary
-#   ox_blk_rcx   OUT          OpenRCX on the routed ODB -> oxrail_chain.<rc>.spef a rc corner of
-#                             tech/signoff.tcl, and oxrail_chain.sta.v (netlist without supply ports)
+#   ox_blk_synth OUT          yosys (block/synth.tcl) maps block/oxrail_add2.v onto the tt Liberty ->
+#                             oxrail_add2.mapped.v (instances u<k> in level order) and oxrail_add2.levels
+#   ox_blk_netlist F          a flat cell-instance netlist F parsed: module, ports, wires, insts
+#   ox_blk_levels F ?MODELS?  dict instance -> logic level (1 + the highest level of its drivers;
+#                             input ports are level 0); ox_blk_write_levels / ox_blk_read_levels
+#   ox_blk_sim MAPPED DIR     iverilog: the mapped netlist with the cells' models against the RTL,
+#                             every input vector -> {vectors N mismatches {...}}
+#   ox_blk_pnr   OUT          OpenROAD (block/pnr.tcl), one row per level -> oxrail_add2.{placed.def,def,odb,v},
+#                             drt.rpt, pnr.summary
+#   ox_blk_row_check DEF LEVELS  problems: cells of level k not in row k (empty when all are)
+#   ox_blk_power_grid OUT ?CUT?  check_power_grid -net N of VDD VSS and every PC_k NC_k -> net -> ok
+#   ox_blk_rcx   OUT          OpenRCX on the routed ODB -> oxrail_add2.<rc>.spef a rc corner of
+#                             tech/signoff.tcl, and oxrail_add2.sta.v (netlist without supply ports)
 #   ox_blk_drt_problem OUT    "" when the router's log and drt.rpt agree on 0 violations, else why not
 #   ox_blk_spef OUT RC        the SPEF of rc corner RC checked against the routed netlist; nets, total C
 #   ox_blk_sta OUT CORNER ?SDC? OpenSTA: corner's Liberty + routed netlist + SPEF + SDC -> slacks, limits
 #   ox_blk_sta_problems RES   why the timing of one ox_blk_sta result fails (empty when it passes)
-#   ox_blk_merge OUT          Magic: DEF + cells' .mag -> oxrail_chain.gds
+#   ox_blk_merge OUT          Magic: DEF + cells' .mag -> oxrail_add2.gds
 #   ox_blk_magic_drc OUT      Magic drc(full) of the GDS -> magic_drc.rpt; count
 #   ox_blk_klayout_drc OUT    kit KLayout deck on the GDS -> klayout_drc.lyrdb; count and rules
-#   ox_blk_lvs OUT            Magic extraction vs the netlist + xschem cells, in netgen
+#   ox_blk_lvs OUT ?GDS? ?DIR?  Magic extraction vs the mapped netlist + levels + xschem cells, in netgen
+#   ox_blk_paint_gds ...      a copy of a GDS with one rectangle painted (damaged-block cases)
+#   ox_blk_png OUT            KLayout picture of the merged GDS -> oxrail_add2.png
 
-set ox_blk(top) oxrail_chain
+# the Bennett block, from RTL (block/oxrail_add2.v)
+set ox_blk(top) oxrail_add2
 
 proc ox_blk_need {f what} {
     if {![file exists $f]} { error "$what $f is missing" }
@@ -37,6 +50,296 @@ proc ox_blk_spice_pins {f cell} {
 }
 
 proc ox_blk_file {out ext} { file join $out $::ox_blk(top)$ext }
+
+# ---- synthesis, the mapped netlist and its logic levels ----------------------------------
+# The block's RTL, module and the files the flow writes in OUT (build/block):
+#   oxrail_add2.yosys.v    yosys's netlist (block/synth.tcl)
+#   oxrail_add2.mapped.v   the same netlist, instances u1.. in level order, internal nets n<k>
+#                          named by their driver u<k>: what place and route, LVS and simulation use
+#   oxrail_add2.levels     Tcl dict instance -> logic level (ox_blk_levels of the mapped netlist)
+proc ox_blk_rtl {} { file join $::ox_root block $::ox_blk(top).v }
+proc ox_blk_models {} { file join $::ox_root build views oxrail.v }
+proc ox_blk_mapped {out} { file join $out $::ox_blk(top).mapped.v }
+proc ox_blk_levels_file {out} { file join $out $::ox_blk(top).levels }
+
+# Pin directions of every cell model in the Verilog models file F (char/write_verilog.tcl's
+# format): dict cell -> dict pin -> input|output (supply inouts left out).
+proc ox_blk_cell_dirs {{f ""}} {
+    if {$f eq ""} { set f [ox_blk_models] }
+    set t [ox_read [ox_blk_need $f "cell Verilog models (tclsh char/write_verilog.tcl build/views)"]]
+    set d [dict create]
+    foreach chunk [split [string map {endmodule \x01} $t] \x01] {
+        if {![regexp {(?:^|\n)module\s+(\w+)\s*\((.*)$} $chunk - cell body]} continue
+        set pins [dict create]
+        foreach {- dir p} [regexp -all -inline -line {^\s*(input|output)\s+(\w+)\s*;} $body] {
+            dict set pins $p $dir
+        }
+        dict set d $cell $pins
+    }
+    if {![dict size $d]} { error "$f: no cell modules" }
+    return $d
+}
+
+# A flat gate-level netlist F of plain cell instances (yosys write_verilog -noexpr, or the
+# mapped netlist): dict module M, ports {name dir ...} in port order, wires {...},
+# insts {name {master M conns {pin net ...}} ...} in file order. Errors naming F and the
+# statement on anything else: an assign, a constant, a bus, an escaped name.
+proc ox_blk_netlist {f} {
+    set t [ox_read [ox_blk_need $f "gate-level netlist"]]
+    regsub -all {/\*.*?\*/} $t "" t
+    regsub -all -line {//.*$} $t "" t
+    if {![regexp {^\s*module\s+(\w+)\s*\(([^)]*)\)\s*;(.*)\mendmodule\s*$} $t - mod plist body]} {
+        error "$f: not one module ... endmodule"
+    }
+    set order [lmap p [split $plist ,] {string trim $p}]
+    set dirs [dict create]
+    set wires {}
+    set insts [dict create]
+    foreach st [split $body ";"] {
+        set st [string trim [regsub -all {\s+} $st " "]]
+        if {$st eq ""} continue
+        if {[regexp {'|\\|\[} $st]} { error "$f: '$st': constants, buses and escaped names are not allowed" }
+        if {[regexp {^(input|output|inout) (\w+(?:\s*,\s*\w+)*)$} $st - dir names]} {
+            foreach n [split $names ,] { dict set dirs [string trim $n] $dir }
+        } elseif {[regexp {^wire (\w+(?:\s*,\s*\w+)*)$} $st - names]} {
+            foreach n [split $names ,] { lappend wires [string trim $n] }
+        } elseif {[regexp {^(\w+) (\w+) ?\((.*)\)$} $st - master name conns]} {
+            if {$master in {assign module}} { error "$f: '$st': only cell instances are allowed" }
+            if {[dict exists $insts $name]} { error "$f: instance $name twice" }
+            set c [dict create]
+            foreach part [split $conns ,] {
+                if {![regexp {^\s*\.(\w+)\s*\(\s*(\w+)\s*\)\s*$} $part - p n]} {
+                    error "$f: instance $name: connection '[string trim $part]' is not .PIN(net)"
+                }
+                dict set c $p $n
+            }
+            dict set insts $name [dict create master $master conns $c]
+        } else {
+            error "$f: '$st': only input/output/wire declarations and cell instances are allowed"
+        }
+    }
+    set ports {}
+    foreach p $order {
+        if {![dict exists $dirs $p]} { error "$f: port $p has no direction" }
+        lappend ports $p [dict get $dirs $p]
+    }
+    if {![dict size $insts]} { error "$f: no instances" }
+    return [dict create module $mod ports $ports wires [lsort -unique $wires] insts $insts]
+}
+
+# Logic levels of the netlist F: dict instance -> level, where an instance's level is one more
+# than the highest level among the drivers of its inputs and the block's input ports are level 0.
+# Cell pin directions from the models MODELS (default build/views/oxrail.v). Errors naming F on
+# an unknown cell or pin, a pin left open, a net with no driver or two, and a combinational loop.
+proc ox_blk_levels {f {models ""}} {
+    set nl [ox_blk_netlist $f]
+    set cells [ox_blk_cell_dirs $models]
+    set driver [dict create]
+    foreach {p dir} [dict get $nl ports] {
+        if {$dir eq "input"} { dict set driver $p "" }
+    }
+    dict for {name i} [dict get $nl insts] {
+        set m [dict get $i master]
+        if {![dict exists $cells $m]} { error "$f: instance $name of $m, a cell without a model" }
+        set c [dict get $i conns]
+        dict for {p dir} [dict get $cells $m] {
+            if {![dict exists $c $p]} { error "$f: instance $name ($m) leaves pin $p open" }
+            if {$dir ne "output"} continue
+            set n [dict get $c $p]
+            if {[dict exists $driver $n]} {
+                set o [dict get $driver $n]
+                error "$f: net $n is driven by $name and by [expr {$o eq "" ? "input port $n" : $o}]"
+            }
+            dict set driver $n $name
+        }
+        foreach p [dict keys $c] {
+            if {![dict exists $cells $m $p]} { error "$f: instance $name: $m has no pin $p" }
+        }
+    }
+    set level [dict create]
+    set todo [dict keys [dict get $nl insts]]
+    while {[llength $todo]} {
+        set left {}
+        foreach name $todo {
+            set i [dict get $nl insts $name]
+            set lv 0
+            set ready 1
+            dict for {p dir} [dict get $cells [dict get $i master]] {
+                if {$dir ne "input"} continue
+                set n [dict get $i conns $p]
+                if {![dict exists $driver $n]} { error "$f: net $n (pin $p of $name) has no driver" }
+                set d [dict get $driver $n]
+                if {$d eq ""} continue
+                if {![dict exists $level $d]} { set ready 0; break }
+                set lv [expr {max($lv, [dict get $level $d])}]
+            }
+            if {$ready} { dict set level $name [expr {$lv + 1}] } else { lappend left $name }
+        }
+        if {[llength $left] == [llength $todo]} { error "$f: combinational loop through [join [lsort $left] {, }]" }
+        set todo $left
+    }
+    foreach {p dir} [dict get $nl ports] {
+        if {$dir eq "output" && ![dict exists $driver $p]} { error "$f: output port $p has no driver" }
+    }
+    return $level
+}
+
+# Levels dict LEVELS as a file (one "instance level" line each, in level order: a Tcl dict).
+proc ox_blk_write_levels {f levels} {
+    set t "# $::ox_blk(top): logic level of each instance (block/block_lib.tcl ox_blk_levels)\n"
+    foreach {i l} [lsort -stride 2 -index 1 -integer $levels] { append t "$i $l\n" }
+    ox_write $f $t
+}
+proc ox_blk_read_levels {f} {
+    set t [ox_read [ox_blk_need $f "levels file"]]
+    regsub -all -line {^\s*#.*$} $t "" t
+    if {[catch {dict size $t}] || ![dict size $t]} { error "$f: not a Tcl dict of instance -> level" }
+    dict for {i l} $t {
+        if {![string is integer -strict $l] || $l < 1} { error "$f: instance $i has level '$l'" }
+    }
+    return [dict create {*}$t]
+}
+# Cells per level of LEVELS: dict level -> list of instances, levels ascending.
+proc ox_blk_level_cells {levels} {
+    set by [dict create]
+    foreach {i l} [lsort -stride 2 -index 1 -integer $levels] { dict lappend by $l $i }
+    return $by
+}
+
+# Synthesis: yosys runs block/synth.tcl on the RTL (default block/<top>.v) with the tt Liberty (build/views) into
+# OUT/<top>.yosys.v; the netlist is then renamed (instances u1.. by level, then yosys order;
+# the net a cell drives n<k> after its driver u<k>; ports keep their names) into
+# OUT/<top>.mapped.v, and its levels written to OUT/<top>.levels. Returns
+# {mapped F levels F cells {master n ...} depth D log F}.
+proc ox_blk_synth {out {rtl ""}} {
+    if {$rtl eq ""} { set rtl [ox_blk_rtl] }
+    set out [file normalize $out]
+    file mkdir $out
+    set top $::ox_blk(top)
+    set ys [file join $out $top.yosys.v]
+    set mapped [ox_blk_mapped $out]
+    set lvf [ox_blk_levels_file $out]
+    file delete $ys $mapped $lvf
+    set log [file join $out synth.log]
+    set lib [ox_blk_need [ox_blk_corner_lib [lindex $::ox_corner_order 0]] "Liberty"]
+    foreach {k v} [list OX_LIB $lib OX_RTL [file normalize $rtl] OX_TOP $top OX_OUT $ys] { set ::env($k) $v }
+    set rc [catch {ox_run $out $log yosys -q -l [file join $out yosys.log] -c [file join $::ox_root block synth.tcl]} err]
+    if {$rc} {
+        set why [lsearch -inline -regexp [split [ox_read $log] \n] {synth.tcl:|ERROR}]
+        error "yosys: [expr {$why ne "" ? $why : $err}] (see $log)"
+    }
+    ox_blk_need $ys "yosys netlist (see $log)"
+    set nl [ox_blk_netlist $ys]
+    set lv [ox_blk_levels $ys]
+    set names [dict keys [dict get $nl insts]]
+    set pos [dict create]
+    set k 0
+    foreach n $names { dict set pos $n [incr k] }
+    set sorted [lsort -command [list apply {{lv pos a b} {
+        set d [expr {[dict get $lv $a] - [dict get $lv $b]}]
+        if {$d} { return $d }
+        expr {[dict get $pos $a] - [dict get $pos $b]}
+    }} $lv $pos] $names]
+    set cells [ox_blk_cell_dirs]
+    set inst_map [dict create]
+    set net_map [dict create]
+    foreach {p dir} [dict get $nl ports] { dict set net_map $p $p }
+    set k 0
+    foreach n $sorted {
+        incr k
+        dict set inst_map $n u$k
+        set i [dict get $nl insts $n]
+        dict for {p net} [dict get $i conns] {
+            if {[dict get $cells [dict get $i master] $p] eq "output" && ![dict exists $net_map $net]} {
+                dict set net_map $net n$k
+            }
+        }
+    }
+    set v "// $top mapped onto the oxrail cells: yosys with block/synth.tcl ([file tail $lib]),\n"
+    append v "// renamed by block/block_lib.tcl (ox_blk_synth): instances u1.. in level order, net n<k> driven by u<k>.\n"
+    append v "module $top ([join [dict keys [dict get $nl ports]] {, }]);\n"
+    foreach {p dir} [dict get $nl ports] { append v "  $dir $p;\n" }
+    set wires {}
+    foreach n $sorted {
+        set i [dict get $nl insts $n]
+        dict for {p net} [dict get $i conns] {
+            if {![dict exists $net_map $net]} { error "$ys: net $net of $n has no driver" }
+            set w [dict get $net_map $net]
+            if {$w ni [dict keys [dict get $nl ports]] && $w ni $wires} { lappend wires $w }
+        }
+    }
+    foreach w [lsort -dictionary $wires] { append v "  wire $w;\n" }
+    set counts [dict create]
+    foreach n $sorted {
+        set i [dict get $nl insts $n]
+        set m [dict get $i master]
+        dict incr counts $m
+        set conns {}
+        foreach p [lsort [dict keys [dict get $i conns]]] {
+            lappend conns ".$p\([dict get $net_map [dict get $i conns $p]]\)"
+        }
+        append v "  $m [dict get $inst_map $n] ([join $conns {, }]);\n"
+    }
+    append v "endmodule\n"
+    ox_write $mapped $v
+    set levels [ox_blk_levels $mapped]
+    dict for {n l} $lv {
+        if {[dict get $levels [dict get $inst_map $n]] != $l} { error "$mapped: renaming changed the level of $n" }
+    }
+    ox_blk_write_levels $lvf $levels
+    set depth [tcl::mathfunc::max {*}[dict values $levels]]
+    return [dict create mapped $mapped levels $lvf cells $counts depth $depth log $log]
+}
+
+# Simulation of the mapped netlist MAPPED (with the cells' Verilog models, default
+# build/views/oxrail.v) against the RTL (default block/<top>.v) in iverilog, for every input
+# vector. Work in DIR. Returns {vectors N mismatches {"a0=.. ...: RTL .. mapped .." ...}}.
+proc ox_blk_sim {mapped dir {rtl ""} {models ""}} {
+    if {$rtl eq ""} { set rtl [ox_blk_rtl] }
+    if {$models eq ""} { set models [ox_blk_models] }
+    set top $::ox_blk(top)
+    file mkdir $dir
+    set nl [ox_blk_netlist $mapped]
+    if {[dict get $nl module] ne $top} { error "$mapped: module [dict get $nl module], not $top" }
+    set rtext [ox_read [ox_blk_need $rtl "RTL"]]
+    if {[regsub "module\\s+$top\\M" $rtext "module ${top}_rtl" rtext] != 1} { error "$rtl: no module $top" }
+    ox_write [file join $dir rtl.v] $rtext
+    set ins {}; set outs {}
+    foreach {p d} [dict get $nl ports] {
+        if {$d eq "input"} { lappend ins $p } elseif {$d eq "output"} { lappend outs $p } else { error "$mapped: port $p is $d" }
+    }
+    set ni [llength $ins]
+    set tb "`timescale 1ns/1ps\nmodule tb;\n  reg [join $ins {, }];\n"
+    append tb "  wire [join [lmap o $outs {string cat m_$o}] {, }];\n  wire [join [lmap o $outs {string cat r_$o}] {, }];\n"
+    set pc [join [lmap p $ins {string cat ".$p\($p\)"}] {, }]
+    append tb "  $top dut ($pc, [join [lmap o $outs {string cat ".$o\(m_$o\)"}] {, }]);\n"
+    append tb "  ${top}_rtl ref ($pc, [join [lmap o $outs {string cat ".$o\(r_$o\)"}] {, }]);\n"
+    append tb "  integer i;\n  initial begin\n    for (i = 0; i < [expr {1 << $ni}]; i = i + 1) begin\n"
+    set k 0
+    foreach p $ins { append tb "      $p = (i >> $k) & 1;\n"; incr k }
+    append tb "      #20;\n"
+    set fmt [join [lmap p $ins {string cat "$p=%b"}] " "]
+    set ofmt [join [lmap o $outs {string cat "$o=%b"}] " "]
+    set rv [join [lmap o $outs {string cat r_$o}] ", "]
+    set mv [join [lmap o $outs {string cat m_$o}] ", "]
+    append tb "      \$display(\"OXVEC %0s $fmt: RTL $ofmt, mapped $ofmt\", ({$rv} === {$mv}) ? \"ok\" : \"MISMATCH\", [join $ins {, }], $rv, $mv);\n"
+    append tb "    end\n    \$display(\"OXEND\");\n    \$finish;\n  end\nendmodule\n"
+    ox_write [file join $dir tb.v] $tb
+    set log [file join $dir sim.log]
+    ox_run $dir [file join $dir iverilog.log] iverilog -o [file join $dir tb.vvp] [file join $dir tb.v] [file join $dir rtl.v] \
+        [file normalize $mapped] [file normalize [ox_blk_need $models "cell Verilog models"]]
+    ox_run $dir $log vvp -n [file join $dir tb.vvp]
+    set t [ox_read $log]
+    if {![regexp -line {^OXEND$} $t]} { error "vvp stopped before the last vector (see $log)" }
+    set n 0
+    set bad {}
+    foreach {- ok what} [regexp -all -inline -line {^OXVEC (ok|MISMATCH) (.*)$} $t] {
+        incr n
+        if {$ok ne "ok"} { lappend bad $what }
+    }
+    if {$n != (1 << $ni)} { error "$log: $n vectors, want [expr {1 << $ni}]" }
+    return [dict create vectors $n mismatches $bad log $log]
+}
 
 # Read the last "Number of violations = N" of the router's log and the violation entries
 # of its report; both must be there and agree. Returns N.
@@ -108,13 +411,18 @@ proc ox_blk_pnr {out {threads 1}} {
     file mkdir $out
     set out [file normalize $out]
     ox_blk_need [ox_blk_lef] "cell LEF (tclsh scripts/write_lef.tcl build/views)"
-    foreach f [list def odb v sta.v gds] { file delete [ox_blk_file $out .$f] }
+    set mapped [ox_blk_need [ox_blk_mapped $out] "mapped netlist (ox_blk_synth first)"]
+    set lvf [ox_blk_need [ox_blk_levels_file $out] "levels file (ox_blk_synth first)"]
+    foreach f [list placed.def def odb v sta.v gds] { file delete [ox_blk_file $out .$f] }
     foreach f [glob -nocomplain [file join $out *.spef]] { file delete $f }
     file delete [file join $out drt.rpt] [file join $out pnr.summary]
     set log [file join $out pnr.log]
     set ::env(OX_BLOCK_OUT) $out
     set ::env(OX_LEF) [ox_blk_lef]
     set ::env(OX_THREADS) $threads
+    set ::env(OX_NETLIST) $mapped
+    set ::env(OX_LEVELS) $lvf
+    set ::env(OX_TOP) $::ox_blk(top)
     ox_run $out $log openroad -exit -no_init [file join $::ox_root block pnr.tcl]
     set sf [file join $out pnr.summary]
     if {![file exists $sf]} { error "OpenROAD wrote no $sf (see $log)" }
@@ -135,9 +443,9 @@ proc ox_blk_rcx_rules {rc} {
         "OpenRCX rule file of rc corner '$rc' (tech/signoff.tcl)"
 }
 
-# Parasitics of the routed block: OpenROAD reads OUT/oxrail_chain.odb and OpenRCX writes one
-# SPEF a rc corner (OUT/oxrail_chain.<rc>.spef); the netlist for OpenSTA, without the supply
-# ports, goes to OUT/oxrail_chain.sta.v (from the ODB: the pnr session would keep VDD VSS PC NC
+# Parasitics of the routed block: OpenROAD reads OUT/oxrail_add2.odb and OpenRCX writes one
+# SPEF a rc corner (OUT/oxrail_add2.<rc>.spef); the netlist for OpenSTA, without the supply
+# ports, goes to OUT/oxrail_add2.sta.v (from the ODB: the pnr session would keep VDD VSS PC_k NC_k
 # as inout ports, and the SDC's all_inputs/all_outputs would take them). Each SPEF is checked
 # with ox_blk_spef. Returns {rc {file F nets N total_pf C rules R} ...}.
 proc ox_blk_rcx {out} {
@@ -181,7 +489,7 @@ proc ox_blk_corner_lib {corner} {
 proc ox_blk_sdc {} { file join $::ox_root block oxrail.sdc }
 
 # OpenSTA on the routed block in OUT at CORNER: build/views/oxrail__<name>.lib, the routed
-# netlist oxrail_chain.sta.v, the corner's rc SPEF, and SDC (default block/oxrail.sdc).
+# netlist oxrail_add2.sta.v, the corner's rc SPEF, and SDC (default block/oxrail.sdc).
 # Script and log <corner>_<sdc name>.{tcl,log} go to DIR (default OUT/sta). Returns a dict:
 #   corner rc lib spef sdc log
 #   problems   Error/Warning lines of sta, unannotated drivers, a missing path or figure
@@ -214,6 +522,8 @@ proc ox_blk_sta {out corner {sdc ""} {dir ""}} {
         append s "puts \"OXVAL ${k}_limit \[sta::${f}_check_limit\]\"\n"
         append s "puts \"OXVAL ${k}_count \[sta::${f}_violation_count\]\"\n"
     }
+    append s {puts "OXPORTS [lsort [lmap p [concat [all_inputs] [all_outputs]] {get_full_name $p}]]"}
+    append s "\n"
     append s "puts OXEND\n"
     set tcl [file join $dir $tag.tcl]
     set log [file join $dir $tag.log]
@@ -267,6 +577,14 @@ proc ox_blk_sta {out corner {sdc ""} {dir ""}} {
             dict set r ${k}_value ""
         }
     }
+    # the SDC's all_inputs / all_outputs must take the signal ports only, never a supply or phase net
+    if {![regexp -line {^OXPORTS (.*)$} $t - ports]} {
+        lappend probs "sta listed no ports (see $log)"
+        set ports {}
+    }
+    dict set r ports $ports
+    set sup [lsearch -all -inline -regexp $ports {^(VDD|VSS|PC(_\d+)?|NC(_\d+)?)$}]
+    if {[llength $sup]} { lappend probs "all_inputs/all_outputs take supply or phase nets: [join $sup { }]" }
     dict set r problems $probs
     return $r
 }
@@ -351,78 +669,237 @@ proc ox_blk_klayout_drc {out} {
     return [list count $n rules $by]
 }
 
-# SPICE of the routed netlist (OpenROAD's write_verilog -include_pwr_gnd, taps included),
-# top subcircuit with ports in out PC NC VDD VSS, cells from their xschem netlists.
+# The block's ports in LVS: the mapped netlist's signal ports, then PC_1 NC_1 ... PC_n NC_n
+# (n = the number of levels), VDD VSS.
+proc ox_blk_lvs_ports {out} {
+    set nl [ox_blk_netlist [ox_blk_need [ox_blk_mapped $out] "mapped netlist"]]
+    set lv [ox_blk_read_levels [ox_blk_levels_file $out]]
+    set ports [dict keys [dict get $nl ports]]
+    for {set k 1} {$k <= [tcl::mathfunc::max {*}[dict values $lv]]} {incr k} { lappend ports PC_$k NC_$k }
+    lappend ports VDD VSS
+    return $ports
+}
+
+# The LVS reference, independent of place and route: the mapped netlist (OUT/<top>.mapped.v)
+# expanded with the cells' xschem netlists (build/sch), each instance's PC/NC on the phase nets
+# PC_k/NC_k of its level k (OUT/<top>.levels), VDD/VSS on every cell. The taps (no devices) are
+# not in it. Writes OUT/<top>.sch.spice and returns it.
 proc ox_blk_schematic {out} {
-    set v [ox_blk_need [ox_blk_file $out .v] "routed Verilog"]
-    set t [ox_read $v]
+    set mf [ox_blk_need [ox_blk_mapped $out] "mapped netlist"]
+    set nl [ox_blk_netlist $mf]
+    set lv [ox_blk_read_levels [ox_blk_levels_file $out]]
     set top $::ox_blk(top)
-    set sp "* $top: from [file tail $v] (OpenROAD write_verilog), by block/block_lib.tcl\n"
+    set sp "* $top: [file tail $mf] with its levels, each cell from its xschem netlist (block/block_lib.tcl)\n"
     set pins [dict create]
     foreach c [ox_blk_cells] {
         set f [ox_blk_need [file join $::ox_root build sch $c.spice] "xschem netlist"]
         append sp ".include $f\n"
         dict set pins $c [ox_blk_spice_pins $f $c]
     }
-    append sp ".subckt $top in out PC NC VDD VSS\n"
-    set n 0
-    # instances: master name ( .P(net), ... );
-    foreach {- master name conns} [regexp -all -inline {(?:^|\n)\s*(\w+)\s+(\S+)\s*\(([^;]*)\)\s*;} $t] {
-        if {$master eq "module"} continue
-        if {![dict exists $pins $master]} { error "$v: instance $name of unknown cell $master" }
-        set map [dict create]
-        foreach {- p net} [regexp -all -inline {\.(\w+)\s*\(\s*([^\s\)]*)\s*\)} $conns] {
-            dict set map $p [string trim $net "\\ "]
-        }
+    append sp ".subckt $top [ox_blk_lvs_ports $out]\n"
+    dict for {name i} [dict get $nl insts] {
+        set m [dict get $i master]
+        if {![dict exists $pins $m]} { error "$mf: instance $name of $m, a cell without an xschem netlist" }
+        if {![dict exists $lv $name]} { error "[ox_blk_levels_file $out]: no level for $name" }
+        set k [dict get $lv $name]
+        set map [dict merge [dict get $i conns] [dict create PC PC_$k NC NC_$k VDD VDD VSS VSS]]
         set nets {}
-        foreach p [dict get $pins $master] {
-            if {![dict exists $map $p] || [dict get $map $p] eq ""} {
-                error "$v: instance $name leaves pin $p of $master unconnected"
-            }
+        foreach p [dict get $pins $m] {
+            if {![dict exists $map $p]} { error "$mf: instance $name leaves pin $p of $m unconnected" }
             lappend nets [dict get $map $p]
         }
-        append sp "X$name $nets $master\n"
-        incr n
+        append sp "X$name $nets $m\n"
     }
-    if {!$n} { error "$v: no instances" }
     append sp ".ends\n"
-    set f [file join $out $top.sch.spice]
+    set f [ox_blk_file $out .sch.spice]
     ox_write $f $sp
     return $f
 }
 
-# Magic LVS extraction of the merged GDS (flat: the taps have no devices) and netgen.
-# Returns {result "..." layout ... schematic ... devices N}.
-proc ox_blk_lvs {out} {
+# Magic LVS extraction of the merged GDS (default OUT/<top>.gds; flat: the taps have no devices)
+# and netgen against ox_blk_schematic, in folder DIR (default OUT). Returns {ok 0|1 result "..."
+# ports_ok 0|1 ports {...} devices N layout F schematic F report F}: ok when netgen's final result
+# is "Circuits match uniquely." with no property error, and the layout's ports are the block's.
+proc ox_blk_lvs {out {gds ""} {dir ""}} {
     set out [file normalize $out]
     set top $::ox_blk(top)
-    set gds [ox_blk_need [ox_blk_file $out .gds] "merged GDS"]
-    set sch [ox_blk_schematic $out]
-    set dir [file join $out extract]
-    file delete -force $dir
+    if {$gds eq ""} { set gds [ox_blk_file $out .gds] }
+    if {$dir eq ""} { set dir $out }
+    set gds [ox_blk_need [file normalize $gds] "merged GDS"]
+    set dir [file normalize $dir]
     file mkdir $dir
-    set lay [file join $out $top.lvs.spice]
+    set sch [ox_blk_schematic $out]
+    set xdir [file join $dir extract]
+    file delete -force $xdir
+    file mkdir $xdir
+    # the extracted netlist is named after the GDS's top cell, which must be the block
+    set lay [file join $dir $top.lvs.spice]
     file delete $lay
-    ox_magic $dir extract.log [file join $::ox_root block magic_extract.tcl] $gds $lay
-    if {![file exists $lay]} { error "Magic wrote no $lay (see [file join $dir extract.log])" }
-    set rpt [file join $out lvs.out]
+    set g [file join $xdir $top.gds]
+    file copy -force $gds $g
+    ox_magic $xdir extract.log [file join $::ox_root block magic_extract.tcl] $g $lay
+    if {![file exists $lay]} { error "Magic wrote no $lay (see [file join $xdir extract.log])" }
+    set rpt [file join $dir lvs.out]
     file delete $rpt
-    ox_run $out [file join $out netgen.log] netgen -batch lvs "$lay $top" "$sch $top" \
+    ox_run $dir [file join $dir netgen.log] netgen -batch lvs "$lay $top" "$sch $top" \
         [file join [ox_kit] libs.tech netgen sky130A_setup.tcl] $rpt
-    if {![file exists $rpt]} { error "netgen wrote no $rpt (see [file join $out netgen.log])" }
+    if {![file exists $rpt]} { error "netgen wrote no $rpt (see [file join $dir netgen.log])" }
     set ports [ox_blk_spice_pins $lay $top]
-    if {[lsort $ports] ne [lsort {in out PC NC VDD VSS}]} {
-        error "$lay: layout ports {$ports}, want {in out PC NC VDD VSS} (a port label missing, or ports shorted, in the GDS?)"
-    }
+    set want [ox_blk_lvs_ports $out]
+    set ports_ok [expr {[lsort $ports] eq [lsort $want]}]
     set r [ox_read $rpt]
     set res "no result"
     regexp {Final result: ([^\n]*)} $r - res
     # netgen keeps "Circuits match uniquely." as the final result when device properties (W, L)
     # differ past the kit's tolerance, and adds "Property errors were found." below it
     if {[regexp {Property errors were found} $r]} { set res "[string trim $res] Property errors were found." }
+    set res [string trim $res]
     set dev 0
     foreach line [split [ox_read $lay] \n] {
         if {[regexp {^\s*X\S*\s.*sky130_fd_pr__} $line]} { incr dev }
     }
-    return [list result [string trim $res] devices $dev layout $lay schematic $sch report $rpt]
+    set ok [expr {$res eq "Circuits match uniquely." && $ports_ok}]
+    set why ""
+    if {!$ports_ok} {
+        set missing [lmap p $want {expr {$p in $ports ? [continue] : $p}}]
+        set extra [lmap p $ports {expr {$p in $want ? [continue] : $p}}]
+        set why "layout ports differ from the block's: missing {$missing}, extra {$extra} (a label lost, or nets shorted?)"
+    }
+    return [dict create ok $ok result $res ports_ok $ports_ok ports $ports why $why devices $dev \
+        layout $lay schematic $sch report $rpt]
+}
+
+# ---- placement and power-grid checks ------------------------------------------------
+# pnr.summary of the routed block in OUT (a Tcl dict, see block/pnr.tcl).
+proc ox_blk_summary {out} {
+    string trim [ox_read [ox_blk_need [file join $out pnr.summary] "place-and-route summary"]]
+}
+
+# Row-per-level check of a placed DEF: every instance of LEVELS (dict instance -> level) sits in
+# row k = its level (rows counted bottom-up), with the row's orientation. Returns the problems,
+# one for each instance out of place; empty when every cell is in its row.
+proc ox_blk_row_check {def levels} {
+    set t [ox_read [ox_blk_need $def "DEF"]]
+    set rows {}
+    foreach {- name site x y orient} [regexp -all -inline -line {^\s*ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)} $t] {
+        lappend rows [list $y $orient $name]
+    }
+    if {![llength $rows]} { error "$def: no ROW" }
+    set rows [lsort -integer -index 0 $rows]
+    if {![regexp {\nCOMPONENTS\s+\d+\s*;(.*?)\nEND COMPONENTS} $t - comps]} { error "$def: no COMPONENTS" }
+    set place [dict create]
+    foreach st [split $comps ";"] {
+        if {[regexp {^\s*-\s+(\S+)\s+(\S+).*\+\s+(PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)} $st - n m - x y o]} {
+            dict set place $n [list $x $y $o]
+        } elseif {[regexp {^\s*-\s+(\S+)} $st - n]} {
+            dict set place $n {}
+        }
+    }
+    set probs {}
+    dict for {n k} $levels {
+        if {![dict exists $place $n]} { lappend probs "$n (level $k) is not in $def"; continue }
+        if {[dict get $place $n] eq ""} { lappend probs "$n (level $k) is not placed"; continue }
+        lassign [dict get $place $n] x y o
+        set r 0
+        set at ""
+        foreach row $rows {
+            incr r
+            if {[lindex $row 0] == $y} { set at $r; break }
+        }
+        if {$k > [llength $rows]} {
+            lappend probs "$n (level $k): the DEF has only [llength $rows] rows"
+        } elseif {$at ne $k} {
+            lappend probs "$n (level $k) is in [expr {$at eq "" ? "no row (y $y)" : "row $at"}], not row $k"
+        } elseif {$o ne [lindex $rows [expr {$k - 1}] 1]} {
+            lappend probs "$n (level $k) is placed $o in row $k, whose orientation is [lindex $rows [expr {$k - 1}] 1]"
+        }
+    }
+    return $probs
+}
+
+# The supply and phase nets of the routed block in OUT: VDD VSS PC_1 NC_1 ...
+proc ox_blk_supply_nets {out} { concat VDD VSS [dict get [ox_blk_summary $out] phase_nets] }
+
+# OpenROAD check_power_grid -net N on the routed ODB in OUT for every supply and phase net.
+# CUT (optional) {net gap}: first cut that phase net's met2 rail across, GAP dbu wide, half-way
+# between its block pin and the core (gap 0: two abutting pieces). Works in DIR (default
+# OUT/power_grid). Returns dict net -> {ok 0|1 detail "..."}.
+proc ox_blk_power_grid {out {cut ""} {dir ""}} {
+    set out [file normalize $out]
+    if {$dir eq ""} { set dir [file join $out power_grid] }
+    set odb [ox_blk_need [ox_blk_file $out .odb] "routed ODB"]
+    set nets [ox_blk_supply_nets $out]
+    file mkdir $dir
+    set s "read_db [list $odb]\nset block \[ord::get_db_block\]\n"
+    if {$cut ne ""} {
+        lassign $cut cnet gap
+        set sm [ox_blk_summary $out]
+        if {![dict exists $sm phase_rails $cnet]} { error "no phase rail $cnet in [file join $out pnr.summary]" }
+        set xc [expr {([dict get $sm clock_pin_length] + [lindex [dict get $sm core_x] 0]) / 2.0}]
+        append s "set net \[\$block findNet $cnet\]\n"
+        append s {set sws [$net getSWires]
+if {[llength $sws] != 1} { puts "OXERR $cnet has [llength $sws] special wires" }
+set boxes [[lindex $sws 0] getWires]
+if {[llength $boxes] != 1} { puts "OXERR $cnet has [llength $boxes] rail boxes" }
+set b [lindex $boxes 0]
+set l [$b getTechLayer]
+lassign [list [$b xMin] [$b yMin] [$b xMax] [$b yMax]] x1 y1 x2 y2
+odb::dbSWire_destroy [lindex $sws 0]
+set sw [odb::dbSWire_create $net ROUTED]
+}
+        append s "set xc \[expr {round($xc * \[\$block getDefUnits\])}\]\n"
+        append s "odb::dbSBox_create \$sw \$l \$x1 \$y1 \$xc \$y2 FOLLOWPIN\n"
+        append s "odb::dbSBox_create \$sw \$l \[expr {\$xc + $gap}\] \$y1 \$x2 \$y2 FOLLOWPIN\n"
+        append s "puts \"OXCUT $cnet at \[expr {\$xc / double(\[\$block getDefUnits\])}\] um, gap $gap dbu\"\n"
+    }
+    foreach n $nets {
+        append s "set rc \[catch {check_power_grid -net $n -error_file [list [file join $dir $n.rpt]]} e\]\n"
+        append s "puts \"OXPG $n \$rc \[string map {\\n { }} \$e\]\"\n"
+    }
+    append s "puts OXEND\n"
+    set tcl [file join $dir pg.tcl]
+    set log [file join $dir pg.log]
+    ox_write $tcl $s
+    file delete $log
+    catch {exec openroad -exit -no_init $tcl >& $log < /dev/null}
+    set t [ox_read [ox_blk_need $log "OpenROAD log"]]
+    if {![regexp -line {^OXEND$} $t]} { error "OpenROAD stopped before the last check_power_grid (see $log)" }
+    if {[regexp -line {^OXERR (.*)$} $t - e]} { error "$odb: $e" }
+    set res [dict create]
+    foreach n $nets {
+        if {![regexp -line "^OXPG $n (\\d+) (.*)\$" $t - rc e]} { error "$log: no check_power_grid result for $n" }
+        if {$rc == 0 && $e eq "1"} {
+            if {![regexp -line "PSM-0040\\\] All shapes on net $n are connected" $t]} {
+                error "$log: check_power_grid passed $n without PSM-0040"
+            }
+            dict set res $n [dict create ok 1 detail "all shapes connected"]
+        } else {
+            dict set res $n [dict create ok 0 detail "$e ([file join $dir $n.rpt])"]
+        }
+    }
+    return $res
+}
+
+# Magic: a copy of GDS IN with a rectangle of LAYER (Magic name, e.g. metal2) painted at BOX
+# {x1 y1 x2 y2} (um) in its top cell, written to OUT (for damaged-block cases). Works in DIR.
+proc ox_blk_paint_gds {in outgds layer box dir} {
+    file mkdir $dir
+    set outgds [file normalize $outgds]
+    file delete $outgds
+    set log [ox_magic $dir paint.log [file join $::ox_root tests cases block_paint.tcl] \
+        [file normalize $in] $outgds $layer {*}$box]
+    if {![file exists $outgds]} { error "Magic wrote no $outgds (see $log)" }
+    return $outgds
+}
+
+# PNG of the merged GDS by KLayout (block/gds_png.py), the kit's layer properties when present.
+proc ox_blk_png {out} {
+    set out [file normalize $out]
+    set gds [ox_blk_need [ox_blk_file $out .gds] "merged GDS"]
+    set png [ox_blk_file $out .png]
+    file delete $png
+    set lyp [file join [ox_kit] libs.tech klayout tech sky130A.lyp]
+    if {![file exists $lyp]} { set lyp "" }
+    ox_run $out [file join $out png.log] $::env(PYTHON_EXE) [file join $::ox_root block gds_png.py] $gds $png $lyp
+    ox_blk_need $png "PNG (see [file join $out png.log])"
 }
