@@ -38,10 +38,20 @@ it prints `nokit` and fails. To run chosen stages only: `tclsh tests/run.tcl drc
 
 ## Labs
 
-Each lab is one folder: `labs/01_inv_1/` (the inverter), `labs/02_nand2_1/` (the NAND2). Lab 1 holds:
-- the xschem schematic `oxrail__inv_1.sch`, drawn from the kit symbols;
-- the Magic Tcl source `oxrail__inv_1.tcl` that draws the reference layout;
-- the one check script:
+Each lab is one folder:
+
+| lab | cell | function | pull-ups (from PC) | pull-downs (to NC) |
+|---|---|---|---|---|
+| `labs/01_inv_1/` | `oxrail__inv_1` | Y = !A | one pfet | one nfet |
+| `labs/02_nand2_1/` | `oxrail__nand2_1` | Y = !(A&B) | two pfets in parallel | two nfets in series, A's next to Y |
+| `labs/03_nor2_1/` | `oxrail__nor2_1` | Y = !(A\|B) | two pfets in series, A's next to PC | two nfets in parallel |
+
+The device sizes, and why, are stated at the top of each layout source; the delays beside the kit's
+twin (sky130_fd_sc_hd inv_1, nand2_1, nor2_1) are in reports/characterisation.md. Each lab holds:
+- the xschem schematic `<cell>.sch`, drawn from the kit symbols;
+- the Magic Tcl source `<cell>.tcl` that draws the reference layout;
+- `function.txt`, the cell's logic function in Liberty syntax;
+- the one check script, for example:
 
       tclsh labs/01_inv_1/check.tcl [LAYOUT.mag|LAYOUT.gds]
 
