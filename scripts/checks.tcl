@@ -116,14 +116,26 @@ proc ox_chk_klayout_drc {gds {floating 1}} {
     return "KLayout sky130A_mr.drc 0 errors"
 }
 
-# Device models used in a SPICE netlist (X or M lines), with counts.
+# Device models used in a SPICE netlist (X or M lines), with counts. Devices in parallel (same
+# model, gate, body and L, drain and source the same pair of nets: the fingers of one device,
+# which netgen merges by adding their W) count once, as netgen counts them.
 proc ox_spice_models {spice} {
     set d [dict create]
+    set seen [dict create]
     foreach line [split [string map {"\n+" " "} [ox_read $spice]] \n] {
         if {[regexp -nocase {^\s*[xm]\S*\s+(.*)$} $line - rest]} {
-            foreach tok $rest {
-                if {[string match sky130_fd_pr__* $tok]} { dict incr d $tok; break }
+            set k [lsearch -glob $rest sky130_fd_pr__*]
+            if {$k < 0} continue
+            set model [lindex $rest $k]
+            set l ""
+            regexp -nocase {(?:^|\s)l=(\S+)} $rest - l
+            if {$k == 4} {
+                lassign $rest dn g sn b
+                set key [list $model $g $b [lsort [list $dn $sn]] $l]
+                if {[dict exists $seen $key]} continue
+                dict set seen $key 1
             }
+            dict incr d $model
         }
     }
     return $d

@@ -15,3 +15,9 @@
   `gate_drc_li1_narrow`, `gate_drc_m14_short`, each with one shape one grid step (0.005 um) short.
   The stage measures the drawn figures back from the .mag files. Its other cases are copies of the
   freshly built LEF, schematic netlist and Liberty, edited by the stage in `build/tests/gates/`.
+- `oxrail__nor2_1_pstack_cut.edits`: a planted fault of lab 3 as Magic edit operations on the
+  built `oxrail__nor2_1.mag`, one `erase|paint TYPE x1 y1 x2 y2` (um) a line, applied in order
+  by `scripts/magic_edit.tcl`; the `# fault:` line says what it breaks and each `# fails:` line
+  names a check that must fail on the edited cell (here LVS and the extracted simulation). It
+  erases the li1 links that join the series node of the pfet stack (P_B's outer contacts to the
+  bar that joins them to P_A), a DRC-clean cut: Y never pulls up.
