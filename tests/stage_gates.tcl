@@ -210,10 +210,13 @@ proc gates_lef_edit {text cell pin old new} {
     if {![regexp -indices "(?w)^MACRO $cell\$.*?^END $cell\$" $text m]} { ox_fail "LEF: no MACRO $cell" }
     lassign $m a b
     if {$pin ne ""} {
-        if {![regexp -indices -start $a "(?w)^\\s*PIN $pin\$.*?^\\s*END $pin\$" $text m] || [lindex $m 1] > $b} {
+        # the PIN line, then the first END line after it: two searches, as one RE's leading greedy
+        # \s* would make its .*? greedy too (Tcl) and run on to a later cell's END of the same pin
+        if {![regexp -indices -start $a "(?w)^\[ \t\]*PIN $pin\$" $text p] || [lindex $p 1] > $b
+            || ![regexp -indices -start [lindex $p 1] "(?w)^\[ \t\]*END $pin\$" $text e] || [lindex $e 1] > $b} {
             ox_fail "LEF: no PIN $pin in $cell"
         }
-        lassign $m a b
+        set a [lindex $p 0]; set b [lindex $e 1]
     }
     set part [string range $text $a $b]
     set n 0
