@@ -7,6 +7,22 @@
   `labs/01_inv_1/check.tcl` must fail it, naming the device.
 - `oxrail__inv_1_truncated.mag`: the first 600 bytes of the reference layout (no `<< end >>`):
   a malformed layout the check must refuse with an error naming the file.
+- `<cell>_<fault>.edits`: planted faults, each a list of Magic edit operations on the freshly
+  built cell (`erase|paint TYPE x1 y1 x2 y2`, um, applied in order by `scripts/magic_edit.tcl`),
+  with a `# fault:` line saying what is wrong and one `# fails:` line for each check that must
+  catch it (`LVS`, `sim`). Stage damaged runs those checks on the edited copy; stage lab grades
+  the copy with the cell's `check.tcl`, which must fail it on each named check. New cases join
+  both stages by being here.
+  - `oxrail__inv_1_y_cut.edits`: the li1 drain link between pull-up and pull-down cut (LVS, sim).
+  - `oxrail__inv_1_no_polycont.edits`: input A's only poly contact removed (LVS).
+  - `oxrail__nand2_1_ab_swapped.edits`: A and B swapped in the NAND2's nfet series stack (B's nfet
+    next to Y, A's next to NC; the pfets unchanged), drawn DRC-clean by moving the Y link and the NC
+    tie between the stack's two outer contacts. The logic function is unchanged, so the extracted
+    simulation (logic levels) passes; netgen matches the two circuits only with A and B exchanged
+    and fails on pin matching (LVS).
+  - `oxrail__nand2_1_nc_mcon_missing.edits`: the mcon of the nfet stack's tie to the NC stripe
+    left out, li1 and met1 still drawn (LVS: NC a disconnected node). The simulation also fails
+    today, but only through leakage on the floating node (not named).
 - `gates/drc_shapes.tcl`: the DRC input of stage gates (tests/stage_gates.tcl), a Magic Tcl
   script run by `scripts/build_cell.tcl` into `build/tests/gates/drc/`. It draws four 4-site
   template cells with the same three test shapes, li1 spacing (li.3), li1 width (li.1) and met1
