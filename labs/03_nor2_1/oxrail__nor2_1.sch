@@ -21,7 +21,7 @@ N 20 90 20 120 {lab=NC}
 N 140 90 140 120 {lab=NC}
 N 20 120 140 120 {lab=NC}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -140 0 0 {name=M1
-W=1.3
+W=1.31
 L=0.15
 nf=2
 mult=1
@@ -35,7 +35,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -60 0 0 {name=M2
-W=1.3
+W=1.31
 L=0.15
 nf=2
 mult=1

@@ -35,5 +35,5 @@
   built `oxrail__nor2_1.mag`, one `erase|paint TYPE x1 y1 x2 y2` (um) a line, applied in order
   by `scripts/magic_edit.tcl`; the `# fault:` line says what it breaks and each `# fails:` line
   names a check that must fail on the edited cell (here LVS and the extracted simulation). It
-  erases the li1 links that join the series node of the pfet stack (P_B's outer contacts to the
-  bar that joins them to P_A), a DRC-clean cut: Y never pulls up.
+  erases the two li1 links of the series node of the pfet stack (P_B's outer contacts up to
+  P_A's) above the bar that joins them, a DRC-clean cut: Y is never pulled up.
