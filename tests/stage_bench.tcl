@@ -30,8 +30,9 @@
 # Time step: timing decks use max step = shortest input ramp / 20 (0.83 ps at slew 0.01 ns); Bennett
 # decks group ramps within a factor 10 and use max step = shortest ramp / 400, at most hold / 40 = 0.25 ns,
 # with reltol 1e-6, abstol 1e-15, vntol 1e-8, chgtol 1e-19 (the dissipated energy at slow ramps is ~1e-4
-# of the reactive energy that flows back and forth). The test "bench step convergence" re-runs the fastest
-# corner's timing deck and the fastest and slowest Bennett decks with the step halved: each value must
+# of the reactive energy that flows back and forth). Decks hold one cell each (timing per corner, Bennett per
+# ramp group), so that they stay small and run side by side. The test "bench step convergence" re-runs the
+# fastest corner's timing decks and each cell's fastest and slowest Bennett decks with the step halved: each value must
 # move by at most half its gate's limit. Measured (inv_1, ff, slew 0.01 ns / 0.5 fF, the worst point):
 # delays <= 0.005 %, transitions <= 0.24 %, internal power <= 0.11 %, input capacitance <= 0.11 %;
 # Bennett dissipated energy <= 0.4 % (A=0 at a 14 us ramp: 0.4231 / 0.4176 / 0.4169 aJ at max step

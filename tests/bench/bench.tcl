@@ -490,7 +490,10 @@ proc bn_run {decks dir jobs} {
     append spinit "\nset num_threads=1\n"
     set ::bn_q {}
     set logs [dict create]
-    foreach d $decks {
+    # the Bennett decks, the longest, start first
+    set first [lmap d $decks {expr {[dict get $d kind] eq "bennett" ? $d : [continue]}}]
+    set rest [lmap d $decks {expr {[dict get $d kind] ne "bennett" ? $d : [continue]}}]
+    foreach d [concat $first $rest] {
         set w [file join $dir [dict get $d name]]
         file delete -force $w
         file mkdir $w
@@ -639,16 +642,20 @@ proc bn_simulate {dir jobs} {
             if {$a ne ""} { dict set R sense $cell $pin [dict get $a sense] }
         }
     }
+    # One deck a cell (timing, Bennett), so that decks stay small (every copy of a deck takes the
+    # deck's time steps) and run side by side.
     foreach corner $::ox_corner_order {
         # timing: every logic cell, every controlling pin, every point; kit twins at the reference point
-        set items {}
         foreach cell $cells {
+            set items {}
             set c [bn_cell $cell]
             foreach pin [dict get $c inputs] {
                 if {[bn_arc $c $pin] eq ""} continue
                 foreach p $pts { lappend items [list $cell $pin {*}$p] }
             }
+            lappend decks [bn_deck_timing timing_${corner}_$cell $corner $items $bn(t_div)]
         }
+        set items {}
         foreach k $kit {
             set c [bn_cell $k]
             if {[dict get $c func] eq ""} continue
@@ -656,7 +663,7 @@ proc bn_simulate {dir jobs} {
                 if {[bn_arc $c $pin] ne ""} { lappend items [list $k $pin $bn(ref_slew) $bn(ref_load)] }
             }
         }
-        lappend decks [bn_deck_timing timing_$corner $corner $items $bn(t_div)]
+        lappend decks [bn_deck_timing timing_${corner}_kit $corner $items $bn(t_div)]
         # leakage: full rails for all; parked for the oxrail cells at tt (the report's table)
         set items {}
         foreach cell [concat $cells $kit] {
@@ -668,10 +675,10 @@ proc bn_simulate {dir jobs} {
         }
         lappend decks [bn_deck_leak leak_$corner $corner $items]
     }
-    # convergence: the fastest corner's timing deck (its ff copies) with the step halved
-    set fast [lindex [lmap d $decks {expr {[dict get $d kind] eq "timing" && [dict get $d corner] eq "ff" ? $d : [continue]}}] 0]
-    if {$fast ne ""} {
-        lappend decks [bn_deck_timing timing_ff_half ff [dict get $fast items] [expr {2 * $bn(t_div)}]]
+    # convergence: the fastest corner's timing decks (their ff copies) with the step halved
+    foreach d $decks {
+        if {[dict get $d kind] ne "timing" || [dict get $d corner] ne "ff"} continue
+        lappend decks [bn_deck_timing [dict get $d name]_half ff [dict get $d items] [expr {2 * $bn(t_div)}]]
     }
     # Bennett (tt): signoff ramps and the report's columns; the minima and their neighbours
     set ramps [lsort -real -unique [lmap T [concat $::ox_bennett(ramps_ns) [dict get $rp ramps]] {bn_key $T}]]
@@ -690,16 +697,18 @@ proc bn_simulate {dir jobs} {
         foreach f [list $bn(min_short) 1 $bn(min_long)] { lappend bitems [list $cell $i [bn_key [expr {$T * $f}]]] }
     }
     set bitems [lsort -unique $bitems]
-    set groups [bn_group_ramps $bitems]
-    set g 0
-    foreach grp $groups {
-        lappend decks [bn_deck_bennett bennett_$g tt $grp $bn(b_div) $bn(b_opts)]
-        incr g
-    }
-    # convergence: the fastest and the slowest Bennett groups with the step halved
-    lappend decks [bn_deck_bennett bennett_0_half tt [lindex $groups 0] [expr {2 * $bn(b_div)}] $bn(b_opts)]
-    if {[llength $groups] > 1} {
-        lappend decks [bn_deck_bennett bennett_[expr {$g - 1}]_half tt [lindex $groups end] [expr {2 * $bn(b_div)}] $bn(b_opts)]
+    foreach cell $cells {
+        set groups [bn_group_ramps [lsearch -all -inline -index 0 -exact $bitems $cell]]
+        set g 0
+        foreach grp $groups {
+            lappend decks [bn_deck_bennett bennett_${cell}_$g tt $grp $bn(b_div) $bn(b_opts)]
+            incr g
+        }
+        # convergence: the cell's fastest and slowest Bennett groups with the step halved
+        lappend decks [bn_deck_bennett bennett_${cell}_0_half tt [lindex $groups 0] [expr {2 * $bn(b_div)}] $bn(b_opts)]
+        if {[llength $groups] > 1} {
+            lappend decks [bn_deck_bennett bennett_${cell}_[expr {$g - 1}]_half tt [lindex $groups end] [expr {2 * $bn(b_div)}] $bn(b_opts)]
+        }
     }
 
     set logs [bn_run $decks $dir $jobs]
