@@ -5,8 +5,6 @@
 #   tclsh block/bennett.tcl [-j N] [-mapped V] [-cells DIR ...] [-gds GDS] [-out DIR] [-md FILE]
 #
 #   ox_bn_read_mapped VFILE               -> design dict: top inputs outputs insts {inst {cell conns}}
-#   ox_bn_levels DESIGN                   -> dict inst -> level (1 + highest level of its drivers;
-#                                            inputs level 0); every oxrail cell drives its pin Y
 #   ox_bn_net_levels DESIGN LEVELS        -> dict net -> level of its driver (inputs 0)
 #   ox_bn_prelayout DESIGN LEVELS CELLDIRS OUT -> block dict of a pre-layout netlist: the mapped
 #                                            netlist expanded with the cells' R+C netlists
@@ -26,6 +24,7 @@ if {![info exists ::ox_root]} {
 }
 source [file join $::ox_root scripts sim.tcl]
 source [file join $::ox_root scripts checks.tcl]
+source [file join $::ox_root block block_lib.tcl]
 
 # Bench settings (stated in the report).
 #   load        capacitance on every output (F), as the cell benches
@@ -43,7 +42,7 @@ array set ::ox_bn {
     hold_min   0
     steps      100
     chunk      16
-    kit_steps  500
+    kit_steps  200
     opts       {reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18}
     kit_lib    sky130_fd_sc_hd__tt_025C_1v80.lib
     kit_opts   {reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18}
@@ -104,51 +103,6 @@ proc ox_bn_alias {design} {
 proc ox_bn_canon {al n} {
     while {[dict exists $al $n]} { set n [dict get $al $n] }
     return $n
-}
-
-# Output pin of an oxrail cell: Y (the library's convention); everything else but the supplies
-# is an input.
-proc ox_bn_levels {design} {
-    set al [ox_bn_alias $design]
-    set driver [dict create]
-    dict for {inst ic} [dict get $design insts] {
-        lassign $ic cell conns
-        if {![dict exists $conns Y]} { error "instance $inst ($cell) has no output Y" }
-        set y [ox_bn_canon $al [dict get $conns Y]]
-        if {[dict exists $driver $y]} { error "net $y has two drivers: [dict get $driver $y] and $inst" }
-        dict set driver $y $inst
-    }
-    set lev [dict create]; set netlev [dict create]
-    foreach p [dict get $design inputs] { dict set netlev [ox_bn_canon $al $p] 0 }
-    # relax in passes; a level beyond the instance count is a loop
-    set n [dict size [dict get $design insts]]
-    set changed 1
-    while {$changed} {
-        set changed 0
-        dict for {inst ic} [dict get $design insts] {
-            if {[dict exists $lev $inst]} continue
-            set m 0; set ready 1
-            dict for {pin net} [lindex $ic 1] {
-                if {$pin eq "Y"} continue
-                set net [ox_bn_canon $al $net]
-                if {[dict exists $netlev $net]} {
-                    set m [expr {max($m, [dict get $netlev $net])}]
-                } elseif {![dict exists $driver $net]} {
-                    error "net $net (pin $pin of $inst) has no driver"
-                } else { set ready 0 }
-            }
-            if {$ready} {
-                dict set lev $inst [expr {$m + 1}]
-                dict set netlev [ox_bn_canon $al [dict get [lindex $ic 1] Y]] [expr {$m + 1}]
-                set changed 1
-            }
-        }
-    }
-    if {[dict size $lev] != $n} {
-        set left [lmap i [dict keys [dict get $design insts]] {expr {[dict exists $lev $i] ? [continue] : $i}}]
-        error "combinational loop: instances $left have no level"
-    }
-    return $lev
 }
 
 # Net -> level of its driver (inputs 0), aliases resolved (port names kept).
@@ -243,8 +197,25 @@ proc ox_bn_extract {gds design levels dir} {
     ox_write [file join $dir extract.tcl] $s
     ox_magic $dir extract.log extract.tcl
     if {![file exists $out]} { error "$gds: Magic wrote no netlist (see [file join $dir extract.log])" }
-    # canonical element order (Magic lists parasitics in hash order)
+    ox_bn_canon_c $out
     return [ox_bn_block $out $design $levels extracted]
+}
+
+# Magic lists the parasitic capacitors in hash order, which moves ngspice's last digits from run
+# to run: put them in one canonical order (sorted nodes, then value), renumbered; capacitors of
+# value 0 (below Magic's resolution) are left out.
+proc ox_bn_canon_c {f} {
+    set out {}; set cs {}; set at -1
+    foreach l [split [ox_read $f] \n] {
+        if {[regexp {^C\d+ (\S+) (\S+) (\S+)(?:\s+\$.*)?$} $l - a b v]} {
+            if {$at < 0} { set at [llength $out] }
+            if {$v ne "0"} { lappend cs [list {*}[lsort [list $a $b]] $v] }
+        } else { lappend out $l }
+    }
+    if {$at < 0} return
+    set i 0
+    set el [lmap e [lsort -dictionary $cs] {string cat C[incr i] " " [join $e { }]}]
+    ox_write $f [join [linsert $out $at {*}$el] \n]
 }
 
 # ---- RTL -----------------------------------------------------------------------------------
@@ -331,7 +302,7 @@ proc ox_bn_deck {blk corner seq ramp dir name {steps ""}} {
     set inputs [dict get $blk inputs]
     set n [llength $inputs]
     set nop [llength $seq]
-    set deck [ox_spice_header $corner gmin=$::ox_bennett(gmin) {*}$ox_bn(opts)]
+    set deck [ox_spice_header $corner gmin=$::ox_bennett(gmin) {*}$ox_bn(opts) acct]
     append deck "* [dict get $blk top] ([dict get $blk kind]): $nl levels, ramp [ox_bn_fmt $T] s, hold and rest [ox_bn_fmt $H] s,\n"
     append deck "* operations (vectors): $seq\n"
     append deck ".include [file normalize [dict get $blk file]]\n"
@@ -484,7 +455,7 @@ proc ox_bn_kit_deck {kd vecs top_s dir name {steps ""}} {
     set kitnl [file join [ox_bn_kit_dir] spice sky130_fd_sc_hd.spice]
     set edge [expr {[ox_bn_sdc_input_transition] / 0.6}]
     set inputs [dict get $kd inputs]; set n [llength $inputs]
-    set deck [ox_spice_header tt gmin=$::ox_bennett(gmin) {*}$ox_bn(kit_opts)]
+    set deck [ox_spice_header tt gmin=$::ox_bennett(gmin) {*}$ox_bn(kit_opts) acct]
     append deck "* [dict get $kd top] on sky130_fd_sc_hd, full rails $vdd V, operation [ox_bn_fmt $top_s] s, input edge [ox_bn_fmt $edge] s\n"
     append deck ".include $kitnl\nVvpwr vpwr 0 $vdd\n"
     set seq [concat [lindex $vecs end] $vecs]
@@ -596,6 +567,10 @@ proc ox_bn_schedule {secs n} {
     return [tcl::mathfunc::max {*}$free]
 }
 
+# The spec's ramps (s) and the check ramp, as the keys of the results.
+proc ox_bn_ramps {} { lmap r $::ox_bennett(ramps_ns) {expr {$r / 1e9}} }
+proc ox_bn_check_ramp {} { expr {double($::ox_bn(check_ramp))} }
+
 proc ox_bn_default_lef {} {
     set b [file join $::ox_root build views oxrail.lef]
     return [expr {[file exists $b] ? $b : [file join $::ox_root views oxrail.lef]}]
@@ -603,12 +578,12 @@ proc ox_bn_default_lef {} {
 
 # The whole flow. OPTS (dict; all but mapped optional):
 #   mapped    the block mapped onto the oxrail cells (structural Verilog, yosys write_verilog)
-#   levels    dict inst -> level (default: ox_bn_levels of the mapped netlist)
+#   levels    dict inst -> level (default: ox_blk_levels of the mapped netlist)
 #   rtl       the RTL (default block/oxrail_add2.v)
 #   gds       the merged block GDS: extracted with Magic (C); without it, the pre-layout netlist
 #   celldirs  folders of <cell>.rc.spice (default build/cells)
 #   lef       oxrail LEF for the cell areas (default build/views/oxrail.lef, else views/)
-#   die       the block's die "W H" in um (reported when given)
+#   die       the block's die "W H" or "W x H" in um (reported when given)
 #   out       run folder (default build/bennett)
 #   jobs      ngspice runs at a time (default ox_nproc)
 #   chunk, steps, kit_steps   override ::ox_bn
@@ -628,7 +603,7 @@ proc ox_bn_run {opts} {
     set design [ox_bn_read_mapped [dict get $o mapped]]
     set top [dict get $design top]
     set levels [dict get $o levels]
-    if {$levels eq ""} { set levels [ox_bn_levels $design] }
+    if {$levels eq ""} { set levels [ox_blk_levels [dict get $o mapped]] }
     if {[dict get $o gds] ne ""} {
         set blk [ox_bn_extract [dict get $o gds] $design $levels [file join $out extract]]
     } else {
@@ -662,7 +637,7 @@ proc ox_bn_run {opts} {
 
     # decks: tt at every ramp (energy and vectors), every other corner at check_ramp; the kit at
     # each ramp's operation time; with converge, the same at half the step.
-    set ramps [lmap r $::ox_bennett(ramps_ns) {expr {$r * 1e-9}}]
+    set ramps [ox_bn_ramps]
     set seqs [ox_bn_sequences $n $ox_bn(chunk)]
     set nl [dict get $blk nlev]
     set vecs {}; for {set i 0} {$i < (1 << $n)} {incr i} { lappend vecs $i }
@@ -671,7 +646,7 @@ proc ox_bn_run {opts} {
     foreach f $variants {
         foreach corner $::ox_corner_order {
             if {$corner ni {tt ss}} continue
-            set rs [expr {$corner eq "tt" ? $ramps : [list $ox_bn(check_ramp)]}]
+            set rs [expr {$corner eq "tt" ? $ramps : [list [ox_bn_check_ramp]]}]
             if {$f > 1 && $corner ne "tt"} continue
             foreach T $rs {
                 set c 0
@@ -793,9 +768,10 @@ proc ox_bn_markdown {R} {
     append md "Outputs and their levels: [join [lmap {k l} [dict get $blk outlev] {string cat "$k $l"}] {, }].\n\n"
     append md "One operation, from rest to rest: everything rests at VDD/2 ($half V at tt); the inputs (level 0) ramp to their values;\n"
     append md "phase k (PC_k to VDD, NC_k to 0) ramps out right after phase k-1 reached the rail; all hold; the phases ramp back in\n"
-    append md "reverse order, the inputs last; rest. Ramp T, hold and rest max(T, [ox_bn_ns $ox_bn(hold_min)] ns): an operation lasts\n"
-    append md "2 ($nl + 1) T + 2 T. [expr {$ox_bn(load) * 1e15}] fF on each output. The outputs are sampled at the end of the hold and judged against\n"
-    append md "the RTL ([ox_bn_rel [dict get $o rtl]] in iverilog): 1 at least $::ox_bennett(swing_min_fraction) VDD, 0 at most [expr {1 - $::ox_bennett(swing_min_fraction)}] VDD (tech/signoff.tcl).\n"
+    set hold [expr {$ox_bn(hold_min) > 0 ? "max(T, [ox_bn_ns $ox_bn(hold_min)] ns)" : "T"}]
+    append md "reverse order, the inputs last; rest. Ramp T, hold and rest $hold: an operation lasts\n"
+    append md "2 ($nl + 1) T + 2 $hold. [format %g [expr {$ox_bn(load) * 1e15}]] fF on each output. The outputs are sampled at the end of the hold and judged against\n"
+    append md "the RTL ([ox_bn_rel [dict get $o rtl]] in iverilog): 1 at least [format %g $::ox_bennett(swing_min_fraction)] VDD, 0 at most [format %g [expr {1 - $::ox_bennett(swing_min_fraction)}]] VDD (tech/signoff.tcl).\n"
     append md "The $nv vectors run in order (vector i: [join [dict get $blk inputs] {, }], the first the most significant bit), $ox_bn(chunk) back to back\n"
     append md "a deck, each deck after one warm-up operation of the vector before its first (judged, not counted in the energy).\n"
     append md "Time step at most T/$ox_bn(steps); ngspice options [join $ox_bn(opts) { }] gmin=$::ox_bennett(gmin).\n\n"
@@ -807,7 +783,7 @@ proc ox_bn_markdown {R} {
             set res [expr {[llength [dict get $j fails]] ? "FAIL: [llength [dict get $j fails]] outputs, first: [lindex [dict get $j fails] 0]" : "all match"}]
             lassign [dict get $j worst] mg txt
             lassign [dict get $j resid] rmin rmax
-            append md [format "| %s (%s V, %s C) | %s | %d | %s | %.1f mV: %s | %.3f .. %.3f |\n" $corner [dict get $c vdd] [dict get $c temp] \
+            append md [format "| %s (%s V, %s C) | %s | %d | %s | %.2f mV: %s | %.3f .. %.3f |\n" $corner [dict get $c vdd] [dict get $c temp] \
                 [ox_bn_ns $T] [dict get $j nops] $res [expr {$mg * 1e3}] $txt $rmin $rmax]
         }
     }
@@ -833,7 +809,7 @@ proc ox_bn_markdown {R} {
     set kbad {}
     dict for {T byf} $kf { dict for {f k} $byf { lappend kbad {*}[dict get $k fails] } }
     append md "\nKit netlist against the RTL: iverilog with the kit's Verilog models: [dict get $R kit_verilog]; in ngspice at full rails\n"
-    append md "(1 above $::ox_sim(full_hi) VDD, 0 below [expr {1 - $::ox_sim(full_hi)}] VDD at the end of each operation, every ramp's run): "
+    append md "(1 above [format %g $::ox_sim(full_hi)] VDD, 0 below [format %g [expr {1 - $::ox_sim(full_hi)}]] VDD at the end of each operation, every ramp's run): "
     append md "[expr {[llength $kbad] ? "FAIL: [join $kbad {; }]" : "all $nv vectors match"}].\n"
     if {[dict exists $R energy tt [lindex [dict keys [dict get $R energy tt]] 0] 2]} {
         append md "\nConvergence (the same runs at half the time step: T/[expr {2 * $ox_bn(steps)}], the kit's operation / [expr {2 * $ox_bn(kit_steps)}]):\n\n"
@@ -850,7 +826,7 @@ proc ox_bn_markdown {R} {
     append md [format "| sky130_fd_sc_hd (kit LEF) | %s | %.2f |\n" [join [lmap {c k} $kd {string cat "$k $c"}] {, }] [dict get $R kit_area]]
     append md [format "\nCell area oxrail / kit: %.2f (sum of the LEF SIZE of the mapped instances; taps and fill not counted).\n" [expr {[dict get $R area] / [dict get $R kit_area]}]]
     if {[dict get $o die] ne ""} {
-        lassign [dict get $o die] w h
+        lassign [regexp -all -inline {[0-9.]+} [dict get $o die]] w h
         append md [format "oxrail block die: %s x %s um = %.2f um2.\n" $w $h [expr {$w * $h}]]
     }
     append md [format "\nRun time of this flow: %.1f s wall with %d decks at a time; %d ngspice decks, %.0f s of ngspice in all (their own\n" \

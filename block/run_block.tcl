@@ -4,11 +4,13 @@
 #   netlist against the RTL -> place and route (block/pnr.tcl: one row per level, row k on its own
 #   phase nets PC_k / NC_k) -> row-per-level check -> check_power_grid of every supply and phase net
 #   -> OpenRCX SPEF per rc corner -> OpenSTA per corner -> merged GDS (Magic) -> Magic drc(full),
-#   KLayout DRC -> LVS against the mapped netlist -> PNG of the GDS.
+#   KLayout DRC -> LVS against the mapped netlist -> PNG of the GDS -> Bennett-clocked simulation of
+#   the GDS extracted with parasitic C, beside the kit (block/bennett.tcl).
 # Usage: tclsh block/run_block.tcl <outdir> [-threads N] [-report FILE]
 #   <outdir>   e.g. build/block: netlists, levels, DEF, ODB, SPEF, GDS, PNG, logs, reports
 #   -threads   OpenROAD router threads (default 1)
 #   -report    markdown report to write (default reports/block.md; "" for none)
+#   -jobs      ngspice runs at a time of the Bennett simulation (default: the cores, ox_nproc)
 # Needs build/views/oxrail.lef, oxrail.v, oxrail__<corner>.lib, build/cells/<cell>.mag,
 # build/sch/<cell>.spice (tclsh scripts/build_cells.tcl; scripts/write_lef.tcl, char/characterize.tcl
 # and char/write_verilog.tcl into build/views).
@@ -19,16 +21,19 @@
 # each takes the results dict R (one key per step below) and returns its markdown.
 source [file join [file dirname [info script]] .. scripts oxrail.tcl]
 source [file join $ox_root block block_lib.tcl]
+source [file join $ox_root block bennett.tcl]
 ox_kit
 
 set out ""
 set threads 1
+set jobs [ox_nproc]
 set report [file join $ox_root reports block.md]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
         -threads { set threads [lindex $argv [incr i]] }
         -report  { set report [lindex $argv [incr i]] }
+        -jobs    { set jobs [lindex $argv [incr i]] }
         default  {
             if {$out ne ""} { puts stderr "run_block: unexpected argument '$a'"; exit 1 }
             set out $a
@@ -74,6 +79,10 @@ dict set R mdrc  [step "Magic DRC"     { ox_blk_magic_drc $out }]
 dict set R kdrc  [step "KLayout DRC"   { ox_blk_klayout_drc $out }]
 dict set R lvs   [step "LVS"           { ox_blk_lvs $out }]
 dict set R png   [step "PNG"           { ox_blk_png $out }]
+dict set R bennett [step "Bennett simulation" {
+    ox_bn_run [dict create mapped [ox_blk_mapped $out] levels [dict get $R levels] gds [dict get $R gds] \
+        die [dict get $R pnr die] out [file join $out bennett] jobs $jobs]
+}]
 set total [format %.1f [expr {([clock milliseconds] - $t_all) / 1000.0}]]
 dict set R times $times
 dict set R total $total
@@ -97,6 +106,8 @@ proc ox_blk_gates {R} {
     }
     set l [dict get $R lvs]
     dict set g LVS [expr {[dict get $l ok] ? "" : "[dict get $l result] [dict get $l why]"}]
+    set bf [dict get $R bennett fails]
+    dict set g "Bennett simulation" [expr {[llength $bf] ? "[llength $bf] failures: [join [lrange $bf 0 4] {; }]" : ""}]
     return $g
 }
 
@@ -230,6 +241,8 @@ proc ox_md_timing {R} {
     return $md
 }
 
+proc ox_md_bennett {R} { return "\n[ox_bn_markdown [dict get $R bennett]]" }
+
 proc ox_md_gates {R} {
     set bad [dict filter [ox_blk_gates $R] value ?*]
     if {![dict size $bad]} { return "" }
@@ -238,7 +251,7 @@ proc ox_md_gates {R} {
     return $md
 }
 
-set md_sections {ox_md_head ox_md_netlist ox_md_levels ox_md_rows ox_md_layout ox_md_checks ox_md_timing ox_md_gates}
+set md_sections {ox_md_head ox_md_netlist ox_md_levels ox_md_rows ox_md_layout ox_md_checks ox_md_timing ox_md_bennett ox_md_gates}
 set md ""
 foreach sec $md_sections { append md [$sec $R] }
 set gates [ox_blk_gates $R]

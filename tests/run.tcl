@@ -5,7 +5,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 # Stages in order; each is tests/stage_<name>.tcl.
-set stages {kit build spec template drc lvs tap sim lef liberty bench block sta xor gates damaged lab}
+set stages {kit build spec template drc lvs tap sim lef liberty bench block sta bennett xor gates damaged lab}
 
 puts "== UNMET.md"
 puts [string trimright [ox_read [file join $ox_root UNMET.md]]]

@@ -1,0 +1,163 @@
+# Stage bennett: the Bennett-clocked block, extracted (block/bennett.tcl), in build/tests/bennett from
+# build/views and build/cells (stages build and lef make them).
+#   The block is synthesised, placed, routed and merged here (block/block_lib.tcl: ox_blk_synth,
+#   ox_blk_pnr, ox_blk_merge); Magic extracts the merged GDS flat with parasitic capacitance
+#   (ox_bn_extract), and ox_bn_run simulates it Bennett-clocked in ngspice: every input vector at tt
+#   (every ramp of the spec's sweep) and ss (the 10 ns check ramp), the outputs at the end of the hold
+#   judged against the RTL in iverilog at the spec's swing (1 at least 95 % of VDD, 0 at most 5 %);
+#   and the same RTL mapped onto sky130_fd_sc_hd, checked in iverilog and at full rails in ngspice.
+#   The vectors run here in decks of 8 operations (each after its own warm-up), the report's run
+#   (block/run_block.tcl) in decks of 16: an independent re-run of every energy of reports/block.md
+#   (Bennett and kit, every ramp), which must agree within bn_tol (below).
+# Gate cases, on the outputs simulated here (no further simulation):
+#   past: the tt outputs judged against an RTL with s1 inverted (tests fail naming vector, output,
+#   level, voltage); the worst-margin sample moved 1 mV past its limit; synthetic samples at
+#   0.9499 VDD for a 1 and 0.0501 VDD for a 0; a report energy 1.1 x the tolerance off (Bennett, kit);
+#   inside: the RTL itself; the worst sample moved 1 mV inside; samples on the limit (0.95, 0.05 VDD)
+#   and 0.9501 / 0.0499 VDD; a report energy 0.9 x the tolerance off.
+source [file join $ox_root block bennett.tcl]
+
+# Tolerance of the re-run energies against the report (relative, plus half the printed last digit):
+# the energies moved by at most 0.xx % when the time step was halved, and by 0.xx % between decks of
+# 16 and of 8 operations (measured, see block/bennett.tcl, "Convergence"); 1 % is a few times that.
+set bn_tol 0.01
+
+set bn_dir [ox_scratch bennett]
+set bn_ok 0
+ox_test "bennett: block synthesised, placed, routed and merged" {
+    set bn_syn [ox_blk_synth $bn_dir]
+    set bn_pnr [ox_blk_pnr $bn_dir]
+    set bn_gds [ox_blk_merge $bn_dir]
+    set bn_ok 1
+    string cat "[dict get $bn_syn depth] levels, die [dict get $bn_pnr die] um"
+}
+
+if {$bn_ok} {
+    set bn_R ""
+    ox_test "bennett: Magic extraction (C) of the merged GDS simulated, ports kept" {
+        set bn_R [ox_bn_run [dict create mapped [ox_blk_mapped $bn_dir] \
+            levels [ox_blk_read_levels [ox_blk_levels_file $bn_dir]] gds $bn_gds \
+            die [dict get $bn_pnr die] out [file join $bn_dir run] chunk 8]]
+        set b [dict get $bn_R blk]
+        ox_expect {[dict get $b kind] eq "extracted"} "simulated a [dict get $b kind] netlist"
+        format "%s: %d ports, %d levels, %d decks, %.0f s (%d at a time)" [ox_bn_rel [dict get $b file]] \
+            [llength [dict get $b pins]] [dict get $b nlev] [llength [dict get $bn_R deck_secs]] [dict get $bn_R wall] [dict get $bn_R jobs]
+    }
+}
+if {$bn_ok && $bn_R ne ""} {
+    set bn_blk [dict get $bn_R blk]
+    foreach corner {tt ss} {
+        ox_test "bennett $corner: every vector's outputs match the RTL at the spec's swing" {
+            set fails {}; set det {}
+            dict for {T byf} [dict get $bn_R judge $corner] {
+                set j [dict get $byf 1]
+                lappend fails {*}[dict get $j fails]
+                lappend det [format "%s ns: %d operations, worst %.1f mV" [ox_bn_ns $T] [dict get $j nops] [expr {[lindex [dict get $j worst] 0] * 1e3}]]
+            }
+            if {[llength $fails]} { ox_fail "[llength $fails] outputs off: [join [lrange $fails 0 4] {; }]" }
+            join $det {; }
+        }
+    }
+    ox_test "bennett: kit-mapped netlist matches the RTL (iverilog, and ngspice at full rails)" {
+        set bad {}
+        dict for {T byf} [dict get $bn_R kit] { lappend bad {*}[dict get $byf 1 fails] }
+        ox_expect {[string match "all * match the RTL" [dict get $bn_R kit_verilog]]} "iverilog: [dict get $bn_R kit_verilog]"
+        ox_expect {![llength $bad]} "ngspice: [join $bad {; }]"
+        string cat "[join [lmap {c k} [dict get $bn_R kit_cells] {string cat "$k $c"}] {, }]; iverilog and ngspice every vector"
+    }
+    ox_test "bennett: energies of reports/block.md re-run within [expr {$bn_tol * 100}] %" {
+        set f [file join $ox_root reports block.md]
+        set md [ox_read $f]
+        if {[catch {ox_bn_md_energies $md} e]} { ox_fail "$f: $e" }
+        set bad [ox_bn_energy_compare $bn_R $md $bn_tol]
+        if {[llength $bad]} { ox_fail "[join $bad {; }] ($f)" }
+        set worst 0
+        dict for {r v} [ox_bn_md_energies $md] {
+            set T [expr {$r * 1e-9}]
+            foreach x [list [lindex [ox_bn_mean_energy $bn_R tt $T] 0] [lindex [ox_bn_kit_energy $bn_R $T] 0]] y $v {
+                set worst [expr {max($worst, abs($y / ($x * 1e15) - 1))}]
+            }
+        }
+        format "%d ramps, Bennett and kit, largest difference %.2f %%" [dict size [ox_bn_md_energies $md]] [expr {$worst * 100}]
+    }
+
+    # ---- gate cases ----
+    set bn_tt [dict get [ox_corner tt] vdd]
+    set bn_ops {}
+    foreach run [dict get $bn_R bn tt [ox_bn_check_ramp] 1] { lappend bn_ops {*}[lindex $run 0] }
+    ox_test "bennett gate past: tt outputs against an RTL with s1 inverted fail" {
+        set d [file join $bn_dir gate_rtl]
+        file mkdir $d
+        set v [ox_read [file join $ox_root block oxrail_add2.v]]
+        set n [regsub {assign \{co, s1, s0\} = ([^;]*);} $v "wire \[2:0\] sum = \\1;\n  assign {co, s1, s0} = sum ^ 3'b010;" v]
+        ox_expect {$n == 1} "block/oxrail_add2.v: no 'assign {co, s1, s0} = ...;' to invert"
+        ox_write [file join $d oxrail_add2.v] $v
+        set exp [ox_bn_rtl_eval [file join $d oxrail_add2.v] oxrail_add2 [dict get $bn_blk inputs] [dict get $bn_blk outputs] $d]
+        lassign [ox_bn_judge_ops $bn_blk $bn_tt 0.95 $exp $bn_ops "tt"] fails
+        ox_expect {[llength $fails] == [llength $bn_ops]} "[llength $fails] of [llength $bn_ops] operations failed: [lindex $fails 0]"
+        set f0 [lindex $fails 0]
+        ox_expect {[regexp {vector \d+ .*: s1 \(level \d+\) = [0-9.]+ V, RTL s1=} $f0]} "message names no vector, output, level, voltage: $f0"
+        string cat "[llength $fails] failures, e.g. $f0"
+    }
+    # the worst-margin sample of the tt check ramp, moved past and inside its limit by 1 mV
+    lassign [dict get $bn_R judge tt [ox_bn_check_ramp] 1 worst] bn_mg bn_txt
+    regexp {vector (\d+) .*: (\w+) \(level} $bn_txt - bn_vec bn_out
+    foreach {what shift must} [list past [expr {-($bn_mg + 1e-3)}] fail inside [expr {-($bn_mg - 1e-3)}] pass] {
+        ox_test "bennett gate $what: the worst sample ($bn_out, vector $bn_vec) 1 mV $what its limit" {
+            set exp [dict get $bn_R expect]
+            set y [dict get [lindex $exp $bn_vec] $bn_out]
+            set ops {}
+            foreach op $bn_ops {
+                if {[dict get $op vec] == $bn_vec} {
+                    set v [dict get $op v $bn_out]
+                    dict set op v $bn_out [expr {$y ? $v + $shift : $v - $shift}]
+                }
+                lappend ops $op
+            }
+            lassign [ox_bn_judge_ops $bn_blk $bn_tt 0.95 $exp $ops "tt"] fails
+            if {$must eq "fail"} {
+                ox_expect {[llength $fails] && [string match "*vector $bn_vec *$bn_out (level*" [lindex $fails 0]]} "not caught: [lindex $fails 0]"
+                lindex $fails 0
+            } else {
+                ox_expect {![llength $fails]} "failed: [lindex $fails 0]"
+                format "margin %.2f mV passes" 1.0
+            }
+        }
+    }
+    foreach {y frac must} {1 0.9499 fail 1 0.95 pass 1 0.9501 pass 0 0.0501 fail 0 0.05 pass 0 0.0499 pass} {
+        ox_test "bennett gate swing: a $y at [expr {$frac * 100}] % of VDD must $must" {
+            set r [lindex [ox_bn_judge $bn_tt $::ox_bennett(swing_min_fraction) [dict create Y $y] [dict create Y [expr {$frac * $bn_tt}]]] 0]
+            ox_expect {[lindex $r 1] == ($must eq "pass")} "judged [expr {[lindex $r 1] ? "pass" : "fail"}] (margin [lindex $r 2] V)"
+            format "margin %+.2f mV" [expr {[lindex $r 2] * 1e3}]
+        }
+    }
+    # report energies moved 1.1 x and 0.9 x the tolerance (on the re-run value) off
+    set bn_T [lindex [dict keys [dict get $bn_R energy tt]] 0]
+    foreach {col name} {3 Bennett 6 kit} {
+        foreach {k must} {1.1 fail 0.9 pass -1.1 fail -0.9 pass} {
+            ox_test "bennett gate energy: the report's $name energy at [ox_bn_ns $bn_T] ns off by $k x the tolerance must $must" {
+                set x [expr {[lindex [expr {$name eq "Bennett" ? [ox_bn_mean_energy $bn_R tt $bn_T] : [ox_bn_kit_energy $bn_R $bn_T]}] 0] * 1e15}]
+                set y [expr {$x * (1 + $k * $bn_tol)}]
+                # a report of the re-run, with the one value moved
+                set md [ox_bn_markdown $bn_R]
+                set lines {}
+                foreach l [split $md \n] {
+                    if {[string match "| [ox_bn_ns $bn_T] | *" $l]} {
+                        set c [split $l |]
+                        lset c $col " [format %.6g $y] "
+                        set l [join $c |]
+                    }
+                    lappend lines $l
+                }
+                set bad [ox_bn_energy_compare $bn_R [join $lines \n] $bn_tol]
+                if {$must eq "fail"} {
+                    ox_expect {[llength $bad] == 1 && [string match "ramp [ox_bn_ns $bn_T] ns $name energy*" [lindex $bad 0]]} "not caught alone: $bad"
+                    lindex $bad 0
+                } else {
+                    ox_expect {![llength $bad]} "failed: $bad"
+                    format "%.6g fJ against %.6g fJ passes" $y $x
+                }
+            }
+        }
+    }
+}
