@@ -34,8 +34,11 @@ source [file join $::ox_root block block_lib.tcl]
 #   steps       time step at most ramp/steps (and hold/50)
 #   chunk       counted operations a deck (each deck adds one warm-up operation)
 #   kit_steps   kit deck: time step at most the operation time / kit_steps
-#   opts        ngspice options of every deck, with gmin from tech/signoff.tcl (reltol 1e-6, the
-#               cell energy bench's, stops on "timestep too small" at 1 ns ramps in the block)
+#   opts        ngspice options of the Bennett decks, with gmin from tech/signoff.tcl: reltol 1e-6 (the
+#               cell energy bench's) and 1e-5 stop on "timestep too small" at 1 and 3 ns ramps in the
+#               extracted block (at a ramp's corner, on the VDD bias source); 1e-4 moved the mean
+#               energy at 10 ns by 0.03 % from 1e-5
+#   kit_opts    the kit decks' (reltol 1e-4 moved the kit's energy at an 18 us operation by 1.4 %)
 array set ::ox_bn {
     load       5e-15
     check_ramp 10e-9
@@ -43,7 +46,7 @@ array set ::ox_bn {
     steps      100
     chunk      16
     kit_steps  200
-    opts       {reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18}
+    opts       {reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18}
     kit_lib    sky130_fd_sc_hd__tt_025C_1v80.lib
     kit_opts   {reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18}
 }

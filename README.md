@@ -136,6 +136,21 @@ signed-off GDS and writes reports/block.md:
   LVS against the mapped netlist with the cells' xschem netlists, the KLayout PNG).
   The block's ports: a0 a1 b0 b1 ci s0 s1 co, PC_1 NC_1 ... PC_n NC_n (n levels), VDD VSS
   (`ox_blk_lvs_ports`).
+- `block/bennett.tcl` (`ox_bn_run`, `ox_bn_markdown`; run_block's last step, `-jobs N` ngspice runs at
+  a time): Magic extracts the merged GDS flat with parasitic C (ports kept) into
+  `build/block/bennett/extract/`, and ngspice runs it Bennett-clocked. One operation, rest to rest:
+  the inputs ramp from VDD/2 to their values, phase k ramps out (PC_k to VDD, NC_k to 0) right after
+  phase k-1 reached the rail, all hold, the phases ramp back in reverse order, the inputs last, rest;
+  ramp T, hold and rest T, 5 fF on each output, time step at most T/100. The 32 vectors run in order,
+  16 back to back a deck after one warm-up operation of the vector before; the outputs at the end of
+  each hold are judged against the RTL (iverilog) at the spec's swing, at tt for every ramp of the
+  sweep and at ss for 10 ns. Energy per operation: all sources (every PC_k, NC_k, the VDD bias, the
+  inputs) over the operation, mean over the 32 vectors, at tt. Beside it the same RTL mapped by yosys
+  onto sky130_fd_sc_hd (tt Liberty), checked in iverilog with the kit's models and simulated from the
+  kit's SPICE netlists at 1.8 V full rails, the same vectors in the same order, one vector an
+  operation of the Bennett operation's length, input edges of block/oxrail.sdc; the areas of both.
+  Without a GDS (`tclsh block/bennett.tcl -mapped F`) it simulates the pre-layout netlist (the mapped
+  netlist with the cells' R+C netlists); `-converge` adds the runs at half the time step.
 
 ## Tests (tests/)
 
@@ -155,6 +170,7 @@ signed-off GDS and writes reports/block.md:
 | liberty | Liberty (every corner) and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table (5 % or 2 ps) |
 | bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); a halved-step re-run proves its own convergence. Results go to build/tests/bench/results.tcl, which the damaged stage reads |
 | block | the Bennett block block/oxrail_add2.v (2-bit adder with carry in) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, with no assign and no constant; the mapped netlist equals the RTL on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k; OpenROAD places every cell of level k in row k (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 ci s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws the merged GDS as a PNG (build/block/oxrail_add2.png from `make block`) |
+| bennett | the merged GDS of the block (synthesised, placed, routed and merged in build/tests/bennett) extracted with parasitic C and simulated Bennett-clocked (block/bennett.tcl): every vector's outputs match the RTL at the spec's swing at tt (every ramp of the sweep) and ss (10 ns); the same RTL mapped onto sky130_fd_sc_hd matches it in iverilog and at full rails in ngspice; every energy of reports/block.md (Bennett and kit, every ramp) is re-run (decks of 8 operations, the report's of 16) and agrees within 1 % |
 | sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation; all_inputs/all_outputs take the signal ports only, never a supply or phase net |
 | xor | no oxrail cell equals a same-width sky130_fd_sc_hd cell on diff/tap, poly, li1, met1 |
 | gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
@@ -197,6 +213,8 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | block LVS | netgen "Circuits match uniquely", no property error, layout ports = the block's | `ox_blk_lvs` | a copy of the merged GDS with a met2 bar across the PC_1 and PC_2 block pins | the merged GDS |
 | STA ports | all_inputs/all_outputs hold no VDD, VSS, PC_k, NC_k | `ox_blk_sta_problems` (stage sta) | the STA netlist with PC_1 added as an input port | the routed block's netlist |
 | block router violations | 0 detailed-route violations (the router's log and drt.rpt must agree) | block/block_lib.tcl: `ox_blk_drt_problem` (stage block) | a synthetic log and drt.rpt with 1 violation; log and report disagreeing | 0 violations after 3 iterations |
+| Bennett block vectors | every output of every operation at the end of the hold: 1 at least 95 % of VDD, 0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction), as the RTL gives; tt every ramp, ss 10 ns | block/bennett.tcl: `ox_bn_judge`, `ox_bn_judge_ops` (stage bennett) | the tt outputs against the RTL with s1 inverted (every operation fails, naming vector, output, level, voltage); the worst sample 1 mV past its limit; a 1 at 94.99 %, a 0 at 5.01 % of VDD | the RTL; the worst sample 1 mV inside; a 1 at 95 % and 95.01 %, a 0 at 5 % and 4.99 % |
+| Bennett block energies | the report's Bennett and kit energy per operation within 1 % (+ half the printed last digit) of the re-run | `ox_bn_energy_compare` (stage bennett) | one value 1.1 x the tolerance above or below | 0.9 x the tolerance above and below |
 | STA setup slack | >= 0 at every corner | block/block_lib.tcl: `ox_blk_sta_problems` (stage sta) | -0.001 ns (the clock period moved) | +0.001 ns |
 | STA hold slack | >= 0 at every corner | `ox_blk_sta_problems` (stage sta) | -0.001 ns (the min output delay moved) | +0.001 ns |
 | STA limits | worst max_transition, max_capacitance, max_fanout within block/oxrail.sdc's limits | `ox_blk_sta_problems` (stage sta) | the limit set 0.001 ns, 0.0001 pF, 0.001 below the worst value | the limit that far above it |
@@ -238,7 +256,9 @@ both tools, each on its own rule only.
   energy per cycle over the spec's ramps for every input vector, with each vector's minimum-energy
   ramp; leakage with the clocks parked; and what leaks, from the transistors' own currents;
 - `block.md`: the Bennett block: its netlist and levels, rows and phase nets, layout figures, sign-off
-  (router, check_power_grid, both DRCs, LVS), and its timing per corner with OpenRCX parasitics.
+  (router, check_power_grid, both DRCs, LVS), its timing per corner with OpenRCX parasitics, and its
+  extracted Bennett-clocked simulation: vectors at tt and ss with the worst margins, energy per
+  operation vs ramp beside the kit-mapped twin with the ratio, and the areas of both.
 
 Figures not yet met are listed in `UNMET.md`.
 
