@@ -32,7 +32,8 @@ source [file join $::ox_root block block_lib.tcl]
 #               spec's sweep runs too, and each is judged as well
 #   hold_min    hold and rest last max(ramp, hold_min)
 #   steps       time step at most ramp/steps (and hold/50)
-#   chunk       counted operations a deck (each deck adds one warm-up operation)
+#   chunk       counted operations a deck
+#   warm        warm-up operations before them in each deck (judged, not counted in the energy)
 #   kit_steps   kit deck: time step at most the operation time / kit_steps
 #   opts        ngspice options of the Bennett decks, with gmin from tech/signoff.tcl: reltol 1e-6 (the
 #               cell energy bench's) and 1e-5 stop on "timestep too small" at 1 and 3 ns ramps in the
@@ -45,6 +46,7 @@ array set ::ox_bn {
     hold_min   0
     steps      100
     chunk      16
+    warm       2
     kit_steps  200
     opts       {reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18}
     kit_lib    sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -370,13 +372,18 @@ proc ox_bn_parse {blk seq log where} {
 }
 
 # The decks' sequences: the vectors 0 .. 2^n-1 in order, in chunks of CHUNK, each chunk preceded
-# by a warm-up operation of the vector before it (cyclically), so that every counted operation
-# starts from the rest state that the previous vector of the sequence left.
-proc ox_bn_sequences {n chunk} {
+# by WARM warm-up operations of the vectors before it (cyclically), so that every counted operation
+# starts from the rest state that the previous vectors of the sequence left. One warm-up is not
+# enough: the deck starts from ngspice's operating point with everything at VDD/2, and at 1000 ns
+# ramps the operation after a single warm-up took 17-18 % more energy than the same vector in the
+# middle of a deck (vectors 8 and 24, decks of 8 against 16); the second operation after it was
+# within 0.4 %.
+proc ox_bn_sequences {n chunk {warm 2}} {
     set nv [expr {1 << $n}]
     set seqs {}
     for {set c 0} {$c < $nv} {incr c $chunk} {
-        set s [list [expr {($c + $nv - 1) % $nv}]]
+        set s {}
+        for {set w $warm} {$w > 0} {incr w -1} { lappend s [expr {($c + $nv - $w) % $nv}] }
         for {set i $c} {$i < min($c + $chunk, $nv)} {incr i} { lappend s $i }
         lappend seqs $s
     }
@@ -641,7 +648,7 @@ proc ox_bn_run {opts} {
     # decks: tt at every ramp (energy and vectors), every other corner at check_ramp; the kit at
     # each ramp's operation time; with converge, the same at half the step.
     set ramps [ox_bn_ramps]
-    set seqs [ox_bn_sequences $n $ox_bn(chunk)]
+    set seqs [ox_bn_sequences $n $ox_bn(chunk) $ox_bn(warm)]
     set nl [dict get $blk nlev]
     set vecs {}; for {set i 0} {$i < (1 << $n)} {incr i} { lappend vecs $i }
     set jobs {}; set what {}
@@ -692,7 +699,7 @@ proc ox_bn_run {opts} {
                     lassign $run rops res
                     lappend ops {*}$rops
                     dict for {oo v} $res { lappend resid $v }
-                    foreach op [lrange $rops 1 end] { dict set R energy $corner $T $f [dict get $op vec] [list [dict get $op e] [dict get $op eb]] }
+                    foreach op [lrange $rops $ox_bn(warm) end] { dict set R energy $corner $T $f [dict get $op vec] [list [dict get $op e] [dict get $op eb]] }
                 }
                 lassign [ox_bn_judge_ops $blk $vdd $::ox_bennett(swing_min_fraction) $expect $ops \
                     "$corner ramp [format %g [expr {$T * 1e9}]] ns"] fails worst
@@ -776,7 +783,7 @@ proc ox_bn_markdown {R} {
     append md "2 ($nl + 1) T + 2 $hold. [format %g [expr {$ox_bn(load) * 1e15}]] fF on each output. The outputs are sampled at the end of the hold and judged against\n"
     append md "the RTL ([ox_bn_rel [dict get $o rtl]] in iverilog): 1 at least [format %g $::ox_bennett(swing_min_fraction)] VDD, 0 at most [format %g [expr {1 - $::ox_bennett(swing_min_fraction)}]] VDD (tech/signoff.tcl).\n"
     append md "The $nv vectors run in order (vector i: [join [dict get $blk inputs] {, }], the first the most significant bit), $ox_bn(chunk) back to back\n"
-    append md "a deck, each deck after one warm-up operation of the vector before its first (judged, not counted in the energy).\n"
+    append md "a deck, each deck after $ox_bn(warm) warm-up operations of the vectors before its first (judged, not counted in the energy).\n"
     append md "Time step at most T/$ox_bn(steps); ngspice options [join $ox_bn(opts) { }] gmin=$::ox_bennett(gmin).\n\n"
     append md "| corner | ramp ns | operations judged | result | worst margin | residual outputs V |\n|---|---|---|---|---|---|\n"
     foreach corner [dict keys [dict get $R judge]] {
@@ -808,6 +815,10 @@ proc ox_bn_markdown {R} {
         append md [format "| %s | %g | %.4g | %.4g | %.4g .. %.4g | %.4g | %.4g |\n" [ox_bn_ns $T] [expr {[ox_bn_op_time $nl $T] * 1e9}] \
             [expr {$e * 1e15}] [expr {$eph * 1e15}] [expr {$emin * 1e15}] [expr {$emax * 1e15}] [expr {$ek * 1e15}] [expr {$e / $ek}]]
     }
+    set rns {}; set es {}
+    dict for {T byf} [dict get $R energy tt] { lappend rns [expr {$T * 1e9}]; lappend es [lindex [ox_bn_mean_energy $R tt $T] 0] }
+    set bad [ox_energy_falls $rns $es $::ox_bennett(falls_through_ns)]
+    append md "\nThe Bennett energy per operation [expr {[llength $bad] ? "does NOT fall at every step up to $::ox_bennett(falls_through_ns) ns: [join $bad {; }]" : "falls at every ramp step up to $::ox_bennett(falls_through_ns) ns (tech/signoff.tcl)"}].\n"
     set kf [dict get $R kit]
     set kbad {}
     dict for {T byf} $kf { dict for {f k} $byf { lappend kbad {*}[dict get $k fails] } }

@@ -6,6 +6,8 @@
 #   (every ramp of the spec's sweep) and ss (the 10 ns check ramp), the outputs at the end of the hold
 #   judged against the RTL in iverilog at the spec's swing (1 at least 95 % of VDD, 0 at most 5 %);
 #   and the same RTL mapped onto sky130_fd_sc_hd, checked in iverilog and at full rails in ngspice.
+#   The block's mean energy per operation falls at every ramp step up to falls_through_ns
+#   (tech/signoff.tcl; scripts/checks.tcl ox_energy_falls, whose gate cases are in stage sim).
 #   The vectors run here in decks of 8 operations (each after its own warm-up), the report's run
 #   (block/run_block.tcl) in decks of 16: an independent re-run of every energy of reports/block.md
 #   (Bennett and kit, every ramp), which must agree within bn_tol (below).
@@ -57,6 +59,15 @@ if {$bn_ok && $bn_R ne ""} {
             if {[llength $fails]} { ox_fail "[llength $fails] outputs off: [join [lrange $fails 0 4] {; }]" }
             join $det {; }
         }
+    }
+    ox_test "bennett: the block's mean energy per operation falls at every ramp step up to $ox_bennett(falls_through_ns) ns" {
+        set rns {}; set es {}
+        dict for {T byf} [dict get $bn_R energy tt] {
+            lappend rns [expr {$T * 1e9}]; lappend es [lindex [ox_bn_mean_energy $bn_R tt $T] 0]
+        }
+        set bad [ox_energy_falls $rns $es $ox_bennett(falls_through_ns)]
+        if {[llength $bad]} { ox_fail [join $bad {; }] }
+        join [lmap r $rns e $es {format "%g ns %.4g fJ" $r [expr {$e * 1e15}]}] {, }
     }
     ox_test "bennett: kit-mapped netlist matches the RTL (iverilog, and ngspice at full rails)" {
         set bad {}
