@@ -8,8 +8,8 @@
 #   and the same RTL mapped onto sky130_fd_sc_hd, checked in iverilog and at full rails in ngspice.
 #   The block's mean energy per operation falls at every ramp step up to falls_through_ns
 #   (tech/signoff.tcl; scripts/checks.tcl ox_energy_falls, whose gate cases are in stage sim).
-#   The vectors run here in decks of 8 operations (each after its own warm-up), the report's run
-#   (block/run_block.tcl) in decks of 16: an independent re-run of every energy of reports/block.md
+#   The vectors run here all 32 in one deck a ramp (after two warm-up operations), the report's run
+#   (block/run_block.tcl) in two decks of 16: an independent re-run of every energy of reports/block.md
 #   (Bennett and kit, every ramp), which must agree within bn_tol (below).
 # Gate cases, on the outputs simulated here (no further simulation):
 #   past: the tt outputs judged against an RTL with s1 inverted (tests fail naming vector, output,
@@ -19,9 +19,12 @@
 #   and 0.9501 / 0.0499 VDD; a report energy 0.9 x the tolerance off.
 source [file join $ox_root block bennett.tcl]
 
-# Tolerance of the re-run energies against the report (relative, plus half the printed last digit):
-# the energies moved by at most 0.xx % when the time step was halved, and by 0.xx % between decks of
-# 16 and of 8 operations (measured, see block/bennett.tcl, "Convergence"); 1 % is a few times that.
+# Tolerance of the re-run energies against the report (relative, plus half the printed last digit),
+# from the measured runs (tclsh block/bennett.tcl -converge, and this stage against run_block's report):
+# halving the time step moved the Bennett means by at most 0.12 % (100 ns) and the kit's by 0.76 %
+# (300 ns, leakage over the 5.4 us operations); this stage's decks of 32 against the report's of 16
+# moved the means by at most 0.11 %. A 1 % tolerance sits above all three (the kit's decks are the
+# same in both runs); decks of 8 with ONE warm-up were 1.2 % off (see ox_bn_sequences).
 set bn_tol 0.01
 
 set bn_dir [ox_scratch bennett]
@@ -39,7 +42,7 @@ if {$bn_ok} {
     ox_test "bennett: Magic extraction (C) of the merged GDS simulated, ports kept" {
         set bn_R [ox_bn_run [dict create mapped [ox_blk_mapped $bn_dir] \
             levels [ox_blk_read_levels [ox_blk_levels_file $bn_dir]] gds $bn_gds \
-            die [dict get $bn_pnr die] out [file join $bn_dir run] chunk 8]]
+            die [dict get $bn_pnr die] out [file join $bn_dir run] chunk 32]]
         set b [dict get $bn_R blk]
         ox_expect {[dict get $b kind] eq "extracted"} "simulated a [dict get $b kind] netlist"
         format "%s: %d ports, %d levels, %d decks, %.0f s (%d at a time)" [ox_bn_rel [dict get $b file]] \
@@ -84,7 +87,7 @@ if {$bn_ok && $bn_R ne ""} {
         if {[llength $bad]} { ox_fail "[join $bad {; }] ($f)" }
         set worst 0
         dict for {r v} [ox_bn_md_energies $md] {
-            set T [expr {$r * 1e-9}]
+            set T [expr {$r / 1e9}]
             foreach x [list [lindex [ox_bn_mean_energy $bn_R tt $T] 0] [lindex [ox_bn_kit_energy $bn_R $T] 0]] y $v {
                 set worst [expr {max($worst, abs($y / ($x * 1e15) - 1))}]
             }
