@@ -1,24 +1,29 @@
 # oxrail Bennett block: the extracted Bennett-clocked simulation of a levelized block (one row,
 # one phase pair PC_k / NC_k a level), its energy per operation, and the same RTL mapped onto
-# sky130_fd_sc_hd at full rails beside it. Procs only (tclsh); sourced by tests/stage_bennett.tcl
-# and, once merged, by block/run_block.tcl. Also runnable (flow + markdown, for a trial):
-#   tclsh block/bennett.tcl [-j N] [-mapped V] [-cells DIR ...] [-gds GDS] [-out DIR] [-md FILE]
+# sky130_fd_sc_hd at full rails beside it. Procs (tclsh), sourced by block/run_block.tcl (its last
+# step and report section) and tests/stage_bennett.tcl. Also runnable, for a trial:
+#   tclsh block/bennett.tcl -mapped V [-levels F] [-gds GDS] [-cells DIR ...] [-die "W H"] [-j N]
+#         [-out DIR] [-md FILE] [-converge] [-chunk N] [-steps N] [-kit_steps N]
+#   (without -gds: the pre-layout netlist, the mapped netlist with the cells' R+C netlists)
 #
-#   ox_bn_read_mapped VFILE               -> design dict: top inputs outputs insts {inst {cell conns}}
+#   ox_bn_read_mapped VFILE               -> design dict: top inputs outputs insts {inst {cell conns}} assigns
 #   ox_bn_net_levels DESIGN LEVELS        -> dict net -> level of its driver (inputs 0)
-#   ox_bn_prelayout DESIGN LEVELS CELLDIRS OUT -> block dict of a pre-layout netlist: the mapped
-#                                            netlist expanded with the cells' R+C netlists
-#   ox_bn_extract GDS TOP L DIR           -> block dict of Magic's flat C extraction of the GDS
+#   ox_bn_prelayout DESIGN LEVELS CELLDIRS OUT -> block dict of a pre-layout netlist
+#   ox_bn_extract GDS DESIGN LEVELS DIR   -> block dict of Magic's flat C extraction of the GDS
 #   ox_bn_rtl_eval VFILE TOP INPUTS OUTPUTS DIR ?FILES? ?DEFS? -> per vector a dict output -> 0/1
-#   ox_bn_deck BLK CORNER VECS RAMP DIR NAME ?STEPS? -> ngspice job {dir name text} (Bennett)
-#   ox_bn_parse BLK VECS LOG WHERE        -> per vector dict: v (output -> V at each hold), e, eb
-#   ox_bn_judge VDD FRAC EXPECT VOLTS     -> per output {output ok margin} (swing limits)
+#   ox_bn_sequences N CHUNK ?WARM?        -> the decks' vector sequences (warm-ups first)
+#   ox_bn_deck BLK CORNER SEQ RAMP DIR NAME ?STEPS? -> ngspice job {dir name text}, Bennett-clocked
+#   ox_bn_parse BLK SEQ LOG WHERE         -> {ops residuals}: per operation vec, v (output -> V), e, eb
+#   ox_bn_judge VDD FRAC EXPECT VOLTS     -> per output {output ok margin limit} (the swing gate)
+#   ox_bn_judge_ops BLK VDD FRAC EXPECT OPS WHAT -> {fails worst}, texts naming vector, output,
+#                                            level, voltage and limit
 #   ox_bn_kit_map RTL TOP DIR             -> kit-mapped design dict (yosys abc onto the hd tt Liberty)
-#   ox_bn_kit_deck KDESIGN TOP_S VECS DIR NAME ?STEPS? -> ngspice job, 1.8 V full rails, one
+#   ox_bn_kit_deck KDESIGN VECS TOP_S DIR NAME ?STEPS? -> ngspice job, 1.8 V full rails, one
 #                                            vector an operation of TOP_S seconds
-#   ox_bn_run OPTS                        -> result dict of the whole flow (decks run -j N)
-#   ox_bn_markdown RES                    -> markdown sections for reports/block.md
-#   ox_bn_energy_compare RES MD TOL       -> failure texts: energies of RES vs those in markdown MD
+#   ox_bn_run OPTS                        -> result dict of the whole flow (failures under key fails)
+#   ox_bn_mean_energy R CORNER T ?F?, ox_bn_kit_energy R T ?F? -> energies per operation (J)
+#   ox_bn_markdown R                      -> markdown sections for reports/block.md
+#   ox_bn_md_energies MD, ox_bn_energy_compare R MD TOL -> the report's energies; failure texts
 if {![info exists ::ox_root]} {
     source [file join [file dirname [file normalize [info script]]] .. scripts oxrail.tcl]
 }
@@ -904,6 +909,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             -mapped  { dict set o mapped [file normalize [lindex $argv [incr i]]] }
             -cells   { dict lappend o celldirs [file normalize [lindex $argv [incr i]]] }
             -gds     { dict set o gds [file normalize [lindex $argv [incr i]]] }
+            -levels  { dict set o levels [ox_blk_read_levels [lindex $argv [incr i]]] }
             -die     { dict set o die [lindex $argv [incr i]] }
             -out     { dict set o out [lindex $argv [incr i]] }
             -md      { set md [lindex $argv [incr i]] }
