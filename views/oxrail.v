@@ -28,6 +28,58 @@ endmodule
 `endcelldefine
 
 `celldefine
+module oxrail__nand2_1 (
+`ifdef USE_POWER_PINS
+    PC, NC, VDD, VSS,
+`endif
+    Y, A, B
+);
+`ifdef USE_POWER_PINS
+    inout PC;
+    inout NC;
+    inout VDD;
+    inout VSS;
+`endif
+    output Y;
+    input A;
+    input B;
+
+    assign Y = ~(A&B);
+
+    specify
+        (A => Y) = (0.083, 0.060);
+        (B => Y) = (0.093, 0.064);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module oxrail__nor2_1 (
+`ifdef USE_POWER_PINS
+    PC, NC, VDD, VSS,
+`endif
+    Y, A, B
+);
+`ifdef USE_POWER_PINS
+    inout PC;
+    inout NC;
+    inout VDD;
+    inout VSS;
+`endif
+    output Y;
+    input A;
+    input B;
+
+    assign Y = ~(A|B);
+
+    specify
+        (A => Y) = (0.151, 0.049);
+        (B => Y) = (0.125, 0.044);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module oxrail__tap_1 (
 `ifdef USE_POWER_PINS
     PC, NC, VDD, VSS
