@@ -16,8 +16,9 @@
 # one); internal energy = energy from the pwr source over the window of the output edge, less
 # C_load*VDD^2 for a rising output (that part is the load's switching energy).
 # Leakage bench (ox_bench_leak): one deck per cell and corner, one copy per input vector, `.op` with
-# the spec's gmin (tech/signoff.tcl); leakage = power delivered by the pwr, gnd, nwell and pwell
-# sources and the input sources.
+# the spec's gmin (tech/signoff.tcl) on the extraction without parasitics (build/cells/<cell>.lvs.spice);
+# leakage = power delivered by the pwr, gnd, nwell and pwell sources and the input sources.
+# Timing decks run with the spec's gmin too.
 
 source [file join [file dirname [info script]] .. scripts sim.tcl]
 
@@ -72,8 +73,11 @@ proc ox_spec_oxrail {cell} {
     set nl [file join $::ox_root build cells $cell.rc.spice]
     set pins [ox_subckt_pins $nl $cell]
     set inputs [ox_cell_inputs $pins]
-    set spec [dict create cell $cell netlist $nl pins $pins inputs $inputs out Y func "" \
-        roles {pwr PC gnd NC nwell VDD pwell VSS}]
+    # dcnetlist: the extraction without parasitics (same devices and junction areas), for .op leakage:
+    # the R+C netlist's sub-ohm resistors leave the sources' .op branch currents with a floor of a few
+    # fA (double-precision rounding at 1.8 V), 3 % of a 0.2 pW NAND2 leakage
+    set spec [dict create cell $cell netlist $nl dcnetlist [file join $::ox_root build cells $cell.lvs.spice] \
+        pins $pins inputs $inputs out Y func "" roles {pwr PC gnd NC nwell VDD pwell VSS}]
     if {[llength $inputs]} {
         if {"Y" ni $pins} { error "$nl: $cell has inputs but no output Y" }
         dict set spec func [ox_cell_function $cell]
@@ -127,7 +131,9 @@ proc ox_bench_timing {spec corner pin slews loads dir} {
     lassign [ox_arc $spec $pin] side - sense
     if {$side eq ""} { error "$cell: input $pin never controls Y (function [dict get $spec func])" }
     set t1 $ox_char(t1); set t2 [expr {$t1 + $ox_char(win)}]; set tend [expr {$t2 + $ox_char(win)}]
-    set deck [ox_spice_header $corner]
+    # gmin of the spec: the default 1e-12 S pulls a series stack's inner node (left at a voltage set by pA
+    # leakages) away from its true DC state, which moved the NAND2's B->Y fall 0.7 % at the fastest point
+    set deck [ox_spice_header $corner gmin=$::ox_bennett(gmin)]
     append deck ".include [dict get $spec netlist]\n"
     append deck "Vvdd vdd 0 $vdd\nVhi hi 0 $vdd\n"
     set lo [expr {0.2 * $vdd}]; set mid [expr {0.5 * $vdd}]; set hi [expr {0.8 * $vdd}]
@@ -229,8 +235,9 @@ proc ox_bench_leak {spec corner dir {pwr ""} {gnd 0} {with_inputs 1} {tag leak} 
     set roles [dict get $spec roles]
     set inputs [dict get $spec inputs]
     set n [llength $inputs]
+    set nl [expr {[dict exists $spec dcnetlist] ? [dict get $spec dcnetlist] : [dict get $spec netlist]}]
     set deck [ox_spice_header $corner gmin=$::ox_bennett(gmin)]
-    append deck ".include [dict get $spec netlist]\n"
+    append deck ".include $nl\n"
     set ctl ".control\nop\n"
     for {set i 0} {$i < (1 << $n)} {incr i} {
         set m [dict create]
@@ -255,7 +262,7 @@ proc ox_bench_leak {spec corner dir {pwr ""} {gnd 0} {with_inputs 1} {tag leak} 
         append ctl "let p$i = -([join $terms { + }])\necho OXV p$i \$&p$i\n"
         if {$probe} {
             set g {}; set ch {}; set jn {}
-            foreach d [ox_subckt_devices [dict get $spec netlist] $cell] {
+            foreach d [ox_subckt_devices $nl $cell] {
                 lassign $d dn model
                 set at "@m.x$i.[string tolower $dn].m$model"
                 lappend g "abs($at\[igidl\]*($at\[vds\]-$at\[vbs\]))+abs($at\[igisl\]*$at\[vbs\])"

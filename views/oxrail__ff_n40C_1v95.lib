@@ -83,13 +83,13 @@ library ("oxrail__ff_n40C_1v95") {
         area : 8.4456;
         leakage_power () {
             when : "!A";
-            value : 6.16837e-06;
+            value : 6.15822e-06;
         }
         leakage_power () {
             when : "A";
             value : 0.00944381;
         }
-        cell_leakage_power : 0.00472499;
+        cell_leakage_power : 0.00472498;
         pg_pin ("PC") {
             pg_type : primary_power;
             voltage_name : "PC";
@@ -182,12 +182,12 @@ library ("oxrail__ff_n40C_1v95") {
                 rise_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.0106415, 0.0107404, 0.0109463, 0.0111296, 0.0112897, 0.0114291, 0.0114875", \
+                    values("0.0106414, 0.0107404, 0.0109463, 0.0111296, 0.0112897, 0.0114289, 0.0114875", \
                            "0.0103517, 0.010418, 0.0105856, 0.0107866, 0.0110195, 0.0112772, 0.0113997", \
                            "0.0102542, 0.0102903, 0.0103906, 0.0105358, 0.0107533, 0.0110799, 0.0112749", \
-                           "0.010307, 0.0103104, 0.010344, 0.0104095, 0.0105405, 0.0108334, 0.0110799", \
+                           "0.010307, 0.0103104, 0.010344, 0.0104093, 0.0105405, 0.0108332, 0.0110799", \
                            "0.010813, 0.0107779, 0.0107061, 0.0106427, 0.0106016, 0.0106591, 0.0108225", \
-                           "0.0124581, 0.0123426, 0.0120962, 0.011839, 0.0115415, 0.0111677, 0.0109961", \
+                           "0.012458, 0.0123425, 0.0120962, 0.011839, 0.0115415, 0.0111677, 0.0109961", \
                            "0.0176578, 0.0173568, 0.0166856, 0.0159717, 0.0151271, 0.0138815, 0.0129383");
                 }
                 fall_power ("energy_7x7") {
@@ -198,8 +198,8 @@ library ("oxrail__ff_n40C_1v95") {
                            "-0.00225477, -0.00218601, -0.00202071, -0.00184885, -0.00167956, -0.00151906, -0.0014513", \
                            "-0.00238263, -0.00233678, -0.00222224, -0.00206657, -0.00186901, -0.00163214, -0.00151641", \
                            "-0.00214404, -0.00217062, -0.00219921, -0.00217201, -0.00206224, -0.00182121, -0.00164834", \
-                           "-0.000642728, -0.000805771, -0.00114208, -0.00143618, -0.00166464, -0.00175747, -0.00168429", \
-                           "0.0046248, 0.00425406, 0.00336266, 0.00233604, 0.00114749, -0.000176476, -0.000790448");
+                           "-0.00064273, -0.000805771, -0.00114209, -0.00143618, -0.00166464, -0.00175747, -0.00168429", \
+                           "0.00462478, 0.00425406, 0.00336266, 0.00233604, 0.00114748, -0.000176479, -0.000790452");
                 }
             }
         }
@@ -208,21 +208,21 @@ library ("oxrail__ff_n40C_1v95") {
         area : 8.4456;
         leakage_power () {
             when : "!A&!B";
-            value : 0;
+            value : 4.3637e-07;
         }
         leakage_power () {
             when : "!A&B";
-            value : 1.38488e-05;
+            value : 1.08754e-05;
         }
         leakage_power () {
             when : "A&!B";
-            value : 6.92103e-06;
+            value : 8.00349e-06;
         }
         leakage_power () {
             when : "A&B";
-            value : 0.0180857;
+            value : 0.0180858;
         }
-        cell_leakage_power : 0.00452662;
+        cell_leakage_power : 0.00452628;
         pg_pin ("PC") {
             pg_type : primary_power;
             voltage_name : "PC";
@@ -255,8 +255,8 @@ library ("oxrail__ff_n40C_1v95") {
         }
         pin ("B") {
             direction : input;
-            capacitance : 0.002730;
-            rise_capacitance : 0.002832;
+            capacitance : 0.002737;
+            rise_capacitance : 0.002846;
             fall_capacitance : 0.002628;
             max_transition : 1.500000;
             related_power_pin : "PC";
@@ -315,8 +315,8 @@ library ("oxrail__ff_n40C_1v95") {
                            "0.019707, 0.021761, 0.026941, 0.036138, 0.056652, 0.123863, 0.236738", \
                            "0.028076, 0.030661, 0.037469, 0.047292, 0.064512, 0.124871, 0.236743", \
                            "0.047179, 0.051054, 0.061163, 0.074903, 0.097407, 0.150762, 0.245374", \
-                           "0.080955, 0.086640, 0.101667, 0.122475, 0.155560, 0.227704, 0.319413", \
-                           "0.152813, 0.160922, 0.182631, 0.213121, 0.262900, 0.372816, 0.503824");
+                           "0.080955, 0.086640, 0.101667, 0.122475, 0.155560, 0.227703, 0.319413", \
+                           "0.152812, 0.160922, 0.182631, 0.213121, 0.262900, 0.372816, 0.503824");
                 }
             }
             internal_power () {
@@ -325,12 +325,12 @@ library ("oxrail__ff_n40C_1v95") {
                 rise_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.0126056, 0.0127316, 0.0129899, 0.0132142, 0.0134027, 0.013563, 0.0136305", \
-                           "0.0121782, 0.0122758, 0.0125188, 0.0127971, 0.0131013, 0.0134164, 0.0135583", \
-                           "0.011978, 0.0120353, 0.0121967, 0.0124252, 0.0127462, 0.0131822, 0.0134218", \
-                           "0.011961, 0.0119773, 0.0120465, 0.0121692, 0.0123975, 0.0128482, 0.013182", \
-                           "0.0124087, 0.0123823, 0.012331, 0.0122963, 0.0123043, 0.0124915, 0.0127901", \
-                           "0.0139881, 0.0138876, 0.013666, 0.0134295, 0.0131586, 0.0128507, 0.0127764", \
+                    values("0.0126055, 0.0127316, 0.0129899, 0.0132142, 0.0134025, 0.013563, 0.0136305", \
+                           "0.0121781, 0.0122758, 0.0125188, 0.0127971, 0.0131013, 0.0134162, 0.0135583", \
+                           "0.0119779, 0.0120353, 0.0121967, 0.0124252, 0.0127462, 0.0131822, 0.0134218", \
+                           "0.011961, 0.0119773, 0.0120465, 0.0121692, 0.0123973, 0.0128482, 0.013182", \
+                           "0.0124086, 0.0123823, 0.012331, 0.0122963, 0.0123043, 0.0124915, 0.0127901", \
+                           "0.013988, 0.0138876, 0.013666, 0.0134295, 0.0131584, 0.0128507, 0.0127764", \
                            "0.0190425, 0.0187818, 0.0181787, 0.0175071, 0.0166865, 0.0154658, 0.0145645");
                 }
                 fall_power ("energy_7x7") {
@@ -341,8 +341,8 @@ library ("oxrail__ff_n40C_1v95") {
                            "-0.0023394, -0.0022653, -0.00208785, -0.00189248, -0.00169633, -0.00150662, -0.00142289", \
                            "-0.00250678, -0.0024655, -0.00234037, -0.00216538, -0.00193538, -0.00164975, -0.00150627", \
                            "-0.00234343, -0.00235648, -0.00236065, -0.00231484, -0.00218488, -0.00190274, -0.00168675", \
-                           "-0.00103533, -0.00116196, -0.00142201, -0.00164939, -0.00183098, -0.00188907, -0.00178225", \
-                           "0.00388105, 0.00354678, 0.00274572, 0.00183785, 0.000810143, -0.000351374, -0.000923602");
+                           "-0.00103534, -0.00116196, -0.00142201, -0.00164939, -0.00183098, -0.00188907, -0.00178225", \
+                           "0.00388105, 0.00354676, 0.0027457, 0.00183784, 0.000810139, -0.000351378, -0.000923604");
                 }
             }
             timing () {
@@ -374,24 +374,24 @@ library ("oxrail__ff_n40C_1v95") {
                 cell_fall ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.020850, 0.022622, 0.027811, 0.036293, 0.053093, 0.103256, 0.186755", \
-                           "0.024707, 0.026534, 0.031825, 0.040403, 0.057291, 0.107535, 0.191066", \
-                           "0.029329, 0.031609, 0.037808, 0.046920, 0.063964, 0.114362, 0.197963", \
-                           "0.034239, 0.037366, 0.045661, 0.057224, 0.076640, 0.127799, 0.211602", \
-                           "0.035788, 0.040869, 0.054195, 0.072439, 0.101314, 0.165042, 0.251782", \
-                           "0.017658, 0.025712, 0.046741, 0.075552, 0.120991, 0.217663, 0.331946", \
-                           "-0.059837, -0.047279, -0.014203, 0.031209, 0.103183, 0.257423, 0.437188");
+                    values("0.021078, 0.022849, 0.028038, 0.036521, 0.053321, 0.103485, 0.186983", \
+                           "0.024955, 0.026778, 0.032068, 0.040646, 0.057534, 0.107778, 0.191309", \
+                           "0.029645, 0.031910, 0.038078, 0.047164, 0.064205, 0.114602, 0.198202", \
+                           "0.034673, 0.037761, 0.045999, 0.057516, 0.076892, 0.128035, 0.211837", \
+                           "0.036403, 0.041443, 0.054692, 0.072856, 0.101646, 0.165292, 0.252011", \
+                           "0.018356, 0.026358, 0.047330, 0.076075, 0.121431, 0.217986, 0.332203", \
+                           "-0.059567, -0.046979, -0.013858, 0.031598, 0.103593, 0.257806, 0.437517");
                 }
                 fall_transition ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.013209, 0.015459, 0.022231, 0.033526, 0.056104, 0.123836, 0.236726", \
-                           "0.013836, 0.015911, 0.022388, 0.033545, 0.056115, 0.123847, 0.236733", \
-                           "0.017451, 0.019339, 0.024938, 0.035034, 0.056486, 0.123859, 0.236739", \
-                           "0.024906, 0.026914, 0.032852, 0.042335, 0.061216, 0.124560, 0.236748", \
-                           "0.042679, 0.045602, 0.053550, 0.065101, 0.085246, 0.140653, 0.241906", \
-                           "0.075462, 0.079491, 0.090689, 0.107002, 0.134237, 0.198414, 0.290891", \
-                           "0.144421, 0.149805, 0.165230, 0.188454, 0.228205, 0.319660, 0.434877");
+                    values("0.013206, 0.015461, 0.022231, 0.033524, 0.056105, 0.123837, 0.236726", \
+                           "0.013762, 0.015873, 0.022370, 0.033548, 0.056118, 0.123849, 0.236732", \
+                           "0.017329, 0.019198, 0.024808, 0.034981, 0.056459, 0.123861, 0.236739", \
+                           "0.024618, 0.026692, 0.032660, 0.042161, 0.061116, 0.124546, 0.236751", \
+                           "0.042214, 0.045102, 0.053182, 0.064759, 0.085011, 0.140523, 0.241865", \
+                           "0.074722, 0.078801, 0.090124, 0.106542, 0.133845, 0.198158, 0.290722", \
+                           "0.143992, 0.149341, 0.164768, 0.187994, 0.227766, 0.319307, 0.434603");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("oxrail__ff_n40C_1v95") {
                 rise_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.016516, 0.0165526, 0.0166282, 0.0166965, 0.016754, 0.016809, 0.0168304", \
-                           "0.0161555, 0.0162, 0.0163073, 0.0164256, 0.0165541, 0.0166891, 0.0167505", \
-                           "0.0159425, 0.0159748, 0.0160621, 0.0161799, 0.0163379, 0.0165469, 0.0166589", \
-                           "0.015874, 0.015889, 0.0159317, 0.0160029, 0.0161263, 0.0163582, 0.0165243", \
-                           "0.0162378, 0.0162203, 0.0161807, 0.0161435, 0.0161265, 0.0161994, 0.0163371", \
-                           "0.0176691, 0.017603, 0.0174396, 0.0172419, 0.0169905, 0.0166589, 0.0165068", \
-                           "0.0223525, 0.0221912, 0.0217792, 0.0212529, 0.0205253, 0.0193348, 0.0184022");
+                    values("0.0165159, 0.0165526, 0.0166282, 0.0166965, 0.0167538, 0.016809, 0.0168304", \
+                           "0.0161554, 0.0162, 0.0163071, 0.0164256, 0.0165539, 0.0166891, 0.0167505", \
+                           "0.0159425, 0.0159746, 0.0160621, 0.0161797, 0.0163377, 0.0165469, 0.0166589", \
+                           "0.0158739, 0.015889, 0.0159317, 0.0160027, 0.0161263, 0.0163582, 0.0165243", \
+                           "0.0162377, 0.0162203, 0.0161807, 0.0161435, 0.0161263, 0.0161992, 0.0163371", \
+                           "0.0176691, 0.017603, 0.0174394, 0.0172419, 0.0169905, 0.0166587, 0.0165068", \
+                           "0.0223523, 0.0221912, 0.0217792, 0.0212529, 0.0205253, 0.0193348, 0.0184022");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("-0.00159549, -0.00155406, -0.00148099, -0.00142646, -0.00138488, -0.00135269, -0.00134034", \
-                           "-0.00189514, -0.00182888, -0.00169557, -0.00158022, -0.00148186, -0.00139835, -0.00136471", \
-                           "-0.00216226, -0.00209391, -0.00193986, -0.00177943, -0.0016205, -0.00146819, -0.0014021", \
-                           "-0.002379, -0.00232805, -0.00219706, -0.00203358, -0.00183412, -0.00159555, -0.00147611", \
-                           "-0.00243573, -0.00242155, -0.00237374, -0.00228589, -0.00212911, -0.00184372, -0.00164422", \
-                           "-0.00166883, -0.0017416, -0.00188182, -0.00198569, -0.00203387, -0.00195369, -0.00179722", \
-                           "0.00235698, 0.00207962, 0.00141814, 0.00068072, -0.000122615, -0.000942365, -0.00128084");
+                    values("-0.00159565, -0.00155423, -0.00148114, -0.00142655, -0.00138493, -0.0013527, -0.00134035", \
+                           "-0.00189546, -0.00182912, -0.00169566, -0.00158027, -0.0014819, -0.00139835, -0.00136468", \
+                           "-0.00216214, -0.00209438, -0.00194038, -0.00177921, -0.00162037, -0.001468, -0.00140194", \
+                           "-0.00238653, -0.00233462, -0.00220208, -0.00203781, -0.00183583, -0.00159666, -0.00147675", \
+                           "-0.00245946, -0.00244512, -0.00239216, -0.00229878, -0.002137, -0.00184701, -0.0016461", \
+                           "-0.001732, -0.00179968, -0.00192908, -0.00202254, -0.00205947, -0.00197026, -0.00180673", \
+                           "0.00223798, 0.00196427, 0.00131346, 0.000589036, -0.000197005, -0.000990052, -0.00131229");
                 }
             }
         }
@@ -426,21 +426,21 @@ library ("oxrail__ff_n40C_1v95") {
         area : 8.4456;
         leakage_power () {
             when : "!A&!B";
-            value : 3.26804e-05;
+            value : 3.27074e-05;
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.0149023;
+            value : 0.0149022;
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.000460429;
+            value : 0.000460473;
         }
         leakage_power () {
             when : "A&B";
-            value : 0.0149022;
+            value : 0.0149023;
         }
-        cell_leakage_power : 0.0075744;
+        cell_leakage_power : 0.00757442;
         pg_pin ("PC") {
             pg_type : primary_power;
             voltage_name : "PC";
@@ -495,22 +495,22 @@ library ("oxrail__ff_n40C_1v95") {
                 cell_rise ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.055965, 0.061227, 0.076611, 0.101523, 0.150264, 0.294426, 0.533526", \
-                           "0.060956, 0.066091, 0.081279, 0.106183, 0.155198, 0.299972, 0.539471", \
-                           "0.070261, 0.075315, 0.090264, 0.114918, 0.163783, 0.308808, 0.548690", \
+                    values("0.055966, 0.061227, 0.076612, 0.101523, 0.150264, 0.294426, 0.533527", \
+                           "0.060956, 0.066091, 0.081279, 0.106184, 0.155198, 0.299972, 0.539471", \
+                           "0.070261, 0.075315, 0.090264, 0.114919, 0.163783, 0.308808, 0.548690", \
                            "0.087514, 0.092784, 0.107759, 0.132186, 0.180715, 0.325518, 0.565631", \
-                           "0.123828, 0.131072, 0.150691, 0.179611, 0.230784, 0.375232, 0.615164", \
-                           "0.183335, 0.194093, 0.222835, 0.263251, 0.329921, 0.491475, 0.732023", \
-                           "0.316202, 0.330873, 0.370623, 0.427825, 0.523329, 0.741730, 1.025178");
+                           "0.123829, 0.131072, 0.150692, 0.179611, 0.230784, 0.375232, 0.615164", \
+                           "0.183335, 0.194094, 0.222835, 0.263252, 0.329921, 0.491476, 0.732023", \
+                           "0.316202, 0.330873, 0.370623, 0.427825, 0.523329, 0.741730, 1.025179");
                 }
                 rise_transition ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
                     values("0.044500, 0.051328, 0.071803, 0.105884, 0.173947, 0.377832, 0.717425", \
-                           "0.044553, 0.051363, 0.071835, 0.105923, 0.173971, 0.377828, 0.717411", \
+                           "0.044553, 0.051363, 0.071835, 0.105923, 0.173971, 0.377828, 0.717415", \
                            "0.044748, 0.051502, 0.071901, 0.105946, 0.173984, 0.377849, 0.717434", \
                            "0.048473, 0.054667, 0.073617, 0.106371, 0.174025, 0.377860, 0.717436", \
-                           "0.067593, 0.073638, 0.091617, 0.120028, 0.181163, 0.378011, 0.717437", \
+                           "0.067593, 0.073638, 0.091616, 0.120027, 0.181163, 0.378011, 0.717437", \
                            "0.106668, 0.113612, 0.133555, 0.164733, 0.223664, 0.399851, 0.721745", \
                            "0.177158, 0.185514, 0.210733, 0.250944, 0.323588, 0.510257, 0.798701");
                 }
@@ -543,13 +543,13 @@ library ("oxrail__ff_n40C_1v95") {
                 rise_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.0225666, 0.0226485, 0.0228314, 0.0230153, 0.0231974, 0.0233727, 0.0234468", \
-                           "0.0222327, 0.0222889, 0.0224347, 0.0226227, 0.0228622, 0.0231654, 0.023322", \
-                           "0.022068, 0.022106, 0.022205, 0.0223423, 0.0225556, 0.0229156, 0.0231562", \
-                           "0.021942, 0.0219712, 0.0220434, 0.022138, 0.0222877, 0.0226048, 0.022895", \
-                           "0.0218338, 0.0218517, 0.0218977, 0.0219584, 0.0220527, 0.0222522, 0.0224894", \
-                           "0.0224002, 0.0223622, 0.0222895, 0.0222306, 0.02219, 0.0222008, 0.0222827", \
-                           "0.0266253, 0.0264092, 0.0259173, 0.025387, 0.0247722, 0.0239407, 0.0233942");
+                    values("0.0225666, 0.0226483, 0.0228314, 0.0230153, 0.0231974, 0.0233727, 0.0234468", \
+                           "0.0222327, 0.0222889, 0.0224347, 0.0226227, 0.0228622, 0.0231656, 0.023324", \
+                           "0.0220678, 0.022106, 0.022205, 0.0223423, 0.0225556, 0.0229154, 0.0231562", \
+                           "0.021942, 0.0219712, 0.0220434, 0.0221378, 0.0222877, 0.0226048, 0.022895", \
+                           "0.0218338, 0.0218517, 0.0218977, 0.0219582, 0.0220527, 0.0222522, 0.0224894", \
+                           "0.0224, 0.0223622, 0.0222893, 0.0222304, 0.02219, 0.0222008, 0.0222827", \
+                           "0.0266253, 0.026409, 0.0259173, 0.025387, 0.0247722, 0.0239407, 0.0233942");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -557,10 +557,10 @@ library ("oxrail__ff_n40C_1v95") {
                     values("-0.00288959, -0.00288563, -0.0028782, -0.00287219, -0.00286724, -0.00286313, -0.00286149", \
                            "-0.00317283, -0.00315832, -0.00312766, -0.0030991, -0.003073, -0.00304939, -0.00303941", \
                            "-0.00345376, -0.00342917, -0.00337005, -0.00331024, -0.00324453, -0.00318244, -0.00315397", \
-                           "-0.00373086, -0.00369958, -0.00362053, -0.00352897, -0.00343181, -0.00331619, -0.00325118", \
-                           "-0.00371834, -0.00371691, -0.0037035, -0.00366879, -0.00359133, -0.00344661, -0.00335059", \
+                           "-0.00373086, -0.00369958, -0.00362055, -0.00352897, -0.00343181, -0.00331619, -0.00325118", \
+                           "-0.00371834, -0.00371691, -0.0037035, -0.00366879, -0.00359133, -0.00344663, -0.00335059", \
                            "-0.00242381, -0.00248167, -0.00262421, -0.00278756, -0.0029686, -0.00313383, -0.00317659", \
-                           "0.00261754, 0.00247141, 0.00208055, 0.00154844, 0.000770693, -0.000497291, -0.0013793");
+                           "0.00261754, 0.00247141, 0.00208055, 0.00154843, 0.000770685, -0.000497299, -0.00137931");
                 }
             }
             timing () {
@@ -574,7 +574,7 @@ library ("oxrail__ff_n40C_1v95") {
                            "0.042133, 0.047282, 0.062592, 0.087688, 0.136933, 0.281972, 0.521602", \
                            "0.051563, 0.056451, 0.071306, 0.096028, 0.145060, 0.290372, 0.530441", \
                            "0.070683, 0.076351, 0.091128, 0.115195, 0.163646, 0.308527, 0.548798", \
-                           "0.110216, 0.118846, 0.141572, 0.173008, 0.223710, 0.366925, 0.606372", \
+                           "0.110216, 0.118846, 0.141573, 0.173008, 0.223710, 0.366925, 0.606372", \
                            "0.177088, 0.189228, 0.222087, 0.268624, 0.343930, 0.509058, 0.746156", \
                            "0.320411, 0.336547, 0.380755, 0.445480, 0.555306, 0.805063, 1.107030");
                 }
@@ -583,7 +583,7 @@ library ("oxrail__ff_n40C_1v95") {
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
                     values("0.043914, 0.050919, 0.071654, 0.105854, 0.173945, 0.377832, 0.717425", \
                            "0.043405, 0.050540, 0.071514, 0.105856, 0.173967, 0.377830, 0.717411", \
-                           "0.043983, 0.050499, 0.070916, 0.105712, 0.173978, 0.377849, 0.717428", \
+                           "0.043983, 0.050499, 0.070916, 0.105712, 0.173978, 0.377849, 0.717432", \
                            "0.052475, 0.057881, 0.075173, 0.106487, 0.173817, 0.377851, 0.717440", \
                            "0.073847, 0.081493, 0.102169, 0.129569, 0.185352, 0.377694, 0.717433", \
                            "0.106987, 0.117489, 0.145658, 0.184968, 0.248934, 0.412088, 0.721698", \
@@ -609,7 +609,7 @@ library ("oxrail__ff_n40C_1v95") {
                            "0.021828, 0.023736, 0.028512, 0.035018, 0.045859, 0.076008, 0.135849", \
                            "0.038597, 0.041460, 0.049000, 0.059264, 0.075483, 0.110967, 0.158279", \
                            "0.069844, 0.074240, 0.085642, 0.101120, 0.125718, 0.178926, 0.242100", \
-                           "0.136640, 0.143501, 0.161346, 0.185359, 0.222938, 0.304288, 0.401693");
+                           "0.136640, 0.143500, 0.161346, 0.185359, 0.222938, 0.304288, 0.401693");
                 }
             }
             internal_power () {
@@ -618,13 +618,13 @@ library ("oxrail__ff_n40C_1v95") {
                 rise_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.0137034, 0.0138076, 0.0140377, 0.0142641, 0.014483, 0.0146901, 0.0147771", \
-                           "0.0133231, 0.0133925, 0.0135732, 0.0138031, 0.0140921, 0.0144518, 0.0146367", \
-                           "0.0131855, 0.0132237, 0.0133314, 0.0134903, 0.0137417, 0.0141638, 0.0144437", \
+                    values("0.0137033, 0.0138075, 0.0140375, 0.0142639, 0.014483, 0.0146901, 0.0147771", \
+                           "0.013323, 0.0133925, 0.013573, 0.0138029, 0.0140921, 0.0144518, 0.0146367", \
+                           "0.0131854, 0.0132236, 0.0133314, 0.0134901, 0.0137415, 0.0141638, 0.0144437", \
                            "0.0132277, 0.0132388, 0.0132758, 0.0133456, 0.0134878, 0.0138314, 0.014159", \
-                           "0.0137793, 0.0137512, 0.0136896, 0.0136297, 0.013587, 0.0136367, 0.0138158", \
-                           "0.0155061, 0.0154182, 0.0152194, 0.0149941, 0.0147085, 0.014304, 0.0140848", \
-                           "0.020865, 0.0206181, 0.0200647, 0.0194639, 0.0187206, 0.0175241, 0.0165146");
+                           "0.0137792, 0.0137511, 0.0136896, 0.0136295, 0.013587, 0.0136367, 0.0138158", \
+                           "0.015506, 0.0154182, 0.0152194, 0.0149941, 0.0147085, 0.014304, 0.0140848", \
+                           "0.020865, 0.0206179, 0.0200645, 0.0194639, 0.0187206, 0.0175241, 0.0165146");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -632,10 +632,10 @@ library ("oxrail__ff_n40C_1v95") {
                     values("-0.00247923, -0.0024062, -0.00227298, -0.00217035, -0.00208868, -0.00202402, -0.00199918", \
                            "-0.00270471, -0.00261144, -0.00241355, -0.00223328, -0.00207299, -0.00193075, -0.00187256", \
                            "-0.00293727, -0.00284714, -0.00263264, -0.00240369, -0.00217051, -0.00193985, -0.00183694", \
-                           "-0.00312815, -0.00306339, -0.00288643, -0.00265678, -0.00237334, -0.00204023, -0.00187357", \
+                           "-0.00312817, -0.00306339, -0.00288643, -0.00265678, -0.00237334, -0.00204023, -0.00187357", \
                            "-0.00289325, -0.0029049, -0.00289497, -0.00281291, -0.00262, -0.00225223, -0.00200394", \
                            "-0.00115446, -0.00127471, -0.0015468, -0.00181671, -0.002043, -0.00209383, -0.00196784", \
-                           "0.00465172, 0.00439343, 0.00373996, 0.00291745, 0.00182522, 0.000339076, -0.000450384");
+                           "0.00465172, 0.00439341, 0.00373996, 0.00291745, 0.00182521, 0.000339068, -0.000450391");
                 }
             }
         }

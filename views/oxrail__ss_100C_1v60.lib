@@ -83,7 +83,7 @@ library ("oxrail__ss_100C_1v60") {
         area : 8.4456;
         leakage_power () {
             when : "!A";
-            value : 0.00668259;
+            value : 0.00668258;
         }
         leakage_power () {
             when : "A";
@@ -182,13 +182,13 @@ library ("oxrail__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.00788173, 0.00792467, 0.00799853, 0.00805216, 0.0080928, 0.00812672, 0.00813952", \
-                           "0.00767725, 0.00772941, 0.00783696, 0.00793312, 0.00801648, 0.00808896, 0.00811824", \
-                           "0.00752718, 0.00757186, 0.00767707, 0.00779104, 0.00791104, 0.0080328, 0.00808688", \
-                           "0.00741709, 0.00744866, 0.00752822, 0.00762992, 0.00776304, 0.00793552, 0.00802816", \
-                           "0.00737131, 0.00738403, 0.00742053, 0.00747712, 0.0075712, 0.00775312, 0.00789552", \
-                           "0.00747149, 0.0074675, 0.00746358, 0.00746992, 0.0074976, 0.00759552, 0.00772336", \
-                           "0.00795101, 0.0079213, 0.00785608, 0.007788, 0.00771504, 0.00764864, 0.00765568");
+                    values("0.0078817, 0.00792466, 0.00799851, 0.00805216, 0.0080928, 0.00812672, 0.00813952", \
+                           "0.00767722, 0.00772938, 0.00783693, 0.00793312, 0.00801648, 0.00808896, 0.00811824", \
+                           "0.00752717, 0.00757184, 0.00767706, 0.00779104, 0.00791104, 0.0080328, 0.00808688", \
+                           "0.00741707, 0.00744864, 0.00752819, 0.00762992, 0.00776288, 0.00793552, 0.00802816", \
+                           "0.0073713, 0.00738402, 0.0074205, 0.00747712, 0.0075712, 0.00775312, 0.00789552", \
+                           "0.00747147, 0.00746749, 0.00746357, 0.00746992, 0.0074976, 0.00759552, 0.00772336", \
+                           "0.00795099, 0.00792126, 0.00785606, 0.007788, 0.00771504, 0.00764864, 0.00765568");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -199,7 +199,7 @@ library ("oxrail__ss_100C_1v60") {
                            "-0.00152826, -0.00147532, -0.0013533, -0.00123533, -0.00111707, -0.00100252, -0.000952787", \
                            "-0.00166558, -0.00163941, -0.00156172, -0.00145323, -0.00131198, -0.00112431, -0.00102518", \
                            "-0.00161038, -0.00160779, -0.00159275, -0.00155352, -0.00146958, -0.00128848, -0.00114545", \
-                           "-0.00111961, -0.00115153, -0.00121985, -0.00128404, -0.00133515, -0.00132733, -0.00124395");
+                           "-0.00111962, -0.00115154, -0.00121985, -0.00128404, -0.00133515, -0.00132733, -0.00124395");
                 }
             }
         }
@@ -208,21 +208,21 @@ library ("oxrail__ss_100C_1v60") {
         area : 8.4456;
         leakage_power () {
             when : "!A&!B";
-            value : 0.00372897;
+            value : 0.00372333;
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.00657683;
+            value : 0.00657671;
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.00717937;
+            value : 0.00717107;
         }
         leakage_power () {
             when : "A&B";
-            value : 0.00329185;
+            value : 0.00328765;
         }
-        cell_leakage_power : 0.00519426;
+        cell_leakage_power : 0.00518969;
         pg_pin ("PC") {
             pg_type : primary_power;
             voltage_name : "PC";
@@ -255,8 +255,8 @@ library ("oxrail__ss_100C_1v60") {
         }
         pin ("B") {
             direction : input;
-            capacitance : 0.002603;
-            rise_capacitance : 0.002701;
+            capacitance : 0.002604;
+            rise_capacitance : 0.002703;
             fall_capacitance : 0.002506;
             max_transition : 1.500000;
             related_power_pin : "PC";
@@ -294,7 +294,7 @@ library ("oxrail__ss_100C_1v60") {
                            "0.044021, 0.049352, 0.066922, 0.099090, 0.165622, 0.365228, 0.697904", \
                            "0.073834, 0.079036, 0.092420, 0.115240, 0.170812, 0.365221, 0.697909", \
                            "0.130033, 0.138161, 0.159063, 0.187227, 0.232092, 0.384693, 0.697926", \
-                           "0.236174, 0.250980, 0.288021, 0.335669, 0.406945, 0.556345, 0.788118");
+                           "0.236174, 0.250980, 0.288021, 0.335669, 0.406945, 0.556344, 0.788118");
                 }
                 cell_fall ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -316,7 +316,7 @@ library ("oxrail__ss_100C_1v60") {
                            "0.041439, 0.045304, 0.057984, 0.081466, 0.132621, 0.290266, 0.552956", \
                            "0.066969, 0.072402, 0.087017, 0.108163, 0.147818, 0.291085, 0.552958", \
                            "0.115120, 0.123154, 0.143990, 0.172782, 0.220052, 0.337671, 0.563900", \
-                           "0.209954, 0.223304, 0.257307, 0.302402, 0.372417, 0.525895, 0.723110");
+                           "0.209954, 0.223304, 0.257307, 0.302401, 0.372417, 0.525895, 0.723110");
                 }
             }
             internal_power () {
@@ -325,13 +325,13 @@ library ("oxrail__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.00930221, 0.0093503, 0.00943397, 0.00949504, 0.00954304, 0.00958448, 0.00960064", \
-                           "0.00907184, 0.00913731, 0.00927141, 0.00938944, 0.00949008, 0.00957696, 0.00961264", \
-                           "0.00886034, 0.00892227, 0.00906691, 0.00921936, 0.00937376, 0.00952432, 0.00959008", \
-                           "0.0086812, 0.00872643, 0.00884402, 0.00899392, 0.00918224, 0.00941072, 0.0095264", \
-                           "0.00858475, 0.0086029, 0.00865672, 0.0087432, 0.00889168, 0.00916512, 0.0093608", \
-                           "0.0086828, 0.00868048, 0.00868146, 0.00869696, 0.00874656, 0.00891312, 0.00911552", \
-                           "0.00922371, 0.00919411, 0.00912739, 0.00905616, 0.00898, 0.00892272, 0.00896608");
+                    values("0.00930218, 0.00935027, 0.00943394, 0.00949504, 0.00954288, 0.00958448, 0.00960064", \
+                           "0.00907181, 0.0091373, 0.00927139, 0.00938944, 0.00949008, 0.00957696, 0.00961248", \
+                           "0.00886032, 0.00892226, 0.00906688, 0.00921936, 0.00937376, 0.00952432, 0.00959008", \
+                           "0.00868117, 0.00872642, 0.008844, 0.00899392, 0.00918224, 0.00941072, 0.0095264", \
+                           "0.00858472, 0.00860288, 0.0086567, 0.0087432, 0.00889152, 0.00916512, 0.0093608", \
+                           "0.00868278, 0.00868045, 0.00868144, 0.00869696, 0.00874656, 0.00891312, 0.00911552", \
+                           "0.00922368, 0.0091941, 0.00912738, 0.00905616, 0.00898, 0.00892272, 0.00896608");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -341,8 +341,8 @@ library ("oxrail__ss_100C_1v60") {
                            "-0.00136606, -0.00131269, -0.00119919, -0.00109801, -0.00100632, -0.000925166, -0.00089187", \
                            "-0.00156183, -0.00151504, -0.00139981, -0.00126876, -0.00113064, -0.000988926, -0.000926534", \
                            "-0.00173555, -0.00170781, -0.00162563, -0.00151933, -0.00136138, -0.00114449, -0.00102171", \
-                           "-0.00168472, -0.00168138, -0.00166587, -0.00162664, -0.00154067, -0.00134232, -0.00117373", \
-                           "-0.00115943, -0.00118992, -0.00125704, -0.00132297, -0.00137979, -0.00138099, -0.00129425");
+                           "-0.00168472, -0.00168138, -0.00166587, -0.00162664, -0.00154068, -0.00134232, -0.00117373", \
+                           "-0.00115943, -0.00118992, -0.00125704, -0.00132298, -0.00137979, -0.001381, -0.00129425");
                 }
             }
             timing () {
@@ -356,7 +356,7 @@ library ("oxrail__ss_100C_1v60") {
                            "0.065225, 0.070250, 0.085042, 0.109231, 0.156959, 0.298873, 0.534579", \
                            "0.076664, 0.081726, 0.096624, 0.120958, 0.168861, 0.310977, 0.546783", \
                            "0.100704, 0.105749, 0.120646, 0.145039, 0.193094, 0.335476, 0.571447", \
-                           "0.168445, 0.175273, 0.193530, 0.219028, 0.266976, 0.409513, 0.645735", \
+                           "0.168445, 0.175273, 0.193530, 0.219028, 0.266976, 0.409513, 0.645736", \
                            "0.281109, 0.292772, 0.323738, 0.366638, 0.434251, 0.583657, 0.819782", \
                            "0.480621, 0.500971, 0.555356, 0.630862, 0.749592, 0.995178, 1.269587");
                 }
@@ -374,24 +374,24 @@ library ("oxrail__ss_100C_1v60") {
                 cell_fall ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.045953, 0.049992, 0.061950, 0.081674, 0.120908, 0.238302, 0.433817", \
-                           "0.051595, 0.055717, 0.067851, 0.087728, 0.127093, 0.244601, 0.440162", \
-                           "0.060187, 0.064364, 0.076638, 0.096682, 0.136218, 0.253890, 0.449522", \
-                           "0.075761, 0.080381, 0.093167, 0.113370, 0.153126, 0.271064, 0.466830", \
-                           "0.109223, 0.115715, 0.133214, 0.158560, 0.202642, 0.321556, 0.517727", \
-                           "0.154315, 0.165155, 0.193513, 0.232230, 0.293852, 0.435928, 0.635749", \
-                           "0.198681, 0.218438, 0.269415, 0.337450, 0.441522, 0.656677, 0.914126");
+                    values("0.046040, 0.050079, 0.062037, 0.081761, 0.120995, 0.238389, 0.433904", \
+                           "0.051687, 0.055810, 0.067943, 0.087821, 0.127186, 0.244693, 0.440255", \
+                           "0.060294, 0.064470, 0.076746, 0.096790, 0.136325, 0.253997, 0.449630", \
+                           "0.075889, 0.080505, 0.093281, 0.113484, 0.153239, 0.271178, 0.466944", \
+                           "0.109405, 0.115886, 0.133365, 0.158693, 0.202758, 0.321667, 0.517838", \
+                           "0.154606, 0.165426, 0.193740, 0.232419, 0.294001, 0.436044, 0.635857", \
+                           "0.199123, 0.218849, 0.269762, 0.337734, 0.441743, 0.656830, 0.914247");
                 }
                 fall_transition ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.032715, 0.037978, 0.053752, 0.080028, 0.132601, 0.290246, 0.552943", \
-                           "0.032723, 0.037985, 0.053766, 0.080060, 0.132616, 0.290246, 0.552935", \
-                           "0.032835, 0.038077, 0.053780, 0.080079, 0.132625, 0.290258, 0.552945", \
-                           "0.036704, 0.041441, 0.055894, 0.080869, 0.132652, 0.290263, 0.552955", \
-                           "0.054106, 0.059094, 0.073419, 0.096169, 0.141501, 0.291169, 0.552951", \
-                           "0.092617, 0.098960, 0.116338, 0.142061, 0.188499, 0.319890, 0.561245", \
-                           "0.178817, 0.188166, 0.213077, 0.248051, 0.306083, 0.448886, 0.664007");
+                    values("0.032714, 0.037978, 0.053753, 0.080028, 0.132601, 0.290246, 0.552943", \
+                           "0.032725, 0.037986, 0.053767, 0.080060, 0.132616, 0.290246, 0.552935", \
+                           "0.032826, 0.038075, 0.053778, 0.080080, 0.132623, 0.290259, 0.552945", \
+                           "0.036646, 0.041411, 0.055869, 0.080856, 0.132654, 0.290262, 0.552955", \
+                           "0.053994, 0.058999, 0.073340, 0.096104, 0.141469, 0.291163, 0.552950", \
+                           "0.092381, 0.098759, 0.116158, 0.141917, 0.188396, 0.319843, 0.561228", \
+                           "0.178381, 0.187768, 0.212743, 0.247778, 0.305876, 0.448766, 0.663936");
                 }
             }
             internal_power () {
@@ -400,24 +400,24 @@ library ("oxrail__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.0119291, 0.0119356, 0.0119478, 0.0119563, 0.0119645, 0.0119717, 0.0119718", \
-                           "0.0117762, 0.0117925, 0.011827, 0.0118594, 0.0118888, 0.0119141, 0.0119227", \
-                           "0.0116224, 0.0116449, 0.0116968, 0.0117515, 0.0118085, 0.0118654, 0.0118883", \
+                    values("0.0119291, 0.0119356, 0.0119478, 0.0119563, 0.0119643, 0.0119717, 0.0119718", \
+                           "0.0117761, 0.0117925, 0.011827, 0.0118594, 0.0118888, 0.0119141, 0.0119226", \
+                           "0.0116223, 0.0116449, 0.0116966, 0.0117515, 0.0118085, 0.0118653, 0.0118883", \
                            "0.0114681, 0.0114895, 0.0115443, 0.0116117, 0.0116944, 0.0117939, 0.0118426", \
                            "0.0113536, 0.0113638, 0.011395, 0.011444, 0.0115224, 0.0116581, 0.0117502", \
-                           "0.0114061, 0.0114052, 0.0114059, 0.0114138, 0.011439, 0.011524, 0.0116224", \
-                           "0.0118626, 0.0118436, 0.0117965, 0.0117395, 0.0116701, 0.0115938, 0.0115834");
+                           "0.0114061, 0.0114051, 0.0114058, 0.0114138, 0.011439, 0.0115238, 0.0116224", \
+                           "0.0118625, 0.0118436, 0.0117963, 0.0117395, 0.0116701, 0.0115938, 0.0115834");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("-0.00094977, -0.000935006, -0.00090924, -0.000890346, -0.000876034, -0.000864901, -0.000860651", \
-                           "-0.00108184, -0.00105213, -0.000995512, -0.000949416, -0.000912182, -0.000881688, -0.000869664", \
-                           "-0.00123478, -0.00119511, -0.00111207, -0.00103619, -0.000968002, -0.000907832, -0.00088303", \
-                           "-0.00141249, -0.00137072, -0.00127392, -0.00117204, -0.00106661, -0.00095923, -0.000910966", \
-                           "-0.00160294, -0.00157363, -0.00149771, -0.00139639, -0.00126089, -0.00108529, -0.00098785", \
-                           "-0.00168258, -0.00166637, -0.00162173, -0.00155738, -0.00146025, -0.00127032, -0.00112318", \
-                           "-0.00151211, -0.00151553, -0.00151942, -0.00151519, -0.00148916, -0.00139935, -0.00127844");
+                    values("-0.000949794, -0.000935019, -0.00090928, -0.000890397, -0.000876064, -0.000864915, -0.000860659", \
+                           "-0.00108189, -0.00105217, -0.000995512, -0.000949414, -0.000912254, -0.00088172, -0.00086968", \
+                           "-0.00123491, -0.00119522, -0.00111217, -0.0010362, -0.000968024, -0.000907845, -0.000883038", \
+                           "-0.00141222, -0.00137061, -0.00127396, -0.00117216, -0.00106674, -0.000959136, -0.00091092", \
+                           "-0.00160322, -0.00157397, -0.00149801, -0.00139595, -0.00126066, -0.00108554, -0.000987982", \
+                           "-0.00168358, -0.00166731, -0.0016217, -0.00155784, -0.00146096, -0.00127044, -0.00112345", \
+                           "-0.00151523, -0.00151844, -0.00152317, -0.00151778, -0.00149144, -0.00140073, -0.00127931");
                 }
             }
         }
@@ -426,21 +426,21 @@ library ("oxrail__ss_100C_1v60") {
         area : 8.4456;
         leakage_power () {
             when : "!A&!B";
-            value : 0.00981374;
+            value : 0.00981373;
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.00336565;
+            value : 0.00336556;
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.0104894;
+            value : 0.0104895;
         }
         leakage_power () {
             when : "A&B";
-            value : 0.00316957;
+            value : 0.00316962;
         }
-        cell_leakage_power : 0.00670959;
+        cell_leakage_power : 0.0067096;
         pg_pin ("PC") {
             pg_type : primary_power;
             voltage_name : "PC";
@@ -495,13 +495,13 @@ library ("oxrail__ss_100C_1v60") {
                 cell_rise ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.113506, 0.123341, 0.152201, 0.199326, 0.292410, 0.569817, 1.031240", \
+                    values("0.113506, 0.123341, 0.152201, 0.199326, 0.292411, 0.569818, 1.031240", \
                            "0.117913, 0.127830, 0.157031, 0.204673, 0.298397, 0.576513, 1.038267", \
-                           "0.128089, 0.137904, 0.166997, 0.214757, 0.308901, 0.587769, 1.049975", \
-                           "0.150128, 0.159809, 0.188582, 0.236074, 0.330217, 0.609701, 1.072517", \
-                           "0.211031, 0.221168, 0.249997, 0.297074, 0.390651, 0.669941, 1.133356", \
-                           "0.314066, 0.328480, 0.367833, 0.425696, 0.526504, 0.805393, 1.268624", \
-                           "0.490679, 0.515337, 0.580162, 0.669324, 0.813067, 1.147173, 1.615899");
+                           "0.128090, 0.137905, 0.166998, 0.214758, 0.308902, 0.587769, 1.049975", \
+                           "0.150128, 0.159809, 0.188582, 0.236075, 0.330217, 0.609701, 1.072517", \
+                           "0.211031, 0.221168, 0.249998, 0.297074, 0.390651, 0.669941, 1.133356", \
+                           "0.314066, 0.328481, 0.367834, 0.425697, 0.526504, 0.805394, 1.268624", \
+                           "0.490680, 0.515338, 0.580162, 0.669325, 0.813067, 1.147174, 1.615900");
                 }
                 rise_transition ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -511,8 +511,8 @@ library ("oxrail__ss_100C_1v60") {
                            "0.084235, 0.096862, 0.134727, 0.197732, 0.323474, 0.700069, 1.327374", \
                            "0.084359, 0.096972, 0.134776, 0.197757, 0.323485, 0.700089, 1.327410", \
                            "0.092558, 0.103893, 0.138756, 0.198737, 0.323524, 0.700088, 1.327406", \
-                           "0.133131, 0.144916, 0.178951, 0.231815, 0.341857, 0.700884, 1.327405", \
-                           "0.235782, 0.249832, 0.289311, 0.349446, 0.459690, 0.771617, 1.346361");
+                           "0.133131, 0.144916, 0.178950, 0.231815, 0.341857, 0.700884, 1.327405", \
+                           "0.235782, 0.249831, 0.289310, 0.349445, 0.459690, 0.771617, 1.346361");
                 }
                 cell_fall ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -533,7 +533,7 @@ library ("oxrail__ss_100C_1v60") {
                            "0.024466, 0.026954, 0.034392, 0.047261, 0.073437, 0.150931, 0.280056", \
                            "0.033080, 0.035184, 0.040937, 0.051265, 0.074511, 0.150851, 0.280070", \
                            "0.055716, 0.059021, 0.067704, 0.079925, 0.099830, 0.160388, 0.280465", \
-                           "0.097445, 0.102737, 0.116594, 0.135513, 0.165620, 0.231474, 0.323581", \
+                           "0.097444, 0.102737, 0.116594, 0.135513, 0.165620, 0.231474, 0.323581", \
                            "0.181916, 0.191195, 0.215145, 0.247078, 0.296060, 0.398266, 0.518467");
                 }
             }
@@ -547,9 +547,9 @@ library ("oxrail__ss_100C_1v60") {
                            "0.0158854, 0.0159278, 0.0160235, 0.0161189, 0.0162139, 0.0163067, 0.0163459", \
                            "0.0157246, 0.01576, 0.0158486, 0.0159557, 0.0160816, 0.0162282, 0.0162981", \
                            "0.0156042, 0.0156296, 0.0156955, 0.0157843, 0.0159125, 0.0161048, 0.01622", \
-                           "0.015493, 0.0155106, 0.0155547, 0.0156125, 0.0157019, 0.0158821, 0.0160406", \
-                           "0.0154102, 0.0154237, 0.0154563, 0.0154974, 0.0155582, 0.015681, 0.0158173", \
-                           "0.0154619, 0.0154616, 0.0154646, 0.0154749, 0.0154981, 0.0155582, 0.0156336");
+                           "0.015493, 0.0155106, 0.0155546, 0.0156125, 0.0157019, 0.0158821, 0.0160406", \
+                           "0.0154102, 0.0154235, 0.0154563, 0.0154974, 0.0155582, 0.015681, 0.0158173", \
+                           "0.0154619, 0.0154616, 0.0154645, 0.0154749, 0.0154981, 0.0155582, 0.0156336");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -559,8 +559,8 @@ library ("oxrail__ss_100C_1v60") {
                            "-0.00202109, -0.00201192, -0.00199117, -0.00197126, -0.0019537, -0.00193638, -0.0019288", \
                            "-0.00221139, -0.00219274, -0.00214998, -0.00210648, -0.00206474, -0.00201942, -0.00199605", \
                            "-0.00248222, -0.00246202, -0.00240622, -0.00234053, -0.00225624, -0.00214432, -0.00208587", \
-                           "-0.00257246, -0.00256485, -0.00254034, -0.00249922, -0.00242472, -0.00228608, -0.00218592", \
-                           "-0.00213536, -0.00215013, -0.00218616, -0.00222598, -0.00226346, -0.00226349, -0.00221107");
+                           "-0.00257246, -0.00256485, -0.00254034, -0.00249922, -0.00242474, -0.0022861, -0.00218592", \
+                           "-0.00213536, -0.00215013, -0.00218616, -0.00222598, -0.00226346, -0.0022635, -0.00221107");
                 }
             }
             timing () {
@@ -574,9 +574,9 @@ library ("oxrail__ss_100C_1v60") {
                            "0.081738, 0.091801, 0.121340, 0.169307, 0.263325, 0.541708, 1.003591", \
                            "0.089944, 0.099858, 0.129239, 0.177354, 0.271886, 0.551172, 1.013590", \
                            "0.110252, 0.119871, 0.148744, 0.196499, 0.291016, 0.571035, 1.034176", \
-                           "0.172312, 0.183817, 0.213836, 0.260258, 0.353868, 0.633490, 1.097281", \
+                           "0.172312, 0.183817, 0.213836, 0.260258, 0.353868, 0.633490, 1.097282", \
                            "0.271854, 0.290429, 0.338809, 0.404491, 0.507664, 0.785128, 1.248046", \
-                           "0.442623, 0.472833, 0.552056, 0.659985, 0.828354, 1.181860, 1.643975");
+                           "0.442623, 0.472833, 0.552056, 0.659985, 0.828354, 1.181860, 1.643976");
                 }
                 rise_transition ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -585,9 +585,9 @@ library ("oxrail__ss_100C_1v60") {
                            "0.083511, 0.096358, 0.134547, 0.197670, 0.323439, 0.700047, 1.327391", \
                            "0.083035, 0.096009, 0.134428, 0.197670, 0.323467, 0.700071, 1.327384", \
                            "0.082410, 0.094864, 0.133788, 0.197564, 0.323480, 0.700084, 1.327406", \
-                           "0.105333, 0.114639, 0.144909, 0.200699, 0.322913, 0.700090, 1.327407", \
+                           "0.105333, 0.114639, 0.144909, 0.200699, 0.322913, 0.700090, 1.327409", \
                            "0.161261, 0.174479, 0.209731, 0.258594, 0.354676, 0.700560, 1.327404", \
-                           "0.266610, 0.287248, 0.340539, 0.412494, 0.526939, 0.806128, 1.349290");
+                           "0.266610, 0.287247, 0.340539, 0.412494, 0.526939, 0.806128, 1.349290");
                 }
                 cell_fall ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -618,24 +618,24 @@ library ("oxrail__ss_100C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.00999397, 0.0100392, 0.0101267, 0.0102021, 0.0102638, 0.0103146, 0.0103346", \
-                           "0.00972789, 0.00978237, 0.00990368, 0.0100232, 0.01014, 0.0102514, 0.0103006", \
-                           "0.00953838, 0.00958355, 0.00969568, 0.00982864, 0.00998304, 0.0101605, 0.0102469", \
-                           "0.00940454, 0.00943539, 0.00951674, 0.00962624, 0.00978288, 0.0100149, 0.0101533", \
-                           "0.0093465, 0.00935925, 0.00939638, 0.00945344, 0.00955184, 0.0097616, 0.00995024", \
-                           "0.00948901, 0.00948403, 0.00947622, 0.00947616, 0.00949648, 0.009588, 0.0097264", \
-                           "0.0101244, 0.0100938, 0.0100227, 0.0099424, 0.00984624, 0.00973424, 0.00970528");
+                    values("0.00999392, 0.0100392, 0.0101266, 0.0102021, 0.0102638, 0.0103146, 0.0103344", \
+                           "0.00972784, 0.00978232, 0.00990368, 0.0100232, 0.01014, 0.0102512, 0.0103005", \
+                           "0.00953834, 0.0095835, 0.00969568, 0.00982848, 0.00998304, 0.0101605, 0.0102469", \
+                           "0.0094045, 0.00943534, 0.00951669, 0.00962624, 0.00978272, 0.0100149, 0.0101531", \
+                           "0.00934645, 0.0093592, 0.00939634, 0.00945344, 0.00955168, 0.0097616, 0.00995072", \
+                           "0.00948898, 0.00948398, 0.00947618, 0.00947616, 0.00949648, 0.009588, 0.0097264", \
+                           "0.0101243, 0.0100938, 0.0100227, 0.0099424, 0.00984624, 0.00973424, 0.00970512");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("-0.00151776, -0.00148643, -0.00143409, -0.00139749, -0.00136951, -0.00134776, -0.00133948", \
+                    values("-0.00151776, -0.00148643, -0.0014341, -0.00139749, -0.00136951, -0.00134776, -0.00133948", \
                            "-0.00164178, -0.00158728, -0.00148475, -0.00140452, -0.00133989, -0.0012863, -0.0012652", \
                            "-0.00180421, -0.00173645, -0.00159444, -0.00146709, -0.00135706, -0.00125965, -0.00121932", \
                            "-0.00201438, -0.00194606, -0.00178565, -0.00161646, -0.00144682, -0.00128324, -0.00121015", \
-                           "-0.00225302, -0.00220867, -0.00208517, -0.0019189, -0.00169974, -0.00142263, -0.0012784", \
-                           "-0.0022253, -0.00221742, -0.00218246, -0.00210792, -0.00195762, -0.00165709, -0.00143689", \
-                           "-0.00157959, -0.00161379, -0.00168872, -0.00175954, -0.00180822, -0.00174733, -0.00158655");
+                           "-0.00225302, -0.00220867, -0.00208517, -0.0019189, -0.00169974, -0.00142264, -0.0012784", \
+                           "-0.0022253, -0.00221744, -0.00218246, -0.00210794, -0.00195763, -0.00165709, -0.00143689", \
+                           "-0.00157959, -0.00161379, -0.00168872, -0.00175954, -0.00180824, -0.00174733, -0.00158656");
                 }
             }
         }

@@ -83,13 +83,13 @@ library ("oxrail__tt_025C_1v80") {
         area : 8.4456;
         leakage_power () {
             when : "!A";
-            value : 0.000204955;
+            value : 0.000204974;
         }
         leakage_power () {
             when : "A";
-            value : 0.00270776;
+            value : 0.00270777;
         }
-        cell_leakage_power : 0.00145636;
+        cell_leakage_power : 0.00145637;
         pg_pin ("PC") {
             pg_type : primary_power;
             voltage_name : "PC";
@@ -173,7 +173,7 @@ library ("oxrail__tt_025C_1v80") {
                            "0.026649, 0.029121, 0.035679, 0.044386, 0.061601, 0.124767, 0.240032", \
                            "0.047419, 0.051347, 0.061334, 0.074570, 0.095554, 0.145689, 0.244793", \
                            "0.084032, 0.090429, 0.106353, 0.127217, 0.159057, 0.226602, 0.309552", \
-                           "0.156618, 0.167124, 0.193522, 0.227924, 0.279854, 0.386315, 0.509230");
+                           "0.156618, 0.167124, 0.193522, 0.227924, 0.279853, 0.386315, 0.509230");
                 }
             }
             internal_power () {
@@ -182,12 +182,12 @@ library ("oxrail__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.0095351, 0.00960991, 0.00975164, 0.00986364, 0.00995418, 0.0100298, 0.0100602", \
-                           "0.0092536, 0.00932013, 0.00947342, 0.0096327, 0.00979182, 0.00994572, 0.0100129", \
-                           "0.00909997, 0.00914593, 0.00926354, 0.00941166, 0.00959814, 0.00982584, 0.00994194", \
-                           "0.00902344, 0.00904905, 0.00912139, 0.0092232, 0.00938142, 0.00964512, 0.00981954", \
-                           "0.00911596, 0.00911524, 0.00912285, 0.00914634, 0.00921132, 0.00939204, 0.00958896", \
-                           "0.00958428, 0.00955206, 0.00948411, 0.0094185, 0.00935946, 0.0093438, 0.0094212", \
+                    values("0.00953507, 0.00960988, 0.00975161, 0.00986364, 0.00995418, 0.0100298, 0.0100602", \
+                           "0.00925357, 0.00932009, 0.00947338, 0.0096327, 0.00979164, 0.00994572, 0.0100129", \
+                           "0.00909995, 0.00914589, 0.0092635, 0.00941166, 0.00959814, 0.00982584, 0.0099423", \
+                           "0.0090234, 0.00904903, 0.00912136, 0.00922302, 0.00938124, 0.00964512, 0.00981954", \
+                           "0.00911592, 0.0091152, 0.00912281, 0.00914634, 0.00921114, 0.00939204, 0.00958878", \
+                           "0.00958424, 0.00955204, 0.00948409, 0.0094185, 0.00935946, 0.0093438, 0.0094212", \
                            "0.0111965, 0.0110976, 0.0108812, 0.0106493, 0.0103714, 0.00998712, 0.00975564");
                 }
                 fall_power ("energy_7x7") {
@@ -199,7 +199,7 @@ library ("oxrail__tt_025C_1v80") {
                            "-0.00205148, -0.0019944, -0.00185443, -0.00170121, -0.00153103, -0.00134734, -0.00126156", \
                            "-0.00208958, -0.00207551, -0.00202268, -0.00192731, -0.00177579, -0.00152887, -0.00137709", \
                            "-0.00169855, -0.00173121, -0.00178885, -0.00182275, -0.00181075, -0.00167788, -0.00151865", \
-                           "-7.6388e-05, -0.000193199, -0.000454527, -0.000727483, -0.00101823, -0.00131198, -0.00139411");
+                           "-7.63913e-05, -0.000193203, -0.000454531, -0.000727486, -0.00101824, -0.00131198, -0.00139412");
                 }
             }
         }
@@ -208,21 +208,21 @@ library ("oxrail__tt_025C_1v80") {
         area : 8.4456;
         leakage_power () {
             when : "!A&!B";
-            value : 2.57044e-05;
+            value : 2.26943e-05;
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.000262287;
+            value : 0.000263433;
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.000211128;
+            value : 0.000202319;
         }
         leakage_power () {
             when : "A&B";
-            value : 0.0052766;
+            value : 0.00526751;
         }
-        cell_leakage_power : 0.00144393;
+        cell_leakage_power : 0.00143899;
         pg_pin ("PC") {
             pg_type : primary_power;
             voltage_name : "PC";
@@ -255,8 +255,8 @@ library ("oxrail__tt_025C_1v80") {
         }
         pin ("B") {
             direction : input;
-            capacitance : 0.002667;
-            rise_capacitance : 0.002768;
+            capacitance : 0.002672;
+            rise_capacitance : 0.002777;
             fall_capacitance : 0.002567;
             max_transition : 1.500000;
             related_power_pin : "PC";
@@ -291,7 +291,7 @@ library ("oxrail__tt_025C_1v80") {
                     values("0.028156, 0.033153, 0.048145, 0.073123, 0.123050, 0.272843, 0.522483", \
                            "0.028169, 0.033161, 0.048152, 0.073126, 0.123066, 0.272857, 0.522486", \
                            "0.029411, 0.033851, 0.048181, 0.073146, 0.123077, 0.272857, 0.522492", \
-                           "0.038976, 0.042110, 0.053515, 0.075100, 0.123080, 0.272867, 0.522499", \
+                           "0.038975, 0.042110, 0.053515, 0.075100, 0.123080, 0.272867, 0.522499", \
                            "0.065856, 0.070793, 0.083794, 0.101696, 0.138242, 0.273686, 0.522494", \
                            "0.111003, 0.119105, 0.139680, 0.166874, 0.209460, 0.316435, 0.532083", \
                            "0.190998, 0.204480, 0.239511, 0.286173, 0.356404, 0.499699, 0.675905");
@@ -305,7 +305,7 @@ library ("oxrail__tt_025C_1v80") {
                            "0.046654, 0.050941, 0.062081, 0.077251, 0.102379, 0.175766, 0.297486", \
                            "0.059704, 0.066604, 0.084590, 0.108923, 0.146962, 0.228691, 0.350276", \
                            "0.062730, 0.073667, 0.102167, 0.140767, 0.200951, 0.327499, 0.474518", \
-                           "0.026761, 0.044084, 0.089422, 0.151340, 0.248554, 0.453201, 0.688237");
+                           "0.026761, 0.044085, 0.089422, 0.151340, 0.248554, 0.453201, 0.688237");
                 }
                 fall_transition ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -325,24 +325,24 @@ library ("oxrail__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.011285, 0.0113748, 0.0115443, 0.0116766, 0.0117824, 0.0118714, 0.0119075", \
-                           "0.0109178, 0.0110089, 0.0112154, 0.011423, 0.011623, 0.0118078, 0.0118865", \
-                           "0.0106711, 0.0107387, 0.0109132, 0.0111278, 0.0113836, 0.011675, 0.0118152", \
-                           "0.0105256, 0.0105637, 0.0106735, 0.0108333, 0.0110761, 0.0114478, 0.0116723", \
-                           "0.0105863, 0.0105902, 0.0106119, 0.0106592, 0.0107735, 0.011074, 0.0113666", \
-                           "0.0110817, 0.0110516, 0.0109872, 0.0109267, 0.0108801, 0.0109161, 0.0110786", \
+                    values("0.0112849, 0.0113747, 0.0115443, 0.0116766, 0.0117823, 0.0118714, 0.0119074", \
+                           "0.0109178, 0.0110088, 0.0112154, 0.011423, 0.011623, 0.0118076, 0.0118865", \
+                           "0.0106711, 0.0107387, 0.0109132, 0.0111278, 0.0113836, 0.011675, 0.0118157", \
+                           "0.0105255, 0.0105636, 0.0106735, 0.0108331, 0.0110761, 0.0114478, 0.0116723", \
+                           "0.0105863, 0.0105902, 0.0106119, 0.0106591, 0.0107735, 0.0110738, 0.0113665", \
+                           "0.0110817, 0.0110515, 0.0109872, 0.0109267, 0.0108801, 0.0109159, 0.0110786", \
                            "0.0128386, 0.0127425, 0.0125246, 0.0122834, 0.0119896, 0.0115864, 0.0113625");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("-0.0013798, -0.00133781, -0.00126397, -0.00120985, -0.00116949, -0.00113879, -0.00112722", \
+                    values("-0.0013798, -0.00133781, -0.00126397, -0.00120985, -0.00116949, -0.0011388, -0.00112722", \
                            "-0.00165542, -0.00159075, -0.00146053, -0.00134898, -0.00125591, -0.00117893, -0.00114855", \
                            "-0.0019112, -0.00184284, -0.00168686, -0.00152877, -0.00137739, -0.00123941, -0.0011807", \
                            "-0.00211532, -0.002061, -0.00193118, -0.0017698, -0.00157288, -0.00134992, -0.00124274", \
                            "-0.00219805, -0.00218077, -0.00212247, -0.00202547, -0.0018608, -0.00157675, -0.00139319", \
-                           "-0.0018103, -0.00183794, -0.00188784, -0.00191855, -0.0019051, -0.00176157, -0.00157595", \
-                           "-0.000120707, -0.000230769, -0.000481801, -0.000750524, -0.00104535, -0.00135799, -0.00145222");
+                           "-0.0018103, -0.00183794, -0.00188784, -0.00191857, -0.0019051, -0.00176157, -0.00157595", \
+                           "-0.000120711, -0.000230773, -0.000481804, -0.000750528, -0.00104536, -0.00135799, -0.00145222");
                 }
             }
             timing () {
@@ -356,7 +356,7 @@ library ("oxrail__tt_025C_1v80") {
                            "0.049596, 0.053328, 0.064306, 0.082228, 0.117522, 0.222312, 0.396285", \
                            "0.060437, 0.064161, 0.075159, 0.093153, 0.128580, 0.233577, 0.407670", \
                            "0.083371, 0.087072, 0.097900, 0.115816, 0.151237, 0.256393, 0.430641", \
-                           "0.137117, 0.143312, 0.159847, 0.183083, 0.220788, 0.325654, 0.499960", \
+                           "0.137117, 0.143312, 0.159847, 0.183083, 0.220789, 0.325654, 0.499960", \
                            "0.224543, 0.234542, 0.261439, 0.299167, 0.359548, 0.488998, 0.662999", \
                            "0.385339, 0.401321, 0.444796, 0.506806, 0.607248, 0.822158, 1.068869");
                 }
@@ -369,29 +369,29 @@ library ("oxrail__tt_025C_1v80") {
                            "0.043105, 0.047243, 0.060057, 0.083004, 0.132173, 0.282109, 0.531910", \
                            "0.069924, 0.074608, 0.087235, 0.105160, 0.144348, 0.282572, 0.531913", \
                            "0.117392, 0.124797, 0.144223, 0.170587, 0.212693, 0.322095, 0.540434", \
-                           "0.200952, 0.213837, 0.247359, 0.292299, 0.360876, 0.503052, 0.680249");
+                           "0.200952, 0.213837, 0.247358, 0.292299, 0.360876, 0.503052, 0.680249");
                 }
                 cell_fall ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.029494, 0.032038, 0.039532, 0.051834, 0.076247, 0.149216, 0.270706", \
-                           "0.034106, 0.036708, 0.044330, 0.056752, 0.081273, 0.154338, 0.275867", \
-                           "0.041034, 0.043829, 0.051613, 0.064157, 0.088813, 0.162017, 0.283610", \
-                           "0.051074, 0.054610, 0.064177, 0.078287, 0.103540, 0.177025, 0.298760", \
-                           "0.067138, 0.072823, 0.087755, 0.108312, 0.141555, 0.221456, 0.343806", \
-                           "0.075081, 0.084600, 0.109365, 0.142882, 0.195072, 0.306178, 0.445966", \
-                           "0.044827, 0.061064, 0.103242, 0.160099, 0.247980, 0.429729, 0.637076");
+                    values("0.029704, 0.032250, 0.039743, 0.052045, 0.076458, 0.149428, 0.270918", \
+                           "0.034352, 0.036952, 0.044574, 0.056997, 0.081519, 0.154584, 0.276113", \
+                           "0.041315, 0.044096, 0.051872, 0.064413, 0.089069, 0.162272, 0.283865", \
+                           "0.051425, 0.054948, 0.064479, 0.078559, 0.103793, 0.177278, 0.299012", \
+                           "0.067689, 0.073340, 0.088195, 0.108679, 0.141853, 0.221702, 0.344049", \
+                           "0.075882, 0.085348, 0.110002, 0.143408, 0.195489, 0.306475, 0.446212", \
+                           "0.045593, 0.061807, 0.103934, 0.160724, 0.248513, 0.430130, 0.637387");
                 }
                 fall_transition ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.019813, 0.023093, 0.032941, 0.049347, 0.082150, 0.180554, 0.344543", \
-                           "0.019868, 0.023133, 0.032954, 0.049359, 0.082166, 0.180559, 0.344541", \
-                           "0.021684, 0.024579, 0.033764, 0.049552, 0.082176, 0.180573, 0.344552", \
-                           "0.028355, 0.031193, 0.039578, 0.053553, 0.083889, 0.180585, 0.344565", \
-                           "0.046936, 0.050488, 0.060248, 0.074890, 0.102568, 0.187809, 0.345275", \
-                           "0.083230, 0.088234, 0.101727, 0.120965, 0.153640, 0.237252, 0.373162", \
-                           "0.158385, 0.165764, 0.185911, 0.214658, 0.261572, 0.368225, 0.511807");
+                    values("0.019815, 0.023094, 0.032942, 0.049347, 0.082149, 0.180554, 0.344543", \
+                           "0.019867, 0.023129, 0.032947, 0.049361, 0.082163, 0.180559, 0.344541", \
+                           "0.021598, 0.024536, 0.033709, 0.049532, 0.082170, 0.180572, 0.344551", \
+                           "0.028168, 0.031055, 0.039451, 0.053472, 0.083846, 0.180588, 0.344565", \
+                           "0.046545, 0.050092, 0.059933, 0.074673, 0.102399, 0.187746, 0.345262", \
+                           "0.082539, 0.087588, 0.101154, 0.120516, 0.153290, 0.237045, 0.373060", \
+                           "0.157496, 0.164911, 0.185174, 0.214006, 0.261044, 0.367867, 0.511560");
                 }
             }
             internal_power () {
@@ -401,23 +401,23 @@ library ("oxrail__tt_025C_1v80") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
                     values("0.0146235, 0.0146421, 0.0146786, 0.0147082, 0.0147353, 0.0147587, 0.014767", \
-                           "0.0143594, 0.0143915, 0.0144632, 0.0145359, 0.0146079, 0.014677, 0.0147051", \
-                           "0.0141446, 0.0141765, 0.0142565, 0.0143512, 0.0144619, 0.0145885, 0.0146488", \
-                           "0.013988, 0.0140104, 0.0140722, 0.0141565, 0.0142783, 0.0144574, 0.0145629", \
-                           "0.0139963, 0.0139991, 0.0140119, 0.0140377, 0.0141007, 0.0142567, 0.014402", \
-                           "0.0144087, 0.0143889, 0.014342, 0.0142909, 0.01424, 0.0142222, 0.014283", \
-                           "0.0159956, 0.0159354, 0.0157826, 0.0155898, 0.0153284, 0.0149319, 0.0146741");
+                           "0.0143593, 0.0143914, 0.0144632, 0.0145359, 0.0146079, 0.014677, 0.0147051", \
+                           "0.0141446, 0.0141764, 0.0142565, 0.014351, 0.0144619, 0.0145885, 0.0146488", \
+                           "0.0139879, 0.0140103, 0.0140722, 0.0141563, 0.0142781, 0.0144572, 0.0145629", \
+                           "0.0139962, 0.0139991, 0.0140119, 0.0140377, 0.0141005, 0.0142567, 0.014402", \
+                           "0.0144086, 0.0143888, 0.014342, 0.0142909, 0.01424, 0.014222, 0.014283", \
+                           "0.0159956, 0.0159352, 0.0157826, 0.0155898, 0.0153284, 0.0149319, 0.0146741");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("-0.00129299, -0.0012653, -0.0012167, -0.00118067, -0.00115334, -0.00113217, -0.00112406", \
-                           "-0.00151388, -0.0014647, -0.00136827, -0.0012872, -0.00121954, -0.00116309, -0.00114062", \
-                           "-0.00173781, -0.0016806, -0.00155453, -0.00143233, -0.00131681, -0.00121024, -0.00116527", \
-                           "-0.00195219, -0.00190498, -0.00178219, -0.00164013, -0.00147864, -0.0013008, -0.00121649", \
-                           "-0.00212623, -0.00209543, -0.00201771, -0.00191525, -0.0017565, -0.00150414, -0.00134623", \
-                           "-0.0020479, -0.00204532, -0.00202853, -0.00199093, -0.0019152, -0.00172188, -0.00153418", \
-                           "-0.000990648, -0.00105778, -0.00120576, -0.00135152, -0.00148886, -0.00158764, -0.00156099");
+                    values("-0.00129309, -0.0012654, -0.00121679, -0.00118073, -0.00115338, -0.00113219, -0.00112407", \
+                           "-0.00151415, -0.00146494, -0.00136848, -0.00128733, -0.00121961, -0.00116312, -0.00114064", \
+                           "-0.00173787, -0.00167995, -0.0015543, -0.00143224, -0.00131667, -0.00121022, -0.0011654", \
+                           "-0.00195637, -0.00190769, -0.00178363, -0.0016413, -0.00147887, -0.00130106, -0.0012167", \
+                           "-0.00212499, -0.00209552, -0.00202383, -0.00191961, -0.00175797, -0.00150452, -0.00134626", \
+                           "-0.00206021, -0.002056, -0.00203728, -0.00200149, -0.00192222, -0.00172523, -0.00153671", \
+                           "-0.00103798, -0.00110297, -0.00124446, -0.00138259, -0.00151385, -0.00160275, -0.00157042");
                 }
             }
         }
@@ -426,21 +426,21 @@ library ("oxrail__tt_025C_1v80") {
         area : 8.4456;
         leakage_power () {
             when : "!A&!B";
-            value : 0.000621376;
+            value : 0.00062132;
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.0051728;
+            value : 0.0051727;
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.000274683;
+            value : 0.000274782;
         }
         leakage_power () {
             when : "A&B";
-            value : 0.00515669;
+            value : 0.00515644;
         }
-        cell_leakage_power : 0.00280639;
+        cell_leakage_power : 0.00280631;
         pg_pin ("PC") {
             pg_type : primary_power;
             voltage_name : "PC";
@@ -495,13 +495,13 @@ library ("oxrail__tt_025C_1v80") {
                 cell_rise ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.076219, 0.083112, 0.103265, 0.135968, 0.200210, 0.390933, 0.707750", \
-                           "0.081036, 0.087865, 0.108022, 0.140966, 0.205692, 0.397113, 0.714306", \
-                           "0.091175, 0.097883, 0.117785, 0.150570, 0.215376, 0.407325, 0.724960", \
-                           "0.111078, 0.117735, 0.137402, 0.169873, 0.234387, 0.426436, 0.744514", \
-                           "0.159047, 0.167362, 0.190485, 0.225022, 0.289250, 0.480750, 0.798901", \
-                           "0.236109, 0.248555, 0.281630, 0.328431, 0.407693, 0.606805, 0.924838", \
-                           "0.371273, 0.391362, 0.444680, 0.518698, 0.636980, 0.901023, 1.249306");
+                    values("0.076219, 0.083112, 0.103265, 0.135968, 0.200211, 0.390933, 0.707750", \
+                           "0.081037, 0.087865, 0.108022, 0.140967, 0.205693, 0.397113, 0.714306", \
+                           "0.091175, 0.097883, 0.117785, 0.150570, 0.215376, 0.407326, 0.724960", \
+                           "0.111078, 0.117735, 0.137403, 0.169873, 0.234387, 0.426436, 0.744514", \
+                           "0.159048, 0.167363, 0.190485, 0.225022, 0.289251, 0.480750, 0.798902", \
+                           "0.236110, 0.248556, 0.281631, 0.328431, 0.407694, 0.606805, 0.924838", \
+                           "0.371274, 0.391362, 0.444681, 0.518698, 0.636980, 0.901023, 1.249306");
                 }
                 rise_transition ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -512,7 +512,7 @@ library ("oxrail__tt_025C_1v80") {
                            "0.059160, 0.067749, 0.093866, 0.137785, 0.225813, 0.489552, 0.928872", \
                            "0.075997, 0.083579, 0.105751, 0.145178, 0.228128, 0.489551, 0.928870", \
                            "0.116413, 0.124978, 0.149569, 0.188502, 0.262433, 0.500385, 0.928902", \
-                           "0.206142, 0.217132, 0.248299, 0.295357, 0.379046, 0.603692, 0.981424");
+                           "0.206141, 0.217132, 0.248298, 0.295357, 0.379046, 0.603691, 0.981424");
                 }
                 cell_fall ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -522,7 +522,7 @@ library ("oxrail__tt_025C_1v80") {
                            "0.034948, 0.036754, 0.041659, 0.048763, 0.062728, 0.103304, 0.169636", \
                            "0.047053, 0.049702, 0.056539, 0.066230, 0.081927, 0.122224, 0.188521", \
                            "0.065906, 0.070041, 0.081089, 0.096745, 0.122123, 0.177517, 0.245805", \
-                           "0.079501, 0.085961, 0.103480, 0.128437, 0.169133, 0.257903, 0.362113", \
+                           "0.079501, 0.085961, 0.103480, 0.128437, 0.169133, 0.257904, 0.362113", \
                            "0.062460, 0.072845, 0.101173, 0.141857, 0.208623, 0.355021, 0.526531");
                 }
                 fall_transition ("del_7x7") {
@@ -545,22 +545,22 @@ library ("oxrail__tt_025C_1v80") {
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
                     values("0.0198322, 0.019894, 0.0200205, 0.0201379, 0.0202478, 0.020344, 0.0203814", \
                            "0.0195255, 0.0195793, 0.0197122, 0.0198659, 0.0200363, 0.0202244, 0.020313", \
-                           "0.0193514, 0.0193896, 0.0194891, 0.0196225, 0.0198086, 0.0200696, 0.0202176", \
-                           "0.0192296, 0.0192569, 0.0193264, 0.0194209, 0.0195701, 0.0198473, 0.0200556", \
-                           "0.0191083, 0.0191279, 0.0191768, 0.0192397, 0.0193342, 0.0195341, 0.0197496", \
-                           "0.0190766, 0.0190849, 0.0191092, 0.0191444, 0.0192011, 0.019323, 0.019467", \
-                           "0.0199703, 0.0199159, 0.0198009, 0.01969, 0.0195808, 0.019478, 0.0194562");
+                           "0.0193514, 0.0193896, 0.0194891, 0.0196223, 0.0198086, 0.0200696, 0.0202176", \
+                           "0.0192296, 0.0192569, 0.0193264, 0.0194209, 0.01957, 0.0198473, 0.0200556", \
+                           "0.0191083, 0.0191279, 0.0191767, 0.0192397, 0.0193342, 0.0195341, 0.0197514", \
+                           "0.0190764, 0.0190849, 0.019109, 0.0191444, 0.0192011, 0.019323, 0.019467", \
+                           "0.0199701, 0.0199157, 0.0198009, 0.01969, 0.0195806, 0.019478, 0.0194562");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
                     values("-0.00235508, -0.00235332, -0.00235001, -0.0023474, -0.00234527, -0.00234344, -0.00234274", \
                            "-0.00255488, -0.00254639, -0.002529, -0.00251332, -0.00249932, -0.00248668, -0.00248152", \
-                           "-0.00277425, -0.00275711, -0.00271629, -0.00267619, -0.00263488, -0.00259646, -0.00257949", \
-                           "-0.00303973, -0.00301442, -0.00295049, -0.00287433, -0.00279207, -0.00270985, -0.00266758", \
+                           "-0.00277425, -0.00275711, -0.00271629, -0.00267619, -0.00263488, -0.00259646, -0.00257951", \
+                           "-0.00303973, -0.00301442, -0.00295049, -0.00287433, -0.00279209, -0.00270985, -0.00266758", \
                            "-0.00328068, -0.00326331, -0.00321268, -0.00313627, -0.00303115, -0.00287372, -0.00278122", \
-                           "-0.00300902, -0.00301999, -0.00304117, -0.00305401, -0.0030384, -0.00294736, -0.00285044", \
-                           "-0.00126639, -0.00132386, -0.00147353, -0.00166644, -0.0019247, -0.00227358, -0.00245023");
+                           "-0.00300902, -0.00301999, -0.00304119, -0.00305401, -0.0030384, -0.00294736, -0.00285044", \
+                           "-0.0012664, -0.00132387, -0.00147354, -0.00166644, -0.00192472, -0.00227358, -0.00245023");
                 }
             }
             timing () {
@@ -587,7 +587,7 @@ library ("oxrail__tt_025C_1v80") {
                            "0.061085, 0.068907, 0.093424, 0.137087, 0.225782, 0.489552, 0.928873", \
                            "0.087218, 0.095834, 0.116799, 0.151405, 0.229241, 0.489549, 0.928874", \
                            "0.130301, 0.141993, 0.172664, 0.215361, 0.284766, 0.504374, 0.928856", \
-                           "0.205816, 0.223425, 0.270259, 0.334779, 0.436484, 0.659944, 1.004393");
+                           "0.205816, 0.223425, 0.270259, 0.334779, 0.436484, 0.659943, 1.004393");
                 }
                 cell_fall ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -597,8 +597,8 @@ library ("oxrail__tt_025C_1v80") {
                            "0.028401, 0.030587, 0.036221, 0.043769, 0.057144, 0.096773, 0.162526", \
                            "0.035638, 0.038906, 0.047204, 0.058349, 0.075538, 0.115760, 0.181516", \
                            "0.043475, 0.048885, 0.062805, 0.081439, 0.110067, 0.169271, 0.238803", \
-                           "0.039265, 0.048022, 0.070587, 0.100846, 0.147442, 0.243356, 0.351739", \
-                           "-0.009332, 0.005120, 0.042457, 0.092518, 0.169665, 0.328849, 0.508072");
+                           "0.039265, 0.048022, 0.070587, 0.100847, 0.147442, 0.243356, 0.351739", \
+                           "-0.009331, 0.005120, 0.042457, 0.092518, 0.169665, 0.328849, 0.508072");
                 }
                 fall_transition ("del_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
@@ -618,24 +618,24 @@ library ("oxrail__tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
-                    values("0.0121744, 0.0122537, 0.0124142, 0.012559, 0.0126911, 0.0128052, 0.0128515", \
-                           "0.0118124, 0.0118811, 0.0120479, 0.0122373, 0.0124439, 0.0126686, 0.0127746", \
-                           "0.011618, 0.0116648, 0.011788, 0.0119518, 0.012177, 0.0124868, 0.0126607", \
-                           "0.011526, 0.0115518, 0.011624, 0.0117308, 0.0119054, 0.0122317, 0.0124765", \
-                           "0.0116373, 0.0116361, 0.0116406, 0.0116633, 0.0117254, 0.0119156, 0.0121511", \
-                           "0.0122233, 0.0121928, 0.0121235, 0.0120494, 0.0119709, 0.0119205, 0.0119779", \
-                           "0.0141841, 0.0140913, 0.0138803, 0.0136418, 0.0133362, 0.0128677, 0.0125415");
+                    values("0.0121743, 0.0122536, 0.0124141, 0.012559, 0.0126911, 0.0128052, 0.0128515", \
+                           "0.0118123, 0.011881, 0.0120479, 0.0122371, 0.0124439, 0.0126684, 0.0127746", \
+                           "0.0116179, 0.0116647, 0.011788, 0.0119518, 0.012177, 0.0124868, 0.0126607", \
+                           "0.0115259, 0.0115517, 0.011624, 0.0117306, 0.0119054, 0.0122317, 0.0124765", \
+                           "0.0116372, 0.0116361, 0.0116404, 0.0116633, 0.0117254, 0.0119156, 0.0121511", \
+                           "0.0122232, 0.0121927, 0.0121235, 0.0120494, 0.0119709, 0.0119205, 0.0119779", \
+                           "0.014184, 0.0140912, 0.0138803, 0.0136418, 0.0133362, 0.0128677, 0.0125415");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.010000, 0.025000, 0.050000, 0.100000, 0.250000, 0.600000, 1.500000");
                     index_2("0.000500, 0.001000, 0.002500, 0.005000, 0.010000, 0.025000, 0.050000");
                     values("-0.0020353, -0.00198131, -0.00188696, -0.00181838, -0.00176523, -0.00172365, -0.00170778", \
-                           "-0.00222629, -0.00214679, -0.00198706, -0.00185191, -0.00173833, -0.00164134, -0.00160254", \
+                           "-0.00222631, -0.00214679, -0.00198706, -0.00185191, -0.00173833, -0.00164134, -0.00160254", \
                            "-0.00244789, -0.00236178, -0.00216814, -0.00197687, -0.00179703, -0.00162983, -0.00155812", \
                            "-0.00268933, -0.00261508, -0.00242737, -0.00220752, -0.00196101, -0.00169802, -0.00157385", \
                            "-0.00282344, -0.00279365, -0.00269588, -0.00253791, -0.00229086, -0.00191853, -0.00169843", \
-                           "-0.00232747, -0.00235753, -0.0024098, -0.0024293, -0.00237353, -0.00212386, -0.0018722", \
-                           "-0.000190469, -0.0003015, -0.000567149, -0.000870487, -0.00121861, -0.00157323, -0.00164508");
+                           "-0.00232749, -0.00235753, -0.0024098, -0.0024293, -0.00237355, -0.00212386, -0.0018722", \
+                           "-0.000190476, -0.000301507, -0.000567157, -0.000870494, -0.00121862, -0.00157323, -0.00164509");
                 }
             }
         }

@@ -144,7 +144,12 @@ proc bn_cell {name} {
         if {$p ni $pins} { error "$nl: $name has no $r pin $p (pins: $pins)" }
     }
     set inputs [lsort [lmap p $pins { expr {$p in $bn(input_names) ? $p : [continue]} }]]
-    set c [dict create name $name netlist $nl pins $pins inputs $inputs out Y func $func roles $roles]
+    # DC (leakage) decks: oxrail cells' extraction without parasitics (build/cells/<cell>.lvs.spice, the
+    # same devices and junction areas): the R+C netlist's 0.07-ohm resistors leave the .op branch currents
+    # of the sources with a floor of a few fA (double-precision rounding at 1.8 V), which moved a 0.2 pW
+    # NAND2 leakage by 3 % with the other copies of its deck.
+    set dc [expr {[string match oxrail__* $name] ? [file join $::ox_root build cells $name.lvs.spice] : $nl}]
+    set c [dict create name $name netlist $nl dcnetlist $dc pins $pins inputs $inputs out Y func $func roles $roles]
     if {[llength $inputs]} {
         if {"Y" ni $pins} { error "$nl: $name has inputs but no output Y" }
         if {$func ne ""} { bn_func_eval $func $inputs [lrepeat [llength $inputs] 0] }
@@ -283,15 +288,15 @@ proc bn_inst {x c nodes} {
     return "$l [dict get $c name]\n"
 }
 
-proc bn_includes {cells} {
+proc bn_includes {cells {key netlist}} {
     set t ""
-    foreach nl [lsort -unique [lmap c $cells {dict get [bn_cell $c] netlist}]] { append t ".include \"$nl\"\n" }
+    foreach nl [lsort -unique [lmap c $cells {dict get [bn_cell $c] $key}]] { append t ".include \"$nl\"\n" }
     return $t
 }
 
 # Timing deck at CORNER: ITEMS is a list of {cell pin slew_ns load_pf}; one independent copy each, with its
 # own input source, supply source and load. DIV: max step = shortest ramp / DIV.
-proc bn_deck_timing {name corner items div} {
+proc bn_deck_timing {name corner items div {minslew ""}} {
     global bn
     set vdd [dict get $::ox_corners($corner) vdd]
     set t1 $bn(t1); set t2 [expr {$t1 + $bn(win)}]; set tend [expr {$t2 + $bn(win)}]
@@ -301,7 +306,8 @@ proc bn_deck_timing {name corner items div} {
     set txt [bn_header $corner "timing $name" ""]
     append txt [bn_includes [lsort -unique [lmap it $items {lindex $it 0}]]]
     append txt "Vbias vbias 0 $vdd\n"
-    set minramp Inf
+    # max step from MINSLEW (ns) when given, else from the deck's smallest slew
+    set minramp [expr {$minslew eq "" ? Inf : $minslew * 1e-9 / (($::ox_conv(slew_upper_pct) - $::ox_conv(slew_lower_pct)) / 100.0)}]
     set k 0
     foreach it $items {
         lassign $it cell pin slew load
@@ -372,7 +378,7 @@ proc bn_deck_leak {name corner items} {
     set vdd [dict get $::ox_corners($corner) vdd]
     set half [expr {$vdd * $::ox_bennett(rest_v_fraction)}]
     set txt [bn_header $corner "leakage $name" ""]
-    append txt [bn_includes [lsort -unique [lmap it $items {lindex $it 0}]]]
+    append txt [bn_includes [lsort -unique [lmap it $items {lindex $it 0}]] dcnetlist]
     set ctl ".control\nop\n"
     set k 0
     foreach it $items {
@@ -643,7 +649,9 @@ proc bn_simulate {dir jobs} {
         }
     }
     # One deck a cell (timing, Bennett), so that decks stay small (every copy of a deck takes the
-    # deck's time steps) and run side by side.
+    # deck's time steps) and run side by side. Every timing deck takes its step from the smallest
+    # slew of all (the kit twins' deck, at the reference slew only, too).
+    set minslew [tcl::mathfunc::min {*}[lmap p $pts {lindex $p 0}]]
     foreach corner $::ox_corner_order {
         # timing: every logic cell, every controlling pin, every point; kit twins at the reference point
         foreach cell $cells {
@@ -653,7 +661,7 @@ proc bn_simulate {dir jobs} {
                 if {[bn_arc $c $pin] eq ""} continue
                 foreach p $pts { lappend items [list $cell $pin {*}$p] }
             }
-            lappend decks [bn_deck_timing timing_${corner}_$cell $corner $items $bn(t_div)]
+            lappend decks [bn_deck_timing timing_${corner}_$cell $corner $items $bn(t_div) $minslew]
         }
         set items {}
         foreach k $kit {
@@ -663,22 +671,25 @@ proc bn_simulate {dir jobs} {
                 if {[bn_arc $c $pin] ne ""} { lappend items [list $k $pin $bn(ref_slew) $bn(ref_load)] }
             }
         }
-        lappend decks [bn_deck_timing timing_${corner}_kit $corner $items $bn(t_div)]
-        # leakage: full rails for all; parked for the oxrail cells at tt (the report's table)
-        set items {}
+        lappend decks [bn_deck_timing timing_${corner}_kit $corner $items $bn(t_div) $minslew]
+        # leakage: full rails for all; parked for the oxrail cells at tt (the report's table). One deck a
+        # cell and mode: the sources' .op currents carry a rounding floor of ~1e-17 A that depends on
+        # the deck's other copies (measured: the same NAND2 vector, node voltages equal to 1e-6 V, its
+        # supply current 7e-18 A apart in a deck of 4 copies and one of 17)
         foreach cell [concat $cells $kit] {
             set n [llength [dict get [bn_cell $cell] inputs]]
-            for {set i 0} {$i < (1 << $n)} {incr i} { lappend items [list $cell $i full] }
-            if {$corner eq "tt" && [string match oxrail__* $cell]} {
-                for {set i 0} {$i < (1 << $n)} {incr i} { lappend items [list $cell $i parked] }
+            set modes [expr {$corner eq "tt" && [string match oxrail__* $cell] ? {full parked} : {full}}]
+            foreach mode $modes {
+                set items {}
+                for {set i 0} {$i < (1 << $n)} {incr i} { lappend items [list $cell $i $mode] }
+                lappend decks [bn_deck_leak leak_${corner}_${cell}_$mode $corner $items]
             }
         }
-        lappend decks [bn_deck_leak leak_$corner $corner $items]
     }
     # convergence: the fastest corner's timing decks (their ff copies) with the step halved
     foreach d $decks {
         if {[dict get $d kind] ne "timing" || [dict get $d corner] ne "ff"} continue
-        lappend decks [bn_deck_timing [dict get $d name]_half ff [dict get $d items] [expr {2 * $bn(t_div)}]]
+        lappend decks [bn_deck_timing [dict get $d name]_half ff [dict get $d items] [expr {2 * $bn(t_div)}] $minslew]
     }
     # Bennett (tt): signoff ramps and the report's columns; the minima and their neighbours
     set ramps [lsort -real -unique [lmap T [concat $::ox_bennett(ramps_ns) [dict get $rp ramps]] {bn_key $T}]]
