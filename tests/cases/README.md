@@ -23,6 +23,9 @@
   - `oxrail__nand2_1_nc_mcon_missing.edits`: the mcon of the nfet stack's tie to the NC stripe
     left out, li1 and met1 still drawn (LVS: NC a disconnected node). The simulation also fails
     today, but only through leakage on the floating node (not named).
+  - `oxrail__nor2_1_pstack_cut.edits`: the series node of the NOR2's pfet stack cut: the two li1
+    links from P_B's outer contacts up to P_A's erased above the bar that joins them, a DRC-clean
+    cut; Y is never pulled up (LVS, sim).
 - `gates/drc_shapes.tcl`: the DRC input of stage gates (tests/stage_gates.tcl), a Magic Tcl
   script run by `scripts/build_cell.tcl` into `build/tests/gates/drc/`. It draws four 4-site
   template cells with the same three test shapes, li1 spacing (li.3), li1 width (li.1) and met1
@@ -31,9 +34,3 @@
   `gate_drc_li1_narrow`, `gate_drc_m14_short`, each with one shape one grid step (0.005 um) short.
   The stage measures the drawn figures back from the .mag files. Its other cases are copies of the
   freshly built LEF, schematic netlist and Liberty, edited by the stage in `build/tests/gates/`.
-- `oxrail__nor2_1_pstack_cut.edits`: a planted fault of lab 3 as Magic edit operations on the
-  built `oxrail__nor2_1.mag`, one `erase|paint TYPE x1 y1 x2 y2` (um) a line, applied in order
-  by `scripts/magic_edit.tcl`; the `# fault:` line says what it breaks and each `# fails:` line
-  names a check that must fail on the edited cell (here LVS and the extracted simulation). It
-  erases the two li1 links of the series node of the pfet stack (P_B's outer contacts up to
-  P_A's) above the bar that joins them, a DRC-clean cut: Y is never pulled up.
