@@ -204,7 +204,8 @@ append M "## Full rails (PC = VDD, NC = 0; kit VPWR = VDD, VGND = 0)\n\n"
 append M "Input ramp linear, slew $slew ns (20-80 %), load [expr {$load * 1e3}] fF. Delays 50 % -> 50 %, transitions 20-80 %.\n"
 append M "Cin: charge the input source gives during its 0-100 % ramp / VDD (mean of rise and fall). Energy: from the supply\n"
 append M "(PC / VPWR) over one input cycle (rise and fall) with the load. Leakage: mean over input vectors of the power\n"
-append M "delivered by every source (supply, ground, bias, inputs), `.op` with gmin $ox_bennett(gmin).\n\n"
+append M "delivered by every source (supply, ground, bias, inputs), `.op` with gmin $ox_bennett(gmin), oxrail cells on their\n"
+append M "extraction without parasitics (`build/cells/<cell>.lvs.spice`, the same devices and junction areas).\n\n"
 foreach corner $corners {
     set c [ox_corner $corner]
     append M "### [dict get $c name] ([dict get $c models], [dict get $c temp] C, [dict get $c vdd] V)\n\n"

@@ -9,28 +9,53 @@ kit cells: `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, on the same b
 Input ramp linear, slew 0.05 ns (20-80 %), load 5.0 fF. Delays 50 % -> 50 %, transitions 20-80 %.
 Cin: charge the input source gives during its 0-100 % ramp / VDD (mean of rise and fall). Energy: from the supply
 (PC / VPWR) over one input cycle (rise and fall) with the load. Leakage: mean over input vectors of the power
-delivered by every source (supply, ground, bias, inputs), `.op` with gmin 1e-18.
+delivered by every source (supply, ground, bias, inputs), `.op` with gmin 1e-18, oxrail cells on their
+extraction without parasitics (`build/cells/<cell>.lvs.spice`, the same devices and junction areas).
 
 ### tt_025C_1v80 (tt, 25 C, 1.80 V)
 
 | cell | area um2 | arc | tpLH ps | tpHL ps | tr ps | tf ps | Cin fF | energy/cycle fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|
 | oxrail__inv_1 | 8.446 | A->Y | 86.1 | 48.2 | 78.8 | 33.9 | 2.513 | 24.10 | 1.456 |
+| oxrail__nand2_1 | 8.446 | A->Y | 83.0 | 60.4 | 73.1 | 49.7 | 2.621 | 25.80 | 1.439 |
+| oxrail__nand2_1 | 8.446 | B->Y | 93.2 | 64.4 | 82.1 | 49.5 | 2.672 | 29.12 | 1.439 |
+| oxrail__nor2_1 | 8.446 | A->Y | 150.6 | 48.8 | 137.7 | 33.3 | 3.789 | 33.15 | 2.806 |
+| oxrail__nor2_1 | 8.446 | B->Y | 124.7 | 43.8 | 137.6 | 28.2 | 3.040 | 26.17 | 2.806 |
 | sky130_fd_sc_hd__inv_1 | 3.754 | A->Y | 69.8 | 40.4 | 58.5 | 26.9 | 1.801 | 19.37 | 1.473 |
+| sky130_fd_sc_hd__nand2_1 | 3.754 | A->Y | 72.4 | 54.6 | 61.2 | 43.4 | 1.724 | 20.43 | 1.484 |
+| sky130_fd_sc_hd__nand2_1 | 3.754 | B->Y | 80.4 | 56.7 | 68.0 | 43.1 | 1.809 | 22.87 | 1.484 |
+| sky130_fd_sc_hd__nor2_1 | 3.754 | A->Y | 132.2 | 45.3 | 126.2 | 30.0 | 1.788 | 23.62 | 1.516 |
+| sky130_fd_sc_hd__nor2_1 | 3.754 | B->Y | 119.4 | 41.8 | 126.2 | 27.4 | 1.712 | 20.57 | 1.516 |
 
 ### ss_100C_1v60 (ss, 100 C, 1.60 V)
 
 | cell | area um2 | arc | tpLH ps | tpHL ps | tr ps | tf ps | Cin fF | energy/cycle fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|
 | oxrail__inv_1 | 8.446 | A->Y | 112.8 | 65.2 | 107.6 | 49.0 | 2.438 | 19.49 | 5.280 |
+| oxrail__nand2_1 | 8.446 | A->Y | 107.7 | 89.0 | 99.1 | 80.1 | 2.542 | 20.92 | 5.190 |
+| oxrail__nand2_1 | 8.446 | B->Y | 121.0 | 96.8 | 110.5 | 80.1 | 2.604 | 23.52 | 5.190 |
+| oxrail__nor2_1 | 8.446 | A->Y | 214.8 | 65.1 | 197.7 | 47.3 | 3.691 | 26.78 | 6.710 |
+| oxrail__nor2_1 | 8.446 | B->Y | 177.4 | 57.7 | 197.7 | 38.8 | 2.944 | 21.16 | 6.710 |
 | sky130_fd_sc_hd__inv_1 | 3.754 | A->Y | 90.4 | 54.0 | 80.3 | 36.9 | 1.720 | 15.55 | 2.814 |
+| sky130_fd_sc_hd__nand2_1 | 3.754 | A->Y | 94.3 | 81.1 | 84.2 | 71.0 | 1.653 | 16.44 | 2.706 |
+| sky130_fd_sc_hd__nand2_1 | 3.754 | B->Y | 104.7 | 86.2 | 92.8 | 71.1 | 1.746 | 18.28 | 2.706 |
+| sky130_fd_sc_hd__nor2_1 | 3.754 | A->Y | 186.1 | 61.4 | 180.2 | 43.1 | 1.719 | 18.91 | 2.852 |
+| sky130_fd_sc_hd__nor2_1 | 3.754 | B->Y | 168.0 | 56.1 | 180.2 | 38.4 | 1.645 | 16.50 | 2.852 |
 
 ### ff_n40C_1v95 (ff, -40 C, 1.95 V)
 
 | cell | area um2 | arc | tpLH ps | tpHL ps | tr ps | tf ps | Cin fF | energy/cycle fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|
 | oxrail__inv_1 | 8.446 | A->Y | 75.3 | 37.2 | 69.3 | 27.8 | 2.597 | 27.70 | 4.725 |
+| oxrail__nand2_1 | 8.446 | A->Y | 72.6 | 44.9 | 63.8 | 36.1 | 2.708 | 29.54 | 4.526 |
+| oxrail__nand2_1 | 8.446 | B->Y | 81.6 | 47.2 | 72.1 | 35.0 | 2.737 | 33.41 | 4.526 |
+| oxrail__nor2_1 | 8.446 | A->Y | 114.9 | 38.9 | 105.9 | 27.8 | 3.889 | 38.04 | 7.574 |
+| oxrail__nor2_1 | 8.446 | B->Y | 96.0 | 34.5 | 105.7 | 24.1 | 3.143 | 30.10 | 7.574 |
 | sky130_fd_sc_hd__inv_1 | 3.754 | A->Y | 61.6 | 30.0 | 52.7 | 23.4 | 1.899 | 22.47 | 4.744 |
+| sky130_fd_sc_hd__nand2_1 | 3.754 | A->Y | 63.7 | 39.8 | 54.7 | 31.7 | 1.805 | 23.60 | 4.760 |
+| sky130_fd_sc_hd__nand2_1 | 3.754 | B->Y | 71.1 | 40.7 | 61.0 | 30.0 | 1.872 | 26.52 | 4.760 |
+| sky130_fd_sc_hd__nor2_1 | 3.754 | A->Y | 108.7 | 34.4 | 104.3 | 25.0 | 1.855 | 27.37 | 4.815 |
+| sky130_fd_sc_hd__nor2_1 | 3.754 | B->Y | 98.1 | 31.3 | 104.3 | 23.5 | 1.793 | 23.86 | 4.815 |
 
 ## Bennett clocking: dissipated energy per cycle vs ramp time (tt, extracted)
 
@@ -51,10 +76,46 @@ longer cycle may win, and the minimum-energy ramp below says where.
 | oxrail__inv_1 | A=1 | of it PC + NC fJ | 0.2985 | 0.1083 | 0.03418 | 0.01164 | 0.003522 | 0.001165 | 0.0003011 |
 | oxrail__inv_1 | A=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
 | oxrail__inv_1 | mean | dissipated fJ | 0.6703 | 0.2829 | 0.1062 | 0.04135 | 0.01384 | 0.004967 | 0.00188 |
+| oxrail__nand2_1 | A=0,B=0 | dissipated fJ | 0.7393 | 0.3169 | 0.1186 | 0.04524 | 0.01473 | 0.005079 | 0.001556 |
+| oxrail__nand2_1 | A=0,B=0 | of it PC + NC fJ | 0.7393 | 0.3169 | 0.1186 | 0.04524 | 0.01474 | 0.005081 | 0.001554 |
+| oxrail__nand2_1 | A=0,B=0 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__nand2_1 | A=0,B=1 | dissipated fJ | 1.049 | 0.4612 | 0.1801 | 0.07187 | 0.02438 | 0.00861 | 0.002674 |
+| oxrail__nand2_1 | A=0,B=1 | of it PC + NC fJ | 1.049 | 0.4612 | 0.1801 | 0.07188 | 0.02439 | 0.008613 | 0.002671 |
+| oxrail__nand2_1 | A=0,B=1 | residual V(Y) V | 0.901 | 0.901 | 0.901 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__nand2_1 | A=1,B=0 | dissipated fJ | 1.259 | 0.6237 | 0.2898 | 0.1413 | 0.07121 | 0.04553 | 0.03381 |
+| oxrail__nand2_1 | A=1,B=0 | of it PC + NC fJ | 1.259 | 0.6237 | 0.2898 | 0.1413 | 0.07123 | 0.04554 | 0.0338 |
+| oxrail__nand2_1 | A=1,B=0 | residual V(Y) V | 0.902 | 0.902 | 0.901 | 0.901 | 0.900 | 0.900 | 0.900 |
+| oxrail__nand2_1 | A=1,B=1 | dissipated fJ | 0.6479 | 0.2404 | 0.07749 | 0.02675 | 0.008318 | 0.003208 | 0.002321 |
+| oxrail__nand2_1 | A=1,B=1 | of it PC + NC fJ | 0.6479 | 0.2404 | 0.07741 | 0.02664 | 0.008108 | 0.00269 | 0.0007139 |
+| oxrail__nand2_1 | A=1,B=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__nand2_1 | mean | dissipated fJ | 0.924 | 0.4106 | 0.1665 | 0.07129 | 0.02966 | 0.01561 | 0.01009 |
+| oxrail__nor2_1 | A=0,B=0 | dissipated fJ | 2.473 | 1.06 | 0.397 | 0.1543 | 0.05161 | 0.01815 | 0.005626 |
+| oxrail__nor2_1 | A=0,B=0 | of it PC + NC fJ | 2.473 | 1.06 | 0.397 | 0.1543 | 0.05164 | 0.01816 | 0.005618 |
+| oxrail__nor2_1 | A=0,B=0 | residual V(Y) V | 0.902 | 0.902 | 0.901 | 0.901 | 0.900 | 0.900 | 0.900 |
+| oxrail__nor2_1 | A=0,B=1 | dissipated fJ | 0.4019 | 0.1486 | 0.0479 | 0.01657 | 0.005214 | 0.00216 | 0.001981 |
+| oxrail__nor2_1 | A=0,B=1 | of it PC + NC fJ | 0.4018 | 0.1486 | 0.04784 | 0.01648 | 0.00502 | 0.001654 | 0.0004061 |
+| oxrail__nor2_1 | A=0,B=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__nor2_1 | A=1,B=0 | dissipated fJ | 0.6195 | 0.3904 | 0.2567 | 0.1869 | 0.1334 | 0.1027 | 0.08193 |
+| oxrail__nor2_1 | A=1,B=0 | of it PC + NC fJ | 0.6195 | 0.3904 | 0.2567 | 0.1869 | 0.1334 | 0.1027 | 0.08186 |
+| oxrail__nor2_1 | A=1,B=0 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__nor2_1 | A=1,B=1 | dissipated fJ | 0.1559 | 0.05458 | 0.01684 | 0.005739 | 0.001895 | 0.001045 | 0.001647 |
+| oxrail__nor2_1 | A=1,B=1 | of it PC + NC fJ | 0.1558 | 0.0545 | 0.01678 | 0.005645 | 0.001687 | 0.0005395 | 6.945e-05 |
+| oxrail__nor2_1 | A=1,B=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__nor2_1 | mean | dissipated fJ | 0.9125 | 0.4135 | 0.1796 | 0.09089 | 0.04804 | 0.03102 | 0.02279 |
 
 - oxrail__inv_1 A=0: falls at every step up to 300 ns
 - oxrail__inv_1 A=1: falls at every step up to 300 ns
 - oxrail__inv_1 mean over vectors: falls at every step up to 300 ns
+- oxrail__nand2_1 A=0,B=0: falls at every step up to 300 ns
+- oxrail__nand2_1 A=0,B=1: falls at every step up to 300 ns
+- oxrail__nand2_1 A=1,B=0: falls at every step up to 300 ns
+- oxrail__nand2_1 A=1,B=1: falls at every step up to 300 ns
+- oxrail__nand2_1 mean over vectors: falls at every step up to 300 ns
+- oxrail__nor2_1 A=0,B=0: falls at every step up to 300 ns
+- oxrail__nor2_1 A=0,B=1: falls at every step up to 300 ns
+- oxrail__nor2_1 A=1,B=0: falls at every step up to 300 ns
+- oxrail__nor2_1 A=1,B=1: falls at every step up to 300 ns
+- oxrail__nor2_1 mean over vectors: falls at every step up to 300 ns
 
 ### Minimum-energy ramp per vector
 
@@ -66,6 +127,14 @@ The ramp of the lowest energy found, with its sampled neighbours ("none": not br
 |---|---|---|---|---|
 | oxrail__inv_1 | A=0 | 1.313e+04 | 0.000412 | 1.278e+04, 1.35e+04 |
 | oxrail__inv_1 | A=1 | 701.8 | 0.001054 | 631.1, 780.5 |
+| oxrail__nand2_1 | A=0,B=0 | 1.1e+04 | 0.0002477 | 1.07e+04, 1.13e+04 |
+| oxrail__nand2_1 | A=0,B=1 | 9599 | 0.0005197 | 9341, 9865 |
+| oxrail__nand2_1 | A=1,B=0 | 9.341e+04 | 0.02241 | 9.09e+04, 9.599e+04 |
+| oxrail__nand2_1 | A=1,B=1 | 780.5 | 0.002232 | 701.8, 868 |
+| oxrail__nor2_1 | A=0,B=0 | 1.146e+04 | 0.0009948 | 1.115e+04, 1.178e+04 |
+| oxrail__nor2_1 | A=0,B=1 | 567.5 | 0.001749 | 510.3, 631.1 |
+| oxrail__nor2_1 | A=1,B=0 | 3.699e+04 | 0.05732 | 3.599e+04, 3.801e+04 |
+| oxrail__nor2_1 | A=1,B=1 | 345.5 | 0.001034 | 300, 412.5 |
 
 ## Leakage with both clocks parked at VDD/2 (tt)
 
@@ -74,10 +143,26 @@ Power delivered by every source (clocks or supplies, bias, inputs), `.op` with g
 
 | cell | supplies | vector | leakage pW |
 |---|---|---|---|
-| oxrail__inv_1 | PC = NC = 0.9 V | A=0 | 0.002456 |
-| oxrail__inv_1 | PC = NC = 0.9 V | A=1 | 0.002453 |
+| oxrail__inv_1 | PC = NC = 0.9 V | A=0 | 0.002443 |
+| oxrail__inv_1 | PC = NC = 0.9 V | A=1 | 0.002457 |
 | oxrail__inv_1 | full rails | A=0 | 0.205 |
 | oxrail__inv_1 | full rails | A=1 | 2.708 |
+| oxrail__nand2_1 | PC = NC = 0.9 V | A=0,B=0 | 0.003223 |
+| oxrail__nand2_1 | PC = NC = 0.9 V | A=0,B=1 | 0.003332 |
+| oxrail__nand2_1 | PC = NC = 0.9 V | A=1,B=0 | 0.003356 |
+| oxrail__nand2_1 | PC = NC = 0.9 V | A=1,B=1 | 0.003408 |
+| oxrail__nand2_1 | full rails | A=0,B=0 | 0.02269 |
+| oxrail__nand2_1 | full rails | A=0,B=1 | 0.2634 |
+| oxrail__nand2_1 | full rails | A=1,B=0 | 0.2023 |
+| oxrail__nand2_1 | full rails | A=1,B=1 | 5.268 |
+| oxrail__nor2_1 | PC = NC = 0.9 V | A=0,B=0 | 0.004146 |
+| oxrail__nor2_1 | PC = NC = 0.9 V | A=0,B=1 | 0.004176 |
+| oxrail__nor2_1 | PC = NC = 0.9 V | A=1,B=0 | 0.004311 |
+| oxrail__nor2_1 | PC = NC = 0.9 V | A=1,B=1 | 0.003763 |
+| oxrail__nor2_1 | full rails | A=0,B=0 | 0.6213 |
+| oxrail__nor2_1 | full rails | A=0,B=1 | 5.173 |
+| oxrail__nor2_1 | full rails | A=1,B=0 | 0.2748 |
+| oxrail__nor2_1 | full rails | A=1,B=1 | 5.156 |
 | sky130_fd_sc_hd__inv_1 | full rails | A=0 | 0.2217 |
 | sky130_fd_sc_hd__inv_1 | full rails | A=1 | 2.725 |
 | sky130_fd_sc_hd__nand2_1 | full rails | A=0,B=0 | 0.05862 |
@@ -95,7 +180,23 @@ a cost of the bias supplies, not counted here.
 
 | cell | supplies | vector | leakage pW | GIDL/GISL pW | channel pW | junction pW | dominates |
 |---|---|---|---|---|---|---|---|
-| oxrail__inv_1 | PC = NC = 0.9 V | A=0 | 0.002456 | 0 | 1.04e-07 | 0.002426 | junction |
-| oxrail__inv_1 | PC = NC = 0.9 V | A=1 | 0.002453 | 3.638e-05 | 2.748e-17 | 0.002426 | junction |
+| oxrail__inv_1 | PC = NC = 0.9 V | A=0 | 0.002443 | 0 | 1.367e-07 | 0.002426 | junction |
+| oxrail__inv_1 | PC = NC = 0.9 V | A=1 | 0.002457 | 3.638e-05 | 2.815e-17 | 0.002426 | junction |
 | oxrail__inv_1 | full rails | A=0 | 0.205 | 0 | 0.2036 | 0.001206 | channel |
 | oxrail__inv_1 | full rails | A=1 | 2.708 | 2.698 | 0.008228 | 0.001234 | GIDL |
+| oxrail__nand2_1 | PC = NC = 0.9 V | A=0,B=0 | 0.003223 | 0 | 0.0003637 | 0.002892 | junction |
+| oxrail__nand2_1 | PC = NC = 0.9 V | A=0,B=1 | 0.003332 | 3.539e-05 | 6.804e-14 | 0.003261 | junction |
+| oxrail__nand2_1 | PC = NC = 0.9 V | A=1,B=0 | 0.003356 | 3.539e-05 | 2.898e-13 | 0.003261 | junction |
+| oxrail__nand2_1 | PC = NC = 0.9 V | A=1,B=1 | 0.003408 | 7.079e-05 | 1.862e-14 | 0.003261 | junction |
+| oxrail__nand2_1 | full rails | A=0,B=0 | 0.02269 | 0 | 0.02134 | 0.00131 | channel |
+| oxrail__nand2_1 | full rails | A=0,B=1 | 0.2634 | 0 | 0.2619 | 0.001277 | channel |
+| oxrail__nand2_1 | full rails | A=1,B=0 | 0.2023 | 0 | 0.2002 | 0.002023 | channel |
+| oxrail__nand2_1 | full rails | A=1,B=1 | 5.268 | 5.251 | 0.01652 | 0.00045 | GIDL |
+| oxrail__nor2_1 | PC = NC = 0.9 V | A=0,B=0 | 0.004146 | 0 | 5.385e-13 | 0.004189 | junction |
+| oxrail__nor2_1 | PC = NC = 0.9 V | A=0,B=1 | 0.004176 | 6.945e-05 | 7.39e-13 | 0.004189 | junction |
+| oxrail__nor2_1 | PC = NC = 0.9 V | A=1,B=0 | 0.004311 | 6.945e-05 | 7.902e-13 | 0.004189 | junction |
+| oxrail__nor2_1 | PC = NC = 0.9 V | A=1,B=1 | 0.003763 | 6.945e-05 | 0.00137 | 0.002407 | junction |
+| oxrail__nor2_1 | full rails | A=0,B=0 | 0.6213 | 0 | 0.6198 | 0.0009662 | channel |
+| oxrail__nor2_1 | full rails | A=0,B=1 | 5.173 | 5.151 | 0.0213 | 0.0004471 | GIDL |
+| oxrail__nor2_1 | full rails | A=1,B=0 | 0.2748 | 0.2024 | 0.06889 | 0.003403 | GIDL |
+| oxrail__nor2_1 | full rails | A=1,B=1 | 5.156 | 5.151 | 0.005056 | 0.0004992 | GIDL |
