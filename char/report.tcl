@@ -7,7 +7,8 @@
 #  2. Bennett mission bench (tt): dissipated energy per clock cycle vs ramp time (the spec's ramps,
 #     every input vector), the residual Y, and per vector the minimum-energy ramp found by a finer
 #     sweep around the coarse minimum;
-#  3. leakage with both clocks parked at VDD/2, beside kit inv_1 and nand2_1 at full rails, and what
+#  3. leakage with both clocks parked at VDD/2, beside kit inv_1, nand2_1 and every cell's kit twin
+#     (nor2_1 ...) at full rails, and what
 #     dominates it (gate-induced drain leakage or channel current, from the devices' own currents).
 # Usage: tclsh char/report.tcl [-j N] [OUT.md]
 set here [file dirname [file normalize [info script]]]
@@ -309,7 +310,10 @@ proc leakrows {name sup kind} {
 foreach r $rows {
     append M [leakrows [lindex $r 0] "PC = NC = $half V" parked] [leakrows [lindex $r 0] "full rails" leak]
 }
-foreach k {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} { append M [leakrows $k "full rails" leak] }
+# the kit's inv_1 and nand2_1, and every cell's kit twin (nor2_1 ...)
+foreach k [lsort -unique [concat sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 [lmap r $rows {lindex $r 1}]]] {
+    append M [leakrows $k "full rails" leak]
+}
 append M "\n### What leaks (oxrail cells, tt)\n\n"
 append M "From the transistors' own currents at the same operating points: the power of gate-induced drain and source\n"
 append M "leakage (BSIM4 igidl and igisl times the drain or source to body voltage), of the channel current (id times vds)\n"

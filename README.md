@@ -274,9 +274,10 @@ both tools, each on its own rule only.
 `make reports` writes these short reports, every figure measured by the run:
 - `signoff.md`: DRC counts and LVS results;
 - `kit_xor.md`: for each cell, the nearest kit cell by XOR;
-- `characterisation.md`: characterised figures at every corner beside the kit's inv_1; the Bennett
-  energy per cycle over the spec's ramps for every input vector, with each vector's minimum-energy
-  ramp; leakage with the clocks parked; and what leaks, from the transistors' own currents;
+- `characterisation.md`: characterised figures at every corner, each cell beside its kit twin
+  (sky130_fd_sc_hd inv_1, nand2_1, nor2_1); the Bennett energy per cycle over the spec's ramps for
+  every input vector, with each vector's minimum-energy ramp; leakage with the clocks parked, beside
+  the kit twins at full rails; and what leaks, from the transistors' own currents;
 - `block.md`: the Bennett block: its netlist and levels, rows and phase nets, layout figures, sign-off
   (router, check_power_grid, both DRCs, LVS), its timing per corner with OpenRCX parasitics, and its
   extracted Bennett-clocked simulation: vectors at tt and ss with the worst margins, energy per
