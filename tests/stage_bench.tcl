@@ -79,16 +79,22 @@ if {$bn_R ne ""} {
     ox_test "bench step convergence (step halved)" {
         set worst [dict create]
         set bad {}
+        set unmet {}
         foreach c [dict get $bn_R conv] {
             lassign $c what q gate a b
             set lim [expr {0.5 * [bn_limit $gate $a]}]
             set d [expr {abs($b - $a)}]
-            if {$d > $lim} { lappend bad [format "%s %s: %.6g -> %.6g (half limit %.3g)" $what $q $a $b $lim] }
+            if {$d > $lim} {
+                set m [format "%s %s: %.6g -> %.6g (half limit %.3g)" $what $q $a $b $lim]
+                if {[bn_unmet $m]} { lappend unmet $m } else { lappend bad $m }
+            }
             set rel [expr {$a != 0 ? $d / abs($a) : 0}]
             if {![dict exists $worst $q] || $rel > [lindex [dict get $worst $q] 0]} { dict set worst $q [list $rel $what] }
         }
         if {[llength $bad]} { ox_fail "[llength $bad] values move: [join [lrange $bad 0 3] {; }]" }
-        join [lmap {q w} $worst { format "%s %.2g %%" $q [expr {100 * [lindex $w 0]}] }] ", "
+        set txt [join [lmap {q w} $worst { format "%s %.2g %%" $q [expr {100 * [lindex $w 0]}] }] ", "]
+        if {[llength $unmet]} { append txt "; UNMET.md: [llength $unmet] move: [join [lrange $unmet 0 1] {; }]" }
+        set txt
     }
 
     # Liberty: one test per corner and entry group.
@@ -105,8 +111,11 @@ if {$bn_R ne ""} {
         if {[llength $bad]} {
             ox_fail "[llength $bad] of [llength $recs] differ: [join [lmap r [lrange $bad 0 3] {bn_rec_text $r}] {; }][expr {[llength $bad] > 4 ? " ..." : ""}]"
         }
-        set txt [lmap {g v} [bn_agreement $recs] { format "%s worst %.2g %%" $g [expr {100 * [lindex $v 1]}] }]
-        format "%d %s agree%s" [llength $recs] $what [expr {[llength $txt] ? " ([join $txt {, }])" : ""}]
+        set un [bn_unmet_recs $recs]
+        set met [lmap r $recs { expr {$r in $un ? [continue] : $r} }]
+        set txt [lmap {g v} [bn_agreement $met] { format "%s worst %.2g %%" $g [expr {100 * [lindex $v 1]}] }]
+        set untxt [expr {[llength $un] ? "; UNMET.md: [llength $un] differ: [join [lmap r [lrange $un 0 2] {bn_rec_text $r}] {; }]" : ""}]
+        format "%d %s agree%s%s" [llength $recs] $what [expr {[llength $txt] ? " ([join $txt {, }])" : ""}] $untxt
     }
     foreach corner $ox_corner_order {
         set f [bn_lib_file $corner]

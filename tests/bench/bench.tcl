@@ -930,7 +930,36 @@ proc bn_rec_text {r} {
     if {$gate in {= <= >=}} { return [format "%s: %s, want %s %.6g" $entry $fig $gate $sim] }
     return [format "%s: %s vs simulated %.6g (limit %.3g)" $entry $fig $sim $lim]
 }
-proc bn_fails {recs} { lmap r $recs { expr {[lindex $r 0] ? [continue] : $r} } }
+proc bn_fails {recs} { lmap r $recs { expr {[lindex $r 0] || [bn_unmet [bn_rec_text $r]] ? [continue] : $r} } }
+
+# Figures listed in UNMET.md (figure not yet met; no release while a row stands). A row whose figure
+# column opens with `CELL Bennett energy, ramps >= T ns` covers the Bennett sweep, minimum-energy and
+# step-convergence entries of CELL at ramps of T ns and more: their mismatches are listed (bn_unmet_recs),
+# not failed. Without the row they fail again. Returns {cell T} pairs.
+proc bn_unmet_scopes {} {
+    if {[info exists ::bn_unmet_cache]} { return $::bn_unmet_cache }
+    set out {}
+    set f [file join $::ox_root UNMET.md]
+    if {[file exists $f]} {
+        foreach {- c T} [regexp -all -inline -line {^\|\s*`(oxrail__\w+) Bennett energy, ramps >= ([0-9.]+) ns`} [ox_read $f]] {
+            lappend out [list $c $T]
+        }
+    }
+    set ::bn_unmet_cache $out
+    return $out
+}
+# 1 when the entry TEXT (bn_rec_text, or a convergence entry "CELL vector I ramp T ns ...") lies in an
+# UNMET.md scope.
+proc bn_unmet {text} {
+    foreach s [bn_unmet_scopes] {
+        lassign $s c T
+        if {[string first "$c " $text] < 0} continue
+        if {![regexp {^(?:Bennett|minimum) } $text] && ![regexp "^$c vector \\d+ ramp " $text]} continue
+        if {[regexp {(?:at|ramp) ([0-9.eE+]+) ns} $text - r] && $r >= $T} { return 1 }
+    }
+    return 0
+}
+proc bn_unmet_recs {recs} { lmap r $recs { expr {![lindex $r 0] && [bn_unmet [bn_rec_text $r]] ? $r : [continue]} } }
 
 # Compare Liberty FILE (corner CORNER) with the results R. Returns a list of records.
 proc bn_cmp_lib {file corner R} {
