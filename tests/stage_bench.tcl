@@ -75,6 +75,26 @@ ox_test "bench simulations" {
     format "%d ngspice decks (%d copies), %d at a time; results in %s" $nd $nc $bn_jobs [bn_results_file]
 }
 
+# The UNMET.md scope (bn_unmet): an entry of the row's cell at the row's ramp or longer is listed, one just
+# below that ramp, another cell's, or any entry once the row is gone, fails as usual.
+ox_test "bench UNMET.md scope: entries at T listed, just below T, other cells and without the row failed" {
+    set sc [bn_unmet_scopes]
+    ox_expect {[llength $sc]} "UNMET.md has no `CELL Bennett energy, ramps >= T ns` row"
+    lassign [lindex $sc 0] c T
+    set below [expr {$T * 0.999}]
+    ox_expect {[bn_unmet "Bennett $c A=0 dissipated fJ at $T ns: 1 vs 2"]} "an entry at $T ns is not listed"
+    ox_expect {[bn_unmet "$c vector 0 ramp $T ns dissipated fJ: 1 -> 2"]} "a convergence entry at $T ns is not listed"
+    ox_expect {![bn_unmet "Bennett $c A=0 dissipated fJ at $below ns: 1 vs 2"]} "an entry at $below ns is listed"
+    ox_expect {![bn_unmet "Bennett oxrail__other_1 A=0 dissipated fJ at $T ns: 1 vs 2"]} "another cell's entry is listed"
+    ox_expect {![bn_unmet "$c leakage_power when \"!A\": 1 vs 2 at $T ns"]} "a leakage entry is listed"
+    set saved $::bn_unmet_cache
+    set ::bn_unmet_cache {}
+    set gone [bn_unmet "Bennett $c A=0 dissipated fJ at $T ns: 1 vs 2"]
+    set ::bn_unmet_cache $saved
+    ox_expect {!$gone} "without the row the entry is still listed"
+    format "%s from %s ns" $c $T
+}
+
 if {$bn_R ne ""} {
     ox_test "bench step convergence (step halved)" {
         set worst [dict create]
