@@ -169,6 +169,10 @@ Power delivered by every source (clocks or supplies, bias, inputs), `.op` with g
 | sky130_fd_sc_hd__nand2_1 | full rails | A=0,B=1 | 0.2216 |
 | sky130_fd_sc_hd__nand2_1 | full rails | A=1,B=0 | 0.2082 |
 | sky130_fd_sc_hd__nand2_1 | full rails | A=1,B=1 | 5.449 |
+| sky130_fd_sc_hd__nor2_1 | full rails | A=0,B=0 | 0.4434 |
+| sky130_fd_sc_hd__nor2_1 | full rails | A=0,B=1 | 2.725 |
+| sky130_fd_sc_hd__nor2_1 | full rails | A=1,B=0 | 0.1715 |
+| sky130_fd_sc_hd__nor2_1 | full rails | A=1,B=1 | 2.723 |
 
 ### What leaks (oxrail cells, tt)
 
