@@ -26,6 +26,14 @@
   - `oxrail__nor2_1_pstack_cut.edits`: the series node of the NOR2's pfet stack cut: the two li1
     links from P_B's outer contacts up to P_A's erased above the bar that joins them, a DRC-clean
     cut; Y is never pulled up (LVS, sim).
+  - `oxrail__mux2_1_s_a0_swapped.edits`: a student layout with select S and data A0 swapped: pin A0
+    drives the gates of S (TG0's pfet, TG1's nfet) and pin S the data terminals of A0 (TG0's outer
+    contacts), drawn DRC-clean: A0's column cut below and above its pin stretch (off the two outer
+    contacts), a poly contact joining the pin stretch to S's poly column that runs under it, S's pad
+    taken off its poly contact, and a met1 path from S's pad (mcon) below the rows and up the left
+    edge to mcons on the two outer contacts. netgen matches the two circuits only with A0 and S
+    exchanged and fails on pin matching (LVS); with S_N the complement of S, Y no longer follows
+    A0 (sim).
 - `gates/drc_shapes.tcl`: the DRC input of stage gates (tests/stage_gates.tcl), a Magic Tcl
   script run by `scripts/build_cell.tcl` into `build/tests/gates/drc/`. It draws four 4-site
   template cells with the same three test shapes, li1 spacing (li.3), li1 width (li.1) and met1
