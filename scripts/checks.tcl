@@ -174,7 +174,12 @@ proc ox_chk_lvs {dir cell layout_spice sch_spice} {
     # what netgen says of the pins: nodes that connect to nothing, and, when the netlists matched but
     # their pins did not, the rows of the top cell's pin table (its last) that do not pair a pin with
     # itself, e.g. two inputs swapped (B|A, A|B) or a pin cut off (NC|(no matching pin))
-    foreach {- n} [regexp -all -inline -line {disconnected node: (\S+)} $t] { lappend why "netgen: disconnected node $n" }
+    # (a node disconnected in both circuits is no difference: the level-0 mux's PC and NC pins)
+    set dis [dict create]
+    foreach {- c n} [regexp -all -inline -line {(?:\((\d+)\) )?disconnected node: (\S+)} $t] { dict lappend dis $n $c }
+    dict for {n cs} $dis {
+        if {[llength [lsort -unique $cs]] < 2} { lappend why "netgen: disconnected node $n" }
+    }
     if {![regexp {Final result: [^\n]*pin matching} $t]} { error "[join $why {; }] (see $out)" }
     set last [lindex [regexp -all -inline {Subcircuit pins:\n[^\n]*\n[-|]+\n(?:[^\n]*\|[^\n]*\n)+} $t] end]
     set pm {}
