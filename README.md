@@ -45,6 +45,7 @@ Each lab is one folder:
 | `labs/01_inv_1/` | `oxrail__inv_1` | Y = !A | one pfet | one nfet |
 | `labs/02_nand2_1/` | `oxrail__nand2_1` | Y = !(A&B) | two pfets in parallel | two nfets in series, A's next to Y |
 | `labs/03_nor2_1/` | `oxrail__nor2_1` | Y = !(A\|B) | two pfets in series, A's next to PC | two nfets in parallel |
+| `labs/04_mux2_1/` | `oxrail__mux2_1` | Y = S ? A1 : A0, S_N = !S (level 0) | none: two transmission gates (an nfet and a pfet each) pass A0 or A1 to Y | none: PC and NC pass through |
 
 The device sizes, and why, are stated at the top of each layout source; the delays beside the kit's
 twin (sky130_fd_sc_hd inv_1, nand2_1, nor2_1) are in reports/characterisation.md. Each lab holds:
