@@ -4,14 +4,15 @@
 
 source [file join [file dirname [info script]] sim.tcl]
 
-# Parse a LEF macro: dict with size {w h}, class, site, and pins: name -> list of {layer x1 y1 x2 y2}.
+# Parse a LEF macro: dict with size {w h}, class, site, symmetry, and pins: name -> list of {layer x1 y1 x2 y2}.
 proc ox_lef_macro {lef cell} {
     set t [ox_read $lef]
     if {![regexp "(?w)^MACRO $cell\$.*?^END $cell\$" $t m]} { error "$lef: no MACRO $cell" }
-    set d [dict create class "" site "" size {} pins {}]
+    set d [dict create class "" site "" symmetry "" size {} pins {}]
     regexp {(?w)^\s*CLASS ([^;]*?) ;} $m - cls
     dict set d class [string trim $cls]
     if {[regexp {(?w)^\s*SITE (\S+) ;} $m - s]} { dict set d site $s }
+    if {[regexp {(?w)^\s*SYMMETRY ([^;]*?) ;} $m - s]} { dict set d symmetry [string trim $s] }
     if {[regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $m - w h]} { dict set d size [list $w $h] }
     foreach {- name body} [regexp -all -inline {(?w)^\s*PIN (\S+)$(.*?)^\s*END \1$} $m] {
         set layer ""
@@ -30,40 +31,54 @@ proc ox_lef_macro {lef cell} {
 proc ox_near {a b} { expr {abs($a - $b) < 0.0005} }
 
 # Template and pins: size on the site grid and the template height; rails, clock stripes and
-# signal pins where the template puts them; the pin set equal to the schematic's.
+# signal pins where the template puts them; the pin set equal to the schematic's. The form comes
+# from the schematic: a cell with pins PC1 NC1 PC2 NC2 (two phase pairs) is double height
+# (ox(form,2): SITE oxrail_site_dbl, 12.24 high, VSS rails on both edges, VDD in the middle,
+# SYMMETRY Y only), any other single height (ox(form,1), SYMMETRY X Y).
 proc ox_chk_template {cell lef sch_spice} {
     global ox
     set m [ox_lef_macro $lef $cell]
     set bad {}
     lassign [dict get $m size] w h
     if {$w eq ""} { error "$lef: $cell has no SIZE" }
-    if {![ox_near $h $ox(height)]} { lappend bad "height $h, template $ox(height)" }
+    set want [ox_subckt_pins $sch_spice $cell {}]
+    set rows [expr {[llength [lsearch -all -inline -regexp $want {^(PC1|NC1|PC2|NC2)$}]] == 4 ? 2 : 1}]
+    set form $ox(form,$rows)
+    set th [dict get $form height]
+    if {![ox_near $h $th]} { lappend bad "height $h, template $th" }
     set sites [expr {$w / $ox(site_w)}]
     if {abs($sites - round($sites)) > 0.001} { lappend bad "width $w is not a whole number of $ox(site_w) sites" }
-    if {[dict get $m site] ne $ox(site)} { lappend bad "SITE '[dict get $m site]', template $ox(site)" }
-    set want [ox_subckt_pins $sch_spice $cell {}]
+    if {[dict get $m site] ne [dict get $form site]} { lappend bad "SITE '[dict get $m site]', template [dict get $form site]" }
+    set sym [expr {$rows == 1 ? "X Y" : "Y"}]
+    if {[dict get $m symmetry] ne $sym} { lappend bad "SYMMETRY '[dict get $m symmetry]', template $sym" }
     set have [dict keys [dict get $m pins]]
     if {[lsort $want] ne [lsort $have]} { lappend bad "pins {[lsort $have]}, schematic {[lsort $want]}" }
     set r [expr {$ox(rail_w) / 2.0}]
     set c [expr {$ox(clk_w) / 2.0}]
-    set expect [dict create \
-        VDD [list met1 0 [expr {$h - $r}] $w [expr {$h + $r}]] \
-        VSS [list met1 0 -$r $w $r] \
-        PC  [list met2 0 [expr {$ox(pc_y) - $c}] $w [expr {$ox(pc_y) + $c}]] \
-        NC  [list met2 0 [expr {$ox(nc_y) - $c}] $w [expr {$ox(nc_y) + $c}]]]
-    dict for {p e} $expect {
+    # each template shape {pin layer x1 y1 x2 y2} must be one of the pin's rectangles; the rail
+    # on the top edge is expected on the top edge as drawn (a wrong height is flagged once, above)
+    set expect {}
+    foreach {p y} [dict get $form rails] {
+        if {[ox_near $y $th]} { set y $h }
+        lappend expect [list $p met1 0 [expr {$y - $r}] $w [expr {$y + $r}]]
+    }
+    foreach {p y} [dict get $form stripes] { lappend expect [list $p met2 0 [expr {$y - $c}] $w [expr {$y + $c}]] }
+    set tpl_pins {}
+    foreach e $expect {
+        set p [lindex $e 0]
+        lappend tpl_pins $p
         if {![dict exists $m pins $p]} continue
         set ok 0
         foreach rect [dict get $m pins $p] {
-            if {[lindex $rect 0] ne [lindex $e 0]} continue
+            if {[lindex $rect 0] ne [lindex $e 1]} continue
             set same 1
-            foreach a [lrange $rect 1 end] b [lrange $e 1 end] { if {![ox_near $a $b]} { set same 0 } }
+            foreach a [lrange $rect 1 end] b [lrange $e 2 end] { if {![ox_near $a $b]} { set same 0 } }
             if {$same} { set ok 1 }
         }
-        if {!$ok} { lappend bad "$p is not the template's [lindex $e 0] [lrange $e 1 end]" }
+        if {!$ok} { lappend bad "$p is not the template's [lindex $e 1] [lrange $e 2 end]" }
     }
     foreach p $have {
-        if {$p in {VDD VSS PC NC}} continue
+        if {$p in $tpl_pins} continue
         set on_grid 0
         foreach rect [dict get $m pins $p] {
             lassign $rect layer x1 y1 x2 y2
@@ -78,7 +93,8 @@ proc ox_chk_template {cell lef sch_spice} {
         if {!$on_grid} { lappend bad "$p covers no point of the $ox(site_w) x $ox(track) pin grid" }
     }
     if {[llength $bad]} { error [join $bad "; "] }
-    return "[format %.2f $w] x [format %.2f $h] um ([expr {round($sites)}] sites), pins {$have}"
+    set kind [expr {$rows == 1 ? "" : ", double height"}]
+    return "[format %.2f $w] x [format %.2f $h] um ([expr {round($sites)}] sites$kind), pins {$have}"
 }
 
 # Magic full DRC of TOP (a .mag in DIR); returns "0 errors" or errors with the rules.
@@ -243,17 +259,39 @@ proc ox_pair_sequence {names} {
 }
 
 # The ordered pairs (a b) of NAMES that do not stand side by side in both an R0 row and an MX row
-# of the abutment layout MAG (its "use" lines and transforms, as ox_array_mag writes them), each
-# as "ORIENT a|b". Empty when every pair abuts in both orientations.
+# of the abutment layout MAG (its "use" lines, transforms and boxes, as ox_array_mag writes them),
+# each as "ORIENT a|b". A double-height cell placed R0 stands in two rows: its lower half in an R0
+# row, its upper half in the MX row above (so "MX a|b" with a double cell a is a single cell b
+# standing MX beside a's upper half). Empty when every pair abuts in both orientations.
 proc ox_pairs_missing {mag names} {
+    global ox
+    set h0 [expr {round($ox(height) * 200)}]
     set rows [dict create]
     set use ""
+    set tr ""
     foreach line [split [ox_read $mag] \n] {
-        if {[regexp {^use (\S+) } $line - use]} continue
+        if {[regexp {^use (\S+) } $line - use]} { set tr ""; continue }
         if {$use ne "" && [regexp {^transform (-?\d+) 0 (-?\d+) 0 (-?\d+) (-?\d+)$} $line - a x e y]} {
-            set o [expr {$a == 1 && $e == 1 ? "R0" : ($a == 1 && $e == -1 ? "MX" : "other")}]
-            dict lappend rows [list $o $y] [list $x $use]
-            set use ""
+            set tr [list $a $x $e $y]
+            continue
+        }
+        if {$use ne "" && $tr ne "" && [regexp {^box -?\d+ -?\d+ -?\d+ (-?\d+)$} $line - hc]} {
+            lassign $tr a x e y
+            set n [expr {$hc / $h0}]
+            if {$n * $h0 != $hc || $n < 1} {
+                set slots [list other $y]
+            } elseif {$a == 1 && $e == 1} {
+                # upright: rows R0, MX, R0 ... from the bottom
+                set slots {}
+                for {set k 0} {$k < $n} {incr k} { lappend slots [expr {$k % 2 ? "MX" : "R0"}] [expr {$y + $k * $h0}] }
+            } elseif {$a == 1 && $e == -1 && $n == 1} {
+                set slots [list MX [expr {$y - $h0}]]
+            } else {
+                # any other placement (a double cell mirrored would put its level 1 on top)
+                set slots [list other $y]
+            }
+            foreach {o yb} $slots { dict lappend rows [list $o $yb] [list $x $use] }
+            set use ""; set tr ""
         }
     }
     set have [dict create]
@@ -271,23 +309,42 @@ proc ox_pairs_missing {mag names} {
     return $miss
 }
 
+# The rows of the all-pairs abutment array of CELLS (in DIR) and the tap, bottom-up, for
+# ox_array_mag: the single-height cells and the tap run their ox_pair_sequence (from and back to
+# the tap) in three stacked rows R0, MX, R0 (the MX row runs it reversed, which holds every pair
+# too): rows abut rows on the VDD rail and on the VSS rail. With a double-height cell among CELLS,
+# an R0+MX band between the MX row and the last R0 row runs the sequence of all of them, so that
+# each double cell stands beside every cell and itself, every single cell beside both its halves
+# (R0 below, MX above), and double cells abut single rows on the VSS rails below and above.
+proc ox_array_rows {dir cells tap} {
+    set singles [list $tap]
+    set doubles {}
+    foreach c $cells {
+        if {[ox_mag_rows [file join $dir $c.mag]] == 2} { lappend doubles $c } else { lappend singles $c }
+    }
+    set seq [ox_pair_sequence $singles]
+    set rows [list [concat R0 $seq] [concat MX [lreverse $seq]]]
+    if {[llength $doubles]} { lappend rows [concat R0+MX [ox_pair_sequence [concat $singles $doubles]]] }
+    lappend rows [concat R0 $seq]
+    return $rows
+}
+
 # Build the DRC contexts of the cells in DIR into OUTDIR:
-#   row_<cell>  tap | cell | tap, for each cell given
-#   array       every cell beside every cell, the tap and each cell itself included, left and right
-#               (ox_pair_sequence of the cells and the tap, from and back to the tap), in three
-#               stacked rows R0, MX, R0 (the MX row runs the sequence reversed, which holds every
-#               pair too): rows abut rows on the VDD rail and on the VSS rail
+#   row_<cell>  tap | cell | tap, for each cell given; for a double-height cell, on each side a tap
+#               R0 with a tap MX on top (an R0+MX band, ox_array_mag)
+#   array       every cell beside every cell, the tap and each cell itself included, left and right,
+#               in R0 and MX rows (ox_array_rows)
 # Each as <top>.mag (Magic, for its DRC) and <top>.gds assembled by KLayout from the cells'
 # own GDS (DIR/<cell>.gds), so that nothing fills gaps between the cells.
 # Returns the list of top cell names.
 proc ox_drc_contexts {dir outdir cells tap} {
     set tops {}
     foreach c $cells {
-        dict set ctx row_$c [list [list R0 $tap $c $tap]]
+        set o [expr {[ox_mag_rows [file join $dir $c.mag]] == 2 ? "R0+MX" : "R0"}]
+        dict set ctx row_$c [list [list $o $tap $c $tap]]
     }
     if {[llength $cells]} {
-        set seq [ox_pair_sequence [concat [list $tap] $cells]]
-        dict set ctx array [list [concat R0 $seq] [concat MX [lreverse $seq]] [concat R0 $seq]]
+        dict set ctx array [ox_array_rows $dir $cells $tap]
     }
     set gds [dict create]
     foreach c [concat $cells [list $tap]] {

@@ -2,8 +2,10 @@
 cells, as a third-party merge would not): the KLayout DRC context of the cells.
 
 usage: $PYTHON_EXE scripts/gds_array.py OUT.gds TOP "R0 cell cell ...;MX cell ..." CELL.gds ...
-Rows bottom-up; MX rows are mirrored about their horizontal centre line. Widths come from each
-cell's boundary (235/4); the row height from the first cell's.
+Rows bottom-up; MX rows are mirrored about their horizontal centre line; an R0+MX row is a band
+two rows high in which each single-height cell stands R0 with itself mirrored on top and each
+double-height cell stands R0 across both rows (as scripts/oxrail.tcl's ox_array_mag). Widths and
+heights come from each cell's boundary (235/4).
 """
 import sys
 import klayout.db as db
@@ -33,8 +35,9 @@ def main(argv):
     for row in rows.split(";"):
         words = row.split()
         orient, names = words[0], words[1:]
-        x = 0
-        h = None
+        if orient not in ("R0", "MX", "R0+MX"):
+            die(f"orientation {orient} (R0, MX or R0+MX)")
+        cells = []
         for n in names:
             c = lay.cell(n)
             if c is None:
@@ -42,16 +45,29 @@ def main(argv):
             box = c.bbox_per_layer(bnd)
             if box.empty():
                 die(f"cell {n} has no boundary (235/4)")
-            h = box.height()
-            if orient == "R0":
-                t = db.Trans(db.Trans.R0, x - box.left, y - box.bottom)
-            elif orient == "MX":
-                t = db.Trans(db.Trans.M0, x - box.left, y + box.top)
+            cells.append((n, c, box))
+        if not cells:
+            die(f"empty row: {row}")
+        # the row height: one row of an R0 or MX row; an R0+MX band is two rows high, its single
+        # cells half the height of its double cells
+        h1 = min(b.height() for _, _, b in cells)
+        for n, _, b in cells:
+            if b.height() != h1 and (orient != "R0+MX" or b.height() != 2 * h1):
+                die(f"cell {n} is {b.height()} high in an {orient} row of {h1}-high cells")
+        x = 0
+        for n, c, box in cells:
+            if orient == "MX":
+                places = [db.Trans(db.Trans.M0, x - box.left, y + box.top)]
+            elif orient == "R0" or box.height() == 2 * h1:
+                places = [db.Trans(db.Trans.R0, x - box.left, y - box.bottom)]
             else:
-                die(f"orientation {orient} (R0 or MX)")
-            top_cell.insert(db.CellInstArray(c.cell_index(), t))
+                # a single cell in a band: R0 below, mirrored on top of it
+                places = [db.Trans(db.Trans.R0, x - box.left, y - box.bottom),
+                          db.Trans(db.Trans.M0, x - box.left, y + h1 + box.top)]
+            for t in places:
+                top_cell.insert(db.CellInstArray(c.cell_index(), t))
             x += box.width()
-        y += h
+        y += 2 * h1 if orient == "R0+MX" else h1
     lay.write(out)
 
 

@@ -42,12 +42,16 @@ proc ox_port {name num layer x1 y1 x2 y2 class use} {
     select clear
 }
 
-# Start cell NAME, SITES sites wide, with the template: rails, clock stripes, wells.
-# A previous .mag of the same name in the current folder is ignored (clean rebuild).
-proc ox_begin {name sites} {
+# Start cell NAME, SITES sites wide and ROWS rows high (1: single height; 2: double height, the
+# upper row the lower one's mirror image), with the template: rails, clock stripes, wells
+# (tech/template.tcl, ox(form,ROWS)). A previous .mag of the same name in the current folder is
+# ignored (clean rebuild).
+proc ox_begin {name sites {rows 1}} {
     global ox
+    if {![info exists ox(form,$rows)]} { error "ox_begin $name: ROWS '$rows' (1 single height, 2 double)" }
+    set form $ox(form,$rows)
     set w [expr {$sites * $ox(site_w)}]
-    set h $ox(height)
+    set h [dict get $form height]
     box values 0 0 0 0
     if {[file exists $name.mag]} { file delete $name.mag }
     load $name -silent
@@ -55,36 +59,50 @@ proc ox_begin {name sites} {
     set ox(cur) $name
     array unset ox hint,*
     set ox(w) $w
+    set ox(rows) $rows
+    set ox(h) $h
     set r [expr {$ox(rail_w) / 2.0}]
     set c [expr {$ox(clk_w) / 2.0}]
-    # wells: n-well over the upper half, past the edges; p-well (VSS body) below it
+    # wells: the n-well past the side edges (and past the top edge of a single cell); p-well (VSS
+    # body) below it, and above it in a double cell
     set e $ox(nwell_ext)
-    ox_rect nwell -$e $ox(nwell_y0) [expr {$w + $e}] [expr {$h + $e}]
-    ox_rect pwell 0 0 $w $ox(nwell_y0)
+    lassign [dict get $form nwell] n0 n1
+    ox_rect nwell -$e $n0 [expr {$w + $e}] $n1
+    ox_rect pwell 0 0 $w $n0
+    if {$rows == 2} { ox_rect pwell 0 $n1 $w $h }
     # bias rails and power clock stripes
-    ox_rect metal1 0 -$r $w $r
-    ox_rect metal1 0 [expr {$h - $r}] $w [expr {$h + $r}]
-    ox_rect metal2 0 [expr {$ox(nc_y) - $c}] $w [expr {$ox(nc_y) + $c}]
-    ox_rect metal2 0 [expr {$ox(pc_y) - $c}] $w [expr {$ox(pc_y) + $c}]
+    foreach {- y} [dict get $form rails] { ox_rect metal1 0 [expr {$y - $r}] $w [expr {$y + $r}] }
+    foreach {- y} [dict get $form stripes] { ox_rect metal2 0 [expr {$y - $c}] $w [expr {$y + $c}] }
     return $w
 }
 
-# Ports of the template, numbered after the cell's signal ports. BODY 1 also labels the
-# n-well VDD and the p-well VSS (cells with devices); a tap cell passes 0, so that its wells
-# reach the rails through its own taps or not at all.
+# Ports of the template, numbered after the cell's signal ports: the clock stripes (PC NC, or
+# PC1 NC1 PC2 NC2), then VDD and VSS (a double cell's two VSS rails one port). BODY 1 also labels
+# the n-well VDD and the p-well VSS (both p-wells of a double cell; cells with devices); a tap cell
+# passes 0, so that its wells reach the rails through its own taps or not at all.
 proc ox_template_ports {first {body 1}} {
     global ox
-    set w $ox(w); set h $ox(height)
+    set form $ox(form,$ox(rows))
+    set w $ox(w); set h $ox(h)
     set r [expr {$ox(rail_w) / 2.0}]
     set c [expr {$ox(clk_w) / 2.0}]
-    ox_port PC  $first              metal2 0 [expr {$ox(pc_y) - $c}] $w [expr {$ox(pc_y) + $c}] inout power
-    ox_port NC  [expr {$first + 1}] metal2 0 [expr {$ox(nc_y) - $c}] $w [expr {$ox(nc_y) + $c}] inout ground
-    ox_port VDD [expr {$first + 2}] metal1 0 [expr {$h - $r}] $w [expr {$h + $r}] inout power
-    ox_port VSS [expr {$first + 3}] metal1 0 -$r $w $r inout ground
+    set n $first
+    foreach {name y} [dict get $form stripes] {
+        ox_port $name $n metal2 0 [expr {$y - $c}] $w [expr {$y + $c}] inout [expr {[string match P* $name] ? "power" : "ground"}]
+        incr n
+    }
+    set num [dict create]
+    foreach {name y} [dict get $form rails] {
+        if {![dict exists $num $name]} { dict set num $name $n; incr n }
+        ox_port $name [dict get $num $name] metal1 0 [expr {$y - $r}] $w [expr {$y + $r}] inout [expr {$name eq "VDD" ? "power" : "ground"}]
+    }
     if {!$body} { return }
-    # body labels: the n-well is VDD, the p-well VSS (same port numbers as the rails)
-    ox_port VDD [expr {$first + 2}] nwell 0 [expr {$h - 0.1}] 0.1 $h inout power
-    ox_port VSS [expr {$first + 3}] pwell 0 0 0.1 0.1 inout ground
+    # body labels: the n-well is VDD, the p-well VSS (same port numbers as the rails); the n-well
+    # label sits below the VDD rail's centre (the top edge of a single cell, the middle of a double)
+    set yv $ox(height)
+    ox_port VDD [dict get $num VDD] nwell 0 [expr {$yv - 0.1}] 0.1 $yv inout power
+    ox_port VSS [dict get $num VSS] pwell 0 0 0.1 0.1 inout ground
+    if {$ox(rows) == 2} { ox_port VSS [dict get $num VSS] pwell 0 [expr {$h - 0.1}] 0.1 $h inout ground }
 }
 
 # Extend an implant (NSDM or PSDM) over the rectangle, in um, in the cell's GDS: a Magic
@@ -105,15 +123,18 @@ proc ox_row_implant {kind y0 wd} {
     ox_maskhint [expr {$kind eq "n" ? "NSDM" : "PSDM"}] 0 [expr {$y0 - $e}] $ox(w) [expr {$y0 + $wd + $e}]
 }
 
-# Finish: LEF properties and save as NAME.mag in the current folder.
+# Finish: LEF properties (the form's SITE; SYMMETRY X Y, a double cell's Y only) and save as
+# NAME.mag in the current folder.
 proc ox_end {class} {
     global ox
     set w $ox(w)
-    box values 0 0 [ox_um $w] [ox_um $ox(height)]
+    set h $ox(h)
+    box values 0 0 [ox_um $w] [ox_um $h]
     property LEFclass $class
-    property LEFsite $ox(site)
-    property LEFsymmetry "X Y"
-    property FIXED_BBOX "0 0 [expr {round($w * 200)}] [expr {round($ox(height) * 200)}]"
+    property LEFsite [dict get $ox(form,$ox(rows)) site]
+    # a double cell must not be placed MX: that would put level 1 (PC1/NC1) in the upper row
+    property LEFsymmetry [expr {$ox(rows) == 1 ? "X Y" : "Y"}]
+    property FIXED_BBOX "0 0 [expr {round($w * 200)}] [expr {round($h * 200)}]"
     select clear
     save $ox(cur).mag
     set hints [lsort [array names ox hint,*]]

@@ -39,14 +39,27 @@ proc ox_magic {dir logname script args} {
     return $log
 }
 
-# Width (um) of a cell from the FIXED_BBOX of its .mag.
-proc ox_mag_width {mag} {
+# Width and height (um) of a cell from the FIXED_BBOX of its .mag.
+proc ox_mag_size {mag} {
     if {![file readable $mag]} { error "$mag: no such layout" }
     set f [open $mag]; set t [read $f]; close $f
     if {![regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t - x1 y1 x2 y2]} {
         error "$mag: no FIXED_BBOX property (not an oxrail cell?)"
     }
-    return [expr {($x2 - $x1) / 200.0}]
+    return [list [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+}
+
+# Width (um) of a cell from the FIXED_BBOX of its .mag.
+proc ox_mag_width {mag} { lindex [ox_mag_size $mag] 0 }
+
+# Rows a cell spans (1 single height, 2 double), from the height in its .mag; errors on another height.
+proc ox_mag_rows {mag} {
+    global ox
+    set h [lindex [ox_mag_size $mag] 1]
+    foreach rows {1 2} {
+        if {abs($h - [dict get $ox(form,$rows) height]) < 0.0005} { return $rows }
+    }
+    error "$mag: height $h is neither the template's $ox(height) nor its double $ox(height_dbl)"
 }
 
 # The library's cells: name -> source folder (each holds <name>.tcl layout and <name>.sch).
@@ -85,7 +98,10 @@ proc ox_read {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc ox_write {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 
 # Write OUTDIR/TOP.mag (default DIR), an abutted arrangement of the .mag cells in DIR.
-# ROWS: bottom-up list of rows, each {ORIENT cell cell ...}, ORIENT R0 or MX.
+# ROWS: bottom-up list of rows, each {ORIENT cell cell ...}:
+#   R0, MX  a row of single-height cells, one row high, upright or mirrored (VDD at the bottom);
+#   R0+MX   a band two rows high: each single-height cell stands R0 with itself MX on top, each
+#           double-height cell stands R0 across both rows (its upper row is an MX row).
 proc ox_array_mag {dir top rows {outdir ""}} {
     global ox
     if {$outdir eq ""} { set outdir $dir }
@@ -95,20 +111,25 @@ proc ox_array_mag {dir top rows {outdir ""}} {
     set y 0; set i 0
     foreach row $rows {
         set orient [lindex $row 0]
+        if {$orient ni {R0 MX R0+MX}} { close $f; error "ox_array_mag: orientation '$orient' (R0, MX or R0+MX)" }
         set x 0
         foreach c [lrange $row 1 end] {
-            set w [expr {round([ox_mag_width [file join $dir $c.mag]] * 200)}]
-            puts $f "use $c ${c}_[incr i] [file normalize $dir]"
-            puts $f "timestamp 0"
-            switch -- $orient {
-                R0 { puts $f "transform 1 0 $x 0 1 $y" }
-                MX { puts $f "transform 1 0 $x 0 -1 [expr {$y + $h}]" }
-                default { error "ox_array_mag: orientation '$orient' (R0 or MX)" }
+            set mag [file join $dir $c.mag]
+            set w [expr {round([ox_mag_width $mag] * 200)}]
+            set n [ox_mag_rows $mag]
+            if {$n == 2 && $orient ne "R0+MX"} { close $f; error "ox_array_mag: double-height $c in an $orient row (only in an R0+MX band)" }
+            set place [list R0 $y]
+            if {$orient eq "MX"} { set place [list MX [expr {$y + $h}]] }
+            if {$orient eq "R0+MX" && $n == 1} { lappend place MX [expr {$y + 2 * $h}] }
+            foreach {o ty} $place {
+                puts $f "use $c ${c}_[incr i] [file normalize $dir]"
+                puts $f "timestamp 0"
+                puts $f [expr {$o eq "R0" ? "transform 1 0 $x 0 1 $ty" : "transform 1 0 $x 0 -1 $ty"}]
+                puts $f "box 0 0 $w [expr {$n * $h}]"
             }
-            puts $f "box 0 0 $w $h"
             incr x $w
         }
-        incr y $h
+        incr y [expr {$orient eq "R0+MX" ? 2 * $h : $h}]
     }
     puts $f "<< end >>"
     close $f

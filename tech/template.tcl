@@ -26,6 +26,31 @@ set ox(pc_y)       [format %.2f [expr {$ox(height) - $ox(nc_y)}]]      ;# 5.27
 set ox(nwell_y0)   3.40
 set ox(nwell_ext)  0.19
 
+# Double height (a cell of two logic levels, two phase pairs): two rows in one cell. The lower
+# row is the single-height template with PC1/NC1 (level 1); the upper row is its mirror image
+# (an MX row) with PC2/NC2 (level 2). VSS rails on the bottom and top edges, VDD in the middle;
+# one n-well around the middle rail, past both side edges only; p-well below and above it.
+set ox(site_dbl)   oxrail_site_dbl
+set ox(height_dbl) [format %.2f [expr {2 * $ox(height)}]]                   ;# 12.24
+set ox(nc1_y)      $ox(nc_y)                                                 ;# 0.85
+set ox(pc1_y)      $ox(pc_y)                                                 ;# 5.27
+set ox(pc2_y)      [format %.2f [expr {$ox(height) + $ox(nc_y)}]]            ;# 6.97
+set ox(nc2_y)      [format %.2f [expr {$ox(height_dbl) - $ox(nc_y)}]]        ;# 11.39
+set ox(nwell_y1_dbl) [format %.2f [expr {$ox(height_dbl) - $ox(nwell_y0)}]]  ;# 8.84
+
+# Both forms by their number of rows (1 single, 2 double), for the procs that draw, write and
+# check either: the SITE, the height, the power clock stripes {name y ...} and the bias rails
+# {name y ...} in port order (a name may repeat: both VSS rails of a double cell are one port),
+# and the n-well's y extent (the single cell's goes past the top edge by nwell_ext).
+set ox(form,1) [list site $ox(site) height $ox(height) \
+    stripes [list PC $ox(pc_y) NC $ox(nc_y)] \
+    rails [list VDD $ox(height) VSS 0] \
+    nwell [list $ox(nwell_y0) [expr {$ox(height) + $ox(nwell_ext)}]]]
+set ox(form,2) [list site $ox(site_dbl) height $ox(height_dbl) \
+    stripes [list PC1 $ox(pc1_y) NC1 $ox(nc1_y) PC2 $ox(pc2_y) NC2 $ox(nc2_y)] \
+    rails [list VDD $ox(height) VSS 0 VSS $ox(height_dbl)] \
+    nwell [list $ox(nwell_y0) $ox(nwell_y1_dbl)]]
+
 # Devices: pull-ups hvt pfet, pull-downs nfet.
 set ox(pfet)       sky130_fd_pr__pfet_01v8_hvt
 set ox(nfet)       sky130_fd_pr__nfet_01v8
