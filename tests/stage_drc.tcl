@@ -1,6 +1,8 @@
 # Stage DRC: Magic drc(full) and the kit's KLayout deck (floating_met on) report zero errors
-# on tap | cell | tap for every cell and on the abutment array: every cell beside every cell
-# (the tap and each cell itself included), left and right, in R0 and MX rows stacked R0/MX/R0.
+# on tap | cell | tap for every cell (a double-height cell between taps R0 with taps MX on top)
+# and on the abutment array: every cell beside every cell (the tap and each cell itself included),
+# left and right, in R0 and MX rows stacked R0/MX/R0, with an R0+MX band of every cell (double
+# cells across both its rows) between the MX row and the last R0 row when there is a double cell.
 set tdir [ox_scratch drc]
 set cdir [file join $ox_root build cells]
 set tops {}
@@ -14,16 +16,37 @@ ox_test "array: every ordered pair of [llength $drc_names] cells abuts in an R0 
     ox_expect {![llength $miss]} "pairs not abutting: [join $miss {, }]"
     format "%d pairs in each orientation" [expr {[llength $drc_names] ** 2}]
 }
-# The pair check can fail: the same rows with one pair's only R0 occurrence broken.
+# The pair check can fail: the single-height cells' R0 and MX rows with one pair's only R0
+# occurrence broken.
+set drc_singles [lmap c $drc_names {expr {[ox_mag_rows [file join $cdir $c.mag]] == 1 ? $c : [continue]}}]
+set drc_doubles [lmap c $drc_names {expr {[ox_mag_rows [file join $cdir $c.mag]] == 2 ? $c : [continue]}}]
 ox_test "array pair check: a row without the pair tap|tap is caught" {
-    set seq [ox_pair_sequence $drc_names]
+    set seq [ox_pair_sequence $drc_singles]
     set k [lsearch -exact $seq oxrail__tap_1]
     ox_expect {[lindex $seq $k+1] eq "oxrail__tap_1"} "sequence does not start tap tap: $seq"
     set cut [lreplace $seq $k $k]
     ox_array_mag $cdir array_cut [list [concat R0 $cut] [concat MX [lreverse $seq]]] $tdir
-    set miss [ox_pairs_missing [file join $tdir array_cut.mag] $drc_names]
+    set miss [ox_pairs_missing [file join $tdir array_cut.mag] $drc_singles]
     ox_expect {"R0 oxrail__tap_1|oxrail__tap_1" in $miss && [llength $miss] == 1} "missing: {$miss}, want only R0 tap|tap"
     set miss
+}
+# ... and with a double-height cell: an R0+MX band of every cell, one double cell's only
+# occurrence beside itself broken, misses that pair in both of the band's rows (the band alone
+# holds every other pair, in R0 and MX).
+foreach d $drc_doubles {
+    ox_test "array pair check: a band without the pair $d|$d is caught" {
+        set seq [ox_pair_sequence $drc_names]
+        set k [lsearch -exact $seq $d]
+        while {$k >= 0 && [lindex $seq $k+1] ne $d} { incr k; set k [lsearch -exact -start $k $seq $d] }
+        ox_expect {$k >= 0} "$d never stands beside itself in $seq"
+        ox_array_mag $cdir array_cut_dbl [list [concat R0+MX $seq]] $tdir
+        set miss [ox_pairs_missing [file join $tdir array_cut_dbl.mag] $drc_names]
+        ox_expect {![llength $miss]} "the whole band misses {$miss}, want none"
+        ox_array_mag $cdir array_cut_dbl [list [concat R0+MX [lreplace $seq $k $k]]] $tdir
+        set miss [ox_pairs_missing [file join $tdir array_cut_dbl.mag] $drc_names]
+        ox_expect {[lsort $miss] eq [lsort [list "R0 $d|$d" "MX $d|$d"]]} "missing: {$miss}, want only R0 and MX $d|$d"
+        set miss
+    }
 }
 foreach t $tops {
     ox_test "Magic DRC: $t" { ox_chk_magic_drc $tdir $t }

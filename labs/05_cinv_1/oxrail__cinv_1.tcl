@@ -33,7 +33,7 @@
 #   both upper rows; at its bottom it turns left under the lower row to the lower A gate
 #   (column 2). Between the lower rows A's gate steps left, under AN's li1, to clear C's contact.
 # - Pins on li1 on the pin grid: A (1.61, 2.89) on a poly contact of A's right-hand line, C
-#   (0.69, 2.89) on C's poly contact, Y on the upper pfet row's middle contact column (1.15, 7.65).
+#   (0.69, 2.89) on C's poly contact, Y on the upper pfet row's middle contact column (1.15, 7.31 .. 7.99).
 
 set wp 1.0    ;# every pfet
 set wn 0.65   ;# every nfet
@@ -146,19 +146,21 @@ ox_rect locali [expr {$xc(4) - $k}] [expr {$ycn2 - $k - 0.08}] [expr {$xc(6) + $
 if {$ycn2 + $k + 0.08 + 0.17 > $ym0 - 0.08 + 1e-9} { error "CN's upper contact li1 is closer than 0.17 to the nfet drains' li1" }
 
 # ---- AP, Y, AM (columns 3, 5, 7): li1 on the pfet and nfet contacts, 0.08 past the rows; an
-# mcon on each, and a met1 column between them
-set ymp [expr {($yq0 + $yq1) / 2.0}]; set ymn [expr {($ym0 + $ym1) / 2.0}]
+# mcon on each (on the pfet side at the top of the contact, which leaves Y's pin below it free of
+# met1 and the label on plain li1), and a met1 column between them
+set ymp [expr {$yq1 - 0.06 - $k}]; set ymn [expr {($ym0 + $ym1) / 2.0}]
 foreach c {3 5 7} {
     ox_rect locali $x1($c) [expr {$yq0 - 0.08}] $x2($c) [expr {$yq1 + 0.08}]
     ox_rect locali $x1($c) [expr {$ym0 - 0.08}] $x2($c) [expr {$ym1 + 0.08}]
     foreach ym [list $ymp $ymn] { ox_rect viali [expr {$xc($c) - $k}] [expr {$ym - $k}] [expr {$xc($c) + $k}] [expr {$ym + $k}] }
     ox_rect metal1 [expr {$xc($c) - $k - 0.03}] [expr {$ymp - $k - 0.06}] [expr {$xc($c) + $k + 0.03}] [expr {$ymn + $k + 0.06}]
 }
-set ypin [list $x1(5) [expr {$yq0 - 0.08}] $x2(5) [expr {$yq1 + 0.08}]]
+# Y's pin: the pfet side's li1 column up to 0.11 below its mcon (pin grid rows 7.31 .. 7.99)
+set ypin [list $x1(5) [expr {$yq0 - 0.08}] $x2(5) [expr {$ymp - $k - 0.11}]]
 
 # names of the internal nets in the extraction (as the schematic's): AN, CN on their li1
 # columns, AP and AM on their upper pfet contacts' li1
-foreach {name x y} [list AN $xc(1) 3.0 CN $xc(5) 3.0 AP $xc(3) $ymp AM $xc(7) $ymp] {
+foreach {name x y} [list AN $xc(1) 3.0 CN $xc(5) 3.0 AP $xc(3) 7.5 AM $xc(7) 7.5] {
     box values [ox_um [expr {$x - 0.05}]] [ox_um [expr {$y - 0.05}]] [ox_um [expr {$x + 0.05}]] [ox_um [expr {$y + 0.05}]]
     label $name FreeSans 0.1um 0 0 0 c locali
 }
