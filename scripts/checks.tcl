@@ -157,6 +157,23 @@ proc ox_spice_models {spice} {
     return $d
 }
 
+# One net of netgen's net mismatch fragments as text: "layout NAME {terminals} | schematic NAME
+# {terminals}", a transistor terminal named by its role (netgen's 1|3 drain/source, 2 gate, 4 body).
+proc ox_lvs_net_text {lname lterms sname sterms} {
+    set out {}
+    foreach side {layout schematic} name [list $lname $sname] terms [list $lterms $sterms] {
+        if {[string match "(no matching*" $name] || $name eq ""} { lappend out "$side [expr {$name eq "" ? "-" : $name}]"; continue }
+        set tt [lmap x $terms {
+            lassign $x n dev term
+            set roles {(1|3) drain/source 1 drain/source 3 drain/source 2 gate 4 body}
+            set role [expr {[dict exists $roles $term] ? [dict get $roles $term] : "pin $term"}]
+            string cat "$role of $n $dev"
+        }]
+        lappend out "$side $name {[join $tt {, }]}"
+    }
+    join $out " | "
+}
+
 # netgen LVS of CELL: layout netlist against the schematic netlist.
 proc ox_chk_lvs {dir cell layout_spice sch_spice} {
     set out [file join $dir $cell.lvs.out]
@@ -187,6 +204,38 @@ proc ox_chk_lvs {dir cell layout_spice sch_spice} {
         if {$a != $b} { lappend why "layout has $a $m, schematic $b" }
     }
     if {[regexp {Final result: ([^\n]*)} $t - fr]} { lappend why "netgen: $fr" } else { lappend why "netgen gave no result" }
+    # what netgen says of the nets of the top cell (its last summary): their counts, and the nets it
+    # could not match, each with its terminals, e.g. a node cut in two: "layout CN {drain/source of
+    # 1 nfet_01v8, ...} | schematic CN {... gate of 1 nfet_01v8 ...}; layout a_1_2# {gate ...} | (no matching net)"
+    set sum [lindex [regexp -all -inline {Subcircuit summary:\n.*?\n(?:Netlists|Circuits|Cells|Final)} $t] end]
+    if {[regexp {Number of nets: (\d+) \*\*Mismatch\*\*\s*\|Number of nets: (\d+)} $sum - nl ns]} {
+        lappend why "layout has $nl nets, schematic $ns"
+    }
+    if {[regexp {NET mismatches: Class fragments follow[^\n]*\n([^\n]*)\n\s*\n-+\n(.*?)\n-+\n} $sum - head frag]} {
+        # two columns, split where the header's "|" stands (a terminal class such as (1|3) holds one too)
+        set col [string first | $head]
+        set nets {}
+        set cur {}
+        foreach line [concat [split $frag \n] [list ""]] {
+            set a [string trim [string range $line 0 $col-1]]
+            set b [string trim [string range $line $col+1 end]]
+            if {$a eq "" && $b eq ""} {
+                if {[llength $cur]} { lappend nets [ox_lvs_net_text {*}$cur] }
+                set cur {}
+                continue
+            }
+            if {![llength $cur]} {
+                set cur [list [regsub {^Net: } $a ""] {} [regsub {^Net: } $b ""] {}]
+                continue
+            }
+            foreach k {1 3} c [list $a $b] {
+                if {[regexp {^(?:sky130_fd_pr__)?(\S+)/(\S+) = (\d+)$} $c - dev term n]} {
+                    lset cur $k [concat [lindex $cur $k] [list [list $n $dev $term]]]
+                }
+            }
+        }
+        if {[llength $nets]} { lappend why "netgen's unmatched nets: [join $nets {; }]" }
+    }
     # what netgen says of the pins: nodes that connect to nothing, and, when the netlists matched but
     # their pins did not, the rows of the top cell's pin table (its last) that do not pair a pin with
     # itself, e.g. two inputs swapped (B|A, A|B) or a pin cut off (NC|(no matching pin))

@@ -26,6 +26,12 @@
   - `oxrail__nor2_1_pstack_cut.edits`: the series node of the NOR2's pfet stack cut: the two li1
     links from P_B's outer contacts up to P_A's erased above the bar that joins them, a DRC-clean
     cut; Y is never pulled up (LVS, sim).
+  - `oxrail__cinv_1_cn_cut.edits`: the conditional inverter's control node CN cut: level 1's
+    output column (li1, from the C inverter's drains) erased under the middle VDD rail's row,
+    between its pfet drain and its poly contact to the TGs' CN gates (the pfet gate of the TG to AM,
+    the nfet gate of the TG to AP), a DRC-clean cut (Magic and KLayout, tap | cell | tap). The TGs'
+    CN gates float: netgen finds 14 nets against 13, CN with drains only and an unmatched net of
+    the two TG gates (LVS); the TGs no longer open and close with !C (sim).
 - `gates/drc_shapes.tcl`: the DRC input of stage gates (tests/stage_gates.tcl), a Magic Tcl
   script run by `scripts/build_cell.tcl` into `build/tests/gates/drc/`. It draws four 4-site
   template cells with the same three test shapes, li1 spacing (li.3), li1 width (li.1) and met1
