@@ -63,14 +63,19 @@ proc ox_lab_check {cell labdir argv} {
         file copy [file normalize $layout] [file join $dir $cell.mag]
         puts "grading $layout"
     } else {
-        ox_write [file join $dir gds2mag.tcl] [string map [list @F [file normalize $layout] @C $cell @S $ox(site)] {
+        set hd [expr {round($ox(height_dbl) * 200)}]
+        ox_write [file join $dir gds2mag.tcl] [string map [list @F [file normalize $layout] @C $cell @S $ox(site) \
+                @D [dict get $ox(form,2) site] @H $hd] {
             gds read @F
             if {[lsearch [cellname list allcells] @C] < 0} { puts "NOCELL"; quit -noprompt }
             load @C
-            # a GDS carries no LEF properties: give it the template's (the geometry is graded)
+            # a GDS carries no LEF properties: give it the template's (the geometry is graded), the
+            # double-height form's (SITE, SYMMETRY Y only) to a cell of the double height
+            set bb [property FIXED_BBOX]
+            set dbl [expr {[llength $bb] == 4 && [lindex $bb 3] - [lindex $bb 1] == @H}]
             property LEFclass CORE
-            property LEFsite @S
-            property LEFsymmetry "X Y"
+            property LEFsite [expr {$dbl ? "@D" : "@S"}]
+            property LEFsymmetry [expr {$dbl ? "Y" : "X Y"}]
             save @C.mag
             quit -noprompt
         }]
