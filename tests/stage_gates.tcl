@@ -304,6 +304,86 @@ foreach {side inside past} [list \
     }
 }
 
+# SITE and SYMMETRY of the single form: the inverter's LEF with the double form's site, or with
+# SYMMETRY Y only, fails.
+ox_test "gates template past: oxrail__inv_1 with SITE [dict get $ox(form,2) site], with SYMMETRY Y" {
+    set s2 [dict get $ox(form,2) site]
+    set m1 [gates_fails { gates_template site_dbl [gates_lef_edit $g_lef0 $g_inv "" "SITE $ox(site) ;" "SITE $s2 ;"] } \
+        "^SITE '$s2', template $ox(site)\$"]
+    set m2 [gates_fails { gates_template sym_y [gates_lef_edit $g_lef0 $g_inv "" "SYMMETRY X Y ;" "SYMMETRY Y ;"] } \
+        "^SYMMETRY 'Y', template X Y\$"]
+    string cat $m1 " / " $m2
+}
+
+# ---------------------------------------------------------------- c2. template: the double-height form
+# The double-height cells (two phase pairs PC1 NC1 PC2 NC2 in the schematic): copies of their
+# built LEF with one figure 5 nm off, or the single form's SITE or SYMMETRY.
+foreach g_dbl [lmap c [dict keys [ox_cells]] {expr {[ox_mag_rows [file join $g_cells $c.mag]] == 2 ? $c : [continue]}}] {
+    set g_dlef0 [ox_read [file join $g_cells $g_dbl.lef]]
+    set g_dsch [file join $ox_root build sch $g_dbl.spice]
+    set g_dm [ox_lef_macro [file join $g_cells $g_dbl.lef] $g_dbl]
+    set g_dw [lindex [dict get $g_dm size] 0]
+    set g_dh [dict get $ox(form,2) height]
+    proc gates_template_dbl {cell sch name text} {
+        set f [file join $::g_tpl $name.lef]
+        ox_write $f $text
+        ox_chk_template $cell $f $sch
+    }
+    ox_test "gates template inside: $g_dbl.lef as built (double height, SITE [dict get $ox(form,2) site], SYMMETRY Y)" {
+        gates_passes { gates_template_dbl $g_dbl $g_dsch dbl_as_built $g_dlef0 }
+    }
+    # the template's shapes as built: {pin rect}, the two VSS rails apart
+    set g_dshapes {}
+    foreach p {PC1 NC1 PC2 NC2 VDD VSS} {
+        foreach r [dict get $g_dm pins $p] {
+            if {[lindex $r 0] in {met1 met2}} { lappend g_dshapes [list $p [lrange $r 1 end]] }
+        }
+    }
+    ox_test "gates template: $g_dbl has the double form's 7 template shapes" {
+        ox_expect {[llength $g_dshapes] == 7} "shapes: $g_dshapes"
+        set g_dshapes
+    }
+    foreach h [list [expr {$g_dh + 0.005}] [expr {$g_dh - 0.005}]] {
+        ox_test "gates template past: $g_dbl height [gates_um $h] (the top VSS rail on the top edge with it)" {
+            set t [gates_lef_edit $g_dlef0 $g_dbl "" "SIZE [gates_um $g_dw] BY [gates_um $g_dh] ;" "SIZE [gates_um $g_dw] BY [gates_um $h] ;"]
+            set top [lindex [lsearch -inline -index 0 [lreverse $g_dshapes] VSS] 1]
+            lassign $top x1 y1 x2 y2
+            set dy [expr {$h - $g_dh}]
+            set t [gates_lef_edit $t $g_dbl VSS [gates_rect {*}$top] [gates_rect $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]]
+            gates_fails { gates_template_dbl $g_dbl $g_dsch dbl_height_$h $t } "^height [gates_um $h], template $g_dh\$"
+        }
+    }
+    foreach shape $g_dshapes {
+        lassign $shape p r
+        lassign $r x1 y1 x2 y2
+        set where [expr {$p eq "VSS" ? ($y1 < 1 ? " (bottom rail)" : " (top rail)") : ""}]
+        ox_test "gates template past: $g_dbl $p$where moved up, down, narrowed at top, bottom, short at left, right by 0.005" {
+            set msgs {}
+            foreach {what r2} [list \
+                "moved up"       [list $x1 [expr {$y1 + 0.005}] $x2 [expr {$y2 + 0.005}]] \
+                "moved down"     [list $x1 [expr {$y1 - 0.005}] $x2 [expr {$y2 - 0.005}]] \
+                "top edge in"    [list $x1 $y1 $x2 [expr {$y2 - 0.005}]] \
+                "bottom edge in" [list $x1 [expr {$y1 + 0.005}] $x2 $y2] \
+                "left end in"    [list [expr {$x1 + 0.005}] $y1 $x2 $y2] \
+                "right end in"   [list $x1 $y1 [expr {$x2 - 0.005}] $y2]] {
+                set t [gates_lef_edit $g_dlef0 $g_dbl $p [gates_rect $x1 $y1 $x2 $y2] [gates_rect {*}$r2]]
+                set msg [gates_fails { gates_template_dbl $g_dbl $g_dsch dbl_${p}_[string map {" " _} $what] $t } "^$p is not the template's"]
+                ox_expect {[string first ";" $msg] < 0} "$p $what: more than the $p shape flagged: $msg"
+                lappend msgs "$what: [gates_rect {*}$r2]"
+            }
+            string cat "each flagged '$p is not the template's ...' only (" [join $msgs "; "] ")"
+        }
+    }
+    ox_test "gates template past: $g_dbl with SITE $ox(site), with SYMMETRY X Y" {
+        set s2 [dict get $ox(form,2) site]
+        set m1 [gates_fails { gates_template_dbl $g_dbl $g_dsch dbl_site1 [gates_lef_edit $g_dlef0 $g_dbl "" "SITE $s2 ;" "SITE $ox(site) ;"] } \
+            "^SITE '$ox(site)', template $s2\$"]
+        set m2 [gates_fails { gates_template_dbl $g_dbl $g_dsch dbl_sym_xy [gates_lef_edit $g_dlef0 $g_dbl "" "SYMMETRY Y ;" "SYMMETRY X Y ;"] } \
+            "^SYMMETRY 'X Y', template Y\$"]
+        string cat $m1 " / " $m2
+    }
+}
+
 # ---------------------------------------------------------------- d. LEF equality and pins on shapes
 set g_lefd [file join $gdir lef]
 file mkdir $g_lefd

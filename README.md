@@ -45,6 +45,7 @@ Each lab is one folder:
 | `labs/01_inv_1/` | `oxrail__inv_1` | Y = !A | one pfet | one nfet |
 | `labs/02_nand2_1/` | `oxrail__nand2_1` | Y = !(A&B) | two pfets in parallel | two nfets in series, A's next to Y |
 | `labs/03_nor2_1/` | `oxrail__nor2_1` | Y = !(A\|B) | two pfets in series, A's next to PC | two nfets in parallel |
+| `labs/05_cinv_1/` | `oxrail__cinv_1` | Y = A^C, double height: level 1 (PC1/NC1) inverts A and C into AN and CN; level 2 (PC2/NC2) inverts AN and A into AP (= A) and AM (= !A), and a TG mux passes AM when C = 1, AP when C = 0 | level 1: two pfets from PC1; level 2: two from PC2, and one in each TG (gates C, CN) | level 1: two nfets to NC1; level 2: two to NC2, and one in each TG (gates CN, C) |
 
 The device sizes, and why, are stated at the top of each layout source; the delays beside the kit's
 twin (sky130_fd_sc_hd inv_1, nand2_1, nor2_1) are in reports/characterisation.md. Each lab holds:
@@ -83,6 +84,16 @@ writer, the block script and the checks all read it:
 - **Signal pins:** on li1, each covering a point of the 0.46 x 0.34 pin grid.
 - **Wells:** the n-well is VDD and the p-well/substrate is VSS. Well ties are in the separate
   tap cell.
+- **Double height:** a cell of two logic levels (its schematic has the two phase pairs PC1 NC1 and
+  PC2 NC2) is two rows high, 12.24 um, on SITE `oxrail_site_dbl` (0.46 x 12.24, also in
+  `tech/oxrail_site.lef`). Its lower row is the single template with PC1/NC1 (level 1): VSS on the
+  bottom edge, NC1 at 0.85, PC1 at 5.27, VDD on the middle line 6.12; its upper row is the lower
+  row's mirror image with PC2/NC2 (level 2): PC2 at 6.97, NC2 at 11.39, VSS on the top edge. Both
+  VSS rails are one port. One n-well runs from 3.40 to 8.84 around the middle rail, past both side
+  edges by 0.19; p-well below and above it. The macro's SYMMETRY is Y only: placed MX it would put
+  level 1 in the upper row. In Magic `ox_begin NAME SITES 2` draws this form; `ox_template_ports`
+  labels PC1 NC1 PC2 NC2 VDD VSS. Every number is in `tech/template.tcl` (`ox(form,1)`,
+  `ox(form,2)`), read by the layout procs, the LEF writer and the checks.
 - **Implants:** each transistor row's NSDM or PSDM spans the cell's full width (a mask hint,
   `ox_row_implant` in scripts/magic_cell.tcl), so abutting cells' implants meet at the shared edge
   instead of facing each other across a gap below the 0.38 um implant spacing. With it, diffusion
@@ -93,7 +104,7 @@ writer, the block script and the checks all read it:
 | view | made by | what it is |
 |---|---|---|
 | `views/oxrail.lef` | Magic `lef write -pinonly` per cell (scripts/write_lef.tcl) | abstract of every cell: PC/NC USE POWER/GROUND on met2, VDD/VSS on met1 |
-| `tech/oxrail_site.lef` | scripts/write_lef.tcl, from the template | the SITE |
+| `tech/oxrail_site.lef` | scripts/write_lef.tcl, from the template | the SITEs: `oxrail_site` (0.46 x 6.12) and `oxrail_site_dbl` (0.46 x 12.24, double-height cells) |
 | `views/oxrail__tt_025C_1v80.lib`, `views/oxrail__ss_100C_1v60.lib`, `views/oxrail__ff_n40C_1v95.lib` | char/characterize.tcl: ngspice on the R+C extracted netlists, one file per corner of tech/signoff.tcl | NLDM delay and transition tables, input capacitance, leakage and internal power. Clocks are held at full rails; PC/NC are primary power/ground pg_pins, VDD/VSS are nwell/pwell; internal_power names its related_pg_pin (PC) |
 | `views/oxrail.v` | char/write_verilog.tcl | functional model with `USE_POWER_PINS` ports; its specify delays are generated from the tt Liberty |
 
@@ -183,8 +194,8 @@ signed-off GDS and writes reports/block.md:
 | kit | the kit is present; an unknown kit stops the entry points with `nokit` |
 | build | cells, GDS, netlists, LEF, Liberty and Verilog are rebuilt from source into build/ |
 | spec | tech/signoff.tcl, block/oxrail.sdc and views/oxrail__<corner>.lib carry every value of ../shared/spec/signoff.tcl (numbers compared numerically); each mismatch names the file, the key and both values |
-| template | size, rails, clock stripes and pins of every cell follow the template |
-| drc | Magic drc(full) and KLayout sky130A_mr.drc report 0 on tap \| cell \| tap and on the abutment array: every cell beside every cell (the tap and each cell itself included), left and right, in three stacked rows R0/MX/R0. The rows run an Euler circuit of all ordered pairs (`ox_pair_sequence`), so the array grows by itself as cells are added; a check reads the array back and fails on any pair missing in R0 or MX. The array's GDS is assembled by KLayout from the cells' own GDS |
+| template | size, rails, clock stripes, SITE, SYMMETRY and pins of every cell follow the template (its single or double-height form, by the schematic's phase pairs) |
+| drc | Magic drc(full) and KLayout sky130A_mr.drc report 0 on tap \| cell \| tap and on the abutment array: every cell beside every cell (the tap and each cell itself included), left and right, in three stacked rows R0/MX/R0, and, with a double-height cell, an R0+MX band of every cell between the MX row and the last R0 row (single cells R0 with themselves MX on top, double cells across both rows; tap \| cell \| tap of a double cell has taps R0 with taps MX on top). The rows run an Euler circuit of all ordered pairs (`ox_pair_sequence`), so the array grows by itself as cells are added; a check reads the array back and fails on any pair missing in R0 or MX. The array's GDS is assembled by KLayout from the cells' own GDS |
 | lvs | netgen: each cell against its xschem netlist |
 | tap | tap DC test: in the tap's own extraction the n-well is on VDD and the substrate on VSS |
 | sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns |
@@ -215,9 +226,9 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 |---|---|---|---|---|
 | DRC zero, Magic | 0 errors, drc(full), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_magic_drc` | `gates DRC past: li1 gap 0.165 (gate_drc_li3_short)` flags li.3 only; `... li1 width 0.165 (gate_drc_li1_narrow)` li.1 only; `... met1 past mcon top 0.025 (gate_drc_m14_short)` met1.4 only | `gates DRC inside: ...(all at rule): Magic passes` (gate_drc_at_rule: li1 gap 0.170, width 0.170, met1 0.030 past the mcon) |
 | DRC zero, KLayout | 0 errors, kit sky130A_mr.drc (feol, beol, offgrid, floating_met), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_klayout_drc` | the same three cells: li.3 only, li.1 only, 791_m1.4 only | `gates DRC inside: ...: KLayout passes` |
-| abutment pairs | every ordered pair of cells (tap included, each cell beside itself) side by side in an R0 row and in an MX row of the array | scripts/checks.tcl: `ox_pairs_missing` (stage drc) | `array pair check`: the R0 row without its only tap\|tap pair (exactly that pair reported missing) | `array: every ordered pair ...`: the array as built |
+| abutment pairs | every ordered pair of cells (tap included, each cell beside itself) side by side in an R0 row and in an MX row of the array | scripts/checks.tcl: `ox_pairs_missing` (stage drc) | `array pair check`: the R0 row without its only tap\|tap pair (exactly that pair reported missing); the R0+MX band of every cell without its double cell's only pair with itself (exactly that pair reported missing, in R0 and MX) | `array: every ordered pair ...`: the array as built |
 | LVS match | netgen "Circuits match uniquely" with no property errors; W and L within the kit's 0.01, which netgen applies as 2\|a-b\|/(a+b) <= 1 % (measured) | scripts/checks.tcl: `ox_chk_lvs` | `gates LVS past:` nfet W 0.65 -> 0.65654 and -> 0.64353; pfet W 1 -> 1.01006 and -> 0.99004; nfet and pfet L 0.15 -> 0.151508 and -> 0.148507 | `gates LVS inside:` the netlist unchanged; nfet W -> 0.65653, 0.64354; pfet W -> 1.01005, 0.99005; L -> 0.151507, 0.148508 |
-| template | height 6.12 (within 0.0005); width a whole number of 0.46 sites (within 0.001 site); VDD/VSS met1 rails and PC/NC met2 stripes exactly where tech/template.tcl puts them (within 0.0005); pins as the schematic's | scripts/checks.tcl: `ox_chk_template` | `gates template past:` height 6.125, 6.115; width 1.385, 1.375; each of VDD VSS PC NC moved up, down, top or bottom edge in, left or right end in by 0.005 | `gates template inside:` oxrail__inv_1.lef as built; width 1.840 (4 sites) |
+| template | height 6.12, or 12.24 for a cell with PC1 NC1 PC2 NC2 (within 0.0005); width a whole number of 0.46 sites (within 0.001 site); SITE oxrail_site and SYMMETRY X Y, or oxrail_site_dbl and Y; VDD/VSS met1 rails and PC/NC (PC1 NC1 PC2 NC2) met2 stripes exactly where tech/template.tcl puts them (within 0.0005); pins as the schematic's | scripts/checks.tcl: `ox_chk_template` | `gates template past:` height 6.125, 6.115; width 1.385, 1.375; each of VDD VSS PC NC moved up, down, top or bottom edge in, left or right end in by 0.005; oxrail__inv_1 with SITE oxrail_site_dbl, with SYMMETRY Y; oxrail__cinv_1 height 12.245, 12.235; each of its PC1 NC1 PC2 NC2 VDD and both VSS rails moved or cut in the same six ways; with SITE oxrail_site, with SYMMETRY X Y | `gates template inside:` oxrail__inv_1.lef as built; width 1.840 (4 sites); oxrail__cinv_1.lef as built |
 | pin grid | each signal pin covers a point (0.23 + 0.46 i, 0.17 + 0.34 j), edges inclusive | scripts/checks.tcl: `ox_chk_template` | `gates pin grid: A's left / right / bottom / top edge ...`: the edge 0.005 short of the grid point | the same tests: the edge exactly on the grid point |
 | full-rail logic levels | Y=1 above 90 % of VDD, Y=0 below 10 % (strict) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: full rails` Y=1 at 89 %, Y=0 at 11 %; `at the limit` Y=1 at 90 %, Y=0 at 10 % | `gates sim levels inside: full rails` Y=1 at 91 %, Y=0 at 9 % |
 | Bennett swing | Y=1 at least 95 % of VDD, Y=0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: Bennett` Y=1 at 94 %, Y=0 at 6 % | `gates sim levels inside: Bennett` Y=1 at 96 %, Y=0 at 4 %; `at the limit` 95 %, 5 % |
