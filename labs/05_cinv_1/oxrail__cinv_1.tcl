@@ -8,16 +8,19 @@
 # Run by scripts/build_cell.tcl inside Magic; writes oxrail__cinv_1.mag in the current folder.
 #
 # Sizes, and why: every pfet W 1.0, every nfet W 0.65, lab 1's inverter. The four inverters are
-# lab 1's inverter (its devices, its rows' heights, mirrored in the upper row), whose sizes were
-# set against the kit's inv_1; the TG devices share their rows' diffusion strips, so they take the
-# rows' widths: a TG of nfet 0.65 and pfet 1.0 conducts about as an inverter's pull-down and
-# pull-up do, so Y's edges through a TG stay close to an inverter output's.
+# lab 1's inverter (its devices and its rows' heights, mirrored in the upper row): a drawn, checked
+# and characterised starting point (its figures beside the kit's inv_1 are in
+# reports/characterisation.md); the cell's own delays and energy come from char/. The TG devices
+# stand in their rows' diffusion strips (one pfet strip and one nfet strip a row, which keeps the
+# cell at 5 sites), so they take the rows' widths: each TG is an nfet 0.65 beside a pfet 1.0, as
+# each inverter is.
 #
 # Floorplan (x in columns of ox_fetrow, diffusion 0.135 in from the left edge, 0.195 from the right):
 # - Upper row, one diffusion strip each for the pfets and the nfets, nine columns c g c g c g c g c:
 #     pfets  PC2 | AN | AP | C  | Y | CN | AM | A | PC2
 #     nfets  NC2 | AN | AP | CN | Y | C  | AM | A | NC2
-#   the fewest columns that hold the 8 level-2 devices (2.24 um of diffusion): 5 sites. The
+#   the fewest columns that hold the 4 level-2 devices of each type in one strip: 1.97 um of
+#   diffusion, 2.24 with the margins to the side edges, so 5 sites (2.30; 4 are 1.84). The
 #   outer contacts tie to the PC2 and NC2 stripes; AP, Y and AM join their pfet and nfet contacts
 #   by met1 columns (mcons on the contacts), which leaves li1 between the rows free for the
 #   crossing of C and CN: C's poly runs from the pfet gate (column 4) up, across to column 6 and
