@@ -365,6 +365,7 @@ proc ox_pairs_missing {mag names} {
 # an R0+MX band between the MX row and the last R0 row runs the sequence of all of them, so that
 # each double cell stands beside every cell and itself, every single cell beside both its halves
 # (R0 below, MX above), and double cells abut single rows on the VSS rails below and above.
+# Every row gets taps often enough for the latch-up rules (ox_tap_runs).
 proc ox_array_rows {dir cells tap} {
     set singles [list $tap]
     set doubles {}
@@ -375,7 +376,35 @@ proc ox_array_rows {dir cells tap} {
     set rows [list [concat R0 $seq] [concat MX [lreverse $seq]]]
     if {[llength $doubles]} { lappend rows [concat R0+MX [ox_pair_sequence [concat $singles $doubles]]] }
     lappend rows [concat R0 $seq]
-    return $rows
+    return [lmap r $rows { concat [lindex $r 0] [ox_tap_runs $dir [lrange $r 1 end] $tap] }]
+}
+
+# CELLS (a row, left to right, in DIR) with a tap inserted wherever the cells since the last tap
+# would otherwise run longer than 2 * ox(tap_dist) (latch-up: every point of a row near a tap).
+# Before the cell that would run past it: the tap, then the cell before it once more, so that the
+# two still stand side by side and the row keeps every pair it had.
+proc ox_tap_runs {dir cells tap} {
+    global ox
+    set max [expr {2 * $ox(tap_dist)}]
+    set out {}
+    set run 0.0
+    set prev ""
+    foreach c $cells {
+        set w [ox_mag_width [file join $dir $c.mag]]
+        if {$c eq $tap} {
+            set run 0.0
+        } elseif {$run + $w > $max && $prev ne "" && $prev ne $tap} {
+            set wp [ox_mag_width [file join $dir $prev.mag]]
+            if {$wp + $w > $max} { error "ox_tap_runs: $prev and $c are together wider than [format %g $max] um" }
+            lappend out $tap $prev
+            set run [expr {$wp + $w}]
+        } else {
+            set run [expr {$run + $w}]
+        }
+        lappend out $c
+        set prev $c
+    }
+    return $out
 }
 
 # Build the DRC contexts of the cells in DIR into OUTDIR:

@@ -51,6 +51,11 @@ set ox(form,2) [list site $ox(site_dbl) height $ox(height_dbl) \
     rails [list VDD $ox(height) VSS 0 VSS $ox(height_dbl)] \
     nwell [list $ox(nwell_y0) $ox(nwell_y1_dbl)]]
 
+# Well taps: every point of a row within tap_dist of a tap cell (the latch-up rules LU.2/LU.3 ask
+# 15 um from any diffusion to a tap): rows of abutted cells (the DRC array) hold a tap at least
+# every 2 * tap_dist.
+set ox(tap_dist)   14.0
+
 # Devices: pull-ups hvt pfet, pull-downs nfet.
 set ox(pfet)       sky130_fd_pr__pfet_01v8_hvt
 set ox(nfet)       sky130_fd_pr__nfet_01v8

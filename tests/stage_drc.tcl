@@ -48,6 +48,31 @@ foreach d $drc_doubles {
         set miss
     }
 }
+# Taps in the array's rows (latch-up): a run of cells without a tap at most 2 * ox(tap_dist); a row
+# that would run longer gets a tap and the cell before it once more. Rows of inverters: just within
+# the limit no tap; one more inverter and one tap, every pair of the row kept.
+ox_test "array taps: inverter rows within 2 x tap_dist ([format %g [expr {2 * $ox(tap_dist)}]] um) keep no tap, one inverter more gets one" {
+    set c [lindex $drc_singles 1]
+    set w [ox_mag_width [file join $cdir $c.mag]]
+    set n [expr {int(2 * $ox(tap_dist) / $w + 1e-9)}]
+    set in [ox_tap_runs $cdir [lrepeat $n $c] oxrail__tap_1]
+    ox_expect {$in eq [lrepeat $n $c]} "$n x $c ([format %.2f [expr {$n * $w}]] um): $in"
+    set past [ox_tap_runs $cdir [lrepeat [expr {$n + 1}] $c] oxrail__tap_1]
+    ox_expect {$past eq [concat [lrepeat $n $c] oxrail__tap_1 $c $c]} "[expr {$n + 1}] x $c ([format %.2f [expr {($n + 1) * $w}]] um): $past"
+    format "%d x %s (%.2f um): no tap; %d (%.2f um): a tap after the %dth" $n $c [expr {$n * $w}] [expr {$n + 1}] [expr {($n + 1) * $w}] $n
+}
+ox_test "array taps: no row of the array runs longer than 2 x tap_dist without a tap" {
+    set worst 0.0
+    foreach r [ox_array_rows $cdir [ox_logic_cells] oxrail__tap_1] {
+        set run 0.0
+        foreach c [lrange $r 1 end] {
+            set run [expr {$c eq "oxrail__tap_1" ? 0.0 : $run + [ox_mag_width [file join $cdir $c.mag]]}]
+            set worst [expr {max($worst, $run)}]
+        }
+    }
+    ox_expect {$worst <= 2 * $ox(tap_dist) + 1e-9} "a run of [format %.2f $worst] um"
+    format "longest run %.2f um" $worst
+}
 foreach t $tops {
     ox_test "Magic DRC: $t" { ox_chk_magic_drc $tdir $t }
     ox_test "KLayout DRC: $t" { ox_chk_klayout_drc [file join $tdir $t.gds] 1 }
