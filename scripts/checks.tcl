@@ -362,9 +362,10 @@ proc ox_pairs_missing {mag names} {
 # ox_array_mag: the single-height cells and the tap run their ox_pair_sequence (from and back to
 # the tap) in three stacked rows R0, MX, R0 (the MX row runs it reversed, which holds every pair
 # too): rows abut rows on the VDD rail and on the VSS rail. With a double-height cell among CELLS,
-# an R0+MX band between the MX row and the last R0 row runs the sequence of all of them, so that
-# each double cell stands beside every cell and itself, every single cell beside both its halves
-# (R0 below, MX above), and double cells abut single rows on the VSS rails below and above.
+# two R0+MX bands between the MX row and the last R0 row run the sequence of all of them (the
+# upper band reversed), so that each double cell stands beside every cell and itself, every single
+# cell beside both its halves (R0 below, MX above), and double cells abut single rows and each
+# other on the VSS rails below and above.
 # Every row gets taps often enough for the latch-up rules (ox_tap_runs).
 proc ox_array_rows {dir cells tap} {
     set singles [list $tap]
@@ -374,7 +375,10 @@ proc ox_array_rows {dir cells tap} {
     }
     set seq [ox_pair_sequence $singles]
     set rows [list [concat R0 $seq] [concat MX [lreverse $seq]]]
-    if {[llength $doubles]} { lappend rows [concat R0+MX [ox_pair_sequence [concat $singles $doubles]]] }
+    if {[llength $doubles]} {
+        set bseq [ox_pair_sequence [concat $singles $doubles]]
+        lappend rows [concat R0+MX $bseq] [concat R0+MX [lreverse $bseq]]
+    }
     lappend rows [concat R0 $seq]
     return [lmap r $rows { concat [lindex $r 0] [ox_tap_runs $dir [lrange $r 1 end] $tap] }]
 }

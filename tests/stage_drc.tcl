@@ -1,8 +1,8 @@
 # Stage DRC: Magic drc(full) and the kit's KLayout deck (floating_met on) report zero errors
 # on tap | cell | tap for every cell (a double-height cell between taps R0 with taps MX on top)
 # and on the abutment array: every cell beside every cell (the tap and each cell itself included),
-# left and right, in R0 and MX rows stacked R0/MX/R0, with an R0+MX band of every cell (double
-# cells across both its rows) between the MX row and the last R0 row when there is a double cell.
+# left and right, in R0 and MX rows stacked R0/MX/R0, with two R0+MX bands of every cell (double
+# cells across both their rows) between the MX row and the last R0 row when there is a double cell.
 set tdir [ox_scratch drc]
 set cdir [file join $ox_root build cells]
 set tops {}
