@@ -418,7 +418,8 @@ proc ox_tap_runs {dir cells tap} {
 
 # Build the DRC contexts of the cells in DIR into OUTDIR:
 #   row_<cell>  tap | cell | tap, for each cell given; for a double-height cell, on each side a tap
-#               R0 with a tap MX on top (an R0+MX band, ox_array_mag)
+#               R0 with a tap MX on top (an R0+MX band, ox_array_mag); a cell that ties nothing to
+#               its clock stripes stands as tap | inverter | cell | inverter | tap (ox_stripe_feeder)
 #   array       every cell beside every cell, the tap and each cell itself included, left and right,
 #               in R0 and MX rows (ox_array_rows)
 # Each as <top>.mag (Magic, for its DRC) and <top>.gds assembled by KLayout from the cells'
@@ -427,14 +428,24 @@ proc ox_tap_runs {dir cells tap} {
 proc ox_drc_contexts {dir outdir cells tap} {
     set tops {}
     foreach c $cells {
-        set o [expr {[ox_mag_rows [file join $dir $c.mag]] == 2 ? "R0+MX" : "R0"}]
-        dict set ctx row_$c [list [list $o $tap $c $tap]]
+        set mag [file join $dir $c.mag]
+        set o [expr {[ox_mag_rows $mag] == 2 ? "R0+MX" : "R0"}]
+        if {[dict exists [ox_mag_paint $mag] via1]} {
+            dict set ctx row_$c [list [list $o $tap $c $tap]]
+        } else {
+            # a cell that ties nothing to its clock stripes (the level-0 mux): in a row its stripes are
+            # fed through its neighbours' ties, so it stands between two feeders; beside taps alone its
+            # stripes would be floating metal (KLayout m2.x)
+            set feed [ox_stripe_feeder $dir]
+            dict set ctx row_$c [list [list $o $tap $feed $c $feed $tap]]
+        }
     }
     if {[llength $cells]} {
         dict set ctx array [ox_array_rows $dir $cells $tap]
     }
     set gds [dict create]
-    foreach c [concat $cells [list $tap]] {
+    set all [lsort -unique [concat {*}[lmap {top rows} $ctx { concat {*}[lmap r $rows {lrange $r 1 end}] }]]]
+    foreach c $all {
         set g [file join $dir $c.gds]
         if {![file exists $g]} { ox_magic $dir $c.gds.log [file join $::ox_root scripts magic_out.tcl] $c gds }
         if {![file exists $g]} { error "no GDS written for $c (see [file join $dir $c.gds.log])" }
@@ -450,6 +461,18 @@ proc ox_drc_contexts {dir outdir cells tap} {
         lappend tops $top
     }
     return $tops
+}
+
+# The library's inverter, built into DIR when it is not there: the neighbour that feeds the clock
+# stripes of a cell that ties none in a DRC row context. Returns its name.
+proc ox_stripe_feeder {dir} {
+    set c oxrail__inv_1
+    if {![file exists [file join $dir $c.mag]]} {
+        ox_magic $dir $c.build.log [file join $::ox_root scripts build_cell.tcl] \
+            [file join [dict get [ox_cells] $c] $c.tcl]
+        if {![file exists [file join $dir $c.mag]]} { error "$c: not built (see [file join $dir $c.build.log])" }
+    }
+    return $c
 }
 
 # Cells with devices (everything but taps), in library order.
