@@ -1,7 +1,10 @@
 #!/usr/bin/env tclsh
 # oxrail: characterise every cell (ox_cells) with ngspice on its extracted R+C netlist
 # build/cells/<cell>.rc.spice and write OUTDIR/oxrail__tt_025C_1v80.lib and oxrail__ss_100C_1v60.lib.
-# Clocks held at full rails (PC = supply, NC = 0): the views time the cells that way.
+# Clocks held at full rails (every PC/PCk = supply, NC/NCk = 0): the views time the cells that way.
+# Input vectors: the valid ones of each cell (function.txt: a complement pair never equal), for leakage
+# and its Liberty "when". A cell of two levels (PC1/NC1, PC2/NC2) gets a pg_pin per clock, its inputs
+# related to level 1's pair and Y to the last level's, and one internal_power group per power clock.
 # Usage: tclsh char/characterize.tcl [-j N] OUTDIR     (N parallel ngspice runs, default: the cores this process may use)
 # Benches: see char/charlib.tcl. Work folders: build/char/<corner>/<deck>/ (one per ngspice run).
 set here [file dirname [file normalize [info script]]]
@@ -75,7 +78,7 @@ foreach w $deckwhat job $deckjobs log $logs {
 
 # ---- Liberty writer ----
 proc f6 {x} { return [format %.6f $x] }
-proc fg {x} { return [format %.6g $x] }
+proc fg {x} { return [format %.6g [expr {$x == 0 ? 0.0 : $x}]] }   ;# an exact zero (a level-0 clock) prints 0, not -0
 proc lib_list {l {fmt f6}} { return "\"[join [lmap x $l {$fmt $x}] {, }]\"" }
 proc lib_table {ind name tmpl rows} {
     global ox_char
@@ -88,6 +91,14 @@ proc lib_table {ind name tmpl rows} {
     append s "$ind    values([join $r ", \\\n$ind           "]);\n"
     append s "$ind\}\n"
     return $s
+}
+# Area (um2) of a cell: width times height of the FIXED_BBOX of its .mag (single or double height).
+proc cell_area {mag} {
+    if {![file readable $mag]} { error "$mag: no such layout" }
+    if {![regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} [ox_read $mag] - x1 y1 x2 y2]} {
+        error "$mag: no FIXED_BBOX property (not an oxrail cell?)"
+    }
+    return [expr {(($x2 - $x1) / 200.0) * (($y2 - $y1) / 200.0)}]
 }
 # The Liberty "when" of a vector.
 proc lib_when {inputs bits} {
@@ -108,6 +119,18 @@ foreach {lim grid} {max_transition_ns slews max_capacitance_pf loads} {
         exit 1
     }
 }
+# The power clock pins of the library (voltage_map): PC NC, then PC1 NC1, PC2 NC2 ... as cells use them.
+set clock_pairs {}
+dict for {cell spec} $specs {
+    foreach pair [dict get $spec phases] { if {$pair ni $clock_pairs} { lappend clock_pairs $pair } }
+}
+set clock_pairs [lsort -command {apply {{a b} {
+    set ka [regsub {^PC} [lindex $a 0] ""]; set kb [regsub {^PC} [lindex $b 0] ""]
+    if {$ka eq ""} { set ka 0 }; if {$kb eq ""} { set kb 0 }
+    return [expr {$ka - $kb}]
+}}} $clock_pairs]
+set clock_map {}
+foreach pair $clock_pairs { lappend clock_map [lindex $pair 0] pwr [lindex $pair 1] 0 }
 set nsl [llength $ox_char(slews)]; set nld [llength $ox_char(loads)]
 set tmpl_t "del_${nsl}x$nld"
 set tmpl_p "energy_${nsl}x$nld"
@@ -120,7 +143,7 @@ foreach corner $corners {
     set lname oxrail__[dict get $c name]
     set L "/* $lname: oxrail split-rail Bennett-clocked cells, characterised by char/characterize.tcl\n"
     append L "   with ngspice on the extracted R+C netlists, sky130 '[dict get $c models]' models,\n"
-    append L "   [dict get $c temp] C, PC = $vdd V and NC = 0 V held (full rails), VDD = $vdd V / VSS = 0 V bias.\n"
+    append L "   [dict get $c temp] C, [join [lmap p $clock_pairs {lindex $p 0}] {, }] = $vdd V and [join [lmap p $clock_pairs {lindex $p 1}] {, }] = 0 V held (full rails), VDD = $vdd V / VSS = 0 V bias.\n"
     append L "   Input ramps linear, slew $ox_conv(slew_lower_pct)-$ox_conv(slew_upper_pct) %; delays $ox_conv(delay_pct) % -> $ox_conv(delay_pct) %; leakage with gmin $ox_bennett(gmin). */\n"
     append L "library (\"$lname\") \{\n"
     append L "    technology (cmos);\n    delay_model : table_lookup;\n"
@@ -131,7 +154,13 @@ foreach corner $corners {
     append L "    operating_conditions (\"[dict get $c name]\") \{\n        process : 1;\n"
     append L "        temperature : [dict get $c temp];\n        voltage : $vdd;\n    \}\n"
     append L "    default_operating_conditions : \"[dict get $c name]\";\n"
-    foreach {p v} [list PC $vdd NC 0 VDD $vdd VSS 0] { append L "    voltage_map (\"$p\", $v);\n" }
+    # PC NC VDD VSS first (as every library before two-level cells), then PC1 NC1 PC2 NC2 ... when cells use them
+    set vm [concat [lrange $clock_map 0 3] [list VDD $vdd VSS 0] [lrange $clock_map 4 end]]
+    if {[lindex $clock_map 0] ne "PC"} { set vm [concat [list VDD $vdd VSS 0] $clock_map] }
+    foreach {p v} $vm {
+        if {$v eq "pwr"} { set v $vdd }
+        append L "    voltage_map (\"$p\", $v);\n"
+    }
     foreach d {rise fall} {
         append L "    input_threshold_pct_$d : $ox_conv(delay_pct);\n    output_threshold_pct_$d : $ox_conv(delay_pct);\n"
         append L "    slew_lower_threshold_pct_$d : $ox_conv(slew_lower_pct);\n    slew_upper_threshold_pct_$d : $ox_conv(slew_upper_pct);\n"
@@ -148,27 +177,39 @@ foreach corner $corners {
     append L "        variable_2 : total_output_net_capacitance;\n"
     append L "        index_1([lib_list $ox_char(slews)]);\n        index_2([lib_list $ox_char(loads)]);\n    \}\n"
     dict for {cell spec} $specs {
-        set area [expr {[ox_mag_width [file join $ox_root build cells $cell.mag]] * $ox(height)}]
+        set area [cell_area [file join $ox_root build cells $cell.mag]]
         set inputs [dict get $spec inputs]
+        set phases [dict get $spec phases]
+        set in_pair [lindex $phases 0]      ;# inputs: related to level 1's clocks
+        set out_pair [lindex $phases end]   ;# Y: the output stage's (last level's) clocks
         append L "    cell (\"$cell\") \{\n"
         append L "        area : [format %.4f $area];\n"
         if {![llength $inputs]} {
             append L "        /* well tap: no logic, no timing */\n"
             append L "        dont_touch : true;\n        dont_use : true;\n"
         } else {
+            if {[dict get $spec depth] == 0} {
+                append L "        /* level 0: no device touches [join [concat {*}$phases] /]; the met2 stripes pass through the cell. Y is\n"
+                append L "           driven through its transmission gates from the data inputs; the internal_power related to\n"
+                append L "           [join [lmap p $phases {lindex $p 0}] /] is measured (the energy from that source, about 0). */\n"
+            }
             set leak [dict get $res $cell $corner leak]
             set n [llength $inputs]
+            set vectors [dict get $spec vectors]
             set sum 0.0
-            for {set i 0} {$i < (1 << $n)} {incr i} {
-                set w [expr {[lindex $leak $i] * 1e9}]
+            foreach i $vectors lk $leak {
+                set w [expr {$lk * 1e9}]
                 set sum [expr {$sum + $w}]
                 append L "        leakage_power () \{\n            when : \"[lib_when $inputs [ox_vector_bits $i $n]]\";\n"
                 append L "            value : [fg $w];\n        \}\n"
             }
-            append L "        cell_leakage_power : [fg [expr {$sum / (1 << $n)}]];\n"
+            append L "        cell_leakage_power : [fg [expr {$sum / [llength $vectors]}]];\n"
         }
-        append L "        pg_pin (\"PC\") \{\n            pg_type : primary_power;\n            voltage_name : \"PC\";\n            related_bias_pin : \"VDD\";\n        \}\n"
-        append L "        pg_pin (\"NC\") \{\n            pg_type : primary_ground;\n            voltage_name : \"NC\";\n            related_bias_pin : \"VSS\";\n        \}\n"
+        foreach pair $phases {
+            lassign $pair pc nc
+            append L "        pg_pin (\"$pc\") \{\n            pg_type : primary_power;\n            voltage_name : \"$pc\";\n            related_bias_pin : \"VDD\";\n        \}\n"
+            append L "        pg_pin (\"$nc\") \{\n            pg_type : primary_ground;\n            voltage_name : \"$nc\";\n            related_bias_pin : \"VSS\";\n        \}\n"
+        }
         append L "        pg_pin (\"VDD\") \{\n            pg_type : nwell;\n            physical_connection : device_layer;\n            voltage_name : \"VDD\";\n        \}\n"
         append L "        pg_pin (\"VSS\") \{\n            pg_type : pwell;\n            physical_connection : device_layer;\n            voltage_name : \"VSS\";\n        \}\n"
         foreach pin $inputs {
@@ -182,14 +223,14 @@ foreach corner $corners {
             append L "            capacitance : [f6 [expr {($cr + $cf) / 2.0}]];\n"
             append L "            rise_capacitance : [f6 $cr];\n            fall_capacitance : [f6 $cf];\n"
             append L "            max_transition : [f6 $ox_limit(max_transition_ns)];\n"
-            append L "            related_power_pin : \"PC\";\n            related_ground_pin : \"NC\";\n            related_bias_pin : \"VDD VSS\";\n"
+            append L "            related_power_pin : \"[lindex $in_pair 0]\";\n            related_ground_pin : \"[lindex $in_pair 1]\";\n            related_bias_pin : \"VDD VSS\";\n"
             append L "        \}\n"
         }
         if {[llength $inputs]} {
             append L "        pin (\"Y\") \{\n            direction : output;\n"
             append L "            function : \"[dict get $spec func]\";\n"
             append L "            max_capacitance : [f6 $ox_limit(max_capacitance_pf)];\n"
-            append L "            related_power_pin : \"PC\";\n            related_ground_pin : \"NC\";\n            related_bias_pin : \"VDD VSS\";\n"
+            append L "            related_power_pin : \"[lindex $out_pair 0]\";\n            related_ground_pin : \"[lindex $out_pair 1]\";\n            related_bias_pin : \"VDD VSS\";\n"
             foreach pin $inputs {
                 if {![dict exists $res $cell $corner pin $pin]} continue
                 set r [dict get $res $cell $corner pin $pin]
@@ -199,11 +240,15 @@ foreach corner $corners {
                     append L [lib_table "                " $t $tmpl_t [dict get $r $t]]
                 }
                 append L "            \}\n"
-                append L "            internal_power () \{\n                related_pin : \"$pin\";\n                related_pg_pin : \"PC\";\n"
-                foreach t {rise_power fall_power} {
-                    append L [lib_table "                " $t $tmpl_p [dict get $r $t]]
+                # one internal_power group per power clock: the energy from that clock's source
+                foreach pair $phases {
+                    set pc [lindex $pair 0]
+                    append L "            internal_power () \{\n                related_pin : \"$pin\";\n                related_pg_pin : \"$pc\";\n"
+                    foreach t {rise_power fall_power} {
+                        append L [lib_table "                " $t $tmpl_p [dict get $r $t/$pc]]
+                    }
+                    append L "            \}\n"
                 }
-                append L "            \}\n"
             }
             append L "        \}\n"
         }

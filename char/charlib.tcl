@@ -3,8 +3,12 @@
 #
 # A "spec" dict describes one cell to simulate:
 #   cell netlist pins inputs out func   and   roles {pwr PIN gnd PIN nwell PIN pwell PIN}
-# oxrail cells: pwr PC, gnd NC, nwell VDD, pwell VSS (extracted R+C netlist build/cells/<cell>.rc.spice);
-# kit cells (for comparison): pwr VPWR, gnd VGND, nwell VPB, pwell VNB.
+#   phases (power pairs in level order) complements ({P Q} pairs) depth vectors (the valid input vectors)
+# oxrail cells: phases {{PC NC}} or {{PC1 NC1} {PC2 NC2}} (scripts/sim.tcl ox_cell_phases; pwr/gnd name
+# level 1's), nwell VDD, pwell VSS (extracted R+C netlist build/cells/<cell>.rc.spice); complements and
+# depth from function.txt (ox_function_read); vectors: those with every complement pair unequal.
+# Kit cells (for comparison): pwr VPWR, gnd VGND, nwell VPB, pwell VNB, output Y or X.
+# Every bench drives each power clock from its own source and simulates the valid vectors only.
 #
 # Timing bench (ox_bench_timing): one deck per cell, corner, input pin and slew (the time step is
 # tied to the slew: at most 1/30 of the 0-100 % ramp, and 5 ps); every (slew, load) point is an
@@ -31,19 +35,11 @@ set ::ox_char(ref_slew) 0.05    ;# the point used for Verilog delays, reports an
 set ::ox_char(ref_load) 0.005
 set ::ox_char(steps_per_ramp) 30 ;# time steps at least per 0-100 % input ramp (convergence: see README)
 
-# Logic function of output Y (Liberty syntax: ! & | ^ and parentheses), from function.txt in
-# the cell's source folder (labs/NN_x or cells/x).
+# Logic function of output Y (Liberty syntax: ! & | ^ and parentheses): the first line of function.txt in
+# the cell's source folder (labs/NN_x or cells/x). The file's other lines (complement P Q, depth N) are
+# read by ox_function_read (scripts/sim.tcl) and land in the spec (ox_spec_oxrail).
 proc ox_cell_function {cell} {
-    set cells [ox_cells]
-    if {[dict exists $cells $cell]} {
-        set f [file join [dict get $cells $cell] function.txt]
-        if {[file exists $f]} {
-            set t [string trim [ox_read $f]]
-            if {$t eq ""} { error "$f: empty function" }
-            return $t
-        }
-    }
-    error "no logic function for $cell: its folder needs a function.txt (Liberty syntax, e.g. !A)"
+    return [dict get [ox_function_read [ox_cell_function_file $cell]] func]
 }
 
 # Evaluate a Liberty function for INPUTS = BITS (0/1).
@@ -69,58 +65,105 @@ proc ox_func_verilog {func} {
     return [string map {! ~ + | * &} $func]
 }
 
+# Spec of an oxrail cell. Besides the keys above: phases (power clock pairs in level order, ox_cell_phases),
+# complements ({P Q} pairs of function.txt), depth, vectors (the valid input vectors, ox_valid_vectors):
+# every bench simulates and every writer lists those vectors only.
 proc ox_spec_oxrail {cell} {
     set nl [file join $::ox_root build cells $cell.rc.spice]
     set pins [ox_subckt_pins $nl $cell]
+    set phases [ox_cell_phases $pins]
     set inputs [ox_cell_inputs $pins]
     # dcnetlist: the extraction without parasitics (same devices and junction areas), for .op leakage:
     # the R+C netlist's sub-ohm resistors leave the sources' .op branch currents with a floor of a few
     # fA (double-precision rounding at 1.8 V), 3 % of a 0.2 pW NAND2 leakage
     set spec [dict create cell $cell netlist $nl dcnetlist [file join $::ox_root build cells $cell.lvs.spice] \
-        pins $pins inputs $inputs out Y func "" roles {pwr PC gnd NC nwell VDD pwell VSS}]
+        pins $pins inputs $inputs out Y func "" roles [list pwr [lindex $phases 0 0] gnd [lindex $phases 0 1] nwell VDD pwell VSS] \
+        phases $phases complements {} depth [llength $phases] vectors [ox_valid_vectors $inputs {}]]
     if {[llength $inputs]} {
         if {"Y" ni $pins} { error "$nl: $cell has inputs but no output Y" }
-        dict set spec func [ox_cell_function $cell]
-        ox_func_eval [dict get $spec func] $inputs [lrepeat [llength $inputs] 0]
+        set logic [ox_cell_logic $cell $inputs $phases]
+        foreach k {func complements depth vectors} { dict set spec $k [dict get $logic $k] }
+        if {[catch {ox_func_eval [dict get $spec func] $inputs [lrepeat [llength $inputs] 0]} e]} {
+            error "[dict get $logic file]: $e"
+        }
     }
     return $spec
 }
 
+# Spec of kit cell CELL with Liberty function FUNC of its output (Y, or X where the kit names it so).
 proc ox_spec_kit {cell func} {
     set nl [file join [ox_kit] libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    set pins [ox_subckt_pins $nl $cell {Y VPWR VGND VPB VNB}]
+    set pins [ox_subckt_pins $nl $cell {VPWR VGND VPB VNB}]
+    set out [expr {"Y" in $pins ? "Y" : "X"}]
+    if {$out ni $pins} { error "$nl: $cell has no output Y or X (pins: $pins)" }
     set inputs {}
-    foreach p $pins { if {$p ni {Y VPWR VGND VPB VNB}} { lappend inputs $p } }
-    return [dict create cell $cell netlist $nl pins $pins inputs [lsort $inputs] out Y func $func \
-        roles {pwr VPWR gnd VGND nwell VPB pwell VNB}]
+    foreach p $pins { if {$p ni [list $out VPWR VGND VPB VNB]} { lappend inputs $p } }
+    set inputs [lsort $inputs]
+    return [dict create cell $cell netlist $nl pins $pins inputs $inputs out $out func $func \
+        roles {pwr VPWR gnd VGND nwell VPB pwell VNB} phases {{VPWR VGND}} complements {} depth 1 \
+        vectors [ox_valid_vectors $inputs {}]]
+}
+
+# Power pairs of a spec in level order (a spec without the key: its pwr/gnd roles).
+proc ox_spec_phases {spec} {
+    if {[dict exists $spec phases]} { return [dict get $spec phases] }
+    set r [dict get $spec roles]
+    return [list [list [dict get $r pwr] [dict get $r gnd]]]
+}
+# Valid input vectors of a spec (default every vector).
+proc ox_spec_vectors {spec} {
+    if {[dict exists $spec vectors]} { return [dict get $spec vectors] }
+    return [ox_valid_vectors [dict get $spec inputs] {}]
+}
+# The complement partner of input PIN in SPEC ("" when it has none).
+proc ox_spec_partner {spec pin} {
+    if {![dict exists $spec complements]} { return "" }
+    foreach c [dict get $spec complements] {
+        lassign $c p q
+        if {$pin eq $p} { return $q }
+        if {$pin eq $q} { return $p }
+    }
+    return ""
+}
+# Depth of a spec (default 1).
+proc ox_spec_depth {spec} {
+    return [expr {[dict exists $spec depth] ? [dict get $spec depth] : 1}]
 }
 
 # Arc of input PIN: {side-input bits (full vector, PIN's own bit = 0) unateness} or "" when PIN never controls Y.
+# Over the valid vectors only; a pin with a complement partner switches with it (the partner's bit 1 -> 0
+# as PIN's goes 0 -> 1), so the arc of either pin of a dual-rail select is the select switching.
 proc ox_arc {spec pin} {
     set inputs [dict get $spec inputs]
     set n [llength $inputs]
     set k [lsearch -exact $inputs $pin]
+    set partner [ox_spec_partner $spec $pin]
+    set kp [lsearch -exact $inputs $partner]
     set senses {}
     set first ""
-    for {set i 0} {$i < (1 << $n)} {incr i} {
+    foreach i [ox_spec_vectors $spec] {
         set b [ox_vector_bits $i $n]
         if {[lindex $b $k]} continue
+        set b1 [lreplace $b $k $k 1]
+        if {$kp >= 0} { set b1 [lreplace $b1 $kp $kp 0] }
         set y0 [ox_func_eval [dict get $spec func] $inputs $b]
-        set y1 [ox_func_eval [dict get $spec func] $inputs [lreplace $b $k $k 1]]
+        set y1 [ox_func_eval [dict get $spec func] $inputs $b1]
         if {$y0 == $y1} continue
         lappend senses [expr {$y1 ? "positive_unate" : "negative_unate"}]
-        if {$first eq ""} { set first $b }
+        if {$first eq ""} { set first $b; set y1first $y1 }
     }
     if {$first eq ""} { return "" }
     set senses [lsort -unique $senses]
     set overall [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
-    set y1 [ox_func_eval [dict get $spec func] $inputs [lreplace $first $k $k 1]]
-    return [list $first $overall [expr {$y1 ? "positive_unate" : "negative_unate"}]]
+    return [list $first $overall [expr {$y1first ? "positive_unate" : "negative_unate"}]]
 }
 
 proc ox_fmt {x} { return [format %.6g $x] }
 
 # Timing deck for PIN of SPEC at CORNER over SLEWS (ns) x LOADS (pF). Returns {dir name text}.
+# Every power clock pair (ox_spec_phases) at full rails: each PCk its own source at VDD (phase 1: Vpwr<k>,
+# phase m > 1: Vpwr<k>_ph<m>), each NCk at 0. A pin with a complement partner: the partner is driven with
+# the opposite ramp (same times and slew).
 proc ox_bench_timing {spec corner pin slews loads dir} {
     global ox_char
     set c [ox_corner $corner]
@@ -128,6 +171,9 @@ proc ox_bench_timing {spec corner pin slews loads dir} {
     set cell [dict get $spec cell]
     set pins [dict get $spec pins]
     set roles [dict get $spec roles]
+    set out [dict get $spec out]
+    set phases [ox_spec_phases $spec]
+    set partner [ox_spec_partner $spec $pin]
     lassign [ox_arc $spec $pin] side - sense
     if {$side eq ""} { error "$cell: input $pin never controls Y (function [dict get $spec func])" }
     set t1 $ox_char(t1); set t2 [expr {$t1 + $ox_char(win)}]; set tend [expr {$t2 + $ox_char(win)}]
@@ -146,11 +192,21 @@ proc ox_bench_timing {spec corner pin slews loads dir} {
             set k ${i}_$j
             set ramp [expr {$s * 1e-9 / 0.6}]
             append deck "Vin$k in$k 0 PWL(0 0 [ox_fmt $t1] 0 [ox_fmt [expr {$t1 + $ramp}]] $vdd [ox_fmt $t2] $vdd [ox_fmt [expr {$t2 + $ramp}]] 0)\n"
-            append deck "Vpwr$k pwr$k 0 $vdd\n"
-            set m [dict create [dict get $roles pwr] pwr$k [dict get $roles gnd] 0 \
-                [dict get $roles nwell] vdd [dict get $roles pwell] 0 Y y$k $pin in$k]
+            if {$partner ne ""} {
+                append deck "Vinp$k inp$k 0 PWL(0 $vdd [ox_fmt $t1] $vdd [ox_fmt [expr {$t1 + $ramp}]] 0 [ox_fmt $t2] 0 [ox_fmt [expr {$t2 + $ramp}]] $vdd)\n"
+            }
+            set m [dict create [dict get $roles nwell] vdd [dict get $roles pwell] 0 $out y$k $pin in$k]
+            if {$partner ne ""} { dict set m $partner inp$k }
+            set ph 0
+            foreach pair $phases {
+                set sfx [expr {$ph ? "_ph[expr {$ph + 1}]" : ""}]
+                append deck "Vpwr$k$sfx pwr$k$sfx 0 $vdd\n"
+                dict set m [lindex $pair 0] pwr$k$sfx
+                dict set m [lindex $pair 1] 0
+                incr ph
+            }
             foreach p [dict get $spec inputs] b $side {
-                if {$p ne $pin} { dict set m $p [expr {$b ? "hi" : "0"}] }
+                if {$p ne $pin && $p ne $partner} { dict set m $p [expr {$b ? "hi" : "0"}] }
             }
             append deck [ox_spice_inst X$k $cell $pins $m]
             append deck "Cl$k y$k 0 ${l}p\n"
@@ -163,8 +219,13 @@ proc ox_bench_timing {spec corner pin slews loads dir} {
             }
             append deck ".meas tran q1_$k INTEG i(Vin$k) FROM=[ox_fmt $t1] TO=[ox_fmt [expr {$t1 + $ramp}]]\n"
             append deck ".meas tran q2_$k INTEG i(Vin$k) FROM=[ox_fmt $t2] TO=[ox_fmt [expr {$t2 + $ramp}]]\n"
-            append deck ".meas tran p1_$k INTEG i(Vpwr$k) FROM=[ox_fmt $t1] TO=[ox_fmt $t2]\n"
-            append deck ".meas tran p2_$k INTEG i(Vpwr$k) FROM=[ox_fmt $t2] TO=[ox_fmt $tend]\n"
+            set ph 0
+            foreach pair $phases {
+                set sfx [expr {$ph ? "_ph[expr {$ph + 1}]" : ""}]
+                append deck ".meas tran p1_$k$sfx INTEG i(Vpwr$k$sfx) FROM=[ox_fmt $t1] TO=[ox_fmt $t2]\n"
+                append deck ".meas tran p2_$k$sfx INTEG i(Vpwr$k$sfx) FROM=[ox_fmt $t2] TO=[ox_fmt $tend]\n"
+                incr ph
+            }
             incr j
         }
         incr i
@@ -178,14 +239,23 @@ proc ox_bench_timing {spec corner pin slews loads dir} {
 
 # Parse a timing deck's log: dict with lists (row = slew, column = load) of
 # cell_rise cell_fall rise_transition fall_transition (ns), rise_power fall_power (pJ),
-# and rise_cap fall_cap (pF, per point); plus sense.
+# and rise_cap fall_cap (pF, per point); plus sense. Internal energy per power clock: keys
+# rise_power/<PC pin> and fall_power/<PC pin> (the energy from that pin's source over the output edge's
+# window, less C_load*VDD^2 for a rising Y from the output stage's clock, the last pair's; a level-0 cell's
+# load is charged through its data inputs, so nothing is taken off); rise_power and fall_power are their sum.
 proc ox_parse_timing {spec corner pin slews loads log where} {
     set vdd [dict get [ox_corner $corner] vdd]
     lassign [ox_arc $spec $pin] side overall sense
+    set phases [ox_spec_phases $spec]
+    set np [llength $phases]
+    set outpc [lindex $phases end 0]
+    set level0 [expr {[ox_spec_depth $spec] == 0}]
     set v [ox_spice_values $log]
     set r [dict create sense $overall]
     set neg [expr {$sense eq "negative_unate"}]
-    foreach key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise_cap fall_cap} {
+    set pgkeys {}
+    foreach pair $phases { lappend pgkeys rise_power/[lindex $pair 0] fall_power/[lindex $pair 0] }
+    foreach key [concat {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise_cap fall_cap} $pgkeys] {
         dict set r $key {}
     }
     set i 0
@@ -194,22 +264,39 @@ proc ox_parse_timing {spec corner pin slews loads log where} {
         set j 0
         foreach l $loads {
             set k ${i}_$j
-            foreach q {d1 d2 t1 t2 q1 q2 p1 p2} { set $q [ox_need $v ${q}_$k $where] }
+            foreach q {d1 d2 t1 t2 q1 q2} { set $q [ox_need $v ${q}_$k $where] }
             # edge 1 = input rise; with negative sense Y falls on it
             if {$neg} {
-                set yr_d $d2; set yf_d $d1; set yr_t $t2; set yf_t $t1; set yr_p $p2; set yf_p $p1
+                set yr_d $d2; set yf_d $d1; set yr_t $t2; set yf_t $t1; set ep_r p2; set ep_f p1
             } else {
-                set yr_d $d1; set yf_d $d2; set yr_t $t1; set yf_t $t2; set yr_p $p1; set yf_p $p2
+                set yr_d $d1; set yf_d $d2; set yr_t $t1; set yf_t $t2; set ep_r p1; set ep_f p2
             }
             # i(V) is the current into the source's + node: delivered charge = -integral
-            set erise [expr {-$yr_p * $vdd * 1e12 - $l * $vdd * $vdd}]
-            set efall [expr {-$yf_p * $vdd * 1e12}]
+            set ph 0
+            set erise_all 0.0; set efall_all 0.0
+            foreach pair $phases {
+                set sfx [expr {$ph ? "_ph[expr {$ph + 1}]" : ""}]
+                set pcpin [lindex $pair 0]
+                set yr_p [ox_need $v ${ep_r}_$k$sfx $where]
+                set yf_p [ox_need $v ${ep_f}_$k$sfx $where]
+                set erise [expr {-$yr_p * $vdd * 1e12}]
+                if {$pcpin eq $outpc && !$level0} { set erise [expr {$erise - $l * $vdd * $vdd}] }
+                set efall [expr {-$yf_p * $vdd * 1e12}]
+                dict lappend row rise_power/$pcpin $erise
+                dict lappend row fall_power/$pcpin $efall
+                if {$np == 1} {
+                    set erise_all $erise; set efall_all $efall
+                } else {
+                    set erise_all [expr {$erise_all + $erise}]; set efall_all [expr {$efall_all + $efall}]
+                }
+                incr ph
+            }
             dict lappend row cell_rise [expr {$yr_d * 1e9}]
             dict lappend row cell_fall [expr {$yf_d * 1e9}]
             dict lappend row rise_transition [expr {$yr_t * 1e9}]
             dict lappend row fall_transition [expr {$yf_t * 1e9}]
-            dict lappend row rise_power $erise
-            dict lappend row fall_power $efall
+            dict lappend row rise_power $erise_all
+            dict lappend row fall_power $efall_all
             dict lappend row rise_cap [expr {-$q1 / $vdd * 1e12}]
             dict lappend row fall_cap [expr {$q2 / $vdd * 1e12}]
             incr j
@@ -220,9 +307,10 @@ proc ox_parse_timing {spec corner pin slews loads log where} {
     return $r
 }
 
-# Leakage deck: one copy per input vector. PWR/GND: supply voltages (default VDD / 0);
-# WITH_INPUTS (default 1): count the input sources' power too (their gate leakage is dissipated in
-# the cell). Returns {dir name text}.
+# Leakage deck: one copy per valid input vector (ox_spec_vectors). PWR/GND: voltages of every power clock
+# pair's sources (default VDD / 0; each PCk and NCk its own source: phase 1 Vpwr<i> Vgnd<i>, phase m > 1
+# Vpwr<i>_ph<m> Vgnd<i>_ph<m>); WITH_INPUTS (default 1): count the input sources' power too (their gate
+# leakage is dissipated in the cell). Returns {dir name text}.
 # PROBE 1: also echo, per vector, the power of the devices' gate-induced drain/source leakage
 # (BSIM4 igidl, igisl, times the drain/source to body voltage) g<i> and of their channel current
 # (id times vds) c<i>, and of their source/drain junctions to the body (ibd, ibs times the junction
@@ -234,15 +322,27 @@ proc ox_bench_leak {spec corner dir {pwr ""} {gnd 0} {with_inputs 1} {tag leak} 
     set pins [dict get $spec pins]
     set roles [dict get $spec roles]
     set inputs [dict get $spec inputs]
+    set out [dict get $spec out]
+    set phases [ox_spec_phases $spec]
     set n [llength $inputs]
     set nl [expr {[dict exists $spec dcnetlist] ? [dict get $spec dcnetlist] : [dict get $spec netlist]}]
     set deck [ox_spice_header $corner gmin=$::ox_bennett(gmin)]
     append deck ".include $nl\n"
     set ctl ".control\nop\n"
-    for {set i 0} {$i < (1 << $n)} {incr i} {
+    foreach i [ox_spec_vectors $spec] {
         set m [dict create]
         set srcs {}
-        foreach role {pwr gnd nwell pwell} val [list $pwr $gnd $vdd 0] {
+        set ph 0
+        foreach pair $phases {
+            set sfx [expr {$ph ? "_ph[expr {$ph + 1}]" : ""}]
+            foreach role {pwr gnd} val [list $pwr $gnd] pp $pair {
+                append deck "V${role}$i$sfx ${role}$i$sfx 0 $val\n"
+                dict set m $pp ${role}$i$sfx
+                lappend srcs V${role}$i$sfx ${role}$i$sfx
+            }
+            incr ph
+        }
+        foreach role {nwell pwell} val [list $vdd 0] {
             append deck "V${role}$i ${role}$i 0 $val\n"
             dict set m [dict get $roles $role] ${role}$i
             lappend srcs V${role}$i ${role}$i
@@ -252,8 +352,8 @@ proc ox_bench_leak {spec corner dir {pwr ""} {gnd 0} {with_inputs 1} {tag leak} 
             dict set m $p in${p}$i
             if {$with_inputs} { lappend srcs Vin${p}$i in${p}$i }
         }
-        if {"Y" in $pins} {
-            dict set m Y y$i
+        if {$out in $pins} {
+            dict set m $out y$i
             append deck "Cl$i y$i 0 5f\n"
         }
         append deck [ox_spice_inst X$i $cell $pins $m]
@@ -279,24 +379,30 @@ proc ox_bench_leak {spec corner dir {pwr ""} {gnd 0} {with_inputs 1} {tag leak} 
     return [list $dir ${tag}_${cell}_$corner $deck]
 }
 
-# Leakage per vector (W), list indexed by vector.
+# Leakage per valid vector (W), list in the order of ox_spec_vectors.
 proc ox_parse_leak {spec log where {what p}} {
     set v [ox_spice_values $log]
     set r {}
-    for {set i 0} {$i < (1 << [llength [dict get $spec inputs]])} {incr i} {
+    foreach i [ox_spec_vectors $spec] {
         lappend r [ox_need $v $what$i $where]
     }
     return $r
 }
 
 # Mission bench: dissipated energy per Bennett cycle vs ramp time, one deck per cell and corner.
-# One copy per (input vector, ramp T): inputs held at full levels, load LOAD (F) on Y, own PC/NC sources.
-# Cycle: rest at VDD/2, PC/NC ramp out to the rails over T, hold HOLD, ramp back over T, rest HOLD.
-# Two cycles; the energy delivered by PC and NC over the second cycle (rest to rest) is the energy
-# dissipated per cycle (the state it starts and ends in is the same periodic rest state).
-# Every energy bench runs with the spec's gmin (tech/signoff.tcl); VECTORS: the input vectors (default all).
-# Measured: e<v>_<r> (J, from PC and NC), eb<v>_<r> (J, from the VDD bias and the input sources, which
-# feed the cell too) and V(Y) at the end of each cycle ya<v>_<r>, yb<v>_<r> (V).
+# One copy per (input vector, ramp T): inputs held at full levels, load LOAD (F) on Y, own clock sources.
+# Cycle: rest at VDD/2, the power clock pairs ramp out to the rails one level after the other over T each
+# (level 1 first), hold HOLD, ramp back over T each in reverse order, rest HOLD (one pair: out over T, hold,
+# back over T, rest). A level-0 cell (depth 0): the selects (complement pairs) held at full levels, the other
+# (data) inputs driven as a Bennett-clocked upstream output, from VDD/2 out to their level and back with
+# level 1's clocks, each its own source.
+# Two cycles; the energy delivered over the second cycle (rest to rest) is the energy dissipated per cycle
+# (the state it starts and ends in is the same periodic rest state).
+# Every energy bench runs with the spec's gmin (tech/signoff.tcl); VECTORS: the input vectors (default the
+# valid ones, ox_spec_vectors).
+# Measured: e<v>_<r> (J, from the power clocks, and a level-0 cell's data-input sources), eb<v>_<r> (J, from
+# the VDD bias and the held input sources, which feed the cell too) and V(Y) at the end of each cycle
+# ya<v>_<r>, yb<v>_<r> (V).
 proc ox_bench_energy {spec corner ramps hold load dir {tag energy} {vectors {}} {opts {reltol=1e-6 abstol=1e-15 vntol=1e-7 chgtol=1e-18}} {steps 1000}} {
     set vdd [dict get [ox_corner $corner] vdd]
     set half [expr {$vdd * $::ox_bennett(rest_v_fraction)}]
@@ -304,36 +410,67 @@ proc ox_bench_energy {spec corner ramps hold load dir {tag energy} {vectors {}} 
     set pins [dict get $spec pins]
     set roles [dict get $spec roles]
     set inputs [dict get $spec inputs]
+    set out [dict get $spec out]
+    set phases [ox_spec_phases $spec]
+    set np [llength $phases]
+    set level0 [expr {[ox_spec_depth $spec] == 0}]
+    set held {}
+    if {[dict exists $spec complements]} { set held [concat {*}[dict get $spec complements]] }
     set n [llength $inputs]
     set deck [ox_spice_header $corner gmin=$::ox_bennett(gmin) {*}$opts]
     append deck ".include [dict get $spec netlist]\nVvdd vdd 0 $vdd\nVhi hi 0 $vdd\n"
     set tmin [lindex [lsort -real $ramps] 0]
     set t0 1e-9
     set tend 0
-    if {![llength $vectors]} { for {set i 0} {$i < (1 << $n)} {incr i} { lappend vectors $i } }
+    if {![llength $vectors]} { set vectors [ox_spec_vectors $spec] }
     foreach i $vectors {
+        set bits [ox_vector_bits $i $n]
         set r 0
         foreach T $ramps {
             set k ${i}_$r
-            set per [expr {2 * $T + 2 * $hold}]
-            set pc "0 $half"; set nc "0 $half"
-            foreach cyc {0 1} {
-                set s [expr {$t0 + $cyc * $per}]
-                foreach {dt vp vn} [list 0 $half $half $T $vdd 0 [expr {$T + $hold}] $vdd 0 \
-                                         [expr {2 * $T + $hold}] $half $half] {
-                    append pc " [ox_fmt [expr {$s + $dt}]] $vp"; append nc " [ox_fmt [expr {$s + $dt}]] $vn"
+            set per [expr {2 * $np * $T + 2 * $hold}]
+            # PWL of phase m (0 = level 1) from VDD/2 out to VP / VN and back; per cycle points at
+            # m T (rest), (m+1) T (out), (2 np-1-m) T + hold (hold ends), (2 np-m) T + hold (back)
+            set pwl [dict create]
+            for {set m 0} {$m < $np} {incr m} {
+                set pc "0 $half"; set nc "0 $half"
+                foreach cyc {0 1} {
+                    set s [expr {$t0 + $cyc * $per}]
+                    foreach {dt vp vn} [list [expr {$m * $T}] $half $half [expr {($m + 1) * $T}] $vdd 0 \
+                                             [expr {(2 * $np - 1 - $m) * $T + $hold}] $vdd 0 \
+                                             [expr {(2 * $np - $m) * $T + $hold}] $half $half] {
+                        append pc " [ox_fmt [expr {$s + $dt}]] $vp"; append nc " [ox_fmt [expr {$s + $dt}]] $vn"
+                    }
                 }
+                dict set pwl $m [list $pc $nc]
             }
             set e1 [expr {$t0 + $per}]; set e2 [expr {$t0 + 2 * $per}]
             if {$e2 > $tend} { set tend $e2 }
-            append deck "Vpc$k pc$k 0 PWL($pc)\nVnc$k nc$k 0 PWL($nc)\n"
+            set m [dict create [dict get $roles nwell] bias$k [dict get $roles pwell] 0 $out y$k]
+            set pterms {}
+            for {set ph 0} {$ph < $np} {incr ph} {
+                set sfx [expr {$ph ? "_ph[expr {$ph + 1}]" : ""}]
+                lassign [dict get $pwl $ph] pc nc
+                append deck "Vpc$k$sfx pc$k$sfx 0 PWL($pc)\nVnc$k$sfx nc$k$sfx 0 PWL($nc)\n"
+                dict set m [lindex $phases $ph 0] pc$k$sfx
+                dict set m [lindex $phases $ph 1] nc$k$sfx
+                lappend pterms "v(pc$k$sfx)*i(Vpc$k$sfx)" "v(nc$k$sfx)*i(Vnc$k$sfx)"
+            }
             append deck "Vbias$k bias$k 0 $vdd\nVhi$k hi$k 0 $vdd\n"
-            set m [dict create [dict get $roles pwr] pc$k [dict get $roles gnd] nc$k \
-                [dict get $roles nwell] bias$k [dict get $roles pwell] 0 Y y$k]
-            foreach p $inputs b [ox_vector_bits $i $n] { dict set m $p [expr {$b ? "hi$k" : "0"}] }
+            foreach p $inputs b $bits {
+                if {$level0 && $p ni $held} {
+                    # data input of a level-0 cell: level 1's clock waveform, to this input's level
+                    set w [lindex [dict get $pwl 0] [expr {$b ? 0 : 1}]]
+                    append deck "Vd$p$k d$p$k 0 PWL($w)\n"
+                    dict set m $p d$p$k
+                    lappend pterms "v(d$p$k)*i(Vd$p$k)"
+                } else {
+                    dict set m $p [expr {$b ? "hi$k" : "0"}]
+                }
+            }
             append deck [ox_spice_inst X$k $cell $pins $m]
             append deck "Cl$k y$k 0 $load\n"
-            append deck "Bp$k p$k 0 V=-(v(pc$k)*i(Vpc$k)+v(nc$k)*i(Vnc$k))\n"
+            append deck "Bp$k p$k 0 V=-([join $pterms +])\n"
             append deck "Bq$k q$k 0 V=-$vdd*(i(Vbias$k)+i(Vhi$k))\n"
             append deck ".meas tran e$k INTEG v(p$k) FROM=[ox_fmt $e1] TO=[ox_fmt $e2]\n"
             append deck ".meas tran eb$k INTEG v(q$k) FROM=[ox_fmt $e1] TO=[ox_fmt $e2]\n"

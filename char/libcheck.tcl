@@ -7,8 +7,12 @@
 #                                   group of one must be in the other; numbers within 1 % (times in
 #                                   cell_rise/cell_fall/rise_transition/fall_transition tables: 1 % or
 #                                   0.5 ps, the larger); other text exactly equal
-#   ox_lib_table FLAT CELL PIN RELATED TABLE -> {index_1 index_2 rows} of one timing/power table
+#   ox_lib_table FLAT CELL PIN RELATED TABLE ?PG? -> {index_1 index_2 rows} of one timing/power table
+#                                   (a power table: the internal_power group of related_pg_pin PG, default
+#                                   the first group of that related pin)
 #   ox_lib_interp TABLE SLEW LOAD -> bilinear interpolation (linear extrapolation outside the grid)
+#   ox_lib_form FLAT CELL SPEC   -> the ways cell CELL of a parsed Liberty departs from the form its spec
+#                                   (char/charlib.tcl ox_spec_oxrail) asks for (empty when it holds): see below
 
 proc ox_lib_tokens {file} {
     if {![file readable $file]} { error "$file: no such Liberty file" }
@@ -148,12 +152,13 @@ proc ox_lib_compare {ref new} {
 
 # Table of CELL/PIN for RELATED pin: TABLE is cell_rise, cell_fall, rise_transition, fall_transition
 # (timing group) or rise_power, fall_power (internal_power group).
-proc ox_lib_table {flat cell pin related table} {
+proc ox_lib_table {flat cell pin related table {pg ""}} {
     set grp [expr {$table in {rise_power fall_power} ? "internal_power" : "timing"}]
     foreach key [dict keys $flat] {
         if {[regexp "^library\\(\[^/\]*\\)#0/cell\\($cell\\)#0/pin\\($pin\\)#0/($grp\\(\\)#\\d+)/related_pin#0\$" $key - g]
             && [dict get $flat $key] eq $related} {
             set base [regsub {/related_pin#0$} $key ""]
+            if {$pg ne "" && !([dict exists $flat $base/related_pg_pin#0] && [dict get $flat $base/related_pg_pin#0] eq $pg)} continue
             foreach k2 [dict keys $flat "$base/$table\\(*\\)#0/values#0"] {
                 set t [regsub {/values#0$} $k2 ""]
                 set i1 [ox_lib_numbers [dict get $flat $t/index_1#0]]
@@ -167,7 +172,7 @@ proc ox_lib_table {flat cell pin related table} {
             }
         }
     }
-    error "no $table table for $cell/$pin related to $related"
+    error "no $table table for $cell/$pin related to $related[expr {$pg ne "" ? " and to $pg" : ""}]"
 }
 
 proc ox_lib_seg {idx x} {
@@ -186,4 +191,153 @@ proc ox_lib_interp {table slew load} {
     set a [lindex $rows $r $c]; set b [lindex $rows $r $c1]
     set d [lindex $rows $r1 $c]; set e [lindex $rows $r1 $c1]
     return [expr {(1 - $u) * ((1 - $v) * $a + $v * $b) + $u * ((1 - $v) * $d + $v * $e)}]
+}
+
+# The form of cell CELL in the parsed Liberty FLAT against its SPEC (inputs, func, phases, complements,
+# vectors, depth). Returns the departures (empty when it holds):
+#  - every pg pin of the cell in the library's voltage_map;
+#  - pg_pins exactly: each power clock PCk primary_power, NCk primary_ground (voltage_name the pin itself),
+#    VDD nwell, VSS pwell;
+#  - inputs related to level 1's clocks (related_power_pin PC/PC1, related_ground_pin NC/NC1), Y to the
+#    last level's (PC/PC2 ...); Y's function the spec's;
+#  - leakage_power "when"s: exactly one per valid input vector (a vector with a complement pair equal is
+#    not one), each naming every input once;
+#  - timing: one group per input that switches Y over the valid vectors (a pin with a complement partner
+#    switching with it), with the timing_sense its function gives (positive_unate, negative_unate or
+#    non_unate over the valid vectors), none for an input that never does;
+#  - internal_power: per timing arc, exactly one group per power clock (related_pg_pin PC, or PC1 and PC2).
+proc ox_lib_form {flat cell spec} {
+    set out {}
+    set lib ""
+    foreach k [dict keys $flat {library(*)#0}] { regexp {^library\(([^/]*)\)#0$} $k - lib }
+    set L "library($lib)#0"
+    set C "$L/cell($cell)#0"
+    if {![dict exists $flat $C]} { return [list "$cell: no such cell in the library"] }
+    set inputs [dict get $spec inputs]
+    set phases [dict get $spec phases]
+    set pgwant [dict create]
+    foreach pair $phases {
+        dict set pgwant [lindex $pair 0] primary_power
+        dict set pgwant [lindex $pair 1] primary_ground
+    }
+    dict set pgwant VDD nwell
+    dict set pgwant VSS pwell
+    # voltage_map of the library
+    set vmap {}
+    foreach k [dict keys $flat "$L/voltage_map#*"] { lappend vmap [string trim [lindex [split [dict get $flat $k] ,] 0]] }
+    dict for {p t} $pgwant {
+        if {$p ni $vmap} { lappend out "$cell: pg_pin $p has no voltage_map in the library (voltage_map: $vmap)" }
+    }
+    # pg_pins
+    set pghave [dict create]
+    foreach k [dict keys $flat "$C/pg_pin(*)#*"] {
+        if {![regexp {/pg_pin\(([^/]*)\)#(\d+)$} $k - p nth]} continue
+        if {$nth > 0 || [dict exists $pghave $p]} { lappend out "$cell: pg_pin $p twice"; continue }
+        set t [expr {[dict exists $flat $k/pg_type#0] ? [dict get $flat $k/pg_type#0] : ""}]
+        dict set pghave $p $t
+        set vn [expr {[dict exists $flat $k/voltage_name#0] ? [dict get $flat $k/voltage_name#0] : ""}]
+        if {$vn ne $p} { lappend out "$cell: pg_pin $p voltage_name '$vn', want '$p'" }
+    }
+    dict for {p t} $pgwant {
+        if {![dict exists $pghave $p]} { lappend out "$cell: no pg_pin $p ($t)"; continue }
+        if {[dict get $pghave $p] ne $t} { lappend out "$cell: pg_pin $p pg_type [dict get $pghave $p], want $t" }
+    }
+    dict for {p t} $pghave {
+        if {![dict exists $pgwant $p]} { lappend out "$cell: pg_pin $p ($t) is not a pin of the cell's clocks or bias" }
+    }
+    if {![llength $inputs]} { return $out }
+    # related power pins
+    set attr {{pin a} {
+        upvar 1 flat flat C C
+        set k "$C/pin($pin)#0/$a#0"
+        expr {[dict exists $flat $k] ? [dict get $flat $k] : ""}
+    }}
+    foreach pin [concat $inputs Y] {
+        if {![dict exists $flat "$C/pin($pin)#0"]} { lappend out "$cell: no pin $pin"; continue }
+        set pair [expr {$pin eq "Y" ? [lindex $phases end] : [lindex $phases 0]}]
+        foreach a {related_power_pin related_ground_pin} want $pair {
+            set have [apply $attr $pin $a]
+            if {$have ne $want} {
+                lappend out "$cell: pin $pin $a '$have', want '$want' ([expr {$pin eq "Y" ? "the output stage's clocks" : "level 1's clocks"}])"
+            }
+        }
+    }
+    set func [apply $attr Y function]
+    if {$func ne [dict get $spec func]} { lappend out "$cell: Y function '$func', want '[dict get $spec func]'" }
+    # leakage whens: the valid vectors, each once
+    set n [llength $inputs]
+    set valid [dict create]
+    foreach i [ox_valid_vectors $inputs [dict get $spec complements]] { dict set valid [ox_vector_bits $i $n] 0 }
+    foreach k [dict keys $flat "$C/leakage_power()#*/when#0"] {
+        set w [dict get $flat $k]
+        set bits [lrepeat $n ""]
+        set bad ""
+        foreach lit [split $w &] {
+            set lit [string trim $lit]
+            set neg [expr {[string index $lit 0] eq "!"}]
+            set p [string trimleft $lit !]
+            set j [lsearch -exact $inputs $p]
+            if {$j < 0} { set bad "names $p, not an input"; break }
+            if {[lindex $bits $j] ne ""} { set bad "names $p twice"; break }
+            lset bits $j [expr {$neg ? 0 : 1}]
+        }
+        if {$bad eq "" && "" in $bits} { set bad "does not name every input ($inputs)" }
+        if {$bad ne ""} { lappend out "$cell: leakage when \"$w\" $bad"; continue }
+        if {![dict exists $valid $bits]} {
+            lappend out "$cell: leakage when \"$w\" is not a valid input vector (complement pairs: [dict get $spec complements])"
+            continue
+        }
+        if {[dict get $valid $bits]} { lappend out "$cell: leakage when \"$w\" twice"; continue }
+        dict set valid $bits 1
+    }
+    dict for {bits seen} $valid {
+        if {!$seen} {
+            set t {}
+            foreach p $inputs b $bits { lappend t [expr {$b ? $p : "!$p"}] }
+            lappend out "$cell: no leakage_power for the valid vector \"[join $t &]\""
+        }
+    }
+    # timing arcs and their sense, over the valid vectors, a pin with a partner switching with it
+    set pcs [lmap pair $phases {lindex $pair 0}]
+    foreach pin $inputs {
+        set k [lsearch -exact $inputs $pin]
+        set kp -1
+        foreach c [dict get $spec complements] {
+            if {$pin eq [lindex $c 0]} { set kp [lsearch -exact $inputs [lindex $c 1]] }
+            if {$pin eq [lindex $c 1]} { set kp [lsearch -exact $inputs [lindex $c 0]] }
+        }
+        set senses {}
+        dict for {b -} $valid {
+            if {[lindex $b $k]} continue
+            set b1 [lreplace $b $k $k 1]
+            if {$kp >= 0} { set b1 [lreplace $b1 $kp $kp 0] }
+            set y0 [ox_func_eval [dict get $spec func] $inputs $b]
+            set y1 [ox_func_eval [dict get $spec func] $inputs $b1]
+            if {$y0 != $y1} { lappend senses [expr {$y1 ? "positive_unate" : "negative_unate"}] }
+        }
+        set senses [lsort -unique $senses]
+        set want [expr {![llength $senses] ? "" : [llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
+        set groups {}
+        foreach key [dict keys $flat "$C/pin(Y)#0/timing()#*/related_pin#0"] {
+            if {[dict get $flat $key] eq $pin} { lappend groups [regsub {/related_pin#0$} $key ""] }
+        }
+        if {$want eq ""} {
+            if {[llength $groups]} { lappend out "$cell: timing related to $pin, which never switches Y" }
+            continue
+        }
+        if {[llength $groups] != 1} { lappend out "$cell: [llength $groups] timing groups related to $pin, want 1"; continue }
+        set g [lindex $groups 0]
+        set sense [expr {[dict exists $flat $g/timing_sense#0] ? [dict get $flat $g/timing_sense#0] : ""}]
+        if {$sense ne $want} { lappend out "$cell: $pin->Y timing_sense '$sense', want $want" }
+        set pgs {}
+        foreach key [dict keys $flat "$C/pin(Y)#0/internal_power()#*/related_pin#0"] {
+            if {[dict get $flat $key] ne $pin} continue
+            set base [regsub {/related_pin#0$} $key ""]
+            lappend pgs [expr {[dict exists $flat $base/related_pg_pin#0] ? [dict get $flat $base/related_pg_pin#0] : "(none)"}]
+        }
+        if {[lsort $pgs] ne [lsort $pcs]} {
+            lappend out "$cell: $pin->Y internal_power related_pg_pin {[lsort $pgs]}, want one per power clock {[lsort $pcs]}"
+        }
+    }
+    return $out
 }

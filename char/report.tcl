@@ -1,24 +1,34 @@
 #!/usr/bin/env tclsh
 # oxrail: write reports/characterisation.md (or the file given) from fresh ngspice runs:
-#  1. per cell and corner, the extracted cell beside its kit twin (sky130_fd_sc_hd__<same name>, or
-#     sky130_fd_sc_hd__inv_1 when the kit has none) on the same benches as char/characterize.tcl:
+#  1. per cell and corner, the extracted cell beside its kit twin (sky130_fd_sc_hd__<same name>, the twin
+#     named in kit_twins below, or sky130_fd_sc_hd__inv_1 when the kit has none) on the same benches as
+#     char/characterize.tcl (a complement pin's arc drives its partner opposite, as in the Liberty; the
+#     kit's mux2_1 has S alone, our S_N is driven as !S):
 #     delay / transition at 0.05 ns slew and 5 fF load, input capacitance, energy per input cycle,
 #     leakage (all at full rails);
 #  2. Bennett mission bench (tt): dissipated energy per clock cycle vs ramp time (the spec's ramps,
-#     every input vector), the residual Y, and per vector the minimum-energy ramp found by a finer
+#     every valid input vector), the residual Y, and per vector the minimum-energy ramp found by a finer
 #     sweep around the coarse minimum;
 #  3. leakage with both clocks parked at VDD/2, beside kit inv_1, nand2_1 and every cell's kit twin
 #     (nor2_1 ...) at full rails, and what
 #     dominates it (gate-induced drain leakage or channel current, from the devices' own currents).
-# Usage: tclsh char/report.tcl [-j N] [OUT.md]
+# Usage: tclsh char/report.tcl [-j N] [-cells "CELL ..."] [OUT.md]
+#   -cells: only these oxrail cells (and their twins, kit inv_1 and nand2_1), e.g. to try new cells
+#   without the whole report; write it to another file than reports/characterisation.md then.
 set here [file dirname [file normalize [info script]]]
 source [file join $here charlib.tcl]
 
 set jobs [ox_nproc]
 set out [file join $ox_root reports characterisation.md]
+set only {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
-    if {$a eq "-j"} { set jobs [lindex $argv [incr i]] } else { set out $a }
+    if {$a eq "-j"} { set jobs [lindex $argv [incr i]]
+    } elseif {$a eq "-cells"} { set only [lindex $argv [incr i]]
+    } else { set out $a }
+}
+foreach c $only {
+    if {![dict exists [ox_cells] $c]} { puts stderr "report: -cells: no cell $c in the library"; exit 1 }
 }
 ox_kit
 set t0 [clock milliseconds]
@@ -31,15 +41,24 @@ set eload 5e-15
 set slew $ox_char(ref_slew); set load $ox_char(ref_load)
 set kitnl [file join [ox_kit] libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
+# Kit twins whose name or pins differ from the cell's: cell -> {kit cell, the function in its pin names}.
+set kit_twins {
+    oxrail__cinv_1 {sky130_fd_sc_hd__xor2_1 A^B}
+}
 # Cells with inputs, and each one's kit twin.
 set specs [dict create]     ;# name -> spec (oxrail and kit)
 set rows {}                 ;# {oxrail_cell kit_twin}
 dict for {cell src} [ox_cells] {
+    if {[llength $only] && $cell ni $only} continue
     set s [ox_spec_oxrail $cell]
     if {![llength [dict get $s inputs]]} continue
     dict set specs $cell $s
-    set twin sky130_fd_sc_hd__[string range $cell [string length oxrail__] end]
-    if {[catch {dict set specs $twin [ox_spec_kit $twin [dict get $s func]]}]} {
+    if {[dict exists $kit_twins $cell]} {
+        lassign [dict get $kit_twins $cell] twin tf
+        dict set specs $twin [ox_spec_kit $twin $tf]
+    } elseif {[catch {
+        set twin sky130_fd_sc_hd__[string range $cell [string length oxrail__] end]
+        dict set specs $twin [ox_spec_kit $twin [dict get $s func]]}]} {
         set twin sky130_fd_sc_hd__inv_1
         dict set specs $twin [ox_spec_kit $twin !A]
     }
@@ -117,11 +136,10 @@ proc run_and_parse {} {
 foreach r $rows {
     set cell [lindex $r 0]
     set s [dict get $specs $cell]
-    set n [llength [dict get $s inputs]]
     set ri 0
     foreach T $ramps {
         set x {}
-        for {set i 0} {$i < (1 << $n)} {incr i} { lappend x $i $T }
+        foreach i [dict get $s vectors] { lappend x $i $T }
         add [ox_bench_energy $s tt [list $T] $hold $eload [file join $work tt energy_${cell}_$ri] energy_$ri] \
             [list energy $cell tt $x]
         incr ri
@@ -192,6 +210,8 @@ proc area {name} {
 }
 
 proc mean {l} { return [expr {[tcl::mathop::+ {*}$l] / double([llength $l])}] }
+# Vector I of spec S by name; vecat: the name of the K-th valid vector.
+proc vecat {s k} { return [vecname $s [lindex [dict get $s vectors] $k]] }
 proc vecname {s i} {
     set in [dict get $s inputs]
     return [ox_vector_name $in [ox_vector_bits $i [llength $in]]]
@@ -204,7 +224,7 @@ append M "kit cells: `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, on 
 append M "## Full rails (PC = VDD, NC = 0; kit VPWR = VDD, VGND = 0)\n\n"
 append M "Input ramp linear, slew $slew ns (20-80 %), load [expr {$load * 1e3}] fF. Delays 50 % -> 50 %, transitions 20-80 %.\n"
 append M "Cin: charge the input source gives during its 0-100 % ramp / VDD (mean of rise and fall). Energy: from the supply\n"
-append M "(PC / VPWR) over one input cycle (rise and fall) with the load. Leakage: mean over input vectors of the power\n"
+append M "(every PC / VPWR) over one input cycle (rise and fall) with the load (a level-0 cell: from PC alone, its load is charged through its data inputs). Leakage: mean over input vectors of the power\n"
 append M "delivered by every source (supply, ground, bias, inputs), `.op` with gmin $ox_bennett(gmin), oxrail cells on their\n"
 append M "extraction without parasitics (`build/cells/<cell>.lvs.spice`, the same devices and junction areas).\n\n"
 foreach corner $corners {
@@ -222,10 +242,13 @@ foreach corner $corners {
             foreach k {cell_rise cell_fall rise_transition fall_transition} { lappend g [expr {[lindex [dict get $t $k] 0 0] * 1e3}] }
             set cin [expr {([lindex [dict get $t rise_cap] 0 0] + [lindex [dict get $t fall_cap] 0 0]) / 2.0 * 1e3}]
             # rise_power + load*V^2 + fall_power = supply energy over the input cycle (pJ)
+            # a level-0 cell's load is charged through its data inputs, not from PC: nothing to add back
+            set lv0 [expr {[dict exists $s depth] && [dict get $s depth] == 0}]
             set e [expr {([lindex [dict get $t rise_power] 0 0] + [lindex [dict get $t fall_power] 0 0] \
-                + $load * [dict get $c vdd] ** 2) * 1e3}]
-            append M [format "| %s | %.3f | %s->Y | %.1f | %.1f | %.1f | %.1f | %.3f | %.2f | %.3f |\n" \
-                $name [area $name] $pin {*}$g $cin $e $lk]
+                + ($lv0 ? 0.0 : $load * [dict get $c vdd] ** 2)) * 1e3}]
+            set partner [ox_spec_partner $s $pin]
+            append M [format "| %s | %.3f | %s->%s | %.1f | %.1f | %.1f | %.1f | %.3f | %.2f | %.3f |\n" \
+                $name [area $name] [expr {$partner ne "" ? "$pin (and !$pin on $partner)" : $pin}] [dict get $s out] {*}$g $cin $e $lk]
         }
     }
     append M "\n"
@@ -242,7 +265,19 @@ append M "the energy is that delivered over the second cycle (rest to rest, so s
 append M "dissipated) by all sources: PC and NC, plus the VDD bias and the input sources, which feed the cell too (both shown).\n"
 append M "Residual: V(Y) at the end of the second cycle's rest (clocks back at $half V); it is measured, not judged.\n"
 append M "Gate: the dissipated energy falls at every step up to $ox_bennett(falls_through_ns) ns (tech/signoff.tcl); past it, leakage over the\n"
-append M "longer cycle may win, and the minimum-energy ramp below says where.\n\n"
+append M "longer cycle may win, and the minimum-energy ramp below says where.\n"
+set kinds {}
+foreach r $rows {
+    set s [dict get $specs [lindex $r 0]]
+    if {[llength [dict get $s phases]] > 1} {
+        lappend kinds "[lindex $r 0] has [llength [dict get $s phases]] clock pairs ([join [lmap p [dict get $s phases] {join $p /}] {, }]): each ramps out over the ramp time after the one before it, all hold, and they ramp back in reverse order, so its cycle holds twice as many ramps; \"of it PC + NC\" is every pair"
+    }
+    if {[dict get $s depth] == 0} {
+        lappend kinds "[lindex $r 0] is a level-0 cell (no device on its clocks): its selects ([join [concat {*}[dict get $s complements]] { }]) are held at full levels, its data inputs are driven as a Bennett-clocked upstream output (from $half V out to their level and back with the clocks), each from its own source; \"of it PC + NC\" counts those data-input sources too"
+    }
+}
+if {[llength $kinds]} { append M "\n" [join [lmap k $kinds {string cat "- " $k}] "\n"] "\n" }
+append M "Vectors: the valid ones (a complement pair of function.txt is never equal).\n\n"
 set rh {}; foreach T $ramps { lappend rh "[format %g [expr {$T * 1e9}]] ns" }
 append M "| cell | vector | quantity | [join $rh { | }] |\n|---|---|---|[string repeat ---| [llength $ramps]]\n"
 set verdicts {}
@@ -251,9 +286,8 @@ set rns [lmap T $ramps {expr {$T * 1e9}}]
 foreach r $rows {
     set cell [lindex $r 0]
     set s [dict get $specs $cell]
-    set n [llength [dict get $s inputs]]
     set tot_by_ramp [lrepeat [llength $ramps] {}]
-    for {set i 0} {$i < (1 << $n)} {incr i} {
+    foreach i [dict get $s vectors] {
         set tot {}; set pcnc {}; set res {}
         set ri 0
         foreach T $ramps {
@@ -304,7 +338,7 @@ append M "| cell | supplies | vector | leakage pW |\n|---|---|---|---|\n"
 proc leakrows {name sup kind} {
     set s [dict get $::specs $name]
     set i 0; set t ""
-    foreach p [dict get $::R $kind $name tt] { append t [format "| %s | %s | %s | %.4g |\n" $name $sup [vecname $s $i] [expr {$p * 1e12}]]; incr i }
+    foreach p [dict get $::R $kind $name tt] { append t [format "| %s | %s | %s | %.4g |\n" $name $sup [vecat $s $i] [expr {$p * 1e12}]]; incr i }
     return $t
 }
 foreach r $rows {
@@ -328,7 +362,7 @@ foreach r $rows {
         set i 0
         foreach pp [dict get $R $k $cell tt] gg [dict get $R ${k}g $cell tt] cc [dict get $R ${k}c $cell tt] jj [dict get $R ${k}j $cell tt] {
             set dom [lindex [lsort -real -index 1 -decreasing [list [list GIDL $gg] [list channel $cc] [list junction $jj]]] 0 0]
-            append M [format "| %s | %s | %s | %.4g | %.4g | %.4g | %.4g | %s |\n" $cell $sup [vecname $s $i] \
+            append M [format "| %s | %s | %s | %.4g | %.4g | %.4g | %.4g | %s |\n" $cell $sup [vecat $s $i] \
                 [expr {$pp * 1e12}] [expr {$gg * 1e12}] [expr {$cc * 1e12}] [expr {$jj * 1e12}] $dom]
             incr i
         }

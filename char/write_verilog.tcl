@@ -3,7 +3,10 @@
 # OUTDIR/oxrail__tt_025C_1v80.lib (run char/characterize.tcl first).
 # Function: the Liberty "function" of pin Y. Specify delays: the tt Liberty cell_rise / cell_fall
 # at input slew 0.05 ns and load 0.005 pF (a grid point of the tables: read by bilinear
-# interpolation, which returns the table entry there). Power ports PC NC VDD VSS under USE_POWER_PINS.
+# interpolation, which returns the table entry there; a non_unate arc takes its rise and fall delays from
+# the tables as every arc). Power ports under USE_POWER_PINS: the cell's pg_pins in Liberty order (PC NC VDD
+# VSS, or PC1 NC1 PC2 NC2 VDD VSS). A cell whose function.txt says "complement P Q" gives Y = x whenever
+# P == Q (not a valid input): assign Y = (Q ^ P) ? (function) : 1'bx.
 # Usage: tclsh char/write_verilog.tcl OUTDIR
 set here [file dirname [file normalize [info script]]]
 source [file join $here charlib.tcl]
@@ -38,15 +41,34 @@ foreach cell [lsort $cells] {
         if {[dict get $flat $k] eq "input"} { lappend inputs $p }
     }
     set inputs [lsort $inputs]
-    append V "\n`celldefine\nmodule $cell (\n`ifdef USE_POWER_PINS\n    PC, NC, VDD, VSS[expr {[llength $inputs] ? "," : ""}]\n`endif\n"
+    set pg {}
+    foreach k [dict keys $flat "library(*)#0/cell($cell)#0/pg_pin(*)#0"] {
+        regexp {/pg_pin\(([^/]*)\)#0$} $k - p
+        lappend pg $p
+    }
+    if {![llength $pg]} { puts stderr "write_verilog: $libf: $cell has no pg_pin"; exit 1 }
+    append V "\n`celldefine\nmodule $cell (\n`ifdef USE_POWER_PINS\n    [join $pg {, }][expr {[llength $inputs] ? "," : ""}]\n`endif\n"
     if {[llength $inputs]} { append V "    Y, [join $inputs {, }]\n" }
-    append V ");\n`ifdef USE_POWER_PINS\n    inout PC;\n    inout NC;\n    inout VDD;\n    inout VSS;\n`endif\n"
+    append V ");\n`ifdef USE_POWER_PINS\n"
+    foreach p $pg { append V "    inout $p;\n" }
+    append V "`endif\n"
     if {[llength $inputs]} {
         set func [pin_attr $flat $cell Y function]
         if {$func eq ""} { puts stderr "write_verilog: $libf: $cell has inputs but Y has no function"; exit 1 }
         append V "    output Y;\n"
         foreach p $inputs { append V "    input $p;\n" }
-        append V "\n    assign Y = [ox_func_verilog $func];\n\n    specify\n"
+        # dual-rail selects (function.txt): Y unknown unless each pair differs
+        if {[catch {ox_function_read [ox_cell_function_file $cell]} fd]} { puts stderr "write_verilog: $fd"; exit 1 }
+        if {[dict get $fd func] ne $func} {
+            puts stderr "write_verilog: $libf: $cell function '$func', [dict get $fd file] says '[dict get $fd func]' (characterise again)"
+            exit 1
+        }
+        set guard [lmap c [dict get $fd complements] {string cat "([lindex $c 1] ^ [lindex $c 0])"}]
+        if {[llength $guard]} {
+            append V "\n    assign Y = [join $guard { & }] ? ([ox_func_verilog $func]) : 1'bx;\n\n    specify\n"
+        } else {
+            append V "\n    assign Y = [ox_func_verilog $func];\n\n    specify\n"
+        }
         foreach p $inputs {
             if {[catch {
                 set r [ox_lib_interp [ox_lib_table $flat $cell Y $p cell_rise] $slew $load]

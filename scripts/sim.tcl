@@ -4,15 +4,22 @@
 #
 #   ox_corner CORNER                 -> dict name models temp vdd rc (tech/signoff.tcl)
 #   ox_subckt_pins FILE CELL ?NEED?  -> the .subckt pin list (error naming FILE when it or a NEEDed pin
-#                                       is absent; NEED defaults to PC NC VDD VSS)
-#   ox_cell_inputs PINS              -> input pins (all but Y PC NC VDD VSS), sorted
+#                                       is absent; NEED defaults to PHASES VDD VSS, where PHASES stands for
+#                                       a complete set of power clock pairs, see ox_cell_phases)
+#   ox_cell_phases PINS              -> the cell's power clock pairs in level order: {{PC NC}} or
+#                                       {{PC1 NC1} {PC2 NC2} ...} (error on a partial or mixed set)
+#   ox_cell_inputs PINS              -> input pins (all but Y, VDD, VSS and the power clocks), sorted
+#   ox_function_read FILE            -> dict func complements depth file of a function.txt (see below)
+#   ox_cell_logic CELL INPUTS PHASES ?FILE? -> dict func complements depth vectors: function.txt checked
+#                                       against its pins; vectors = the valid input vectors
+#   ox_valid_vectors INPUTS COMPLEMENTS -> indices of the input vectors with every complement pair unequal
 #   ox_spice_run DIR NAME TEXT       -> run one deck DIR/NAME.sp in ngspice (1 thread), returns log text
 #   ox_spice_parallel N JOBS         -> run decks {dir name text} N at a time, returns logs in order
 #   ox_spice_values LOG              -> dict of "OXV name value" lines and .meas results
 #   ox_verilog_eval VFILE CELL INPUTS DIR -> output Y (0/1/x/z) of every input vector (vector i:
 #                                       first input is the most significant bit)
 #   ox_sim_check CELL RC CORNER DIR ?VFILE? -> {1 detail} or {0 reason}: full-rail truth table and
-#                                       Bennett-clocked swing of the extracted netlist RC
+#                                       Bennett-clocked swing of the extracted netlist RC (valid vectors)
 #   ox_sim_judge VDD Y_EXPECTED V_FULL V_BENNETT -> failure texts of one vector's levels (empty: pass);
 #                                       the judgement inside ox_sim_check
 if {![info exists ::ox_root]} {
@@ -38,8 +45,9 @@ proc ox_spice_header {corner args} {
     return $t
 }
 
-# Pins of subcircuit CELL in netlist FILE, in order (continuation lines joined).
-proc ox_subckt_pins {file cell {need {PC NC VDD VSS}}} {
+# Pins of subcircuit CELL in netlist FILE, in order (continuation lines joined). NEED: pins that must be
+# there; the word PHASES in it stands for a complete set of power clock pairs (ox_cell_phases).
+proc ox_subckt_pins {file cell {need {PHASES VDD VSS}}} {
     if {![file readable $file]} { error "$file: no such netlist (cell $cell)" }
     set text [string map {"\r" ""} [ox_read $file]]
     set text [regsub -all {\n\+} $text " "]
@@ -58,12 +66,51 @@ proc ox_subckt_pins {file cell {need {PC NC VDD VSS}}} {
     if {!$found} { error "$file: no subcircuit $cell (.subckt $cell ... missing)" }
     if {!$ends} { error "$file: subcircuit $cell has no .ends (malformed netlist)" }
     foreach p $need {
-        if {$p ni $pins} { error "$file: subcircuit $cell has no pin $p (pins: $pins)" }
+        if {$p eq "PHASES"} {
+            if {[catch {ox_cell_phases $pins} e]} { error "$file: subcircuit $cell $e (pins: $pins)" }
+        } elseif {$p ni $pins} { error "$file: subcircuit $cell has no pin $p (pins: $pins)" }
     }
     if {[llength [lsort -unique $pins]] != [llength $pins]} {
         error "$file: subcircuit $cell repeats a pin (pins: $pins)"
     }
     return $pins
+}
+
+# Power clock pins: PC NC (one level) or PC1 NC1, PC2 NC2, ... (level k's pair, k from 1 up).
+proc ox_is_phase_pin {p} { return [regexp {^(PC|NC)([1-9][0-9]*)?$} $p] }
+
+# The power clock pairs of a cell with pins PINS, in level order: {{PC NC}} or {{PC1 NC1} {PC2 NC2} ...}.
+# Errors (text to follow "subcircuit CELL ") on no clock pins, a pair missing one half, plain and numbered
+# clocks mixed, or a level skipped.
+proc ox_cell_phases {pins} {
+    set plain {}; set num [dict create]; set all {}
+    foreach p $pins {
+        if {![regexp {^(PC|NC)([1-9][0-9]*)?$} $p - kind k]} continue
+        lappend all $p
+        if {$k eq ""} { lappend plain $p } else { dict set num $k $kind 1 }
+    }
+    if {![llength $all]} {
+        return -code error "has no power clock pins (PC NC, or PC1 NC1 PC2 NC2 ...)"
+    }
+    if {[llength $plain] && [dict size $num]} {
+        return -code error "mixes PC/NC with numbered power clocks ($all)"
+    }
+    if {[llength $plain]} {
+        foreach p {PC NC} q {NC PC} { if {$p ni $plain} { return -code error "has no pin $p (its pair $q is there)" } }
+        return {{PC NC}}
+    }
+    set out {}
+    set levels [lsort -integer [dict keys $num]]
+    for {set k 1} {$k <= [lindex $levels end]} {incr k} {
+        if {![dict exists $num $k]} {
+            return -code error "has no pin PC$k or NC$k (power clocks of levels [join $levels ,]: a level is skipped)"
+        }
+        foreach p {PC NC} q {NC PC} {
+            if {![dict exists $num $k $p]} { return -code error "has no pin $p$k (its pair $q$k is there)" }
+        }
+        lappend out [list PC$k NC$k]
+    }
+    return $out
 }
 
 # Transistors of subcircuit CELL in FILE: list of {name model} (X lines naming a sky130_fd_pr device).
@@ -85,8 +132,121 @@ proc ox_subckt_devices {file cell} {
 
 proc ox_cell_inputs {pins} {
     set in {}
-    foreach p $pins { if {$p ni {Y PC NC VDD VSS}} { lappend in $p } }
+    foreach p $pins { if {$p ni {Y VDD VSS} && ![ox_is_phase_pin $p]} { lappend in $p } }
     return [lsort $in]
+}
+
+# A cell's function.txt (labs/NN_x/ or cells/x/). Lines starting with # are comments; blank lines are
+# skipped. The first other line is the Liberty function of Y. Further lines:
+#   complement P Q   pin P is always driven as the complement of pin Q (a dual-rail select): vectors with
+#                    P == Q are not valid inputs; the function may name Q only
+#   depth N          the cell's logic depth in levels (default: its number of power clock pairs; 0: a
+#                    level-0 cell whose devices touch no power clock)
+# Returns a dict: func, complements (list of {P Q}), depth ("" when not given), file.
+proc ox_function_read {file} {
+    if {![file readable $file]} { error "$file: no such function file" }
+    set func ""; set comps {}; set depth ""
+    set n 0
+    foreach line [split [string map {"\r" ""} [ox_read $file]] \n] {
+        incr n
+        set l [string trim $line]
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        set w [regexp -all -inline {\S+} $l]
+        set kw [lindex $w 0]
+        if {$func eq ""} {
+            if {$kw in {complement depth}} {
+                error "$file line $n: '$l' comes before the function (the first line must be the Liberty function of Y)"
+            }
+            set func $l
+            continue
+        }
+        switch -- $kw {
+            complement {
+                if {[llength $w] != 3 || ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [lindex $w 1]]
+                        || ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [lindex $w 2]]} {
+                    error "$file line $n: '$l' is not 'complement P Q' (two pin names)"
+                }
+                lassign [lrange $w 1 2] p q
+                if {$p eq $q} { error "$file line $n: '$l': a pin cannot be its own complement" }
+                foreach c $comps {
+                    foreach x [list $p $q] {
+                        if {$x in $c} { error "$file line $n: '$l': pin $x is already in 'complement [join $c { }]'" }
+                    }
+                }
+                lappend comps [list $p $q]
+            }
+            depth {
+                if {[llength $w] != 2 || ![regexp {^[0-9]+$} [lindex $w 1]]} {
+                    error "$file line $n: '$l' is not 'depth N' (N a whole number of levels, 0 or more)"
+                }
+                if {$depth ne ""} { error "$file line $n: a second 'depth' line" }
+                set depth [scan [lindex $w 1] %d]
+            }
+            default {
+                error "$file line $n: '$l' is neither 'complement P Q' nor 'depth N' (only the first line is the function)"
+            }
+        }
+    }
+    if {$func eq ""} { error "$file: empty function" }
+    foreach c $comps {
+        lassign $c p q
+        if {$p in [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $func]} {
+            error "$file: the function '$func' names $p, which is driven as the complement of $q: name $q only"
+        }
+    }
+    return [dict create func $func complements $comps depth $depth file $file]
+}
+
+# function.txt of library cell CELL (its source folder from ox_cells).
+proc ox_cell_function_file {cell} {
+    set cells [ox_cells]
+    if {[dict exists $cells $cell]} {
+        set f [file join [dict get $cells $cell] function.txt]
+        if {[file exists $f]} { return $f }
+    }
+    error "no logic function for $cell: its folder needs a function.txt (Liberty syntax, e.g. !A)"
+}
+
+# Indices of the input vectors (bits of ox_vector_bits over INPUTS) in which every complement pair
+# {P Q} of COMPLEMENTS has P != Q.
+proc ox_valid_vectors {inputs complements} {
+    set n [llength $inputs]
+    set ks {}
+    foreach c $complements {
+        lappend ks [lsearch -exact $inputs [lindex $c 0]] [lsearch -exact $inputs [lindex $c 1]]
+    }
+    set out {}
+    for {set i 0} {$i < (1 << $n)} {incr i} {
+        set b [ox_vector_bits $i $n]
+        set ok 1
+        foreach {kp kq} $ks { if {[lindex $b $kp] == [lindex $b $kq]} { set ok 0; break } }
+        if {$ok} { lappend out $i }
+    }
+    return $out
+}
+
+# The logic of CELL with input pins INPUTS and power clock pairs PHASES, from its function.txt (or FILE):
+# dict func complements depth (a number) vectors (the valid input vectors) file. Errors naming the
+# file when a complement pin is not an input or the depth does not fit the clocks (a cell's depth is its
+# number of power clock pairs, or 0 for a level-0 cell).
+proc ox_cell_logic {cell inputs phases {file ""}} {
+    set f [expr {$file eq "" ? [ox_cell_function_file $cell] : $file}]
+    set d [ox_function_read $f]
+    foreach c [dict get $d complements] {
+        foreach p $c {
+            if {$p ni $inputs} { error "$f: 'complement [join $c { }]': $p is not an input of $cell (inputs: $inputs)" }
+        }
+    }
+    set np [llength $phases]
+    set depth [dict get $d depth]
+    if {$depth eq ""} {
+        set depth $np
+    } elseif {$depth != 0 && $depth != $np} {
+        error "$f: depth $depth, but $cell has $np power clock pair(s) ([join [lmap p $phases {join $p /}] { }]): the depth is their number, or 0 for a level-0 cell"
+    }
+    dict set d depth $depth
+    dict set d vectors [ox_valid_vectors $inputs [dict get $d complements]]
+    return $d
 }
 
 # Bits of vector I over N inputs, most significant first.
@@ -258,49 +418,81 @@ proc ox_sim_judge {vdd y vf vb} {
     return $fails
 }
 
-# Check the extracted netlist RC of CELL at CORNER in folder DIR.
-# (a) full rails: PC = VDD, NC = 0, every input vector, Y against the Verilog model.
-# (b) Bennett clocking: inputs at full levels; PC/NC ramp from VDD/2 out to the rails (ramp),
-#     hold, ramp back to VDD/2, rest (hold). Y at the end of the hold must be within 5 % of the rail
-#     the model gives; the residual Y at the end of the rest is measured and reported (not judged).
-# Returns {1 detail} on pass or {0 reason} on failure; errors on a malformed netlist/model.
+# Check the extracted netlist RC of CELL at CORNER in folder DIR, over the cell's valid input vectors
+# (function.txt: a vector with a complement pair equal is never simulated).
+# (a) full rails: every PCk = VDD, every NCk = 0, Y against the Verilog model.
+# (b) Bennett clocking: inputs at full levels; the power clock pairs (ox_cell_phases) ramp from VDD/2 out to
+#     the rails one level after the other (ramp each), hold, ramp back to VDD/2 in reverse order, rest (hold).
+#     A level-0 cell (depth 0): the selects (complement pairs) held at full levels the whole run; the other
+#     (data) inputs driven as a Bennett-clocked upstream output: from VDD/2 out to their level with the clocks,
+#     back to VDD/2 with them. Y at the end of the hold must be within 5 % of the rail the model gives; the
+#     residual Y at the end of the rest is measured and reported (not judged).
+# Returns {1 detail} on pass or {0 reason} on failure; errors on a malformed netlist/model/function.txt.
 proc ox_sim_check {cell rc corner dir {vfile ""}} {
     global ox_sim
     if {$vfile eq ""} { set vfile [ox_default_verilog] }
     set rc [file normalize $rc]
-    set pins [ox_subckt_pins $rc $cell {Y PC NC VDD VSS}]
+    set pins [ox_subckt_pins $rc $cell {Y PHASES VDD VSS}]
+    set phases [ox_cell_phases $pins]
     set inputs [ox_cell_inputs $pins]
     if {![llength $inputs]} { error "$rc: cell $cell has no inputs: nothing to simulate" }
+    set logic [ox_cell_logic $cell $inputs $phases]
+    set vectors [dict get $logic vectors]
+    set level0 [expr {[dict get $logic depth] == 0}]
+    set held [concat {*}[dict get $logic complements]]   ;# selects: held at full levels in a level-0 cell
     set c [ox_corner $corner]
     set vdd [dict get $c vdd]
     set half [expr {$vdd / 2.0}]
     set n [llength $inputs]
-    set nv [expr {1 << $n}]
+    set np [llength $phases]
     set expect [ox_verilog_eval $vfile $cell $inputs $dir]
-    set i -1
-    foreach e $expect {
-        incr i
+    foreach i $vectors {
+        set e [lindex $expect $i]
         if {$e ni {0 1}} {
             error "$vfile: model $cell gives Y=$e for [ox_vector_name $inputs [ox_vector_bits $i $n]]"
         }
     }
     set tr $ox_sim(ramp); set th $ox_sim(hold)
     set t0 1e-9
-    set t1 [expr {$t0 + $tr}]            ;# clocks at the rails
+    set t1 [expr {$t0 + $np * $tr}]      ;# every clock at its rails
     set t2 [expr {$t1 + $th}]            ;# end of hold: Y judged here
-    set t3 [expr {$t2 + $tr}]            ;# clocks back at VDD/2
+    set t3 [expr {$t2 + $np * $tr}]      ;# every clock back at VDD/2
     set t4 [expr {$t3 + $th}]            ;# end of rest: residual measured here
     set deck [ox_spice_header $corner]
     append deck ".include $rc\n"
     append deck "Vvdd vdd 0 $vdd\nVhi hi 0 $vdd\n"
-    append deck "Vpcb pcb 0 PWL(0 $half $t0 $half $t1 $vdd $t2 $vdd $t3 $half $t4 $half)\n"
-    append deck "Vncb ncb 0 PWL(0 $half $t0 $half $t1 0 $t2 0 $t3 $half $t4 $half)\n"
-    for {set i 0} {$i < $nv} {incr i} {
+    # phase m (0 = level 1) ramps out over [t0 + m tr, t0 + (m+1) tr] and back over
+    # [t2 + (np-1-m) tr, t2 + (np-m) tr]; nodes pcb ncb, then pcb2 ncb2 ...
+    set bm [dict create]     ;# full-rail and Bennett clock nodes per pin
+    set fm [dict create]
+    set m 0
+    foreach ph $phases {
+        set sfx [expr {$m ? $m + 1 : ""}]
+        set a [expr {$t0 + $m * $tr}]; set b [expr {$t0 + ($m + 1) * $tr}]
+        set d [expr {$t2 + ($np - 1 - $m) * $tr}]; set e [expr {$t2 + ($np - $m) * $tr}]
+        append deck "Vpcb$sfx pcb$sfx 0 PWL(0 $half $a $half $b $vdd $d $vdd $e $half $t4 $half)\n"
+        append deck "Vncb$sfx ncb$sfx 0 PWL(0 $half $a $half $b 0 $d 0 $e $half $t4 $half)\n"
+        dict set bm [lindex $ph 0] pcb$sfx; dict set bm [lindex $ph 1] ncb$sfx
+        dict set fm [lindex $ph 0] vdd; dict set fm [lindex $ph 1] 0
+        incr m
+    }
+    if {$level0} {
+        # data inputs of a level-0 cell: Bennett-clocked sources, level 1's timing
+        set b [expr {$t0 + $tr}]; set d [expr {$t2 + ($np - 1) * $tr}]; set e [expr {$t2 + $np * $tr}]
+        append deck "Vdb1 db1 0 PWL(0 $half $t0 $half $b $vdd $d $vdd $e $half $t4 $half)\n"
+        append deck "Vdb0 db0 0 PWL(0 $half $t0 $half $b 0 $d 0 $e $half $t4 $half)\n"
+    }
+    foreach i $vectors {
         set bits [ox_vector_bits $i $n]
         foreach mode {f b} {
-            set m [dict create Y y${mode}$i VDD vdd VSS 0]
-            if {$mode eq "f"} { dict set m PC vdd; dict set m NC 0 } else { dict set m PC pcb; dict set m NC ncb }
-            foreach p $inputs b $bits { dict set m $p [expr {$b ? "hi" : "0"}] }
+            set m [dict merge [dict create Y y${mode}$i VDD vdd VSS 0] [expr {$mode eq "f" ? $fm : $bm}]]
+            foreach p $inputs b $bits {
+                if {$mode eq "b" && $level0 && $p ni $held} {
+                    dict set m $p db$b
+                } else {
+                    dict set m $p [expr {$b ? "hi" : "0"}]
+                }
+            }
             append deck [ox_spice_inst X${mode}$i $cell $pins $m]
             append deck "C${mode}$i y${mode}$i 0 $ox_sim(load)\n"
         }
@@ -316,7 +508,7 @@ proc ox_sim_check {cell rc corner dir {vfile ""}} {
     set where "[file join $dir sim_${cell}_$corner.sp]"
     set res {}
     set fails {}
-    for {set i 0} {$i < $nv} {incr i} {
+    foreach i $vectors {
         set vn [ox_vector_name $inputs [ox_vector_bits $i $n]]
         set y [lindex $expect $i]
         set vf [ox_need $vals full$i $where]
@@ -325,8 +517,18 @@ proc ox_sim_check {cell rc corner dir {vfile ""}} {
         foreach f [ox_sim_judge $vdd $y $vf $vb] { lappend fails "$corner $vn $f" }
         lappend res [format "%s:Y=%s full %.3f swing %.3f residual %.3f" $vn $y $vf $vb $vr]
     }
-    set head [format "%s %g V %g C, %g fF load, ramps %g ns hold %g ns; V(Y) per vector (residual = Y after clocks back at %.2f V for %g ns)" \
-        $corner $vdd [dict get $c temp] [expr {$ox_sim(load) * 1e15}] [expr {$tr * 1e9}] [expr {$th * 1e9}] $half [expr {$th * 1e9}]]
+    set head [format "%s %g V %g C, %g fF load, ramps %g ns hold %g ns" \
+        $corner $vdd [dict get $c temp] [expr {$ox_sim(load) * 1e15}] [expr {$tr * 1e9}] [expr {$th * 1e9}]]
+    if {$np > 1} {
+        append head ", clocks [join [lmap p $phases {join $p /}] { then }] out, back in reverse"
+    }
+    if {$level0} {
+        append head ", level 0: [expr {[llength $held] ? "[join $held { }] held at full levels, " : ""}]data inputs ramp from VDD/2 with the clocks"
+    }
+    if {[llength $vectors] < (1 << $n)} {
+        append head ", [llength $vectors] valid vectors ([join [lmap c [dict get $logic complements] {join $c !=}] {, }])"
+    }
+    append head [format "; V(Y) per vector (residual = Y after clocks back at %.2f V for %g ns)" $half [expr {$th * 1e9}]]
     if {[llength $fails]} { return [list 0 "[join $fails {; }] ($head: [join $res {; }]; deck $where)"] }
     return [list 1 "$head: [join $res {; }]"]
 }

@@ -1,8 +1,13 @@
 # Stage liberty: the regenerated views (build/views, written by the build stage with
 # char/characterize.tcl and char/write_verilog.tcl; not re-characterised here) against the committed
 # views/: Liberty through ox_lib_compare (1 %, times 1 % or 0.5 ps), oxrail.v byte for byte; one arc
-# of oxrail__inv_1 re-simulated off the table grid must match the tt table's bilinear interpolation
+# of oxrail__inv_1, the S arc of a level-0 cell (its complement driven opposite) and an arc of a two-level
+# cell, re-simulated off the table grid, must match the tt table's bilinear interpolation
 # within 5 % or 2 ps (the larger). (A halved delay is among the damaged copies, tests/stage_damaged.tcl.)
+# The form of every cell (ox_lib_form: pg_pins and voltage_map per power clock, related pins per level,
+# leakage "when" over the valid vectors only, arcs and their sense, one internal_power per clock), with
+# copies each one step off that must fail on exactly that; the Verilog models (the function on valid
+# vectors, x where a complement pair is equal); function.txt's extra lines and their refusals.
 source [file join $ox_root char charlib.tcl]
 source [file join $ox_root char libcheck.tcl]
 
@@ -52,24 +57,244 @@ ox_test "liberty oxrail.v matches views/ byte for byte" {
     format "%d bytes, %d modules, compiles with and without USE_POWER_PINS" [string length $b] $nmod
 }
 
-ox_test "liberty off-grid arc oxrail__inv_1 A->Y tt" {
-    set libf [file join $ox_root build views [lindex $lib_names 0]]
-    ox_expect {[file exists $libf]} "$libf is missing"
-    set flat [ox_lib_parse $libf]
-    set slew 0.17; set load 0.017
-    set spec [ox_spec_oxrail oxrail__inv_1]
-    set job [ox_bench_timing $spec tt A [list $slew] [list $load] [file join $lib_dir offgrid]]
-    set log [ox_spice_run {*}$job]
-    set r [ox_parse_timing $spec tt A [list $slew] [list $load] $log [file join {*}[lrange $job 0 1]].sp]
-    set out {}
-    foreach t {cell_rise cell_fall rise_transition fall_transition} {
-        set sim [lindex [dict get $r $t] 0 0]
-        set tab [ox_lib_interp [ox_lib_table $flat oxrail__inv_1 Y A $t] $slew $load]
-        set bad [ox_resim_judge "$t at $slew ns / $load pF" $sim $tab]
-        if {$bad ne ""} { ox_fail $bad }
-        lappend out [format "%s sim %.1f ps table %.1f ps" $t [expr {$sim * 1e3}] [expr {$tab * 1e3}]]
+# Specs of the library's cells, and the cells of each new kind: a complement pair (a level-0 mux), two
+# power clock pairs.
+set lib_specs [dict create]
+set lib_comp {}; set lib_two {}
+dict for {c -} [ox_cells] {
+    if {[catch {ox_spec_oxrail $c} sp]} {
+        ox_test "liberty spec $c" [list ox_fail $sp]
+        continue
     }
-    return "at $slew ns / [expr {$load * 1e3}] fF: [join $out {, }]"
+    dict set lib_specs $c $sp
+    if {[llength [dict get $sp complements]]} { lappend lib_comp $c }
+    if {[llength [dict get $sp phases]] > 1} { lappend lib_two $c }
+}
+
+# Off-grid arcs: the inverter's A, a complement pin's arc, and a two-level cell's first arc.
+set lib_offgrid [list oxrail__inv_1 A]
+foreach c $lib_comp { lappend lib_offgrid $c [lindex [dict get $lib_specs $c complements] 0 1] }
+foreach c $lib_two { lappend lib_offgrid $c [lindex [dict get $lib_specs $c inputs] 0] }
+foreach {cell pin} $lib_offgrid {
+    ox_test "liberty off-grid arc $cell $pin->Y tt" {
+        set libf [file join $ox_root build views [lindex $lib_names 0]]
+        ox_expect {[file exists $libf]} "$libf is missing"
+        set flat [ox_lib_parse $libf]
+        set slew 0.17; set load 0.017
+        set spec [ox_spec_oxrail $cell]
+        set job [ox_bench_timing $spec tt $pin [list $slew] [list $load] [file join $lib_dir offgrid_$cell]]
+        set log [ox_spice_run {*}$job]
+        set r [ox_parse_timing $spec tt $pin [list $slew] [list $load] $log [file join {*}[lrange $job 0 1]].sp]
+        set out {}
+        foreach t {cell_rise cell_fall rise_transition fall_transition} {
+            set sim [lindex [dict get $r $t] 0 0]
+            set tab [ox_lib_interp [ox_lib_table $flat $cell Y $pin $t] $slew $load]
+            set bad [ox_resim_judge "$t at $slew ns / $load pF" $sim $tab]
+            if {$bad ne ""} { ox_fail $bad }
+            lappend out [format "%s sim %.1f ps table %.1f ps" $t [expr {$sim * 1e3}] [expr {$tab * 1e3}]]
+        }
+        set partner [ox_spec_partner $spec $pin]
+        return "at $slew ns / [expr {$load * 1e3}] fF[expr {$partner ne "" ? " ($partner driven opposite)" : ""}]: [join $out {, }]"
+    }
+}
+
+# ---- the form of every cell
+foreach lib_n $lib_names {
+    ox_test "liberty form: every cell of $lib_n as its spec asks (pg_pins, related pins, valid-vector whens, arcs, internal_power per clock)" {
+        set f [file join $ox_root build views $lib_n]
+        ox_expect {[file exists $f]} "$f is missing"
+        set flat [ox_lib_parse $f]
+        set bad {}
+        set nw 0
+        dict for {c sp} $lib_specs {
+            set bad [concat $bad [ox_lib_form $flat $c $sp]]
+            incr nw [llength [dict keys $flat "*/cell($c)#0/leakage_power()#*/when#0"]]
+        }
+        if {[llength $bad]} { ox_fail "[llength $bad] departures: [join [lrange $bad 0 5] {; }]" }
+        format "%d cells, %d leakage whens (valid vectors only)" [dict size $lib_specs] $nw
+    }
+}
+
+# Gate cases: copies of the tt Liberty with one thing of one cell changed; ox_lib_form must report
+# exactly one departure, matching a pattern (past), or none (inside).
+set lib_tt [file join $ox_root build views [lindex $lib_names 0]]
+# TEXT with OLD replaced by NEW exactly once inside the group of cell CELL ("" CELL: the library header).
+proc lib_edit {text cell old new} {
+    if {$cell eq ""} {
+        set a 0; set b [string first "\n    cell (" $text]
+    } else {
+        set a [string first "\n    cell (\"$cell\") \{" $text]
+        if {$a < 0} { ox_fail "no cell $cell in the Liberty" }
+        set b [string first "\n    cell (" $text [expr {$a + 1}]]
+        if {$b < 0} { set b [string length $text] }
+    }
+    set part [string range $text $a [expr {$b - 1}]]
+    set n 0
+    for {set i [string first $old $part]} {$i >= 0} {set i [string first $old $part [expr {$i + 1}]]} { incr n }
+    if {$n != 1} { ox_fail "'[string range $old 0 60]' found $n times in cell '$cell' (want 1)" }
+    set i [string first $old $part]
+    return [string replace $text $a [expr {$b - 1}] [string replace $part $i [expr {$i + [string length $old] - 1}] $new]]
+}
+# The text of group HEAD (its first line, exactly) of cell CELL, up to its closing brace at the same indent.
+proc lib_group {text cell head} {
+    set a [string first "\n    cell (\"$cell\") \{" $text]
+    set i [string first $head $text $a]
+    if {$a < 0 || $i < 0} { ox_fail "no '$head' in cell $cell" }
+    regexp {^ *} $head ind
+    set j [string first "\n$ind\}\n" $text $i]
+    return [string range $text $i [expr {$j + [string length $ind] + 2}]]
+}
+proc lib_try {name text cell want why} {
+    set f [file join $::lib_dir form_$name.lib]
+    ox_write $f $text
+    set bad [ox_lib_form [ox_lib_parse $f] $cell [dict get $::lib_specs $cell]]
+    if {$want eq "pass"} {
+        ox_expect {![llength $bad]} "should pass: [join $bad {; }]"
+        return "no departure"
+    }
+    ox_expect {[llength $bad] == 1} "want exactly one departure /$why/, got [llength $bad]: [join $bad {; }]"
+    ox_expect {[regexp -- $why [lindex $bad 0]]} "want /$why/, got: [lindex $bad 0]"
+    return [lindex $bad 0]
+}
+set lib_t0 [expr {[file exists $lib_tt] ? [ox_read $lib_tt] : ""}]
+foreach c $lib_comp {
+    set sp [dict get $lib_specs $c]
+    lassign [lindex [dict get $sp complements] 0] cp cq
+    set ins [dict get $sp inputs]
+    set data ""
+    foreach p $ins { if {$p ni [list $cp $cq]} { set data $p; break } }
+    # an invalid vector: every input 0 (both of the pair equal)
+    set inval [join [lmap p $ins {string cat ! $p}] &]
+    set v0 [lindex [dict get $sp vectors] 0]
+    set when0 [join [lmap p $ins b [ox_vector_bits $v0 [llength $ins]] {expr {$b ? $p : "!$p"}}] &]
+    ox_test "liberty form past: $c leakage when \"$inval\" ($cp == $cq, not a valid vector) added: fails" {
+        set g [lib_group $lib_t0 $c "        leakage_power () \{"]
+        set t [lib_edit $lib_t0 $c $g "$g[string map [list $when0 $inval] $g]"]
+        lib_try inval_when $t $c fail "is not a valid input vector"
+    }
+    ox_test "liberty form past: $c leakage when \"$when0\" (a valid vector) dropped: fails" {
+        set g [lib_group $lib_t0 $c "        leakage_power () \{"]
+        lib_try drop_when [lib_edit $lib_t0 $c $g ""] $c fail "no leakage_power for the valid vector"
+    }
+    ox_test "liberty form inside: $c leakage when \"$when0\" written in another order: passes" {
+        set re [join [lreverse [split $when0 &]] &]
+        lib_try order_when [lib_edit $lib_t0 $c "when : \"$when0\";" "when : \"$re\";"] $c pass ""
+    }
+    foreach pin [list $cp $cq] {
+        ox_test "liberty form past: $c $pin->Y timing_sense non_unate -> positive_unate: fails" {
+            set t [lib_edit $lib_t0 $c "related_pin : \"$pin\";\n                timing_sense : non_unate;" \
+                "related_pin : \"$pin\";\n                timing_sense : positive_unate;"]
+            lib_try sense_$pin $t $c fail "$pin->Y timing_sense 'positive_unate', want non_unate"
+        }
+    }
+    ox_test "liberty form past: $c $data->Y timing_sense positive_unate -> non_unate: fails" {
+        set t [lib_edit $lib_t0 $c "related_pin : \"$data\";\n                timing_sense : positive_unate;" \
+            "related_pin : \"$data\";\n                timing_sense : non_unate;"]
+        lib_try sense_$data $t $c fail "$data->Y timing_sense 'non_unate', want positive_unate"
+    }
+}
+foreach c $lib_two {
+    set sp [dict get $lib_specs $c]
+    set ph [dict get $sp phases]
+    lassign [lindex $ph 0] pc1 nc1
+    lassign [lindex $ph end] pcl ncl
+    set a [lindex [dict get $sp inputs] 0]
+    ox_test "liberty form past: $c $a->Y internal_power of $pcl dropped: fails" {
+        set g [lib_group $lib_t0 $c "            internal_power () \{\n                related_pin : \"$a\";\n                related_pg_pin : \"$pcl\";"]
+        lib_try drop_ip [lib_edit $lib_t0 $c $g ""] $c fail "$a->Y internal_power related_pg_pin"
+    }
+    ox_test "liberty form past: $c Y related_power_pin $pcl -> $pc1: fails" {
+        set t [lib_edit $lib_t0 $c "related_power_pin : \"$pcl\";" "related_power_pin : \"$pc1\";"]
+        lib_try y_rpp $t $c fail "pin Y related_power_pin '$pc1', want '$pcl'"
+    }
+    ox_test "liberty form past: $c input $a related_ground_pin $nc1 -> $ncl: fails" {
+        set g [lib_group $lib_t0 $c "        pin (\"$a\") \{"]
+        set t [lib_edit $lib_t0 $c $g [string map [list "related_ground_pin : \"$nc1\";" "related_ground_pin : \"$ncl\";"] $g]]
+        lib_try in_rgp $t $c fail "pin $a related_ground_pin '$ncl', want '$nc1'"
+    }
+    ox_test "liberty form past: $c pg_pin $ncl pg_type primary_ground -> primary_power: fails" {
+        set g [lib_group $lib_t0 $c "        pg_pin (\"$ncl\") \{"]
+        set t [lib_edit $lib_t0 $c $g [string map {primary_ground primary_power} $g]]
+        lib_try pgtype $t $c fail "pg_pin $ncl pg_type primary_power, want primary_ground"
+    }
+    ox_test "liberty form past: library voltage_map of $pcl dropped: fails" {
+        ox_expect {[regexp -line "^    voltage_map \\(\"$pcl\", \[^)\]*\\);\$" $lib_t0 line]} "no voltage_map of $pcl"
+        lib_try vmap [lib_edit $lib_t0 "" "$line\n" ""] $c fail "pg_pin $pcl has no voltage_map"
+    }
+}
+ox_test "liberty form: a cell with a complement pair and a cell with two power clock pairs are in the library" {
+    ox_expect {[llength $lib_comp]} "no cell with a 'complement' line in its function.txt"
+    ox_expect {[llength $lib_two]} "no cell with two power clock pairs"
+    string cat "complement: $lib_comp; two levels: $lib_two"
+}
+
+# ---- the Verilog models: each cell's function on its valid vectors, x on the others
+ox_test "liberty oxrail.v: every model gives its function on the valid vectors and x where a complement pair is equal" {
+    set v [file join $ox_root build views oxrail.v]
+    set out {}
+    dict for {c sp} $lib_specs {
+        set ins [dict get $sp inputs]
+        if {![llength $ins]} continue
+        set ys [ox_verilog_eval $v $c $ins [file join $lib_dir veval]]
+        set valid [dict get $sp vectors]
+        set nx 0
+        for {set i 0} {$i < [llength $ys]} {incr i} {
+            set bits [ox_vector_bits $i [llength $ins]]
+            set y [lindex $ys $i]
+            if {$i in $valid} {
+                set ywant [ox_func_eval [dict get $sp func] $ins $bits]
+            } else {
+                set ywant x; incr nx
+            }
+            ox_expect {$y eq $ywant} "$c [ox_vector_name $ins $bits]: model Y=$y, want $ywant"
+        }
+        lappend out "$c [llength $valid] valid[expr {$nx ? ", $nx x" : ""}]"
+    }
+    join $out ", "
+}
+
+# ---- function.txt: the extra lines, and malformed ones refused naming the file and line
+ox_test "liberty function.txt: comments, complement and depth read; malformed lines refused naming the file" {
+    set d [file join $lib_dir functxt]
+    file mkdir $d
+    set f [file join $d ok.txt]
+    ox_write $f "# a mux\r\n\r\n(S&A1) | (!S&A0)\r\n# selects\r\ncomplement S_N S\r\ndepth 0\r\n"
+    set r [ox_function_read $f]
+    ox_expect {[dict get $r func] eq "(S&A1) | (!S&A0)" && [dict get $r complements] eq {{S_N S}} && [dict get $r depth] == 0} \
+        "ok.txt read as $r"
+    set lg [ox_cell_logic mux {A0 A1 S S_N} {{PC NC}} $f]
+    ox_expect {[dict get $lg vectors] eq {1 2 5 6 9 10 13 14}} "valid vectors [dict get $lg vectors]"
+    set out [list "ok.txt: [dict get $lg vectors]"]
+    foreach {name text why} {
+        one_pin    "!A\ncomplement S_N\n"            "line 2: 'complement S_N' is not 'complement P Q'"
+        self       "!A\ncomplement S S\n"            "line 2: 'complement S S': a pin cannot be its own complement"
+        twice      "!A\ncomplement S_N S\ncomplement T S\n" "line 3: .*pin S is already in"
+        neg_depth  "!A\ndepth -1\n"                  "line 2: 'depth -1' is not 'depth N'"
+        word_depth "!A\ndepth two\n"                 "line 2: 'depth two' is not 'depth N'"
+        two_depth  "!A\ndepth 1\ndepth 1\n"         "line 3: a second 'depth' line"
+        unknown    "!A\ncomplemnt S_N S\n"           "line 2: 'complemnt S_N S' is neither"
+        first      "depth 0\n!A\n"                   "line 1: 'depth 0' comes before the function"
+        empty      "# nothing\n\n"                   "empty function"
+        names_p    "(S_N&A1)\ncomplement S_N S\n"    "names S_N, which is driven as the complement of S"
+    } {
+        set f [file join $d $name.txt]
+        ox_write $f $text
+        if {![catch {ox_function_read $f} e]} { ox_fail "$name.txt read without error: $e" }
+        ox_expect {[string first $f $e] == 0 && [regexp -- $why $e]} "$name.txt: '$e', want the file and /$why/"
+        lappend out "$name: [string range $e [string length $d/] end]"
+    }
+    foreach {name text ins phases why} {
+        not_input "!A\ncomplement S_N S\n" {A S} {{PC NC}} "S_N is not an input"
+        depth_two "!A\ndepth 2\n" {A} {{PC NC}} "depth 2, but x has 1 power clock pair"
+        depth_one "A^C\ndepth 1\n" {A C} {{PC1 NC1} {PC2 NC2}} "depth 1, but x has 2 power clock pair"
+    } {
+        set f [file join $d $name.txt]
+        ox_write $f $text
+        if {![catch {ox_cell_logic x $ins $phases $f} e]} { ox_fail "$name.txt accepted: $e" }
+        ox_expect {[string first $f $e] == 0 && [regexp -- $why $e]} "$name.txt: '$e', want the file and /$why/"
+        lappend out "$name: [string range $e [string length $d/] end]"
+    }
+    join $out "; "
 }
 
 # The re-simulation gate just past and just inside its limits: 5 % where it rules (a 100 ps value),

@@ -1,9 +1,14 @@
-# Stage sim: extracted R+C netlists (build/cells/<cell>.rc.spice) of every cell with inputs, at tt and ss:
-# (a) full rails (PC = VDD, NC = 0): Y of every input vector against the Verilog model (views/oxrail.v,
+# Stage sim: extracted R+C netlists (build/cells/<cell>.rc.spice) of every cell with inputs, at tt and ss,
+# over each cell's valid input vectors (function.txt: a complement pair is never equal):
+# (a) full rails (every PCk = VDD, NCk = 0): Y of every input vector against the Verilog model (views/oxrail.v,
 #     or build/views/oxrail.v when regenerated) run in iverilog; (b) Bennett clocking (10 ns ramps from
-#     VDD/2 out to the rails, 10 ns hold): Y within 5 % of the model's rail; the residual Y after the
-#     clocks are back at VDD/2 is reported in the PASS detail (measured, not judged).
+#     VDD/2 out to the rails, level after level, 10 ns hold, back in reverse order; a level-0 cell's data
+#     inputs ramp from VDD/2 with the clocks, its selects held): Y within 5 % of the model's rail; the
+#     residual Y after the clocks are back at VDD/2 is reported in the PASS detail (measured, not judged).
 # Controls: the same check must fail on a wrong model, on a slowed pull-up and on a netlist without the cell.
+# The decks of a two-level cell and of a level-0 cell are read back: clocks in level order and back in
+# reverse; data inputs on Bennett sources, selects held. ox_cell_phases and ox_cell_inputs on each kind of
+# pin list, and their refusals.
 # (c) the Bennett energy sweep of reports/characterisation.md falls at every step up to falls_through_ns.
 source [file join $ox_root scripts sim.tcl]
 
@@ -64,6 +69,107 @@ if {[llength $sim_cells]} {
         ox_expect {$rc2 == 1 && [string match "*empty.spice*$cell*" $msg]} "expected an error naming the file, got: $msg"
         set msg
     }
+}
+
+# PWL breakpoints {time value ...} of source NAME in deck text DECK.
+proc sim_pwl {deck name} {
+    if {![regexp -line "^$name \\S+ 0 PWL\\((\[^)\]*)\\)" $deck - pts]} { ox_fail "no PWL source $name in the deck" }
+    return $pts
+}
+# Time at which the PWL points PTS first reach value V after leaving their first value.
+proc sim_pwl_reach {pts v} {
+    set v0 [lindex $pts 1]
+    foreach {t x} $pts { if {$x != $v0 && abs($x - $v) < 1e-9} { return $t } }
+    ox_fail "PWL {$pts} never reaches $v"
+}
+# The cells of each new kind in the library (from their netlists and function.txt).
+set sim_twolevel {}; set sim_level0 {}
+foreach c $sim_cells {
+    set pins [ox_subckt_pins [file join $ox_root build cells $c.rc.spice] $c]
+    set ph [ox_cell_phases $pins]
+    set lg [ox_cell_logic $c [ox_cell_inputs $pins] $ph]
+    if {[llength $ph] > 1} { lappend sim_twolevel $c }
+    if {[dict get $lg depth] == 0} { lappend sim_level0 $c }
+}
+ox_test "sim: a two-level cell's clocks ramp out in level order, back in reverse (deck of [join $sim_twolevel { }])" {
+    ox_expect {[llength $sim_twolevel]} "no cell with two power clock pairs in the library"
+    set out {}
+    foreach c $sim_twolevel {
+        set deck [ox_read [file join $sim_dir $c sim_${c}_tt.sp]]
+        set vdd [dict get [ox_corner tt] vdd]
+        set p1 [sim_pwl $deck Vpcb]; set p2 [sim_pwl $deck Vpcb2]
+        set n1 [sim_pwl $deck Vncb]; set n2 [sim_pwl $deck Vncb2]
+        # out: level 1 at its rails no later than level 2 starts; back: level 2 at rest before level 1 leaves the rail
+        set t1out [sim_pwl_reach $p1 $vdd]; set t2start [lindex $p2 2]
+        ox_expect {$t1out <= $t2start + 1e-15} "$c: PC2 starts at $t2start s, before PC1 reaches VDD at $t1out s"
+        ox_expect {[sim_pwl_reach $n1 0] <= [lindex $n2 2] + 1e-15} "$c: NC2 starts before NC1 reaches 0"
+        # the back ramps: the point after the hold in each (4th point pair) and the rest (5th)
+        set t2back [lindex $p2 8]; set t1leave [lindex $p1 6]
+        ox_expect {$t2back <= $t1leave + 1e-15} "$c: PC1 leaves VDD at $t1leave s, before PC2 is back at VDD/2 ($t2back s)"
+        lappend out [format "%s: PC1 at VDD at %g ns, PC2 leaves VDD/2 at %g ns; PC2 back at VDD/2 at %g ns, PC1 leaves VDD at %g ns" \
+            $c [expr {$t1out * 1e9}] [expr {$t2start * 1e9}] [expr {$t2back * 1e9}] [expr {$t1leave * 1e9}]]
+    }
+    join $out "; "
+}
+ox_test "sim: a level-0 cell's data inputs ride Bennett sources from VDD/2, its selects are held (deck of [join $sim_level0 { }])" {
+    ox_expect {[llength $sim_level0]} "no level-0 cell (depth 0) in the library"
+    set out {}
+    foreach c $sim_level0 {
+        set deck [ox_read [file join $sim_dir $c sim_${c}_tt.sp]]
+        set pins [ox_subckt_pins [file join $ox_root build cells $c.rc.spice] $c]
+        set inputs [ox_cell_inputs $pins]
+        set lg [ox_cell_logic $c $inputs [ox_cell_phases $pins]]
+        set held [concat {*}[dict get $lg complements]]
+        set half [expr {[dict get [ox_corner tt] vdd] / 2.0}]
+        foreach src {Vdb1 Vdb0} { ox_expect {[lindex [sim_pwl $deck $src] 1] == $half} "$c: $src does not start at VDD/2" }
+        set nb 0
+        foreach line [regexp -all -inline -line "^Xb\\d+ .*$c\$" $deck] {
+            foreach p $pins node [lrange $line 1 end-1] {
+                if {$p ni $inputs} continue
+                if {$p in $held} {
+                    ox_expect {$node in {hi 0}} "$c: select $p on node $node in '$line', not held"
+                } else {
+                    ox_expect {$node in {db1 db0}} "$c: data input $p on node $node in '$line', not a Bennett source"
+                }
+            }
+            incr nb
+        }
+        ox_expect {$nb == [llength [dict get $lg vectors]]} "$c: $nb Bennett copies, [llength [dict get $lg vectors]] valid vectors"
+        lappend out "$c: $nb Bennett copies (the valid vectors), selects $held held"
+    }
+    join $out "; "
+}
+
+ox_test "sim: ox_cell_phases and ox_cell_inputs on one pair, two pairs; partial, skipped and mixed clocks refused" {
+    foreach {pins wantph inw} {
+        {A Y PC NC VDD VSS} {{PC NC}} {A}
+        {A C Y PC1 NC1 PC2 NC2 VDD VSS} {{PC1 NC1} {PC2 NC2}} {A C}
+        {A0 A1 S S_N Y PC NC VDD VSS} {{PC NC}} {A0 A1 S S_N}
+        {PC NC VDD VSS} {{PC NC}} {}
+    } {
+        set got [ox_cell_phases $pins]
+        ox_expect {$got eq $wantph} "ox_cell_phases {$pins}: {$got}, want {$wantph}"
+        set gi [ox_cell_inputs $pins]
+        ox_expect {$gi eq $inw} "ox_cell_inputs {$pins}: {$gi}, want {$inw}"
+    }
+    set out {}
+    foreach {pins why} {
+        {A Y PC VDD VSS} {has no pin NC}
+        {A Y NC1 PC1 PC2 VDD VSS} {has no pin NC2}
+        {A Y PC2 NC2 VDD VSS} {level is skipped}
+        {A Y PC NC PC1 NC1 VDD VSS} {mixes PC/NC}
+        {A Y VDD VSS} {no power clock pins}
+    } {
+        if {![catch {ox_cell_phases $pins} e]} { ox_fail "ox_cell_phases {$pins} passed: $e" }
+        ox_expect {[string match "*$why*" $e]} "ox_cell_phases {$pins}: '$e', want '$why'"
+        lappend out "{$pins}: $e"
+    }
+    set f [file join $sim_dir partial.spice]
+    ox_write $f ".subckt twolevel A Y PC1 NC1 PC2 VDD VSS\n.ends\n"
+    if {![catch {ox_subckt_pins $f twolevel} e]} { ox_fail "ox_subckt_pins passed a cell without NC2" }
+    ox_expect {[string match "$f: subcircuit twolevel has no pin NC2*" $e]} "want an error naming $f and NC2, got: $e"
+    lappend out $e
+    join $out "; "
 }
 
 # Bennett energy sweep (reports/characterisation.md, made by char/report.tcl; its figures are
