@@ -51,7 +51,10 @@ The device sizes, and why, are stated at the top of each layout source; the dela
 twin (sky130_fd_sc_hd inv_1, nand2_1, nor2_1) are in reports/characterisation.md. Each lab holds:
 - the xschem schematic `<cell>.sch`, drawn from the kit symbols;
 - the Magic Tcl source `<cell>.tcl` that draws the reference layout;
-- `function.txt`, the cell's logic function in Liberty syntax;
+- `function.txt`, the cell's logic function in Liberty syntax (its first line; `#` lines are comments),
+  and optionally `complement P Q` (pin P is always driven as !Q, a dual-rail select: vectors with
+  P == Q are never simulated, characterised or listed) and `depth N` (logic levels; default the
+  number of power clock pairs, 0 for a level-0 cell such as the mux, whose devices touch no clock);
 - the one check script, for example:
 
       tclsh labs/01_inv_1/check.tcl [LAYOUT.mag|LAYOUT.gds]
@@ -95,7 +98,7 @@ writer, the block script and the checks all read it:
 |---|---|---|
 | `views/oxrail.lef` | Magic `lef write -pinonly` per cell (scripts/write_lef.tcl) | abstract of every cell: PC/NC USE POWER/GROUND on met2, VDD/VSS on met1 |
 | `tech/oxrail_site.lef` | scripts/write_lef.tcl, from the template | the SITE |
-| `views/oxrail__tt_025C_1v80.lib`, `views/oxrail__ss_100C_1v60.lib`, `views/oxrail__ff_n40C_1v95.lib` | char/characterize.tcl: ngspice on the R+C extracted netlists, one file per corner of tech/signoff.tcl | NLDM delay and transition tables, input capacitance, leakage and internal power. Clocks are held at full rails; PC/NC are primary power/ground pg_pins, VDD/VSS are nwell/pwell; internal_power names its related_pg_pin (PC) |
+| `views/oxrail__tt_025C_1v80.lib`, `views/oxrail__ss_100C_1v60.lib`, `views/oxrail__ff_n40C_1v95.lib` | char/characterize.tcl: ngspice on the R+C extracted netlists, one file per corner of tech/signoff.tcl | NLDM delay and transition tables, input capacitance, leakage and internal power. Clocks are held at full rails; PC/NC (PC1/NC1, PC2/NC2 for a two-level cell) are primary power/ground pg_pins, VDD/VSS are nwell/pwell; inputs relate to level 1's pair, Y to the last level's; one internal_power per power clock, naming its related_pg_pin; leakage `when` over the valid vectors only |
 | `views/oxrail.v` | char/write_verilog.tcl | functional model with `USE_POWER_PINS` ports; its specify delays are generated from the tt Liberty |
 
 The project's own sign-off values are written by hand in two files, and stage spec compares
@@ -223,7 +226,8 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | full-rail logic levels | Y=1 above 90 % of VDD, Y=0 below 10 % (strict) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: full rails` Y=1 at 89 %, Y=0 at 11 %; `at the limit` Y=1 at 90 %, Y=0 at 10 % | `gates sim levels inside: full rails` Y=1 at 91 %, Y=0 at 9 % |
 | Bennett swing | Y=1 at least 95 % of VDD, Y=0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: Bennett` Y=1 at 94 %, Y=0 at 6 % | `gates sim levels inside: Bennett` Y=1 at 96 %, Y=0 at 4 %; `at the limit` 95 %, 5 % |
 | Liberty vs committed | numbers within 1 %; times in cell_rise/cell_fall/rise_transition/fall_transition within 1 % or 0.5 ps, the larger; text equal | char/libcheck.tcl: `ox_lib_compare` | `gates Liberty past:` A capacitance 0.002887 pF +1.1 %, -1.1 %; Y cell_rise values[6] 0.426 ns +1.1 %, -1.1 %; Y fall_transition values[0] 0.0118 ns +0.6 ps, -0.6 ps | `gates Liberty inside:` identical copy; the same values +0.9 %, -0.9 %, and +0.4 ps, -0.4 ps |
-| re-simulation | the off-grid inv_1 arc re-simulated within 5 % or 2 ps (the larger) of the table's interpolation | tests/stage_liberty.tcl: `ox_resim_judge` | `liberty re-simulation gate`: 100 ps simulated against 105.1 and 94.9 ps; 20 ps against 22.1 and 17.9 ps | the same test: 104.9 and 95.1 ps; 21.9 and 18.1 ps |
+| Liberty form | per cell: a voltage_map and a pg_pin per power clock (PCk primary_power, NCk primary_ground), VDD nwell, VSS pwell; inputs related to level 1's pair, Y to the last level's; one leakage `when` per valid vector and none other; a timing group per input that switches Y, with the sense its function gives over the valid vectors (a complement pin switching with its partner); one internal_power per power clock per arc | char/libcheck.tcl: `ox_lib_form` (stage liberty) | `liberty form past:` the mux with a `when` where S_N == S added, a valid `when` dropped, S or S_N positive_unate, A0 non_unate; the cinv without A's PC2 internal_power, Y related to PC1, A related to NC2, NC2 primary_power, PC2's voltage_map dropped | `liberty form inside:` a `when` written in another literal order; `liberty form: every cell of` each corner's Liberty as built |
+| re-simulation | the off-grid arcs (inv_1 A, the mux's S with S_N driven opposite, the cinv's A) re-simulated within 5 % or 2 ps (the larger) of the table's interpolation | tests/stage_liberty.tcl: `ox_resim_judge` | `liberty re-simulation gate`: 100 ps simulated against 105.1 and 94.9 ps; 20 ps against 22.1 and 17.9 ps | the same test: 104.9 and 95.1 ps; 21.9 and 18.1 ps |
 | LEF equality | regenerated LEF (and Verilog) line for line equal to the committed one | scripts/checks.tcl: `ox_chk_same_file` | `gates LEF equality past:` one character changed; one newline added, one dropped at the end | `gates LEF equality inside:` an identical copy of views/oxrail.lef |
 | LEF pin on shape | each pin rectangle on its layer's layout paint (no more than 1e-6 um2 off) | scripts/checks.tcl: `ox_chk_lef_pins` | `gates LEF pins past:` A 0.005 past its shape on the left, right, bottom, top; PC 0.005 past on the top | `gates LEF pins inside:` views/oxrail.lef as committed (pins exactly on the shapes' edges) |
 | XOR not equal to a kit cell | no oxrail cell has an empty XOR (diff/tap, poly, li1, met1) with a same-width sky130_fd_sc_hd cell | scripts/kit_xor.py (stage xor) | stage xor `xor self-test: kit inv_1 as a fake oxrail cell is equal` (an exact copy: reported equal) | `gates XOR past: kit inv_1 with its li1 input pad 0.005 wider is not equal, XOR 0.0012 um2` (one step from the copy: reported not equal, XOR 0.005 x 0.240) |
