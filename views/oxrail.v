@@ -4,6 +4,34 @@
 `timescale 1ns/1ps
 
 `celldefine
+module oxrail__cinv_1 (
+`ifdef USE_POWER_PINS
+    PC1, NC1, PC2, NC2, VDD, VSS,
+`endif
+    Y, A, C
+);
+`ifdef USE_POWER_PINS
+    inout PC1;
+    inout NC1;
+    inout PC2;
+    inout NC2;
+    inout VDD;
+    inout VSS;
+`endif
+    output Y;
+    input A;
+    input C;
+
+    assign Y = A^C;
+
+    specify
+        (A => Y) = (0.195, 0.177);
+        (C => Y) = (0.130, 0.140);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module oxrail__inv_1 (
 `ifdef USE_POWER_PINS
     PC, NC, VDD, VSS,
@@ -23,6 +51,36 @@ module oxrail__inv_1 (
 
     specify
         (A => Y) = (0.086, 0.048);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module oxrail__mux2_1 (
+`ifdef USE_POWER_PINS
+    PC, NC, VDD, VSS,
+`endif
+    Y, A0, A1, S, S_N
+);
+`ifdef USE_POWER_PINS
+    inout PC;
+    inout NC;
+    inout VDD;
+    inout VSS;
+`endif
+    output Y;
+    input A0;
+    input A1;
+    input S;
+    input S_N;
+
+    assign Y = (S ^ S_N) ? ((S&A1) | (~S&A0)) : 1'bx;
+
+    specify
+        (A0 => Y) = (0.043, 0.040);
+        (A1 => Y) = (0.043, 0.040);
+        (S => Y) = (0.060, 0.047);
+        (S_N => Y) = (0.060, 0.047);
     endspecify
 endmodule
 `endcelldefine
