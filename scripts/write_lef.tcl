@@ -4,6 +4,7 @@
 #   <outdir>/oxrail_site.lef  the SITEs, single and double height (from tech/template.tcl; committed as tech/oxrail_site.lef)
 # Usage: tclsh scripts/write_lef.tcl <outdir>
 source [file join [file dirname [info script]] oxrail.tcl]
+source [file join [file dirname [info script]] sim.tcl]
 set outdir [lindex $argv 0]
 if {$outdir eq ""} { puts stderr "usage: write_lef.tcl <outdir>"; exit 1 }
 file mkdir $outdir
@@ -27,6 +28,11 @@ foreach c [dict keys [ox_cells]] {
     if {![file readable $f]} { puts stderr "write_lef: $f missing (build the cells first)"; exit 1 }
     set t [ox_read $f]
     if {![regexp "(?w)^MACRO $c\$.*^END $c\$" $t macro]} { puts stderr "write_lef: $f: no MACRO $c"; exit 1 }
+    set fn [file join [dict get [ox_cells] $c] function.txt]
+    if {[file exists $fn] && [dict get [ox_function_read $fn] depth] eq "0"} {
+        append lef "# $c: level 0 (function.txt depth 0): no device touches PC or NC; they are its met2\n"
+        append lef "# stripes, which pass through the cell so that the row's clock stripes stay continuous.\n"
+    }
     append lef $macro "\n\n"
 }
 append lef "END LIBRARY\n"
