@@ -11,13 +11,15 @@
 #   ox_bn_prelayout DESIGN LEVELS CELLDIRS OUT -> block dict of a pre-layout netlist
 #   ox_bn_extract GDS DESIGN LEVELS DIR   -> block dict of Magic's flat C extraction of the GDS
 #   ox_bn_rtl_eval VFILE TOP INPUTS OUTPUTS DIR ?FILES? ?DEFS? -> per vector a dict output -> 0/1
+#                                         (module TOP of VFILE: the block's behavioural model <top>_model)
 #   ox_bn_sequences N CHUNK ?WARM?        -> the decks' vector sequences (warm-ups first)
 #   ox_bn_deck BLK CORNER SEQ RAMP DIR NAME ?STEPS? -> ngspice job {dir name text}, Bennett-clocked
 #   ox_bn_parse BLK SEQ LOG WHERE         -> {ops residuals}: per operation vec, v (output -> V), e, eb
 #   ox_bn_judge VDD FRAC EXPECT VOLTS     -> per output {output ok margin limit} (the swing gate)
 #   ox_bn_judge_ops BLK VDD FRAC EXPECT OPS WHAT -> {fails worst}, texts naming vector, output,
 #                                            level, voltage and limit
-#   ox_bn_kit_map RTL TOP DIR             -> kit-mapped design dict (yosys abc onto the hd tt Liberty)
+#   ox_bn_kit_map RTL TOP DIR ?CELLS?     -> kit-mapped design dict (yosys abc onto the hd tt Liberty; the
+#                                            oxrail cells the RTL instantiates from their models CELLS)
 #   ox_bn_kit_deck KDESIGN VECS TOP_S DIR NAME ?STEPS? -> ngspice job, 1.8 V full rails, one
 #                                            vector an operation of TOP_S seconds
 #   ox_bn_run OPTS                        -> result dict of the whole flow (failures under key fails)
@@ -154,7 +156,8 @@ proc ox_bn_block {file design levels kind} {
 }
 
 # Pre-layout netlist OUT: every cell's R+C netlist (<cell>.rc.spice, the first of CELLDIRS that
-# holds it) and the block subcircuit, each instance on its level's PC_k / NC_k. Wires between
+# holds it) and the block subcircuit, each instance's power clock pairs on the phase nets of their
+# rows (ox_blk_phase_map: a two-row cell's PC1/NC1 on row k-1's, PC2/NC2 on row k's). Wires between
 # the cells carry no parasitics here.
 proc ox_bn_prelayout {design levels celldirs out} {
     set top [dict get $design top]
@@ -175,10 +178,11 @@ proc ox_bn_prelayout {design levels celldirs out} {
     set ports [ox_bn_ports $design $nl]
     append t ".subckt $top [join $ports { }]\n"
     # an output port aliased to another net: the port name is the node
+    set info [ox_blk_cell_info]
     dict for {inst ic} [dict get $design insts] {
         lassign $ic cell conns
         set k [dict get $levels $inst]
-        set m [dict create PC PC_$k NC NC_$k VDD VDD VSS VSS]
+        set m [dict merge [ox_blk_phase_map $info $cell $k] [dict create VDD VDD VSS VSS]]
         dict for {pin net} $conns {
             set c [ox_bn_canon $al $net]
             foreach p $ports { if {[ox_bn_canon $al $p] eq $c} { set c $p; break } }
@@ -439,13 +443,18 @@ proc ox_bn_judge_ops {blk vdd frac expect ops what} {
 
 proc ox_bn_kit_dir {} { file join [ox_kit] libs.ref sky130_fd_sc_hd }
 
-# yosys: RTL onto the sky130_fd_sc_hd tt Liberty (abc), no buffering, no ties. Returns the design
-# dict of DIR/<top>_hd.v with the yosys area (stat -liberty) under key area_yosys.
-proc ox_bn_kit_map {rtl top dir} {
+# yosys: RTL onto the sky130_fd_sc_hd tt Liberty (abc), no buffering, no ties. The oxrail cells the
+# RTL instantiates (the conditional inverter, the TG multiplexer) are read with their behaviour from
+# the cells' Verilog models CELLS (default build/views/oxrail.v) and flattened into the logic that
+# abc maps. Returns the design dict of DIR/<top>_hd.v with the yosys area (stat -liberty) under key
+# area_yosys.
+proc ox_bn_kit_map {rtl top dir {cells ""}} {
+    if {$cells eq ""} { set cells [ox_blk_models] }
     file mkdir $dir
     set lib [file join [ox_bn_kit_dir] lib $::ox_bn(kit_lib)]
     set out [file join $dir ${top}_hd.v]
-    set s "read_liberty -lib $lib\nread_verilog [file normalize $rtl]\nsynth -flatten -top $top\n"
+    set s "read_liberty -lib $lib\nread_verilog [file normalize [ox_blk_need $cells {cell Verilog models}]]\n"
+    append s "read_verilog [file normalize $rtl]\nsynth -flatten -top $top\n"
     append s "abc -liberty $lib\nopt_clean -purge\nstat -liberty $lib\ncheck -assert\n"
     append s "write_verilog -noattr -noexpr [file normalize $out]\n"
     ox_write [file join $dir kit_map.ys] $s
@@ -594,7 +603,9 @@ proc ox_bn_default_lef {} {
 # The whole flow. OPTS (dict; all but mapped optional):
 #   mapped    the block mapped onto the oxrail cells (structural Verilog, yosys write_verilog)
 #   levels    dict inst -> level (default: ox_blk_levels of the mapped netlist)
-#   rtl       the RTL (default block/oxrail_add2.v)
+#   rtl       the RTL (default block/<top>.v: ox_blk_rtl), for the kit twin
+#   model     the behavioural model (default block/<top>_model.v: ox_blk_model, module <top>_model),
+#             every vector's expected outputs
 #   gds       the merged block GDS: extracted with Magic (C); without it, the pre-layout netlist
 #   celldirs  folders of <cell>.rc.spice (default build/cells)
 #   lef       oxrail LEF for the cell areas (default build/views/oxrail.lef, else views/)
@@ -607,7 +618,7 @@ proc ox_bn_default_lef {} {
 proc ox_bn_run {opts} {
     global ox_bn
     set t_all [clock milliseconds]
-    set o [dict merge [dict create rtl [file join $::ox_root block oxrail_add2.v] gds "" \
+    set o [dict merge [dict create rtl [ox_blk_rtl] model [ox_blk_model] gds "" \
         celldirs [list [file join $::ox_root build cells]] lef [ox_bn_default_lef] die "" \
         out [file join $::ox_root build bennett] jobs [ox_nproc] converge 0 levels ""] $opts]
     foreach k {chunk steps kit_steps} { if {[dict exists $o $k]} { set ox_bn($k) [dict get $o $k] } }
@@ -630,7 +641,7 @@ proc ox_bn_run {opts} {
         list $l [llength [lsearch -all -exact [dict values $levels] $l]]}]
     set inputs [dict get $blk inputs]; set outputs [dict get $blk outputs]
     set n [llength $inputs]
-    set expect [ox_bn_rtl_eval [dict get $o rtl] $top $inputs $outputs [file join $out rtl]]
+    set expect [ox_bn_rtl_eval [dict get $o model] ${top}_model $inputs $outputs [file join $out rtl]]
     dict set R expect $expect
 
     # the kit twin: mapped, checked in iverilog against the RTL
@@ -786,7 +797,7 @@ proc ox_bn_markdown {R} {
     set hold [expr {$ox_bn(hold_min) > 0 ? "max(T, [ox_bn_ns $ox_bn(hold_min)] ns)" : "T"}]
     append md "reverse order, the inputs last; rest. Ramp T, hold and rest $hold: an operation lasts\n"
     append md "2 ($nl + 1) T + 2 $hold. [format %g [expr {$ox_bn(load) * 1e15}]] fF on each output. The outputs are sampled at the end of the hold and judged against\n"
-    append md "the RTL ([ox_bn_rel [dict get $o rtl]] in iverilog): 1 at least [format %g $::ox_bennett(swing_min_fraction)] VDD, 0 at most [format %g [expr {1 - $::ox_bennett(swing_min_fraction)}]] VDD (tech/signoff.tcl).\n"
+    append md "the behavioural model ([ox_bn_rel [dict get $o model]] in iverilog): 1 at least [format %g $::ox_bennett(swing_min_fraction)] VDD, 0 at most [format %g [expr {1 - $::ox_bennett(swing_min_fraction)}]] VDD (tech/signoff.tcl).\n"
     append md "The $nv vectors run in order (vector i: [join [dict get $blk inputs] {, }], the first the most significant bit), $ox_bn(chunk) back to back\n"
     append md "a deck, each deck after $ox_bn(warm) warm-up operations of the vectors before its first (judged, not counted in the energy).\n"
     append md "Time step at most T/$ox_bn(steps); ngspice options [join $ox_bn(opts) { }] gmin=$::ox_bennett(gmin).\n\n"
@@ -808,7 +819,8 @@ proc ox_bn_markdown {R} {
     append md "Bennett: energy from all sources (every PC_k and NC_k, the VDD bias and the input sources) over one operation,\n"
     append md "rest to rest, so stored energy cancels and what remains is dissipated; mean over the $nv vectors (min and max beside).\n"
     set kd [dict get $R kit_cells]
-    append md "Kit: the same RTL mapped by yosys (abc) onto sky130_fd_sc_hd ($ox_bn(kit_lib)): [join [lmap {c k} $kd {string cat "$k $c"}] {, }],\n"
+    append md "Kit: the same RTL ([ox_bn_rel [dict get $o rtl]], the oxrail cells it instantiates read with their behaviour from [ox_bn_rel [ox_blk_models]])\n"
+    append md "mapped by yosys (abc) onto sky130_fd_sc_hd ($ox_bn(kit_lib)): [join [lmap {c k} $kd {string cat "$k $c"}] {, }],\n"
     append md "no buffers or ties needed; simulated from the kit's SPICE netlists at $vdd V full rails, the same vectors in the same order\n"
     append md "(vector [expr {$nv - 1}] first as a warm-up), one vector an operation of the Bennett operation's length, each input edge\n"
     append md "[format %g [expr {[ox_bn_sdc_input_transition] * 1e9}]] ns 20-80 % (block/oxrail.sdc), the same loads; energy from the supply and the inputs over the $nv operations / $nv;\n"

@@ -1,32 +1,39 @@
 # oxrail block flow: the steps, shared by block/run_block.tcl and tests/stage_block.tcl.
 # Sourced from tclsh after scripts/oxrail.tcl. Each ox_blk_* step works in folder OUT,
 # errors naming the file or log on a tool failure, and returns what it measured.
-#   ox_blk_synth OUT          yosys (block/synth.tcl) maps block/oxrail_add2.v onto the tt Liberty ->
-#                             oxrail_add2.mapped.v (instances u<k> in level order) and oxrail_add2.levels
+#   ox_blk_synth OUT          yosys (block/synth.tcl) maps block/<top>.v onto the tt Liberty (ABC onto
+#                             ox_blk(abc_cells) only; the mux and cinv are the RTL's own instances) ->
+#                             <top>.mapped.v (instances u<k> in level order) and <top>.levels
 #   ox_blk_netlist F          a flat cell-instance netlist F parsed: module, ports, wires, insts
-#   ox_blk_levels F ?MODELS?  dict instance -> logic level (1 + the highest level of its drivers;
-#                             input ports are level 0); ox_blk_write_levels / ox_blk_read_levels
-#   ox_blk_sim MAPPED DIR     iverilog: the mapped netlist with the cells' models against the RTL,
-#                             every input vector -> {vectors N mismatches {...}}
-#   ox_blk_pnr   OUT          OpenROAD (block/pnr.tcl), one row per level -> oxrail_add2.{placed.def,def,odb,v},
+#   ox_blk_cell_info ?MODELS? per cell: signal pins, power clock pairs, depth, select pins
+#   ox_blk_levels F ?MODELS?  dict instance -> logic level (see the rules there; input ports are
+#                             level 0); ox_blk_write_levels / ox_blk_read_levels
+#   ox_blk_sim MAPPED DIR     iverilog: the mapped netlist and the RTL, with the cells' models, against
+#                             the behavioural model block/<top>_model.v, every input vector -> {vectors N mismatches {...}}
+#   ox_blk_pnr   OUT          OpenROAD (block/pnr.tcl), one row per level -> <top>.{placed.def,def,odb,v},
 #                             drt.rpt, pnr.summary
-#   ox_blk_row_check DEF LEVELS  problems: cells of level k not in row k (empty when all are)
+#   ox_blk_row_check DEF LEVELS  problems: cells of level k not in row k, a two-row cell not on rows
+#                             k-1 (R0) and k (empty when all are)
 #   ox_blk_power_grid OUT ?CUT?  check_power_grid -net N of VDD VSS and every PC_k NC_k -> net -> ok
-#   ox_blk_rcx   OUT          OpenRCX on the routed ODB -> oxrail_add2.<rc>.spef a rc corner of
-#                             tech/signoff.tcl, and oxrail_add2.sta.v (netlist without supply ports)
+#   ox_blk_rcx   OUT          OpenRCX on the routed ODB -> <top>.<rc>.spef a rc corner of
+#                             tech/signoff.tcl, and <top>.sta.v (netlist without supply ports)
 #   ox_blk_drt_problem OUT    "" when the router's log and drt.rpt agree on 0 violations, else why not
 #   ox_blk_spef OUT RC        the SPEF of rc corner RC checked against the routed netlist; nets, total C
 #   ox_blk_sta OUT CORNER ?SDC? OpenSTA: corner's Liberty + routed netlist + SPEF + SDC -> slacks, limits
 #   ox_blk_sta_problems RES   why the timing of one ox_blk_sta result fails (empty when it passes)
-#   ox_blk_merge OUT          Magic: DEF + cells' .mag -> oxrail_add2.gds
+#   ox_blk_merge OUT          Magic: DEF + cells' .mag -> <top>.gds
 #   ox_blk_magic_drc OUT      Magic drc(full) of the GDS -> magic_drc.rpt; count
 #   ox_blk_klayout_drc OUT    kit KLayout deck on the GDS -> klayout_drc.lyrdb; count and rules
 #   ox_blk_lvs OUT ?GDS? ?DIR?  Magic extraction vs the mapped netlist + levels + xschem cells, in netgen
 #   ox_blk_paint_gds ...      a copy of a GDS with one rectangle painted (damaged-block cases)
-#   ox_blk_png OUT            KLayout picture of the merged GDS -> oxrail_add2.png
+#   ox_blk_png OUT            KLayout picture of the merged GDS -> <top>.png
 
-# the Bennett block, from RTL (block/oxrail_add2.v)
-set ox_blk(top) oxrail_add2
+# the Bennett block, from RTL (block/<top>.v) and its behavioural model (block/<top>_model.v)
+set ox_blk(top) oxrail_addsub2
+# the cells ABC may map the RTL's logic onto; any other cell in the block is an instance of the RTL
+set ox_blk(abc_cells) {oxrail__inv_1 oxrail__nand2_1 oxrail__nor2_1}
+
+source [file join $::ox_root scripts sim.tcl]
 
 proc ox_blk_need {f what} {
     if {![file exists $f]} { error "$what $f is missing" }
@@ -52,32 +59,126 @@ proc ox_blk_spice_pins {f cell} {
 proc ox_blk_file {out ext} { file join $out $::ox_blk(top)$ext }
 
 # ---- synthesis, the mapped netlist and its logic levels ----------------------------------
-# The block's RTL, module and the files the flow writes in OUT (build/block):
-#   oxrail_add2.yosys.v    yosys's netlist (block/synth.tcl)
-#   oxrail_add2.mapped.v   the same netlist, instances u1.. in level order, internal nets n<k>
-#                          named by their driver u<k>: what place and route, LVS and simulation use
-#   oxrail_add2.levels     Tcl dict instance -> logic level (ox_blk_levels of the mapped netlist)
+# The block's RTL, its behavioural model, and the files the flow writes in OUT (build/block):
+#   <top>.yosys.v    yosys's netlist (block/synth.tcl)
+#   <top>.mapped.v   the same netlist, instances u1.. in level order, internal nets n<k>
+#                    named by their driver u<k>: what place and route, LVS and simulation use
+#   <top>.levels     Tcl dict instance -> logic level (ox_blk_levels of the mapped netlist)
 proc ox_blk_rtl {} { file join $::ox_root block $::ox_blk(top).v }
+proc ox_blk_model {} { file join $::ox_root block $::ox_blk(top)_model.v }
 proc ox_blk_models {} { file join $::ox_root build views oxrail.v }
 proc ox_blk_mapped {out} { file join $out $::ox_blk(top).mapped.v }
 proc ox_blk_levels_file {out} { file join $out $::ox_blk(top).levels }
 
-# Pin directions of every cell model in the Verilog models file F (char/write_verilog.tcl's
-# format): dict cell -> dict pin -> input|output (supply inouts left out).
-proc ox_blk_cell_dirs {{f ""}} {
-    if {$f eq ""} { set f [ox_blk_models] }
+# The cell models file F (char/write_verilog.tcl's format) parsed: dict cell -> dict pin -> dir,
+# input, output and (the power ports under USE_POWER_PINS) inout.
+proc ox_blk_model_ports {f} {
     set t [ox_read [ox_blk_need $f "cell Verilog models (tclsh char/write_verilog.tcl build/views)"]]
     set d [dict create]
     foreach chunk [split [string map {endmodule \x01} $t] \x01] {
         if {![regexp {(?:^|\n)module\s+(\w+)\s*\((.*)$} $chunk - cell body]} continue
         set pins [dict create]
-        foreach {- dir p} [regexp -all -inline -line {^\s*(input|output)\s+(\w+)\s*;} $body] {
+        foreach {- dir p} [regexp -all -inline -line {^\s*(input|output|inout)\s+(\w+)\s*;} $body] {
             dict set pins $p $dir
         }
         dict set d $cell $pins
     }
     if {![dict size $d]} { error "$f: no cell modules" }
     return $d
+}
+
+# Pin directions of every cell model in the Verilog models file F: dict cell -> dict pin ->
+# input|output (supply inouts left out).
+proc ox_blk_cell_dirs {{f ""}} {
+    if {$f eq ""} { set f [ox_blk_models] }
+    dict map {cell pins} [ox_blk_model_ports $f] {
+        dict filter $pins script {p d} {expr {$d in {input output}}}
+    }
+}
+
+# A cell's function.txt, the two lines the block needs, parsed here (each consumer reads the file
+# itself): "depth N" (the cell's logic depth; default "") and "complement P Q" (P is driven as the
+# complement of Q: a dual-rail select). The first non-comment line is the function of Y.
+# Returns {depth D selects {P Q ...}}.
+proc ox_blk_function {f} {
+    set depth ""
+    set sel {}
+    set seen 0
+    set n 0
+    foreach line [split [ox_read [ox_blk_need $f "function file"]] \n] {
+        incr n
+        set l [string trim $line]
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        if {!$seen} { set seen 1; continue }
+        set w [regexp -all -inline {\S+} $l]
+        switch -- [lindex $w 0] {
+            depth {
+                if {[llength $w] != 2 || ![regexp {^[0-9]+$} [lindex $w 1]] || $depth ne ""} {
+                    error "$f line $n: '$l' is not one 'depth N' (N a whole number)"
+                }
+                set depth [scan [lindex $w 1] %d]
+            }
+            complement {
+                if {[llength $w] != 3} { error "$f line $n: '$l' is not 'complement P Q'" }
+                lappend sel {*}[lrange $w 1 2]
+            }
+            default { error "$f line $n: '$l' is neither 'depth N' nor 'complement P Q'" }
+        }
+    }
+    if {!$seen} { error "$f: no function line" }
+    return [dict create depth $depth selects $sel]
+}
+
+# What the block needs of every logic cell (a model with an output) of the models file MODELS:
+# dict cell -> {pins {pin input|output ...} pairs {{PC NC}} or {{PC1 NC1} {PC2 NC2}} depth D
+# selects {P Q ...}}: the pins and the power clock pairs (ox_cell_phases, in level order) from the
+# model, depth and selects from the cell's function.txt (ox_cells' folder), depth by default the
+# number of pairs. Errors naming the file on a logic cell without function.txt, a select that is not
+# an input, and a depth that is neither 0 (a single pair) nor the number of pairs.
+proc ox_blk_cell_info {{models ""}} {
+    if {$models eq ""} { set models [ox_blk_models] }
+    set folders [ox_cells]
+    set info [dict create]
+    dict for {cell ports} [ox_blk_model_ports $models] {
+        set sig [dict filter $ports script {p d} {expr {$d in {input output}}}]
+        if {"output" ni [dict values $sig]} continue
+        if {[catch {ox_cell_phases [dict keys $ports]} pairs]} { error "$models: model $cell $pairs" }
+        if {![dict exists $folders $cell]} { error "$models: model $cell is no cell of labs/ or cells/" }
+        set f [file join [dict get $folders $cell] function.txt]
+        set fn [ox_blk_function $f]
+        set depth [dict get $fn depth]
+        if {$depth eq ""} { set depth [llength $pairs] }
+        if {!($depth == [llength $pairs] || ($depth == 0 && [llength $pairs] == 1))} {
+            error "$f: depth $depth, but $cell has [llength $pairs] power clock pairs"
+        }
+        foreach p [dict get $fn selects] {
+            if {![dict exists $sig $p] || [dict get $sig $p] ne "input"} { error "$f: complement pin $p is no input of $cell" }
+        }
+        dict set info $cell [dict create pins $sig pairs $pairs depth $depth selects [dict get $fn selects]]
+    }
+    return $info
+}
+
+# Rows: row 1 (level 1) at the bottom, R0; then MX, R0, ... alternating (block/pnr.tcl makes them so).
+proc ox_blk_row_orient {k} { expr {$k % 2 ? "R0" : "MX"} }
+
+# The rows of an instance of a cell of INFO (ox_blk_cell_info) at level L: its pairs in level order
+# sit in rows L-n+1 .. L (n pairs; one row a pair). Returns the list of rows.
+proc ox_blk_cell_rows {info cell level} {
+    set n [llength [dict get $info $cell pairs]]
+    set rows {}
+    for {set k [expr {$level - $n + 1}]} {$k <= $level} {incr k} { lappend rows $k }
+    return $rows
+}
+
+# The phase nets of an instance of CELL at LEVEL: dict clock pin -> PC_k / NC_k of the row of its pair.
+proc ox_blk_phase_map {info cell level} {
+    set m [dict create]
+    foreach pair [dict get $info $cell pairs] k [ox_blk_cell_rows $info $cell $level] {
+        lassign $pair pc nc
+        dict set m $pc PC_$k $nc NC_$k
+    }
+    return $m
 }
 
 # A flat gate-level netlist F of plain cell instances (yosys write_verilog -noexpr, or the
@@ -127,22 +228,31 @@ proc ox_blk_netlist {f} {
     return [dict create module $mod ports $ports wires [lsort -unique $wires] insts $insts]
 }
 
-# Logic levels of the netlist F: dict instance -> level, where an instance's level is one more
-# than the highest level among the drivers of its inputs and the block's input ports are level 0.
-# Cell pin directions from the models MODELS (default build/views/oxrail.v). Errors naming F on
-# an unknown cell or pin, a pin left open, a net with no driver or two, and a combinational loop.
+# Logic levels of the netlist F: dict instance -> level (the level of its output, the row it
+# drives from). The block's input ports are level 0; a driver's level is that of its instance.
+# Cells from the models MODELS (default build/views/oxrail.v) and their function.txt (ox_blk_cell_info):
+#   a cell of one power clock pair: level 1 + the highest level among the drivers of its inputs;
+#   a cell of n > 1 pairs (the two-level conditional inverter): its first pair in row k = 1 + the highest
+#     input level, pushed up to the next R0 row when row k is MX (the cell spans an R0 row and the MX
+#     row above it: a mirrored placement would swap its phases); its level k + n - 1;
+#   a level-0 cell (depth 0, the TG multiplexer: no device on its clocks): the highest level among its
+#     data inputs (the row of its data); each select (the pins of its complement lines) must come from a
+#     level strictly below every data input's, so that the select has settled before the data ramps
+#     and stays until they are back.
+# Errors naming F on an unknown cell or pin, a pin left open, a net with no driver or two, a select
+# not earlier than the data, and a combinational loop.
 proc ox_blk_levels {f {models ""}} {
     set nl [ox_blk_netlist $f]
-    set cells [ox_blk_cell_dirs $models]
+    set info [ox_blk_cell_info $models]
     set driver [dict create]
     foreach {p dir} [dict get $nl ports] {
         if {$dir eq "input"} { dict set driver $p "" }
     }
     dict for {name i} [dict get $nl insts] {
         set m [dict get $i master]
-        if {![dict exists $cells $m]} { error "$f: instance $name of $m, a cell without a model" }
+        if {![dict exists $info $m]} { error "$f: instance $name of $m, a cell without a model" }
         set c [dict get $i conns]
-        dict for {p dir} [dict get $cells $m] {
+        dict for {p dir} [dict get $info $m pins] {
             if {![dict exists $c $p]} { error "$f: instance $name ($m) leaves pin $p open" }
             if {$dir ne "output"} continue
             set n [dict get $c $p]
@@ -153,7 +263,7 @@ proc ox_blk_levels {f {models ""}} {
             dict set driver $n $name
         }
         foreach p [dict keys $c] {
-            if {![dict exists $cells $m $p]} { error "$f: instance $name: $m has no pin $p" }
+            if {![dict exists $info $m pins $p]} { error "$f: instance $name: $m has no pin $p" }
         }
     }
     set level [dict create]
@@ -162,18 +272,45 @@ proc ox_blk_levels {f {models ""}} {
         set left {}
         foreach name $todo {
             set i [dict get $nl insts $name]
-            set lv 0
+            set m [dict get $i master]
+            set ci [dict get $info $m]
+            # each input pin's level and what drives it
+            set at [dict create]
             set ready 1
-            dict for {p dir} [dict get $cells [dict get $i master]] {
+            dict for {p dir} [dict get $ci pins] {
                 if {$dir ne "input"} continue
                 set n [dict get $i conns $p]
                 if {![dict exists $driver $n]} { error "$f: net $n (pin $p of $name) has no driver" }
                 set d [dict get $driver $n]
-                if {$d eq ""} continue
+                if {$d eq ""} { dict set at $p [list 0 "input $n"]; continue }
                 if {![dict exists $level $d]} { set ready 0; break }
-                set lv [expr {max($lv, [dict get $level $d])}]
+                dict set at $p [list [dict get $level $d] $d]
             }
-            if {$ready} { dict set level $name [expr {$lv + 1}] } else { lappend left $name }
+            if {!$ready} { lappend left $name; continue }
+            if {[dict get $ci depth] == 0} {
+                set sel [dict filter $at script {p v} {expr {$p in [dict get $ci selects]}}]
+                set data [dict filter $at script {p v} {expr {$p ni [dict get $ci selects]}}]
+                if {![dict size $data]} { error "$f: instance $name ($m, level 0) has no data input" }
+                set dl [dict map {p v} $data {lindex $v 0}]
+                lassign [lsort -integer -index 1 -stride 2 $dl] pmin lmin
+                set lv [tcl::mathfunc::max {*}[dict values $dl]]
+                dict for {p v} $sel {
+                    lassign $v sl sd
+                    if {$sl >= $lmin} {
+                        error "$f: instance $name ($m, a level-0 cell in the row of its data): select $p comes from\
+                            level $sl ($sd), not strictly below its data $pmin from level $lmin ([lindex [dict get $data $pmin] 1])"
+                    }
+                }
+                if {$lv < 1} { error "$f: instance $name ($m, a level-0 cell) has its data from the inputs only: it would sit in no row" }
+                dict set level $name $lv
+            } else {
+                set k [expr {1 + [tcl::mathfunc::max 0 {*}[lmap {p v} $at {lindex $v 0}]]}]
+                set np [llength [dict get $ci pairs]]
+                if {$np > 1} {
+                    while {[ox_blk_row_orient $k] ne "R0"} { incr k }
+                }
+                dict set level $name [expr {$k + $np - 1}]
+            }
         }
         if {[llength $left] == [llength $todo]} { error "$f: combinational loop through [join [lsort $left] {, }]" }
         set todo $left
@@ -206,13 +343,16 @@ proc ox_blk_level_cells {levels} {
     return $by
 }
 
-# Synthesis: yosys runs block/synth.tcl on the RTL (default block/<top>.v) with the tt Liberty (build/views) into
+# Synthesis: yosys runs block/synth.tcl on the RTL (default block/<top>.v) with the tt Liberty (build/views),
+# ABC onto the cells ABC_CELLS (default ox_blk(abc_cells); a gate case passes more) only, into
 # OUT/<top>.yosys.v; the netlist is then renamed (instances u1.. by level, then yosys order;
 # the net a cell drives n<k> after its driver u<k>; ports keep their names) into
-# OUT/<top>.mapped.v, and its levels written to OUT/<top>.levels. Returns
+# OUT/<top>.mapped.v, and its levels written to OUT/<top>.levels. An instance of a cell not in
+# ox_blk(abc_cells) that is not one of the RTL's own (by name) is an error. Returns
 # {mapped F levels F cells {master n ...} depth D log F}.
-proc ox_blk_synth {out {rtl ""}} {
+proc ox_blk_synth {out {rtl ""} {abc_cells ""}} {
     if {$rtl eq ""} { set rtl [ox_blk_rtl] }
+    if {$abc_cells eq ""} { set abc_cells $::ox_blk(abc_cells) }
     set out [file normalize $out]
     file mkdir $out
     set top $::ox_blk(top)
@@ -222,7 +362,9 @@ proc ox_blk_synth {out {rtl ""}} {
     file delete $ys $mapped $lvf
     set log [file join $out synth.log]
     set lib [ox_blk_need [ox_blk_corner_lib [lindex $::ox_corner_order 0]] "Liberty"]
-    foreach {k v} [list OX_LIB $lib OX_RTL [file normalize $rtl] OX_TOP $top OX_OUT $ys] { set ::env($k) $v }
+    foreach {k v} [list OX_LIB $lib OX_RTL [file normalize $rtl] OX_TOP $top OX_OUT $ys OX_ABC_CELLS $abc_cells] {
+        set ::env($k) $v
+    }
     set rc [catch {ox_run $out $log yosys -q -l [file join $out yosys.log] -c [file join $::ox_root block synth.tcl]} err]
     if {$rc} {
         set why [lsearch -inline -regexp [split [ox_read $log] \n] {synth.tcl:|ERROR}]
@@ -230,6 +372,21 @@ proc ox_blk_synth {out {rtl ""}} {
     }
     ox_blk_need $ys "yosys netlist (see $log)"
     set nl [ox_blk_netlist $ys]
+    # a cell ABC may not use is there only as the RTL's own instance (the same names, as many)
+    set own [dict create]
+    foreach {- m n} [regexp -all -inline {\m(oxrail__\w+)\s+(\w+)\s*\(} [regsub -all -line {//.*$} [ox_read $rtl] ""]] {
+        dict lappend own $m $n
+    }
+    set got [dict create]
+    dict for {n i} [dict get $nl insts] { dict lappend got [dict get $i master] $n }
+    dict for {m ns} $got {
+        if {$m in $::ox_blk(abc_cells)} continue
+        set want [expr {[dict exists $own $m] ? [lsort [dict get $own $m]] : {}}]
+        if {[lsort $ns] ne $want} {
+            error "$ys: yosys placed $m as {[lsort $ns]}; the RTL $rtl instantiates {$want}: ABC may map onto\
+                [join $::ox_blk(abc_cells) {, }] only"
+        }
+    }
     set lv [ox_blk_levels $ys]
     set names [dict keys [dict get $nl insts]]
     set pos [dict create]
@@ -291,12 +448,15 @@ proc ox_blk_synth {out {rtl ""}} {
     return [dict create mapped $mapped levels $lvf cells $counts depth $depth log $log]
 }
 
-# Simulation of the mapped netlist MAPPED (with the cells' Verilog models, default
-# build/views/oxrail.v) against the RTL (default block/<top>.v) in iverilog, for every input
-# vector. Work in DIR. Returns {vectors N mismatches {"a0=.. ...: RTL .. mapped .." ...}}.
-proc ox_blk_sim {mapped dir {rtl ""} {models ""}} {
+# Simulation of the mapped netlist MAPPED and of the RTL (default block/<top>.v), both with the cells'
+# Verilog models (default build/views/oxrail.v), against the behavioural model MODEL (default
+# block/<top>_model.v, module <top>_model) in iverilog, for every input vector. Work in DIR.
+# Returns {vectors N mismatches {"a0=.. ...: model .., RTL .., mapped .." ...} log F}.
+proc ox_blk_sim {mapped dir {rtl ""} {models ""} {model ""}} {
+    set dir [file normalize $dir]
     if {$rtl eq ""} { set rtl [ox_blk_rtl] }
     if {$models eq ""} { set models [ox_blk_models] }
+    if {$model eq ""} { set model [ox_blk_model] }
     set top $::ox_blk(top)
     file mkdir $dir
     set nl [ox_blk_netlist $mapped]
@@ -304,30 +464,36 @@ proc ox_blk_sim {mapped dir {rtl ""} {models ""}} {
     set rtext [ox_read [ox_blk_need $rtl "RTL"]]
     if {[regsub "module\\s+$top\\M" $rtext "module ${top}_rtl" rtext] != 1} { error "$rtl: no module $top" }
     ox_write [file join $dir rtl.v] $rtext
+    if {![regexp "module\\s+${top}_model\\M" [ox_read [ox_blk_need $model "behavioural model"]]]} {
+        error "$model: no module ${top}_model"
+    }
     set ins {}; set outs {}
     foreach {p d} [dict get $nl ports] {
         if {$d eq "input"} { lappend ins $p } elseif {$d eq "output"} { lappend outs $p } else { error "$mapped: port $p is $d" }
     }
     set ni [llength $ins]
     set tb "`timescale 1ns/1ps\nmodule tb;\n  reg [join $ins {, }];\n"
-    append tb "  wire [join [lmap o $outs {string cat m_$o}] {, }];\n  wire [join [lmap o $outs {string cat r_$o}] {, }];\n"
+    foreach w {m r b} { append tb "  wire [join [lmap o $outs {string cat ${w}_$o}] {, }];\n" }
     set pc [join [lmap p $ins {string cat ".$p\($p\)"}] {, }]
     append tb "  $top dut ($pc, [join [lmap o $outs {string cat ".$o\(m_$o\)"}] {, }]);\n"
-    append tb "  ${top}_rtl ref ($pc, [join [lmap o $outs {string cat ".$o\(r_$o\)"}] {, }]);\n"
+    append tb "  ${top}_rtl rtl ($pc, [join [lmap o $outs {string cat ".$o\(r_$o\)"}] {, }]);\n"
+    append tb "  ${top}_model ref ($pc, [join [lmap o $outs {string cat ".$o\(b_$o\)"}] {, }]);\n"
     append tb "  integer i;\n  initial begin\n    for (i = 0; i < [expr {1 << $ni}]; i = i + 1) begin\n"
     set k 0
     foreach p $ins { append tb "      $p = (i >> $k) & 1;\n"; incr k }
     append tb "      #20;\n"
     set fmt [join [lmap p $ins {string cat "$p=%b"}] " "]
     set ofmt [join [lmap o $outs {string cat "$o=%b"}] " "]
+    set bv [join [lmap o $outs {string cat b_$o}] ", "]
     set rv [join [lmap o $outs {string cat r_$o}] ", "]
     set mv [join [lmap o $outs {string cat m_$o}] ", "]
-    append tb "      \$display(\"OXVEC %0s $fmt: RTL $ofmt, mapped $ofmt\", ({$rv} === {$mv}) ? \"ok\" : \"MISMATCH\", [join $ins {, }], $rv, $mv);\n"
+    append tb "      \$display(\"OXVEC %0s $fmt: model $ofmt, RTL $ofmt, mapped $ofmt\",\
+        ({$bv} === {$mv} && {$bv} === {$rv}) ? \"ok\" : \"MISMATCH\", [join $ins {, }], $bv, $rv, $mv);\n"
     append tb "    end\n    \$display(\"OXEND\");\n    \$finish;\n  end\nendmodule\n"
     ox_write [file join $dir tb.v] $tb
     set log [file join $dir sim.log]
     ox_run $dir [file join $dir iverilog.log] iverilog -o [file join $dir tb.vvp] [file join $dir tb.v] [file join $dir rtl.v] \
-        [file normalize $mapped] [file normalize [ox_blk_need $models "cell Verilog models"]]
+        [file normalize $model] [file normalize $mapped] [file normalize [ox_blk_need $models "cell Verilog models"]]
     ox_run $dir $log vvp -n [file join $dir tb.vvp]
     set t [ox_read $log]
     if {![regexp -line {^OXEND$} $t]} { error "vvp stopped before the last vector (see $log)" }
@@ -681,15 +847,19 @@ proc ox_blk_lvs_ports {out} {
 }
 
 # The LVS reference, independent of place and route: the mapped netlist (OUT/<top>.mapped.v)
-# expanded with the cells' xschem netlists (build/sch), each instance's PC/NC on the phase nets
-# PC_k/NC_k of its level k (OUT/<top>.levels), VDD/VSS on every cell. The taps (no devices) are
-# not in it. Writes OUT/<top>.sch.spice and returns it.
-proc ox_blk_schematic {out} {
+# expanded with the cells' xschem netlists (build/sch), each instance's power clock pairs on the
+# phase nets of their rows by its level k (OUT/<top>.levels; ox_blk_phase_map: PC NC on PC_k NC_k,
+# a two-row cell's PC1 NC1 on PC_k-1 NC_k-1 and PC2 NC2 on PC_k NC_k), VDD/VSS on every cell. The
+# taps (no devices) are not in it. OVER (gate cases): dict instance -> {pin net ...} put in instead.
+# Writes F (default OUT/<top>.sch.spice) and returns it.
+proc ox_blk_schematic {out {over ""} {f ""}} {
     set mf [ox_blk_need [ox_blk_mapped $out] "mapped netlist"]
     set nl [ox_blk_netlist $mf]
     set lv [ox_blk_read_levels [ox_blk_levels_file $out]]
+    set info [ox_blk_cell_info]
     set top $::ox_blk(top)
     set sp "* $top: [file tail $mf] with its levels, each cell from its xschem netlist (block/block_lib.tcl)\n"
+    dict for {name pn} $over { append sp "* gate case: $name [join $pn { }]\n" }
     set pins [dict create]
     foreach c [ox_blk_cells] {
         set f [ox_blk_need [file join $::ox_root build sch $c.spice] "xschem netlist"]
@@ -702,7 +872,13 @@ proc ox_blk_schematic {out} {
         if {![dict exists $pins $m]} { error "$mf: instance $name of $m, a cell without an xschem netlist" }
         if {![dict exists $lv $name]} { error "[ox_blk_levels_file $out]: no level for $name" }
         set k [dict get $lv $name]
-        set map [dict merge [dict get $i conns] [dict create PC PC_$k NC NC_$k VDD VDD VSS VSS]]
+        set map [dict merge [dict get $i conns] [ox_blk_phase_map $info $m $k] [dict create VDD VDD VSS VSS]]
+        if {[dict exists $over $name]} {
+            dict for {p n} [dict get $over $name] {
+                if {![dict exists $map $p]} { error "ox_blk_schematic: $name ($m) has no pin $p" }
+                dict set map $p $n
+            }
+        }
         set nets {}
         foreach p [dict get $pins $m] {
             if {![dict exists $map $p]} { error "$mf: instance $name leaves pin $p of $m unconnected" }
@@ -711,16 +887,17 @@ proc ox_blk_schematic {out} {
         append sp "X$name $nets $m\n"
     }
     append sp ".ends\n"
-    set f [ox_blk_file $out .sch.spice]
+    if {$f eq ""} { set f [ox_blk_file $out .sch.spice] }
     ox_write $f $sp
     return $f
 }
 
 # Magic LVS extraction of the merged GDS (default OUT/<top>.gds; flat: the taps have no devices)
-# and netgen against ox_blk_schematic, in folder DIR (default OUT). Returns {ok 0|1 result "..."
+# and netgen against ox_blk_schematic (with OVER, the reference of a gate case, in DIR), in folder
+# DIR (default OUT). Returns {ok 0|1 result "..."
 # ports_ok 0|1 ports {...} devices N layout F schematic F report F}: ok when netgen's final result
 # is "Circuits match uniquely." with no property error, and the layout's ports are the block's.
-proc ox_blk_lvs {out {gds ""} {dir ""}} {
+proc ox_blk_lvs {out {gds ""} {dir ""} {over ""}} {
     set out [file normalize $out]
     set top $::ox_blk(top)
     if {$gds eq ""} { set gds [ox_blk_file $out .gds] }
@@ -728,7 +905,7 @@ proc ox_blk_lvs {out {gds ""} {dir ""}} {
     set gds [ox_blk_need [file normalize $gds] "merged GDS"]
     set dir [file normalize $dir]
     file mkdir $dir
-    set sch [ox_blk_schematic $out]
+    set sch [ox_blk_schematic $out $over [expr {[dict size $over] ? [file join $dir $top.sch.spice] : ""}]]
     set xdir [file join $dir extract]
     file delete -force $xdir
     file mkdir $xdir
@@ -775,30 +952,64 @@ proc ox_blk_summary {out} {
     string trim [ox_read [ox_blk_need [file join $out pnr.summary] "place-and-route summary"]]
 }
 
+# Rows of every macro of LEF file F: dict macro -> its height in single rows (SIZE .. BY h / ox(height)).
+proc ox_blk_macro_rows {{f ""}} {
+    if {$f eq ""} { set f [ox_blk_lef] }
+    set d [dict create]
+    set m ""
+    foreach line [split [ox_read [ox_blk_need $f "cell LEF"]] \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line - m]} continue
+        if {$m eq "" || ![regexp {^\s*SIZE\s+[0-9.]+\s+BY\s+([0-9.]+)\s*;} $line - h]} continue
+        set r [expr {$h / $::ox(height)}]
+        if {abs($r - round($r)) > 1e-6} { error "$f: macro $m is $h um high, not a whole number of $::ox(height) um rows" }
+        dict set d $m [expr {int(round($r))}]
+        set m ""
+    }
+    if {![dict size $d]} { error "$f: no MACRO with a SIZE" }
+    return $d
+}
+
+# A DEF orientation (N FS ...) by its OpenDB name (R0 MX ...).
+proc ox_blk_orient {o} {
+    set m {N R0 S R180 W R90 E R270 FN MY FS MX FW MXR90 FE MYR90}
+    expr {[dict exists $m $o] ? [dict get $m $o] : $o}
+}
+
 # Row-per-level check of a placed DEF: every instance of LEVELS (dict instance -> level) sits in
-# row k = its level (rows counted bottom-up), with the row's orientation. Returns the problems,
-# one for each instance out of place; empty when every cell is in its row.
-proc ox_blk_row_check {def levels} {
+# row k = its level (the rows of the single-height site $ox(site), counted bottom-up), with the
+# row's orientation; a cell of n rows (LEF, default the block's) at level k sits in rows k-n+1 .. k,
+# placed at the lowest, which must be an R0 row, and R0 (its level-1 half on the lower row's phase
+# nets). Returns the problems, one for each instance out of place; empty when every cell is in its row.
+proc ox_blk_row_check {def levels {lef ""}} {
     set t [ox_read [ox_blk_need $def "DEF"]]
+    set mrows [ox_blk_macro_rows $lef]
     set rows {}
     foreach {- name site x y orient} [regexp -all -inline -line {^\s*ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)} $t] {
-        lappend rows [list $y $orient $name]
+        if {$site eq $::ox(site)} { lappend rows [list $y [ox_blk_orient $orient] $name] }
     }
-    if {![llength $rows]} { error "$def: no ROW" }
+    if {![llength $rows]} { error "$def: no ROW of site $::ox(site)" }
     set rows [lsort -integer -index 0 $rows]
     if {![regexp {\nCOMPONENTS\s+\d+\s*;(.*?)\nEND COMPONENTS} $t - comps]} { error "$def: no COMPONENTS" }
     set place [dict create]
+    set master [dict create]
     foreach st [split $comps ";"] {
         if {[regexp {^\s*-\s+(\S+)\s+(\S+).*\+\s+(PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)} $st - n m - x y o]} {
-            dict set place $n [list $x $y $o]
-        } elseif {[regexp {^\s*-\s+(\S+)} $st - n]} {
+            dict set place $n [list $x $y [ox_blk_orient $o]]
+            dict set master $n $m
+        } elseif {[regexp {^\s*-\s+(\S+)\s+(\S+)} $st - n m]} {
             dict set place $n {}
+            dict set master $n $m
         }
     }
     set probs {}
     dict for {n k} $levels {
         if {![dict exists $place $n]} { lappend probs "$n (level $k) is not in $def"; continue }
         if {[dict get $place $n] eq ""} { lappend probs "$n (level $k) is not placed"; continue }
+        set m [dict get $master $n]
+        if {![dict exists $mrows $m]} { lappend probs "$n (level $k): $m is not in the LEF"; continue }
+        set nr [dict get $mrows $m]
+        set k0 [expr {$k - $nr + 1}]
+        set what [expr {$nr > 1 ? "$n (level $k, $m over rows $k0-$k)" : "$n (level $k)"}]
         lassign [dict get $place $n] x y o
         set r 0
         set at ""
@@ -806,12 +1017,14 @@ proc ox_blk_row_check {def levels} {
             incr r
             if {[lindex $row 0] == $y} { set at $r; break }
         }
-        if {$k > [llength $rows]} {
-            lappend probs "$n (level $k): the DEF has only [llength $rows] rows"
-        } elseif {$at ne $k} {
-            lappend probs "$n (level $k) is in [expr {$at eq "" ? "no row (y $y)" : "row $at"}], not row $k"
-        } elseif {$o ne [lindex $rows [expr {$k - 1}] 1]} {
-            lappend probs "$n (level $k) is placed $o in row $k, whose orientation is [lindex $rows [expr {$k - 1}] 1]"
+        if {$k > [llength $rows] || $k0 < 1} {
+            lappend probs "$what: the DEF has rows 1-[llength $rows]"
+        } elseif {$at ne $k0} {
+            lappend probs "$what is in [expr {$at eq "" ? "no row (y $y)" : "row $at"}], not row $k0"
+        } elseif {$nr > 1 && [lindex $rows [expr {$k0 - 1}] 1] ne "R0"} {
+            lappend probs "$what starts in row $k0, whose orientation is [lindex $rows [expr {$k0 - 1}] 1], not R0"
+        } elseif {$o ne [lindex $rows [expr {$k0 - 1}] 1]} {
+            lappend probs "$what is placed $o in row $k0, whose orientation is [lindex $rows [expr {$k0 - 1}] 1]"
         }
     }
     return $probs
@@ -821,16 +1034,34 @@ proc ox_blk_row_check {def levels} {
 proc ox_blk_supply_nets {out} { concat VDD VSS [dict get [ox_blk_summary $out] phase_nets] }
 
 # OpenROAD check_power_grid -net N on the routed ODB in OUT for every supply and phase net.
-# CUT (optional) {net gap}: first cut that phase net's met2 rail across, GAP dbu wide, half-way
-# between its block pin and the core (gap 0: two abutting pieces). Works in DIR (default
-# OUT/power_grid). Returns dict net -> {ok 0|1 detail "..."}.
-proc ox_blk_power_grid {out {cut ""} {dir ""}} {
+# FAULT (optional), made on the ODB in memory first (gate cases):
+#   {cut NET GAP}           cut that phase net's met2 rail across, GAP dbu wide, half-way between its
+#                           block pin and the core (gap 0: two abutting pieces);
+#   {reconnect INST PIN NET} connect instance INST's pin PIN to net NET instead (its shapes stay
+#                           where they are: a power clock pin named onto another row's phase).
+# Works in DIR (default OUT/power_grid). Returns dict net -> {ok 0|1 detail "..."}.
+proc ox_blk_power_grid {out {fault ""} {dir ""}} {
     set out [file normalize $out]
     if {$dir eq ""} { set dir [file join $out power_grid] }
     set odb [ox_blk_need [ox_blk_file $out .odb] "routed ODB"]
     set nets [ox_blk_supply_nets $out]
     file mkdir $dir
     set s "read_db [list $odb]\nset block \[ord::get_db_block\]\n"
+    set cut ""
+    switch -- [lindex $fault 0] {
+        "" {}
+        cut { set cut [lrange $fault 1 end] }
+        reconnect {
+            lassign [lrange $fault 1 end] inst pin net
+            append s "set i \[\$block findInst [list $inst]\]\n"
+            append s "if {\$i eq \"NULL\"} { puts \"OXERR no instance [list $inst]\" } else {\n"
+            append s "  set it \[\$i findITerm [list $pin]\]\n  set n \[\$block findNet [list $net]\]\n"
+            append s "  if {\$it eq \"NULL\" || \$n eq \"NULL\"} { puts \"OXERR no pin [list $pin] of [list $inst] or no net [list $net]\" } else {\n"
+            append s "    puts \"OXFAULT [list $inst] [list $pin] from \[\[\$it getNet\] getName\] to [list $net]\"\n"
+            append s "    \$it disconnect\n    \$it connect \$n\n  }\n}\n"
+        }
+        default { error "ox_blk_power_grid: fault '$fault' is neither {cut NET GAP} nor {reconnect INST PIN NET}" }
+    }
     if {$cut ne ""} {
         lassign $cut cnet gap
         set sm [ox_blk_summary $out]

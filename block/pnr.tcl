@@ -12,15 +12,20 @@
 # (routed), drt.rpt (router violations), pnr.summary (Tcl dict: cells, area, rows, levels,
 # phase nets, wirelength, drt_violations ...).
 #
-# Rows: one row per logic level, level 1 in the bottom row; rows alternate R0/MX from the bottom.
-# Every cell of level k is placed by this script in row k (legally, between the well taps), then
-# detailed placement legalizes; the taps fill every gap (filler_placement), so each row's n-well,
-# rails and clock stripes run unbroken.
+# Rows: one row per logic level, level 1 in the bottom row; rows alternate R0/MX from the bottom
+# (row 1 R0). Every cell of level k is placed by this script in row k (legally, between the well
+# taps); a cell of two rows (the double-height conditional inverter, SITE oxrail_site_dbl, SYMMETRY Y)
+# at level k spans rows k-1 and k, placed R0 in row k-1, which its level makes an R0 row (block_lib.tcl
+# ox_blk_levels); a level-0 cell (the TG multiplexer) is in the row of its level like any other. Then
+# detailed placement legalizes; the taps fill every gap (filler_placement), so each row's n-well, rails
+# and clock stripes run unbroken.
 # Power: VDD/VSS (well bias) on the cells' met1 rails (pdngen followpins) and met4 straps, block
 # pins on the straps. Row k carries its own power clocks PC_k / NC_k: a met2 FOLLOWPIN rail over the
 # cells' in-cell stripes (an MX row has its stripes flipped about the row's middle), running from
-# the die's left edge, where its block pin is, to the right edge. Each instance's PC and NC pins
-# (taps too) are connected to the phase net of the rail their met2 shape lies on, by geometry.
+# the die's left edge, where its block pin is, to the right edge. Each instance's power clock pins
+# (PC NC; PC1 NC1 PC2 NC2 of a two-row cell; taps too) are connected to the phase net of the rail
+# their met2 shape lies on, by geometry after placement, never by the pin's name: the lower half of
+# a double-height cell is on row k-1's rails, its upper half on row k's.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
@@ -45,7 +50,7 @@ set celllef [need_env OX_LEF [file join $root build views oxrail.lef]]
 set threads [need_env OX_THREADS 1]
 set pdk     [need_env PDK_ROOT]
 set techlef [file join $pdk $ox(pdk) libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
-set sitelef [file join $root tech oxrail_site.lef]
+set sitelef [file join $root tech oxrail_site.lef]   ;# oxrail_site and oxrail_site_dbl
 file mkdir $out
 
 # ---- block parameters (the design's choices, not the template's) --------------
@@ -87,15 +92,40 @@ foreach i [$block getInsts] {
     lappend logic $n
 }
 if {[llength $logic] != [dict size $levels]} { die "$lvfile: [dict size $levels] instances, $verilog has [llength $logic]" }
+# rows a master spans: its height in rows of the single-height site
+set row_h [dbu $ox(height)]
+proc master_rows {m} {
+    set h [$m getHeight]
+    if {$h % $::row_h} { die "[$m getName] is [um $h] um high, not a whole number of $::ox(height) um rows" }
+    return [expr {$h / $::row_h}]
+}
 set nrows 0
 dict for {n l} $levels {
     if {![string is integer -strict $l] || $l < 1} { die "$lvfile: instance $n has level '$l'" }
     set nrows [expr {max($nrows, $l)}]
 }
-set bylevel [dict create]
-for {set k 1} {$k <= $nrows} {incr k} { dict set bylevel $k {} }
-foreach n $logic { dict lappend bylevel [dict get $levels $n] $n }
-dict for {k ns} $bylevel { if {![llength $ns]} { die "$lvfile: level $k has no instance" } }
+# cells by their lowest row: a cell of n rows at level k sits in rows k-n+1 .. k (placed in the first)
+set bylevel [dict create]   ;# level -> instances
+set byrow [dict create]     ;# lowest row -> instances
+set span [dict create]      ;# instance -> {lowest row, rows}
+for {set k 1} {$k <= $nrows} {incr k} { dict set bylevel $k {}; dict set byrow $k {} }
+foreach n $logic {
+    set l [dict get $levels $n]
+    set nr [master_rows [[$block findInst $n] getMaster]]
+    set k0 [expr {$l - $nr + 1}]
+    if {$k0 < 1} { die "$lvfile: instance $n ([[[$block findInst $n] getMaster] getName], $nr rows) has level $l: it would start below row 1" }
+    if {$nr > 1 && $k0 % 2 == 0} {
+        die "$lvfile: instance $n ([[[$block findInst $n] getMaster] getName]) at level $l would span rows $k0-$l: its lowest row must be an R0 row (odd)"
+    }
+    dict lappend bylevel $l $n
+    dict lappend byrow $k0 $n
+    dict set span $n [list $k0 $nr]
+}
+for {set k 1} {$k <= $nrows} {incr k} {
+    set occupied 0
+    dict for {n s} $span { lassign $s k0 nr; if {$k >= $k0 && $k < $k0 + $nr} { set occupied 1; break } }
+    if {!$occupied} { die "$lvfile: row $k (level $k) has no cell" }
+}
 
 # ---- supply nets VDD/VSS, and the phase nets PC_k / NC_k of each row ----------
 foreach {name type} {VDD POWER VSS GROUND} {
@@ -122,9 +152,12 @@ global_connect
 set site_dbu [dbu $ox(site_w)]
 proc sites {master} { return [expr {[$master getWidth] / $::site_dbu}] }
 set widest 0
-dict for {k ns} $bylevel {
+for {set k 1} {$k <= $nrows} {incr k} {
     set w 0
-    foreach n $ns { incr w [sites [[$block findInst $n] getMaster]] }
+    dict for {n s} $span {
+        lassign $s k0 nr
+        if {$k >= $k0 && $k < $k0 + $nr} { incr w [sites [[$block findInst $n] getMaster]] }
+    }
     set widest [expr {max($widest, $w)}]
 }
 set row_sites [expr {int(ceil($widest / $row_fill)) + $row_extra}]
@@ -142,12 +175,55 @@ make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
 make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
 
-# rows bottom-up: row k (1..nrows) is level k
-set rows [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]]
-if {[llength $rows] != $nrows} { die "floorplan made [llength $rows] rows, expected $nrows" }
+# rows bottom-up: row k (1..nrows) is level k; R0 in the odd rows, MX in the even ones. The
+# floorplan also makes rows of the double-height site for the two-row cells (each over an R0 row and
+# the MX row above it): they are left as they are, and the rows counted here are the single ones.
+set rows {}
+set dbl_rows {}
+foreach r [$block getRows] {
+    if {[[$r getSite] getName] eq $ox(site)} { lappend rows $r } else { lappend dbl_rows $r }
+}
+set rows [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} $rows]
+# the single row (1..nrows) holding height y, 0 for none
+proc row_of_y {y} {
+    set k 1
+    foreach r $::rows {
+        set b [$r getBBox]
+        if {$y >= [$b yMin] && $y < [$b yMax]} { return $k }
+        incr k
+    }
+    return 0
+}
+if {[llength $rows] != $nrows} { die "floorplan made [llength $rows] rows of $ox(site), expected $nrows" }
+set k 0
 foreach r $rows {
-    if {[[$r getSite] getName] ne $ox(site)} { die "row [$r getName] is not on site $ox(site)" }
+    incr k
     if {[$r getSiteCount] != $row_sites} { die "row [$r getName] has [$r getSiteCount] sites, expected $row_sites" }
+    set want [expr {$k % 2 ? "R0" : "MX"}]
+    if {[$r getOrient] ne $want} { die "row $k ([$r getName]) is [$r getOrient]: the levels assume row 1 R0, then MX and R0 alternating" }
+}
+# The double rows: one over each R0 row and the MX row above it. The floorplan alternates them R0 / MX
+# like the single rows; a two-row cell has SYMMETRY Y only (mirrored, its level-1 half would be in the
+# upper row), so every double row is made R0: the rails are the same either way (VSS / VDD / VSS).
+foreach r $dbl_rows {
+    set k [row_of_y [[$r getBBox] yMin]]
+    if {[[$r getSite] getName] ne $ox(site_dbl) || !$k || $k % 2 == 0} {
+        die "floorplan row [$r getName] ([[$r getSite] getName] [$r getOrient], y [um [[$r getBBox] yMin]]) is neither a single row nor a double one over an R0 row"
+    }
+}
+set n_dbl 0
+foreach r $dbl_rows {
+    set name [$r getName]
+    set site [$r getSite]
+    lassign [$r getOrigin] rx ry
+    set ns [$r getSiteCount]
+    set sp [$r getSpacing]
+    if {[$r getOrient] ne "R0"} {
+        odb::dbRow_destroy $r
+        set r [odb::dbRow_create $block $name $site $rx $ry R0 HORIZONTAL $ns $sp]
+    }
+    incr n_dbl
+    puts "double row $name: R0 over rows [row_of_y $ry] and [expr {[row_of_y $ry] + 1}]"
 }
 set x0 [[[lindex $rows 0] getBBox] xMin]
 
@@ -158,17 +234,9 @@ foreach i [$block getInsts] { if {$i ne "" && [[$i getMaster] getName] eq $tapce
 
 # ---- placement: level k in row k ---------------------------------------------
 # Each row's free sites (the taps taken out); cells go in the row's order, spread evenly over its
-# width, each at the first free run of sites at or after its spot (or the nearest before it).
-# The order: level 1 as in the netlist; above it, by the mean x of each cell's drivers.
-proc row_of_y {y} {
-    set k 1
-    foreach r $::rows {
-        set b [$r getBBox]
-        if {$y >= [$b yMin] && $y < [$b yMax]} { return $k }
-        incr k
-    }
-    return 0
-}
+# width, each at the first free run of sites at or after its spot (or the nearest before it); a
+# two-row cell goes with the cells of its lowest row and needs the run free in both its rows.
+# The order: row 1 as in the netlist; above it, by the mean x of each cell's drivers.
 set used [dict create]
 foreach t $welltaps {
     lassign [$t getLocation] tx ty
@@ -177,9 +245,11 @@ foreach t $welltaps {
     set s0 [expr {($tx - $x0) / $site_dbu}]
     for {set s $s0} {$s < $s0 + [sites [$t getMaster]]} {incr s} { dict set used $k $s 1 }
 }
-proc free_run {k s w} {
+proc free_run {k nr s w} {
     if {$s < 0 || $s + $w > $::row_sites} { return 0 }
-    for {set i $s} {$i < $s + $w} {incr i} { if {[dict exists $::used $k $i]} { return 0 } }
+    for {set r $k} {$r < $k + $nr} {incr r} {
+        for {set i $s} {$i < $s + $w} {incr i} { if {[dict exists $::used $r $i]} { return 0 } }
+    }
     return 1
 }
 # net -> driver instance name (for the mean x of the drivers)
@@ -191,7 +261,8 @@ foreach n $logic {
 }
 set xpos [dict create]
 for {set k 1} {$k <= $nrows} {incr k} {
-    set ns [dict get $bylevel $k]
+    set ns [dict get $byrow $k]
+    if {![llength $ns]} continue
     set r [lindex $rows [expr {$k - 1}]]
     set orient [$r getOrient]
     set ry [[$r getBBox] yMin]
@@ -203,7 +274,7 @@ for {set k 1} {$k <= $nrows} {incr k} {
             foreach it [[$block findInst $n] getITerms] {
                 if {![$it isInputSignal] || [$it getNet] eq "NULL"} continue
                 set net [[$it getNet] getName]
-                if {[dict exists $drv $net]} { lappend xs [dict get $xpos [dict get $drv $net]] }
+                if {[dict exists $drv $net] && [dict exists $xpos [dict get $drv $net]]} { lappend xs [dict get $xpos [dict get $drv $net]] }
             }
             set m [expr {[llength $xs] ? [tcl::mathop::+ {*}$xs] / double([llength $xs]) : 0.0}]
             dict set key $n [list $m [incr j]]
@@ -222,14 +293,18 @@ for {set k 1} {$k <= $nrows} {incr k} {
     foreach n $ns {
         set inst [$block findInst $n]
         set w [sites [$inst getMaster]]
+        set nr [lindex [dict get $span $n] 1]
         set want [expr {int(round($at))}]
         set s -1
         for {set d 0} {$d < $row_sites} {incr d} {
-            if {[free_run $k [expr {$want + $d}] $w]} { set s [expr {$want + $d}]; break }
-            if {[free_run $k [expr {$want - $d}] $w]} { set s [expr {$want - $d}]; break }
+            if {[free_run $k $nr [expr {$want + $d}] $w]} { set s [expr {$want + $d}]; break }
+            if {[free_run $k $nr [expr {$want - $d}] $w]} { set s [expr {$want - $d}]; break }
         }
-        if {$s < 0} { die "row $k has no room for $n ([$inst getMaster] [$inst getName])" }
-        for {set i $s} {$i < $s + $w} {incr i} { dict set used $k $i 1 }
+        if {$s < 0} { die "rows $k..[expr {$k + $nr - 1}] have no room for $n ([[$inst getMaster] getName])" }
+        for {set rr $k} {$rr < $k + $nr} {incr rr} {
+            for {set i $s} {$i < $s + $w} {incr i} { dict set used $rr $i 1 }
+        }
+        # a two-row cell is R0 in its R0 row (SYMMETRY Y only: never mirrored about x)
         $inst setOrient $orient
         $inst setLocation [expr {$x0 + $s * $site_dbu}] $ry
         $inst setPlacementStatus PLACED
@@ -277,12 +352,17 @@ foreach r $rows {
     }
 }
 
-# ---- each instance's PC / NC to the phase net of the rail its met2 shape lies on ----
+# ---- each instance's power clock pins to the phase net of the rail its met2 shape lies on ----
+# By geometry: the rail whose y extent holds the pin's met2 bounding box, whatever the pin's name
+# (PC1 of a two-row cell lies on the rail of its lower row, PC2 on its upper row's). A pin of the PC
+# kind must lie on a PC_k rail and an NC pin on an NC_k rail, else the cell is flipped.
 set n_clk 0
 foreach i [$block getInsts] {
-    foreach pin {PC NC} {
-        set it [$i findITerm $pin]
-        if {$it eq "NULL"} { die "instance [$i getName] ([[$i getMaster] getName]) has no pin $pin" }
+    set nclk_inst 0
+    foreach it [$i getITerms] {
+        set pin [[$it getMTerm] getName]
+        if {![regexp {^(PC|NC)[0-9]*$} $pin - kind]} continue
+        incr nclk_inst
         # the pin's shapes are met2 only (the template's stripe): its bounding box is the stripe
         foreach mp [[$it getMTerm] getMPins] {
             foreach g [$mp getGeometry] {
@@ -300,11 +380,14 @@ foreach i [$block getInsts] {
             die "pin $pin of [$i getName] lies on [expr {[llength $hit] ? [join $hit { and }] : {no phase rail}}]"
         }
         set name [lindex $hit 0]
-        if {![string match ${pin}_* $name]} {
+        if {![string match ${kind}_* $name]} {
             die "pin $pin of [$i getName] ([$i getOrient]) lies on the $name rail: the cell is flipped the wrong way"
         }
         $it connect [$block findNet $name]
         incr n_clk
+    }
+    if {$nclk_inst == 0 || $nclk_inst % 2} {
+        die "instance [$i getName] ([[$i getMaster] getName]) has $nclk_inst power clock pins, not PC/NC pairs"
     }
 }
 
@@ -369,19 +452,26 @@ if {[file exists $rpt]} {
 } else {
     set nviol -1
 }
+# per row: the logic cells in it (a two-row cell counts in both its rows, as a half), taps, sites
 set rowinfo {}
 set k 0
 foreach r $rows {
     incr k
     set nt 0
+    set nc 0
+    set nh 0
     set filled 0
     foreach i [$block getInsts] {
-        if {[row_of_y [lindex [$i getLocation] 1]] != $k} continue
+        set k0 [row_of_y [lindex [$i getLocation] 1]]
+        set nr [master_rows [$i getMaster]]
+        if {!$k0 || $k < $k0 || $k >= $k0 + $nr} continue
         incr filled [sites [$i getMaster]]
-        if {![dict exists $levels [$i getName]]} { incr nt }
+        if {![dict exists $levels [$i getName]]} { incr nt; continue }
+        incr nc
+        if {$nr > 1} { incr nh }
     }
     lappend rowinfo [dict create row $k orient [$r getOrient] y [format %.2f [um [[$r getBBox] yMin]]] \
-        level $k cells [llength [dict get $bylevel $k]] taps $nt sites_filled $filled nets [list PC_$k NC_$k]]
+        level $k cells $nc halves $nh taps $nt sites_filled $filled nets [list PC_$k NC_$k]]
 }
 set dbox [$block getDieArea]
 set summary [dict create \
@@ -392,7 +482,7 @@ set summary [dict create \
     die_area [format %.3f [expr {[um [$dbox dx]] * [um [$dbox dy]]}]] \
     core_area [format %.3f [expr {$core_w * $core_h}]] \
     logic_utilization [format %.1f [expr {100.0 * $logic_area / ($core_w * $core_h)}]] \
-    rows $nrows row_sites $row_sites site $ox(site) row_info $rowinfo \
+    rows $nrows row_sites $row_sites site $ox(site) double_rows $n_dbl row_info $rowinfo \
     phase_nets $phase_nets clock_pins_connected $n_clk \
     phase_rails [dict map {n yy} $rails {lmap y $yy {format %.3f [um $y]}}] clock_pin_length $clk_pin_l \
     core_x [list [format %.3f [um $x0]] [format %.3f [expr {[um $x0] + $core_w}]]] \

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# oxrail block: the Bennett-clocked 2-bit adder block/oxrail_add2.v from RTL to a signed-off GDS.
+# oxrail block: the Bennett-clocked block block/<top>.v (the 2-bit adder/subtractor oxrail_addsub2, with
+# the conditional inverter and the TG multiplexer as its own instances) from RTL to a signed-off GDS.
 #   synthesis (yosys, block/synth.tcl) -> mapped netlist and logic levels -> simulation of the mapped
-#   netlist against the RTL -> place and route (block/pnr.tcl: one row per level, row k on its own
+#   netlist and the RTL against the behavioural model -> place and route (block/pnr.tcl: one row per level, row k on its own
 #   phase nets PC_k / NC_k) -> row-per-level check -> check_power_grid of every supply and phase net
 #   -> OpenRCX SPEF per rc corner -> OpenSTA per corner -> merged GDS (Magic) -> Magic drc(full),
 #   KLayout DRC -> LVS against the mapped netlist -> PNG of the GDS -> Bennett-clocked simulation of
@@ -128,12 +129,13 @@ proc ox_md_netlist {R} {
     set s [dict get $R synth]
     set sim [dict get $R sim]
     set md "\n## Netlist\n\n| figure | value |\n|---|---|\n"
-    append md "| RTL | [rel [ox_blk_rtl]], module $::ox_blk(top) |\n"
+    append md "| RTL | [rel [ox_blk_rtl]], module $::ox_blk(top); behavioural model [rel [ox_blk_model]] |\n"
+    append md "| cells ABC may map onto | [join $::ox_blk(abc_cells) {, }] (every other cell only as the RTL's own instances) |\n"
     append md "| mapped netlist | [rel [dict get $s mapped]] (yosys, abc -liberty, tt Liberty) |\n"
     set n [tcl::mathop::+ {*}[dict values [dict get $s cells]]]
     append md "| cells | $n: [join [lmap {k v} [dict get $s cells] {string cat "$v $k"}] {, }] |\n"
     set bad [dict get $sim mismatches]
-    append md "| mapped vs RTL (iverilog, cell models build/views/oxrail.v) | [dict get $sim vectors] vectors,\
+    append md "| mapped netlist and RTL vs the model (iverilog, cell models build/views/oxrail.v) | [dict get $sim vectors] vectors,\
         [expr {[llength $bad] ? "[llength $bad] differ: [join $bad {; }]" : "all equal"}] |\n"
     return $md
 }
@@ -141,8 +143,11 @@ proc ox_md_netlist {R} {
 proc ox_md_levels {R} {
     set by [ox_blk_level_cells [dict get $R levels]]
     set md "\n## Levels\n\n"
-    append md "An instance's level is one more than the highest level among its drivers; the inputs are level 0\n"
-    append md "([rel [ox_blk_levels_file $::out]], block/block_lib.tcl ox_blk_levels). [dict size $by] levels.\n\n"
+    append md "The inputs are level 0. A cell of one phase pair is one level above the highest level among its drivers;\n"
+    append md "the two-level conditional inverter starts one level above its inputs, pushed up to an R0 row (odd), and its\n"
+    append md "level is that of its upper half; the TG multiplexer (no device on its clocks) is at the highest level of its\n"
+    append md "data, its selects from strictly lower levels ([rel [ox_blk_levels_file $::out]], block/block_lib.tcl ox_blk_levels).\n"
+    append md "[dict size $by] levels.\n\n"
     append md "| level | cells | instances |\n|---|---|---|\n"
     set nl [ox_blk_netlist [ox_blk_mapped $::out]]
     dict for {k insts} $by {
@@ -157,9 +162,12 @@ proc ox_md_rows {R} {
     set p [dict get $R pnr]
     set md "\n## Rows\n\n"
     append md "One row per level, level 1 at the bottom, rows R0/MX alternating; row k carries its own power clocks\n"
-    append md "PC_k / NC_k on a met2 rail over the cells' stripes, with a block pin at the left die edge. Each\n"
-    append md "instance's PC and NC (taps too) are connected to the rail their met2 shape lies on.\n\n"
-    append md "| row | orientation | y (um) | level | logic cells | taps | sites filled | phase nets (rail y, um) |\n|---|---|---|---|---|---|---|---|\n"
+    append md "PC_k / NC_k on a met2 rail over the cells' stripes, with a block pin at the left die edge. A conditional\n"
+    append md "inverter of level k sits R0 over rows k-1 (R0) and k ([dict get $p double_rows] double-height rows of oxrail_site_dbl, all R0); the\n"
+    append md "multiplexer in the row of its level. Each instance's power clock pins (taps too) are connected to the rail\n"
+    append md "their met2 shape lies on, by geometry after placement: a conditional inverter's PC1/NC1 to its lower row's,\n"
+    append md "PC2/NC2 to its upper row's.\n\n"
+    append md "| row | orientation | y (um) | level | logic cells (of them conditional-inverter halves) | taps | sites filled | phase nets (rail y, um) |\n|---|---|---|---|---|---|---|---|\n"
     set rails [dict get $p phase_rails]
     foreach r [dict get $p row_info] {
         set nets [lmap n [dict get $r nets] {
@@ -167,7 +175,7 @@ proc ox_md_rows {R} {
             format "%s (%.3f-%.3f)" $n $lo $hi
         }]
         append md "| [dict get $r row] | [dict get $r orient] | [dict get $r y] | [dict get $r level] |\
-            [dict get $r cells] | [dict get $r taps] | [dict get $r sites_filled] / [dict get $p row_sites] | [join $nets {, }] |\n"
+            [dict get $r cells] ([dict get $r halves]) | [dict get $r taps] | [dict get $r sites_filled] / [dict get $p row_sites] | [join $nets {, }] |\n"
     }
     set rc [dict get $R rowcheck]
     append md "\nRow-per-level check of the placed and the routed DEF:\

@@ -4,18 +4,19 @@
 #   ox_blk_pnr, ox_blk_merge); Magic extracts the merged GDS flat with parasitic capacitance
 #   (ox_bn_extract), and ox_bn_run simulates it Bennett-clocked in ngspice: every input vector at tt
 #   (every ramp of the spec's sweep) and ss (the 10 ns check ramp), the outputs at the end of the hold
-#   judged against the RTL in iverilog at the spec's swing (1 at least 95 % of VDD, 0 at most 5 %);
-#   and the same RTL mapped onto sky130_fd_sc_hd, checked in iverilog and at full rails in ngspice.
+#   judged against the behavioural model block/<top>_model.v in iverilog at the spec's swing (1 at
+#   least 95 % of VDD, 0 at most 5 %); and the same RTL (the oxrail cells it instantiates with their
+#   behaviour) mapped onto sky130_fd_sc_hd, checked in iverilog and at full rails in ngspice.
 #   The block's mean energy per operation falls at every ramp step up to falls_through_ns
 #   (tech/signoff.tcl; scripts/checks.tcl ox_energy_falls, whose gate cases are in stage sim).
 #   The vectors run here all 32 in one deck a ramp (after two warm-up operations), the report's run
 #   (block/run_block.tcl) in two decks of 16: an independent re-run of every energy of reports/block.md
 #   (Bennett and kit, every ramp), which must agree within bn_tol (below).
 # Gate cases, on the outputs simulated here (no further simulation):
-#   past: the tt outputs judged against an RTL with s1 inverted (tests fail naming vector, output,
-#   level, voltage); the worst-margin sample moved 1 mV past its limit; synthetic samples at
+#   past: the tt outputs judged against the behavioural model with s1 inverted (tests fail naming
+#   vector, output, level, voltage); the worst-margin sample moved 1 mV past its limit; synthetic samples at
 #   0.9499 VDD for a 1 and 0.0501 VDD for a 0; a report energy 1.1 x the tolerance off (Bennett, kit);
-#   inside: the RTL itself; the worst sample moved 1 mV inside; samples on the limit (0.95, 0.05 VDD)
+#   inside: the model itself; the worst sample moved 1 mV inside; samples on the limit (0.95, 0.05 VDD)
 #   and 0.9501 / 0.0499 VDD; a report energy 0.9 x the tolerance off.
 source [file join $ox_root block bennett.tcl]
 
@@ -99,14 +100,15 @@ if {$bn_ok && $bn_R ne ""} {
     set bn_tt [dict get [ox_corner tt] vdd]
     set bn_ops {}
     foreach run [dict get $bn_R bn tt [ox_bn_check_ramp] 1] { lappend bn_ops {*}[lindex $run 0] }
-    ox_test "bennett gate past: tt outputs against an RTL with s1 inverted fail" {
+    ox_test "bennett gate past: tt outputs against a behavioural model with s1 inverted fail" {
         set d [file join $bn_dir gate_rtl]
         file mkdir $d
-        set v [ox_read [file join $ox_root block oxrail_add2.v]]
+        set v [ox_read [ox_blk_model]]
         set n [regsub {assign \{co, s1, s0\} = ([^;]*);} $v "wire \[2:0\] sum = \\1;\n  assign {co, s1, s0} = sum ^ 3'b010;" v]
-        ox_expect {$n == 1} "block/oxrail_add2.v: no 'assign {co, s1, s0} = ...;' to invert"
-        ox_write [file join $d oxrail_add2.v] $v
-        set exp [ox_bn_rtl_eval [file join $d oxrail_add2.v] oxrail_add2 [dict get $bn_blk inputs] [dict get $bn_blk outputs] $d]
+        ox_expect {$n == 1} "[ox_blk_model]: no 'assign {co, s1, s0} = ...;' to invert"
+        set f [file join $d [file tail [ox_blk_model]]]
+        ox_write $f $v
+        set exp [ox_bn_rtl_eval $f $ox_blk(top)_model [dict get $bn_blk inputs] [dict get $bn_blk outputs] $d]
         lassign [ox_bn_judge_ops $bn_blk $bn_tt 0.95 $exp $bn_ops "tt"] fails
         ox_expect {[llength $fails] == [llength $bn_ops]} "[llength $fails] of [llength $bn_ops] operations failed: [lindex $fails 0]"
         set f0 [lindex $fails 0]

@@ -1,21 +1,30 @@
-# Stage block: the Bennett-clocked block block/oxrail_add2.v from RTL to a signed-off GDS, in
-# build/tests/block from build/views and build/cells (the build and lef stages make them); stage sta
-# times the routed block left there.
-#   synthesis (yosys, block/synth.tcl): every logic cell of the library is used; an RTL yosys can
-#     only write with an assign (tests/cases/block_rtl_assign.v) or a constant (block_rtl_const.v) fails;
-#   levels (ox_blk_levels) of tests/cases/block_levels.v equal the levels worked out by hand;
-#   the mapped netlist equals the RTL on all 32 input vectors (iverilog); a copy with one NAND2
-#     swapped for a NOR2 fails, naming a vector;
+# Stage block: the Bennett-clocked block (block/<top>.v, the 2-bit adder/subtractor oxrail_addsub2) from
+# RTL to a signed-off GDS, in build/tests/block from build/views and build/cells (the build and lef
+# stages make them); stage sta times the routed block left there.
+#   synthesis (yosys, block/synth.tcl): every logic cell of the library is used, the TG multiplexer and
+#     the conditional inverter as the RTL's own instances only; with ABC allowed every cell, it maps
+#     logic onto one of them and synthesis fails; an RTL yosys can only write with an assign
+#     (tests/cases/block_rtl_assign.v) or a constant (block_rtl_const.v) fails;
+#   levels (ox_blk_levels) of tests/cases/block_levels.v (conditional inverters pushed up to an R0 row,
+#     multiplexers in the row of their data) equal the levels worked out by hand; a multiplexer whose
+#     select comes from the level of its data (block_levels_mux_select.v) fails;
+#   the mapped netlist and the RTL equal the behavioural model block/<top>_model.v on all 32 input
+#     vectors (iverilog); a copy with one NAND2 swapped for a NOR2, and one with the multiplexer's data
+#     swapped, fail, naming a vector;
 #   place and route (block/pnr.tcl): 0 detailed-route violations; taps by tapcell and as fill, every
-#     row filled site for site; every cell of level k in row k, in
-#     the placed and the routed DEF; a copy of the DEF with one cell moved to the next row fails, one
-#     with a cell moved a site along its row passes;
+#     row filled site for site; every cell of level k in row k (a conditional inverter R0 over rows
+#     k-1 and k), in the placed and the routed DEF; copies of the DEF with a cell, the multiplexer, the
+#     conditional inverter moved to the next row fail, and the inverter mirrored (MX) in place; each
+#     moved a site along its row passes;
 #   check_power_grid passes for VDD, VSS and every PC_k / NC_k; with PC_1's rail cut 1 dbu wide
 #     between its block pin and the core it fails on PC_1 only; cut into two abutting pieces it passes;
+#     a conditional inverter's PC2 connected to the phase net of its lower row fails on that net; to
+#     its own row's it passes;
 #   OpenRCX: one SPEF per rc corner with every net, total C min < nom < max;
 #   the merged GDS: Magic drc(full) 0, KLayout sky130A_mr.drc 0, netgen LVS against the mapped netlist
 #     expanded with the cells' xschem netlists (ports a0 .. co, PC_k, NC_k, VDD, VSS), property errors
-#     included; a copy with a met2 bar across the PC_1 and PC_2 block pins fails LVS;
+#     included; a copy with a met2 bar across the PC_1 and PC_2 block pins fails LVS; a reference with
+#     a conditional inverter's PC2 on its lower row's phase net fails LVS against the layout;
 #   a PNG of the merged GDS.
 # Gate cases of the router check: synthetic router logs and drt.rpt in the router's own format
 # (build/tests/block_drt): one violation fails, zero passes, a log and report that disagree error.
@@ -24,12 +33,20 @@ set bdir [ox_scratch block]
 set bcase [ox_scratch block_cases]
 
 # ---- synthesis, levels, simulation ------------------------------------------------
-ox_test "block: synthesis of block/oxrail_add2.v uses every logic cell, no assign, no constant" {
+ox_test "block: synthesis of block/$ox_blk(top).v uses every logic cell, no assign, no constant" {
     set blk_syn [ox_blk_synth $bdir]
     set blk_logic [lsort [dict keys [dict filter [ox_blk_cell_dirs] script {c p} {expr {"output" in [dict values $p]}}]]]
     set blk_used [lsort [dict keys [dict get $blk_syn cells]]]
     ox_expect {$blk_used eq $blk_logic} "the mapped netlist uses {$blk_used}, the library's logic cells are {$blk_logic}"
     string cat "[join [lmap {k v} [dict get $blk_syn cells] {string cat "$v $k"}] {, }], [dict get $blk_syn depth] levels"
+}
+
+ox_test "block gate: with ABC allowed every logic cell, it maps logic onto a cell the RTL places itself, and synthesis fails" {
+    set blk_all [lsort [dict keys [dict filter [ox_blk_cell_dirs] script {c p} {expr {"output" in [dict values $p]}}]]]
+    set blk_rc [catch {ox_blk_synth [file join $bcase synth_abc_all] "" $blk_all} blk_why]
+    ox_expect {$blk_rc} "synthesis passed with ABC allowed {$blk_all}"
+    ox_expect {[string match "*the RTL * instantiates*ABC may map onto*" $blk_why]} "synthesis failed for another reason: $blk_why"
+    set blk_why
 }
 
 foreach {blk_case blk_what} {assign "an assign (a buffer)" const "a constant (a tie cell)"} {
@@ -44,9 +61,18 @@ foreach {blk_case blk_what} {assign "an assign (a buffer)" const "a constant (a 
 
 ox_test "block: levels of tests/cases/block_levels.v as worked out by hand" {
     set blk_lv [ox_blk_levels [file join $ox_root tests cases block_levels.v]]
-    set blk_want {x1 1 x2 1 x3 2 x4 3 x5 4 x6 2}
+    set blk_want {x1 1 x2 1 x3 2 x4 3 x5 4 x6 2 c1 2 c2 4 c3 4 m1 3 m2 3 x7 4}
     ox_expect {[lsort -stride 2 $blk_lv] eq [lsort -stride 2 $blk_want]} "levels {$blk_lv}, want {$blk_want}"
     string cat $blk_lv
+}
+
+ox_test "block gate: a multiplexer whose select comes from the level of its data fails the levels" {
+    set blk_f [file join $ox_root tests cases block_levels_mux_select.v]
+    set blk_rc [catch {ox_blk_levels $blk_f} blk_why]
+    ox_expect {$blk_rc} "ox_blk_levels passed $blk_f: [expr {$blk_rc ? "" : $blk_why}]"
+    ox_expect {[string match "*m1 *select S_N comes from level 1 (x2), not strictly below its data A0 from level 1 (x1)*" $blk_why]} \
+        "ox_blk_levels failed for another reason: $blk_why"
+    set blk_why
 }
 
 ox_test "block: levels of the mapped netlist" {
@@ -55,22 +81,27 @@ ox_test "block: levels of the mapped netlist" {
     join [lmap {k v} [ox_blk_level_cells $blk_lv] {string cat "$k: [llength $v]"}] {, }
 }
 
-ox_test "block: the mapped netlist equals the RTL on every input vector (iverilog)" {
+ox_test "block: the mapped netlist and the RTL equal the behavioural model on every input vector (iverilog)" {
     set blk_sim [ox_blk_sim [ox_blk_mapped $bdir] [file join $bdir sim]]
-    if {[llength [dict get $blk_sim mismatches]]} { ox_fail "mapped vs RTL: [join [dict get $blk_sim mismatches] {; }]" }
+    if {[llength [dict get $blk_sim mismatches]]} { ox_fail "mapped and RTL vs model: [join [dict get $blk_sim mismatches] {; }]" }
     string cat "[dict get $blk_sim vectors] vectors, all equal"
 }
 
-ox_test "block gate: the mapped netlist with one NAND2 swapped for a NOR2 fails, naming a vector" {
-    set blk_t [ox_read [ox_blk_mapped $bdir]]
-    ox_expect {[regsub {oxrail__nand2_1} $blk_t {oxrail__nor2_1} blk_t] == 1} "no NAND2 in [ox_blk_mapped $bdir]"
-    set blk_f [file join $bcase swapped.mapped.v]
-    ox_write $blk_f $blk_t
-    set blk_sim [ox_blk_sim $blk_f [file join $bcase sim_swapped]]
-    set blk_bad [dict get $blk_sim mismatches]
-    ox_expect {[llength $blk_bad]} "the simulation passed $blk_f"
-    ox_expect {[regexp {^a0=[01] a1=[01] b0=[01] b1=[01] ci=[01]: RTL} [lindex $blk_bad 0]]} "the mismatch names no vector: [lindex $blk_bad 0]"
-    string cat "[llength $blk_bad] of [dict get $blk_sim vectors] vectors differ, first: [lindex $blk_bad 0]"
+foreach {blk_case blk_what blk_from blk_to} {
+    swapped "one NAND2 swapped for a NOR2" {oxrail__nand2_1} {oxrail__nor2_1}
+    muxdata "the multiplexer's data A0 and A1 swapped" {(oxrail__mux2_1 \w+ \(\.A0\()(\w+)(\), \.A1\()(\w+)} {\1\4\3\2}
+} {
+    ox_test "block gate: the mapped netlist with $blk_what fails, naming a vector" {
+        set blk_t [ox_read [ox_blk_mapped $bdir]]
+        ox_expect {[regsub $blk_from $blk_t $blk_to blk_t] == 1} "no match for $blk_from in [ox_blk_mapped $bdir]"
+        set blk_f [file join $bcase $blk_case.mapped.v]
+        ox_write $blk_f $blk_t
+        set blk_sim [ox_blk_sim $blk_f [file join $bcase sim_$blk_case]]
+        set blk_bad [dict get $blk_sim mismatches]
+        ox_expect {[llength $blk_bad]} "the simulation passed $blk_f"
+        ox_expect {[regexp {^a0=[01] a1=[01] b0=[01] b1=[01] sub=[01]: model} [lindex $blk_bad 0]]} "the mismatch names no vector: [lindex $blk_bad 0]"
+        string cat "[llength $blk_bad] of [dict get $blk_sim vectors] vectors differ, first: [lindex $blk_bad 0]"
+    }
 }
 
 # ---- place and route ----------------------------------------------------------------
@@ -81,8 +112,14 @@ ox_test "block: place and route, one row per level, 0 detailed-route violations"
     # the tap as well tap and as fill: every row filled site for site, so it runs unbroken
     ox_expect {[dict get $blk_pnr welltaps] > 0 && [dict get $blk_pnr fill_taps] > 0} \
         "[dict get $blk_pnr welltaps] well taps, [dict get $blk_pnr fill_taps] taps as fill"
-    ox_expect {[dict get $blk_pnr clock_pins_connected] == 2 * [dict get $blk_pnr cells]} \
-        "[dict get $blk_pnr clock_pins_connected] PC/NC pins connected to phase rails, [dict get $blk_pnr cells] cells"
+    # every power clock pin: a pair a row of each cell (the conditional inverter has two)
+    set blk_info [ox_blk_cell_info]
+    set blk_nclk 0
+    dict for {m n} [dict get $blk_pnr masters] {
+        incr blk_nclk [expr {2 * $n * ([dict exists $blk_info $m] ? [llength [dict get $blk_info $m pairs]] : 1)}]
+    }
+    ox_expect {[dict get $blk_pnr clock_pins_connected] == $blk_nclk} \
+        "[dict get $blk_pnr clock_pins_connected] power clock pins connected to phase rails, the cells have $blk_nclk"
     foreach blk_row [dict get $blk_pnr row_info] {
         ox_expect {[dict get $blk_row sites_filled] == [dict get $blk_pnr row_sites]} \
             "row [dict get $blk_row row]: [dict get $blk_row sites_filled] of [dict get $blk_pnr row_sites] sites filled"
@@ -100,29 +137,58 @@ ox_test "block: every cell of level k in row k (placed and routed DEF)" {
     string cat "[dict size $blk_lv] cells in the rows of their levels"
 }
 
-# Copy of the routed DEF with instance INST's placement moved by DX sites and DY rows.
-proc ox_blk_def_moved {inst dx dy name} {
+# Copy of the routed DEF with instance INST's placement moved by DX sites and DY rows, and its
+# orientation set to ORIENT (a DEF orientation, N or FS) when given.
+proc ox_blk_def_moved {inst dx dy name {orient ""}} {
     global bdir bcase ox
     set t [ox_read [ox_blk_file $bdir .def]]
-    set exp "(\\n\\s*-\\s+$inst\\s+\\S+\\s+\\+\\s+PLACED\\s+\\(\\s*)(-?\\d+)\\s+(-?\\d+)(\\s*\\))"
-    if {![regexp $exp $t - - x y]} { error "no placed $inst in [ox_blk_file $bdir .def]" }
+    set exp "(\\n\\s*-\\s+$inst\\s+\\S+\\s+\\+\\s+PLACED\\s+\\(\\s*)(-?\\d+)\\s+(-?\\d+)(\\s*\\)\\s+)(\\S+)"
+    if {![regexp $exp $t - - x y - o]} { error "no placed $inst in [ox_blk_file $bdir .def]" }
     set x2 [expr {$x + round($dx * $ox(site_w) * 1000)}]
     set y2 [expr {$y + round($dy * $ox(height) * 1000)}]
-    if {[regsub $exp $t "\\1$x2 $y2\\4" t] != 1} { error "could not move $inst" }
+    if {$orient eq ""} { set orient $o }
+    if {[regsub $exp $t "\\1$x2 $y2\\4$orient" t] != 1} { error "could not move $inst" }
     set f [file join $bcase $name.def]
     ox_write $f $t
     return $f
 }
 
-ox_test "block gate: a cell moved to the next row fails the row check; moved a site along its row it passes" {
+# The first instance of each kind in the levels: a one-row cell, the multiplexer, the conditional
+# inverter (none when synthesis failed: the cases below then fail on it).
+set blk_lv {}
+set blk_first [dict create]
+set blk_top 0
+catch {
     set blk_lv [ox_blk_read_levels [ox_blk_levels_file $bdir]]
-    set blk_i [lindex [dict keys $blk_lv] 0]
-    set blk_p [ox_blk_row_check [ox_blk_def_moved $blk_i 0 1 row_up] $blk_lv]
-    ox_expect {[llength $blk_p] == 1} "moved $blk_i up a row: [llength $blk_p] problems ({$blk_p}), want 1"
-    ox_expect {[string match "$blk_i (level *) is in row *" [lindex $blk_p 0]]} "the problem does not name $blk_i's row: $blk_p"
-    set blk_q [ox_blk_row_check [ox_blk_def_moved $blk_i 1 0 site_right] $blk_lv]
-    ox_expect {![llength $blk_q]} "moved $blk_i one site along its row: $blk_q"
-    string cat "[lindex $blk_p 0]; a site along its row passes"
+    set blk_nl [ox_blk_netlist [ox_blk_mapped $bdir]]
+    foreach {blk_i blk_l} $blk_lv {
+        set blk_m [dict get $blk_nl insts $blk_i master]
+        set blk_kind [expr {$blk_m in {oxrail__mux2_1 oxrail__cinv_1} ? $blk_m : "a one-row cell"}]
+        if {![dict exists $blk_first $blk_kind]} { dict set blk_first $blk_kind $blk_i }
+    }
+    set blk_top [tcl::mathfunc::max {*}[dict values $blk_lv]]
+}
+foreach blk_kind {"a one-row cell" oxrail__mux2_1 oxrail__cinv_1} {
+    ox_test "block gate: $blk_kind moved to the next row fails the row check; moved a site along its row it passes" {
+        ox_expect {[dict exists $blk_first $blk_kind]} "the block has no $blk_kind"
+        set blk_i [dict get $blk_first $blk_kind]
+        # up a row, or down from the top row
+        set blk_dy [expr {[dict get $blk_lv $blk_i] < $blk_top ? 1 : -1}]
+        set blk_p [ox_blk_row_check [ox_blk_def_moved $blk_i 0 $blk_dy row_moved_$blk_i] $blk_lv]
+        ox_expect {[llength $blk_p] == 1} "moved $blk_i by $blk_dy row: [llength $blk_p] problems ({$blk_p}), want 1"
+        ox_expect {[string match "$blk_i (level *) is in row *" [lindex $blk_p 0]]} "the problem does not name $blk_i's row: $blk_p"
+        set blk_q [ox_blk_row_check [ox_blk_def_moved $blk_i 1 0 site_right_$blk_i] $blk_lv]
+        ox_expect {![llength $blk_q]} "moved $blk_i one site along its row: $blk_q"
+        string cat "[lindex $blk_p 0]; a site along its row passes"
+    }
+}
+ox_test "block gate: the conditional inverter mirrored (MX) in place fails the row check" {
+    ox_expect {[dict exists $blk_first oxrail__cinv_1]} "the block has no oxrail__cinv_1"
+    set blk_i [dict get $blk_first oxrail__cinv_1]
+    set blk_p [ox_blk_row_check [ox_blk_def_moved $blk_i 0 0 mirrored_$blk_i FS] $blk_lv]
+    ox_expect {[llength $blk_p] == 1 && [string match "$blk_i (level *) is placed MX in row *, whose orientation is R0" [lindex $blk_p 0]]} \
+        "mirrored $blk_i: {$blk_p}"
+    lindex $blk_p 0
 }
 
 ox_test "block: check_power_grid connects VDD, VSS and every phase net" {
@@ -133,13 +199,27 @@ ox_test "block: check_power_grid connects VDD, VSS and every phase net" {
 }
 
 ox_test "block gate: PC_1's rail cut 1 dbu wide fails check_power_grid on PC_1 only; cut with no gap passes" {
-    set blk_past [ox_blk_power_grid $bdir {PC_1 1} [file join $bcase pg_cut1]]
+    set blk_past [ox_blk_power_grid $bdir {cut PC_1 1} [file join $bcase pg_cut1]]
     set blk_bad [dict keys [dict filter $blk_past script {k v} {expr {![dict get $v ok]}}]]
     ox_expect {$blk_bad eq "PC_1"} "with PC_1's rail cut, the nets that fail are {$blk_bad}, want {PC_1}"
-    set blk_in [ox_blk_power_grid $bdir {PC_1 0} [file join $bcase pg_cut0]]
+    set blk_in [ox_blk_power_grid $bdir {cut PC_1 0} [file join $bcase pg_cut0]]
     set blk_bad0 [dict keys [dict filter $blk_in script {k v} {expr {![dict get $v ok]}}]]
     ox_expect {![llength $blk_bad0]} "with PC_1's rail in two abutting pieces, {$blk_bad0} fail"
     string cat "cut: PC_1 [dict get $blk_past PC_1 detail]; abutting pieces: all connected"
+}
+
+# the conditional inverter's upper pair (PC2, its level-2 half in row k) named onto row k-1's phase net
+set blk_ci [expr {[dict exists $blk_first oxrail__cinv_1] ? [dict get $blk_first oxrail__cinv_1] : "(no cinv)"}]
+set blk_ck [expr {[dict exists $blk_lv $blk_ci] ? [dict get $blk_lv $blk_ci] : 0}]
+ox_test "block gate: $blk_ci's PC2 connected to PC_[expr {$blk_ck - 1}] (its lower row's phase) fails check_power_grid on that net; to PC_$blk_ck it passes" {
+    set blk_low PC_[expr {$blk_ck - 1}]
+    set blk_past [ox_blk_power_grid $bdir [list reconnect $blk_ci PC2 $blk_low] [file join $bcase pg_pc2_low]]
+    set blk_bad [dict keys [dict filter $blk_past script {k v} {expr {![dict get $v ok]}}]]
+    ox_expect {$blk_bad eq $blk_low} "with $blk_ci/PC2 on $blk_low, the nets that fail are {$blk_bad}, want {$blk_low}"
+    set blk_in [ox_blk_power_grid $bdir [list reconnect $blk_ci PC2 PC_$blk_ck] [file join $bcase pg_pc2_own]]
+    set blk_bad0 [dict keys [dict filter $blk_in script {k v} {expr {![dict get $v ok]}}]]
+    ox_expect {![llength $blk_bad0]} "with $blk_ci/PC2 on PC_$blk_ck (its own row), {$blk_bad0} fail"
+    string cat "$blk_ci/PC2 on $blk_low: $blk_low [dict get $blk_past $blk_low detail]; on PC_$blk_ck: all connected"
 }
 
 ox_test "block: OpenRCX SPEF per rc corner, every net, C min < nom < max" {
@@ -237,6 +317,12 @@ ox_test "block gate: a met2 bar across the PC_1 and PC_2 block pins fails LVS" {
     set blk_r [ox_blk_lvs $bdir $blk_g [file join $bcase lvs_shorted]]
     ox_expect {![dict get $blk_r ok]} "LVS passed $blk_g, with PC_1 and PC_2 shorted"
     string cat "PC_1 shorted to PC_2: [dict get $blk_r result] [dict get $blk_r why]"
+}
+
+ox_test "block gate: a reference with $blk_ci's PC2 on PC_[expr {$blk_ck - 1}] (its lower row's phase) fails LVS" {
+    set blk_r [ox_blk_lvs $bdir "" [file join $bcase lvs_pc2_low] [dict create $blk_ci [list PC2 PC_[expr {$blk_ck - 1}]]]]
+    ox_expect {![dict get $blk_r ok]} "LVS passed the layout against a reference with $blk_ci/PC2 on PC_[expr {$blk_ck - 1}]"
+    string cat "$blk_ci/PC2 on PC_[expr {$blk_ck - 1}] in the reference: [dict get $blk_r result] [dict get $blk_r why]"
 }
 
 ox_test "block: PNG of the merged GDS (KLayout)" {
