@@ -143,21 +143,31 @@ The test run regenerates every view into `build/views/` and compares it with the
 
 `make block` (`tclsh block/run_block.tcl build/block`) takes the Bennett-clocked block from RTL to a
 signed-off GDS and writes reports/block.md:
-- `block/oxrail_add2.v`: the RTL, a 2-bit adder with carry in (ports a0 a1 b0 b1 ci -> s0 s1 co).
-- `block/synth.tcl`: yosys maps it onto the tt Liberty with `abc -liberty` (ABC's `map`: its default
-  `&nf` stops on a library without a buffer) and fails on any assign or constant (no buffer, no tie
-  cell). The result, renamed u1.. in level order, is `build/block/oxrail_add2.mapped.v`; its logic
-  levels (1 + the highest level of an instance's drivers, inputs 0) are `build/block/oxrail_add2.levels`,
-  a Tcl dict instance -> level (`ox_blk_levels`, `ox_blk_read_levels` in block/block_lib.tcl).
-- `block/pnr.tcl` (OpenROAD): one row per level, level 1 at the bottom; row k has its own power clocks
-  PC_k / NC_k, a met2 rail over the cells' stripes with a block pin at the left die edge; each
-  instance's PC/NC pins (taps too) join the rail their met2 shape lies on. VDD/VSS: met1 rails and
-  met4 straps. Taps by tapcell, and the tap as filler.
-- `block/block_lib.tcl`: every step (synthesis, simulation against the RTL, the row-per-level check,
-  check_power_grid, OpenRCX, OpenSTA, the Magic merge into `build/block/oxrail_add2.gds`, both DRCs,
-  LVS against the mapped netlist with the cells' xschem netlists, the KLayout PNG).
-  The block's ports: a0 a1 b0 b1 ci s0 s1 co, PC_1 NC_1 ... PC_n NC_n (n levels), VDD VSS
-  (`ox_blk_lvs_ports`).
+- `block/oxrail_addsub2.v`: the RTL, a 2-bit adder/subtractor (ports a0 a1 b0 b1 sub -> s0 s1 co;
+  sub = 1: {s1, s0} = a - b and co the borrow, else a + b and co the carry). It instantiates the
+  conditional inverter `oxrail__cinv_1` (b ^ sub, one a bit) and the TG multiplexer `oxrail__mux2_1`
+  (co: the carry or its complement, S = sub, S_N from an inverter of it); `block/oxrail_addsub2_model.v`
+  is its behavioural model.
+- `block/synth.tcl`: yosys maps the rest onto the tt Liberty with `abc -liberty` (ABC's `map`: its default
+  `&nf` stops on a library without a buffer), every cell but inv/nand2/nor2 `-dont_use` for ABC, and
+  fails on any assign or constant (no buffer, no tie cell); a mux or cinv that is not one of the RTL's
+  own instances fails too. The result, renamed u1.. in level order, is `build/block/oxrail_addsub2.mapped.v`;
+  its logic levels are `build/block/oxrail_addsub2.levels`, a Tcl dict instance -> level (`ox_blk_levels`,
+  `ox_blk_read_levels` in block/block_lib.tcl): inputs 0; a one-pair cell 1 + the highest level of its
+  drivers; the conditional inverter starts one above its inputs, pushed up to an R0 (odd) row, and
+  takes the level of its upper half; the multiplexer takes the highest level of its data, its selects
+  from strictly lower levels (else an error).
+- `block/pnr.tcl` (OpenROAD): one row per level, level 1 at the bottom, R0/MX alternating; row k has its
+  own power clocks PC_k / NC_k, a met2 rail over the cells' stripes with a block pin at the left die
+  edge. The conditional inverter (SITE oxrail_site_dbl) sits R0 over rows k-1 and k on a double-height
+  row; each instance's power clock pins (taps too; PC1/NC1 and PC2/NC2 of the double cell) join the
+  rail their met2 shape lies on, by geometry after placement. VDD/VSS: met1 rails and met4 straps.
+  Taps by tapcell, and the tap as filler.
+- `block/block_lib.tcl`: every step (synthesis, simulation of the mapped netlist and the RTL against the
+  model, the row-per-level check, check_power_grid, OpenRCX, OpenSTA, the Magic merge into
+  `build/block/oxrail_addsub2.gds`, both DRCs, LVS against the mapped netlist with the cells' xschem
+  netlists, the KLayout PNG). The block's ports: a0 a1 b0 b1 sub s0 s1 co, PC_1 NC_1 ... PC_n NC_n
+  (n levels), VDD VSS (`ox_blk_lvs_ports`).
 - `block/bennett.tcl` (`ox_bn_run`, `ox_bn_markdown`; run_block's last step, `-jobs N` ngspice runs at
   a time): Magic extracts the merged GDS flat with parasitic C (ports kept) into
   `build/block/bennett/extract/`, and ngspice runs it Bennett-clocked. One operation, rest to rest:
@@ -166,10 +176,10 @@ signed-off GDS and writes reports/block.md:
   ramp T, hold and rest T, 5 fF on each output, time step at most T/100. The 32 vectors run in order,
   16 back to back a deck after two warm-up operations of the vectors before (after only one, the next
   operation took 17-18 % more energy at 1000 ns ramps); the outputs at the end of
-  each hold are judged against the RTL (iverilog) at the spec's swing, at tt for every ramp of the
+  each hold are judged against the behavioural model (iverilog) at the spec's swing, at tt for every ramp of the
   sweep and at ss for 10 ns. Energy per operation: all sources (every PC_k, NC_k, the VDD bias, the
-  inputs) over the operation, mean over the 32 vectors, at tt. Beside it the same RTL mapped by yosys
-  onto sky130_fd_sc_hd (tt Liberty), checked in iverilog with the kit's models and simulated from the
+  inputs) over the operation, mean over the 32 vectors, at tt. Beside it the same RTL (the cinv and
+  mux read with their behaviour from build/views/oxrail.v) mapped by yosys onto sky130_fd_sc_hd (tt Liberty), checked in iverilog with the kit's models and simulated from the
   kit's SPICE netlists at 1.8 V full rails, the same vectors in the same order, one vector an
   operation of the Bennett operation's length, input edges of block/oxrail.sdc; the areas of both.
   Without a GDS (`tclsh block/bennett.tcl -mapped F`) it simulates the pre-layout netlist (the mapped
@@ -192,7 +202,7 @@ signed-off GDS and writes reports/block.md:
 | lef | the regenerated LEF equals the committed one; every pin lies on its layout shape |
 | liberty | Liberty (every corner) and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table (5 % or 2 ps) |
 | bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); one deck a cell (timing per corner with the step of the smallest slew, Bennett per ramp group, leakage per corner and mode), so that decks stay small and run side by side; a halved-step re-run proves its own convergence. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. Results go to build/tests/bench/results.tcl, which the damaged stage reads |
-| block | the Bennett block block/oxrail_add2.v (2-bit adder with carry in) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, with no assign and no constant; the mapped netlist equals the RTL on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k; OpenROAD places every cell of level k in row k (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 ci s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws the merged GDS as a PNG (build/block/oxrail_add2.png from `make block`) |
+| block | the Bennett block block/oxrail_addsub2.v (2-bit adder/subtractor with a conditional inverter a b bit and the TG multiplexer for carry or borrow) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, the mux and cinv only as the RTL's instances, with no assign and no constant; the mapped netlist and the RTL equal the behavioural model on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k, the conditional inverter over rows k-1 (R0) and k, the mux in the row of its data; OpenROAD places every cell in its rows (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 sub s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws the merged GDS as a PNG (build/block/oxrail_addsub2.png from `make block`) |
 | bennett | the merged GDS of the block (synthesised, placed, routed and merged in build/tests/bennett) extracted with parasitic C and simulated Bennett-clocked (block/bennett.tcl): every vector's outputs match the RTL at the spec's swing at tt (every ramp of the sweep) and ss (10 ns); the same RTL mapped onto sky130_fd_sc_hd matches it in iverilog and at full rails in ngspice; every energy of reports/block.md (Bennett and kit, every ramp) is re-run (one deck of 32 operations a ramp, the report's two of 16: 0.11 % apart) and agrees within 1 %; the block's mean energy per operation falls at every ramp step up to 300 ns |
 | sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation; all_inputs/all_outputs take the signal ports only, never a supply or phase net |
 | xor | no oxrail cell equals a same-width sky130_fd_sc_hd cell on diff/tap, poly, li1, met1 |
@@ -229,11 +239,12 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | XOR not equal to a kit cell | no oxrail cell has an empty XOR (diff/tap, poly, li1, met1) with a same-width sky130_fd_sc_hd cell | scripts/kit_xor.py (stage xor) | stage xor `xor self-test: kit inv_1 as a fake oxrail cell is equal` (an exact copy: reported equal) | `gates XOR past: kit inv_1 with its li1 input pad 0.005 wider is not equal, XOR 0.0012 um2` (one step from the copy: reported not equal, XOR 0.005 x 0.240) |
 | tap DC | in the tap's own extraction the n-well is node VDD and the substrate VSS | scripts/checks.tcl: `ox_chk_tap_dc` | (stage damaged: n-tap contact removed) | (stage tap) |
 | energy falling | energy per cycle strictly falls at every ramp step up to 300 ns (tech/signoff.tcl falls_through_ns) | scripts/checks.tcl: `ox_energy_falls` (stage sim, char/report.tcl) | `sim: energy-falls gate`: one step (at 3 ns, at 300 ns) rising 1 %; one step equal | the same test: that step falling 1 %; a 50 % rise from 300 to 1000 ns (past the gate) |
-| block synthesis | no assign (buffer) and no constant (tie cell) left by yosys; no unmapped gate | block/synth.tcl (`ox_blk_synth`) | `block gate: synthesis of an RTL that needs an assign / a constant fails` (tests/cases/block_rtl_assign.v, block_rtl_const.v) | block/oxrail_add2.v |
-| block mapped vs RTL | every one of the 32 input vectors equal (iverilog, cell models build/views/oxrail.v) | block/block_lib.tcl: `ox_blk_sim` | the mapped netlist with one NAND2 swapped for a NOR2: fails naming the vector | the mapped netlist |
-| block row per level | every cell of level k in row k (bottom-up) with the row's orientation, placed and routed DEF | `ox_blk_row_check` | a copy of the DEF with one cell moved up one row | the same cell moved one site along its row |
-| block power grid | check_power_grid -net N passes (PSM-0040) for VDD, VSS and every PC_k, NC_k | `ox_blk_power_grid` | PC_1's met2 rail cut 1 dbu wide between its block pin and the core: PC_1 fails, only it | the rail cut into two abutting pieces (0 gap): all pass |
-| block LVS | netgen "Circuits match uniquely", no property error, layout ports = the block's | `ox_blk_lvs` | a copy of the merged GDS with a met2 bar across the PC_1 and PC_2 block pins | the merged GDS |
+| block synthesis | no assign (buffer) and no constant (tie cell) left by yosys; no unmapped gate; a mux or cinv only as the RTL's own instances | block/synth.tcl (`ox_blk_synth`) | `block gate: synthesis of an RTL that needs an assign / a constant fails` (tests/cases/block_rtl_assign.v, block_rtl_const.v); ABC allowed every logic cell (it maps XORs onto cinv): fails | block/oxrail_addsub2.v |
+| block levels | a multiplexer's selects from levels strictly below its data | block/block_lib.tcl: `ox_blk_levels` | tests/cases/block_levels_mux_select.v (S_N from the level of data A0) | tests/cases/block_levels.v (selects from levels 0 and 1, data from 2 and 3) |
+| block mapped vs model | every one of the 32 input vectors equal, the mapped netlist and the RTL against the behavioural model (iverilog, cell models build/views/oxrail.v) | block/block_lib.tcl: `ox_blk_sim` | the mapped netlist with one NAND2 swapped for a NOR2, or the mux's data swapped: fails naming the vector | the mapped netlist |
+| block row per level | every cell of level k in row k (bottom-up) with the row's orientation; a cinv R0 over rows k-1 (R0) and k; placed and routed DEF | `ox_blk_row_check` | a copy of the DEF with a one-row cell, the mux, the cinv moved one row; the cinv mirrored (MX) in place | each moved one site along its row |
+| block power grid | check_power_grid -net N passes (PSM-0040) for VDD, VSS and every PC_k, NC_k | `ox_blk_power_grid` | PC_1's met2 rail cut 1 dbu wide between its block pin and the core: PC_1 fails, only it; a cinv's PC2 connected to its lower row's PC net: that net fails | the rail cut into two abutting pieces (0 gap): all pass; the PC2 on its own row's net |
+| block LVS | netgen "Circuits match uniquely", no property error, layout ports = the block's | `ox_blk_lvs` | a copy of the merged GDS with a met2 bar across the PC_1 and PC_2 block pins; a reference with a cinv's PC2 on its lower row's phase net | the merged GDS |
 | STA ports | all_inputs/all_outputs hold no VDD, VSS, PC_k, NC_k | `ox_blk_sta_problems` (stage sta) | the STA netlist with PC_1 added as an input port | the routed block's netlist |
 | block router violations | 0 detailed-route violations (the router's log and drt.rpt must agree) | block/block_lib.tcl: `ox_blk_drt_problem` (stage block) | a synthetic log and drt.rpt with 1 violation; log and report disagreeing | 0 violations after 3 iterations |
 | Bennett block vectors | every output of every operation at the end of the hold: 1 at least 95 % of VDD, 0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction), as the RTL gives; tt every ramp, ss 10 ns | block/bennett.tcl: `ox_bn_judge`, `ox_bn_judge_ops` (stage bennett) | the tt outputs against the RTL with s1 inverted (every operation fails, naming vector, output, level, voltage); the worst sample 1 mV past its limit; a 1 at 94.99 %, a 0 at 5.01 % of VDD | the RTL; the worst sample 1 mV inside; a 1 at 95 % and 95.01 %, a 0 at 5 % and 4.99 % |
