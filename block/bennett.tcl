@@ -790,7 +790,8 @@ proc ox_bn_markdown {R} {
         append md "no wiring parasitics between the cells.\n"
     }
     append md "[dict get $blk ncells] cells ([join [lmap {c k} [dict get $R cells] {string cat "$k $c"}] {, }]) on $nl levels\n"
-    append md "(cells a level: [join [lmap p [dict get $R percell_levels] {string cat [lindex $p 0] ": " [lindex $p 1]}] {, }]), each level one row with its phase pair PC_k / NC_k.\n"
+    append md "(cells a level: [join [lmap p [dict get $R percell_levels] {string cat [lindex $p 0] ": " [lindex $p 1]}] {, }]), each level one row with its phase pair PC_k / NC_k\n"
+    append md "(a two-level cell of level k has its level-1 half on row k-1's pair; a level-0 multiplexer, no device on its clocks, is in the row of its data).\n"
     append md "Outputs and their levels: [join [lmap {k l} [dict get $blk outlev] {string cat "$k $l"}] {, }].\n\n"
     append md "One operation, from rest to rest: everything rests at VDD/2 ($half V at tt); the inputs (level 0) ramp to their values;\n"
     append md "phase k (PC_k to VDD, NC_k to 0) ramps out right after phase k-1 reached the rail; all hold; the phases ramp back in\n"

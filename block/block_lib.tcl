@@ -176,7 +176,8 @@ proc ox_blk_phase_map {info cell level} {
     set m [dict create]
     foreach pair [dict get $info $cell pairs] k [ox_blk_cell_rows $info $cell $level] {
         lassign $pair pc nc
-        dict set m $pc PC_$k $nc NC_$k
+        dict set m $pc PC_$k
+        dict set m $nc NC_$k
     }
     return $m
 }
@@ -851,8 +852,8 @@ proc ox_blk_lvs_ports {out} {
 # phase nets of their rows by its level k (OUT/<top>.levels; ox_blk_phase_map: PC NC on PC_k NC_k,
 # a two-row cell's PC1 NC1 on PC_k-1 NC_k-1 and PC2 NC2 on PC_k NC_k), VDD/VSS on every cell. The
 # taps (no devices) are not in it. OVER (gate cases): dict instance -> {pin net ...} put in instead.
-# Writes F (default OUT/<top>.sch.spice) and returns it.
-proc ox_blk_schematic {out {over ""} {f ""}} {
+# Writes FILE (default OUT/<top>.sch.spice) and returns it.
+proc ox_blk_schematic {out {over ""} {file ""}} {
     set mf [ox_blk_need [ox_blk_mapped $out] "mapped netlist"]
     set nl [ox_blk_netlist $mf]
     set lv [ox_blk_read_levels [ox_blk_levels_file $out]]
@@ -887,7 +888,7 @@ proc ox_blk_schematic {out {over ""} {f ""}} {
         append sp "X$name $nets $m\n"
     }
     append sp ".ends\n"
-    if {$f eq ""} { set f [ox_blk_file $out .sch.spice] }
+    set f [expr {$file eq "" ? [ox_blk_file $out .sch.spice] : $file}]
     ox_write $f $sp
     return $f
 }
