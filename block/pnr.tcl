@@ -124,7 +124,7 @@ foreach n $logic {
 for {set k 1} {$k <= $nrows} {incr k} {
     set occupied 0
     dict for {n s} $span { lassign $s k0 nr; if {$k >= $k0 && $k < $k0 + $nr} { set occupied 1; break } }
-    if {!$occupied} { die "$lvfile: row $k (level $k) has no cell" }
+    if {!$occupied} { die "$lvfile: row $k (level $k) has no cell (a conditional inverter pushed up past it leaves it empty: not supported)" }
 }
 
 # ---- supply nets VDD/VSS, and the phase nets PC_k / NC_k of each row ----------
@@ -176,8 +176,8 @@ make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
 
 # rows bottom-up: row k (1..nrows) is level k; R0 in the odd rows, MX in the even ones. The
-# floorplan also makes rows of the double-height site for the two-row cells (each over an R0 row and
-# the MX row above it): they are left as they are, and the rows counted here are the single ones.
+# floorplan also makes rows of the double-height site for the two-row cells (below); the rows counted
+# here are the single ones.
 set rows {}
 set dbl_rows {}
 foreach r [$block getRows] {
