@@ -21,11 +21,12 @@
 source [file join $ox_root block bennett.tcl]
 
 # Tolerance of the re-run energies against the report (relative, plus half the printed last digit),
-# from the measured runs (tclsh block/bennett.tcl -converge, and this stage against run_block's report):
-# halving the time step moved the Bennett means by at most 0.12 % (100 ns) and the kit's by 0.76 %
-# (300 ns, leakage over the 5.4 us operations); this stage's decks of 32 against the report's of 16
-# moved the means by at most 0.11 %. A 1 % tolerance sits above all three (the kit's decks are the
-# same in both runs); decks of 8 with ONE warm-up were 1.2 % off (see ox_bn_sequences).
+# from the measured runs (tclsh block/bennett.tcl -converge, and this stage against run_block's report),
+# on oxrail_addsub2 (10 levels): halving the time step moved the Bennett means by at most 0.03 % (30, 300
+# and 1000 ns) and the kit's by 0.65 % (1000 ns, leakage over the 24 us operations); this stage's decks
+# of 32 against the report's of 16 moved the means by at most 0.02 %. A 1 % tolerance sits above all
+# three (the kit's decks are the same in both runs). On the earlier 2-bit adder (7 levels) the same
+# runs gave 0.12 %, 0.76 % and 0.11 %, and decks of 8 with ONE warm-up were 1.2 % off (see ox_bn_sequences).
 set bn_tol 0.01
 
 set bn_dir [ox_scratch bennett]
