@@ -63,8 +63,10 @@ twin (sky130_fd_sc_hd inv_1, nand2_1, nor2_1) are in reports/characterisation.md
 Without an argument, `check.tcl` grades the reference layout. It prints one PASS/FAIL line per
 check, with the reason, and exits non-zero on any FAIL. The checks are:
 1. template and pins;
-2. Magic DRC of tap | cell | tap;
-3. KLayout DRC of tap | cell | tap;
+2. Magic DRC of tap | cell | tap (a double-height cell has a tap R0 with a tap MX on top on each
+   side; a cell that ties nothing to its clock stripes, the level-0 mux, stands as
+   tap | inv | cell | inv | tap, since beside taps alone its stripes would be floating metal);
+3. KLayout DRC of the same row;
 4. LVS against the schematic;
 5. extracted simulation at tt;
 6. extracted simulation at ss.
