@@ -8,7 +8,7 @@ kit cells: `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, on the same b
 
 Input ramp linear, slew 0.05 ns (20-80 %), load 5.0 fF. Delays 50 % -> 50 %, transitions 20-80 %.
 Cin: charge the input source gives during its 0-100 % ramp / VDD (mean of rise and fall). Energy: from the supply
-(PC / VPWR) over one input cycle (rise and fall) with the load. Leakage: mean over input vectors of the power
+(every PC / VPWR) over one input cycle (rise and fall) with the load (a level-0 cell: from PC alone, its load is charged through its data inputs). Leakage: mean over input vectors of the power
 delivered by every source (supply, ground, bias, inputs), `.op` with gmin 1e-18, oxrail cells on their
 extraction without parasitics (`build/cells/<cell>.lvs.spice`, the same devices and junction areas).
 
@@ -16,46 +16,79 @@ extraction without parasitics (`build/cells/<cell>.lvs.spice`, the same devices 
 
 | cell | area um2 | arc | tpLH ps | tpHL ps | tr ps | tf ps | Cin fF | energy/cycle fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|
+| oxrail__cinv_1 | 28.152 | A->Y | 194.9 | 177.4 | 193.1 | 74.4 | 6.721 | 71.15 | 8.735 |
+| oxrail__cinv_1 | 28.152 | C->Y | 129.9 | 140.3 | 188.0 | 97.8 | 5.606 | 56.16 | 8.735 |
 | oxrail__inv_1 | 8.446 | A->Y | 86.1 | 48.2 | 78.8 | 33.9 | 2.513 | 24.10 | 1.456 |
+| oxrail__mux2_1 | 8.446 | A0->Y | 43.5 | 39.6 | 103.3 | 46.7 | 6.407 | -0.00 | 2.807 |
+| oxrail__mux2_1 | 8.446 | A1->Y | 43.4 | 39.6 | 103.2 | 46.7 | 6.364 | -0.00 | 2.807 |
+| oxrail__mux2_1 | 8.446 | S (and !S on S_N)->Y | 59.8 | 46.9 | 79.4 | 37.7 | 2.397 | -0.00 | 2.807 |
+| oxrail__mux2_1 | 8.446 | S_N (and !S_N on S)->Y | 59.8 | 46.9 | 79.4 | 37.7 | 3.558 | -0.00 | 2.807 |
 | oxrail__nand2_1 | 8.446 | A->Y | 83.0 | 60.4 | 73.1 | 49.7 | 2.621 | 25.80 | 1.439 |
 | oxrail__nand2_1 | 8.446 | B->Y | 93.2 | 64.4 | 82.1 | 49.5 | 2.672 | 29.12 | 1.439 |
 | oxrail__nor2_1 | 8.446 | A->Y | 150.6 | 48.8 | 137.7 | 33.3 | 3.789 | 33.15 | 2.806 |
 | oxrail__nor2_1 | 8.446 | B->Y | 124.7 | 43.8 | 137.6 | 28.2 | 3.040 | 26.17 | 2.806 |
 | sky130_fd_sc_hd__inv_1 | 3.754 | A->Y | 69.8 | 40.4 | 58.5 | 26.9 | 1.801 | 19.37 | 1.473 |
+| sky130_fd_sc_hd__mux2_1 | 11.261 | A0->X | 115.2 | 195.2 | 62.0 | 55.9 | 0.868 | 30.14 | 6.714 |
+| sky130_fd_sc_hd__mux2_1 | 11.261 | A1->X | 115.3 | 195.1 | 61.9 | 55.9 | 0.868 | 30.14 | 6.714 |
+| sky130_fd_sc_hd__mux2_1 | 11.261 | S->X | 116.2 | 232.4 | 61.9 | 51.0 | 1.968 | 36.14 | 6.714 |
 | sky130_fd_sc_hd__nand2_1 | 3.754 | A->Y | 72.4 | 54.6 | 61.2 | 43.4 | 1.724 | 20.43 | 1.484 |
 | sky130_fd_sc_hd__nand2_1 | 3.754 | B->Y | 80.4 | 56.7 | 68.0 | 43.1 | 1.809 | 22.87 | 1.484 |
 | sky130_fd_sc_hd__nor2_1 | 3.754 | A->Y | 132.2 | 45.3 | 126.2 | 30.0 | 1.788 | 23.62 | 1.516 |
 | sky130_fd_sc_hd__nor2_1 | 3.754 | B->Y | 119.4 | 41.8 | 126.2 | 27.4 | 1.712 | 20.57 | 1.516 |
+| sky130_fd_sc_hd__xor2_1 | 8.758 | A->X | 140.2 | 131.6 | 127.3 | 36.5 | 3.642 | 34.34 | 2.484 |
+| sky130_fd_sc_hd__xor2_1 | 8.758 | B->X | 144.2 | 117.8 | 141.1 | 36.7 | 3.438 | 32.79 | 2.484 |
 
 ### ss_100C_1v60 (ss, 100 C, 1.60 V)
 
 | cell | area um2 | arc | tpLH ps | tpHL ps | tr ps | tf ps | Cin fF | energy/cycle fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|
+| oxrail__cinv_1 | 28.152 | A->Y | 285.2 | 255.9 | 278.5 | 119.5 | 6.551 | 57.72 | 25.280 |
+| oxrail__cinv_1 | 28.152 | C->Y | 189.0 | 200.7 | 273.9 | 150.1 | 5.468 | 44.58 | 25.280 |
 | oxrail__inv_1 | 8.446 | A->Y | 112.8 | 65.2 | 107.6 | 49.0 | 2.438 | 19.49 | 5.280 |
+| oxrail__mux2_1 | 8.446 | A0->Y | 61.4 | 52.4 | 129.6 | 59.9 | 5.511 | -0.00 | 9.018 |
+| oxrail__mux2_1 | 8.446 | A1->Y | 61.3 | 52.4 | 129.6 | 59.9 | 5.468 | -0.00 | 9.018 |
+| oxrail__mux2_1 | 8.446 | S (and !S on S_N)->Y | 80.5 | 61.9 | 109.4 | 54.2 | 2.483 | -0.00 | 9.018 |
+| oxrail__mux2_1 | 8.446 | S_N (and !S_N on S)->Y | 80.5 | 61.9 | 109.4 | 54.2 | 3.481 | -0.00 | 9.018 |
 | oxrail__nand2_1 | 8.446 | A->Y | 107.7 | 89.0 | 99.1 | 80.1 | 2.542 | 20.92 | 5.190 |
 | oxrail__nand2_1 | 8.446 | B->Y | 121.0 | 96.8 | 110.5 | 80.1 | 2.604 | 23.52 | 5.190 |
 | oxrail__nor2_1 | 8.446 | A->Y | 214.8 | 65.1 | 197.7 | 47.3 | 3.691 | 26.78 | 6.710 |
 | oxrail__nor2_1 | 8.446 | B->Y | 177.4 | 57.7 | 197.7 | 38.8 | 2.944 | 21.16 | 6.710 |
 | sky130_fd_sc_hd__inv_1 | 3.754 | A->Y | 90.4 | 54.0 | 80.3 | 36.9 | 1.720 | 15.55 | 2.814 |
+| sky130_fd_sc_hd__mux2_1 | 11.261 | A0->X | 177.6 | 322.5 | 87.6 | 87.7 | 0.817 | 23.83 | 4.410 |
+| sky130_fd_sc_hd__mux2_1 | 11.261 | A1->X | 177.8 | 322.4 | 87.5 | 87.7 | 0.816 | 23.83 | 4.410 |
+| sky130_fd_sc_hd__mux2_1 | 11.261 | S->X | 182.3 | 380.1 | 87.5 | 78.8 | 1.831 | 28.46 | 4.410 |
 | sky130_fd_sc_hd__nand2_1 | 3.754 | A->Y | 94.3 | 81.1 | 84.2 | 71.0 | 1.653 | 16.44 | 2.706 |
 | sky130_fd_sc_hd__nand2_1 | 3.754 | B->Y | 104.7 | 86.2 | 92.8 | 71.1 | 1.746 | 18.28 | 2.706 |
 | sky130_fd_sc_hd__nor2_1 | 3.754 | A->Y | 186.1 | 61.4 | 180.2 | 43.1 | 1.719 | 18.91 | 2.852 |
 | sky130_fd_sc_hd__nor2_1 | 3.754 | B->Y | 168.0 | 56.1 | 180.2 | 38.4 | 1.645 | 16.50 | 2.852 |
+| sky130_fd_sc_hd__xor2_1 | 8.758 | A->X | 202.8 | 191.0 | 181.9 | 54.7 | 3.484 | 27.43 | 7.702 |
+| sky130_fd_sc_hd__xor2_1 | 8.758 | B->X | 209.5 | 171.1 | 200.3 | 55.0 | 3.288 | 26.22 | 7.702 |
 
 ### ff_n40C_1v95 (ff, -40 C, 1.95 V)
 
 | cell | area um2 | arc | tpLH ps | tpHL ps | tr ps | tf ps | Cin fF | energy/cycle fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|
+| oxrail__cinv_1 | 28.152 | A->Y | 153.2 | 138.9 | 158.4 | 51.5 | 6.910 | 81.48 | 28.350 |
+| oxrail__cinv_1 | 28.152 | C->Y | 101.0 | 112.0 | 151.9 | 72.2 | 5.762 | 65.69 | 28.350 |
 | oxrail__inv_1 | 8.446 | A->Y | 75.3 | 37.2 | 69.3 | 27.8 | 2.597 | 27.70 | 4.725 |
+| oxrail__mux2_1 | 8.446 | A0->Y | 32.1 | 31.3 | 92.5 | 40.0 | 7.198 | -0.00 | 9.447 |
+| oxrail__mux2_1 | 8.446 | A1->Y | 32.0 | 31.3 | 92.4 | 40.0 | 7.154 | -0.00 | 9.447 |
+| oxrail__mux2_1 | 8.446 | S (and !S on S_N)->Y | 49.3 | 37.0 | 69.1 | 30.4 | 2.306 | -0.00 | 9.447 |
+| oxrail__mux2_1 | 8.446 | S_N (and !S_N on S)->Y | 49.3 | 37.0 | 69.1 | 30.4 | 3.639 | -0.00 | 9.447 |
 | oxrail__nand2_1 | 8.446 | A->Y | 72.6 | 44.9 | 63.8 | 36.1 | 2.708 | 29.54 | 4.526 |
 | oxrail__nand2_1 | 8.446 | B->Y | 81.6 | 47.2 | 72.1 | 35.0 | 2.737 | 33.41 | 4.526 |
 | oxrail__nor2_1 | 8.446 | A->Y | 114.9 | 38.9 | 105.9 | 27.8 | 3.889 | 38.04 | 7.574 |
 | oxrail__nor2_1 | 8.446 | B->Y | 96.0 | 34.5 | 105.7 | 24.1 | 3.143 | 30.10 | 7.574 |
 | sky130_fd_sc_hd__inv_1 | 3.754 | A->Y | 61.6 | 30.0 | 52.7 | 23.4 | 1.899 | 22.47 | 4.744 |
+| sky130_fd_sc_hd__mux2_1 | 11.261 | A0->X | 88.8 | 136.3 | 53.9 | 40.4 | 0.928 | 35.27 | 16.497 |
+| sky130_fd_sc_hd__mux2_1 | 11.261 | A1->X | 88.8 | 136.3 | 53.9 | 40.4 | 0.928 | 35.27 | 16.497 |
+| sky130_fd_sc_hd__mux2_1 | 11.261 | S->X | 88.3 | 162.5 | 53.9 | 38.0 | 2.061 | 42.48 | 16.497 |
 | sky130_fd_sc_hd__nand2_1 | 3.754 | A->Y | 63.7 | 39.8 | 54.7 | 31.7 | 1.805 | 23.60 | 4.760 |
 | sky130_fd_sc_hd__nand2_1 | 3.754 | B->Y | 71.1 | 40.7 | 61.0 | 30.0 | 1.872 | 26.52 | 4.760 |
 | sky130_fd_sc_hd__nor2_1 | 3.754 | A->Y | 108.7 | 34.4 | 104.3 | 25.0 | 1.855 | 27.37 | 4.815 |
 | sky130_fd_sc_hd__nor2_1 | 3.754 | B->Y | 98.1 | 31.3 | 104.3 | 23.5 | 1.793 | 23.86 | 4.815 |
+| sky130_fd_sc_hd__xor2_1 | 8.758 | A->X | 109.5 | 102.3 | 105.0 | 27.5 | 3.763 | 39.86 | 7.335 |
+| sky130_fd_sc_hd__xor2_1 | 8.758 | B->X | 111.5 | 91.1 | 117.1 | 27.7 | 3.490 | 38.02 | 7.335 |
 
 ## Bennett clocking: dissipated energy per cycle vs ramp time (tt, extracted)
 
@@ -66,6 +99,10 @@ dissipated) by all sources: PC and NC, plus the VDD bias and the input sources, 
 Residual: V(Y) at the end of the second cycle's rest (clocks back at 0.9 V); it is measured, not judged.
 Gate: the dissipated energy falls at every step up to 300 ns (tech/signoff.tcl); past it, leakage over the
 longer cycle may win, and the minimum-energy ramp below says where.
+
+- oxrail__mux2_1 is a level-0 cell (no device on its clocks): its selects (S_N S) are held at full levels, its data inputs are driven as a Bennett-clocked upstream output (from 0.9 V out to their level and back with the clocks), each from its own source; "of it PC + NC" counts those data-input sources too
+- oxrail__cinv_1 has 2 clock pairs (PC1/NC1, PC2/NC2): each ramps out over the ramp time after the one before it, all hold, and they ramp back in reverse order, so its cycle holds twice as many ramps; "of it PC + NC" is every pair
+Vectors: the valid ones (a complement pair of function.txt is never equal).
 
 | cell | vector | quantity | 1 ns | 3 ns | 10 ns | 30 ns | 100 ns | 300 ns | 1000 ns |
 |---|---|---|---|---|---|---|---|---|---|
@@ -102,6 +139,44 @@ longer cycle may win, and the minimum-energy ramp below says where.
 | oxrail__nor2_1 | A=1,B=1 | of it PC + NC fJ | 0.1558 | 0.0545 | 0.01678 | 0.005645 | 0.001687 | 0.0005395 | 6.945e-05 |
 | oxrail__nor2_1 | A=1,B=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
 | oxrail__nor2_1 | mean | dissipated fJ | 0.9125 | 0.4135 | 0.1796 | 0.09089 | 0.04804 | 0.03102 | 0.02279 |
+| oxrail__mux2_1 | A0=0,A1=0,S=0,S_N=1 | dissipated fJ | 0.3343 | 0.1221 | 0.03883 | 0.01334 | 0.004217 | 0.001842 | 0.001945 |
+| oxrail__mux2_1 | A0=0,A1=0,S=0,S_N=1 | of it PC + NC fJ | 0.3342 | 0.1221 | 0.03875 | 0.01323 | 0.004003 | 0.001312 | 0.0002964 |
+| oxrail__mux2_1 | A0=0,A1=0,S=0,S_N=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__mux2_1 | A0=0,A1=0,S=1,S_N=0 | dissipated fJ | 0.3342 | 0.1221 | 0.03883 | 0.01334 | 0.004217 | 0.001842 | 0.001945 |
+| oxrail__mux2_1 | A0=0,A1=0,S=1,S_N=0 | of it PC + NC fJ | 0.3342 | 0.1221 | 0.03875 | 0.01323 | 0.004003 | 0.001312 | 0.0002965 |
+| oxrail__mux2_1 | A0=0,A1=0,S=1,S_N=0 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__mux2_1 | A0=0,A1=1,S=0,S_N=1 | dissipated fJ | 0.361 | 0.1318 | 0.04187 | 0.01434 | 0.004437 | 0.001707 | 0.001225 |
+| oxrail__mux2_1 | A0=0,A1=1,S=0,S_N=1 | of it PC + NC fJ | 0.361 | 0.1318 | 0.04183 | 0.01428 | 0.004329 | 0.00144 | 0.0003981 |
+| oxrail__mux2_1 | A0=0,A1=1,S=0,S_N=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__mux2_1 | A0=0,A1=1,S=1,S_N=0 | dissipated fJ | 1.183 | 0.4835 | 0.1623 | 0.0556 | 0.01689 | 0.005864 | 0.002473 |
+| oxrail__mux2_1 | A0=0,A1=1,S=1,S_N=0 | of it PC + NC fJ | 1.183 | 0.4835 | 0.1623 | 0.05556 | 0.01678 | 0.005596 | 0.001646 |
+| oxrail__mux2_1 | A0=0,A1=1,S=1,S_N=0 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__mux2_1 | A0=1,A1=0,S=0,S_N=1 | dissipated fJ | 1.186 | 0.4845 | 0.1627 | 0.05572 | 0.01692 | 0.005875 | 0.002477 |
+| oxrail__mux2_1 | A0=1,A1=0,S=0,S_N=1 | of it PC + NC fJ | 1.185 | 0.4845 | 0.1626 | 0.05567 | 0.01682 | 0.005608 | 0.001649 |
+| oxrail__mux2_1 | A0=1,A1=0,S=0,S_N=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__mux2_1 | A0=1,A1=0,S=1,S_N=0 | dissipated fJ | 0.3603 | 0.1316 | 0.04179 | 0.01431 | 0.004429 | 0.001704 | 0.001224 |
+| oxrail__mux2_1 | A0=1,A1=0,S=1,S_N=0 | of it PC + NC fJ | 0.3603 | 0.1315 | 0.04174 | 0.01426 | 0.004321 | 0.001437 | 0.0003973 |
+| oxrail__mux2_1 | A0=1,A1=0,S=1,S_N=0 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__mux2_1 | A0=1,A1=1,S=0,S_N=1 | dissipated fJ | 1.101 | 0.4502 | 0.151 | 0.05168 | 0.01562 | 0.005219 | 0.001573 |
+| oxrail__mux2_1 | A0=1,A1=1,S=0,S_N=1 | of it PC + NC fJ | 1.101 | 0.4502 | 0.151 | 0.05168 | 0.01561 | 0.005215 | 0.001568 |
+| oxrail__mux2_1 | A0=1,A1=1,S=0,S_N=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__mux2_1 | A0=1,A1=1,S=1,S_N=0 | dissipated fJ | 1.101 | 0.4501 | 0.151 | 0.05167 | 0.01561 | 0.005218 | 0.001573 |
+| oxrail__mux2_1 | A0=1,A1=1,S=1,S_N=0 | of it PC + NC fJ | 1.101 | 0.4501 | 0.151 | 0.05167 | 0.01561 | 0.005214 | 0.001567 |
+| oxrail__mux2_1 | A0=1,A1=1,S=1,S_N=0 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__mux2_1 | mean | dissipated fJ | 0.7451 | 0.297 | 0.09854 | 0.03375 | 0.01029 | 0.003659 | 0.001804 |
+| oxrail__cinv_1 | A=0,C=0 | dissipated fJ | 2.422 | 1.033 | 0.3804 | 0.1418 | 0.04612 | 0.01689 | 0.007739 |
+| oxrail__cinv_1 | A=0,C=0 | of it PC + NC fJ | 2.422 | 1.033 | 0.3803 | 0.1417 | 0.04597 | 0.0164 | 0.006086 |
+| oxrail__cinv_1 | A=0,C=0 | residual V(Y) V | 0.762 | 0.803 | 0.828 | 0.838 | 0.843 | 0.848 | 0.852 |
+| oxrail__cinv_1 | A=0,C=1 | dissipated fJ | 4.569 | 2.069 | 0.8061 | 0.3155 | 0.1061 | 0.03941 | 0.01958 |
+| oxrail__cinv_1 | A=0,C=1 | of it PC + NC fJ | 4.568 | 2.069 | 0.806 | 0.3152 | 0.1052 | 0.03703 | 0.01171 |
+| oxrail__cinv_1 | A=0,C=1 | residual V(Y) V | 0.911 | 0.905 | 0.901 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__cinv_1 | A=1,C=0 | dissipated fJ | 3.229 | 1.524 | 0.6473 | 0.2854 | 0.1036 | 0.03944 | 0.01974 |
+| oxrail__cinv_1 | A=1,C=0 | of it PC + NC fJ | 3.229 | 1.524 | 0.6471 | 0.2851 | 0.1027 | 0.03702 | 0.01186 |
+| oxrail__cinv_1 | A=1,C=0 | residual V(Y) V | 1.113 | 1.025 | 0.955 | 0.908 | 0.882 | 0.879 | 0.881 |
+| oxrail__cinv_1 | A=1,C=1 | dissipated fJ | 1.642 | 0.6554 | 0.2314 | 0.08518 | 0.0286 | 0.01413 | 0.0175 |
+| oxrail__cinv_1 | A=1,C=1 | of it PC + NC fJ | 1.642 | 0.6552 | 0.2311 | 0.08463 | 0.02709 | 0.009816 | 0.003404 |
+| oxrail__cinv_1 | A=1,C=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| oxrail__cinv_1 | mean | dissipated fJ | 2.965 | 1.32 | 0.5163 | 0.207 | 0.0711 | 0.02747 | 0.01614 |
 
 - oxrail__inv_1 A=0: falls at every step up to 300 ns
 - oxrail__inv_1 A=1: falls at every step up to 300 ns
@@ -116,6 +191,20 @@ longer cycle may win, and the minimum-energy ramp below says where.
 - oxrail__nor2_1 A=1,B=0: falls at every step up to 300 ns
 - oxrail__nor2_1 A=1,B=1: falls at every step up to 300 ns
 - oxrail__nor2_1 mean over vectors: falls at every step up to 300 ns
+- oxrail__mux2_1 A0=0,A1=0,S=0,S_N=1: falls at every step up to 300 ns
+- oxrail__mux2_1 A0=0,A1=0,S=1,S_N=0: falls at every step up to 300 ns
+- oxrail__mux2_1 A0=0,A1=1,S=0,S_N=1: falls at every step up to 300 ns
+- oxrail__mux2_1 A0=0,A1=1,S=1,S_N=0: falls at every step up to 300 ns
+- oxrail__mux2_1 A0=1,A1=0,S=0,S_N=1: falls at every step up to 300 ns
+- oxrail__mux2_1 A0=1,A1=0,S=1,S_N=0: falls at every step up to 300 ns
+- oxrail__mux2_1 A0=1,A1=1,S=0,S_N=1: falls at every step up to 300 ns
+- oxrail__mux2_1 A0=1,A1=1,S=1,S_N=0: falls at every step up to 300 ns
+- oxrail__mux2_1 mean over vectors: falls at every step up to 300 ns
+- oxrail__cinv_1 A=0,C=0: falls at every step up to 300 ns
+- oxrail__cinv_1 A=0,C=1: falls at every step up to 300 ns
+- oxrail__cinv_1 A=1,C=0: falls at every step up to 300 ns
+- oxrail__cinv_1 A=1,C=1: falls at every step up to 300 ns
+- oxrail__cinv_1 mean over vectors: falls at every step up to 300 ns
 
 ### Minimum-energy ramp per vector
 
@@ -135,6 +224,18 @@ The ramp of the lowest energy found, with its sampled neighbours ("none": not br
 | oxrail__nor2_1 | A=0,B=1 | 567.5 | 0.001749 | 510.3, 631.1 |
 | oxrail__nor2_1 | A=1,B=0 | 3.699e+04 | 0.05732 | 3.599e+04, 3.801e+04 |
 | oxrail__nor2_1 | A=1,B=1 | 345.5 | 0.001034 | 300, 412.5 |
+| oxrail__mux2_1 | A0=0,A1=0,S=0,S_N=1 | 492.4 | 0.001612 | 412.5, 587.8 |
+| oxrail__mux2_1 | A0=0,A1=0,S=1,S_N=0 | 587.8 | 0.001608 | 492.4, 701.7 |
+| oxrail__mux2_1 | A0=0,A1=1,S=0,S_N=1 | 780.5 | 0.001181 | 701.8, 868 |
+| oxrail__mux2_1 | A0=0,A1=1,S=1,S_N=0 | 1485 | 0.002293 | 1445, 1526 |
+| oxrail__mux2_1 | A0=1,A1=0,S=0,S_N=1 | 1485 | 0.002296 | 1445, 1526 |
+| oxrail__mux2_1 | A0=1,A1=0,S=1,S_N=0 | 780.5 | 0.001179 | 701.8, 868 |
+| oxrail__mux2_1 | A0=1,A1=1,S=0,S_N=1 | 1.485e+04 | 0.0001914 | 1.445e+04, 1.526e+04 |
+| oxrail__mux2_1 | A0=1,A1=1,S=1,S_N=0 | 1.678e+04 | 0.0001918 | 1.633e+04, 1.701e+04 |
+| oxrail__cinv_1 | A=0,C=0 | 1406 | 0.007333 | 1368, 1425 |
+| oxrail__cinv_1 | A=0,C=1 | 1178 | 0.01933 | 1146, 1194 |
+| oxrail__cinv_1 | A=1,C=0 | 1178 | 0.01948 | 1146, 1194 |
+| oxrail__cinv_1 | A=1,C=1 | 412.5 | 0.01326 | 345.5, 492.4 |
 
 ## Leakage with both clocks parked at VDD/2 (tt)
 
@@ -163,8 +264,40 @@ Power delivered by every source (clocks or supplies, bias, inputs), `.op` with g
 | oxrail__nor2_1 | full rails | A=0,B=1 | 5.173 |
 | oxrail__nor2_1 | full rails | A=1,B=0 | 0.2748 |
 | oxrail__nor2_1 | full rails | A=1,B=1 | 5.156 |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=0,A1=0,S=0,S_N=1 | 5.4 |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=0,A1=0,S=1,S_N=0 | 5.4 |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=0,A1=1,S=0,S_N=1 | 2.913 |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=0,A1=1,S=1,S_N=0 | 2.913 |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=1,A1=0,S=0,S_N=1 | 2.913 |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=1,A1=0,S=1,S_N=0 | 2.913 |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=1,A1=1,S=0,S_N=1 | 0.003079 |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=1,A1=1,S=1,S_N=0 | 0.00308 |
+| oxrail__mux2_1 | full rails | A0=0,A1=0,S=0,S_N=1 | 5.4 |
+| oxrail__mux2_1 | full rails | A0=0,A1=0,S=1,S_N=0 | 5.4 |
+| oxrail__mux2_1 | full rails | A0=0,A1=1,S=0,S_N=1 | 2.913 |
+| oxrail__mux2_1 | full rails | A0=0,A1=1,S=1,S_N=0 | 2.913 |
+| oxrail__mux2_1 | full rails | A0=1,A1=0,S=0,S_N=1 | 2.913 |
+| oxrail__mux2_1 | full rails | A0=1,A1=0,S=1,S_N=0 | 2.913 |
+| oxrail__mux2_1 | full rails | A0=1,A1=1,S=0,S_N=1 | 0.003079 |
+| oxrail__mux2_1 | full rails | A0=1,A1=1,S=1,S_N=0 | 0.00308 |
+| oxrail__cinv_1 | PC = NC = 0.9 V | A=0,C=0 | 0.007248 |
+| oxrail__cinv_1 | PC = NC = 0.9 V | A=0,C=1 | 0.007201 |
+| oxrail__cinv_1 | PC = NC = 0.9 V | A=1,C=0 | 0.007378 |
+| oxrail__cinv_1 | PC = NC = 0.9 V | A=1,C=1 | 0.00753 |
+| oxrail__cinv_1 | full rails | A=0,C=0 | 6.232 |
+| oxrail__cinv_1 | full rails | A=0,C=1 | 8.735 |
+| oxrail__cinv_1 | full rails | A=1,C=0 | 8.735 |
+| oxrail__cinv_1 | full rails | A=1,C=1 | 11.24 |
 | sky130_fd_sc_hd__inv_1 | full rails | A=0 | 0.2217 |
 | sky130_fd_sc_hd__inv_1 | full rails | A=1 | 2.725 |
+| sky130_fd_sc_hd__mux2_1 | full rails | A0=0,A1=0,S=0 | 2.908 |
+| sky130_fd_sc_hd__mux2_1 | full rails | A0=0,A1=0,S=1 | 6.906 |
+| sky130_fd_sc_hd__mux2_1 | full rails | A0=0,A1=1,S=0 | 2.963 |
+| sky130_fd_sc_hd__mux2_1 | full rails | A0=0,A1=1,S=1 | 8.556 |
+| sky130_fd_sc_hd__mux2_1 | full rails | A0=1,A1=0,S=0 | 4.558 |
+| sky130_fd_sc_hd__mux2_1 | full rails | A0=1,A1=0,S=1 | 6.96 |
+| sky130_fd_sc_hd__mux2_1 | full rails | A0=1,A1=1,S=0 | 8.433 |
+| sky130_fd_sc_hd__mux2_1 | full rails | A0=1,A1=1,S=1 | 12.43 |
 | sky130_fd_sc_hd__nand2_1 | full rails | A=0,B=0 | 0.05862 |
 | sky130_fd_sc_hd__nand2_1 | full rails | A=0,B=1 | 0.2216 |
 | sky130_fd_sc_hd__nand2_1 | full rails | A=1,B=0 | 0.2082 |
@@ -173,6 +306,10 @@ Power delivered by every source (clocks or supplies, bias, inputs), `.op` with g
 | sky130_fd_sc_hd__nor2_1 | full rails | A=0,B=1 | 2.725 |
 | sky130_fd_sc_hd__nor2_1 | full rails | A=1,B=0 | 0.1715 |
 | sky130_fd_sc_hd__nor2_1 | full rails | A=1,B=1 | 2.723 |
+| sky130_fd_sc_hd__xor2_1 | full rails | A=0,B=0 | 3.168 |
+| sky130_fd_sc_hd__xor2_1 | full rails | A=0,B=1 | 3.154 |
+| sky130_fd_sc_hd__xor2_1 | full rails | A=1,B=0 | 0.6147 |
+| sky130_fd_sc_hd__xor2_1 | full rails | A=1,B=1 | 3 |
 
 ### What leaks (oxrail cells, tt)
 
@@ -204,3 +341,27 @@ a cost of the bias supplies, not counted here.
 | oxrail__nor2_1 | full rails | A=0,B=1 | 5.173 | 5.151 | 0.0213 | 0.0004471 | GIDL |
 | oxrail__nor2_1 | full rails | A=1,B=0 | 0.2748 | 0.2024 | 0.06889 | 0.003403 | GIDL |
 | oxrail__nor2_1 | full rails | A=1,B=1 | 5.156 | 5.151 | 0.005056 | 0.0004992 | GIDL |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=0,A1=0,S=0,S_N=1 | 5.4 | 5.397 | 2.587e-09 | 0.002854 | GIDL |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=0,A1=0,S=1,S_N=0 | 5.4 | 5.397 | 2.587e-09 | 0.002854 | GIDL |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=0,A1=1,S=0,S_N=1 | 2.913 | 2.698 | 0.2118 | 0.0028 | GIDL |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=0,A1=1,S=1,S_N=0 | 2.913 | 2.698 | 0.2118 | 0.003167 | GIDL |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=1,A1=0,S=0,S_N=1 | 2.913 | 2.698 | 0.2118 | 0.003167 | GIDL |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=1,A1=0,S=1,S_N=0 | 2.913 | 2.698 | 0.2118 | 0.0028 | GIDL |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=1,A1=1,S=0,S_N=1 | 0.003079 | 0 | 7.47e-16 | 0.003113 | junction |
+| oxrail__mux2_1 | PC = NC = 0.9 V | A0=1,A1=1,S=1,S_N=0 | 0.00308 | 0 | 7.522e-16 | 0.003113 | junction |
+| oxrail__mux2_1 | full rails | A0=0,A1=0,S=0,S_N=1 | 5.4 | 5.397 | 2.587e-09 | 0.002854 | GIDL |
+| oxrail__mux2_1 | full rails | A0=0,A1=0,S=1,S_N=0 | 5.4 | 5.397 | 2.587e-09 | 0.002854 | GIDL |
+| oxrail__mux2_1 | full rails | A0=0,A1=1,S=0,S_N=1 | 2.913 | 2.698 | 0.2118 | 0.0028 | GIDL |
+| oxrail__mux2_1 | full rails | A0=0,A1=1,S=1,S_N=0 | 2.913 | 2.698 | 0.2118 | 0.003167 | GIDL |
+| oxrail__mux2_1 | full rails | A0=1,A1=0,S=0,S_N=1 | 2.913 | 2.698 | 0.2118 | 0.003167 | GIDL |
+| oxrail__mux2_1 | full rails | A0=1,A1=0,S=1,S_N=0 | 2.913 | 2.698 | 0.2118 | 0.0028 | GIDL |
+| oxrail__mux2_1 | full rails | A0=1,A1=1,S=0,S_N=1 | 0.003079 | 0 | 7.47e-16 | 0.003113 | junction |
+| oxrail__mux2_1 | full rails | A0=1,A1=1,S=1,S_N=0 | 0.00308 | 0 | 7.522e-16 | 0.003113 | junction |
+| oxrail__cinv_1 | PC = NC = 0.9 V | A=0,C=0 | 0.007248 | 0 | 2.849e-05 | 0.007185 | junction |
+| oxrail__cinv_1 | PC = NC = 0.9 V | A=0,C=1 | 0.007201 | 9.593e-05 | 5.257e-06 | 0.007207 | junction |
+| oxrail__cinv_1 | PC = NC = 0.9 V | A=1,C=0 | 0.007378 | 7.276e-05 | 2.876e-05 | 0.007185 | junction |
+| oxrail__cinv_1 | PC = NC = 0.9 V | A=1,C=1 | 0.00753 | 0.0001689 | 5.332e-06 | 0.007207 | junction |
+| oxrail__cinv_1 | full rails | A=0,C=0 | 6.232 | 5.397 | 0.8308 | 0.004012 | GIDL |
+| oxrail__cinv_1 | full rails | A=0,C=1 | 8.735 | 8.095 | 0.6355 | 0.004434 | GIDL |
+| oxrail__cinv_1 | full rails | A=1,C=0 | 8.735 | 8.095 | 0.6355 | 0.004434 | GIDL |
+| oxrail__cinv_1 | full rails | A=1,C=1 | 11.24 | 10.79 | 0.4401 | 0.00412 | GIDL |
