@@ -268,17 +268,21 @@ foreach {w want} {1.385 fail 1.375 fail 1.840 pass} {
         }
     }
 }
+# The six shapes one grid step (0.005 um) past a rail or stripe (x1,y1)-(x2,y2): {what rect ...}.
+proc gates_nudges {x1 y1 x2 y2} {
+    list \
+        "moved up"       [list $x1 [expr {$y1 + 0.005}] $x2 [expr {$y2 + 0.005}]] \
+        "moved down"     [list $x1 [expr {$y1 - 0.005}] $x2 [expr {$y2 - 0.005}]] \
+        "top edge in"    [list $x1 $y1 $x2 [expr {$y2 - 0.005}]] \
+        "bottom edge in" [list $x1 [expr {$y1 + 0.005}] $x2 $y2] \
+        "left end in"    [list [expr {$x1 + 0.005}] $y1 $x2 $y2] \
+        "right end in"   [list $x1 $y1 [expr {$x2 - 0.005}] $y2]
+}
 foreach p {VDD VSS PC NC} {
     ox_test "gates template past: $p rail/stripe moved up, down, narrowed at top, bottom, short at left, right by 0.005" {
         lassign [dict get $g_tpl_rects $p] x1 y1 x2 y2
         set msgs {}
-        foreach {what r} [list \
-            "moved up"       [list $x1 [expr {$y1 + 0.005}] $x2 [expr {$y2 + 0.005}]] \
-            "moved down"     [list $x1 [expr {$y1 - 0.005}] $x2 [expr {$y2 - 0.005}]] \
-            "top edge in"    [list $x1 $y1 $x2 [expr {$y2 - 0.005}]] \
-            "bottom edge in" [list $x1 [expr {$y1 + 0.005}] $x2 $y2] \
-            "left end in"    [list [expr {$x1 + 0.005}] $y1 $x2 $y2] \
-            "right end in"   [list $x1 $y1 [expr {$x2 - 0.005}] $y2]] {
+        foreach {what r} [gates_nudges $x1 $y1 $x2 $y2] {
             set t [gates_lef_edit $g_lef0 $g_inv $p [gates_rect $x1 $y1 $x2 $y2] [gates_rect {*}$r]]
             set msg [gates_fails { gates_template ${p}_[string map {" " _} $what] $t } "^$p is not the template's"]
             ox_expect {[string first ";" $msg] < 0} "$p $what: more than the $p shape flagged: $msg"
@@ -359,13 +363,7 @@ foreach g_dbl [lmap c [dict keys [ox_cells]] {expr {[ox_mag_rows [file join $g_c
         set where [expr {$p eq "VSS" ? ($y1 < 1 ? " (bottom rail)" : " (top rail)") : ""}]
         ox_test "gates template past: $g_dbl $p$where moved up, down, narrowed at top, bottom, short at left, right by 0.005" {
             set msgs {}
-            foreach {what r2} [list \
-                "moved up"       [list $x1 [expr {$y1 + 0.005}] $x2 [expr {$y2 + 0.005}]] \
-                "moved down"     [list $x1 [expr {$y1 - 0.005}] $x2 [expr {$y2 - 0.005}]] \
-                "top edge in"    [list $x1 $y1 $x2 [expr {$y2 - 0.005}]] \
-                "bottom edge in" [list $x1 [expr {$y1 + 0.005}] $x2 $y2] \
-                "left end in"    [list [expr {$x1 + 0.005}] $y1 $x2 $y2] \
-                "right end in"   [list $x1 $y1 [expr {$x2 - 0.005}] $y2]] {
+            foreach {what r2} [gates_nudges $x1 $y1 $x2 $y2] {
                 set t [gates_lef_edit $g_dlef0 $g_dbl $p [gates_rect $x1 $y1 $x2 $y2] [gates_rect {*}$r2]]
                 set msg [gates_fails { gates_template_dbl $g_dbl $g_dsch dbl_${p}_[string map {" " _} $what] $t } "^$p is not the template's"]
                 ox_expect {[string first ";" $msg] < 0} "$p $what: more than the $p shape flagged: $msg"
