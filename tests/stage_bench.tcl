@@ -26,12 +26,37 @@
 #    PC + NC + n-well bias + inputs over the second cycle, residual V(Y) at its end) at every column, which
 #    must be ramps_ns of tech/signoff.tcl; the minimum-energy ramps (energy at T equal, at 0.8 T and
 #    1.25 T not below the reported minimum); parked (PC = NC = VDD/2) and full-rail leakage per vector.
+#  Cells of several levels and dual-rail selects (issue 7), read by the bench's own readers:
+#  - clock pairs from the netlist's pins, in level order: PC NC, or PC1 NC1, PC2 NC2 (level 1, level 2).
+#    Full rails: every PCk = VDD, every NCk = 0, each PCk its own source. Leakage: every source, the
+#    parked run with every clock at VDD/2.
+#  - function.txt: first line the function; `complement P Q`: vectors with P == Q are not valid, never
+#    simulated, and a Liberty `when` or report vector naming one fails (one may leave out the partner of the
+#    pin it names); an arc of P (or Q) drives the partner with the opposite ramp (own source, same times);
+#    `depth N` (default: the clock pairs); depth 0 is a level-0 cell (the TG mux).
+#  - internal power, per power clock pin PCk: one internal_power group per PCk (related_pg_pin), each the
+#    energy from that source over the edge's window; C_load*VDD^2 comes off the last level's (the output
+#    stage's) rising-Y entry, and off none of a level-0 cell (its load charges through its data inputs).
+#    The report's energy/cycle sums every clock. Also compared: voltage_map of every clock and bias pin,
+#    pg_pin types, and related_power_pin / related_ground_pin (inputs: level 1's pair; Y: the last level's).
+#  - Bennett, several pairs: each cycle the pairs ramp out over T one after the other (level 1 first),
+#    hold, ramp back over T one after the other in reverse order, rest. A level-0 cell: selects (the
+#    complement pairs) held at full levels, the data inputs driven from VDD/2 to their level and back with
+#    the first pair's clocks; its energy counts those sources with the clocks. Report quantities:
+#    `dissipated fJ` (every source), `of it N + ... fJ` for the sources named (PC + NC = every clock; all
+#    of a cell's clock pins; one pair; a level-0 cell's data inputs), `residual V(Y) V`.
+#
+# Gate cases of these entry types (the end of this file): copies of the tt Liberty and of the report with
+# an entry doubled, edges swapped, a sense flipped, min written for the mean, an invalid `when`, the PC1 and
+# PC2 groups swapped or one dropped must fail on that entry's kind and on no other; one figure moved 0.9 x
+# its limit off the simulated value passes, 1.1 x fails.
 #
 # Time step: timing decks use max step = shortest input ramp / 20 (0.83 ps at slew 0.01 ns); Bennett
 # decks group ramps within a factor 10 and use max step = shortest ramp / 400, at most hold / 40 = 0.25 ns,
 # with reltol 1e-6, abstol 1e-15, vntol 1e-8, chgtol 1e-19 (the dissipated energy at slow ramps is ~1e-4
 # of the reactive energy that flows back and forth). Decks hold one cell each (timing per corner, Bennett per
-# ramp group), so that they stay small and run side by side. The test "bench step convergence" re-runs the
+# ramp group; for a cell of several clock pairs or of level 0, per input vector too: the cinv's 12 copies of
+# 1 to 10 ns ran over 20 min in one deck, 5 s each alone), so that they stay small and run side by side. The test "bench step convergence" re-runs the
 # fastest corner's timing decks and each cell's fastest and slowest Bennett decks with the step halved: each value must
 # move by at most half its gate's limit. Measured (inv_1, ff, slew 0.01 ns / 0.5 fF, the worst point):
 # delays <= 0.005 %, transitions <= 0.24 %, internal power <= 0.11 %, input capacitance <= 0.11 %;
@@ -95,6 +120,25 @@ ox_test "bench UNMET.md scope: entries at T listed, just below T, other cells an
     format "%s from %s ns" $c $T
 }
 
+# The UNMET.md limits scope: the row's cell's limits-gate entries are listed; another cell's, another kind of
+# entry of the same cell, or any once the row is gone, fail as usual.
+ox_test "bench UNMET.md limits scope: the row's cell listed, another cell, another entry and without the row failed" {
+    set lc [bn_unmet_limit_cells]
+    ox_expect {[llength $lc]} "UNMET.md has no `CELL Y transition at max_transition and max_capacitance` row"
+    set c [lindex $lc 0]
+    set e "$c A0->Y rise_transition at slew 1.5 load 0.05: 1.9, want <= 1.5"
+    ox_expect {[bn_unmet $e]} "the row's entry is not listed"
+    ox_expect {![bn_unmet "oxrail__other_1 A0->Y rise_transition at slew 1.5 load 0.05: 1.9, want <= 1.5"]} "another cell's entry is listed"
+    ox_expect {![bn_unmet "$c A0->Y cell_rise at slew 1.5 load 0.05: 1.9 vs simulated 1.5 (limit 0.01)"]} "a delay entry is listed"
+    ox_expect {![bn_unmet "$c A0->Y rise_transition at slew 1.5 load 0.05: 1.9 vs simulated 1.5 (limit 0.01)"]} "a Liberty transition entry is listed"
+    set saved $::bn_unmet_lcache
+    set ::bn_unmet_lcache {}
+    set gone [bn_unmet $e]
+    set ::bn_unmet_lcache $saved
+    ox_expect {!$gone} "without the row the entry is still listed"
+    join $lc " "
+}
+
 if {$bn_R ne ""} {
     ox_test "bench step convergence (step halved)" {
         set worst [dict create]
@@ -104,11 +148,16 @@ if {$bn_R ne ""} {
             lassign $c what q gate a b
             set lim [expr {0.5 * [bn_limit $gate $a]}]
             set d [expr {abs($b - $a)}]
+            set m [format "%s %s: %.6g -> %.6g (half limit %.3g)" $what $q $a $b $lim]
+            # entries in an UNMET.md scope are listed, not failed, and left out of the worst figures (as the
+            # Liberty and report summaries leave them out)
+            set listed [bn_unmet $m]
             if {$d > $lim} {
-                set m [format "%s %s: %.6g -> %.6g (half limit %.3g)" $what $q $a $b $lim]
-                if {[bn_unmet $m]} { lappend unmet $m } else { lappend bad $m }
+                if {$listed} { lappend unmet $m } else { lappend bad $m }
             }
-            set rel [expr {$a != 0 ? $d / abs($a) : 0}]
+            if {$listed} continue
+            # (no relative figure for a value within its gate's limit of zero, as the level-0 mux's clock energy)
+            set rel [expr {abs($a) > 2 * $lim ? $d / abs($a) : 0}]
             if {![dict exists $worst $q] || $rel > [lindex [dict get $worst $q] 0]} { dict set worst $q [list $rel $what] }
         }
         if {[llength $bad]} { ox_fail "[llength $bad] values move: [join [lrange $bad 0 3] {; }]" }
@@ -124,6 +173,7 @@ if {$bn_R ne ""} {
         power       {rise_power fall_power internal_power}
         leakage     {leakage_power cell_leakage_power}
         limits      {max_transition max_capacitance cell library}
+        supplies    {voltage_map pg_pin related_power_pin related_ground_pin}
     }
     # Fail on the records RECS that differ past their tolerance; else say how closely WHAT agree.
     proc bn_judge {recs what} {
@@ -155,7 +205,9 @@ if {$bn_R ne ""} {
             set recs [bn_check_limits $bn_R $corner]
             set bad [bn_fails $recs]
             if {[llength $bad]} { ox_fail [join [lmap r $bad {format "%s = %.4g ns > %s ns" [lindex $r 2] [lindex $r 4] [lindex $r 5]}] "; "] }
-            join [lmap r $recs {format "%s = %.4g ns (limit %s)" [lindex $r 2] [lindex $r 4] [lindex $r 5]}] "; "
+            set un [bn_unmet_recs $recs]
+            set untxt [expr {[llength $un] ? "; UNMET.md: [llength $un] over: [join [lmap r $un {format "%s = %.4g ns" [lindex $r 2] [lindex $r 4]}] {; }]" : ""}]
+            string cat [join [lmap r $recs {format "%s = %.4g ns (limit %s)" [lindex $r 2] [lindex $r 4] [lindex $r 5]}] "; "] $untxt
         }
     }
 
@@ -176,6 +228,354 @@ if {$bn_R ne ""} {
             }
             ox_expect {[llength $mine]} "nothing of '$title' found in reports/characterisation.md"
             bn_judge $mine figures
+        }
+    }
+
+    # Gate cases of the entry types of issue 7 (complement-pin arcs and leakage over valid vectors: the
+    # cell with a complement pair; per-clock internal_power: the cell with several clock pairs; Bennett
+    # energy of a level-0 cell and of a multi-level cell), on copies of the tt Liberty and of the report
+    # under test compared with this run's results: a copy with an entry doubled, edges swapped, a sense
+    # flipped, min written for mean, the PC1 and PC2 groups swapped... fails with new mismatches (not in
+    # the unmutated file) on the kinds named and no other; a copy with one figure moved off the simulated
+    # value by 0.9 x its gate's limit adds no mismatch, by 1.1 x it adds one on that entry.
+    set bn_gc_dir [file join $bn_dir gates]
+    file mkdir $bn_gc_dir
+    set bn_gc_k 0
+    set bn_gc_cmp [dict create lib [bn_lib_file tt] rep [bn_report_file]]
+    set bn_gc_base [dict create]
+    # Failing records of the Liberty (at tt) or report FILE.
+    proc bn_gc_fails {what file} {
+        bn_fails [expr {$what eq "lib" ? [bn_cmp_lib $file tt $::bn_R] : [bn_cmp_report $file $::bn_R]}]
+    }
+    # Failures of the unmutated file under test (entries), once.
+    proc bn_gc_base_fails {what} {
+        if {![dict exists $::bn_gc_base $what]} {
+            dict set ::bn_gc_base $what [lmap r [bn_gc_fails $what [dict get $::bn_gc_cmp $what]] {lindex $r 2}]
+        }
+        return [dict get $::bn_gc_base $what]
+    }
+    # Records failing on the copy with text M that did not fail on the unmutated file.
+    proc bn_gc_new {what m} {
+        set f [file join $::bn_gc_dir copy[incr ::bn_gc_k].[expr {$what eq "lib" ? "lib" : "md"}]]
+        ox_write $f $m
+        set base [bn_gc_base_fails $what]
+        lmap r [bn_gc_fails $what $f] { expr {[lindex $r 2] in $base ? [continue] : $r} }
+    }
+    # The copy M must fail: new mismatches on every kind of NEED (at least one new mismatch when NEED is
+    # empty), none outside NEED and ALLOW.
+    proc bn_gc_must_fail {what m need {allow {}}} {
+        set new [bn_gc_new $what $m]
+        if {![llength $new]} { ox_fail "the mutated copy passes the comparison (no new mismatch)" }
+        set got [lsort -unique [lmap r $new {lindex $r 1}]]
+        foreach k $need { if {$k ni $got} { ox_fail "no new mismatch on $k (new: [join $got {, }])" } }
+        foreach k $got {
+            if {$k ni [concat $need $allow]} { ox_fail "a mismatch on $k too: [bn_rec_text [lindex $new [lsearch -index 1 $new $k]]]" }
+        }
+        return "caught: [join [lmap r [lrange $new 0 1] {bn_rec_text $r}] {; }][expr {[llength $new] > 2 ? " (+[expr {[llength $new] - 2}])" : ""}]"
+    }
+    # Just inside / just past: SETTER is a command prefix that, given a figure text, returns the copy with
+    # the entry ENTRY set to it; REC is the entry's record on the unmutated file. 0.9 x the limit off the
+    # simulated value on both sides: no new mismatch; 1.1 x: a new mismatch on ENTRY.
+    proc bn_gc_margin {what rec setter} {
+        lassign $rec - kind entry gate - sim
+        foreach sg {1 -1} {
+            foreach f {0.9 1.1} {
+                set lim [bn_limit $gate $sim]
+                set fig [format %.12g [expr {$sim + $sg * $f * $lim}]]
+                set new [bn_gc_new $what [{*}$setter $fig]]
+                set hit [lsearch -index 2 -exact $new $entry]
+                if {$f < 1 && [llength $new]} { ox_fail "[expr {$sg * $f}] x the limit fails: [bn_rec_text [lindex $new 0]]" }
+                if {$f > 1 && $hit < 0} { ox_fail "[expr {$sg * $f}] x the limit passes ($entry: $fig vs $sim, limit $lim)" }
+            }
+        }
+        return [format "%s: %.6g +- %.3g (%s)" $entry $sim [bn_limit $gate $sim] [dict get $::bn_tol $gate unit]]
+    }
+    # The record of ENTRY in the comparison of the unmutated file.
+    proc bn_gc_rec {what entry} {
+        set f [dict get $::bn_gc_cmp $what]
+        set recs [expr {$what eq "lib" ? [bn_cmp_lib $f tt $::bn_R] : [bn_cmp_report $f $::bn_R]}]
+        set i [lsearch -index 2 -exact $recs $entry]
+        if {$i < 0} { ox_fail "no entry '$entry' compared in [file tail $f]" }
+        return [lindex $recs $i]
+    }
+
+    # Liberty text editing: spans {first last} of characters.
+    # Index of the brace closing the one at OPEN.
+    proc bn_gc_close {t open} {
+        set depth 0
+        set i $open
+        while {[regexp -indices -start $i {[{}]} $t m]} {
+            set i [lindex $m 0]
+            if {[string index $t $i] eq "\{"} { incr depth } elseif {[incr depth -1] == 0} { return $i }
+            incr i
+        }
+        error "unbalanced braces"
+    }
+    # Spans of the groups whose head matches regexp HEAD (up to its opening brace) inside SPAN.
+    proc bn_gc_groups {t head span} {
+        lassign $span a b
+        set out {}
+        while {[regexp -indices -start $a "$head\\s*\\\x7b" $t m] && [lindex $m 0] < $b} {
+            set e [bn_gc_close $t [lindex $m 1]]
+            lappend out [list [lindex $m 0] $e]
+            set a [expr {$e + 1}]
+        }
+        return $out
+    }
+    # Span of cell CELL in Liberty text T (error when the file has no such cell).
+    proc bn_gc_cell {t cell} {
+        set g [bn_gc_groups $t "\\mcell\\s*\\(\\s*\"$cell\"\\s*\\)" [list 0 [string length $t]]]
+        if {[llength $g] != 1} { ox_fail "[file tail [dict get $::bn_gc_cmp lib]] has [llength $g] cell groups $cell" }
+        return [lindex $g 0]
+    }
+    # Simple attribute A of the text in span S (its first occurrence), "" when absent.
+    proc bn_gc_attr {t s a} {
+        if {[regexp "\\m$a\\s*:\\s*\"?(\[^\";\]*)\"?\\s*;" [string range $t {*}$s] - v]} { return [string trim $v] }
+        return ""
+    }
+    # Span of the group NAME (timing, internal_power, pin ...) of cell CELL whose attributes match ATTRS (dict).
+    proc bn_gc_find {t cell name {args_re {[^)]*}} {attrs {}}} {
+        foreach s [bn_gc_groups $t "\\m$name\\s*\\($args_re\\)" [bn_gc_cell $t $cell]] {
+            set ok 1
+            dict for {a v} $attrs { if {[bn_gc_attr $t $s $a] ne $v} { set ok 0 } }
+            if {$ok} { return $s }
+        }
+        ox_fail "no $name group [expr {[llength $attrs] ? "with $attrs " : ""}]in $cell"
+    }
+    # Replace span S of T by the result of applying lambda F (one argument: the span's text).
+    proc bn_gc_edit {t s f} { string replace $t {*}$s [apply $f [string range $t {*}$s]] }
+    # Group text G with every number of table TAB's values scaled by F.
+    proc bn_gc_scale {g tab f} {
+        if {![regexp -indices "\\m$tab\\s*\\(\[^)\]*\\)\\s*\\\x7b\[^\x7d\]*?values\\((\[^;\]*)\\);" $g - vi]} { error "no $tab table" }
+        set v [regsub -all {[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?} [string range $g {*}$vi] "\[format %.6g \[expr {\\0 * $f}\]\]"]
+        string replace $g {*}$vi [subst -nobackslashes -novariables $v]
+    }
+    # Group text G with its first simple attribute A set to the text X.
+    proc bn_gc_set_attr {g a x} { regsub "\\m$a\\s*:\\s*\[^;\]*;" $g "$a : $x;" }
+    # Group text G with its `when` set to W.
+    proc bn_gc_set_when {g w} {
+        if {![regexp -indices {when\s*:\s*"([^"]*)"} $g - wi]} { error "no when" }
+        string replace $g {*}$wi $w
+    }
+    # Group text G with tables (or attributes) named A and B swapped.
+    proc bn_gc_swap {g a b} {
+        string map [list "\x01" $b "\x02" $a] [regsub -all "\\m$b\\M" [regsub -all "\\m$a\\M" $g "\x01"] "\x02"]
+    }
+    # Group text G with table TAB's value at slew S / load L (its own index_1 / index_2) set to text X.
+    proc bn_gc_setpoint {g tab s l x} {
+        if {![regexp -indices "\\m$tab\\s*\\(\[^)\]*\\)\\s*\\\x7b\[^\x7d\]*\\\x7d" $g ti]} { error "no $tab table" }
+        set tt [string range $g {*}$ti]
+        if {![regexp {index_1\s*\(\s*"([^"]*)"} $tt - i1] || ![regexp {index_2\s*\(\s*"([^"]*)"} $tt - i2]} { error "$tab: no index_1 / index_2" }
+        set i [lsearch -exact [lmap n [split $i1 ,] {bn_key [string trim $n]}] [bn_key $s]]
+        set j [lsearch -exact [lmap n [split $i2 ,] {bn_key [string trim $n]}] [bn_key $l]]
+        if {$i < 0 || $j < 0} { error "$tab: no grid point $s / $l" }
+        regexp -indices {values\s*\(([^;]*)\)\s*;} $tt - vi
+        set rows [regexp -all -inline -indices {"[^"]*"} [string range $tt {*}$vi]]
+        lassign [lindex $rows $i] ra rb
+        set row [string range $tt [expr {[lindex $vi 0] + $ra + 1}] [expr {[lindex $vi 0] + $rb - 1}]]
+        set nums [lmap n [split $row ,] {string trim $n}]
+        set row2 [join [lreplace $nums $j $j $x] ", "]
+        set tt [string replace $tt [expr {[lindex $vi 0] + $ra + 1}] [expr {[lindex $vi 0] + $rb - 1}] $row2]
+        string replace $g {*}$ti $tt
+    }
+    # The first cell (bn_logic_cells) with a complement pair, and the first with several clock pairs.
+    proc bn_gc_cell_with {what} {
+        foreach cell [bn_logic_cells] {
+            set c [bn_cell $cell]
+            if {$what eq "complement" && [dict size [dict get $c comp]]} { return $cell }
+            if {$what eq "phases" && [llength [dict get $c phases]] > 1} { return $cell }
+            if {$what eq "level0" && [dict get $c depth] == 0} { return $cell }
+        }
+        ox_fail "no logic cell with [dict get {complement {a complement pair} phases {several clock pairs} level0 {depth 0}} $what]"
+    }
+    set bn_ref [list [bn_key $bn(ref_slew)] [bn_key $bn(ref_load)]]
+
+    # Complement-pin arcs and valid-vector leakage (the dual-rail select of the mux).
+    set bn_gc_lib {
+        "select arc cell_rise x 2" {cell_rise} {} {
+            set p [lindex [dict keys [dict get [bn_cell $cm] comp]] 0]
+            bn_gc_edit $t [bn_gc_find $t $cm timing {} [list related_pin $p]] {g {bn_gc_scale $g cell_rise 2}}
+        }
+        "select arc cell_rise <-> cell_fall (swapped edges)" {cell_rise cell_fall} {} {
+            set p [lindex [dict keys [dict get [bn_cell $cm] comp]] 0]
+            bn_gc_edit $t [bn_gc_find $t $cm timing {} [list related_pin $p]] {g {bn_gc_swap $g cell_rise cell_fall}}
+        }
+        "partner arc rise_transition <-> fall_transition (swapped edges)" {rise_transition fall_transition} {} {
+            set p [lindex [dict keys [dict get [bn_cell $cm] comp]] 1]
+            bn_gc_edit $t [bn_gc_find $t $cm timing {} [list related_pin $p]] {g {bn_gc_swap $g rise_transition fall_transition}}
+        }
+        "partner arc timing_sense non_unate -> positive_unate" {timing_sense} {} {
+            set p [lindex [dict keys [dict get [bn_cell $cm] comp]] 1]
+            bn_gc_edit $t [bn_gc_find $t $cm timing {} [list related_pin $p]] {g {regsub {timing_sense\s*:\s*\w+} $g "timing_sense : positive_unate"}}
+        }
+        "data arc timing_sense positive_unate -> negative_unate" {timing_sense} {} {
+            set p [lindex [bn_data_inputs [bn_cell $cm]] 0]
+            bn_gc_edit $t [bn_gc_find $t $cm timing {} [list related_pin $p]] {g {regsub {timing_sense\s*:\s*\w+} $g "timing_sense : negative_unate"}}
+        }
+        "select pin capacitance = min(rise, fall) (min written for the mean)" {capacitance} {} {
+            # the pin of the pair whose rise and fall differ most (min is half that below the mean: where
+            # it is within the gate, the mean and min agree to the gate's precision)
+            set best 0
+            foreach q [dict keys [dict get [bn_cell $cm] comp]] {
+                set g [string range $t {*}[bn_gc_find $t $cm pin "\\s*\"$q\"\\s*"]]
+                set d [expr {abs([bn_gc_attr $g [list 0 end] rise_capacitance] - [bn_gc_attr $g [list 0 end] fall_capacitance])}]
+                if {$d >= $best} { set best $d; set p $q }
+            }
+            bn_gc_edit $t [bn_gc_find $t $cm pin "\\s*\"$p\"\\s*"] {g {
+                set m [expr {min([bn_gc_attr $g [list 0 end] rise_capacitance], [bn_gc_attr $g [list 0 end] fall_capacitance])}]
+                bn_gc_set_attr $g capacitance [format %.6f $m]
+            }}
+        }
+        "a leakage when made an invalid vector (complement pair equal)" {leakage_power} {} {
+            set c [bn_cell $cm]
+            set p [lindex [dict keys [dict get $c comp]] 0]
+            set q [dict get $c comp $p]
+            set w [join [lmap x [dict get $c inputs] { expr {$x eq $p || $x eq $q ? $x : "!$x"} }] &]
+            bn_gc_edit $t [bn_gc_find $t $cm leakage_power] [list g "bn_gc_set_when \$g [list $w]"]
+        }
+        "a leakage group dropped" {leakage_power} {} {
+            string replace $t {*}[bn_gc_find $t $cm leakage_power] ""
+        }
+    }
+    foreach {title need allow edit} $bn_gc_lib {
+        ox_test "bench gate Liberty (complement pair): $title fails" {
+            set cm [bn_gc_cell_with complement]
+            set t [ox_read [dict get $bn_gc_cmp lib]]
+            set m [eval $edit]
+            ox_expect {$m ne $t} "the edit changed nothing"
+            bn_gc_must_fail lib $m $need $allow
+        }
+    }
+    # Per-clock internal power of the two-level cell.
+    set bn_gc_pw {
+        "internal_power (PC of the output level) rise_power x 2" {rise_power} {} {
+            set pin [lindex [dict get [bn_cell $cm] inputs] 0]
+            set pg [lindex [dict get [bn_cell $cm] phases] end 0]
+            bn_gc_edit $t [bn_gc_find $t $cm internal_power {} [list related_pin $pin related_pg_pin $pg]] {g {bn_gc_scale $g rise_power 2}}
+        }
+        "internal_power (PC of level 1) fall_power x 2" {fall_power} {} {
+            set pin [lindex [dict get [bn_cell $cm] inputs] end]
+            set pg [lindex [dict get [bn_cell $cm] phases] 0 0]
+            bn_gc_edit $t [bn_gc_find $t $cm internal_power {} [list related_pin $pin related_pg_pin $pg]] {g {bn_gc_scale $g fall_power 2}}
+        }
+        "internal_power PC1 and PC2 groups swapped" {} {rise_power fall_power} {
+            lassign [lmap pr [dict get [bn_cell $cm] phases] {lindex $pr 0}] p1 p2
+            # in every internal_power group of the cell (the last first, so that the spans stay put)
+            set u $t
+            foreach sp [lreverse [bn_gc_groups $t "\\minternal_power\\s*\\(\\s*\\)" [bn_gc_cell $t $cm]]] {
+                set u [bn_gc_edit $u $sp [list g "bn_gc_swap \$g $p1 $p2"]]
+            }
+            set u
+        }
+        "internal_power rise_power <-> fall_power (PC of the output level)" {rise_power fall_power} {} {
+            set pin [lindex [dict get [bn_cell $cm] inputs] 0]
+            set pg [lindex [dict get [bn_cell $cm] phases] end 0]
+            bn_gc_edit $t [bn_gc_find $t $cm internal_power {} [list related_pin $pin related_pg_pin $pg]] {g {bn_gc_swap $g rise_power fall_power}}
+        }
+        "the level-1 internal_power group dropped" {internal_power} {} {
+            set pin [lindex [dict get [bn_cell $cm] inputs] 0]
+            set pg [lindex [dict get [bn_cell $cm] phases] 0 0]
+            string replace $t {*}[bn_gc_find $t $cm internal_power {} [list related_pin $pin related_pg_pin $pg]] ""
+        }
+        "non_unate arc cell_rise <-> cell_fall (swapped edges)" {cell_rise cell_fall} {} {
+            set pin [lindex [dict get [bn_cell $cm] inputs] 0]
+            bn_gc_edit $t [bn_gc_find $t $cm timing {} [list related_pin $pin]] {g {bn_gc_swap $g cell_rise cell_fall}}
+        }
+    }
+    foreach {title need allow edit} $bn_gc_pw {
+        ox_test "bench gate Liberty (clock pairs): $title fails" {
+            set cm [bn_gc_cell_with phases]
+            set t [ox_read [dict get $bn_gc_cmp lib]]
+            set m [eval $edit]
+            ox_expect {$m ne $t} "the edit changed nothing"
+            bn_gc_must_fail lib $m $need $allow
+        }
+    }
+    # Just inside / just past, on the reference point.
+    ox_test "bench gate Liberty (clock pairs): output-level internal rise_power just inside passes, just past fails" {
+        set cm [bn_gc_cell_with phases]
+        set c [bn_cell $cm]
+        set pin [lindex [dict get $c inputs] 0]
+        set pg [lindex [dict get $c phases] end 0]
+        set rec [bn_gc_rec lib "$cm $pin->Y ($pg) rise_power at slew [join $bn_ref { load }]"]
+        set t [ox_read [dict get $bn_gc_cmp lib]]
+        bn_gc_margin lib $rec [list apply {{t cm pin pg ref x} {
+            bn_gc_edit $t [bn_gc_find $t $cm internal_power {} [list related_pin $pin related_pg_pin $pg]] [list g "bn_gc_setpoint \$g rise_power [join $ref { }] $x"]
+        }} $t $cm $pin $pg $bn_ref]
+    }
+    ox_test "bench gate Liberty (clock pairs): level-1 internal fall_power just inside passes, just past fails" {
+        set cm [bn_gc_cell_with phases]
+        set c [bn_cell $cm]
+        set pin [lindex [dict get $c inputs] end]
+        set pg [lindex [dict get $c phases] 0 0]
+        set rec [bn_gc_rec lib "$cm $pin->Y ($pg) fall_power at slew [join $bn_ref { load }]"]
+        set t [ox_read [dict get $bn_gc_cmp lib]]
+        bn_gc_margin lib $rec [list apply {{t cm pin pg ref x} {
+            bn_gc_edit $t [bn_gc_find $t $cm internal_power {} [list related_pin $pin related_pg_pin $pg]] [list g "bn_gc_setpoint \$g fall_power [join $ref { }] $x"]
+        }} $t $cm $pin $pg $bn_ref]
+    }
+    ox_test "bench gate Liberty (complement pair): select arc cell_rise just inside passes, just past fails" {
+        set cm [bn_gc_cell_with complement]
+        set pin [lindex [dict keys [dict get [bn_cell $cm] comp]] 0]
+        set rec [bn_gc_rec lib "$cm $pin->Y cell_rise at slew [join $bn_ref { load }]"]
+        set t [ox_read [dict get $bn_gc_cmp lib]]
+        bn_gc_margin lib $rec [list apply {{t cm pin ref x} {
+            bn_gc_edit $t [bn_gc_find $t $cm timing {} [list related_pin $pin]] [list g "bn_gc_setpoint \$g cell_rise [join $ref { }] $x"]
+        }} $t $cm $pin $bn_ref]
+    }
+    ox_test "bench gate Liberty (complement pair): partner pin capacitance just inside passes, just past fails" {
+        set cm [bn_gc_cell_with complement]
+        set pin [lindex [dict keys [dict get [bn_cell $cm] comp]] 1]
+        set rec [bn_gc_rec lib "$cm pin $pin capacitance"]
+        set t [ox_read [dict get $bn_gc_cmp lib]]
+        bn_gc_margin lib $rec [list apply {{t cm pin x} {
+            bn_gc_edit $t [bn_gc_find $t $cm pin "\\s*\"$pin\"\\s*"] [list g "bn_gc_set_attr \$g capacitance $x"]
+        }} $t $cm $pin]
+    }
+
+    # Bennett energy of the level-0 cell (data inputs driven) and of the two-level cell (phases in order).
+    # Report edits: the row of CELL whose quantity column is QTY (and vector VEC when given: "" = the first
+    # row), column COL set to the text X.
+    proc bn_gc_md_set {text cell qty col vec x} {
+        set lines [split $text \n]
+        set hdr ""
+        for {set i 0} {$i < [llength $lines]} {incr i} {
+            set l [string trim [lindex $lines $i]]
+            if {[string index $l 0] ne "|"} { set hdr ""; continue }
+            set cells [lmap y [split [string trim $l |] |] { string trim $y }]
+            if {$hdr eq ""} { set hdr $cells; continue }
+            if {[lrange $hdr 0 2] ne {cell vector quantity}} continue
+            if {[lindex $cells 0] ne $cell || [lindex $cells 2] ne $qty || ($vec ne "" && [lindex $cells 1] ne $vec)} continue
+            set k [lsearch -exact $hdr $col]
+            if {$k < 0} { error "no column '$col'" }
+            return [join [lreplace $lines $i $i "| [join [lreplace $cells $k $k $x] { | }] |"] \n]
+        }
+        ox_fail "no Bennett row $cell | [expr {$vec eq "" ? "*" : $vec}] | $qty in [file tail [dict get $::bn_gc_cmp rep]]"
+    }
+    proc bn_gc_md_get {text cell qty col} {
+        set hdr ""
+        foreach l [split $text \n] {
+            set l [string trim $l]
+            if {[string index $l 0] ne "|"} { set hdr ""; continue }
+            set cells [lmap y [split [string trim $l |] |] { string trim $y }]
+            if {$hdr eq ""} { set hdr $cells; continue }
+            if {[lrange $hdr 0 2] eq {cell vector quantity} && [lindex $cells 0] eq $cell && [lindex $cells 2] eq $qty && [lindex $cells 1] ne "mean"} {
+                return [list [lindex $cells 1] [lindex $cells [lsearch -exact $hdr $col]]]
+            }
+        }
+        ox_fail "no Bennett row $cell | * | $qty in [file tail [dict get $::bn_gc_cmp rep]]"
+    }
+    foreach {what col} {level0 {1 ns} phases {1 ns} level0 {100 ns} phases {100 ns}} {
+        ox_test "bench gate report ([dict get {level0 {level-0 cell} phases {two-level cell}} $what]): Bennett dissipated energy at $col x 2 fails, just inside passes, just past fails" {
+            set cm [bn_gc_cell_with $what]
+            set t [ox_read [dict get $bn_gc_cmp rep]]
+            lassign [bn_gc_md_get $t $cm "dissipated fJ" $col] vec v
+            ox_expect {[string is double -strict $v]} "Bennett $cm $vec dissipated fJ at $col: '$v'"
+            set r1 [bn_gc_must_fail rep [bn_gc_md_set $t $cm "dissipated fJ" $col $vec [format %.4g [expr {2 * $v}]]] {{Bennett dissipated fJ}}]
+            set T [lindex [split $col] 0]
+            set rec [bn_gc_rec rep "Bennett $cm $vec dissipated fJ at [bn_key $T] ns"]
+            set r2 [bn_gc_margin rep $rec [list bn_gc_md_set $t $cm "dissipated fJ" $col $vec]]
+            string cat $r1 " | " $r2
         }
     }
 }

@@ -91,7 +91,6 @@ proc bn_within {kind ftext sim} {
 # ---------------------------------------------------------------------------------------------------
 # 2. Cells, functions, vectors, arcs
 # ---------------------------------------------------------------------------------------------------
-set bn(input_names) {A B C D S}
 set bn_cache [dict create]
 
 proc bn_kit_spice {} { return [file join [ox_kit] libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] }
@@ -113,16 +112,65 @@ proc bn_subckt_pins {file cell} {
     return $out
 }
 
-# Logic function text of oxrail cell CELL (function.txt in its source folder), "" if none.
-proc bn_function_of {cell} {
+# function.txt of oxrail cell CELL (in its source folder): dict file func complements depth. Lines starting
+# with # are comments; the first other line is the Liberty function of Y; each further line is
+# `complement P Q` (pin P is always driven as the complement of pin Q) or `depth N` (the cell's logic depth).
+# func "" and no file when the cell has no function.txt; depth "" when not given.
+proc bn_function_file {cell} {
+    set out [dict create file "" func "" complements {} depth ""]
     set cells [ox_cells]
-    if {![dict exists $cells $cell]} { return "" }
+    if {![dict exists $cells $cell]} { return $out }
     set f [file join [dict get $cells $cell] function.txt]
-    if {![file exists $f]} { return "" }
-    return [string trim [ox_read $f]]
+    if {![file exists $f]} { return $out }
+    dict set out file $f
+    set n 0
+    foreach line [split [ox_read $f] \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[dict get $out func] eq ""} { dict set out func $line; continue }
+        if {[regexp {^complement\s+([A-Za-z_][A-Za-z0-9_]*)\s+([A-Za-z_][A-Za-z0-9_]*)$} $line - p q]} {
+            if {$p eq $q} { error "$f line $n: pin $p cannot be its own complement" }
+            dict lappend out complements [list $p $q]
+        } elseif {[regexp {^depth\s+(\d+)$} $line - d]} {
+            if {[dict get $out depth] ne ""} { error "$f line $n: a second depth line" }
+            dict set out depth $d
+        } else {
+            error "$f line $n: '$line' is neither `complement P Q` nor `depth N` (the function is the first line)"
+        }
+    }
+    return $out
 }
 
-# Cell description: name netlist pins inputs out func roles{pwr gnd nwell pwell}.
+# Power clock pairs of cell NAME (netlist NL) from its pins, in level order: PC NC -> {{PC NC}};
+# PC1 NC1 PC2 NC2 ... -> {{PC1 NC1} {PC2 NC2} ...}. Errors naming the netlist for a lone clock, a gap, or
+# both forms at once.
+proc bn_phase_pairs {nl name pins} {
+    set plain [lmap p {PC NC} { expr {$p in $pins ? $p : [continue]} }]
+    set num [lsearch -all -inline -regexp $pins {^[PN]C[0-9]+$}]
+    if {[llength $plain] && [llength $num]} { error "$nl: $name has PC/NC and numbered clocks ($num) at once" }
+    if {[llength $plain]} {
+        if {[llength $plain] != 2} { error "$nl: $name has $plain without its partner" }
+        return {{PC NC}}
+    }
+    if {![llength $num]} { error "$nl: $name has no power clock pins (PC NC, or PC1 NC1 PC2 NC2 ...)" }
+    set out {}
+    for {set k 1} {$k <= [llength $num] / 2} {incr k} {
+        if {"PC$k" ni $pins || "NC$k" ni $pins} { error "$nl: $name: clock pair $k (PC$k NC$k) incomplete (pins: $pins)" }
+        lappend out [list PC$k NC$k]
+    }
+    if {2 * [llength $out] != [llength $num]} { error "$nl: $name: clock pins $num are not the pairs PC1 NC1 .. PCn NCn" }
+    return $out
+}
+
+# Cell description (dict):
+#   name netlist dcnetlist pins inputs out func
+#   phases   power clock pairs in level order ({{PC NC}}; {{PC1 NC1} {PC2 NC2}}; kit cells {{VPWR VGND}})
+#   nwell pwell   the bias pins
+#   comp     input -> its complement partner (both directions), from function.txt `complement P Q`
+#   depth    logic depth (function.txt `depth N`, default the number of clock pairs); 0: a level-0 cell
+#            (the mux), whose data inputs (the inputs outside complement pairs) carry the Bennett clocking
+#   vectors  the valid input vectors (indices, first input the MSB): those whose complement pairs differ
 # oxrail cells: extracted R+C netlist; kit cells (sky130_fd_sc_hd__X): the kit netlist, with the function of
 # oxrail__X (the twin it is compared with), or none.
 proc bn_cell {name} {
@@ -130,33 +178,99 @@ proc bn_cell {name} {
     if {[dict exists $bn_cache cell $name]} { return [dict get $bn_cache cell $name] }
     if {[string match oxrail__* $name]} {
         set nl [file join $::ox_root build cells $name.rc.spice]
-        set roles {pwr PC gnd NC nwell VDD pwell VSS}
-        set func [bn_function_of $name]
+        set fdef [bn_function_file $name]
+        set pins [bn_subckt_pins $nl $name]
+        set phases [bn_phase_pairs $nl $name $pins]
+        set bias {nwell VDD pwell VSS}
     } elseif {[string match sky130_fd_sc_hd__* $name]} {
         set nl [bn_kit_spice]
-        set roles {pwr VPWR gnd VGND nwell VPB pwell VNB}
-        set func [bn_function_of oxrail__[string range $name [string length sky130_fd_sc_hd__] end]]
+        set fdef [dict create file [bn_kit_lib] func [bn_kit_function $name] complements {} depth ""]
+        set pins [bn_subckt_pins $nl $name]
+        set phases {{VPWR VGND}}
+        set bias {nwell VPB pwell VNB}
     } else {
         error "bench: unknown cell family '$name'"
     }
-    set pins [bn_subckt_pins $nl $name]
-    foreach {r p} $roles {
-        if {$p ni $pins} { error "$nl: $name has no $r pin $p (pins: $pins)" }
+    set func [dict get $fdef func]
+    set ffile [dict get $fdef file]
+    foreach p [concat {*}$phases [dict values $bias]] {
+        if {$p ni $pins} { error "$nl: $name has no pin $p (pins: $pins)" }
     }
-    set inputs [lsort [lmap p $pins { expr {$p in $bn(input_names) ? $p : [continue]} }]]
+    # the output: Y (kit cells: Y or X)
+    set out [expr {"Y" ni $pins && "X" in $pins && [string match sky130_fd_sc_hd__* $name] ? "X" : "Y"}]
+    set inputs [lsort [lmap p $pins { expr {$p in [concat {*}$phases [dict values $bias] $out] ? [continue] : $p} }]]
+    set comp [dict create]
+    foreach pq [dict get $fdef complements] {
+        lassign $pq p q
+        foreach x $pq {
+            if {$x ni $inputs} { error "$ffile: complement $p $q: $x is not an input of $name (inputs: $inputs)" }
+            if {[dict exists $comp $x]} { error "$ffile: complement $p $q: $x is already in a complement pair" }
+        }
+        dict set comp $p $q
+        dict set comp $q $p
+    }
+    set depth [dict get $fdef depth]
+    if {$depth eq ""} { set depth [llength $phases] }
+    if {!(($depth == 0 && [llength $phases] == 1) || $depth == [llength $phases])} {
+        error "$ffile: depth $depth with [llength $phases] clock pair(s): the bench knows depth 0 (one pair) or depth = the pairs"
+    }
     # DC (leakage) decks: oxrail cells' extraction without parasitics (build/cells/<cell>.lvs.spice, the
     # same devices and junction areas): the R+C netlist's 0.07-ohm resistors leave the .op branch currents
     # of the sources with a floor of a few fA (double-precision rounding at 1.8 V), which moved a 0.2 pW
     # NAND2 leakage by 3 % with the other copies of its deck.
     set dc [expr {[string match oxrail__* $name] ? [file join $::ox_root build cells $name.lvs.spice] : $nl}]
-    set c [dict create name $name netlist $nl dcnetlist $dc pins $pins inputs $inputs out Y func $func roles $roles]
+    set c [dict create name $name netlist $nl dcnetlist $dc pins $pins inputs $inputs out $out func $func \
+        phases $phases nwell [dict get $bias nwell] pwell [dict get $bias pwell] comp $comp depth $depth]
+    dict set c vectors [bn_valid_vectors $c]
     if {[llength $inputs]} {
-        if {"Y" ni $pins} { error "$nl: $name has inputs but no output Y" }
-        if {$func ne ""} { bn_func_eval $func $inputs [lrepeat [llength $inputs] 0] }
+        if {$out ni $pins} { error "$nl: $name has inputs but no output $out" }
+        if {$func ne ""} {
+            if {[catch {bn_func_eval $func $inputs [lrepeat [llength $inputs] 0]} e]} {
+                error "[expr {$ffile ne "" ? $ffile : $nl}]: $name: $e"
+            }
+        }
     }
     dict set bn_cache cell $name $c
     return $c
 }
+
+# The kit's Liberty (tt), read for the functions of kit cells only.
+proc bn_kit_lib {} { return [file join [ox_kit] libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib] }
+# Function of kit cell CELL's output, from the kit's own Liberty (the first `function` in its cell group).
+proc bn_kit_function {cell} {
+    global bn_cache
+    set f [bn_kit_lib]
+    if {![dict exists $bn_cache kitlib]} {
+        if {![file readable $f]} { error "$f: no such kit Liberty (the functions of kit cells)" }
+        dict set bn_cache kitlib [ox_read $f]
+    }
+    set t [dict get $bn_cache kitlib]
+    if {![regexp -indices "\\mcell\\s*\\(\\s*\"$cell\"\\s*\\)" $t m]} { error "$f: no cell $cell" }
+    if {![regexp -start [lindex $m 1] {\n\s*function\s*:\s*"([^"]*)"} $t - fn]} { error "$f: cell $cell has no function" }
+    return $fn
+}
+
+# Input vector bits BITS of cell C valid: every complement pair differs.
+proc bn_valid {c bits} {
+    set in [dict get $c inputs]
+    dict for {p q} [dict get $c comp] {
+        if {[lindex $bits [lsearch -exact $in $p]] == [lindex $bits [lsearch -exact $in $q]]} { return 0 }
+    }
+    return 1
+}
+proc bn_valid_vectors {c} {
+    set n [llength [dict get $c inputs]]
+    set out {}
+    for {set i 0} {$i < (1 << $n)} {incr i} { if {[bn_valid $c [bn_bits $i $n]]} { lappend out $i } }
+    return $out
+}
+# Data inputs of cell C: the inputs outside complement pairs (a level-0 cell's Bennett-clocked inputs).
+proc bn_data_inputs {c} { lmap p [dict get $c inputs] { expr {[dict exists [dict get $c comp] $p] ? [continue] : $p} } }
+# Name suffix of clock pair J of cell C in decks ("" for a single pair, as the decks always had).
+proc bn_sfx {c j} { expr {[llength [dict get $c phases]] == 1 ? "" : "_[expr {$j + 1}]"} }
+# Separator between an input's name and the copy number in node names ("_" when an input name ends in a
+# digit, so that A0 of copy 1 and A of copy 01 cannot meet).
+proc bn_isep {c} { expr {[llength [lsearch -all -regexp [dict get $c inputs] {[0-9]$}]] ? "_" : ""} }
 
 # Liberty function evaluator (recursive descent): ! and postfix ' (not), & * (and), ^ (xor),
 # | + (or), parentheses, 0 1; precedence not > and > xor > or.
@@ -215,42 +329,58 @@ proc bn_bits {i n} {
 proc bn_when {inputs bits} { join [lmap p $inputs b $bits { expr {$b ? $p : "!$p"} }] & }
 proc bn_vecname {inputs bits} { join [lmap p $inputs b $bits { string cat $p = $b }] , }
 
-# Vector index named by a Liberty `when` ("A&!B") for INPUTS, or -1 when it is not one full vector.
-proc bn_when_index {inputs when} {
-    set lits [split [string map {" " ""} $when] &]
-    if {[llength $lits] != [llength $inputs]} { return -1 }
+# Vector index of cell C for the assignment VAL (dict input -> 0/1), or -1 when VAL is not one valid full
+# vector. An input left out whose complement partner is given takes the partner's complement (a Liberty
+# `when` or report vector may name the pin of the function only).
+proc bn_assign_index {c val} {
+    set in [dict get $c inputs]
+    dict for {p q} [dict get $c comp] {
+        if {![dict exists $val $p] && [dict exists $val $q]} { dict set val $p [expr {1 - [dict get $val $q]}] }
+    }
+    if {[dict size $val] != [llength $in]} { return -1 }
+    set i 0; set bits {}
+    foreach p $in {
+        if {![dict exists $val $p]} { return -1 }
+        lappend bits [dict get $val $p]
+        set i [expr {2 * $i + [dict get $val $p]}]
+    }
+    return [expr {[bn_valid $c $bits] ? $i : -1}]
+}
+# Vector index of cell C named by a Liberty `when` ("A&!B"), or -1 when it is not one valid full vector.
+proc bn_when_index {c when} {
     set val [dict create]
-    foreach l $lits {
-        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $l - neg p] || $p ni $inputs || [dict exists $val $p]} { return -1 }
+    foreach l [split [string map {" " ""} $when] &] {
+        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $l - neg p] || $p ni [dict get $c inputs] || [dict exists $val $p]} { return -1 }
         dict set val $p [expr {$neg eq "" ? 1 : 0}]
     }
-    set i 0
-    foreach p $inputs { set i [expr {2 * $i + [dict get $val $p]}] }
-    return $i
+    return [bn_assign_index $c $val]
 }
-# Vector index named by a report vector "A=0,B=1", or -1.
-proc bn_vecname_index {inputs name} {
-    set i 0
-    set parts [split [string map {" " ""} $name] ,]
-    if {[llength $parts] != [llength $inputs]} { return -1 }
-    foreach p $inputs part $parts {
-        if {![regexp "^${p}=(\[01\])\$" $part - b]} { return -1 }
-        set i [expr {2 * $i + $b}]
+# Vector index of cell C named by a report vector "A=0,B=1", or -1.
+proc bn_vecname_index {c name} {
+    set val [dict create]
+    foreach part [split [string map {" " ""} $name] ,] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=([01])$} $part - p b] || $p ni [dict get $c inputs] || [dict exists $val $p]} { return -1 }
+        dict set val $p $b
     }
-    return $i
+    return [bn_assign_index $c $val]
 }
 
-# Arc of input PIN of cell C: dict side (bits of the first vector in which PIN controls Y, PIN's own bit
-# 0), sense (timing_sense over all vectors), ydir_rise (Y edge when PIN rises on the side vector: rise/fall).
-# "" when PIN never controls Y.
+# Arc of input PIN of cell C: dict side (bits of the first valid vector in which PIN controls Y, PIN's own
+# bit 0), sense (timing_sense over all valid vectors), ydir_rise (Y edge when PIN rises on the side vector:
+# rise/fall), partner (PIN's complement pin, "" if none: it switches with PIN, in the opposite direction,
+# and its bit in side is 1). "" when PIN never controls Y.
 proc bn_arc {c pin} {
     set in [dict get $c inputs]
     set n [llength $in]
     set k [lsearch -exact $in $pin]
+    set partner [expr {[dict exists [dict get $c comp] $pin] ? [dict get $c comp $pin] : ""}]
+    set kq [lsearch -exact $in $partner]
     set side ""; set senses {}
     for {set i 0} {$i < (1 << $n)} {incr i} {
         set b0 [lreplace [bn_bits $i $n] $k $k 0]
         set b1 [lreplace $b0 $k $k 1]
+        if {$kq >= 0} { set b0 [lreplace $b0 $kq $kq 1]; set b1 [lreplace $b1 $kq $kq 0] }
+        if {![bn_valid $c $b0] || ![bn_valid $c $b1]} continue
         set y0 [bn_func_eval [dict get $c func] $in $b0]
         set y1 [bn_func_eval [dict get $c func] $in $b1]
         if {$y0 == $y1} continue
@@ -259,7 +389,7 @@ proc bn_arc {c pin} {
     }
     if {$side eq ""} { return "" }
     set senses [lsort -unique $senses]
-    return [dict create side $side ydir_rise $yd \
+    return [dict create side $side ydir_rise $yd partner $partner \
         sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]]
 }
 
@@ -295,7 +425,9 @@ proc bn_includes {cells {key netlist}} {
 }
 
 # Timing deck at CORNER: ITEMS is a list of {cell pin slew_ns load_pf}; one independent copy each, with its
-# own input source, supply source and load. DIV: max step = shortest ramp / DIV.
+# own input source, power clock sources (every PCk at VDD, every NCk at 0: full rails) and load. An input
+# with a complement partner drives the partner with the opposite ramp (its own source). DIV: max step =
+# shortest ramp / DIV.
 proc bn_deck_timing {name corner items div {minslew ""}} {
     global bn
     set vdd [dict get $::ox_corners($corner) vdd]
@@ -318,12 +450,22 @@ proc bn_deck_timing {name corner items div {minslew ""}} {
         if {$ramp < $minramp} { set minramp $ramp }
         append txt "* copy $k: $cell $pin slew $slew ns load $load pF\n"
         append txt "Vi$k i$k 0 PWL(0 0 [bn_num $t1] 0 [bn_num [expr {$t1 + $ramp}]] $vdd [bn_num $t2] $vdd [bn_num [expr {$t2 + $ramp}]] 0)\n"
-        append txt "Vp$k p$k 0 $vdd\n"
-        set roles [dict get $c roles]
-        set nodes [dict create [dict get $roles pwr] p$k [dict get $roles gnd] 0 \
-            [dict get $roles nwell] vbias [dict get $roles pwell] 0 Y y$k $pin i$k]
+        set nodes [dict create [dict get $c nwell] vbias [dict get $c pwell] 0 [dict get $c out] y$k $pin i$k]
+        set partner [dict get $arc partner]
+        if {$partner ne ""} {
+            append txt "Vic$k ic$k 0 PWL(0 $vdd [bn_num $t1] $vdd [bn_num [expr {$t1 + $ramp}]] 0 [bn_num $t2] 0 [bn_num [expr {$t2 + $ramp}]] $vdd)\n"
+            dict set nodes $partner ic$k
+        }
+        set j 0
+        foreach pr [dict get $c phases] {
+            set sx [bn_sfx $c $j]
+            append txt "Vp$k$sx p$k$sx 0 $vdd\n"
+            dict set nodes [lindex $pr 0] p$k$sx
+            dict set nodes [lindex $pr 1] 0
+            incr j
+        }
         foreach p [dict get $c inputs] b [dict get $arc side] {
-            if {$p ne $pin} { dict set nodes $p [expr {$b ? "vbias" : "0"}] }
+            if {$p ne $pin && $p ne $partner} { dict set nodes $p [expr {$b ? "vbias" : "0"}] }
         }
         append txt [bn_inst $k $c $nodes]
         append txt "Cl$k y$k 0 [bn_num [expr {$load * 1e-12}]]\n"
@@ -334,7 +476,10 @@ proc bn_deck_timing {name corner items div {minslew ""}} {
             lassign [expr {$ydir eq "RISE" ? [list $lo $hi] : [list $hi $lo]}] a b
             append txt ".meas tran k${k}s$e TRIG v(y$k) VAL=$a TD=[bn_num $te] $ydir=1 TARG v(y$k) VAL=$b TD=[bn_num $te] $ydir=1\n"
             append txt ".meas tran k${k}q$e INTEG i(Vi$k) FROM=[bn_num $te] TO=[bn_num [expr {$te + $ramp}]]\n"
-            append txt ".meas tran k${k}e$e INTEG i(Vp$k) FROM=[bn_num $te] TO=[bn_num [expr {$te + $bn(win)}]]\n"
+            for {set j 0} {$j < [llength [dict get $c phases]]} {incr j} {
+                set sx [bn_sfx $c $j]
+                append txt ".meas tran k${k}e$e$sx INTEG i(Vp$k$sx) FROM=[bn_num $te] TO=[bn_num [expr {$te + $bn(win)}]]\n"
+            }
         }
         incr k
     }
@@ -343,37 +488,58 @@ proc bn_deck_timing {name corner items div {minslew ""}} {
     return [dict create name $name kind timing corner $corner items $items tmax $tmax text $txt]
 }
 
+# Key of the internal power entry TAB (rise_power / fall_power) of cell C for power clock pin PG in timing
+# results: TAB itself for a cell with one clock pair, TAB@PG for one with several.
+proc bn_power_key {c tab pg} { expr {[llength [dict get $c phases]] == 1 ? $tab : "$tab@$pg"} }
+
 # Timing results of a parsed deck: list (per item) of dicts cell_rise cell_fall rise_transition
-# fall_transition (ns), rise_power fall_power (pJ), rise_cap fall_cap (pF), energy (pJ: supply energy over
-# both windows).
+# fall_transition (ns), rise_cap fall_cap (pF), energy (pJ: energy of every power clock over both windows),
+# and per power clock pin PG the internal power (pJ) rise_power fall_power (key bn_power_key): the energy
+# PG delivers over the window of the input edge that makes Y rise (fall); the output stage's clock (the
+# last pair) less C_load*VDD^2 for the rising Y, unless the cell is level 0 (no device on its clocks).
 proc bn_result_timing {deck vals log} {
     set vdd [dict get $::ox_corners([dict get $deck corner]) vdd]
     set out {}
     set k 0
     foreach it [dict get $deck items] {
         lassign $it cell pin slew load
-        set arc [bn_arc [bn_cell $cell] $pin]
-        foreach q {d1 d2 s1 s2 q1 q2 e1 e2} { set $q [bn_need $vals k$k$q $log] }
-        # i(V) flows into the source's + terminal: delivered charge = -integral i.
-        set E1 [expr {-$e1 * $vdd * 1e12}]; set E2 [expr {-$e2 * $vdd * 1e12}]
-        if {[dict get $arc ydir_rise] eq "rise"} {
-            lassign [list $d1 $s1 $E1 $d2 $s2 $E2] dr sr er df sf ef
-        } else {
-            lassign [list $d2 $s2 $E2 $d1 $s1 $E1] dr sr er df sf ef
+        set c [bn_cell $cell]
+        set arc [bn_arc $c $pin]
+        foreach q {d1 d2 s1 s2 q1 q2} { set $q [bn_need $vals k$k$q $log] }
+        set r [dict create]
+        set rise [expr {[dict get $arc ydir_rise] eq "rise"}]
+        set etot 0.0
+        set np [llength [dict get $c phases]]
+        set j 0
+        foreach pr [dict get $c phases] {
+            set sx [bn_sfx $c $j]
+            # i(V) flows into the source's + terminal: delivered charge = -integral i.
+            set E1 [expr {-[bn_need $vals k${k}e1$sx $log] * $vdd * 1e12}]
+            set E2 [expr {-[bn_need $vals k${k}e2$sx $log] * $vdd * 1e12}]
+            set etot [expr {$etot + $E1 + $E2}]
+            lassign [expr {$rise ? [list $E1 $E2] : [list $E2 $E1]}] er ef
+            if {$j == $np - 1 && [dict get $c depth] > 0} { set er [expr {$er - $load * $vdd * $vdd}] }
+            dict set r [bn_power_key $c rise_power [lindex $pr 0]] $er
+            dict set r [bn_power_key $c fall_power [lindex $pr 0]] $ef
+            incr j
         }
-        lappend out [dict create cell_rise [expr {$dr * 1e9}] cell_fall [expr {$df * 1e9}] \
-            rise_transition [expr {$sr * 1e9}] fall_transition [expr {$sf * 1e9}] \
-            rise_power [expr {$er - $load * $vdd * $vdd}] fall_power $ef \
+        if {$rise} {
+            lassign [list $d1 $s1 $d2 $s2] dr sr df sf
+        } else {
+            lassign [list $d2 $s2 $d1 $s1] dr sr df sf
+        }
+        lappend out [dict merge [dict create cell_rise [expr {$dr * 1e9}] cell_fall [expr {$df * 1e9}] \
+            rise_transition [expr {$sr * 1e9}] fall_transition [expr {$sf * 1e9}]] $r [dict create \
             rise_cap [expr {-$q1 / $vdd * 1e12}] fall_cap [expr {$q2 / $vdd * 1e12}] \
-            energy [expr {$E1 + $E2}]]
+            energy $etot]]
         incr k
     }
     return $out
 }
 
-# Leakage deck at CORNER: ITEMS is a list of {cell vector mode}, mode full (pwr = VDD, gnd = 0) or parked
-# (pwr = gnd = rest_v_fraction * VDD); bias nwell = VDD, pwell = 0; inputs at full levels. `.op`, then the
-# power delivered by every source (supply, ground, both biases, every input) is printed.
+# Leakage deck at CORNER: ITEMS is a list of {cell vector mode}, mode full (every PCk = VDD, NCk = 0) or
+# parked (every clock at rest_v_fraction * VDD); bias nwell = VDD, pwell = 0; inputs at full levels. `.op`,
+# then the power delivered by every source (clocks, both biases, the inputs) is printed.
 proc bn_deck_leak {name corner items} {
     set vdd [dict get $::ox_corners($corner) vdd]
     set half [expr {$vdd * $::ox_bennett(rest_v_fraction)}]
@@ -384,22 +550,33 @@ proc bn_deck_leak {name corner items} {
     foreach it $items {
         lassign $it cell vec mode
         set c [bn_cell $cell]
-        set roles [dict get $c roles]
         set in [dict get $c inputs]
-        set lv [expr {$mode eq "parked" ? [list $half $half $vdd 0] : [list $vdd 0 $vdd 0]}]
+        if {![bn_valid $c [bn_bits $vec [llength $in]]]} { error "bench: $cell vector $vec is not valid" }
+        set lv [expr {$mode eq "parked" ? [list $half $half] : [list $vdd 0]}]
         set nodes [dict create]
         set srcs {}
-        foreach r {pwr gnd nwell pwell} v $lv {
+        set j 0
+        foreach pr [dict get $c phases] {
+            set sx [expr {[bn_sfx $c $j] eq "" ? "" : "[expr {$j + 1}]_"}]
+            foreach r {pwr gnd} p $pr v $lv {
+                append txt "V${r}$sx$k ${r}$sx$k 0 $v\n"
+                dict set nodes $p ${r}$sx$k
+                lappend srcs ${r}$sx$k
+            }
+            incr j
+        }
+        foreach r {nwell pwell} v [list $vdd 0] {
             append txt "V${r}$k ${r}$k 0 $v\n"
-            dict set nodes [dict get $roles $r] ${r}$k
+            dict set nodes [dict get $c $r] ${r}$k
             lappend srcs ${r}$k
         }
+        set is [bn_isep $c]
         foreach p $in b [bn_bits $vec [llength $in]] {
-            append txt "Vin${p}$k in${p}$k 0 [expr {$b ? $vdd : 0}]\n"
-            dict set nodes $p in${p}$k
-            lappend srcs in${p}$k
+            append txt "Vin${p}$is$k in${p}$is$k 0 [expr {$b ? $vdd : 0}]\n"
+            dict set nodes $p in${p}$is$k
+            lappend srcs in${p}$is$k
         }
-        if {"Y" in [dict get $c pins]} { dict set nodes Y y$k }
+        if {[dict get $c out] in [dict get $c pins]} { dict set nodes [dict get $c out] y$k }
         append txt [bn_inst $k $c $nodes]
         append ctl "let lk$k = -([join [lmap s $srcs {string cat "v($s)*i(v$s)"}] { + }])\nprint lk$k\n"
         incr k
@@ -414,11 +591,15 @@ proc bn_result_leak {deck vals log} {
     return $out
 }
 
-# Bennett deck at CORNER: ITEMS is a list of {cell vector T_ns}; inputs at full levels, load b_load on Y;
-# own PC, NC, bias and input sources per copy. PC/NC rest at rest_v_fraction*VDD, ramp to VDD / 0 over T,
-# hold b_hold, ramp back over T, rest b_rest; b_cycles cycles from b_t0. Measured over the last cycle:
-# ep (J, delivered by PC and NC), eb (J, by the n-well bias, substrate bias and input sources), and V(Y) at
-# its end. DIV: max step = shortest ramp / DIV.
+# Bennett deck at CORNER: ITEMS is a list of {cell vector T_ns}; load b_load on Y; own clock, bias and input
+# sources per copy. Clocks rest at rest_v_fraction*VDD; in a cycle the pairs ramp out to VDD / 0 over T one
+# after the other in level order, hold b_hold, ramp back over T one after the other in reverse order, and
+# rest b_rest; b_cycles cycles from b_t0. Inputs at full levels, except a level-0 cell's data inputs (depth
+# 0: the inputs outside complement pairs), driven like a Bennett-clocked upstream output: from the rest
+# voltage to their level over T with the first pair, hold, back with it. Measured over the last cycle:
+# ep (J, delivered by every clock), ed (J, by the driven data inputs; level-0 cells only), eb (J, by the
+# n-well bias, substrate bias and the held inputs), ep_1 ep_2 ... (J, by each pair; cells with several
+# pairs only), and V(Y) at its end. DIV: max step = shortest ramp / DIV.
 proc bn_deck_bennett {name corner items div opts} {
     global bn
     set vdd [dict get $::ox_corners($corner) vdd]
@@ -431,40 +612,86 @@ proc bn_deck_bennett {name corner items div opts} {
     foreach it $items {
         lassign $it cell vec Tns
         set c [bn_cell $cell]
-        set roles [dict get $c roles]
         set in [dict get $c inputs]
+        set bits [bn_bits $vec [llength $in]]
+        if {![bn_valid $c $bits]} { error "bench: $cell vector $vec is not valid" }
+        set ph [dict get $c phases]
+        set np [llength $ph]
+        set data [expr {[dict get $c depth] == 0 ? [bn_data_inputs $c] : {}}]
         set T [expr {$Tns * 1e-9}]
         if {$T < $minramp} { set minramp $T }
-        set per [expr {2 * $T + $bn(b_hold) + $bn(b_rest)}]
-        set pc [list 0 $half]; set nc [list 0 $half]
+        set per [expr {2 * $np * $T + $bn(b_hold) + $bn(b_rest)}]
+        # PWL points per pair j: rest until j*T, out by (j+1)*T, back from np*T + hold + (np-1-j)*T
+        set pwl [dict create]
+        for {set j 0} {$j < $np} {incr j} { dict set pwl $j [list [list 0 $half] [list 0 $half]] }
+        foreach p $data { dict set pwl $p [list 0 $half] }
         for {set cy 0} {$cy < $bn(b_cycles)} {incr cy} {
             set s [expr {$bn(b_t0) + $cy * $per}]
-            foreach dt [list 0 $T [expr {$T + $bn(b_hold)}] [expr {2 * $T + $bn(b_hold)}]] \
-                    vp [list $half $vdd $vdd $half] vn [list $half 0 0 $half] {
-                lappend pc [bn_num [expr {$s + $dt}]] $vp
-                lappend nc [bn_num [expr {$s + $dt}]] $vn
+            for {set j 0} {$j < $np} {incr j} {
+                set ts [list [expr {$s + $j * $T}] [expr {$s + ($j + 1) * $T}] \
+                    [expr {$s + $np * $T + $bn(b_hold) + ($np - 1 - $j) * $T}] [expr {$s + $np * $T + $bn(b_hold) + ($np - $j) * $T}]]
+                lassign [dict get $pwl $j] pc nc
+                foreach t $ts vp [list $half $vdd $vdd $half] vn [list $half 0 0 $half] {
+                    lappend pc [bn_num $t] $vp
+                    lappend nc [bn_num $t] $vn
+                }
+                dict set pwl $j [list $pc $nc]
+                if {$j == 0} {
+                    foreach p $data {
+                        set lvl [expr {[lindex $bits [lsearch -exact $in $p]] ? $vdd : 0}]
+                        set l [dict get $pwl $p]
+                        foreach t $ts v [list $half $lvl $lvl $half] { lappend l [bn_num $t] $v }
+                        dict set pwl $p $l
+                    }
+                }
             }
         }
         set from [expr {$bn(b_t0) + ($bn(b_cycles) - 1) * $per}]
         set to [expr {$bn(b_t0) + $bn(b_cycles) * $per}]
         if {$to > $tstop} { set tstop $to }
         append txt "* copy $k: $cell vector $vec ramp $Tns ns\n"
+        set nodes [dict create [dict get $c nwell] nw$k [dict get $c pwell] 0 [dict get $c out] y$k]
+        set pterms {}
+        for {set j 0} {$j < $np} {incr j} {
+            set sx [bn_sfx $c $j]
+            lassign [dict get $pwl $j] pc nc
+            append txt "Vpc$k$sx pc$k$sx 0 PWL($pc)\nVnc$k$sx nc$k$sx 0 PWL($nc)\n"
+            dict set nodes [lindex $ph $j 0] pc$k$sx
+            dict set nodes [lindex $ph $j 1] nc$k$sx
+            lappend pterms [list "v(pc$k$sx)*i(vpc$k$sx)" "v(nc$k$sx)*i(vnc$k$sx)"]
+        }
         # the substrate bias is the ground node itself: at 0 V it delivers no power
-        append txt "Vpc$k pc$k 0 PWL($pc)\nVnc$k nc$k 0 PWL($nc)\nVnw$k nw$k 0 $vdd\n"
-        set nodes [dict create [dict get $roles pwr] pc$k [dict get $roles gnd] nc$k \
-            [dict get $roles nwell] nw$k [dict get $roles pwell] 0 Y y$k]
+        append txt "Vnw$k nw$k 0 $vdd\n"
         set bsrc [list nw$k]
-        foreach p $in b [bn_bits $vec [llength $in]] {
-            append txt "Vin${p}$k in${p}$k 0 [expr {$b ? $vdd : 0}]\n"
-            dict set nodes $p in${p}$k
-            lappend bsrc in${p}$k
+        set dsrc {}
+        set is [bn_isep $c]
+        foreach p $in b $bits {
+            if {$p in $data} {
+                append txt "Vin${p}$is$k in${p}$is$k 0 PWL([dict get $pwl $p])\n"
+                lappend dsrc in${p}$is$k
+            } else {
+                append txt "Vin${p}$is$k in${p}$is$k 0 [expr {$b ? $vdd : 0}]\n"
+                lappend bsrc in${p}$is$k
+            }
+            dict set nodes $p in${p}$is$k
         }
         append txt [bn_inst $k $c $nodes]
         append txt "Cl$k y$k 0 [bn_num $bn(b_load)]\n"
-        append ctl "let pp$k = -(v(pc$k)*i(vpc$k) + v(nc$k)*i(vnc$k))\n"
+        append ctl "let pp$k = -([join [concat {*}$pterms] { + }])\n"
         append ctl "let pb$k = -([join [lmap s $bsrc {string cat "v($s)*i(v$s)"}] { + }])\n"
+        if {[llength $dsrc]} { append ctl "let pd$k = -([join [lmap s $dsrc {string cat "v($s)*i(v$s)"}] { + }])\n" }
+        if {$np > 1} {
+            for {set j 0} {$j < $np} {incr j} { append ctl "let pp$k[bn_sfx $c $j] = -([join [lindex $pterms $j] { + }])\n" }
+        }
         append ctl "meas tran b${k}ep integ pp$k from=[bn_num $from] to=[bn_num $to]\n"
         append ctl "meas tran b${k}eb integ pb$k from=[bn_num $from] to=[bn_num $to]\n"
+        if {[llength $dsrc]} { append ctl "meas tran b${k}ed integ pd$k from=[bn_num $from] to=[bn_num $to]\n" }
+        if {$np > 1} {
+            for {set j 0} {$j < $np} {incr j} {
+                set sx [bn_sfx $c $j]
+                append ctl "meas tran b${k}ep$sx integ pp$k$sx from=[bn_num $from] to=[bn_num $to]\n"
+            }
+        }
         append ctl "meas tran b${k}y find v(y$k) at=[bn_num $to]\n"
         incr k
     }
@@ -476,13 +703,35 @@ proc bn_deck_bennett {name corner items div opts} {
     return [dict create name $name kind bennett corner $corner items $items tmax $tmax text $txt]
 }
 
+# Bennett results: per item a dict ep eb y, ed (level-0 cells), ep_1 ep_2 ... (cells with several pairs).
+# bn_ben_energy picks what a quantity sums.
 proc bn_result_bennett {deck vals log} {
     set out {}
-    for {set k 0} {$k < [llength [dict get $deck items]]} {incr k} {
-        lappend out [dict create ep [bn_need $vals b${k}ep $log] eb [bn_need $vals b${k}eb $log] \
-            y [bn_need $vals b${k}y $log]]
+    set k 0
+    foreach it [dict get $deck items] {
+        set c [bn_cell [lindex $it 0]]
+        set r [dict create ep [bn_need $vals b${k}ep $log] eb [bn_need $vals b${k}eb $log] y [bn_need $vals b${k}y $log]]
+        if {[dict get $c depth] == 0 && [llength [bn_data_inputs $c]]} { dict set r ed [bn_need $vals b${k}ed $log] }
+        set np [llength [dict get $c phases]]
+        if {$np > 1} {
+            for {set j 0} {$j < $np} {incr j} { dict set r ep[bn_sfx $c $j] [bn_need $vals b${k}ep[bn_sfx $c $j] $log] }
+        }
+        lappend out $r
+        incr k
     }
     return $out
+}
+# Energy (J) of Bennett result B: what = total (dissipated: every source), clocks (every PC and NC),
+# data (the driven data inputs), or pair_J (clock pair J, 1-based, of a cell with several pairs).
+proc bn_ben_energy {b what} {
+    set ed [expr {[dict exists $b ed] ? [dict get $b ed] : 0.0}]
+    switch -glob -- $what {
+        total  { return [expr {[dict get $b ep] + [dict get $b eb] + $ed}] }
+        clocks { return [dict get $b ep] }
+        data   { return $ed }
+        pair_* { return [dict get $b ep_[string range $what 5 end]] }
+    }
+    error "bench: no Bennett energy '$what'"
 }
 
 # ---------------------------------------------------------------------------------------------------
@@ -515,7 +764,11 @@ proc bn_run {decks dir jobs} {
         while {[llength $::bn_q] && $::bn_running < $jobs} {
             set w [lindex $::bn_q 0]
             set ::bn_q [lrange $::bn_q 1 end]
-            set ch [open [list | sh -c {cd "$1" && exec ngspice -b -o run.log deck.sp 2>stderr.log} sh $w] r]
+            # ngspice -o closes its standard output at once: the shell stays, holding the pipe until
+            # ngspice ends, and reports its exit status (a channel closed at ngspice's start would block
+            # this process in close until that ngspice ends, running the decks one at a time)
+            set ch [open [list | sh -c {cd "$1" && ngspice -b -o run.log deck.sp 2>stderr.log; echo "bn_rc=$?"} sh $w] r]
+            set ::bn_out($w) ""
             fconfigure $ch -blocking 0
             fileevent $ch readable [list bn_run_event $ch $w]
             set ::bn_t0($w) [clock milliseconds]
@@ -527,10 +780,14 @@ proc bn_run {decks dir jobs} {
     return $logs
 }
 proc bn_run_event {ch w} {
-    read $ch
+    append ::bn_out($w) [read $ch]
     if {![eof $ch]} return
     fconfigure $ch -blocking 1
-    if {[catch {close $ch} e]} { lappend ::bn_errors "$w: $e (see [file join $w run.log])" }
+    if {[catch {close $ch} e]} {
+        lappend ::bn_errors "$w: $e (see [file join $w run.log])"
+    } elseif {![regexp {bn_rc=(\d+)} $::bn_out($w) - rc] || $rc != 0} {
+        lappend ::bn_errors "$w: ngspice [expr {[info exists rc] ? "exited with $rc" : "did not finish"}] (see [file join $w run.log])"
+    }
     set ::bn_secs([file tail $w]) [expr {([clock milliseconds] - $::bn_t0($w)) / 1000.0}]
     incr ::bn_running -1
 }
@@ -570,11 +827,15 @@ proc bn_logic_cells {} {
     return $out
 }
 
-# Kit twin of oxrail cell CELL: sky130_fd_sc_hd__<same suffix> when the kit has it with the same inputs
-# and Y, else sky130_fd_sc_hd__inv_1.
+# Kit twin of oxrail cell CELL: sky130_fd_sc_hd__<same suffix> when the kit has it with an output (Y or X)
+# and inputs that are all inputs of CELL (the kit's mux2_1 has S alone), else sky130_fd_sc_hd__inv_1.
+# (A report may show other kit cells too: every kit row it holds is compared.)
 proc bn_twin {cell} {
     set k sky130_fd_sc_hd__[string range $cell [string length oxrail__] end]
-    if {![catch {bn_cell $k} c] && [dict get $c inputs] eq [dict get [bn_cell $cell] inputs]} { return $k }
+    if {![catch {bn_cell $k} c]} {
+        set in [dict get [bn_cell $cell] inputs]
+        if {[llength [dict get $c inputs]] && [llength [lmap p [dict get $c inputs] { expr {$p in $in ? [continue] : $p} }]] == 0} { return $k }
+    }
     return sky130_fd_sc_hd__inv_1
 }
 
@@ -677,11 +938,10 @@ proc bn_simulate {dir jobs} {
         # the deck's other copies (measured: the same NAND2 vector, node voltages equal to 1e-6 V, its
         # supply current 7e-18 A apart in a deck of 4 copies and one of 17)
         foreach cell [concat $cells $kit] {
-            set n [llength [dict get [bn_cell $cell] inputs]]
             set modes [expr {$corner eq "tt" && [string match oxrail__* $cell] ? {full parked} : {full}}]
             foreach mode $modes {
                 set items {}
-                for {set i 0} {$i < (1 << $n)} {incr i} { lappend items [list $cell $i $mode] }
+                foreach i [dict get [bn_cell $cell] vectors] { lappend items [list $cell $i $mode] }
                 lappend decks [bn_deck_leak leak_${corner}_${cell}_$mode $corner $items]
             }
         }
@@ -695,30 +955,39 @@ proc bn_simulate {dir jobs} {
     set ramps [lsort -real -unique [lmap T [concat $::ox_bennett(ramps_ns) [dict get $rp ramps]] {bn_key $T}]]
     set bitems {}
     foreach cell $cells {
-        set n [llength [dict get [bn_cell $cell] inputs]]
-        for {set i 0} {$i < (1 << $n)} {incr i} {
+        foreach i [dict get [bn_cell $cell] vectors] {
             foreach T $ramps { lappend bitems [list $cell $i $T] }
         }
     }
     foreach m [dict get $rp minima] {
         lassign $m cell vname T
         if {$cell ni $cells} continue
-        set i [bn_vecname_index [dict get [bn_cell $cell] inputs] $vname]
+        set i [bn_vecname_index [bn_cell $cell] $vname]
         if {$i < 0} continue
         foreach f [list $bn(min_short) 1 $bn(min_long)] { lappend bitems [list $cell $i [bn_key [expr {$T * $f}]]] }
     }
     set bitems [lsort -unique $bitems]
     foreach cell $cells {
-        set groups [bn_group_ramps [lsearch -all -inline -index 0 -exact $bitems $cell]]
-        set g 0
-        foreach grp $groups {
-            lappend decks [bn_deck_bennett bennett_${cell}_$g tt $grp $bn(b_div) $bn(b_opts)]
-            incr g
-        }
-        # convergence: the cell's fastest and slowest Bennett groups with the step halved
-        lappend decks [bn_deck_bennett bennett_${cell}_0_half tt [lindex $groups 0] [expr {2 * $bn(b_div)}] $bn(b_opts)]
-        if {[llength $groups] > 1} {
-            lappend decks [bn_deck_bennett bennett_${cell}_[expr {$g - 1}]_half tt [lindex $groups end] [expr {2 * $bn(b_div)}] $bn(b_opts)]
+        set citems [lsearch -all -inline -index 0 -exact $bitems $cell]
+        # a cell of several clock pairs or of level 0: a deck per input vector too (measured: the two-level
+        # cinv's 12 copies of 1 to 10 ns in one deck ran over 20 min, each copy alone 5 s; the level-0 mux's 24
+        # copies of 1 to 10 ns 973 s; the copies' events, at different times, each hold the step of the
+        # whole deck down)
+        set c [bn_cell $cell]
+        set parts [expr {[llength [dict get $c phases]] > 1 || [dict get $c depth] == 0 ? [dict get $c vectors] : "all"}]
+        foreach part $parts {
+            set tag [expr {$part eq "all" ? "" : "v${part}_"}]
+            set groups [bn_group_ramps [expr {$part eq "all" ? $citems : [lsearch -all -inline -index 1 -exact $citems $part]}]]
+            set g 0
+            foreach grp $groups {
+                lappend decks [bn_deck_bennett bennett_${cell}_$tag$g tt $grp $bn(b_div) $bn(b_opts)]
+                incr g
+            }
+            # convergence: the cell's fastest and slowest Bennett groups with the step halved
+            lappend decks [bn_deck_bennett bennett_${cell}_${tag}0_half tt [lindex $groups 0] [expr {2 * $bn(b_div)}] $bn(b_opts)]
+            if {[llength $groups] > 1} {
+                lappend decks [bn_deck_bennett bennett_${cell}_$tag[expr {$g - 1}]_half tt [lindex $groups end] [expr {2 * $bn(b_div)}] $bn(b_opts)]
+            }
         }
     }
 
@@ -740,10 +1009,14 @@ proc bn_simulate {dir jobs} {
                 }
             }
             leak {
+                # per vector index; "" for the vectors that are not valid
                 set lk [dict create]
                 foreach it [dict get $d items] p [bn_result_leak $d $vals $log] {
                     lassign $it cell i mode
-                    dict lappend lk [list $cell $mode] $p
+                    if {![dict exists $lk [list $cell $mode]]} {
+                        dict set lk [list $cell $mode] [lrepeat [expr {1 << [llength [dict get [bn_cell $cell] inputs]]}] ""]
+                    }
+                    dict set lk [list $cell $mode] [lreplace [dict get $lk [list $cell $mode]] $i $i $p]
                 }
                 dict for {cm l} $lk {
                     lassign $cm cell mode
@@ -770,14 +1043,14 @@ proc bn_simulate {dir jobs} {
                 set base [dict get $R timing $cell [dict get $d corner] $pin [list $s $l]]
                 dict for {q v} $r {
                     set gate [dict get {cell_rise delay cell_fall delay rise_transition transition fall_transition transition
-                        rise_power power fall_power power rise_cap cap fall_cap cap energy power} $q]
+                        rise_power power fall_power power rise_cap cap fall_cap cap energy power} [lindex [split $q @] 0]]
                     lappend conv [list "$cell [dict get $d corner] $pin slew $s load $l" $q $gate [dict get $base $q] $v]
                 }
             } else {
                 lassign $it cell i T
                 set base [dict get $R bennett $cell $i $T]
                 foreach {q gate a b} [list "dissipated fJ" ben_energy \
-                        [expr {([dict get $base ep] + [dict get $base eb]) * 1e15}] [expr {([dict get $r ep] + [dict get $r eb]) * 1e15}] \
+                        [expr {[bn_ben_energy $base total] * 1e15}] [expr {[bn_ben_energy $r total] * 1e15}] \
                         "PC + NC fJ" ben_energy [expr {[dict get $base ep] * 1e15}] [expr {[dict get $r ep] * 1e15}] \
                         "residual V" ben_resid [dict get $base y] [dict get $r y]] {
                     lappend conv [list "$cell vector $i ramp $T ns" $q $gate $a $b]
@@ -948,9 +1221,27 @@ proc bn_unmet_scopes {} {
     set ::bn_unmet_cache $out
     return $out
 }
+# The cells of the UNMET.md rows `CELL Y transition at max_transition and max_capacitance`: their limits-gate
+# entries are listed, not failed.
+proc bn_unmet_limit_cells {} {
+    if {[info exists ::bn_unmet_lcache]} { return $::bn_unmet_lcache }
+    set out {}
+    set f [file join $::ox_root UNMET.md]
+    if {[file exists $f]} {
+        foreach {- c} [regexp -all -inline -line {^\|\s*`(oxrail__\w+) Y transition at max_transition and max_capacitance`} [ox_read $f]] {
+            lappend out $c
+        }
+    }
+    set ::bn_unmet_lcache $out
+    return $out
+}
 # 1 when the entry TEXT (bn_rec_text, or a convergence entry "CELL vector I ramp T ns ...") lies in an
 # UNMET.md scope.
 proc bn_unmet {text} {
+    foreach c [bn_unmet_limit_cells] {
+        # the limits gate's records only ("..., want <= LIMIT"), not the Liberty tables' transitions
+        if {[regexp "^$c \\S+->Y (?:rise|fall)_transition at slew \\S+ load \\S+: \\S+, want <= " $text]} { return 1 }
+    }
     foreach s [bn_unmet_scopes] {
         lassign $s c T
         if {[string first "$c " $text] < 0} continue
@@ -968,36 +1259,77 @@ proc bn_cmp_lib {file corner R} {
     set recs {}
     set vdd [dict get $::ox_corners($corner) vdd]
     set ref [list [bn_key $bn(ref_slew)] [bn_key $bn(ref_load)]]
+    # voltage_map of the library: every clock and bias pin of the cells at its full-rail voltage
+    set vmap [dict create]
+    foreach ch [lindex $lib 3] {
+        if {[lindex $ch 0] eq "c" && [lindex $ch 1] eq "voltage_map"} { dict set vmap [lindex $ch 2 0] [lindex $ch 2 1] }
+    }
+    set vwant [dict create]
+    foreach cell [bn_logic_cells] {
+        set c [bn_cell $cell]
+        foreach pr [dict get $c phases] { dict set vwant [lindex $pr 0] $vdd; dict set vwant [lindex $pr 1] 0 }
+        dict set vwant [dict get $c nwell] $vdd
+        dict set vwant [dict get $c pwell] 0
+    }
+    dict for {p v} $vwant {
+        if {![dict exists $vmap $p]} { lappend recs [bn_bad voltage_map "voltage_map $p" "missing"]; continue }
+        lappend recs [bn_rec_eq voltage_map "voltage_map $p" [dict get $vmap $p] $v]
+    }
     foreach cell [bn_logic_cells] {
         set cg [bn_lib_groups $lib cell $cell]
         if {[llength $cg] != 1} { lappend recs [bn_bad cell $cell "[llength $cg] cell groups in $file"]; continue }
         set cg [lindex $cg 0]
         set c [bn_cell $cell]
         set in [dict get $c inputs]
-        # leakage, per vector by its `when`, and the mean
+        set ph [dict get $c phases]
+        # pg pins: every clock pin primary_power (PCk) or primary_ground (NCk), the biases nwell and pwell
+        set pgwant [dict create [dict get $c nwell] nwell [dict get $c pwell] pwell]
+        foreach pr $ph {
+            dict set pgwant [lindex $pr 0] primary_power
+            dict set pgwant [lindex $pr 1] primary_ground
+        }
+        dict for {p t} $pgwant {
+            set g [bn_lib_groups $cg pg_pin $p]
+            if {[llength $g] != 1} { lappend recs [bn_bad pg_pin "$cell pg_pin $p" "[llength $g] pg_pin groups"]; continue }
+            set got [bn_lib_attr [lindex $g 0] pg_type]
+            lappend recs [list [expr {$got eq $t}] pg_pin "$cell pg_pin $p pg_type" = $got $t ""]
+        }
+        foreach g [bn_lib_groups $cg pg_pin] {
+            if {![dict exists $pgwant [lindex $g 2 0]]} { lappend recs [bn_bad pg_pin "$cell pg_pin [lindex $g 2 0]" "not a clock or bias pin of the netlist"] }
+        }
+        # leakage, per valid vector by its `when`, and the mean over them
         if {![dict exists $R leak $cell $corner]} {
             lappend recs [bn_bad leakage_power $cell "no simulated leakage at $corner"]
         } else {
-            set lk [lmap p [dict get $R leak $cell $corner] { expr {$p * 1e9} }]
+            set lk [lmap p [dict get $R leak $cell $corner] { expr {$p eq "" ? "" : $p * 1e9} }]
             set seen {}
             foreach g [bn_lib_groups $cg leakage_power] {
                 set w [bn_lib_attr $g when]
-                set i [bn_when_index $in $w]
+                set i [bn_when_index $c $w]
                 set e "$cell leakage_power when \"$w\""
-                if {$i < 0 || $i in $seen} { lappend recs [bn_bad leakage_power $e "not one new input vector"]; continue }
+                if {$i < 0 || $i in $seen} { lappend recs [bn_bad leakage_power $e "not one new valid input vector"]; continue }
                 lappend seen $i
                 lappend recs [bn_rec leakage_power $e leak [bn_lib_attr $g value] [lindex $lk $i]]
             }
-            for {set i 0} {$i < [llength $lk]} {incr i} {
+            foreach i [dict get $c vectors] {
                 if {$i ni $seen} { lappend recs [bn_bad leakage_power "$cell leakage_power when \"[bn_when $in [bn_bits $i [llength $in]]]\"" "missing"] }
             }
             lappend recs [bn_rec cell_leakage_power "$cell cell_leakage_power" leak \
-                [bn_lib_attr $cg cell_leakage_power] [expr {[tcl::mathop::+ {*}$lk] / [llength $lk]}]]
+                [bn_lib_attr $cg cell_leakage_power] [bn_mean_valid $lk]]
         }
-        # input pins: capacitance and limits
-        foreach pin $in {
+        # input pins: capacitance, limits, related clocks (the first pair); output Y: the last pair
+        foreach pin [concat $in Y] {
             set pg [bn_lib_groups $cg pin $pin]
             if {[llength $pg] != 1} { lappend recs [bn_bad pin "$cell pin $pin" "[llength $pg] pin groups"]; continue }
+            set pr [lindex $ph [expr {$pin eq "Y" ? "end" : 0}]]
+            foreach {a want} [list related_power_pin [lindex $pr 0] related_ground_pin [lindex $pr 1]] {
+                set got [bn_lib_attr [lindex $pg 0] $a]
+                lappend recs [list [expr {$got eq $want}] $a "$cell pin $pin $a" = $got $want ""]
+            }
+        }
+        foreach pin $in {
+            set pg [bn_lib_groups $cg pin $pin]
+            if {[llength $pg] != 1} continue
             set pg [lindex $pg 0]
             lappend recs [bn_rec_eq max_transition "$cell pin $pin max_transition" [bn_lib_attr $pg max_transition] $::ox_limit(max_transition_ns)]
             if {![dict exists $R timing $cell $corner $pin $ref]} {
@@ -1009,11 +1341,12 @@ proc bn_cmp_lib {file corner R} {
             lappend recs [bn_rec fall_capacitance "$cell pin $pin fall_capacitance" cap [bn_lib_attr $pg fall_capacitance] $cf]
             lappend recs [bn_rec capacitance "$cell pin $pin capacitance" cap [bn_lib_attr $pg capacitance] [expr {($cr + $cf) / 2.0}]]
         }
-        # output Y: limit, timing arcs, internal power
+        # output Y: limit, timing arcs, internal power (one group per power clock pin and arc)
         set yg [bn_lib_groups $cg pin Y]
-        if {[llength $yg] != 1} { lappend recs [bn_bad pin "$cell pin Y" "[llength $yg] pin groups"]; continue }
+        if {[llength $yg] != 1} continue
         set yg [lindex $yg 0]
         lappend recs [bn_rec_eq max_capacitance "$cell pin Y max_capacitance" [bn_lib_attr $yg max_capacitance] $::ox_limit(max_capacitance_pf)]
+        set pcs [lmap pr $ph {lindex $pr 0}]
         foreach pin $in {
             if {![dict exists $R sense $cell $pin]} continue
             set arc "$cell $pin->Y"
@@ -1027,15 +1360,30 @@ proc bn_cmp_lib {file corner R} {
                     lappend recs {*}[bn_cmp_table $lib $tg $tab $gate $arc $R $cell $corner $pin]
                 }
             }
-            set pg [lmap g [bn_lib_groups $yg internal_power] { expr {[bn_lib_attr $g related_pin] eq $pin ? $g : [continue]} }]
-            if {[llength $pg] != 1} { lappend recs [bn_bad internal_power "$arc internal_power" "[llength $pg] internal_power groups"] } else {
-                foreach tab {rise_power fall_power} {
-                    lappend recs {*}[bn_cmp_table $lib [lindex $pg 0] $tab power $arc $R $cell $corner $pin]
+            set pgs [lmap g [bn_lib_groups $yg internal_power] { expr {[bn_lib_attr $g related_pin] eq $pin ? $g : [continue]} }]
+            set done {}
+            foreach g $pgs {
+                set rpg [bn_lib_attr $g related_pg_pin]
+                if {$rpg ni $pcs || $rpg in $done} {
+                    lappend recs [bn_bad internal_power "$arc internal_power related_pg_pin '$rpg'" "not one new power clock pin of $pcs"]; continue
                 }
+                lappend done $rpg
+                set lbl [expr {[llength $pcs] == 1 ? $arc : "$arc ($rpg)"}]
+                foreach tab {rise_power fall_power} {
+                    lappend recs {*}[bn_cmp_table $lib $g $tab power $lbl $R $cell $corner $pin [bn_power_key $c $tab $rpg]]
+                }
+            }
+            foreach p $pcs {
+                if {$p ni $done} { lappend recs [bn_bad internal_power "$arc internal_power related_pg_pin $p" "missing"] }
             }
         }
     }
     return $recs
+}
+# Mean of the valid entries (not "") of L.
+proc bn_mean_valid {l} {
+    set v [lmap x $l { expr {$x eq "" ? [continue] : $x} }]
+    return [expr {[tcl::mathop::+ {*}$v] / double([llength $v])}]
 }
 # Equality of a Liberty limit attribute with the sign-off value (within the printed digits).
 proc bn_rec_eq {kind entry fig want} {
@@ -1043,7 +1391,9 @@ proc bn_rec_eq {kind entry fig want} {
     return [list $ok $kind $entry = $fig $want [bn_quantum $fig]]
 }
 # Records for table TAB of group G at every grid point that was simulated (at least 2 wanted).
-proc bn_cmp_table {lib g tab gate arc R cell corner pin} {
+# KEY: the entry of the timing results compared (default TAB).
+proc bn_cmp_table {lib g tab gate arc R cell corner pin {key ""}} {
+    if {$key eq ""} { set key $tab }
     set tb [bn_lib_groups $g $tab]
     if {[llength $tb] != 1} { return [list [bn_bad $tab "$arc $tab" "[llength $tb] tables"]] }
     lassign [bn_lib_table $lib [lindex $tb 0]] i1 i2 rows
@@ -1055,7 +1405,7 @@ proc bn_cmp_table {lib g tab gate arc R cell corner pin} {
             if {![dict exists $R timing $cell $corner $pin $p]} continue
             set fig [lindex $rows $i $j]
             lappend recs [bn_rec $tab "$arc $tab at slew [lindex $p 0] load [lindex $p 1]" $gate $fig \
-                [dict get $R timing $cell $corner $pin $p $tab]]
+                [dict get $R timing $cell $corner $pin $p $key]]
             incr n
         }
     }
@@ -1134,7 +1484,12 @@ proc bn_cmp_report {file R} {
             set r [dict create]
             foreach k $h v $row { dict set r $k $v }
             set name [dict get $r cell]
-            if {![regexp {^(\w+)->Y$} [dict get $r arc] - pin]} { lappend recs [bn_bad full_rail "$corner $name" "arc '[dict get $r arc]'"]; continue }
+            # arc "A->Y", a kit cell's "A->X", a complement pin's "S (and !S on S_N)->Y"
+            if {[catch {bn_cell $name} nc] || ![regexp {^(\w+)(?: \(and !(\w+) on (\w+)\))?->(\w+)$} [dict get $r arc] - pin p2 partner out]
+                    || $out ne [dict get $nc out] || ($p2 ne "" && $p2 ne $pin)
+                    || $partner ne [expr {[dict exists [dict get $nc comp] $pin] ? [dict get $nc comp $pin] : ""}]} {
+                lappend recs [bn_bad full_rail "$corner $name" "arc '[dict get $r arc]' (not an input of the cell to its output, with its complement partner named when it has one)"]; continue
+            }
             set e "$corner $name $pin->Y"
             dict set seen "$corner $name $pin" 1
             if {![dict exists $R timing $name $corner $pin $ref]} { lappend recs [bn_bad full_rail $e "not simulated"]; continue }
@@ -1150,14 +1505,17 @@ proc bn_cmp_report {file R} {
             if {[dict exists $R leak $name $corner]} {
                 set lk [dict get $R leak $name $corner]
                 lappend recs [bn_rec {leakage pW} "$e leakage pW" rep_leak [dict get $r {leakage pW}] \
-                    [expr {[tcl::mathop::+ {*}$lk] / [llength $lk] * 1e12}]]
+                    [expr {[bn_mean_valid $lk] * 1e12}]]
             } else { lappend recs [bn_bad {leakage pW} "$e leakage pW" "not simulated"] }
         }
     }
     foreach corner $::ox_corner_order {
         foreach cell $cells {
             foreach name [list $cell [bn_twin $cell]] {
-                dict for {pin -} [dict get $R sense $cell] {
+                # each its own arcs (a twin of other inputs, kit inv_1, has its own)
+                set nc [bn_cell $name]
+                foreach pin [dict get $nc inputs] {
+                    if {[bn_arc $nc $pin] eq ""} continue
                     if {![dict exists $seen "$corner $name $pin"]} {
                         lappend recs [bn_bad full_rail "$corner $name $pin->Y" "no row in the full-rail table of [dict get $::ox_corners($corner) name]"]
                     }
@@ -1178,37 +1536,38 @@ proc bn_cmp_report {file R} {
         foreach row [dict get $t rows] {
             lassign $row cell vname qty
             set vals [lrange $row 3 end]
-            dict set seen "$cell $vname $qty" 1
             if {$cell ni $cells} { lappend recs [bn_bad bennett "Bennett $cell" "not a logic cell"]; continue }
-            set in [dict get [bn_cell $cell] inputs]
-            set nv [expr {1 << [llength $in]}]
-            set vecs [expr {$vname eq "mean" ? [lsearch -all [lrepeat $nv x] x] : [bn_vecname_index $in $vname]}]
-            if {$vecs eq "-1"} { lappend recs [bn_bad bennett "Bennett $cell $vname" "not a vector"]; continue }
+            set c [bn_cell $cell]
+            set vecs [expr {$vname eq "mean" ? [dict get $c vectors] : [bn_vecname_index $c $vname]}]
+            if {$vecs eq "-1"} { lappend recs [bn_bad bennett "Bennett $cell $vname" "not a valid vector"]; continue }
+            if {[catch {bn_ben_quantity $c $qty} parts]} { lappend recs [bn_bad bennett "Bennett $cell $vname $qty" $parts]; continue }
+            if {$vname ne "mean"} { dict set seen "$cell $vecs [expr {[string match "of it *" $qty] ? "of it" : $qty}]" 1 }
             foreach T $ramps fig $vals {
                 set e "Bennett $cell $vname $qty at $T ns"
                 set sims {}
                 foreach i $vecs {
                     if {![dict exists $R bennett $cell $i $T]} { set sims {}; break }
                     set b [dict get $R bennett $cell $i $T]
-                    switch -- $qty {
-                        "dissipated fJ"    { lappend sims [expr {([dict get $b ep] + [dict get $b eb]) * 1e15}] }
-                        "of it PC + NC fJ" { lappend sims [expr {[dict get $b ep] * 1e15}] }
-                        "residual V(Y) V"  { lappend sims [dict get $b y] }
-                        default            { set sims {}; break }
+                    if {$parts eq "residual"} {
+                        lappend sims [dict get $b y]
+                    } else {
+                        lappend sims [expr {[tcl::mathop::+ 0.0 {*}[lmap w $parts {bn_ben_energy $b $w}]] * 1e15}]
                     }
                 }
-                if {![llength $sims]} { lappend recs [bn_bad bennett $e "not simulated (quantity '$qty')"]; continue }
+                if {![llength $sims]} { lappend recs [bn_bad bennett $e "not simulated"]; continue }
                 set sim [expr {[tcl::mathop::+ {*}$sims] / [llength $sims]}]
-                lappend recs [bn_rec [expr {$qty eq "residual V(Y) V" ? "Bennett residual" : "Bennett $qty"}] $e \
-                    [expr {$qty eq "residual V(Y) V" ? "ben_resid" : "ben_energy"}] $fig $sim]
+                set kind [expr {$parts eq "residual" ? "Bennett residual" : ($parts eq "total" ? "Bennett dissipated fJ" : "Bennett of it PC + NC fJ")}]
+                lappend recs [bn_rec $kind $e [expr {$parts eq "residual" ? "ben_resid" : "ben_energy"}] $fig $sim]
             }
         }
         foreach cell $cells {
-            set in [dict get [bn_cell $cell] inputs]
-            for {set i 0} {$i < (1 << [llength $in])} {incr i} {
-                foreach qty {{dissipated fJ} {of it PC + NC fJ} {residual V(Y) V}} {
-                    set vn [bn_vecname $in [bn_bits $i [llength $in]]]
-                    if {![dict exists $seen "$cell $vn $qty"]} { lappend recs [bn_bad bennett "Bennett $cell $vn $qty" "no row"] }
+            set c [bn_cell $cell]
+            foreach i [dict get $c vectors] {
+                foreach qty {{dissipated fJ} {of it} {residual V(Y) V}} {
+                    set vn [bn_vecname [dict get $c inputs] [bn_bits $i [llength [dict get $c inputs]]]]
+                    if {![dict exists $seen "$cell $i $qty"]} {
+                        lappend recs [bn_bad bennett "Bennett $cell $vn $qty[expr {$qty eq "of it" ? " (clocks) fJ" : ""}]" "no row"]
+                    }
                 }
             }
         }
@@ -1222,15 +1581,15 @@ proc bn_cmp_report {file R} {
         foreach row [dict get [lindex $mt 0] rows] {
             lassign $row cell vname T fig
             set e "minimum $cell $vname"
-            dict set seen "$cell $vname" 1
-            if {$cell ni $cells || [set i [bn_vecname_index [dict get [bn_cell $cell] inputs] $vname]] < 0} {
-                lappend recs [bn_bad minimum $e "not a logic cell and vector"]; continue
+            if {$cell ni $cells || [set i [bn_vecname_index [bn_cell $cell] $vname]] < 0} {
+                lappend recs [bn_bad minimum $e "not a logic cell and valid vector"]; continue
             }
+            dict set seen "$cell $i" 1
             set ks [lmap f [list 1 $bn(min_short) $bn(min_long)] { bn_key [expr {$T * $f}] }]
             if {![string is double -strict $T] || ![dict exists $R bennett $cell $i [lindex $ks 0]]} {
                 lappend recs [bn_bad minimum $e "ramp $T ns not simulated"]; continue
             }
-            set E [lmap k $ks { set b [dict get $R bennett $cell $i $k]; expr {([dict get $b ep] + [dict get $b eb]) * 1e15} }]
+            set E [lmap k $ks { expr {[bn_ben_energy [dict get $R bennett $cell $i $k] total] * 1e15} }]
             lappend recs [bn_rec "minimum energy" "$e energy fJ at $T ns" min_energy $fig [lindex $E 0]]
             foreach k [lrange $ks 1 end] Es [lrange $E 1 end] {
                 # the neighbours may not lie below the reported minimum beyond the gate's limit
@@ -1239,16 +1598,18 @@ proc bn_cmp_report {file R} {
             }
         }
         foreach cell $cells {
-            set in [dict get [bn_cell $cell] inputs]
-            for {set i 0} {$i < (1 << [llength $in])} {incr i} {
-                set vn [bn_vecname $in [bn_bits $i [llength $in]]]
-                if {![dict exists $seen "$cell $vn"]} { lappend recs [bn_bad minimum "minimum $cell $vn" "no row"] }
+            set c [bn_cell $cell]
+            foreach i [dict get $c vectors] {
+                set vn [bn_vecname [dict get $c inputs] [bn_bits $i [llength [dict get $c inputs]]]]
+                if {![dict exists $seen "$cell $i"]} { lappend recs [bn_bad minimum "minimum $cell $vn" "no row"] }
             }
         }
     }
     # 4. parked and full-rail leakage (tt)
     # (the first table | cell | supplies | vector | leakage pW | must hold every row; later tables that start
     # with these columns, such as the leakage break-down, are compared on their leakage column)
+    # supplies: "full rails", or the clocks parked: "PC = NC = 0.9 V" (any cell) or the cell's own clock pins
+    # ("PC1 = NC1 = PC2 = NC2 = 0.9 V")
     set pt [lmap t $tabs { expr {[lrange [dict get $t header] 0 3] eq {cell supplies vector {leakage pW}} ? $t : [continue]} }]
     if {![llength $pt]} {
         lappend recs [bn_bad parked "parked-leakage table" "no table | cell | supplies | vector | leakage pW |"]
@@ -1264,30 +1625,78 @@ proc bn_cmp_report {file R} {
             set first [expr {[incr nrow] <= $nfirst}]
             set e "leakage $name $sup $vname[expr {$first ? "" : " (break-down table)"}]"
             if {[catch {bn_cell $name} c]} { lappend recs [bn_bad parked $e "unknown cell"]; continue }
-            set i [bn_vecname_index [dict get $c inputs] $vname]
+            set i [bn_vecname_index $c $vname]
             if {$sup eq "full rails"} {
-                set key [list leak $name tt]; set kind "full-rail leakage"; set gate rep_leak
-            } elseif {[regexp {^PC = NC = ([0-9.]+) V$} $sup - v]} {
-                set key [list parked $name]; set kind "parked leakage"; set gate parked
+                set key [list leak $name tt]; set kind "full-rail leakage"; set gate rep_leak; set mode full
+            } elseif {[regexp {^((?:[A-Z]+[0-9]* = )+)([0-9.]+) V$} $sup - names v]} {
+                set key [list parked $name]; set kind "parked leakage"; set gate parked; set mode parked
+                set names [lmap x [split [string trim $names] =] { expr {[string trim $x] eq "" ? [continue] : [string trim $x]} }]
+                if {$names ne {PC NC} && $names ne [concat {*}[dict get $c phases]]} {
+                    lappend recs [bn_bad $kind $e "clocks '[join $names { = }]' are not PC = NC nor the cell's [join [concat {*}[dict get $c phases]] { = }]"]
+                }
                 if {abs($v - $half) > [bn_quantum $v]} { lappend recs [bn_bad $kind $e "clocks at $v V, not [bn_num $half] V"] }
             } else { lappend recs [bn_bad parked $e "supplies '$sup'"]; continue }
-            if {$first} { dict set seen "$name $sup $vname" 1 }
-            if {$i < 0 || ![dict exists $R {*}$key]} { lappend recs [bn_bad $kind $e "not simulated"]; continue }
+            if {$first && $i >= 0} { dict set seen "$name $mode $i" 1 }
+            if {$i < 0 || ![dict exists $R {*}$key]} { lappend recs [bn_bad $kind $e "not simulated (not a valid vector?)"]; continue }
             lappend recs [bn_rec $kind $e $gate $fig [expr {[lindex [dict get $R {*}$key] $i] * 1e12}]]
         }
         set need {}
-        foreach cell $cells { lappend need [list $cell "PC = NC = [bn_fmt_v $half] V"] [list $cell "full rails"] }
-        foreach k {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} { lappend need [list $k "full rails"] }
+        foreach cell $cells { lappend need [list $cell parked] [list $cell full] }
+        foreach k {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} { lappend need [list $k full] }
         foreach nd $need {
-            lassign $nd name sup
-            set in [dict get [bn_cell $name] inputs]
-            for {set i 0} {$i < (1 << [llength $in])} {incr i} {
+            lassign $nd name mode
+            set c [bn_cell $name]
+            set in [dict get $c inputs]
+            foreach i [dict get $c vectors] {
                 set vn [bn_vecname $in [bn_bits $i [llength $in]]]
-                if {![dict exists $seen "$name $sup $vn"]} { lappend recs [bn_bad parked "leakage $name $sup $vn" "no row"] }
+                if {![dict exists $seen "$name $mode $i"]} {
+                    lappend recs [bn_bad parked "leakage $name [expr {$mode eq "full" ? "full rails" : "clocks at [bn_fmt_v $half] V"}] $vn" "no row"]
+                }
             }
         }
     }
     return $recs
+}
+# What the report's Bennett quantity QTY of cell C sums: "residual" for `residual V(Y) V`, else a list of
+# bn_ben_energy parts: `dissipated fJ` -> total; `of it N + N ... fJ` -> the named sources: PC + NC (every
+# clock, whatever the cell's clock pins are called; for a level-0 cell its data inputs too, the energy of
+# such a cell by issue 7), all of a cell's clock pins (clocks), one clock pair (pair_J), and a level-0 cell's
+# data inputs (all of them: data). Errors on anything else.
+proc bn_ben_quantity {c qty} {
+    if {$qty eq "residual V(Y) V"} { return residual }
+    if {$qty eq "dissipated fJ"} { return total }
+    if {![regexp {^of it (.+) fJ$} $qty - names]} { error "quantity '$qty' is not one the bench measures" }
+    set names [lmap x [split $names +] {string trim $x}]
+    set ph [dict get $c phases]
+    set all [concat {*}$ph]
+    set parts {}
+    if {"PC" in $names && "NC" in $names && "PC" ni $all} {
+        # PC + NC for a cell with numbered clocks: every clock
+        set names [lmap x $names { expr {$x in {PC NC} ? [continue] : $x} }]
+        lappend parts clocks
+    } elseif {[llength [lmap x $all { expr {$x in $names ? $x : [continue]} }]] == [llength $all]} {
+        set names [lmap x $names { expr {$x in $all ? [continue] : $x} }]
+        lappend parts clocks
+    } else {
+        for {set j 0} {$j < [llength $ph]} {incr j} {
+            lassign [lindex $ph $j] p n
+            if {$p in $names && $n in $names} {
+                set names [lmap x $names { expr {$x in [list $p $n] ? [continue] : $x} }]
+                lappend parts pair_[expr {$j + 1}]
+            }
+        }
+    }
+    set data [expr {[dict get $c depth] == 0 ? [bn_data_inputs $c] : {}}]
+    if {[llength $data] && [llength [lmap x $data { expr {$x in $names ? $x : [continue]} }]] == [llength $data]} {
+        set names [lmap x $names { expr {$x in $data ? [continue] : $x} }]
+        lappend parts data
+    } elseif {[llength $data] && $parts eq "clocks" && ![llength $names]} {
+        # a level-0 cell's energy is that of its data inputs and its clocks (issue 7; the report says so):
+        # its "PC + NC" counts the data-input sources too
+        lappend parts data
+    }
+    if {[llength $names] || ![llength $parts]} { error "quantity '$qty': '[join $names { + }]' is not a set of sources the bench measures (clock pairs, all clocks, a level-0 cell's data inputs)" }
+    return $parts
 }
 proc bn_fmt_v {v} { return [format %g $v] }
 # One-sided gate min_side: simulated energy ES may not lie below the reported minimum FIG (text) by more
@@ -1302,7 +1711,8 @@ proc bn_agreement {recs} {
     foreach r $recs {
         lassign $r ok kind entry gate fig sim lim
         if {$gate in {- = <= >=} || ![string is double -strict $fig] || ![string is double -strict $sim]} continue
-        set rel [expr {$sim != 0 ? abs($fig - $sim) / abs($sim) : 0}]
+        # (relative deviation of a value within its own limit of zero, as the level-0 mux's clock energy: none)
+        set rel [expr {abs($sim) > $lim ? abs($fig - $sim) / abs($sim) : 0}]
         set frac [expr {$lim > 0 ? abs($fig - $sim) / $lim : 0}]
         if {![dict exists $g $gate]} { dict set g $gate [list 0 0 0 ""] }
         lassign [dict get $g $gate] n wr wf we
