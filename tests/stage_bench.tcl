@@ -492,27 +492,19 @@ if {$bn_R ne ""} {
         }
     }
     # Just inside / just past, on the reference point.
-    ox_test "bench gate Liberty (clock pairs): output-level internal rise_power just inside passes, just past fails" {
-        set cm [bn_gc_cell_with phases]
-        set c [bn_cell $cm]
-        set pin [lindex [dict get $c inputs] 0]
-        set pg [lindex [dict get $c phases] end 0]
-        set rec [bn_gc_rec lib "$cm $pin->Y ($pg) rise_power at slew [join $bn_ref { load }]"]
-        set t [ox_read [dict get $bn_gc_cmp lib]]
-        bn_gc_margin lib $rec [list apply {{t cm pin pg ref x} {
-            bn_gc_edit $t [bn_gc_find $t $cm internal_power {} [list related_pin $pin related_pg_pin $pg]] [list g "bn_gc_setpoint \$g rise_power [join $ref { }] $x"]
-        }} $t $cm $pin $pg $bn_ref]
-    }
-    ox_test "bench gate Liberty (clock pairs): level-1 internal fall_power just inside passes, just past fails" {
-        set cm [bn_gc_cell_with phases]
-        set c [bn_cell $cm]
-        set pin [lindex [dict get $c inputs] end]
-        set pg [lindex [dict get $c phases] 0 0]
-        set rec [bn_gc_rec lib "$cm $pin->Y ($pg) fall_power at slew [join $bn_ref { load }]"]
-        set t [ox_read [dict get $bn_gc_cmp lib]]
-        bn_gc_margin lib $rec [list apply {{t cm pin pg ref x} {
-            bn_gc_edit $t [bn_gc_find $t $cm internal_power {} [list related_pin $pin related_pg_pin $pg]] [list g "bn_gc_setpoint \$g fall_power [join $ref { }] $x"]
-        }} $t $cm $pin $pg $bn_ref]
+    # the output level's rise_power on the first input, level 1's fall_power on the last
+    foreach {what q pi pgi} {"output-level internal rise_power" rise_power 0 end "level-1 internal fall_power" fall_power end 0} {
+        ox_test "bench gate Liberty (clock pairs): $what just inside passes, just past fails" {
+            set cm [bn_gc_cell_with phases]
+            set c [bn_cell $cm]
+            set pin [lindex [dict get $c inputs] $pi]
+            set pg [lindex [dict get $c phases] $pgi 0]
+            set rec [bn_gc_rec lib "$cm $pin->Y ($pg) $q at slew [join $bn_ref { load }]"]
+            set t [ox_read [dict get $bn_gc_cmp lib]]
+            bn_gc_margin lib $rec [list apply {{t cm pin pg q ref x} {
+                bn_gc_edit $t [bn_gc_find $t $cm internal_power {} [list related_pin $pin related_pg_pin $pg]] [list g "bn_gc_setpoint \$g $q [join $ref { }] $x"]
+            }} $t $cm $pin $pg $q $bn_ref]
+        }
     }
     ox_test "bench gate Liberty (complement pair): select arc cell_rise just inside passes, just past fails" {
         set cm [bn_gc_cell_with complement]
