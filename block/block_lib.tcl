@@ -610,9 +610,9 @@ proc ox_blk_rcx_rules {rc} {
         "OpenRCX rule file of rc corner '$rc' (tech/signoff.tcl)"
 }
 
-# Parasitics of the routed block: OpenROAD reads OUT/oxrail_add2.odb and OpenRCX writes one
-# SPEF a rc corner (OUT/oxrail_add2.<rc>.spef); the netlist for OpenSTA, without the supply
-# ports, goes to OUT/oxrail_add2.sta.v (from the ODB: the pnr session would keep VDD VSS PC_k NC_k
+# Parasitics of the routed block: OpenROAD reads OUT/<top>.odb and OpenRCX writes one
+# SPEF a rc corner (OUT/<top>.<rc>.spef); the netlist for OpenSTA, without the supply
+# ports, goes to OUT/<top>.sta.v (from the ODB: the pnr session would keep VDD VSS PC_k NC_k
 # as inout ports, and the SDC's all_inputs/all_outputs would take them). Each SPEF is checked
 # with ox_blk_spef. Returns {rc {file F nets N total_pf C rules R} ...}.
 proc ox_blk_rcx {out} {
@@ -656,7 +656,7 @@ proc ox_blk_corner_lib {corner} {
 proc ox_blk_sdc {} { file join $::ox_root block oxrail.sdc }
 
 # OpenSTA on the routed block in OUT at CORNER: build/views/oxrail__<name>.lib, the routed
-# netlist oxrail_add2.sta.v, the corner's rc SPEF, and SDC (default block/oxrail.sdc).
+# netlist <top>.sta.v, the corner's rc SPEF, and SDC (default block/oxrail.sdc).
 # Script and log <corner>_<sdc name>.{tcl,log} go to DIR (default OUT/sta). Returns a dict:
 #   corner rc lib spef sdc log
 #   problems   Error/Warning lines of sta, unannotated drivers, a missing path or figure

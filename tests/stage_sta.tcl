@@ -19,7 +19,7 @@ set sta_step_pf     0.0001  ;# capacitance (pF)
 set sta_step_fanout 0.001   ;# fanout
 
 # Read the Liberty files LIBS {corner file ...} into sta as corners and link the block's mapped
-# netlist (build/tests/block/oxrail_add2.mapped.v, left by stage block).
+# netlist (build/tests/block/<top>.mapped.v, left by stage block).
 # Returns the problems: missing files, any Error/Warning line, sta stopping early.
 proc ox_sta_read {dir tag libs} {
     set probs {}
