@@ -11,7 +11,7 @@
 #   (tech/signoff.tcl; scripts/checks.tcl ox_energy_falls, whose gate cases are in stage sim).
 #   The vectors run here all 32 in one deck a ramp (after two warm-up operations), the report's run
 #   (block/run_block.tcl) in two decks of 16: an independent re-run of every energy of reports/block.md
-#   (Bennett and kit, every ramp), which must agree within bn_tol (below).
+#   (Bennett and kit, every ramp), which must agree within bt_tol (below).
 # Gate cases, on the outputs simulated here (no further simulation):
 #   past: the tt outputs judged against the behavioural model with s1 inverted (tests fail naming
 #   vector, output, level, voltage); the worst-margin sample moved 1 mV past its limit; synthetic samples at
@@ -27,32 +27,32 @@ source [file join $ox_root block bennett.tcl]
 # of 32 against the report's of 16 moved the means by at most 0.02 %. A 1 % tolerance sits above all
 # three (the kit's decks are the same in both runs). On the earlier 2-bit adder (7 levels) the same
 # runs gave 0.12 %, 0.76 % and 0.11 %, and decks of 8 with ONE warm-up were 1.2 % off (see ox_bn_sequences).
-set bn_tol 0.01
+set bt_tol 0.01
 
-set bn_dir [ox_scratch bennett]
-set bn_ok 0
+set bt_dir [ox_scratch bennett]
+set bt_ok 0
 ox_test "bennett: block synthesised, placed, routed and merged" {
-    set bn_syn [ox_blk_synth $bn_dir]
-    set bn_pnr [ox_blk_pnr $bn_dir]
-    set bn_gds [ox_blk_merge $bn_dir]
-    set bn_ok 1
-    string cat "[dict get $bn_syn depth] levels, die [dict get $bn_pnr die] um"
+    set bt_syn [ox_blk_synth $bt_dir]
+    set bt_pnr [ox_blk_pnr $bt_dir]
+    set bt_gds [ox_blk_merge $bt_dir]
+    set bt_ok 1
+    string cat "[dict get $bt_syn depth] levels, die [dict get $bt_pnr die] um"
 }
 
-if {$bn_ok} {
+if {$bt_ok} {
     set bn_R ""
     ox_test "bennett: Magic extraction (C) of the merged GDS simulated, ports kept" {
-        set bn_R [ox_bn_run [dict create mapped [ox_blk_mapped $bn_dir] \
-            levels [ox_blk_read_levels [ox_blk_levels_file $bn_dir]] gds $bn_gds \
-            die [dict get $bn_pnr die] out [file join $bn_dir run] chunk 32]]
+        set bn_R [ox_bn_run [dict create mapped [ox_blk_mapped $bt_dir] \
+            levels [ox_blk_read_levels [ox_blk_levels_file $bt_dir]] gds $bt_gds \
+            die [dict get $bt_pnr die] out [file join $bt_dir run] chunk 32]]
         set b [dict get $bn_R blk]
         ox_expect {[dict get $b kind] eq "extracted"} "simulated a [dict get $b kind] netlist"
         format "%s: %d ports, %d levels, %d decks, %.0f s (%d at a time)" [ox_bn_rel [dict get $b file]] \
             [llength [dict get $b pins]] [dict get $b nlev] [llength [dict get $bn_R deck_secs]] [dict get $bn_R wall] [dict get $bn_R jobs]
     }
 }
-if {$bn_ok && $bn_R ne ""} {
-    set bn_blk [dict get $bn_R blk]
+if {$bt_ok && $bn_R ne ""} {
+    set bt_blk [dict get $bn_R blk]
     foreach corner {tt ss} {
         ox_test "bennett $corner: every vector's outputs match the RTL at the spec's swing" {
             set fails {}; set det {}
@@ -81,11 +81,11 @@ if {$bn_ok && $bn_R ne ""} {
         ox_expect {![llength $bad]} "ngspice: [join $bad {; }]"
         string cat "[join [lmap {c k} [dict get $bn_R kit_cells] {string cat "$k $c"}] {, }]; iverilog and ngspice every vector"
     }
-    ox_test "bennett: energies of reports/block.md re-run within [expr {$bn_tol * 100}] %" {
+    ox_test "bennett: energies of reports/block.md re-run within [expr {$bt_tol * 100}] %" {
         set f [file join $ox_root reports block.md]
         set md [ox_read $f]
         if {[catch {ox_bn_md_energies $md} e]} { ox_fail "$f: $e" }
-        set bad [ox_bn_energy_compare $bn_R $md $bn_tol]
+        set bad [ox_bn_energy_compare $bn_R $md $bt_tol]
         if {[llength $bad]} { ox_fail "[join $bad {; }] ($f)" }
         set worst 0
         dict for {r v} [ox_bn_md_energies $md] {
@@ -98,42 +98,42 @@ if {$bn_ok && $bn_R ne ""} {
     }
 
     # ---- gate cases ----
-    set bn_tt [dict get [ox_corner tt] vdd]
-    set bn_ops {}
-    foreach run [dict get $bn_R bn tt [ox_bn_check_ramp] 1] { lappend bn_ops {*}[lindex $run 0] }
+    set bt_tt [dict get [ox_corner tt] vdd]
+    set bt_ops {}
+    foreach run [dict get $bn_R bn tt [ox_bn_check_ramp] 1] { lappend bt_ops {*}[lindex $run 0] }
     ox_test "bennett gate past: tt outputs against a behavioural model with s1 inverted fail" {
-        set d [file join $bn_dir gate_rtl]
+        set d [file join $bt_dir gate_rtl]
         file mkdir $d
         set v [ox_read [ox_blk_model]]
         set n [regsub {assign \{co, s1, s0\} = ([^;]*);} $v "wire \[2:0\] sum = \\1;\n  assign {co, s1, s0} = sum ^ 3'b010;" v]
         ox_expect {$n == 1} "[ox_blk_model]: no 'assign {co, s1, s0} = ...;' to invert"
         set f [file join $d [file tail [ox_blk_model]]]
         ox_write $f $v
-        set exp [ox_bn_rtl_eval $f $ox_blk(top)_model [dict get $bn_blk inputs] [dict get $bn_blk outputs] $d]
-        lassign [ox_bn_judge_ops $bn_blk $bn_tt 0.95 $exp $bn_ops "tt"] fails
-        ox_expect {[llength $fails] == [llength $bn_ops]} "[llength $fails] of [llength $bn_ops] operations failed: [lindex $fails 0]"
+        set exp [ox_bn_rtl_eval $f $ox_blk(top)_model [dict get $bt_blk inputs] [dict get $bt_blk outputs] $d]
+        lassign [ox_bn_judge_ops $bt_blk $bt_tt 0.95 $exp $bt_ops "tt"] fails
+        ox_expect {[llength $fails] == [llength $bt_ops]} "[llength $fails] of [llength $bt_ops] operations failed: [lindex $fails 0]"
         set f0 [lindex $fails 0]
         ox_expect {[regexp {vector \d+ .*: s1 \(level \d+\) = [0-9.]+ V, RTL s1=} $f0]} "message names no vector, output, level, voltage: $f0"
         string cat "[llength $fails] failures, e.g. $f0"
     }
     # the worst-margin sample of the tt check ramp, moved past and inside its limit by 1 mV
-    lassign [dict get $bn_R judge tt [ox_bn_check_ramp] 1 worst] bn_mg bn_txt
-    regexp {vector (\d+) .*: (\w+) \(level} $bn_txt - bn_vec bn_out
-    foreach {what shift must} [list past [expr {-($bn_mg + 1e-3)}] fail inside [expr {-($bn_mg - 1e-3)}] pass] {
-        ox_test "bennett gate $what: the worst sample ($bn_out, vector $bn_vec) 1 mV $what its limit" {
+    lassign [dict get $bn_R judge tt [ox_bn_check_ramp] 1 worst] bt_mg bt_txt
+    regexp {vector (\d+) .*: (\w+) \(level} $bt_txt - bt_vec bt_out
+    foreach {what shift must} [list past [expr {-($bt_mg + 1e-3)}] fail inside [expr {-($bt_mg - 1e-3)}] pass] {
+        ox_test "bennett gate $what: the worst sample ($bt_out, vector $bt_vec) 1 mV $what its limit" {
             set exp [dict get $bn_R expect]
-            set y [dict get [lindex $exp $bn_vec] $bn_out]
+            set y [dict get [lindex $exp $bt_vec] $bt_out]
             set ops {}
-            foreach op $bn_ops {
-                if {[dict get $op vec] == $bn_vec} {
-                    set v [dict get $op v $bn_out]
-                    dict set op v $bn_out [expr {$y ? $v + $shift : $v - $shift}]
+            foreach op $bt_ops {
+                if {[dict get $op vec] == $bt_vec} {
+                    set v [dict get $op v $bt_out]
+                    dict set op v $bt_out [expr {$y ? $v + $shift : $v - $shift}]
                 }
                 lappend ops $op
             }
-            lassign [ox_bn_judge_ops $bn_blk $bn_tt 0.95 $exp $ops "tt"] fails
+            lassign [ox_bn_judge_ops $bt_blk $bt_tt 0.95 $exp $ops "tt"] fails
             if {$must eq "fail"} {
-                ox_expect {[llength $fails] && [string match "*vector $bn_vec *$bn_out (level*" [lindex $fails 0]]} "not caught: [lindex $fails 0]"
+                ox_expect {[llength $fails] && [string match "*vector $bt_vec *$bt_out (level*" [lindex $fails 0]]} "not caught: [lindex $fails 0]"
                 lindex $fails 0
             } else {
                 ox_expect {![llength $fails]} "failed: [lindex $fails 0]"
@@ -143,7 +143,7 @@ if {$bn_ok && $bn_R ne ""} {
     }
     foreach {y frac must} {1 0.9499 fail 1 0.95 pass 1 0.9501 pass 0 0.0501 fail 0 0.05 pass 0 0.0499 pass} {
         ox_test "bennett gate swing: a $y at [expr {$frac * 100}] % of VDD must $must" {
-            set r [lindex [ox_bn_judge $bn_tt $::ox_bennett(swing_min_fraction) [dict create Y $y] [dict create Y [expr {$frac * $bn_tt}]]] 0]
+            set r [lindex [ox_bn_judge $bt_tt $::ox_bennett(swing_min_fraction) [dict create Y $y] [dict create Y [expr {$frac * $bt_tt}]]] 0]
             ox_expect {[lindex $r 1] == ($must eq "pass")} "judged [expr {[lindex $r 1] ? "pass" : "fail"}] (margin [lindex $r 2] V)"
             format "margin %+.2f mV" [expr {[lindex $r 2] * 1e3}]
         }
@@ -154,7 +154,7 @@ if {$bn_ok && $bn_R ne ""} {
         foreach {k must} {1.1 fail 0.9 pass -1.1 fail -0.9 pass} {
             ox_test "bennett gate energy: the report's $name energy at [ox_bn_ns $bn_T] ns off by $k x the tolerance must $must" {
                 set x [expr {[lindex [expr {$name eq "Bennett" ? [ox_bn_mean_energy $bn_R tt $bn_T] : [ox_bn_kit_energy $bn_R $bn_T]}] 0] * 1e15}]
-                set y [expr {$x * (1 + $k * $bn_tol)}]
+                set y [expr {$x * (1 + $k * $bt_tol)}]
                 # a report of the re-run, with the one value moved
                 set md [ox_bn_markdown $bn_R]
                 set lines {}
@@ -166,7 +166,7 @@ if {$bn_ok && $bn_R ne ""} {
                     }
                     lappend lines $l
                 }
-                set bad [ox_bn_energy_compare $bn_R [join $lines \n] $bn_tol]
+                set bad [ox_bn_energy_compare $bn_R [join $lines \n] $bt_tol]
                 if {$must eq "fail"} {
                     ox_expect {[llength $bad] == 1 && [string match "ramp [ox_bn_ns $bn_T] ns $name energy*" [lindex $bad 0]]} "not caught alone: $bad"
                     lindex $bad 0

@@ -768,7 +768,7 @@ proc bn_run {decks dir jobs} {
             # ngspice ends, and reports its exit status (a channel closed at ngspice's start would block
             # this process in close until that ngspice ends, running the decks one at a time)
             set ch [open [list | sh -c {cd "$1" && ngspice -b -o run.log deck.sp 2>stderr.log; echo "bn_rc=$?"} sh $w] r]
-            set ::bn_out($w) ""
+            set ::bn_run_out($w) ""
             fconfigure $ch -blocking 0
             fileevent $ch readable [list bn_run_event $ch $w]
             set ::bn_t0($w) [clock milliseconds]
@@ -780,12 +780,12 @@ proc bn_run {decks dir jobs} {
     return $logs
 }
 proc bn_run_event {ch w} {
-    append ::bn_out($w) [read $ch]
+    append ::bn_run_out($w) [read $ch]
     if {![eof $ch]} return
     fconfigure $ch -blocking 1
     if {[catch {close $ch} e]} {
         lappend ::bn_errors "$w: $e (see [file join $w run.log])"
-    } elseif {![regexp {bn_rc=(\d+)} $::bn_out($w) - rc] || $rc != 0} {
+    } elseif {![regexp {bn_rc=(\d+)} $::bn_run_out($w) - rc] || $rc != 0} {
         lappend ::bn_errors "$w: ngspice [expr {[info exists rc] ? "exited with $rc" : "did not finish"}] (see [file join $w run.log])"
     }
     set ::bn_secs([file tail $w]) [expr {([clock milliseconds] - $::bn_t0($w)) / 1000.0}]
