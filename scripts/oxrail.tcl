@@ -26,6 +26,83 @@ proc ox_kit {} {
     return [file join $::env(PDK_ROOT) $::ox(pdk)]
 }
 
+# The tools on PATH that each entry point runs: a lab's check.tcl, and the whole build and test run.
+set ::ox_tools(lab) {magic netgen xschem ngspice klayout iverilog vvp}
+set ::ox_tools(all) [concat $::ox_tools(lab) {openroad sta yosys gnuplot}]
+
+# Why PYTHON_EXE cannot serve (the KLayout scripts run in it), or "" when it can.
+proc ox_python_problem {} {
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : ""}]
+    if {$py eq ""} {
+        return "PYTHON_EXE is not set: set it to a Python 3 that has the klayout module (export PYTHON_EXE=/path/to/python3)"
+    }
+    if {[auto_execok $py] eq ""} { return "PYTHON_EXE '$py' is not an executable program" }
+    if {[catch {exec $py -c "import klayout.db, klayout.lay" 2>@1} e]} {
+        set e [string trim [regsub {child process exited abnormally$} $e ""]]
+        return "PYTHON_EXE '$py' cannot import the klayout module ([expr {$e eq "" ? "it exits with an error" : [lindex [split $e \n] end]}])"
+    }
+    return ""
+}
+
+# Why this machine cannot run TOOLS (ox_tools), one text a problem; empty when it can. The kit
+# itself is ox_kit's. The project's own path reaches every tool: a space or a shell character in it
+# would split or escape their arguments, so such a path is refused.
+proc ox_env_problems {tools} {
+    set bad {}
+    if {[regexp {[^A-Za-z0-9_./+=,@%:~-]} $::ox_root]} {
+        lappend bad "the project lies in '$::ox_root': a path with a space or a shell character splits the tools' arguments; clone it to a plain path"
+    }
+    set missing {}
+    foreach t $tools { if {[auto_execok $t] eq ""} { lappend missing $t } }
+    if {[llength $missing]} { lappend bad "not on PATH: [join $missing {, }] (README, Tools)" }
+    set p [ox_python_problem]
+    if {$p ne ""} { lappend bad $p }
+    return $bad
+}
+
+# HOME for the tools, which keep their settings there (Magic, xschem, KLayout, ngspice): the user's
+# when it is a writable folder, else build/home, made here. Returns a note saying which, or "" when
+# HOME serves. xschem runs that start together fail where HOME has no .xschem yet: it is made first.
+proc ox_env_home {} {
+    global env
+    set h [expr {[info exists env(HOME)] ? $env(HOME) : ""}]
+    set why ""
+    if {$h eq ""} {
+        set why "HOME is not set"
+    } elseif {![file isdirectory $h]} {
+        set why "HOME '$h' is not a folder"
+    } elseif {![file writable $h]} {
+        set why "HOME '$h' is not writable"
+    }
+    if {$why ne ""} {
+        set h [file join $::ox_root build home]
+        file mkdir $h
+        set env(HOME) $h
+    }
+    file mkdir [file join $h .xschem]
+    return [expr {$why eq "" ? "" : "note: $why; the tools keep their settings in [ox_rel $h] instead"}]
+}
+
+# Stop with exit 3 unless the kit, TOOLS and PYTHON_EXE serve (each problem on its own line, the kit's
+# as "nokit: ..."); then set HOME up (ox_env_home), printing its note.
+proc ox_env_ready {tools} {
+    ox_kit
+    set bad [ox_env_problems $tools]
+    if {[llength $bad]} {
+        foreach b $bad { puts "environment: $b" }
+        exit 3
+    }
+    set note [ox_env_home]
+    if {$note ne ""} { puts $note }
+}
+
+# PATH relative to the project when it lies inside it, else PATH.
+proc ox_rel {path} {
+    set p [file normalize $path]
+    set r $::ox_root/
+    return [expr {[string first $r $p] == 0 ? [string range $p [string length $r] end] : $p}]
+}
+
 # Cores this process may use (its CPU affinity): the count of parallel ngspice runs. Not plain
 # `nproc`, which answers OMP_NUM_THREADS, and the Makefile sets that to 1 for each ngspice run.
 proc ox_nproc {} { return [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc] }
@@ -72,10 +149,86 @@ proc ox_cells {} {
     return $d
 }
 
-# Run a command in folder DIR, output to LOG; error naming the log on failure.
+# Run a command in folder DIR, output to LOG; on failure, error naming the program (a Python
+# script by its name), the root cause as its log gives it (ox_log_cause) and the log.
 proc ox_run {dir log args} {
     set rc [catch {exec -ignorestderr sh -c {cd "$1" && shift && exec "$@"} sh $dir {*}$args >& $log < /dev/null} err]
-    if {$rc} { error "[lindex $args 0] failed (see $log)" }
+    if {$rc} {
+        set prog [file tail [lindex $args 0]]
+        if {[string match *.py [lindex $args 1]]} { set prog [file tail [lindex $args 1]] }
+        error "$prog failed: [ox_log_cause $log $err] (see [ox_rel $log])"
+    }
+}
+
+# The line of a tool's LOG that says why it failed: the last line naming an error (a Python
+# exception's own line among them), else the last line; DEFAULT when the log is empty.
+proc ox_log_cause {log default} {
+    set lines {}
+    if {[file readable $log]} {
+        foreach l [split [ox_read $log] \n] { if {[string trim $l] ne ""} { lappend lines [string trim $l] } }
+    }
+    if {![llength $lines]} { return $default }
+    set hits [lsearch -all -inline -regexp $lines {(?i)error|exception|fail|cannot|can't|no such|not found|unexpected}]
+    return [expr {[llength $hits] ? [lindex $hits end] : [lindex $lines end]}]
+}
+
+# The "env" prefix of a command run with the environment variables of dict SET set and those named in
+# UNSET removed.
+proc ox_env_prefix {set unset} {
+    set e [list env]
+    foreach v $unset { lappend e -u $v }
+    dict for {k v} $set { lappend e $k=$v }
+    return $e
+}
+
+# The exit code of a finished child, from catch's RC and OPTIONS.
+proc ox_exit_code {rc opts} {
+    if {!$rc} { return 0 }
+    set ec [dict get $opts -errorcode]
+    return [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+}
+
+# Run command CMD (a list), with SET and UNSET as ox_env_prefix; returns {exit-code output}, the
+# output (stdout and stderr) as the command printed it.
+proc ox_exec {cmd {set {}} {unset {}}} {
+    set ch [open |[concat [ox_env_prefix $set $unset] $cmd [list 2>@1]] r]
+    set out [read $ch]
+    set rc [catch {close $ch} - opts]
+    return [list [ox_exit_code $rc $opts] [string trimright $out]]
+}
+
+# Run the commands JOBS ({cmd set unset} each, as ox_exec) at most MAX at a time (0: all at once,
+# every one started before any is waited for); returns their {exit-code output}, in order.
+proc ox_exec_all {jobs {max 0}} {
+    set n [llength $jobs]
+    if {$max < 1} { set max $n }
+    set ::ox_exec_out [lrepeat $n {}]
+    set ::ox_exec_left $n
+    set running 0
+    set next 0
+    while {$::ox_exec_left} {
+        while {$running < $max && $next < $n} {
+            lassign [lindex $jobs $next] cmd set unset
+            set ch [open |[concat [ox_env_prefix $set $unset] $cmd [list 2>@1]] r]
+            fconfigure $ch -blocking 0
+            set ::ox_exec_buf($ch) ""
+            fileevent $ch readable [list ox_exec_read $ch $next]
+            incr running
+            incr next
+        }
+        vwait ::ox_exec_left
+        incr running -1
+    }
+    return $::ox_exec_out
+}
+proc ox_exec_read {ch i} {
+    append ::ox_exec_buf($ch) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set rc [catch {close $ch} - opts]
+    lset ::ox_exec_out $i [list [ox_exit_code $rc $opts] [string trimright $::ox_exec_buf($ch)]]
+    unset ::ox_exec_buf($ch)
+    incr ::ox_exec_left -1
 }
 
 # xschem netlist of SCH (LVS form, top as subcircuit) into OUTDIR/<cell>.spice.
@@ -85,9 +238,10 @@ proc ox_xschem {sch outdir} {
     set cell [file rootname [file tail $sch]]
     set out [file join $outdir $cell.spice]
     file delete $out
+    # undo_type memory: of many xschem runs started in the same second, some otherwise exit 1 with no netlist
     ox_run $outdir [file join $outdir $cell.xschem.log] xschem -n -s -q -x \
         --rcfile [file join [ox_kit] libs.tech xschem xschemrc] \
-        --tcl "set lvs_netlist 1; set top_is_subckt 1" -o [file normalize $outdir] [file normalize $sch]
+        --tcl "set lvs_netlist 1; set top_is_subckt 1; set undo_type memory" -o [file normalize $outdir] [file normalize $sch]
     if {![file exists $out] || ![regexp -line "^\\.subckt $cell " [ox_read $out]]} {
         error "$sch: xschem wrote no subcircuit $cell (malformed schematic? see [file join $outdir $cell.xschem.log])"
     }

@@ -295,42 +295,19 @@ proc ox_spice_run {dir name text} {
     return [ox_spice_check_log $dir $name $rc]
 }
 
-# Run JOBS (list of {dir name text}) at most N at a time; return the logs in job order.
+# Run JOBS (list of {dir name text}) at most N at a time (ox_exec_all); return the logs in job order.
 proc ox_spice_parallel {n jobs} {
-    if {$n < 1} { set n 1 }
-    set ::ox_pdone [dict create]
-    set running 0; set next 0; set total [llength $jobs]
-    set chans [dict create]
-    while {[dict size $::ox_pdone] < $total} {
-        while {$running < $n && $next < $total} {
-            lassign [lindex $jobs $next] dir name text
-            set cmd [ox_spice_prepare $dir $name $text]
-            set ch [open |[concat $cmd [list 2>@1]] r]
-            fconfigure $ch -blocking 0
-            fileevent $ch readable [list ox_spice_pdone $ch $next]
-            incr running; incr next
-        }
-        vwait ::ox_pevent
-        incr running -1
-    }
+    set cmds [lmap j $jobs { lassign $j dir name text; list [ox_spice_prepare $dir $name $text] }]
     set logs {}
     set errs {}
-    for {set i 0} {$i < $total} {incr i} {
-        lassign [lindex $jobs $i] dir name
-        if {[catch {lappend logs [ox_spice_check_log $dir $name [dict get $::ox_pdone $i]]} e]} {
+    foreach j $jobs r [ox_exec_all $cmds [expr {max($n, 1)}]] {
+        lassign $j dir name
+        if {[catch {lappend logs [ox_spice_check_log $dir $name [lindex $r 0]]} e]} {
             lappend errs $e; lappend logs ""
         }
     }
     if {[llength $errs]} { error [join $errs "\n"] }
     return $logs
-}
-proc ox_spice_pdone {ch i} {
-    read $ch
-    if {![eof $ch]} { return }
-    fconfigure $ch -blocking 1
-    set rc [catch {close $ch}]
-    dict set ::ox_pdone $i $rc
-    set ::ox_pevent $i
 }
 
 # Values printed by a deck: lines "OXV name value" (echo) and ".meas" results "name = value".

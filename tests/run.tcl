@@ -4,14 +4,21 @@
 # Usage: tclsh tests/run.tcl [stage ...]   (stages: see the list below; default all)
 source [file join [file dirname [info script]] lib.tcl]
 
-# Stages in order; each is tests/stage_<name>.tcl.
-set stages {kit build spec template drc lvs tap sim lef liberty bench block sta bennett xor gates damaged lab}
+# Stages in order; each is tests/stage_<name>.tcl. Stage kit (the kit, the tools, PYTHON_EXE) always
+# runs first; every stage after build reads build/'s cells and views: on a fresh clone name build too.
+set stages {kit build spec template drc lvs tap sim lef liberty bench block sta bennett xor pictures gates damaged lab}
 
 puts "== UNMET.md"
 puts [string trimright [ox_read [file join $ox_root UNMET.md]]]
 puts ""
 
 set want [expr {[llength $argv] ? $argv : $stages}]
+if {[lindex $want 0] ne "kit"} { set want [concat kit [lsearch -all -inline -not -exact $want kit]] }
+if {[llength $want] > 1 && "build" ni $want && ![file exists [file join $ox_root build views oxrail.lef]]} {
+    puts "note: no build/views yet: the stages after build read its output; run `tclsh tests/run.tcl build [join [lrange $want 1 end] { }]`"
+}
+set home_note [ox_env_home]
+if {$home_note ne ""} { puts $home_note }
 set t_all [clock milliseconds]
 foreach s $want {
     set f [file join $ox_root tests stage_$s.tcl]
