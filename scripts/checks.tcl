@@ -97,38 +97,124 @@ proc ox_chk_template {cell lef sch_spice} {
     return "[format %.2f $w] x [format %.2f $h] um ([expr {round($sites)}] sites$kind), pins {$have}"
 }
 
-# Magic full DRC of TOP (a .mag in DIR); returns "0 errors" or errors with the rules.
-proc ox_chk_magic_drc {dir top} {
+# Placements of the subcells of the Magic layout MAG (its "use" and "transform" lines): a list of
+# {cell a b c d e f}, a point (x, y) of the cell standing at (a x + b y + c, d x + e y + f), c and f in um.
+proc ox_mag_placements {mag} {
+    set out {}
+    set use ""
+    foreach line [split [ox_read $mag] \n] {
+        if {[regexp {^use (\S+)} $line - use]} continue
+        if {$use ne "" && [regexp {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line - a b c d e f]} {
+            lappend out [list $use $a $b [expr {$c / 200.0}] $d $e [expr {$f / 200.0}]]
+            set use ""
+        }
+    }
+    return $out
+}
+
+# Box {x1 y1 x2 y2} (um) of a cell, where placement P {cell a b c d e f} puts it.
+proc ox_box_placed {box p} {
+    lassign $box x1 y1 x2 y2
+    lassign $p - a b c d e f
+    set xs {}; set ys {}
+    foreach {x y} [list $x1 $y1 $x2 $y2 $x1 $y2 $x2 $y1] {
+        lappend xs [expr {$a * $x + $b * $y + $c}]
+        lappend ys [expr {$d * $x + $e * $y + $f}]
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+# A DRC verdict as text: "TOOL: N errors: RULE (WHY) K at (x1, y1)-(x2, y2), ...; RULE ..." from
+# FINDINGS, a list of {rule why x1 y1 x2 y2} in the top cell's um, the first three areas of each rule
+# shown relative to ORIGIN {x y} (the graded cell's corner in its row).
+proc ox_drc_text {tool findings origin} {
+    lassign $origin ox oy
+    set by [dict create]
+    foreach f $findings { dict lappend by [lrange $f 0 1] [lrange $f 2 5] }
+    set parts {}
+    dict for {rw boxes} $by {
+        lassign $rw rule why
+        set at [lmap b [lrange $boxes 0 2] {
+            lassign $b x1 y1 x2 y2
+            format "(%.3f, %.3f)-(%.3f, %.3f)" [expr {$x1 - $ox}] [expr {$y1 - $oy}] [expr {$x2 - $ox}] [expr {$y2 - $oy}]
+        }]
+        if {[llength $boxes] > 3} { lappend at ... }
+        lappend parts "$rule ([string trim $why]) [llength $boxes] at [join $at {, }]"
+    }
+    set n [llength $findings]
+    return "$tool: $n error[expr {$n == 1 ? "" : "s"}]: [join $parts {; }]"
+}
+
+# Write FINDINGS ({rule why x1 y1 x2 y2}, um) to FILE as markers for a picture: "x1 y1 x2 y2 RULE" a line.
+proc ox_drc_markers {file findings} {
+    ox_write $file [join [lmap f $findings { join [concat [lrange $f 2 5] [lindex $f 0]] " " }] \n]
+}
+
+# Magic full DRC of TOP (a .mag in DIR); returns "0 errors" or errors with each rule, its count and
+# its first areas in um relative to ORIGIN (ox_drc_text). Writes the areas as DIR/TOP.magic_drc.markers.
+proc ox_chk_magic_drc {dir top {origin {0 0}}} {
     set rpt [file join $dir $top.magic_drc.rpt]
     file delete $rpt
     ox_magic $dir $top.magic_drc.log [file join $::ox_root scripts magic_drc.tcl] $rpt $top
-    if {![file exists $rpt]} { error "Magic DRC wrote no report (see [file join $dir $top.magic_drc.log])" }
+    if {![file exists $rpt]} { error "Magic DRC wrote no report (see [ox_rel [file join $dir $top.magic_drc.log]])" }
     set lines [split [string trim [ox_read $rpt]] \n]
     if {![regexp {^count (\d+)$} [lindex $lines 0] - n]} { error "$rpt: no count" }
-    if {$n != 0} { error "Magic drc(full): $n errors: [join [lrange $lines 1 end] {; }]" }
+    set findings {}
+    foreach l [lrange $lines 1 end] {
+        if {![regexp {^error (\S+) (\S+) (\S+) (\S+) (.*)$} $l - x1 y1 x2 y2 why]} { error "$rpt: not understood: $l" }
+        set rule [expr {[regexp {\(([^()]+)\)\s*$} $why - r] ? $r : $why}]
+        lappend findings [list $rule [regsub {\s*\([^()]+\)\s*$} $why ""] $x1 $y1 $x2 $y2]
+    }
+    ox_drc_markers [file join $dir $top.magic_drc.markers] $findings
+    if {[llength $findings]} { error [ox_drc_text "Magic drc(full)" $findings $origin] }
+    if {$n != 0} { error "Magic drc(full) counts $n errors but lists no area (see [ox_rel $rpt])" }
     return "Magic drc(full) 0 errors"
 }
 
-# KLayout DRC with the kit deck (feol, beol, offgrid; floating_met as asked) on GDS.
-proc ox_chk_klayout_drc {gds {floating 1}} {
+# KLayout DRC with the kit deck (feol, beol, offgrid; floating_met as asked) on GDS; returns "0 errors"
+# or errors as ox_drc_text. An item the deck reports in a subcell is placed in the top cell through the
+# placements of the .mag of the same name beside GDS (as ox_drc_contexts writes them). Writes the
+# areas as <GDS root>.klayout_drc.markers.
+proc ox_chk_klayout_drc {gds {floating 1} {origin {0 0}}} {
     set gds [file normalize $gds]
     if {![file exists $gds]} { error "$gds: no GDS" }
-    set rdb [file rootname $gds].lyrdb
+    set root [file rootname $gds]
+    set rdb $root.lyrdb
     file delete $rdb
     set deck [file join [ox_kit] libs.tech klayout drc sky130A_mr.drc]
-    ox_run [file dirname $gds] [file rootname $gds].klayout.log klayout -b -r $deck \
+    ox_run [file dirname $gds] $root.klayout.log klayout -b -r $deck \
         -rd input=$gds -rd report=$rdb -rd feol=1 -rd beol=1 -rd offgrid=1 \
         -rd floating_met=$floating -rd seal=0 -rd thr=1
     if {![file exists $rdb]} { error "KLayout DRC wrote no report $rdb" }
     set t [ox_read $rdb]
-    set cats [regexp -all -inline {<item>\s*<tags/>\s*<category>'?([^<']*)'?</category>} $t]
-    set n [expr {[llength $cats] / 2}]
-    if {$n != [regexp -all {<item>} $t]} { error "$rdb: items not understood" }
-    if {$n} {
-        set by [dict create]
-        foreach {- c} $cats { dict incr by $c }
-        error "KLayout sky130A_mr.drc: $n errors: [join [lmap {k v} $by {string cat "$v $k"}] {; }]"
+    set desc [dict create]
+    foreach {- name d} [regexp -all -inline {<category>\s*<name>([^<]*)</name>\s*<description>([^<]*)</description>} $t] {
+        # "li.3 : min. li spacing ...": the text after the rule's own name
+        dict set desc $name [regsub {^\s*\S+\s*:\s*} [string map {&lt; < &gt; > &amp; & &quot; \" &apos; '} $d] ""]
     }
+    set places [expr {[file exists $root.mag] ? [ox_mag_placements $root.mag] : {}}]
+    set top [file tail $root]
+    set findings {}
+    set items [regexp -all -inline {<item>.*?</item>} $t]
+    foreach it $items {
+        if {![regexp {<category>'?([^<']*)'?</category>\s*<cell>([^<]*)</cell>} $it - cat cell]
+                || ![regexp {<value>[^:<]*:\s*([^<]*)</value>} $it - val]} {
+            error "$rdb: item not understood: [regsub -all {\s+} $it { }]"
+        }
+        set xs {}; set ys {}
+        foreach {- x y} [regexp -all -inline {(-?[0-9.]+(?:[eE][-+]?[0-9]+)?),(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $val] {
+            lappend xs $x; lappend ys $y
+        }
+        if {![llength $xs]} { error "$rdb: no coordinates in item value '$val'" }
+        set box [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+        set why [expr {[dict exists $desc $cat] ? [dict get $desc $cat] : $cat}]
+        set boxes [expr {$cell eq $top || $cell eq "" ? [list $box] : [lmap p [lsearch -all -inline -index 0 $places $cell] {ox_box_placed $box $p}]}]
+        if {![llength $boxes]} { set boxes [list $box] }
+        foreach b $boxes { lappend findings [list $cat $why {*}$b] }
+    }
+    if {[llength $items] != [regexp -all {<item>} $t]} { error "$rdb: items not understood" }
+    ox_drc_markers $root.klayout_drc.markers $findings
+    if {[llength $items]} { error [ox_drc_text "KLayout sky130A_mr.drc" $findings $origin] }
     return "KLayout sky130A_mr.drc 0 errors"
 }
 

@@ -1,20 +1,33 @@
 # Magic batch: full DRC of one top cell.
 #   magic -dnull -noconsole -rcfile <magicrc> scripts/magic_drc.tcl <report> <top>
 # Reads <top>.gds if given as a .gds path, else <top>.mag from the current folder.
-# Writes "count N" then one line per rule ("N why") to <report>.
+# Writes to <report> "count N" (Magic's count of the top cell's errors, `drc list count total`) and
+# one line per error area, "error x1 y1 x2 y2 WHY" (`drc listall why`), in um in the top cell's
+# coordinates; WHY is Magic's text, its rule in parentheses at the end.
 lassign [lrange $argv end-1 end] out top
 if {[string match *.gds $top]} {
     gds read $top
     set top [file rootname [file tail $top]]
+}
+# load makes an empty cell of a name it cannot find: a missing layout would pass
+if {[lsearch [cellname list allcells] $top] < 0 && ![file exists $top.mag]} {
+    puts stderr "magic_drc: no layout $top.mag in [pwd]"
+    quit -noprompt
 }
 if {[catch {load $top -silent} err]} { puts stderr "magic_drc: $top: $err"; quit -noprompt }
 drc style drc(full)
 select top cell
 drc check
 drc catchup
-set n [drc list count total]
+set um [cif scale out]
+set lines {}
+foreach {why boxes} [drc listall why] {
+    foreach b $boxes {
+        lappend lines [format "error %.3f %.3f %.3f %.3f %s" {*}[lmap v $b {expr {$v * $um}}] $why]
+    }
+}
 set f [open $out w]
-puts $f "count $n"
-foreach {why boxes} [drc listall why] { puts $f "[llength $boxes] $why" }
+puts $f "count [drc list count total]"
+if {[llength $lines]} { puts $f [join $lines \n] }
 close $f
 quit -noprompt

@@ -86,16 +86,10 @@ proc gates_drc_measure {mag} {
         li.1 [gates_um [expr {[lindex $bar 0 1] - [lindex $bar 0 0]}]] \
         m1.4 [gates_um [expr {[lindex $m1c 0 1] - [lindex $ctc 0 1]}]]]
 }
-# Rules named by a failed DRC check: Magic's "(li.3)" at the end of each reason, KLayout's category.
-proc gates_drc_rules {tool msg} {
-    set rules {}
-    if {$tool eq "magic"} {
-        foreach {- r} [regexp -all -inline {\(([^()]+)\)(?:;|$)} $msg] { lappend rules $r }
-    } else {
-        regexp {errors: (.*)$} $msg - list
-        foreach item [split $list ";"] { lappend rules [lindex [string trim $item] 1] }
-    }
-    return [lsort -unique $rules]
+# Rules named by a failed DRC check (ox_drc_text): "TOOL: N errors: RULE (WHY) K at ...; RULE ...".
+proc gates_drc_rules {msg} {
+    if {![regexp {errors?: (.*)$} $msg - list]} { return {} }
+    lsort -unique [lmap item [split [string map {"; " \x1f} $list] \x1f] { lindex [string trim $item] 0 }]
 }
 
 set g_drc_ok [expr {![catch {
@@ -141,14 +135,14 @@ if {$g_drc_ok} {
     } {
         set v [dict get $g_meas($c) $key]
         ox_test "gates DRC past: $what $v ($c): Magic flags $mrule only" {
-            set msg [gates_fails { ox_chk_magic_drc $g_drc row_$c } "\\($mrule\\)"]
-            set r [gates_drc_rules magic $msg]
+            set msg [gates_fails { ox_chk_magic_drc $g_drc row_$c } "\\m$mrule\\M"]
+            set r [gates_drc_rules $msg]
             ox_expect {$r eq [list $mrule]} "flagged rules {$r}, want only $mrule: $msg"
             set msg
         }
         ox_test "gates DRC past: $what $v ($c): KLayout flags $krule only" {
             set msg [gates_fails { ox_chk_klayout_drc [file join $g_drc row_$c.gds] 1 } "\\m$krule\\M"]
-            set r [gates_drc_rules klayout $msg]
+            set r [gates_drc_rules $msg]
             ox_expect {$r eq [list $krule]} "flagged rules {$r}, want only $krule: $msg"
             set msg
         }
