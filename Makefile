@@ -1,20 +1,19 @@
 # oxrail: split-rail Bennett-clocked adiabatic standard cells for SKY130.
-#   make        build every cell, view and report (build/, reports/)
+#   make        build every cell, view, report and picture (build/, reports/)
 #   make test   rebuild from source and run every check (what CI runs)
 #   make bless  copy the regenerated views over the committed ones (views/, tech/oxrail_site.lef)
 TCLSH ?= tclsh
 NPROC := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export OMP_NUM_THREADS := 1
 
-TOOLS := magic netgen xschem ngspice klayout iverilog openroad sta tclsh
+.PHONY: tools all cells views lef lib verilog block reports pictures test bless clean
 
-.PHONY: tools all cells views lef lib verilog block reports test bless clean
+all: tools cells views block reports pictures
 
-all: tools cells views block reports
-
+# the Debian packages the run uses (installed when missing), then the kit, the tools, PYTHON_EXE
 tools:
-	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "missing tool: $$t (see README, Tools)"; exit 1; }; done
-	@test -x "$$PYTHON_EXE" || { echo "PYTHON_EXE is not set to a Python with the klayout module"; exit 1; }
+	@sh scripts/debian_packages.sh
+	@$(TCLSH) scripts/check_env.tcl
 
 cells: tools
 	$(TCLSH) scripts/build_cells.tcl
@@ -36,7 +35,11 @@ block: views
 reports: views block
 	$(TCLSH) scripts/reports.tcl
 
-test:
+# each lab cell's layout and its Bennett energy vs ramp (reports/characterisation.md) -> build/pictures/
+pictures: cells
+	$(TCLSH) scripts/pictures.tcl
+
+test: tools
 	$(TCLSH) tests/run.tcl
 
 bless: views

@@ -809,7 +809,9 @@ proc ox_blk_magic_drc {out} {
     if {![file exists $rpt]} { error "Magic DRC wrote no $rpt (see [file join $dir magic_drc.log])" }
     set lines [split [string trim [ox_read $rpt]] \n]
     if {![regexp {^count (\d+)$} [lindex $lines 0] - n]} { error "$rpt: no count line" }
-    return [list count $n rules [lrange $lines 1 end]]
+    set by [dict create]
+    foreach l [lrange $lines 1 end] { if {[regexp {^error \S+ \S+ \S+ \S+ (.*)$} $l - why]} { dict incr by $why } }
+    return [list count $n rules [lmap {why k} $by {string cat "$k $why"}]]
 }
 
 # The kit's KLayout deck on the merged GDS. Returns {count N rules {rule n ...}}.
@@ -1124,14 +1126,14 @@ proc ox_blk_paint_gds {in outgds layer box dir} {
     return $outgds
 }
 
-# PNG of the merged GDS by KLayout (block/gds_png.py), the kit's layer properties when present.
+# PNG of the merged GDS by KLayout (scripts/layout_png.py), the kit's layer properties when present.
 proc ox_blk_png {out} {
     set out [file normalize $out]
     set gds [ox_blk_need [ox_blk_file $out .gds] "merged GDS"]
     set png [ox_blk_file $out .png]
     file delete $png
     set lyp [file join [ox_kit] libs.tech klayout tech sky130A.lyp]
-    if {![file exists $lyp]} { set lyp "" }
-    ox_run $out [file join $out png.log] $::env(PYTHON_EXE) [file join $::ox_root block gds_png.py] $gds $png $lyp
+    set colours [expr {[file exists $lyp] ? [list --lyp $lyp] : {}}]
+    ox_run $out [file join $out png.log] $::env(PYTHON_EXE) [file join $::ox_root scripts layout_png.py] $gds $png {*}$colours
     ox_blk_need $png "PNG (see [file join $out png.log])"
 }
