@@ -7,6 +7,17 @@
   `labs/01_inv_1/check.tcl` must fail it, naming the device.
 - `oxrail__inv_1_truncated.mag`: the first 600 bytes of the reference layout (no `<< end >>`):
   a malformed layout the check must refuse with an error naming the file.
+- Made at test time by stage lab (tests/stage_lab.tcl), from the freshly built cells, in
+  `build/tests/lab/` (nothing hostile is committed):
+  - `class/`: the class of 8 graded at once: `reference.mag` (the pfet_01v8 case above),
+    `with space/inv.mag` (the drain link cut), `[exec touch PWNED].mag`, `semi;colon.gds` (a
+    hierarchical GDS: top `oxrail__inv_1` placing the built inverter renamed `core`), `hiermag/.mag`
+    (the same hierarchy as .mag files), `...gds` (a li1 spacing error), and
+    `build/labs/01_inv_1/inv/inv.mag`, where an earlier checker put the run folder of `inv.mag`.
+  - `refused/`: inputs check.tcl must refuse: an empty .mag and .gds, a .mag of kit `nokit`, a
+    .mag with a malformed `rect` line, a .mag placing a subcell found nowhere, a text file named
+    .gds, the built GDS cut in the middle of a record and one record short (no ENDLIB), a folder
+    named `dir.mag`, a fifo named `fifo.gds`, a link to a missing file.
 - `<cell>_<fault>.edits`: planted faults, each a list of Magic edit operations on the freshly
   built cell (`erase|paint TYPE x1 y1 x2 y2`, um, applied in order by `scripts/magic_edit.tcl`),
   with a `# fault:` line saying what is wrong and one `# fails:` line for each check that must
