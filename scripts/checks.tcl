@@ -272,7 +272,7 @@ proc ox_chk_lvs {dir cell layout_spice sch_spice} {
     set sm [ox_spice_models $sch_spice]
     if {[dict size $lm] == 0 && [dict size $sm] == 0} {
         # a cell without devices: netgen has nothing to match, only the pins
-        if {![regexp {Cell pin lists are equivalent} $t]} { error "netgen: pin lists differ (see $out)" }
+        if {![regexp {Cell pin lists are equivalent} $t]} { error "netgen: pin lists differ (see [ox_rel $out])" }
         return "no devices in layout or schematic; pin lists equivalent"
     }
     # netgen prints "Circuits match uniquely." as its final result even when device properties
@@ -281,7 +281,7 @@ proc ox_chk_lvs {dir cell layout_spice sch_spice} {
         return "netgen: circuits match uniquely ([join [lmap {k v} $lm {string cat "$v $k"}] {, }])"
     }
     if {[regexp {Netlists match uniquely with property errors\.\n(.*?)\n\s*\n} $t - props]} {
-        error "netgen: circuits match uniquely but with property errors: [regsub -all {\s+} [string trim $props] { }] (see $out)"
+        error "netgen: circuits match uniquely but with property errors: [regsub -all {\s+} [string trim $props] { }] (see [ox_rel $out])"
     }
     set why {}
     foreach m [lsort -unique [concat [dict keys $lm] [dict keys $sm]]] {
@@ -297,12 +297,20 @@ proc ox_chk_lvs {dir cell layout_spice sch_spice} {
     if {[regexp {Number of nets: (\d+) \*\*Mismatch\*\*\s*\|Number of nets: (\d+)} $sum - nl ns]} {
         lappend why "layout has $nl nets, schematic $ns"
     }
-    if {[regexp {NET mismatches: Class fragments follow[^\n]*\n([^\n]*)\n\s*\n-+\n(.*?)\n-+\n} $sum - head frag]} {
+    if {[regexp {NET mismatches: Class fragments follow[^\n]*\n([^\n]*)\n(.*)$} $sum - head rest]} {
+        # the groups of fragments, up to netgen's next section; each group between lines of dashes
+        set frag {}
+        foreach line [split $rest \n] {
+            if {[regexp {^(DEVICE mismatches|Netlists|Circuits|Cells|Final)} $line]} break
+            lappend frag $line
+        }
         # two columns, split where the header's "|" stands (a terminal class such as (1|3) holds one too)
         set col [string first | $head]
         set nets {}
         set cur {}
-        foreach line [concat [split $frag \n] [list ""]] {
+        foreach line [concat $frag [list ""]] {
+            # a line of dashes closes a group of fragments, as an empty line closes a net
+            if {[regexp {^-+\s*$} $line]} { set line "" }
             set a [string trim [string range $line 0 $col-1]]
             set b [string trim [string range $line $col+1 end]]
             if {$a eq "" && $b eq ""} {
@@ -331,7 +339,7 @@ proc ox_chk_lvs {dir cell layout_spice sch_spice} {
     dict for {n cs} $dis {
         if {[llength [lsort -unique $cs]] < 2} { lappend why "netgen: disconnected node $n" }
     }
-    if {![regexp {Final result: [^\n]*pin matching} $t]} { error "[join $why {; }] (see $out)" }
+    if {![regexp {Final result: [^\n]*pin matching} $t]} { error "[join $why {; }] (see [ox_rel $out])" }
     set last [lindex [regexp -all -inline {Subcircuit pins:\n[^\n]*\n[-|]+\n(?:[^\n]*\|[^\n]*\n)+} $t] end]
     set pm {}
     foreach line [lrange [split $last \n] 3 end] {
@@ -340,7 +348,7 @@ proc ox_chk_lvs {dir cell layout_spice sch_spice} {
         if {$a ne $b} { lappend pm "$a|$b" }
     }
     if {[llength $pm]} { lappend why "netgen's pin pairs (layout|schematic): [join $pm {, }]" }
-    error "[join $why {; }] (see $out)"
+    error "[join $why {; }] (see [ox_rel $out])"
 }
 
 # DC test of a tap cell: in its own extraction (no body labels) the n-well is on VDD and

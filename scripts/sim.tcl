@@ -285,7 +285,7 @@ proc ox_spice_check_log {dir name rc} {
     if {$rc || [regexp -line {^(Error|ERROR|.*[Ee]rror:|.*simulation\(s\) aborted|.*Timestep too small)} $t]} {
         regexp -line {^.*(?:[Ee]rror|aborted|Timestep too small).*$} $t first
         set first [expr {[info exists first] ? $first : "exit status $rc"}]
-        error "ngspice failed on [file join $dir $name.sp] ($first; see $log)"
+        error "ngspice failed on [ox_rel [file join $dir $name.sp]] ($first; see [ox_rel $log])"
     }
     return $t
 }
@@ -482,7 +482,7 @@ proc ox_sim_check {cell rc corner dir {vfile ""}} {
         error "$rc: simulation of $cell failed (malformed netlist?): $log"
     }
     set vals [ox_spice_values $log]
-    set where "[file join $dir sim_${cell}_$corner.sp]"
+    set where [ox_rel [file join $dir sim_${cell}_$corner.sp]]
     set res {}
     set fails {}
     foreach i $vectors {
