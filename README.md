@@ -8,33 +8,96 @@ The cells use plain CMOS topologies. Their sources are two power clocks instead 
 - **NC** feeds the pull-downs (sky130_fd_pr__nfet_01v8).
 
 Both clocks rest at VDD/2 = 0.9 V and ramp out to 1.8 V and 0 V. VDD and VSS only bias the
-n-well and the substrate. The design follows the cell library in chapter 4 of the thesis in
-`../shared/references/` (see its INDEX.md). Each cell must:
+n-well and the substrate. The design follows the cell library of chapter 4, "Adiabatic
+Bennett-Clocked Standard Cell Library", of the thesis "A Split-Rail Bennett-Clocked Implementation
+of an 8-bit Adiabatic ALU for Use in a MIPS Microprocessor" (in `../shared/references/`, see its
+INDEX.md). Each cell must:
 - be clean in Magic and KLayout DRC and in netgen LVS;
 - work after R+C extraction;
 - abut other cells in rows and in MX rows;
 - route in a real OpenROAD block.
 
-## Set-up and use
+More: [docs/labs.md](docs/labs.md) (the student's guide), [docs/design.md](docs/design.md)
+(template, views, Liberty and bench conventions, the block, reports), [docs/tests.md](docs/tests.md)
+(every stage and gate), [DEVELOPERS.md](DEVELOPERS.md) (the rules of the project), UNMET.md
+(figures not yet met).
 
-Set-up takes two commands on a fresh machine that has the tools listed below and the kit at
-`$PDK_ROOT/sky130A` (`PDK=sky130A`):
+## Set-up
 
-    make          # build every cell, view and report (build/, reports/)
+The EDA tools of [Tools](#tools) and the kit must already be installed: the project installs
+neither. Then set-up takes two commands:
+
+    make          # build every cell, view, report and picture (build/, reports/)
     make test     # rebuild from source and run every check; CI runs this (.ci/run)
 
-Other targets:
-- `make bless` copies the regenerated views over the committed ones after a wanted change.
-- `make clean` removes build/.
+Three environment variables tell the project where things are:
 
-`make test` prints, in this order:
-- UNMET.md;
-- one `PASS`/`FAIL` line per test;
-- the wall time of each stage;
-- the closing line `N passed, N failed`.
+| variable | what | here |
+|---|---|---|
+| `PDK` | the kit oxrail is drawn for | `export PDK=sky130A` |
+| `PDK_ROOT` | the folder holding `sky130A` | `export PDK_ROOT=/opt/pdk` |
+| `PYTHON_EXE` | a Python 3 with the klayout module (the KLayout scripts run in it) | `export PYTHON_EXE=/opt/eda/bin/python3` |
 
-It exits non-zero on any failure. With an unknown kit (PDK not sky130A, or `$PDK_ROOT` missing)
-it prints `nokit` and fails. To run chosen stages only: `tclsh tests/run.tcl drc lvs`.
+Before anything else, `make` and `make test` run the target `tools`:
+1. `scripts/debian_packages.sh` installs the Debian packages the run uses when their command is
+   missing, without prompts (as root, or through sudo without a password): `tcl` for tclsh, `make`,
+   `gnuplot-nox` for gnuplot;
+2. `scripts/check_env.tcl` checks the kit, the tools on PATH, PYTHON_EXE and the project's path,
+   and stops (its exit code 3, make's 2) naming each problem, e.g. `nokit: PDK is 'nokit', oxrail is drawn for sky130A`
+   or `environment: not on PATH: magic, netgen, xschem, ngspice, openroad, sta, yosys (README, Tools)`.
+
+The project's path must be plain (no space or shell character). When HOME is unset, not a folder
+or not writable, the tools' settings go to build/home and a note says so; xschem's settings folder
+`~/.xschem` is made when missing. `.ci/run` runs the same packages script, then `make test`; it
+passes with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`).
+
+**../shared** is the folder beside the clone. It holds:
+- the specification: `spec/library.tcl`, the roster of cells, labs, views and planted faults, and
+  `spec/signoff.tcl`, the corners and the other sign-off values;
+- the references, `references/` (read INDEX.md first);
+- notes on the kit and the tools on this machine, `kit-notes.md`.
+
+The project's files are never generated from it: the tests compare the project's values with it.
+
+Other targets: `make cells`, `views`, `block`, `reports`, `pictures` build one part;
+`make bless` copies the regenerated views over the committed ones after a wanted change;
+`make clean` removes build/.
+
+`make test` prints UNMET.md, one `PASS`/`FAIL` line per test, the wall time of each stage and the
+closing line `N passed, N failed`; it exits non-zero on any failure. With an unknown kit (PDK not
+sky130A, or `$PDK_ROOT` missing) it prints `nokit` and fails. To run chosen stages only:
+`tclsh tests/run.tcl drc lvs`. Stage kit always runs first; every stage after `build` reads
+build/'s cells and views, so on a fresh clone run `tclsh tests/run.tcl build drc lvs` (or
+`make test` once). More in [docs/tests.md](docs/tests.md).
+
+## Tools
+
+These tools are used where they are installed; none of their files is copied into the project.
+The versions are those on this machine, as each version command printed them:
+
+| tool | version (command) | used for |
+|---|---|---|
+| Magic | 8.3.629 (`magic --version`) | layout, DRC, extraction, LEF, GDS |
+| KLayout | 0.30.8 (`klayout -v`); the klayout module 0.30.12 (`klayout.__version__`) in `$PYTHON_EXE`, Python 3.11.7 | the kit's DRC deck; the XOR, the array GDS, flattening and the pictures, via `$PYTHON_EXE` with the klayout module |
+| netgen | 1.5.321 (`netgen -batch quit`) | LVS |
+| xschem | 3.4.7 (`xschem --version`) | schematic netlists |
+| ngspice | 45 (`ngspice --version`) | simulation and characterisation |
+| Icarus Verilog (`iverilog`, `vvp`) | 13.0 (`iverilog -V`, `vvp -V`) | the Verilog model's expected outputs |
+| OpenROAD | 26Q2 (`openroad -version`) | the block: placement, routing, OpenRCX |
+| OpenSTA (`sta`) | 3.1.0 (`sta -version`) | the block's timing |
+| Yosys | 0.69+post (`yosys -V`) | the block's synthesis |
+| gnuplot | 6.0 patchlevel 2 (`gnuplot --version`) | the energy pictures |
+| tclsh | 8.6.16 (`puts [info patchlevel]` in tclsh) | drives everything |
+| GNU Make | 4.4.1 (`make --version`) | the targets above |
+
+`make` (target `tools`, scripts/check_env.tcl) checks that they are on PATH and stops naming each
+missing one; a lab's check.tcl checks those it runs (magic, netgen, xschem, ngspice, klayout,
+iverilog, vvp).
+
+## Run times
+
+The whole CI run (`.ci/run`, that is `make test`) takes @@RUNTIME_2CORES@@ on 2 cores and
+@@RUNTIME_8CORES@@ on 8.
 
 ## Labs
 
@@ -48,285 +111,57 @@ Each lab is one folder:
 | `labs/04_mux2_1/` | `oxrail__mux2_1` | Y = S ? A1 : A0, S_N = !S (level 0) | none: two transmission gates (an nfet and a pfet each) pass A0 or A1 to Y | none: PC and NC pass through |
 | `labs/05_cinv_1/` | `oxrail__cinv_1` | Y = A^C, double height: level 1 (PC1/NC1) inverts A and C into AN and CN; level 2 (PC2/NC2) inverts AN and A into AP (= A) and AM (= !A), and a TG mux passes AM when C = 1, AP when C = 0 | level 1: two pfets from PC1; level 2: two from PC2, and one in each TG (gates C, CN) | level 1: two nfets to NC1; level 2: two to NC2, and one in each TG (gates CN, C) |
 
-The device sizes, and why, are stated at the top of each layout source; the delays beside the kit's
-twin (sky130_fd_sc_hd inv_1, nand2_1, nor2_1) are in reports/characterisation.md. Each lab holds:
-- the xschem schematic `<cell>.sch`, drawn from the kit symbols;
-- the Magic Tcl source `<cell>.tcl` that draws the reference layout;
-- `function.txt`, the cell's logic function in Liberty syntax (its first line; `#` lines are comments),
-  and optionally `complement P Q` (pin P is always driven as !Q, a dual-rail select: vectors with
-  P == Q are never simulated, characterised or listed) and `depth N` (logic levels; default the
-  number of power clock pairs, 0 for a level-0 cell such as the mux, whose devices touch no clock);
-- the one check script, for example:
-
-      tclsh labs/01_inv_1/check.tcl [LAYOUT.mag|LAYOUT.gds]
-
-Without an argument, `check.tcl` grades the reference layout. It prints one PASS/FAIL line per
-check, with the reason, and exits non-zero on any FAIL. The checks are:
-1. template and pins;
-2. Magic DRC of tap | cell | tap (a double-height cell has a tap R0 with a tap MX on top on each
-   side; a cell that ties nothing to its clock stripes, the level-0 mux, stands as
-   tap | inv | cell | inv | tap, since beside taps alone its stripes would be floating metal);
-3. KLayout DRC of the same row;
-4. LVS against the schematic;
-5. extracted simulation at tt;
-6. extracted simulation at ss.
-
-The layout you give is only read. All work happens in `build/labs/<lab>/<layout name>/`.
-
-Cells without a lab, such as the well tap `oxrail__tap_1`, live in `cells/<cell>/`. Each has a
+Each lab holds the xschem schematic `<cell>.sch`, the Magic Tcl source `<cell>.tcl` that draws the
+reference layout, `function.txt` (the cell's logic function) and the one check script
+`check.tcl`. The device sizes, and why, are stated at the top of each layout source; the delays
+beside the kit's twin (sky130_fd_sc_hd inv_1, nand2_1, nor2_1) are in reports/characterisation.md.
+Cells without a lab, such as the well tap `oxrail__tap_1`, live in `cells/<cell>/`, each with a
 layout source and a schematic.
 
-## The template (tech/template.tcl)
+How to open the schematic and the reference, what a layout must contain and how to read the
+grading: [docs/labs.md](docs/labs.md).
 
-All the template's numbers live in one Tcl file, `tech/template.tcl`. The layout procs, the LEF
-writer, the block script and the checks all read it:
-- **Height and site:** 6.12 um (18 tracks of 0.34 um). SITE `oxrail_site` is 0.46 x 6.12 and
-  is defined in `tech/oxrail_site.lef`.
-- **Bias rails:** VDD on the top edge and VSS on the bottom edge, each a met1 rail 0.48 um
-  wide, centred on the cell edge.
-- **Power clocks:** PC on a met2 stripe in the upper (pfet) half and NC on one in the lower
-  (nfet) half. Each stripe is 0.48 um wide and spans the cell's full width, so abutting cells
-  make one stripe.
-- **Signal pins:** on li1, each covering a point of the 0.46 x 0.34 pin grid.
-- **Wells:** the n-well is VDD and the p-well/substrate is VSS. Well ties are in the separate
-  tap cell.
-- **Double height:** a cell of two logic levels (its schematic has the two phase pairs PC1 NC1 and
-  PC2 NC2) is two rows high, 12.24 um, on SITE `oxrail_site_dbl` (0.46 x 12.24, also in
-  `tech/oxrail_site.lef`). Its lower row is the single template with PC1/NC1 (level 1): VSS on the
-  bottom edge, NC1 at 0.85, PC1 at 5.27, VDD on the middle line 6.12; its upper row is the lower
-  row's mirror image with PC2/NC2 (level 2): PC2 at 6.97, NC2 at 11.39, VSS on the top edge. Both
-  VSS rails are one port. One n-well runs from 3.40 to 8.84 around the middle rail, past both side
-  edges by 0.19; p-well below and above it. The macro's SYMMETRY is Y only: placed MX it would put
-  level 1 in the upper row. In Magic `ox_begin NAME SITES 2` draws this form; `ox_template_ports`
-  labels PC1 NC1 PC2 NC2 VDD VSS. Every number is in `tech/template.tcl` (`ox(form,1)`,
-  `ox(form,2)`), read by the layout procs, the LEF writer and the checks.
-- **Implants:** each transistor row's NSDM or PSDM spans the cell's full width (a mask hint,
-  `ox_row_implant` in scripts/magic_cell.tcl), so abutting cells' implants meet at the shared edge
-  instead of facing each other across a gap below the 0.38 um implant spacing. With it, diffusion
-  may come to 0.135 um of a side edge (0.27 um to the neighbour's), as the 3-site NAND2's does.
+## Grading a layout
 
-## Views (views/)
+    tclsh labs/NN_x/check.tcl [-h | --help] [--] [LAYOUT.mag | LAYOUT.gds]
 
-| view | made by | what it is |
-|---|---|---|
-| `views/oxrail.lef` | Magic `lef write -pinonly` per cell (scripts/write_lef.tcl) | abstract of every cell: PC/NC USE POWER/GROUND on met2, VDD/VSS on met1 |
-| `tech/oxrail_site.lef` | scripts/write_lef.tcl, from the template | the SITEs: `oxrail_site` (0.46 x 6.12) and `oxrail_site_dbl` (0.46 x 12.24, double-height cells) |
-| `views/oxrail__tt_025C_1v80.lib`, `views/oxrail__ss_100C_1v60.lib`, `views/oxrail__ff_n40C_1v95.lib` | char/characterize.tcl: ngspice on the R+C extracted netlists, one file per corner of tech/signoff.tcl | NLDM delay and transition tables, input capacitance, leakage and internal power. Clocks are held at full rails; PC/NC (PC1/NC1, PC2/NC2 for a two-level cell) are primary power/ground pg_pins, VDD/VSS are nwell/pwell; inputs relate to level 1's pair, Y to the last level's; one internal_power per power clock, naming its related_pg_pin; leakage `when` over the valid vectors only |
-| `views/oxrail.v` | char/write_verilog.tcl | functional model with `USE_POWER_PINS` ports; its specify delays are generated from the tt Liberty |
+for example `tclsh labs/01_inv_1/check.tcl ~/lab1/oxrail__inv_1.mag`. Without a layout it grades
+the lab's reference. It prints one PASS/FAIL line per check, with the reason: template and pins,
+Magic DRC and KLayout DRC of tap | cell | tap, LVS against the schematic, extracted simulation at
+tt and at ss. A flat or hierarchical `.mag` or GDS is taken (a GDS must hold a cell of the lab's
+name). Exit codes:
+- 0 every check passed;
+- 1 a check failed (the layout was graded);
+- 2 refused, nothing graded (a wrong argument, no such file, not a readable .mag or .gds,
+  truncated, no cell of the lab's name in a GDS, a subcell that cannot be found);
+- 3 this machine cannot grade (the kit, a tool not on PATH, PYTHON_EXE, the project's path).
 
-The project's own sign-off values are written by hand in two files, and stage spec compares
-every value with the sign-off spec `../shared/spec/signoff.tcl` (never generated from it):
-- `tech/signoff.tcl`: the corners (tt 25 C 1.80 V with RC corner nom, ss 100 C 1.60 V with max,
-  ff -40 C 1.95 V with min), the Liberty limits (max_transition 1.5 ns, max_capacitance 0.05 pF,
-  max_fanout 8), the characterisation conventions and the Bennett bench (rest at VDD/2, swing 95 %,
-  ramps 1 to 1000 ns, energy falling through 300 ns, gmin 1e-18);
-- `block/oxrail.sdc`: the block's full-rail constraints: a virtual clock clk of 10 ns, input and
-  output delays, input transition, output load, derates (early 0.95, late 1.05) and the design limits.
-  OpenSTA times the routed block with it.
+The layout you give is only read. Each grading works in a fresh folder of its own,
+`build/labs/<lab>/<file name made safe>-<date>-<time>-<pid>/`, printed as `results in ...`; it
+keeps `report.txt` (every printed line) and `layout.png` (the DRC row with every DRC error area
+framed in red). Earlier results are never deleted. [docs/labs.md](docs/labs.md#reading-the-result)
+shows real PASS and FAIL lines and how to read them.
 
-How the Liberty figures are measured (char/charlib.tcl):
-- Delays go from 50 % of the input to 50 % of Y. Transitions are the 20-80 % time of Y. The input is a
-  linear ramp whose 20-80 % time is the table's slew, so its 0-100 % ramp lasts slew / 0.6.
-- rise_capacitance and fall_capacitance are the charge the input source gives during its rising
-  (falling) 0-100 % ramp, divided by VDD, at 0.05 ns and 5 fF. `capacitance` is their mean.
-- rise_power and fall_power are the energy from PC over the 10 ns window of the input edge. For a
-  rising Y, C_load VDD^2 is taken off.
-- Leakage is the `.op` power of every source, per input vector, with gmin 1e-18, on the extraction
-  without parasitics (build/cells/<cell>.lvs.spice: the same devices with their junction areas). The
-  R+C netlist's resistors of 0.07 ohm leave the sources' `.op` currents with a rounding floor of a few
-  fA, 3 % of the NAND2's 0.2 pW with A=1, B=0. Even without them a floor of about 1e-17 A remains, and it
-  depends on the deck's other copies, so char/ and the bench both run one deck a cell.
-- Timing decks run with gmin 1e-18 too: the default 1e-12 S pulled the inner node of the NAND2's nfet
-  stack, whose DC voltage is set by pA leakages, off its state, and moved the B->Y fall 0.7 % at the
-  fastest table point.
-- Each (cell, corner, pin, slew) is one ngspice deck. Its time step is at most 1/30 of the 0-100 % input
-  ramp, and never more than 5 ps. This was measured at the fastest table corner (0.01 ns, 0.5 fF, tt):
-  - with a fixed 5 ps step, fall_transition was 11.80 ps, 4 % off;
-  - with 1 ps it was 11.32 ps, with 0.5 ps 11.31 ps, with 0.25 and 0.1 ps 11.31 ps;
-  - the step now used there is 0.56 ps.
-- The Bennett energy bench (char/report.tcl) runs with gmin 1e-18 and reltol 1e-6, its time step at most
-  1/1000 of the ramp and 1/50 of the 10 ns hold. A coarser step (1/1000 of a 14 us ramp, 14 ns) skipped
-  over the hold and rest, and its minimum energy was 14 % off the independent bench.
-- Magic lists the parasitic R and C of an R+C netlist in hash order, which differs between runs.
-  ngspice's last digits depend on that order, so scripts/magic_out.tcl sorts the elements into one
-  canonical order. That makes `make` repeat its reports digit for digit.
+## The rest of the project
 
-The test run regenerates every view into `build/views/` and compares it with the committed one:
-- the LEFs and the Verilog must be equal;
-- each Liberty figure must lie within 1 % (or 0.5 ps).
-
-## The block (block/)
-
-`make block` (`tclsh block/run_block.tcl build/block`) takes the Bennett-clocked block from RTL to a
-signed-off GDS and writes reports/block.md:
-- `block/oxrail_addsub2.v`: the RTL, a 2-bit adder/subtractor (ports a0 a1 b0 b1 sub -> s0 s1 co;
-  sub = 1: {s1, s0} = a - b and co the borrow, else a + b and co the carry). It instantiates the
-  conditional inverter `oxrail__cinv_1` (b ^ sub, one a bit) and the TG multiplexer `oxrail__mux2_1`
-  (co: the carry or its complement, S = sub, S_N from an inverter of it); `block/oxrail_addsub2_model.v`
-  is its behavioural model.
-- `block/synth.tcl`: yosys maps the rest onto the tt Liberty with `abc -liberty` (ABC's `map`: its default
-  `&nf` stops on a library without a buffer), every cell but inv/nand2/nor2 `-dont_use` for ABC, and
-  fails on any assign or constant (no buffer, no tie cell); a mux or cinv that is not one of the RTL's
-  own instances fails too. The result, renamed u1.. in level order, is `build/block/oxrail_addsub2.mapped.v`;
-  its logic levels are `build/block/oxrail_addsub2.levels`, a Tcl dict instance -> level (`ox_blk_levels`,
-  `ox_blk_read_levels` in block/block_lib.tcl): inputs 0; a one-pair cell 1 + the highest level of its
-  drivers; the conditional inverter starts one above its inputs, pushed up to an R0 (odd) row, and
-  takes the level of its upper half; the multiplexer takes the highest level of its data, its selects
-  from strictly lower levels (else an error).
-- `block/pnr.tcl` (OpenROAD): one row per level, level 1 at the bottom, R0/MX alternating; row k has its
-  own power clocks PC_k / NC_k, a met2 rail over the cells' stripes with a block pin at the left die
-  edge. The conditional inverter (SITE oxrail_site_dbl) sits R0 over rows k-1 and k on a double-height
-  row; each instance's power clock pins (taps too; PC1/NC1 and PC2/NC2 of the double cell) join the
-  rail their met2 shape lies on, by geometry after placement. VDD/VSS: met1 rails and met4 straps.
-  Taps by tapcell, and the tap as filler.
-- `block/block_lib.tcl`: every step (synthesis, simulation of the mapped netlist and the RTL against the
-  model, the row-per-level check, check_power_grid, OpenRCX, OpenSTA, the Magic merge into
-  `build/block/oxrail_addsub2.gds`, both DRCs, LVS against the mapped netlist with the cells' xschem
-  netlists, the KLayout PNG). The block's ports: a0 a1 b0 b1 sub s0 s1 co, PC_1 NC_1 ... PC_n NC_n
-  (n levels), VDD VSS (`ox_blk_lvs_ports`).
-- `block/bennett.tcl` (`ox_bn_run`, `ox_bn_markdown`; run_block's last step, `-jobs N` ngspice runs at
-  a time): Magic extracts the merged GDS flat with parasitic C (ports kept) into
-  `build/block/bennett/extract/`, and ngspice runs it Bennett-clocked. One operation, rest to rest:
-  the inputs ramp from VDD/2 to their values, phase k ramps out (PC_k to VDD, NC_k to 0) right after
-  phase k-1 reached the rail, all hold, the phases ramp back in reverse order, the inputs last, rest;
-  ramp T, hold and rest T, 5 fF on each output, time step at most T/100. The 32 vectors run in order,
-  16 back to back a deck after two warm-up operations of the vectors before (after only one, the next
-  operation took 17-18 % more energy at 1000 ns ramps); the outputs at the end of
-  each hold are judged against the behavioural model (iverilog) at the spec's swing, at tt for every ramp of the
-  sweep and at ss for 10 ns. Energy per operation: all sources (every PC_k, NC_k, the VDD bias, the
-  inputs) over the operation, mean over the 32 vectors, at tt. Beside it the same RTL (the cinv and
-  mux read with their behaviour from build/views/oxrail.v) mapped by yosys onto sky130_fd_sc_hd (tt Liberty), checked in iverilog with the kit's models and simulated from the
-  kit's SPICE netlists at 1.8 V full rails, the same vectors in the same order, one vector an
-  operation of the Bennett operation's length, input edges of block/oxrail.sdc; the areas of both.
-  Without a GDS (`tclsh block/bennett.tcl -mapped F`) it simulates the pre-layout netlist (the mapped
-  netlist with the cells' R+C netlists); `-converge` adds the runs at half the time step.
-
-## Tests (tests/)
-
-`tests/run.tcl` runs the stages below in order. Each stage is a file `tests/stage_<name>.tcl`.
-
-| stage | checks |
-|---|---|
-| kit | the kit is present; an unknown kit stops the entry points with `nokit` |
-| build | cells, GDS, netlists, LEF, Liberty and Verilog are rebuilt from source into build/ |
-| spec | tech/signoff.tcl, block/oxrail.sdc and views/oxrail__<corner>.lib carry every value of ../shared/spec/signoff.tcl (numbers compared numerically); each mismatch names the file, the key and both values |
-| template | size, rails, clock stripes, SITE, SYMMETRY and pins of every cell follow the template (its single or double-height form, by the schematic's phase pairs) |
-| drc | Magic drc(full) and KLayout sky130A_mr.drc report 0 on tap \| cell \| tap and on the abutment array: every cell beside every cell (the tap and each cell itself included), left and right, in three stacked rows R0/MX/R0, and, with a double-height cell, two R0+MX bands of every cell between the MX row and the last R0 row (single cells R0 with themselves MX on top, double cells across both rows; the upper band runs reversed, so double cells also stand on double cells; tap \| cell \| tap of a double cell has taps R0 with taps MX on top). The rows run an Euler circuit of all ordered pairs (`ox_pair_sequence`), so the array grows by itself as cells are added; a run of cells longer than 2 x `ox(tap_dist)` (28 um) gets a tap, with the cell before it repeated so that every pair stays (`ox_tap_runs`, latch-up); a check reads the array back and fails on any pair missing in R0 or MX. The array's GDS is assembled by KLayout from the cells' own GDS |
-| lvs | netgen: each cell against its xschem netlist |
-| tap | tap DC test: in the tap's own extraction the n-well is on VDD and the substrate on VSS |
-| sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns |
-| lef | the regenerated LEF equals the committed one; every pin lies on its layout shape |
-| liberty | Liberty (every corner) and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table (5 % or 2 ps) |
-| bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); one deck a cell (timing per corner with the step of the smallest slew, Bennett per ramp group, leakage per corner and mode), so that decks stay small and run side by side; a halved-step re-run proves its own convergence. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. A row `CELL Y transition at max_transition and max_capacitance` does the same for that cell's limits-gate entries (`bn_unmet_limit_cells`). Results go to build/tests/bench/results.tcl, which the damaged stage reads |
-| block | the Bennett block block/oxrail_addsub2.v (2-bit adder/subtractor with a conditional inverter a b bit and the TG multiplexer for carry or borrow) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, the mux and cinv only as the RTL's instances, with no assign and no constant; the mapped netlist and the RTL equal the behavioural model on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k, the conditional inverter over rows k-1 (R0) and k, the mux in the row of its data; OpenROAD places every cell in its rows (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 sub s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws the merged GDS as a PNG (build/block/oxrail_addsub2.png from `make block`) |
-| bennett | the merged GDS of the block (synthesised, placed, routed and merged in build/tests/bennett) extracted with parasitic C and simulated Bennett-clocked (block/bennett.tcl): every vector's outputs match the RTL at the spec's swing at tt (every ramp of the sweep) and ss (10 ns); the same RTL mapped onto sky130_fd_sc_hd matches it in iverilog and at full rails in ngspice; every energy of reports/block.md (Bennett and kit, every ramp) is re-run (one deck of 32 operations a ramp, the report's two of 16: 0.02 % apart) and agrees within 1 %; the block's mean energy per operation falls at every ramp step up to 300 ns |
-| sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation; all_inputs/all_outputs take the signal ports only, never a supply or phase net |
-| xor | no oxrail cell equals a same-width sky130_fd_sc_hd cell on diff/tap, poly, li1, met1 |
-| gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
-| damaged | damaged copies are each caught: a spacing cut (both DRCs); every planted fault of tests/cases/*.edits by each check its `# fails:` lines name (LVS, the extracted simulation at tt), such as the inverter's removed poly contact (LVS) and cut drain link (LVS and simulation); a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check); mutated copies of the tt Liberty (a table x2 and x0.5, cell_rise <-> cell_fall, rise_transition <-> fall_transition, rise_power <-> fall_power, timing_sense flipped, capacitance set to the smaller of rise/fall, a leakage `when` swapped) and of the report (a Bennett value x2, a delay x0.5, a parked leakage x2) each fail the bench comparison on the mutated entry, and the unmutated files pass |
-| lab | each lab's check.tcl passes its reference layout (.mag and GDS); fails the planted-fault layout of tests/cases/ naming the device, and every tests/cases/*.edits fault of its cell on each check the case names; and refuses malformed or missing input naming the file |
-
-Test inputs the project writes itself are in `tests/cases/`. Files taken from elsewhere go in
-`tests/fixtures/`.
-
-### Gates
-
-Every pass/fail gate of the project, its limit, the code that judges it, and the cases that
-probe it. A "past" case sits one step beyond the limit and must fail, its message naming the rule
-or key; an "inside" case sits on or just within the limit and must pass. The cases named
-`gates ...` are `ox_test` lines of `tests/stage_gates.tcl`; their inputs are
-`tests/cases/gates/drc_shapes.tcl` and copies of the built cell, LEF, netlist and Liberty edited in
-`build/tests/gates/`.
-
-| gate | limit | file: proc | past (must fail) | inside (must pass) |
-|---|---|---|---|---|
-| DRC zero, Magic | 0 errors, drc(full), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_magic_drc` | `gates DRC past: li1 gap 0.165 (gate_drc_li3_short)` flags li.3 only; `... li1 width 0.165 (gate_drc_li1_narrow)` li.1 only; `... met1 past mcon top 0.025 (gate_drc_m14_short)` met1.4 only | `gates DRC inside: ...(all at rule): Magic passes` (gate_drc_at_rule: li1 gap 0.170, width 0.170, met1 0.030 past the mcon) |
-| DRC zero, KLayout | 0 errors, kit sky130A_mr.drc (feol, beol, offgrid, floating_met), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_klayout_drc` | the same three cells: li.3 only, li.1 only, 791_m1.4 only | `gates DRC inside: ...: KLayout passes` |
-| abutment pairs | every ordered pair of cells (tap included, each cell beside itself) side by side in an R0 row and in an MX row of the array | scripts/checks.tcl: `ox_pairs_missing` (stage drc) | `array pair check`: the R0 row without its only tap\|tap pair (exactly that pair reported missing); the R0+MX band of every cell without its double cell's only pair with itself (exactly that pair reported missing, in R0 and MX) | `array: every ordered pair ...`: the array as built |
-| LVS match | netgen "Circuits match uniquely" with no property errors; W and L within the kit's 0.01, which netgen applies as 2\|a-b\|/(a+b) <= 1 % (measured) | scripts/checks.tcl: `ox_chk_lvs` | `gates LVS past:` nfet W 0.65 -> 0.65654 and -> 0.64353; pfet W 1 -> 1.01006 and -> 0.99004; nfet and pfet L 0.15 -> 0.151508 and -> 0.148507 | `gates LVS inside:` the netlist unchanged; nfet W -> 0.65653, 0.64354; pfet W -> 1.01005, 0.99005; L -> 0.151507, 0.148508 |
-| template | height 6.12, or 12.24 for a cell with PC1 NC1 PC2 NC2 (within 0.0005); width a whole number of 0.46 sites (within 0.001 site); SITE oxrail_site and SYMMETRY X Y, or oxrail_site_dbl and Y; VDD/VSS met1 rails and PC/NC (PC1 NC1 PC2 NC2) met2 stripes exactly where tech/template.tcl puts them (within 0.0005); pins as the schematic's | scripts/checks.tcl: `ox_chk_template` | `gates template past:` height 6.125, 6.115; width 1.385, 1.375; each of VDD VSS PC NC moved up, down, top or bottom edge in, left or right end in by 0.005; oxrail__inv_1 with SITE oxrail_site_dbl, with SYMMETRY Y; oxrail__cinv_1 height 12.245, 12.235; each of its PC1 NC1 PC2 NC2 VDD and both VSS rails moved or cut in the same six ways; with SITE oxrail_site, with SYMMETRY X Y | `gates template inside:` oxrail__inv_1.lef as built; width 1.840 (4 sites); oxrail__cinv_1.lef as built |
-| pin grid | each signal pin covers a point (0.23 + 0.46 i, 0.17 + 0.34 j), edges inclusive | scripts/checks.tcl: `ox_chk_template` | `gates pin grid: A's left / right / bottom / top edge ...`: the edge 0.005 short of the grid point | the same tests: the edge exactly on the grid point |
-| full-rail logic levels | Y=1 above 90 % of VDD, Y=0 below 10 % (strict) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: full rails` Y=1 at 89 %, Y=0 at 11 %; `at the limit` Y=1 at 90 %, Y=0 at 10 % | `gates sim levels inside: full rails` Y=1 at 91 %, Y=0 at 9 % |
-| Bennett swing | Y=1 at least 95 % of VDD, Y=0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: Bennett` Y=1 at 94 %, Y=0 at 6 % | `gates sim levels inside: Bennett` Y=1 at 96 %, Y=0 at 4 %; `at the limit` 95 %, 5 % |
-| Liberty vs committed | numbers within 1 %; times in cell_rise/cell_fall/rise_transition/fall_transition within 1 % or 0.5 ps, the larger; text equal | char/libcheck.tcl: `ox_lib_compare` | `gates Liberty past:` A capacitance 0.002887 pF +1.1 %, -1.1 %; Y cell_rise values[6] 0.426 ns +1.1 %, -1.1 %; Y fall_transition values[0] 0.0118 ns +0.6 ps, -0.6 ps | `gates Liberty inside:` identical copy; the same values +0.9 %, -0.9 %, and +0.4 ps, -0.4 ps |
-| Liberty form | per cell: a voltage_map and a pg_pin per power clock (PCk primary_power, NCk primary_ground), VDD nwell, VSS pwell; inputs related to level 1's pair, Y to the last level's; one leakage `when` per valid vector and none other; a timing group per input that switches Y, with the sense its function gives over the valid vectors (a complement pin switching with its partner); one internal_power per power clock per arc | char/libcheck.tcl: `ox_lib_form` (stage liberty) | `liberty form past:` the mux with a `when` where S_N == S added, a valid `when` dropped, S or S_N positive_unate, A0 non_unate; the cinv without A's PC2 internal_power, Y related to PC1, A related to NC2, NC2 primary_power, PC2's voltage_map dropped | `liberty form inside:` a `when` written in another literal order; `liberty form: every cell of` each corner's Liberty as built |
-| re-simulation | the off-grid arcs (inv_1 A, the mux's S with S_N driven opposite, the cinv's A) re-simulated within 5 % or 2 ps (the larger) of the table's interpolation | tests/stage_liberty.tcl: `ox_resim_judge` | `liberty re-simulation gate`: 100 ps simulated against 105.1 and 94.9 ps; 20 ps against 22.1 and 17.9 ps | the same test: 104.9 and 95.1 ps; 21.9 and 18.1 ps |
-| LEF equality | regenerated LEF (and Verilog) line for line equal to the committed one | scripts/checks.tcl: `ox_chk_same_file` | `gates LEF equality past:` one character changed; one newline added, one dropped at the end | `gates LEF equality inside:` an identical copy of views/oxrail.lef |
-| LEF pin on shape | each pin rectangle on its layer's layout paint (no more than 1e-6 um2 off) | scripts/checks.tcl: `ox_chk_lef_pins` | `gates LEF pins past:` A 0.005 past its shape on the left, right, bottom, top; PC 0.005 past on the top | `gates LEF pins inside:` views/oxrail.lef as committed (pins exactly on the shapes' edges) |
-| XOR not equal to a kit cell | no oxrail cell has an empty XOR (diff/tap, poly, li1, met1) with a same-width sky130_fd_sc_hd cell | scripts/kit_xor.py (stage xor) | stage xor `xor self-test: kit inv_1 as a fake oxrail cell is equal` (an exact copy: reported equal) | `gates XOR past: kit inv_1 with its li1 input pad 0.005 wider is not equal, XOR 0.0012 um2` (one step from the copy: reported not equal, XOR 0.005 x 0.240) |
-| tap DC | in the tap's own extraction the n-well is node VDD and the substrate VSS | scripts/checks.tcl: `ox_chk_tap_dc` | (stage damaged: n-tap contact removed) | (stage tap) |
-| energy falling | energy per cycle strictly falls at every ramp step up to 300 ns (tech/signoff.tcl falls_through_ns) | scripts/checks.tcl: `ox_energy_falls` (stage sim, char/report.tcl) | `sim: energy-falls gate`: one step (at 3 ns, at 300 ns) rising 1 %; one step equal | the same test: that step falling 1 %; a 50 % rise from 300 to 1000 ns (past the gate) |
-| block synthesis | no assign (buffer) and no constant (tie cell) left by yosys; no unmapped gate; a mux or cinv only as the RTL's own instances | block/synth.tcl (`ox_blk_synth`) | `block gate: synthesis of an RTL that needs an assign / a constant fails` (tests/cases/block_rtl_assign.v, block_rtl_const.v); ABC allowed every logic cell (it maps XORs onto cinv): fails | block/oxrail_addsub2.v |
-| block levels | a multiplexer's selects from levels strictly below its data | block/block_lib.tcl: `ox_blk_levels` | tests/cases/block_levels_mux_select.v (S_N from the level of data A0) | tests/cases/block_levels.v (selects from levels 0 and 1, data from 2 and 3) |
-| block mapped vs model | every one of the 32 input vectors equal, the mapped netlist and the RTL against the behavioural model (iverilog, cell models build/views/oxrail.v) | block/block_lib.tcl: `ox_blk_sim` | the mapped netlist with one NAND2 swapped for a NOR2, or the mux's data swapped: fails naming the vector | the mapped netlist |
-| block row per level | every cell of level k in row k (bottom-up) with the row's orientation; a cinv R0 over rows k-1 (R0) and k; placed and routed DEF | `ox_blk_row_check` | a copy of the DEF with a one-row cell, the mux, the cinv moved one row; the cinv mirrored (MX) in place | each moved one site along its row |
-| block power grid | check_power_grid -net N passes (PSM-0040) for VDD, VSS and every PC_k, NC_k | `ox_blk_power_grid` | PC_1's met2 rail cut 1 dbu wide between its block pin and the core: PC_1 fails, only it; a cinv's PC2 connected to its lower row's PC net: that net fails | the rail cut into two abutting pieces (0 gap): all pass; the PC2 on its own row's net |
-| block LVS | netgen "Circuits match uniquely", no property error, layout ports = the block's | `ox_blk_lvs` | a copy of the merged GDS with a met2 bar across the PC_1 and PC_2 block pins; a reference with a cinv's PC2 on its lower row's phase net | the merged GDS |
-| STA ports | all_inputs/all_outputs hold no VDD, VSS, PC_k, NC_k | `ox_blk_sta_problems` (stage sta) | the STA netlist with PC_1 added as an input port | the routed block's netlist |
-| block router violations | 0 detailed-route violations (the router's log and drt.rpt must agree) | block/block_lib.tcl: `ox_blk_drt_problem` (stage block) | a synthetic log and drt.rpt with 1 violation; log and report disagreeing | 0 violations after 3 iterations |
-| Bennett block vectors | every output of every operation at the end of the hold: 1 at least 95 % of VDD, 0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction), as the RTL gives; tt every ramp, ss 10 ns | block/bennett.tcl: `ox_bn_judge`, `ox_bn_judge_ops` (stage bennett) | the tt outputs against the RTL with s1 inverted (every operation fails, naming vector, output, level, voltage); the worst sample 1 mV past its limit; a 1 at 94.99 %, a 0 at 5.01 % of VDD | the RTL; the worst sample 1 mV inside; a 1 at 95 % and 95.01 %, a 0 at 5 % and 4.99 % |
-| Bennett block energies | the report's Bennett and kit energy per operation within 1 % (+ half the printed last digit) of the re-run | `ox_bn_energy_compare` (stage bennett) | one value 1.1 x the tolerance above or below | 0.9 x the tolerance above and below |
-| STA setup slack | >= 0 at every corner | block/block_lib.tcl: `ox_blk_sta_problems` (stage sta) | -0.001 ns (the clock period moved) | +0.001 ns |
-| STA hold slack | >= 0 at every corner | `ox_blk_sta_problems` (stage sta) | -0.001 ns (the min output delay moved) | +0.001 ns |
-| STA limits | worst max_transition, max_capacitance, max_fanout within block/oxrail.sdc's limits | `ox_blk_sta_problems` (stage sta) | the limit set 0.001 ns, 0.0001 pF, 0.001 below the worst value | the limit that far above it |
-| spec: tech/signoff.tcl | every value equal (numeric) to ../shared/spec/signoff.tcl | tests/stage_spec.tcl | ff temperature -39, -41; gmin 1.1e-18, 0.9e-18; the ff corner removed | -40.0; 1.0e-18 |
-| spec: block/oxrail.sdc | equal (numeric) | tests/stage_spec.tcl | derate late 1.051, 1.049; output delay 0.501, 0.499 | 1.050; 0.50 |
-| spec: views/*.lib | equal (numeric) | tests/stage_spec.tcl | a pin max_transition 1.501, 1.499; a corner's Liberty missing | 1.5 |
-| bench: Liberty delay | \|figure - simulated\| <= 0.5 % + 0.05 ps + half the last printed digit | tests/bench/bench.tcl (stage bench) | `damaged bench gate delay`: 1.1 x the limit above and below | 0.9 x the limit above and below |
-| bench: Liberty transition | 1 % + 0.05 ps + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
-| bench: input capacitance (rise, fall, mean) | 0.5 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
-| bench: internal power | 1 % + 5 aJ + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
-| bench: Liberty leakage | 0.2 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
-| bench: report tp, tr, tf / Cin / energy per cycle / leakage | 0.5 % / 0.5 % / 0.5 % / 0.2 %, + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
-| bench: Bennett energy | 1 % + 0.02 aJ + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
-| bench: Bennett residual | 0.5 mV + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
-| bench: minimum energy | 1 % + 0.02 aJ; at 0.8 T and 1.25 T not lower than the minimum by more | the same | 1.1 x, both sides; a neighbour 1.1 x the limit below | 0.9 x; a neighbour 0.9 x below, or above |
-| bench: parked leakage | 1 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
-| bench: limits | Y transitions at max_transition input slew and max_capacitance load <= max_transition | the same | 1.001 x max_transition | 0.999 x max_transition |
-| bench: Liberty limit attributes | equal to tech/signoff.tcl within the printed digits | the same | 1.1 x half a digit, both sides | 0.9 x half a digit |
-
-The bench tolerances sit a few times above the agreement measured between the characteriser and the
-independent bench (delays within 0.1 %, transitions 0.4 %, capacitances 0.1 %, internal power 0.3 %,
-Liberty leakage 0.01 %, Bennett energies 0.4 %, the minimum energies 1.2 % at the microsecond ramps,
-parked leakage at fW 0.6 %), and every one is tight enough to catch a factor of 2, a rise/fall swap
-(rise and fall differ by 40 % or more at every compared point), a flipped timing_sense, the capacitance
-set to the smaller of rise and fall (2.7 % from the mean for oxrail__inv_1) and a swapped `when`.
-
-Measured with these cases: netgen judges W and L by their difference relative to the mean of the
-two values (nfet W 0.65 against 0.65653 passes at 0.99959 %, against 0.65654 fails at 1.00112 %;
-against 0.64354 passes, 0.64353 fails), so a one-grid-step (0.005 um) change of the 0.65 um nfet,
-0.77 %, is inside LVS; DRC flags the one-step-short li1 spacing, li1 width and met1 enclosure in
-both tools, each on its own rule only.
-
-## Reports (reports/)
-
-`make reports` writes these short reports, every figure measured by the run:
-- `signoff.md`: DRC counts and LVS results;
-- `kit_xor.md`: for each cell, the nearest kit cell by XOR;
-- `characterisation.md`: characterised figures at every corner, each cell beside its kit twin
-  (sky130_fd_sc_hd inv_1, nand2_1, nor2_1); the Bennett energy per cycle over the spec's ramps for
-  every input vector, with each vector's minimum-energy ramp; leakage with the clocks parked, beside
-  the kit twins at full rails; and what leaks, from the transistors' own currents;
-- `block.md`: the Bennett block: its netlist and levels, rows and phase nets, layout figures, sign-off
-  (router, check_power_grid, both DRCs, LVS), its timing per corner with OpenRCX parasitics, and its
-  extracted Bennett-clocked simulation: vectors at tt and ss with the worst margins, energy per
-  operation vs ramp beside the kit-mapped twin with the ratio, and the areas of both.
+- **Template** (`tech/template.tcl`): 6.12 um high (18 tracks of 0.34 um), SITE `oxrail_site`
+  0.46 um wide, VDD/VSS met1 rails on the edges, PC/NC met2 stripes across the cell, signal pins on
+  li1 on a 0.46 x 0.34 grid; a double-height form for two-level cells.
+  [docs/design.md](docs/design.md#the-template-techtemplatetcl).
+- **Views** (`views/`): the LEF, a Liberty file per corner (tt, ss, ff) and the Verilog model,
+  regenerated by every test run and compared with the committed ones. How each Liberty figure is
+  measured, the sign-off values and the Bennett bench: [docs/design.md](docs/design.md#views-views).
+- **Block** (`block/`, `make block`): a 2-bit adder/subtractor taken from RTL through yosys and
+  OpenROAD to a signed-off GDS, one row per logic level on its own power clocks, and simulated
+  Bennett-clocked beside the same RTL mapped onto sky130_fd_sc_hd.
+  [docs/design.md](docs/design.md#the-block-block).
+- **Tests** (`tests/`, `make test`): the stages, from the kit to the labs, and the Gates table,
+  each pass/fail limit with the cases just past it and just inside it: [docs/tests.md](docs/tests.md).
+- **Reports** (`reports/`, `make reports`): `signoff.md` (DRC and LVS), `kit_xor.md` (the nearest
+  kit cell), `characterisation.md` (every corner beside the kit twins, the Bennett energy per cycle
+  vs ramp, leakage) and `block.md` (the block); every figure measured by the run.
+  [docs/design.md](docs/design.md#reports-reports).
+- **Pictures** (`build/pictures/`, `make pictures`): each lab's reference layout and its energy
+  per cycle vs ramp. [docs/design.md](docs/design.md#pictures-buildpictures).
 
 Figures not yet met are listed in `UNMET.md`.
-
-## Tools
-
-These tools are used where they are installed; none of their files is copied into the project:
-
-| tool | used for |
-|---|---|
-| Magic 8.3 | layout, DRC, extraction, LEF, GDS |
-| KLayout 0.30 | the kit's DRC deck; the XOR and the array GDS, via `$PYTHON_EXE` with the klayout module |
-| netgen | LVS |
-| xschem | schematic netlists |
-| ngspice 45 | simulation and characterisation |
-| Icarus Verilog | the Verilog model's expected outputs |
-| OpenROAD and OpenSTA (`sta`) | the block and its timing |
-| tclsh 8.6 | drives everything |
-
-`make` checks that they are on PATH and stops with the missing tool's name.

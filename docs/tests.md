@@ -1,0 +1,126 @@
+# oxrail: tests
+
+Every check of the project, stage by stage, and every pass/fail gate with the cases that probe it.
+The [README](../README.md) gives the short overview; the conventions the tests hold are in
+[design.md](design.md), the lab grading in [labs.md](labs.md).
+
+## Running the tests
+
+`make test` runs `tests/run.tcl` after the target `tools` (the Debian packages the run uses, then
+`scripts/check_env.tcl`: the kit, the tools on PATH, PYTHON_EXE and the project's path; see the
+README's Set-up). CI runs the same through `.ci/run`. It prints, in this order:
+- UNMET.md;
+- one `PASS`/`FAIL` line per test;
+- the wall time of each stage, and of all stages;
+- the names of the failed tests, if any;
+- the closing line `N passed, N failed`.
+
+It exits non-zero on any failure. With an unknown kit (PDK not sky130A, or `$PDK_ROOT` missing)
+it prints `nokit` and fails. When HOME is unset, not a folder or not writable, the tools' settings
+go to build/home and a note says so.
+
+To run chosen stages only, name them: `tclsh tests/run.tcl drc lvs`. Stage kit always runs first,
+named or not. Every stage after `build` reads build/'s cells and views, so on a fresh clone name
+build too, `tclsh tests/run.tcl build drc lvs` (or run `make test` once); without build/views the
+run prints a note saying so.
+
+## Stages (tests/)
+
+`tests/run.tcl` runs the stages below in order. Each stage is a file `tests/stage_<name>.tcl`.
+
+| stage | checks |
+|---|---|
+| kit | the kit, the tools on PATH, PYTHON_EXE and the project's path are usable (else the run stops naming each problem); an unknown kit (PDK=nokit), a missing tool or PYTHON_EXE stop the entry points with exit 3 |
+| build | cells, GDS, netlists, LEF, Liberty and Verilog are rebuilt from source into build/ |
+| spec | tech/signoff.tcl, block/oxrail.sdc and views/oxrail__<corner>.lib carry every value of ../shared/spec/signoff.tcl (numbers compared numerically); each mismatch names the file, the key and both values |
+| template | size, rails, clock stripes, SITE, SYMMETRY and pins of every cell follow the template (its single or double-height form, by the schematic's phase pairs) |
+| drc | Magic drc(full) and KLayout sky130A_mr.drc report 0 on tap \| cell \| tap and on the abutment array: every cell beside every cell (the tap and each cell itself included), left and right, in three stacked rows R0/MX/R0, and, with a double-height cell, two R0+MX bands of every cell between the MX row and the last R0 row (single cells R0 with themselves MX on top, double cells across both rows; the upper band runs reversed, so double cells also stand on double cells; tap \| cell \| tap of a double cell has taps R0 with taps MX on top). The rows run an Euler circuit of all ordered pairs (`ox_pair_sequence`), so the array grows by itself as cells are added; a run of cells longer than 2 x `ox(tap_dist)` (28 um) gets a tap, with the cell before it repeated so that every pair stays (`ox_tap_runs`, latch-up); a check reads the array back and fails on any pair missing in R0 or MX. The array's GDS is assembled by KLayout from the cells' own GDS |
+| lvs | netgen: each cell against its xschem netlist |
+| tap | tap DC test: in the tap's own extraction the n-well is on VDD and the substrate on VSS |
+| sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns |
+| lef | the regenerated LEF equals the committed one; every pin lies on its layout shape |
+| liberty | Liberty (every corner) and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table (5 % or 2 ps) |
+| bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); one deck a cell (timing per corner with the step of the smallest slew, Bennett per ramp group, leakage per corner and mode), so that decks stay small and run side by side; a halved-step re-run proves its own convergence. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. A row `CELL Y transition at max_transition and max_capacitance` does the same for that cell's limits-gate entries (`bn_unmet_limit_cells`). Results go to build/tests/bench/results.tcl, which the damaged stage reads |
+| block | the Bennett block block/oxrail_addsub2.v (2-bit adder/subtractor with a conditional inverter a b bit and the TG multiplexer for carry or borrow) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, the mux and cinv only as the RTL's instances, with no assign and no constant; the mapped netlist and the RTL equal the behavioural model on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k, the conditional inverter over rows k-1 (R0) and k, the mux in the row of its data; OpenROAD places every cell in its rows (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 sub s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws the merged GDS as a PNG (build/block/oxrail_addsub2.png from `make block`) |
+| bennett | the merged GDS of the block (synthesised, placed, routed and merged in build/tests/bennett) extracted with parasitic C and simulated Bennett-clocked (block/bennett.tcl): every vector's outputs match the RTL at the spec's swing at tt (every ramp of the sweep) and ss (10 ns); the same RTL mapped onto sky130_fd_sc_hd matches it in iverilog and at full rails in ngspice; every energy of reports/block.md (Bennett and kit, every ramp) is re-run (one deck of 32 operations a ramp, the report's two of 16: 0.02 % apart) and agrees within 1 %; the block's mean energy per operation falls at every ramp step up to 300 ns |
+| sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation; all_inputs/all_outputs take the signal ports only, never a supply or phase net |
+| xor | no oxrail cell equals a same-width sky130_fd_sc_hd cell on diff/tap, poly, li1, met1 |
+| pictures | scripts/pictures.tcl draws every lab cell's layout (scripts/layout_png.py, from build/cells/<cell>.gds of stage build) and its Bennett energy vs ramp (scripts/energy_png.tcl, from reports/characterisation.md) as real PNGs of the expected size, the energy curves equal to the report's rows; markers from a box file and from a KLayout report database are drawn in the marker colour, and none without them; bad input (a truncated GDS, a malformed marker line, a cell or table missing from the report) is refused with exit 2 and a message naming the file and the problem |
+| gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
+| damaged | damaged copies are each caught: a spacing cut (both DRCs); every planted fault of tests/cases/*.edits by each check its `# fails:` lines name (LVS, the extracted simulation at tt), such as the inverter's removed poly contact (LVS) and cut drain link (LVS and simulation); a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check); mutated copies of the tt Liberty (a table x2 and x0.5, cell_rise <-> cell_fall, rise_transition <-> fall_transition, rise_power <-> fall_power, timing_sense flipped, capacitance set to the smaller of rise/fall, a leakage `when` swapped) and of the report (a Bennett value x2, a delay x0.5, a parked leakage x2) each fail the bench comparison on the mutated entry, and the unmutated files pass |
+| lab | each lab's check.tcl passes its reference (.mag and GDS); fails each planted fault naming the device or check; a class of 8 gradings with hostile names (spaces, ; [ ] and leading dots, two sharing a base name, one named reference.mag, one lying where an old run folder was) run at once, each graded correctly in its own folder, inputs unchanged, earlier results kept; refuses malformed, truncated, unreadable and missing input (exit 2) naming the file; flattens hierarchical .mag and GDS |
+
+Test inputs the project writes itself are in `tests/cases/` (tests/cases/README.md lists them).
+Files taken from elsewhere go in `tests/fixtures/`.
+
+## Gates
+
+Every pass/fail gate of the project, its limit, the code that judges it, and the cases that
+probe it. A "past" case sits one step beyond the limit and must fail, its message naming the rule
+or key; an "inside" case sits on or just within the limit and must pass. The cases named
+`gates ...` are `ox_test` lines of `tests/stage_gates.tcl`; their inputs are
+`tests/cases/gates/drc_shapes.tcl` and copies of the built cell, LEF, netlist and Liberty edited in
+`build/tests/gates/`.
+
+| gate | limit | file: proc | past (must fail) | inside (must pass) |
+|---|---|---|---|---|
+| DRC zero, Magic | 0 errors, drc(full), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_magic_drc` | `gates DRC past: li1 gap 0.165 (gate_drc_li3_short): Magic flags li.3 only`; `... li1 width 0.165 (gate_drc_li1_narrow): Magic flags li.1 only`; `... met1 past mcon top 0.025 (gate_drc_m14_short): Magic flags met1.4 only`; each message names the rule, what it asks, how many areas and the first three as (x1, y1)-(x2, y2) in um | `gates DRC inside: ...(all at rule): Magic passes` (gate_drc_at_rule: li1 gap 0.170, width 0.170, met1 0.030 past the mcon) |
+| DRC zero, KLayout | 0 errors, kit sky130A_mr.drc (feol, beol, offgrid, floating_met), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_klayout_drc` | the same three cells, `...: KLayout flags li.3 only`, li.1 only, 791_m1.4 only, each message as Magic's: the rule, what it asks, the count and the first three areas | `gates DRC inside: ...: KLayout passes` |
+| abutment pairs | every ordered pair of cells (tap included, each cell beside itself) side by side in an R0 row and in an MX row of the array | scripts/checks.tcl: `ox_pairs_missing` (stage drc) | `array pair check`: the R0 row without its only tap\|tap pair (exactly that pair reported missing); the R0+MX band of every cell without its double cell's only pair with itself (exactly that pair reported missing, in R0 and MX) | `array: every ordered pair ...`: the array as built |
+| LVS match | netgen "Circuits match uniquely" with no property errors; W and L within the kit's 0.01, which netgen applies as 2\|a-b\|/(a+b) <= 1 % (measured) | scripts/checks.tcl: `ox_chk_lvs` | `gates LVS past:` nfet W 0.65 -> 0.65654 and -> 0.64353; pfet W 1 -> 1.01006 and -> 0.99004; nfet and pfet L 0.15 -> 0.151508 and -> 0.148507 | `gates LVS inside:` the netlist unchanged; nfet W -> 0.65653, 0.64354; pfet W -> 1.01005, 0.99005; L -> 0.151507, 0.148508 |
+| template | height 6.12, or 12.24 for a cell with PC1 NC1 PC2 NC2 (within 0.0005); width a whole number of 0.46 sites (within 0.001 site); SITE oxrail_site and SYMMETRY X Y, or oxrail_site_dbl and Y; VDD/VSS met1 rails and PC/NC (PC1 NC1 PC2 NC2) met2 stripes exactly where tech/template.tcl puts them (within 0.0005); pins as the schematic's | scripts/checks.tcl: `ox_chk_template` | `gates template past:` height 6.125, 6.115; width 1.385, 1.375; each of VDD VSS PC NC moved up, down, top or bottom edge in, left or right end in by 0.005; oxrail__inv_1 with SITE oxrail_site_dbl, with SYMMETRY Y; oxrail__cinv_1 height 12.245, 12.235; each of its PC1 NC1 PC2 NC2 VDD and both VSS rails moved or cut in the same six ways; with SITE oxrail_site, with SYMMETRY X Y | `gates template inside:` oxrail__inv_1.lef as built; width 1.840 (4 sites); oxrail__cinv_1.lef as built |
+| pin grid | each signal pin covers a point (0.23 + 0.46 i, 0.17 + 0.34 j), edges inclusive | scripts/checks.tcl: `ox_chk_template` | `gates pin grid: A's left / right / bottom / top edge ...`: the edge 0.005 short of the grid point | the same tests: the edge exactly on the grid point |
+| full-rail logic levels | Y=1 above 90 % of VDD, Y=0 below 10 % (strict) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: full rails` Y=1 at 89 %, Y=0 at 11 %; `at the limit` Y=1 at 90 %, Y=0 at 10 % | `gates sim levels inside: full rails` Y=1 at 91 %, Y=0 at 9 % |
+| Bennett swing | Y=1 at least 95 % of VDD, Y=0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: Bennett` Y=1 at 94 %, Y=0 at 6 % | `gates sim levels inside: Bennett` Y=1 at 96 %, Y=0 at 4 %; `at the limit` 95 %, 5 % |
+| Liberty vs committed | numbers within 1 %; times in cell_rise/cell_fall/rise_transition/fall_transition within 1 % or 0.5 ps, the larger; text equal | char/libcheck.tcl: `ox_lib_compare` | `gates Liberty past:` A capacitance 0.002887 pF +1.1 %, -1.1 %; Y cell_rise values[6] 0.426 ns +1.1 %, -1.1 %; Y fall_transition values[0] 0.0118 ns +0.6 ps, -0.6 ps | `gates Liberty inside:` identical copy; the same values +0.9 %, -0.9 %, and +0.4 ps, -0.4 ps |
+| Liberty form | per cell: a voltage_map and a pg_pin per power clock (PCk primary_power, NCk primary_ground), VDD nwell, VSS pwell; inputs related to level 1's pair, Y to the last level's; one leakage `when` per valid vector and none other; a timing group per input that switches Y, with the sense its function gives over the valid vectors (a complement pin switching with its partner); one internal_power per power clock per arc | char/libcheck.tcl: `ox_lib_form` (stage liberty) | `liberty form past:` the mux with a `when` where S_N == S added, a valid `when` dropped, S or S_N positive_unate, A0 non_unate; the cinv without A's PC2 internal_power, Y related to PC1, A related to NC2, NC2 primary_power, PC2's voltage_map dropped | `liberty form inside:` a `when` written in another literal order; `liberty form: every cell of` each corner's Liberty as built |
+| re-simulation | the off-grid arcs (inv_1 A, the mux's S with S_N driven opposite, the cinv's A) re-simulated within 5 % or 2 ps (the larger) of the table's interpolation | tests/stage_liberty.tcl: `ox_resim_judge` | `liberty re-simulation gate`: 100 ps simulated against 105.1 and 94.9 ps; 20 ps against 22.1 and 17.9 ps | the same test: 104.9 and 95.1 ps; 21.9 and 18.1 ps |
+| LEF equality | regenerated LEF (and Verilog) line for line equal to the committed one | scripts/checks.tcl: `ox_chk_same_file` | `gates LEF equality past:` one character changed; one newline added, one dropped at the end | `gates LEF equality inside:` an identical copy of views/oxrail.lef |
+| LEF pin on shape | each pin rectangle on its layer's layout paint (no more than 1e-6 um2 off) | scripts/checks.tcl: `ox_chk_lef_pins` | `gates LEF pins past:` A 0.005 past its shape on the left, right, bottom, top; PC 0.005 past on the top | `gates LEF pins inside:` views/oxrail.lef as committed (pins exactly on the shapes' edges) |
+| XOR not equal to a kit cell | no oxrail cell has an empty XOR (diff/tap, poly, li1, met1) with a same-width sky130_fd_sc_hd cell | scripts/kit_xor.py (stage xor) | stage xor `xor self-test: kit inv_1 as a fake oxrail cell is equal` (an exact copy: reported equal) | `gates XOR past: kit inv_1 with its li1 input pad 0.005 wider is not equal, XOR 0.0012 um2` (one step from the copy: reported not equal, XOR 0.005 x 0.240) |
+| tap DC | in the tap's own extraction the n-well is node VDD and the substrate VSS | scripts/checks.tcl: `ox_chk_tap_dc` | (stage damaged: n-tap contact removed) | (stage tap) |
+| lab input: a whole .mag | a `<< end >>` line, a `magic` header, `tech sky130A`; Magic reads every line | scripts/lab_check.tcl: `ox_lab_input`, `ox_lab_take` (stage lab) | tests/cases/oxrail__inv_1_truncated.mag (no `<< end >>`), an empty .mag, `tech nokit`, one `rect` line malformed: each refused, exit 2, naming the file | every .mag of the class of 8 (the reference's own lines): graded |
+| lab input: a whole GDS | KLayout reads every record up to ENDLIB | scripts/gds_flatten.py (via `ox_lab_take`, stage lab) | the built GDS one record short (its ENDLIB left out), cut in the middle of a record, empty, a text file: each refused, exit 2, naming the file and KLayout's reason | the built GDS whole: `GDS of the reference passes every check` |
+| lab environment: HOME | a writable folder, else build/home with a note | scripts/oxrail.tcl: `ox_env_home` (stages kit and lab) | HOME unset, HOME a file: build/home, said (check_env.tcl, and a grading of the class of 8 each) | a writable HOME: used as it is (the class's other gradings) |
+| energy falling | energy per cycle strictly falls at every ramp step up to 300 ns (tech/signoff.tcl falls_through_ns) | scripts/checks.tcl: `ox_energy_falls` (stage sim, char/report.tcl) | `sim: energy-falls gate`: one step (at 3 ns, at 300 ns) rising 1 %; one step equal | the same test: that step falling 1 %; a 50 % rise from 300 to 1000 ns (past the gate) |
+| block synthesis | no assign (buffer) and no constant (tie cell) left by yosys; no unmapped gate; a mux or cinv only as the RTL's own instances | block/synth.tcl (`ox_blk_synth`) | `block gate: synthesis of an RTL that needs an assign / a constant fails` (tests/cases/block_rtl_assign.v, block_rtl_const.v); ABC allowed every logic cell (it maps XORs onto cinv): fails | block/oxrail_addsub2.v |
+| block levels | a multiplexer's selects from levels strictly below its data | block/block_lib.tcl: `ox_blk_levels` | tests/cases/block_levels_mux_select.v (S_N from the level of data A0) | tests/cases/block_levels.v (selects from levels 0 and 1, data from 2 and 3) |
+| block mapped vs model | every one of the 32 input vectors equal, the mapped netlist and the RTL against the behavioural model (iverilog, cell models build/views/oxrail.v) | block/block_lib.tcl: `ox_blk_sim` | the mapped netlist with one NAND2 swapped for a NOR2, or the mux's data swapped: fails naming the vector | the mapped netlist |
+| block row per level | every cell of level k in row k (bottom-up) with the row's orientation; a cinv R0 over rows k-1 (R0) and k; placed and routed DEF | `ox_blk_row_check` | a copy of the DEF with a one-row cell, the mux, the cinv moved one row; the cinv mirrored (MX) in place | each moved one site along its row |
+| block power grid | check_power_grid -net N passes (PSM-0040) for VDD, VSS and every PC_k, NC_k | `ox_blk_power_grid` | PC_1's met2 rail cut 1 dbu wide between its block pin and the core: PC_1 fails, only it; a cinv's PC2 connected to its lower row's PC net: that net fails | the rail cut into two abutting pieces (0 gap): all pass; the PC2 on its own row's net |
+| block LVS | netgen "Circuits match uniquely", no property error, layout ports = the block's | `ox_blk_lvs` | a copy of the merged GDS with a met2 bar across the PC_1 and PC_2 block pins; a reference with a cinv's PC2 on its lower row's phase net | the merged GDS |
+| STA ports | all_inputs/all_outputs hold no VDD, VSS, PC_k, NC_k | `ox_blk_sta_problems` (stage sta) | the STA netlist with PC_1 added as an input port | the routed block's netlist |
+| block router violations | 0 detailed-route violations (the router's log and drt.rpt must agree) | block/block_lib.tcl: `ox_blk_drt_problem` (stage block) | a synthetic log and drt.rpt with 1 violation; log and report disagreeing | 0 violations after 3 iterations |
+| Bennett block vectors | every output of every operation at the end of the hold: 1 at least 95 % of VDD, 0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction), as the RTL gives; tt every ramp, ss 10 ns | block/bennett.tcl: `ox_bn_judge`, `ox_bn_judge_ops` (stage bennett) | the tt outputs against the RTL with s1 inverted (every operation fails, naming vector, output, level, voltage); the worst sample 1 mV past its limit; a 1 at 94.99 %, a 0 at 5.01 % of VDD | the RTL; the worst sample 1 mV inside; a 1 at 95 % and 95.01 %, a 0 at 5 % and 4.99 % |
+| Bennett block energies | the report's Bennett and kit energy per operation within 1 % (+ half the printed last digit) of the re-run | `ox_bn_energy_compare` (stage bennett) | one value 1.1 x the tolerance above or below | 0.9 x the tolerance above and below |
+| STA setup slack | >= 0 at every corner | block/block_lib.tcl: `ox_blk_sta_problems` (stage sta) | -0.001 ns (the clock period moved) | +0.001 ns |
+| STA hold slack | >= 0 at every corner | `ox_blk_sta_problems` (stage sta) | -0.001 ns (the min output delay moved) | +0.001 ns |
+| STA limits | worst max_transition, max_capacitance, max_fanout within block/oxrail.sdc's limits | `ox_blk_sta_problems` (stage sta) | the limit set 0.001 ns, 0.0001 pF, 0.001 below the worst value | the limit that far above it |
+| spec: tech/signoff.tcl | every value equal (numeric) to ../shared/spec/signoff.tcl | tests/stage_spec.tcl | ff temperature -39, -41; gmin 1.1e-18, 0.9e-18; the ff corner removed | -40.0; 1.0e-18 |
+| spec: block/oxrail.sdc | equal (numeric) | tests/stage_spec.tcl | derate late 1.051, 1.049; output delay 0.501, 0.499 | 1.050; 0.50 |
+| spec: views/*.lib | equal (numeric) | tests/stage_spec.tcl | a pin max_transition 1.501, 1.499; a corner's Liberty missing | 1.5 |
+| bench: Liberty delay | \|figure - simulated\| <= 0.5 % + 0.05 ps + half the last printed digit | tests/bench/bench.tcl (stage bench) | `damaged bench gate delay`: 1.1 x the limit above and below | 0.9 x the limit above and below |
+| bench: Liberty transition | 1 % + 0.05 ps + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: input capacitance (rise, fall, mean) | 0.5 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: internal power | 1 % + 5 aJ + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: Liberty leakage | 0.2 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: report tp, tr, tf / Cin / energy per cycle / leakage | 0.5 % / 0.5 % / 0.5 % / 0.2 %, + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: Bennett energy | 1 % + 0.02 aJ + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: Bennett residual | 0.5 mV + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: minimum energy | 1 % + 0.02 aJ; at 0.8 T and 1.25 T not lower than the minimum by more | the same | 1.1 x, both sides; a neighbour 1.1 x the limit below | 0.9 x; a neighbour 0.9 x below, or above |
+| bench: parked leakage | 1 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
+| bench: limits | Y transitions at max_transition input slew and max_capacitance load <= max_transition | the same | 1.001 x max_transition | 0.999 x max_transition |
+| bench: Liberty limit attributes | equal to tech/signoff.tcl within the printed digits | the same | 1.1 x half a digit, both sides | 0.9 x half a digit |
+
+The bench tolerances sit a few times above the agreement measured between the characteriser and the
+independent bench (delays within 0.1 %, transitions 0.4 %, capacitances 0.1 %, internal power 0.3 %,
+Liberty leakage 0.01 %, Bennett energies 0.4 %, the minimum energies 1.2 % at the microsecond ramps,
+parked leakage at fW 0.6 %), and every one is tight enough to catch a factor of 2, a rise/fall swap
+(rise and fall differ by 40 % or more at every compared point), a flipped timing_sense, the capacitance
+set to the smaller of rise and fall (2.7 % from the mean for oxrail__inv_1) and a swapped `when`.
+
+Measured with these cases: netgen judges W and L by their difference relative to the mean of the
+two values (nfet W 0.65 against 0.65653 passes at 0.99959 %, against 0.65654 fails at 1.00112 %;
+against 0.64354 passes, 0.64353 fails), so a one-grid-step (0.005 um) change of the 0.65 um nfet,
+0.77 %, is inside LVS; DRC flags the one-step-short li1 spacing, li1 width and met1 enclosure in
+both tools, each on its own rule only.
