@@ -123,7 +123,8 @@ proc ox_lab_run_folder {lab name} {
 proc ox_mag_subcells {file {found {}}} {
     foreach line [split [ox_read $file] \n] {
         if {![regexp {^use (\S+) \S+(?: (.+?))?\s*$} $line - name path]} continue
-        if {[dict exists $found $name]} continue
+        # a name holding "/" would put its copy outside the run folder: Magic alone may look for it
+        if {[dict exists $found $name] || [string first / $name] >= 0} continue
         set path [ox_expand_path $path]
         foreach d [list [file join [file dirname $file] $path] [file dirname $file]] {
             set f [file join $d $name.mag]

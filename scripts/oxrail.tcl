@@ -37,9 +37,9 @@ proc ox_python_problem {} {
         return "PYTHON_EXE is not set: set it to a Python 3 that has the klayout module (export PYTHON_EXE=/path/to/python3)"
     }
     if {[auto_execok $py] eq ""} { return "PYTHON_EXE '$py' is not an executable program" }
-    if {[catch {exec $py -c "import klayout.db, klayout.lay" 2>@1} e]} {
-        set e [string trim [regsub {child process exited abnormally$} $e ""]]
-        return "PYTHON_EXE '$py' cannot import the klayout module ([expr {$e eq "" ? "it exits with an error" : [lindex [split $e \n] end]}])"
+    lassign [ox_exec [list $py -c "import klayout.db, klayout.lay"]] rc out
+    if {$rc} {
+        return "PYTHON_EXE '$py' cannot import the klayout module ([expr {$out eq "" ? "it exits with an error" : [lindex [split $out \n] end]}])"
     }
     return ""
 }
@@ -173,8 +173,9 @@ proc ox_log_cause {log default} {
 }
 
 # The "env" prefix of a command run with the environment variables of dict SET set and those named in
-# UNSET removed.
+# UNSET removed (none when there are none).
 proc ox_env_prefix {set unset} {
+    if {![llength $set] && ![llength $unset]} { return {} }
     set e [list env]
     foreach v $unset { lappend e -u $v }
     dict for {k v} $set { lappend e $k=$v }
@@ -191,14 +192,12 @@ proc ox_exit_code {rc opts} {
 # Run command CMD (a list), with SET and UNSET as ox_env_prefix; returns {exit-code output}, the
 # output (stdout and stderr) as the command printed it.
 proc ox_exec {cmd {set {}} {unset {}}} {
-    set ch [open |[concat [ox_env_prefix $set $unset] $cmd [list 2>@1]] r]
-    set out [read $ch]
-    set rc [catch {close $ch} - opts]
-    return [list [ox_exit_code $rc $opts] [string trimright $out]]
+    lindex [ox_exec_all [list [list $cmd $set $unset]]] 0
 }
 
 # Run the commands JOBS ({cmd set unset} each, as ox_exec) at most MAX at a time (0: all at once,
-# every one started before any is waited for); returns their {exit-code output}, in order.
+# every one started before any is waited for); returns their {exit-code output}, in order: a command
+# that cannot be started gives exit code -1 and the reason.
 proc ox_exec_all {jobs {max 0}} {
     set n [llength $jobs]
     if {$max < 1} { set max $n }
@@ -209,15 +208,23 @@ proc ox_exec_all {jobs {max 0}} {
     while {$::ox_exec_left} {
         while {$running < $max && $next < $n} {
             lassign [lindex $jobs $next] cmd set unset
-            set ch [open |[concat [ox_env_prefix $set $unset] $cmd [list 2>@1]] r]
+            if {[catch {open |[concat [ox_env_prefix $set $unset] $cmd [list 2>@1]] r} ch]} {
+                lset ::ox_exec_out $next [list -1 $ch]
+                incr next
+                incr ::ox_exec_left -1
+                continue
+            }
             fconfigure $ch -blocking 0
             set ::ox_exec_buf($ch) ""
             fileevent $ch readable [list ox_exec_read $ch $next]
             incr running
             incr next
         }
-        vwait ::ox_exec_left
-        incr running -1
+        # a command that could not start is already counted: wait only while some still run
+        if {$running} {
+            vwait ::ox_exec_left
+            incr running -1
+        }
     }
     return $::ox_exec_out
 }

@@ -84,3 +84,12 @@ foreach {what set unset} [list "HOME unset" {} {HOME} "HOME a file" [list HOME [
         lindex [split $out \n] 0
     }
 }
+
+# The runner of every tool and test command: a program that cannot start gives exit code -1 and the
+# reason at once, beside one that runs, and a failing one gives its own exit code.
+ox_test "environment: ox_exec_all: a program that cannot start is -1 with its reason, the others run" {
+    set r [ox_exec_all [list [list /nonexistent/program] [list [list sh -c {echo ran; exit 3}]] [list [list true]]] 1]
+    ox_expect {[lindex $r 0 0] == -1 && [string match "*/nonexistent/program*" [lindex $r 0 1]]} "not -1 with its reason: $r"
+    ox_expect {[lindex $r 1] eq {3 ran} && [lindex $r 2] eq {0 {}}} "the others: [lrange $r 1 end]"
+    set r
+}

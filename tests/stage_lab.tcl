@@ -82,8 +82,9 @@ foreach w $what r [ox_exec_all $jobs [ox_nproc]] {
                 ox_expect {$rc == 1} "exit $rc, not 1: $out"
                 set line [lindex [lab_lines $out "FAIL LVS*"] 0]
                 ox_expect {[regexp {sky130_fd_pr__pfet_01v8[ ,]} $line]} "no LVS failure naming sky130_fd_pr__pfet_01v8: $out"
-                ox_expect {[string match "*layout A {gate of 1 nfet_01v8, gate of 1 pfet_01v8} | schematic A {*" $line]
-                           && ![regexp {layout -+ } $line]} "the unmatched nets are not netgen's (A with its gates): $line"
+                set net_a "*layout A \{gate of 1 nfet_01v8, gate of 1 pfet_01v8\} | schematic A \{gate of*"
+                ox_expect {[string match $net_a $line] && ![regexp {layout -+ } $line]} \
+                    "the unmatched nets are not netgen's (A with its gates): $line"
                 set line
             }
         }
