@@ -2,12 +2,11 @@
 white background, no grid, optionally with markers drawn over it.
 
 usage: $PYTHON_EXE scripts/layout_png.py IN.gds OUT.png [--lyp LAYERS.lyp] [--markers BOXES.txt]
-                                         [--rdb REPORT.lyrdb] [--width PIXELS]
+                                         [--width PIXELS]
   --lyp      layer properties (the kit's libs.tech/klayout/tech/sky130A.lyp): its colours
   --markers  one marker a line, "x1 y1 x2 y2 LABEL..." in um, top-cell coordinates
-             (# lines and blank lines are skipped)
-  --rdb      a KLayout report database (the kit's DRC deck with -rd report=...): every item's
-             polygons, boxes, edges, edge pairs and paths, labelled with the item's category
+             (# lines and blank lines are skipped); the checks write both DRC tools' error
+             areas so (scripts/checks.tcl: ox_drc_markers)
   --width    picture width in pixels (default 1200); the height follows the cell's aspect
 Markers are drawn in one colour no kit layer uses, a thick frame with a hatch, on a layer added
 to the layout in memory only (the GDS is never written); a marker smaller than MIN_MARKER of
@@ -20,7 +19,6 @@ import re
 import sys
 import klayout.db as db
 import klayout.lay as lay
-import klayout.rdb as rdb
 
 MARKER_COLOUR = 0xFF0040   # no layer of the kit's sky130A.lyp uses it
 MARKER_LAYER = db.LayerInfo("oxrail_markers")   # a name only: no GDS layer number can clash
@@ -51,7 +49,6 @@ def parse_args(argv):
     p.add_argument("png", metavar="OUT.png")
     p.add_argument("--lyp", metavar="LAYERS.lyp")
     p.add_argument("--markers", metavar="BOXES.txt")
-    p.add_argument("--rdb", metavar="REPORT.lyrdb")
     p.add_argument("--width", metavar="PIXELS", type=int, default=1200)
     args = p.parse_args(argv)
     if not 100 <= args.width <= MAX_SIDE:
@@ -116,71 +113,6 @@ def read_marker_boxes(path):
     return markers
 
 
-def layout_placements(top, name):
-    """Transformations placing the layout cell NAME in TOP (every instance, at every level)."""
-    if name == top.name:
-        return [db.DCplxTrans()]
-    cell = top.layout().cell(name)
-    if cell is None:
-        return []
-    it = top.begin_instances_rec()
-    it.targets = [cell.cell_index()]
-    placements = []
-    while not it.at_end():
-        if it.inst_cell().cell_index() == cell.cell_index():
-            placements.append(it.dtrans() * it.inst_dtrans())
-        it.next()
-    return placements
-
-
-def rdb_placements(report, cell_id, top):
-    """Transformations from an rdb cell's coordinates into TOP's: the report's references of the
-    cell, upwards, or when it gives none, the cell's instances in the layout."""
-    cell = report.cell_by_id(cell_id)
-    refs = list(cell.each_reference())
-    if not cell.name() or cell.name() == top.name or not refs:
-        return layout_placements(top, cell.name() or top.name)
-    return [up * ref.trans for ref in refs for up in rdb_placements(report, ref.parent_cell_id, top)]
-
-
-def rdb_value_shape(value):
-    """The geometry of an rdb item value as a DPolygon or DBox; None for text and numbers."""
-    if value.is_polygon():
-        return value.polygon()
-    if value.is_box():
-        return value.box()
-    if value.is_edge():
-        return value.edge().bbox()
-    if value.is_edge_pair():
-        return value.edge_pair().bbox()
-    if value.is_path():
-        return value.path().polygon()
-    return None
-
-
-def read_rdb_shapes(path, top):
-    """Markers of a report database: list of (DPolygon or DBox in TOP's coordinates, category)."""
-    report = rdb.ReportDatabase("")
-    try:
-        report.load(path)
-    except Exception as e:  # noqa: BLE001 - KLayout's reader message is the reason
-        raise BadInput(path, reason(e)) from e
-    if report.top_cell_name and report.top_cell_name != top.name:
-        raise BadInput(path, f"a report on cell {report.top_cell_name}, the GDS's top cell is {top.name}")
-    markers = []
-    for item in report.each_item():
-        category = report.category_by_id(item.category_id()).name()
-        placements = rdb_placements(report, item.cell_id(), top)
-        if not placements:
-            cell = report.cell_by_id(item.cell_id()).name()
-            raise BadInput(path, f"an item of category {category} in cell {cell}, which {top.name} does not place")
-        for value in item.each_value():
-            shape = rdb_value_shape(value)
-            if shape is not None:
-                markers += [(shape.transformed(t), category) for t in placements]
-    return markers
-
-
 def at_least(box, size):
     """BOX grown, about its centre, to at least SIZE in each direction."""
     w, h = max(box.width(), size), max(box.height(), size)
@@ -192,13 +124,9 @@ def draw_markers(cell, markers, min_size):
     """Markers as shapes of a new layer of CELL's layout (in memory); their label at the corner."""
     layout = cell.layout()
     shapes = cell.shapes(layout.layer(MARKER_LAYER))
-    for shape, label in markers:
-        box = shape.bbox() if isinstance(shape, db.DPolygon) else shape
-        if isinstance(shape, db.DPolygon) and box.width() >= min_size and box.height() >= min_size:
-            shapes.insert(shape)
-        else:
-            box = at_least(box, min_size)
-            shapes.insert(box)
+    for box, label in markers:
+        box = at_least(box, min_size)
+        shapes.insert(box)
         if label:
             shapes.insert(db.DText(label, db.DTrans(box.left, box.top)))
     return len(markers)
@@ -221,8 +149,6 @@ def picture(args):
     view, top = load_view(args.gds, args.lyp)
     bbox = top.dbbox()
     markers = read_marker_boxes(args.markers) if args.markers else []
-    if args.rdb:
-        markers += read_rdb_shapes(args.rdb, top)
     count = draw_markers(top, markers, MIN_MARKER * bbox.width())
     show_marker_layer(view)
     view.zoom_fit()

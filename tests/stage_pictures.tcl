@@ -1,7 +1,7 @@
 # Stage pictures: scripts/pictures.tcl draws every lab cell's layout (scripts/layout_png.py, from
 # build/cells/<cell>.gds of stage build) and its Bennett energy vs ramp (scripts/energy_png.tcl,
 # from reports/characterisation.md) as real PNGs of the expected size; markers from a box file
-# and from a KLayout report database are drawn in the marker colour, and none without them; bad
+# are drawn in the marker colour, and none without them; bad
 # input (a truncated GDS, a malformed marker line, a cell or table missing from the report) is
 # refused with exit 2 and a message naming the file and the problem.
 if {[info exists argv0] && [file tail $argv0] eq "stage_pictures.tcl"} {
@@ -165,37 +165,6 @@ ox_test "pictures: layout_png draws no marker colour without markers" {
     set n [pic_marker_pixels $png]
     ox_expect {$n == 0} "$png: $n pixels in the marker colour without markers"
     format "0 pixels in the marker colour"
-}
-
-ox_test "pictures: layout_png draws 1 marker from a KLayout report database" {
-    set lyrdb [file join $pic_dir one_item.lyrdb]
-    ox_write $lyrdb [string map [list @TOP@ oxrail__inv_1] {<?xml version="1.0" encoding="utf-8"?>
-<report-database>
- <description>one planted item</description>
- <top-cell>@TOP@</top-cell>
- <categories>
-  <category><name>li.3</name><description>li1 spacing &lt; 0.17 um</description></category>
- </categories>
- <cells>
-  <cell><name>@TOP@</name><variant/></cell>
- </cells>
- <items>
-  <item>
-   <category>'li.3'</category>
-   <cell>@TOP@</cell>
-   <values><value>box: (0.5,3;0.52,3.02)</value></values>
-  </item>
- </items>
-</report-database>
-}]
-    set png [file join $pic_dir rdb.png]
-    lassign [pic_layout_png $pic_inv_gds $png --lyp [file join [ox_kit] libs.tech klayout tech sky130A.lyp] \
-        --rdb $lyrdb --width 300] rc out err
-    ox_expect {$rc == 0} "layout_png exit $rc: $err"
-    ox_expect {[string match "* 1 markers" $out]} "stdout '$out', want 1 markers"
-    set n [pic_marker_pixels $png]
-    ox_expect {$n > 0} "$png: no pixel in the marker colour"
-    format "%d pixels in the marker colour" $n
 }
 
 ox_test "pictures: layout_png refuses a truncated GDS naming it and KLayout's reason" {
