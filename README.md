@@ -96,8 +96,12 @@ iverilog, vvp).
 
 ## Run times
 
-The whole CI run (`.ci/run`, that is `make test`) takes @@RUNTIME_2CORES@@ on 2 cores and
-@@RUNTIME_8CORES@@ on 8.
+The whole CI run (`.ci/run`, that is `make test`), measured on fresh clones with an empty HOME,
+434 tests passed:
+- 2 cores (`taskset -c 0,1`): 2458 s, 41 min (build 699 s, bench 1037 s, bennett 399 s, lab 161 s);
+- 8 cores: 746 s, 12 min 26 s (build 220 s, bench 269 s, bennett 94 s, lab 37 s).
+
+Most of it is ngspice: the characterisation in stage build and the independent bench.
 
 ## Labs
 
