@@ -181,7 +181,6 @@ proc ox_lab_take {file kind dir cell} {
     global ox
     set input [file join $dir input]
     file mkdir $input
-    set how flat
     if {$kind eq "mag"} {
         set top [ox_mag_copy $file $input]
         set log [ox_magic $dir take.log [file join $::ox_root scripts magic_take.tcl] mag input/$top $cell hier.gds]
@@ -194,7 +193,7 @@ proc ox_lab_take {file kind dir cell} {
         }
         if {![regexp -line {^SUBCELLS } $t]} {
             if {![file exists [file join $dir $cell.mag]]} { ox_lab_refuse "$file: Magic saved no $cell.mag from it (see [ox_rel $log])" }
-            return $how
+            return flat
         }
         set gds hier.gds
     } else {
