@@ -72,8 +72,10 @@ proc ox_damaged {name cell edits} {
 
 # Planted-fault cases tests/cases/<cell>_<fault>.edits: Magic edit operations on the built cell
 # (scripts/magic_edit.tcl, one "erase|paint TYPE x1 y1 x2 y2" a line, in um), with comment lines
-# "# fault: WHAT" and one "# fails: CHECK" for each check that must catch it (LVS, sim).
-# Returns a list of dicts: file cell name fault fails edits. Errors naming a malformed file.
+# "# fault: WHAT", one "# fails: CHECK" for each check that must catch it (LVS, sim), and, for a
+# planted fault of the roster (../shared/spec/library.tcl spec_fault), "# spec: NAME" naming it.
+# Returns a list of dicts: file cell name fault fails edits spec ("" without a spec line).
+# Errors naming a malformed file.
 proc ox_fault_cases {} {
     set out {}
     set cells [ox_cells]
@@ -82,11 +84,17 @@ proc ox_fault_cases {} {
         if {![regexp {^(oxrail__[a-z0-9]+_[0-9]+)_(\w+)$} $base - cell name] || ![dict exists $cells $cell]} {
             error "$f: not named <cell>_<fault>.edits after a cell of the library"
         }
-        set d [dict create file $f cell $cell name $name fault "" fails {} edits {}]
+        set d [dict create file $f cell $cell name $name fault "" fails {} edits {} spec ""]
         foreach line [split [ox_read $f] \n] {
             set line [string trim $line]
             if {$line eq ""} continue
             if {[regexp {^#\s*fault:\s*(.+)$} $line - w]} { dict set d fault $w; continue }
+            if {[regexp {^#\s*spec:} $line]} {
+                if {![regexp {^#\s*spec:\s*(\w+)$} $line - w] || [dict get $d spec] ne ""} {
+                    error "$f: '$line' (one '# spec: NAME' line, NAME a planted fault of the roster)"
+                }
+                dict set d spec $w; continue
+            }
             if {[regexp {^#\s*fails:\s*(\S+)$} $line - w]} {
                 if {$w ni {LVS sim}} { error "$f: '# fails: $w' (LVS or sim)" }
                 dict lappend d fails $w; continue

@@ -463,3 +463,352 @@ ox_test "spec gate: a missing spec, a missing Liberty file, a Tcl error are name
     ox_expect {[string match "*tcl_error/signoff.tcl: not plain Tcl arrays*" $spec_e3]} "unexpected message: $spec_e3"
     string cat "$spec_e1 | [lindex $spec_m 0] | [lindex [split $spec_e3 \n] 0]"
 }
+
+# ---- the roster: ../shared/spec/library.tcl ------------------------------------------
+# Every cell and planted fault of the roster is built, or is one row of UNMET.md whose reason is
+# "not built yet". What "built" means, read from the spec's own words (library.tcl):
+#   a cell (spec_cell NAME {lab kind levels function}) is built when
+#   - its folder is where its lab puts it: lab NN -> the one lab folder labs/NN_*/ (one folder a lab
+#     number; a lab may hold more than one cell, as lab 10 and lab 12 do), holding the cell's
+#     schematic NAME.sch, reference layout source NAME.tcl, function.txt and check.tcl; lab "-" ->
+#     cells/NAME/ holding NAME.sch and NAME.tcl;
+#   - the project's cell list (ox_cells) finds it in that folder: every stage that runs over the
+#     cells (build, template, drc, lvs, sim, lef, liberty, bench, xor, pictures) tests it, and stage
+#     lab grades its lab's check.tcl;
+#   - its views (spec_view) exist: layout and schematic (above); a MACRO in views/oxrail.lef, as many
+#     rows high as its levels when it has any; a cell in the Liberty of every corner of
+#     tech/signoff.tcl, with timing arcs unless it is physical (a sequential cell also with its ff or
+#     latch group); a module in views/oxrail.v;
+#   a planted fault (spec_fault NAME {cell what checks}) is built when one case
+#   tests/cases/<cell>_<fault>.edits of the spec's cell names it ("# spec: NAME") and its "# fails:"
+#   lines name every check the spec lists (lvs -> LVS, simulation -> sim): stages damaged and lab
+#   run every case.
+# A roster row of UNMET.md is a table row whose figure is the item's name alone in backticks:
+#   | `oxrail__inv_4` | target | measured | not built yet |
+# The check also fails on a built item that still has a row, two rows of one item, a row without
+# that reason, a row naming no roster item, and a cell of the project the roster lacks.
+
+set roster_file [file normalize [file join $ox_root .. shared spec library.tcl]]
+# the views the check knows: a view the spec adds must be taught to it (ox_roster_cell_problems)
+set ox_roster_views {layout schematic lef liberty verilog}
+set ox_roster_kinds {bennett level0 sequential ecrl pfal physical}
+# the spec's check names -> the "# fails:" names of tests/cases/*.edits
+set ox_roster_checks {lvs LVS simulation sim}
+
+# The roster of FILE: dict file, cells {NAME {lab kind levels function}}, views {NAME text},
+# faults {NAME {cell what checks}}. Errors naming the file on a malformed entry.
+proc ox_roster_load {file} {
+    set vars [ox_spec_source $file]
+    set f [ox_spec_rel $file]
+    set r [dict create file $file]
+    foreach {k a} {cells spec_cell views spec_view faults spec_fault} {
+        dict set r $k [ox_spec_array $vars $file $a]
+    }
+    foreach v [dict keys [dict get $r views]] {
+        if {$v ni $::ox_roster_views} { error "$f: spec_view($v) is a view the roster check does not know ([join $::ox_roster_views {, }])" }
+    }
+    dict for {c v} [dict get $r cells] {
+        if {[catch {llength $v} n] || $n != 4} { error "$f: spec_cell($c) is '$v', not {lab kind levels function}" }
+        lassign $v lab kind levels
+        if {$lab ne "-" && ![regexp {^\d\d$} $lab]} { error "$f: spec_cell($c) lab '$lab' is neither a two-digit number nor -" }
+        if {$kind ni $::ox_roster_kinds} { error "$f: spec_cell($c) kind '$kind' is none of [join $::ox_roster_kinds {, }]" }
+        if {![string is integer -strict $levels] || $levels < 0} { error "$f: spec_cell($c) levels '$levels' is not a count" }
+    }
+    dict for {n v} [dict get $r faults] {
+        if {[catch {llength $v} len] || $len != 3} { error "$f: spec_fault($n) is '$v', not {cell what checks}" }
+        lassign $v cell - checks
+        if {![dict exists [dict get $r cells] $cell]} { error "$f: spec_fault($n) is of cell $cell, not a cell of spec_cell" }
+        foreach c $checks {
+            if {![dict exists $::ox_roster_checks $c]} { error "$f: spec_fault($n) check '$c' is none of [join [dict keys $::ox_roster_checks] {, }]" }
+        }
+    }
+    return $r
+}
+
+# What the project holds, for the roster: dict root, cells (ox_cells), lef and verilog (the text of
+# views/oxrail.lef and views/oxrail.v, "" when missing), libs (corner name -> parsed Liberty, ""
+# when missing), faults (ox_fault_cases). VIEWS: the views folder.
+proc ox_roster_project {root views} {
+    set p [dict create root $root cells [ox_cells] faults [ox_fault_cases] views $views libs {}]
+    foreach {k f} {lef oxrail.lef verilog oxrail.v} {
+        set f [file join $views $f]
+        dict set p $k [expr {[file exists $f] ? [ox_read $f] : ""}]
+    }
+    foreach c $::ox_corner_order {
+        set f [file join $views oxrail__[dict get $::ox_corners($c) name].lib]
+        dict set p libs [file tail $f] [expr {[file exists $f] ? [ox_lib_parse $f] : ""}]
+    }
+    return $p
+}
+
+# Why cell CELL (spec entry ENTRY) is not built in project P (ox_roster_project): a list of reasons,
+# empty when it is built.
+proc ox_roster_cell_problems {p cell entry} {
+    lassign $entry lab kind levels
+    set root [dict get $p root]
+    set out {}
+    if {$lab eq "-"} {
+        set dir [file join $root cells $cell]
+        set need [list $cell.sch $cell.tcl]
+    } else {
+        set dirs [lsort [glob -nocomplain -types d -directory [file join $root labs] ${lab}_*]]
+        set dir [expr {[llength $dirs] == 1 ? [lindex $dirs 0] : ""}]
+        if {$dir eq ""} { lappend out "[llength $dirs] folders labs/${lab}_*/ (lab $lab wants one)" }
+        set need [list $cell.sch $cell.tcl function.txt check.tcl]
+    }
+    if {$dir ne ""} {
+        set missing [lmap f $need {expr {[file isfile [file join $dir $f]] ? [continue] : $f}}]
+        if {[llength $missing]} { lappend out "[ox_spec_rel $dir]/ lacks [join $missing {, }]" }
+        set cells [dict get $p cells]
+        if {![dict exists $cells $cell]} {
+            lappend out "not a cell of the project (ox_cells: no labs/*/$cell.tcl or cells/*/$cell.tcl)"
+        } elseif {[file normalize [dict get $cells $cell]] ne [file normalize $dir]} {
+            lappend out "its source is in [ox_spec_rel [dict get $cells $cell]]/, not [ox_spec_rel $dir]/"
+        }
+    }
+    set views [ox_spec_rel [dict get $p views]]
+    if {![regexp "(?w)^MACRO $cell\$.*?^END $cell\$" [dict get $p lef] m]} {
+        lappend out "no MACRO in $views/oxrail.lef"
+    } elseif {$levels > 0} {
+        if {![regexp {SIZE [0-9.]+ BY ([0-9.]+) ;} $m - h] || abs($h - $levels * $::ox(height)) > 0.0005} {
+            lappend out "its MACRO in $views/oxrail.lef is not $levels rows ([expr {$levels * $::ox(height)}] um) high"
+        }
+    }
+    dict for {lib flat} [dict get $p libs] {
+        if {$flat eq ""} { lappend out "no $views/$lib"; continue }
+        if {![llength [dict keys $flat "library(*)#0/cell($cell)#0"]]} { lappend out "no cell in $views/$lib"; continue }
+        if {$kind ne "physical" && ![llength [dict keys $flat "library(*)#0/cell($cell)#0/pin(*)#*/timing()#*"]]} {
+            lappend out "no timing arc in $views/$lib"
+        }
+        if {$kind eq "sequential" && ![llength [concat [dict keys $flat "library(*)#0/cell($cell)#0/ff(*)#*"] \
+                                                       [dict keys $flat "library(*)#0/cell($cell)#0/latch(*)#*"]]]} {
+            lappend out "no ff or latch group in $views/$lib"
+        }
+    }
+    if {![regexp -line "^\\s*module\\s+$cell\\M" [dict get $p verilog]]} { lappend out "no module in $views/oxrail.v" }
+    return $out
+}
+
+# Why planted fault NAME (spec entry ENTRY) is not built in project P: reasons, empty when built.
+proc ox_roster_fault_problems {p name entry} {
+    lassign $entry cell - checks
+    set cases [lmap fc [dict get $p faults] {expr {[dict get $fc spec] eq $name ? $fc : [continue]}}]
+    if {[llength $cases] != 1} {
+        return [list "[llength $cases] cases of tests/cases/*.edits name it ('# spec: $name'; one is wanted)"]
+    }
+    set fc [lindex $cases 0]
+    set f [ox_spec_rel [dict get $fc file]]
+    set out {}
+    if {[dict get $fc cell] ne $cell} { lappend out "$f is a case of [dict get $fc cell], the spec's fault is of $cell" }
+    foreach c $checks {
+        set w [dict get $::ox_roster_checks $c]
+        if {$w ni [dict get $fc fails]} { lappend out "$f has no '# fails: $w' (the spec's check $c)" }
+    }
+    return $out
+}
+
+# The roster rows of UNMET.md text TEXT: table rows whose figure is one name in backticks.
+# Returns {name reason line_number} for each, in order.
+proc ox_roster_unmet_rows {text} {
+    set out {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {![regexp {^\|\s*`([^`\s]+)`\s*\|} $line - name]} continue
+        set cols [lmap c [lrange [split $line |] 1 end-1] {string trim $c}]
+        lappend out [list $name [lindex $cols end] $n]
+    }
+    return $out
+}
+
+# Each roster item of ROSTER in project P: dict kind (cell or fault) -> name -> reasons it is not
+# built (empty when built).
+proc ox_roster_status {roster p} {
+    set st [dict create cell {} fault {}]
+    dict for {c e} [dict get $roster cells] { dict set st cell $c [ox_roster_cell_problems $p $c $e] }
+    dict for {n e} [dict get $roster faults] { dict set st fault $n [ox_roster_fault_problems $p $n $e] }
+    return $st
+}
+
+# Problems of STATUS (ox_roster_status) against the UNMET.md text TEXT (file UFILE, for messages)
+# and the project's cells CELLS: each names the item. Empty when every item is built or has its row.
+proc ox_roster_problems {status cells text ufile} {
+    set uf [ox_spec_rel $ufile]
+    set rows [dict create]
+    foreach r [ox_roster_unmet_rows $text] { dict lappend rows [lindex $r 0] $r }
+    set out {}
+    foreach kind {cell fault} {
+        dict for {n why} [dict get $status $kind] {
+            set rs [expr {[dict exists $rows $n] ? [dict get $rows $n] : {}}]
+            set lines [join [lmap r $rs {lindex $r 2}] ", "]
+            if {![llength $why]} {
+                if {[llength $rs]} { lappend out "$kind $n is built and still a row of $uf (line $lines)" }
+            } elseif {![llength $rs]} {
+                lappend out "$kind $n is not built ([join $why {; }]) and is no row of $uf"
+            } elseif {[llength $rs] > 1} {
+                lappend out "$kind $n has [llength $rs] rows in $uf (lines $lines), one is wanted"
+            } elseif {[lindex $rs 0 1] ne "not built yet"} {
+                lappend out "$kind $n: its row in $uf (line $lines) gives the reason '[lindex $rs 0 1]', not 'not built yet'"
+            }
+        }
+    }
+    dict for {n rs} $rows {
+        if {![dict exists $status cell $n] && ![dict exists $status fault $n]} {
+            lappend out "$uf line [lindex $rs 0 2]: `$n` is no cell or fault of the roster"
+        }
+    }
+    foreach c [dict keys $cells] {
+        if {![dict exists $status cell $c]} { lappend out "cell $c of the project is not in the roster" }
+    }
+    return $out
+}
+
+set roster ""
+set roster_status ""
+set roster_project ""
+set roster_unmet [file join $ox_root UNMET.md]
+ox_test "spec: [ox_spec_rel $roster_file] loads (spec_cell, spec_view, spec_fault)" {
+    set roster [ox_roster_load $roster_file]
+    set roster_project [ox_roster_project $ox_root [file join $ox_root views]]
+    set roster_status [ox_roster_status $roster $roster_project]
+    format "%d cells, %d planted faults, views %s" [dict size [dict get $roster cells]] \
+        [dict size [dict get $roster faults]] [join [dict keys [dict get $roster views]] {, }]
+}
+proc ox_roster_need {} {
+    if {$::roster_status eq ""} { ox_fail "no roster: [ox_spec_rel $::roster_file] did not load" }
+    return $::roster_status
+}
+ox_test "spec: every cell and planted fault of the roster is built or a row of UNMET.md (not built yet)" {
+    set st [ox_roster_need]
+    set m [ox_roster_problems $st [dict get $roster_project cells] [ox_read $roster_unmet] $roster_unmet]
+    if {[llength $m]} { ox_fail [join $m { | }] }
+    set d {}
+    foreach kind {cell fault} {
+        set built [dict keys [dict filter [dict get $st $kind] value {}]]
+        set unbuilt [dict keys [dict filter [dict get $st $kind] value ?*]]
+        lappend d "[llength $built] ${kind}s built ([join [lsort $built] { }]), [llength $unbuilt] rows of UNMET.md[expr {[llength $unbuilt] ? " ([join [lsort $unbuilt] { }])" : ""}]"
+    }
+    join $d "; "
+}
+
+# Gate cases: UNMET.md or the project changed one step past; each must add exactly one problem to
+# those of the project as it is, naming the item. The edited UNMET.md goes to build/tests/spec/roster/.
+proc ox_roster_gate {status cells text must} {
+    set f [file join $::spec_dir roster UNMET.md]
+    file mkdir [file dirname $f]
+    ox_write $f $text
+    set base [ox_roster_problems $::roster_status [dict get $::roster_project cells] [ox_read $::roster_unmet] $f]
+    set m [ox_roster_problems $status $cells $text $f]
+    set new [lmap x $m {expr {$x in $base ? [continue] : $x}}]
+    if {[llength $new] != 1 || [string first $must [lindex $new 0]] < 0} {
+        ox_fail "[llength $new] new problems, want one naming '$must': [join $new { | }]"
+    }
+    lindex $new 0
+}
+# UNMET.md's text with regsub EXP -> SUB applied to exactly one match.
+proc ox_roster_unmet_edit {exp sub} {
+    set t [ox_read $::roster_unmet]
+    if {[regsub -all -line $exp $t $sub t] != 1} { ox_fail "UNMET.md: not one match of '$exp' to edit" }
+    return $t
+}
+set roster_row {^\|\s*`oxrail__inv_4`\s*\|.*$}
+if {$roster_status ne ""} {
+    set roster_cells [dict get $roster_project cells]
+    ox_test "spec roster gate past: a built cell that is also a row of UNMET.md fails" {
+        set t "[string trimright [ox_read $roster_unmet]]\n| `oxrail__inv_1` | built | - | not built yet |\n"
+        ox_roster_gate $roster_status $roster_cells $t "cell oxrail__inv_1 is built and still a row"
+    }
+    ox_test "spec roster gate past: a roster cell neither built nor a row of UNMET.md fails" {
+        ox_roster_gate $roster_status $roster_cells [ox_roster_unmet_edit "$roster_row\n" ""] \
+            "cell oxrail__inv_4 is not built"
+    }
+    ox_test "spec roster gate past: a row of UNMET.md without the reason 'not built yet' fails" {
+        ox_roster_gate $roster_status $roster_cells [ox_roster_unmet_edit {^(\|\s*`oxrail__inv_4`.*\|)\s*not built yet\s*\|$} {\1 not drawn yet |}] \
+            "reason 'not drawn yet'"
+    }
+    ox_test "spec roster gate past: two rows of one cell in UNMET.md fail" {
+        ox_roster_gate $roster_status $roster_cells [ox_roster_unmet_edit "($roster_row)" "\\1\n\\1"] \
+            "cell oxrail__inv_4 has 2 rows"
+    }
+    ox_test "spec roster gate past: a row naming no roster item fails" {
+        ox_roster_gate $roster_status $roster_cells [ox_roster_unmet_edit "($roster_row)" "\\1\n| `oxrail__inv_5` | - | - | not built yet |"] \
+            "`oxrail__inv_5` is no cell or fault"
+    }
+    ox_test "spec roster gate inside: the row of a cell not built, written with other spacing, passes" {
+        set t [ox_roster_unmet_edit {^\|\s*`oxrail__inv_4`\s*\|(.*)\|\s*not built yet\s*\|$} {|  `oxrail__inv_4`  |\1|   not built yet|}]
+        set m [ox_roster_problems $roster_status $roster_cells $t $roster_unmet]
+        if {[llength $m]} { ox_fail [join $m { | }] }
+        string cat "no problem"
+    }
+    # what "built" means, each part one step past on the project: the cell or fault is then not
+    # built and, having no row, fails naming why
+    set roster_cinv [dict get $roster cells oxrail__cinv_1]
+    foreach {what change must} [list \
+        "the conditional inverter's spec lab 06 (its folder is labs/05_cinv_1/)" {cells oxrail__cinv_1 lab 06} "folders labs/06_*/" \
+        "the conditional inverter's spec levels 1 (its LEF is 2 rows high)" {cells oxrail__cinv_1 levels 1} "not 1 rows" \
+        "the tap without its lab (spec lab 05, its folder is cells/oxrail__tap_1/)" {cells oxrail__tap_1 lab 05} "labs/05_cinv_1/ lacks oxrail__tap_1.sch, oxrail__tap_1.tcl" \
+        "the views without the conditional inverter's Verilog module" {verilog oxrail__cinv_1} "no module in views/oxrail.v" \
+        "the views without the conditional inverter's tt Liberty cell" {lib oxrail__cinv_1} "no cell in views/oxrail__tt" \
+        "the mux fault's case without its '# spec:' line" {fault_spec mux2_select_data_swapped} "0 cases of tests/cases/*.edits name it" \
+        "the mux fault's case without '# fails: sim'" {fault_sim mux2_select_data_swapped} "has no '# fails: sim'" \
+        "a cell of the project the roster lacks (oxrail__nand2_2 in labs/02_nand2_1/)" {extra oxrail__nand2_2} "cell oxrail__nand2_2 of the project is not in the roster"] {
+        ox_test "spec roster gate past: $what fails" {
+            set r $roster; set p $roster_project
+            lassign $change k a b
+            switch -- $k {
+                cells {
+                    set e [dict get $r cells $a]
+                    lset e [expr {$b eq "lab" ? 0 : 2}] [lindex $change 3]
+                    dict set r cells $a $e
+                }
+                extra { dict set p cells $a [file join $ox_root labs 02_nand2_1] }
+                verilog { dict set p verilog [regsub -line "^\\s*module\\s+$a\\M" [dict get $p verilog] "module renamed_$a"] }
+                lib {
+                    set lib [lindex [dict keys [dict get $p libs]] 0]
+                    set kept [dict create]
+                    dict for {key v} [dict get $p libs $lib] { if {![string match "*/cell($a)#*" $key]} { dict set kept $key $v } }
+                    dict set p libs $lib $kept
+                }
+                fault_spec - fault_sim {
+                    set fcs [lmap fc [dict get $p faults] {
+                        if {[dict get $fc spec] eq $a} {
+                            if {$k eq "fault_spec"} { dict set fc spec "" } else { dict set fc fails [lsearch -all -inline -not [dict get $fc fails] sim] }
+                        }
+                        set fc
+                    }]
+                    dict set p faults $fcs
+                }
+            }
+            ox_roster_gate [ox_roster_status $r $p] [dict get $p cells] [ox_read $roster_unmet] $must
+        }
+    }
+
+    # one lab, two cells (as lab 10 holds and2_1 and or2_1): a made-up project in
+    # build/tests/spec/roster/two/ with lab 10's folder holding both, and their views
+    ox_test "spec roster gate: one lab folder holding two cells passes both; a second folder of that lab fails both" {
+        set root [file join $spec_dir roster two]
+        set dir [file join $root labs 10_and2_or2]
+        file mkdir $dir
+        set p [dict create root $root views [file join $root views] faults {} cells {} lef "" verilog "" libs {}]
+        set flat [dict create]
+        foreach c {oxrail__and2_1 oxrail__or2_1} {
+            foreach f [list $c.sch $c.tcl function.txt check.tcl] { ox_write [file join $dir $f] "" }
+            dict set p cells $c $dir
+            dict append p lef "MACRO $c\n  SIZE 1.84 BY [expr {2 * $ox(height)}] ;\nEND $c\n"
+            dict append p verilog "module $c (A, B, Y);\nendmodule\n"
+            dict set flat "library(x)#0/cell($c)#0" ""
+            dict set flat "library(x)#0/cell($c)#0/pin(Y)#0/timing()#0" ""
+        }
+        dict set p libs x.lib $flat
+        set st {}
+        foreach c {oxrail__and2_1 oxrail__or2_1} { lappend st [ox_roster_cell_problems $p $c [dict get $roster cells $c]] }
+        ox_expect {$st eq {{} {}}} "one folder: [join [concat {*}$st] { | }]"
+        file mkdir [file join $root labs 10_or2]
+        set st {}
+        foreach c {oxrail__and2_1 oxrail__or2_1} { lappend st [ox_roster_cell_problems $p $c [dict get $roster cells $c]] }
+        foreach c {oxrail__and2_1 oxrail__or2_1} w $st {
+            ox_expect {[llength $w] == 1 && [string match "2 folders labs/10_*" [lindex $w 0]]} "two folders, $c: [join $w { | }]"
+        }
+        string cat "labs/10_and2_or2/: both built; with labs/10_or2/ too: [lindex $st 0 0] (each)"
+    }
+}

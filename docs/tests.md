@@ -32,7 +32,7 @@ run prints a note saying so.
 |---|---|
 | kit | the kit, the tools on PATH, PYTHON_EXE and the project's path are usable (else the run stops naming each problem); an unknown kit (PDK=nokit), a missing tool or PYTHON_EXE stop the entry points with exit 3 |
 | build | cells, GDS, netlists, LEF, Liberty and Verilog are rebuilt from source into build/ |
-| spec | tech/signoff.tcl, block/oxrail.sdc and views/oxrail__<corner>.lib carry every value of ../shared/spec/signoff.tcl (numbers compared numerically); each mismatch names the file, the key and both values |
+| spec | tech/signoff.tcl, block/oxrail.sdc and views/oxrail__<corner>.lib carry every value of ../shared/spec/signoff.tcl (numbers compared numerically); each mismatch names the file, the key and both values. The roster ../shared/spec/library.tcl: every cell and planted fault is built or is one row of UNMET.md whose reason is `not built yet` (see [The roster](#the-roster)) |
 | template | size, rails, clock stripes, SITE, SYMMETRY and pins of every cell follow the template (its single or double-height form, by the schematic's phase pairs) |
 | drc | Magic drc(full) and KLayout sky130A_mr.drc report 0 on tap \| cell \| tap and on the abutment array: every cell beside every cell (the tap and each cell itself included), left and right, in three stacked rows R0/MX/R0, and, with a double-height cell, two R0+MX bands of every cell between the MX row and the last R0 row (single cells R0 with themselves MX on top, double cells across both rows; the upper band runs reversed, so double cells also stand on double cells; tap \| cell \| tap of a double cell has taps R0 with taps MX on top). The rows run an Euler circuit of all ordered pairs (`ox_pair_sequence`), so the array grows by itself as cells are added; a run of cells longer than 2 x `ox(tap_dist)` (28 um) gets a tap, with the cell before it repeated so that every pair stays (`ox_tap_runs`, latch-up); a check reads the array back and fails on any pair missing in R0 or MX. The array's GDS is assembled by KLayout from the cells' own GDS |
 | lvs | netgen: each cell against its xschem netlist |
@@ -49,6 +49,28 @@ run prints a note saying so.
 | gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
 | damaged | damaged copies are each caught: a spacing cut (both DRCs); every planted fault of tests/cases/*.edits by each check its `# fails:` lines name (LVS, the extracted simulation at tt), such as the inverter's removed poly contact (LVS) and cut drain link (LVS and simulation); a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check); mutated copies of the tt Liberty (a table x2 and x0.5, cell_rise <-> cell_fall, rise_transition <-> fall_transition, rise_power <-> fall_power, timing_sense flipped, capacitance set to the smaller of rise/fall, a leakage `when` swapped) and of the report (a Bennett value x2, a delay x0.5, a parked leakage x2) each fail the bench comparison on the mutated entry, and the unmutated files pass |
 | lab | each lab's check.tcl passes its reference (.mag and GDS); fails each planted fault naming the device or check; a class of 8 gradings with hostile names (spaces, ; [ ] and leading dots, two sharing a base name, one named reference.mag, one lying where an old run folder was) run at once, each graded correctly in its own folder, inputs unchanged, earlier results kept; refuses malformed, truncated, unreadable and missing input (exit 2) naming the file; flattens hierarchical .mag and GDS |
+
+### The roster
+
+`../shared/spec/library.tcl` lists every cell (`spec_cell`: lab, kind, levels, function), view
+(`spec_view`) and planted fault (`spec_fault`) the library must have. Stage spec reads it and fails
+unless each is built or is one row of UNMET.md naming it alone in backticks, with the reason
+`not built yet`: `` | `oxrail__inv_4` | target | measured | not built yet | ``. From the spec's words:
+- a **cell** is built when its folder is where its lab puts it: lab NN, the one lab folder
+  `labs/NN_*/` (one folder a lab number; a lab may hold two cells, as labs 10 and 12 do) holding the
+  cell's schematic `<cell>.sch`, reference layout source `<cell>.tcl`, `function.txt` and `check.tcl`;
+  lab `-`, `cells/<cell>/` holding `<cell>.sch` and `<cell>.tcl`; when the project's cell list
+  (`ox_cells`) finds it there, so that every stage running over the cells tests it and stage lab grades
+  its lab's check.tcl; and when its views exist: a MACRO in views/oxrail.lef as many rows high as its
+  levels (when it has any), a cell in the Liberty of every corner with timing arcs (none needed for a
+  physical cell; a sequential cell also with its ff or latch group), a module in views/oxrail.v;
+- a **planted fault** is built when one case `tests/cases/<cell>_<fault>.edits` of the spec's cell
+  names it (`# spec: NAME`) and its `# fails:` lines name every check the spec lists (lvs: `LVS`,
+  simulation: `sim`); stages damaged and lab run every case.
+
+The check also fails on a built item that still has a row, two rows of one item, a row naming no
+roster item, and a cell of the project that the roster lacks. A view the spec adds that the check
+does not know stops it, naming the view.
 
 Test inputs the project writes itself are in `tests/cases/` (tests/cases/README.md lists them).
 Files taken from elsewhere go in `tests/fixtures/`.
@@ -99,6 +121,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | spec: tech/signoff.tcl | every value equal (numeric) to ../shared/spec/signoff.tcl | tests/stage_spec.tcl | ff temperature -39, -41; gmin 1.1e-18, 0.9e-18; the ff corner removed | -40.0; 1.0e-18 |
 | spec: block/oxrail.sdc | equal (numeric) | tests/stage_spec.tcl | derate late 1.051, 1.049; output delay 0.501, 0.499 | 1.050; 0.50 |
 | spec: views/*.lib | equal (numeric) | tests/stage_spec.tcl | a pin max_transition 1.501, 1.499; a corner's Liberty missing | 1.5 |
+| spec: the roster | every cell and planted fault of ../shared/spec/library.tcl built, or one UNMET.md row `` | `NAME` | ... | not built yet | `` | tests/stage_spec.tcl: `ox_roster_problems` | `spec roster gate past:` a built cell also a row; a roster cell neither built nor a row; a row with another reason; two rows of one cell; a row naming no roster item; a cell of the project the roster lacks; the cinv's spec lab 06, its levels 1; the tap's lab 05; the cinv's Verilog module, its tt Liberty cell gone; the mux fault's case without `# spec:`, without `# fails: sim`; a second folder of a two-cell lab: each exactly one new problem naming the item | `spec roster gate inside:` a row written with other spacing; one lab folder holding two cells (lab 10) |
 | bench: Liberty delay | \|figure - simulated\| <= 0.5 % + 0.05 ps + half the last printed digit | tests/bench/bench.tcl (stage bench) | `damaged bench gate delay`: 1.1 x the limit above and below | 0.9 x the limit above and below |
 | bench: Liberty transition | 1 % + 0.05 ps + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
 | bench: input capacitance (rise, fall, mean) | 0.5 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |

@@ -20,10 +20,11 @@
     named `dir.mag`, a fifo named `fifo.gds`, a link to a missing file.
 - `<cell>_<fault>.edits`: planted faults, each a list of Magic edit operations on the freshly
   built cell (`erase|paint TYPE x1 y1 x2 y2`, um, applied in order by `scripts/magic_edit.tcl`),
-  with a `# fault:` line saying what is wrong and one `# fails:` line for each check that must
-  catch it (`LVS`, `sim`). Stage damaged runs those checks on the edited copy; stage lab grades
-  the copy with the cell's `check.tcl`, which must fail it on each named check. New cases join
-  both stages by being here.
+  with a `# fault:` line saying what is wrong, one `# fails:` line for each check that must
+  catch it (`LVS`, `sim`) and, for a planted fault of the roster (../shared/spec/library.tcl
+  `spec_fault`), a `# spec: NAME` line naming it (stage spec, docs/tests.md "The roster").
+  Stage damaged runs those checks on the edited copy; stage lab grades the copy with the cell's
+  `check.tcl`, which must fail it on each named check. New cases join both stages by being here.
   - `oxrail__inv_1_y_cut.edits`: the li1 drain link between pull-up and pull-down cut (LVS, sim).
   - `oxrail__inv_1_no_polycont.edits`: input A's only poly contact removed (LVS).
   - `oxrail__nand2_1_ab_swapped.edits`: A and B swapped in the NAND2's nfet series stack (B's nfet
@@ -37,7 +38,7 @@
   - `oxrail__nor2_1_pstack_cut.edits`: the series node of the NOR2's pfet stack cut: the two li1
     links from P_B's outer contacts up to P_A's erased above the bar that joins them, a DRC-clean
     cut; Y is never pulled up (LVS, sim).
-  - `oxrail__mux2_1_s_a0_swapped.edits`: a student layout with select S and data A0 swapped: pin A0
+  - `oxrail__mux2_1_s_a0_swapped.edits` (the roster's `mux2_select_data_swapped`): a student layout with select S and data A0 swapped: pin A0
     drives the gates of S (TG0's pfet, TG1's nfet) and pin S the data terminals of A0 (TG0's outer
     contacts), drawn DRC-clean: A0's column cut below and above its pin stretch (off the two outer
     contacts), a poly contact joining the pin stretch to S's poly column that runs under it, S's pad
@@ -45,7 +46,7 @@
     edge to mcons on the two outer contacts. netgen matches the two circuits only with A0 and S
     exchanged and fails on pin matching (LVS); with S_N the complement of S, Y no longer follows
     A0 (sim).
-  - `oxrail__cinv_1_cn_cut.edits`: the conditional inverter's control node CN cut: level 1's
+  - `oxrail__cinv_1_cn_cut.edits` (the roster's `cinv_control_node_cut`): the conditional inverter's control node CN cut: level 1's
     output column (li1, from the C inverter's drains) erased under the middle VDD rail's row,
     between its pfet drain and its poly contact to the TGs' CN gates (the pfet gate of the TG to AM,
     the nfet gate of the TG to AP), a DRC-clean cut (Magic and KLayout, tap | cell | tap). The TGs'
