@@ -20,8 +20,9 @@ if {$problem ne "" || [llength $env_problems]} {
 set tclsh [info nameofexecutable]
 set check [list $tclsh [file join $ox_root labs 01_inv_1 check.tcl]]
 
-# An unknown kit stops every entry point with "nokit"; check.tcl with exit 3.
-foreach {label set} {"PDK=nokit" {PDK nokit} "PDK_ROOT=/nonexistent" {PDK_ROOT /nonexistent}} {
+# An unknown kit stops every entry point with "nokit"; check.tcl with exit 3. The wrong kit is the
+# made-up name nokit (never a variant of a real kit's name), and the refusal must name it.
+foreach {label set names} {"PDK=nokit" {PDK nokit} "*PDK is 'nokit'*" "PDK_ROOT=/nonexistent" {PDK_ROOT /nonexistent} "*PDK_ROOT '/nonexistent'*"} {
     foreach {what cmd} [list \
             "check.tcl" $check \
             "build_cells.tcl" [list $tclsh [file join $ox_root scripts build_cells.tcl] oxrail__inv_1] \
@@ -30,6 +31,7 @@ foreach {label set} {"PDK=nokit" {PDK nokit} "PDK_ROOT=/nonexistent" {PDK_ROOT /
             lassign [ox_exec $cmd $set] rc out
             ox_expect {$rc != 0} "exited 0 with an unknown kit"
             ox_expect {[string match "*nokit*" $out]} "no 'nokit' in its output: [string range $out 0 200]"
+            ox_expect {[string match $names $out]} "its refusal does not name the value ($names): [string range $out 0 200]"
             if {$what eq "check.tcl"} { ox_expect {$rc == 3} "exit $rc, not 3: $out" }
             lindex [split $out \n] 0
         }
