@@ -32,6 +32,10 @@
 set ox_blk(top) oxrail_addsub2
 # the cells ABC may map the RTL's logic onto; any other cell in the block is an instance of the RTL
 set ox_blk(abc_cells) {oxrail__inv_1 oxrail__nand2_1 oxrail__nor2_1}
+# OpenROAD's and OpenSTA's thread count, fixed for every run of the flow (placement, routing,
+# OpenRCX, check_power_grid, timing): results that may depend on threads must not depend on the
+# machine's cores
+set ox_blk(threads) 1
 
 source [file join $::ox_root scripts sim.tcl]
 
@@ -574,7 +578,7 @@ proc ox_blk_spef {out rc} {
 }
 
 # Place and route. Returns the summary dict (pnr.summary plus the router's wirelength).
-proc ox_blk_pnr {out {threads 1}} {
+proc ox_blk_pnr {out} {
     file mkdir $out
     set out [file normalize $out]
     ox_blk_need [ox_blk_lef] "cell LEF (tclsh scripts/write_lef.tcl build/views)"
@@ -586,11 +590,10 @@ proc ox_blk_pnr {out {threads 1}} {
     set log [file join $out pnr.log]
     set ::env(OX_BLOCK_OUT) $out
     set ::env(OX_LEF) [ox_blk_lef]
-    set ::env(OX_THREADS) $threads
     set ::env(OX_NETLIST) $mapped
     set ::env(OX_LEVELS) $lvf
     set ::env(OX_TOP) $::ox_blk(top)
-    ox_run $out $log openroad -exit -no_init [file join $::ox_root block pnr.tcl]
+    ox_run $out $log openroad -exit -no_init -threads $::ox_blk(threads) [file join $::ox_root block pnr.tcl]
     set sf [file join $out pnr.summary]
     if {![file exists $sf]} { error "OpenROAD wrote no $sf (see $log)" }
     set s [string trim [ox_read $sf]]
@@ -634,7 +637,7 @@ proc ox_blk_rcx {out} {
     set tcl [file join $dir rcx.tcl]
     ox_write $tcl $s
     set log [file join $dir rcx.log]
-    ox_run $dir $log openroad -exit -no_init $tcl
+    ox_run $dir $log openroad -exit -no_init -threads $::ox_blk(threads) $tcl
     set res [dict create]
     foreach rc [ox_blk_rc_corners] {
         ox_blk_need [ox_blk_file $out .$rc.spef] "OpenRCX SPEF of rc corner $rc (see $log)"
@@ -696,7 +699,7 @@ proc ox_blk_sta {out corner {sdc ""} {dir ""}} {
     set log [file join $dir $tag.log]
     ox_write $tcl $s
     file delete $log
-    catch {exec sta -no_init -exit $tcl >& $log < /dev/null}
+    catch {exec sta -no_init -exit -threads $::ox_blk(threads) $tcl >& $log < /dev/null}
     if {![file exists $log]} { error "sta wrote no $log" }
     set t [ox_read $log]
     set r [dict create corner $corner rc $rc lib $lib spef $spef sdc $sdc log $log]
@@ -1095,7 +1098,7 @@ set sw [odb::dbSWire_create $net ROUTED]
     set log [file join $dir pg.log]
     ox_write $tcl $s
     file delete $log
-    catch {exec openroad -exit -no_init $tcl >& $log < /dev/null}
+    catch {exec openroad -exit -no_init -threads $::ox_blk(threads) $tcl >& $log < /dev/null}
     set t [ox_read [ox_blk_need $log "OpenROAD log"]]
     if {![regexp -line {^OXEND$} $t]} { error "OpenROAD stopped before the last check_power_grid (see $log)" }
     if {[regexp -line {^OXERR (.*)$} $t - e]} { error "$odb: $e" }

@@ -7,7 +7,6 @@
 #   OX_LEVELS      its levels: a Tcl dict instance -> logic level (ox_blk_levels)
 #   OX_TOP         its module
 #   OX_LEF         cell LEF (default build/views/oxrail.lef)
-#   OX_THREADS     router threads (default 1)
 # Writes to OX_BLOCK_OUT: <top>.placed.def (after detailed placement), <top>.{def,odb,v}
 # (routed), drt.rpt (router violations), pnr.summary (Tcl dict: cells, area, rows, levels,
 # phase nets, wirelength, drt_violations ...).
@@ -47,7 +46,6 @@ set verilog [need_file [need_env OX_NETLIST] "mapped netlist"]
 set lvfile  [need_file [need_env OX_LEVELS] "levels file"]
 set top     [need_env OX_TOP]
 set celllef [need_env OX_LEF [file join $root build views oxrail.lef]]
-set threads [need_env OX_THREADS 1]
 set pdk     [need_env PDK_ROOT]
 set techlef [file join $pdk $ox(pdk) libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
 set sitelef [file join $root tech oxrail_site.lef]   ;# oxrail_site and oxrail_site_dbl
@@ -66,7 +64,9 @@ set strap_pitch 12.88    ;# met4 strap set pitch (a multiple of the met4 track p
 set strap_off 1.84       ;# met4 first strap offset from the core edge
 set clk_pin_l 1.00       ;# length of a phase net's met2 block pin at the left die edge
 
-set_thread_count $threads
+# one thread, whatever the machine (ox_blk_pnr also starts OpenROAD with -threads 1): the routed
+# block, and every report figure that comes from it, must not depend on the core count
+set_thread_count 1
 
 read_lef [need_file $techlef "kit tech LEF"]
 read_lef [need_file $sitelef "site LEF"]

@@ -15,6 +15,8 @@
 #   ox_valid_vectors INPUTS COMPLEMENTS -> indices of the input vectors with every complement pair unequal
 #   ox_spice_run DIR NAME TEXT       -> run one deck DIR/NAME.sp in ngspice (1 thread), returns log text
 #   ox_spice_parallel N JOBS         -> run decks {dir name text} N at a time, returns logs in order
+#   ox_spice_init                    -> the .spiceinit every deck runs with (the kit's spinit, one
+#                                       thread, a line it prints); ox_spice_check_log fails a log without it
 #   ox_spice_values LOG              -> dict of "OXV name value" lines and .meas results
 #   ox_verilog_eval VFILE CELL INPUTS DIR -> output Y (0/1/x/z) of every input vector (vector i:
 #                                       first input is the most significant bit)
@@ -271,14 +273,34 @@ proc ox_spice_inst {x cell pins map} {
     return "$x [join $n { }] $cell\n"
 }
 
-# Write .spiceinit (kit spinit + one thread) and the deck; run ngspice; return the log text.
+# The .spiceinit of every deck: the kit's spinit (HSPICE compatibility for the sky130 models), one
+# thread, and a line that ngspice prints when it reads the file (ox_spice_init_mark).
+set ::ox_spice_init_mark "oxrail: .spiceinit read"
+proc ox_spice_init {} {
+    set init [ox_read [file join [ox_kit] libs.tech combined spinit]]
+    return "$init\nset num_threads=1\necho $::ox_spice_init_mark\n"
+}
+
+# Write TEXT to FILE so that no reader ever sees it part-written: into a file of its own, renamed over
+# FILE (nothing is written when FILE already holds TEXT). Decks of one folder share its .spiceinit, and
+# rewriting it in place while another deck's ngspice started there once gave that ngspice an empty file:
+# it ran without the kit's settings, and its energies moved by up to 0.15 % (reports/block.md at 10 ns).
+proc ox_write_whole {file text} {
+    if {[file exists $file] && ![catch {ox_read $file} old] && $old eq $text} return
+    set tmp $file.[pid].tmp
+    ox_write $tmp $text
+    file rename -force $tmp $file
+}
+
+# Write .spiceinit (ox_spice_init) and the deck; return the command that runs ngspice on it.
 proc ox_spice_prepare {dir name text} {
     file mkdir $dir
-    set init [ox_read [file join [ox_kit] libs.tech combined spinit]]
-    ox_write [file join $dir .spiceinit] "$init\nset num_threads=1\n"
+    ox_write_whole [file join $dir .spiceinit] [ox_spice_init]
     ox_write [file join $dir $name.sp] $text
     return [list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b "$2.sp" > "$2.log" 2>&1 < /dev/null} sh $dir $name]
 }
+# The log of deck DIR/NAME (exit status RC); an error naming the deck when ngspice failed or ran
+# without its .spiceinit (no ox_spice_init_mark line).
 proc ox_spice_check_log {dir name rc} {
     set log [file join $dir $name.log]
     set t [expr {[file exists $log] ? [ox_read $log] : ""}]
@@ -286,6 +308,9 @@ proc ox_spice_check_log {dir name rc} {
         regexp -line {^.*(?:[Ee]rror|aborted|Timestep too small).*$} $t first
         set first [expr {[info exists first] ? $first : "exit status $rc"}]
         error "ngspice failed on [ox_rel [file join $dir $name.sp]] ($first; see [ox_rel $log])"
+    }
+    if {![regexp -line "^[string map {. \\.} $::ox_spice_init_mark]\$" $t]} {
+        error "ngspice ran [ox_rel [file join $dir $name.sp]] without its .spiceinit (no '$::ox_spice_init_mark' in [ox_rel $log]): the kit's settings were not read"
     }
     return $t
 }

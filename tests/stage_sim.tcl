@@ -10,6 +10,7 @@
 # reverse; data inputs on Bennett sources, selects held. ox_cell_phases and ox_cell_inputs on each kind of
 # pin list, and their refusals.
 # (c) the Bennett energy sweep of reports/characterisation.md falls at every step up to falls_through_ns.
+# (d) a deck run without its whole .spiceinit fails (ox_spice_check_log).
 source [file join $ox_root scripts sim.tcl]
 
 set sim_dir [ox_scratch sim]
@@ -221,4 +222,26 @@ ox_test "sim: energy-falls gate: one step rising 1 % fails, falling 1 % passes, 
     set late $down; lset late 6 [expr {[lindex $down 5] * 1.5}]
     ox_expect {[llength [ox_energy_falls $r $late $th]] == 0} "a rise past $th ns failed"
     return "rise 1 % at 3 ns and 300 ns fails, fall 1 % passes, equal fails, a rise 300 -> 1000 ns is past the gate"
+}
+
+# (d) every deck runs with its .spiceinit (the kit's spinit: HSPICE compatibility for the sky130 models;
+# one thread): a log without the line ox_spice_init prints fails. Past: the deck run with an empty
+# .spiceinit, and with one cut just before that last line; inside: the whole file, written by
+# ox_spice_prepare over an older one in place (ox_write_whole).
+ox_test "sim: a deck run without its whole .spiceinit fails; with it passes" {
+    set d [file join $sim_dir spiceinit]
+    set deck "* spiceinit\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n"
+    set init [ox_spice_init]
+    set cut [string range $init 0 [expr {[string last "echo " $init] - 1}]]
+    set res {}
+    foreach {what text must} [list "empty" "" fail "cut before its last line" $cut fail "whole" "" pass] {
+        set cmd [ox_spice_prepare $d deck $deck]
+        if {$what ne "whole"} { ox_write [file join $d .spiceinit] $text }
+        set rc [catch {exec {*}$cmd}]
+        set bad [catch {ox_spice_check_log $d deck $rc} e]
+        ox_expect {$bad == ($must eq "fail")} "the .spiceinit $what: [expr {$bad ? "failed: $e" : "passed"}]"
+        if {$bad} { ox_expect {[string match "*without its .spiceinit*" $e]} "the .spiceinit $what: $e" }
+        lappend res "$what: [expr {$bad ? "fails" : "passes"}]"
+    }
+    join $res "; "
 }

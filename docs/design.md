@@ -91,6 +91,12 @@ every value with the sign-off spec `../shared/spec/signoff.tcl` (never generated
 - Magic lists the parasitic R and C of an R+C netlist in hash order, which differs between runs.
   ngspice's last digits depend on that order, so scripts/magic_out.tcl sorts the elements into one
   canonical order. That makes `make` repeat its reports digit for digit.
+- Every deck runs with a `.spiceinit` in its folder (`ox_spice_init`: the kit's spinit, which sets the
+  HSPICE compatibility the sky130 models need, one thread, and a line ngspice prints when it reads the
+  file); a log without that line fails (`ox_spice_check_log`). Decks of one folder share the file, which is
+  replaced whole, never rewritten in place (`ox_write_whole`): an ngspice starting while it was rewritten
+  once read it empty and ran without the kit's settings, and the block's energies at 10 ns moved by up to
+  0.15 % (the same deck with an empty `.spiceinit` gave those figures again).
 
 ## The Bennett energy bench
 
@@ -175,6 +181,14 @@ signed-off GDS and writes reports/block.md:
   (router, check_power_grid, both DRCs, LVS), its timing per corner with OpenRCX parasitics, and its
   extracted Bennett-clocked simulation: vectors at tt and ss with the worst margins, energy per
   operation vs ramp beside the kit-mapped twin with the ratio, and the areas of both.
+
+No committed report holds a wall time or a core count, and each is the same whatever the machine's
+cores or the `-j`/`-jobs` given: every deck is the same deck however many run at a time (one thread
+an ngspice run); OpenROAD and OpenSTA run every step of the block on one thread (`ox_blk(threads)`:
+`-threads 1`, and `set_thread_count 1` in block/pnr.tcl); the Bennett decks are split in fixed chunks of
+16 vectors; the block's sums run in vector order; the worst margin named is the lowest at the printed
+0.01 mV, ties to the lowest vector, then the output first in port order (`ox_bn_worst`). The run times
+go to the terminal (`run_block.tcl` prints each step's and the Bennett flow's, `ox_bn_run_times`).
 
 Figures not yet met are listed in `UNMET.md`.
 
