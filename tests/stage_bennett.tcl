@@ -178,3 +178,22 @@ if {$bt_ok && $bn_R ne ""} {
         }
     }
 }
+
+# The worst margin the report names (ox_bn_worst), by a fixed rule that numeric noise below the printed
+# 0.01 mV does not move: samples equal at 0.01 mV go to the lowest vector, then the output first in port
+# order, in whatever order they come; a sample one step (0.01 mV) lower wins from any vector.
+ox_test "bennett: the worst margin by a fixed rule (lowest at 0.01 mV, then vector, then output)" {
+    set tied {{0.09 30 2 v30co} {0.0899996 3 1 v3s1} {0.0899951 3 0 v3s0} {0.0900051 0 2 v0co}}
+    set got {}
+    foreach order [list $tied [lreverse $tied]] {
+        lappend got [lindex [ox_bn_worst $order] 1]
+    }
+    ox_expect {$got eq {v3s0 v3s0}} "tied at 0.01 mV: [join $got {, }], not v3s0 both ways"
+    set lower [lindex [ox_bn_worst [concat $tied {{0.08999 31 2 v31co}}]] 1]
+    ox_expect {$lower eq "v31co"} "one 0.01 mV step lower at vector 31: $lower"
+    set inside [lindex [ox_bn_worst [concat $tied {{0.0899951 31 2 v31co}}]] 1]
+    ox_expect {$inside eq "v3s0"} "0.0049 mV lower at vector 31 (the same at 0.01 mV): $inside"
+    set tie0 [lindex [ox_bn_worst [lreplace $tied 3 3 {0.0900049 0 2 v0co}]] 1]
+    ox_expect {$tie0 eq "v0co"} "vector 0 at 90.0049 mV (the same at 0.01 mV as 90.00): $tie0"
+    string cat "tied: vector 3 output s0 both ways (vector 0 at 90.0051 mV one step above); 0.01 mV lower: vector 31; 0.0049 mV lower: still vector 3; vector 0 at 90.0049 mV: vector 0"
+}

@@ -114,6 +114,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | STA ports | all_inputs/all_outputs hold no VDD, VSS, PC_k, NC_k | `ox_blk_sta_problems` (stage sta) | the STA netlist with PC_1 added as an input port | the routed block's netlist |
 | block router violations | 0 detailed-route violations (the router's log and drt.rpt must agree) | block/block_lib.tcl: `ox_blk_drt_problem` (stage block) | a synthetic log and drt.rpt with 1 violation; log and report disagreeing | 0 violations after 3 iterations |
 | Bennett block vectors | every output of every operation at the end of the hold: 1 at least 95 % of VDD, 0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction), as the RTL gives; tt every ramp, ss 10 ns | block/bennett.tcl: `ox_bn_judge`, `ox_bn_judge_ops` (stage bennett) | the tt outputs against the RTL with s1 inverted (every operation fails, naming vector, output, level, voltage); the worst sample 1 mV past its limit; a 1 at 94.99 %, a 0 at 5.01 % of VDD | the RTL; the worst sample 1 mV inside; a 1 at 95 % and 95.01 %, a 0 at 5 % and 4.99 % |
+| Bennett block worst margin named | the lowest margin at the printed 0.01 mV, then the lowest vector, then the output first in port order, whatever the samples' order | block/bennett.tcl: `ox_bn_worst` (stage bennett) | vector 0 at 90.0051 mV against 90.00 elsewhere: not named; 0.01 mV lower at vector 31: named | vector 0 at 90.0049 mV: named (a tie, the lowest vector); 0.0049 mV lower at vector 31: not named; the tied samples in either order: the same one |
 | Bennett block energies | the report's Bennett and kit energy per operation within 1 % (+ half the printed last digit) of the re-run | `ox_bn_energy_compare` (stage bennett) | one value 1.1 x the tolerance above or below | 0.9 x the tolerance above and below |
 | STA setup slack | >= 0 at every corner | block/block_lib.tcl: `ox_blk_sta_problems` (stage sta) | -0.001 ns (the clock period moved) | +0.001 ns |
 | STA hold slack | >= 0 at every corner | `ox_blk_sta_problems` (stage sta) | -0.001 ns (the min output delay moved) | +0.001 ns |
