@@ -4,6 +4,7 @@
 set ::ox_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ox_root tech template.tcl]
 source [file join $::ox_root tech signoff.tcl]
+source [file join $::ox_root scripts spice_models.tcl]
 
 # Why the kit the template names is not usable here, or "" when it is.
 proc ox_kit_problem {} {
