@@ -34,12 +34,13 @@ proc ox_corner {corner} {
     return $::ox_corners($corner)
 }
 
-# Deck header lines for a corner (fast combined model library).
+# Deck header lines for a corner: the model include of the corner's section of the kit's library
+# (scripts/spice_models.tcl: the 1.8 V FETs only; the runners swap in the full library for a deck that
+# instantiates another device, ox_spice_models_fit).
 proc ox_spice_header {corner args} {
     set c [ox_corner $corner]
-    set lib [file join [ox_kit] libs.tech combined sky130.lib.spice]
     set t "* oxrail $corner [dict get $c name]\n"
-    append t ".lib $lib [dict get $c models]\n"
+    append t ".include [ox_spice_models_include [dict get $c models]]\n"
     append t ".temp [dict get $c temp]\n"
     append t ".options nomod [join $args { }]\n"
     return $t
@@ -276,7 +277,7 @@ proc ox_spice_prepare {dir name text} {
     file mkdir $dir
     set init [ox_read [file join [ox_kit] libs.tech combined spinit]]
     ox_write [file join $dir .spiceinit] "$init\nset num_threads=1\n"
-    ox_write [file join $dir $name.sp] $text
+    ox_write [file join $dir $name.sp] [ox_spice_models_fit $text $dir]
     return [list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b "$2.sp" > "$2.log" 2>&1 < /dev/null} sh $dir $name]
 }
 proc ox_spice_check_log {dir name rc} {

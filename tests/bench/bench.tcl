@@ -1,7 +1,9 @@
 # oxrail tests/bench: independent SPICE benches for the Liberty views and reports/characterisation.md.
 #
 # Shares no code with char/ or scripts/sim.tcl. From the project it uses only ox_read, ox_write, ox_kit,
-# ox_cells (scripts/oxrail.tcl) and the values of tech/signoff.tcl (ox_corners, ox_corner_order, ox_limit,
+# ox_cells, ox_spice_models_include and ox_spice_models_fit (scripts/oxrail.tcl, the latter two from
+# scripts/spice_models.tcl: the kit's model include, and the full library for a deck naming a device it
+# does not hold) and the values of tech/signoff.tcl (ox_corners, ox_corner_order, ox_limit,
 # ox_conv, ox_bennett). Everything else is here: cell and function readers, deck writers, a parallel
 # ngspice runner, a parser of ngspice output, a Liberty reader, a reader of the report's markdown tables,
 # the comparisons and their tolerances.
@@ -94,7 +96,8 @@ proc bn_within {kind ftext sim} {
 set bn_cache [dict create]
 
 proc bn_kit_spice {} { return [file join [ox_kit] libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] }
-proc bn_models {} { return [file join [ox_kit] libs.tech combined sky130.lib.spice] }
+# The model include of the kit's section SECTION (scripts/spice_models.tcl).
+proc bn_models {section} { return [ox_spice_models_include $section] }
 
 # Pins of subcircuit CELL in spice FILE, in order.
 proc bn_subckt_pins {file cell} {
@@ -402,7 +405,7 @@ proc bn_key {x} { return [format %.6g $x] }
 proc bn_header {corner title opts} {
     set c $::ox_corners($corner)
     set t "* oxrail tests/bench: $title ([dict get $c name])\n"
-    append t ".lib \"[bn_models]\" [dict get $c models]\n"
+    append t ".include \"[bn_models [dict get $c models]]\"\n"
     append t ".temp [dict get $c temp]\n"
     append t ".options gmin=$::ox_bennett(gmin) $opts\n"
     return $t
@@ -752,7 +755,7 @@ proc bn_run {decks dir jobs} {
         set w [file join $dir [dict get $d name]]
         file delete -force $w
         file mkdir $w
-        ox_write [file join $w deck.sp] [dict get $d text]
+        ox_write [file join $w deck.sp] [ox_spice_models_fit [dict get $d text] $w]
         ox_write [file join $w .spiceinit] $spinit
         lappend ::bn_q $w
         dict set logs [dict get $d name] [file join $w run.log]
