@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] lib.tcl]
 
 # Stages in order; each is tests/stage_<name>.tcl. Stage kit (the kit, the tools, PYTHON_EXE) always
 # runs first; every stage after build reads build/'s cells and views: on a fresh clone name build too.
-set stages {kit build spec template drc lvs tap sim lef liberty bench block sta bennett xor pictures gates damaged lab}
+set stages {kit build spec template drc lvs tap sim lef liberty bench block sta bennett xor pictures gates damaged lab models}
 
 puts "== UNMET.md"
 puts [string trimright [ox_read [file join $ox_root UNMET.md]]]

@@ -49,6 +49,7 @@ run prints a note saying so.
 | gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
 | damaged | damaged copies are each caught: a spacing cut (both DRCs); every planted fault of tests/cases/*.edits by each check its `# fails:` lines name (LVS, the extracted simulation at tt), such as the inverter's removed poly contact (LVS) and cut drain link (LVS and simulation); a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check); mutated copies of the tt Liberty (a table x2 and x0.5, cell_rise <-> cell_fall, rise_transition <-> fall_transition, rise_power <-> fall_power, timing_sense flipped, capacitance set to the smaller of rise/fall, a leakage `when` swapped) and of the report (a Bennett value x2, a delay x0.5, a parked leakage x2) each fail the bench comparison on the mutated entry, and the unmutated files pass |
 | lab | each lab's check.tcl passes its reference (.mag and GDS); fails each planted fault naming the device or check; a class of 8 gradings with hostile names (spaces, ; [ ] and leading dots, two sharing a base name, one named reference.mag, one lying where an old run folder was) run at once, each graded correctly in its own folder, inputs unchanged, earlier results kept; refuses malformed, truncated, unreadable and missing input (exit 2) naming the file; flattens hierarchical .mag and GDS |
+| models | the model include of every deck (build/models/sky130_<section>.spice, scripts/spice_models.tcl) holds every nfet_01v8* and pfet_01v8* of the kit's models_fet.spice at every corner, is made again when a file it was made from changed (its stamp) and when missing, kept when current, and is refused with PDK=nokit naming nokit; the smallest deck of each kind the stages wrote (characterisation leakage and timing, sim, the off-grid re-simulation, the bench's leakage and kit timing, the Bennett block's kit deck, a damaged cell, the lab's planted pfet_01v8 layout) runs with the include and with the kit's full library, and every value it prints (.meas results, printed vectors, OXV lines) is the same text; a deck calling a device the include does not hold (the kit's conb_1, its poly resistors) runs with the full library under both runners (scripts/sim.tcl, the bench's) and gives its values; a deck including the kit's whole sky130_fd_sc_hd.spice but calling only its inverter keeps the include |
 
 Test inputs the project writes itself are in `tests/cases/` (tests/cases/README.md lists them).
 Files taken from elsewhere go in `tests/fixtures/`.
@@ -111,6 +112,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | bench: parked leakage | 1 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
 | bench: limits | Y transitions at max_transition input slew and max_capacitance load <= max_transition | the same | 1.001 x max_transition | 0.999 x max_transition |
 | bench: Liberty limit attributes | equal to tech/signoff.tcl within the printed digits | the same | 1.1 x half a digit, both sides | 0.9 x half a digit |
+| model include | every value a deck prints the same text with build/models/sky130_<section>.spice as with the kit's full library | tests/stage_models.tcl: `md_judge`, `md_diff` | `models planted: one value one digit off` (the last digit of one value's mantissa, +1): fails naming that value and only it; an include without sky130_fd_pr__pfet_01v8_hvt: the inverter's sim deck fails naming it (and `ox_spice_models_fit` swaps the full library in for it) | the sample decks of stage models, each run with both |
 
 The bench tolerances sit a few times above the agreement measured between the characteriser and the
 independent bench (delays within 0.1 %, transitions 0.4 %, capacitances 0.1 %, internal power 0.3 %,
