@@ -7,6 +7,7 @@ that hold these conventions are in [tests.md](tests.md), the student's side in [
 - [The template](#the-template-techtemplatetcl)
 - [Views](#views-views)
 - [Sign-off values](#sign-off-values)
+- [The device models](#the-device-models-buildmodels)
 - [How the Liberty figures are measured](#how-the-liberty-figures-are-measured-charcharlibtcl)
 - [The Bennett energy bench](#the-bennett-energy-bench)
 - [Regenerated views](#regenerated-views)
@@ -66,6 +67,37 @@ every value with the sign-off spec `../shared/spec/signoff.tcl` (never generated
 - `block/oxrail.sdc`: the block's full-rail constraints: a virtual clock clk of 10 ns, input and
   output delays, input transition, output load, derates (early 0.95, late 1.05) and the design limits.
   OpenSTA times the routed block with it.
+
+## The device models (build/models/)
+
+- Every deck (char/, stage sim, the labs' check.tcl, block/bennett.tcl, the bench) loads the model
+  include `build/models/sky130_<section>.spice` of its corner's section (tt, ss, ff; tech/signoff.tcl),
+  not the kit's combined library `libs.tech/combined/sky130.lib.spice`, which loads every device of the
+  process (bipolars, diodes, resistors, capacitors, SONOS, RF and the 3.3 to 20 V FETs) in each run.
+- scripts/spice_models.tcl (`ox_spice_models_include`) makes it from the kit's own files at build time;
+  it is never committed. It holds the section's `.param` lines, the parameter files the section includes
+  (continuous/parameters_fet_<corner>, _res_nom, _cap_nom), the options and parameters of
+  continuous/models_global.spice, and from continuous/models_fet.spice the `.subckt ... .ends` blocks of
+  every nfet_01v8* and pfet_01v8* the kit defines there: nfet_01v8, nfet_01v8_lvt, nfet_01v8_esd,
+  pfet_01v8, pfet_01v8_hvt, pfet_01v8_lvt (a student's plain pfet_01v8 included). Read from the kit: in
+  each of the three sections no other file defines these names, no top-level parameter is defined twice,
+  and the only options besides models_global's are the same scale options in corners/all.spice.
+- Its first lines name the files it was made from, with their sizes and times: when one differs (a
+  changed kit file, another kit, a changed script) or the include is missing, it is made again, into a
+  temporary file then renamed, so that processes asking at once each leave a whole file. A wrong kit
+  stops it with `nokit`; a kit section it cannot read stops it with an error naming the kit file.
+- The runners (`ox_spice_prepare` of scripts/sim.tcl, `bn_run` of the bench) pass each deck through
+  `ox_spice_models_fit` before writing it: when the deck calls a device the include does not hold, its
+  include line becomes the kit's full library (`.lib`, the same section) under a comment naming the
+  devices, so that a student's odd layout is still simulated. Only what is called counts: the devices are
+  followed from the deck's top level through the subcircuits it calls, in the deck and in the netlists it
+  includes, so the kit's whole sky130_fd_sc_hd.spice counts for the cells the deck calls.
+- Stage models runs a sample of every stage's decks with both and requires every printed value to be the
+  same text.
+- Measured (ngspice 45, one thread): a deck of one nfet_01v8 and one pfet_01v8_hvt at `.op` ran in
+  0.05 s with the include and 3.2 to 3.9 s with the full library (tt, ss, ff); the characterisation
+  (`tclsh char/characterize.tcl`, 246 decks) used 441 s of CPU instead of 1218 s, and wrote every Liberty
+  file byte for byte the same.
 
 ## How the Liberty figures are measured (char/charlib.tcl)
 
