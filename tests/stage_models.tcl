@@ -187,16 +187,21 @@ proc md_remade_check {} {
     }
     lset lines 2 "$pre[expr {$size + 1}]$rest"
     ox_write $inc [join $lines \n]
+    file stat $inc st
+    set ino $st(ino)
     lassign [md_include_in_child $sec] rc out
     ox_expect {$rc == 0} "ox_spice_models_include: $out"
-    ox_expect {[ox_read $inc] eq $text} "[ox_rel $inc] not made again after its stamp changed"
+    file stat $inc st
+    ox_expect {[ox_read $inc] eq $text && $st(ino) != $ino} "[ox_rel $inc] not made again after its stamp changed"
     file delete $inc
     lassign [md_include_in_child $sec] rc out
     ox_expect {$rc == 0 && [file exists $inc] && [ox_read $inc] eq $text} "[ox_rel $inc] not made when missing: $out"
-    set m [file mtime $inc]
-    after 1100
+    # kept: the same file (a remade include is a new file, renamed over the old)
+    file stat $inc st
+    set ino $st(ino)
     lassign [md_include_in_child $sec] rc out
-    ox_expect {$rc == 0 && [file mtime $inc] == $m} "[ox_rel $inc] written again although current"
+    file stat $inc st
+    ox_expect {$rc == 0 && $st(ino) == $ino} "[ox_rel $inc] written again although current"
     string cat "a kit file's size changed in its stamp: made again; missing: made; current: kept"
 }
 
