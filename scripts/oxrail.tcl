@@ -258,6 +258,71 @@ proc ox_xschem {sch outdir} {
 proc ox_read {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc ox_write {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 
+# ---- The ngspice ledger: one line a run when OX_SPICE_LEDGER names a file (tests/run.tcl: one a stage,
+# build/tests/ledger/<stage>.txt; child processes inherit it). A line is a Tcl list of five:
+#   deck     the deck's path (from the project when inside it)
+#   cell     the oxrail cell its path names (ox_path_cell), else -
+#   points   ngspice's "Transient timepoints" (0 for an .op deck); - when the log has none
+#   how      ran, or reused (the log of the same deck run before in the same test run)
+#   elapsed  ngspice's "Total elapsed time (seconds)" of that run; - when the log has none
+# Written by both runners (scripts/sim.tcl, tests/bench/bench.tcl), which make every deck print them.
+proc ox_ledger_add {deck log how} {
+    if {![info exists ::env(OX_SPICE_LEDGER)] || $::env(OX_SPICE_LEDGER) eq ""} return
+    set deck [string map {\n " "} [ox_rel $deck]]
+    set h [open $::env(OX_SPICE_LEDGER) a]
+    puts $h [list $deck [ox_path_cell $deck] [ox_spice_count $log {Transient timepoints}] $how \
+        [ox_spice_count $log {Total elapsed time \(seconds\)}]]
+    close $h
+}
+# The last "WHAT = N" ngspice printed in LOG (WHAT a regular expression), else -.
+proc ox_spice_count {log what} {
+    set m [regexp -all -inline -line "^$what = (\[0-9.eE+-\]+)" $log]
+    return [expr {[llength $m] ? [lindex $m end] : "-"}]
+}
+# The library cell (ox_cells) that PATH names: the innermost part of the path naming one, the longest
+# name first, not followed by a letter or digit; - when none does.
+proc ox_path_cell {path} {
+    set cells [lsort -decreasing -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} [dict keys [ox_cells]]]
+    foreach part [lreverse [file split $path]] {
+        foreach c $cells { if {[regexp "$c\(?!\[A-Za-z0-9\])" $part]} { return $c } }
+    }
+    return -
+}
+# The lines of ledger FILE, each {deck cell points how elapsed}; an error names the file and line of a
+# malformed one (a deck whose log held no counts among them).
+proc ox_ledger_read {file} {
+    if {![file readable $file]} { error "$file: no such ledger" }
+    set out {}; set n 0
+    foreach line [split [ox_read $file] \n] {
+        incr n
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line} k] || $k != 5} { error "$file line $n: not a ledger line (deck cell points how elapsed): $line" }
+        lassign $line deck cell points how elapsed
+        if {$how ni {ran reused}} { error "$file line $n: '$how' is neither ran nor reused" }
+        if {![string is wideinteger -strict $points] || $points < 0} {
+            error "$file line $n: time points '$points' of $deck is not a count (its log holds no ngspice counts)"
+        }
+        if {![string is double -strict $elapsed] || $elapsed < 0} {
+            error "$file line $n: elapsed time '$elapsed' of $deck is not a time in seconds (its log holds no ngspice counts)"
+        }
+        lappend out $line
+    }
+    return $out
+}
+# Per cell (- for the decks of no cell) of ledger LINES: dict cell -> {runs points reused}, the runs and
+# time points of the runs that ran, and the count of runs reused.
+proc ox_ledger_totals {lines} {
+    set t [dict create]
+    foreach l $lines {
+        lassign $l deck cell points how
+        if {![dict exists $t $cell]} { dict set t $cell {0 0 0} }
+        lassign [dict get $t $cell] r p u
+        if {$how eq "ran"} { incr r; incr p $points } else { incr u }
+        dict set t $cell [list $r $p $u]
+    }
+    return [lsort -stride 2 -index 0 $t]
+}
+
 # Write OUTDIR/TOP.mag (default DIR), an abutted arrangement of the .mag cells in DIR.
 # ROWS: bottom-up list of rows, each {ORIENT cell cell ...}:
 #   R0, MX  a row of single-height cells, one row high, upright or mirrored (VDD at the bottom);

@@ -15,6 +15,9 @@
 #   ox_valid_vectors INPUTS COMPLEMENTS -> indices of the input vectors with every complement pair unequal
 #   ox_spice_run DIR NAME TEXT       -> run one deck DIR/NAME.sp in ngspice (1 thread), returns log text
 #   ox_spice_parallel N JOBS         -> run decks {dir name text} N at a time, returns logs in order
+#                                       (both: ngspice's counts in each log, ox_spice_acct; one ledger line a
+#                                       run, ox_ledger_add; a deck run before in this test run is reused,
+#                                       ox_spice_reuse, when OX_SPICE_CACHE is set)
 #   ox_spice_values LOG              -> dict of "OXV name value" lines and .meas results
 #   ox_verilog_eval VFILE CELL INPUTS DIR -> output Y (0/1/x/z) of every input vector (vector i:
 #                                       first input is the most significant bit)
@@ -271,12 +274,13 @@ proc ox_spice_inst {x cell pins map} {
     return "$x [join $n { }] $cell\n"
 }
 
-# Write .spiceinit (kit spinit + one thread) and the deck; run ngspice; return the log text.
+# Write .spiceinit (kit spinit + one thread) and the deck (ox_spice_acct: ngspice prints its counts);
+# return the command that runs it.
 proc ox_spice_prepare {dir name text} {
     file mkdir $dir
     set init [ox_read [file join [ox_kit] libs.tech combined spinit]]
     ox_write [file join $dir .spiceinit] "$init\nset num_threads=1\n"
-    ox_write [file join $dir $name.sp] $text
+    ox_write [file join $dir $name.sp] [ox_spice_acct $text]
     return [list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b "$2.sp" > "$2.log" 2>&1 < /dev/null} sh $dir $name]
 }
 proc ox_spice_check_log {dir name rc} {
@@ -289,25 +293,100 @@ proc ox_spice_check_log {dir name rc} {
     }
     return $t
 }
+# The log of a finished (or reused) run, checked; kept for reuse and written to the ledger.
+proc ox_spice_done {dir name rc reused} {
+    set t [ox_spice_check_log $dir $name $rc]
+    if {!$reused} { ox_spice_keep $dir $name }
+    ox_ledger_add [file join $dir $name.sp] $t [expr {$reused ? "reused" : "ran"}]
+    return $t
+}
 proc ox_spice_run {dir name text} {
     set cmd [ox_spice_prepare $dir $name $text]
-    set rc [catch {exec {*}$cmd} err]
-    return [ox_spice_check_log $dir $name $rc]
+    set reused [ox_spice_reuse $dir $name]
+    set rc [expr {$reused ? 0 : [catch {exec {*}$cmd}]}]
+    return [ox_spice_done $dir $name $rc $reused]
 }
 
 # Run JOBS (list of {dir name text}) at most N at a time (ox_exec_all); return the logs in job order.
 proc ox_spice_parallel {n jobs} {
-    set cmds [lmap j $jobs { lassign $j dir name text; list [ox_spice_prepare $dir $name $text] }]
+    set cmds {}; set reused {}
+    foreach j $jobs {
+        lassign $j dir name text
+        set cmd [ox_spice_prepare $dir $name $text]
+        lappend reused [set r [ox_spice_reuse $dir $name]]
+        if {!$r} { lappend cmds [list $cmd] }
+    }
+    set res [ox_exec_all $cmds [expr {max($n, 1)}]]
     set logs {}
     set errs {}
-    foreach j $jobs r [ox_exec_all $cmds [expr {max($n, 1)}]] {
+    set k 0
+    foreach j $jobs r $reused {
         lassign $j dir name
-        if {[catch {lappend logs [ox_spice_check_log $dir $name [lindex $r 0]]} e]} {
+        set rc [expr {$r ? 0 : [lindex $res $k 0]}]
+        if {!$r} { incr k }
+        if {[catch {lappend logs [ox_spice_done $dir $name $rc $r]} e]} {
             lappend errs $e; lappend logs ""
         }
     }
     if {[llength $errs]} { error [join $errs "\n"] }
     return $logs
+}
+
+# ngspice's counts in every deck: `.options acct` after the title line makes a deck without a control
+# section print them at its end ("Total elapsed time (seconds) = S", "Transient timepoints = N", 0
+# for an .op); a control section prints them by `rusage everything` before its .endc.
+proc ox_spice_acct {text} {
+    regsub {\n} $text "\n.options acct\n" text
+    regsub -nocase {\n\.endc\n(?!.*\n\.endc\n)} $text "\nrusage everything\n.endc\n" text
+    return $text
+}
+
+# One run a deck in a test run: when OX_SPICE_CACHE names a folder (tests/run.tcl, emptied at its start)
+# a deck whose key was run before reuses that run's log. The key: the deck's text and its .spiceinit, each
+# file an .include, .inc or .lib line names replaced by the digest of its content (the files it names in
+# turn digested too), so that decks differing only in the paths of equal netlists share a key. Only a
+# log that passed ox_spice_check_log is kept.
+proc ox_spice_cache_entry {dir name} {
+    if {![info exists ::env(OX_SPICE_CACHE)] || $::env(OX_SPICE_CACHE) eq ""} { return "" }
+    set key "[ox_spice_key_text [ox_read [file join $dir $name.sp]] $dir]\n.spiceinit\n[ox_read [file join $dir .spiceinit]]"
+    set digest [lindex [exec sha256sum << $key] 0]
+    return [list [file join $::env(OX_SPICE_CACHE) $digest] $key]
+}
+proc ox_spice_reuse {dir name} {
+    lassign [ox_spice_cache_entry $dir $name] f key
+    if {$f eq "" || ![file exists $f.log] || [ox_read $f.key] ne $key} { return 0 }
+    file copy -force $f.log [file join $dir $name.log]
+    return 1
+}
+proc ox_spice_keep {dir name} {
+    lassign [ox_spice_cache_entry $dir $name] f key
+    if {$f eq ""} return
+    file mkdir [file dirname $f]
+    set tmp $f.[pid]
+    ox_write $tmp.key $key
+    file copy -force [file join $dir $name.log] $tmp.log
+    file rename -force $tmp.key $f.key
+    file rename -force $tmp.log $f.log
+}
+# TEXT with the path of every .include/.inc/.lib line that names a file (relative paths from DIR)
+# replaced by that file's digest; the kit's files (read-only) are digested once a process.
+proc ox_spice_key_text {text dir} {
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(\s*\.(?:include|inc|lib)\s+)("[^"]*"|\S+)(.*)$} $line - head path tail]} {
+            set f [file normalize [file join $dir [string trim $path \"]]]
+            if {[file isfile $f]} { set line "$head[ox_spice_digest $f]$tail" }
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+proc ox_spice_digest {f} {
+    if {[info exists ::ox_spice_digests($f)]} { return $::ox_spice_digests($f) }
+    set ::ox_spice_digests($f) $f   ;# a file naming itself (or one that names it) keeps its path there
+    set d [lindex [exec sha256sum << [ox_spice_key_text [ox_read $f] [file dirname $f]]] 0]
+    if {[string first [file normalize [ox_kit]]/ $f] == 0} { set ::ox_spice_digests($f) $d } else { unset ::ox_spice_digests($f) }
+    return $d
 }
 
 # Values printed by a deck: lines "OXV name value" (echo) and ".meas" results "name = value".

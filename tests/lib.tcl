@@ -58,6 +58,24 @@ proc ox_scratch {name} {
     file mkdir $d
     return $d
 }
+
+# The ngspice ledger of stage STAGE (scripts/oxrail.tcl, ox_ledger_add): tests/run.tcl points
+# OX_SPICE_LEDGER at it while the stage runs.
+proc ox_ledger_file {stage} { return [file join $::ox_root build tests ledger $stage.txt] }
+# One line on ledger FILE: the runs that ran, those reused, the time points of those that ran, and the
+# same per cell ("-": decks of no cell); "" when it holds no run.
+proc ox_ledger_summary {file} {
+    if {[catch {ox_ledger_read $file} lines]} { return "ledger unreadable: $lines" }
+    if {![llength $lines]} { return "" }
+    set cells {}; set all {0 0 0}
+    dict for {c t} [ox_ledger_totals $lines] {
+        lassign $t r p u
+        lappend cells "$c $r runs $p points[expr {$u ? " ($u reused)" : ""}]"
+        set all [lmap a $all b $t {expr {$a + $b}}]
+    }
+    lassign $all r p u
+    return "$r runs ($u more reused), $p time points; per cell: [join $cells {, }]"
+}
 source [file join $::ox_root scripts checks.tcl]
 source [file join $::ox_root char libcheck.tcl]
 

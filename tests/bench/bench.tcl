@@ -738,7 +738,8 @@ proc bn_ben_energy {b what} {
 # 4. Runner and output parser
 # ---------------------------------------------------------------------------------------------------
 # Run DECKS (dicts with name and text) with ngspice, JOBS at a time, each in its own folder DIR/<name>
-# holding deck.sp, .spiceinit (the kit's spinit plus one thread) and run.log. Returns name -> log path.
+# holding deck.sp (with ngspice's counts, bn_acct), .spiceinit (the kit's spinit plus one thread) and
+# run.log; one ledger line a run (ox_ledger_add). Returns name -> log path.
 proc bn_run {decks dir jobs} {
     global env
     set spinit [ox_read [file join [ox_kit] libs.tech combined spinit]]
@@ -752,7 +753,7 @@ proc bn_run {decks dir jobs} {
         set w [file join $dir [dict get $d name]]
         file delete -force $w
         file mkdir $w
-        ox_write [file join $w deck.sp] [dict get $d text]
+        ox_write [file join $w deck.sp] [bn_acct [dict get $d text]]
         ox_write [file join $w .spiceinit] $spinit
         lappend ::bn_q $w
         dict set logs [dict get $d name] [file join $w run.log]
@@ -789,7 +790,16 @@ proc bn_run_event {ch w} {
         lappend ::bn_errors "$w: ngspice [expr {[info exists rc] ? "exited with $rc" : "did not finish"}] (see [file join $w run.log])"
     }
     set ::bn_secs([file tail $w]) [expr {([clock milliseconds] - $::bn_t0($w)) / 1000.0}]
+    set log [file join $w run.log]
+    ox_ledger_add [file join $w deck.sp] [expr {[file exists $log] ? [ox_read $log] : ""}] ran
     incr ::bn_running -1
+}
+# TEXT with ngspice's counts asked for (the ledger, ox_ledger_add): `.options acct` after the title line,
+# and `rusage everything` before the .endc of a control section, which acct leaves silent.
+proc bn_acct {text} {
+    regsub {\n} $text "\n.options acct\n" text
+    regsub -nocase {\n\.endc\n(?!.*\n\.endc\n)} $text "\nrusage everything\n.endc\n" text
+    return $text
 }
 
 # "name = value" lines of an ngspice log (.meas results and printed vectors): dict lowercase name -> value.

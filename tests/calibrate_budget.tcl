@@ -1,0 +1,148 @@
+#!/usr/bin/env tclsh
+# oxrail: calibrate the count budget of stage budget from a measured run, and write tests/budget.tcl.
+# Usage: tclsh tests/calibrate_budget.tcl RUN.LOG [LEDGER_DIR]
+#   RUN.LOG     the printout of a whole run of tests/run.tcl (`make test`), on the cores below
+#   LEDGER_DIR  that run's ngspice ledgers, <stage>.txt a stage (default build/tests/ledger)
+# The model, in seconds:
+#   1. a run of a cell's deck takes a + b x its transient time points: a and b by least squares over the
+#      elapsed times ngspice gave for each of the cells' decks that ran (ox_cal_fit);
+#   2. a run of n cells on `cores` cores takes F + n x (o + c / cores) (ox_cal_parts):
+#      F  the stages that do not grow with the cells (`fixed`), with the ngspice time of the other
+#         stages' decks of no cell (the kit's) on the cores;
+#      o  the other stages' wall time less their ngspice time on the cores, a cell of the library's;
+#      c  a cell's ngspice time, a x runs + b x time points;
+#   3. the budget is the c that puts the roster at `target_s`, as runs and time points in the ratio of
+#      the measured cells' points to runs (ox_cal_budget).
+source [file join [file dirname [info script]] .. scripts oxrail.tcl]
+
+set cal(cores)    2
+set cal(target_s) 3000        ;# 50 min: the CI's hour with 10 min of room
+set cal(roster)   19          ;# cells of ../shared/spec/library.tcl (stage budget compares them)
+set cal(fixed)    {kit spec block sta bennett gates budget}
+
+# Stage wall times printed in LOG ("-- stage S: T s"): dict stage -> seconds. Errors naming the log
+# when a stage of tests/run.tcl is missing from it.
+proc ox_cal_walls {log} {
+    if {![file readable $log]} { error "$log: no such run log" }
+    set w [dict create]
+    foreach {- s t} [regexp -all -inline -line {^-- stage (\S+): ([0-9.]+) s$} [ox_read $log]] { dict set w $s $t }
+    regexp -line {^set stages \{(.*)\}} [ox_read [file join $::ox_root tests run.tcl]] - stages
+    set miss [lmap s $stages { expr {[dict exists $w $s] ? [continue] : $s} }]
+    if {[llength $miss]} { error "$log: no wall time of stage [join $miss {, }] (calibrate from a whole run of tests/run.tcl)" }
+    return $w
+}
+
+# Least squares of elapsed = a + b x points over ledger LINES of a cell that ran: {a b rms n}.
+proc ox_cal_fit {lines} {
+    set xs {}; set ys {}
+    foreach l $lines {
+        lassign $l deck cell points how elapsed
+        if {$cell ne "-" && $how eq "ran"} { lappend xs $points; lappend ys $elapsed }
+    }
+    set n [llength $xs]
+    if {$n < 2} { error "$n decks of a cell ran: nothing to fit" }
+    set mx [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set my [expr {[tcl::mathop::+ {*}$ys] / double($n)}]
+    set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys { set sxx [expr {$sxx + ($x - $mx) ** 2}]; set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}] }
+    if {$sxx == 0} { error "every deck of a cell has $mx time points: no cost a point to fit" }
+    set b [expr {$sxy / $sxx}]
+    set a [expr {$my - $b * $mx}]
+    if {$a < 0 || $b < 0} { error [format "the fit gives a negative cost (%.4g s a run, %.4g s a point)" $a $b] }
+    set ss 0.0
+    foreach x $xs y $ys { set ss [expr {$ss + ($y - $a - $b * $x) ** 2}] }
+    return [list $a $b [expr {sqrt($ss / $n)}] $n]
+}
+
+# F, o and the measured cells' points a run, from the stage wall times WALLS and the ledgers LEDGERS
+# (dict stage -> lines) of a library of NCELLS cells: dict F F_spice o rho.
+proc ox_cal_parts {walls ledgers ncells} {
+    global cal
+    set F 0.0; set Fs 0.0; set other 0.0; set runs 0; set points 0
+    dict for {s t} $walls {
+        if {$s in $cal(fixed)} { set F [expr {$F + $t}]; continue }
+        set other [expr {$other + $t}]
+        foreach l [expr {[dict exists $ledgers $s] ? [dict get $ledgers $s] : {}}] {
+            lassign $l deck cell p how e
+            if {$how ne "ran"} continue
+            set other [expr {$other - $e / $cal(cores)}]
+            if {$cell eq "-"} { set Fs [expr {$Fs + $e / $cal(cores)}] }
+        }
+    }
+    dict for {s lines} $ledgers {
+        dict for {c t} [ox_ledger_totals $lines] {
+            if {$c ne "-"} { incr runs [lindex $t 0]; incr points [lindex $t 1] }
+        }
+    }
+    if {!$runs} { error "no deck of a cell ran" }
+    return [dict create F [expr {$F + $Fs}] F_spice $Fs o [expr {max(0.0, $other / $ncells)}] rho [expr {double($points) / $runs}]]
+}
+
+# The budget {runs points seconds} from the fit {a b ...} and PARTS: the roster at target_s.
+proc ox_cal_budget {fit parts} {
+    global cal
+    lassign $fit a b
+    set c [expr {$cal(cores) * (($cal(target_s) - [dict get $parts F]) / $cal(roster) - [dict get $parts o])}]
+    if {$c <= 0} {
+        error [format "the roster cannot fit in %d s: the fixed stages (%.0f s) and %d x the other per-cell time (%.0f s) leave no ngspice time" \
+            $cal(target_s) [dict get $parts F] $cal(roster) [dict get $parts o]]
+    }
+    set rho [dict get $parts rho]
+    set runs [expr {int(floor($c / ($a + $b * $rho)))}]
+    set points [expr {wide(floor($rho * $c / ($a + $b * $rho)))}]
+    set t [expr {[dict get $parts F] + $cal(roster) * ([dict get $parts o] + ($a * $runs + $b * $points) / $cal(cores))}]
+    return [list $runs $points $t]
+}
+
+# The text of tests/budget.tcl.
+proc ox_cal_file {log fit parts budget ncells ndecks} {
+    global cal
+    lassign $fit a b rms nfit
+    lassign $budget runs points t
+    set fixed [lsearch -all -inline -not -exact $cal(fixed) budget]
+    set s "# oxrail: the count budget of one cell, judged by stage budget (tests/stage_budget.tcl): its ngspice\n"
+    append s "# runs and transient time points summed over every stage of `make test` (the ledgers in\n"
+    append s "# build/tests/ledger/; the runs that ran, a reused run costs nothing).\n"
+    append s "# Written by tests/calibrate_budget.tcl (the model is stated there); to re-calibrate from a whole\n"
+    append s "# measured run on $cal(cores) cores: tclsh tests/run.tcl > run.log; tclsh tests/calibrate_budget.tcl run.log\n"
+    append s "# Calibrated from [file tail $log], $ndecks ngspice runs, $ncells cells:\n"
+    append s [format "#   fit over the cells' %d decks that ran: a = %.3f s a run, b = %.3f us a time point (rms %.2f s)\n" $nfit $a [expr {$b * 1e6}] $rms]
+    append s [format "#   fixed F = %.0f s (stages %s, and %.0f s of ngspice on decks of no cell on %d cores)\n" \
+        [dict get $parts F] [join $fixed { }] [dict get $parts F_spice] $cal(cores)]
+    append s [format "#   other time a cell o = %.1f s (the other stages' wall less their ngspice on %d cores, over %d cells)\n" \
+        [dict get $parts o] $cal(cores) $ncells]
+    append s [format "#   measured time points a run rho = %.1f\n" [dict get $parts rho]]
+    append s [format "#   roster: F + %d x (o + (a runs + b points) / %d) = %.0f s <= target %d s\n" $cal(roster) $cal(cores) $t $cal(target_s)]
+    append s "set ox_budget(roster) $cal(roster)\n"
+    append s "set ox_budget(runs) $runs\n"
+    append s "set ox_budget(points) $points\n"
+    return $s
+}
+
+proc ox_cal_main {argv} {
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: tclsh tests/calibrate_budget.tcl RUN.LOG \[LEDGER_DIR\]"; exit 2
+    }
+    lassign $argv log dir
+    if {$dir eq ""} { set dir [file join $::ox_root build tests ledger] }
+    if {[catch {
+        set walls [ox_cal_walls $log]
+        set ledgers [dict create]
+        set all {}
+        foreach s [dict keys $walls] {
+            set f [file join $dir $s.txt]
+            if {![file exists $f]} continue
+            dict set ledgers $s [ox_ledger_read $f]
+            set all [concat $all [dict get $ledgers $s]]
+        }
+        set ncells [dict size [ox_cells]]
+        set fit [ox_cal_fit $all]
+        set parts [ox_cal_parts $walls $ledgers $ncells]
+        set budget [ox_cal_budget $fit $parts]
+        set ndecks [llength [lsearch -all -index 3 -exact $all ran]]
+        set text [ox_cal_file $log $fit $parts $budget $ncells $ndecks]
+    } e]} { puts stderr "calibrate_budget: $e"; exit 2 }
+    ox_write [file join $::ox_root tests budget.tcl] $text
+    puts -nonewline $text
+}
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} { ox_cal_main $argv }

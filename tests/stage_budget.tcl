@@ -1,0 +1,113 @@
+# Stage budget: a count budget, not a clock. Each cell's ngspice runs and transient time points, summed
+# over the stages' ledgers (build/tests/ledger/<stage>.txt, written by both runners; the runs that ran,
+# a reused one costs nothing), must stay within tests/budget.tcl, calibrated by tests/calibrate_budget.tcl
+# so that the roster of ../shared/spec/library.tcl fits the CI's hour on 2 cores. Decks of no cell (the
+# kit's, the block's) are the fixed part of that calibration and have no budget here.
+# Gate cases: synthetic ledgers in build/tests/budget/, one past and at and one inside each term, a cell
+# past among cells within, reused runs and decks of no cell not counted, two stages summed, a malformed line.
+source [file join $ox_root tests budget.tcl]
+set bud_dir [ox_scratch budget]
+
+# Failure texts of the per-cell TOTALS (ox_ledger_totals) against RUNS and POINTS, a cell and term a text.
+proc ox_budget_judge {totals runs points} {
+    set bad {}
+    dict for {c t} $totals {
+        if {$c eq "-"} continue
+        lassign $t r p
+        if {$r > $runs} { lappend bad "$c: $r ngspice runs, budget $runs (tests/budget.tcl)" }
+        if {$p > $points} { lappend bad "$c: $p transient time points, budget $points (tests/budget.tcl)" }
+    }
+    return $bad
+}
+# The ledger lines of FILES, in order.
+proc ox_budget_lines {files} {
+    set all {}
+    foreach f $files { set all [concat $all [ox_ledger_read $f]] }
+    return $all
+}
+
+# ---- the measured run
+set bud_files [lsort [lsearch -all -inline -not [glob -nocomplain [file join $ox_root build tests ledger *.txt]] */budget.txt]]
+ox_test "budget: the calibration's roster is the cells of ../shared/spec/library.tcl" {
+    set f [file normalize [file join $ox_root .. shared spec library.tcl]]
+    ox_expect {[file readable $f]} "$f: no such specification"
+    set n [apply {{f} { source $f; array size spec_cell }} $f]
+    ox_expect {$n == $ox_budget(roster)} "tests/budget.tcl: roster $ox_budget(roster), the specification has $n cells"
+    format "%d cells" $n
+}
+ox_test "budget: ledgers of this run's ngspice stages" {
+    ox_expect {[llength $bud_files]} "no ledger in build/tests/ledger (run the stages that run ngspice first)"
+    set lines [ox_budget_lines $bud_files]
+    ox_expect {[llength $lines]} "no ngspice run in [join [lmap f $bud_files {ox_rel $f}] {, }]"
+    format "%d runs in %s" [llength $lines] [join [lmap f $bud_files {file rootname [file tail $f]}] { }]
+}
+set bud_totals [ox_ledger_totals [ox_budget_lines $bud_files]]
+foreach cell [dict keys [ox_cells]] {
+    ox_test "budget $cell: at most $ox_budget(runs) ngspice runs and $ox_budget(points) transient time points" {
+        set t [expr {[dict exists $bud_totals $cell] ? [dict get $bud_totals $cell] : {0 0 0}}]
+        set bad [ox_budget_judge [dict create $cell $t] $ox_budget(runs) $ox_budget(points)]
+        if {[llength $bad]} { ox_fail [join $bad "; "] }
+        lassign $t r p u
+        format "%d runs, %d time points (%d more reused)" $r $p $u
+    }
+}
+if {[dict exists $bud_totals -]} {
+    ox_test "budget: decks of no cell (the fixed part, not judged)" {
+        lassign [dict get $bud_totals -] r p u
+        format "%d runs, %d time points (%d more reused)" $r $p $u
+    }
+}
+
+# ---- gate cases: synthetic ledgers
+set R $ox_budget(runs); set P $ox_budget(points)
+# A ledger file NAME in bud_dir: for each {cell runs points ?how?}, RUNS lines splitting POINTS.
+proc bud_ledger {name spec} {
+    set f [file join $::bud_dir $name.txt]
+    set h [open $f w]
+    foreach s $spec {
+        lassign $s cell runs points how
+        if {$how eq ""} { set how ran }
+        for {set i 0} {$i < $runs} {incr i} {
+            set p [expr {$i == 0 ? $points - ($runs - 1) : 1}]
+            puts $h [list build/tests/x/$cell/d$i.sp $cell $p $how 3.0]
+        }
+    }
+    close $h
+    return $f
+}
+proc bud_case {files} { ox_budget_judge [ox_ledger_totals [ox_budget_lines $files]] $::R $::P }
+set c oxrail__inv_1
+foreach {what spec want} [list \
+    "runs one past"         [list [list $c [expr {$R + 1}] $P]] "$c: [expr {$R + 1}] ngspice runs" \
+    "runs at the budget"    [list [list $c $R $P]] "" \
+    "runs one inside"       [list [list $c [expr {$R - 1}] $P]] "" \
+    "points one past"       [list [list $c $R [expr {$P + 1}]]] "$c: [expr {$P + 1}] transient time points" \
+    "points at the budget"  [list [list $c 1 $P]] "" \
+    "points one inside"     [list [list $c 1 [expr {$P - 1}]]] "" \
+    "one cell past among cells within" [list [list oxrail__nand2_1 $R $P] [list $c 2 [expr {$P + 1}]] [list oxrail__nor2_1 1 1]] "$c: [expr {$P + 1}] transient time points" \
+    "reused runs not counted" [list [list $c $R $P] [list $c 5 [expr {5 * $P}] reused]] "" \
+    "decks of no cell not counted" [list [list $c $R $P] [list - [expr {$R + 1}] [expr {$P + 1}]]] ""] {
+    ox_test "budget gate: $what [expr {$want eq "" ? "passes" : "fails"}]" {
+        set bad [bud_case [list [bud_ledger case $spec]]]
+        if {$want eq ""} {
+            ox_expect {![llength $bad]} "failed: $bad"
+            return "passed"
+        }
+        ox_expect {[llength $bad] == 1 && [string match "$want, budget *" [lindex $bad 0]]} "want one failure '$want', got: $bad"
+        lindex $bad 0
+    }
+}
+ox_test "budget gate: two stages' ledgers summed, one run past in all fails" {
+    set f1 [bud_ledger s1 [list [list $c 1 1]]]
+    set f2 [bud_ledger s2 [list [list $c $R 1]]]
+    set bad [bud_case [list $f1 $f2]]
+    ox_expect {[llength $bad] == 1 && [string match "$c: [expr {$R + 1}] ngspice runs*" [lindex $bad 0]]} "want one failure on runs, got: $bad"
+    lindex $bad 0
+}
+ox_test "budget gate: a ledger line without ngspice's counts is refused naming the file and line" {
+    set f [file join $bud_dir bad.txt]
+    ox_write $f "[list a.sp $c 10 ran 1.0]\n[list b.sp $c - ran -]\n"
+    ox_expect {[catch {ox_ledger_read $f} e]} "read without error"
+    ox_expect {[string match "$f line 2: time points '-' of b.sp*" $e]} "unclear error: $e"
+    set e
+}

@@ -63,8 +63,8 @@ Other targets: `make cells`, `views`, `block`, `reports`, `pictures` build one p
 `make bless` copies the regenerated views over the committed ones after a wanted change;
 `make clean` removes build/.
 
-`make test` prints UNMET.md, one `PASS`/`FAIL` line per test, the wall time of each stage and the
-closing line `N passed, N failed`; it exits non-zero on any failure. With an unknown kit (PDK not
+`make test` prints UNMET.md, one `PASS`/`FAIL` line per test, the wall time of each stage (and its
+ngspice runs and time points, per cell) and the closing line `N passed, N failed`; it exits non-zero on any failure. With an unknown kit (PDK not
 sky130A, or `$PDK_ROOT` missing) it prints `nokit` and fails. To run chosen stages only:
 `tclsh tests/run.tcl drc lvs`. Stage kit always runs first; every stage after `build` reads
 build/'s cells and views, so on a fresh clone run `tclsh tests/run.tcl build drc lvs` (or

@@ -12,12 +12,31 @@ README's Set-up). CI runs the same through `.ci/run`. It prints, in this order:
 - UNMET.md;
 - one `PASS`/`FAIL` line per test;
 - the wall time of each stage, and of all stages;
+- after a stage that ran ngspice, a line `-- stage S ngspice:` with its ngspice runs (and those
+  reused), the transient time points of the runs that ran, and the same per cell (see the ledger below);
 - the names of the failed tests, if any;
 - the closing line `N passed, N failed`.
 
 It exits non-zero on any failure. With an unknown kit (PDK not sky130A, or `$PDK_ROOT` missing)
 it prints `nokit` and fails. When HOME is unset, not a folder or not writable, the tools' settings
 go to build/home and a note says so.
+
+**The ledger.** Every ngspice run is recorded. Both runners (scripts/sim.tcl's `ox_spice_run` and
+`ox_spice_parallel`, used by char/, stage sim, the labs' check.tcl and block/bennett.tcl; and the
+bench's own `bn_run`) add `.options acct` after a deck's title line (and `rusage everything` before
+the `.endc` of a control section, which acct leaves silent), so ngspice prints its "Transient
+timepoints" (0 for an `.op`) and "Total elapsed time". When `OX_SPICE_LEDGER` names a file, each run
+appends one line to it, a Tcl list: the deck, the cell its path names (`-` for the kit's and the
+block's decks), the time points, `ran` or `reused`, and ngspice's elapsed seconds (`ox_ledger_add`,
+scripts/oxrail.tcl). `tests/run.tcl` points it at `build/tests/ledger/<stage>.txt` while each stage
+runs; the processes a stage starts (char/characterize.tcl, a lab's check.tcl) inherit it.
+
+**No run twice.** `tests/run.tcl` also sets `OX_SPICE_CACHE` to `build/tests/spice_cache`, emptied at
+its start: sim.tcl's runner then keeps the log of every run and reuses it for a deck of the same key, the
+deck's text and its `.spiceinit` with the path of each file an `.include`/`.lib` line names replaced by
+the digest of that file's content (the files it names digested too). So the lab's reference gradings
+reuse stage sim's runs at tt and ss, and the lab's planted faults stage damaged's at tt. A grading run
+alone (no `OX_SPICE_CACHE`) runs every deck as before.
 
 To run chosen stages only, name them: `tclsh tests/run.tcl drc lvs`. Stage kit always runs first,
 named or not. Every stage after `build` reads build/'s cells and views, so on a fresh clone name
@@ -49,6 +68,7 @@ run prints a note saying so.
 | gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
 | damaged | damaged copies are each caught: a spacing cut (both DRCs); every planted fault of tests/cases/*.edits by each check its `# fails:` lines name (LVS, the extracted simulation at tt), such as the inverter's removed poly contact (LVS) and cut drain link (LVS and simulation); a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check); mutated copies of the tt Liberty (a table x2 and x0.5, cell_rise <-> cell_fall, rise_transition <-> fall_transition, rise_power <-> fall_power, timing_sense flipped, capacitance set to the smaller of rise/fall, a leakage `when` swapped) and of the report (a Bennett value x2, a delay x0.5, a parked leakage x2) each fail the bench comparison on the mutated entry, and the unmutated files pass |
 | lab | each lab's check.tcl passes its reference (.mag and GDS); fails each planted fault naming the device or check; a class of 8 gradings with hostile names (spaces, ; [ ] and leading dots, two sharing a base name, one named reference.mag, one lying where an old run folder was) run at once, each graded correctly in its own folder, inputs unchanged, earlier results kept; refuses malformed, truncated, unreadable and missing input (exit 2) naming the file; flattens hierarchical .mag and GDS |
+| budget | a count budget, not a clock: each cell's ngspice runs and transient time points, summed over the stages' ledgers (build/tests/ledger/, the runs that ran), within tests/budget.tcl; that file is written by `tclsh tests/calibrate_budget.tcl RUN.LOG` from a whole measured run (the fit of seconds per run and per time point over the cells' decks, the fixed stages, the projection of the roster of ../shared/spec/library.tcl onto 2 cores, stated beside the numbers); its roster equals the specification's cell count |
 
 Test inputs the project writes itself are in `tests/cases/` (tests/cases/README.md lists them).
 Files taken from elsewhere go in `tests/fixtures/`.
@@ -111,6 +131,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | bench: parked leakage | 1 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
 | bench: limits | Y transitions at max_transition input slew and max_capacitance load <= max_transition | the same | 1.001 x max_transition | 0.999 x max_transition |
 | bench: Liberty limit attributes | equal to tech/signoff.tcl within the printed digits | the same | 1.1 x half a digit, both sides | 0.9 x half a digit |
+| count budget | a cell's ngspice runs <= `ox_budget(runs)` and its transient time points <= `ox_budget(points)` (tests/budget.tcl), summed over the stages' ledgers, runs that ran only | tests/stage_budget.tcl: `ox_budget_judge` | `budget gate:` runs one past, points one past (each failing on that term only); a cell one point past among two cells within (only it fails); two stages' ledgers whose runs sum to one past; a ledger line without ngspice's counts (refused naming the file and line) | `budget gate:` runs and points at the budget and one inside; reused runs and decks of no cell past the budget (not counted) |
 
 The bench tolerances sit a few times above the agreement measured between the characteriser and the
 independent bench (delays within 0.1 %, transitions 0.4 %, capacitances 0.1 %, internal power 0.3 %,
