@@ -291,19 +291,19 @@ proc ox_path_cell {path} {
 # The lines of ledger FILE, each {deck cell points how elapsed}; an error names the file and line of a
 # malformed one (a deck whose log held no counts among them).
 proc ox_ledger_read {file} {
-    if {![file readable $file]} { error "$file: no such ledger" }
+    if {![file readable $file]} { error "[ox_rel $file]: no such ledger" }
     set out {}; set n 0
     foreach line [split [ox_read $file] \n] {
         incr n
         if {[string trim $line] eq ""} continue
-        if {[catch {llength $line} k] || $k != 5} { error "$file line $n: not a ledger line (deck cell points how elapsed): $line" }
+        if {[catch {llength $line} k] || $k != 5} { error "[ox_rel $file] line $n: not a ledger line (deck cell points how elapsed): $line" }
         lassign $line deck cell points how elapsed
-        if {$how ni {ran reused}} { error "$file line $n: '$how' is neither ran nor reused" }
+        if {$how ni {ran reused}} { error "[ox_rel $file] line $n: '$how' is neither ran nor reused" }
         if {![string is wideinteger -strict $points] || $points < 0} {
-            error "$file line $n: time points '$points' of $deck is not a count (its log holds no ngspice counts)"
+            error "[ox_rel $file] line $n: time points '$points' of $deck is not a count (its log holds no ngspice counts)"
         }
         if {![string is double -strict $elapsed] || $elapsed < 0} {
-            error "$file line $n: elapsed time '$elapsed' of $deck is not a time in seconds (its log holds no ngspice counts)"
+            error "[ox_rel $file] line $n: elapsed time '$elapsed' of $deck is not a time in seconds (its log holds no ngspice counts)"
         }
         lappend out $line
     }

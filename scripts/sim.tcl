@@ -343,9 +343,9 @@ proc ox_spice_acct {text} {
 
 # One run a deck in a test run: when OX_SPICE_CACHE names a folder (tests/run.tcl, emptied at its start)
 # a deck whose key was run before reuses that run's log. The key: the deck's text and its .spiceinit, each
-# file an .include, .inc or .lib line names replaced by the digest of its content (the files it names in
-# turn digested too), so that decks differing only in the paths of equal netlists share a key. Only a
-# log that passed ox_spice_check_log is kept.
+# file an .include, .inc or .lib line names replaced by the digest of its content less its comment lines
+# (the files it names in turn digested too), so that decks differing only in the paths or comments of
+# equal netlists share a key. Only a log that passed ox_spice_check_log is kept.
 proc ox_spice_cache_entry {dir name} {
     if {![info exists ::env(OX_SPICE_CACHE)] || $::env(OX_SPICE_CACHE) eq ""} { return "" }
     set key "[ox_spice_key_text [ox_read [file join $dir $name.sp]] $dir]\n.spiceinit\n[ox_read [file join $dir .spiceinit]]"
@@ -384,7 +384,8 @@ proc ox_spice_key_text {text dir} {
 proc ox_spice_digest {f} {
     if {[info exists ::ox_spice_digests($f)]} { return $::ox_spice_digests($f) }
     set ::ox_spice_digests($f) $f   ;# a file naming itself (or one that names it) keeps its path there
-    set d [lindex [exec sha256sum << [ox_spice_key_text [ox_read $f] [file dirname $f]]] 0]
+    set t [regsub -all -line {^\*.*\n} [ox_read $f] ""]
+    set d [lindex [exec sha256sum << [ox_spice_key_text $t [file dirname $f]]] 0]
     if {[string first [file normalize [ox_kit]]/ $f] == 0} { set ::ox_spice_digests($f) $d } else { unset ::ox_spice_digests($f) }
     return $d
 }

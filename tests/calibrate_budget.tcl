@@ -13,7 +13,7 @@
 #      c  a cell's ngspice time, a x runs + b x time points;
 #   3. the budget is the c that puts the roster at `target_s`, as runs and time points in the ratio of
 #      the measured cells' points to runs (ox_cal_budget).
-source [file join [file dirname [info script]] .. scripts oxrail.tcl]
+if {![info exists ::ox_root]} { source [file join [file dirname [info script]] .. scripts oxrail.tcl] }
 
 set cal(cores)    2
 set cal(target_s) 3000        ;# 50 min: the CI's hour with 10 min of room
@@ -32,7 +32,8 @@ proc ox_cal_walls {log} {
     return $w
 }
 
-# Least squares of elapsed = a + b x points over ledger LINES of a cell that ran: {a b rms n}.
+# Least squares of elapsed = a + b x points over ledger LINES of a cell that ran: {a b rms n}. With its
+# intercept the residuals sum to zero: the fit gives the measured cells' ngspice time in total.
 proc ox_cal_fit {lines} {
     set xs {}; set ys {}
     foreach l $lines {

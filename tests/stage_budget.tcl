@@ -35,11 +35,11 @@ ox_test "budget: the calibration's roster is the cells of ../shared/spec/library
     ox_expect {$n == $ox_budget(roster)} "tests/budget.tcl: roster $ox_budget(roster), the specification has $n cells"
     format "%d cells" $n
 }
-ox_test "budget: ledgers of this run's ngspice stages" {
-    ox_expect {[llength $bud_files]} "no ledger in build/tests/ledger (run the stages that run ngspice first)"
-    set lines [ox_budget_lines $bud_files]
-    ox_expect {[llength $lines]} "no ngspice run in [join [lmap f $bud_files {ox_rel $f}] {, }]"
-    format "%d runs in %s" [llength $lines] [join [lmap f $bud_files {file rootname [file tail $f]}] { }]
+ox_test "budget: the stages' ledgers (build/tests/ledger)" {
+    set with {}
+    foreach f $bud_files { if {[llength [ox_ledger_read $f]]} { lappend with [file rootname [file tail $f]] } }
+    ox_expect {[llength $with]} "no ngspice run in build/tests/ledger (run the stages that run ngspice first)"
+    format "%d ngspice runs in %s" [llength [ox_budget_lines $bud_files]] [join $with { }]
 }
 set bud_totals [ox_ledger_totals [ox_budget_lines $bud_files]]
 foreach cell [dict keys [ox_cells]] {
@@ -56,6 +56,28 @@ if {[dict exists $bud_totals -]} {
         lassign [dict get $bud_totals -] r p u
         format "%d runs, %d time points (%d more reused)" $r $p $u
     }
+}
+
+# ---- the calibration (tests/calibrate_budget.tcl) on synthetic decks of known cost
+source [file join $ox_root tests calibrate_budget.tcl]
+ox_test "budget calibration: the fit recovers 3 s a run and 50 us a time point; the budget fills the target, one run more passes it" {
+    set lines {}
+    foreach p {0 1000 20000 300000 4000000} { lappend lines [list d.sp oxrail__inv_1 $p ran [expr {3 + 50e-6 * $p}]] }
+    lappend lines [list k.sp - 9 ran 1000.0] [list r.sp oxrail__inv_1 9 reused 1000.0]
+    lassign [ox_cal_fit $lines] a b rms n
+    ox_expect {abs($a - 3) < 1e-9 && abs($b - 50e-6) < 1e-15 && $n == 5} "fit a $a b $b over $n decks, want 3, 5e-05 over 5 (no kit deck, no reused run)"
+    set parts [dict create F 600.0 F_spice 0.0 o 40.0 rho 10000.0]
+    lassign [ox_cal_budget [list $a $b] $parts] runs points t
+    set more [expr {600 + $cal(roster) * (40 + ($a * ($runs + 1) + $b * 10000.0 * ($runs + 1)) / $cal(cores))}]
+    ox_expect {$t <= $cal(target_s) && $more > $cal(target_s)} "budget $runs runs $points points: $t s, one run more $more s, target $cal(target_s) s"
+    format "a %.3f s, b %.1f us; budget %d runs %d points: %.0f s, one run more %.0f s (target %d s)" $a [expr {$b * 1e6}] $runs $points $t $more $cal(target_s)
+}
+ox_test "budget calibration: a run log without every stage's wall time is refused naming it and the stages" {
+    set f [file join $bud_dir part.log]
+    ox_write $f "-- stage kit: 1.0 s\n-- stage build: 600.0 s\n"
+    ox_expect {[catch {ox_cal_walls $f} e]} "a log of two stages was taken"
+    ox_expect {[string match "$f: no wall time of stage spec, template, *" $e]} "unclear error: $e"
+    set e
 }
 
 # ---- gate cases: synthetic ledgers
@@ -99,7 +121,7 @@ foreach {what spec want} [list \
 }
 ox_test "budget gate: two stages' ledgers summed, one run past in all fails" {
     set f1 [bud_ledger s1 [list [list $c 1 1]]]
-    set f2 [bud_ledger s2 [list [list $c $R 1]]]
+    set f2 [bud_ledger s2 [list [list $c $R $R]]]
     set bad [bud_case [list $f1 $f2]]
     ox_expect {[llength $bad] == 1 && [string match "$c: [expr {$R + 1}] ngspice runs*" [lindex $bad 0]]} "want one failure on runs, got: $bad"
     lindex $bad 0
@@ -108,6 +130,6 @@ ox_test "budget gate: a ledger line without ngspice's counts is refused naming t
     set f [file join $bud_dir bad.txt]
     ox_write $f "[list a.sp $c 10 ran 1.0]\n[list b.sp $c - ran -]\n"
     ox_expect {[catch {ox_ledger_read $f} e]} "read without error"
-    ox_expect {[string match "$f line 2: time points '-' of b.sp*" $e]} "unclear error: $e"
+    ox_expect {[string match "[ox_rel $f] line 2: time points '-' of b.sp*" $e]} "unclear error: $e"
     set e
 }

@@ -71,6 +71,31 @@ if {[llength $sim_cells]} {
     }
 }
 
+# One run a deck in a test run (ox_spice_reuse, OX_SPICE_CACHE): a deck whose netlist equals one run
+# before, at another path and with other comments, reuses that log; a netlist one value apart, or a run
+# without OX_SPICE_CACHE (a grading run alone), runs. Each run is a ledger line, with ngspice's counts.
+ox_test "sim: a deck run before in the test run is reused (its netlist elsewhere, other comments); one value changed, or no cache, runs" {
+    set d [file join $sim_dir reuse]
+    set net "* a divider\n.subckt div a b\nR1 a b 1k\nR2 b 0 1k\n.ends\n"
+    set deck "* reuse\n.include NET\nV1 a 0 1\nX1 a b div\n.control\nop\necho OXV vb \$&v(b)\n.endc\n.end\n"
+    set cases [list 1 $net 2 "* the same divider, drawn elsewhere\n$net" 3 [string map {"R2 b 0 1k" "R2 b 0 2k"} $net] 4 $net]
+    set got {}
+    foreach {k n} $cases {
+        file mkdir [file join $d $k]
+        ox_write [file join $d $k div.spice] $n
+        set cache [expr {$k < 4 ? [file join $d cache] : ""}]
+        ox_with_env [dict create OX_SPICE_CACHE $cache OX_SPICE_LEDGER [file join $d ledger.txt]] {
+            set log [ox_spice_run [file join $d $k] deck [string map [list NET [file join $d $k div.spice]] $deck]]
+        }
+        lappend got [dict get [ox_spice_values $log] vb]
+    }
+    set how [lmap l [ox_ledger_read [file join $d ledger.txt]] {lindex $l 3}]
+    ox_expect {$how eq {ran reused ran ran}} "runs $how, want ran reused ran ran"
+    ox_expect {[lindex $got 0] == 0.5 && [lindex $got 1] eq [lindex $got 0] && abs([lindex $got 2] - 2 / 3.0) < 1e-6 && [lindex $got 3] eq [lindex $got 0]} \
+        "V(b) $got, want 0.5 0.5 0.667 0.5"
+    format "runs %s, V(b) %s" [join $how {, }] [join $got {, }]
+}
+
 # PWL breakpoints {time value ...} of source NAME in deck text DECK.
 proc sim_pwl {deck name} {
     if {![regexp -line "^$name \\S+ 0 PWL\\((\[^)\]*)\\)" $deck - pts]} { ox_fail "no PWL source $name in the deck" }

@@ -34,9 +34,11 @@ runs; the processes a stage starts (char/characterize.tcl, a lab's check.tcl) in
 **No run twice.** `tests/run.tcl` also sets `OX_SPICE_CACHE` to `build/tests/spice_cache`, emptied at
 its start: sim.tcl's runner then keeps the log of every run and reuses it for a deck of the same key, the
 deck's text and its `.spiceinit` with the path of each file an `.include`/`.lib` line names replaced by
-the digest of that file's content (the files it names digested too). So the lab's reference gradings
-reuse stage sim's runs at tt and ss, and the lab's planted faults stage damaged's at tt. A grading run
-alone (no `OX_SPICE_CACHE`) runs every deck as before.
+the digest of that file's content less its comment lines (the files it names digested too). So the
+lab's reference gradings reuse stage sim's runs at tt and ss, the lab's planted faults stage damaged's
+at tt, the class of 8's copies of the reference the runs of its first grading, and stage sim's wrong-model
+control the cell's tt run (the model only judges). A grading run alone (no `OX_SPICE_CACHE`) runs every
+deck as before.
 
 To run chosen stages only, name them: `tclsh tests/run.tcl drc lvs`. Stage kit always runs first,
 named or not. Every stage after `build` reads build/'s cells and views, so on a fresh clone name
@@ -56,7 +58,7 @@ run prints a note saying so.
 | drc | Magic drc(full) and KLayout sky130A_mr.drc report 0 on tap \| cell \| tap and on the abutment array: every cell beside every cell (the tap and each cell itself included), left and right, in three stacked rows R0/MX/R0, and, with a double-height cell, two R0+MX bands of every cell between the MX row and the last R0 row (single cells R0 with themselves MX on top, double cells across both rows; the upper band runs reversed, so double cells also stand on double cells; tap \| cell \| tap of a double cell has taps R0 with taps MX on top). The rows run an Euler circuit of all ordered pairs (`ox_pair_sequence`), so the array grows by itself as cells are added; a run of cells longer than 2 x `ox(tap_dist)` (28 um) gets a tap, with the cell before it repeated so that every pair stays (`ox_tap_runs`, latch-up); a check reads the array back and fails on any pair missing in R0 or MX. The array's GDS is assembled by KLayout from the cells' own GDS |
 | lvs | netgen: each cell against its xschem netlist |
 | tap | tap DC test: in the tap's own extraction the n-well is on VDD and the substrate on VSS |
-| sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns |
+| sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns. A deck run before in the test run is reused (its netlist at another path, with other comments), a netlist one value apart or a run without the cache runs |
 | lef | the regenerated LEF equals the committed one; every pin lies on its layout shape |
 | liberty | Liberty (every corner) and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table (5 % or 2 ps) |
 | bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); one deck a cell (timing per corner with the step of the smallest slew, Bennett per ramp group, leakage per corner and mode), so that decks stay small and run side by side; a halved-step re-run proves its own convergence. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. A row `CELL Y transition at max_transition and max_capacitance` does the same for that cell's limits-gate entries (`bn_unmet_limit_cells`). Results go to build/tests/bench/results.tcl, which the damaged stage reads |
