@@ -28,16 +28,17 @@ the `.endc` of a control section, which acct leaves silent), so ngspice prints i
 timepoints" (0 for an `.op`) and "Total elapsed time". When `OX_SPICE_LEDGER` names a file, each run
 appends one line to it, a Tcl list: the deck, the cell its path names (`-` for the kit's and the
 block's decks), the time points, `ran` or `reused`, and ngspice's elapsed seconds (`ox_ledger_add`,
-scripts/oxrail.tcl). `tests/run.tcl` points it at `build/tests/ledger/<stage>.txt` while each stage
-runs; the processes a stage starts (char/characterize.tcl, a lab's check.tcl) inherit it.
+scripts/oxrail.tcl). `tests/run.tcl` points it at `build/tests/ledger/<stage>.txt`, emptied when the
+stage starts, while each stage runs; the processes a stage starts (char/characterize.tcl, a lab's
+check.tcl) inherit it. A run of chosen stages leaves the other stages' last ledgers in place.
 
 **No run twice.** `tests/run.tcl` also sets `OX_SPICE_CACHE` to `build/tests/spice_cache`, emptied at
 its start: sim.tcl's runner then keeps the log of every run and reuses it for a deck of the same key, the
 deck's text and its `.spiceinit` with the path of each file an `.include`/`.lib` line names replaced by
 the digest of that file's content less its comment lines (the files it names digested too). So the
 lab's reference gradings reuse stage sim's runs at tt and ss, the lab's planted faults stage damaged's
-at tt, the class of 8's copies of the reference the runs of its first grading, and stage sim's wrong-model
-control the cell's tt run (the model only judges). A grading run alone (no `OX_SPICE_CACHE`) runs every
+at tt, the class of 8's copies of the reference the same runs (its hierarchical GDS the flat GDS
+grading's), and stage sim's wrong-model control the cell's tt run (the model only judges). A grading run alone (no `OX_SPICE_CACHE`) runs every
 deck as before.
 
 To run chosen stages only, name them: `tclsh tests/run.tcl drc lvs`. Stage kit always runs first,
@@ -70,7 +71,7 @@ run prints a note saying so.
 | gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
 | damaged | damaged copies are each caught: a spacing cut (both DRCs); every planted fault of tests/cases/*.edits by each check its `# fails:` lines name (LVS, the extracted simulation at tt), such as the inverter's removed poly contact (LVS) and cut drain link (LVS and simulation); a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check); mutated copies of the tt Liberty (a table x2 and x0.5, cell_rise <-> cell_fall, rise_transition <-> fall_transition, rise_power <-> fall_power, timing_sense flipped, capacitance set to the smaller of rise/fall, a leakage `when` swapped) and of the report (a Bennett value x2, a delay x0.5, a parked leakage x2) each fail the bench comparison on the mutated entry, and the unmutated files pass |
 | lab | each lab's check.tcl passes its reference (.mag and GDS); fails each planted fault naming the device or check; a class of 8 gradings with hostile names (spaces, ; [ ] and leading dots, two sharing a base name, one named reference.mag, one lying where an old run folder was) run at once, each graded correctly in its own folder, inputs unchanged, earlier results kept; refuses malformed, truncated, unreadable and missing input (exit 2) naming the file; flattens hierarchical .mag and GDS |
-| budget | a count budget, not a clock: each cell's ngspice runs and transient time points, summed over the stages' ledgers (build/tests/ledger/, the runs that ran), within tests/budget.tcl; that file is written by `tclsh tests/calibrate_budget.tcl RUN.LOG` from a whole measured run (the fit of seconds per run and per time point over the cells' decks, the fixed stages, the projection of the roster of ../shared/spec/library.tcl onto 2 cores, stated beside the numbers); its roster equals the specification's cell count |
+| budget | a count budget, not a clock: each cell's ngspice runs and transient time points, summed over the stages' ledgers (build/tests/ledger/, the runs that ran), within tests/budget.tcl; that file is written by `tclsh tests/calibrate_budget.tcl RUN.LOG` from a whole measured run (the fit of seconds per run and per time point over the cells' decks, the fixed stages, the projection of the roster of ../shared/spec/library.tcl onto 2 cores, stated beside the numbers); its roster equals the specification's cell count; the calibration recovers a known cost a run and a point from synthetic decks, its budget fills the target while one run more passes it, and a run log missing a stage is refused |
 
 Test inputs the project writes itself are in `tests/cases/` (tests/cases/README.md lists them).
 Files taken from elsewhere go in `tests/fixtures/`.
