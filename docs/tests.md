@@ -12,12 +12,34 @@ README's Set-up). CI runs the same through `.ci/run`. It prints, in this order:
 - UNMET.md;
 - one `PASS`/`FAIL` line per test;
 - the wall time of each stage, and of all stages;
+- after a stage that ran ngspice, a line `-- stage S ngspice:` with its ngspice runs (and those
+  reused), the transient time points of the runs that ran, and the same per cell (see the ledger below);
 - the names of the failed tests, if any;
 - the closing line `N passed, N failed`.
 
 It exits non-zero on any failure. With an unknown kit (PDK not sky130A, or `$PDK_ROOT` missing)
 it prints `nokit` and fails. When HOME is unset, not a folder or not writable, the tools' settings
 go to build/home and a note says so.
+
+**The ledger.** Every ngspice run is recorded. Both runners (scripts/sim.tcl's `ox_spice_run` and
+`ox_spice_parallel`, used by char/, stage sim, the labs' check.tcl and block/bennett.tcl; and the
+bench's own `bn_run`) add `.options acct` after a deck's title line (and `rusage everything` before
+the `.endc` of a control section, which acct leaves silent), so ngspice prints its "Transient
+timepoints" (0 for an `.op`) and "Total elapsed time". When `OX_SPICE_LEDGER` names a file, each run
+appends one line to it, a Tcl list: the deck, the cell its path names (`-` for the kit's and the
+block's decks), the time points, `ran` or `reused`, and ngspice's elapsed seconds (`ox_ledger_add`,
+scripts/oxrail.tcl). `tests/run.tcl` points it at `build/tests/ledger/<stage>.txt`, emptied when the
+stage starts, while each stage runs; the processes a stage starts (char/characterize.tcl, a lab's
+check.tcl) inherit it. A run of chosen stages leaves the other stages' last ledgers in place.
+
+**No run twice.** `tests/run.tcl` also sets `OX_SPICE_CACHE` to `build/tests/spice_cache`, emptied at
+its start: sim.tcl's runner then keeps the log of every run and reuses it for a deck of the same key, the
+deck's text and its `.spiceinit` with the path of each file an `.include`/`.lib` line names replaced by
+the digest of that file's content less its comment lines (the files it names digested too). So the
+lab's reference gradings reuse stage sim's runs at tt and ss, the lab's planted faults stage damaged's
+at tt, the class of 8's copies of the reference the same runs (its hierarchical GDS the flat GDS
+grading's), and stage sim's wrong-model control the cell's tt run (the model only judges). A grading run alone (no `OX_SPICE_CACHE`) runs every
+deck as before.
 
 To run chosen stages only, name them: `tclsh tests/run.tcl drc lvs`. Stage kit always runs first,
 named or not. Every stage after `build` reads build/'s cells and views, so on a fresh clone name
@@ -37,7 +59,7 @@ run prints a note saying so.
 | drc | Magic drc(full) and KLayout sky130A_mr.drc report 0 on tap \| cell \| tap and on the abutment array: every cell beside every cell (the tap and each cell itself included), left and right, in three stacked rows R0/MX/R0, and, with a double-height cell, two R0+MX bands of every cell between the MX row and the last R0 row (single cells R0 with themselves MX on top, double cells across both rows; the upper band runs reversed, so double cells also stand on double cells; tap \| cell \| tap of a double cell has taps R0 with taps MX on top). The rows run an Euler circuit of all ordered pairs (`ox_pair_sequence`), so the array grows by itself as cells are added; a run of cells longer than 2 x `ox(tap_dist)` (28 um) gets a tap, with the cell before it repeated so that every pair stays (`ox_tap_runs`, latch-up); a check reads the array back and fails on any pair missing in R0 or MX. The array's GDS is assembled by KLayout from the cells' own GDS |
 | lvs | netgen: each cell against its xschem netlist |
 | tap | tap DC test: in the tap's own extraction the n-well is on VDD and the substrate on VSS |
-| sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns. A deck run with an empty `.spiceinit`, or one cut before its last line, fails (`ox_spice_check_log`); with the whole file it passes |
+| sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns. A deck run with an empty `.spiceinit`, or one cut before its last line, fails (`ox_spice_check_log`); with the whole file it passes. A deck run before in the test run is reused (its netlist at another path, with other comments), a netlist one value apart or a run without the cache runs |
 | lef | the regenerated LEF equals the committed one; every pin lies on its layout shape |
 | liberty | Liberty (every corner) and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table (5 % or 2 ps) |
 | bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); one deck a cell (timing per corner with the step of the smallest slew, Bennett per ramp group, leakage per corner and mode), so that decks stay small and run side by side; a halved-step re-run proves its own convergence. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. A row `CELL Y transition at max_transition and max_capacitance` does the same for that cell's limits-gate entries (`bn_unmet_limit_cells`). Results go to build/tests/bench/results.tcl, which the damaged stage reads |
@@ -50,6 +72,7 @@ run prints a note saying so.
 | damaged | damaged copies are each caught: a spacing cut (both DRCs); every planted fault of tests/cases/*.edits by each check its `# fails:` lines name (LVS, the extracted simulation at tt), such as the inverter's removed poly contact (LVS) and cut drain link (LVS and simulation); a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check); mutated copies of the tt Liberty (a table x2 and x0.5, cell_rise <-> cell_fall, rise_transition <-> fall_transition, rise_power <-> fall_power, timing_sense flipped, capacitance set to the smaller of rise/fall, a leakage `when` swapped) and of the report (a Bennett value x2, a delay x0.5, a parked leakage x2) each fail the bench comparison on the mutated entry, and the unmutated files pass |
 | lab | each lab's check.tcl passes its reference (.mag and GDS); fails each planted fault naming the device or check; a class of 8 gradings with hostile names (spaces, ; [ ] and leading dots, two sharing a base name, one named reference.mag, one lying where an old run folder was) run at once, each graded correctly in its own folder, inputs unchanged, earlier results kept; refuses malformed, truncated, unreadable and missing input (exit 2) naming the file; flattens hierarchical .mag and GDS |
 | models | the model include of every deck (build/models/sky130_<section>.spice, scripts/spice_models.tcl) holds every nfet_01v8* and pfet_01v8* of the kit's models_fet.spice at every corner, is made again when a file it was made from changed (its stamp) and when missing, kept when current, and is refused with PDK=nokit naming nokit; the smallest deck of each kind the stages wrote (characterisation leakage and timing, sim, the off-grid re-simulation, the bench's leakage and kit timing, the Bennett block's kit deck, a damaged cell, the lab's planted pfet_01v8 layout) runs with the include and with the kit's full library, and every value it prints (.meas results, printed vectors, OXV lines) is the same text; a deck calling a device the include does not hold (the kit's conb_1, its poly resistors) runs with the full library under both runners (scripts/sim.tcl, the bench's) and gives its values; a deck including the kit's whole sky130_fd_sc_hd.spice but calling only its inverter keeps the include |
+| budget | a count budget, not a clock: each cell's ngspice runs and transient time points, summed over the stages' ledgers (build/tests/ledger/, the runs that ran), within tests/budget.tcl; that file is written by `tclsh tests/calibrate_budget.tcl RUN.LOG` from a whole measured run (the fit of seconds per run and per time point over the cells' decks, the fixed stages, the projection of the roster of ../shared/spec/library.tcl onto 2 cores, stated beside the numbers); its roster equals the specification's cell count; the calibration recovers a known cost a run and a point from synthetic decks, its budget fills the target while one run more passes it, and a run log missing a stage is refused |
 
 ### The roster
 
@@ -137,6 +160,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | bench: limits | Y transitions at max_transition input slew and max_capacitance load <= max_transition | the same | 1.001 x max_transition | 0.999 x max_transition |
 | bench: Liberty limit attributes | equal to tech/signoff.tcl within the printed digits | the same | 1.1 x half a digit, both sides | 0.9 x half a digit |
 | model include | every value a deck prints the same text with build/models/sky130_<section>.spice as with the kit's full library | tests/stage_models.tcl: `md_judge`, `md_diff` | `models planted: one value one digit off` (the last digit of one value's mantissa, +1): fails naming that value and only it; an include without sky130_fd_pr__pfet_01v8_hvt: the inverter's sim deck fails naming it (and `ox_spice_models_fit` swaps the full library in for it) | the sample decks of stage models, each run with both |
+| count budget | a cell's ngspice runs <= `ox_budget(runs)` and its transient time points <= `ox_budget(points)` (tests/budget.tcl), summed over the stages' ledgers, runs that ran only | tests/stage_budget.tcl: `ox_budget_judge` | `budget gate:` runs one past, points one past (each failing on that term only); a cell one point past among two cells within (only it fails); two stages' ledgers whose runs sum to one past; a ledger line without ngspice's counts (refused naming the file and line) | `budget gate:` runs and points at the budget and one inside; reused runs and decks of no cell past the budget (not counted) |
 
 The bench tolerances sit a few times above the agreement measured between the characteriser and the
 independent bench (delays within 0.1 %, transitions 0.4 %, capacitances 0.1 %, internal power 0.3 %,
