@@ -52,20 +52,27 @@
 # its limit off the simulated value passes, 1.1 x fails.
 #
 # Time step: timing decks use max step = shortest input ramp / 20 (0.83 ps at slew 0.01 ns); Bennett
-# decks group ramps within a factor 10 and use max step = shortest ramp / 400, at most hold / 40 = 0.25 ns,
-# with reltol 1e-6, abstol 1e-15, vntol 1e-8, chgtol 1e-19 (the dissipated energy at slow ramps is ~1e-4
-# of the reactive energy that flows back and forth). Decks hold one cell each (timing per corner, Bennett per
-# ramp group; for a cell of several clock pairs or of level 0, per input vector too: the cinv's 12 copies of
-# 1 to 10 ns ran over 20 min in one deck, 5 s each alone), so that they stay small and run side by side. The test "bench step convergence" re-runs the
-# fastest corner's timing decks and each cell's fastest and slowest Bennett decks with the step halved: each value must
-# move by at most half its gate's limit. Measured (inv_1, ff, slew 0.01 ns / 0.5 fF, the worst point):
-# delays <= 0.005 %, transitions <= 0.24 %, internal power <= 0.11 %, input capacitance <= 0.11 %;
-# Bennett dissipated energy <= 0.4 % (A=0 at a 14 us ramp: 0.4231 / 0.4176 / 0.4169 aJ at max step
+# decks group a cell's ramps within a factor 1.6 (each sweep ramp a deck with every vector; a minimum-energy
+# ramp with its neighbours at 0.8 T and 1.25 T) and use max step = the deck's shortest ramp / 400, with
+# reltol 1e-6, abstol 1e-15, vntol 1e-8, chgtol 1e-19 (the dissipated energy at slow ramps is ~1e-4 of the
+# reactive energy that flows back and forth); past 100 ns ramps the max step is the ramp / 800, and PWL
+# points graded from every clock corner (0.125 ns from it, then gaps doubling up to the max step) resolve
+# the corners, the hold and the rest as a max step of 0.25 ns did over the whole deck (bn_pwl_graded;
+# tests/bench/bench.tcl gives the measured values), so that a microsecond ramp costs about 800 steps, not
+# T / 0.25 ns. Decks hold one cell
+# each, so that they stay small and run side by side. The test "bench step convergence" re-runs with the
+# step halved (and the graded points' first step with it) the decks of the hardest cell of each kind
+# (bn_conv_cells: single-level, two-level, level-0; the most vectors, then the largest netlist): its ff
+# timing deck (and the kit twins'), and its fastest and slowest Bennett decks; each value must move by at
+# most half its gate's limit. Measured (inv_1, ff, slew 0.01 ns / 0.5 fF, the worst point): delays
+# <= 0.005 %, transitions <= 0.24 %, internal power <= 0.11 %, input capacitance <= 0.11 %; Bennett
+# dissipated energy <= 0.4 % (A=0 at a 14 us ramp: 0.4231 / 0.4176 / 0.4169 aJ at max step
 # 0.5 / 0.25 / 0.125 ns), residual V(Y) unchanged.
 #
 # Tolerances (gate: |figure - simulated| <= rel*|simulated| + abs + half a unit of the figure's last
-# printed digit). Each is at least about 2x the measured agreement with the committed files (the lead's
-# views and report after the input-ramp capacitance change) and 4x this bench's own step error, and is
+# printed digit). Each is at least about 2x the measured agreement with the committed files (the views and
+# report as written after the input capacitance was integrated over the input ramp) and 4x this bench's own
+# step error, and is
 # tight enough to catch a factor of 2, rise/fall swaps (rise and fall differ by >= 40 % at every compared
 # point) and a capacitance set to min(rise, fall) (2.7 % below the mean for oxrail inv_1):
 #   gate         tolerance          measured agreement

@@ -35,15 +35,36 @@ array set bn {
     min_long    1.25
 }
 # Time step control. Timing decks: max step = the deck's shortest input ramp (0-100 %) / bn(t_div).
-# Bennett decks: max step = the deck's shortest clock ramp / bn(b_div) (at most b_hold / (b_div / 10)),
-# with tight tolerances bn(b_opts)
-# (the dissipated energy is a small difference of large reactive flows). The stage halves both steps on
-# the most demanding decks and reports how far every value moves (tests/stage_bench.tcl).
+# Bennett decks: max step = the deck's shortest clock ramp / bn(b_div), with tight tolerances bn(b_opts)
+# (the dissipated energy is a small difference of large reactive flows). Where that step is longer than
+# b_hold / (b_div / 10) (ramps over 100 ns), every clock and driven input takes extra points on its PWL
+# (on the line it already follows, so the waveform is the same), graded from each corner: that step, then
+# twice it, four times ... up to the max step (bn_pwl_graded). ngspice stops at every PWL point and steps
+# on from it at a tenth of the gap to the next, so each corner (ramp start and end, hold, rest) is resolved
+# as finely as by a max step of b_hold / (b_div / 10) over the whole deck, while a microsecond ramp is
+# crossed in about b_div steps instead of T / 0.25 ns. Measured, one copy a deck, dissipated energy at a
+# 0.25 ns max step over the whole deck / graded: inv_1 A=0 at 13.13 us 0.4176 / 0.4168 aJ (210357 / 2161
+# time points); nor2_1 A=1,B=0 at 36.99 us 57.365 / 57.315 aJ (592131 / 2183); mux2_1 A0=1,A1=1,S=1 at
+# 16.78 us 0.1956 / 0.1983 aJ; nor2_1 A=0,B=0 at 11.46 us 1.0098 / 1.0078 aJ; cinv_1 A=0,C=1 at 1178 ns
+# 19.332 / 19.315 aJ. Without the graded points (the max step alone, T / 400) the same copies came out
+# 0.4403, 57.274, 0.2656, 0.7660 and 19.483 aJ. A graded deck takes b_graded times the divisor (T / 800,
+# points from 0.125 ns): at T / 400 a one-off halved-step re-run of every deck moved two values past half
+# their gate, nor2_1 A=1,B=1 "of it PC + NC" at 1000 ns in its 4-vector deck (0.0896 aJ at T / 400,
+# 0.0642 at T / 800, 0.0702 at T / 1600; alone in a deck 0.0718, 0.0678, 0.0690) and cinv_1 A=1,C=1's at
+# 555.4 ns (5.644, 5.684 aJ). The stage halves both steps (b_div x 2 halves the graded points' first step
+# too) on the hardest decks of each kind of cell (bn_conv_cells) and reports how far every value moves
+# (tests/stage_bench.tcl).
 set bn(t_div) 20
 set bn(b_div) 400
+set bn(b_graded) 2
 set bn(b_opts) {reltol=1e-6 abstol=1e-15 vntol=1e-8 chgtol=1e-19}
-# Bennett decks: ramps grouped so that a deck's longest ramp is at most b_group times its shortest.
-set bn(b_group) 10
+# Bennett decks: ramps grouped so that a deck's longest ramp is at most b_group times its shortest: each
+# ramp of the sweep (3x apart) a deck of its own with every vector of the cell, and a minimum-energy ramp T
+# with its neighbours 0.8 T and 1.25 T (1.5625 x apart) one deck; every copy of a deck runs the deck's
+# steps for as long as its longest ramp's cycles, so the ramps of a deck are kept close (the cinv's 12 copies
+# of 1 to 10 ns in one deck ran over 20 min, each copy alone 5 s: every copy's corners hold the step of the
+# whole deck down).
+set bn(b_group) 1.6
 
 # Tolerances, per gate: a figure F under test agrees with the simulated S when
 #   |F - S| <= rel * |S| + abs + q(F)
@@ -607,7 +628,8 @@ proc bn_deck_bennett {name corner items div opts} {
     set txt [bn_header $corner "Bennett $name" $opts]
     append txt [bn_includes [lsort -unique [lmap it $items {lindex $it 0}]]]
     set ctl ""
-    set tstop 0; set minramp Inf
+    set tstop 0
+    lassign [bn_ben_steps $items $div] tmax grid
     set k 0
     foreach it $items {
         lassign $it cell vec Tns
@@ -619,7 +641,6 @@ proc bn_deck_bennett {name corner items div opts} {
         set np [llength $ph]
         set data [expr {[dict get $c depth] == 0 ? [bn_data_inputs $c] : {}}]
         set T [expr {$Tns * 1e-9}]
-        if {$T < $minramp} { set minramp $T }
         set per [expr {2 * $np * $T + $bn(b_hold) + $bn(b_rest)}]
         # PWL points per pair j: rest until j*T, out by (j+1)*T, back from np*T + hold + (np-1-j)*T
         set pwl [dict create]
@@ -654,7 +675,7 @@ proc bn_deck_bennett {name corner items div opts} {
         set pterms {}
         for {set j 0} {$j < $np} {incr j} {
             set sx [bn_sfx $c $j]
-            lassign [dict get $pwl $j] pc nc
+            lassign [lmap w [dict get $pwl $j] {bn_pwl_graded $w $grid $tmax}] pc nc
             append txt "Vpc$k$sx pc$k$sx 0 PWL($pc)\nVnc$k$sx nc$k$sx 0 PWL($nc)\n"
             dict set nodes [lindex $ph $j 0] pc$k$sx
             dict set nodes [lindex $ph $j 1] nc$k$sx
@@ -667,7 +688,7 @@ proc bn_deck_bennett {name corner items div opts} {
         set is [bn_isep $c]
         foreach p $in b $bits {
             if {$p in $data} {
-                append txt "Vin${p}$is$k in${p}$is$k 0 PWL([dict get $pwl $p])\n"
+                append txt "Vin${p}$is$k in${p}$is$k 0 PWL([bn_pwl_graded [dict get $pwl $p] $grid $tmax])\n"
                 lappend dsrc in${p}$is$k
             } else {
                 append txt "Vin${p}$is$k in${p}$is$k 0 [expr {$b ? $vdd : 0}]\n"
@@ -695,12 +716,38 @@ proc bn_deck_bennett {name corner items div opts} {
         append ctl "meas tran b${k}y find v(y$k) at=[bn_num $to]\n"
         incr k
     }
-    # max step: the shortest ramp / DIV, and at most the hold / (DIV / 10) so that the settling after
-    # each ramp is resolved at slow ramps too
-    set tmax [expr {min($minramp / $div, $bn(b_hold) * 10.0 / $div)}]
     set tstop [expr {$tstop + 1e-9}]
     append txt ".control\ntran [bn_num $tmax] [bn_num $tstop] 0 [bn_num $tmax]\n$ctl.endc\n.end\n"
     return [dict create name $name kind bennett corner $corner items $items tmax $tmax text $txt]
+}
+
+# Steps of a Bennett deck of ITEMS ({cell vector T_ns}) at divisor DIV: {max step, first step of the graded
+# points}: the shortest ramp / DIV, and b_hold / (DIV / 10); a deck whose corners are graded (that max step
+# longer than that first step) takes DIV x b_graded (see bn(b_div)).
+proc bn_ben_steps {items div} {
+    set minramp [tcl::mathfunc::min {*}[lmap it $items {expr {[lindex $it 2] * 1e-9}}]]
+    if {$minramp / $div > $::bn(b_hold) * 10.0 / $div} { set div [expr {$div * $::bn(b_graded)}] }
+    return [list [expr {$minramp / $div}] [expr {$::bn(b_hold) * 10.0 / $div}]]
+}
+
+# PWL point list PTS (t v t v ..., times rising) with points added on each segment, graded from both of its
+# ends: at GRID, 3 GRID, 7 GRID ... (each gap twice the one before) while the gap is at most TMAX and the
+# point within the segment's first half from that end. Each added value lies on the segment's line (at
+# the printed time). PTS unchanged when TMAX <= GRID (the max step resolves the corners already).
+proc bn_pwl_graded {pts grid tmax} {
+    if {$tmax <= $grid} { return $pts }
+    set out {}
+    foreach {t0 v0} [lrange $pts 0 end-2] {t1 v1} [lrange $pts 2 end] {
+        lappend out $t0 $v0
+        set add {}
+        for {set x $grid; set gap $grid} {$gap <= $tmax && $x < ($t1 - $t0) / 2.0} {set gap [expr {2 * $gap}]; set x [expr {$x + $gap}]} {
+            lappend add [bn_num [expr {$t0 + $x}]] [bn_num [expr {$t1 - $x}]]
+        }
+        foreach t [lsort -real -unique $add] {
+            lappend out $t [format %.12g [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]]
+        }
+    }
+    return [concat $out [lrange $pts end-1 end]]
 }
 
 # Bennett results: per item a dict ep eb y, ed (level-0 cells), ep_1 ep_2 ... (cells with several pairs).
@@ -946,9 +993,13 @@ proc bn_simulate {dir jobs} {
             }
         }
     }
-    # convergence: the fastest corner's timing decks (their ff copies) with the step halved
+    # convergence: the fastest corner's timing decks (their ff copies) with the step halved, of the hardest
+    # cell of each kind and of the kit twins
+    set conv [bn_conv_cells $cells]
     foreach d $decks {
         if {[dict get $d kind] ne "timing" || [dict get $d corner] ne "ff"} continue
+        set cell [lindex [dict get $d items] 0 0]
+        if {[string match oxrail__* $cell] && $cell ni $conv} continue
         lappend decks [bn_deck_timing [dict get $d name]_half ff [dict get $d items] [expr {2 * $bn(t_div)}] $minslew]
     }
     # Bennett (tt): signoff ramps and the report's columns; the minima and their neighbours
@@ -967,27 +1018,21 @@ proc bn_simulate {dir jobs} {
         foreach f [list $bn(min_short) 1 $bn(min_long)] { lappend bitems [list $cell $i [bn_key [expr {$T * $f}]]] }
     }
     set bitems [lsort -unique $bitems]
+    # one deck per ramp group of a cell, every vector in it (bn_group_ramps: ramps within b_group of each
+    # other share a deck, so that no copy runs far longer than its own cycles or with a step far below its
+    # own); the halved-step re-run on the fastest and the slowest group of the hardest cell of each kind
+    set conv [bn_conv_cells $cells]
     foreach cell $cells {
-        set citems [lsearch -all -inline -index 0 -exact $bitems $cell]
-        # a cell of several clock pairs or of level 0: a deck per input vector too (measured: the two-level
-        # cinv's 12 copies of 1 to 10 ns in one deck ran over 20 min, each copy alone 5 s; the level-0 mux's 24
-        # copies of 1 to 10 ns 973 s; the copies' events, at different times, each hold the step of the
-        # whole deck down)
-        set c [bn_cell $cell]
-        set parts [expr {[llength [dict get $c phases]] > 1 || [dict get $c depth] == 0 ? [dict get $c vectors] : "all"}]
-        foreach part $parts {
-            set tag [expr {$part eq "all" ? "" : "v${part}_"}]
-            set groups [bn_group_ramps [expr {$part eq "all" ? $citems : [lsearch -all -inline -index 1 -exact $citems $part]}]]
-            set g 0
-            foreach grp $groups {
-                lappend decks [bn_deck_bennett bennett_${cell}_$tag$g tt $grp $bn(b_div) $bn(b_opts)]
-                incr g
-            }
-            # convergence: the cell's fastest and slowest Bennett groups with the step halved
-            lappend decks [bn_deck_bennett bennett_${cell}_${tag}0_half tt [lindex $groups 0] [expr {2 * $bn(b_div)}] $bn(b_opts)]
-            if {[llength $groups] > 1} {
-                lappend decks [bn_deck_bennett bennett_${cell}_$tag[expr {$g - 1}]_half tt [lindex $groups end] [expr {2 * $bn(b_div)}] $bn(b_opts)]
-            }
+        set groups [bn_group_ramps [lsearch -all -inline -index 0 -exact $bitems $cell]]
+        set g 0
+        foreach grp $groups {
+            lappend decks [bn_deck_bennett bennett_${cell}_$g tt $grp $bn(b_div) $bn(b_opts)]
+            incr g
+        }
+        if {$cell ni $conv} continue
+        lappend decks [bn_deck_bennett bennett_${cell}_0_half tt [lindex $groups 0] [expr {2 * $bn(b_div)}] $bn(b_opts)]
+        if {[llength $groups] > 1} {
+            lappend decks [bn_deck_bennett bennett_${cell}_[expr {$g - 1}]_half tt [lindex $groups end] [expr {2 * $bn(b_div)}] $bn(b_opts)]
         }
     }
 
@@ -1060,6 +1105,38 @@ proc bn_simulate {dir jobs} {
     }
     dict set R conv $conv
     return $R
+}
+
+# Kind of cell C: "level0" (depth 0: transmission gates, no device on its clocks) or "bennett N" (N clock
+# pairs, one a logic level).
+proc bn_kind {c} {
+    expr {[dict get $c depth] == 0 ? "level0" : "bennett [llength [dict get $c phases]]"}
+}
+# Elements (devices and parasitics) of cell C's netlist.
+proc bn_netlist_size {c} {
+    set n 0; set in 0
+    foreach line [split [dict get $::bn_cache text [dict get $c netlist]] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line - name]} { set in [expr {$name eq [dict get $c name]}]; continue }
+        if {[regexp -nocase {^\.ends} $line]} { set in 0; continue }
+        if {$in && [regexp {^[A-Za-z]} $line]} { incr n }
+    }
+    return $n
+}
+# The cells whose decks the halved-step re-run takes: of each kind (bn_kind) among CELLS, the hardest one:
+# the most valid vectors (copies of a deck), then the largest netlist, then the first by name.
+proc bn_conv_cells {cells} {
+    set best [dict create]
+    foreach cell [lsort $cells] {
+        set c [bn_cell $cell]
+        set score [list [llength [dict get $c vectors]] [bn_netlist_size $c]]
+        set k [bn_kind $c]
+        if {![dict exists $best $k]} { dict set best $k [list $cell $score]; continue }
+        lassign [dict get $best $k] - s0
+        if {[lindex $score 0] > [lindex $s0 0] || ([lindex $score 0] == [lindex $s0 0] && [lindex $score 1] > [lindex $s0 1])} {
+            dict set best $k [list $cell $score]
+        }
+    }
+    return [lmap {k v} $best {lindex $v 0}]
 }
 
 # Group Bennett items {cell vector T} into decks whose longest ramp is at most b_group x the shortest.

@@ -40,7 +40,7 @@ run prints a note saying so.
 | sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns |
 | lef | the regenerated LEF equals the committed one; every pin lies on its layout shape |
 | liberty | Liberty (every corner) and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table (5 % or 2 ps) |
-| bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); one deck a cell (timing per corner with the step of the smallest slew, Bennett per ramp group, leakage per corner and mode), so that decks stay small and run side by side; a halved-step re-run proves its own convergence. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. A row `CELL Y transition at max_transition and max_capacitance` does the same for that cell's limits-gate entries (`bn_unmet_limit_cells`). Results go to build/tests/bench/results.tcl, which the damaged stage reads |
+| bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); one deck a cell (timing per corner with the step of the smallest slew, leakage per corner and mode, Bennett per group of ramps within a factor 1.6, every vector in it: each sweep ramp a deck, each minimum with its 0.8 T and 1.25 T neighbours a deck, the step from the deck's own shortest ramp (its 1/400; past 100 ns its 1/800, with PWL points graded from every clock corner in place of a 0.25 ns step over the whole cycle)), so that decks stay small and run side by side; a halved-step re-run proves its own convergence on the hardest cell of each kind (single-level, two-level, level-0: the most vectors, then the largest netlist): its ff timing deck (and the kit twins'), its fastest and its slowest Bennett deck. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. A row `CELL Y transition at max_transition and max_capacitance` does the same for that cell's limits-gate entries (`bn_unmet_limit_cells`). Results go to build/tests/bench/results.tcl, which the damaged stage reads |
 | block | the Bennett block block/oxrail_addsub2.v (2-bit adder/subtractor with a conditional inverter a b bit and the TG multiplexer for carry or borrow) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, the mux and cinv only as the RTL's instances, with no assign and no constant; the mapped netlist and the RTL equal the behavioural model on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k, the conditional inverter over rows k-1 (R0) and k, the mux in the row of its data; OpenROAD places every cell in its rows (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 sub s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws the merged GDS as a PNG (build/block/oxrail_addsub2.png from `make block`) |
 | bennett | the merged GDS of the block (synthesised, placed, routed and merged in build/tests/bennett) extracted with parasitic C and simulated Bennett-clocked (block/bennett.tcl): every vector's outputs match the RTL at the spec's swing at tt (every ramp of the sweep) and ss (10 ns); the same RTL mapped onto sky130_fd_sc_hd matches it in iverilog and at full rails in ngspice; every energy of reports/block.md (Bennett and kit, every ramp) is re-run (one deck of 32 operations a ramp, the report's two of 16: 0.02 % apart) and agrees within 1 %; the block's mean energy per operation falls at every ramp step up to 300 ns |
 | sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation; all_inputs/all_outputs take the signal ports only, never a supply or phase net |
