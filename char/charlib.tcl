@@ -389,6 +389,33 @@ proc ox_parse_leak {spec log where {what p}} {
     return $r
 }
 
+# PWL text PTS ("t v t v ...", times rising) with points added on every segment, on its line: from each end
+# of the segment at GRID, 3 GRID, 7 GRID ... (each gap twice the one before, up to MSTEP) within its first
+# half from that end. ngspice stops at every PWL point and goes on at a tenth of the gap to the next, so the
+# step near every corner is that of a max step of GRID while the ramp between runs at MSTEP. PTS unchanged
+# when MSTEP <= GRID.
+proc ox_pwl_corners {pts mstep grid} {
+    if {$mstep <= $grid} { return $pts }
+    set p [string trim $pts]
+    set out {}
+    for {set i 0} {$i + 3 < [llength $p]} {incr i 2} {
+        lassign [lrange $p $i $i+3] ta va tb vb
+        lappend out $ta $va
+        set add {}
+        set x $grid; set gap $grid
+        while {$gap <= $mstep && $x < ($tb - $ta) / 2.0} {
+            lappend add [format %.12g [expr {$ta + $x}]] [format %.12g [expr {$tb - $x}]]
+            set gap [expr {2 * $gap}]
+            set x [expr {$x + $gap}]
+        }
+        foreach t [lsort -real -unique $add] {
+            lappend out $t [format %.12g [expr {$va + ($vb - $va) * ($t - $ta) / double($tb - $ta)}]]
+        }
+    }
+    lappend out {*}[lrange $p end-1 end]
+    return [join $out " "]
+}
+
 # Mission bench: dissipated energy per Bennett cycle vs ramp time, one deck per cell and corner.
 # One copy per (input vector, ramp T): inputs held at full levels, load LOAD (F) on Y, own clock sources.
 # Cycle: rest at VDD/2, the power clock pairs ramp out to the rails one level after the other over T each
@@ -399,11 +426,15 @@ proc ox_parse_leak {spec log where {what p}} {
 # Two cycles; the energy delivered over the second cycle (rest to rest) is the energy dissipated per cycle
 # (the state it starts and ends in is the same periodic rest state).
 # Every energy bench runs with the spec's gmin (tech/signoff.tcl); VECTORS: the input vectors (default the
-# valid ones, ox_spec_vectors).
+# valid ones, ox_spec_vectors). OPTS (default ""): reltol 1e-6, abstol 1e-15, vntol 1e-7, chgtol 1e-18, and
+# where the corners are graded (ox_pwl_corners: ramps past 200 ns) vntol 1e-8 and chgtol 1e-19, since
+# within such a ramp the step is the tolerances' choice: at the looser pair oxrail__inv_1 A=1 at 703.8 ns
+# dissipated 1.034 aJ, 1.057 at the tighter (1.056 with a 0.2 ns step over the whole cycle). (The tighter
+# pair at the 1 ns ramp's 1 ps step held the cinv's deck at one time point for over 13 minutes.)
 # Measured: e<v>_<r> (J, from the power clocks, and a level-0 cell's data-input sources), eb<v>_<r> (J, from
 # the VDD bias and the held input sources, which feed the cell too) and V(Y) at the end of each cycle
 # ya<v>_<r>, yb<v>_<r> (V).
-proc ox_bench_energy {spec corner ramps hold load dir {tag energy} {vectors {}} {opts {reltol=1e-6 abstol=1e-15 vntol=1e-7 chgtol=1e-18}} {steps 1000}} {
+proc ox_bench_energy {spec corner ramps hold load dir {tag energy} {vectors {}} {opts ""} {steps 1000}} {
     set vdd [dict get [ox_corner $corner] vdd]
     set half [expr {$vdd * $::ox_bennett(rest_v_fraction)}]
     set cell [dict get $spec cell]
@@ -417,9 +448,17 @@ proc ox_bench_energy {spec corner ramps hold load dir {tag energy} {vectors {}} 
     set held {}
     if {[dict exists $spec complements]} { set held [concat {*}[dict get $spec complements]] }
     set n [llength $inputs]
+    set tmin [lindex [lsort -real $ramps] 0]
+    # max step: STEPS over the shortest ramp; where that is longer than GRID (1/50 of the hold), the PWL
+    # points graded from each corner (ox_pwl_corners) resolve the corners, the hold and the rest as a max step
+    # of GRID would, at a fraction of the time points of a microsecond ramp
+    set mstep [expr {$tmin / $steps}]
+    set grid [expr {$hold / 50.0}]
+    if {$opts eq ""} {
+        set opts [list reltol=1e-6 abstol=1e-15 {*}[expr {$mstep > $grid ? {vntol=1e-8 chgtol=1e-19} : {vntol=1e-7 chgtol=1e-18}}]]
+    }
     set deck [ox_spice_header $corner gmin=$::ox_bennett(gmin) {*}$opts]
     append deck ".include [dict get $spec netlist]\nVvdd vdd 0 $vdd\nVhi hi 0 $vdd\n"
-    set tmin [lindex [lsort -real $ramps] 0]
     set t0 1e-9
     set tend 0
     if {![llength $vectors]} { set vectors [ox_spec_vectors $spec] }
@@ -442,7 +481,7 @@ proc ox_bench_energy {spec corner ramps hold load dir {tag energy} {vectors {}} 
                         append pc " [ox_fmt [expr {$s + $dt}]] $vp"; append nc " [ox_fmt [expr {$s + $dt}]] $vn"
                     }
                 }
-                dict set pwl $m [list $pc $nc]
+                dict set pwl $m [list [ox_pwl_corners $pc $mstep $grid] [ox_pwl_corners $nc $mstep $grid]]
             }
             set e1 [expr {$t0 + $per}]; set e2 [expr {$t0 + 2 * $per}]
             if {$e2 > $tend} { set tend $e2 }
@@ -479,8 +518,6 @@ proc ox_bench_energy {spec corner ramps hold load dir {tag energy} {vectors {}} 
             incr r
         }
     }
-    # at least STEPS steps over the shortest ramp, and at least 50 over the hold and the rest
-    set mstep [expr {min($tmin / $steps, $hold / 50.0)}]
     append deck ".tran [ox_fmt $mstep] [ox_fmt [expr {$tend + 1e-9}]] 0 [ox_fmt $mstep]\n.end\n"
     return [list $dir ${tag}_${cell}_$corner $deck]
 }

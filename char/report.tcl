@@ -7,8 +7,8 @@
 #     delay / transition at 0.05 ns slew and 5 fF load, input capacitance, energy per input cycle,
 #     leakage (all at full rails);
 #  2. Bennett mission bench (tt): dissipated energy per clock cycle vs ramp time (the spec's ramps,
-#     every valid input vector), the residual Y, and per vector the minimum-energy ramp found by a finer
-#     sweep around the coarse minimum;
+#     every valid input vector), the residual Y, and per vector the minimum-energy ramp found by a search
+#     on log T from the coarse minimum (bracketing, then golden-section steps);
 #  3. leakage with both clocks parked at VDD/2, beside kit inv_1, nand2_1 and every cell's kit twin
 #     (nor2_1 ...) at full rails, and what
 #     dominates it (gate-induced drain leakage or channel current, from the devices' own currents).
@@ -35,7 +35,11 @@ set t0 [clock milliseconds]
 set work [file join $ox_root build char report]
 set corners $ox_corner_order
 set ramps [lmap r $ox_bennett(ramps_ns) {expr {$r * 1e-9}}]
-set nfine 12                ;# ramps of the finer sweep around each vector's coarse minimum
+# The minimum-energy search (see below): half a decade a step until bracketed, golden-section steps
+# until the sampled ramps either side lie within a factor span of each other, at most maxrounds rounds.
+set grow [expr {sqrt(10.0)}]
+set span 1.1
+set maxrounds 16
 set hold 10e-9
 set eload 5e-15
 set slew $ox_char(ref_slew); set load $ox_char(ref_load)
@@ -150,11 +154,13 @@ run_and_parse
 # Dissipated energy (J) of a result {e eb ya yb}.
 proc etot {r} { return [expr {[lindex $r 0] + [lindex $r 1]}] }
 
-# The finer sweep, per cell and vector, up to maxrounds rounds: while the lowest energy so far is
-# at the longest (or shortest) ramp sampled, nfine ramps evenly spaced in log over the decade past
-# it; once it is bracketed, one round of nfine ramps between the sampled ramps either side of it.
-set maxrounds 5
-set refined [dict create]
+# The minimum-energy search, per cell and vector, on log T, from the coarse sweep: while the lowest energy
+# sampled is at the longest (or shortest) ramp sampled, the next ramp is grow times longer (shorter); once
+# it is bracketed, a < b < c sampled with b the lowest, one golden-section step: a ramp in the wider of
+# (a, b) and (b, c), 0.382 of that span (in log T) from b; until c / a <= span. Each round runs one deck
+# per vector still searching (one vector, one ramp: a deck's result does not depend on the others of its
+# round); ramps are rounded to 4 significant digits in ns, the digits the report prints, so that the
+# printed ramp is the one simulated.
 proc sampled {cell i} {
     set pts {}
     foreach kind {energy fine} {
@@ -164,33 +170,33 @@ proc sampled {cell i} {
     }
     return [lsort -real -index 0 $pts]
 }
+# The next ramp (s) to sample for the points PTS ({T E}, T rising), or "" when the search is done.
+proc search_next {pts} {
+    set best [lindex [lsort -real -index 1 $pts] 0 0]
+    set k [lsearch -exact -index 0 -real $pts $best]
+    if {$k == [llength $pts] - 1 || $k == 0} {
+        # half a decade on, from a ramp of the grid 1, 3.162, 10 ... ns (the coarse sweep's last ramp is one)
+        set h [expr {2 * log10($best * 1e9)}]
+        set T [expr {abs($h - round($h)) < 0.01 ? pow(10, (round($h) + ($k ? 1 : -1)) / 2.0) * 1e-9 : $best * $::grow ** ($k ? 1 : -1)}]
+    } else {
+        set a [lindex $pts $k-1 0]; set c [lindex $pts $k+1 0]
+        if {$c / $a <= $::span} { return "" }
+        set g [expr {(3.0 - sqrt(5.0)) / 2.0}]
+        set T [expr {$c / $best >= $best / $a ? $best * pow($c / $best, $g) : $best / pow($best / $a, $g)}]
+    }
+    set T [expr {[format %.4g [expr {$T * 1e9}]] * 1e-9}]
+    if {[lsearch -exact -index 0 -real $pts $T] >= 0} { return "" }
+    return $T
+}
 for {set round 0} {$round < $maxrounds} {incr round} {
     foreach r $rows {
         set cell [lindex $r 0]
         set s [dict get $specs $cell]
-        foreach i [dict keys [dict get $R energy $cell]] {
-            set pts [sampled $cell $i]
-            set best [lindex [lsort -real -index 1 $pts] 0 0]
-            set k [lsearch -exact -index 0 -real $pts $best]
-            if {$k == [llength $pts] - 1} {
-                set lo $best; set hi [expr {$best * 10.0}]
-            } elseif {$k == 0} {
-                set lo [expr {$best / 10.0}]; set hi $best
-            } elseif {![dict exists $refined $cell $i]} {
-                set lo [lindex $pts $k-1 0]; set hi [lindex $pts $k+1 0]
-                dict set refined $cell $i 1
-            } else continue
-            set fine {}
-            for {set j 1} {$j <= $nfine} {incr j} {
-                lappend fine [expr {$lo * pow($hi / $lo, double($j) / ($nfine + 1))}]
-            }
-            # one deck a ramp: a deck lasts as long as its longest ramp, and they run in parallel
-            set j 0
-            foreach T $fine {
-                add [ox_bench_energy $s tt [list $T] $hold $eload [file join $work tt fine${round}_${cell}_${i}_$j] fine [list $i]] \
-                    [list fine $cell tt [list $i $T]]
-                incr j
-            }
+        foreach i [dict get $s vectors] {
+            set T [search_next [sampled $cell $i]]
+            if {$T eq ""} continue
+            add [ox_bench_energy $s tt [list $T] $hold $eload [file join $work tt search_${cell}_${i}_[format %.4g [expr {$T * 1e9}]]] fine [list $i]] \
+                [list fine $cell tt [list $i $T]]
         }
     }
     if {![llength $deckjobs]} break
@@ -263,6 +269,8 @@ append M "Inputs held at full levels, [expr {$eload * 1e15}] fF on Y. One cycle:
 append M "over the ramp time, hold [expr {$hold * 1e9}] ns, ramp back, rest [expr {$hold * 1e9}] ns. Two cycles simulated, gmin $ox_bennett(gmin);\n"
 append M "the energy is that delivered over the second cycle (rest to rest, so stored energy cancels and what remains is\n"
 append M "dissipated) by all sources: PC and NC, plus the VDD bias and the input sources, which feed the cell too (both shown).\n"
+append M "Max time step: the ramp / 1000; where that exceeds [format %g [expr {$hold / 50 * 1e9}]] ns, PWL points on the clocks graded from every corner\n"
+append M "([format %g [expr {$hold / 50 * 1e9}]] ns from it, then gaps doubling up to the max step) resolve the corners, the hold and the rest.\n"
 append M "Residual: V(Y) at the end of the second cycle's rest (clocks back at $half V); it is measured, not judged.\n"
 append M "Gate: the dissipated energy falls at every step up to $ox_bennett(falls_through_ns) ns (tech/signoff.tcl); past it, leakage over the\n"
 append M "longer cycle may win, and the minimum-energy ramp below says where.\n"
@@ -321,9 +329,11 @@ foreach r $rows {
 append M "\n"
 foreach v $verdicts { append M "- $v\n" }
 append M "\n### Minimum-energy ramp per vector\n\n"
-append M "The coarse sweep refined in up to $maxrounds rounds of $nfine ramps evenly spaced in log: over the decade past the lowest\n"
-append M "energy while it is at the longest (or shortest) ramp sampled, then once between the sampled ramps either side of it.\n"
-append M "The ramp of the lowest energy found, with its sampled neighbours (\"none\": not bracketed on that side).\n\n"
+append M "A search on log T from the coarse sweep, one ramp a round (at most $maxrounds rounds): while the lowest energy is at\n"
+append M "the longest (or shortest) ramp sampled, the next ramp is [format %.4g $grow] times longer (shorter); once it is bracketed,\n"
+append M "golden-section steps until the sampled ramps either side lie within a factor $span of each other. Ramps of 4\n"
+append M "significant digits. The ramp of the lowest energy found, with its sampled neighbours (\"none\": not bracketed on\n"
+append M "that side).\n\n"
 append M "| cell | vector | minimum-energy ramp ns | energy fJ | neighbours sampled ns |\n|---|---|---|---|---|\n"
 foreach m $minima {
     lassign $m cell vn tmin emin lo hi
