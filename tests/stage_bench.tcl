@@ -59,15 +59,16 @@
 # points graded from every clock corner (0.125 ns from it, then gaps doubling up to the max step) resolve
 # the corners, the hold and the rest as a max step of 0.25 ns did over the whole deck (bn_pwl_graded;
 # tests/bench/bench.tcl gives the measured values), so that a microsecond ramp costs about 800 steps, not
-# T / 0.25 ns. Decks hold one cell
-# each, so that they stay small and run side by side. The test "bench step convergence" re-runs with the
-# step halved (and the graded points' first step with it) the decks of the hardest cell of each kind
-# (bn_conv_cells: single-level, two-level, level-0; the most vectors, then the largest netlist): its ff
-# timing deck (and the kit twins'), and its fastest and slowest Bennett decks; each value must move by at
-# most half its gate's limit. Measured (inv_1, ff, slew 0.01 ns / 0.5 fF, the worst point): delays
-# <= 0.005 %, transitions <= 0.24 %, internal power <= 0.11 %, input capacitance <= 0.11 %; Bennett
-# dissipated energy <= 0.4 % (A=0 at a 14 us ramp: 0.4231 / 0.4176 / 0.4169 aJ at max step
-# 0.5 / 0.25 / 0.125 ns), residual V(Y) unchanged.
+# T / 0.25 ns. Decks hold one cell each, so that they stay small and run side by side. The test "bench
+# step convergence" re-runs with the step halved (and the graded points' first step with it) the decks of
+# the hardest cell of each kind (bn_conv_cells: single-level, two-level, level-0; the most vectors, then
+# the largest netlist): its ff timing deck (and the kit twins'), and its fastest and slowest Bennett decks;
+# each value must move by at most half its gate's limit. Measured (ff, the worst point of each quantity,
+# the same as when every cell's ff deck was re-run): delays <= 0.047 %, transitions <= 0.24 %, internal
+# power <= 0.14 %, input capacitance <= 0.15 %; Bennett
+# dissipated energy <= 1.6 % and within 0.3 of half its gate (mux2_1 A0=1,A1=1,S=0 at 21.5 us: 0.2022 /
+# 0.2055 aJ), residual V(Y) unchanged. A one-off halved-step re-run of every Bennett deck moved no value
+# outside UNMET.md's scopes past 0.66 of half its gate (nor2_1 A=1,B=1 "of it PC + NC" at 30 ns).
 #
 # Tolerances (gate: |figure - simulated| <= rel*|simulated| + abs + half a unit of the figure's last
 # printed digit). Each is at least about 2x the measured agreement with the committed files (the views and
@@ -85,11 +86,13 @@
 #   rep_cap      0.5 %              <= 0.095 %
 #   rep_energy   0.5 %              <= 0.035 %
 #   rep_leak     0.2 %              <= 0.042 %
-#   ben_energy   1 % + 0.02 aJ      <= 0.39 % over the whole sweep (1 ns to 1 us), since the report's
-#                                   energy bench steps at most 1/50 of the hold (at ramp / 1000 alone it
-#                                   skipped over the 10 ns hold and rest at us ramps: 3.2 % off at 1 us)
+#   ben_energy   1 % + 0.02 aJ      <= 0.64 % above 1 aJ, 1.6 % on nand2_1 A=1,B=1's 0.72 aJ "of it
+#                                   PC + NC" at 1 us (0.42 of the limit), since the report's energy bench
+#                                   resolves every corner as a step of 1/50 of the hold would (at ramp /
+#                                   1000 alone it skipped over the 10 ns hold and rest at us ramps: 3.2 %
+#                                   off at 1 us)
 #   ben_resid    0.5 mV             <= 0.1 mV
-#   min_energy   1 % + 0.02 aJ      <= 1.2 % (0.005 aJ, A=0 at 13 us: within the absolute part)
+#   min_energy   1 % + 0.02 aJ      <= 0.33 % (nand2_1 A=1,B=1 at 733.6 ns)
 #                min_side: neighbours at 0.8 T and 1.25 T not below the minimum by more
 #   parked       1 %                <= 0.58 %   (fW currents: ngspice's gmin terms are ~0.5 % of them)
 #   limits       Y transition <= max_transition (no tolerance)

@@ -114,7 +114,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 
 The bench tolerances sit a few times above the agreement measured between the characteriser and the
 independent bench (delays within 0.1 %, transitions 0.4 %, capacitances 0.1 %, internal power 0.3 %,
-Liberty leakage 0.01 %, Bennett energies 0.4 %, the minimum energies 1.2 % at the microsecond ramps,
+Liberty leakage 0.01 %, Bennett energies 0.64 % above 1 aJ (1.6 % on a 0.72 aJ clock energy, within the 0.02 aJ), the minimum energies 0.33 %,
 parked leakage at fW 0.6 %), and every one is tight enough to catch a factor of 2, a rise/fall swap
 (rise and fall differ by 40 % or more at every compared point), a flipped timing_sense, the capacitance
 set to the smaller of rise and fall (2.7 % from the mean for oxrail__inv_1) and a swapped `when`.

@@ -96,6 +96,8 @@ Inputs held at full levels, 5.0 fF on Y. One cycle: PC and NC rest at 0.9 V, ram
 over the ramp time, hold 10.0 ns, ramp back, rest 10.0 ns. Two cycles simulated, gmin 1e-18;
 the energy is that delivered over the second cycle (rest to rest, so stored energy cancels and what remains is
 dissipated) by all sources: PC and NC, plus the VDD bias and the input sources, which feed the cell too (both shown).
+Max time step: the ramp / 1000; where that exceeds 0.2 ns, PWL points on the clocks graded from every corner
+(0.2 ns from it, then gaps doubling up to the max step) resolve the corners, the hold and the rest.
 Residual: V(Y) at the end of the second cycle's rest (clocks back at 0.9 V); it is measured, not judged.
 Gate: the dissipated energy falls at every step up to 300 ns (tech/signoff.tcl); past it, leakage over the
 longer cycle may win, and the minimum-energy ramp below says where.
@@ -106,77 +108,77 @@ Vectors: the valid ones (a complement pair of function.txt is never equal).
 
 | cell | vector | quantity | 1 ns | 3 ns | 10 ns | 30 ns | 100 ns | 300 ns | 1000 ns |
 |---|---|---|---|---|---|---|---|---|---|
-| oxrail__inv_1 | A=0 | dissipated fJ | 1.042 | 0.4575 | 0.1783 | 0.07101 | 0.02405 | 0.008502 | 0.002633 |
-| oxrail__inv_1 | A=0 | of it PC + NC fJ | 1.042 | 0.4575 | 0.1783 | 0.07101 | 0.02406 | 0.008506 | 0.002629 |
+| oxrail__inv_1 | A=0 | dissipated fJ | 1.042 | 0.4575 | 0.1783 | 0.07101 | 0.02405 | 0.008488 | 0.002624 |
+| oxrail__inv_1 | A=0 | of it PC + NC fJ | 1.042 | 0.4575 | 0.1783 | 0.07101 | 0.02406 | 0.008489 | 0.00262 |
 | oxrail__inv_1 | A=0 | residual V(Y) V | 0.901 | 0.901 | 0.901 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__inv_1 | A=1 | dissipated fJ | 0.2985 | 0.1083 | 0.03423 | 0.0117 | 0.003631 | 0.001432 | 0.001128 |
-| oxrail__inv_1 | A=1 | of it PC + NC fJ | 0.2985 | 0.1083 | 0.03418 | 0.01164 | 0.003522 | 0.001165 | 0.0003011 |
+| oxrail__inv_1 | A=1 | dissipated fJ | 0.2985 | 0.1083 | 0.03423 | 0.0117 | 0.003631 | 0.001432 | 0.001127 |
+| oxrail__inv_1 | A=1 | of it PC + NC fJ | 0.2985 | 0.1083 | 0.03418 | 0.01164 | 0.003522 | 0.001165 | 0.0003018 |
 | oxrail__inv_1 | A=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__inv_1 | mean | dissipated fJ | 0.6703 | 0.2829 | 0.1062 | 0.04135 | 0.01384 | 0.004967 | 0.00188 |
-| oxrail__nand2_1 | A=0,B=0 | dissipated fJ | 0.7393 | 0.3169 | 0.1186 | 0.04524 | 0.01473 | 0.005079 | 0.001556 |
-| oxrail__nand2_1 | A=0,B=0 | of it PC + NC fJ | 0.7393 | 0.3169 | 0.1186 | 0.04524 | 0.01474 | 0.005081 | 0.001554 |
+| oxrail__inv_1 | mean | dissipated fJ | 0.6703 | 0.2829 | 0.1062 | 0.04135 | 0.01384 | 0.00496 | 0.001875 |
+| oxrail__nand2_1 | A=0,B=0 | dissipated fJ | 0.7393 | 0.3169 | 0.1186 | 0.04524 | 0.01473 | 0.005065 | 0.001545 |
+| oxrail__nand2_1 | A=0,B=0 | of it PC + NC fJ | 0.7393 | 0.3169 | 0.1186 | 0.04524 | 0.01474 | 0.005064 | 0.00154 |
 | oxrail__nand2_1 | A=0,B=0 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__nand2_1 | A=0,B=1 | dissipated fJ | 1.049 | 0.4612 | 0.1801 | 0.07187 | 0.02438 | 0.00861 | 0.002674 |
-| oxrail__nand2_1 | A=0,B=1 | of it PC + NC fJ | 1.049 | 0.4612 | 0.1801 | 0.07188 | 0.02439 | 0.008613 | 0.002671 |
+| oxrail__nand2_1 | A=0,B=1 | dissipated fJ | 1.049 | 0.4612 | 0.1801 | 0.07187 | 0.02438 | 0.008601 | 0.002666 |
+| oxrail__nand2_1 | A=0,B=1 | of it PC + NC fJ | 1.049 | 0.4612 | 0.1801 | 0.07188 | 0.02439 | 0.008602 | 0.002661 |
 | oxrail__nand2_1 | A=0,B=1 | residual V(Y) V | 0.901 | 0.901 | 0.901 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__nand2_1 | A=1,B=0 | dissipated fJ | 1.259 | 0.6237 | 0.2898 | 0.1413 | 0.07121 | 0.04553 | 0.03381 |
-| oxrail__nand2_1 | A=1,B=0 | of it PC + NC fJ | 1.259 | 0.6237 | 0.2898 | 0.1413 | 0.07123 | 0.04554 | 0.0338 |
+| oxrail__nand2_1 | A=1,B=0 | dissipated fJ | 1.259 | 0.6237 | 0.2898 | 0.1413 | 0.07121 | 0.04552 | 0.03378 |
+| oxrail__nand2_1 | A=1,B=0 | of it PC + NC fJ | 1.259 | 0.6237 | 0.2898 | 0.1413 | 0.07123 | 0.04552 | 0.03379 |
 | oxrail__nand2_1 | A=1,B=0 | residual V(Y) V | 0.902 | 0.902 | 0.901 | 0.901 | 0.900 | 0.900 | 0.900 |
-| oxrail__nand2_1 | A=1,B=1 | dissipated fJ | 0.6479 | 0.2404 | 0.07749 | 0.02675 | 0.008318 | 0.003208 | 0.002321 |
-| oxrail__nand2_1 | A=1,B=1 | of it PC + NC fJ | 0.6479 | 0.2404 | 0.07741 | 0.02664 | 0.008108 | 0.00269 | 0.0007139 |
+| oxrail__nand2_1 | A=1,B=1 | dissipated fJ | 0.6479 | 0.2404 | 0.07749 | 0.02675 | 0.008318 | 0.003208 | 0.002323 |
+| oxrail__nand2_1 | A=1,B=1 | of it PC + NC fJ | 0.6479 | 0.2404 | 0.07741 | 0.02664 | 0.008108 | 0.002691 | 0.0007207 |
 | oxrail__nand2_1 | A=1,B=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__nand2_1 | mean | dissipated fJ | 0.924 | 0.4106 | 0.1665 | 0.07129 | 0.02966 | 0.01561 | 0.01009 |
-| oxrail__nor2_1 | A=0,B=0 | dissipated fJ | 2.473 | 1.06 | 0.397 | 0.1543 | 0.05161 | 0.01815 | 0.005626 |
-| oxrail__nor2_1 | A=0,B=0 | of it PC + NC fJ | 2.473 | 1.06 | 0.397 | 0.1543 | 0.05164 | 0.01816 | 0.005618 |
+| oxrail__nand2_1 | mean | dissipated fJ | 0.924 | 0.4106 | 0.1665 | 0.07129 | 0.02966 | 0.0156 | 0.01008 |
+| oxrail__nor2_1 | A=0,B=0 | dissipated fJ | 2.473 | 1.06 | 0.397 | 0.1543 | 0.05161 | 0.01815 | 0.005614 |
+| oxrail__nor2_1 | A=0,B=0 | of it PC + NC fJ | 2.473 | 1.06 | 0.397 | 0.1543 | 0.05164 | 0.01816 | 0.005605 |
 | oxrail__nor2_1 | A=0,B=0 | residual V(Y) V | 0.902 | 0.902 | 0.901 | 0.901 | 0.900 | 0.900 | 0.900 |
-| oxrail__nor2_1 | A=0,B=1 | dissipated fJ | 0.4019 | 0.1486 | 0.0479 | 0.01657 | 0.005214 | 0.00216 | 0.001981 |
-| oxrail__nor2_1 | A=0,B=1 | of it PC + NC fJ | 0.4018 | 0.1486 | 0.04784 | 0.01648 | 0.00502 | 0.001654 | 0.0004061 |
+| oxrail__nor2_1 | A=0,B=1 | dissipated fJ | 0.4019 | 0.1486 | 0.0479 | 0.01657 | 0.005214 | 0.00216 | 0.00198 |
+| oxrail__nor2_1 | A=0,B=1 | of it PC + NC fJ | 0.4018 | 0.1486 | 0.04784 | 0.01648 | 0.00502 | 0.001651 | 0.0004031 |
 | oxrail__nor2_1 | A=0,B=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__nor2_1 | A=1,B=0 | dissipated fJ | 0.6195 | 0.3904 | 0.2567 | 0.1869 | 0.1334 | 0.1027 | 0.08193 |
-| oxrail__nor2_1 | A=1,B=0 | of it PC + NC fJ | 0.6195 | 0.3904 | 0.2567 | 0.1869 | 0.1334 | 0.1027 | 0.08186 |
+| oxrail__nor2_1 | A=1,B=0 | dissipated fJ | 0.6195 | 0.3904 | 0.2567 | 0.1869 | 0.1334 | 0.1027 | 0.08194 |
+| oxrail__nor2_1 | A=1,B=0 | of it PC + NC fJ | 0.6195 | 0.3904 | 0.2567 | 0.1869 | 0.1334 | 0.1027 | 0.08185 |
 | oxrail__nor2_1 | A=1,B=0 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__nor2_1 | A=1,B=1 | dissipated fJ | 0.1559 | 0.05458 | 0.01684 | 0.005739 | 0.001895 | 0.001045 | 0.001647 |
-| oxrail__nor2_1 | A=1,B=1 | of it PC + NC fJ | 0.1558 | 0.0545 | 0.01678 | 0.005645 | 0.001687 | 0.0005395 | 6.945e-05 |
+| oxrail__nor2_1 | A=1,B=1 | dissipated fJ | 0.1559 | 0.05458 | 0.01684 | 0.005739 | 0.001895 | 0.001048 | 0.001645 |
+| oxrail__nor2_1 | A=1,B=1 | of it PC + NC fJ | 0.1558 | 0.0545 | 0.01678 | 0.005645 | 0.001687 | 0.0005298 | 6.441e-05 |
 | oxrail__nor2_1 | A=1,B=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
 | oxrail__nor2_1 | mean | dissipated fJ | 0.9125 | 0.4135 | 0.1796 | 0.09089 | 0.04804 | 0.03102 | 0.02279 |
-| oxrail__mux2_1 | A0=0,A1=0,S=0,S_N=1 | dissipated fJ | 0.3343 | 0.1221 | 0.03883 | 0.01334 | 0.004217 | 0.001842 | 0.001945 |
-| oxrail__mux2_1 | A0=0,A1=0,S=0,S_N=1 | of it PC + NC fJ | 0.3342 | 0.1221 | 0.03875 | 0.01323 | 0.004003 | 0.001312 | 0.0002964 |
+| oxrail__mux2_1 | A0=0,A1=0,S=0,S_N=1 | dissipated fJ | 0.3343 | 0.1221 | 0.03883 | 0.01334 | 0.004217 | 0.001843 | 0.001946 |
+| oxrail__mux2_1 | A0=0,A1=0,S=0,S_N=1 | of it PC + NC fJ | 0.3342 | 0.1221 | 0.03875 | 0.01323 | 0.004003 | 0.001311 | 0.0002991 |
 | oxrail__mux2_1 | A0=0,A1=0,S=0,S_N=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__mux2_1 | A0=0,A1=0,S=1,S_N=0 | dissipated fJ | 0.3342 | 0.1221 | 0.03883 | 0.01334 | 0.004217 | 0.001842 | 0.001945 |
-| oxrail__mux2_1 | A0=0,A1=0,S=1,S_N=0 | of it PC + NC fJ | 0.3342 | 0.1221 | 0.03875 | 0.01323 | 0.004003 | 0.001312 | 0.0002965 |
+| oxrail__mux2_1 | A0=0,A1=0,S=1,S_N=0 | dissipated fJ | 0.3342 | 0.1221 | 0.03883 | 0.01334 | 0.004217 | 0.001843 | 0.001946 |
+| oxrail__mux2_1 | A0=0,A1=0,S=1,S_N=0 | of it PC + NC fJ | 0.3342 | 0.1221 | 0.03875 | 0.01323 | 0.004003 | 0.001311 | 0.0002991 |
 | oxrail__mux2_1 | A0=0,A1=0,S=1,S_N=0 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__mux2_1 | A0=0,A1=1,S=0,S_N=1 | dissipated fJ | 0.361 | 0.1318 | 0.04187 | 0.01434 | 0.004437 | 0.001707 | 0.001225 |
-| oxrail__mux2_1 | A0=0,A1=1,S=0,S_N=1 | of it PC + NC fJ | 0.361 | 0.1318 | 0.04183 | 0.01428 | 0.004329 | 0.00144 | 0.0003981 |
+| oxrail__mux2_1 | A0=0,A1=1,S=0,S_N=1 | dissipated fJ | 0.361 | 0.1318 | 0.04187 | 0.01434 | 0.004437 | 0.001706 | 0.001225 |
+| oxrail__mux2_1 | A0=0,A1=1,S=0,S_N=1 | of it PC + NC fJ | 0.361 | 0.1318 | 0.04183 | 0.01428 | 0.004329 | 0.001439 | 0.0003984 |
 | oxrail__mux2_1 | A0=0,A1=1,S=0,S_N=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__mux2_1 | A0=0,A1=1,S=1,S_N=0 | dissipated fJ | 1.183 | 0.4835 | 0.1623 | 0.0556 | 0.01689 | 0.005864 | 0.002473 |
+| oxrail__mux2_1 | A0=0,A1=1,S=1,S_N=0 | dissipated fJ | 1.183 | 0.4835 | 0.1623 | 0.0556 | 0.01689 | 0.005862 | 0.002473 |
 | oxrail__mux2_1 | A0=0,A1=1,S=1,S_N=0 | of it PC + NC fJ | 1.183 | 0.4835 | 0.1623 | 0.05556 | 0.01678 | 0.005596 | 0.001646 |
 | oxrail__mux2_1 | A0=0,A1=1,S=1,S_N=0 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__mux2_1 | A0=1,A1=0,S=0,S_N=1 | dissipated fJ | 1.186 | 0.4845 | 0.1627 | 0.05572 | 0.01692 | 0.005875 | 0.002477 |
-| oxrail__mux2_1 | A0=1,A1=0,S=0,S_N=1 | of it PC + NC fJ | 1.185 | 0.4845 | 0.1626 | 0.05567 | 0.01682 | 0.005608 | 0.001649 |
+| oxrail__mux2_1 | A0=1,A1=0,S=0,S_N=1 | dissipated fJ | 1.186 | 0.4845 | 0.1627 | 0.05572 | 0.01692 | 0.005874 | 0.002476 |
+| oxrail__mux2_1 | A0=1,A1=0,S=0,S_N=1 | of it PC + NC fJ | 1.185 | 0.4845 | 0.1626 | 0.05567 | 0.01682 | 0.005607 | 0.001649 |
 | oxrail__mux2_1 | A0=1,A1=0,S=0,S_N=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__mux2_1 | A0=1,A1=0,S=1,S_N=0 | dissipated fJ | 0.3603 | 0.1316 | 0.04179 | 0.01431 | 0.004429 | 0.001704 | 0.001224 |
-| oxrail__mux2_1 | A0=1,A1=0,S=1,S_N=0 | of it PC + NC fJ | 0.3603 | 0.1315 | 0.04174 | 0.01426 | 0.004321 | 0.001437 | 0.0003973 |
+| oxrail__mux2_1 | A0=1,A1=0,S=1,S_N=0 | dissipated fJ | 0.3603 | 0.1316 | 0.04179 | 0.01431 | 0.004429 | 0.001703 | 0.001224 |
+| oxrail__mux2_1 | A0=1,A1=0,S=1,S_N=0 | of it PC + NC fJ | 0.3603 | 0.1315 | 0.04174 | 0.01426 | 0.004321 | 0.001437 | 0.0003976 |
 | oxrail__mux2_1 | A0=1,A1=0,S=1,S_N=0 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__mux2_1 | A0=1,A1=1,S=0,S_N=1 | dissipated fJ | 1.101 | 0.4502 | 0.151 | 0.05168 | 0.01562 | 0.005219 | 0.001573 |
-| oxrail__mux2_1 | A0=1,A1=1,S=0,S_N=1 | of it PC + NC fJ | 1.101 | 0.4502 | 0.151 | 0.05168 | 0.01561 | 0.005215 | 0.001568 |
+| oxrail__mux2_1 | A0=1,A1=1,S=0,S_N=1 | dissipated fJ | 1.101 | 0.4502 | 0.151 | 0.05168 | 0.01562 | 0.005216 | 0.001572 |
+| oxrail__mux2_1 | A0=1,A1=1,S=0,S_N=1 | of it PC + NC fJ | 1.101 | 0.4502 | 0.151 | 0.05168 | 0.01561 | 0.005214 | 0.001566 |
 | oxrail__mux2_1 | A0=1,A1=1,S=0,S_N=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__mux2_1 | A0=1,A1=1,S=1,S_N=0 | dissipated fJ | 1.101 | 0.4501 | 0.151 | 0.05167 | 0.01561 | 0.005218 | 0.001573 |
-| oxrail__mux2_1 | A0=1,A1=1,S=1,S_N=0 | of it PC + NC fJ | 1.101 | 0.4501 | 0.151 | 0.05167 | 0.01561 | 0.005214 | 0.001567 |
+| oxrail__mux2_1 | A0=1,A1=1,S=1,S_N=0 | dissipated fJ | 1.101 | 0.4501 | 0.151 | 0.05167 | 0.01561 | 0.005215 | 0.001571 |
+| oxrail__mux2_1 | A0=1,A1=1,S=1,S_N=0 | of it PC + NC fJ | 1.101 | 0.4501 | 0.151 | 0.05167 | 0.01561 | 0.005213 | 0.001565 |
 | oxrail__mux2_1 | A0=1,A1=1,S=1,S_N=0 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__mux2_1 | mean | dissipated fJ | 0.7451 | 0.297 | 0.09854 | 0.03375 | 0.01029 | 0.003659 | 0.001804 |
-| oxrail__cinv_1 | A=0,C=0 | dissipated fJ | 2.422 | 1.033 | 0.3804 | 0.1418 | 0.04612 | 0.01689 | 0.007739 |
-| oxrail__cinv_1 | A=0,C=0 | of it PC + NC fJ | 2.422 | 1.033 | 0.3803 | 0.1417 | 0.04597 | 0.0164 | 0.006086 |
+| oxrail__mux2_1 | mean | dissipated fJ | 0.7451 | 0.297 | 0.09854 | 0.03375 | 0.01029 | 0.003658 | 0.001804 |
+| oxrail__cinv_1 | A=0,C=0 | dissipated fJ | 2.422 | 1.033 | 0.3804 | 0.1418 | 0.04612 | 0.01691 | 0.007723 |
+| oxrail__cinv_1 | A=0,C=0 | of it PC + NC fJ | 2.422 | 1.033 | 0.3803 | 0.1417 | 0.04597 | 0.01638 | 0.006062 |
 | oxrail__cinv_1 | A=0,C=0 | residual V(Y) V | 0.762 | 0.803 | 0.828 | 0.838 | 0.843 | 0.848 | 0.852 |
-| oxrail__cinv_1 | A=0,C=1 | dissipated fJ | 4.569 | 2.069 | 0.8061 | 0.3155 | 0.1061 | 0.03941 | 0.01958 |
-| oxrail__cinv_1 | A=0,C=1 | of it PC + NC fJ | 4.568 | 2.069 | 0.806 | 0.3152 | 0.1052 | 0.03703 | 0.01171 |
+| oxrail__cinv_1 | A=0,C=1 | dissipated fJ | 4.569 | 2.069 | 0.8061 | 0.3155 | 0.1061 | 0.03943 | 0.01958 |
+| oxrail__cinv_1 | A=0,C=1 | of it PC + NC fJ | 4.568 | 2.069 | 0.806 | 0.3152 | 0.1052 | 0.03702 | 0.0117 |
 | oxrail__cinv_1 | A=0,C=1 | residual V(Y) V | 0.911 | 0.905 | 0.901 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__cinv_1 | A=1,C=0 | dissipated fJ | 3.229 | 1.524 | 0.6473 | 0.2854 | 0.1036 | 0.03944 | 0.01974 |
-| oxrail__cinv_1 | A=1,C=0 | of it PC + NC fJ | 3.229 | 1.524 | 0.6471 | 0.2851 | 0.1027 | 0.03702 | 0.01186 |
+| oxrail__cinv_1 | A=1,C=0 | dissipated fJ | 3.229 | 1.524 | 0.6473 | 0.2854 | 0.1036 | 0.03943 | 0.01973 |
+| oxrail__cinv_1 | A=1,C=0 | of it PC + NC fJ | 3.229 | 1.524 | 0.6471 | 0.2851 | 0.1027 | 0.03701 | 0.01186 |
 | oxrail__cinv_1 | A=1,C=0 | residual V(Y) V | 1.113 | 1.025 | 0.955 | 0.908 | 0.882 | 0.879 | 0.881 |
-| oxrail__cinv_1 | A=1,C=1 | dissipated fJ | 1.642 | 0.6554 | 0.2314 | 0.08518 | 0.0286 | 0.01413 | 0.0175 |
-| oxrail__cinv_1 | A=1,C=1 | of it PC + NC fJ | 1.642 | 0.6552 | 0.2311 | 0.08463 | 0.02709 | 0.009816 | 0.003404 |
+| oxrail__cinv_1 | A=1,C=1 | dissipated fJ | 1.642 | 0.6554 | 0.2314 | 0.08518 | 0.0286 | 0.01411 | 0.0175 |
+| oxrail__cinv_1 | A=1,C=1 | of it PC + NC fJ | 1.642 | 0.6552 | 0.2311 | 0.08463 | 0.02709 | 0.00981 | 0.003398 |
 | oxrail__cinv_1 | A=1,C=1 | residual V(Y) V | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| oxrail__cinv_1 | mean | dissipated fJ | 2.965 | 1.32 | 0.5163 | 0.207 | 0.0711 | 0.02747 | 0.01614 |
+| oxrail__cinv_1 | mean | dissipated fJ | 2.965 | 1.32 | 0.5163 | 0.207 | 0.0711 | 0.02747 | 0.01613 |
 
 - oxrail__inv_1 A=0: falls at every step up to 300 ns
 - oxrail__inv_1 A=1: falls at every step up to 300 ns
@@ -208,34 +210,36 @@ Vectors: the valid ones (a complement pair of function.txt is never equal).
 
 ### Minimum-energy ramp per vector
 
-The coarse sweep refined in up to 5 rounds of 12 ramps evenly spaced in log: over the decade past the lowest
-energy while it is at the longest (or shortest) ramp sampled, then once between the sampled ramps either side of it.
-The ramp of the lowest energy found, with its sampled neighbours ("none": not bracketed on that side).
+A search on log T from the coarse sweep, one ramp a round (at most 16 rounds): while the lowest energy is at
+the longest (or shortest) ramp sampled, the next ramp is 3.162 times longer (shorter); once it is bracketed,
+golden-section steps until the sampled ramps either side lie within a factor 1.1 of each other. Ramps of 4
+significant digits. The ramp of the lowest energy found, with its sampled neighbours ("none": not bracketed on
+that side).
 
 | cell | vector | minimum-energy ramp ns | energy fJ | neighbours sampled ns |
 |---|---|---|---|---|
-| oxrail__inv_1 | A=0 | 1.313e+04 | 0.000412 | 1.278e+04, 1.35e+04 |
-| oxrail__inv_1 | A=1 | 701.8 | 0.001054 | 631.1, 780.5 |
-| oxrail__nand2_1 | A=0,B=0 | 1.1e+04 | 0.0002477 | 1.07e+04, 1.13e+04 |
-| oxrail__nand2_1 | A=0,B=1 | 9599 | 0.0005197 | 9341, 9865 |
-| oxrail__nand2_1 | A=1,B=0 | 9.341e+04 | 0.02241 | 9.09e+04, 9.599e+04 |
-| oxrail__nand2_1 | A=1,B=1 | 780.5 | 0.002232 | 701.8, 868 |
-| oxrail__nor2_1 | A=0,B=0 | 1.146e+04 | 0.0009948 | 1.115e+04, 1.178e+04 |
-| oxrail__nor2_1 | A=0,B=1 | 567.5 | 0.001749 | 510.3, 631.1 |
-| oxrail__nor2_1 | A=1,B=0 | 3.699e+04 | 0.05732 | 3.599e+04, 3.801e+04 |
-| oxrail__nor2_1 | A=1,B=1 | 345.5 | 0.001034 | 300, 412.5 |
-| oxrail__mux2_1 | A0=0,A1=0,S=0,S_N=1 | 492.4 | 0.001612 | 412.5, 587.8 |
-| oxrail__mux2_1 | A0=0,A1=0,S=1,S_N=0 | 587.8 | 0.001608 | 492.4, 701.7 |
-| oxrail__mux2_1 | A0=0,A1=1,S=0,S_N=1 | 780.5 | 0.001181 | 701.8, 868 |
-| oxrail__mux2_1 | A0=0,A1=1,S=1,S_N=0 | 1485 | 0.002293 | 1445, 1526 |
-| oxrail__mux2_1 | A0=1,A1=0,S=0,S_N=1 | 1485 | 0.002296 | 1445, 1526 |
-| oxrail__mux2_1 | A0=1,A1=0,S=1,S_N=0 | 780.5 | 0.001179 | 701.8, 868 |
-| oxrail__mux2_1 | A0=1,A1=1,S=0,S_N=1 | 1.485e+04 | 0.0001914 | 1.445e+04, 1.526e+04 |
-| oxrail__mux2_1 | A0=1,A1=1,S=1,S_N=0 | 1.678e+04 | 0.0001918 | 1.633e+04, 1.701e+04 |
-| oxrail__cinv_1 | A=0,C=0 | 1406 | 0.007333 | 1368, 1425 |
-| oxrail__cinv_1 | A=0,C=1 | 1178 | 0.01933 | 1146, 1194 |
-| oxrail__cinv_1 | A=1,C=0 | 1178 | 0.01948 | 1146, 1194 |
-| oxrail__cinv_1 | A=1,C=1 | 412.5 | 0.01326 | 345.5, 492.4 |
+| oxrail__inv_1 | A=0 | 1.231e+04 | 0.0004126 | 1.183e+04, 1.261e+04 |
+| oxrail__inv_1 | A=1 | 675.2 | 0.001057 | 658.1, 703.8 |
+| oxrail__nand2_1 | A=0,B=0 | 1e+05 | -0.0003988 | 9.758e+04, 1.066e+05 |
+| oxrail__nand2_1 | A=0,B=1 | 1e+04 | 0.0004241 | 9758, 1.066e+04 |
+| oxrail__nand2_1 | A=1,B=0 | 1e+05 | 0.02107 | 9.758e+04, 1.066e+05 |
+| oxrail__nand2_1 | A=1,B=1 | 733.6 | 0.002226 | 703.8, 752.6 |
+| oxrail__nor2_1 | A=0,B=0 | 1.109e+04 | 0.0009932 | 1.066e+04, 1.137e+04 |
+| oxrail__nor2_1 | A=0,B=1 | 590.4 | 0.001746 | 566.4, 605.7 |
+| oxrail__nor2_1 | A=1,B=0 | 3.891e+04 | 0.05731 | 3.74e+04, 3.988e+04 |
+| oxrail__nor2_1 | A=1,B=1 | 343.1 | 0.001034 | 334.4, 357.6 |
+| oxrail__mux2_1 | A0=0,A1=0,S=0,S_N=1 | 529.7 | 0.001603 | 508.2, 543.5 |
+| oxrail__mux2_1 | A0=0,A1=0,S=1,S_N=0 | 508.2 | 0.001604 | 495.3, 529.7 |
+| oxrail__mux2_1 | A0=0,A1=1,S=0,S_N=1 | 752.6 | 0.00118 | 733.6, 784.5 |
+| oxrail__mux2_1 | A0=0,A1=1,S=1,S_N=0 | 1492 | 0.002293 | 1456, 1552 |
+| oxrail__mux2_1 | A0=1,A1=0,S=0,S_N=1 | 1492 | 0.002295 | 1456, 1552 |
+| oxrail__mux2_1 | A0=1,A1=0,S=1,S_N=0 | 752.6 | 0.001179 | 733.6, 784.5 |
+| oxrail__mux2_1 | A0=1,A1=1,S=0,S_N=1 | 1.722e+04 | 0.0001947 | 1.655e+04, 1.765e+04 |
+| oxrail__mux2_1 | A0=1,A1=1,S=1,S_N=0 | 1.722e+04 | 0.0001952 | 1.655e+04, 1.765e+04 |
+| oxrail__cinv_1 | A=0,C=0 | 1399 | 0.007313 | 1365, 1456 |
+| oxrail__cinv_1 | A=0,C=1 | 1231 | 0.01933 | 1183, 1261 |
+| oxrail__cinv_1 | A=1,C=0 | 1231 | 0.01947 | 1183, 1261 |
+| oxrail__cinv_1 | A=1,C=1 | 455.9 | 0.01322 | 444.3, 475.2 |
 
 ## Leakage with both clocks parked at VDD/2 (tt)
 
