@@ -100,13 +100,14 @@ every value with the sign-off spec `../shared/spec/signoff.tcl` (never generated
   up to the step): ngspice stops at each and goes on at a tenth of the gap to the next, so the corners,
   the hold and the rest are resolved as by a 0.2 ns step while a microsecond ramp takes about 1000 steps.
   A uniform step of 1/1000 of a 14 us ramp (14 ns) without them skipped over the hold and rest, and its
-  minimum energy was 14 % off the independent bench; a uniform 0.2 ns step over a 93 us ramp took about
-  two million time points.
+  minimum energy was 14 % off the independent bench; a uniform small step costs a time point per step
+  over the whole cycle (the bench's deck of a 37 us ramp ran 592131 time points at 0.25 ns, 2183 graded).
 - The minimum-energy ramp of each vector is searched on log T from the coarse sweep, one ramp a round:
   half a decade on while the lowest energy is at the longest (or shortest) ramp sampled, then
   golden-section steps until the ramps sampled either side lie within a factor 1.1. Each ramp is its own
   deck (one vector), rounded to the 4 digits the report prints, so the report does not depend on the
-  core count and the bench re-simulates the very ramp printed.
+  core count (`make` on 2 cores and `char/report.tcl -j 3` wrote the same file) and the bench
+  re-simulates the very ramp printed.
 - Its energy per cycle, over the spec's ramps (1 to 1000 ns), must fall at every ramp step up to
   300 ns (stage sim, [tests.md](tests.md)).
 - The extracted simulation of each cell (scripts/sim.tcl: stage sim, and each lab's check.tcl at tt
