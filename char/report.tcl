@@ -224,8 +224,8 @@ proc vecname {s i} {
 }
 
 set M "# oxrail characterisation\n\n"
-append M "Written by `tclsh char/report.tcl` from its own ngspice runs (sky130 models from\n"
-append M "`libs.tech/combined/sky130.lib.spice`). oxrail cells: extracted R+C netlists `build/cells/<cell>.rc.spice`;\n"
+append M "Written by `tclsh char/report.tcl` from its own ngspice runs (sky130 models: the section's parameters and 1.8 V FET\n"
+append M "models of the kit's `libs.tech/combined/sky130.lib.spice`, gathered by scripts/spice_models.tcl). oxrail cells: extracted R+C netlists `build/cells/<cell>.rc.spice`;\n"
 append M "kit cells: `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, on the same benches (`char/charlib.tcl`).\n\n"
 append M "## Full rails (PC = VDD, NC = 0; kit VPWR = VDD, VGND = 0)\n\n"
 append M "Input ramp linear, slew $slew ns (20-80 %), load [expr {$load * 1e3}] fF. Delays 50 % -> 50 %, transitions 20-80 %.\n"

@@ -1,7 +1,7 @@
 # oxrail characterisation
 
-Written by `tclsh char/report.tcl` from its own ngspice runs (sky130 models from
-`libs.tech/combined/sky130.lib.spice`). oxrail cells: extracted R+C netlists `build/cells/<cell>.rc.spice`;
+Written by `tclsh char/report.tcl` from its own ngspice runs (sky130 models: the section's parameters and 1.8 V FET
+models of the kit's `libs.tech/combined/sky130.lib.spice`, gathered by scripts/spice_models.tcl). oxrail cells: extracted R+C netlists `build/cells/<cell>.rc.spice`;
 kit cells: `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, on the same benches (`char/charlib.tcl`).
 
 ## Full rails (PC = VDD, NC = 0; kit VPWR = VDD, VGND = 0)
