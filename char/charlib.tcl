@@ -11,7 +11,8 @@
 # Every bench drives each power clock from its own source and simulates the valid vectors only.
 #
 # Timing bench (ox_bench_timing): one deck per cell, corner, input pin and slew (the time step is
-# tied to the slew: at most 1/30 of the 0-100 % ramp, and 5 ps); every (slew, load) point is an
+# tied to the slew: at most 1/30 of the 0-100 % ramp over each input edge and the 300 ps after it, and
+# 5 ps elsewhere: ox_step_guide); every (slew, load) point is an
 # independent copy of the cell with its own input and supply sources. Supply (pwr) = corner VDD,
 # gnd = 0, bias nwell = VDD, pwell = 0; the other inputs at the first (in vector order) values that make
 # the pin control Y. Input: linear ramp 0 -> VDD at T1, VDD -> 0 at T2; 20-80 % time = slew.
@@ -34,6 +35,8 @@ set ::ox_char(win) 10e-9        ;# window per edge (s): input falls at t1 + win
 set ::ox_char(ref_slew) 0.05    ;# the point used for Verilog delays, reports and input capacitance
 set ::ox_char(ref_load) 0.005
 set ::ox_char(steps_per_ramp) 30 ;# time steps at least per 0-100 % input ramp (convergence: see README)
+set ::ox_char(max_step) 5e-12    ;# the longest time step of a timing deck (s)
+set ::ox_char(dense_ps) 300      ;# the fine steps go on this long past each input ramp (ps): ox_step_guide
 
 # Logic function of output Y (Liberty syntax: ! & | ^ and parentheses): the first line of function.txt in
 # the cell's source folder (labs/NN_x or cells/x). The file's other lines (complement P Q, depth N) are
@@ -230,11 +233,36 @@ proc ox_bench_timing {spec corner pin slews loads dir} {
         }
         incr i
     }
-    # time step tied to the fastest input ramp: at most 1/30 of it (and 5 ps)
+    # time step tied to the fastest input ramp: at most 1/30 of it near the edges (ox_step_guide), 5 ps elsewhere
     set ramp0 [expr {[tcl::mathfunc::min {*}$slews] * 1e-9 / 0.6}]
-    set mstep [expr {min(5e-12, $ramp0 / $ox_char(steps_per_ramp))}]
+    set mstep [expr {min($ox_char(max_step), $ramp0 / $ox_char(steps_per_ramp))}]
+    if {$mstep < $ox_char(max_step)} {
+        append deck [ox_step_guide [list $t1 $t2] $ramp0 $mstep]
+        set mstep $ox_char(max_step)
+    }
     append deck ".tran [ox_fmt [expr {$mstep / 5}]] [ox_fmt $tend] 0 [ox_fmt $mstep]\n.end\n"
     return [list $dir timing_${cell}_${pin}_$corner $deck]
+}
+
+# Time points a deck must take near its input edges EDGES (s): from each edge, every H over the ramp RAMP
+# and ox_char(dense_ps) after it, then gaps growing 1.2 times a point up to ox_char(max_step). Returned as
+# an unconnected PWL source (a breakpoint at each point), so that the deck's max step can be
+# ox_char(max_step) over the quiet rest of its windows. Measured against a 4 x finer step over the whole
+# deck (the fastest two slews of inv_1, mux2_1, cinv_1 at tt and ss, every load): delays within 0.04 %,
+# transitions 0.05 %, power 0.15 %, capacitance 0.08 %, where H over the whole deck was within 0.07, 0.44,
+# 0.24 and 0.06 %, in 3.4 x fewer time points.
+proc ox_step_guide {edges ramp h} {
+    set hmax $::ox_char(max_step)
+    set pts {}
+    foreach te $edges {
+        set t $te
+        while {$t < $te + $ramp + $::ox_char(dense_ps) * 1e-12} { lappend pts $t; set t [expr {$t + $h}] }
+        set g $h
+        while {$g < $hmax} { lappend pts $t; set g [expr {$g * 1.2}]; set t [expr {$t + $g}] }
+    }
+    set w "0 0"
+    foreach t $pts { append w " [ox_fmt $t] 0" }
+    return "Vstep stp 0 PWL($w)\nRstep stp 0 1k\n"
 }
 
 # Parse a timing deck's log: dict with lists (row = slew, column = load) of

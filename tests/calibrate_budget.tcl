@@ -18,7 +18,7 @@ if {![info exists ::ox_root]} { source [file join [file dirname [info script]] .
 set cal(cores)    2
 set cal(target_s) 3000        ;# 50 min: the CI's hour with 10 min of room
 set cal(roster)   19          ;# cells of ../shared/spec/library.tcl (stage budget compares them)
-set cal(fixed)    {kit spec block sta bennett gates budget}
+set cal(fixed)    {kit spec block sta bennett gates models budget}
 
 # Stage wall times printed in LOG ("-- stage S: T s"): dict stage -> seconds. Errors naming the log
 # when a stage of tests/run.tcl is missing from it.

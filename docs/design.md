@@ -120,6 +120,13 @@ every value with the sign-off spec `../shared/spec/signoff.tcl` (never generated
   - with a fixed 5 ps step, fall_transition was 11.80 ps, 4 % off;
   - with 1 ps it was 11.32 ps, with 0.5 ps 11.31 ps, with 0.25 and 0.1 ps 11.31 ps;
   - the step now used there is 0.56 ps.
+
+  That fine step is needed only near the edges: from each input edge, over its ramp and the 300 ps after
+  it, then in gaps growing 1.2 times a point up to 5 ps (`ox_step_guide`: breakpoints of an unconnected
+  PWL source; the deck's max step is 5 ps). Against a 4 x finer step over the whole deck (the two fastest
+  slews of inv_1, mux2_1 and cinv_1 at tt and ss, every load) delays came out within 0.04 %, transitions
+  0.05 %, power 0.15 % and capacitance 0.08 %, where the fine step over the whole deck was within 0.07,
+  0.44, 0.24 and 0.06 %, in 3.4 x fewer time points.
 - Magic lists the parasitic R and C of an R+C netlist in hash order, which differs between runs.
   ngspice's last digits depend on that order, so scripts/magic_out.tcl sorts the elements into one
   canonical order. That makes `make` repeat its reports digit for digit.
