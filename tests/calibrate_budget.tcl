@@ -5,7 +5,7 @@
 #   LEDGER_DIR  that run's ngspice ledgers, <stage>.txt a stage (default build/tests/ledger)
 # The model, in seconds:
 #   1. a run of a cell's deck takes a + b x its transient time points: a and b by least squares over the
-#      elapsed times ngspice gave for each of the cells' decks that ran (ox_cal_fit);
+#      elapsed times ngspice gave for each of the cells' decks that ran, a >= 0 (ox_cal_fit);
 #   2. a run of n cells on `cores` cores takes F + n x (o + c / cores) (ox_cal_parts):
 #      F  the stages that do not grow with the cells (`fixed`), with the ngspice time of the other
 #         stages' decks of no cell (the kit's) on the cores;
@@ -33,7 +33,8 @@ proc ox_cal_walls {log} {
 }
 
 # Least squares of elapsed = a + b x points over ledger LINES of a cell that ran: {a b rms n}. With its
-# intercept the residuals sum to zero: the fit gives the measured cells' ngspice time in total.
+# intercept the residuals sum to zero: the fit gives the measured cells' ngspice time in total. An
+# intercept below zero is no cost: then a = 0 and b the least squares through the origin.
 proc ox_cal_fit {lines} {
     set xs {}; set ys {}
     foreach l $lines {
@@ -49,7 +50,12 @@ proc ox_cal_fit {lines} {
     if {$sxx == 0} { error "every deck of a cell has $mx time points: no cost a point to fit" }
     set b [expr {$sxy / $sxx}]
     set a [expr {$my - $b * $mx}]
-    if {$a < 0 || $b < 0} { error [format "the fit gives a negative cost (%.4g s a run, %.4g s a point)" $a $b] }
+    if {$a < 0} {
+        # a run cannot cost less than nothing: the fit through the origin (its start-up is then in o)
+        set a 0.0
+        set b [expr {[tcl::mathop::+ {*}[lmap x $xs y $ys { expr {double($x) * $y} }]] / [tcl::mathop::+ {*}[lmap x $xs { expr {double($x) * $x} }]]}]
+    }
+    if {$b <= 0} { error [format "the fit gives no cost a time point (%.4g s a run, %.4g s a point)" $a $b] }
     set ss 0.0
     foreach x $xs y $ys { set ss [expr {$ss + ($y - $a - $b * $x) ** 2}] }
     return [list $a $b [expr {sqrt($ss / $n)}] $n]

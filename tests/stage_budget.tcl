@@ -72,6 +72,14 @@ ox_test "budget calibration: the fit recovers 3 s a run and 50 us a time point; 
     ox_expect {$t <= $cal(target_s) && $more > $cal(target_s)} "budget $runs runs $points points: $t s, one run more $more s, target $cal(target_s) s"
     format "a %.3f s, b %.1f us; budget %d runs %d points: %.0f s, one run more %.0f s (target %d s)" $a [expr {$b * 1e6}] $runs $points $t $more $cal(target_s)
 }
+ox_test "budget calibration: an intercept below zero is no cost: the fit goes through the origin" {
+    set lines {}
+    foreach p {20000 300000 4000000} { lappend lines [list d.sp oxrail__inv_1 $p ran [expr {50e-6 * $p - 0.5}]] }
+    lassign [ox_cal_fit $lines] a b
+    set want [expr {(20000 * (1.0 - 0.5) + 300000 * 14.5 + 4000000 * 199.5) / (20000.0 ** 2 + 300000.0 ** 2 + 4000000.0 ** 2)}]
+    ox_expect {$a == 0 && abs($b - $want) < 1e-15} "fit a $a b $b, want 0 and $want"
+    format "a %g s, b %.4f us" $a [expr {$b * 1e6}]
+}
 ox_test "budget calibration: a run log without every stage's wall time is refused naming it and the stages" {
     set f [file join $bud_dir part.log]
     ox_write $f "-- stage kit: 1.0 s\n-- stage build: 600.0 s\n"

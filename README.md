@@ -96,12 +96,17 @@ iverilog, vvp).
 
 ## Run times
 
-The whole CI run (`.ci/run`, that is `make test`), measured on fresh clones with an empty HOME,
-434 tests passed:
-- 2 cores (`taskset -c 0,1`): 2458 s, 41 min (build 699 s, bench 1037 s, bennett 399 s, lab 161 s);
-- 8 cores: 746 s, 12 min 26 s (build 220 s, bench 269 s, bennett 94 s, lab 37 s).
+Measured on fresh clones with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`, that is `make test`):
+- 2 cores (`taskset -c 0,1`): 884 s, 15 min (build 161 s, bench 151 s, bennett 373 s, lab 69 s);
+- 8 cores: see the closing figures below.
 
-Most of it is ngspice: the characterisation in stage build and the independent bench.
+`make` on 2 cores (`taskset -c 2,3`, a fresh clone): 696 s, 12 min.
+
+Most of it is ngspice. Every run of `make test` prints each stage's ngspice runs and transient time
+points, per cell, and stage budget fails a cell whose runs or time points pass `tests/budget.tcl`.
+That budget is calibrated from a measured 2-core run (`tclsh tests/calibrate_budget.tcl RUN.LOG`
+states how beside the numbers) so that the roster's 19 cells (../shared/spec/library.tcl), each at
+the budget, fit in 50 minutes on 2 cores, with 10 minutes of the hour to spare.
 
 ## Labs
 

@@ -95,17 +95,17 @@ design limits). Gate: every slack >= 0 and no limit violated.
 
 | corner | Liberty | rc corner (rules) | nets | net C total (fF) | setup slack (ns) | hold slack (ns) | path |
 |---|---|---|---|---|---|---|---|
-| tt | oxrail__tt_025C_1v80.lib | nom (rules.openrcx.sky130A.nom.calibre) | 36 | 103.28 | 7.8782 | 1.0494 | b0 -> co |
+| tt | oxrail__tt_025C_1v80.lib | nom (rules.openrcx.sky130A.nom.calibre) | 36 | 103.28 | 7.8783 | 1.0494 | b0 -> co |
 | ss | oxrail__ss_100C_1v60.lib | max (rules.openrcx.sky130A.max.calibre) | 36 | 111.37 | 7.3104 | 1.0667 | b0 -> co |
-| ff | oxrail__ff_n40C_1v95.lib | min (rules.openrcx.sky130A.min.calibre) | 36 | 94.88 | 8.1532 | 1.0385 | b0 -> co |
+| ff | oxrail__ff_n40C_1v95.lib | min (rules.openrcx.sky130A.min.calibre) | 36 | 94.88 | 8.1533 | 1.0385 | b0 -> co |
 
 Worst pin of each design-rule check (measured / limit, with the pin):
 
 | corner | max_transition | max_capacitance | max_fanout | limits violated |
 |---|---|---|---|---|
-| tt | 0.2987 / 1.5 ns (u4/Y) | 0.0352 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
+| tt | 0.2988 / 1.5 ns (u4/Y) | 0.0352 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
 | ss | 0.4295 / 1.5 ns (u4/Y) | 0.0355 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
-| ff | 0.2441 / 1.5 ns (u4/Y) | 0.0350 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
+| ff | 0.2442 / 1.5 ns (u4/Y) | 0.0350 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
 
 ## Bennett-clocked simulation of oxrail_addsub2
 
