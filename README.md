@@ -97,8 +97,9 @@ iverilog, vvp).
 ## Run times
 
 Measured on fresh clones with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`, that is `make test`):
-- 2 cores (`taskset -c 0,1`): 884 s, 15 min (build 161 s, bench 151 s, bennett 373 s, lab 69 s);
-- 8 cores: see the closing figures below.
+- 2 cores (`taskset -c 0,1`): 925 s, 15 min 25 s (build 193 s, bench 144 s, bennett 397 s, lab 67 s);
+- 8 cores: 436 s, 7 min 16 s (build 98 s, bench 66 s, bennett 118 s, lab 25 s).
+494 tests passed in each.
 
 `make` on 2 cores (`taskset -c 2,3`, a fresh clone): 696 s, 12 min.
 
