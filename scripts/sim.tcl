@@ -319,38 +319,41 @@ proc ox_spice_check_log {dir name rc} {
     }
     return $t
 }
-# The log of a finished (or reused) run, checked; kept for reuse and written to the ledger.
-proc ox_spice_done {dir name rc reused} {
+# The log of a finished (or reused) run, checked; kept for reuse (ENTRY: its ox_spice_cache_entry) and
+# written to the ledger.
+proc ox_spice_done {dir name rc entry reused} {
     set t [ox_spice_check_log $dir $name $rc]
-    if {!$reused} { ox_spice_keep $dir $name }
+    if {!$reused} { ox_spice_keep $dir $name $entry }
     ox_ledger_add [file join $dir $name.sp] $t [expr {$reused ? "reused" : "ran"}]
     return $t
 }
 proc ox_spice_run {dir name text} {
     set cmd [ox_spice_prepare $dir $name $text]
-    set reused [ox_spice_reuse $dir $name]
+    set entry [ox_spice_cache_entry $dir $name]
+    set reused [ox_spice_reuse $dir $name $entry]
     set rc [expr {$reused ? 0 : [catch {exec {*}$cmd}]}]
-    return [ox_spice_done $dir $name $rc $reused]
+    return [ox_spice_done $dir $name $rc $entry $reused]
 }
 
 # Run JOBS (list of {dir name text}) at most N at a time (ox_exec_all); return the logs in job order.
 proc ox_spice_parallel {n jobs} {
-    set cmds {}; set reused {}
+    set cmds {}; set entries {}; set reused {}
     foreach j $jobs {
         lassign $j dir name text
         set cmd [ox_spice_prepare $dir $name $text]
-        lappend reused [set r [ox_spice_reuse $dir $name]]
+        lappend entries [set ent [ox_spice_cache_entry $dir $name]]
+        lappend reused [set r [ox_spice_reuse $dir $name $ent]]
         if {!$r} { lappend cmds [list $cmd] }
     }
     set res [ox_exec_all $cmds [expr {max($n, 1)}]]
     set logs {}
     set errs {}
     set k 0
-    foreach j $jobs r $reused {
+    foreach j $jobs ent $entries r $reused {
         lassign $j dir name
         set rc [expr {$r ? 0 : [lindex $res $k 0]}]
         if {!$r} { incr k }
-        if {[catch {lappend logs [ox_spice_done $dir $name $rc $r]} e]} {
+        if {[catch {lappend logs [ox_spice_done $dir $name $rc $ent $r]} e]} {
             lappend errs $e; lappend logs ""
         }
     }
@@ -358,34 +361,27 @@ proc ox_spice_parallel {n jobs} {
     return $logs
 }
 
-# ngspice's counts in every deck: `.options acct` after the title line makes a deck without a control
-# section print them at its end ("Total elapsed time (seconds) = S", "Transient timepoints = N", 0
-# for an .op); a control section prints them by `rusage everything` before its .endc.
-proc ox_spice_acct {text} {
-    regsub {\n} $text "\n.options acct\n" text
-    regsub -nocase {\n\.endc\n(?!.*\n\.endc\n)} $text "\nrusage everything\n.endc\n" text
-    return $text
-}
-
 # One run a deck in a test run: when OX_SPICE_CACHE names a folder (tests/run.tcl, emptied at its start)
 # a deck whose key was run before reuses that run's log. The key: the deck's text and its .spiceinit, each
 # file an .include, .inc or .lib line names replaced by the digest of its content less its comment lines
 # (the files it names in turn digested too), so that decks differing only in the paths or comments of
 # equal netlists share a key. Only a log that passed ox_spice_check_log is kept.
+# The entry of deck DIR/NAME.sp: {file key}, "" without OX_SPICE_CACHE (computed once a run).
 proc ox_spice_cache_entry {dir name} {
     if {![info exists ::env(OX_SPICE_CACHE)] || $::env(OX_SPICE_CACHE) eq ""} { return "" }
     set key "[ox_spice_key_text [ox_read [file join $dir $name.sp]] $dir]\n.spiceinit\n[ox_read [file join $dir .spiceinit]]"
     set digest [lindex [exec sha256sum << $key] 0]
     return [list [file join $::env(OX_SPICE_CACHE) $digest] $key]
 }
-proc ox_spice_reuse {dir name} {
-    lassign [ox_spice_cache_entry $dir $name] f key
+# Reuse the log of ENTRY (ox_spice_cache_entry) for deck DIR/NAME: 1 when it was there, else 0.
+proc ox_spice_reuse {dir name entry} {
+    lassign $entry f key
     if {$f eq "" || ![file exists $f.log] || [ox_read $f.key] ne $key} { return 0 }
     file copy -force $f.log [file join $dir $name.log]
     return 1
 }
-proc ox_spice_keep {dir name} {
-    lassign [ox_spice_cache_entry $dir $name] f key
+proc ox_spice_keep {dir name entry} {
+    lassign $entry f key
     if {$f eq ""} return
     file mkdir [file dirname $f]
     set tmp $f.[pid]
@@ -395,7 +391,8 @@ proc ox_spice_keep {dir name} {
     file rename -force $tmp.log $f.log
 }
 # TEXT with the path of every .include/.inc/.lib line that names a file (relative paths from DIR)
-# replaced by that file's digest; the kit's files (read-only) are digested once a process.
+# replaced by that file's digest; the kit's files (read-only) are digested once a process, the model
+# include (build/models/, made again only as a new file renamed over it) once a version of it.
 proc ox_spice_key_text {text dir} {
     set out {}
     foreach line [split $text \n] {
@@ -408,12 +405,22 @@ proc ox_spice_key_text {text dir} {
     return [join $out \n]
 }
 proc ox_spice_digest {f} {
-    if {[info exists ::ox_spice_digests($f)]} { return $::ox_spice_digests($f) }
-    set ::ox_spice_digests($f) $f   ;# a file naming itself (or one that names it) keeps its path there
+    set memo [ox_spice_digest_memo $f]
+    if {[info exists ::ox_spice_digests($memo)]} { return $::ox_spice_digests($memo) }
+    set ::ox_spice_digests($memo) $f   ;# a file naming itself (or one that names it) keeps its path there
     set t [regsub -all -line {^\*.*\n} [ox_read $f] ""]
     set d [lindex [exec sha256sum << [ox_spice_key_text $t [file dirname $f]]] 0]
-    if {[string first [file normalize [ox_kit]]/ $f] == 0} { set ::ox_spice_digests($f) $d } else { unset ::ox_spice_digests($f) }
+    if {[llength $memo] > 1 || [string first [file normalize [ox_kit]]/ $f] == 0} {
+        set ::ox_spice_digests($memo) $d
+    } else {
+        unset ::ox_spice_digests($memo)
+    }
     return $d
+}
+# The key a digest of F is kept under: F, and for the model include its inode, size and time too.
+proc ox_spice_digest_memo {f} {
+    if {[file dirname $f] ne [file dirname [ox_spice_models_file tt]] || [catch {file stat $f st}]} { return [list $f] }
+    return [list $f $st(ino) $st(size) $st(mtime)]
 }
 
 # Values printed by a deck: lines "OXV name value" (echo) and ".meas" results "name = value".
