@@ -275,6 +275,15 @@ proc ox_ledger_add {deck log how} {
         [ox_spice_count $log {Total elapsed time \(seconds\)}]]
     close $h
 }
+# ngspice's counts in every deck (both runners, for the ledger): `.options acct` after the title line makes a deck without a control
+# section print them at its end ("Total elapsed time (seconds) = S", "Transient timepoints = N", 0
+# for an .op); a control section prints them by `rusage everything` before its .endc.
+proc ox_spice_acct {text} {
+    regsub {\n} $text "\n.options acct\n" text
+    regsub -nocase {\n\.endc\n(?!.*\n\.endc\n)} $text "\nrusage everything\n.endc\n" text
+    return $text
+}
+
 # The last "WHAT = N" ngspice printed in LOG (WHAT a regular expression), else -.
 proc ox_spice_count {log what} {
     set m [regexp -all -inline -line "^$what = (\[0-9.eE+-\]+)" $log]

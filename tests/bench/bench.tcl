@@ -3,8 +3,9 @@
 # Shares no code with char/ or scripts/sim.tcl. From the project it uses only ox_read, ox_write, ox_kit,
 # ox_cells, ox_spice_models_include and ox_spice_models_fit (scripts/oxrail.tcl, the latter two from
 # scripts/spice_models.tcl: the kit's model include, and the full library for a deck naming a device it
-# does not hold) and the values of tech/signoff.tcl (ox_corners, ox_corner_order, ox_limit,
-# ox_conv, ox_bennett). Everything else is here: cell and function readers, deck writers, a parallel
+# does not hold), ox_spice_acct and ox_ledger_add (the ngspice ledger: counts, no value), and the values
+# of tech/signoff.tcl (ox_corners, ox_corner_order, ox_limit, ox_conv, ox_bennett). Everything else is
+# here: cell and function readers, deck writers, a parallel
 # ngspice runner, a parser of ngspice output, a Liberty reader, a reader of the report's markdown tables,
 # the comparisons and their tolerances.
 #
@@ -788,7 +789,7 @@ proc bn_ben_energy {b what} {
 # 4. Runner and output parser
 # ---------------------------------------------------------------------------------------------------
 # Run DECKS (dicts with name and text) with ngspice, JOBS at a time, each in its own folder DIR/<name>
-# holding deck.sp (with ngspice's counts, bn_acct), .spiceinit (the kit's spinit plus one thread) and
+# holding deck.sp (with ngspice's counts, ox_spice_acct), .spiceinit (the kit's spinit plus one thread) and
 # run.log; one ledger line a run (ox_ledger_add). Returns name -> log path.
 proc bn_run {decks dir jobs} {
     global env
@@ -803,7 +804,7 @@ proc bn_run {decks dir jobs} {
         set w [file join $dir [dict get $d name]]
         file delete -force $w
         file mkdir $w
-        ox_write [file join $w deck.sp] [bn_acct [ox_spice_models_fit [dict get $d text] $w]]
+        ox_write [file join $w deck.sp] [ox_spice_acct [ox_spice_models_fit [dict get $d text] $w]]
         ox_write [file join $w .spiceinit] $spinit
         lappend ::bn_q $w
         dict set logs [dict get $d name] [file join $w run.log]
@@ -843,13 +844,6 @@ proc bn_run_event {ch w} {
     set log [file join $w run.log]
     ox_ledger_add [file join $w deck.sp] [expr {[file exists $log] ? [ox_read $log] : ""}] ran
     incr ::bn_running -1
-}
-# TEXT with ngspice's counts asked for (the ledger, ox_ledger_add): `.options acct` after the title line,
-# and `rusage everything` before the .endc of a control section, which acct leaves silent.
-proc bn_acct {text} {
-    regsub {\n} $text "\n.options acct\n" text
-    regsub -nocase {\n\.endc\n(?!.*\n\.endc\n)} $text "\nrusage everything\n.endc\n" text
-    return $text
 }
 
 # "name = value" lines of an ngspice log (.meas results and printed vectors): dict lowercase name -> value.
@@ -1008,11 +1002,11 @@ proc bn_simulate {dir jobs} {
     }
     # convergence: the fastest corner's timing decks (their ff copies) with the step halved, of the hardest
     # cell of each kind and of the kit twins
-    set conv [bn_conv_cells $cells]
+    set conv_cells [bn_conv_cells $cells]
     foreach d $decks {
         if {[dict get $d kind] ne "timing" || [dict get $d corner] ne "ff"} continue
         set cell [lindex [dict get $d items] 0 0]
-        if {[string match oxrail__* $cell] && $cell ni $conv} continue
+        if {[string match oxrail__* $cell] && $cell ni $conv_cells} continue
         lappend decks [bn_deck_timing [dict get $d name]_half ff [dict get $d items] [expr {2 * $bn(t_div)}] $minslew]
     }
     # Bennett (tt): signoff ramps and the report's columns; the minima and their neighbours
@@ -1034,7 +1028,7 @@ proc bn_simulate {dir jobs} {
     # one deck per ramp group of a cell, every vector in it (bn_group_ramps: ramps within b_group of each
     # other share a deck, so that no copy runs far longer than its own cycles or with a step far below its
     # own); the halved-step re-run on the fastest and the slowest group of the hardest cell of each kind
-    set conv [bn_conv_cells $cells]
+    # (conv_cells, above)
     foreach cell $cells {
         set groups [bn_group_ramps [lsearch -all -inline -index 0 -exact $bitems $cell]]
         set g 0
@@ -1042,7 +1036,7 @@ proc bn_simulate {dir jobs} {
             lappend decks [bn_deck_bennett bennett_${cell}_$g tt $grp $bn(b_div) $bn(b_opts)]
             incr g
         }
-        if {$cell ni $conv} continue
+        if {$cell ni $conv_cells} continue
         lappend decks [bn_deck_bennett bennett_${cell}_0_half tt [lindex $groups 0] [expr {2 * $bn(b_div)}] $bn(b_opts)]
         if {[llength $groups] > 1} {
             lappend decks [bn_deck_bennett bennett_${cell}_[expr {$g - 1}]_half tt [lindex $groups end] [expr {2 * $bn(b_div)}] $bn(b_opts)]
