@@ -149,31 +149,70 @@ ox_test "bench UNMET.md limits scope: the row's cell listed, another cell, anoth
     join $lc " "
 }
 
+# The halved-step judgement of CONV ({what quantity gate value value_at_half_step} entries): a value may
+# move by at most half its gate's limit. Returns {bad unmet worst}: the moves past it outside and inside
+# UNMET.md's scopes (listed, not failed), and per quantity the largest relative move of the entries outside
+# those scopes {rel what}.
+proc bn_conv_judge {conv} {
+    set worst [dict create]
+    set bad {}
+    set unmet {}
+    foreach c $conv {
+        lassign $c what q gate a b
+        set lim [expr {0.5 * [bn_limit $gate $a]}]
+        set d [expr {abs($b - $a)}]
+        set m [format "%s %s: %.6g -> %.6g (half limit %.3g)" $what $q $a $b $lim]
+        # entries in an UNMET.md scope are listed, not failed, and left out of the worst figures (as the
+        # Liberty and report summaries leave them out)
+        set listed [bn_unmet $m]
+        if {$d > $lim} {
+            if {$listed} { lappend unmet $m } else { lappend bad $m }
+        }
+        if {$listed} continue
+        # (no relative figure for a value within its gate's limit of zero, as the level-0 mux's clock energy)
+        set rel [expr {abs($a) > 2 * $lim ? $d / abs($a) : 0}]
+        if {![dict exists $worst $q] || $rel > [lindex [dict get $worst $q] 0]} { dict set worst $q [list $rel $what] }
+    }
+    return [list $bad $unmet $worst]
+}
+
 if {$bn_R ne ""} {
     ox_test "bench step convergence (step halved)" {
-        set worst [dict create]
-        set bad {}
-        set unmet {}
-        foreach c [dict get $bn_R conv] {
-            lassign $c what q gate a b
-            set lim [expr {0.5 * [bn_limit $gate $a]}]
-            set d [expr {abs($b - $a)}]
-            set m [format "%s %s: %.6g -> %.6g (half limit %.3g)" $what $q $a $b $lim]
-            # entries in an UNMET.md scope are listed, not failed, and left out of the worst figures (as the
-            # Liberty and report summaries leave them out)
-            set listed [bn_unmet $m]
-            if {$d > $lim} {
-                if {$listed} { lappend unmet $m } else { lappend bad $m }
-            }
-            if {$listed} continue
-            # (no relative figure for a value within its gate's limit of zero, as the level-0 mux's clock energy)
-            set rel [expr {abs($a) > 2 * $lim ? $d / abs($a) : 0}]
-            if {![dict exists $worst $q] || $rel > [lindex [dict get $worst $q] 0]} { dict set worst $q [list $rel $what] }
-        }
+        lassign [bn_conv_judge [dict get $bn_R conv]] bad unmet worst
         if {[llength $bad]} { ox_fail "[llength $bad] values move: [join [lrange $bad 0 3] {; }]" }
         set txt [join [lmap {q w} $worst { format "%s %.2g %%" $q [expr {100 * [lindex $w 0]}] }] ", "]
         if {[llength $unmet]} { append txt "; UNMET.md: [llength $unmet] move: [join [lrange $unmet 0 1] {; }]" }
         set txt
+    }
+    ox_test "bench gate step convergence: a value moving 1.01 x half its limit fails, 0.99 x passes, each side" {
+        set res {}
+        foreach {gate a} {delay 0.05 ben_energy 0.004} {
+            set lim [expr {0.5 * [bn_limit $gate $a]}]
+            foreach sgn {1 -1} {
+                set past [list [list "gate case" q $gate $a [expr {$a + $sgn * 1.01 * $lim}]]]
+                set inside [list [list "gate case" q $gate $a [expr {$a + $sgn * 0.99 * $lim}]]]
+                ox_expect {[llength [lindex [bn_conv_judge $past] 0]] == 1} "$gate $a moved [expr {$sgn * 1.01}] x half its limit: passed"
+                ox_expect {![llength [lindex [bn_conv_judge $inside] 0]]} "$gate $a moved [expr {$sgn * 0.99}] x half its limit: failed"
+            }
+            lappend res [format "%s %g: +-%.3g" $gate $a $lim]
+        }
+        join $res "; "
+    }
+    ox_test "bench: the halved-step re-run takes the hardest cell of each kind (bn_conv_cells)" {
+        set cells [bn_logic_cells]
+        set kinds [lsort -unique [lmap c $cells {bn_kind [bn_cell $c]}]]
+        set conv [bn_conv_cells $cells]
+        ox_expect {[lsort [lmap c $conv {bn_kind [bn_cell $c]}]] eq $kinds} "cells $conv, kinds $kinds"
+        foreach c $conv {
+            set k [bn_kind [bn_cell $c]]
+            set n [llength [dict get [bn_cell $c] vectors]]
+            foreach o $cells {
+                if {[bn_kind [bn_cell $o]] eq $k} {
+                    ox_expect {[llength [dict get [bn_cell $o] vectors]] <= $n} "$o has more vectors than $c, the $k cell taken"
+                }
+            }
+        }
+        join [lmap c $conv {string cat $c " (" [bn_kind [bn_cell $c]] ")"}] ", "
     }
 
     # Liberty: one test per corner and entry group.
