@@ -266,7 +266,7 @@ proc ox_write {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 #   points   ngspice's "Transient timepoints" (0 for an .op deck); - when the log has none
 #   how      ran, or reused (the log of the same deck run before in the same test run)
 #   elapsed  ngspice's "Total elapsed time (seconds)" of that run; - when the log has none
-# Written by both runners (scripts/sim.tcl, tests/bench/bench.tcl), which make every deck print them.
+# Written by both runners (scripts/sim.tcl, tests/bench/simulate.tcl), which make every deck print them.
 proc ox_ledger_add {deck log how} {
     if {![info exists ::env(OX_SPICE_LEDGER)] || $::env(OX_SPICE_LEDGER) eq ""} return
     set deck [string map {\n " "} [ox_rel $deck]]

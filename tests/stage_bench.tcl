@@ -1,27 +1,41 @@
 # Stage bench: independent benches. Every simulated figure of the committed Liberty views
 # (views/oxrail__<corner name>.lib, every corner of tech/signoff.tcl) and of reports/characterisation.md
-# is compared with a simulation of this stage's own: decks, runner, .meas/.op measurements, output
-# parser, Liberty reader and markdown reader are in tests/bench/bench.tcl, which shares no code with
-# char/ or scripts/sim.tcl. Inputs: build/cells/<cell>.rc.spice, the kit's models and hd cells' SPICE,
-# the cells' function.txt, tech/signoff.tcl, and the files under test.
+# is compared with a simulation of this stage's own: decks, runner, .meas/.op measurements and output
+# parser are in tests/bench/simulate.tcl, the plan read from the files under test, the Liberty and
+# markdown readers and the comparisons in tests/bench/compare.tcl; neither shares code with char/ or
+# scripts/sim.tcl. Inputs: build/cells/<cell>.rc.spice, the kit's models and hd cells' SPICE, the cells'
+# function.txt, tech/signoff.tcl, and the files under test.
 #
 # Definitions reproduced (the library's claims):
+#  - side states of an input P: the valid vectors with P = 0 (and its complement partner = 1); an arc
+#    state is one in which P switches Y, its sense Y's as P rises in it.
 #  - timing, clocks at full rails (PC = VDD, NC = 0, VDD = VDD, VSS = 0): linear input ramp lasting
-#    slew/0.6 (20-80 % = slew); the pin rises at 1 ns and falls 10 ns later; the other inputs at the first
-#    vector (first input = MSB) in which the pin controls Y; load = index_2 pF on Y. cell_rise/cell_fall
-#    50 % -> 50 % for the Y edge that rises/falls; transitions 20-80 % of that edge; timing_sense from the
-#    function. Points: for each table its corner (smallest slew and load) and its middle grid point, plus
-#    the reference point 0.05 ns / 0.005 pF and the limits point (compared wherever they lie on the grid).
+#    slew/0.6 (20-80 % = slew); the pin rises at 1 ns and falls 10 ns later; the other inputs held at the
+#    side state's levels, every arc state of every pin simulated (one copy each, one deck a cell and
+#    corner); load = index_2 pF on Y. cell_rise/cell_fall 50 % -> 50 % for the Y edge that rises/falls;
+#    transitions 20-80 % of that edge. Points: for each table its corner (smallest slew and load) and its
+#    middle grid point, the reference point 0.05 ns / 0.005 pF, the library's limits point and each pin's
+#    own limits point (compared wherever they lie on the grid).
+#  - which Liberty entry covers a state: the timing group (and the internal_power groups) of the pin
+#    whose `when` names the state's other inputs (the pin and its partner left out), its timing_sense the
+#    state's own, its tables that state's; or the pin's one group without a `when`, which covers every
+#    arc state of the pin: its tables the worst (largest) over them, its timing_sense theirs (non_unate
+#    for both senses). A `when` naming no arc state, a state covered twice or not at all: fail.
 #  - rise/fall_capacitance: charge the input source delivers over the rising ramp (0-100 %) / VDD, and
-#    the charge drawn back over the falling ramp / VDD, at 0.05 ns / 0.005 pF; capacitance = their mean.
+#    the charge drawn back over the falling ramp / VDD, at 0.05 ns / 0.005 pF, the largest over every
+#    side state (Y switching in it or not: a copy measuring the input charge alone where it does not);
+#    capacitance = the largest of the states' means.
 #  - rise_power: energy from PC over the 10 ns window of the input edge that makes Y rise, less
 #    C_load*VDD^2; fall_power: energy from PC over the window of the edge that makes Y fall.
 #  - leakage: `.op`, gmin 1e-18, power delivered by every source (PC, NC, both biases, the inputs) per
 #    vector, matched to each leakage_power by its `when`; cell_leakage_power = the mean.
-#  - limits gate: at slew = max_transition and load = max_capacitance (tech/signoff.tcl, also required of
-#    the Liberty attributes), Y's rise and fall transitions <= max_transition.
-#  - report: the full-rail rows of every corner (cell and kit twin: tpLH tpHL tr tf at 0.05 ns / 5 fF,
-#    Cin, energy/cycle = PC or VPWR energy over both windows, mean leakage); the Bennett sweep (tt, 5 fF,
+#  - limits: each input's max_transition and Y's max_capacitance above 0 and no looser than the library's
+#    (tech/signoff.tcl); the limits gate: at slew = the pin's own max_transition and load = Y's own
+#    max_capacitance, read from each corner's Liberty, Y's rise and fall transitions in every arc state
+#    <= the library's max_transition.
+#  - report: the full-rail rows of every corner, one per arc state ("A->Y", and " when W" after it for a
+#    pin of several arc states; cell and kit twin: tpLH tpHL tr tf at 0.05 ns / 5 fF, Cin the state's
+#    mean, energy/cycle = PC or VPWR energy over both windows, mean leakage); the Bennett sweep (tt, 5 fF,
 #    clocks rest at VDD/2, ramp over T, hold 10 ns, ramp back, rest 10 ns, two cycles from 1 ns, energy of
 #    PC + NC + n-well bias + inputs over the second cycle, residual V(Y) at its end) at every column, which
 #    must be ramps_ns of tech/signoff.tcl; the minimum-energy ramps (energy at T equal, at 0.8 T and
@@ -58,7 +72,7 @@
 # reactive energy that flows back and forth); past 100 ns ramps the max step is the ramp / 800, and PWL
 # points graded from every clock corner (0.125 ns from it, then gaps doubling up to the max step) resolve
 # the corners, the hold and the rest as a max step of 0.25 ns did over the whole deck (bn_pwl_graded;
-# tests/bench/bench.tcl gives the measured values), so that a microsecond ramp costs about 800 steps, not
+# tests/bench/simulate.tcl gives the measured values), so that a microsecond ramp costs about 800 steps, not
 # T / 0.25 ns. Decks hold one cell each, so that they stay small and run side by side. The test "bench
 # step convergence" re-runs with the step halved (and the graded points' first step with it) the decks of
 # the hardest cell of each kind (bn_conv_cells: single-level, two-level, level-0; the most vectors, then
@@ -95,15 +109,15 @@
 #   min_energy   1 % + 0.02 aJ      <= 0.33 % (nand2_1 A=1,B=1 at 733.6 ns)
 #                min_side: neighbours at 0.8 T and 1.25 T not below the minimum by more
 #   parked       1 %                <= 0.58 %   (fW currents: ngspice's gmin terms are ~0.5 % of them)
-#   limits       Y transition <= max_transition (no tolerance)
+#   limits       Y transition <= max_transition (no tolerance); the limit attributes in (0, library's]
 # Results are saved to build/tests/bench/results.tcl: the damaged stage compares mutated copies with them.
-source [file join $ox_root tests bench bench.tcl]
+source [file join $ox_root tests bench compare.tcl]
 
 set bn_dir [ox_scratch bench]
 set bn_R ""
 ox_test "bench simulations" {
     set bn_jobs [ox_nproc]
-    set ::bn_R [bn_simulate [file join $bn_dir runs] $bn_jobs]
+    set ::bn_R [bn_simulate [file join $bn_dir runs] $bn_jobs [bn_plan]]
     bn_save $::bn_R
     set nd [llength [dict get $::bn_R decks]]
     set nc [tcl::mathop::+ {*}[lmap d [dict get $::bn_R decks] {lindex $d 3}]]
@@ -128,25 +142,6 @@ ox_test "bench UNMET.md scope: entries at T listed, just below T, other cells an
     set ::bn_unmet_cache $saved
     ox_expect {!$gone} "without the row the entry is still listed"
     format "%s from %s ns" $c $T
-}
-
-# The UNMET.md limits scope: the row's cell's limits-gate entries are listed; another cell's, another kind of
-# entry of the same cell, or any once the row is gone, fail as usual.
-ox_test "bench UNMET.md limits scope: the row's cell listed, another cell, another entry and without the row failed" {
-    set lc [bn_unmet_limit_cells]
-    ox_expect {[llength $lc]} "UNMET.md has no `CELL Y transition at max_transition and max_capacitance` row"
-    set c [lindex $lc 0]
-    set e "$c A0->Y rise_transition at slew 1.5 load 0.05: 1.9, want <= 1.5"
-    ox_expect {[bn_unmet $e]} "the row's entry is not listed"
-    ox_expect {![bn_unmet "oxrail__other_1 A0->Y rise_transition at slew 1.5 load 0.05: 1.9, want <= 1.5"]} "another cell's entry is listed"
-    ox_expect {![bn_unmet "$c A0->Y cell_rise at slew 1.5 load 0.05: 1.9 vs simulated 1.5 (limit 0.01)"]} "a delay entry is listed"
-    ox_expect {![bn_unmet "$c A0->Y rise_transition at slew 1.5 load 0.05: 1.9 vs simulated 1.5 (limit 0.01)"]} "a Liberty transition entry is listed"
-    set saved $::bn_unmet_lcache
-    set ::bn_unmet_lcache {}
-    set gone [bn_unmet $e]
-    set ::bn_unmet_lcache $saved
-    ox_expect {!$gone} "without the row the entry is still listed"
-    join $lc " "
 }
 
 # The halved-step judgement of CONV ({what quantity gate value value_at_half_step} entries): a value may
@@ -224,6 +219,10 @@ if {$bn_R ne ""} {
         limits      {max_transition max_capacitance cell library}
         supplies    {voltage_map pg_pin related_power_pin related_ground_pin}
     }
+    # A limits-gate record as text: "ENTRY = T ns" (a problem record: its own text).
+    proc bn_limit_text {r} {
+        expr {[lindex $r 3] eq "<=" ? [format "%s = %.4g ns" [lindex $r 2] [lindex $r 4]] : [bn_rec_text $r]}
+    }
     # Fail on the records RECS that differ past their tolerance; else say how closely WHAT agree.
     proc bn_judge {recs what} {
         set bad [bn_fails $recs]
@@ -250,13 +249,13 @@ if {$bn_R ne ""} {
                 bn_judge $mine entries
             }
         }
-        ox_test "bench $corner limits gate: Y transitions at max_transition / max_capacitance" {
-            set recs [bn_check_limits $bn_R $corner]
-            set bad [bn_fails $recs]
-            if {[llength $bad]} { ox_fail [join [lmap r $bad {format "%s = %.4g ns > %s ns" [lindex $r 2] [lindex $r 4] [lindex $r 5]}] "; "] }
-            set un [bn_unmet_recs $recs]
-            set untxt [expr {[llength $un] ? "; UNMET.md: [llength $un] over: [join [lmap r $un {format "%s = %.4g ns" [lindex $r 2] [lindex $r 4]}] {; }]" : ""}]
-            string cat [join [lmap r $recs {format "%s = %.4g ns (limit %s)" [lindex $r 2] [lindex $r 4] [lindex $r 5]}] "; "] $untxt
+        ox_test "bench $corner limits gate: Y transitions at each pin's max_transition / Y's max_capacitance, every arc state" {
+            set mine [lmap r $recs { expr {[lindex $r 1] eq "limits" ? $r : [continue]} }]
+            ox_expect {[llength $mine]} "no limits-gate entries in [file tail $f]"
+            set bad [bn_fails $mine]
+            if {[llength $bad]} { ox_fail "[llength $bad] of [llength $mine] over: [join [lmap r $bad {bn_limit_text $r}] {; }]" }
+            set worst [lindex [lsort -real -decreasing -index 4 $mine] 0]
+            format "%d transitions within %s ns, the largest %s" [llength $mine] $::ox_limit(max_transition_ns) [bn_limit_text $worst]
         }
     }
 
@@ -321,6 +320,17 @@ if {$bn_R ne ""} {
             if {$k ni [concat $need $allow]} { ox_fail "a mismatch on $k too: [bn_rec_text [lindex $new [lsearch -index 1 $new $k]]]" }
         }
         return "caught: [join [lmap r [lrange $new 0 1] {bn_rec_text $r}] {; }][expr {[llength $new] > 2 ? " (+[expr {[llength $new] - 2}])" : ""}]"
+    }
+    # The copy M must fail with new mismatches, each on an entry that starts with one of PREFIXES (the
+    # mutated entries) and is of a kind among KINDS.
+    proc bn_gc_must_fail_on {what m prefixes kinds} {
+        set new [bn_gc_new $what $m]
+        if {![llength $new]} { ox_fail "the mutated copy passes the comparison (no new mismatch)" }
+        foreach r $new {
+            set mine [llength [lmap p $prefixes { expr {[string first $p [lindex $r 2]] == 0 ? $p : [continue]} }]]
+            if {!$mine || [lindex $r 1] ni $kinds} { ox_fail "a mismatch outside the mutated entries: [bn_rec_text $r]" }
+        }
+        return "caught on [llength $new] entries: [join [lmap r [lrange $new 0 1] {bn_rec_text $r}] {; }][expr {[llength $new] > 2 ? " ..." : ""}]"
     }
     # Just inside / just past: SETTER is a command prefix that, given a figure text, returns the copy with
     # the entry ENTRY set to it; REC is the entry's record on the unmutated file. 0.9 x the limit off the
@@ -427,6 +437,8 @@ if {$bn_R ne ""} {
         set tt [string replace $tt [expr {[lindex $vi 0] + $ra + 1}] [expr {[lindex $vi 0] + $rb - 1}] $row2]
         string replace $g {*}$ti $tt
     }
+    # The entry label (bn_group_label) of the timing or internal_power group of input PIN of CELL at span S.
+    proc bn_gc_label {t s cell pin} { bn_group_label [bn_cell $cell] $pin [bn_gc_attr $t $s when] }
     # The first cell (bn_logic_cells) with a complement pair, and the first with several clock pairs.
     proc bn_gc_cell_with {what} {
         foreach cell [bn_logic_cells] {
@@ -453,9 +465,12 @@ if {$bn_R ne ""} {
             set p [lindex [dict keys [dict get [bn_cell $cm] comp]] 1]
             bn_gc_edit $t [bn_gc_find $t $cm timing {} [list related_pin $p]] {g {bn_gc_swap $g rise_transition fall_transition}}
         }
-        "partner arc timing_sense non_unate -> positive_unate" {timing_sense} {} {
+        "partner arc timing_sense flipped" {timing_sense} {} {
             set p [lindex [dict keys [dict get [bn_cell $cm] comp]] 1]
-            bn_gc_edit $t [bn_gc_find $t $cm timing {} [list related_pin $p]] {g {regsub {timing_sense\s*:\s*\w+} $g "timing_sense : positive_unate"}}
+            bn_gc_edit $t [bn_gc_find $t $cm timing {} [list related_pin $p]] {g {
+                set s [expr {[bn_gc_attr $g [list 0 end] timing_sense] eq "positive_unate" ? "negative_unate" : "positive_unate"}]
+                regsub {timing_sense\s*:\s*\w+} $g "timing_sense : $s"
+            }}
         }
         "data arc timing_sense positive_unate -> negative_unate" {timing_sense} {} {
             set p [lindex [bn_data_inputs [bn_cell $cm]] 0]
@@ -526,7 +541,7 @@ if {$bn_R ne ""} {
             set pg [lindex [dict get [bn_cell $cm] phases] 0 0]
             string replace $t {*}[bn_gc_find $t $cm internal_power {} [list related_pin $pin related_pg_pin $pg]] ""
         }
-        "non_unate arc cell_rise <-> cell_fall (swapped edges)" {cell_rise cell_fall} {} {
+        "the first input's arc cell_rise <-> cell_fall (swapped edges)" {cell_rise cell_fall} {} {
             set pin [lindex [dict get [bn_cell $cm] inputs] 0]
             bn_gc_edit $t [bn_gc_find $t $cm timing {} [list related_pin $pin]] {g {bn_gc_swap $g cell_rise cell_fall}}
         }
@@ -548,8 +563,9 @@ if {$bn_R ne ""} {
             set c [bn_cell $cm]
             set pin [lindex [dict get $c inputs] $pi]
             set pg [lindex [dict get $c phases] $pgi 0]
-            set rec [bn_gc_rec lib "$cm $pin->Y ($pg) $q at slew [join $bn_ref { load }]"]
             set t [ox_read [dict get $bn_gc_cmp lib]]
+            set lbl [bn_gc_label $t [bn_gc_find $t $cm internal_power {} [list related_pin $pin related_pg_pin $pg]] $cm $pin]
+            set rec [bn_gc_rec lib "$lbl ($pg) $q at slew [join $bn_ref { load }]"]
             bn_gc_margin lib $rec [list apply {{t cm pin pg q ref x} {
                 bn_gc_edit $t [bn_gc_find $t $cm internal_power {} [list related_pin $pin related_pg_pin $pg]] [list g "bn_gc_setpoint \$g $q [join $ref { }] $x"]
             }} $t $cm $pin $pg $q $bn_ref]
@@ -558,8 +574,9 @@ if {$bn_R ne ""} {
     ox_test "bench gate Liberty (complement pair): select arc cell_rise just inside passes, just past fails" {
         set cm [bn_gc_cell_with complement]
         set pin [lindex [dict keys [dict get [bn_cell $cm] comp]] 0]
-        set rec [bn_gc_rec lib "$cm $pin->Y cell_rise at slew [join $bn_ref { load }]"]
         set t [ox_read [dict get $bn_gc_cmp lib]]
+        set lbl [bn_gc_label $t [bn_gc_find $t $cm timing {} [list related_pin $pin]] $cm $pin]
+        set rec [bn_gc_rec lib "$lbl cell_rise at slew [join $bn_ref { load }]"]
         bn_gc_margin lib $rec [list apply {{t cm pin ref x} {
             bn_gc_edit $t [bn_gc_find $t $cm timing {} [list related_pin $pin]] [list g "bn_gc_setpoint \$g cell_rise [join $ref { }] $x"]
         }} $t $cm $pin $bn_ref]
@@ -572,6 +589,169 @@ if {$bn_R ne ""} {
         bn_gc_margin lib $rec [list apply {{t cm pin x} {
             bn_gc_edit $t [bn_gc_find $t $cm pin "\\s*\"$pin\"\\s*"] [list g "bn_gc_set_attr \$g capacitance $x"]
         }} $t $cm $pin]
+    }
+
+    # Side states (issue 14): every arc state of a pin is covered by its own `when` group, or all of them by
+    # one unconditional group holding the worst; the pin capacitance is the largest over every side state;
+    # each pin's own limits are read by the limits gate.
+    set bn_gc_tabs {cell_rise rise_transition cell_fall fall_transition}
+    # Spans of the timing groups of input PIN of CELL in T that carry a `when`.
+    proc bn_gc_when_groups {t cell pin} {
+        lmap s [bn_gc_groups $t "\\mtiming\\s*\\(\\s*\\)" [bn_gc_cell $t $cell]] {
+            expr {[bn_gc_attr $t $s related_pin] eq $pin && [bn_gc_attr $t $s when] ne "" ? $s : [continue]}
+        }
+    }
+    # The input of T with two or more `when` timing groups whose arc states differ most in speed (largest
+    # over smallest cell_rise + cell_fall at the reference point, at tt): {cell pin spans ratio}.
+    proc bn_gc_multi_state_pin {t} {
+        set best {}
+        foreach cell [bn_logic_cells] {
+            set c [bn_cell $cell]
+            foreach pin [dict get $c inputs] {
+                set ss [bn_gc_when_groups $t $cell $pin]
+                if {[llength $ss] < 2} continue
+                set d [lmap v [bn_arc_states $c $pin] {
+                    set r [dict get $::bn_R timing $cell tt $pin $v [bn_ref]]
+                    expr {[dict get $r cell_rise] + [dict get $r cell_fall]}
+                }]
+                set ratio [expr {[tcl::mathfunc::max {*}$d] / [tcl::mathfunc::min {*}$d]}]
+                if {$best eq "" || $ratio > [lindex $best 3]} { set best [list $cell $pin $ss $ratio] }
+            }
+        }
+        if {$best eq ""} { ox_fail "[file tail [dict get $::bn_gc_cmp lib]]: no input with two or more `when` timing groups (one per arc state)" }
+        return $best
+    }
+    # Rows (lists of number texts) of table TAB in group text G.
+    proc bn_gc_rows {g tab} {
+        if {![regexp -indices "\\m$tab\\s*\\(\[^)\]*\\)\\s*\\\x7b\[^\x7d\]*?values\\s*\\((\[^;\]*)\\)\\s*;" $g - vi]} { error "no $tab table" }
+        lmap r [regexp -all -inline {"[^"]*"} [string range $g {*}$vi]] { lmap x [split [string trim $r \"] ,] {string trim $x} }
+    }
+    # Group text G with table TAB's values set to ROWS.
+    proc bn_gc_set_rows {g tab rows} {
+        if {![regexp -indices "\\m$tab\\s*\\(\[^)\]*\\)\\s*\\\x7b\[^\x7d\]*?values\\s*\\((\[^;\]*)\\)\\s*;" $g - vi]} { error "no $tab table" }
+        string replace $g {*}$vi [join [lmap r $rows {string cat \" [join $r {, }] \"}] ", \\\n                           "]
+    }
+    # Rows of table TAB taken point by point the smallest (OP min) or largest (OP max) over group texts GS.
+    proc bn_gc_rows_over {gs tab op} {
+        set all [lmap g $gs {bn_gc_rows $g $tab}]
+        set out [lindex $all 0]
+        foreach rows [lrange $all 1 end] {
+            set out [lmap ro $out rn $rows { lmap a $ro b $rn { expr {($op eq "min") == ($b < $a) ? $b : $a} } }]
+        }
+        return $out
+    }
+    # T with the tables of the groups at spans S1 and S2 (S1 first) swapped.
+    proc bn_gc_swap_tables {t s1 s2 tabs} {
+        set g1 [string range $t {*}$s1]; set g2 [string range $t {*}$s2]
+        foreach tab $tabs {
+            set r1 [bn_gc_rows $g1 $tab]
+            set g1 [bn_gc_set_rows $g1 $tab [bn_gc_rows $g2 $tab]]
+            set g2 [bn_gc_set_rows $g2 $tab $r1]
+        }
+        string replace [string replace $t {*}$s2 $g2] {*}$s1 $g1
+    }
+    # T with the `when` timing groups at spans SS of input PIN of CELL replaced by one unconditional group:
+    # the first without its `when` and sdf_cond, its timing_sense that of every arc state together, each
+    # table TABS point by point OP (min: the faster state's; max: the slower's, the worst) over the groups.
+    proc bn_gc_unconditional {t cell pin ss op tabs} {
+        set gs [lmap s $ss {string range $t {*}$s}]
+        set g [regsub -all {\n\s*(?:when|sdf_cond)\s*:\s*"[^"]*"\s*;} [lindex $gs 0] ""]
+        set c [bn_cell $cell]
+        set g [bn_gc_set_attr $g timing_sense [bn_cover_sense $c $pin [bn_arc_states $c $pin]]]
+        foreach tab $tabs { set g [bn_gc_set_rows $g $tab [bn_gc_rows_over $gs $tab $op]] }
+        # the last span first, so that the earlier ones stay put
+        foreach s [lreverse [lrange $ss 1 end]] { set t [string replace $t {*}$s ""] }
+        string replace $t {*}[lindex $ss 0] $g
+    }
+    ox_test "bench gate Liberty (side states): a conditional arc holding the other state's tables fails on those two groups' tables" {
+        set t [ox_read [dict get $bn_gc_cmp lib]]
+        lassign [bn_gc_multi_state_pin $t] cm pin ss ratio
+        lassign $ss s1 s2
+        set m [bn_gc_swap_tables $t $s1 $s2 $bn_gc_tabs]
+        ox_expect {$m ne $t} "the edit changed nothing"
+        set r [bn_gc_must_fail_on lib $m [list "[bn_gc_label $t $s1 $cm $pin] " "[bn_gc_label $t $s2 $cm $pin] "] $bn_gc_tabs]
+        format "%s %s (states %.2f x apart): %s" $cm $pin $ratio $r
+    }
+    ox_test "bench gate Liberty (side states): the `when` groups replaced by one unconditional group holding the faster state's tables fails on its tables" {
+        set t [ox_read [dict get $bn_gc_cmp lib]]
+        lassign [bn_gc_multi_state_pin $t] cm pin ss
+        set m [bn_gc_unconditional $t $cm $pin $ss min $bn_gc_tabs]
+        bn_gc_must_fail_on lib $m [list "[bn_group_label [bn_cell $cm] $pin {}] "] $bn_gc_tabs
+    }
+    ox_test "bench gate Liberty (side states): the `when` groups replaced by one unconditional group holding the slower (worst) state's tables passes" {
+        set t [ox_read [dict get $bn_gc_cmp lib]]
+        lassign [bn_gc_multi_state_pin $t] cm pin ss
+        set m [bn_gc_unconditional $t $cm $pin $ss max $bn_gc_tabs]
+        set new [bn_gc_new lib $m]
+        if {[llength $new]} { ox_fail "[llength $new] new mismatches: [join [lmap r [lrange $new 0 2] {bn_rec_text $r}] {; }]" }
+        set f [file join $bn_gc_dir worst.lib]
+        ox_write $f $m
+        set lbl [bn_group_label [bn_cell $cm] $pin {}]
+        set n [llength [lmap r [bn_cmp_lib $f tt $bn_R] { expr {[string first "$lbl " [lindex $r 2]] == 0 ? $r : [continue]} }]]
+        ox_expect {$n > 0} "no entry of the unconditional group compared"
+        format "%s %s: %d entries of the unconditional group agree with the worst state" $cm $pin $n
+    }
+    ox_test "bench gate Liberty (side states): a pin's rise_capacitance set to its smaller side state's fails on it" {
+        # the input whose side states' rise capacitances differ most
+        set best {}
+        foreach cell [bn_logic_cells] {
+            foreach pin [dict get [bn_cell $cell] inputs] {
+                set rc [lmap x [bn_state_caps $bn_R $cell tt $pin] {lindex $x 0}]
+                if {[llength $rc] < 2} continue
+                set ratio [expr {[tcl::mathfunc::max {*}$rc] / [tcl::mathfunc::min {*}$rc]}]
+                if {$best eq "" || $ratio > [lindex $best 2]} { set best [list $cell $pin $ratio [tcl::mathfunc::min {*}$rc]] }
+            }
+        }
+        ox_expect {$best ne ""} "no input with two side states"
+        lassign $best cm pin ratio small
+        set t [ox_read [dict get $bn_gc_cmp lib]]
+        set m [bn_gc_edit $t [bn_gc_find $t $cm pin "\\s*\"$pin\"\\s*"] [list g "bn_gc_set_attr \$g rise_capacitance [format %.6f $small]"]]
+        ox_expect {$m ne $t} "the edit changed nothing"
+        format "%s %s (side states %.3f x apart): %s" $cm $pin $ratio [bn_gc_must_fail_on lib $m [list "$cm pin $pin rise_capacitance"] rise_capacitance]
+    }
+    ox_test "bench gate Liberty (side states): a pin's max_transition and a Y max_capacitance 1.001 x the library's fail on them" {
+        set t [ox_read [dict get $bn_gc_cmp lib]]
+        set out {}
+        foreach {pin a key} {first max_transition max_transition_ns Y max_capacitance max_capacitance_pf} {
+            set cm [lindex [bn_logic_cells] 0]
+            if {$pin eq "first"} { set pin [lindex [dict get [bn_cell $cm] inputs] 0] }
+            set m [bn_gc_edit $t [bn_gc_find $t $cm pin "\\s*\"$pin\"\\s*"] [list g "bn_gc_set_attr \$g $a [format %.6f [expr {1.001 * $::ox_limit($key)}]]"]]
+            lappend out [bn_gc_must_fail_on lib $m [list "$cm pin $pin $a"] $a]
+        }
+        join $out " | "
+    }
+    ox_test "bench gate Liberty (side states): a cell's limits loosened to the library's, where Y's transition exceeds max_transition, fail the limits gate on that cell" {
+        set t [ox_read [dict get $bn_gc_cmp lib]]
+        set lt $::ox_limit(max_transition_ns); set lc $::ox_limit(max_capacitance_pf)
+        set lib [bn_lib_read [dict get $bn_gc_cmp lib]]
+        set libp [list [bn_key $lt] [bn_key $lc]]
+        set cm ""
+        foreach cell [bn_logic_cells] {
+            set cg [lindex [bn_lib_groups $lib cell $cell] 0]
+            set c [bn_cell $cell]
+            set tighter [expr {[bn_within_library [bn_pin_attr $cg Y max_capacitance] max_capacitance_pf] && [bn_pin_attr $cg Y max_capacitance] < $lc}]
+            foreach p [dict get $c inputs] {
+                set x [bn_pin_attr $cg $p max_transition]
+                if {[bn_within_library $x max_transition_ns] && $x < $lt} { set tighter 1 }
+            }
+            if {!$tighter} continue
+            # its worst transition at the library's limits
+            set worst 0
+            foreach pin [dict get $c inputs] {
+                foreach v [bn_arc_states $c $pin] {
+                    set r [dict get $bn_R timing $cell tt $pin $v $libp]
+                    set worst [expr {max($worst, [dict get $r rise_transition], [dict get $r fall_transition])}]
+                }
+            }
+            if {$worst > $lt} { set cm $cell; break }
+        }
+        if {$cm eq ""} { ox_fail "no cell of [file tail [dict get $bn_gc_cmp lib]] has limits tighter than the library's and a transition past max_transition at the library's (nothing to loosen)" }
+        set m $t
+        foreach pin [concat [dict get [bn_cell $cm] inputs] Y] {
+            set a [expr {$pin eq "Y" ? "max_capacitance" : "max_transition"}]
+            set m [bn_gc_edit $m [bn_gc_find $m $cm pin "\\s*\"$pin\"\\s*"] [list g "bn_gc_set_attr \$g $a [format %.6f [expr {$pin eq "Y" ? $lc : $lt}]]"]]
+        }
+        format "%s (worst %.4g ns at the library's limits): %s" $cm $worst [bn_gc_must_fail_on lib $m [list "$cm "] limits]
     }
 
     # Bennett energy of the level-0 cell (data inputs driven) and of the two-level cell (phases in order).

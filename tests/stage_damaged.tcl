@@ -88,12 +88,12 @@ ox_test "damaged: one Liberty delay halved (and one attribute dropped): Liberty 
 }
 
 
-# 6. Independent benches (tests/stage_bench.tcl, tests/bench/bench.tcl): mutated copies of the committed tt
+# 6. Independent benches (tests/stage_bench.tcl, tests/bench/compare.tcl): mutated copies of the committed tt
 #    Liberty and of reports/characterisation.md must each fail the bench comparison, with new mismatches on
 #    the mutated entry only; the unmutated files pass; every bench gate fails just past its limit and passes
 #    just inside it. No re-simulation: the comparisons use the results the bench stage saved
 #    (build/tests/bench/results.tcl); without them every case below fails saying so.
-source [file join $ox_root tests bench bench.tcl]
+source [file join $ox_root tests bench compare.tcl]
 set bn_dmg [ox_scratch damaged/bench]
 set bn_dR ""
 catch {set bn_dR [bn_load]} bn_dR_err
@@ -223,10 +223,10 @@ foreach {title kinds edit} $bn_repcases {
 # Every gate just past its limit (1.1 x, both sides: fails) and just inside (0.9 x: passes), on a value of
 # the bench's own results.
 proc bn_dmg_sample {R gate} {
-    set ref [list [bn_key $::bn(ref_slew)] [bn_key $::bn(ref_load)]]
     set cell [lindex [bn_logic_cells] 0]
-    set pin [lindex [dict keys [dict get $R sense $cell]] 0]
-    set t [dict get $R timing $cell tt $pin $ref]
+    set c [bn_cell $cell]
+    set pin [lindex [lmap p [dict get $c inputs] { expr {[llength [bn_arc_states $c $p]] ? $p : [continue]} }] 0]
+    set t [dict get $R timing $cell tt $pin [lindex [bn_arc_states $c $pin] 0] [bn_ref]]
     set lk [lindex [dict get $R leak $cell tt] 0]
     set b [lindex [lsort -real [lmap {T v} [dict get $R bennett $cell 0] {expr {([dict get $v ep] + [dict get $v eb]) * 1e15}}]] 0]
     switch $gate {
@@ -272,10 +272,14 @@ ox_test "damaged bench gate limits (transition <= max_transition): just over fai
     ox_expect {[bn_under_limit [expr {$m * 0.999}] $m]} "0.999 x max_transition fails"
     format "limit %s ns" $m
 }
-ox_test "damaged bench gate Liberty limit attributes (= tech/signoff.tcl within the printed digits)" {
-    set q [bn_quantum 1.500000]
-    foreach {want ok} [list [expr {1.5 + 1.1 * $q}] 0 [expr {1.5 - 1.1 * $q}] 0 [expr {1.5 + 0.9 * $q}] 1 [expr {1.5 - 0.9 * $q}] 1] {
-        ox_expect {[lindex [bn_rec_eq max_transition x 1.500000 $want] 0] == $ok} "1.500000 vs $want: expected [expr {$ok ? "pass" : "fail"}]"
+ox_test "damaged bench gate Liberty limit attributes (above 0, no looser than tech/signoff.tcl): 1.001 x, 0 and below fail; the library's and 0.999 x pass" {
+    set out {}
+    foreach key {max_transition_ns max_capacitance_pf} {
+        set L $::ox_limit($key)
+        foreach {fig ok} [list [format %.6f [expr {1.001 * $L}]] 0 0 0 -$L 0 "" 0 [format %.6f $L] 1 [format %.6f [expr {0.999 * $L}]] 1] {
+            ox_expect {[lindex [bn_rec_le $key x $fig $L] 0] == $ok} "$key '$fig' against $L: expected [expr {$ok ? "pass" : "fail"}]"
+        }
+        lappend out "$key <= $L"
     }
-    format "1.500000 equals within +- %.3g" $q
+    join $out ", "
 }

@@ -10,12 +10,12 @@
 # (3) Planted: one value one digit off fails the comparison naming it; an include without the pfet_01v8_hvt
 #     fails the inverter's deck naming that device, and the runners' fallback swaps the full library in
 #     for it; a deck calling the kit's conb_1 (a poly resistor, not held) runs with the full library under
-#     both runners (scripts/sim.tcl, tests/bench/bench.tcl) and gives its values; a deck including the kit's
+#     both runners (scripts/sim.tcl, tests/bench/simulate.tcl) and gives its values; a deck including the kit's
 #     whole sky130_fd_sc_hd.spice but calling only its inverter keeps the include.
 # Each test's work is a proc (md_*): the stage runs in tests/run.tcl's own scope, so it sets no global
 # but those named md_*.
 source [file join $ox_root scripts sim.tcl]
-source [file join $ox_root tests bench bench.tcl]
+source [file join $ox_root tests bench simulate.tcl]
 
 set md_dir [ox_scratch models]
 set md_jobs [ox_nproc]

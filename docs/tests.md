@@ -62,7 +62,7 @@ run prints a note saying so.
 | sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns. A deck run with an empty `.spiceinit`, or one cut before its last line, fails (`ox_spice_check_log`); with the whole file it passes. A deck run before in the test run is reused (its netlist at another path, with other comments), a netlist one value apart or a run without the cache runs |
 | lef | the regenerated LEF equals the committed one; every pin lies on its layout shape |
 | liberty | Liberty (every corner) and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table (5 % or 2 ps) |
-| bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); one deck a cell (timing per corner with the step of the smallest slew, leakage per corner and mode, Bennett per group of ramps within a factor 1.6, every vector in it: each sweep ramp a deck, each minimum with its 0.8 T and 1.25 T neighbours a deck, the step from the deck's own shortest ramp (its 1/400; past 100 ns its 1/800, with PWL points graded from every clock corner in place of a 0.25 ns step over the whole cycle)), so that decks stay small and run side by side; a halved-step re-run proves its own convergence on the hardest cell of each kind (single-level, two-level, level-0: the most vectors, then the largest netlist): its ff timing deck (and the kit twins'), its fastest and its slowest Bennett deck. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. A row `CELL Y transition at max_transition and max_capacitance` does the same for that cell's limits-gate entries (`bn_unmet_limit_cells`). Results go to build/tests/bench/results.tcl, which the damaged stage reads |
+| bench | independent SPICE benches (tests/bench/simulate.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements and output parser; tests/bench/compare.tcl: the plan read from the files under test, its own Liberty and markdown readers and the comparisons; neither shares code with char/ or scripts/sim.tcl) re-simulate every simulated figure of the committed Liberty views (every corner: every arc state of every input, i.e. every valid side state in which it switches Y with its own sense, at each table's corner, its middle point, the 0.05 ns / 5 fF reference, the library's limits point and the pin's own limits point; every other side state at the reference point for its input charge alone; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows, one per arc state, beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage). Each arc state is compared with the entry that covers it: the timing group (and internal_power groups) of the pin whose `when` names the state's other inputs (timing_sense the state's own, tables that state's), or the pin's one group without a `when`, which covers every arc state of the pin and must equal the worst (largest) of them within the gate; a `when` naming no arc state, a state covered twice or by nothing fail. Pin capacitance: rise and fall the largest over every side state, capacitance the largest of the states' means. Limits: each input's max_transition and Y's max_capacitance above 0 and no looser than the library's; the limits gate reads them from each corner's Liberty and simulates there. One deck a cell (timing per corner with the step of the smallest slew, every side state a copy; leakage per corner and mode, Bennett per group of ramps within a factor 1.6, every vector in it: each sweep ramp a deck, each minimum with its 0.8 T and 1.25 T neighbours a deck, the step from the deck's own shortest ramp (its 1/400; past 100 ns its 1/800, with PWL points graded from every clock corner in place of a 0.25 ns step over the whole cycle)), so that decks stay small and run side by side; a halved-step re-run proves its own convergence on the hardest cell of each kind (single-level, two-level, level-0: the most vectors, then the largest netlist): its ff timing deck (and the kit twins'), its fastest and its slowest Bennett deck. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. Results go to build/tests/bench/results.tcl, which the damaged stage reads |
 | block | the Bennett block block/oxrail_addsub2.v (2-bit adder/subtractor with a conditional inverter a b bit and the TG multiplexer for carry or borrow) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, the mux and cinv only as the RTL's instances, with no assign and no constant; the mapped netlist and the RTL equal the behavioural model on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k, the conditional inverter over rows k-1 (R0) and k, the mux in the row of its data; OpenROAD places every cell in its rows (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 sub s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws the merged GDS as a PNG (build/block/oxrail_addsub2.png from `make block`) |
 | bennett | the merged GDS of the block (synthesised, placed, routed and merged in build/tests/bennett) extracted with parasitic C and simulated Bennett-clocked (block/bennett.tcl): every vector's outputs match the RTL at the spec's swing at tt (every ramp of the sweep) and ss (10 ns); the same RTL mapped onto sky130_fd_sc_hd matches it in iverilog and at full rails in ngspice; every energy of reports/block.md (Bennett and kit, every ramp) is re-run (one deck of 32 operations a ramp, the report's two of 16: 0.02 % apart) and agrees within 1 %; the block's mean energy per operation falls at every ramp step up to 300 ns |
 | sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation; all_inputs/all_outputs take the signal ports only, never a supply or phase net |
@@ -147,7 +147,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | spec: block/oxrail.sdc | equal (numeric) | tests/stage_spec.tcl | derate late 1.051, 1.049; output delay 0.501, 0.499 | 1.050; 0.50 |
 | spec: views/*.lib | equal (numeric) | tests/stage_spec.tcl | a pin max_transition 1.501, 1.499; a corner's Liberty missing | 1.5 |
 | spec: the roster | every cell and planted fault of ../shared/spec/library.tcl built, or one UNMET.md row `` | `NAME` | ... | not built yet | `` | tests/stage_spec.tcl: `ox_roster_problems` | `spec roster gate past:` a built cell also a row; a roster cell neither built nor a row; a row with another reason; two rows of one cell; a row naming no roster item; a cell of the project the roster lacks; the cinv's spec lab 06, its levels 1; the tap's lab 05; the cinv's Verilog module, its tt Liberty cell gone; the mux fault's case without `# spec:`, without `# fails: sim`; a second folder of a two-cell lab: each exactly one new problem naming the item | `spec roster gate inside:` a row written with other spacing; one lab folder holding two cells (lab 10) |
-| bench: Liberty delay | \|figure - simulated\| <= 0.5 % + 0.05 ps + half the last printed digit | tests/bench/bench.tcl (stage bench) | `damaged bench gate delay`: 1.1 x the limit above and below | 0.9 x the limit above and below |
+| bench: Liberty delay | \|figure - simulated\| <= 0.5 % + 0.05 ps + half the last printed digit | tests/bench/compare.tcl (stage bench) | `damaged bench gate delay`: 1.1 x the limit above and below | 0.9 x the limit above and below |
 | bench: Liberty transition | 1 % + 0.05 ps + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
 | bench: input capacitance (rise, fall, mean) | 0.5 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
 | bench: internal power | 1 % + 5 aJ + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
@@ -158,8 +158,9 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | bench: minimum energy | 1 % + 0.02 aJ; at 0.8 T and 1.25 T not lower than the minimum by more | the same | 1.1 x, both sides; a neighbour 1.1 x the limit below | 0.9 x; a neighbour 0.9 x below, or above |
 | bench: parked leakage | 1 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
 | bench: step convergence | each value of the halved-step re-run (the hardest cell of each kind, `bn_conv_cells`: its ff timing deck, its fastest and slowest Bennett decks) moves by at most half its gate's limit | tests/stage_bench.tcl: `bn_conv_judge` | `bench gate step convergence:` a delay and a Bennett energy moved 1.01 x half the limit, up and down | the same moved 0.99 x; the cells taken are one of each kind, none with fewer vectors than another of its kind |
-| bench: limits | Y transitions at max_transition input slew and max_capacitance load <= max_transition | the same | 1.001 x max_transition | 0.999 x max_transition |
-| bench: Liberty limit attributes | equal to tech/signoff.tcl within the printed digits | the same | 1.1 x half a digit, both sides | 0.9 x half a digit |
+| bench: limits | Y transitions, every arc state, at the pin's own max_transition input slew and Y's own max_capacitance load (each corner's Liberty) <= the library's max_transition | tests/bench/compare.tcl: `bn_check_limits` | `damaged bench gate limits`: 1.001 x max_transition; `bench gate Liberty (side states): a cell's limits loosened to the library's ...` (a cell whose own limits are tighter, where Y's transition at the library's exceeds it): fails on that cell's limits-gate entries only | 0.999 x max_transition; the views as committed |
+| bench: Liberty limit attributes | each input's max_transition and Y's max_capacitance a number above 0 and <= tech/signoff.tcl's | tests/bench/compare.tcl: `bn_rec_le` | `damaged bench gate Liberty limit attributes`: 1.001 x, 0, below 0, empty; `bench gate Liberty (side states): a pin's max_transition and a Y max_capacitance 1.001 x the library's`: each fails on that attribute only | the library's value, 0.999 x |
+| bench: side states | each arc state covered by exactly one timing group (and one internal_power group per power clock): its `when`, or the pin's group without one, which holds the worst (largest) of the states within the gate; pin capacitance the largest over every side state | tests/bench/compare.tcl: `bn_cover`, `bn_cmp_table`, `bn_cmp_pin_caps` | `bench gate Liberty (side states):` the tables of the pin's two `when` groups swapped (the input whose states differ most in speed): fails on those groups' tables only; its `when` groups replaced by one unconditional group holding the faster state's tables: fails on that group's tables only; a rise_capacitance set to the smaller side state's: fails on it only | the same unconditional group holding the slower (worst) state's tables, point by point: passes |
 | model include | every value a deck prints the same text with build/models/sky130_<section>.spice as with the kit's full library | tests/stage_models.tcl: `md_judge`, `md_diff` | `models planted: one value one digit off` (the last digit of one value's mantissa, +1): fails naming that value and only it; an include without sky130_fd_pr__pfet_01v8_hvt: the inverter's sim deck fails naming it (and `ox_spice_models_fit` swaps the full library in for it) | the sample decks of stage models, each run with both |
 | count budget | a cell's ngspice runs <= `ox_budget(runs)` and its transient time points <= `ox_budget(points)` (tests/budget.tcl), summed over the stages' ledgers, runs that ran only | tests/stage_budget.tcl: `ox_budget_judge` | `budget gate:` runs one past, points one past (each failing on that term only); a cell one point past among two cells within (only it fails); two stages' ledgers whose runs sum to one past; a ledger line without ngspice's counts (refused naming the file and line) | `budget gate:` runs and points at the budget and one inside; reused runs and decks of no cell past the budget (not counted) |
 
