@@ -3,12 +3,18 @@
 # build/cells/<cell>.rc.spice and write OUTDIR/oxrail__tt_025C_1v80.lib and oxrail__ss_100C_1v60.lib.
 # Clocks held at full rails (every PC/PCk = supply, NC/NCk = 0): the views time the cells that way.
 # Input vectors: the valid ones of each cell (function.txt: a complement pair never equal), for leakage
-# and its Liberty "when". A cell of two levels (PC1/NC1, PC2/NC2) gets a pg_pin per clock, its inputs
-# related to level 1's pair and Y to the last level's, and one internal_power group per power clock.
+# and its Liberty "when". Every side state of an input is simulated (char/charlib.tcl ox_side_states): an
+# input that switches Y in several states gets one timing arc and one internal_power group per state, with
+# its `when` and `sdf_cond` (OpenSTA uses each; a case analysis of the side inputs picks one); the input's
+# capacitance is the largest over every state. Each input's max_transition and Y's max_capacitance are the
+# library's unless the cell cannot meet them, then its own (char/limits.tcl). A cell of two levels
+# (PC1/NC1, PC2/NC2) gets a pg_pin per clock, its inputs related to level 1's pair and Y to the last
+# level's, and one internal_power group per power clock.
 # Usage: tclsh char/characterize.tcl [-j N] OUTDIR     (N parallel ngspice runs, default: the cores this process may use)
 # Benches: see char/charlib.tcl. Work folders: build/char/<corner>/<deck>/ (one per ngspice run).
 set here [file dirname [file normalize [info script]]]
 source [file join $here charlib.tcl]
+source [file join $here limits.tcl]
 
 set jobs ""
 set outdir ""
@@ -43,7 +49,7 @@ dict for {cell src} [ox_cells] {
         lappend deckjobs [ox_bench_leak $spec $corner [file join $base leak_$cell]]
         lappend deckwhat [list leak $cell $corner ""]
         foreach pin [dict get $spec inputs] {
-            if {[ox_arc $spec $pin] eq ""} continue
+            if {![llength [ox_arc_states $spec $pin]]} continue
             set si 0
             foreach slew $ox_char(slews) {
                 lappend deckjobs [ox_bench_timing $spec $corner $pin [list $slew] $ox_char(loads) \
@@ -57,6 +63,15 @@ dict for {cell src} [ox_cells] {
 if {[catch {set logs [ox_spice_parallel $jobs $deckjobs]} e]} {
     puts stderr "characterize: $e"; exit 1
 }
+# Timing results OLD with the rows of NEW (ox_parse_timing of the next slew) appended to each arc state's
+# tables; the capacitances over every side state from whichever holds the reference point.
+proc merge_rows {old new} {
+    set arcs [lmap a [dict get $old arcs] b [dict get $new arcs] {
+        dict map {k v} $a { expr {$k in {when sense} ? $v : [concat $v [dict get $b $k]]} }
+    }]
+    set caps [expr {[llength [dict get $new caps]] ? [dict get $new caps] : [dict get $old caps]}]
+    return [dict create sense [dict get $old sense] arcs $arcs caps $caps]
+}
 set res [dict create]
 foreach w $deckwhat job $deckjobs log $logs {
     lassign $w kind cell corner pin slew
@@ -66,12 +81,10 @@ foreach w $deckwhat job $deckjobs log $logs {
         if {$kind eq "leak"} {
             dict set res $cell $corner leak [ox_parse_leak $spec $log $where]
         } else {
-            # one row (this slew) of every table, appended in slew order
+            # one row (this slew) of every arc state's tables, appended in slew order
             set r [ox_parse_timing $spec $corner $pin [list $slew] $ox_char(loads) $log $where]
-            dict for {k v} $r {
-                set old [expr {[dict exists $res $cell $corner pin $pin $k] ? [dict get $res $cell $corner pin $pin $k] : {}}]
-                dict set res $cell $corner pin $pin $k [expr {$k eq "sense" ? $v : [concat $old $v]}]
-            }
+            if {[dict exists $res $cell $corner pin $pin]} { set r [merge_rows [dict get $res $cell $corner pin $pin] $r] }
+            dict set res $cell $corner pin $pin $r
         }
     } e]} { puts stderr "characterize: $e"; exit 1 }
 }
@@ -106,6 +119,11 @@ proc lib_when {inputs bits} {
     foreach p $inputs b $bits { lappend t [expr {$b ? $p : "!$p"}] }
     return [join $t &]
 }
+# The when and sdf_cond lines of an arc state's groups ("" for an arc without a condition).
+proc lib_cond {when} {
+    if {$when eq ""} { return "" }
+    return "                when : \"$when\";\n                sdf_cond : \"[ox_sdf_cond $when]\";\n"
+}
 proc ref_index {l x} {
     set k [lsearch -exact -real $l $x]
     if {$k < 0} { error "reference point $x is not on the grid $l" }
@@ -118,6 +136,10 @@ foreach {lim grid} {max_transition_ns slews max_capacitance_pf loads} {
         puts stderr "characterize: the $grid grid ends at [lindex $ox_char($grid) end], the limit $lim is $ox_limit($lim) (tech/signoff.tcl)"
         exit 1
     }
+}
+# The limits each cell meets (char/limits.tcl).
+if {[catch {set limits [ox_cell_limits $specs $res $jobs [file join $ox_root build char limits]]} e]} {
+    puts stderr "characterize: $e"; exit 1
 }
 # The power clock pins of the library (voltage_map): PC NC, then PC1 NC1, PC2 NC2 ... as cells use them.
 set clock_pairs {}
@@ -134,8 +156,9 @@ foreach pair $clock_pairs { lappend clock_map [lindex $pair 0] pwr [lindex $pair
 set nsl [llength $ox_char(slews)]; set nld [llength $ox_char(loads)]
 set tmpl_t "del_${nsl}x$nld"
 set tmpl_p "energy_${nsl}x$nld"
-set rs [ref_index $ox_char(slews) $ox_char(ref_slew)]
-set rl [ref_index $ox_char(loads) $ox_char(ref_load)]
+# the reference point (input capacitance, the capacitance copies of every side state) lies on the grid
+ref_index $ox_char(slews) $ox_char(ref_slew)
+ref_index $ox_char(loads) $ox_char(ref_load)
 
 foreach corner $corners {
     set c [ox_corner $corner]
@@ -213,41 +236,49 @@ foreach corner $corners {
         append L "        pg_pin (\"VDD\") \{\n            pg_type : nwell;\n            physical_connection : device_layer;\n            voltage_name : \"VDD\";\n        \}\n"
         append L "        pg_pin (\"VSS\") \{\n            pg_type : pwell;\n            physical_connection : device_layer;\n            voltage_name : \"VSS\";\n        \}\n"
         foreach pin $inputs {
-            set caps {}
+            # the largest over every side state (the pin switching Y in it or not)
+            set cr 0; set cf 0; set cm 0
             if {[dict exists $res $cell $corner pin $pin]} {
-                set r [dict get $res $cell $corner pin $pin]
-                set cr [lindex [dict get $r rise_cap] $rs $rl]
-                set cf [lindex [dict get $r fall_cap] $rs $rl]
-            } else { set cr 0; set cf 0 }
+                foreach c [dict get $res $cell $corner pin $pin caps] {
+                    lassign $c r f
+                    set cr [expr {max($cr, $r)}]; set cf [expr {max($cf, $f)}]; set cm [expr {max($cm, ($r + $f) / 2.0)}]
+                }
+            }
             append L "        pin (\"$pin\") \{\n            direction : input;\n"
-            append L "            capacitance : [f6 [expr {($cr + $cf) / 2.0}]];\n"
+            append L "            capacitance : [f6 $cm];\n"
             append L "            rise_capacitance : [f6 $cr];\n            fall_capacitance : [f6 $cf];\n"
-            append L "            max_transition : [f6 $ox_limit(max_transition_ns)];\n"
+            append L "            max_transition : [f6 [dict get $limits $cell slew $pin]];\n"
             append L "            related_power_pin : \"[lindex $in_pair 0]\";\n            related_ground_pin : \"[lindex $in_pair 1]\";\n            related_bias_pin : \"VDD VSS\";\n"
             append L "        \}\n"
         }
         if {[llength $inputs]} {
             append L "        pin (\"Y\") \{\n            direction : output;\n"
             append L "            function : \"[dict get $spec func]\";\n"
-            append L "            max_capacitance : [f6 $ox_limit(max_capacitance_pf)];\n"
+            append L "            max_capacitance : [f6 [dict get $limits $cell ycap]];\n"
             append L "            related_power_pin : \"[lindex $out_pair 0]\";\n            related_ground_pin : \"[lindex $out_pair 1]\";\n            related_bias_pin : \"VDD VSS\";\n"
             foreach pin $inputs {
                 if {![dict exists $res $cell $corner pin $pin]} continue
-                set r [dict get $res $cell $corner pin $pin]
-                append L "            timing () \{\n                related_pin : \"$pin\";\n"
-                append L "                timing_sense : [dict get $r sense];\n                timing_type : combinational;\n"
-                foreach t {cell_rise rise_transition cell_fall fall_transition} {
-                    append L [lib_table "                " $t $tmpl_t [dict get $r $t]]
-                }
-                append L "            \}\n"
-                # one internal_power group per power clock: the energy from that clock's source
-                foreach pair $phases {
-                    set pc [lindex $pair 0]
-                    append L "            internal_power () \{\n                related_pin : \"$pin\";\n                related_pg_pin : \"$pc\";\n"
-                    foreach t {rise_power fall_power} {
-                        append L [lib_table "                " $t $tmpl_p [dict get $r $t/$pc]]
+                # one timing group per arc state (with its `when` where the pin has several)
+                foreach arc [dict get $res $cell $corner pin $pin arcs] {
+                    set cond [lib_cond [dict get $arc when]]
+                    append L "            timing () \{\n                related_pin : \"$pin\";\n$cond"
+                    append L "                timing_sense : [dict get $arc sense];\n                timing_type : combinational;\n"
+                    foreach t {cell_rise rise_transition cell_fall fall_transition} {
+                        append L [lib_table "                " $t $tmpl_t [dict get $arc $t]]
                     }
                     append L "            \}\n"
+                }
+                # one internal_power group per arc state and power clock: the energy from that clock's source
+                foreach arc [dict get $res $cell $corner pin $pin arcs] {
+                    set cond [lib_cond [dict get $arc when]]
+                    foreach pair $phases {
+                        set pc [lindex $pair 0]
+                        append L "            internal_power () \{\n                related_pin : \"$pin\";\n$cond                related_pg_pin : \"$pc\";\n"
+                        foreach t {rise_power fall_power} {
+                            append L [lib_table "                " $t $tmpl_p [dict get $arc $t/$pc]]
+                        }
+                        append L "            \}\n"
+                    }
                 }
             }
             append L "        \}\n"

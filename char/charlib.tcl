@@ -14,8 +14,10 @@
 # tied to the slew: at most 1/30 of the 0-100 % ramp over each input edge and the 300 ps after it, and
 # 5 ps elsewhere: ox_step_guide); every (slew, load) point is an
 # independent copy of the cell with its own input and supply sources. Supply (pwr) = corner VDD,
-# gnd = 0, bias nwell = VDD, pwell = 0; the other inputs at the first (in vector order) values that make
-# the pin control Y. Input: linear ramp 0 -> VDD at T1, VDD -> 0 at T2; 20-80 % time = slew.
+# gnd = 0, bias nwell = VDD, pwell = 0; the other inputs at the levels of one side state: every state in
+# which the pin switches Y (ox_arc_states: one Liberty arc each, with its `when`, where there are several),
+# and at the reference point also every state in which it does not (the pin's capacitance is the largest
+# over all of them). Input: linear ramp 0 -> VDD at T1, VDD -> 0 at T2; 20-80 % time = slew.
 # Delay 50 % in -> 50 % out; transition 20-80 % of Y; input capacitance = charge the input source gives
 # during its 0-100 % ramp / VDD (rise_capacitance on the rising ramp, fall_capacitance on the falling
 # one); internal energy = energy from the pwr source over the window of the output edge, less
@@ -133,17 +135,20 @@ proc ox_spec_depth {spec} {
     return [expr {[dict exists $spec depth] ? [dict get $spec depth] : 1}]
 }
 
-# Arc of input PIN: {side-input bits (full vector, PIN's own bit = 0) unateness} or "" when PIN never controls Y.
-# Over the valid vectors only; a pin with a complement partner switches with it (the partner's bit 1 -> 0
-# as PIN's goes 0 -> 1), so the arc of either pin of a dual-rail select is the select switching.
-proc ox_arc {spec pin} {
+# Side states of input PIN of SPEC: one per valid vector (ox_spec_vectors) with PIN's bit 0 (its
+# complement partner's, if any, 1: the two switch together), in vector order. Each a dict:
+#   bits   that vector
+#   when   the Liberty condition on the other inputs (PIN and its partner left out): "B", "A0&!A1"; ""
+#          when there are none
+#   sense  Y's sense as PIN rises in that state (positive_unate or negative_unate); "" where PIN does not
+#          switch Y
+proc ox_side_states {spec pin} {
     set inputs [dict get $spec inputs]
     set n [llength $inputs]
     set k [lsearch -exact $inputs $pin]
     set partner [ox_spec_partner $spec $pin]
     set kp [lsearch -exact $inputs $partner]
-    set senses {}
-    set first ""
+    set out {}
     foreach i [ox_spec_vectors $spec] {
         set b [ox_vector_bits $i $n]
         if {[lindex $b $k]} continue
@@ -151,87 +156,80 @@ proc ox_arc {spec pin} {
         if {$kp >= 0} { set b1 [lreplace $b1 $kp $kp 0] }
         set y0 [ox_func_eval [dict get $spec func] $inputs $b]
         set y1 [ox_func_eval [dict get $spec func] $inputs $b1]
-        if {$y0 == $y1} continue
-        lappend senses [expr {$y1 ? "positive_unate" : "negative_unate"}]
-        if {$first eq ""} { set first $b; set y1first $y1 }
+        set sense [expr {$y0 == $y1 ? "" : ($y1 ? "positive_unate" : "negative_unate")}]
+        set w {}
+        foreach p $inputs x $b {
+            if {$p ne $pin && $p ne $partner} { lappend w [expr {$x ? $p : "!$p"}] }
+        }
+        lappend out [dict create bits $b when [join $w &] sense $sense]
     }
-    if {$first eq ""} { return "" }
-    set senses [lsort -unique $senses]
-    set overall [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
-    return [list $first $overall [expr {$y1first ? "positive_unate" : "negative_unate"}]]
+    return $out
+}
+# The side states of PIN in which it switches Y (its arc states): one timing arc each in the Liberty when
+# there are several (ox_arc_when).
+proc ox_arc_states {spec pin} {
+    lmap s [ox_side_states $spec $pin] { expr {[dict get $s sense] eq "" ? [continue] : $s} }
+}
+# timing_sense of PIN over all its arc states (non_unate when they differ); "" when PIN never switches Y.
+proc ox_arc_sense {spec pin} {
+    set senses [lsort -unique [lmap s [ox_arc_states $spec $pin] {dict get $s sense}]]
+    expr {[llength $senses] == 1 ? [lindex $senses 0] : [llength $senses] ? "non_unate" : ""}
+}
+# The `when` that names arc state STATE of PIN in the Liberty: "" when PIN has one arc state (its arc is
+# the same in every state in which it switches Y, so it needs no condition).
+proc ox_arc_when {spec pin state} {
+    expr {[llength [ox_arc_states $spec $pin]] > 1 ? [dict get $state when] : ""}
+}
+# The sdf_cond (and Verilog specify condition) of Liberty condition WHEN: "A0 == 1'b1 && A1 == 1'b0".
+proc ox_sdf_cond {when} {
+    join [lmap lit [split $when &] {
+        string cat [string trimleft $lit !] " == 1'b" [expr {[string index $lit 0] eq "!" ? 0 : 1}]
+    }] " && "
 }
 
 proc ox_fmt {x} { return [format %.6g $x] }
 
 # Timing deck for PIN of SPEC at CORNER over SLEWS (ns) x LOADS (pF). Returns {dir name text}.
+# One copy per arc state of PIN (ox_arc_states: the other inputs held at that state's levels), slew and
+# load, key <state>_<slew>_<load> (indices); and, when the reference point (ox_char ref_slew, ref_load) is
+# among the deck's, one copy per side state in which PIN does not switch Y, key n<side state index>, at
+# that point, for the pin's capacitance over every state (ox_parse_caps).
 # Every power clock pair (ox_spec_phases) at full rails: each PCk its own source at VDD (phase 1: Vpwr<k>,
 # phase m > 1: Vpwr<k>_ph<m>), each NCk at 0. A pin with a complement partner: the partner is driven with
 # the opposite ramp (same times and slew).
 proc ox_bench_timing {spec corner pin slews loads dir} {
     global ox_char
-    set c [ox_corner $corner]
-    set vdd [dict get $c vdd]
     set cell [dict get $spec cell]
-    set pins [dict get $spec pins]
-    set roles [dict get $spec roles]
-    set out [dict get $spec out]
-    set phases [ox_spec_phases $spec]
-    set partner [ox_spec_partner $spec $pin]
-    lassign [ox_arc $spec $pin] side - sense
-    if {$side eq ""} { error "$cell: input $pin never controls Y (function [dict get $spec func])" }
+    set arcs [ox_arc_states $spec $pin]
+    if {![llength $arcs]} { error "$cell: input $pin never controls Y (function [dict get $spec func])" }
+    set vdd [dict get [ox_corner $corner] vdd]
     set t1 $ox_char(t1); set t2 [expr {$t1 + $ox_char(win)}]; set tend [expr {$t2 + $ox_char(win)}]
     # gmin of the spec: the default 1e-12 S pulls a series stack's inner node (left at a voltage set by pA
     # leakages) away from its true DC state, which moved the NAND2's B->Y fall 0.7 % at the fastest point
     set deck [ox_spice_header $corner gmin=$::ox_bennett(gmin)]
     append deck ".include [dict get $spec netlist]\n"
     append deck "Vvdd vdd 0 $vdd\nVhi hi 0 $vdd\n"
-    set lo [expr {0.2 * $vdd}]; set mid [expr {0.5 * $vdd}]; set hi [expr {0.8 * $vdd}]
-    set yr [expr {$sense eq "negative_unate" ? "FALL" : "RISE"}]   ;# Y edge on the input rise
-    set yf [expr {$sense eq "negative_unate" ? "RISE" : "FALL"}]
-    set i 0
-    foreach s $slews {
-        set j 0
-        foreach l $loads {
-            set k ${i}_$j
-            set ramp [expr {$s * 1e-9 / 0.6}]
-            append deck "Vin$k in$k 0 PWL(0 0 [ox_fmt $t1] 0 [ox_fmt [expr {$t1 + $ramp}]] $vdd [ox_fmt $t2] $vdd [ox_fmt [expr {$t2 + $ramp}]] 0)\n"
-            if {$partner ne ""} {
-                append deck "Vinp$k inp$k 0 PWL(0 $vdd [ox_fmt $t1] $vdd [ox_fmt [expr {$t1 + $ramp}]] 0 [ox_fmt $t2] 0 [ox_fmt [expr {$t2 + $ramp}]] $vdd)\n"
+    set a 0
+    foreach st $arcs {
+        set i 0
+        foreach s $slews {
+            set j 0
+            foreach l $loads {
+                append deck [ox_timing_copy $spec $corner $pin $st $s $l ${a}_${i}_$j]
+                incr j
             }
-            set m [dict create [dict get $roles nwell] vdd [dict get $roles pwell] 0 $out y$k $pin in$k]
-            if {$partner ne ""} { dict set m $partner inp$k }
-            set ph 0
-            foreach pair $phases {
-                set sfx [expr {$ph ? "_ph[expr {$ph + 1}]" : ""}]
-                append deck "Vpwr$k$sfx pwr$k$sfx 0 $vdd\n"
-                dict set m [lindex $pair 0] pwr$k$sfx
-                dict set m [lindex $pair 1] 0
-                incr ph
-            }
-            foreach p [dict get $spec inputs] b $side {
-                if {$p ne $pin && $p ne $partner} { dict set m $p [expr {$b ? "hi" : "0"}] }
-            }
-            append deck [ox_spice_inst X$k $cell $pins $m]
-            append deck "Cl$k y$k 0 ${l}p\n"
-            # edge 1 (input rises at t1), edge 2 (input falls at t2)
-            append deck ".meas tran d1_$k TRIG v(in$k) VAL=$mid RISE=1 TARG v(y$k) VAL=$mid $yr=1\n"
-            append deck ".meas tran d2_$k TRIG v(in$k) VAL=$mid FALL=1 TARG v(y$k) VAL=$mid $yf=1\n"
-            foreach e {1 2} dir_ [list $yr $yf] {
-                if {$dir_ eq "RISE"} { set a $lo; set b $hi } else { set a $hi; set b $lo }
-                append deck ".meas tran t${e}_$k TRIG v(y$k) VAL=$a $dir_=1 TARG v(y$k) VAL=$b $dir_=1\n"
-            }
-            append deck ".meas tran q1_$k INTEG i(Vin$k) FROM=[ox_fmt $t1] TO=[ox_fmt [expr {$t1 + $ramp}]]\n"
-            append deck ".meas tran q2_$k INTEG i(Vin$k) FROM=[ox_fmt $t2] TO=[ox_fmt [expr {$t2 + $ramp}]]\n"
-            set ph 0
-            foreach pair $phases {
-                set sfx [expr {$ph ? "_ph[expr {$ph + 1}]" : ""}]
-                append deck ".meas tran p1_$k$sfx INTEG i(Vpwr$k$sfx) FROM=[ox_fmt $t1] TO=[ox_fmt $t2]\n"
-                append deck ".meas tran p2_$k$sfx INTEG i(Vpwr$k$sfx) FROM=[ox_fmt $t2] TO=[ox_fmt $tend]\n"
-                incr ph
-            }
-            incr j
+            incr i
         }
-        incr i
+        incr a
+    }
+    if {[ox_has_ref_point $slews $loads]} {
+        set n 0
+        foreach st [ox_side_states $spec $pin] {
+            if {[dict get $st sense] eq ""} {
+                append deck [ox_timing_copy $spec $corner $pin $st $ox_char(ref_slew) $ox_char(ref_load) n$n]
+            }
+            incr n
+        }
     }
     # time step tied to the fastest input ramp: at most 1/30 of it near the edges (ox_step_guide), 5 ps elsewhere
     set ramp0 [expr {[tcl::mathfunc::min {*}$slews] * 1e-9 / 0.6}]
@@ -242,6 +240,65 @@ proc ox_bench_timing {spec corner pin slews loads dir} {
     }
     append deck ".tran [ox_fmt [expr {$mstep / 5}]] [ox_fmt $tend] 0 [ox_fmt $mstep]\n.end\n"
     return [list $dir timing_${cell}_${pin}_$corner $deck]
+}
+proc ox_has_ref_point {slews loads} {
+    expr {[lsearch -exact -real $slews $::ox_char(ref_slew)] >= 0 && [lsearch -exact -real $loads $::ox_char(ref_load)] >= 0}
+}
+
+# One copy K of a timing deck: instance of SPEC's cell with PIN ramped (slew S ns) and the other inputs at
+# side state STATE's levels, load L pF, its own supply sources. Input: linear ramp 0 -> VDD at t1, back at
+# t2. Measures the input charge over each ramp (q1_K, q2_K) and, where PIN switches Y in STATE, the delays
+# (d1_K, d2_K), Y's transitions (t1_K, t2_K) and each power clock's energy over each window (p1_K, p2_K).
+proc ox_timing_copy {spec corner pin state s l k} {
+    global ox_char
+    set vdd [dict get [ox_corner $corner] vdd]
+    set pins [dict get $spec pins]
+    set roles [dict get $spec roles]
+    set out [dict get $spec out]
+    set partner [ox_spec_partner $spec $pin]
+    set t1 $ox_char(t1); set t2 [expr {$t1 + $ox_char(win)}]; set tend [expr {$t2 + $ox_char(win)}]
+    set lo [expr {0.2 * $vdd}]; set mid [expr {0.5 * $vdd}]; set hi [expr {0.8 * $vdd}]
+    set ramp [expr {$s * 1e-9 / 0.6}]
+    set d "Vin$k in$k 0 PWL(0 0 [ox_fmt $t1] 0 [ox_fmt [expr {$t1 + $ramp}]] $vdd [ox_fmt $t2] $vdd [ox_fmt [expr {$t2 + $ramp}]] 0)\n"
+    if {$partner ne ""} {
+        append d "Vinp$k inp$k 0 PWL(0 $vdd [ox_fmt $t1] $vdd [ox_fmt [expr {$t1 + $ramp}]] 0 [ox_fmt $t2] 0 [ox_fmt [expr {$t2 + $ramp}]] $vdd)\n"
+    }
+    set m [dict create [dict get $roles nwell] vdd [dict get $roles pwell] 0 $out y$k $pin in$k]
+    if {$partner ne ""} { dict set m $partner inp$k }
+    set ph 0
+    foreach pair [ox_spec_phases $spec] {
+        set sfx [expr {$ph ? "_ph[expr {$ph + 1}]" : ""}]
+        append d "Vpwr$k$sfx pwr$k$sfx 0 $vdd\n"
+        dict set m [lindex $pair 0] pwr$k$sfx
+        dict set m [lindex $pair 1] 0
+        incr ph
+    }
+    foreach p [dict get $spec inputs] b [dict get $state bits] {
+        if {$p ne $pin && $p ne $partner} { dict set m $p [expr {$b ? "hi" : "0"}] }
+    }
+    append d [ox_spice_inst X$k [dict get $spec cell] $pins $m]
+    append d "Cl$k y$k 0 ${l}p\n"
+    append d ".meas tran q1_$k INTEG i(Vin$k) FROM=[ox_fmt $t1] TO=[ox_fmt [expr {$t1 + $ramp}]]\n"
+    append d ".meas tran q2_$k INTEG i(Vin$k) FROM=[ox_fmt $t2] TO=[ox_fmt [expr {$t2 + $ramp}]]\n"
+    set sense [dict get $state sense]
+    if {$sense eq ""} { return $d }
+    set yr [expr {$sense eq "negative_unate" ? "FALL" : "RISE"}]   ;# Y edge on the input rise
+    set yf [expr {$sense eq "negative_unate" ? "RISE" : "FALL"}]
+    # edge 1 (input rises at t1), edge 2 (input falls at t2)
+    append d ".meas tran d1_$k TRIG v(in$k) VAL=$mid RISE=1 TARG v(y$k) VAL=$mid $yr=1\n"
+    append d ".meas tran d2_$k TRIG v(in$k) VAL=$mid FALL=1 TARG v(y$k) VAL=$mid $yf=1\n"
+    foreach e {1 2} dir_ [list $yr $yf] {
+        if {$dir_ eq "RISE"} { set a $lo; set b $hi } else { set a $hi; set b $lo }
+        append d ".meas tran t${e}_$k TRIG v(y$k) VAL=$a $dir_=1 TARG v(y$k) VAL=$b $dir_=1\n"
+    }
+    set ph 0
+    foreach pair [ox_spec_phases $spec] {
+        set sfx [expr {$ph ? "_ph[expr {$ph + 1}]" : ""}]
+        append d ".meas tran p1_$k$sfx INTEG i(Vpwr$k$sfx) FROM=[ox_fmt $t1] TO=[ox_fmt $t2]\n"
+        append d ".meas tran p2_$k$sfx INTEG i(Vpwr$k$sfx) FROM=[ox_fmt $t2] TO=[ox_fmt $tend]\n"
+        incr ph
+    }
+    return $d
 }
 
 # Time points a deck must take near its input edges EDGES (s): from each edge, every H over the ramp RAMP
@@ -265,22 +322,52 @@ proc ox_step_guide {edges ramp h} {
     return "Vstep stp 0 PWL($w)\nRstep stp 0 1k\n"
 }
 
-# Parse a timing deck's log: dict with lists (row = slew, column = load) of
-# cell_rise cell_fall rise_transition fall_transition (ns), rise_power fall_power (pJ),
-# and rise_cap fall_cap (pF, per point); plus sense. Internal energy per power clock: keys
-# rise_power/<PC pin> and fall_power/<PC pin> (the energy from that pin's source over the output edge's
-# window, less C_load*VDD^2 for a rising Y from the output stage's clock, the last pair's; a level-0 cell's
-# load is charged through its data inputs, so nothing is taken off); rise_power and fall_power are their sum.
+# Parse a timing deck's log (ox_bench_timing). Returns a dict:
+#   sense  PIN's timing_sense over its arc states (ox_arc_sense)
+#   arcs   per arc state (ox_arc_states order) a dict: when (ox_arc_when), sense, and lists (row = slew,
+#          column = load) of cell_rise cell_fall rise_transition fall_transition (ns), rise_power
+#          fall_power (pJ) and rise_cap fall_cap (pF, per point) (ox_parse_arc)
+#   caps   per side state (ox_side_states order) {rise_cap fall_cap} (pF) at the reference point; empty
+#          when the deck does not hold it
 proc ox_parse_timing {spec corner pin slews loads log where} {
+    set v [ox_spice_values $log]
+    set arcs {}
+    set a 0
+    foreach st [ox_arc_states $spec $pin] {
+        lappend arcs [dict merge [dict create when [ox_arc_when $spec $pin $st] sense [dict get $st sense]] \
+            [ox_parse_arc $spec $corner $st $slews $loads $v $a $where]]
+        incr a
+    }
+    set caps {}
+    if {[ox_has_ref_point $slews $loads]} {
+        set i [lsearch -exact -real $slews $::ox_char(ref_slew)]
+        set j [lsearch -exact -real $loads $::ox_char(ref_load)]
+        set vdd [dict get [ox_corner $corner] vdd]
+        set n 0; set a 0
+        foreach st [ox_side_states $spec $pin] {
+            set k [expr {[dict get $st sense] eq "" ? "n$n" : "${a}_${i}_$j"}]
+            if {[dict get $st sense] ne ""} { incr a }
+            lappend caps [list [expr {-[ox_need $v q1_$k $where] / $vdd * 1e12}] [expr {[ox_need $v q2_$k $where] / $vdd * 1e12}]]
+            incr n
+        }
+    }
+    return [dict create sense [ox_arc_sense $spec $pin] arcs $arcs caps $caps]
+}
+
+# Tables of arc state STATE (index A) from the deck's values V: lists (row = slew, column = load) of
+# cell_rise cell_fall rise_transition fall_transition (ns), rise_power fall_power (pJ) and rise_cap
+# fall_cap (pF). Internal energy per power clock: keys rise_power/<PC pin> and fall_power/<PC pin> (the
+# energy from that pin's source over the output edge's window, less C_load*VDD^2 for a rising Y from the
+# output stage's clock, the last pair's; a level-0 cell's load is charged through its data inputs, so
+# nothing is taken off); rise_power and fall_power are their sum.
+proc ox_parse_arc {spec corner state slews loads v a where} {
     set vdd [dict get [ox_corner $corner] vdd]
-    lassign [ox_arc $spec $pin] side overall sense
     set phases [ox_spec_phases $spec]
     set np [llength $phases]
     set outpc [lindex $phases end 0]
     set level0 [expr {[ox_spec_depth $spec] == 0}]
-    set v [ox_spice_values $log]
-    set r [dict create sense $overall]
-    set neg [expr {$sense eq "negative_unate"}]
+    set neg [expr {[dict get $state sense] eq "negative_unate"}]
+    set r [dict create]
     set pgkeys {}
     foreach pair $phases { lappend pgkeys rise_power/[lindex $pair 0] fall_power/[lindex $pair 0] }
     foreach key [concat {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise_cap fall_cap} $pgkeys] {
@@ -291,7 +378,7 @@ proc ox_parse_timing {spec corner pin slews loads log where} {
         set row [dict create]
         set j 0
         foreach l $loads {
-            set k ${i}_$j
+            set k ${a}_${i}_$j
             foreach q {d1 d2 t1 t2 q1 q2} { set $q [ox_need $v ${q}_$k $where] }
             # edge 1 = input rise; with negative sense Y falls on it
             if {$neg} {

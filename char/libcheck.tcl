@@ -7,9 +7,10 @@
 #                                   group of one must be in the other; numbers within 1 % (times in
 #                                   cell_rise/cell_fall/rise_transition/fall_transition tables: 1 % or
 #                                   0.5 ps, the larger); other text exactly equal
-#   ox_lib_table FLAT CELL PIN RELATED TABLE ?PG? -> {index_1 index_2 rows} of one timing/power table
-#                                   (a power table: the internal_power group of related_pg_pin PG, default
-#                                   the first group of that related pin)
+#   ox_lib_table FLAT CELL PIN RELATED TABLE ?PG? ?WHEN? -> {index_1 index_2 rows} of one timing/power
+#                                   table (a power table: the internal_power group of related_pg_pin PG,
+#                                   default the first group of that related pin; WHEN: the group of that
+#                                   `when` exactly, default the first)
 #   ox_lib_interp TABLE SLEW LOAD -> bilinear interpolation (linear extrapolation outside the grid)
 #   ox_lib_form FLAT CELL SPEC   -> the ways cell CELL of a parsed Liberty departs from the form its spec
 #                                   (char/charlib.tcl ox_spec_oxrail) asks for (empty when it holds): see below
@@ -150,15 +151,42 @@ proc ox_lib_compare {ref new} {
     return $out
 }
 
+# The name of the library of the parsed Liberty FLAT.
+proc ox_lib_name {flat} {
+    foreach k [dict keys $flat {library(*)#0}] { if {[regexp {^library\(([^/]*)\)#0$} $k - lib]} { return $lib } }
+    return ""
+}
+# The groups KIND (timing, internal_power) under group path BASE of the parsed Liberty FLAT related to PIN.
+proc ox_lib_groups_of {flat base kind pin} {
+    set out {}
+    foreach key [dict keys $flat "$base/$kind\\(\\)#*/related_pin#0"] {
+        if {[dict get $flat $key] eq $pin} { lappend out [regsub {/related_pin#0$} $key ""] }
+    }
+    return $out
+}
+# The `when` of group G in FLAT, its literals put in the order of INPUTS ("" when it has none), so that
+# "!A1&A0" and "A0&!A1" name one state.
+proc ox_lib_when_of {flat g inputs} {
+    if {![dict exists $flat $g/when#0]} { return "" }
+    set lits [lmap l [split [dict get $flat $g/when#0] &] {string trim $l}]
+    join [lsort -command [list apply {{inputs a b} {
+        expr {[lsearch -exact $inputs [string trimleft $a !]] - [lsearch -exact $inputs [string trimleft $b !]]}
+    }} $inputs] $lits] &
+}
+proc ox_lib_in {when} { expr {$when eq "" ? "" : " when \"$when\""} }
+proc ox_lib_whens {want} { join [lmap w [dict keys $want] {expr {$w eq "" ? "(none)" : "\"$w\""}}] ", " }
+
 # Table of CELL/PIN for RELATED pin: TABLE is cell_rise, cell_fall, rise_transition, fall_transition
 # (timing group) or rise_power, fall_power (internal_power group).
-proc ox_lib_table {flat cell pin related table {pg ""}} {
+proc ox_lib_table {flat cell pin related table {pg ""} {when "*"}} {
     set grp [expr {$table in {rise_power fall_power} ? "internal_power" : "timing"}]
     foreach key [dict keys $flat] {
         if {[regexp "^library\\(\[^/\]*\\)#0/cell\\($cell\\)#0/pin\\($pin\\)#0/($grp\\(\\)#\\d+)/related_pin#0\$" $key - g]
             && [dict get $flat $key] eq $related} {
             set base [regsub {/related_pin#0$} $key ""]
             if {$pg ne "" && !([dict exists $flat $base/related_pg_pin#0] && [dict get $flat $base/related_pg_pin#0] eq $pg)} continue
+            set w [expr {[dict exists $flat $base/when#0] ? [dict get $flat $base/when#0] : ""}]
+            if {$when ne "*" && $w ne $when} continue
             foreach k2 [dict keys $flat "$base/$table\\(*\\)#0/values#0"] {
                 set t [regsub {/values#0$} $k2 ""]
                 set i1 [ox_lib_numbers [dict get $flat $t/index_1#0]]
@@ -172,7 +200,7 @@ proc ox_lib_table {flat cell pin related table {pg ""}} {
             }
         }
     }
-    error "no $table table for $cell/$pin related to $related[expr {$pg ne "" ? " and to $pg" : ""}]"
+    error "no $table table for $cell/$pin related to $related[expr {$pg ne "" ? " and to $pg" : ""}][expr {$when ni {* ""} ? " when $when" : ""}]"
 }
 
 proc ox_lib_seg {idx x} {
@@ -202,15 +230,15 @@ proc ox_lib_interp {table slew load} {
 #    last level's (PC/PC2 ...); Y's function the spec's;
 #  - leakage_power "when"s: exactly one per valid input vector (a vector with a complement pair equal is
 #    not one), each naming every input once;
-#  - timing: one group per input that switches Y over the valid vectors (a pin with a complement partner
-#    switching with it), with the timing_sense its function gives (positive_unate, negative_unate or
-#    non_unate over the valid vectors), none for an input that never does;
-#  - internal_power: per timing arc, exactly one group per power clock (related_pg_pin PC, or PC1 and PC2).
+#  - timing: one group per arc state of each input (char/charlib.tcl ox_arc_states: a valid side state in
+#    which it switches Y, a pin with a complement partner switching with it), with that state's
+#    timing_sense; no `when` for an input of one arc state, the state's `when` (any literal order) and
+#    sdf_cond for an input of several; none for an input that never switches Y;
+#  - internal_power: per arc state (its `when`), exactly one group per power clock (related_pg_pin PC, or
+#    PC1 and PC2).
 proc ox_lib_form {flat cell spec} {
     set out {}
-    set lib ""
-    foreach k [dict keys $flat {library(*)#0}] { regexp {^library\(([^/]*)\)#0$} $k - lib }
-    set L "library($lib)#0"
+    set L "library([ox_lib_name $flat])#0"
     set C "$L/cell($cell)#0"
     if {![dict exists $flat $C]} { return [list "$cell: no such cell in the library"] }
     set inputs [dict get $spec inputs]
@@ -297,46 +325,43 @@ proc ox_lib_form {flat cell spec} {
             lappend out "$cell: no leakage_power for the valid vector \"[join $t &]\""
         }
     }
-    # timing arcs and their sense, over the valid vectors, a pin with a partner switching with it
+    # timing arcs: one per arc state of each input (ox_arc_states), with its `when` where there are several
     set pcs [lmap pair $phases {lindex $pair 0}]
     foreach pin $inputs {
-        set k [lsearch -exact $inputs $pin]
-        set kp -1
-        foreach c [dict get $spec complements] {
-            if {$pin eq [lindex $c 0]} { set kp [lsearch -exact $inputs [lindex $c 1]] }
-            if {$pin eq [lindex $c 1]} { set kp [lsearch -exact $inputs [lindex $c 0]] }
-        }
-        set senses {}
-        dict for {b -} $valid {
-            if {[lindex $b $k]} continue
-            set b1 [lreplace $b $k $k 1]
-            if {$kp >= 0} { set b1 [lreplace $b1 $kp $kp 0] }
-            set y0 [ox_func_eval [dict get $spec func] $inputs $b]
-            set y1 [ox_func_eval [dict get $spec func] $inputs $b1]
-            if {$y0 != $y1} { lappend senses [expr {$y1 ? "positive_unate" : "negative_unate"}] }
-        }
-        set senses [lsort -unique $senses]
-        set want [expr {![llength $senses] ? "" : [llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
-        set groups {}
-        foreach key [dict keys $flat "$C/pin(Y)#0/timing()#*/related_pin#0"] {
-            if {[dict get $flat $key] eq $pin} { lappend groups [regsub {/related_pin#0$} $key ""] }
-        }
-        if {$want eq ""} {
+        set want {}
+        foreach st [ox_arc_states $spec $pin] { dict set want [ox_arc_when $spec $pin $st] [dict get $st sense] }
+        set groups [ox_lib_groups_of $flat "$C/pin(Y)#0" timing $pin]
+        if {![dict size $want]} {
             if {[llength $groups]} { lappend out "$cell: timing related to $pin, which never switches Y" }
             continue
         }
-        if {[llength $groups] != 1} { lappend out "$cell: [llength $groups] timing groups related to $pin, want 1"; continue }
-        set g [lindex $groups 0]
-        set sense [expr {[dict exists $flat $g/timing_sense#0] ? [dict get $flat $g/timing_sense#0] : ""}]
-        if {$sense ne $want} { lappend out "$cell: $pin->Y timing_sense '$sense', want $want" }
-        set pgs {}
-        foreach key [dict keys $flat "$C/pin(Y)#0/internal_power()#*/related_pin#0"] {
-            if {[dict get $flat $key] ne $pin} continue
-            set base [regsub {/related_pin#0$} $key ""]
-            lappend pgs [expr {[dict exists $flat $base/related_pg_pin#0] ? [dict get $flat $base/related_pg_pin#0] : "(none)"}]
+        set seen {}
+        foreach g $groups {
+            set w [ox_lib_when_of $flat $g $inputs]
+            if {![dict exists $want $w]} {
+                lappend out "$cell: $pin->Y timing when \"$w\": not a state in which $pin switches Y (want [ox_lib_whens $want])"
+                continue
+            }
+            if {$w in $seen} { lappend out "$cell: $pin->Y timing when \"$w\" twice"; continue }
+            lappend seen $w
+            set sense [expr {[dict exists $flat $g/timing_sense#0] ? [dict get $flat $g/timing_sense#0] : ""}]
+            if {$sense ne [dict get $want $w]} { lappend out "$cell: $pin->Y[ox_lib_in $w] timing_sense '$sense', want [dict get $want $w]" }
+            set sdf [expr {[dict exists $flat $g/sdf_cond#0] ? [dict get $flat $g/sdf_cond#0] : ""}]
+            if {$w ne "" && $sdf ne [ox_sdf_cond $w]} { lappend out "$cell: $pin->Y[ox_lib_in $w] sdf_cond '$sdf', want '[ox_sdf_cond $w]'" }
         }
-        if {[lsort $pgs] ne [lsort $pcs]} {
-            lappend out "$cell: $pin->Y internal_power related_pg_pin {[lsort $pgs]}, want one per power clock {[lsort $pcs]}"
+        dict for {w -} $want {
+            if {$w ni $seen} { lappend out "$cell: no $pin->Y timing[ox_lib_in $w]" }
+        }
+        # internal_power: per arc state, one group per power clock
+        dict for {w -} $want {
+            set pgs {}
+            foreach g [ox_lib_groups_of $flat "$C/pin(Y)#0" internal_power $pin] {
+                if {[ox_lib_when_of $flat $g $inputs] ne $w} continue
+                lappend pgs [expr {[dict exists $flat $g/related_pg_pin#0] ? [dict get $flat $g/related_pg_pin#0] : "(none)"}]
+            }
+            if {[lsort $pgs] ne [lsort $pcs]} {
+                lappend out "$cell: $pin->Y[ox_lib_in $w] internal_power related_pg_pin {[lsort $pgs]}, want one per power clock {[lsort $pcs]}"
+            }
         }
     }
     return $out

@@ -80,7 +80,7 @@ foreach corner $corners {
     foreach name $fullrail {
         set s [dict get $specs $name]
         foreach pin [dict get $s inputs] {
-            if {[ox_arc $s $pin] eq ""} continue
+            if {![llength [ox_arc_states $s $pin]]} continue
             add [ox_bench_timing $s $corner $pin [list $slew] [list $load] [file join $work $corner timing_${name}_$pin]] \
                 [list timing $name $corner $pin]
         }
@@ -229,6 +229,8 @@ append M "models of the kit's `libs.tech/combined/sky130.lib.spice`, gathered by
 append M "kit cells: `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, on the same benches (`char/charlib.tcl`).\n\n"
 append M "## Full rails (PC = VDD, NC = 0; kit VPWR = VDD, VGND = 0)\n\n"
 append M "Input ramp linear, slew $slew ns (20-80 %), load [expr {$load * 1e3}] fF. Delays 50 % -> 50 %, transitions 20-80 %.\n"
+append M "One row per arc state: an input that switches the output in several states of the other inputs has a row for\n"
+append M "each, named by its Liberty `when`, those inputs held at its levels.\n"
 append M "Cin: charge the input source gives during its 0-100 % ramp / VDD (mean of rise and fall). Energy: from the supply\n"
 append M "(every PC / VPWR) over one input cycle (rise and fall) with the load (a level-0 cell: from PC alone, its load is charged through its data inputs). Leakage: mean over input vectors of the power\n"
 append M "delivered by every source (supply, ground, bias, inputs), `.op` with gmin $ox_bennett(gmin), oxrail cells on their\n"
@@ -243,18 +245,22 @@ foreach corner $corners {
         set lk [expr {[mean [dict get $R leak $name $corner]] * 1e12}]
         foreach pin [dict get $s inputs] {
             if {![dict exists $R timing $name $corner $pin]} continue
-            set t [dict get $R timing $name $corner $pin]
-            set g {}
-            foreach k {cell_rise cell_fall rise_transition fall_transition} { lappend g [expr {[lindex [dict get $t $k] 0 0] * 1e3}] }
-            set cin [expr {([lindex [dict get $t rise_cap] 0 0] + [lindex [dict get $t fall_cap] 0 0]) / 2.0 * 1e3}]
-            # rise_power + load*V^2 + fall_power = supply energy over the input cycle (pJ)
-            # a level-0 cell's load is charged through its data inputs, not from PC: nothing to add back
-            set lv0 [expr {[dict exists $s depth] && [dict get $s depth] == 0}]
-            set e [expr {([lindex [dict get $t rise_power] 0 0] + [lindex [dict get $t fall_power] 0 0] \
-                + ($lv0 ? 0.0 : $load * [dict get $c vdd] ** 2)) * 1e3}]
-            set partner [ox_spec_partner $s $pin]
-            append M [format "| %s | %.3f | %s->%s | %.1f | %.1f | %.1f | %.1f | %.3f | %.2f | %.3f |\n" \
-                $name [area $name] [expr {$partner ne "" ? "$pin (and !$pin on $partner)" : $pin}] [dict get $s out] {*}$g $cin $e $lk]
+            # one row per arc state (its `when` where the pin has several)
+            foreach t [dict get $R timing $name $corner $pin arcs] {
+                set g {}
+                foreach k {cell_rise cell_fall rise_transition fall_transition} { lappend g [expr {[lindex [dict get $t $k] 0 0] * 1e3}] }
+                set cin [expr {([lindex [dict get $t rise_cap] 0 0] + [lindex [dict get $t fall_cap] 0 0]) / 2.0 * 1e3}]
+                # rise_power + load*V^2 + fall_power = supply energy over the input cycle (pJ)
+                # a level-0 cell's load is charged through its data inputs, not from PC: nothing to add back
+                set lv0 [expr {[dict exists $s depth] && [dict get $s depth] == 0}]
+                set e [expr {([lindex [dict get $t rise_power] 0 0] + [lindex [dict get $t fall_power] 0 0] \
+                    + ($lv0 ? 0.0 : $load * [dict get $c vdd] ** 2)) * 1e3}]
+                set partner [ox_spec_partner $s $pin]
+                set arc "[expr {$partner ne "" ? "$pin (and !$pin on $partner)" : $pin}]->[dict get $s out]"
+                if {[dict get $t when] ne ""} { append arc " when [dict get $t when]" }
+                append M [format "| %s | %.3f | %s | %.1f | %.1f | %.1f | %.1f | %.3f | %.2f | %.3f |\n" \
+                    $name [area $name] $arc {*}$g $cin $e $lk]
+            }
         }
     }
     append M "\n"

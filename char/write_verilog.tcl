@@ -3,8 +3,8 @@
 # OUTDIR/oxrail__tt_025C_1v80.lib (run char/characterize.tcl first).
 # Function: the Liberty "function" of pin Y. Specify delays: the tt Liberty cell_rise / cell_fall
 # at input slew 0.05 ns and load 0.005 pF (a grid point of the tables: read by bilinear
-# interpolation, which returns the table entry there; a non_unate arc takes its rise and fall delays from
-# the tables as every arc). Power ports under USE_POWER_PINS: the cell's pg_pins in Liberty order (PC NC VDD
+# interpolation, which returns the table entry there), one path per timing group: a conditional arc
+# (`when`) gives a state-dependent path, `if (<its sdf_cond>) (P => Y) = (rise, fall);`. Power ports under USE_POWER_PINS: the cell's pg_pins in Liberty order (PC NC VDD
 # VSS, or PC1 NC1 PC2 NC2 VDD VSS). A cell whose function.txt says "complement P Q" gives Y = x whenever
 # P == Q (not a valid input): assign Y = (Q ^ P) ? (function) : 1'bx.
 # Usage: tclsh char/write_verilog.tcl OUTDIR
@@ -70,11 +70,16 @@ foreach cell [lsort $cells] {
             append V "\n    assign Y = [ox_func_verilog $func];\n\n    specify\n"
         }
         foreach p $inputs {
-            if {[catch {
-                set r [ox_lib_interp [ox_lib_table $flat $cell Y $p cell_rise] $slew $load]
-                set f [ox_lib_interp [ox_lib_table $flat $cell Y $p cell_fall] $slew $load]
-            } e]} { puts stderr "write_verilog: $libf: $e"; exit 1 }
-            append V [format "        (%s => Y) = (%.3f, %.3f);\n" $p $r $f]
+            # one path per timing group: a conditional arc (its `when`) a state-dependent path
+            foreach g [ox_lib_groups_of $flat "library([ox_lib_name $flat])#0/cell($cell)#0/pin(Y)#0" timing $p] {
+                set w [expr {[dict exists $flat $g/when#0] ? [dict get $flat $g/when#0] : ""}]
+                if {[catch {
+                    set r [ox_lib_interp [ox_lib_table $flat $cell Y $p cell_rise "" $w] $slew $load]
+                    set f [ox_lib_interp [ox_lib_table $flat $cell Y $p cell_fall "" $w] $slew $load]
+                } e]} { puts stderr "write_verilog: $libf: $e"; exit 1 }
+                set cond [expr {$w eq "" ? "" : "if ([ox_sdf_cond $w]) "}]
+                append V [format "        %s(%s => Y) = (%.3f, %.3f);\n" $cond $p $r $f]
+            }
         }
         append V "    endspecify\n"
     }

@@ -4,10 +4,13 @@
 # of oxrail__inv_1, the S arc of a level-0 cell (its complement driven opposite) and an arc of a two-level
 # cell, re-simulated off the table grid, must match the tt table's bilinear interpolation
 # within 5 % or 2 ps (the larger). (A halved delay is among the damaged copies, tests/stage_damaged.tcl.)
+# Every arc state of those pins (char/charlib.tcl ox_arc_states) against the table of its `when`.
 # The form of every cell (ox_lib_form: pg_pins and voltage_map per power clock, related pins per level,
-# leakage "when" over the valid vectors only, arcs and their sense, one internal_power per clock), with
-# copies each one step off that must fail on exactly that; the Verilog models (the function on valid
-# vectors, x where a complement pair is equal); function.txt's extra lines and their refusals.
+# leakage "when" over the valid vectors only, one arc per arc state with its sense, `when` and sdf_cond
+# where an input has several, one internal_power per arc and clock), with copies each one step off that
+# must fail on exactly that; the Verilog models (the function on valid vectors, x where a complement pair
+# is equal; one specify path per Liberty arc, a conditional arc's under its sdf_cond, and iverilog taking
+# each state's delay); function.txt's extra lines and their refusals.
 source [file join $ox_root char charlib.tcl]
 source [file join $ox_root char libcheck.tcl]
 
@@ -86,12 +89,16 @@ foreach {cell pin} $lib_offgrid {
         set log [ox_spice_run {*}$job]
         set r [ox_parse_timing $spec tt $pin [list $slew] [list $load] $log [file join {*}[lrange $job 0 1]].sp]
         set out {}
-        foreach t {cell_rise cell_fall rise_transition fall_transition} {
-            set sim [lindex [dict get $r $t] 0 0]
-            set tab [ox_lib_interp [ox_lib_table $flat $cell Y $pin $t] $slew $load]
-            set bad [ox_resim_judge "$t at $slew ns / $load pF" $sim $tab]
-            if {$bad ne ""} { ox_fail $bad }
-            lappend out [format "%s sim %.1f ps table %.1f ps" $t [expr {$sim * 1e3}] [expr {$tab * 1e3}]]
+        # every arc state against the table of its `when`
+        foreach arc [dict get $r arcs] {
+            set w [dict get $arc when]
+            foreach t {cell_rise cell_fall rise_transition fall_transition} {
+                set sim [lindex [dict get $arc $t] 0 0]
+                set tab [ox_lib_interp [ox_lib_table $flat $cell Y $pin $t "" $w] $slew $load]
+                set bad [ox_resim_judge "$t[ox_lib_in $w] at $slew ns / $load pF" $sim $tab]
+                if {$bad ne ""} { ox_fail $bad }
+                lappend out [format "%s%s sim %.1f ps table %.1f ps" $t [ox_lib_in $w] [expr {$sim * 1e3}] [expr {$tab * 1e3}]]
+            }
         }
         set partner [ox_spec_partner $spec $pin]
         return "at $slew ns / [expr {$load * 1e3}] fF[expr {$partner ne "" ? " ($partner driven opposite)" : ""}]: [join $out {, }]"
@@ -180,17 +187,56 @@ foreach c $lib_comp {
         set re [join [lreverse [split $when0 &]] &]
         lib_try order_when [lib_edit $lib_t0 $c "when : \"$when0\";" "when : \"$re\";"] $c pass ""
     }
-    foreach pin [list $cp $cq] {
-        ox_test "liberty form past: $c $pin->Y timing_sense non_unate -> positive_unate: fails" {
-            set t [lib_edit $lib_t0 $c "related_pin : \"$pin\";\n                timing_sense : non_unate;" \
-                "related_pin : \"$pin\";\n                timing_sense : positive_unate;"]
-            lib_try sense_$pin $t $c fail "$pin->Y timing_sense 'positive_unate', want non_unate"
-        }
+}
+# A pin of several arc states (one conditional arc each): the first cell and input that has them.
+set lib_multi ""
+dict for {c sp} $lib_specs {
+    foreach pin [dict get $sp inputs] {
+        if {$lib_multi eq "" && [llength [ox_arc_states $sp $pin]] > 1} { set lib_multi [list $c $pin] }
     }
-    ox_test "liberty form past: $c $data->Y timing_sense positive_unate -> non_unate: fails" {
-        set t [lib_edit $lib_t0 $c "related_pin : \"$data\";\n                timing_sense : positive_unate;" \
-            "related_pin : \"$data\";\n                timing_sense : non_unate;"]
-        lib_try sense_$data $t $c fail "$data->Y timing_sense 'non_unate', want positive_unate"
+}
+ox_test "liberty form: a cell with an input of several arc states (conditional arcs) is in the library" {
+    ox_expect {$lib_multi ne ""} "no cell input switches Y in more than one side state"
+    string cat [join $lib_multi " "]: [join [lmap st [ox_arc_states [dict get $lib_specs [lindex $lib_multi 0]] [lindex $lib_multi 1]] {dict get $st when}] ", "]
+}
+if {$lib_multi ne ""} {
+    lassign $lib_multi c pin
+    set sp [dict get $lib_specs $c]
+    lassign [ox_arc_states $sp $pin] st0 st1
+    set w0 [dict get $st0 when]; set w1 [dict get $st1 when]
+    set s0 [dict get $st0 sense]
+    set s0x [expr {$s0 eq "positive_unate" ? "negative_unate" : "positive_unate"}]
+    # the head of the first state's timing group, as written
+    set head0 "related_pin : \"$pin\";\n                when : \"$w0\";\n                sdf_cond : \"[ox_sdf_cond $w0]\";\n                timing_sense : $s0;"
+    ox_test "liberty form past: $c $pin->Y when \"$w0\" timing_sense $s0 -> $s0x: fails" {
+        lib_try msense [lib_edit $lib_t0 $c $head0 [string map [list $s0 $s0x] $head0]] $c fail "$pin->Y when \"$w0\" timing_sense '$s0x', want $s0"
+    }
+    ox_test "liberty form past: $c $pin->Y timing when \"$w0\" dropped: fails" {
+        set g [lib_group $lib_t0 $c "            timing () \{\n                $head0"]
+        lib_try mdrop [lib_edit $lib_t0 $c $g ""] $c fail "no $pin->Y timing when \"$w0\""
+    }
+    ox_test "liberty form past: $c $pin->Y timing when \"$w0\" -> \"$w1\" (one state twice, one missing): fails" {
+        set t [lib_edit $lib_t0 $c $head0 [string map [list "when : \"$w0\"" "when : \"$w1\"" [ox_sdf_cond $w0] [ox_sdf_cond $w1]] $head0]]
+        set f [file join $::lib_dir form_mtwice.lib]
+        ox_write $f $t
+        set bad [ox_lib_form [ox_lib_parse $f] $c $sp]
+        ox_expect {[lsearch -glob $bad "*when \"$w1\" twice*"] >= 0 && [lsearch -glob $bad "*no $pin->Y timing when \"$w0\"*"] >= 0} \
+            "want the state twice and the other missing, got: [join $bad {; }]"
+        join $bad "; "
+    }
+    ox_test "liberty form past: $c $pin->Y when \"$w0\" sdf_cond changed: fails" {
+        set t [lib_edit $lib_t0 $c $head0 [string map [list [ox_sdf_cond $w0] [ox_sdf_cond $w1]] $head0]]
+        lib_try msdf $t $c fail "$pin->Y when \"$w0\" sdf_cond"
+    }
+    ox_test "liberty form inside: $c $pin->Y when \"$w0\" with its literals in another order: passes" {
+        set re [join [lreverse [split $w0 &]] &]
+        ox_expect {$re ne $w0} "the state \"$w0\" has one literal: no other order"
+        lib_try morder [lib_edit $lib_t0 $c $head0 [string map [list "when : \"$w0\"" "when : \"$re\""] $head0]] $c pass ""
+    }
+    ox_test "liberty form past: $c $pin->Y internal_power when \"$w0\" dropped (one clock): fails" {
+        set pc [lindex [dict get $sp phases] end 0]
+        set g [lib_group $lib_t0 $c "            internal_power () \{\n                related_pin : \"$pin\";\n                when : \"$w0\";\n                sdf_cond : \"[ox_sdf_cond $w0]\";\n                related_pg_pin : \"$pc\";"]
+        lib_try mip [lib_edit $lib_t0 $c $g ""] $c fail "$pin->Y when \"$w0\" internal_power related_pg_pin"
     }
 }
 foreach c $lib_two {
@@ -199,9 +245,12 @@ foreach c $lib_two {
     lassign [lindex $ph 0] pc1 nc1
     lassign [lindex $ph end] pcl ncl
     set a [lindex [dict get $sp inputs] 0]
-    ox_test "liberty form past: $c $a->Y internal_power of $pcl dropped: fails" {
-        set g [lib_group $lib_t0 $c "            internal_power () \{\n                related_pin : \"$a\";\n                related_pg_pin : \"$pcl\";"]
-        lib_try drop_ip [lib_edit $lib_t0 $c $g ""] $c fail "$a->Y internal_power related_pg_pin"
+    # the first arc state of A: its `when` lines where A has several
+    set aw [ox_arc_when $sp $a [lindex [ox_arc_states $sp $a] 0]]
+    set acond [expr {$aw eq "" ? "" : "                when : \"$aw\";\n                sdf_cond : \"[ox_sdf_cond $aw]\";\n"}]
+    ox_test "liberty form past: $c $a->Y[ox_lib_in $aw] internal_power of $pcl dropped: fails" {
+        set g [lib_group $lib_t0 $c "            internal_power () \{\n                related_pin : \"$a\";\n$acond                related_pg_pin : \"$pcl\";"]
+        lib_try drop_ip [lib_edit $lib_t0 $c $g ""] $c fail "$a->Y[ox_lib_in $aw] internal_power related_pg_pin"
     }
     ox_test "liberty form past: $c Y related_power_pin $pcl -> $pc1: fails" {
         set t [lib_edit $lib_t0 $c "related_power_pin : \"$pcl\";" "related_power_pin : \"$pc1\";"]
@@ -226,6 +275,137 @@ ox_test "liberty form: a cell with a complement pair and a cell with two power c
     ox_expect {[llength $lib_comp]} "no cell with a 'complement' line in its function.txt"
     ox_expect {[llength $lib_two]} "no cell with two power clock pairs"
     string cat "complement: $lib_comp; two levels: $lib_two"
+}
+
+# ---- the Verilog models' specify paths against the Liberty's arcs
+# Paths of each module of Verilog TEXT: dict cell -> sorted list of "PIN|CONDITION" ("" for none).
+proc lib_v_paths {text} {
+    set out [dict create]
+    foreach part [lrange [split [string map {endmodule \x01} $text] \x01] 0 end-1] {
+        if {![regexp {\nmodule\s+(\S+)\s*\((.*)$} $part - m body]} continue
+        set l {}
+        foreach {- cond pin} [regexp -all -inline -line {^\s*(?:if\s*\((.*)\)\s*)?\((\S+)\s*=>\s*Y\)\s*=} $body] {
+            lappend l "$pin|$cond"
+        }
+        dict set out $m [lsort $l]
+    }
+    return $out
+}
+# The same from a parsed Liberty: one per timing group of Y, its related_pin and sdf_cond.
+proc lib_arc_paths {flat} {
+    set out [dict create]
+    foreach k [dict keys $flat {*/cell(*)#0/pin(Y)#0/timing()#*/related_pin#0}] {
+        regexp {/cell\(([^/]*)\)#0/} $k - c
+        set g [regsub {/related_pin#0$} $k ""]
+        set cond [expr {[dict exists $flat $g/sdf_cond#0] ? [dict get $flat $g/sdf_cond#0] : ""}]
+        dict lappend out $c "[dict get $flat $k]|$cond"
+    }
+    return [dict map {c l} $out {lsort $l}]
+}
+# Departures of Verilog TEXT's paths from the Liberty FLAT's arcs (empty when they match).
+proc lib_paths_bad {text flat} {
+    set v [lib_v_paths $text]
+    set bad {}
+    dict for {c want} [lib_arc_paths $flat] {
+        set have [expr {[dict exists $v $c] ? [dict get $v $c] : {}}]
+        foreach p $want { if {$p ni $have} { lappend bad "$c: no specify path [lib_path_text $p]" } }
+        foreach p $have { if {$p ni $want} { lappend bad "$c: specify path [lib_path_text $p] is no Liberty arc" } }
+    }
+    return $bad
+}
+proc lib_path_text {p} {
+    lassign [split $p |] pin cond
+    expr {$cond eq "" ? "($pin => Y)" : "if ($cond) ($pin => Y)"}
+}
+set lib_v0 [expr {[file exists [file join $ox_root build views oxrail.v]] ? [ox_read [file join $ox_root build views oxrail.v]] : ""}]
+ox_test "liberty oxrail.v: one specify path per Liberty arc, a conditional arc's path under its sdf_cond" {
+    set bad [lib_paths_bad $lib_v0 [ox_lib_parse $lib_tt]]
+    if {[llength $bad]} { ox_fail [join $bad "; "] }
+    set n 0; set nc 0
+    dict for {c l} [lib_v_paths $lib_v0] { incr n [llength $l]; incr nc [llength [lsearch -all -not -glob $l *|]] }
+    string cat "$n paths, $nc conditional"
+}
+if {$lib_multi ne ""} {
+    lassign $lib_multi c pin
+    set w0 [dict get [lindex [ox_arc_states [dict get $lib_specs $c] $pin] 0] when]
+    set cond0 [ox_sdf_cond $w0]
+    ox_test "liberty oxrail.v past: $c's path if ($cond0) ($pin => Y) dropped: fails" {
+        set t [regsub -line "^\\s*if \\([string map {( \\( ) \\) . \\.} $cond0]\\) \\($pin => Y\\).*\n" $lib_v0 ""]
+        ox_expect {$t ne $lib_v0} "no such path in oxrail.v"
+        set bad [lib_paths_bad $t [ox_lib_parse $lib_tt]]
+        ox_expect {[llength $bad] == 1 && [string match "*no specify path if ($cond0) ($pin => Y)*" [lindex $bad 0]]} "want that path missing, got: [join $bad {; }]"
+        lindex $bad 0
+    }
+    ox_test "liberty oxrail.v past: $c's path if ($cond0) ($pin => Y) made unconditional: fails" {
+        set t [string map [list "if ($cond0) ($pin => Y)" "($pin => Y)"] $lib_v0]
+        set bad [lib_paths_bad $t [ox_lib_parse $lib_tt]]
+        ox_expect {[llength $bad] == 2} "want the conditional path missing and an unconditional one extra, got: [join $bad {; }]"
+        join $bad "; "
+    }
+}
+# iverilog takes the delay of the state the side inputs are in: every arc state of the pin of several
+# whose states' delays differ most at the reference point, its output edges against the tt table's
+# delays there.
+# Delays {rise fall} (ns, 3 decimals, as the model writes them) of each arc state of PIN of cell C.
+proc lib_state_delays {flat c pin} {
+    set sp [dict get $::lib_specs $c]
+    lmap st [ox_arc_states $sp $pin] {
+        set w [ox_arc_when $sp $pin $st]
+        lmap t {cell_rise cell_fall} {
+            format %.3f [ox_lib_interp [ox_lib_table $flat $c Y $pin $t "" $w] $::ox_char(ref_slew) $::ox_char(ref_load)]
+        }
+    }
+}
+set lib_vpin ""
+if {[file exists $lib_tt]} {
+    set flat [ox_lib_parse $lib_tt]
+    set spread 0
+    dict for {c sp} $lib_specs {
+        foreach pin [dict get $sp inputs] {
+            set d [concat {*}[lib_state_delays $flat $c $pin]]
+            if {[llength $d] <= 2} continue
+            set x [expr {[tcl::mathfunc::max {*}$d] - [tcl::mathfunc::min {*}$d]}]
+            if {$x > $spread} { set spread $x; set lib_vpin [list $c $pin] }
+        }
+    }
+}
+ox_test "liberty: a cell input whose arc states differ in delay at the reference point is in the library" {
+    ox_expect {$lib_vpin ne ""} "no input's arc states differ in delay (at 3 decimals) at the reference point"
+    join $lib_vpin " "
+}
+if {$lib_vpin ne ""} {
+    ox_test "liberty oxrail.v: iverilog times [join $lib_vpin { }]->Y by the path of each side state (conditional delays)" {
+        lassign $lib_vpin c pin
+        set sp [dict get $lib_specs $c]
+        set ins [dict get $sp inputs]
+        set partner [ox_spec_partner $sp $pin]
+        set out {}
+        foreach st [ox_arc_states $sp $pin] want [lib_state_delays [ox_lib_parse $::lib_tt] $c $pin] {
+            set w [dict get $st when]
+            # Y's edges after the pin rises at 10 ns and falls at 20 ns, in this state
+            set tb "`timescale 1ns/1ps\nmodule tb;\n"
+            foreach p $ins { append tb "  reg $p;\n" }
+            append tb "  wire Y;\n  $c dut (.Y(Y)[join [lmap p $ins {string cat ", .$p\($p\)"}] {}]);\n"
+            append tb "  initial begin\n"
+            foreach p $ins b [dict get $st bits] { append tb "    $p = 1'b$b;\n" }
+            append tb "    #10 $pin = 1'b1;[expr {$partner ne "" ? " $partner = 1'b0;" : ""}]\n"
+            append tb "    #10 $pin = 1'b0;[expr {$partner ne "" ? " $partner = 1'b1;" : ""}]\n    #10 \$finish;\n  end\n"
+            append tb "  always @(Y) if (\$realtime > 1) \$display(\"OXY %.3f %b\", \$realtime, Y);\nendmodule\n"
+            set f [file join $::lib_dir cond_tb.v]
+            ox_write $f $tb
+            if {[catch {exec iverilog -gspecify -o [file join $::lib_dir cond.vvp] [file join $ox_root build views oxrail.v] $f} e]} { ox_fail "iverilog: $e" }
+            set log [exec vvp -n [file join $::lib_dir cond.vvp]]
+            set ev [regexp -all -inline -line {^OXY (\S+) (\S)$} $log]
+            ox_expect {[llength $ev] == 6} "$c $pin [ox_lib_in $w]: want two Y edges, got: $log"
+            lassign $ev - t1 y1 - t2 y2
+            # the pin's rise switches Y by the state's sense: a rise of Y takes cell_rise, a fall cell_fall
+            set d1 [format %.3f [expr {$t1 - 10}]]; set d2 [format %.3f [expr {$t2 - 20}]]
+            lassign [expr {$y1 ? [list $d1 $d2] : [list $d2 $d1]}] dr df
+            ox_expect {[list $dr $df] eq $want} "$c $pin[ox_lib_in $w]: iverilog delays rise $dr fall $df ns, want the state's $want"
+            lappend out "[string trim [ox_lib_in $w]]: $dr/$df ns"
+        }
+        join $out ", "
+    }
 }
 
 # ---- the Verilog models: each cell's function on its valid vectors, x on the others

@@ -53,8 +53,8 @@ at 5.27.
 |---|---|---|
 | `views/oxrail.lef` | Magic `lef write -pinonly` per cell (scripts/write_lef.tcl) | abstract of every cell: PC/NC USE POWER/GROUND on met2, VDD/VSS on met1 |
 | `tech/oxrail_site.lef` | scripts/write_lef.tcl, from the template | the SITEs: `oxrail_site` (0.46 x 6.12) and `oxrail_site_dbl` (0.46 x 12.24, double-height cells) |
-| `views/oxrail__tt_025C_1v80.lib`, `views/oxrail__ss_100C_1v60.lib`, `views/oxrail__ff_n40C_1v95.lib` | char/characterize.tcl: ngspice on the R+C extracted netlists, one file per corner of tech/signoff.tcl | NLDM delay and transition tables, input capacitance, leakage and internal power. Clocks are held at full rails; PC/NC (PC1/NC1, PC2/NC2 for a two-level cell) are primary power/ground pg_pins, VDD/VSS are nwell/pwell; inputs relate to level 1's pair, Y to the last level's; one internal_power per power clock, naming its related_pg_pin; leakage `when` over the valid vectors only |
-| `views/oxrail.v` | char/write_verilog.tcl | functional model with `USE_POWER_PINS` ports; its specify delays are generated from the tt Liberty |
+| `views/oxrail__tt_025C_1v80.lib`, `views/oxrail__ss_100C_1v60.lib`, `views/oxrail__ff_n40C_1v95.lib` | char/characterize.tcl: ngspice on the R+C extracted netlists, one file per corner of tech/signoff.tcl | NLDM delay and transition tables, input capacitance, leakage and internal power. Clocks are held at full rails; PC/NC (PC1/NC1, PC2/NC2 for a two-level cell) are primary power/ground pg_pins, VDD/VSS are nwell/pwell; inputs relate to level 1's pair, Y to the last level's; one timing arc per arc state of an input (conditional where it has several, below); one internal_power per arc and power clock, naming its related_pg_pin; leakage `when` over the valid vectors only; each pin's own limits (below) |
+| `views/oxrail.v` | char/write_verilog.tcl | functional model with `USE_POWER_PINS` ports; its specify delays are generated from the tt Liberty, one path per timing arc (a conditional arc: `if (<its sdf_cond>) (P => Y) = ...`) |
 
 ## Sign-off values
 
@@ -103,10 +103,37 @@ every value with the sign-off spec `../shared/spec/signoff.tcl` (never generated
 
 - Delays go from 50 % of the input to 50 % of Y. Transitions are the 20-80 % time of Y. The input is a
   linear ramp whose 20-80 % time is the table's slew, so its 0-100 % ramp lasts slew / 0.6.
+- Side states. The other inputs of a timing deck are held at the levels of one side state of the
+  input: a valid vector with the input at 0 (a complement partner at 1: the two switch together). An
+  input that switches Y in one side state only (inv, nand2, nor2) has one arc, with no condition. One
+  that switches Y in several (the mux's A0, A1, S and S_N; the cinv's A and C) has one timing arc and
+  one internal_power group per power clock for each of them, with the state's `when` (the other inputs,
+  the input and its partner left out: `!A1&!S&S_N`), `sdf_cond` (`A1 == 1'b0 && S == 1'b0 && S_N ==
+  1'b1`) and its own timing_sense, and no unconditional arc beside them. The states differ by up to
+  4.3 x in cell_rise (cinv_1 A->Y at ff, 1.5 ns input, 0.5 fF: 0.10 ns with C = 0, through two
+  inverters, 0.44 ns with C = 1, through one), and each has a sense of its own where a single arc would
+  be non_unate. OpenSTA times every state's arc (the worst
+  wins) unless a case analysis fixes the side inputs, and then only the state it names.
 - rise_capacitance and fall_capacitance are the charge the input source gives during its rising
-  (falling) 0-100 % ramp, divided by VDD, at 0.05 ns and 5 fF. `capacitance` is their mean.
-- rise_power and fall_power are the energy from PC over the 10 ns window of the input edge. For a
-  rising Y, C_load VDD^2 is taken off.
+  (falling) 0-100 % ramp, divided by VDD, at 0.05 ns and 5 fF, the largest over EVERY valid side state
+  (the input switching Y in it or not: a copy of the cell per state in the deck of that point).
+  `capacitance` is the largest of the states' means. (The mux's S at tt: 3.191 fF, the mean of rise and
+  fall, with A0 = 1, A1 = 0; 2.397 with A0 = 0, A1 = 1, the state of the one arc it had before.)
+- rise_power and fall_power are the energy from PC over the 10 ns window of the input edge, per arc
+  state. For a rising Y, C_load VDD^2 is taken off. An input's edges that do not switch Y are not in
+  the Liberty (no input-pin internal_power).
+- Limits (char/limits.tcl). The library's limits (max_transition 1.5 ns, max_capacitance 0.05 pF) hold
+  for a cell when Y's 20-80 % transition stays within 1.5 ns for every arc state of every input at every
+  corner, with that input at max_transition and Y at max_capacitance. Where a cell cannot meet them, it
+  carries its own, tighter ones, the same in every corner's file (the specification allows tighter, never
+  looser): first Y's max_capacitance, the largest load at which Y stays within the limit with the
+  table's sharpest input (0.01 ns); then each input's max_transition, the largest slew at which it
+  stays within the limit at that load. Both are read off the tables by linear interpolation between grid
+  points, rounded down to 0.01 ns and 1 fF, and confirmed by a deck per input and corner at exactly that
+  point (a miss steps the tightened limit down by one step and runs again, at most 5 times). Measured:
+  the mux's A0 and A1 1.02 ns (a transmission gate passes its input's edge: 1.85 ns out for 1.5 ns in
+  at 50 fF), Y's worst transition there 1.48 ns; the cinv's Y 0.049 pF, A 0.82 ns and C 0.77 ns, its
+  worst there 1.49 ns. The Liberty tables still reach the library's limits.
 - Leakage is the `.op` power of every source, per input vector, with gmin 1e-18, on the extraction
   without parasitics (build/cells/<cell>.lvs.spice: the same devices with their junction areas). The
   R+C netlist's resistors of 0.07 ohm leave the sources' `.op` currents with a rounding floor of a few
