@@ -190,6 +190,7 @@ foreach corner $corners {
     }
     append L "    slew_derate_from_library : 1;\n"
     append L "    default_max_transition : [f6 $ox_limit(max_transition_ns)];\n"
+    append L "    default_max_capacitance : [f6 $ox_limit(max_capacitance_pf)];\n"
     append L "    default_max_fanout : $ox_limit(max_fanout);\n"
     append L "    default_input_pin_cap : 0;\n    default_output_pin_cap : 0;\n    default_inout_pin_cap : 0;\n"
     append L "    default_fanout_load : 1;\n    default_cell_leakage_power : 0;\n    default_leakage_power_density : 0;\n"
