@@ -19,7 +19,7 @@
 #                             tech/signoff.tcl, and <top>.sta.v (netlist without supply ports)
 #   ox_blk_drt_problem OUT    "" when the router's log and drt.rpt agree on 0 violations, else why not
 #   ox_blk_spef OUT RC        the SPEF of rc corner RC checked against the routed netlist; nets, total C
-#   ox_blk_sta OUT CORNER ?SDC? OpenSTA: corner's Liberty + routed netlist + SPEF + SDC -> slacks, limits
+#   ox_blk_sta OUT CORNER ?SDC? ?DIR? ?LIB?  OpenSTA: corner's Liberty + routed netlist + SPEF + SDC -> slacks, limits
 #   ox_blk_sta_problems RES   why the timing of one ox_blk_sta result fails (empty when it passes)
 #   ox_blk_merge OUT          Magic: DEF + cells' .mag -> <top>.gds
 #   ox_blk_magic_drc OUT      Magic drc(full) of the GDS -> magic_drc.rpt; count
@@ -658,21 +658,22 @@ proc ox_blk_corner_lib {corner} {
 }
 proc ox_blk_sdc {} { file join $::ox_root block oxrail.sdc }
 
-# OpenSTA on the routed block in OUT at CORNER: build/views/oxrail__<name>.lib, the routed
-# netlist <top>.sta.v, the corner's rc SPEF, and SDC (default block/oxrail.sdc).
-# Script and log <corner>_<sdc name>.{tcl,log} go to DIR (default OUT/sta). Returns a dict:
+# OpenSTA on the routed block in OUT at CORNER: the Liberty LIB (default build/views/oxrail__<name>.lib;
+# a gate case gives a copy), the routed netlist <top>.sta.v, the corner's rc SPEF, and SDC (default
+# block/oxrail.sdc). Script and log <corner>_<sdc name>.{tcl,log} go to DIR (default OUT/sta). Returns a dict:
 #   corner rc lib spef sdc log
 #   problems   Error/Warning lines of sta, unannotated drivers, a missing path or figure
 #   setup_slack hold_slack          worst slack (ns), max and min paths
 #   setup_path hold_path            "start -> end"
 #   slew_{value,limit,slack,count,pin}  worst max_transition check (value = limit - slack)
 #   cap_{...} fanout_{...}          the same for max_capacitance and max_fanout
-proc ox_blk_sta {out corner {sdc ""} {dir ""}} {
+proc ox_blk_sta {out corner {sdc ""} {dir ""} {lib ""}} {
     set out [file normalize $out]
     if {$sdc eq ""} { set sdc [ox_blk_sdc] }
     if {$dir eq ""} { set dir [file join $out sta] }
+    if {$lib eq ""} { set lib [ox_blk_corner_lib $corner] }
     set tag ${corner}_[file rootname [file tail $sdc]]
-    set lib [ox_blk_need [ox_blk_corner_lib $corner] "Liberty of corner $corner"]
+    set lib [ox_blk_need $lib "Liberty of corner $corner"]
     set rc [dict get $::ox_corners($corner) rc]
     set v [ox_blk_need [ox_blk_file $out .sta.v] "routed netlist for STA (place and route the block first)"]
     set spef [ox_blk_need [ox_blk_file $out .$rc.spef] "SPEF of rc corner $rc (place and route the block first)"]

@@ -17,7 +17,8 @@ set_load 0.005 [all_outputs]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Design rules on every pin and net of the block.
+# Design rules on every pin and net of the block: the library's limits. A cell's pin may carry its
+# own, tighter limit in the Liberty (never a looser one); OpenSTA checks each pin against the tighter.
 set_max_transition 1.5 [current_design]
 set_max_capacitance 0.05 [current_design]
 set_max_fanout 8 [current_design]

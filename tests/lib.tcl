@@ -79,6 +79,16 @@ proc ox_ledger_summary {file} {
 source [file join $::ox_root scripts checks.tcl]
 source [file join $::ox_root char libcheck.tcl]
 
+# Liberty text TEXT with the attribute ATTR of pin PIN of cell CELL set to VALUE, for gate cases;
+# exactly one such attribute must be there (an error naming WHAT otherwise). The first quantifier
+# .*? is non-greedy, which makes the whole Tcl RE prefer the shortest match: the first pin PIN after
+# the cell, and ATTR before any '}' (within that pin, ahead of its subgroups).
+proc ox_lib_text_pin_set {text cell pin attr value what} {
+    set exp "(cell \\(\"$cell\"\\).*?pin \\(\"$pin\"\\)\[^\}\]*?\\n\\s+$attr\\s*:\\s*)\[-+0-9.eE\]+(\\s*;)"
+    if {[regsub -all $exp $text "\\1$value\\2" text] != 1} { error "$what: not one $attr of cell $cell pin $pin" }
+    return $text
+}
+
 # A scratch folder build/tests/NAME holding copies of the built .mag cells, CELL edited by Magic
 # with EDITS (scripts/magic_edit.tcl operations).
 proc ox_damaged {name cell edits} {

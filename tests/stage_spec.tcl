@@ -3,15 +3,20 @@
 #   tech/signoff.tcl          ox_corners (name, models, temp, vdd, rc), ox_limit, ox_conv, ox_bennett
 #   block/oxrail.sdc          clock, input/output delay, input transition, load, derates, design limits
 #   views/oxrail__<corner>.lib   per spec corner: nom_temperature, nom_voltage, operating_conditions,
-#                             thresholds, units, default_max_transition and every input pin's
-#                             max_transition, every output pin's max_capacitance, default_max_fanout
+#                             thresholds, units, default_max_transition, default_max_fanout
 # Numbers compare numerically (1.80 equals 1.8), lists element by element, words exactly. Each
-# mismatch names the file, the key and both values. The spec and tech/signoff.tcl are sourced in
-# a safe child interpreter; the SDC is read there too, with its commands recorded, not run.
-# Gate cases (build/tests/spec): copies with one value moved just past equality each fail with
-# exactly one new mismatch naming file, key and both values; the same value written differently
-# but equal (just inside) adds none. Bad input (a missing spec, a Tcl error) is an error naming
-# the file.
+# mismatch names the file, the key and both values.
+# Each pin's own limit is no library value: the spec (spec_limit's comment) allows a pin a tighter
+# max_transition or max_capacitance than the library's where its cell cannot meet the library's,
+# never a looser one. So every input pin must carry a max_transition and every output pin a
+# max_capacitance, and each max_transition, max_capacitance or max_fanout a pin carries must lie in
+# (0, spec_limit]: a looser one, 0, a negative or a word fails naming the cell, pin and value.
+# The spec and tech/signoff.tcl are sourced in a safe child interpreter; the SDC is read there too,
+# with its commands recorded, not run.
+# Gate cases (build/tests/spec): copies with one value moved just past equality (or past a pin's
+# ceiling, or to 0 or below) each fail with exactly one new mismatch naming file, key and both
+# values; the same value written differently but equal, or a tighter pin limit (just inside), adds
+# none. Bad input (a missing spec, a Tcl error) is an error naming the file.
 
 set spec_file [file normalize [file join $ox_root .. shared spec signoff.tcl]]
 set spec_dir [ox_scratch spec]
@@ -258,6 +263,80 @@ proc ox_spec_check_sdc {spec file} {
 }
 
 # ---- views/oxrail__<corner>.lib ------------------------------------------------------
+# A pin's own limit attribute -> the key of spec_limit that is its ceiling.
+set ox_spec_pin_limits {max_transition max_transition_ns max_capacitance max_capacitance_pf max_fanout max_fanout}
+# The limit a pin of each direction must carry (a pin may carry the others too).
+set ox_spec_pin_needs {input max_transition output max_capacitance}
+
+# The pins of library group LIB in the parsed Liberty FLAT: dict "cell(C)#i/pin(P)#j" -> dict
+# direction (or "") and limits {attr#n value ...}, every limit attribute of ox_spec_pin_limits the
+# pin carries (a repeated attribute too, as #1).
+proc ox_spec_lib_pins {flat lib} {
+    set pins [dict create]
+    set head "^[regsub -all {[()\[\]\\.*+?]} $lib {\\&}]/(cell\\(\[^)\]*\\)#\\d+/pin\\(\[^)\]*\\)#\\d+)/"
+    set attrs [join [dict keys $::ox_spec_pin_limits] |]
+    foreach k [lsort -dictionary [dict keys $flat]] {
+        if {[regexp "${head}direction#0\$" $k - pin]} {
+            dict set pins $pin direction [dict get $flat $k]
+            if {![dict exists $pins $pin limits]} { dict set pins $pin limits {} }
+        } elseif {[regexp "${head}(($attrs)#\\d+)\$" $k - pin a]} {
+            if {![dict exists $pins $pin direction]} { dict set pins $pin direction "" }
+            dict set pins $pin limits $a [dict get $flat $k]
+        }
+    }
+    return $pins
+}
+
+# Append to list variable OUTVAR a problem when a pin's own limit GOT (KEY of FILE) is not a number,
+# not above 0, or looser than its ceiling CEIL (SKEY of the spec). Tighter passes: the spec allows a
+# pin a tighter limit than the library's where its cell cannot meet the library's, never a looser one.
+proc ox_spec_ceiling {outvar spec file key got skey ceil} {
+    upvar 1 $outvar out
+    set f [ox_spec_rel $file]
+    set sf [ox_spec_rel [dict get $spec file]]
+    if {![string is double -strict $got]} {
+        lappend out "$f: $key is '$got', not a number; $sf $skey is '$ceil'"
+    } elseif {$got <= 0} {
+        lappend out "$f: $key is '$got', not above 0; $sf $skey is '$ceil'"
+    } elseif {$got > $ceil} {
+        lappend out "$f: $key is '$got', looser than $sf $skey '$ceil' (a pin's own limit may be tighter, never looser)"
+    }
+}
+
+# Problems of the pins' own limits in the parsed Liberty FLAT (library group LIB) of FILE: every
+# pin needs the limit of its direction (ox_spec_pin_needs), and each limit it carries lies in
+# (0, spec_limit]. The file must hold pins of each direction that needs one.
+proc ox_spec_check_pin_limits {spec file flat lib} {
+    set out {}
+    set lim [dict get $spec limit]
+    set pins [ox_spec_lib_pins $flat $lib]
+    set count [dict create]
+    dict for {pin p} $pins {
+        set dir [dict get $p direction]
+        dict incr count $dir
+        set limits [dict get $p limits]
+        if {[dict exists $::ox_spec_pin_needs $dir]} {
+            set need [dict get $::ox_spec_pin_needs $dir]
+            if {![dict exists $limits $need#0]} {
+                set skey [dict get $::ox_spec_pin_limits $need]
+                ox_spec_cmp out $spec $file [regsub -all {#\d+} $pin/$need ""] "" \
+                    "spec_limit($skey) (its ceiling)" [dict get $lim $skey] 1
+            }
+        }
+        dict for {a v} $limits {
+            set skey [dict get $::ox_spec_pin_limits [regsub {#\d+$} $a ""]]
+            ox_spec_ceiling out $spec $file [regsub -all {#\d+} $pin/$a ""] $v spec_limit($skey) [dict get $lim $skey]
+        }
+    }
+    foreach dir [dict keys $::ox_spec_pin_needs] {
+        if {![dict exists $count $dir]} { lappend out "[ox_spec_rel $file]: no $dir pin to check" }
+    }
+    return $out
+}
+
+# Problems of the Liberty FILE of spec corner CORNER: the library's own values (corner, thresholds,
+# units, default_max_transition, default_max_fanout) equal the spec's; each pin's own limits within
+# the spec's ceiling (ox_spec_check_pin_limits).
 proc ox_spec_check_lib {spec corner file} {
     set out {}
     set sf [ox_spec_rel [dict get $spec file]]
@@ -290,22 +369,6 @@ proc ox_spec_check_lib {spec corner file} {
     lappend want leakage_power_unit spec_char(leakage_unit) [dict get $char leakage_unit]
     lappend want default_max_transition spec_limit(max_transition_ns) [dict get $lim max_transition_ns]
     lappend want default_max_fanout spec_limit(max_fanout) [dict get $lim max_fanout]
-    # every input pin's max_transition, every output pin's max_capacitance
-    set npin [dict create input 0 output 0]
-    foreach k [lsort -dictionary [dict keys $flat]] {
-        if {![regexp "^[regsub -all {[()\[\]\\.*+?]} $lib {\\&}]/(cell\\(\[^)\]*\\)#\\d+/pin\\(\[^)\]*\\)#\\d+)/direction#0\$" $k - pin]} continue
-        set dir [dict get $flat $k]
-        if {$dir eq "input"} {
-            dict incr npin input
-            lappend want $pin/max_transition spec_limit(max_transition_ns) [dict get $lim max_transition_ns]
-        } elseif {$dir eq "output"} {
-            dict incr npin output
-            lappend want $pin/max_capacitance spec_limit(max_capacitance_pf) [dict get $lim max_capacitance_pf]
-        }
-    }
-    foreach d {input output} {
-        if {![dict get $npin $d]} { lappend out "[ox_spec_rel $file]: no $d pin to check" }
-    }
     foreach {path skey w} $want {
         set key [expr {[string match *#* [lindex [split $path /] end]] ? "$lib/$path" : "$lib/$path#0"}]
         set label [regsub -all {#\d+} $path ""]
@@ -317,7 +380,7 @@ proc ox_spec_check_lib {spec corner file} {
         if {$path eq "capacitive_load_unit"} { set got [split [string map {, " "} $got]] ; set got [lsearch -all -inline -not $got ""] }
         ox_spec_cmp out $spec $file $label $got $skey $w
     }
-    return $out
+    return [concat $out [ox_spec_check_pin_limits $spec $file $flat $lib]]
 }
 
 # ---- the checks on the project's files ------------------------------------------------
@@ -379,11 +442,11 @@ proc ox_spec_mutant {src name exp sub} {
 }
 
 # One gate case: CHECK is a command prefix run as {*}CHECK FILE. The verbatim copy sets the
-# baseline. Each copy with EXP -> SUB of PASTS {SUB VALUE ...} (one value moved just past equality,
-# above and below) must fail with exactly one new mismatch that names its file, KEY, the moved
-# VALUE and the spec value WANT; the copy with EXP -> INSIDE (the same number written otherwise)
-# adds none.
-proc ox_spec_gate {check src name exp pasts inside key want} {
+# baseline. Each copy with EXP -> SUB of PASTS {SUB VALUE ...} (one value moved just past its limit:
+# past equality above and below, or past a pin's ceiling, or to 0 or below) must fail with exactly
+# one new mismatch that names its file, KEY, the moved VALUE and the spec value WANT; each copy with
+# EXP -> one SUB of INSIDES (the same number written otherwise, or a tighter pin limit) adds none.
+proc ox_spec_gate {check src name exp pasts insides key want} {
     set base [ox_spec_mutant $src $name-base {^} {}]
     set m0 [ox_spec_rest [{*}$check $base]]
     set res {}
@@ -401,11 +464,16 @@ proc ox_spec_gate {check src name exp pasts inside key want} {
         }
         lappend res $m
     }
-    set fi [ox_spec_mutant $src $name-inside $exp $inside]
-    set mi [ox_spec_rest [{*}$check $fi]]
-    set extra [lmap x $mi { expr {$x in $m0 ? [continue] : $x} }]
-    if {[llength $extra]} { ox_fail "[ox_spec_rel $fi] (equal value written otherwise) fails: [join $extra { | }]" }
-    return "[join $res { | }] | [file tail [file dirname $fi]] passes"
+    set passed {}
+    set k 0
+    foreach inside $insides {
+        set fi [ox_spec_mutant $src $name-inside[incr k] $exp $inside]
+        set mi [ox_spec_rest [{*}$check $fi]]
+        set extra [lmap x $mi { expr {$x in $m0 ? [continue] : $x} }]
+        if {[llength $extra]} { ox_fail "[ox_spec_rel $fi] (a value inside) fails: [join $extra { | }]" }
+        lappend passed [file tail [file dirname $fi]]
+    }
+    return "[join $res { | }] | [join $passed {, }] pass"
 }
 
 set spec_tech [file join $ox_root tech signoff.tcl]
@@ -416,31 +484,128 @@ set spec_lib  [file join $ox_root views oxrail__$spec_lib_corner.lib]
 
 ox_test "spec gate: tech/signoff.tcl ff temp -40 -> -39 and -41 fail, -40.0 passes" {
     ox_spec_gate [list ox_spec_check_signoff [ox_spec_need]] $spec_tech ff_temp \
-        {(\mff\s+\{[^\}]*\mtemp\s+)-40\M} {{\1-39} -39 {\1-41} -41} {\1-40.0} "ox_corners(ff) temp" -40
+        {(\mff\s+\{[^\}]*\mtemp\s+)-40\M} {{\1-39} -39 {\1-41} -41} {{\1-40.0}} "ox_corners(ff) temp" -40
 }
 
 ox_test "spec gate: tech/signoff.tcl gmin 1e-18 -> 1.1e-18 and 0.9e-18 fail, 1.0e-18 passes" {
     ox_spec_gate [list ox_spec_check_signoff [ox_spec_need]] $spec_tech gmin \
-        {(\mgmin\s+)1e-18\M} {{\11.1e-18} 1.1e-18 {\10.9e-18} 0.9e-18} {\11.0e-18} "ox_bennett(gmin)" 1e-18
+        {(\mgmin\s+)1e-18\M} {{\11.1e-18} 1.1e-18 {\10.9e-18} 0.9e-18} {{\11.0e-18}} "ox_bennett(gmin)" 1e-18
 }
 
 ox_test "spec gate: block/oxrail.sdc derate late 1.05 -> 1.051 and 1.049 fail, 1.050 passes" {
     ox_spec_gate [list ox_spec_check_sdc [ox_spec_need]] $spec_sdc derate_late \
-        {(set_timing_derate\s+-late\s+)1\.05\M} {{\11.051} 1.051 {\11.049} 1.049} {\11.050} "set_timing_derate -late" 1.05
+        {(set_timing_derate\s+-late\s+)1\.05\M} {{\11.051} 1.051 {\11.049} 1.049} {{\11.050}} "set_timing_derate -late" 1.05
 }
 
 ox_test "spec gate: block/oxrail.sdc output delay 0.5 -> 0.501 and 0.499 fail, 0.50 passes" {
     ox_spec_gate [list ox_spec_check_sdc [ox_spec_need]] $spec_sdc output_delay \
-        {(set_output_delay\s+)0\.5\M} {{\10.501} 0.501 {\10.499} 0.499} {\10.50} "set_output_delay" 0.5
+        {(set_output_delay\s+)0\.5\M} {{\10.501} 0.501 {\10.499} 0.499} {{\10.50}} "set_output_delay" 0.5
 }
 
-# (the pin of that cell only: every cell's every input carries the same max_transition; the first
-#  quantifier .*? is non-greedy, which makes the whole Tcl RE prefer the shortest match)
-ox_test "spec gate: views/oxrail__$spec_lib_corner.lib pin max_transition 1.5 -> 1.501 and 1.499 fail, 1.5 passes" {
-    ox_spec_gate [list ox_spec_check_lib [ox_spec_need] $spec_lib_corner] $spec_lib max_transition \
-        {(cell \("oxrail__inv_1"\).*?pin \("A"\).*?\n\s+max_transition\s*:\s*)1\.50*\s*;} \
-        {{\11.501;} 1.501 {\11.499;} 1.499} {\11.5;} \
-        "cell(oxrail__inv_1)/pin(A)/max_transition" 1.5
+# The design's limits in block/oxrail.sdc are the spec's values, not ceilings: equal, each side fails.
+foreach {spec_cmd spec_key spec_v spec_up spec_down spec_same} {
+    set_max_transition  max_transition_ns  1.5  1.501  1.499  1.50
+    set_max_capacitance max_capacitance_pf 0.05 0.0501 0.0499 0.050
+    set_max_fanout      max_fanout         8    8.001  7.999  8.0
+} {
+    ox_test "spec gate: block/oxrail.sdc $spec_cmd $spec_v -> $spec_up and $spec_down fail, $spec_same passes" {
+        ox_spec_gate [list ox_spec_check_sdc [ox_spec_need]] $spec_sdc $spec_cmd \
+            "(\\m$spec_cmd\\s+)\[-+0-9.eE\]+(\\s)" [list "\\1$spec_up\\2" $spec_up "\\1$spec_down\\2" $spec_down] \
+            [list "\\1$spec_same\\2"] $spec_cmd [dict get [ox_spec_need] limit $spec_key]
+    }
+}
+
+# The library's defaults in the Liberty are the spec's values too: equal, each side fails.
+foreach {spec_attr spec_key spec_v spec_up spec_down spec_same} {
+    default_max_transition max_transition_ns 1.5 1.501 1.499 1.50
+    default_max_fanout     max_fanout        8   8.001 7.999 8.0
+} {
+    ox_test "spec gate: views/oxrail__$spec_lib_corner.lib $spec_attr $spec_v -> $spec_up and $spec_down fail, $spec_same passes" {
+        ox_spec_gate [list ox_spec_check_lib [ox_spec_need] $spec_lib_corner] $spec_lib $spec_attr \
+            "(\\m$spec_attr\\s*:\\s*)\[-+0-9.eE\]+(\\s*;)" [list "\\1$spec_up\\2" $spec_up "\\1$spec_down\\2" $spec_down] \
+            [list "\\1$spec_same\\2"] $spec_attr [dict get [ox_spec_need] limit $spec_key]
+    }
+}
+
+# A pin's own limit is a ceiling: the spec's value and a tighter one pass, a looser one, 0 and a
+# negative fail. The pin is inv_1's, whatever its value in the file (the first quantifier .*? is
+# non-greedy, which makes the whole Tcl RE prefer the shortest match; the ';' ends the number).
+# A max_fanout no pin carries today is added to inv_1's Y (after its max_capacitance).
+set spec_pin_cases {
+    A max_transition max_transition_ns {1.501 0 -1.5} {1.5 1.2}
+    Y max_capacitance max_capacitance_pf {0.0501 0 -0.05} {0.05 0.04}
+}
+foreach {spec_pin spec_attr spec_key spec_pasts spec_insides} $spec_pin_cases {
+    ox_test "spec gate: views/oxrail__$spec_lib_corner.lib pin $spec_pin $spec_attr -> [join $spec_pasts {, }] fail, [join $spec_insides {, }] pass" {
+        ox_spec_gate [list ox_spec_check_lib [ox_spec_need] $spec_lib_corner] $spec_lib pin_$spec_attr \
+            "(cell \\(\"oxrail__inv_1\"\\).*?pin \\(\"$spec_pin\"\\).*?\\n\\s+$spec_attr\\s*:\\s*)\[-+0-9.eE\]+(\\s*;)" \
+            [concat {*}[lmap v $spec_pasts {list "\\1$v\\2" $v}]] [lmap v $spec_insides {string cat "\\1$v\\2"}] \
+            "cell(oxrail__inv_1)/pin($spec_pin)/$spec_attr" [dict get [ox_spec_need] limit $spec_key]
+    }
+}
+ox_test "spec gate: views/oxrail__$spec_lib_corner.lib a pin max_fanout 8.001, 0 fail; 8, 4 pass" {
+    ox_spec_gate [list ox_spec_check_lib [ox_spec_need] $spec_lib_corner] $spec_lib pin_max_fanout \
+        {(cell \("oxrail__inv_1"\).*?pin \("Y"\).*?\n(\s+)max_capacitance\s*:[^;]*;)} \
+        [concat {*}[lmap v {8.001 0} {list "\\1\n\\2max_fanout : $v;" $v}]] \
+        [lmap v {8 4} {string cat "\\1\n\\2max_fanout : $v;"}] \
+        "cell(oxrail__inv_1)/pin(Y)/max_fanout" [dict get [ox_spec_need] limit max_fanout]
+}
+
+# A pin without the limit of its direction fails (the library's default is no pin's own limit),
+# and so does a limit that is no number.
+foreach {spec_pin spec_attr} {A max_transition Y max_capacitance} {
+    ox_test "spec gate: inv_1 $spec_pin without its own $spec_attr fails, one that is a word fails" {
+        set spec_check [list ox_spec_check_lib [ox_spec_need] $spec_lib_corner]
+        set spec_m0 [ox_spec_rest [{*}$spec_check $spec_lib]]
+        set spec_exp "(cell \\(\"oxrail__inv_1\"\\).*?pin \\(\"$spec_pin\"\\)\[^\}\]*?\\n)\\s+$spec_attr\\s*:\\s*\[-+0-9.eE\]+\\s*;\\n"
+        set spec_res {}
+        foreach {spec_case spec_sub spec_must} [list no_$spec_attr {\1} "/$spec_attr is missing" \
+                word_$spec_attr "\\1            $spec_attr : limit;\n" "/$spec_attr is 'limit', not a number"] {
+            set spec_f [ox_spec_mutant $spec_lib $spec_case $spec_exp $spec_sub]
+            set spec_new [lmap m [{*}$spec_check $spec_f] { expr {[regsub {^[^:]*: } $m ""] in $spec_m0 ? [continue] : $m} }]
+            ox_expect {[llength $spec_new] == 1} "[ox_spec_rel $spec_f]: [llength $spec_new] new mismatches, want 1: [join $spec_new { | }]"
+            ox_expect {[string first "cell(oxrail__inv_1)/pin($spec_pin)$spec_must" [lindex $spec_new 0]] >= 0} \
+                "the mismatch does not name cell(oxrail__inv_1)/pin($spec_pin)$spec_must: [lindex $spec_new 0]"
+            lappend spec_res [lindex $spec_new 0]
+        }
+        join $spec_res " | "
+    }
+}
+
+# Copy of the Liberty SRC (named NAME) with every pin's own ATTR set to TIGHT, then the one of pin
+# PIN of cell CELL set to VALUE ("" leaves it TIGHT).
+proc ox_spec_pins_set {src name attr tight cell pin value} {
+    set t [ox_read $src]
+    set n [regsub -all "(\\n\\s+$attr\\s*:\\s*)\[-+0-9.eE\]+(\\s*;)" $t "\\1$tight\\2" t]
+    if {!$n} { error "[ox_spec_rel $src]: no pin carries $attr" }
+    if {$value ne ""} { set t [ox_lib_text_pin_set $t $cell $pin $attr $value [ox_spec_rel $src]] }
+    set d [file join $::spec_dir $name]
+    file mkdir $d
+    set f [file join $d [file tail $src]]
+    ox_write $f $t
+    return $f
+}
+
+# Every pin's own limit within (tighter than the spec's) but one pin of one cell looser: the check
+# reads each pin's own value, so it fails on that pin alone, naming it.
+foreach {spec_attr spec_key spec_tight spec_cell spec_pin spec_loose} {
+    max_transition  max_transition_ns  1.2  oxrail__mux2_1 A1 1.501
+    max_capacitance max_capacitance_pf 0.04 oxrail__cinv_1 Y  0.0501
+} {
+    ox_test "spec gate: every pin's $spec_attr $spec_tight passes; $spec_cell $spec_pin alone at $spec_loose fails naming it" {
+        set spec_check [list ox_spec_check_lib [ox_spec_need] $spec_lib_corner]
+        set spec_m0 [ox_spec_rest [{*}$spec_check $spec_lib]]
+        set spec_ft [ox_spec_pins_set $spec_lib tight_$spec_attr $spec_attr $spec_tight $spec_cell $spec_pin ""]
+        set spec_new [lmap m [{*}$spec_check $spec_ft] { expr {[regsub {^[^:]*: } $m ""] in $spec_m0 ? [continue] : $m} }]
+        ox_expect {![llength $spec_new]} "[ox_spec_rel $spec_ft] (every pin $spec_tight) fails: [join $spec_new { | }]"
+        set spec_fl [ox_spec_pins_set $spec_lib one_loose_$spec_attr $spec_attr $spec_tight $spec_cell $spec_pin $spec_loose]
+        set spec_new [lmap m [{*}$spec_check $spec_fl] { expr {[regsub {^[^:]*: } $m ""] in $spec_m0 ? [continue] : $m} }]
+        ox_expect {[llength $spec_new] == 1} "[ox_spec_rel $spec_fl]: [llength $spec_new] new mismatches, want 1: [join $spec_new { | }]"
+        foreach spec_part [list [ox_spec_rel $spec_fl] "cell($spec_cell)/pin($spec_pin)/$spec_attr" '$spec_loose'] {
+            ox_expect {[string first $spec_part [lindex $spec_new 0]] >= 0} "the mismatch does not name $spec_part: [lindex $spec_new 0]"
+        }
+        string cat "[ox_spec_rel $spec_ft] passes | [lindex $spec_new 0]"
+    }
 }
 
 ox_test "spec gate: a spec corner with no project corner fails" {

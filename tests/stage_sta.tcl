@@ -8,7 +8,13 @@
 # Gate cases, with the same checker on copies of block/oxrail.sdc with one value moved (build/tests/sta):
 # the setup slack (clock period) and the hold slack (min output delay) set to just below zero fail
 # and just above pass; a max_transition, max_capacitance and max_fanout limit just below the
-# measured worst value fails and just above passes.
+# largest value on any pin of the block fails and just above passes. A pin may carry its own limit,
+# tighter than the library's (the spec's ceiling), and OpenSTA checks each pin against the tighter of
+# its own and the SDC's: the pin of the least slack then need not hold the largest value, so that
+# value is measured first with a probe limit below every limit the Liberty holds. In copies of the
+# Liberty, the own max_transition of the cell input pin of the largest transition, and the own
+# max_capacitance of the cell output pin of the largest capacitance, just below that value fail and
+# just above pass (OpenSTA reads each pin's own limit).
 source [file join $ox_root block block_lib.tcl]
 set sta_dir [ox_scratch sta]
 set sta_blk [file join $ox_root build tests block]
@@ -67,11 +73,14 @@ ox_test "sta control: a Liberty file without the cell fails" {
 }
 
 # ---- the routed block per corner ------------------------------------------------------
+# The figures of R (an ox_blk_sta result): each limit check as value/limit at its pin of least slack
+# (a pin's own limit may be tighter than the SDC's).
 proc ox_sta_detail {r} {
-    format "setup %.4f ns, hold %.4f ns (%s); transition %.4f/%.4g ns, cap %.4f/%.4g pF, fanout %g/%g" \
+    format "setup %.4f ns, hold %.4f ns (%s); transition %.4f/%.4g ns (%s), cap %.4f/%.4g pF (%s), fanout %g/%g (%s)" \
         [dict get $r setup_slack] [dict get $r hold_slack] [dict get $r setup_path] \
-        [dict get $r slew_value] [dict get $r slew_limit] [dict get $r cap_value] [dict get $r cap_limit] \
-        [dict get $r fanout_value] [dict get $r fanout_limit]
+        [dict get $r slew_value] [dict get $r slew_limit] [dict get $r slew_pin] \
+        [dict get $r cap_value] [dict get $r cap_limit] [dict get $r cap_pin] \
+        [dict get $r fanout_value] [dict get $r fanout_limit] [dict get $r fanout_pin]
 }
 
 set sta_res [dict create]
@@ -179,11 +188,41 @@ ox_test "sta gate: hold slack -$sta_step_ns ns fails, +$sta_step_ns ns passes (m
     set sta_detail
 }
 
+# The smallest limit ATTR (max_transition, max_capacitance or max_fanout) in the Liberty FILE: its
+# default_ATTR and every pin's own ATTR. Errors naming the file when it holds none.
+proc ox_sta_lib_min_limit {file attr} {
+    set vals {}
+    dict for {k v} [ox_lib_parse $file] {
+        if {[regexp "/(default_)?$attr#\\d+\$" $k]} { lappend vals $v }
+    }
+    if {![llength $vals]} { error "$file holds no $attr" }
+    return [tcl::mathfunc::min {*}$vals]
+}
+
+# The largest value of limit check K (slew, cap, fanout; SDC command set_CMD) on any pin of the
+# routed block at the gate corner. The check's own worst value (limit - slack at the pin of least
+# slack) is not it when pins carry limits of their own: a probe SDC sets the design limit to half the
+# smallest limit of the Liberty and the SDC, so that every pin is checked against the probe alone
+# and the pin of least slack holds the largest value. Returns {value result-of-the-probe}.
+proc ox_sta_largest {k cmd} {
+    global sta_blk sta_dir sta_gate_corner
+    set lib_min [ox_sta_lib_min_limit [ox_blk_corner_lib $sta_gate_corner] $cmd]
+    set sdc_v [ox_sta_sdc_value "^set_$cmd\\s+(\\S+)" "set_$cmd"]
+    set probe [format %.6g [expr {min($lib_min, $sdc_v) / 2.0}]]
+    set f [ox_sta_sdc_copy ${k}_probe "" "" "set_$cmd $probe \[current_design\]"]
+    set r [ox_blk_sta $sta_blk $sta_gate_corner $f $sta_dir]
+    set lim [dict get $r ${k}_limit]
+    if {$lim eq "" || abs($lim - $probe) > 1e-6 * $probe} {
+        error "[file tail $f]: sta checked the pin of least slack against [expr {$lim eq "" ? "no limit" : $lim}], not the probe's $probe"
+    }
+    return [list [dict get $r ${k}_value] $r]
+}
+
 foreach {sta_k sta_cmd sta_step sta_unit} [list slew max_transition $sta_step_ns " ns" \
         cap max_capacitance $sta_step_pf " pF" fanout max_fanout $sta_step_fanout ""] {
-    ox_test "sta gate: $sta_cmd $sta_step below the worst value fails, $sta_step above passes" {
+    ox_test "sta gate: $sta_cmd $sta_step below the largest value on any pin fails, $sta_step above passes" {
         ox_expect {[dict exists $sta_res $sta_gate_corner]} "no timing of corner $sta_gate_corner to compare"
-        set sta_worst [dict get $sta_res $sta_gate_corner ${sta_k}_value]
+        lassign [ox_sta_largest $sta_k $sta_cmd] sta_worst sta_rp
         set sta_files {}
         foreach {sta_name sta_d} [list ${sta_k}_below [expr {-$sta_step}] ${sta_k}_above $sta_step] {
             set sta_v [format %.6g [expr {$sta_worst + $sta_d}]]
@@ -192,6 +231,102 @@ foreach {sta_k sta_cmd sta_step sta_unit} [list slew max_transition $sta_step_ns
         lassign [ox_sta_gate_pair "$sta_cmd violated" {*}$sta_files] sta_rb sta_ra sta_detail
         ox_expect {[dict get $sta_ra ${sta_k}_limit] < [dict get $sta_res $sta_gate_corner ${sta_k}_limit]} \
             "[file tail [lindex $sta_files 1]]: sta kept the limit [dict get $sta_ra ${sta_k}_limit], not the SDC's"
-        string cat [format "worst %.6g%s; " $sta_worst $sta_unit] $sta_detail
+        string cat [format "largest %.6g%s at %s; " $sta_worst $sta_unit [dict get $sta_rp ${sta_k}_pin]] $sta_detail
+    }
+}
+
+# ---- each pin's own limit in the Liberty ------------------------------------------------
+# The spec lets a cell's pin carry its own max_transition (an input) or max_capacitance (Y), tighter
+# than the library's; OpenSTA checks each pin against the tighter of its own and the SDC's. The gate
+# moves one cell pin's own limit in a copy of the gate corner's Liberty just below and just above the
+# largest value on the block's instances of that pin.
+
+# Every instance pin of the routed block at the gate corner with LIB: dict pin -> {cell libpin
+# direction slew cap}, the figures the limit checks compare (slew in ns, the pin's net capacitance in
+# pF). The SDC's design limits are set far below every value, so that report_check_types
+# -violators lists every pin with its figure.
+proc ox_sta_pin_figures {lib} {
+    global sta_blk sta_dir sta_gate_corner
+    set rc [dict get $::ox_corners($sta_gate_corner) rc]
+    set d [file join $sta_dir pin_figures]
+    file mkdir $d
+    set s "read_liberty [list [file normalize $lib]]\n"
+    append s "read_verilog [list [ox_blk_file $sta_blk .sta.v]]\nlink_design $::ox_blk(top)\n"
+    append s "read_sdc [list [ox_blk_sdc]]\n"
+    append s "set_max_transition 1e-9 \[current_design\]\nset_max_capacitance 1e-9 \[current_design\]\n"
+    append s "read_spef [list [ox_blk_file $sta_blk .$rc.spef]]\n"
+    append s {foreach p [get_pins -hierarchical *] {
+    puts "OXPIN [get_full_name $p] [get_property [get_cells -of_objects $p] ref_name] [get_property $p lib_pin_name] [get_property $p direction]"
+}
+}
+    append s "puts OXCHECKS\nreport_check_types -max_slew -max_capacitance -violators -digits 6\nputs OXEND\n"
+    set tcl [file join $d figures.tcl]
+    set log [file join $d figures.log]
+    ox_write $tcl $s
+    catch {exec sta -no_init -exit $tcl >& $log < /dev/null}
+    set t [ox_read $log]
+    if {![regexp -line {^OXEND$} $t]} { error "sta stopped before the end of $tcl (see $log)" }
+    set figs [dict create]
+    foreach {- n cell libpin dir} [regexp -all -inline -line {^OXPIN (\S+) (\S+) (\S+) (\S+)$} $t] {
+        dict set figs $n [dict create cell $cell libpin $libpin direction $dir slew "" cap ""]
+    }
+    set checks ""
+    regexp {OXCHECKS\n(.*)OXEND} $t - checks
+    set key ""
+    foreach line [split $checks \n] {
+        if {$line eq "max slew"} { set key slew; continue }
+        if {$line eq "max capacitance"} { set key cap; continue }
+        if {$key ne "" && [regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+) \((?:VIOLATED|MET)\)$} $line - n - v]
+                && [dict exists $figs $n]} {
+            dict set figs $n $key $v
+        }
+    }
+    if {![dict size $figs]} { error "sta listed no instance pin (see $log)" }
+    return $figs
+}
+
+# The instance pin of direction DIR with the largest figure FIG (slew or cap) in FIGS
+# (ox_sta_pin_figures): {pin cell libpin value}.
+proc ox_sta_pin_largest {figs dir fig} {
+    set best {}
+    dict for {n f} $figs {
+        if {[dict get $f direction] ne $dir || [dict get $f $fig] eq ""} continue
+        if {![llength $best] || [dict get $f $fig] > [lindex $best 3]} {
+            set best [list $n [dict get $f cell] [dict get $f libpin] [dict get $f $fig]]
+        }
+    }
+    if {![llength $best]} { error "no $dir pin with a $fig figure" }
+    return $best
+}
+
+set sta_pin_figs ""
+foreach {sta_attr sta_pdir sta_fig sta_k sta_step sta_unit} [list \
+        max_transition input slew slew $sta_step_ns " ns" max_capacitance output cap cap $sta_step_pf " pF"] {
+    ox_test "sta gate: an $sta_pdir pin's own $sta_attr in the Liberty $sta_step below its largest value fails, $sta_step above passes" {
+        set sta_lib [ox_blk_corner_lib $sta_gate_corner]
+        if {$sta_pin_figs eq ""} { set sta_pin_figs [ox_sta_pin_figures $sta_lib] }
+        lassign [ox_sta_pin_largest $sta_pin_figs $sta_pdir $sta_fig] sta_ipin sta_cell sta_pin sta_v
+        set sta_out {}
+        foreach {sta_side sta_d} [list below [expr {-$sta_step}] above $sta_step] {
+            set sta_d_dir [file join $sta_dir pin_${sta_attr}_$sta_side]
+            file mkdir $sta_d_dir
+            set sta_f [file join $sta_d_dir [file tail $sta_lib]]
+            ox_write $sta_f [ox_lib_text_pin_set [ox_read $sta_lib] $sta_cell $sta_pin $sta_attr \
+                [format %.6f [expr {$sta_v + $sta_d}]] $sta_lib]
+            set sta_r [ox_blk_sta $sta_blk $sta_gate_corner "" $sta_d_dir $sta_f]
+            lappend sta_out $sta_r [ox_blk_sta_problems $sta_r]
+        }
+        lassign $sta_out sta_rb sta_pb sta_ra sta_pa
+        set sta_name "$sta_cell $sta_pin $sta_attr"
+        ox_expect {[llength $sta_pb]} "$sta_name [format %.6f [expr {$sta_v - $sta_step}]] passed: [ox_sta_detail $sta_rb]"
+        set sta_other [lsearch -all -inline -not -glob $sta_pb "*$sta_attr violated*"]
+        ox_expect {![llength $sta_other]} "$sta_name below: failed for another reason: [join $sta_other { | }]"
+        set sta_wp [dict get $sta_rb ${sta_k}_pin]
+        ox_expect {[dict exists $sta_pin_figs $sta_wp] && [dict get $sta_pin_figs $sta_wp cell] eq $sta_cell
+                   && [dict get $sta_pin_figs $sta_wp libpin] eq $sta_pin} \
+            "$sta_name below: the violation is at $sta_wp, not an instance of $sta_cell $sta_pin"
+        ox_expect {![llength $sta_pa]} "$sta_name [format %.6f [expr {$sta_v + $sta_step}]] failed: [join $sta_pa { | }]"
+        string cat [format "largest %s at %s (%s %s) %.6g%s; " $sta_fig $sta_ipin $sta_cell $sta_pin $sta_v $sta_unit] \
+            "below: [lindex $sta_pb 0]; above passes"
     }
 }

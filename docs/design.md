@@ -62,8 +62,10 @@ The project's own sign-off values are written by hand in two files, and stage sp
 every value with the sign-off spec `../shared/spec/signoff.tcl` (never generated from it):
 - `tech/signoff.tcl`: the corners (tt 25 C 1.80 V with RC corner nom, ss 100 C 1.60 V with max,
   ff -40 C 1.95 V with min), the Liberty limits (max_transition 1.5 ns, max_capacitance 0.05 pF,
-  max_fanout 8), the characterisation conventions and the Bennett bench (rest at VDD/2, swing 95 %,
-  ramps 1 to 1000 ns, energy falling through 300 ns, gmin 1e-18);
+  max_fanout 8: the library's defaults, and the ceiling of each pin's own limit, which may be
+  tighter where a cell cannot meet them, never looser), the characterisation conventions and the
+  Bennett bench (rest at VDD/2, swing 95 %, ramps 1 to 1000 ns, energy falling through 300 ns,
+  gmin 1e-18);
 - `block/oxrail.sdc`: the block's full-rail constraints: a virtual clock clk of 10 ns, input and
   output delays, input transition, output load, derates (early 0.95, late 1.05) and the design limits.
   OpenSTA times the routed block with it.

@@ -54,7 +54,7 @@ run prints a note saying so.
 |---|---|
 | kit | the kit, the tools on PATH, PYTHON_EXE and the project's path are usable (else the run stops naming each problem); an unknown kit (PDK=nokit), a missing tool or PYTHON_EXE stop the entry points with exit 3 |
 | build | cells, GDS, netlists, LEF, Liberty and Verilog are rebuilt from source into build/ |
-| spec | tech/signoff.tcl, block/oxrail.sdc and views/oxrail__<corner>.lib carry every value of ../shared/spec/signoff.tcl (numbers compared numerically); each mismatch names the file, the key and both values. The roster ../shared/spec/library.tcl: every cell and planted fault is built or is one row of UNMET.md whose reason is `not built yet` (see [The roster](#the-roster)) |
+| spec | tech/signoff.tcl, block/oxrail.sdc and views/oxrail__<corner>.lib carry every value of ../shared/spec/signoff.tcl (numbers compared numerically): the library's and the design's values equal (default_max_transition, default_max_fanout, the SDC's set_max_transition, set_max_capacitance, set_max_fanout among them); each mismatch names the file, the key and both values. A pin's own limit is a ceiling, not a value to equal (the spec lets a pin of a cell that cannot meet the library's limits carry a tighter one, never a looser): every input pin carries a max_transition and every output pin a max_capacitance, and each max_transition, max_capacitance or max_fanout of a pin lies in (0, the spec's value]; a looser one, 0, a negative, a word or a missing one fails naming the cell, the pin and the value (`ox_spec_check_pin_limits`). The roster ../shared/spec/library.tcl: every cell and planted fault is built or is one row of UNMET.md whose reason is `not built yet` (see [The roster](#the-roster)) |
 | template | size, rails, clock stripes, SITE, SYMMETRY and pins of every cell follow the template (its single or double-height form, by the schematic's phase pairs) |
 | drc | Magic drc(full) and KLayout sky130A_mr.drc report 0 on tap \| cell \| tap and on the abutment array: every cell beside every cell (the tap and each cell itself included), left and right, in three stacked rows R0/MX/R0, and, with a double-height cell, two R0+MX bands of every cell between the MX row and the last R0 row (single cells R0 with themselves MX on top, double cells across both rows; the upper band runs reversed, so double cells also stand on double cells; tap \| cell \| tap of a double cell has taps R0 with taps MX on top). The rows run an Euler circuit of all ordered pairs (`ox_pair_sequence`), so the array grows by itself as cells are added; a run of cells longer than 2 x `ox(tap_dist)` (28 um) gets a tap, with the cell before it repeated so that every pair stays (`ox_tap_runs`, latch-up); a check reads the array back and fails on any pair missing in R0 or MX. The array's GDS is assembled by KLayout from the cells' own GDS |
 | lvs | netgen: each cell against its xschem netlist |
@@ -65,7 +65,7 @@ run prints a note saying so.
 | bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); one deck a cell (timing per corner with the step of the smallest slew, leakage per corner and mode, Bennett per group of ramps within a factor 1.6, every vector in it: each sweep ramp a deck, each minimum with its 0.8 T and 1.25 T neighbours a deck, the step from the deck's own shortest ramp (its 1/400; past 100 ns its 1/800, with PWL points graded from every clock corner in place of a 0.25 ns step over the whole cycle)), so that decks stay small and run side by side; a halved-step re-run proves its own convergence on the hardest cell of each kind (single-level, two-level, level-0: the most vectors, then the largest netlist): its ff timing deck (and the kit twins'), its fastest and its slowest Bennett deck. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. A row `CELL Y transition at max_transition and max_capacitance` does the same for that cell's limits-gate entries (`bn_unmet_limit_cells`). Results go to build/tests/bench/results.tcl, which the damaged stage reads |
 | block | the Bennett block block/oxrail_addsub2.v (2-bit adder/subtractor with a conditional inverter a b bit and the TG multiplexer for carry or borrow) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, the mux and cinv only as the RTL's instances, with no assign and no constant; the mapped netlist and the RTL equal the behavioural model on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k, the conditional inverter over rows k-1 (R0) and k, the mux in the row of its data; OpenROAD places every cell in its rows (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 sub s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws the merged GDS as a PNG (build/block/oxrail_addsub2.png from `make block`) |
 | bennett | the merged GDS of the block (synthesised, placed, routed and merged in build/tests/bennett) extracted with parasitic C and simulated Bennett-clocked (block/bennett.tcl): every vector's outputs match the RTL at the spec's swing at tt (every ramp of the sweep) and ss (10 ns); the same RTL mapped onto sky130_fd_sc_hd matches it in iverilog and at full rails in ngspice; every energy of reports/block.md (Bennett and kit, every ramp) is re-run (one deck of 32 operations a ramp, the report's two of 16: 0.02 % apart) and agrees within 1 %; the block's mean energy per operation falls at every ramp step up to 300 ns |
-| sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation; all_inputs/all_outputs take the signal ports only, never a supply or phase net |
+| sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation, each pin against the tighter of the SDC's limit and its own in the Liberty; all_inputs/all_outputs take the signal ports only, never a supply or phase net |
 | xor | no oxrail cell equals a same-width sky130_fd_sc_hd cell on diff/tap, poly, li1, met1 |
 | pictures | scripts/pictures.tcl draws every lab cell's layout (scripts/layout_png.py, from build/cells/<cell>.gds of stage build) and its Bennett energy vs ramp (scripts/energy_png.tcl, from reports/characterisation.md) as real PNGs of the expected size, the energy curves equal to the report's rows; markers from a box file (both DRC tools' error areas, as the lab check writes them) are drawn in the marker colour, and none without them; bad input (a truncated GDS, a malformed marker line, a cell or table missing from the report) is refused with exit 2 and a message naming the file and the problem |
 | gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
@@ -142,10 +142,11 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | Bennett block energies | the report's Bennett and kit energy per operation within 1 % (+ half the printed last digit) of the re-run | `ox_bn_energy_compare` (stage bennett) | one value 1.1 x the tolerance above or below | 0.9 x the tolerance above and below |
 | STA setup slack | >= 0 at every corner | block/block_lib.tcl: `ox_blk_sta_problems` (stage sta) | -0.001 ns (the clock period moved) | +0.001 ns |
 | STA hold slack | >= 0 at every corner | `ox_blk_sta_problems` (stage sta) | -0.001 ns (the min output delay moved) | +0.001 ns |
-| STA limits | worst max_transition, max_capacitance, max_fanout within block/oxrail.sdc's limits | `ox_blk_sta_problems` (stage sta) | the limit set 0.001 ns, 0.0001 pF, 0.001 below the worst value | the limit that far above it |
+| STA limits | every pin's transition, capacitance and fanout within the tighter of block/oxrail.sdc's limit and the pin's own in the Liberty | `ox_blk_sta_problems` (stage sta) | the SDC's limit set 0.001 ns, 0.0001 pF, 0.001 below the largest value on any pin (measured first with a probe limit below every limit of the Liberty, `ox_sta_largest`: the pin of least slack need not hold the largest value once pins carry limits of their own); the Liberty's own max_transition of the input pin of the largest transition (`ox_sta_pin_figures`), and max_capacitance of the output pin of the largest capacitance, in a copy of the tt Liberty, 0.001 ns / 0.0001 pF below its value | the limit that far above it |
 | spec: tech/signoff.tcl | every value equal (numeric) to ../shared/spec/signoff.tcl | tests/stage_spec.tcl | ff temperature -39, -41; gmin 1.1e-18, 0.9e-18; the ff corner removed | -40.0; 1.0e-18 |
-| spec: block/oxrail.sdc | equal (numeric) | tests/stage_spec.tcl | derate late 1.051, 1.049; output delay 0.501, 0.499 | 1.050; 0.50 |
-| spec: views/*.lib | equal (numeric) | tests/stage_spec.tcl | a pin max_transition 1.501, 1.499; a corner's Liberty missing | 1.5 |
+| spec: block/oxrail.sdc | equal (numeric) | tests/stage_spec.tcl | derate late 1.051, 1.049; output delay 0.501, 0.499; set_max_transition 1.501, 1.499; set_max_capacitance 0.0501, 0.0499; set_max_fanout 8.001, 7.999 | 1.050; 0.50; 1.50; 0.050; 8.0 |
+| spec: views/*.lib | the library's values equal (numeric) | tests/stage_spec.tcl: `ox_spec_check_lib` | default_max_transition 1.501, 1.499; default_max_fanout 8.001, 7.999; a corner's Liberty missing | 1.50; 8.0 |
+| spec: a pin's own limit | in (0, the spec's value]; every input pin a max_transition, every output pin a max_capacitance | tests/stage_spec.tcl: `ox_spec_check_pin_limits` | inv_1 A max_transition 1.501, 0, -1.5; inv_1 Y max_capacitance 0.0501, 0, -0.05; a max_fanout 8.001, 0 added to inv_1 Y; inv_1 A without max_transition, Y without max_capacitance, either a word; every pin tighter (1.2 ns, 0.04 pF) but mux2_1 A1 at 1.501 or cinv_1 Y at 0.0501: one problem, naming that cell, pin and value | 1.5, 1.2; 0.05, 0.04; 8, 4; every pin at 1.2 ns and 0.04 pF |
 | spec: the roster | every cell and planted fault of ../shared/spec/library.tcl built, or one UNMET.md row `` | `NAME` | ... | not built yet | `` | tests/stage_spec.tcl: `ox_roster_problems` | `spec roster gate past:` a built cell also a row; a roster cell neither built nor a row; a row with another reason; two rows of one cell; a row naming no roster item; a cell of the project the roster lacks; the cinv's spec lab 06, its levels 1; the tap's lab 05; the cinv's Verilog module, its tt Liberty cell gone; the mux fault's case without `# spec:`, without `# fails: sim`; a second folder of a two-cell lab: each exactly one new problem naming the item | `spec roster gate inside:` a row written with other spacing; one lab folder holding two cells (lab 10) |
 | bench: Liberty delay | \|figure - simulated\| <= 0.5 % + 0.05 ps + half the last printed digit | tests/bench/bench.tcl (stage bench) | `damaged bench gate delay`: 1.1 x the limit above and below | 0.9 x the limit above and below |
 | bench: Liberty transition | 1 % + 0.05 ps + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
