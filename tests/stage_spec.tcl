@@ -3,7 +3,8 @@
 #   tech/signoff.tcl          ox_corners (name, models, temp, vdd, rc), ox_limit, ox_conv, ox_bennett
 #   block/oxrail.sdc          clock, input/output delay, input transition, load, derates, design limits
 #   views/oxrail__<corner>.lib   per spec corner: nom_temperature, nom_voltage, operating_conditions,
-#                             thresholds, units, default_max_transition, default_max_fanout
+#                             thresholds, units, default_max_transition, default_max_capacitance,
+#                             default_max_fanout (the spec's Liberty defaults, spec_limit's comment)
 # Numbers compare numerically (1.80 equals 1.8), lists element by element, words exactly. Each
 # mismatch names the file, the key and both values.
 # Each pin's own limit is no library value: the spec (spec_limit's comment) allows a pin a tighter
@@ -335,7 +336,7 @@ proc ox_spec_check_pin_limits {spec file flat lib} {
 }
 
 # Problems of the Liberty FILE of spec corner CORNER: the library's own values (corner, thresholds,
-# units, default_max_transition, default_max_fanout) equal the spec's; each pin's own limits within
+# units, default_max_transition, default_max_capacitance, default_max_fanout) equal the spec's; each pin's own limits within
 # the spec's ceiling (ox_spec_check_pin_limits).
 proc ox_spec_check_lib {spec corner file} {
     set out {}
@@ -368,6 +369,7 @@ proc ox_spec_check_lib {spec corner file} {
     lappend want capacitive_load_unit spec_char(cap_unit) [list 1 [dict get $char cap_unit]]
     lappend want leakage_power_unit spec_char(leakage_unit) [dict get $char leakage_unit]
     lappend want default_max_transition spec_limit(max_transition_ns) [dict get $lim max_transition_ns]
+    lappend want default_max_capacitance spec_limit(max_capacitance_pf) [dict get $lim max_capacitance_pf]
     lappend want default_max_fanout spec_limit(max_fanout) [dict get $lim max_fanout]
     foreach {path skey w} $want {
         set key [expr {[string match *#* [lindex [split $path /] end]] ? "$lib/$path" : "$lib/$path#0"}]
@@ -517,8 +519,9 @@ foreach {spec_cmd spec_key spec_v spec_up spec_down spec_same} {
 
 # The library's defaults in the Liberty are the spec's values too: equal, each side fails.
 foreach {spec_attr spec_key spec_v spec_up spec_down spec_same} {
-    default_max_transition max_transition_ns 1.5 1.501 1.499 1.50
-    default_max_fanout     max_fanout        8   8.001 7.999 8.0
+    default_max_transition  max_transition_ns  1.5  1.501  1.499  1.50
+    default_max_capacitance max_capacitance_pf 0.05 0.0501 0.0499 0.050
+    default_max_fanout      max_fanout         8    8.001  7.999  8.0
 } {
     ox_test "spec gate: views/oxrail__$spec_lib_corner.lib $spec_attr $spec_v -> $spec_up and $spec_down fail, $spec_same passes" {
         ox_spec_gate [list ox_spec_check_lib [ox_spec_need] $spec_lib_corner] $spec_lib $spec_attr \

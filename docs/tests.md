@@ -54,7 +54,7 @@ run prints a note saying so.
 |---|---|
 | kit | the kit, the tools on PATH, PYTHON_EXE and the project's path are usable (else the run stops naming each problem); an unknown kit (PDK=nokit), a missing tool or PYTHON_EXE stop the entry points with exit 3 |
 | build | cells, GDS, netlists, LEF, Liberty and Verilog are rebuilt from source into build/ |
-| spec | tech/signoff.tcl, block/oxrail.sdc and views/oxrail__<corner>.lib carry every value of ../shared/spec/signoff.tcl (numbers compared numerically): the library's and the design's values equal (default_max_transition, default_max_fanout, the SDC's set_max_transition, set_max_capacitance, set_max_fanout among them); each mismatch names the file, the key and both values. A pin's own limit is a ceiling, not a value to equal (the spec lets a pin of a cell that cannot meet the library's limits carry a tighter one, never a looser): every input pin carries a max_transition and every output pin a max_capacitance, and each max_transition, max_capacitance or max_fanout of a pin lies in (0, the spec's value]; a looser one, 0, a negative, a word or a missing one fails naming the cell, the pin and the value (`ox_spec_check_pin_limits`). The roster ../shared/spec/library.tcl: every cell and planted fault is built or is one row of UNMET.md whose reason is `not built yet` (see [The roster](#the-roster)) |
+| spec | tech/signoff.tcl, block/oxrail.sdc and views/oxrail__<corner>.lib carry every value of ../shared/spec/signoff.tcl (numbers compared numerically): the library's and the design's values equal (default_max_transition, default_max_capacitance, default_max_fanout, the SDC's set_max_transition, set_max_capacitance, set_max_fanout among them); each mismatch names the file, the key and both values. A pin's own limit is a ceiling, not a value to equal (the spec lets a pin of a cell that cannot meet the library's limits carry a tighter one, never a looser): every input pin carries a max_transition and every output pin a max_capacitance, and each max_transition, max_capacitance or max_fanout of a pin lies in (0, the spec's value]; a looser one, 0, a negative, a word or a missing one fails naming the cell, the pin and the value (`ox_spec_check_pin_limits`). The roster ../shared/spec/library.tcl: every cell and planted fault is built or is one row of UNMET.md whose reason is `not built yet` (see [The roster](#the-roster)) |
 | template | size, rails, clock stripes, SITE, SYMMETRY and pins of every cell follow the template (its single or double-height form, by the schematic's phase pairs) |
 | drc | Magic drc(full) and KLayout sky130A_mr.drc report 0 on tap \| cell \| tap and on the abutment array: every cell beside every cell (the tap and each cell itself included), left and right, in three stacked rows R0/MX/R0, and, with a double-height cell, two R0+MX bands of every cell between the MX row and the last R0 row (single cells R0 with themselves MX on top, double cells across both rows; the upper band runs reversed, so double cells also stand on double cells; tap \| cell \| tap of a double cell has taps R0 with taps MX on top). The rows run an Euler circuit of all ordered pairs (`ox_pair_sequence`), so the array grows by itself as cells are added; a run of cells longer than 2 x `ox(tap_dist)` (28 um) gets a tap, with the cell before it repeated so that every pair stays (`ox_tap_runs`, latch-up); a check reads the array back and fails on any pair missing in R0 or MX. The array's GDS is assembled by KLayout from the cells' own GDS |
 | lvs | netgen: each cell against its xschem netlist |
@@ -145,7 +145,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | STA limits | every pin's transition, capacitance and fanout within the tighter of block/oxrail.sdc's limit and the pin's own in the Liberty | `ox_blk_sta_problems` (stage sta) | the SDC's limit set 0.001 ns, 0.0001 pF, 0.001 below the largest value on any pin (measured first with a probe limit below every limit of the Liberty, `ox_sta_largest`: the pin of least slack need not hold the largest value once pins carry limits of their own); the Liberty's own max_transition of the input pin of the largest transition (`ox_sta_pin_figures`), and max_capacitance of the output pin of the largest capacitance, in a copy of the tt Liberty, 0.001 ns / 0.0001 pF below its value | the limit that far above it |
 | spec: tech/signoff.tcl | every value equal (numeric) to ../shared/spec/signoff.tcl | tests/stage_spec.tcl | ff temperature -39, -41; gmin 1.1e-18, 0.9e-18; the ff corner removed | -40.0; 1.0e-18 |
 | spec: block/oxrail.sdc | equal (numeric) | tests/stage_spec.tcl | derate late 1.051, 1.049; output delay 0.501, 0.499; set_max_transition 1.501, 1.499; set_max_capacitance 0.0501, 0.0499; set_max_fanout 8.001, 7.999 | 1.050; 0.50; 1.50; 0.050; 8.0 |
-| spec: views/*.lib | the library's values equal (numeric) | tests/stage_spec.tcl: `ox_spec_check_lib` | default_max_transition 1.501, 1.499; default_max_fanout 8.001, 7.999; a corner's Liberty missing | 1.50; 8.0 |
+| spec: views/*.lib | the library's values equal (numeric) | tests/stage_spec.tcl: `ox_spec_check_lib` | default_max_transition 1.501, 1.499; default_max_capacitance 0.0501, 0.0499; default_max_fanout 8.001, 7.999; a corner's Liberty missing | 1.50; 0.050; 8.0 |
 | spec: a pin's own limit | in (0, the spec's value]; every input pin a max_transition, every output pin a max_capacitance | tests/stage_spec.tcl: `ox_spec_check_pin_limits` | inv_1 A max_transition 1.501, 0, -1.5; inv_1 Y max_capacitance 0.0501, 0, -0.05; a max_fanout 8.001, 0 added to inv_1 Y; inv_1 A without max_transition, Y without max_capacitance, either a word; every pin tighter (1.2 ns, 0.04 pF) but mux2_1 A1 at 1.501 or cinv_1 Y at 0.0501: one problem, naming that cell, pin and value | 1.5, 1.2; 0.05, 0.04; 8, 4; every pin at 1.2 ns and 0.04 pF |
 | spec: the roster | every cell and planted fault of ../shared/spec/library.tcl built, or one UNMET.md row `` | `NAME` | ... | not built yet | `` | tests/stage_spec.tcl: `ox_roster_problems` | `spec roster gate past:` a built cell also a row; a roster cell neither built nor a row; a row with another reason; two rows of one cell; a row naming no roster item; a cell of the project the roster lacks; the cinv's spec lab 06, its levels 1; the tap's lab 05; the cinv's Verilog module, its tt Liberty cell gone; the mux fault's case without `# spec:`, without `# fails: sim`; a second folder of a two-cell lab: each exactly one new problem naming the item | `spec roster gate inside:` a row written with other spacing; one lab folder holding two cells (lab 10) |
 | bench: Liberty delay | \|figure - simulated\| <= 0.5 % + 0.05 ps + half the last printed digit | tests/bench/bench.tcl (stage bench) | `damaged bench gate delay`: 1.1 x the limit above and below | 0.9 x the limit above and below |
