@@ -75,7 +75,8 @@ proc ox_limits_from_tables {res cell inputs} {
     }
     set slew [dict create]
     foreach pin $inputs {
-        if {![dict exists $res $cell [lindex $::ox_corner_order 0] pin $pin]} continue
+        # an input that never switches Y (no arc) keeps the library's
+        if {![dict exists $res $cell [lindex $::ox_corner_order 0] pin $pin]} { dict set slew $pin $lim; continue }
         set ys {}
         for {set i 0} {$i < [llength $ox_char(slews)]} {incr i} { lappend ys [ox_limit_worst $res $cell $i $ycap $pin] }
         set s [ox_limit_crossing $ox_char(slews) $ys $lim $ox_char(limit_res_ns)]
@@ -112,6 +113,8 @@ proc ox_limit_judge {spec corner pin limits log where} {
     }
     return $w
 }
+# 1 when Y's worst transition T (ns) at a cell's limits is within the library's max_transition.
+proc ox_limit_met {t} { expr {$t <= $::ox_limit(max_transition_ns)} }
 # LIMITS one step tighter after PIN failed: its max_transition where it was tightened, else Y's max_capacitance.
 proc ox_limit_step {limits pin} {
     global ox_char
@@ -151,7 +154,7 @@ proc ox_cell_limits {specs res jobs dir} {
         foreach w $what job $decks log $logs {
             lassign $w cell pin corner
             set t [ox_limit_judge [dict get $specs $cell] $corner $pin [dict get $out $cell] $log [file join {*}[lrange $job 0 1]].sp]
-            if {$t > $::ox_limit(max_transition_ns)} {
+            if {![ox_limit_met $t]} {
                 dict set out $cell [ox_limit_step [dict get $out $cell] $pin]
                 if {$cell ni $next} { lappend next $cell }
             }

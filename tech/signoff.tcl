@@ -13,8 +13,9 @@ array set ox_corners {
 }
 set ox_corner_order {tt ss ff}
 
-# Liberty limits: input max_transition (and default_max_transition), output max_capacitance,
-# default_max_fanout.
+# The library's limits: default_max_transition, default_max_capacitance, default_max_fanout and the
+# block's SDC design rules; the ceiling of each pin's own max_transition (inputs) and max_capacitance
+# (outputs), which are these unless the cell cannot meet them (char/limits.tcl), then tighter.
 array set ox_limit {
     max_transition_ns  1.5
     max_capacitance_pf 0.05

@@ -479,6 +479,31 @@ ox_test "liberty function.txt: comments, complement and depth read; malformed li
 
 # The re-simulation gate just past and just inside its limits: 5 % where it rules (a 100 ps value),
 # 2 ps where the absolute limit rules (a 20 ps value), on each side.
+# ---- the limits each cell meets (char/limits.tcl)
+source [file join $ox_root char limits.tcl]
+ox_test "liberty limits gate: Y's worst transition at a cell's limits, 1.0001 x max_transition fails, 1.0 x and 0.9999 x pass" {
+    set m $ox_limit(max_transition_ns)
+    ox_expect {![ox_limit_met [expr {$m * 1.0001}]]} "1.0001 x max_transition passes"
+    ox_expect {[ox_limit_met $m] && [ox_limit_met [expr {$m * 0.9999}]]} "max_transition or just under it fails"
+    format "%.5f fails, %.4f and %.5f pass" [expr {$m * 1.0001}] $m [expr {$m * 0.9999}]
+}
+ox_test "liberty limits: read off a table between grid points, rounded down; none past keeps the last; the first past gives none" {
+    # 0.9 at 0.6 ns, 1.8 at 1.5 ns: 1.5 is crossed at 1.2 ns
+    set out {}
+    foreach {ys want} {{0.5 0.9 1.8} 1.2  {0.5 0.9 1.5} 1.5  {0.5 0.9 1.2} 1.5  {1.6 1.7 1.8} ""  {0.5 1.51 1.8} 0.59} {
+        set got [ox_limit_crossing {0.01 0.6 1.5} $ys 1.5 0.01]
+        ox_expect {$want eq "" ? $got eq "" : ($got ne "" && abs($got - $want) < 1e-9)} "ys {$ys}: got '$got', want '$want'"
+        lappend out "{$ys} -> [expr {$got eq "" ? "none" : [format %g $got]}]"
+    }
+    # one step down: the input's limit where it was tightened, else Y's max_capacitance
+    set l [ox_limit_step [dict create ycap 0.05 slew {A 1.2 B 1.5}] A]
+    ox_expect {abs([dict get $l slew A] - 1.19) < 1e-9 && [dict get $l ycap] == 0.05} "step of A: $l"
+    set l [ox_limit_step [dict create ycap 0.049 slew {A 1.2 B 1.5}] B]
+    ox_expect {abs([dict get $l ycap] - 0.048) < 1e-9 && [dict get $l slew B] == 1.5} "step of B: $l"
+    lappend out "steps: A 1.2 -> 1.19 ns, Y 0.049 -> 0.048 pF"
+    join $out ", "
+}
+
 ox_test "liberty re-simulation gate: 5 % / 2 ps, just past fails, just inside passes" {
     set out {}
     foreach {sim tab want} {

@@ -61,7 +61,7 @@ run prints a note saying so.
 | tap | tap DC test: in the tap's own extraction the n-well is on VDD and the substrate on VSS |
 | sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns. A deck run with an empty `.spiceinit`, or one cut before its last line, fails (`ox_spice_check_log`); with the whole file it passes. A deck run before in the test run is reused (its netlist at another path, with other comments), a netlist one value apart or a run without the cache runs |
 | lef | the regenerated LEF equals the committed one; every pin lies on its layout shape |
-| liberty | Liberty (every corner) and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table (5 % or 2 ps) |
+| liberty | Liberty (every corner) and Verilog regenerated vs committed; the inverter's arc, a complement pin's and a two-level cell's re-simulated off the table grid in every arc state vs the table of its `when` (5 % or 2 ps); the form of every cell (`ox_lib_form`); the Verilog's specify paths against the Liberty's arcs, and iverilog taking each state's delay; the limits' reading and steps (char/limits.tcl) |
 | bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); one deck a cell (timing per corner with the step of the smallest slew, leakage per corner and mode, Bennett per group of ramps within a factor 1.6, every vector in it: each sweep ramp a deck, each minimum with its 0.8 T and 1.25 T neighbours a deck, the step from the deck's own shortest ramp (its 1/400; past 100 ns its 1/800, with PWL points graded from every clock corner in place of a 0.25 ns step over the whole cycle)), so that decks stay small and run side by side; a halved-step re-run proves its own convergence on the hardest cell of each kind (single-level, two-level, level-0: the most vectors, then the largest netlist): its ff timing deck (and the kit twins'), its fastest and its slowest Bennett deck. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. A row `CELL Y transition at max_transition and max_capacitance` does the same for that cell's limits-gate entries (`bn_unmet_limit_cells`). Results go to build/tests/bench/results.tcl, which the damaged stage reads |
 | block | the Bennett block block/oxrail_addsub2.v (2-bit adder/subtractor with a conditional inverter a b bit and the TG multiplexer for carry or borrow) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, the mux and cinv only as the RTL's instances, with no assign and no constant; the mapped netlist and the RTL equal the behavioural model on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k, the conditional inverter over rows k-1 (R0) and k, the mux in the row of its data; OpenROAD places every cell in its rows (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 sub s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws the merged GDS as a PNG (build/block/oxrail_addsub2.png from `make block`) |
 | bennett | the merged GDS of the block (synthesised, placed, routed and merged in build/tests/bennett) extracted with parasitic C and simulated Bennett-clocked (block/bennett.tcl): every vector's outputs match the RTL at the spec's swing at tt (every ramp of the sweep) and ss (10 ns); the same RTL mapped onto sky130_fd_sc_hd matches it in iverilog and at full rails in ngspice; every energy of reports/block.md (Bennett and kit, every ramp) is re-run (one deck of 32 operations a ramp, the report's two of 16: 0.02 % apart) and agrees within 1 %; the block's mean energy per operation falls at every ramp step up to 300 ns |
@@ -119,7 +119,9 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | full-rail logic levels | Y=1 above 90 % of VDD, Y=0 below 10 % (strict) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: full rails` Y=1 at 89 %, Y=0 at 11 %; `at the limit` Y=1 at 90 %, Y=0 at 10 % | `gates sim levels inside: full rails` Y=1 at 91 %, Y=0 at 9 % |
 | Bennett swing | Y=1 at least 95 % of VDD, Y=0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: Bennett` Y=1 at 94 %, Y=0 at 6 % | `gates sim levels inside: Bennett` Y=1 at 96 %, Y=0 at 4 %; `at the limit` 95 %, 5 % |
 | Liberty vs committed | numbers within 1 %; times in cell_rise/cell_fall/rise_transition/fall_transition within 1 % or 0.5 ps, the larger; text equal | char/libcheck.tcl: `ox_lib_compare` | `gates Liberty past:` A capacitance 0.002887 pF +1.1 %, -1.1 %; Y cell_rise values[6] 0.426 ns +1.1 %, -1.1 %; Y fall_transition values[0] 0.0118 ns +0.6 ps, -0.6 ps | `gates Liberty inside:` identical copy; the same values +0.9 %, -0.9 %, and +0.4 ps, -0.4 ps |
-| Liberty form | per cell: a voltage_map and a pg_pin per power clock (PCk primary_power, NCk primary_ground), VDD nwell, VSS pwell; inputs related to level 1's pair, Y to the last level's; one leakage `when` per valid vector and none other; a timing group per input that switches Y, with the sense its function gives over the valid vectors (a complement pin switching with its partner); one internal_power per power clock per arc | char/libcheck.tcl: `ox_lib_form` (stage liberty) | `liberty form past:` the mux with a `when` where S_N == S added, a valid `when` dropped, S or S_N positive_unate, A0 non_unate; the cinv without A's PC2 internal_power, Y related to PC1, A related to NC2, NC2 primary_power, PC2's voltage_map dropped | `liberty form inside:` a `when` written in another literal order; `liberty form: every cell of` each corner's Liberty as built |
+| Liberty form | per cell: a voltage_map and a pg_pin per power clock (PCk primary_power, NCk primary_ground), VDD nwell, VSS pwell; inputs related to level 1's pair, Y to the last level's; one leakage `when` per valid vector and none other; a timing group per arc state of each input (a valid side state in which it switches Y, a complement pin switching with its partner) with that state's sense, and, for an input of several, its `when` (any literal order) and `sdf_cond`; one internal_power per power clock per arc | char/libcheck.tcl: `ox_lib_form` (stage liberty) | `liberty form past:` the mux with a leakage `when` where S_N == S added, a valid one dropped; its A0 arc of the first state: sense flipped, dropped, its `when` made the other state's (one twice, one missing), its sdf_cond the other state's, its internal_power dropped; the cinv without A's PC2 internal_power, Y related to PC1, A related to NC2, NC2 primary_power, PC2's voltage_map dropped | `liberty form inside:` a leakage `when` and an arc's `when` written in another literal order; `liberty form: every cell of` each corner's Liberty as built |
+| Verilog specify paths | one path per Liberty timing group of Y, a conditional arc's as `if (<its sdf_cond>) (P => Y)`; iverilog's delays the state's | tests/stage_liberty.tcl: `lib_paths_bad` | `liberty oxrail.v past:` the mux's first conditional A0 path dropped; made unconditional | `liberty oxrail.v: one specify path per Liberty arc`; iverilog timing the cinv's A->Y in each C state (0.195/0.177 and 0.168/0.093 ns, the tables') |
+| cell limits (char/limits.tcl) | Y's worst transition at a cell's own limits <= max_transition (the confirming decks); limits read off the tables at the crossing, rounded down to 0.01 ns / 1 fF | char/limits.tcl: `ox_limit_met`, `ox_limit_crossing`, `ox_limit_step` | `liberty limits gate`: 1.0001 x max_transition; a curve past the limit at its first point gives none | 1.0 x and 0.9999 x; a curve reaching exactly 1.5 at the last point keeps it |
 | re-simulation | the off-grid arcs (inv_1 A, the mux's S with S_N driven opposite, the cinv's A) re-simulated within 5 % or 2 ps (the larger) of the table's interpolation | tests/stage_liberty.tcl: `ox_resim_judge` | `liberty re-simulation gate`: 100 ps simulated against 105.1 and 94.9 ps; 20 ps against 22.1 and 17.9 ps | the same test: 104.9 and 95.1 ps; 21.9 and 18.1 ps |
 | LEF equality | regenerated LEF (and Verilog) line for line equal to the committed one | scripts/checks.tcl: `ox_chk_same_file` | `gates LEF equality past:` one character changed; one newline added, one dropped at the end | `gates LEF equality inside:` an identical copy of views/oxrail.lef |
 | LEF pin on shape | each pin rectangle on its layer's layout paint (no more than 1e-6 um2 off) | scripts/checks.tcl: `ox_chk_lef_pins` | `gates LEF pins past:` A 0.005 past its shape on the left, right, bottom, top; PC 0.005 past on the top | `gates LEF pins inside:` views/oxrail.lef as committed (pins exactly on the shapes' edges) |
