@@ -63,7 +63,12 @@
 # Gate cases of these entry types (the end of this file): copies of the tt Liberty and of the report with
 # an entry doubled, edges swapped, a sense flipped, min written for the mean, an invalid `when`, the PC1 and
 # PC2 groups swapped or one dropped must fail on that entry's kind and on no other; one figure moved 0.9 x
-# its limit off the simulated value passes, 1.1 x fails.
+# its limit off the simulated value passes, 1.1 x fails. Side states (issue 14): the tables of a pin's two
+# `when` groups swapped, its `when` groups replaced by one unconditional group holding the faster state's
+# tables, a rise_capacitance set to the smaller side state's, a limit 1.001 x the library's, a cell's limits
+# loosened to the library's where it cannot meet them, a `when` naming a state in which the pin does not
+# switch Y, one given twice or dropped: each fails on the mutated entries only; the unconditional group
+# holding the worst state's tables, and a `when` in another literal order, pass.
 #
 # Time step: timing decks use max step = shortest input ramp / 20 (0.83 ps at slew 0.01 ns); Bennett
 # decks group a cell's ramps within a factor 1.6 (each sweep ramp a deck with every vector; a minimum-energy
@@ -690,6 +695,61 @@ if {$bn_R ne ""} {
         set n [llength [lmap r [bn_cmp_lib $f tt $bn_R] { expr {[string first "$lbl " [lindex $r 2]] == 0 ? $r : [continue]} }]]
         ox_expect {$n > 0} "no entry of the unconditional group compared"
         format "%s %s: %d entries of the unconditional group agree with the worst state" $cm $pin $n
+    }
+    # Coverage: a `when` naming a side state in which the pin does not switch Y, a group given twice, a group
+    # dropped: each fails on that pin's timing coverage only; the `when` written in another literal order passes.
+    proc bn_gc_nonarc_when {cm pin} {
+        set c [bn_cell $cm]
+        set v [lindex [lmap s [bn_sides $c $pin] { expr {$s in [bn_arc_states $c $pin] ? [continue] : $s} }] 0]
+        if {$v eq ""} { ox_fail "$cm $pin switches Y in every side state" }
+        dict get [bn_state $c $pin $v] when
+    }
+    set bn_gc_cover {
+        "a `when` naming a side state in which the pin does not switch Y" {
+            set w [bn_gc_nonarc_when $cm $pin]
+            string replace $t {*}$s1 [bn_gc_set_when [string range $t {*}$s1] $w]
+        }
+        "one `when` group given twice" {
+            string cat [string range $t 0 [lindex $s1 1]] "\n" [string range $t {*}$s1] [string range $t [lindex $s1 1]+1 end]
+        }
+        "one `when` group dropped" {
+            string replace $t {*}$s1 ""
+        }
+    }
+    foreach {title edit} $bn_gc_cover {
+        ox_test "bench gate Liberty (side states): $title fails on the pin's timing coverage only" {
+            set t [ox_read [dict get $bn_gc_cmp lib]]
+            # the first input with `when` groups that also has a side state in which Y does not switch
+            set cm ""
+            foreach cell [bn_logic_cells] {
+                foreach p [dict get [bn_cell $cell] inputs] {
+                    if {$cm eq "" && [llength [bn_gc_when_groups $t $cell $p]] && [llength [bn_sides [bn_cell $cell] $p]] > [llength [bn_arc_states [bn_cell $cell] $p]]} { set cm $cell; set pin $p }
+                }
+            }
+            if {$cm eq ""} { ox_fail "no input with `when` timing groups and a side state in which it does not switch Y" }
+            set s1 [lindex [bn_gc_when_groups $t $cm $pin] 0]
+            set m [eval $edit]
+            ox_expect {$m ne $t} "the edit changed nothing"
+            string cat "$cm $pin: " [bn_gc_must_fail_on lib $m [list "$cm $pin->Y "] timing]
+        }
+    }
+    ox_test "bench gate Liberty (side states): a `when` written in another literal order passes" {
+        set t [ox_read [dict get $bn_gc_cmp lib]]
+        # the first `when` timing group of two or more literals
+        set g ""
+        foreach cell [bn_logic_cells] {
+            foreach p [dict get [bn_cell $cell] inputs] {
+                foreach s [bn_gc_when_groups $t $cell $p] {
+                    if {$g eq "" && [string first & [bn_gc_attr $t $s when]] >= 0} { lassign [list $cell $p $s [string range $t {*}$s]] cm pin s1 g }
+                }
+            }
+        }
+        if {$g eq ""} { ox_fail "no `when` timing group of two or more literals" }
+        set w [bn_gc_attr $g {0 end} when]
+        set w2 [join [lreverse [split $w &]] &]
+        set new [bn_gc_new lib [string replace $t {*}$s1 [bn_gc_set_when $g $w2]]]
+        if {[llength $new]} { ox_fail "[llength $new] new mismatches: [join [lmap r [lrange $new 0 2] {bn_rec_text $r}] {; }]" }
+        format "%s %s: when \"%s\" read as \"%s\"" $cm $pin $w2 $w
     }
     ox_test "bench gate Liberty (side states): a pin's rise_capacitance set to its smaller side state's fails on it" {
         # the input whose side states' rise capacitances differ most

@@ -474,7 +474,8 @@ proc bn_deck_timing {name corner items div {minslew ""}} {
     set tmax [expr {$minramp / $div}]
     set tend [expr {$bn(t1) + 2 * $bn(win)}]
     append txt ".tran [bn_num $tmax] [bn_num $tend] 0 [bn_num $tmax]\n.end\n"
-    return [dict create name $name kind timing corner $corner items $items tmax $tmax text $txt]
+    return [dict create name $name kind timing corner $corner items $items tmax $tmax text $txt \
+        work [bn_work $items [expr {$tend / $tmax}]]]
 }
 # The 0-100 % time (s) of a linear input ramp of 20-80 % slew SLEW (ns).
 proc bn_ramp {slew} { expr {$slew * 1e-9 / (($::ox_conv(slew_upper_pct) - $::ox_conv(slew_lower_pct)) / 100.0)} }
@@ -633,7 +634,7 @@ proc bn_deck_leak {name corner items} {
         incr k
     }
     append txt $ctl ".endc\n.end\n"
-    return [dict create name $name kind leak corner $corner items $items tmax - text $txt]
+    return [dict create name $name kind leak corner $corner items $items tmax - text $txt work [bn_work $items 1]]
 }
 
 proc bn_result_leak {deck vals log} {
@@ -748,7 +749,8 @@ proc bn_deck_bennett {name corner items div opts} {
     }
     set tstop [expr {$tstop + 1e-9}]
     append txt ".control\ntran [bn_num $tmax] [bn_num $tstop] 0 [bn_num $tmax]\n$ctl.endc\n.end\n"
-    return [dict create name $name kind bennett corner $corner items $items tmax $tmax text $txt]
+    return [dict create name $name kind bennett corner $corner items $items tmax $tmax text $txt \
+        work [bn_work $items [expr {$tstop / $tmax}]]]
 }
 
 # Steps of a Bennett deck of ITEMS ({cell vector T_ns}) at divisor DIV: {max step, first step of the graded
@@ -823,10 +825,8 @@ proc bn_run {decks dir jobs} {
     append spinit "\nset num_threads=1\n"
     set ::bn_q {}
     set logs [dict create]
-    # the Bennett decks, the longest, start first
-    set first [lmap d $decks {expr {[dict get $d kind] eq "bennett" ? $d : [continue]}}]
-    set rest [lmap d $decks {expr {[dict get $d kind] ne "bennett" ? $d : [continue]}}]
-    foreach d [concat $first $rest] {
+    # the largest decks first (bn_work), so that no long deck starts last and runs alone
+    foreach d [lsort -real -decreasing -command bn_work_cmp $decks] {
         set w [file join $dir [dict get $d name]]
         file delete -force $w
         file mkdir $w
@@ -856,6 +856,12 @@ proc bn_run {decks dir jobs} {
     }
     if {[llength $::bn_errors]} { error "ngspice failed: [join $::bn_errors {; }]" }
     return $logs
+}
+# Order of decks A and B by their estimated work (0 for a deck without one).
+proc bn_work_cmp {a b} {
+    set wa [expr {[dict exists $a work] ? [dict get $a work] : 0}]
+    set wb [expr {[dict exists $b work] ? [dict get $b work] : 0}]
+    expr {$wa < $wb ? -1 : ($wa > $wb)}
 }
 proc bn_run_event {ch w} {
     append ::bn_run_out($w) [read $ch]
@@ -1113,6 +1119,11 @@ proc bn_conv_table {R half} {
     return $conv
 }
 
+# Estimated work of a deck of ITEMS (their first element the cell) over STEPS time steps: the steps times
+# the elements of every copy's netlist (bn_run starts the largest first).
+proc bn_work {items steps} {
+    expr {$steps * [tcl::mathop::+ 0 {*}[lmap it $items {bn_netlist_size [bn_cell [lindex $it 0]]}]]}
+}
 # Kind of cell C: "level0" (depth 0: transmission gates, no device on its clocks) or "bennett N" (N clock
 # pairs, one a logic level).
 proc bn_kind {c} {
@@ -1120,12 +1131,15 @@ proc bn_kind {c} {
 }
 # Elements (devices and parasitics) of cell C's netlist.
 proc bn_netlist_size {c} {
+    global bn_cache
+    if {[dict exists $bn_cache size [dict get $c name]]} { return [dict get $bn_cache size [dict get $c name]] }
     set n 0; set in 0
     foreach line [split [dict get $::bn_cache text [dict get $c netlist]] \n] {
         if {[regexp -nocase {^\.subckt\s+(\S+)} $line - name]} { set in [expr {$name eq [dict get $c name]}]; continue }
         if {[regexp -nocase {^\.ends} $line]} { set in 0; continue }
         if {$in && [regexp {^[A-Za-z]} $line]} { incr n }
     }
+    dict set bn_cache size [dict get $c name] $n
     return $n
 }
 # The cells whose decks the halved-step re-run takes: of each kind (bn_kind) among CELLS, the hardest one:

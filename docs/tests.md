@@ -163,7 +163,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | bench: step convergence | each value of the halved-step re-run (the hardest cell of each kind, `bn_conv_cells`: its ff timing deck, its fastest and slowest Bennett decks) moves by at most half its gate's limit | tests/stage_bench.tcl: `bn_conv_judge` | `bench gate step convergence:` a delay and a Bennett energy moved 1.01 x half the limit, up and down | the same moved 0.99 x; the cells taken are one of each kind, none with fewer vectors than another of its kind |
 | bench: limits | Y transitions, every arc state, at the pin's own max_transition input slew and Y's own max_capacitance load (each corner's Liberty) <= the library's max_transition | tests/bench/compare.tcl: `bn_check_limits` | `damaged bench gate limits`: 1.001 x max_transition; `bench gate Liberty (side states): a cell's limits loosened to the library's ...` (a cell whose own limits are tighter, where Y's transition at the library's exceeds it): fails on that cell's limits-gate entries only | 0.999 x max_transition; the views as committed |
 | bench: Liberty limit attributes | each input's max_transition and Y's max_capacitance a number above 0 and <= tech/signoff.tcl's | tests/bench/compare.tcl: `bn_rec_le` | `damaged bench gate Liberty limit attributes`: 1.001 x, 0, below 0, empty; `bench gate Liberty (side states): a pin's max_transition and a Y max_capacitance 1.001 x the library's`: each fails on that attribute only | the library's value, 0.999 x |
-| bench: side states | each arc state covered by exactly one timing group (and one internal_power group per power clock): its `when`, or the pin's group without one, which holds the worst (largest) of the states within the gate; pin capacitance the largest over every side state | tests/bench/compare.tcl: `bn_cover`, `bn_cmp_table`, `bn_cmp_pin_caps` | `bench gate Liberty (side states):` the tables of the pin's two `when` groups swapped (the input whose states differ most in speed): fails on those groups' tables only; its `when` groups replaced by one unconditional group holding the faster state's tables: fails on that group's tables only; a rise_capacitance set to the smaller side state's: fails on it only | the same unconditional group holding the slower (worst) state's tables, point by point: passes |
+| bench: side states | each arc state covered by exactly one timing group (and one internal_power group per power clock): its `when`, or the pin's group without one, which holds the worst (largest) of the states within the gate; pin capacitance the largest over every side state | tests/bench/compare.tcl: `bn_cover`, `bn_cmp_table`, `bn_cmp_pin_caps` | `bench gate Liberty (side states):` the tables of the pin's two `when` groups swapped (the input whose states differ most in speed): fails on those groups' tables only; its `when` groups replaced by one unconditional group holding the faster state's tables: fails on that group's tables only; a rise_capacitance set to the smaller side state's: fails on it only; a `when` naming a side state in which the pin does not switch Y, a `when` group given twice, one dropped (the first input with `when` groups and a state in which it does not switch Y): each fails on that pin's timing coverage only | the same unconditional group holding the slower (worst) state's tables, point by point: passes; a `when` written in another literal order: passes |
 | model include | every value a deck prints the same text with build/models/sky130_<section>.spice as with the kit's full library | tests/stage_models.tcl: `md_judge`, `md_diff` | `models planted: one value one digit off` (the last digit of one value's mantissa, +1): fails naming that value and only it; an include without sky130_fd_pr__pfet_01v8_hvt: the inverter's sim deck fails naming it (and `ox_spice_models_fit` swaps the full library in for it) | the sample decks of stage models, each run with both |
 | count budget | a cell's ngspice runs <= `ox_budget(runs)` and its transient time points <= `ox_budget(points)` (tests/budget.tcl), summed over the stages' ledgers, runs that ran only | tests/stage_budget.tcl: `ox_budget_judge` | `budget gate:` runs one past, points one past (each failing on that term only); a cell one point past among two cells within (only it fails); two stages' ledgers whose runs sum to one past; a ledger line without ngspice's counts (refused naming the file and line) | `budget gate:` runs and points at the budget and one inside; reused runs and decks of no cell past the budget (not counted) |
 
