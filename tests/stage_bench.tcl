@@ -739,8 +739,8 @@ if {$bn_R ne ""} {
         set g ""
         foreach cell [bn_logic_cells] {
             foreach p [dict get [bn_cell $cell] inputs] {
-                foreach s [bn_gc_when_groups $t $cell $p] {
-                    if {$g eq "" && [string first & [bn_gc_attr $t $s when]] >= 0} { lassign [list $cell $p $s [string range $t {*}$s]] cm pin s1 g }
+                foreach sp [bn_gc_when_groups $t $cell $p] {
+                    if {$g eq "" && [string first & [bn_gc_attr $t $sp when]] >= 0} { lassign [list $cell $p $sp [string range $t {*}$sp]] cm pin s1 g }
                 }
             }
         }
