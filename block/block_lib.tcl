@@ -19,8 +19,13 @@
 #                             tech/signoff.tcl, and <top>.sta.v (netlist without supply ports)
 #   ox_blk_drt_problem OUT    "" when the router's log and drt.rpt agree on 0 violations, else why not
 #   ox_blk_spef OUT RC        the SPEF of rc corner RC checked against the routed netlist; nets, total C
-#   ox_blk_sta OUT CORNER ?SDC? OpenSTA: corner's Liberty + routed netlist + SPEF + SDC -> slacks, limits
+#   ox_blk_sta OUT CORNER ?SDC? OpenSTA: corner's Liberty + routed netlist + SPEF + SDC -> slacks, limits,
+#                             the worst setup path with the timing arc and its state at each cell
+#                             (block/sta_arcs.tcl, run inside sta)
 #   ox_blk_sta_problems RES   why the timing of one ox_blk_sta result fails (empty when it passes)
+#   ox_blk_lib_arcs FLAT      a parsed Liberty's timing groups: cell, pin, related pin -> {when sense}
+#   ox_blk_path_state_problems ARCS LIBARCS  why the worst path's states are not the Liberty's
+#   ox_blk_path_delay_problems ARCS DERATE   why the worst path's cell delays are not its named arcs'
 #   ox_blk_merge OUT          Magic: DEF + cells' .mag -> <top>.gds
 #   ox_blk_magic_drc OUT      Magic drc(full) of the GDS -> magic_drc.rpt; count
 #   ox_blk_klayout_drc OUT    kit KLayout deck on the GDS -> klayout_drc.lyrdb; count and rules
@@ -36,8 +41,14 @@ set ox_blk(abc_cells) {oxrail__inv_1 oxrail__nand2_1 oxrail__nor2_1}
 # OpenRCX, check_power_grid, timing): results that may depend on threads must not depend on the
 # machine's cores
 set ox_blk(threads) 1
+# How far (ns) a cell delay on the worst path may lie from the derate times the delay of the arc named
+# for it (ox_blk_path_delay_problems): the sta log gives both to 1e-9 ns, and OpenSTA keeps delays and
+# arrivals in single precision (a step of about 2e-7 ns on a 2 ns arrival), well inside it
+set ox_blk(arc_delay_tol) 1e-6
 
 source [file join $::ox_root scripts sim.tcl]
+# the Liberty reader (ox_lib_parse), for the states of the worst path's arcs
+source [file join $::ox_root char libcheck.tcl]
 
 proc ox_blk_need {f what} {
     if {![file exists $f]} { error "$what $f is missing" }
@@ -665,6 +676,10 @@ proc ox_blk_sdc {} { file join $::ox_root block oxrail.sdc }
 #   problems   Error/Warning lines of sta, unannotated drivers, a missing path or figure
 #   setup_slack hold_slack          worst slack (ns), max and min paths
 #   setup_path hold_path            "start -> end"
+#   setup_worst                     the worst setup path again with its arcs (block/sta_arcs.tcl):
+#                                   {kind max start PIN end PIN arrival NS slack NS}
+#   setup_arcs                      one dict a cell on it: inst cell from from_rf to to_rf delay
+#                                   arrival states sense candidates (ox_blk_sta_worst_arcs)
 #   slew_{value,limit,slack,count,pin}  worst max_transition check (value = limit - slack)
 #   cap_{...} fanout_{...}          the same for max_capacitance and max_fanout
 proc ox_blk_sta {out corner {sdc ""} {dir ""}} {
@@ -692,6 +707,8 @@ proc ox_blk_sta {out corner {sdc ""} {dir ""}} {
         append s "puts \"OXVAL ${k}_limit \[sta::${f}_check_limit\]\"\n"
         append s "puts \"OXVAL ${k}_count \[sta::${f}_violation_count\]\"\n"
     }
+    # the worst setup path again, with the timing arc and its state at each cell (block/sta_arcs.tcl)
+    append s "source [list [file join $::ox_root block sta_arcs.tcl]]\nox_sta_worst_path_arcs max\n"
     append s {puts "OXPORTS [lsort [lmap p [concat [all_inputs] [all_outputs]] {get_full_name $p}]]"}
     append s "\n"
     append s "puts OXEND\n"
@@ -735,6 +752,10 @@ proc ox_blk_sta {out corner {sdc ""} {dir ""}} {
             dict set r $key ""
         }
     }
+    lassign [ox_blk_sta_worst_arcs $t $r] worst arcs wprobs
+    dict set r setup_worst $worst
+    dict set r setup_arcs $arcs
+    lappend probs {*}$wprobs
     # the worst pin of each limit check, from report_check_types
     set lim ""
     regexp {OXLIMITS\n(.*?)OXVAL} $t - lim
@@ -757,6 +778,112 @@ proc ox_blk_sta {out corner {sdc ""} {dir ""}} {
     if {[llength $sup]} { lappend probs "all_inputs/all_outputs take supply or phase nets: [join $sup { }]" }
     dict set r problems $probs
     return $r
+}
+
+# The worst setup path of sta log text T (block/sta_arcs.tcl's OXWORST, OXARC and OXARCERR lines)
+# beside R, the ox_blk_sta result so far (its setup_path and setup_slack from report_checks and
+# worst_slack). Returns {WORST ARCS PROBLEMS}: WORST the dict of OXWORST (kind start end arrival
+# slack; empty when missing), ARCS one dict a cell on the path in path order (inst cell from from_rf
+# to to_rf delay arrival states sense candidates), PROBLEMS: no path, a cell whose arc could not be
+# named, a path other than report_checks' or a slack other than worst_slack's (the two searches
+# must agree, else the arcs would be those of another path).
+proc ox_blk_sta_worst_arcs {t r} {
+    set probs {}
+    set worst ""
+    if {![regexp -line {^OXWORST (.*)$} $t - worst]} {
+        lappend probs "sta named no worst setup path with its arcs (see [dict get $r log])"
+    }
+    set arcs [lmap {- a} [regexp -all -inline -line {^OXARC (.*)$} $t] { set a }]
+    foreach {- e} [regexp -all -inline -line {^OXARCERR (.*)$} $t] { lappend probs "worst setup path: $e" }
+    if {$worst ne ""} {
+        set p "[dict get $worst start] -> [dict get $worst end]"
+        if {[dict get $r setup_path] ne "" && $p ne [dict get $r setup_path]} {
+            lappend probs "the worst setup path with arcs is $p, report_checks' is [dict get $r setup_path]"
+        }
+        set sl [dict get $r setup_slack]
+        if {$sl ne "" && abs([dict get $worst slack] - $sl) > 1e-5} {
+            lappend probs "the worst setup path with arcs has slack [dict get $worst slack] ns, worst_slack $sl ns"
+        }
+    }
+    return [list $worst $arcs $probs]
+}
+
+# The timing groups of a parsed Liberty FLAT (char/libcheck.tcl ox_lib_parse): dict
+# "CELL PIN RELATED" -> list of {WHEN SENSE} in file order, WHEN "-" for a group without `when`.
+proc ox_blk_lib_arcs {flat} {
+    set d [dict create]
+    set re {^library\([^/]*\)#0/cell\(([^/]*)\)#0/pin\(([^/]*)\)#0/timing\(\)#\d+/related_pin#0$}
+    foreach key [dict keys $flat *timing()#*/related_pin#0] {
+        if {![regexp $re $key - cell pin]} continue
+        set base [string range $key 0 end-[string length /related_pin#0]]
+        set when [expr {[dict exists $flat $base/when#0] ? [dict get $flat $base/when#0] : "-"}]
+        set sense [expr {[dict exists $flat $base/timing_sense#0] ? [dict get $flat $base/timing_sense#0] : ""}]
+        dict lappend d [list $cell $pin [dict get $flat $key]] [list $when $sense]
+    }
+    return $d
+}
+
+# Why the states of ARCS (ox_blk_sta's setup_arcs) are not those of the Liberty whose timing groups
+# are LIBARCS (ox_blk_lib_arcs): each state must be the `when` of a timing group of that cell, output
+# pin and related pin ("-": a group without `when`), and that group's timing_sense must allow the
+# path's transitions (positive_unate: the same, negative_unate: opposite). Empty when all hold.
+proc ox_blk_path_state_problems {arcs libarcs} {
+    set out {}
+    foreach a $arcs {
+        set what "[dict get $a inst] ([dict get $a cell]) [dict get $a from] [dict get $a from_rf] -> [dict get $a to] [dict get $a to_rf]"
+        set k [list [dict get $a cell] [dict get $a to] [dict get $a from]]
+        if {![dict exists $libarcs $k]} { lappend out "$what: the Liberty has no timing group of that cell and pin"; continue }
+        set groups [dict get $libarcs $k]
+        set whens [lmap g $groups { lindex $g 0 }]
+        if {![llength [dict get $a states]]} { lappend out "$what: no state named" }
+        foreach st [dict get $a states] {
+            set i [lsearch -exact $whens $st]
+            if {$i < 0} {
+                set have [join [lmap w $whens { expr {$w eq "-" ? "one without when" : "when $w"} }] ", "]
+                lappend out "$what: [expr {$st eq "-" ? "an arc without when" : "when $st"}] is not a timing group of the Liberty's (it has $have)"
+                continue
+            }
+            set sense [lindex $groups $i 1]
+            set same [expr {[dict get $a from_rf] eq [dict get $a to_rf]}]
+            if {($sense eq "positive_unate" && !$same) || ($sense eq "negative_unate" && $same)} {
+                lappend out "$what: the Liberty's [expr {$st eq "-" ? "arc" : "when $st"}] is $sense"
+            }
+        }
+    }
+    return $out
+}
+
+# The late derate of SDC file F (its line set_timing_derate -late X), the factor OpenSTA puts on
+# every cell and net delay of a max path.
+proc ox_blk_sdc_late_derate {f} {
+    if {![regexp -line {^\s*set_timing_derate\s+-late\s+(\S+)\s*$} [ox_read $f] - d] || ![string is double -strict $d]} {
+        error "$f: no 'set_timing_derate -late X' line"
+    }
+    return $d
+}
+
+# Why the arcs named on the path in ARCS (ox_blk_sta's setup_arcs) are not those whose delay the
+# path carries: each cell's delay on the path must be DERATE times the delay of the arc of each state
+# named, within ox_blk(arc_delay_tol). A check on the choice block/sta_arcs.tcl makes, from OpenSTA's
+# own figures. Empty when every arc holds.
+proc ox_blk_path_delay_problems {arcs derate} {
+    set tol $::ox_blk(arc_delay_tol)
+    set out {}
+    foreach a $arcs {
+        set what "[dict get $a inst] ([dict get $a cell]) [dict get $a from] [dict get $a from_rf] -> [dict get $a to] [dict get $a to_rf]"
+        set delays [dict create]
+        foreach c [dict get $a candidates] { dict set delays [lindex $c 0] [lindex $c 1] }
+        foreach st [dict get $a states] {
+            if {![dict exists $delays $st]} { lappend out "$what: state $st is not among the arcs of this transition"; continue }
+            set want [expr {$derate * [dict get $delays $st]}]
+            set diff [expr {[dict get $a delay] - $want}]
+            if {abs($diff) > $tol} {
+                lappend out [format "%s: the path's cell delay %.9f ns is not %g x the arc of state %s (%.9f ns): %+.3g ns apart, more than %g" \
+                    $what [dict get $a delay] $derate $st $want $diff $tol]
+            }
+        }
+    }
+    return $out
 }
 
 # Why the timing in R (an ox_blk_sta result) fails: sta problems, a negative setup or hold slack,

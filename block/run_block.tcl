@@ -99,6 +99,15 @@ proc ox_blk_gates {R} {
     set sp {}
     dict for {c r} [dict get $R sta] { lappend sp {*}[ox_blk_sta_problems $r] }
     dict set g timing [join $sp {; }]
+    set st {}
+    set derate [ox_blk_sdc_late_derate [ox_blk_sdc]]
+    dict for {c r} [dict get $R sta] {
+        set libarcs [ox_blk_lib_arcs [ox_lib_parse [dict get $r lib]]]
+        set p [concat [ox_blk_path_state_problems [dict get $r setup_arcs] $libarcs] \
+                      [ox_blk_path_delay_problems [dict get $r setup_arcs] $derate]]
+        lappend st {*}[lmap x $p { string cat "$c: " $x }]
+    }
+    dict set g "worst path arcs" [join $st {; }]
     foreach {k what} {mdrc "Magic DRC" kdrc "KLayout DRC"} {
         set n [dict get $R $k count]
         dict set g $what [expr {$n ? "$n errors" : ""}]
@@ -248,6 +257,46 @@ proc ox_md_timing {R} {
     return $md
 }
 
+# The state of a cell arc for the report: its `when` in code, "-" for a timing group without one;
+# several when their arcs tie (OpenSTA keeps one of them).
+proc md_states {states} {
+    join [lmap w $states { expr {$w eq "-" ? "-" : "`$w`"} }] " or "
+}
+
+# The arcs a cell's path transition could take, with their delays before derate.
+proc md_candidates {cands} {
+    join [lmap c $cands { lassign $c w d; string cat [md_states [list $w]] " " [ns $d] }] ", "
+}
+
+proc ox_md_paths {R} {
+    set md "\n### Worst setup path of each corner\n\n"
+    append md "The worst max path of each corner (OpenSTA `find_timing_paths`, the path of the setup slack above) and\n"
+    append md "the timing arc it takes at each cell. Each input pin that switches Y in several states of the other\n"
+    append md "inputs has one Liberty timing group per state, with its `when` and `sdf_cond`; OpenSTA times every\n"
+    append md "state. It does not name the arc a path takes, so block/sta_arcs.tcl takes it as OpenSTA's search\n"
+    append md "does: of the arcs from the path's input pin and transition to its output pin and transition, the one of\n"
+    append md "the largest delay. State: that arc's `when` (- for a timing group without `when`). Cell delay: the\n"
+    append md "path's, the arc's delay times the SDC's late derate; the last column lists every arc of that\n"
+    append md "transition with its delay before the derate. Gate: every state is a timing group of the corner's\n"
+    append md "Liberty for that cell and pin, of a timing_sense that allows the path's transitions, and each cell\n"
+    append md "delay is the derate times the named arc's delay within [format %g $::ox_blk(arc_delay_tol)] ns.\n"
+    foreach c $::ox_corner_order {
+        set r [dict get $R sta $c]
+        set w [dict get $r setup_worst]
+        if {$w eq ""} { append md "\n$c: no worst path (see the problems below).\n"; continue }
+        append md "\n$c: [dict get $w start] -> [dict get $w end], arrival [ns [dict get $w arrival]] ns,\
+            slack [ns [dict get $w slack]] ns.\n\n"
+        append md "| instance | cell | arc | state (`when`) | timing_sense | cell delay (ns) | arrival (ns) | arcs of this transition (delay before derate, ns) |\n"
+        append md "|---|---|---|---|---|---|---|---|\n"
+        foreach a [dict get $r setup_arcs] {
+            append md "| [dict get $a inst] | [dict get $a cell] | [dict get $a from] [dict get $a from_rf] -> [dict get $a to] [dict get $a to_rf] |\
+                [md_states [dict get $a states]] | [dict get $a sense] | [ns [dict get $a delay]] | [ns [dict get $a arrival]] |\
+                [md_candidates [dict get $a candidates]] |\n"
+        }
+    }
+    return $md
+}
+
 proc ox_md_bennett {R} { return "\n[ox_bn_markdown [dict get $R bennett]]" }
 
 proc ox_md_gates {R} {
@@ -258,7 +307,7 @@ proc ox_md_gates {R} {
     return $md
 }
 
-set md_sections {ox_md_head ox_md_netlist ox_md_levels ox_md_rows ox_md_layout ox_md_checks ox_md_timing ox_md_bennett ox_md_gates}
+set md_sections {ox_md_head ox_md_netlist ox_md_levels ox_md_rows ox_md_layout ox_md_checks ox_md_timing ox_md_paths ox_md_bennett ox_md_gates}
 set md ""
 foreach sec $md_sections { append md [$sec $R] }
 set gates [ox_blk_gates $R]

@@ -4,11 +4,19 @@
 # OpenRCX SPEF of its rc corner and block/oxrail.sdc: setup and hold slack >= 0, no max_transition,
 # max_capacitance or max_fanout violation, and the SDC's all_inputs/all_outputs take the signal ports
 # only, never a supply or phase net (block/block_lib.tcl: ox_blk_sta, ox_blk_sta_problems).
+# The worst setup path of each corner names the timing arc at each cell (block/sta_arcs.tcl): its state
+# (the `when` of its timing group, - for none) is a timing group of the corner's Liberty for that cell,
+# pin and related pin, of a sense that allows the path's transitions (ox_blk_path_state_problems), and
+# the path's cell delay is the SDC's late derate times that arc's delay (ox_blk_path_delay_problems);
+# a second run names the same; the worst paths of reports/block.md name states of the Liberty.
 # Control: the Liberty reader fails on a Liberty file that lacks one of the block's cells.
 # Gate cases, with the same checker on copies of block/oxrail.sdc with one value moved (build/tests/sta):
 # the setup slack (clock period) and the hold slack (min output delay) set to just below zero fail
 # and just above pass; a max_transition, max_capacitance and max_fanout limit just below the
-# measured worst value fails and just above passes.
+# measured worst value fails and just above passes. The path-state gate: on the tt path's arcs, a
+# made-up `when`, another pin's state, a missing `when`, a `when` on an arc without one and a transition
+# against the state's sense each fail, every state of the pin passes; the path-delay gate: a cell delay
+# 1e-9 ns past its tolerance above and below fails, 1e-9 ns within passes.
 source [file join $ox_root block block_lib.tcl]
 set sta_dir [ox_scratch sta]
 set sta_blk [file join $ox_root build tests block]
@@ -87,8 +95,214 @@ foreach sta_c $ox_corner_order {
     }
 }
 
+# ---- the worst setup path's arcs and their states ----------------------------------------
+# Each corner's Liberty, its timing groups by cell, pin and related pin (ox_blk_lib_arcs).
+set sta_libarcs [dict create]
+foreach sta_c $ox_corner_order {
+    if {[file exists [dict get $sta_libs $sta_c]]} {
+        dict set sta_libarcs $sta_c [ox_blk_lib_arcs [ox_lib_parse [dict get $sta_libs $sta_c]]]
+    }
+}
+set sta_derate [ox_blk_sdc_late_derate [ox_blk_sdc]]
+
+# "inst from_rf->to_rf state" of each arc of ARCS, for a test's detail.
+proc ox_sta_arcs_brief {arcs} {
+    join [lmap a $arcs {
+        string cat [dict get $a inst] " " [dict get $a from] "->" [dict get $a to] " " [join [dict get $a states] |]
+    }] ", "
+}
+
+foreach sta_c $ox_corner_order {
+    ox_test "sta $sta_c: the worst setup path names the arc of each cell, its state a timing group of the Liberty, its delay the path's" {
+        ox_expect {[dict exists $sta_res $sta_c]} "no timing of corner $sta_c"
+        ox_expect {[dict exists $sta_libarcs $sta_c]} "[dict get $sta_libs $sta_c] is missing"
+        set sta_r [dict get $sta_res $sta_c]
+        set sta_arcs [dict get $sta_r setup_arcs]
+        ox_expect {[llength $sta_arcs] > 0} "no cell arc on the worst setup path [dict get $sta_r setup_path] (see [dict get $sta_r log])"
+        set sta_probs [concat [ox_blk_path_state_problems $sta_arcs [dict get $sta_libarcs $sta_c]] \
+                              [ox_blk_path_delay_problems $sta_arcs $sta_derate]]
+        if {[llength $sta_probs]} { ox_fail [join $sta_probs { | }] }
+        set sta_w [dict get $sta_r setup_worst]
+        set sta_ncond [llength [lsearch -all -not -exact -index 0 [lmap sta_a $sta_arcs {dict get $sta_a states}] -]]
+        string cat "[dict get $sta_w start] -> [dict get $sta_w end], slack [format %.4f [dict get $sta_w slack]] ns,\
+            [llength $sta_arcs] cells, $sta_ncond through a conditional arc: " [ox_sta_arcs_brief $sta_arcs]
+    }
+}
+
+ox_test "sta: the worst setup path and its arcs are the same on a second run ([lindex $ox_corner_order 0])" {
+    set sta_c [lindex $ox_corner_order 0]
+    ox_expect {[dict exists $sta_res $sta_c]} "no timing of corner $sta_c"
+    set sta_again [ox_blk_sta $sta_blk $sta_c [ox_blk_sdc] [file join $sta_dir again]]
+    foreach sta_k {setup_worst setup_arcs} {
+        ox_expect {[dict get $sta_again $sta_k] eq [dict get $sta_res $sta_c $sta_k]} \
+            "$sta_k differs on a second run: [dict get $sta_again $sta_k] against [dict get $sta_res $sta_c $sta_k]"
+    }
+    string cat "[llength [dict get $sta_again setup_arcs]] arcs, the same text"
+}
+
+# The worst setup paths of reports/block.md (section "Worst setup path of each corner"): dict
+# corner -> its arcs, each {inst cell from from_rf to to_rf states}, states as the report names them
+# ("-" for an arc without `when`).
+proc ox_sta_report_arcs {md} {
+    if {![regexp {\n### Worst setup path of each corner\n(.*?)(?:\n## |$)} $md - sec]} {
+        error "no section 'Worst setup path of each corner'"
+    }
+    set res [dict create]
+    set c ""
+    foreach line [split $sec \n] {
+        if {[regexp {^(\w+): \S+ -> \S+, arrival} $line - c]} { dict set res $c {}; continue }
+        set cols [lmap x [split [string trim $line |] |] { string trim $x }]
+        if {$c eq "" || [llength $cols] < 4 || [lindex $cols 0] in {instance ---}} continue
+        if {![regexp {^(\S+) (rise|fall) -> (\S+) (rise|fall)$} [lindex $cols 2] - from frf to trf]} {
+            error "row '$line': no arc 'PIN rise|fall -> PIN rise|fall'"
+        }
+        set states [lmap w [split [string map [list " or " \x01] [lindex $cols 3]] \x01] { string trim $w "` " }]
+        dict lappend res $c [dict create inst [lindex $cols 0] cell [lindex $cols 1] from $from from_rf $frf \
+            to $to to_rf $trf states $states]
+    }
+    return $res
+}
+
+ox_test "sta: the worst setup paths of reports/block.md name states of each corner's Liberty" {
+    set sta_rep [ox_sta_report_arcs [ox_read [file join $ox_root reports block.md]]]
+    set sta_n 0
+    foreach sta_c $ox_corner_order {
+        ox_expect {[dict exists $sta_rep $sta_c]} "reports/block.md: no worst setup path of corner $sta_c"
+        ox_expect {[llength [dict get $sta_rep $sta_c]] > 0} "reports/block.md: no arc on the worst setup path of $sta_c"
+        ox_expect {[dict exists $sta_libarcs $sta_c]} "[dict get $sta_libs $sta_c] is missing"
+        set sta_probs [ox_blk_path_state_problems [dict get $sta_rep $sta_c] [dict get $sta_libarcs $sta_c]]
+        if {[llength $sta_probs]} { ox_fail "reports/block.md, $sta_c: [join $sta_probs { | }]" }
+        incr sta_n [llength [dict get $sta_rep $sta_c]]
+    }
+    string cat "$sta_n arcs over [join $ox_corner_order {, }]: " [ox_sta_arcs_brief [dict get $sta_rep [lindex $ox_corner_order 0]]]
+}
+
 # ---- gate cases on the first corner ----------------------------------------------------
 set sta_gate_corner [lindex $ox_corner_order 0]
+
+ox_test "sta gate: reports/block.md with a made-up when on its $sta_gate_corner path fails; as written it passes" {
+    set sta_md [ox_read [file join $ox_root reports block.md]]
+    set sta_rep [ox_sta_report_arcs $sta_md]
+    ox_expect {[dict exists $sta_rep $sta_gate_corner]} "reports/block.md: no worst setup path of corner $sta_gate_corner"
+    ox_expect {[dict exists $sta_libarcs $sta_gate_corner]} "[dict get $sta_libs $sta_gate_corner] is missing"
+    set sta_la [dict get $sta_libarcs $sta_gate_corner]
+    ox_expect {![llength [ox_blk_path_state_problems [dict get $sta_rep $sta_gate_corner] $sta_la]]} \
+        "reports/block.md as written fails"
+    # the first state in backticks of the gate corner's table, its own pin added (never in its `when`)
+    set sta_arcs [dict get $sta_rep $sta_gate_corner]
+    set sta_i [lsearch -not -exact -index 0 [lmap sta_a $sta_arcs {dict get $sta_a states}] -]
+    ox_expect {$sta_i >= 0} "reports/block.md: no conditional arc on the $sta_gate_corner path"
+    set sta_a [lindex $sta_arcs $sta_i]
+    set sta_w [lindex [dict get $sta_a states] 0]
+    set sta_bad "$sta_w&[dict get $sta_a from]"
+    set sta_at [string first "\n$sta_gate_corner: " $sta_md]
+    set sta_row [string first "| [dict get $sta_a inst] | " $sta_md $sta_at]
+    set sta_cell [string first "| `$sta_w` |" $sta_md $sta_row]
+    ox_expect {$sta_at >= 0 && $sta_row > $sta_at && $sta_cell > $sta_row} "reports/block.md: no row of [dict get $sta_a inst] with `$sta_w` on the $sta_gate_corner path"
+    set sta_md2 [string replace $sta_md $sta_cell [expr {$sta_cell + [string length "| `$sta_w` |"] - 1}] "| `$sta_bad` |"]
+    set sta_p [ox_blk_path_state_problems [dict get [ox_sta_report_arcs $sta_md2] $sta_gate_corner] $sta_la]
+    ox_expect {[llength $sta_p] == 1 && [string first "when $sta_bad " [lindex $sta_p 0]] >= 0} \
+        "the report with when $sta_bad on [dict get $sta_a inst]: [llength $sta_p] problems, not one naming it: [join $sta_p { | }]"
+    lindex $sta_p 0
+}
+
+# The worst path's arcs of the gate corner with arc I's key K set to V.
+proc ox_sta_arc_case {arcs i k v} { lset arcs $i [dict replace [lindex $arcs $i] $k $v]; return $arcs }
+proc ox_sta_flip {rf} { expr {$rf eq "rise" ? "fall" : "rise"} }
+
+ox_test "sta gate: a path state that is not a timing group of the Liberty fails, each kind; every state of the pin passes" {
+    ox_expect {[dict exists $sta_res $sta_gate_corner]} "no timing of corner $sta_gate_corner"
+    set sta_arcs [dict get $sta_res $sta_gate_corner setup_arcs]
+    set sta_la [dict get $sta_libarcs $sta_gate_corner]
+    set sta_ci [lsearch -not -exact -index 0 [lmap sta_a $sta_arcs {dict get $sta_a states}] -]
+    set sta_ui [lsearch -exact -index 0 [lmap sta_a $sta_arcs {dict get $sta_a states}] -]
+    ox_expect {$sta_ci >= 0} "the worst path of $sta_gate_corner crosses no conditional arc to build the cases on"
+    set sta_ca [lindex $sta_arcs $sta_ci]
+    set sta_key [list [dict get $sta_ca cell] [dict get $sta_ca to] [dict get $sta_ca from]]
+    set sta_when [lindex [dict get $sta_ca states] 0]
+    set sta_pin_whens [lmap sta_g [dict get $sta_la $sta_key] {lindex $sta_g 0}]
+    # a state of another pin of the same cell that is none of this pin's
+    set sta_other ""
+    dict for {sta_k sta_gs} $sta_la {
+        if {[lrange $sta_k 0 1] ne [lrange $sta_key 0 1] || $sta_k eq $sta_key} continue
+        foreach sta_g $sta_gs { if {[lindex $sta_g 0] ni $sta_pin_whens && [lindex $sta_g 0] ne "-"} { set sta_other [lindex $sta_g 0]; break } }
+        if {$sta_other ne ""} break
+    }
+    ox_expect {$sta_other ne ""} "[dict get $sta_ca cell]: no other pin with a state that $sta_key lacks"
+    # past: each must fail with one problem naming what was changed
+    set sta_cases [list \
+        "made-up when $sta_when&[dict get $sta_ca from]" [ox_sta_arc_case $sta_arcs $sta_ci states [list "$sta_when&[dict get $sta_ca from]"]] "$sta_when&[dict get $sta_ca from]" \
+        "another pin's state $sta_other" [ox_sta_arc_case $sta_arcs $sta_ci states [list $sta_other]] $sta_other \
+        "no when on a conditional arc" [ox_sta_arc_case $sta_arcs $sta_ci states -] "an arc without when" \
+        "the path's transition against the state's sense" [ox_sta_arc_case $sta_arcs $sta_ci to_rf [ox_sta_flip [dict get $sta_ca to_rf]]] "when $sta_when is"]
+    if {$sta_ui >= 0} {
+        set sta_ua [lindex $sta_arcs $sta_ui]
+        lappend sta_cases "a when on an arc without one" [ox_sta_arc_case $sta_arcs $sta_ui states [list $sta_when]] "when $sta_when is not" \
+            "an arc without when against its sense" [ox_sta_arc_case $sta_arcs $sta_ui to_rf [ox_sta_flip [dict get $sta_ua to_rf]]] "arc is"
+    }
+    set sta_names {}
+    foreach {sta_name sta_case sta_want} $sta_cases {
+        set sta_p [ox_blk_path_state_problems $sta_case $sta_la]
+        ox_expect {[llength $sta_p] == 1} "$sta_name: [llength $sta_p] problems, not 1: [join $sta_p { | }]"
+        ox_expect {[string first $sta_want [lindex $sta_p 0]] >= 0} "$sta_name: the problem does not name '$sta_want': [lindex $sta_p 0]"
+        lappend sta_names $sta_name
+    }
+    # inside: the path as timed, and each state of the pin with transitions its sense allows
+    set sta_p [ox_blk_path_state_problems $sta_arcs $sta_la]
+    ox_expect {![llength $sta_p]} "the path as timed fails: [join $sta_p { | }]"
+    foreach sta_g [dict get $sta_la $sta_key] {
+        lassign $sta_g sta_w sta_sense
+        set sta_trf [expr {$sta_sense eq "negative_unate" ? [ox_sta_flip [dict get $sta_ca from_rf]] : [dict get $sta_ca from_rf]}]
+        set sta_case [ox_sta_arc_case [ox_sta_arc_case $sta_arcs $sta_ci states [list $sta_w]] $sta_ci to_rf $sta_trf]
+        set sta_p [ox_blk_path_state_problems $sta_case $sta_la]
+        ox_expect {![llength $sta_p]} "state $sta_w ($sta_sense) of [dict get $sta_ca inst] fails: [join $sta_p { | }]"
+    }
+    string cat "[llength $sta_names] fail ([join $sta_names {; }]); [dict get $sta_ca inst] [dict get $sta_ca from]->[dict get $sta_ca to] in each of its\
+        [llength $sta_pin_whens] states ([join $sta_pin_whens {, }]) passes"
+}
+
+ox_test "sta gate: a cell delay [format %g $ox_blk(arc_delay_tol)] ns + 1e-9 from the derate times its arc's fails, 1e-9 within passes, above and below" {
+    ox_expect {[dict exists $sta_res $sta_gate_corner]} "no timing of corner $sta_gate_corner"
+    set sta_arcs [dict get $sta_res $sta_gate_corner setup_arcs]
+    # the conditional arc with the most states of its transition (the first of them), so that another
+    # state can be named in its place
+    set sta_ci -1
+    set sta_most 0
+    foreach sta_a $sta_arcs {
+        set sta_n [llength [dict get $sta_a candidates]]
+        if {[dict get $sta_a states] ne "-" && $sta_n > $sta_most} { set sta_ci [lsearch -exact $sta_arcs $sta_a]; set sta_most $sta_n }
+    }
+    ox_expect {$sta_ci >= 0} "the worst path of $sta_gate_corner crosses no conditional arc to build the cases on"
+    set sta_ca [lindex $sta_arcs $sta_ci]
+    set sta_st [lindex [dict get $sta_ca states] 0]
+    set sta_d [lindex [lsearch -inline -exact -index 0 [dict get $sta_ca candidates] $sta_st] 1]
+    set sta_on [expr {$sta_derate * $sta_d}]
+    set sta_tol $::ox_blk(arc_delay_tol)
+    foreach {sta_side sta_sign} {above 1 below -1} {
+        foreach {sta_what sta_off sta_fails} [list past [expr {$sta_tol + 1e-9}] 1 inside [expr {$sta_tol - 1e-9}] 0] {
+            set sta_v [format %.10f [expr {$sta_on + $sta_sign * $sta_off}]]
+            set sta_p [ox_blk_path_delay_problems [ox_sta_arc_case $sta_arcs $sta_ci delay $sta_v] $sta_derate]
+            if {$sta_fails} {
+                ox_expect {[llength $sta_p] == 1 && [string first "state $sta_st" [lindex $sta_p 0]] >= 0} \
+                    "$sta_what $sta_side ($sta_v ns against $sta_on): [llength $sta_p] problems, not one naming state $sta_st: [join $sta_p { | }]"
+            } else {
+                ox_expect {![llength $sta_p]} "$sta_what $sta_side ($sta_v ns against $sta_on) fails: [join $sta_p { | }]"
+            }
+        }
+    }
+    # the other states of the same transition, named in its place, fail unless their arcs tie
+    set sta_others {}
+    foreach sta_c [dict get $sta_ca candidates] {
+        lassign $sta_c sta_w sta_dw
+        if {$sta_w in [dict get $sta_ca states]} continue
+        set sta_p [ox_blk_path_delay_problems [ox_sta_arc_case $sta_arcs $sta_ci states [list $sta_w]] $sta_derate]
+        set sta_apart [expr {abs([dict get $sta_ca delay] - $sta_derate * $sta_dw) > $sta_tol}]
+        ox_expect {[llength $sta_p] == $sta_apart} "state $sta_w (arc $sta_dw ns) named instead of $sta_st: [llength $sta_p] problems: [join $sta_p { | }]"
+        lappend sta_others "$sta_w [expr {$sta_apart ? "fails" : "ties, passes"}]"
+    }
+    string cat "[dict get $sta_ca inst] [dict get $sta_ca from]->[dict get $sta_ca to] when $sta_st: [format %.9f $sta_on] ns +-(tol +-1e-9);\
+        other states of the transition: [expr {[llength $sta_others] ? [join $sta_others {, }] : "none"}]"
+}
 
 ox_test "sta gate: a phase net among the block's ports fails (all_inputs would take it)" {
     # a copy of the routed block's STA netlist and SPEF with PC_1 added as an input port

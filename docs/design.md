@@ -200,6 +200,14 @@ signed-off GDS and writes reports/block.md:
   netlists, the KLayout PNG `build/block/oxrail_addsub2.png`, drawn by scripts/layout_png.py). The
   block's ports: a0 a1 b0 b1 sub s0 s1 co, PC_1 NC_1 ... PC_n NC_n (n levels), VDD VSS
   (`ox_blk_lvs_ports`).
+- `block/sta_arcs.tcl` (sourced by OpenSTA in `ox_blk_sta`): the worst setup path of each corner and the
+  timing arc it takes at each cell, with the arc's state, the `when` of its Liberty timing group (a pin
+  that switches Y in several states of the other inputs has one group per state). OpenSTA's Tcl API
+  does not name the arc a path takes, so it is taken as OpenSTA's search takes it: of the enabled arcs
+  (one timing edge per group) from the path's input pin and transition to its output pin and
+  transition, the one of the largest delay; ties name every state. Checked: each state is a timing
+  group of the Liberty whose sense allows the path's transitions (`ox_blk_path_state_problems`), and
+  each cell delay on the path is the late derate times the named arc's delay (`ox_blk_path_delay_problems`).
 - `block/bennett.tcl` (`ox_bn_run`, `ox_bn_markdown`; run_block's last step, `-jobs N` ngspice runs at
   a time): Magic extracts the merged GDS flat with parasitic C (ports kept) into
   `build/block/bennett/extract/`, and ngspice runs it Bennett-clocked. One operation, rest to rest:
@@ -228,7 +236,8 @@ signed-off GDS and writes reports/block.md:
   every input vector, with each vector's minimum-energy ramp; leakage with the clocks parked, beside
   the kit twins at full rails; and what leaks, from the transistors' own currents;
 - `block.md`: the Bennett block: its netlist and levels, rows and phase nets, layout figures, sign-off
-  (router, check_power_grid, both DRCs, LVS), its timing per corner with OpenRCX parasitics, and its
+  (router, check_power_grid, both DRCs, LVS), its timing per corner with OpenRCX parasitics and the worst setup path of each corner with the
+  timing arc and its state at each cell, and its
   extracted Bennett-clocked simulation: vectors at tt and ss with the worst margins, energy per
   operation vs ramp beside the kit-mapped twin with the ratio, and the areas of both.
 
