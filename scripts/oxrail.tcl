@@ -263,7 +263,10 @@ proc ox_write {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 # build/tests/ledger/<stage>.txt; child processes inherit it). A line is a Tcl list of five:
 #   deck     the deck's path (from the project when inside it)
 #   cell     the oxrail cell its path names (ox_path_cell), else -
-#   points   ngspice's "Transient timepoints" (0 for an .op deck); - when the log has none
+#   work     ngspice's "Transient timepoints" times its "Circuit Equations" (0 for an .op deck): a
+#            count that follows its time (a time point of a deck of twice the copies costs twice as
+#            much; per point alone the decks' cost spread 25 x, per point and equation 2.4 x, measured
+#            over the characterisation's decks); - when the log has neither
 #   how      ran, or reused (the log of the same deck run before in the same test run)
 #   elapsed  ngspice's "Total elapsed time (seconds)" of that run; - when the log has none
 # Written by both runners (scripts/sim.tcl, tests/bench/bench.tcl), which make every deck print them.
@@ -271,7 +274,7 @@ proc ox_ledger_add {deck log how} {
     if {![info exists ::env(OX_SPICE_LEDGER)] || $::env(OX_SPICE_LEDGER) eq ""} return
     set deck [string map {\n " "} [ox_rel $deck]]
     set h [open $::env(OX_SPICE_LEDGER) a]
-    puts $h [list $deck [ox_path_cell $deck] [ox_spice_count $log {Transient timepoints}] $how \
+    puts $h [list $deck [ox_path_cell $deck] [ox_spice_work $log] $how \
         [ox_spice_count $log {Total elapsed time \(seconds\)}]]
     close $h
 }
@@ -284,6 +287,12 @@ proc ox_spice_acct {text} {
     return $text
 }
 
+# The work of a run (ox_ledger_add) from its LOG: transient time points times circuit equations, else -.
+proc ox_spice_work {log} {
+    set p [ox_spice_count $log {Transient timepoints}]
+    set e [ox_spice_count $log {Circuit Equations}]
+    expr {[string is wideinteger -strict $p] && [string is wideinteger -strict $e] ? wide($p) * $e : "-"}
+}
 # The last "WHAT = N" ngspice printed in LOG (WHAT a regular expression), else -.
 proc ox_spice_count {log what} {
     set m [regexp -all -inline -line "^$what = (\[0-9.eE+-\]+)" $log]
@@ -298,7 +307,7 @@ proc ox_path_cell {path} {
     }
     return -
 }
-# The lines of ledger FILE, each {deck cell points how elapsed}; an error names the file and line of a
+# The lines of ledger FILE, each {deck cell work how elapsed}; an error names the file and line of a
 # malformed one (a deck whose log held no counts among them).
 proc ox_ledger_read {file} {
     if {![file readable $file]} { error "[ox_rel $file]: no such ledger" }
@@ -306,11 +315,11 @@ proc ox_ledger_read {file} {
     foreach line [split [ox_read $file] \n] {
         incr n
         if {[string trim $line] eq ""} continue
-        if {[catch {llength $line} k] || $k != 5} { error "[ox_rel $file] line $n: not a ledger line (deck cell points how elapsed): $line" }
-        lassign $line deck cell points how elapsed
+        if {[catch {llength $line} k] || $k != 5} { error "[ox_rel $file] line $n: not a ledger line (deck cell work how elapsed): $line" }
+        lassign $line deck cell work how elapsed
         if {$how ni {ran reused}} { error "[ox_rel $file] line $n: '$how' is neither ran nor reused" }
-        if {![string is wideinteger -strict $points] || $points < 0} {
-            error "[ox_rel $file] line $n: time points '$points' of $deck is not a count (its log holds no ngspice counts)"
+        if {![string is wideinteger -strict $work] || $work < 0} {
+            error "[ox_rel $file] line $n: work '$work' of $deck is not a count (its log holds no ngspice counts)"
         }
         if {![string is double -strict $elapsed] || $elapsed < 0} {
             error "[ox_rel $file] line $n: elapsed time '$elapsed' of $deck is not a time in seconds (its log holds no ngspice counts)"
@@ -319,15 +328,15 @@ proc ox_ledger_read {file} {
     }
     return $out
 }
-# Per cell (- for the decks of no cell) of ledger LINES: dict cell -> {runs points reused}, the runs and
-# time points of the runs that ran, and the count of runs reused.
+# Per cell (- for the decks of no cell) of ledger LINES: dict cell -> {runs work reused}, the runs and
+# work of the runs that ran, and the count of runs reused.
 proc ox_ledger_totals {lines} {
     set t [dict create]
     foreach l $lines {
-        lassign $l deck cell points how
+        lassign $l deck cell work how
         if {![dict exists $t $cell]} { dict set t $cell {0 0 0} }
         lassign [dict get $t $cell] r p u
-        if {$how eq "ran"} { incr r; incr p $points } else { incr u }
+        if {$how eq "ran"} { incr r; incr p $work } else { incr u }
         dict set t $cell [list $r $p $u]
     }
     return [lsort -stride 2 -index 0 $t]

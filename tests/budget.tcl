@@ -11,4 +11,4 @@
 #   roster: F + 19 x (o + (a runs + b points) / 2) = 3000 s <= target 3000 s
 set ox_budget(roster) 19
 set ox_budget(runs) 141
-set ox_budget(points) 876072
+set ox_budget(work) 525643200

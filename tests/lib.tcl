@@ -62,20 +62,22 @@ proc ox_scratch {name} {
 # The ngspice ledger of stage STAGE (scripts/oxrail.tcl, ox_ledger_add): tests/run.tcl points
 # OX_SPICE_LEDGER at it while the stage runs.
 proc ox_ledger_file {stage} { return [file join $::ox_root build tests ledger $stage.txt] }
-# One line on ledger FILE: the runs that ran, those reused, the time points of those that ran, and the
-# same per cell ("-": decks of no cell); "" when it holds no run.
+# One line on ledger FILE: the runs that ran, those reused, the work of those that ran (time points x
+# circuit equations, in millions), and the same per cell ("-": decks of no cell); "" when it holds no run.
 proc ox_ledger_summary {file} {
     if {[catch {ox_ledger_read $file} lines]} { return "ledger unreadable: $lines" }
     if {![llength $lines]} { return "" }
     set cells {}; set all {0 0 0}
     dict for {c t} [ox_ledger_totals $lines] {
         lassign $t r p u
-        lappend cells "$c $r runs $p points[expr {$u ? " ($u reused)" : ""}]"
+        lappend cells "$c $r runs [ox_mwork $p] M work[expr {$u ? " ($u reused)" : ""}]"
         set all [lmap a $all b $t {expr {$a + $b}}]
     }
     lassign $all r p u
-    return "$r runs ($u more reused), $p time points; per cell: [join $cells {, }]"
+    return "$r runs ($u more reused), [ox_mwork $p] M work (time points x equations); per cell: [join $cells {, }]"
 }
+# WORK in millions, to 3 figures.
+proc ox_mwork {work} { format %.3g [expr {$work / 1e6}] }
 source [file join $::ox_root scripts checks.tcl]
 source [file join $::ox_root char libcheck.tcl]
 

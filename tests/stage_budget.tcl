@@ -1,4 +1,5 @@
-# Stage budget: a count budget, not a clock. Each cell's ngspice runs and transient time points, summed
+# Stage budget: a count budget, not a clock. Each cell's ngspice runs and work (transient time points x
+# circuit equations: scripts/oxrail.tcl ox_spice_work), summed
 # over the stages' ledgers (build/tests/ledger/<stage>.txt, written by both runners; the runs that ran,
 # a reused one costs nothing), must stay within tests/budget.tcl, calibrated by tests/calibrate_budget.tcl
 # so that the roster of ../shared/spec/library.tcl fits the CI's hour on 2 cores. Decks of no cell (the
@@ -9,13 +10,13 @@ source [file join $ox_root tests budget.tcl]
 set bud_dir [ox_scratch budget]
 
 # Failure texts of the per-cell TOTALS (ox_ledger_totals) against RUNS and POINTS, a cell and term a text.
-proc ox_budget_judge {totals runs points} {
+proc ox_budget_judge {totals runs work} {
     set bad {}
     dict for {c t} $totals {
         if {$c eq "-"} continue
         lassign $t r p
         if {$r > $runs} { lappend bad "$c: $r ngspice runs, budget $runs (tests/budget.tcl)" }
-        if {$p > $points} { lappend bad "$c: $p transient time points, budget $points (tests/budget.tcl)" }
+        if {$p > $work} { lappend bad "$c: work $p (time points x equations), budget $work (tests/budget.tcl)" }
     }
     return $bad
 }
@@ -43,34 +44,34 @@ ox_test "budget: the stages' ledgers (build/tests/ledger)" {
 }
 set bud_totals [ox_ledger_totals [ox_budget_lines $bud_files]]
 foreach cell [dict keys [ox_cells]] {
-    ox_test "budget $cell: at most $ox_budget(runs) ngspice runs and $ox_budget(points) transient time points" {
+    ox_test "budget $cell: at most $ox_budget(runs) ngspice runs and work $ox_budget(work) (time points x equations)" {
         set t [expr {[dict exists $bud_totals $cell] ? [dict get $bud_totals $cell] : {0 0 0}}]
-        set bad [ox_budget_judge [dict create $cell $t] $ox_budget(runs) $ox_budget(points)]
+        set bad [ox_budget_judge [dict create $cell $t] $ox_budget(runs) $ox_budget(work)]
         if {[llength $bad]} { ox_fail [join $bad "; "] }
         lassign $t r p u
-        format "%d runs, %d time points (%d more reused)" $r $p $u
+        format "%d runs, work %d (%d more reused)" $r $p $u
     }
 }
 if {[dict exists $bud_totals -]} {
     ox_test "budget: decks of no cell (the fixed part, not judged)" {
         lassign [dict get $bud_totals -] r p u
-        format "%d runs, %d time points (%d more reused)" $r $p $u
+        format "%d runs, work %d (%d more reused)" $r $p $u
     }
 }
 
 # ---- the calibration (tests/calibrate_budget.tcl) on synthetic decks of known cost
 source [file join $ox_root tests calibrate_budget.tcl]
-ox_test "budget calibration: the fit recovers 3 s a run and 50 us a time point; the budget fills the target, one run more passes it" {
+ox_test "budget calibration: the fit recovers 3 s a run and 50 us a unit of work; the budget fills the target, one run more passes it" {
     set lines {}
     foreach p {0 1000 20000 300000 4000000} { lappend lines [list d.sp oxrail__inv_1 $p ran [expr {3 + 50e-6 * $p}]] }
     lappend lines [list k.sp - 9 ran 1000.0] [list r.sp oxrail__inv_1 9 reused 1000.0]
     lassign [ox_cal_fit $lines] a b rms n
     ox_expect {abs($a - 3) < 1e-9 && abs($b - 50e-6) < 1e-15 && $n == 5} "fit a $a b $b over $n decks, want 3, 5e-05 over 5 (no kit deck, no reused run)"
     set parts [dict create F 600.0 F_spice 0.0 o 40.0 rho 10000.0]
-    lassign [ox_cal_budget [list $a $b] $parts] runs points t
+    lassign [ox_cal_budget [list $a $b] $parts] runs work t
     set more [expr {600 + $cal(roster) * (40 + ($a * ($runs + 1) + $b * 10000.0 * ($runs + 1)) / $cal(cores))}]
-    ox_expect {$t <= $cal(target_s) && $more > $cal(target_s)} "budget $runs runs $points points: $t s, one run more $more s, target $cal(target_s) s"
-    format "a %.3f s, b %.1f us; budget %d runs %d points: %.0f s, one run more %.0f s (target %d s)" $a [expr {$b * 1e6}] $runs $points $t $more $cal(target_s)
+    ox_expect {$t <= $cal(target_s) && $more > $cal(target_s)} "budget $runs runs work $work: $t s, one run more $more s, target $cal(target_s) s"
+    format "a %.3f s, b %.1f us; budget %d runs work %d: %.0f s, one run more %.0f s (target %d s)" $a [expr {$b * 1e6}] $runs $work $t $more $cal(target_s)
 }
 ox_test "budget calibration: an intercept below zero is no cost: the fit goes through the origin" {
     set lines {}
@@ -89,16 +90,16 @@ ox_test "budget calibration: a run log without every stage's wall time is refuse
 }
 
 # ---- gate cases: synthetic ledgers
-set R $ox_budget(runs); set P $ox_budget(points)
-# A ledger file NAME in bud_dir: for each {cell runs points ?how?}, RUNS lines splitting POINTS.
+set R $ox_budget(runs); set P $ox_budget(work)
+# A ledger file NAME in bud_dir: for each {cell runs work ?how?}, RUNS lines splitting WORK.
 proc bud_ledger {name spec} {
     set f [file join $::bud_dir $name.txt]
     set h [open $f w]
     foreach s $spec {
-        lassign $s cell runs points how
+        lassign $s cell runs work how
         if {$how eq ""} { set how ran }
         for {set i 0} {$i < $runs} {incr i} {
-            set p [expr {$i == 0 ? $points - ($runs - 1) : 1}]
+            set p [expr {$i == 0 ? $work - ($runs - 1) : 1}]
             puts $h [list build/tests/x/$cell/d$i.sp $cell $p $how 3.0]
         }
     }
@@ -111,10 +112,10 @@ foreach {what spec want} [list \
     "runs one past"         [list [list $c [expr {$R + 1}] $P]] "$c: [expr {$R + 1}] ngspice runs" \
     "runs at the budget"    [list [list $c $R $P]] "" \
     "runs one inside"       [list [list $c [expr {$R - 1}] $P]] "" \
-    "points one past"       [list [list $c $R [expr {$P + 1}]]] "$c: [expr {$P + 1}] transient time points" \
-    "points at the budget"  [list [list $c 1 $P]] "" \
-    "points one inside"     [list [list $c 1 [expr {$P - 1}]]] "" \
-    "one cell past among cells within" [list [list oxrail__nand2_1 $R $P] [list $c 2 [expr {$P + 1}]] [list oxrail__nor2_1 1 1]] "$c: [expr {$P + 1}] transient time points" \
+    "work one past"         [list [list $c $R [expr {$P + 1}]]] "$c: work [expr {$P + 1}] (time points x equations)" \
+    "work at the budget"    [list [list $c 1 $P]] "" \
+    "work one inside"       [list [list $c 1 [expr {$P - 1}]]] "" \
+    "one cell past among cells within" [list [list oxrail__nand2_1 $R $P] [list $c 2 [expr {$P + 1}]] [list oxrail__nor2_1 1 1]] "$c: work [expr {$P + 1}] (time points x equations)" \
     "reused runs not counted" [list [list $c $R $P] [list $c 5 [expr {5 * $P}] reused]] "" \
     "decks of no cell not counted" [list [list $c $R $P] [list - [expr {$R + 1}] [expr {$P + 1}]]] ""] {
     ox_test "budget gate: $what [expr {$want eq "" ? "passes" : "fails"}]" {
@@ -138,6 +139,6 @@ ox_test "budget gate: a ledger line without ngspice's counts is refused naming t
     set f [file join $bud_dir bad.txt]
     ox_write $f "[list a.sp $c 10 ran 1.0]\n[list b.sp $c - ran -]\n"
     ox_expect {[catch {ox_ledger_read $f} e]} "read without error"
-    ox_expect {[string match "[ox_rel $f] line 2: time points '-' of b.sp*" $e]} "unclear error: $e"
+    ox_expect {[string match "[ox_rel $f] line 2: work '-' of b.sp*" $e]} "unclear error: $e"
     set e
 }
