@@ -64,7 +64,7 @@ Other targets: `make cells`, `views`, `block`, `reports`, `pictures` build one p
 `make clean` removes build/.
 
 `make test` prints UNMET.md, one `PASS`/`FAIL` line per test, the wall time of each stage (and its
-ngspice runs and time points, per cell) and the closing line `N passed, N failed`; it exits non-zero on any failure. With an unknown kit (PDK not
+ngspice runs and work, per cell) and the closing line `N passed, N failed`; it exits non-zero on any failure. With an unknown kit (PDK not
 sky130A, or `$PDK_ROOT` missing) it prints `nokit` and fails. To run chosen stages only:
 `tclsh tests/run.tcl drc lvs`. Stage kit always runs first; every stage after `build` reads
 build/'s cells and views, so on a fresh clone run `tclsh tests/run.tcl build drc lvs` (or
@@ -103,8 +103,9 @@ Measured on fresh clones with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`, t
 
 `make` on 2 cores (`taskset -c 2,3`, a fresh clone): 696 s, 12 min.
 
-Most of it is ngspice. Every run of `make test` prints each stage's ngspice runs and transient time
-points, per cell, and stage budget fails a cell whose runs or time points pass `tests/budget.tcl`.
+Most of it is ngspice. Every run of `make test` prints each stage's ngspice runs and their work
+(transient time points x circuit equations), per cell, and stage budget fails a cell whose runs or work
+pass `tests/budget.tcl`.
 That budget is calibrated from a measured 2-core run (`tclsh tests/calibrate_budget.tcl RUN.LOG`
 states how beside the numbers) so that the roster's 19 cells (../shared/spec/library.tcl), each at
 the budget, fit in 50 minutes on 2 cores, with 10 minutes of the hour to spare.

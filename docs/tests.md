@@ -13,7 +13,8 @@ README's Set-up). CI runs the same through `.ci/run`. It prints, in this order:
 - one `PASS`/`FAIL` line per test;
 - the wall time of each stage, and of all stages;
 - after a stage that ran ngspice, a line `-- stage S ngspice:` with its ngspice runs (and those
-  reused), the transient time points of the runs that ran, and the same per cell (see the ledger below);
+  reused), the work of the runs that ran (time points x circuit equations), and the same per cell (see
+  the ledger below);
 - the names of the failed tests, if any;
 - the closing line `N passed, N failed`.
 
@@ -25,9 +26,12 @@ go to build/home and a note says so.
 `ox_spice_parallel`, used by char/, stage sim, the labs' check.tcl and block/bennett.tcl; and the
 bench's own `bn_run`) add `.options acct` after a deck's title line (and `rusage everything` before
 the `.endc` of a control section, which acct leaves silent), so ngspice prints its "Transient
-timepoints" (0 for an `.op`) and "Total elapsed time". When `OX_SPICE_LEDGER` names a file, each run
-appends one line to it, a Tcl list: the deck, the cell its path names (`-` for the kit's and the
-block's decks), the time points, `ran` or `reused`, and ngspice's elapsed seconds (`ox_ledger_add`,
+timepoints" (0 for an `.op`), "Circuit Equations" and "Total elapsed time". When `OX_SPICE_LEDGER`
+names a file, each run appends one line to it, a Tcl list: the deck, the cell its path names (`-` for
+the kit's and the block's decks), its work (time points x circuit equations, `ox_spice_work`: a time
+point of a deck of twice the copies costs about twice as much, so the count follows the time; per
+time point alone the characterisation's decks cost from 71 to 1835 us, per point and equation from
+0.43 to 1.02 us), `ran` or `reused`, and ngspice's elapsed seconds (`ox_ledger_add`,
 scripts/oxrail.tcl). `tests/run.tcl` points it at `build/tests/ledger/<stage>.txt`, emptied when the
 stage starts, while each stage runs; the processes a stage starts (char/characterize.tcl, a lab's
 check.tcl) inherit it. A run of chosen stages leaves the other stages' last ledgers in place.
@@ -72,7 +76,7 @@ run prints a note saying so.
 | damaged | damaged copies are each caught: a spacing cut (both DRCs); every planted fault of tests/cases/*.edits by each check its `# fails:` lines name (LVS, the extracted simulation at tt), such as the inverter's removed poly contact (LVS) and cut drain link (LVS and simulation); a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check); mutated copies of the tt Liberty (a table x2 and x0.5, cell_rise <-> cell_fall, rise_transition <-> fall_transition, rise_power <-> fall_power, timing_sense flipped, capacitance set to the smaller of rise/fall, a leakage `when` swapped) and of the report (a Bennett value x2, a delay x0.5, a parked leakage x2) each fail the bench comparison on the mutated entry, and the unmutated files pass |
 | lab | each lab's check.tcl passes its reference (.mag and GDS); fails each planted fault naming the device or check; a class of 8 gradings with hostile names (spaces, ; [ ] and leading dots, two sharing a base name, one named reference.mag, one lying where an old run folder was) run at once, each graded correctly in its own folder, inputs unchanged, earlier results kept; refuses malformed, truncated, unreadable and missing input (exit 2) naming the file; flattens hierarchical .mag and GDS |
 | models | the model include of every deck (build/models/sky130_<section>.spice, scripts/spice_models.tcl) holds every nfet_01v8* and pfet_01v8* of the kit's models_fet.spice at every corner, is made again when a file it was made from changed (its stamp) and when missing, kept when current, and is refused with PDK=nokit naming nokit; the smallest deck of each kind the stages wrote (characterisation leakage and timing, sim, the off-grid re-simulation, the bench's leakage and kit timing, the Bennett block's kit deck, a damaged cell, the lab's planted pfet_01v8 layout) runs with the include and with the kit's full library, and every value it prints (.meas results, printed vectors, OXV lines) is the same text; a deck calling a device the include does not hold (the kit's conb_1, its poly resistors) runs with the full library under both runners (scripts/sim.tcl, the bench's) and gives its values; a deck including the kit's whole sky130_fd_sc_hd.spice but calling only its inverter keeps the include |
-| budget | a count budget, not a clock: each cell's ngspice runs and transient time points, summed over the stages' ledgers (build/tests/ledger/, the runs that ran), within tests/budget.tcl; that file is written by `tclsh tests/calibrate_budget.tcl RUN.LOG` from a whole measured run (the fit of seconds per run and per time point over the cells' decks, a run's cost at least zero, the fixed stages, the projection of the roster of ../shared/spec/library.tcl onto 2 cores, stated beside the numbers); its roster equals the specification's cell count; the calibration recovers a known cost a run and a point from synthetic decks, its budget fills the target while one run more passes it, and a run log missing a stage is refused |
+| budget | a count budget, not a clock: each cell's ngspice runs and work (transient time points x circuit equations), summed over the stages' ledgers (build/tests/ledger/, the runs that ran), within tests/budget.tcl; that file is written by `tclsh tests/calibrate_budget.tcl RUN.LOG` from a whole measured run (the fit of seconds per run and per unit of work over the cells' decks, a run's cost at least zero, the fixed stages, the projection of the roster of ../shared/spec/library.tcl onto 2 cores, stated beside the numbers); its roster equals the specification's cell count; the calibration recovers a known cost a run and a unit of work from synthetic decks, its budget fills the target while one run more passes it, and a run log missing a stage is refused |
 
 ### The roster
 
@@ -164,7 +168,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | bench: limits | Y transitions at max_transition input slew and max_capacitance load <= max_transition | the same | 1.001 x max_transition | 0.999 x max_transition |
 | bench: Liberty limit attributes | equal to tech/signoff.tcl within the printed digits | the same | 1.1 x half a digit, both sides | 0.9 x half a digit |
 | model include | every value a deck prints the same text with build/models/sky130_<section>.spice as with the kit's full library | tests/stage_models.tcl: `md_judge`, `md_diff` | `models planted: one value one digit off` (the last digit of one value's mantissa, +1): fails naming that value and only it; an include without sky130_fd_pr__pfet_01v8_hvt: the inverter's sim deck fails naming it (and `ox_spice_models_fit` swaps the full library in for it) | the sample decks of stage models, each run with both |
-| count budget | a cell's ngspice runs <= `ox_budget(runs)` and its transient time points <= `ox_budget(points)` (tests/budget.tcl), summed over the stages' ledgers, runs that ran only | tests/stage_budget.tcl: `ox_budget_judge` | `budget gate:` runs one past, points one past (each failing on that term only); a cell one point past among two cells within (only it fails); two stages' ledgers whose runs sum to one past; a ledger line without ngspice's counts (refused naming the file and line) | `budget gate:` runs and points at the budget and one inside; reused runs and decks of no cell past the budget (not counted) |
+| count budget | a cell's ngspice runs <= `ox_budget(runs)` and its work (time points x circuit equations) <= `ox_budget(work)` (tests/budget.tcl), summed over the stages' ledgers, runs that ran only | tests/stage_budget.tcl: `ox_budget_judge` | `budget gate:` runs one past, work one past (each failing on that term only); a cell one unit of work past among two cells within (only it fails); two stages' ledgers whose runs sum to one past; a ledger line without ngspice's counts (refused naming the file and line) | `budget gate:` runs and work at the budget and one inside; reused runs and decks of no cell past the budget (not counted) |
 
 The bench tolerances sit a few times above the agreement measured between the characteriser and the
 independent bench (delays within 0.1 %, transitions 0.4 %, capacitances 0.1 %, internal power 0.3 %,
