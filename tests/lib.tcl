@@ -62,22 +62,34 @@ proc ox_scratch {name} {
 # The ngspice ledger of stage STAGE (scripts/oxrail.tcl, ox_ledger_add): tests/run.tcl points
 # OX_SPICE_LEDGER at it while the stage runs.
 proc ox_ledger_file {stage} { return [file join $::ox_root build tests ledger $stage.txt] }
-# One line on ledger FILE: the runs that ran, those reused, the time points of those that ran, and the
-# same per cell ("-": decks of no cell); "" when it holds no run.
+# One line on ledger FILE: the runs that ran, those reused, the work of those that ran (time points x
+# circuit equations, in millions), and the same per cell ("-": decks of no cell); "" when it holds no run.
 proc ox_ledger_summary {file} {
     if {[catch {ox_ledger_read $file} lines]} { return "ledger unreadable: $lines" }
     if {![llength $lines]} { return "" }
     set cells {}; set all {0 0 0}
     dict for {c t} [ox_ledger_totals $lines] {
         lassign $t r p u
-        lappend cells "$c $r runs $p points[expr {$u ? " ($u reused)" : ""}]"
+        lappend cells "$c $r runs [ox_mwork $p] M work[expr {$u ? " ($u reused)" : ""}]"
         set all [lmap a $all b $t {expr {$a + $b}}]
     }
     lassign $all r p u
-    return "$r runs ($u more reused), $p time points; per cell: [join $cells {, }]"
+    return "$r runs ($u more reused), [ox_mwork $p] M work (time points x equations); per cell: [join $cells {, }]"
 }
+# WORK in millions, to 3 figures.
+proc ox_mwork {work} { format %.3g [expr {$work / 1e6}] }
 source [file join $::ox_root scripts checks.tcl]
 source [file join $::ox_root char libcheck.tcl]
+
+# Liberty text TEXT with the attribute ATTR of pin PIN of cell CELL set to VALUE, for gate cases;
+# exactly one such attribute must be there (an error naming WHAT otherwise). The first quantifier
+# .*? is non-greedy, which makes the whole Tcl RE prefer the shortest match: the first pin PIN after
+# the cell, and ATTR before any '}' (within that pin, ahead of its subgroups).
+proc ox_lib_text_pin_set {text cell pin attr value what} {
+    set exp "(cell \\(\"$cell\"\\).*?pin \\(\"$pin\"\\)\[^\}\]*?\\n\\s+$attr\\s*:\\s*)\[-+0-9.eE\]+(\\s*;)"
+    if {[regsub -all $exp $text "\\1$value\\2" text] != 1} { error "$what: not one $attr of cell $cell pin $pin" }
+    return $text
+}
 
 # A scratch folder build/tests/NAME holding copies of the built .mag cells, CELL edited by Magic
 # with EDITS (scripts/magic_edit.tcl operations).

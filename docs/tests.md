@@ -13,7 +13,8 @@ README's Set-up). CI runs the same through `.ci/run`. It prints, in this order:
 - one `PASS`/`FAIL` line per test;
 - the wall time of each stage, and of all stages;
 - after a stage that ran ngspice, a line `-- stage S ngspice:` with its ngspice runs (and those
-  reused), the transient time points of the runs that ran, and the same per cell (see the ledger below);
+  reused), the work of the runs that ran (time points x circuit equations), and the same per cell (see
+  the ledger below);
 - the names of the failed tests, if any;
 - the closing line `N passed, N failed`.
 
@@ -25,9 +26,12 @@ go to build/home and a note says so.
 `ox_spice_parallel`, used by char/, stage sim, the labs' check.tcl and block/bennett.tcl; and the
 bench's own `bn_run`) add `.options acct` after a deck's title line (and `rusage everything` before
 the `.endc` of a control section, which acct leaves silent), so ngspice prints its "Transient
-timepoints" (0 for an `.op`) and "Total elapsed time". When `OX_SPICE_LEDGER` names a file, each run
-appends one line to it, a Tcl list: the deck, the cell its path names (`-` for the kit's and the
-block's decks), the time points, `ran` or `reused`, and ngspice's elapsed seconds (`ox_ledger_add`,
+timepoints" (0 for an `.op`), "Circuit Equations" and "Total elapsed time". When `OX_SPICE_LEDGER`
+names a file, each run appends one line to it, a Tcl list: the deck, the cell its path names (`-` for
+the kit's and the block's decks), its work (time points x circuit equations, `ox_spice_work`: a time
+point of a deck of twice the copies costs about twice as much, so the count follows the time; per
+time point alone the characterisation's decks cost from 71 to 1835 us, per point and equation from
+0.43 to 1.02 us), `ran` or `reused`, and ngspice's elapsed seconds (`ox_ledger_add`,
 scripts/oxrail.tcl). `tests/run.tcl` points it at `build/tests/ledger/<stage>.txt`, emptied when the
 stage starts, while each stage runs; the processes a stage starts (char/characterize.tcl, a lab's
 check.tcl) inherit it. A run of chosen stages leaves the other stages' last ledgers in place.
@@ -54,25 +58,25 @@ run prints a note saying so.
 |---|---|
 | kit | the kit, the tools on PATH, PYTHON_EXE and the project's path are usable (else the run stops naming each problem); an unknown kit (PDK=nokit), a missing tool or PYTHON_EXE stop the entry points with exit 3 |
 | build | cells, GDS, netlists, LEF, Liberty and Verilog are rebuilt from source into build/ |
-| spec | tech/signoff.tcl, block/oxrail.sdc and views/oxrail__<corner>.lib carry every value of ../shared/spec/signoff.tcl (numbers compared numerically); each mismatch names the file, the key and both values. The roster ../shared/spec/library.tcl: every cell and planted fault is built or is one row of UNMET.md whose reason is `not built yet` (see [The roster](#the-roster)) |
+| spec | tech/signoff.tcl, block/oxrail.sdc and views/oxrail__<corner>.lib carry every value of ../shared/spec/signoff.tcl (numbers compared numerically): the library's and the design's values equal (default_max_transition, default_max_capacitance, default_max_fanout, the SDC's set_max_transition, set_max_capacitance, set_max_fanout among them); each mismatch names the file, the key and both values. A pin's own limit is a ceiling, not a value to equal (the spec lets a pin of a cell that cannot meet the library's limits carry a tighter one, never a looser): every input pin carries a max_transition and every output pin a max_capacitance, and each max_transition, max_capacitance or max_fanout of a pin lies in (0, the spec's value]; a looser one, 0, a negative, a word or a missing one fails naming the cell, the pin and the value (`ox_spec_check_pin_limits`). The roster ../shared/spec/library.tcl: every cell and planted fault is built or is one row of UNMET.md whose reason is `not built yet` (see [The roster](#the-roster)) |
 | template | size, rails, clock stripes, SITE, SYMMETRY and pins of every cell follow the template (its single or double-height form, by the schematic's phase pairs) |
 | drc | Magic drc(full) and KLayout sky130A_mr.drc report 0 on tap \| cell \| tap and on the abutment array: every cell beside every cell (the tap and each cell itself included), left and right, in three stacked rows R0/MX/R0, and, with a double-height cell, two R0+MX bands of every cell between the MX row and the last R0 row (single cells R0 with themselves MX on top, double cells across both rows; the upper band runs reversed, so double cells also stand on double cells; tap \| cell \| tap of a double cell has taps R0 with taps MX on top). The rows run an Euler circuit of all ordered pairs (`ox_pair_sequence`), so the array grows by itself as cells are added; a run of cells longer than 2 x `ox(tap_dist)` (28 um) gets a tap, with the cell before it repeated so that every pair stays (`ox_tap_runs`, latch-up); a check reads the array back and fails on any pair missing in R0 or MX. The array's GDS is assembled by KLayout from the cells' own GDS |
 | lvs | netgen: each cell against its xschem netlist |
 | tap | tap DC test: in the tap's own extraction the n-well is on VDD and the substrate on VSS |
 | sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns. A deck run with an empty `.spiceinit`, or one cut before its last line, fails (`ox_spice_check_log`); with the whole file it passes. A deck run before in the test run is reused (its netlist at another path, with other comments), a netlist one value apart or a run without the cache runs |
 | lef | the regenerated LEF equals the committed one; every pin lies on its layout shape |
-| liberty | Liberty (every corner) and Verilog regenerated vs committed; one inverter arc re-simulated off the table grid vs the table (5 % or 2 ps) |
+| liberty | Liberty (every corner) and Verilog regenerated vs committed; the inverter's arc, a complement pin's and a two-level cell's re-simulated off the table grid in every arc state vs the table of its `when` (5 % or 2 ps); the form of every cell (`ox_lib_form`); the Verilog's specify paths against the Liberty's arcs, and iverilog taking each state's delay; the limits' reading and steps (char/limits.tcl) |
 | bench | independent SPICE benches (tests/bench/bench.tcl, sharing no code with char/ or scripts/sim.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements, output parser, Liberty and markdown readers) re-simulate every simulated figure of the committed Liberty views (every corner: each table at its corner, its middle point, the 0.05 ns / 5 fF reference and the limits point; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage); one deck a cell (timing per corner with the step of the smallest slew, leakage per corner and mode, Bennett per group of ramps within a factor 1.6, every vector in it: each sweep ramp a deck, each minimum with its 0.8 T and 1.25 T neighbours a deck, the step from the deck's own shortest ramp (its 1/400; past 100 ns its 1/800, with PWL points graded from every clock corner in place of a 0.25 ns step over the whole cycle)), so that decks stay small and run side by side; a halved-step re-run proves its own convergence on the hardest cell of each kind (single-level, two-level, level-0: the most vectors, then the largest netlist): its ff timing deck (and the kit twins'), its fastest and its slowest Bennett deck. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. A row `CELL Y transition at max_transition and max_capacitance` does the same for that cell's limits-gate entries (`bn_unmet_limit_cells`). Results go to build/tests/bench/results.tcl, which the damaged stage reads |
 | block | the Bennett block block/oxrail_addsub2.v (2-bit adder/subtractor with a conditional inverter a b bit and the TG multiplexer for carry or borrow) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, the mux and cinv only as the RTL's instances, with no assign and no constant; the mapped netlist and the RTL equal the behavioural model on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k, the conditional inverter over rows k-1 (R0) and k, the mux in the row of its data; OpenROAD places every cell in its rows (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 sub s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws the merged GDS as a PNG (build/block/oxrail_addsub2.png from `make block`) |
 | bennett | the merged GDS of the block (synthesised, placed, routed and merged in build/tests/bennett) extracted with parasitic C and simulated Bennett-clocked (block/bennett.tcl): every vector's outputs match the RTL at the spec's swing at tt (every ramp of the sweep) and ss (10 ns); the same RTL mapped onto sky130_fd_sc_hd matches it in iverilog and at full rails in ngspice; every energy of reports/block.md (Bennett and kit, every ramp) is re-run (one deck of 32 operations a ramp, the report's two of 16: 0.02 % apart) and agrees within 1 %; the block's mean energy per operation falls at every ramp step up to 300 ns |
-| sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation; all_inputs/all_outputs take the signal ports only, never a supply or phase net; the worst setup path of each corner names the timing arc at each cell (block/sta_arcs.tcl): its state (the `when`, - for none) a timing group of the corner's Liberty for that cell, pin and related pin whose timing_sense allows the path's transitions, and the path's cell delay the SDC's late derate times that arc's delay; the same path and arcs on a second run; the worst paths of reports/block.md name states of each corner's Liberty |
+| sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation, each pin against the tighter of the SDC's limit and its own in the Liberty; all_inputs/all_outputs take the signal ports only, never a supply or phase net; the worst setup path of each corner names the timing arc at each cell (block/sta_arcs.tcl): its state (the `when`, - for none) a timing group of the corner's Liberty for that cell, pin and related pin whose timing_sense allows the path's transitions, and the path's cell delay the SDC's late derate times that arc's delay; the same path and arcs on a second run; the worst paths of reports/block.md name states of each corner's Liberty |
 | xor | no oxrail cell equals a same-width sky130_fd_sc_hd cell on diff/tap, poly, li1, met1 |
 | pictures | scripts/pictures.tcl draws every lab cell's layout (scripts/layout_png.py, from build/cells/<cell>.gds of stage build) and its Bennett energy vs ramp (scripts/energy_png.tcl, from reports/characterisation.md) as real PNGs of the expected size, the energy curves equal to the report's rows; markers from a box file (both DRC tools' error areas, as the lab check writes them) are drawn in the marker colour, and none without them; bad input (a truncated GDS, a malformed marker line, a cell or table missing from the report) is refused with exit 2 and a message naming the file and the problem |
 | gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
 | damaged | damaged copies are each caught: a spacing cut (both DRCs); every planted fault of tests/cases/*.edits by each check its `# fails:` lines name (LVS, the extracted simulation at tt), such as the inverter's removed poly contact (LVS) and cut drain link (LVS and simulation); a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check); mutated copies of the tt Liberty (a table x2 and x0.5, cell_rise <-> cell_fall, rise_transition <-> fall_transition, rise_power <-> fall_power, timing_sense flipped, capacitance set to the smaller of rise/fall, a leakage `when` swapped) and of the report (a Bennett value x2, a delay x0.5, a parked leakage x2) each fail the bench comparison on the mutated entry, and the unmutated files pass |
 | lab | each lab's check.tcl passes its reference (.mag and GDS); fails each planted fault naming the device or check; a class of 8 gradings with hostile names (spaces, ; [ ] and leading dots, two sharing a base name, one named reference.mag, one lying where an old run folder was) run at once, each graded correctly in its own folder, inputs unchanged, earlier results kept; refuses malformed, truncated, unreadable and missing input (exit 2) naming the file; flattens hierarchical .mag and GDS |
 | models | the model include of every deck (build/models/sky130_<section>.spice, scripts/spice_models.tcl) holds every nfet_01v8* and pfet_01v8* of the kit's models_fet.spice at every corner, is made again when a file it was made from changed (its stamp) and when missing, kept when current, and is refused with PDK=nokit naming nokit; the smallest deck of each kind the stages wrote (characterisation leakage and timing, sim, the off-grid re-simulation, the bench's leakage and kit timing, the Bennett block's kit deck, a damaged cell, the lab's planted pfet_01v8 layout) runs with the include and with the kit's full library, and every value it prints (.meas results, printed vectors, OXV lines) is the same text; a deck calling a device the include does not hold (the kit's conb_1, its poly resistors) runs with the full library under both runners (scripts/sim.tcl, the bench's) and gives its values; a deck including the kit's whole sky130_fd_sc_hd.spice but calling only its inverter keeps the include |
-| budget | a count budget, not a clock: each cell's ngspice runs and transient time points, summed over the stages' ledgers (build/tests/ledger/, the runs that ran), within tests/budget.tcl; that file is written by `tclsh tests/calibrate_budget.tcl RUN.LOG` from a whole measured run (the fit of seconds per run and per time point over the cells' decks, a run's cost at least zero, the fixed stages, the projection of the roster of ../shared/spec/library.tcl onto 2 cores, stated beside the numbers); its roster equals the specification's cell count; the calibration recovers a known cost a run and a point from synthetic decks, its budget fills the target while one run more passes it, and a run log missing a stage is refused |
+| budget | a count budget, not a clock: each cell's ngspice runs and work (transient time points x circuit equations), summed over the stages' ledgers (build/tests/ledger/, the runs that ran), within tests/budget.tcl; that file is written by `tclsh tests/calibrate_budget.tcl RUN.LOG` from a whole measured run (the fit of seconds per run and per unit of work over the cells' decks, a run's cost at least zero, the fixed stages, the projection of the roster of ../shared/spec/library.tcl onto 2 cores, stated beside the numbers); its roster equals the specification's cell count; the calibration recovers a known cost a run and a unit of work from synthetic decks, its budget fills the target while one run more passes it, and a run log missing a stage is refused |
 
 ### The roster
 
@@ -119,7 +123,9 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | full-rail logic levels | Y=1 above 90 % of VDD, Y=0 below 10 % (strict) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: full rails` Y=1 at 89 %, Y=0 at 11 %; `at the limit` Y=1 at 90 %, Y=0 at 10 % | `gates sim levels inside: full rails` Y=1 at 91 %, Y=0 at 9 % |
 | Bennett swing | Y=1 at least 95 % of VDD, Y=0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: Bennett` Y=1 at 94 %, Y=0 at 6 % | `gates sim levels inside: Bennett` Y=1 at 96 %, Y=0 at 4 %; `at the limit` 95 %, 5 % |
 | Liberty vs committed | numbers within 1 %; times in cell_rise/cell_fall/rise_transition/fall_transition within 1 % or 0.5 ps, the larger; text equal | char/libcheck.tcl: `ox_lib_compare` | `gates Liberty past:` A capacitance 0.002887 pF +1.1 %, -1.1 %; Y cell_rise values[6] 0.426 ns +1.1 %, -1.1 %; Y fall_transition values[0] 0.0118 ns +0.6 ps, -0.6 ps | `gates Liberty inside:` identical copy; the same values +0.9 %, -0.9 %, and +0.4 ps, -0.4 ps |
-| Liberty form | per cell: a voltage_map and a pg_pin per power clock (PCk primary_power, NCk primary_ground), VDD nwell, VSS pwell; inputs related to level 1's pair, Y to the last level's; one leakage `when` per valid vector and none other; a timing group per input that switches Y, with the sense its function gives over the valid vectors (a complement pin switching with its partner); one internal_power per power clock per arc | char/libcheck.tcl: `ox_lib_form` (stage liberty) | `liberty form past:` the mux with a `when` where S_N == S added, a valid `when` dropped, S or S_N positive_unate, A0 non_unate; the cinv without A's PC2 internal_power, Y related to PC1, A related to NC2, NC2 primary_power, PC2's voltage_map dropped | `liberty form inside:` a `when` written in another literal order; `liberty form: every cell of` each corner's Liberty as built |
+| Liberty form | per cell: a voltage_map and a pg_pin per power clock (PCk primary_power, NCk primary_ground), VDD nwell, VSS pwell; inputs related to level 1's pair, Y to the last level's; one leakage `when` per valid vector and none other; a timing group per arc state of each input (a valid side state in which it switches Y, a complement pin switching with its partner) with that state's sense, and, for an input of several, its `when` (any literal order) and `sdf_cond`; one internal_power per power clock per arc | char/libcheck.tcl: `ox_lib_form` (stage liberty) | `liberty form past:` the mux with a leakage `when` where S_N == S added, a valid one dropped; its A0 arc of the first state: sense flipped, dropped, its `when` made the other state's (one twice, one missing), its sdf_cond the other state's, its internal_power dropped; the cinv without A's PC2 internal_power, Y related to PC1, A related to NC2, NC2 primary_power, PC2's voltage_map dropped | `liberty form inside:` a leakage `when` and an arc's `when` written in another literal order; `liberty form: every cell of` each corner's Liberty as built |
+| Verilog specify paths | one path per Liberty timing group of Y, a conditional arc's as `if (<its sdf_cond>) (P => Y)`; iverilog's delays the state's | tests/stage_liberty.tcl: `lib_paths_bad` | `liberty oxrail.v past:` the mux's first conditional A0 path dropped; made unconditional | `liberty oxrail.v: one specify path per Liberty arc`; iverilog timing the cinv's A->Y in each C state (0.195/0.177 and 0.168/0.093 ns, the tables') |
+| cell limits (char/limits.tcl) | Y's worst transition at a cell's own limits <= max_transition (the confirming decks); limits read off the tables at the crossing, rounded down to 0.01 ns / 1 fF | char/limits.tcl: `ox_limit_met`, `ox_limit_crossing`, `ox_limit_step` | `liberty limits gate`: 1.0001 x max_transition; a curve past the limit at its first point gives none | 1.0 x and 0.9999 x; a curve reaching exactly 1.5 at the last point keeps it |
 | re-simulation | the off-grid arcs (inv_1 A, the mux's S with S_N driven opposite, the cinv's A) re-simulated within 5 % or 2 ps (the larger) of the table's interpolation | tests/stage_liberty.tcl: `ox_resim_judge` | `liberty re-simulation gate`: 100 ps simulated against 105.1 and 94.9 ps; 20 ps against 22.1 and 17.9 ps | the same test: 104.9 and 95.1 ps; 21.9 and 18.1 ps |
 | LEF equality | regenerated LEF (and Verilog) line for line equal to the committed one | scripts/checks.tcl: `ox_chk_same_file` | `gates LEF equality past:` one character changed; one newline added, one dropped at the end | `gates LEF equality inside:` an identical copy of views/oxrail.lef |
 | LEF pin on shape | each pin rectangle on its layer's layout paint (no more than 1e-6 um2 off) | scripts/checks.tcl: `ox_chk_lef_pins` | `gates LEF pins past:` A 0.005 past its shape on the left, right, bottom, top; PC 0.005 past on the top | `gates LEF pins inside:` views/oxrail.lef as committed (pins exactly on the shapes' edges) |
@@ -142,12 +148,13 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | Bennett block energies | the report's Bennett and kit energy per operation within 1 % (+ half the printed last digit) of the re-run | `ox_bn_energy_compare` (stage bennett) | one value 1.1 x the tolerance above or below | 0.9 x the tolerance above and below |
 | STA setup slack | >= 0 at every corner | block/block_lib.tcl: `ox_blk_sta_problems` (stage sta) | -0.001 ns (the clock period moved) | +0.001 ns |
 | STA hold slack | >= 0 at every corner | `ox_blk_sta_problems` (stage sta) | -0.001 ns (the min output delay moved) | +0.001 ns |
-| STA worst path states | each state named on the worst setup path is the `when` of a timing group of the corner's Liberty for that cell, output pin and related pin ("-": a group without `when`), of a timing_sense that allows the path's transitions | block/block_lib.tcl: `ox_blk_path_state_problems` (stage sta, run_block) | on the tt path's first conditional arc: a made-up `when` (its own pin added), another pin's state, no `when`, its output transition flipped; on its first unconditional arc: a `when`, its output transition flipped: each one problem naming it | the path as timed; each state of that pin with the transitions its sense allows |
-| STA worst path delays | each cell delay of the worst setup path within 1e-6 ns (`ox_blk(arc_delay_tol)`) of the SDC's late derate times the named arc's delay | `ox_blk_path_delay_problems` (stage sta, run_block) | the tt path's first conditional cell delay 1e-6 + 1e-9 ns above and below; another state of the same transition named in its place (unless its arc ties) | 1e-6 - 1e-9 ns above and below |
-| STA limits | worst max_transition, max_capacitance, max_fanout within block/oxrail.sdc's limits | `ox_blk_sta_problems` (stage sta) | the limit set 0.001 ns, 0.0001 pF, 0.001 below the worst value | the limit that far above it |
+| STA worst path states | each state named on the worst setup path is the `when` of a timing group of the corner's Liberty for that cell, output pin and related pin ("-": a group without `when`), of a timing_sense that allows the path's transitions | block/block_lib.tcl: `ox_blk_path_state_problems` (stage sta, run_block) | on the tt path's first conditional arc: a made-up `when` (its own pin added), another pin's state, no `when`, its output transition flipped; on its first unconditional arc: a `when`, its output transition flipped; in reports/block.md, a made-up `when` on the tt path: each one problem naming it | the path as timed; each state of that pin with the transitions its sense allows |
+| STA worst path delays | each cell delay of the worst setup path within 1e-6 ns (`ox_blk(arc_delay_tol)`) of the SDC's late derate times the named arc's delay | `ox_blk_path_delay_problems` (stage sta, run_block) | on the tt path's conditional arc with the most states of its transition: its cell delay 1e-6 + 1e-9 ns above and below; another state of the same transition named in its place (unless its arc ties) | 1e-6 - 1e-9 ns above and below |
+| STA limits | every pin's transition, capacitance and fanout within the tighter of block/oxrail.sdc's limit and the pin's own in the Liberty | `ox_blk_sta_problems` (stage sta) | the SDC's limit set 0.001 ns, 0.0001 pF, 0.001 below the largest value on any pin (measured first with a probe limit below every limit of the Liberty, `ox_sta_largest`: the pin of least slack need not hold the largest value once pins carry limits of their own); the Liberty's own max_transition of the input pin of the largest transition (`ox_sta_pin_figures`), and max_capacitance of the output pin of the largest capacitance, in a copy of the tt Liberty, 0.001 ns / 0.0001 pF below its value | the limit that far above it |
 | spec: tech/signoff.tcl | every value equal (numeric) to ../shared/spec/signoff.tcl | tests/stage_spec.tcl | ff temperature -39, -41; gmin 1.1e-18, 0.9e-18; the ff corner removed | -40.0; 1.0e-18 |
-| spec: block/oxrail.sdc | equal (numeric) | tests/stage_spec.tcl | derate late 1.051, 1.049; output delay 0.501, 0.499 | 1.050; 0.50 |
-| spec: views/*.lib | equal (numeric) | tests/stage_spec.tcl | a pin max_transition 1.501, 1.499; a corner's Liberty missing | 1.5 |
+| spec: block/oxrail.sdc | equal (numeric) | tests/stage_spec.tcl | derate late 1.051, 1.049; output delay 0.501, 0.499; set_max_transition 1.501, 1.499; set_max_capacitance 0.0501, 0.0499; set_max_fanout 8.001, 7.999 | 1.050; 0.50; 1.50; 0.050; 8.0 |
+| spec: views/*.lib | the library's values equal (numeric) | tests/stage_spec.tcl: `ox_spec_check_lib` | default_max_transition 1.501, 1.499; default_max_capacitance 0.0501, 0.0499; default_max_fanout 8.001, 7.999; a corner's Liberty missing | 1.50; 0.050; 8.0 |
+| spec: a pin's own limit | in (0, the spec's value]; every input pin a max_transition, every output pin a max_capacitance | tests/stage_spec.tcl: `ox_spec_check_pin_limits` | inv_1 A max_transition 1.501, 0, -1.5; inv_1 Y max_capacitance 0.0501, 0, -0.05; a max_fanout 8.001, 0 added to inv_1 Y; inv_1 A without max_transition, Y without max_capacitance, either a word; every pin tighter (1.2 ns, 0.04 pF) but mux2_1 A1 at 1.501 or cinv_1 Y at 0.0501: one problem, naming that cell, pin and value | 1.5, 1.2; 0.05, 0.04; 8, 4; every pin at 1.2 ns and 0.04 pF |
 | spec: the roster | every cell and planted fault of ../shared/spec/library.tcl built, or one UNMET.md row `` | `NAME` | ... | not built yet | `` | tests/stage_spec.tcl: `ox_roster_problems` | `spec roster gate past:` a built cell also a row; a roster cell neither built nor a row; a row with another reason; two rows of one cell; a row naming no roster item; a cell of the project the roster lacks; the cinv's spec lab 06, its levels 1; the tap's lab 05; the cinv's Verilog module, its tt Liberty cell gone; the mux fault's case without `# spec:`, without `# fails: sim`; a second folder of a two-cell lab: each exactly one new problem naming the item | `spec roster gate inside:` a row written with other spacing; one lab folder holding two cells (lab 10) |
 | bench: Liberty delay | \|figure - simulated\| <= 0.5 % + 0.05 ps + half the last printed digit | tests/bench/bench.tcl (stage bench) | `damaged bench gate delay`: 1.1 x the limit above and below | 0.9 x the limit above and below |
 | bench: Liberty transition | 1 % + 0.05 ps + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
@@ -163,7 +170,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | bench: limits | Y transitions at max_transition input slew and max_capacitance load <= max_transition | the same | 1.001 x max_transition | 0.999 x max_transition |
 | bench: Liberty limit attributes | equal to tech/signoff.tcl within the printed digits | the same | 1.1 x half a digit, both sides | 0.9 x half a digit |
 | model include | every value a deck prints the same text with build/models/sky130_<section>.spice as with the kit's full library | tests/stage_models.tcl: `md_judge`, `md_diff` | `models planted: one value one digit off` (the last digit of one value's mantissa, +1): fails naming that value and only it; an include without sky130_fd_pr__pfet_01v8_hvt: the inverter's sim deck fails naming it (and `ox_spice_models_fit` swaps the full library in for it) | the sample decks of stage models, each run with both |
-| count budget | a cell's ngspice runs <= `ox_budget(runs)` and its transient time points <= `ox_budget(points)` (tests/budget.tcl), summed over the stages' ledgers, runs that ran only | tests/stage_budget.tcl: `ox_budget_judge` | `budget gate:` runs one past, points one past (each failing on that term only); a cell one point past among two cells within (only it fails); two stages' ledgers whose runs sum to one past; a ledger line without ngspice's counts (refused naming the file and line) | `budget gate:` runs and points at the budget and one inside; reused runs and decks of no cell past the budget (not counted) |
+| count budget | a cell's ngspice runs <= `ox_budget(runs)` and its work (time points x circuit equations) <= `ox_budget(work)` (tests/budget.tcl), summed over the stages' ledgers, runs that ran only | tests/stage_budget.tcl: `ox_budget_judge` | `budget gate:` runs one past, work one past (each failing on that term only); a cell one unit of work past among two cells within (only it fails); two stages' ledgers whose runs sum to one past; a ledger line without ngspice's counts (refused naming the file and line) | `budget gate:` runs and work at the budget and one inside; reused runs and decks of no cell past the budget (not counted) |
 
 The bench tolerances sit a few times above the agreement measured between the characteriser and the
 independent bench (delays within 0.1 %, transitions 0.4 %, capacitances 0.1 %, internal power 0.3 %,
