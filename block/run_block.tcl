@@ -268,6 +268,24 @@ proc md_candidates {cands} {
     join [lmap c $cands { lassign $c w d; string cat [md_states [list $w]] " " [ns $d] }] ", "
 }
 
+# The arcs of ARCS (one corner's setup_arcs) with another state whose arc lies within
+# ox_blk(arc_delay_tol) of the named one's: there the path's delay does not tell the states apart,
+# and the state named is the one OpenSTA's maximum keeps. One line each, empty when none.
+proc md_near_ties {arcs} {
+    set out {}
+    foreach a $arcs {
+        set named [lindex [dict get $a states] 0]
+        set dn [lindex [lsearch -inline -exact -index 0 [dict get $a candidates] $named] 1]
+        foreach c [dict get $a candidates] {
+            lassign $c w d
+            if {$w in [dict get $a states] || abs($d - $dn) > $::ox_blk(arc_delay_tol)} continue
+            lappend out [format "%s %s %s: %s's arc is %.1e ns from %s's" [dict get $a inst] [dict get $a from] \
+                [dict get $a from_rf] [md_states [list $w]] [expr {abs($d - $dn)}] [md_states [list $named]]]
+        }
+    }
+    return $out
+}
+
 proc ox_md_paths {R} {
     set md "\n### Worst setup path of each corner\n\n"
     append md "The worst max path of each corner (OpenSTA `find_timing_paths`, the path of the setup slack above) and\n"
@@ -279,7 +297,7 @@ proc ox_md_paths {R} {
     append md "path's, the arc's delay times the SDC's late derate; the last column lists every arc of that\n"
     append md "transition with its delay before the derate. Gate: every state is a timing group of the corner's\n"
     append md "Liberty for that cell and pin, of a timing_sense that allows the path's transitions, and each cell\n"
-    append md "delay is the derate times the named arc's delay within [format %g $::ox_blk(arc_delay_tol)] ns.\n"
+    append md "delay is the derate times the named arc's delay within $::ox_blk(arc_delay_tol) ns.\n"
     foreach c $::ox_corner_order {
         set r [dict get $R sta $c]
         set w [dict get $r setup_worst]
@@ -292,6 +310,11 @@ proc ox_md_paths {R} {
             append md "| [dict get $a inst] | [dict get $a cell] | [dict get $a from] [dict get $a from_rf] -> [dict get $a to] [dict get $a to_rf] |\
                 [md_states [dict get $a states]] | [dict get $a sense] | [ns [dict get $a delay]] | [ns [dict get $a arrival]] |\
                 [md_candidates [dict get $a candidates]] |\n"
+        }
+        set near [md_near_ties [dict get $r setup_arcs]]
+        if {[llength $near]} {
+            append md "\nStates apart by less than $::ox_blk(arc_delay_tol) ns, which the path's delay does not tell apart\
+                (the one named is the larger): [join $near {; }].\n"
         }
     }
     return $md

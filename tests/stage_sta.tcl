@@ -271,7 +271,7 @@ ox_test "sta gate: a path state that is not a timing group of the Liberty fails,
         [llength $sta_pin_whens] states ([join $sta_pin_whens {, }]) passes"
 }
 
-ox_test "sta gate: a cell delay [format %g $ox_blk(arc_delay_tol)] ns + 1e-9 from the derate times its arc's fails, 1e-9 within passes, above and below" {
+ox_test "sta gate: a cell delay $ox_blk(arc_delay_tol) ns + 1e-9 from the derate times its arc's fails, 1e-9 within passes, above and below" {
     ox_expect {[dict exists $sta_res $sta_gate_corner]} "no timing of corner $sta_gate_corner"
     set sta_arcs [dict get $sta_res $sta_gate_corner setup_arcs]
     # the conditional arc with the most states of its transition (the first of them), so that another

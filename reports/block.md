@@ -95,17 +95,79 @@ design limits). Gate: every slack >= 0 and no limit violated.
 
 | corner | Liberty | rc corner (rules) | nets | net C total (fF) | setup slack (ns) | hold slack (ns) | path |
 |---|---|---|---|---|---|---|---|
-| tt | oxrail__tt_025C_1v80.lib | nom (rules.openrcx.sky130A.nom.calibre) | 36 | 103.28 | 7.8783 | 1.0494 | b0 -> co |
-| ss | oxrail__ss_100C_1v60.lib | max (rules.openrcx.sky130A.max.calibre) | 36 | 111.37 | 7.3104 | 1.0667 | b0 -> co |
-| ff | oxrail__ff_n40C_1v95.lib | min (rules.openrcx.sky130A.min.calibre) | 36 | 94.88 | 8.1533 | 1.0385 | b0 -> co |
+| tt | oxrail__tt_025C_1v80.lib | nom (rules.openrcx.sky130A.nom.calibre) | 36 | 103.28 | 7.8758 | 1.0490 | b0 -> co |
+| ss | oxrail__ss_100C_1v60.lib | max (rules.openrcx.sky130A.max.calibre) | 36 | 111.37 | 7.3049 | 1.0661 | b0 -> co |
+| ff | oxrail__ff_n40C_1v95.lib | min (rules.openrcx.sky130A.min.calibre) | 36 | 94.88 | 8.1517 | 1.0382 | b0 -> co |
 
 Worst pin of each design-rule check (measured / limit, with the pin):
 
 | corner | max_transition | max_capacitance | max_fanout | limits violated |
 |---|---|---|---|---|
-| tt | 0.2988 / 1.5 ns (u4/Y) | 0.0352 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
-| ss | 0.4295 / 1.5 ns (u4/Y) | 0.0355 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
-| ff | 0.2442 / 1.5 ns (u4/Y) | 0.0350 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
+| tt | 0.0513 / 0.77 ns (u5/C) | 0.0371 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
+| ss | 0.0515 / 0.77 ns (u5/C) | 0.0372 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
+| ff | 0.0512 / 0.77 ns (u5/C) | 0.0371 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
+
+### Worst setup path of each corner
+
+The worst max path of each corner (OpenSTA `find_timing_paths`, the path of the setup slack above) and
+the timing arc it takes at each cell. Each input pin that switches Y in several states of the other
+inputs has one Liberty timing group per state, with its `when` and `sdf_cond`; OpenSTA times every
+state. It does not name the arc a path takes, so block/sta_arcs.tcl takes it as OpenSTA's search
+does: of the arcs from the path's input pin and transition to its output pin and transition, the one of
+the largest delay. State: that arc's `when` (- for a timing group without `when`). Cell delay: the
+path's, the arc's delay times the SDC's late derate; the last column lists every arc of that
+transition with its delay before the derate. Gate: every state is a timing group of the corner's
+Liberty for that cell and pin, of a timing_sense that allows the path's transitions, and each cell
+delay is the derate times the named arc's delay within 1e-6 ns.
+
+tt: b0 -> co, arrival 1.6242 ns, slack 7.8758 ns.
+
+| instance | cell | arc | state (`when`) | timing_sense | cell delay (ns) | arrival (ns) | arcs of this transition (delay before derate, ns) |
+|---|---|---|---|---|---|---|---|
+| u4 | oxrail__cinv_1 | A rise -> Y rise | `!C` | positive_unate | 0.2705 | 0.7706 | `!C` 0.2576 |
+| u9 | oxrail__inv_1 | A rise -> Y fall | - | negative_unate | 0.1160 | 0.8870 | - 0.1104 |
+| u11 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0958 | 0.9830 | - 0.0912 |
+| u15 | oxrail__nand2_1 | B rise -> Y fall | - | negative_unate | 0.0863 | 1.0694 | - 0.0822 |
+| u18 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0857 | 1.1554 | - 0.0816 |
+| u22 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.0794 | 1.2349 | - 0.0756 |
+| u25 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0924 | 1.3275 | - 0.0880 |
+| u28 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.1021 | 1.4298 | - 0.0973 |
+| u30 | oxrail__inv_1 | A fall -> Y rise | - | negative_unate | 0.1269 | 1.5570 | - 0.1208 |
+| u31 | oxrail__mux2_1 | A1 rise -> Y rise | `A0&S&!S_N` | positive_unate | 0.0668 | 1.6240 | `!A0&S&!S_N` 0.0636, `A0&S&!S_N` 0.0636 |
+
+States apart by less than 1e-6 ns, which the path's delay does not tell apart (the one named is the larger): u31 A1 rise: `!A0&S&!S_N`'s arc is 3.3e-07 ns from `A0&S&!S_N`'s.
+
+ss: b0 -> co, arrival 2.1951 ns, slack 7.3049 ns.
+
+| instance | cell | arc | state (`when`) | timing_sense | cell delay (ns) | arrival (ns) | arcs of this transition (delay before derate, ns) |
+|---|---|---|---|---|---|---|---|
+| u4 | oxrail__cinv_1 | A rise -> Y rise | `!C` | positive_unate | 0.3953 | 0.8954 | `!C` 0.3765 |
+| u9 | oxrail__inv_1 | A rise -> Y fall | - | negative_unate | 0.2008 | 1.0967 | - 0.1913 |
+| u11 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.1380 | 1.2350 | - 0.1315 |
+| u15 | oxrail__nand2_1 | B rise -> Y fall | - | negative_unate | 0.1374 | 1.3725 | - 0.1308 |
+| u18 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.1279 | 1.5007 | - 0.1218 |
+| u22 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.1254 | 1.6262 | - 0.1194 |
+| u25 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.1350 | 1.7615 | - 0.1286 |
+| u28 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.1528 | 1.9145 | - 0.1456 |
+| u30 | oxrail__inv_1 | A fall -> Y rise | - | negative_unate | 0.1760 | 2.0908 | - 0.1676 |
+| u31 | oxrail__mux2_1 | A1 rise -> Y rise | `A0&S&!S_N` | positive_unate | 0.1039 | 2.1949 | `!A0&S&!S_N` 0.0990, `A0&S&!S_N` 0.0990 |
+
+ff: b0 -> co, arrival 1.3483 ns, slack 8.1517 ns.
+
+| instance | cell | arc | state (`when`) | timing_sense | cell delay (ns) | arrival (ns) | arcs of this transition (delay before derate, ns) |
+|---|---|---|---|---|---|---|---|
+| u4 | oxrail__cinv_1 | A rise -> Y rise | `!C` | positive_unate | 0.2150 | 0.7152 | `!C` 0.2048 |
+| u9 | oxrail__inv_1 | A rise -> Y fall | - | negative_unate | 0.0707 | 0.7863 | - 0.0673 |
+| u11 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0766 | 0.8630 | - 0.0729 |
+| u15 | oxrail__nand2_1 | B rise -> Y fall | - | negative_unate | 0.0606 | 0.9238 | - 0.0577 |
+| u18 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0673 | 0.9913 | - 0.0641 |
+| u22 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.0563 | 1.0477 | - 0.0536 |
+| u25 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0732 | 1.1211 | - 0.0697 |
+| u28 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.0758 | 1.1971 | - 0.0722 |
+| u30 | oxrail__inv_1 | A fall -> Y rise | - | negative_unate | 0.1057 | 1.3031 | - 0.1007 |
+| u31 | oxrail__mux2_1 | A1 rise -> Y rise | `A0&S&!S_N` | positive_unate | 0.0449 | 1.3481 | `!A0&S&!S_N` 0.0427, `A0&S&!S_N` 0.0427 |
+
+States apart by less than 1e-6 ns, which the path's delay does not tell apart (the one named is the larger): u31 A1 rise: `!A0&S&!S_N`'s arc is 1.2e-07 ns from `A0&S&!S_N`'s.
 
 ## Bennett-clocked simulation of oxrail_addsub2
 
