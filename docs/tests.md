@@ -13,7 +13,8 @@ README's Set-up). CI runs the same through `.ci/run`. It prints, in this order:
 - one `PASS`/`FAIL` line per test;
 - the wall time of each stage, and of all stages;
 - after a stage that ran ngspice, a line `-- stage S ngspice:` with its ngspice runs (and those
-  reused), the transient time points of the runs that ran, and the same per cell (see the ledger below);
+  reused), the work of the runs that ran (time points x circuit equations), and the same per cell (see
+  the ledger below);
 - the names of the failed tests, if any;
 - the closing line `N passed, N failed`.
 
@@ -25,9 +26,12 @@ go to build/home and a note says so.
 `ox_spice_parallel`, used by char/, stage sim, the labs' check.tcl and block/bennett.tcl; and the
 bench's own `bn_run`) add `.options acct` after a deck's title line (and `rusage everything` before
 the `.endc` of a control section, which acct leaves silent), so ngspice prints its "Transient
-timepoints" (0 for an `.op`) and "Total elapsed time". When `OX_SPICE_LEDGER` names a file, each run
-appends one line to it, a Tcl list: the deck, the cell its path names (`-` for the kit's and the
-block's decks), the time points, `ran` or `reused`, and ngspice's elapsed seconds (`ox_ledger_add`,
+timepoints" (0 for an `.op`), "Circuit Equations" and "Total elapsed time". When `OX_SPICE_LEDGER`
+names a file, each run appends one line to it, a Tcl list: the deck, the cell its path names (`-` for
+the kit's and the block's decks), its work (time points x circuit equations, `ox_spice_work`: a time
+point of a deck of twice the copies costs about twice as much, so the count follows the time; per
+time point alone the characterisation's decks cost from 71 to 1835 us, per point and equation from
+0.43 to 1.02 us), `ran` or `reused`, and ngspice's elapsed seconds (`ox_ledger_add`,
 scripts/oxrail.tcl). `tests/run.tcl` points it at `build/tests/ledger/<stage>.txt`, emptied when the
 stage starts, while each stage runs; the processes a stage starts (char/characterize.tcl, a lab's
 check.tcl) inherit it. A run of chosen stages leaves the other stages' last ledgers in place.
@@ -65,14 +69,14 @@ run prints a note saying so.
 | bench | independent SPICE benches (tests/bench/simulate.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements and output parser; tests/bench/compare.tcl: the plan read from the files under test, its own Liberty and markdown readers and the comparisons; neither shares code with char/ or scripts/sim.tcl) re-simulate every simulated figure of the committed Liberty views (every corner: every arc state of every input, i.e. every valid side state in which it switches Y with its own sense, at each table's corner, its middle point, the 0.05 ns / 5 fF reference, the library's limits point and the pin's own limits point; every other side state at the reference point for its input charge alone; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows, one per arc state, beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage). Each arc state is compared with the entry that covers it: the timing group (and internal_power groups) of the pin whose `when` names the state's other inputs (timing_sense the state's own, tables that state's), or the pin's one group without a `when`, which covers every arc state of the pin and must equal the worst (largest) of them within the gate; a `when` naming no arc state, a state covered twice or by nothing fail. Pin capacitance: rise and fall the largest over every side state, capacitance the largest of the states' means. Limits: each input's max_transition and Y's max_capacitance above 0 and no looser than the library's; the limits gate reads them from each corner's Liberty and simulates there. One deck a cell (timing per corner with the step of the smallest slew, every side state a copy; leakage per corner and mode, Bennett per group of ramps within a factor 1.6, every vector in it: each sweep ramp a deck, each minimum with its 0.8 T and 1.25 T neighbours a deck, the step from the deck's own shortest ramp (its 1/400; past 100 ns its 1/800, with PWL points graded from every clock corner in place of a 0.25 ns step over the whole cycle)), so that decks stay small and run side by side; a halved-step re-run proves its own convergence on the hardest cell of each kind (single-level, two-level, level-0: the most vectors, then the largest netlist): its ff timing deck (and the kit twins'), its fastest and its slowest Bennett deck. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. Results go to build/tests/bench/results.tcl, which the damaged stage reads |
 | block | the Bennett block block/oxrail_addsub2.v (2-bit adder/subtractor with a conditional inverter a b bit and the TG multiplexer for carry or borrow) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, the mux and cinv only as the RTL's instances, with no assign and no constant; the mapped netlist and the RTL equal the behavioural model on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k, the conditional inverter over rows k-1 (R0) and k, the mux in the row of its data; OpenROAD places every cell in its rows (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 sub s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws the merged GDS as a PNG (build/block/oxrail_addsub2.png from `make block`) |
 | bennett | the merged GDS of the block (synthesised, placed, routed and merged in build/tests/bennett) extracted with parasitic C and simulated Bennett-clocked (block/bennett.tcl): every vector's outputs match the RTL at the spec's swing at tt (every ramp of the sweep) and ss (10 ns); the same RTL mapped onto sky130_fd_sc_hd matches it in iverilog and at full rails in ngspice; every energy of reports/block.md (Bennett and kit, every ramp) is re-run (one deck of 32 operations a ramp, the report's two of 16: 0.02 % apart) and agrees within 1 %; the block's mean energy per operation falls at every ramp step up to 300 ns |
-| sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation, each pin against the tighter of the SDC's limit and its own in the Liberty; all_inputs/all_outputs take the signal ports only, never a supply or phase net |
+| sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation, each pin against the tighter of the SDC's limit and its own in the Liberty; all_inputs/all_outputs take the signal ports only, never a supply or phase net; the worst setup path of each corner names the timing arc at each cell (block/sta_arcs.tcl): its state (the `when`, - for none) a timing group of the corner's Liberty for that cell, pin and related pin whose timing_sense allows the path's transitions, and the path's cell delay the SDC's late derate times that arc's delay; the same path and arcs on a second run; the worst paths of reports/block.md name states of each corner's Liberty |
 | xor | no oxrail cell equals a same-width sky130_fd_sc_hd cell on diff/tap, poly, li1, met1 |
 | pictures | scripts/pictures.tcl draws every lab cell's layout (scripts/layout_png.py, from build/cells/<cell>.gds of stage build) and its Bennett energy vs ramp (scripts/energy_png.tcl, from reports/characterisation.md) as real PNGs of the expected size, the energy curves equal to the report's rows; markers from a box file (both DRC tools' error areas, as the lab check writes them) are drawn in the marker colour, and none without them; bad input (a truncated GDS, a malformed marker line, a cell or table missing from the report) is refused with exit 2 and a message naming the file and the problem |
 | gates | every pass/fail gate below fed the project's own checks with cases just past its limit (each must fail, its message naming the rule or key) and just inside it (each must pass); see Gates |
 | damaged | damaged copies are each caught: a spacing cut (both DRCs); every planted fault of tests/cases/*.edits by each check its `# fails:` lines name (LVS, the extracted simulation at tt), such as the inverter's removed poly contact (LVS) and cut drain link (LVS and simulation); a removed n-tap contact (tap DC), a moved LEF pin (LEF checks), a halved Liberty delay (Liberty check); mutated copies of the tt Liberty (a table x2 and x0.5, cell_rise <-> cell_fall, rise_transition <-> fall_transition, rise_power <-> fall_power, timing_sense flipped, capacitance set to the smaller of rise/fall, a leakage `when` swapped) and of the report (a Bennett value x2, a delay x0.5, a parked leakage x2) each fail the bench comparison on the mutated entry, and the unmutated files pass |
 | lab | each lab's check.tcl passes its reference (.mag and GDS); fails each planted fault naming the device or check; a class of 8 gradings with hostile names (spaces, ; [ ] and leading dots, two sharing a base name, one named reference.mag, one lying where an old run folder was) run at once, each graded correctly in its own folder, inputs unchanged, earlier results kept; refuses malformed, truncated, unreadable and missing input (exit 2) naming the file; flattens hierarchical .mag and GDS |
 | models | the model include of every deck (build/models/sky130_<section>.spice, scripts/spice_models.tcl) holds every nfet_01v8* and pfet_01v8* of the kit's models_fet.spice at every corner, is made again when a file it was made from changed (its stamp) and when missing, kept when current, and is refused with PDK=nokit naming nokit; the smallest deck of each kind the stages wrote (characterisation leakage and timing, sim, the off-grid re-simulation, the bench's leakage and kit timing, the Bennett block's kit deck, a damaged cell, the lab's planted pfet_01v8 layout) runs with the include and with the kit's full library, and every value it prints (.meas results, printed vectors, OXV lines) is the same text; a deck calling a device the include does not hold (the kit's conb_1, its poly resistors) runs with the full library under both runners (scripts/sim.tcl, the bench's) and gives its values; a deck including the kit's whole sky130_fd_sc_hd.spice but calling only its inverter keeps the include |
-| budget | a count budget, not a clock: each cell's ngspice runs and transient time points, summed over the stages' ledgers (build/tests/ledger/, the runs that ran), within tests/budget.tcl; that file is written by `tclsh tests/calibrate_budget.tcl RUN.LOG` from a whole measured run (the fit of seconds per run and per time point over the cells' decks, a run's cost at least zero, the fixed stages, the projection of the roster of ../shared/spec/library.tcl onto 2 cores, stated beside the numbers); its roster equals the specification's cell count; the calibration recovers a known cost a run and a point from synthetic decks, its budget fills the target while one run more passes it, and a run log missing a stage is refused |
+| budget | a count budget, not a clock: each cell's ngspice runs and work (transient time points x circuit equations), summed over the stages' ledgers (build/tests/ledger/, the runs that ran), within tests/budget.tcl; that file is written by `tclsh tests/calibrate_budget.tcl RUN.LOG` from a whole measured run (the fit of seconds per run and per unit of work over the cells' decks, a run's cost at least zero, the fixed stages, the projection of the roster of ../shared/spec/library.tcl onto 2 cores, stated beside the numbers); its roster equals the specification's cell count; the calibration recovers a known cost a run and a unit of work from synthetic decks, its budget fills the target while one run more passes it, and a run log missing a stage is refused |
 
 ### The roster
 
@@ -144,6 +148,8 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | Bennett block energies | the report's Bennett and kit energy per operation within 1 % (+ half the printed last digit) of the re-run | `ox_bn_energy_compare` (stage bennett) | one value 1.1 x the tolerance above or below | 0.9 x the tolerance above and below |
 | STA setup slack | >= 0 at every corner | block/block_lib.tcl: `ox_blk_sta_problems` (stage sta) | -0.001 ns (the clock period moved) | +0.001 ns |
 | STA hold slack | >= 0 at every corner | `ox_blk_sta_problems` (stage sta) | -0.001 ns (the min output delay moved) | +0.001 ns |
+| STA worst path states | each state named on the worst setup path is the `when` of a timing group of the corner's Liberty for that cell, output pin and related pin ("-": a group without `when`), of a timing_sense that allows the path's transitions | block/block_lib.tcl: `ox_blk_path_state_problems` (stage sta, run_block) | on the tt path's first conditional arc: a made-up `when` (its own pin added), another pin's state, no `when`, its output transition flipped; on its first unconditional arc: a `when`, its output transition flipped; in reports/block.md, a made-up `when` on the tt path: each one problem naming it | the path as timed; each state of that pin with the transitions its sense allows |
+| STA worst path delays | each cell delay of the worst setup path within 1e-6 ns (`ox_blk(arc_delay_tol)`) of the SDC's late derate times the named arc's delay | `ox_blk_path_delay_problems` (stage sta, run_block) | on the tt path's conditional arc with the most states of its transition: its cell delay 1e-6 + 1e-9 ns above and below; another state of the same transition named in its place (unless its arc ties) | 1e-6 - 1e-9 ns above and below |
 | STA limits | every pin's transition, capacitance and fanout within the tighter of block/oxrail.sdc's limit and the pin's own in the Liberty | `ox_blk_sta_problems` (stage sta) | the SDC's limit set 0.001 ns, 0.0001 pF, 0.001 below the largest value on any pin (measured first with a probe limit below every limit of the Liberty, `ox_sta_largest`: the pin of least slack need not hold the largest value once pins carry limits of their own); the Liberty's own max_transition of the input pin of the largest transition (`ox_sta_pin_figures`), and max_capacitance of the output pin of the largest capacitance, in a copy of the tt Liberty, 0.001 ns / 0.0001 pF below its value | the limit that far above it |
 | spec: tech/signoff.tcl | every value equal (numeric) to ../shared/spec/signoff.tcl | tests/stage_spec.tcl | ff temperature -39, -41; gmin 1.1e-18, 0.9e-18; the ff corner removed | -40.0; 1.0e-18 |
 | spec: block/oxrail.sdc | equal (numeric) | tests/stage_spec.tcl | derate late 1.051, 1.049; output delay 0.501, 0.499; set_max_transition 1.501, 1.499; set_max_capacitance 0.0501, 0.0499; set_max_fanout 8.001, 7.999 | 1.050; 0.50; 1.50; 0.050; 8.0 |
@@ -165,7 +171,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | bench: Liberty limit attributes | each input's max_transition and Y's max_capacitance a number above 0 and <= tech/signoff.tcl's | tests/bench/compare.tcl: `bn_rec_le` | `damaged bench gate Liberty limit attributes`: 1.001 x, 0, below 0, empty; `bench gate Liberty (side states): a pin's max_transition and a Y max_capacitance 1.001 x the library's`: each fails on that attribute only | the library's value, 0.999 x |
 | bench: side states | each arc state covered by exactly one timing group (and one internal_power group per power clock): its `when`, or the pin's group without one, which holds the worst (largest) of the states within the gate; pin capacitance the largest over every side state | tests/bench/compare.tcl: `bn_cover`, `bn_cmp_table`, `bn_cmp_pin_caps` | `bench gate Liberty (side states):` the tables of the pin's two `when` groups swapped (the input whose states differ most in speed): fails on those groups' tables only; its `when` groups replaced by one unconditional group holding the faster state's tables: fails on that group's tables only; a rise_capacitance set to the smaller side state's: fails on it only; a `when` naming a side state in which the pin does not switch Y, a `when` group given twice, one dropped (the first input with `when` groups and a state in which it does not switch Y): each fails on that pin's timing coverage only | the same unconditional group holding the slower (worst) state's tables, point by point: passes; a `when` written in another literal order: passes |
 | model include | every value a deck prints the same text with build/models/sky130_<section>.spice as with the kit's full library | tests/stage_models.tcl: `md_judge`, `md_diff` | `models planted: one value one digit off` (the last digit of one value's mantissa, +1): fails naming that value and only it; an include without sky130_fd_pr__pfet_01v8_hvt: the inverter's sim deck fails naming it (and `ox_spice_models_fit` swaps the full library in for it) | the sample decks of stage models, each run with both |
-| count budget | a cell's ngspice runs <= `ox_budget(runs)` and its transient time points <= `ox_budget(points)` (tests/budget.tcl), summed over the stages' ledgers, runs that ran only | tests/stage_budget.tcl: `ox_budget_judge` | `budget gate:` runs one past, points one past (each failing on that term only); a cell one point past among two cells within (only it fails); two stages' ledgers whose runs sum to one past; a ledger line without ngspice's counts (refused naming the file and line) | `budget gate:` runs and points at the budget and one inside; reused runs and decks of no cell past the budget (not counted) |
+| count budget | a cell's ngspice runs <= `ox_budget(runs)` and its work (time points x circuit equations) <= `ox_budget(work)` (tests/budget.tcl), summed over the stages' ledgers, runs that ran only | tests/stage_budget.tcl: `ox_budget_judge` | `budget gate:` runs one past, work one past (each failing on that term only); a cell one unit of work past among two cells within (only it fails); two stages' ledgers whose runs sum to one past; a ledger line without ngspice's counts (refused naming the file and line) | `budget gate:` runs and work at the budget and one inside; reused runs and decks of no cell past the budget (not counted) |
 
 The bench tolerances sit a few times above the agreement measured between the characteriser and the
 independent bench (delays within 0.1 %, transitions 0.4 %, capacitances 0.1 %, internal power 0.3 %,
