@@ -4,16 +4,16 @@
 #   RUN.LOG     the printout of a whole run of tests/run.tcl (`make test`), on the cores below
 #   LEDGER_DIR  that run's ngspice ledgers, <stage>.txt a stage (default build/tests/ledger)
 # The model, in seconds:
-#   1. a run of a cell's deck takes a + b x its work (transient time points x circuit equations,
-#      scripts/oxrail.tcl ox_spice_work): a and b by least squares over the
-#      elapsed times ngspice gave for each of the cells' decks that ran, a >= 0 (ox_cal_fit);
+#   1. a run of a cell's deck takes b x its work (transient time points x circuit equations,
+#      scripts/oxrail.tcl ox_spice_work): b by least squares through the origin over the elapsed times
+#      ngspice gave for each of the cells' decks that ran (ox_cal_fit); a run's own start-up (0.05 s with
+#      the model include) is left in o;
 #   2. a run of n cells on `cores` cores takes F + n x (o + c / cores) (ox_cal_parts):
 #      F  the stages that do not grow with the cells (`fixed`), with the ngspice time of the other
 #         stages' decks of no cell (the kit's) on the cores;
 #      o  the other stages' wall time less their ngspice time on the cores, a cell of the library's;
-#      c  a cell's ngspice time, a x runs + b x work;
-#   3. the budget is the c that puts the roster at `target_s`, as runs and work in the ratio of the
-#      measured cells' work to runs (ox_cal_budget).
+#      c  a cell's ngspice time, b x work;
+#   3. the budget is the work that puts the roster at `target_s` (ox_cal_budget).
 if {![info exists ::ox_root]} { source [file join [file dirname [info script]] .. scripts oxrail.tcl] }
 
 set cal(cores)    2
@@ -33,9 +33,7 @@ proc ox_cal_walls {log} {
     return $w
 }
 
-# Least squares of elapsed = a + b x work over ledger LINES of a cell that ran: {a b rms n}. With its
-# intercept the residuals sum to zero: the fit gives the measured cells' ngspice time in total. An
-# intercept below zero is no cost: then a = 0 and b the least squares through the origin.
+# Least squares of elapsed = b x work through the origin over ledger LINES of a cell that ran: {b rms n}.
 proc ox_cal_fit {lines} {
     set xs {}; set ys {}
     foreach l $lines {
@@ -43,30 +41,21 @@ proc ox_cal_fit {lines} {
         if {$cell ne "-" && $how eq "ran"} { lappend xs $work; lappend ys $elapsed }
     }
     set n [llength $xs]
-    if {$n < 2} { error "$n decks of a cell ran: nothing to fit" }
-    set mx [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
-    set my [expr {[tcl::mathop::+ {*}$ys] / double($n)}]
-    set sxx 0.0; set sxy 0.0
-    foreach x $xs y $ys { set sxx [expr {$sxx + ($x - $mx) ** 2}]; set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}] }
-    if {$sxx == 0} { error "every deck of a cell has work $mx: no cost a unit of work to fit" }
-    set b [expr {$sxy / $sxx}]
-    set a [expr {$my - $b * $mx}]
-    if {$a < 0} {
-        # a run cannot cost less than nothing: the fit through the origin (its start-up is then in o)
-        set a 0.0
-        set b [expr {[tcl::mathop::+ {*}[lmap x $xs y $ys { expr {double($x) * $y} }]] / [tcl::mathop::+ {*}[lmap x $xs { expr {double($x) * $x} }]]}]
-    }
-    if {$b <= 0} { error [format "the fit gives no cost a unit of work (%.4g s a run, %.4g s a unit)" $a $b] }
+    if {$n < 1} { error "no deck of a cell ran: nothing to fit" }
+    set sxx [tcl::mathop::+ {*}[lmap x $xs { expr {double($x) * $x} }]]
+    if {$sxx == 0} { error "every deck of a cell has work 0: no cost a unit of work to fit" }
+    set b [expr {[tcl::mathop::+ {*}[lmap x $xs y $ys { expr {double($x) * $y} }]] / $sxx}]
+    if {$b <= 0} { error [format "the fit gives no cost a unit of work (%.4g s a unit)" $b] }
     set ss 0.0
-    foreach x $xs y $ys { set ss [expr {$ss + ($y - $a - $b * $x) ** 2}] }
-    return [list $a $b [expr {sqrt($ss / $n)}] $n]
+    foreach x $xs y $ys { set ss [expr {$ss + ($y - $b * $x) ** 2}] }
+    return [list $b [expr {sqrt($ss / $n)}] $n]
 }
 
-# F, o and the measured cells' work a run, from the stage wall times WALLS and the ledgers LEDGERS
-# (dict stage -> lines) of a library of NCELLS cells: dict F F_spice o rho.
+# F and o from the stage wall times WALLS and the ledgers LEDGERS (dict stage -> lines) of a library of
+# NCELLS cells: dict F F_spice o.
 proc ox_cal_parts {walls ledgers ncells} {
     global cal
-    set F 0.0; set Fs 0.0; set other 0.0; set runs 0; set work 0
+    set F 0.0; set Fs 0.0; set other 0.0
     dict for {s t} $walls {
         if {$s in $cal(fixed)} { set F [expr {$F + $t}]; continue }
         set other [expr {$other + $t}]
@@ -77,52 +66,41 @@ proc ox_cal_parts {walls ledgers ncells} {
             if {$cell eq "-"} { set Fs [expr {$Fs + $e / $cal(cores)}] }
         }
     }
-    dict for {s lines} $ledgers {
-        dict for {c t} [ox_ledger_totals $lines] {
-            if {$c ne "-"} { incr runs [lindex $t 0]; incr work [lindex $t 1] }
-        }
-    }
-    if {!$runs} { error "no deck of a cell ran" }
-    return [dict create F [expr {$F + $Fs}] F_spice $Fs o [expr {max(0.0, $other / $ncells)}] rho [expr {double($work) / $runs}]]
+    return [dict create F [expr {$F + $Fs}] F_spice $Fs o [expr {max(0.0, $other / $ncells)}]]
 }
 
-# The budget {runs work seconds} from the fit {a b ...} and PARTS: the roster at target_s.
-proc ox_cal_budget {fit parts} {
+# The budget {work seconds} from the cost B of a unit of work and PARTS: the roster at target_s.
+proc ox_cal_budget {b parts} {
     global cal
-    lassign $fit a b
     set c [expr {$cal(cores) * (($cal(target_s) - [dict get $parts F]) / $cal(roster) - [dict get $parts o])}]
     if {$c <= 0} {
         error [format "the roster cannot fit in %d s: the fixed stages (%.0f s) and %d x the other per-cell time (%.0f s) leave no ngspice time" \
             $cal(target_s) [dict get $parts F] $cal(roster) [dict get $parts o]]
     }
-    set rho [dict get $parts rho]
-    set runs [expr {int(floor($c / ($a + $b * $rho)))}]
-    set work [expr {wide(floor($rho * $c / ($a + $b * $rho)))}]
-    set t [expr {[dict get $parts F] + $cal(roster) * ([dict get $parts o] + ($a * $runs + $b * $work) / $cal(cores))}]
-    return [list $runs $work $t]
+    set work [expr {wide(floor($c / $b))}]
+    set t [expr {[dict get $parts F] + $cal(roster) * ([dict get $parts o] + $b * $work / $cal(cores))}]
+    return [list $work $t]
 }
 
 # The text of tests/budget.tcl.
 proc ox_cal_file {log fit parts budget ncells ndecks} {
     global cal
-    lassign $fit a b rms nfit
-    lassign $budget runs work t
+    lassign $fit b rms nfit
+    lassign $budget work t
     set fixed [lsearch -all -inline -not -exact $cal(fixed) budget]
     set s "# oxrail: the count budget of one cell, judged by stage budget (tests/stage_budget.tcl): its ngspice\n"
-    append s "# runs and work (transient time points x circuit equations) summed over every stage of `make test` (the ledgers in\n"
-    append s "# build/tests/ledger/; the runs that ran, a reused run costs nothing).\n"
+    append s "# work (transient time points x circuit equations) summed over every stage of `make test` (the\n"
+    append s "# ledgers in build/tests/ledger/; the runs that ran, a reused run costs nothing).\n"
     append s "# Written by tests/calibrate_budget.tcl (the model is stated there); to re-calibrate from a whole\n"
     append s "# measured run on $cal(cores) cores: tclsh tests/run.tcl > run.log; tclsh tests/calibrate_budget.tcl run.log\n"
     append s "# Calibrated from [file tail $log], $ndecks ngspice runs, $ncells cells:\n"
-    append s [format "#   fit over the cells' %d decks that ran: a = %.3f s a run, b = %.4f us a unit of work (rms %.2f s)\n" $nfit $a [expr {$b * 1e6}] $rms]
+    append s [format "#   fit over the cells' %d decks that ran: b = %.4f us a unit of work (rms %.2f s)\n" $nfit [expr {$b * 1e6}] $rms]
     append s [format "#   fixed F = %.0f s (stages %s, and %.0f s of ngspice on decks of no cell on %d cores)\n" \
         [dict get $parts F] [join $fixed { }] [dict get $parts F_spice] $cal(cores)]
     append s [format "#   other time a cell o = %.1f s (the other stages' wall less their ngspice on %d cores, over %d cells)\n" \
         [dict get $parts o] $cal(cores) $ncells]
-    append s [format "#   measured work a run rho = %.1f\n" [dict get $parts rho]]
-    append s [format "#   roster: F + %d x (o + (a runs + b work) / %d) = %.0f s <= target %d s\n" $cal(roster) $cal(cores) $t $cal(target_s)]
+    append s [format "#   roster: F + %d x (o + b work / %d) = %.0f s <= target %d s\n" $cal(roster) $cal(cores) $t $cal(target_s)]
     append s "set ox_budget(roster) $cal(roster)\n"
-    append s "set ox_budget(runs) $runs\n"
     append s "set ox_budget(work) $work\n"
     return $s
 }

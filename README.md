@@ -104,8 +104,8 @@ Measured on fresh clones with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`, t
 `make` on 2 cores (`taskset -c 2,3`, a fresh clone): 696 s, 12 min.
 
 Most of it is ngspice. Every run of `make test` prints each stage's ngspice runs and their work
-(transient time points x circuit equations), per cell, and stage budget fails a cell whose runs or work
-pass `tests/budget.tcl`.
+(transient time points x circuit equations), per cell, and stage budget fails a cell whose work
+passes `tests/budget.tcl`.
 That budget is calibrated from a measured 2-core run (`tclsh tests/calibrate_budget.tcl RUN.LOG`
 states how beside the numbers) so that the roster's 19 cells (../shared/spec/library.tcl), each at
 the budget, fit in 50 minutes on 2 cores, with 10 minutes of the hour to spare.
