@@ -124,7 +124,7 @@ proc ox_cal_main {argv} {
         set ncells [dict size [ox_cells]]
         set fit [ox_cal_fit $all]
         set parts [ox_cal_parts $walls $ledgers $ncells]
-        set budget [ox_cal_budget $fit $parts]
+        set budget [ox_cal_budget [lindex $fit 0] $parts]
         set ndecks [llength [lsearch -all -index 3 -exact $all ran]]
         set text [ox_cal_file $log $fit $parts $budget $ncells $ndecks]
     } e]} { puts stderr "calibrate_budget: $e"; exit 2 }

@@ -90,21 +90,24 @@
 # outside UNMET.md's scopes past 0.66 of half its gate (nor2_1 A=1,B=1 "of it PC + NC" at 30 ns).
 #
 # Tolerances (gate: |figure - simulated| <= rel*|simulated| + abs + half a unit of the figure's last
-# printed digit). Each is at least about 2x the measured agreement with the committed files (the views and
-# report as written after the input capacitance was integrated over the input ramp) and 4x this bench's own
-# step error, and is
-# tight enough to catch a factor of 2, rise/fall swaps (rise and fall differ by >= 40 % at every compared
-# point) and a capacitance set to min(rise, fall) (2.7 % below the mean for oxrail inv_1):
+# printed digit). Each was set at about 2x the measured agreement with the committed files and 4x this
+# bench's own step error, and is tight enough to catch a factor of 2, rise/fall swaps (rise and fall
+# differ by >= 40 % at every compared point) and a capacitance set to min(rise, fall) (2.7 % below the
+# mean for oxrail inv_1). Measured agreement now (every side state; a fresh clone on 2 cores):
 #   gate         tolerance          measured agreement
-#   delay        0.5 % + 0.05 ps    <= 0.094 %
-#   transition   1 % + 0.05 ps      <= 0.42 %   (the fastest point; step error 0.24 %)
-#   cap          0.5 %              <= 0.071 %
-#   power        1 % + 5 aJ         <= 0.29 %
-#   leak         0.2 %              <= 0.0075 %
-#   rep_delay    0.5 %              <= 0.37 %   (report prints 0.1 ps: the rounding is added)
-#   rep_cap      0.5 %              <= 0.095 %
-#   rep_energy   0.5 %              <= 0.035 %
-#   rep_leak     0.2 %              <= 0.042 %
+#   delay        0.5 % + 0.05 ps    <= 0.16 %
+#   transition   1 % + 0.05 ps      <= 0.85 %   (0.85 of the gate: nor2_1 A fall_transition at ff, 0.1 ns /
+#                                   5 fF, the table's 0.03909 ns against 0.03876: char/'s own deck gives
+#                                   0.03877 at a 1 ps step instead of its 5 ps, which at 0.1 ns spans the
+#                                   fall of 39 ps; every cell's fall there is 0.3 to 0.85 % long; the
+#                                   bench's own step error 0.24 %)
+#   cap          0.5 %              <= 0.087 %
+#   power        1 % + 5 aJ         <= 0.59 %   (cinv_1 C when A, PC2's fall energy at ff, 0.1 ns / 5 fF)
+#   leak         0.2 %              <= 0.00036 %
+#   rep_delay    0.5 %              <= 0.22 %   (report prints 0.1 ps: the rounding is added)
+#   rep_cap      0.5 %              <= 0.14 %
+#   rep_energy   0.5 %              <= 0.032 %
+#   rep_leak     0.2 %              <= 0.028 %
 #   ben_energy   1 % + 0.02 aJ      <= 0.64 % above 1 aJ, 1.6 % on nand2_1 A=1,B=1's 0.72 aJ "of it
 #                                   PC + NC" at 1 us (0.42 of the limit), since the report's energy bench
 #                                   resolves every corner as a step of 1/50 of the hold would (at ramp /
