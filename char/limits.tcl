@@ -143,18 +143,22 @@ proc ox_cell_limits {specs res jobs dir} {
             error "limits of [join $open {, }] not confirmed after $round rounds of decks"
         }
         set decks {}; set what {}
+        set ran $out   ;# the limits this round's decks simulate
         foreach cell $open {
-            foreach {job w} [ox_limit_decks [dict get $specs $cell] [dict get $out $cell] [file join $dir r$round]] {
+            foreach {job w} [ox_limit_decks [dict get $specs $cell] [dict get $ran $cell] [file join $dir r$round]] {
                 lappend decks $job; lappend what [list $cell {*}$w]
             }
         }
         set logs [ox_spice_parallel $jobs $decks]
         set next {}
+        set stepped {}
         set worst [dict create]
         foreach w $what job $decks log $logs {
             lassign $w cell pin corner
-            set t [ox_limit_judge [dict get $specs $cell] $corner $pin [dict get $out $cell] $log [file join {*}[lrange $job 0 1]].sp]
-            if {![ox_limit_met $t]} {
+            set t [ox_limit_judge [dict get $specs $cell] $corner $pin [dict get $ran $cell] $log [file join {*}[lrange $job 0 1]].sp]
+            # one step a round for an input past the limit at any corner
+            if {![ox_limit_met $t] && [list $cell $pin] ni $stepped} {
+                lappend stepped [list $cell $pin]
                 dict set out $cell [ox_limit_step [dict get $out $cell] $pin]
                 if {$cell ni $next} { lappend next $cell }
             }
