@@ -97,15 +97,20 @@ iverilog, vvp).
 ## Run times
 
 Measured on fresh clones with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`, that is `make test`):
-- 2 cores (`taskset -c 0,1`): 925 s, 15 min 25 s (build 193 s, bench 144 s, bennett 397 s, lab 67 s);
-- 8 cores: 436 s, 7 min 16 s (build 98 s, bench 66 s, bennett 118 s, lab 25 s).
-494 tests passed in each.
+- 2 cores (`taskset -c 0,1`): 2371 s, 39 min 31 s (build 648 s, bench 626 s, bennett 695 s, lab 138 s,
+  models 99 s);
+- 8 cores: 965 s, 16 min 5 s (build 268 s, bench 241 s, bennett 192 s, lab 42 s).
+537 tests passed in each. This machine's speed varied from run to run: the same 2-core run, with the
+same ngspice work, took 2020 s an hour earlier (build 416 s, bench 459 s), and the stages whose work
+this version did not change (bennett, lab, models) took 1.7 to 2.9 times as long as when they were
+first measured.
 
-`make` on 2 cores (`taskset -c 2,3`, a fresh clone): 696 s, 12 min.
+`make` on 2 cores (`taskset -c 0,1`, a fresh clone): 1382 s, 23 min; it rewrote every report byte for
+byte.
 
 Most of it is ngspice. Every run of `make test` prints each stage's ngspice runs and their work
 (transient time points x circuit equations), per cell, and stage budget fails a cell whose work
-passes `tests/budget.tcl`.
+passes `tests/budget.tcl` (a cell of an UNMET.md row `CELL count budget` is listed instead).
 That budget is calibrated from a measured 2-core run (`tclsh tests/calibrate_budget.tcl RUN.LOG`
 states how beside the numbers) so that the roster's 19 cells (../shared/spec/library.tcl), each at
 the budget, fit in 50 minutes on 2 cores, with 10 minutes of the hour to spare.
