@@ -813,13 +813,9 @@ proc ox_blk_sta_worst_arcs {t r} {
 # "CELL PIN RELATED" -> list of {WHEN SENSE} in file order, WHEN "-" for a group without `when`.
 proc ox_blk_lib_arcs {flat} {
     set d [dict create]
-    set re {^library\([^/]*\)#0/cell\(([^/]*)\)#0/pin\(([^/]*)\)#0/timing\(\)#\d+/related_pin#0$}
-    foreach key [dict keys $flat *timing()#*/related_pin#0] {
-        if {![regexp $re $key - cell pin]} continue
-        set base [string range $key 0 end-[string length /related_pin#0]]
-        set when [expr {[dict exists $flat $base/when#0] ? [dict get $flat $base/when#0] : "-"}]
-        set sense [expr {[dict exists $flat $base/timing_sense#0] ? [dict get $flat $base/timing_sense#0] : ""}]
-        dict lappend d [list $cell $pin [dict get $flat $key]] [list $when $sense]
+    foreach g [ox_lib_timing_groups $flat] {
+        set when [expr {[dict get $g when] eq "" ? "-" : [dict get $g when]}]
+        dict lappend d [list [dict get $g cell] [dict get $g pin] [dict get $g related]] [list $when [dict get $g sense]]
     }
     return $d
 }

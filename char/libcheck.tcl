@@ -11,6 +11,7 @@
 #                                   table (a power table: the internal_power group of related_pg_pin PG,
 #                                   default the first group of that related pin; WHEN: the group of that
 #                                   `when` exactly, default the first)
+#   ox_lib_timing_groups FLAT    -> every timing group of an output pin: cell pin related when sdf_cond sense
 #   ox_lib_interp TABLE SLEW LOAD -> bilinear interpolation (linear extrapolation outside the grid)
 #   ox_lib_form FLAT CELL SPEC   -> the ways cell CELL of a parsed Liberty departs from the form its spec
 #                                   (char/charlib.tcl ox_spec_oxrail) asks for (empty when it holds): see below
@@ -155,6 +156,22 @@ proc ox_lib_compare {ref new} {
 proc ox_lib_name {flat} {
     foreach k [dict keys $flat {library(*)#0}] { if {[regexp {^library\(([^/]*)\)#0$} $k - lib]} { return $lib } }
     return ""
+}
+# Every timing group of every cell's output pin in the parsed Liberty FLAT, in file order: a dict each,
+# cell pin related when sdf_cond sense ("" for an attribute the group does not have).
+proc ox_lib_timing_groups {flat} {
+    set out {}
+    set re {^library\([^/]*\)#0/cell\(([^/]*)\)#0/pin\(([^/]*)\)#0/timing\(\)#\d+/related_pin#0$}
+    foreach key [dict keys $flat *timing()#*/related_pin#0] {
+        if {![regexp $re $key - cell pin]} continue
+        set g [string range $key 0 end-[string length /related_pin#0]]
+        set d [dict create cell $cell pin $pin related [dict get $flat $key]]
+        foreach a {when sdf_cond timing_sense} k {when sdf_cond sense} {
+            dict set d $k [expr {[dict exists $flat $g/$a#0] ? [dict get $flat $g/$a#0] : ""}]
+        }
+        lappend out $d
+    }
+    return $out
 }
 # The groups KIND (timing, internal_power) under group path BASE of the parsed Liberty FLAT related to PIN.
 proc ox_lib_groups_of {flat base kind pin} {

@@ -294,11 +294,9 @@ proc lib_v_paths {text} {
 # The same from a parsed Liberty: one per timing group of Y, its related_pin and sdf_cond.
 proc lib_arc_paths {flat} {
     set out [dict create]
-    foreach k [dict keys $flat {*/cell(*)#0/pin(Y)#0/timing()#*/related_pin#0}] {
-        regexp {/cell\(([^/]*)\)#0/} $k - c
-        set g [regsub {/related_pin#0$} $k ""]
-        set cond [expr {[dict exists $flat $g/sdf_cond#0] ? [dict get $flat $g/sdf_cond#0] : ""}]
-        dict lappend out $c "[dict get $flat $k]|$cond"
+    foreach g [ox_lib_timing_groups $flat] {
+        if {[dict get $g pin] ne "Y"} continue
+        dict lappend out [dict get $g cell] "[dict get $g related]|[dict get $g sdf_cond]"
     }
     return [dict map {c l} $out {lsort $l}]
 }
@@ -343,6 +341,42 @@ if {$lib_multi ne ""} {
         join $bad "; "
     }
 }
+# Y's delays {rise fall} (ns, 3 decimals) under iverilog of cell C's model in Verilog file VFILE as input PIN
+# rises at 10 ns and falls at 20 ns, in each arc state of PIN, against WANT (a {rise fall} a state, in
+# ox_arc_states order): {FAILURE TEXT}, FAILURE "" when every state's delays are the wanted ones.
+proc lib_iverilog_bad {vfile c pin want} {
+    set sp [dict get $::lib_specs $c]
+    set ins [dict get $sp inputs]
+    set partner [ox_spec_partner $sp $pin]
+    set out {}
+    foreach st [ox_arc_states $sp $pin] w_delays $want {
+        set w [dict get $st when]
+        set tb "`timescale 1ns/1ps\nmodule tb;\n"
+        foreach p $ins { append tb "  reg $p;\n" }
+        append tb "  wire Y;\n  $c dut (.Y(Y)[join [lmap p $ins {string cat ", .$p\($p\)"}] {}]);\n"
+        append tb "  initial begin\n"
+        foreach p $ins b [dict get $st bits] { append tb "    $p = 1'b$b;\n" }
+        append tb "    #10 $pin = 1'b1;[expr {$partner ne "" ? " $partner = 1'b0;" : ""}]\n"
+        append tb "    #10 $pin = 1'b0;[expr {$partner ne "" ? " $partner = 1'b1;" : ""}]\n    #10 \$finish;\n  end\n"
+        append tb "  always @(Y) if (\$realtime > 1) \$display(\"OXY %.3f %b\", \$realtime, Y);\nendmodule\n"
+        set f [file join $::lib_dir cond_tb.v]
+        ox_write $f $tb
+        if {[catch {exec iverilog -gspecify -o [file join $::lib_dir cond.vvp] $vfile $f} e]} { return [list "iverilog: $e" ""] }
+        set log [exec vvp -n [file join $::lib_dir cond.vvp]]
+        set ev [regexp -all -inline -line {^OXY (\S+) (\S)$} $log]
+        if {[llength $ev] != 6} { return [list "$c $pin[ox_lib_in $w]: want two Y edges, got: $log" ""] }
+        lassign $ev - t1 y1 - t2 y2
+        # the pin's rise switches Y by the state's sense: a rise of Y takes cell_rise, a fall cell_fall
+        set d1 [format %.3f [expr {$t1 - 10}]]; set d2 [format %.3f [expr {$t2 - 20}]]
+        lassign [expr {$y1 ? [list $d1 $d2] : [list $d2 $d1]}] dr df
+        lappend out "[string trim [ox_lib_in $w]]: $dr/$df ns"
+        if {[list $dr $df] ne $w_delays} {
+            return [list "$c $pin[ox_lib_in $w]: iverilog delays rise $dr fall $df ns, want the state's $w_delays" [join $out ", "]]
+        }
+    }
+    return [list "" [join $out ", "]]
+}
+
 # iverilog takes the delay of the state the side inputs are in: every arc state of the pin of several
 # whose states' delays differ most at the reference point, its output edges against the tt table's
 # delays there.
@@ -376,38 +410,24 @@ ox_test "liberty: a cell input whose arc states differ in delay at the reference
 if {$lib_vpin ne ""} {
     ox_test "liberty oxrail.v: iverilog times [join $lib_vpin { }]->Y by the path of each side state (conditional delays)" {
         lassign $lib_vpin c pin
-        set sp [dict get $lib_specs $c]
-        set ins [dict get $sp inputs]
-        set partner [ox_spec_partner $sp $pin]
-        set out {}
-        foreach st [ox_arc_states $sp $pin] want [lib_state_delays [ox_lib_parse $::lib_tt] $c $pin] {
-            set w [dict get $st when]
-            # Y's edges after the pin rises at 10 ns and falls at 20 ns, in this state
-            set tb "`timescale 1ns/1ps\nmodule tb;\n"
-            foreach p $ins { append tb "  reg $p;\n" }
-            append tb "  wire Y;\n  $c dut (.Y(Y)[join [lmap p $ins {string cat ", .$p\($p\)"}] {}]);\n"
-            append tb "  initial begin\n"
-            foreach p $ins b [dict get $st bits] { append tb "    $p = 1'b$b;\n" }
-            append tb "    #10 $pin = 1'b1;[expr {$partner ne "" ? " $partner = 1'b0;" : ""}]\n"
-            append tb "    #10 $pin = 1'b0;[expr {$partner ne "" ? " $partner = 1'b1;" : ""}]\n    #10 \$finish;\n  end\n"
-            append tb "  always @(Y) if (\$realtime > 1) \$display(\"OXY %.3f %b\", \$realtime, Y);\nendmodule\n"
-            set f [file join $::lib_dir cond_tb.v]
-            ox_write $f $tb
-            if {[catch {exec iverilog -gspecify -o [file join $::lib_dir cond.vvp] [file join $ox_root build views oxrail.v] $f} e]} { ox_fail "iverilog: $e" }
-            set log [exec vvp -n [file join $::lib_dir cond.vvp]]
-            set ev [regexp -all -inline -line {^OXY (\S+) (\S)$} $log]
-            ox_expect {[llength $ev] == 6} "$c $pin [ox_lib_in $w]: want two Y edges, got: $log"
-            lassign $ev - t1 y1 - t2 y2
-            # the pin's rise switches Y by the state's sense: a rise of Y takes cell_rise, a fall cell_fall
-            set d1 [format %.3f [expr {$t1 - 10}]]; set d2 [format %.3f [expr {$t2 - 20}]]
-            lassign [expr {$y1 ? [list $d1 $d2] : [list $d2 $d1]}] dr df
-            ox_expect {[list $dr $df] eq $want} "$c $pin[ox_lib_in $w]: iverilog delays rise $dr fall $df ns, want the state's $want"
-            lappend out "[string trim [ox_lib_in $w]]: $dr/$df ns"
-        }
-        join $out ", "
+        set bad [lib_iverilog_bad [file join $ox_root build views oxrail.v] $c $pin [lib_state_delays [ox_lib_parse $::lib_tt] $c $pin]]
+        if {[lindex $bad 0] ne ""} { ox_fail [lindex $bad 0] }
+        lindex $bad 1
+    }
+    ox_test "liberty oxrail.v past: [join $lib_vpin { }]'s first state's rise delay 0.001 ns longer in the model: fails" {
+        lassign $lib_vpin c pin
+        set want [lib_state_delays [ox_lib_parse $::lib_tt] $c $pin]
+        set w0 [dict get [lindex [ox_arc_states [dict get $lib_specs $c] $pin] 0] when]
+        set old "if ([ox_sdf_cond $w0]) ($pin => Y) = ([lindex $want 0 0],"
+        set v [ox_read [file join $ox_root build views oxrail.v]]
+        ox_expect {[string first $old $v] >= 0} "oxrail.v has no '$old'"
+        set f [file join $::lib_dir mutated.v]
+        ox_write $f [string map [list $old "if ([ox_sdf_cond $w0]) ($pin => Y) = ([format %.3f [expr {[lindex $want 0 0] + 0.001}]],"] $v]
+        set bad [lib_iverilog_bad $f $c $pin $want]
+        ox_expect {[string match "*when \"$w0\": iverilog delays rise*" [lindex $bad 0]]} "the model 0.001 ns off passes: [lindex $bad 1]"
+        lindex $bad 0
     }
 }
-
 # ---- the Verilog models: each cell's function on its valid vectors, x on the others
 ox_test "liberty oxrail.v: every model gives its function on the valid vectors and x where a complement pair is equal" {
     set v [file join $ox_root build views oxrail.v]
