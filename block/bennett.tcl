@@ -628,6 +628,8 @@ proc ox_bn_default_lef {} {
 #   die       the block's die "W H" or "W x H" in um (reported when given)
 #   out       run folder (default build/bennett)
 #   jobs      ngspice runs at a time (default ox_nproc)
+#   runs      dict corner -> ramps (s) simulated (default: tt every ramp of the spec's sweep, ss
+#             check_ramp, as the report); the kit twin at the tt ramps
 #   chunk, steps, kit_steps   override ::ox_bn
 #   converge  1: also the energies at half the time step (Bennett and kit), for the report
 # Returns a dict (see ox_bn_markdown); failures are listed under key fails, never raised.
@@ -677,9 +679,10 @@ proc ox_bn_run {opts} {
     dict set R area [ox_bn_area $design [dict get $o lef]]
     dict set R kit_area [ox_bn_area $kd [file join [ox_bn_kit_dir] lef sky130_fd_sc_hd.lef]]
 
-    # decks: tt at every ramp (energy and vectors), every other corner at check_ramp; the kit at
-    # each ramp's operation time; with converge, the same at half the step.
-    set ramps [ox_bn_ramps]
+    # decks: each corner of runs at its ramps (default: tt at every ramp of the sweep, ss at check_ramp);
+    # the kit at each tt ramp's operation time; with converge, tt and the kit at half the step too.
+    set runs [expr {[dict exists $o runs] ? [dict get $o runs] : [dict create tt [ox_bn_ramps] ss [list [ox_bn_check_ramp]]]}]
+    set ramps [expr {[dict exists $runs tt] ? [dict get $runs tt] : {}}]
     set seqs [ox_bn_sequences $n $ox_bn(chunk) $ox_bn(warm)]
     set nl [dict get $blk nlev]
     set vecs {}; for {set i 0} {$i < (1 << $n)} {incr i} { lappend vecs $i }
@@ -687,10 +690,8 @@ proc ox_bn_run {opts} {
     set variants [expr {[dict get $o converge] ? {1 2} : {1}}]
     foreach f $variants {
         foreach corner $::ox_corner_order {
-            if {$corner ni {tt ss}} continue
-            set rs [expr {$corner eq "tt" ? $ramps : [list [ox_bn_check_ramp]]}]
-            if {$f > 1 && $corner ne "tt"} continue
-            foreach T $rs {
+            if {![dict exists $runs $corner] || ($f > 1 && $corner ne "tt")} continue
+            foreach T [dict get $runs $corner] {
                 set c 0
                 foreach s $seqs {
                     lappend jobs [ox_bn_deck $blk $corner $s $T [file join $out $corner] bn_[format %g [expr {$T * 1e9}]]ns_${c}_s$f \
@@ -854,8 +855,10 @@ proc ox_bn_markdown {R} {
     }
     set rns {}; set es {}
     dict for {T byf} [dict get $R energy tt] { lappend rns [expr {$T * 1e9}]; lappend es [lindex [ox_bn_mean_energy $R tt $T] 0] }
-    set bad [ox_energy_falls $rns $es $::ox_bennett(falls_through_ns)]
-    append md "\nThe Bennett energy per operation [expr {[llength $bad] ? "does NOT fall at every step up to $::ox_bennett(falls_through_ns) ns: [join $bad {; }]" : "falls at every ramp step up to $::ox_bennett(falls_through_ns) ns (tech/signoff.tcl)"}].\n"
+    if {[llength $rns] > 1} {
+        set bad [ox_energy_falls $rns $es $::ox_bennett(falls_through_ns)]
+        append md "\nThe Bennett energy per operation [expr {[llength $bad] ? "does NOT fall at every step up to $::ox_bennett(falls_through_ns) ns: [join $bad {; }]" : "falls at every ramp step up to $::ox_bennett(falls_through_ns) ns (tech/signoff.tcl)"}].\n"
+    }
     set kf [dict get $R kit]
     set kbad {}
     dict for {T byf} $kf { dict for {f k} $byf { lappend kbad {*}[dict get $k fails] } }
@@ -907,14 +910,14 @@ proc ox_bn_md_energies {md} {
     return $d
 }
 
-# Compare the energies of result R with those of markdown MD: each within TOL (relative) plus half
-# the last printed digit. Returns the failure texts (empty: all agree), naming ramp and figure.
+# Compare the energies of result R with those of markdown MD at the ramps R ran: each within TOL
+# (relative) plus half the last printed digit. Returns the failure texts (empty: all agree), naming
+# ramp and figure.
 proc ox_bn_energy_compare {R md tol} {
     set rep [ox_bn_md_energies $md]
     set fails {}
-    set seen {}
     dict for {T byf} [dict get $R energy tt] {
-        set r [ox_bn_ns $T]; lappend seen $r
+        set r [ox_bn_ns $T]
         if {![dict exists $rep $r]} { lappend fails "ramp $r ns: not in the report"; continue }
         lassign [dict get $rep $r] rb rk
         set b [expr {[lindex [ox_bn_mean_energy $R tt $T] 0] * 1e15}]
@@ -930,7 +933,6 @@ proc ox_bn_energy_compare {R md tol} {
             }
         }
     }
-    dict for {r v} $rep { if {$r ni $seen} { lappend fails "ramp $r ns: in the report, not re-run" } }
     return $fails
 }
 

@@ -175,7 +175,8 @@ shows real PASS and FAIL lines and how to read them.
   library's max_transition and max_capacitance carries its own, tighter limits, measured.
 - **Block** (`block/`, `make block`): a 2-bit adder/subtractor taken from RTL through yosys and
   OpenROAD to a signed-off GDS, one row per logic level on its own power clocks, and simulated
-  Bennett-clocked beside the same RTL mapped onto sky130_fd_sc_hd.
+  Bennett-clocked beside the same RTL mapped onto sky130_fd_sc_hd; every figure of that simulation
+  in reports/block.md is simulated again by an independent bench in CI (tests/bench/block.tcl).
   [docs/design.md](docs/design.md#the-block-block).
 - **Tests** (`tests/`, `make test`): the stages, from the kit to the labs, and the Gates table,
   each pass/fail limit with the cases just past it and just inside it: [docs/tests.md](docs/tests.md).

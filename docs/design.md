@@ -254,6 +254,11 @@ signed-off GDS and writes reports/block.md:
   operation of the Bennett operation's length, input edges of block/oxrail.sdc; the areas of both.
   Without a GDS (`tclsh block/bennett.tcl -mapped F`) it simulates the pre-layout netlist (the mapped
   netlist with the cells' R+C netlists); `-converge` adds the runs at half the time step.
+- Every figure of the report's two Bennett sections is simulated again in CI by an independent bench,
+  `tests/bench/block.tcl` (stage bennett), which shares no code with block/bennett.tcl: its own Magic
+  extraction, expected outputs, kit mapping, decks (one power integral a source and operation, summed
+  in Tcl) and report reader; it reads from the report what it says it simulated (corners, ramps, decks
+  and warm-ups, load, the kit's edge) and compares every figure (docs/tests.md, Gates).
 
 ## Reports (reports/)
 

@@ -68,7 +68,7 @@ run prints a note saying so.
 | liberty | Liberty (every corner) and Verilog regenerated vs committed; the inverter's arc, a complement pin's and a two-level cell's re-simulated off the table grid in every arc state vs the table of its `when` (5 % or 2 ps); the form of every cell (`ox_lib_form`); the Verilog's specify paths against the Liberty's arcs, and iverilog taking each state's delay; the limits' reading and steps (char/limits.tcl) |
 | bench | independent SPICE benches (tests/bench/simulate.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements and output parser; tests/bench/compare.tcl: the plan read from the files under test, its own Liberty and markdown readers and the comparisons; neither shares code with char/ or scripts/sim.tcl) re-simulate every simulated figure of the committed Liberty views (every corner: every arc state of every input, i.e. every valid side state in which it switches Y with its own sense, at each table's corner, its middle point, the 0.05 ns / 5 fF reference, the library's limits point and the pin's own limits point; every other side state at the reference point for its input charge alone; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows, one per arc state, beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage). Each arc state is compared with the entry that covers it: the timing group (and internal_power groups) of the pin whose `when` names the state's other inputs (timing_sense the state's own, tables that state's), or the pin's one group without a `when`, which covers every arc state of the pin and must equal the worst (largest) of them within the gate; a `when` naming no arc state, a state covered twice or by nothing fail. Pin capacitance: rise and fall the largest over every side state, capacitance the largest of the states' means. Limits: each input's max_transition and Y's max_capacitance above 0 and no looser than the library's; the limits gate reads them from each corner's Liberty and simulates there. One deck a cell (timing per corner with the step of the smallest slew, every side state a copy; leakage per corner and mode, Bennett per group of ramps within a factor 1.6, every vector in it: each sweep ramp a deck, each minimum with its 0.8 T and 1.25 T neighbours a deck, the step from the deck's own shortest ramp (its 1/400; past 100 ns its 1/800, with PWL points graded from every clock corner in place of a 0.25 ns step over the whole cycle)), so that decks stay small and run side by side; a halved-step re-run proves its own convergence on the hardest cell of each kind (single-level, two-level, level-0: the most vectors, then the largest netlist): its ff timing deck (and the kit twins'), its fastest and its slowest Bennett deck. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. Results go to build/tests/bench/results.tcl, which the damaged stage reads |
 | block | the Bennett block block/oxrail_addsub2.v (2-bit adder/subtractor with a conditional inverter a b bit and the TG multiplexer for carry or borrow) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, the mux and cinv only as the RTL's instances, with no assign and no constant; the mapped netlist and the RTL equal the behavioural model on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k, the conditional inverter over rows k-1 (R0) and k, the mux in the row of its data; OpenROAD places every cell in its rows (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 sub s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws the merged GDS as a PNG (build/block/oxrail_addsub2.png from `make block`) |
-| bennett | the merged GDS of the block (synthesised, placed, routed and merged in build/tests/bennett) extracted with parasitic C and simulated Bennett-clocked (block/bennett.tcl): every vector's outputs match the RTL at the spec's swing at tt (every ramp of the sweep) and ss (10 ns); the same RTL mapped onto sky130_fd_sc_hd matches it in iverilog and at full rails in ngspice; every energy of reports/block.md (Bennett and kit, every ramp) is re-run (one deck of 32 operations a ramp, the report's two of 16: 0.02 % apart) and agrees within 1 %; the block's mean energy per operation falls at every ramp step up to 300 ns |
+| bennett | the merged GDS of the block (synthesised, placed, routed and merged in build/tests/bennett). The independent bench tests/bench/block.tcl, which shares no code with block/bennett.tcl (its own Magic extraction with parasitic C, expected outputs from its own iverilog testbench, its own yosys mapping of the kit twin, decks with one power integral a source and operation, report reader and comparison), simulates it as reports/block.md says it was simulated (every corner and ramp of its tables, the vectors in its decks and warm-ups): every operation's outputs match the behavioural model at the spec's swing, the kit twin's at full rails; the block's mean energy per operation falls at every ramp step up to 300 ns; every figure of the report's two Bennett sections (operations judged, verdict, worst margin and residuals a corner and ramp; operation length, Bennett mean, its PC+NC part, min, max, the kit's and the ratio a ramp) agrees with it within the tolerances of the Gates table. The project's own flow (block/bennett.tcl, the report's decks) at tt and 10 ns: its outputs match the RTL, the kit twin in iverilog and ngspice, and its Bennett and kit energies equal the report's within 1 % (the committed report is what the committed code gives; a check of consistency, not of the figures) |
 | sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation, each pin against the tighter of the SDC's limit and its own in the Liberty; all_inputs/all_outputs take the signal ports only, never a supply or phase net; the worst setup path of each corner names the timing arc at each cell (block/sta_arcs.tcl): its state (the `when`, - for none) a timing group of the corner's Liberty for that cell, pin and related pin whose timing_sense allows the path's transitions, and the path's cell delay the SDC's late derate times that arc's delay; the same path and arcs on a second run; the worst paths of reports/block.md name states of each corner's Liberty |
 | xor | no oxrail cell equals a same-width sky130_fd_sc_hd cell on diff/tap, poly, li1, met1 |
 | pictures | scripts/pictures.tcl draws every lab cell's layout (scripts/layout_png.py, from build/cells/<cell>.gds of stage build) and its Bennett energy vs ramp (scripts/energy_png.tcl, from reports/characterisation.md) as real PNGs of the expected size, the energy curves equal to the report's rows; markers from a box file (both DRC tools' error areas, as the lab check writes them) are drawn in the marker colour, and none without them; bad input (a truncated GDS, a malformed marker line, a cell or table missing from the report) is refused with exit 2 and a message naming the file and the problem |
@@ -143,9 +143,13 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | block LVS | netgen "Circuits match uniquely", no property error, layout ports = the block's | `ox_blk_lvs` | a copy of the merged GDS with a met2 bar across the PC_1 and PC_2 block pins; a reference with a cinv's PC2 on its lower row's phase net | the merged GDS |
 | STA ports | all_inputs/all_outputs hold no VDD, VSS, PC_k, NC_k | `ox_blk_sta_problems` (stage sta) | the STA netlist with PC_1 added as an input port | the routed block's netlist |
 | block router violations | 0 detailed-route violations (the router's log and drt.rpt must agree) | block/block_lib.tcl: `ox_blk_drt_problem` (stage block) | a synthetic log and drt.rpt with 1 violation; log and report disagreeing | 0 violations after 3 iterations |
-| Bennett block vectors | every output of every operation at the end of the hold: 1 at least 95 % of VDD, 0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction), as the RTL gives; tt every ramp, ss 10 ns | block/bennett.tcl: `ox_bn_judge`, `ox_bn_judge_ops` (stage bennett) | the tt outputs against the RTL with s1 inverted (every operation fails, naming vector, output, level, voltage); the worst sample 1 mV past its limit; a 1 at 94.99 %, a 0 at 5.01 % of VDD | the RTL; the worst sample 1 mV inside; a 1 at 95 % and 95.01 %, a 0 at 5 % and 4.99 % |
+| Bennett block vectors | every output of every operation at the end of the hold: 1 at least 95 % of VDD, 0 at most 5 % (inclusive; tech/signoff.tcl swing_min_fraction), as the RTL gives; the project's flow at tt 10 ns | block/bennett.tcl: `ox_bn_judge`, `ox_bn_judge_ops` (stage bennett) | the tt outputs against the RTL with s1 inverted (every operation fails, naming vector, output, level, voltage); the worst sample 1 mV past its limit; a 1 at 94.99 %, a 0 at 5.01 % of VDD | the RTL; the worst sample 1 mV inside; a 1 at 95 % and 95.01 %, a 0 at 5 % and 4.99 % |
 | Bennett block worst margin named | the lowest margin at the printed 0.01 mV, then the lowest vector, then the output first in port order, whatever the samples' order | block/bennett.tcl: `ox_bn_worst` (stage bennett) | vector 0 at 90.0051 mV against 90.00 elsewhere: not named; 0.01 mV lower at vector 31: named | vector 0 at 90.0049 mV: named (a tie, the lowest vector); 0.0049 mV lower at vector 31: not named; the tied samples in either order: the same one |
-| Bennett block energies | the report's Bennett and kit energy per operation within 1 % (+ half the printed last digit) of the re-run | `ox_bn_energy_compare` (stage bennett) | one value 1.1 x the tolerance above or below | 0.9 x the tolerance above and below |
+| Bennett block energies, project flow | the report's Bennett and kit energy per operation at 10 ns within 1 % (+ half the printed last digit) of block/bennett.tcl's own run (consistency of the report with the code) | `ox_bn_energy_compare` (stage bennett) | one value 1.1 x the tolerance above or below | 0.9 x the tolerance above and below |
+| bench: block energies | \|figure - simulated\| <= 1 % for a mean over the vectors (Bennett, PC+NC, kit, their ratio, and the operation's length), 2 % for one operation's (min, max), + half the last printed digit | tests/bench/block.tcl: `bb_compare` (stage bennett) | `bennett bench gate:` each figure at the first ramp 1.1 x its limit above and below (fails on it alone) and x2; the figures recomputed with the NC_k, the PC_k or the input sources left out; min and max swapped | 0.9 x the limit above and below; the report rewritten from the bench's own figures |
+| bench: block judged table | operations judged equal; the verdict "all match" exactly when the bench finds every output right; worst margin within 0.05 mV, and the sample named one of the bench's worst (within 0.05 mV of it); residual min and max within 1 mV; + rounding | the same | the worst margin and each residual 1.1 x the limit above and below; one operation more; a verdict FAIL | 0.9 x the limit |
+| bench: block outputs | every operation of every deck at every corner and ramp the report names: 1 at least 95 % of VDD, 0 at most 5 %; the kit twin 1 above 90 %, 0 below 10 % | `bb_figures` (stage bennett) | the bench's worst sample 1 mV past its limit (fails alone); the expected outputs with s1 inverted (every operation fails) | the worst sample 1 mV inside |
+| bench: block inputs | the report states its decks, operation, load, kit cells and edge and holds both tables with numbers; the GDS exists | `bb_plan`, `bb_extract` | the report without its energy table, with a word for a figure, without the statement of its decks; a missing GDS: each refused naming the file | reports/block.md as committed |
 | STA setup slack | >= 0 at every corner | block/block_lib.tcl: `ox_blk_sta_problems` (stage sta) | -0.001 ns (the clock period moved) | +0.001 ns |
 | STA hold slack | >= 0 at every corner | `ox_blk_sta_problems` (stage sta) | -0.001 ns (the min output delay moved) | +0.001 ns |
 | STA worst path states | each state named on the worst setup path is the `when` of a timing group of the corner's Liberty for that cell, output pin and related pin ("-": a group without `when`), of a timing_sense that allows the path's transitions | block/block_lib.tcl: `ox_blk_path_state_problems` (stage sta, run_block) | on the tt path's first conditional arc: a made-up `when` (its own pin added), another pin's state, no `when`, its output transition flipped; on its first unconditional arc: a `when`, its output transition flipped; in reports/block.md, a made-up `when` on the tt path: each one problem naming it | the path as timed; each state of that pin with the transitions its sense allows |
