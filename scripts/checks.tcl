@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] sim.tcl]
 
 # Parse a LEF macro: dict with size {w h}, class, site, symmetry, and pins: name -> list of {layer x1 y1 x2 y2}.
 proc ox_lef_macro {lef cell} {
+    if {![file readable $lef]} { error "$lef: no such LEF" }
     set t [ox_read $lef]
     if {![regexp "(?w)^MACRO $cell\$.*?^END $cell\$" $t m]} { error "$lef: no MACRO $cell" }
     set d [dict create class "" site "" symmetry "" size {} pins {}]
@@ -155,8 +156,15 @@ proc ox_drc_markers {file findings} {
 proc ox_chk_magic_drc {dir top {origin {0 0}}} {
     set rpt [file join $dir $top.magic_drc.rpt]
     file delete $rpt
-    ox_magic $dir $top.magic_drc.log [file join $::ox_root scripts magic_drc.tcl] $rpt $top
-    if {![file exists $rpt]} { error "Magic DRC wrote no report (see [ox_rel [file join $dir $top.magic_drc.log]])" }
+    set log [ox_magic $dir $top.magic_drc.log [file join $::ox_root scripts magic_drc.tcl] $rpt $top]
+    # a layout Magic read only in part is no layout to judge: its DRC would see what was read
+    set layout [expr {[string match *.gds $top] ? $top : [file join $dir $top.mag]}]
+    set rd [ox_magic_read_errors $log]
+    if {[llength $rd]} { error "$layout: Magic cannot read it: [string trim [lindex $rd 0]] (see [ox_rel $log])" }
+    if {![file exists $rpt]} {
+        set why [lsearch -inline -regexp [split [ox_read $log] \n] {^magic_drc: }]
+        error "Magic DRC of $top: [expr {$why ne "" ? [string range $why 11 end] : "no report"}] (see [ox_rel $log])"
+    }
     set lines [split [string trim [ox_read $rpt]] \n]
     if {![regexp {^count (\d+)$} [lindex $lines 0] - n]} { error "$rpt: no count" }
     set findings {}
@@ -182,9 +190,11 @@ proc ox_chk_klayout_drc {gds {floating 1} {origin {0 0}}} {
     set rdb $root.lyrdb
     file delete $rdb
     set deck [file join [ox_kit] libs.tech klayout drc sky130A_mr.drc]
-    ox_run [file dirname $gds] $root.klayout.log klayout -b -r $deck \
-        -rd input=$gds -rd report=$rdb -rd feol=1 -rd beol=1 -rd offgrid=1 \
-        -rd floating_met=$floating -rd seal=0 -rd thr=1
+    if {[catch {ox_run [file dirname $gds] $root.klayout.log klayout -b -r $deck \
+            -rd input=$gds -rd report=$rdb -rd feol=1 -rd beol=1 -rd offgrid=1 \
+            -rd floating_met=$floating -rd seal=0 -rd thr=1} e]} {
+        error "$gds: $e"
+    }
     if {![file exists $rdb]} { error "KLayout DRC wrote no report $rdb" }
     set t [ox_read $rdb]
     set desc [dict create]
@@ -265,8 +275,13 @@ proc ox_chk_lvs {dir cell layout_spice sch_spice} {
     set out [file join $dir $cell.lvs.out]
     set log [file join $dir $cell.netgen.log]
     file delete $out
+    foreach {what f} [list layout $layout_spice schematic $sch_spice] {
+        set p [ox_netlist_problem $f $cell]
+        if {$p ne ""} { error "$what netlist $f: $p" }
+    }
     ox_run $dir $log netgen -batch lvs "[file normalize $layout_spice] $cell" "[file normalize $sch_spice] $cell" \
         [file join [ox_kit] libs.tech netgen sky130A_setup.tcl] [file normalize $out]
+    if {![file exists $out]} { error "netgen wrote no result for $cell: [ox_log_cause $log "no output"] (see [ox_rel $log])" }
     set t [ox_read $out]
     set lm [ox_spice_models $layout_spice]
     set sm [ox_spice_models $sch_spice]
@@ -373,6 +388,8 @@ proc ox_chk_tap_dc {dir cell} {
         quit -noprompt
     }]
     set log [ox_magic $dir $cell.getnode.log $s]
+    set rd [ox_magic_read_errors $log]
+    if {[llength $rd]} { error "[file join $dir $cell.mag]: Magic cannot read it: [string trim [lindex $rd 0]] (see [ox_rel $log])" }
     set t [ox_read $log]
     if {![regexp -line {^NWELL (\S+)} $t - nw] || ![regexp -line {^PWELL (\S+)} $t - pw]} {
         error "no well nodes found (see $log)"
@@ -600,7 +617,37 @@ proc ox_rect_minus {r c} {
     return $out
 }
 
-# Every pin shape of CELL in LEF lies on paint of its layer in the layout MAG.
+# What is wrong with SPICE netlist FILE as the netlist of subcircuit CELL ("" when nothing): missing,
+# empty, no `.subckt CELL`, or no `.ends` after it.
+proc ox_netlist_problem {file cell} {
+    if {![file readable $file]} { return "no such netlist" }
+    set t [ox_read $file]
+    if {[string trim $t] eq ""} { return "empty" }
+    set i [lsearch -regexp [split $t \n] "(?i)^\\s*\\.subckt\\s+[string map {. \\.} $cell](\\s|\$)"]
+    if {$i < 0} { return "no .subckt $cell" }
+    if {[lsearch -regexp [lrange [split $t \n] $i end] {(?i)^\s*\.ends\M}] < 0} { return ".subckt $cell has no .ends" }
+    return ""
+}
+
+# What Magic's LOG says of a layout it could not read: its read errors, one text each.
+proc ox_magic_read_errors {log} {
+    lsearch -all -inline -regexp [split [ox_read $log] \n] \
+        {(?i)format error|unrecognized layer|expected .* but saw|error while reading|unexpected eof|couldn't be read|failure to read}
+}
+
+# The ports of layout MAG: the names of its labels that carry a `port` line.
+proc ox_mag_ports {mag} {
+    set ports {}; set last ""
+    foreach line [split [ox_read $mag] \n] {
+        if {[regexp {^[fr]label\s} $line]} { set last [lindex $line end]; continue }
+        if {[regexp {^port\s} $line] && $last ne ""} { lappend ports $last }
+        set last ""
+    }
+    lsort -unique $ports
+}
+
+# Every port of the layout MAG is a pin of CELL in LEF, every pin has a shape (a RECT), and every pin
+# shape lies on paint of its layer in MAG.
 proc ox_chk_lef_pins {lef cell mag} {
     # Magic types that carry each LEF routing layer (contacts belong to both their layers)
     set carriers {
@@ -610,11 +657,17 @@ proc ox_chk_lef_pins {lef cell mag} {
         nwell {nwell}
         pwell {pwell}
     }
+    if {![file readable $mag]} { error "$mag: no such layout" }
     set paint [ox_mag_paint $mag]
     set m [ox_lef_macro $lef $cell]
+    if {![dict size [dict get $m pins]]} { error "$lef: $cell has no PIN" }
     set bad {}
+    foreach p [ox_mag_ports $mag] {
+        if {![dict exists $m pins $p]} { lappend bad "no PIN $p (a port of [file tail $mag])" }
+    }
     set n 0
     dict for {pin rects} [dict get $m pins] {
+        if {![llength $rects]} { lappend bad "pin $pin has no shape (no RECT)"; continue }
         foreach r $rects {
             set layer [lindex $r 0]
             if {![dict exists $carriers $layer]} { lappend bad "$pin on unexpected layer $layer"; continue }

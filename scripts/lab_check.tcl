@@ -168,12 +168,6 @@ proc ox_mag_copy {file input} {
     return $top
 }
 
-# What Magic's LOG says of a layout it could not read: its read errors, one text each.
-proc ox_magic_read_errors {log} {
-    lsearch -all -inline -regexp [split [ox_read $log] \n] \
-        {(?i)format error|unrecognized layer|expected .* but saw|error while reading|unexpected eof|couldn't be read|failure to read}
-}
-
 # Take the input layout FILE (of KIND mag or gds) into DIR/CELL.mag, a flat cell, through copies in
 # DIR/input/ (the tools never see FILE's own name); refuses what Magic or KLayout cannot read, naming
 # FILE. Returns "flat" or "flattened N subcells: ...".

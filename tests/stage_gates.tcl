@@ -1,8 +1,9 @@
 # Stage gates: every pass/fail gate of the project, fed cases just past its limit (on each side
 # that can fail, of each kind) and just inside it, through the project's real checking code.
 # A past case must fail and its message must name the rule or key; an inside case must pass.
-# Inputs: tests/cases/gates/drc_shapes.tcl (the DRC shapes) and copies of the freshly built cell,
-# LEF, schematic netlist and Liberty, edited here; all scratch in build/tests/gates/.
+# Inputs: tests/cases/gates/drc_shapes.tcl (the DRC shapes), copies of the freshly built cell, LEF,
+# schematic netlist and Liberty, edited here, and the damaged inputs of
+# ../shared/cases/c-4-gate-inputs-garbled (section h); all scratch in build/tests/gates/.
 # The README's "Gates" table lists each gate with its limit and the names of these cases.
 if {[info exists argv0] && [file tail $argv0] eq "stage_gates.tcl"} {
     source [file join [file dirname [info script]] lib.tcl]
@@ -563,5 +564,132 @@ foreach {kind y frac want} {
                 "want one '$what' failure, got: [join $fails {; }]"
             lindex $fails 0
         }
+    }
+}
+
+# ---------------------------------------------------------------- h. inputs removed or garbled
+# Each gate fed an input that is missing, empty, cut short or not what it claims to be must fail, its
+# message naming the input and the problem. The damaged inputs of ../shared/cases/c-4-gate-inputs-garbled
+# as they stand (a tap | inverter | tap row GDS cut at 3000 bytes, an empty netlist, a .subckt without
+# .ends, the inverter's LEF with pin A's RECT left out), and copies of the built files damaged here.
+set g_case [file normalize [file join $ox_root .. shared cases c-4-gate-inputs-garbled]]
+set g_in [file join $gdir inputs]
+file mkdir $g_in
+# The case's file NAME, or an error naming the missing case file.
+proc gates_case_file {name} {
+    set f [file join $::g_case $name]
+    if {![file readable $f]} { ox_fail "$f: no such case file (../shared beside the clone)" }
+    return $f
+}
+# A fresh folder DIR under the inputs folder holding FILES (each copied in under its own name): the checks
+# write their reports beside their input, and the case's files are not to be written.
+proc gates_in_dir {dir args} {
+    set d [file join $::g_in $dir]
+    file delete -force $d
+    file mkdir $d
+    foreach f $args { file copy $f $d }
+    return $d
+}
+foreach {what setup why} {
+    "the case's tap | inverter | tap row GDS cut at 3000 bytes"
+        { set d [gates_in_dir kl_cut [gates_case_file row_oxrail__inv_1.truncated.gds]]; set f [file join $d row_oxrail__inv_1.truncated.gds] }
+        {row_oxrail__inv_1\.truncated\.gds: klayout failed: .*Unexpected end-of-file}
+    "a text file named .gds"
+        { set f [file join [gates_in_dir kl_text] row.gds]; ox_write $f "not a GDS\n" }
+        {row\.gds: klayout failed: .*unknown format}
+    "no GDS"
+        { set f [file join [gates_in_dir kl_none] row.gds] }
+        {row\.gds: no GDS}
+} {
+    ox_test "gates input KLayout DRC: $what fails naming it" {
+        eval $setup
+        gates_fails { ox_chk_klayout_drc $f 1 } $why
+    }
+}
+foreach {what setup why} {
+    "no layout of the cell"
+        { set d [gates_in_dir mg_none]; set top row_oxrail__inv_1 }
+        {no layout row_oxrail__inv_1\.mag in .*mg_none}
+    "the case's row GDS cut at 3000 bytes"
+        { set d [gates_in_dir mg_cut]; file copy [gates_case_file row_oxrail__inv_1.truncated.gds] [file join $d row_oxrail__inv_1.gds]; set top [file join $d row_oxrail__inv_1.gds] }
+        {row_oxrail__inv_1\.gds: Magic cannot read it: .*Unexpected EOF}
+    "a .mag cut short (tests/cases/oxrail__inv_1_truncated.mag)"
+        { set d [gates_in_dir mg_mag]; file copy [file join $ox_root tests cases oxrail__inv_1_truncated.mag] [file join $d oxrail__inv_1.mag]; set top oxrail__inv_1 }
+        {oxrail__inv_1\.mag: Magic cannot read it: .*format error}
+} {
+    ox_test "gates input Magic DRC: $what fails naming it" {
+        eval $setup
+        gates_fails { ox_chk_magic_drc $d $top } $why
+    }
+}
+foreach {what setup why} {
+    "the case's empty schematic netlist"
+        { set lay $g_lay; set sch [gates_case_file empty.spice] }
+        {schematic netlist .*empty\.spice: empty}
+    "the case's schematic .subckt without .ends"
+        { set lay $g_lay; set sch [gates_case_file oxrail__inv_1.no_ends.spice] }
+        {schematic netlist .*no_ends\.spice: \.subckt oxrail__inv_1 has no \.ends}
+    "no schematic netlist"
+        { set lay $g_lay; set sch [file join $g_in no_such.spice] }
+        {schematic netlist .*no_such\.spice: no such netlist}
+    "a schematic netlist of another cell"
+        { set lay $g_lay; set sch [file join $ox_root build sch oxrail__nand2_1.spice] }
+        {schematic netlist .*oxrail__nand2_1\.spice: no \.subckt oxrail__inv_1}
+    "a schematic netlist without its devices"
+        { set lay $g_lay; set sch [file join $g_in no_devices.spice]; ox_write $sch [regsub -all -line {^[XxMm]\S*\s[^\n]*$} [ox_read $g_sch] ""] }
+        {layout has 1 sky130_fd_pr__nfet_01v8, schematic 0}
+    "the case's empty layout netlist"
+        { set lay [gates_case_file empty.spice]; set sch $g_sch }
+        {layout netlist .*empty\.spice: empty}
+} {
+    ox_test "gates input LVS: $what fails naming it" {
+        eval $setup
+        gates_fails { ox_chk_lvs [gates_in_dir lvs] $g_inv $lay $sch } $why
+    }
+}
+foreach {what setup why} {
+    "an empty LEF"           { ox_write [set f [file join $g_in empty.lef]] "" }                                       {empty\.lef: no MACRO oxrail__inv_1}
+    "no LEF"                 { set f [file join $g_in no_such.lef] }                                                    {no_such\.lef: no such LEF}
+    "a LEF of another cell"  { set f [file join $g_cells oxrail__nand2_1.lef] }                                         {oxrail__nand2_1\.lef: no MACRO oxrail__inv_1}
+    "a MACRO without SIZE"   { ox_write [set f [file join $g_in no_size.lef]] [regsub -line {^\s*SIZE [^\n]*$} $g_lef0 ""] } {no_size\.lef: oxrail__inv_1 has no SIZE}
+} {
+    ox_test "gates input template: $what fails naming it" {
+        eval $setup
+        gates_fails { ox_chk_template $g_inv $f $g_sch } $why
+    }
+}
+foreach {what setup why} {
+    "the case's LEF with pin A's RECT left out"
+        { set f [gates_case_file oxrail__inv_1.pin_A_without_rect.lef]; set mag [file join $g_cells $g_inv.mag] }
+        {pin_A_without_rect\.lef: pin A has no shape \(no RECT\)$}
+    "every RECT left out"
+        { ox_write [set f [file join $g_in no_rect.lef]] [regsub -all -line {^\s*RECT [^\n]*$} $g_lef0 ""]; set mag [file join $g_cells $g_inv.mag] }
+        {no_rect\.lef: pin A has no shape \(no RECT\); pin Y has no shape .*; pin VSS has no shape \(no RECT\)$}
+    "pin A left out (a port of the layout)"
+        { ox_write [set f [file join $g_in no_pin_A.lef]] [regsub {\n\s*PIN A\n.*?\n\s*END A\n} $g_lef0 "\n"]; set mag [file join $g_cells $g_inv.mag] }
+        {no_pin_A\.lef: no PIN A \(a port of oxrail__inv_1\.mag\)$}
+    "no layout"
+        { set f $g_lef_cell; set mag [file join $g_in no_such.mag] }
+        {no_such\.mag: no such layout}
+} {
+    ox_test "gates input LEF pins: $what fails naming it" {
+        eval $setup
+        gates_fails { ox_chk_lef_pins $f $g_inv $mag } $why
+    }
+}
+ox_test "gates input LEF pins inside: the inverter's LEF as built passes" {
+    gates_passes { ox_chk_lef_pins $g_lef_cell $g_inv [file join $g_cells $g_inv.mag] }
+}
+foreach {what setup why} {
+    "a folder without the tap's layout" { set d [gates_in_dir tap_none] }
+        {oxrail__tap_1\.mag: no such layout}
+    "an empty .mag"                     { set d [gates_in_dir tap_empty]; ox_write [file join $d $g_tap.mag] "" }
+        {oxrail__tap_1\.mag: no FIXED_BBOX}
+    "a .mag with a garbled rect line"   { set d [gates_in_dir tap_garbled]; ox_write [file join $d $g_tap.mag] [regsub -line {^rect (-?\d+) (-?\d+) [^\n]*$} [ox_read [file join $g_cells $g_tap.mag]] {rect \1 \2 x}] }
+        {oxrail__tap_1\.mag: Magic cannot read it: .*format error}
+} {
+    ox_test "gates input tap DC: $what fails naming it" {
+        eval $setup
+        gates_fails { ox_chk_tap_dc $d $g_tap } $why
     }
 }

@@ -1,5 +1,6 @@
-# Stage LEF: the regenerated LEF views equal the committed ones, and every pin shape of the
-# committed LEF lies on the layout's own shapes of that layer.
+# Stage LEF: the regenerated LEF views equal the committed ones; every port of each cell's layout is
+# a pin of the committed LEF with at least one shape, and every pin shape lies on the layout's own
+# shapes of that layer (the gate's cases are in stage gates).
 set vdir [file join $ox_root build views]
 foreach {new old} [list \
         [file join $vdir oxrail.lef]      [file join $ox_root views oxrail.lef] \
