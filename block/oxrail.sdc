@@ -1,4 +1,4 @@
-# oxrail block (block/oxrail_addsub2.v): full-rail timing constraints of the routed block, written by hand.
+# oxrail block (block/oxrail_addsub2.v): full-rail timing constraints of the routed block, written directly (not generated from the spec).
 # Read by block/block_lib.tcl (ox_blk_sta) in OpenSTA with the corner's Liberty and SPEF;
 # tests/stage_spec.tcl compares every value with ../shared/spec/signoff.tcl.
 # Units are the Liberty's: ns and pF.

@@ -1,6 +1,6 @@
 # oxrail sign-off values: the project's own corner table, Liberty limits, characterisation
-# conventions and Bennett bench settings. Written by hand, never generated from the sign-off
-# spec (../shared/spec/signoff.tcl); tests/stage_spec.tcl compares every value with it.
+# conventions and Bennett bench settings. Written directly, never generated from the sign-off spec
+# (../shared/spec/signoff.tcl); tests/stage_spec.tcl compares every value with it.
 # The block's constraints and derates are in block/oxrail.sdc.
 # Plain Tcl (array sets only): tclsh, openroad, sta and magic can all source it.
 

@@ -91,9 +91,10 @@
 #
 # Tolerances (gate: |figure - simulated| <= rel*|simulated| + abs + half a unit of the figure's last
 # printed digit). Each was set at about 2x the measured agreement with the committed files and 4x this
-# bench's own step error, and is tight enough to catch a factor of 2, rise/fall swaps (rise and fall
-# differ by >= 40 % at every compared point) and a capacitance set to min(rise, fall) (2.7 % below the
-# mean for oxrail inv_1). Measured agreement now (every side state; a fresh clone on 2 cores):
+# bench's own step error, and is tight enough to catch a factor of 2, a rise/fall swap (where rise and
+# fall differ beyond the gate: see "a swap of rise and fall tables is seen" at the end of this file) and a
+# capacitance set to min(rise, fall) (2.7 % below the mean for oxrail inv_1). Measured agreement now
+# (every side state; a fresh clone on 2 cores):
 #   gate         tolerance          measured agreement
 #   delay        0.5 % + 0.05 ps    <= 0.16 %
 #   transition   1 % + 0.05 ps      <= 0.85 %   (0.85 of the gate: nor2_1 A fall_transition at ff, 0.1 ns /
@@ -861,5 +862,66 @@ if {$bn_R ne ""} {
             set r2 [bn_gc_margin rep $rec [list bn_gc_md_set $t $cm "dissipated fJ" $col $vec]]
             string cat $r1 " | " $r2
         }
+    }
+
+    # A swap of a timing group's rise and fall tables is seen by the comparison only where rise and fall
+    # differ by more than the gate at a compared point. Measured on the committed views: 4 compared points
+    # a table, rise and fall beyond the gate at all of them but one (ss, cinv_1 A->Y when !C at 0.01 ns /
+    # 0.5 fF: cell_rise and cell_fall 0.28 % apart); so every table pair is seen swapped at 3 points or
+    # more. The check: each pair of every corner at one compared point at least (bn_swap_points); its
+    # gate: the inverter's cell_fall set to its cell_rise at every compared point fails on that group,
+    # with one point left 1.1 x the delay gate's limit apart passes, 0.9 x fails.
+    set bn_swap_plan [bn_plan]
+    # The pairs of Liberty LIB (parsed) never seen swapped.
+    proc bn_swap_unseen {lib plan} {
+        lmap x [bn_swap_points $lib $plan] { expr {[lindex $x 3] == 0 ? "[lindex $x 0] [lindex $x 1]" : [continue]} }
+    }
+    ox_test "bench: a swap of rise and fall tables is seen in every timing group (every corner)" {
+        set det {}; set bad {}
+        foreach corner $::ox_corner_order {
+            set r [bn_swap_points [bn_lib_read [bn_lib_file $corner]] $bn_swap_plan]
+            lappend bad {*}[lmap x $r { expr {[lindex $x 3] == 0 ? "$corner [lindex $x 0] [lindex $x 1]" : [continue]} }]
+            set n [tcl::mathop::+ {*}[lmap x $r {lindex $x 2}]]
+            set k [tcl::mathop::+ {*}[lmap x $r {lindex $x 3}]]
+            set least [lindex [lsort -real -index {4 2} $r] 0]
+            lappend det [format "%s: %d of %d points (least apart: %s %s at %s ns / %s pF, %.2f %%)" $corner $k $n \
+                [lindex $least 0] [lindex $least 1] [lindex $least 4 0] [lindex $least 4 1] [expr {[lindex $least 4 2] * 100}]]
+        }
+        if {[llength $bad]} { ox_fail "never seen swapped: [join $bad {; }]" }
+        join $det {; }
+    }
+    ox_test "bench gate swap seen: the inverter's cell_fall at its cell_rise at every compared point fails, one point 1.1 x the delay limit apart passes, 0.9 x fails" {
+        set t [ox_read [dict get $bn_gc_cmp lib]]
+        set lib [bn_lib_read [dict get $bn_gc_cmp lib]]
+        set cell oxrail__inv_1
+        set g [lindex [bn_lib_groups [lindex [bn_lib_groups [lindex [bn_lib_groups $lib cell $cell] 0] pin Y] 0] timing] 0]
+        lassign [bn_lib_table $lib [lindex [bn_lib_groups $g cell_rise] 0]] i1 i2 rise
+        set pts {}
+        for {set i 0} {$i < [llength $i1]} {incr i} {
+            for {set j 0} {$j < [llength $i2]} {incr j} {
+                if {[list [bn_key [lindex $i1 $i]] [bn_key [lindex $i2 $j]]] in [dict get $bn_swap_plan points]} { lappend pts [list $i $j] }
+            }
+        }
+        ox_expect {[llength $pts] >= 2} "only [llength $pts] compared points on the inverter's grid"
+        set det {}
+        foreach {k want} {none fail 1.1 pass 0.9 fail} {
+            set m $t
+            foreach p $pts {
+                lassign $p i j
+                set x [lindex $rise $i $j]
+                if {$k ne "none" && $p eq [lindex $pts end]} { set x [format %.8g [expr {$x + $k * [bn_limit delay $x]}]] }
+                set m [bn_gc_edit $m [bn_gc_find $m $cell timing] [list g "bn_gc_setpoint \$g cell_fall [lindex $i1 $i] [lindex $i2 $j] $x"]]
+            }
+            set f [file join $bn_gc_dir swap_seen_$k.lib]
+            ox_write $f $m
+            set u [bn_swap_unseen [bn_lib_read $f] $bn_swap_plan]
+            if {$want eq "fail"} {
+                ox_expect {$u eq [list "$cell A->Y cell_rise/cell_fall"]} "$k: not caught alone: [join $u {; }]"
+            } else {
+                ox_expect {![llength $u]} "$k: failed: [join $u {; }]"
+            }
+            lappend det "$k: [expr {[llength $u] ? "never seen: [join $u {; }]" : "seen"}]"
+        }
+        join $det {; }
     }
 }

@@ -6,7 +6,8 @@
 #     logic onto one of them and synthesis fails; an RTL yosys can only write with an assign
 #     (tests/cases/block_rtl_assign.v) or a constant (block_rtl_const.v) fails;
 #   levels (ox_blk_levels) of tests/cases/block_levels.v (conditional inverters pushed up to an R0 row,
-#     multiplexers in the row of their data) equal the levels worked out by hand; a multiplexer whose
+#     multiplexers in the row of their data) equal the levels worked out in that file's comments,
+#     independently of ox_blk_levels; a multiplexer whose
 #     select comes from the level of its data (block_levels_mux_select.v) fails;
 #   the mapped netlist and the RTL equal the behavioural model block/<top>_model.v on all 32 input
 #     vectors (iverilog); a copy with one NAND2 swapped for a NOR2, and one with the multiplexer's data
@@ -59,7 +60,7 @@ foreach {blk_case blk_what} {assign "an assign (a buffer)" const "a constant (a 
     }
 }
 
-ox_test "block: levels of tests/cases/block_levels.v as worked out by hand" {
+ox_test "block: levels of tests/cases/block_levels.v as its comments work them out" {
     set blk_lv [ox_blk_levels [file join $ox_root tests cases block_levels.v]]
     set blk_want {x1 1 x2 1 x3 2 x4 3 x5 4 x6 2 c1 2 c2 4 c3 4 m1 3 m2 3 x7 4}
     ox_expect {[lsort -stride 2 $blk_lv] eq [lsort -stride 2 $blk_want]} "levels {$blk_lv}, want {$blk_want}"

@@ -1,5 +1,5 @@
 # Stage spec: the project's own files carry every value of the sign-off spec
-# ../shared/spec/signoff.tcl (read, never copied: the project writes its files by hand):
+# ../shared/spec/signoff.tcl (read, never copied: the project's files are written directly, not generated from it):
 #   tech/signoff.tcl          ox_corners (name, models, temp, vdd, rc), ox_limit, ox_conv, ox_bennett
 #   block/oxrail.sdc          clock, input/output delay, input transition, load, derates, design limits
 #   views/oxrail__<corner>.lib   per spec corner: nom_temperature, nom_voltage, operating_conditions,

@@ -600,6 +600,50 @@ proc bn_cmp_table {lib g tab gate label R cell corner pin states {key ""}} {
     return $recs
 }
 
+# Where the bench would see a timing group's rise and fall tables swapped, in Liberty LIB (bn_lib_read),
+# from the tables alone: for every timing group of every oxrail cell and each pair {cell_rise cell_fall}
+# (gate delay) and {rise_transition fall_transition} (gate transition), at each grid point the bench
+# compares (PLAN's points, bn_plan, and the pin's own limits points, where they lie on the table's grid),
+# each table's value read as a figure against the other's as if simulated. Returns per group and pair
+# {label pair points caught least}: the compared points, those where the swap falls outside the gate, and
+# {slew load rel} of the least |rise - fall| / min(rise, fall).
+proc bn_swap_points {lib plan} {
+    set out {}
+    foreach cell [bn_logic_cells] {
+        set cg [bn_lib_groups $lib cell $cell]
+        if {[llength $cg] != 1} continue
+        foreach yg [bn_lib_groups [lindex $cg 0] pin Y] {
+            foreach g [bn_lib_groups $yg timing] {
+                set pin [bn_lib_attr $g related_pin]
+                set w [bn_lib_attr $g when]
+                set pts [dict get $plan points]
+                if {[dict exists $plan limits $cell $pin]} { lappend pts {*}[dict get $plan limits $cell $pin] }
+                foreach {a b gate} {cell_rise cell_fall delay rise_transition fall_transition transition} {
+                    set ta [bn_lib_groups $g $a]; set tb [bn_lib_groups $g $b]
+                    if {[llength $ta] != 1 || [llength $tb] != 1} continue
+                    lassign [bn_lib_table $lib [lindex $ta 0]] i1 i2 ra
+                    lassign [bn_lib_table $lib [lindex $tb 0]] - - rb
+                    set n 0; set k 0; set least {}
+                    for {set i 0} {$i < [llength $i1]} {incr i} {
+                        for {set j 0} {$j < [llength $i2]} {incr j} {
+                            set p [list [bn_key [lindex $i1 $i]] [bn_key [lindex $i2 $j]]]
+                            if {$p ni $pts} continue
+                            set x [lindex $ra $i $j]; set y [lindex $rb $i $j]
+                            incr n
+                            # swapped, either table fails against the other's (simulated) value
+                            if {![lindex [bn_within $gate $x $y] 0] || ![lindex [bn_within $gate $y $x] 0]} { incr k }
+                            set rel [expr {abs($x - $y) / min($x, $y)}]
+                            if {![llength $least] || $rel < [lindex $least 2]} { set least [list {*}$p $rel] }
+                        }
+                    }
+                    lappend out [list "$cell $pin->Y[expr {$w ne "" ? " when $w" : ""}]" "$a/$b" $n $k $least]
+                }
+            }
+        }
+    }
+    return $out
+}
+
 # Limits gate of cell CELL: at each input's own max_transition (input slew) and Y's own max_capacitance
 # (load), read from this Liberty (cell group CG), Y's rise and fall transitions in every arc state stay
 # within the library's max_transition (tech/signoff.tcl). The records (kind limits) carry the measured

@@ -1,4 +1,4 @@
-// Levels case (tests/stage_block.tcl): a netlist whose levels are known by hand.
+// Levels case (tests/stage_block.tcl): a netlist whose levels are worked out below, independently of ox_blk_levels.
 // x1 and x2 read inputs only (level 1); x3 reads x1 (2); x4 reads x3 and input c (3);
 // x5 reads x1 and x4 (4: a driver two levels down does not lower it); x6 reads x2 (2).
 // Conditional inverters (two rows, the lower one R0: rows 1, 3, 5 ... are R0):

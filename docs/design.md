@@ -58,7 +58,7 @@ at 5.27.
 
 ## Sign-off values
 
-The project's own sign-off values are written by hand in two files, and stage spec compares
+The project's own sign-off values are written directly in two files (not generated), and stage spec compares
 every value with the sign-off spec `../shared/spec/signoff.tcl` (never generated from it):
 - `tech/signoff.tcl`: the corners (tt 25 C 1.80 V with RC corner nom, ss 100 C 1.60 V with max,
   ff -40 C 1.95 V with min), the Liberty limits (max_transition 1.5 ns, max_capacitance 0.05 pF,

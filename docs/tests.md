@@ -172,18 +172,26 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | bench: minimum energy | 1 % + 0.02 aJ; at 0.8 T and 1.25 T not lower than the minimum by more | the same | 1.1 x, both sides; a neighbour 1.1 x the limit below | 0.9 x; a neighbour 0.9 x below, or above |
 | bench: parked leakage | 1 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
 | bench: step convergence | each value of the halved-step re-run (the hardest cell of each kind, `bn_conv_cells`: its ff timing deck, its fastest and slowest Bennett decks) moves by at most half its gate's limit | tests/stage_bench.tcl: `bn_conv_judge` | `bench gate step convergence:` a delay and a Bennett energy moved 1.01 x half the limit, up and down | the same moved 0.99 x; the cells taken are one of each kind, none with fewer vectors than another of its kind |
+| bench: rise/fall swap seen | every timing group's cell_rise/cell_fall and rise_transition/fall_transition differ beyond their gate (either table against the other) at one compared point at least, every corner | tests/bench/compare.tcl: `bn_swap_points` (stage bench) | `bench gate swap seen`: the inverter's cell_fall set to its cell_rise at every compared point; the same with one point 0.9 x the delay limit apart: each fails on that group alone | the same with one point 1.1 x the delay limit apart |
 | bench: limits | Y transitions, every arc state, at the pin's own max_transition input slew and Y's own max_capacitance load (each corner's Liberty) <= the library's max_transition | tests/bench/compare.tcl: `bn_check_limits` | `damaged bench gate limits`: 1.001 x max_transition; `bench gate Liberty (side states): a cell's limits loosened to the library's ...` (a cell whose own limits are tighter, where Y's transition at the library's exceeds it): fails on that cell's limits-gate entries only | 0.999 x max_transition; the views as committed |
 | bench: Liberty limit attributes | each input's max_transition and Y's max_capacitance a number above 0 and <= tech/signoff.tcl's | tests/bench/compare.tcl: `bn_rec_le` | `damaged bench gate Liberty limit attributes`: 1.001 x, 0, below 0, empty; `bench gate Liberty (side states): a pin's max_transition and a Y max_capacitance 1.001 x the library's`: each fails on that attribute only | the library's value, 0.999 x |
 | bench: side states | each arc state covered by exactly one timing group (and one internal_power group per power clock): its `when`, or the pin's group without one, which holds the worst (largest) of the states within the gate; pin capacitance the largest over every side state | tests/bench/compare.tcl: `bn_cover`, `bn_cmp_table`, `bn_cmp_pin_caps` | `bench gate Liberty (side states):` the tables of the pin's two `when` groups swapped (the input whose states differ most in speed): fails on those groups' tables only; its `when` groups replaced by one unconditional group holding the faster state's tables: fails on that group's tables only; a rise_capacitance set to the smaller side state's: fails on it only; a `when` naming a side state in which the pin does not switch Y, a `when` group given twice, one dropped (the first input with `when` groups and a state in which it does not switch Y): each fails on that pin's timing coverage only | the same unconditional group holding the slower (worst) state's tables, point by point: passes; a `when` written in another literal order: passes |
 | model include | every value a deck prints the same text with build/models/sky130_<section>.spice as with the kit's full library | tests/stage_models.tcl: `md_judge`, `md_diff` | `models planted: one value one digit off` (the last digit of one value's mantissa, +1): fails naming that value and only it; an include without sky130_fd_pr__pfet_01v8_hvt: the inverter's sim deck fails naming it (and `ox_spice_models_fit` swaps the full library in for it) | the sample decks of stage models, each run with both |
 | count budget | a cell's work (time points x circuit equations) <= `ox_budget(work)` (tests/budget.tcl), summed over the stages' ledgers, runs that ran only; a cell of an UNMET.md row `CELL count budget` listed instead of failed | tests/stage_budget.tcl: `ox_budget_judge`, `ox_budget_verdict` | `budget gate:` work one past; a cell one unit past among two cells within (only it fails); two stages' ledgers whose work sums to one past; another cell past beside a row for inv_1, and inv_1 past without the row; a ledger line without ngspice's counts (refused naming the file and line) | `budget gate:` work at the budget and one inside; 500 runs within the work; reused runs and decks of no cell past the budget (not counted); inv_1 past with its row (listed) |
 
-The bench tolerances sit a few times above the agreement measured between the characteriser and the
-independent bench (delays within 0.1 %, transitions 0.4 %, capacitances 0.1 %, internal power 0.3 %,
-Liberty leakage 0.01 %, Bennett energies 0.64 % above 1 aJ (1.6 % on a 0.72 aJ clock energy, within the 0.02 aJ), the minimum energies 0.33 %,
-parked leakage at fW 0.6 %), and every one is tight enough to catch a factor of 2, a rise/fall swap
-(rise and fall differ by 40 % or more at every compared point), a flipped timing_sense, the capacitance
-set to the smaller of rise and fall (2.7 % from the mean for oxrail__inv_1) and a swapped `when`.
+The bench tolerances sit above the agreement measured between the characteriser and the independent
+bench (tests/stage_bench.tcl's header lists each with where it was measured: delays within 0.16 %,
+transitions 0.85 %, capacitances 0.087 %, internal power 0.59 %, Liberty leakage 0.00036 %, Bennett
+energies 0.64 % above 1 aJ (1.6 % on a 0.72 aJ clock energy, within the 0.02 aJ), the minimum energies
+0.33 %, parked leakage at fW 0.58 %), and every one is tight enough to catch a factor of 2, a flipped
+timing_sense, the capacitance set to the smaller of rise and fall (2.7 % from the mean for
+oxrail__inv_1) and a swapped `when`. A swap of a timing group's rise and fall tables is caught where
+rise and fall differ by more than the gate at a compared point. On the committed views (4 compared
+points a table, every corner) they do at every point but one: ss, oxrail__cinv_1 A->Y when !C at
+0.01 ns / 0.5 fF, cell_rise 0.199244 against cell_fall 0.19869 ns, 0.28 % apart, inside the 0.5 %
+delay gate; so every table pair is seen swapped at 3 of its 4 points or more. Stage bench checks that
+a swap of every timing group would be seen at one compared point at least (`bn_swap_points`, with its
+gate cases `bench gate swap seen`).
 
 Measured with these cases: netgen judges W and L by their difference relative to the mean of the
 two values (nfet W 0.65 against 0.65653 passes at 0.99959 %, against 0.65654 fails at 1.00112 %;
