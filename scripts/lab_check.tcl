@@ -235,6 +235,49 @@ proc ox_lab_picture {dir top} {
     return $n
 }
 
+# The views a grading needs, each made on its own, so that one the layout cannot give leaves the
+# others: Magic's LEF and LVS netlist (DIR/CELL.lef, CELL.lvs.spice), its R+C netlist (CELL.rc.spice)
+# in a run of its own, and xschem's netlist of the schematic SCH (CELL.spice). Returns a dict view
+# (lvs rc sch) -> "" when made, else why not, in the student's terms; and shorts -> the pin pairs
+# Magic found shorted in the layout ({A Y} ...).
+proc ox_lab_views {dir cell sch} {
+    set v [dict create lvs "" rc "" sch "" shorts {}]
+    foreach {key what name} {lvs {lef lvs} "the extraction of your layout (LEF and LVS netlist)" rc {rc} "the R+C extraction of your layout"} {
+        set log [file join $dir views_$key.log]
+        set rc [catch {ox_magic $dir views_$key.log [file join $::ox_root scripts magic_out.tcl] $cell {*}$what} err]
+        dict set v shorts [lsort -unique [concat [dict get $v shorts] [ox_lab_shorts $log]]]
+        set files [lmap w $what {file join $dir $cell.[dict get {lef lef lvs lvs.spice rc rc.spice} $w]}]
+        set miss [lmap f $files { expr {[file exists $f] ? [continue] : [file tail $f]} }]
+        if {$rc || [llength $miss]} {
+            set why [expr {$rc ? "Magic stopped: [regsub { \(see [^)]*\)$} [regsub {^magic failed: } $err ""] ""]" : "Magic wrote no [join $miss {, }]"}]
+            if {[llength [dict get $v shorts]]} { set why "[ox_lab_shorts_text [dict get $v shorts]]; $why" }
+            dict set v $key "$name failed: $why (see [ox_rel $log])"
+        }
+    }
+    if {[catch {ox_xschem $sch $dir} err]} { dict set v sch "xschem could not netlist the lab's schematic: $err" }
+    return $v
+}
+
+# The pairs of ports Magic's LOG says are electrically shorted, each as a sorted pair.
+proc ox_lab_shorts {log} {
+    if {![file exists $log]} { return {} }
+    set out {}
+    foreach {- a b} [regexp -all -inline {Ports "([^"]+)" and "([^"]+)" are electrically shorted} [ox_read $log]] {
+        lappend out [lsort [list $a $b]]
+    }
+    lsort -unique $out
+}
+proc ox_lab_shorts_text {shorts} {
+    join [lmap p $shorts {string cat "pins [join $p { and }] are one net in your layout (Magic: ports \"[lindex $p 1]\" and \"[lindex $p 0]\" are electrically shorted)"}] "; "
+}
+
+# Error "not run: WHY" for the first of the views KEYS (ox_lab_views) that could not be made.
+proc ox_lab_need {views args} {
+    foreach k $args {
+        if {[dict get $views $k] ne ""} { error "not run: [dict get $views $k]" }
+    }
+}
+
 proc ox_lab_check {cell labdir argv} {
     global ox ox_root
     set lab [file tail $labdir]
@@ -259,10 +302,10 @@ proc ox_lab_check {cell labdir argv} {
     set failed 0
     set row row_$cell
     set frame "um, in $cell's own coordinates"
+    set views [ox_lab_views $dir $cell $sch]
     set steps [list \
         "template and pins" {
-            ox_magic $dir views.log [file join $ox_root scripts magic_out.tcl] $cell lef lvs rc
-            ox_xschem $sch $dir
+            ox_lab_need $views lvs sch
             ox_chk_template $cell [file join $dir $cell.lef] [file join $dir $cell.spice]
         } \
         "Magic DRC (tap | cell | tap)" {
@@ -273,12 +316,20 @@ proc ox_lab_check {cell labdir argv} {
             ox_chk_klayout_drc [file join $dir $row.gds] 1 [ox_lab_origin $dir $row $cell]
         } \
         "LVS" {
-            ox_chk_lvs $dir $cell [file join $dir $cell.lvs.spice] [file join $dir $cell.spice]
+            ox_lab_need $views lvs sch
+            set sh [dict get $views shorts]
+            if {[catch {ox_chk_lvs $dir $cell [file join $dir $cell.lvs.spice] [file join $dir $cell.spice]} res]} {
+                error [expr {[llength $sh] ? "[ox_lab_shorts_text $sh]; $res" : $res}]
+            }
+            if {[llength $sh]} { error "[ox_lab_shorts_text $sh], yet netgen matched: $res" }
+            set res
         } \
         "extracted simulation tt" {
+            ox_lab_need $views rc
             ox_chk_sim $cell [file join $dir $cell.rc.spice] tt [file join $dir sim_tt]
         } \
         "extracted simulation ss" {
+            ox_lab_need $views rc
             ox_chk_sim $cell [file join $dir $cell.rc.spice] ss [file join $dir sim_ss]
         }]
     foreach {what body} $steps {

@@ -1,5 +1,5 @@
 # Stage lab: each lab's check.tcl grades its reference clean and fails the planted faults with the
-# reason; a class of 8 layouts with hostile names (made here, in build/tests/lab/) is graded at
+# reason (and a layout with two pins shorted, ../shared/cases/c-2-pins-shorted); a class of 8 layouts with hostile names (made here, in build/tests/lab/) is graded at
 # once, each correctly and in a folder of its own; hierarchical layouts are flattened; bad input is
 # refused naming the file (exit 2); no input is changed and no earlier result deleted.
 set labs [lsort [glob -nocomplain -directory [file join $ox_root labs] -type d *]]
@@ -54,6 +54,11 @@ lappend what [list gds 01_inv_1]
 set pfet [file join $cases oxrail__inv_1_pfet01v8.mag]
 lappend jobs [list [lab_cmd $lab1 $pfet]]
 lappend what [list pfet 01_inv_1 [ox_read_bytes $pfet]]
+# ../shared/cases/c-2-pins-shorted: the reference with one li1 rectangle joining pad A to the output Y
+# (DRC clean), graded as it stands
+set short [file normalize [file join $ox_root .. shared cases c-2-pins-shorted oxrail__inv_1.A_Y_shorted.mag]]
+lappend jobs [list [lab_cmd $lab1 $short]]
+lappend what [list short 01_inv_1 [expr {[file readable $short] ? [ox_read_bytes $short] : ""}]]
 foreach fc [ox_fault_cases] {
     set c [dict get $fc cell]
     set lab [dict get [ox_cells] $c]
@@ -86,6 +91,23 @@ foreach w $what r [ox_exec_all $jobs [ox_nproc]] {
                 ox_expect {[string match $net_a $line] && ![regexp {layout -+ } $line]} \
                     "the unmatched nets are not netgen's (A with its gates): $line"
                 set line
+            }
+        }
+        short {
+            ox_test "lab $l: pins A and Y shorted (../shared/cases/c-2-pins-shorted): DRC passes, LVS names the short, the simulations say why they did not run" {
+                ox_expect {[file readable $short]} "$short: no such case file"
+                ox_expect {[ox_read_bytes $short] eq [lindex $w 2]} "the check changed its input $short"
+                ox_expect {$rc == 1} "exit $rc, not 1: $out"
+                ox_expect {[lab_failed $out] eq {LVS {extracted simulation tt} {extracted simulation ss}}} "failed: [join [lab_failed $out] {, }], not LVS and both simulations: $out"
+                set lvs [lindex [lab_lines $out "FAIL LVS*"] 0]
+                ox_expect {[string match "FAIL LVS: pins A and Y are one net in your layout*netgen*" $lvs]} "the LVS line names no short and no netgen finding: $lvs"
+                foreach c {tt ss} {
+                    set sim [lindex [lab_lines $out "FAIL extracted simulation $c*"] 0]
+                    ox_expect {[string match "*: not run: the R+C extraction of your layout failed: pins A and Y are one net*" $sim]} "the $c line says not why it did not run: $sim"
+                }
+                set bad [lsearch -all -inline -regexp [lab_lines $out "FAIL *"] {no such netlist|couldn't open|no such file}]
+                ox_expect {![llength $bad]} "a FAIL line names only a file the grader did not make: [join $bad { | }]"
+                string range $lvs 0 200
             }
         }
         fault {

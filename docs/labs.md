@@ -216,6 +216,23 @@ the same devices and nets but not the same pins:
 
     FAIL LVS: netgen: Top level cell failed pin matching.; netgen's pin pairs (layout|schematic): B|A, A|B (see .../oxrail__nand2_1.lvs.out)
 
+Two pins joined in the layout are named first, in Magic's words, then netgen's finding. The inverter
+with one li1 rectangle from the input pad A to the output Y (../shared/cases/c-2-pins-shorted, DRC
+clean):
+
+    FAIL LVS: pins A and Y are one net in your layout (Magic: ports "Y" and "A" are electrically shorted); netgen: Top level cell failed pin matching.; layout has 5 nets, schematic 6; netgen's unmatched nets: layout Y {drain/source of 1 pfet_01v8_hvt, drain/source of 1 nfet_01v8, gate of 1 nfet_01v8, gate of 1 pfet_01v8_hvt} | schematic Y {drain/source of 1 pfet_01v8_hvt, drain/source of 1 nfet_01v8}; layout (no matching net) | schematic A {gate of 1 pfet_01v8_hvt, gate of 1 nfet_01v8}; netgen's pin pairs (layout|schematic): (no pin, node is Y)|A (see .../oxrail__inv_1.lvs.out)
+
+### Checks that could not run
+
+Each view a check needs is made on its own (Magic's LEF and LVS netlist, its R+C netlist, xschem's
+netlist of the schematic), so that a layout one of them fails on still gets every other check. A
+check whose view could not be made fails with `not run:` and why. The same shorted inverter, whose
+R+C extraction Magic stops on:
+
+    FAIL extracted simulation tt: not run: the R+C extraction of your layout failed: pins A and Y are one net in your layout (Magic: ports "Y" and "A" are electrically shorted); Magic stopped: Processing cell oxrail__inv_1 for resistance extraction. (see .../views_rc.log)
+
+Its template, pins and both DRCs pass: the short is an LVS fault.
+
 ### Simulation lines
 
 The graded cell is extracted with R and C and simulated at tt and at ss, 5 fF on Y, with ramps and
