@@ -285,20 +285,25 @@ proc ox_chk_lvs {dir cell layout_spice sch_spice} {
     set t [ox_read $out]
     set lm [ox_spice_models $layout_spice]
     set sm [ox_spice_models $sch_spice]
+    # netgen pairs the top cell's pins by name: their order, which every caller of the subcircuit goes by,
+    # is compared here
+    set order [ox_port_order_problem [ox_subckt_pins $layout_spice $cell {}] [ox_subckt_pins $sch_spice $cell {}]]
     if {[dict size $lm] == 0 && [dict size $sm] == 0} {
         # a cell without devices: netgen has nothing to match, only the pins
         if {![regexp {Cell pin lists are equivalent} $t]} { error "netgen: pin lists differ (see [ox_rel $out])" }
+        if {$order ne ""} { error $order }
         return "no devices in layout or schematic; pin lists equivalent"
     }
     # netgen prints "Circuits match uniquely." as its final result even when device properties
     # (W, L) differ beyond the kit's tolerance; it adds "Property errors were found." below it
     if {[regexp {Final result: Circuits match uniquely\.} $t] && ![regexp {Property errors were found} $t]} {
-        return "netgen: circuits match uniquely ([join [lmap {k v} $lm {string cat "$v $k"}] {, }])"
+        if {$order ne ""} { error "$order; netgen, which pairs pins by name: circuits match uniquely (see [ox_rel $out])" }
+        return "netgen: circuits match uniquely ([join [lmap {k v} $lm {string cat "$v $k"}] {, }]), ports in the schematic's order"
     }
     if {[regexp {Netlists match uniquely with property errors\.\n(.*?)\n\s*\n} $t - props]} {
         error "netgen: circuits match uniquely but with property errors: [regsub -all {\s+} [string trim $props] { }] (see [ox_rel $out])"
     }
-    set why {}
+    set why [expr {$order ne "" ? [list $order] : {}}]
     foreach m [lsort -unique [concat [dict keys $lm] [dict keys $sm]]] {
         set a [expr {[dict exists $lm $m] ? [dict get $lm $m] : 0}]
         set b [expr {[dict exists $sm $m] ? [dict get $sm $m] : 0}]
@@ -615,6 +620,27 @@ proc ox_rect_minus {r c} {
     if {$a1 > $x1} { lappend out [list $x1 $y1 $a1 $y2] }
     if {$a2 < $x2} { lappend out [list $a2 $y1 $x2 $y2] }
     return $out
+}
+
+# The layout's port order LAY against the schematic's SCH (the .subckt lines' pins): "" when the same,
+# else what differs: the pairs of ports in each other's places ("A and Y swapped"), or the ports one
+# side has and the other has not (those the names pairing of netgen reports too).
+proc ox_port_order_problem {lay sch} {
+    if {$lay eq $sch} { return "" }
+    if {[lsort $lay] ne [lsort $sch]} {
+        set only [lmap p $lay { expr {$p in $sch ? [continue] : $p} }]
+        set miss [lmap p $sch { expr {$p in $lay ? [continue] : $p} }]
+        return "ports differ: layout [join $lay { }], schematic [join $sch { }][expr {[llength $only] ? "; only in the layout: [join $only {, }]" : ""}][expr {[llength $miss] ? "; not in the layout: [join $miss {, }]" : ""}]"
+    }
+    set diff {}
+    foreach a $lay b $sch { if {$a ne $b} { lappend diff [list $a $b] } }
+    set swaps {}
+    foreach d $diff {
+        lassign $d a b
+        if {[list $b $a] in $diff && [string compare $a $b] < 0} { lappend swaps "$a and $b" }
+    }
+    set what [expr {2 * [llength $swaps] == [llength $diff] ? "[join $swaps {, }] swapped" : "[llength $diff] ports moved"}]
+    return "ports in another order than the schematic's .subckt line, $what: layout [join $lay { }], schematic [join $sch { }]"
 }
 
 # What is wrong with SPICE netlist FILE as the netlist of subcircuit CELL ("" when nothing): missing,

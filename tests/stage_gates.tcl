@@ -193,6 +193,37 @@ foreach {dev prop was new want} {
     }
 }
 
+# The port order: netgen pairs the top cell's pins by name, so ox_chk_lvs compares the .subckt lines'
+# order itself. ../shared/cases/c-1-ports-swapped holds schematic netlists, as xschem writes them, with
+# two ports of the .subckt line swapped: each must fail naming the two; the cells' own netlists pass, and
+# so does the inverter's with its .subckt line broken over a continuation line (the same order).
+set g_c1 [file normalize [file join $ox_root .. shared cases c-1-ports-swapped]]
+foreach {f cell a b} {
+    oxrail__inv_1.A_Y_swapped.spice oxrail__inv_1 A Y
+    oxrail__inv_1.PC_NC_swapped.spice oxrail__inv_1 NC PC
+    oxrail__nand2_1.A_B_swapped.spice oxrail__nand2_1 A B
+    oxrail__mux2_1.S_SN_swapped.spice oxrail__mux2_1 S S_N
+} {
+    ox_test "gates LVS past: $cell with $a and $b swapped on the schematic's .subckt line (../shared/cases/c-1-ports-swapped): LVS fails naming them" {
+        set sch [file join $g_c1 $f]
+        ox_expect {[file readable $sch]} "$sch: no such case file"
+        gates_fails { ox_chk_lvs $g_lvs $cell [file join $g_cells $cell.lvs.spice] $sch } "ports in another order .*, $a and $b swapped: "
+    }
+}
+foreach cell {oxrail__nand2_1 oxrail__mux2_1} {
+    ox_test "gates LVS inside: $cell's own schematic netlist, ports in the layout's order: LVS passes" {
+        gates_passes { ox_chk_lvs $g_lvs $cell [file join $g_cells $cell.lvs.spice] [file join $ox_root build sch $cell.spice] }
+    }
+}
+ox_test "gates LVS inside: the inverter's .subckt line broken over a continuation line (the same order): LVS passes" {
+    set t [ox_read $g_sch]
+    set n [regsub -line {^(\.subckt oxrail__inv_1 A Y PC) (NC VDD VSS)$} $t "\\1\n+ \\2" t]
+    ox_expect {$n == 1} "$g_sch: no '.subckt oxrail__inv_1 A Y PC NC VDD VSS' line"
+    set f [file join $g_lvs continued.spice]
+    ox_write $f $t
+    gates_passes { ox_chk_lvs $g_lvs $g_inv $g_lay $f }
+}
+
 # ---------------------------------------------------------------- c. template and pins
 # Copies of build/cells/oxrail__inv_1.lef (the LEF stage template judges) with one figure 5 nm off.
 set g_tpl [file join $gdir template]
