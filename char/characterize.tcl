@@ -50,11 +50,17 @@ dict for {cell src} [ox_cells] {
         lappend deckwhat [list leak $cell $corner ""]
         foreach pin [dict get $spec inputs] {
             if {![llength [ox_arc_states $spec $pin]]} continue
+            # a deck a slew and load: its few copies keep ngspice's matrix small (the cinv's 36 instances of
+            # a slew's 9 loads in one deck took 3.5 x the time of 9 decks of 4, for the same work)
             set si 0
             foreach slew $ox_char(slews) {
-                lappend deckjobs [ox_bench_timing $spec $corner $pin [list $slew] $ox_char(loads) \
-                    [file join $base timing_${cell}_${pin}_s$si]]
-                lappend deckwhat [list timing $cell $corner $pin $slew]
+                set li 0
+                foreach load $ox_char(loads) {
+                    lappend deckjobs [ox_bench_timing $spec $corner $pin [list $slew] [list $load] \
+                        [file join $base timing_${cell}_${pin}_s${si}_l$li]]
+                    lappend deckwhat [list timing $cell $corner $pin $slew $load]
+                    incr li
+                }
                 incr si
             }
         }
@@ -63,27 +69,35 @@ dict for {cell src} [ox_cells] {
 if {[catch {set logs [ox_spice_parallel $jobs $deckjobs]} e]} {
     puts stderr "characterize: $e"; exit 1
 }
-# Timing results OLD with the rows of NEW (ox_parse_timing of the next slew) appended to each arc state's
-# tables; the capacitances over every side state from whichever holds the reference point.
-proc merge_rows {old new} {
+# Timing results OLD (tables of the slews and loads so far, ox_parse_timing) with the one point of NEW (the
+# next load of the last slew, or the first load of the next slew: AS row) added to each arc state's tables;
+# the capacitances over every side state from whichever holds the reference point.
+proc merge_point {old new as} {
     set arcs [lmap a [dict get $old arcs] b [dict get $new arcs] {
-        dict map {k v} $a { expr {$k in {when sense} ? $v : [concat $v [dict get $b $k]]} }
+        dict map {k v} $a {
+            if {$k in {when sense}} { set v } \
+            elseif {$as eq "row"} { concat $v [dict get $b $k] } \
+            else { lset v end [concat [lindex $v end] [lindex [dict get $b $k] 0]]; set v }
+        }
     }]
     set caps [expr {[llength [dict get $new caps]] ? [dict get $new caps] : [dict get $old caps]}]
     return [dict create sense [dict get $old sense] arcs $arcs caps $caps]
 }
 set res [dict create]
 foreach w $deckwhat job $deckjobs log $logs {
-    lassign $w kind cell corner pin slew
+    lassign $w kind cell corner pin slew load
     set spec [dict get $specs $cell]
     set where [file join [lindex $job 0] [lindex $job 1].sp]
     if {[catch {
         if {$kind eq "leak"} {
             dict set res $cell $corner leak [ox_parse_leak $spec $log $where]
         } else {
-            # one row (this slew) of every arc state's tables, appended in slew order
-            set r [ox_parse_timing $spec $corner $pin [list $slew] $ox_char(loads) $log $where]
-            if {[dict exists $res $cell $corner pin $pin]} { set r [merge_rows [dict get $res $cell $corner pin $pin] $r] }
+            # one point of every arc state's tables, added in slew and load order
+            set r [ox_parse_timing $spec $corner $pin [list $slew] [list $load] $log $where]
+            if {[dict exists $res $cell $corner pin $pin]} {
+                set as [expr {$load == [lindex $ox_char(loads) 0] ? "row" : "column"}]
+                set r [merge_point [dict get $res $cell $corner pin $pin] $r $as]
+            }
             dict set res $cell $corner pin $pin $r
         }
     } e]} { puts stderr "characterize: $e"; exit 1 }

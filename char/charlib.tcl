@@ -17,7 +17,12 @@
 # gnd = 0, bias nwell = VDD, pwell = 0; the other inputs at the levels of one side state: every state in
 # which the pin switches Y (ox_arc_states: one Liberty arc each, with its `when`, where there are several),
 # and at the reference point also every state in which it does not (the pin's capacitance is the largest
-# over all of them). Input: linear ramp 0 -> VDD at T1, VDD -> 0 at T2; 20-80 % time = slew.
+# over all of them). Each input edge from the cell's operating point with the input at the level before
+# it, as if held there for ever: one instance for the rising edge (input 0 V, ramp to VDD at T1) and one
+# for the falling edge (input VDD, ramp to 0 at T1), each over its own window; 20-80 % time = slew. (An
+# edge 10 ns after the opposite one, as the decks had it, leaves a series stack's inner node holding
+# charge from that edge: the NOR2's A->Y rise was 5.5 % faster than from the operating point, and a
+# Liberty table must hold the slowest history, ../shared/cases/c-3-nor2-stack-history.)
 # Delay 50 % in -> 50 % out; transition 20-80 % of Y; input capacitance = charge the input source gives
 # during its 0-100 % ramp / VDD (rise_capacitance on the rising ramp, fall_capacitance on the falling
 # one); internal energy = energy from the pwr source over the window of the output edge, less
@@ -29,15 +34,24 @@
 
 source [file join [file dirname [info script]] .. scripts sim.tcl]
 
-# Grid: input slews (ns, 20-80 %) and output loads (pF).
-set ::ox_char(slews) {0.01 0.025 0.05 0.1 0.25 0.6 1.5}
-set ::ox_char(loads) {0.0005 0.001 0.0025 0.005 0.01 0.025 0.05}
-set ::ox_char(t1) 1e-9          ;# input rising edge starts (s)
-set ::ox_char(win) 10e-9        ;# window per edge (s): input falls at t1 + win
+# Grid: input slews (ns, 20-80 %) and output loads (pF). STA interpolates linearly between grid points,
+# so the grid is as fine as the tables bend: on the 7 x 7 grid {0.01 0.025 0.05 0.1 0.25 0.6 1.5} x
+# {0.0005 0.001 0.0025 0.005 0.01 0.025 0.05} the interpolation missed the cell by up to 15 % between 0.6
+# and 1.5 ns (cell_fall of inv, nand2, nor2: ../shared/cases/c-6-between-grid-points) and the mux's
+# transitions by 8.8 % near 0.16 ns. Measured on every arc state of every cell simulated on a 17 x 13 grid
+# (the 7 x 7 and its geometric midpoints, and quarter steps from 0.25 to 1.5 ns): 702 of 35088 values past
+# 5 % or 2 ps on the 7 x 7 grid (tt, ss, ff), 0 of 23052 on this one; stage liberty re-simulates each input's most
+# bending cells at their midpoints (lib_bend_cells).
+set ::ox_char(slews) {0.01 0.025 0.05 0.07 0.1 0.16 0.25 0.4 0.6 0.95 1.2 1.5}
+set ::ox_char(loads) {0.0005 0.001 0.0025 0.005 0.007 0.01 0.016 0.025 0.05}
+set ::ox_char(t1) 1e-9          ;# the input edge starts (s)
+set ::ox_char(win) 10e-9        ;# window of the edge (s): the deck ends at t1 + win
 set ::ox_char(ref_slew) 0.05    ;# the point used for Verilog delays, reports and input capacitance
 set ::ox_char(ref_load) 0.005
 set ::ox_char(steps_per_ramp) 30 ;# time steps at least per 0-100 % input ramp (convergence: see README)
-set ::ox_char(max_step) 5e-12    ;# the longest time step of a timing deck (s)
+set ::ox_char(max_step) 5e-12    ;# the longest time step of a timing deck over the edge (s)
+set ::ox_char(tail_step) 20e-12  ;# the longest time step of a timing deck after it (s): ox_step_guide;
+                                 ;# against 5 ps: delays and transitions within 0.1 %, power 0.16 % (measured)
 set ::ox_char(dense_ps) 300      ;# the fine steps go on this long past each input ramp (ps): ox_step_guide
 
 # Logic function of output Y (Liberty syntax: ! & | ^ and parentheses): the first line of function.txt in
@@ -203,7 +217,7 @@ proc ox_bench_timing {spec corner pin slews loads dir} {
     set arcs [ox_arc_states $spec $pin]
     if {![llength $arcs]} { error "$cell: input $pin never controls Y (function [dict get $spec func])" }
     set vdd [dict get [ox_corner $corner] vdd]
-    set t1 $ox_char(t1); set t2 [expr {$t1 + $ox_char(win)}]; set tend [expr {$t2 + $ox_char(win)}]
+    set t1 $ox_char(t1); set tend [expr {$t1 + $ox_char(win)}]
     # gmin of the spec: the default 1e-12 S pulls a series stack's inner node (left at a voltage set by pA
     # leakages) away from its true DC state, which moved the NAND2's B->Y fall 0.7 % at the fastest point
     set deck [ox_spice_header $corner gmin=$::ox_bennett(gmin)]
@@ -231,94 +245,104 @@ proc ox_bench_timing {spec corner pin slews loads dir} {
             incr n
         }
     }
-    # time step tied to the fastest input ramp: at most 1/30 of it near the edges (ox_step_guide), 5 ps elsewhere
+    # time step tied to the fastest input ramp: at most 1/30 of it (and max_step) over the edge and
+    # dense_ps after it (ox_step_guide), then growing to tail_step over the rest of the window
     set ramp0 [expr {[tcl::mathfunc::min {*}$slews] * 1e-9 / 0.6}]
     set mstep [expr {min($ox_char(max_step), $ramp0 / $ox_char(steps_per_ramp))}]
-    if {$mstep < $ox_char(max_step)} {
-        append deck [ox_step_guide [list $t1 $t2] $ramp0 $mstep]
-        set mstep $ox_char(max_step)
-    }
-    append deck ".tran [ox_fmt [expr {$mstep / 5}]] [ox_fmt $tend] 0 [ox_fmt $mstep]\n.end\n"
+    append deck [ox_step_guide [list $t1] $ramp0 $mstep $ox_char(tail_step)]
+    append deck ".tran [ox_fmt [expr {$mstep / 5}]] [ox_fmt $tend] 0 [ox_fmt $ox_char(tail_step)]\n.end\n"
     return [list $dir timing_${cell}_${pin}_$corner $deck]
 }
 proc ox_has_ref_point {slews loads} {
     expr {[lsearch -exact -real $slews $::ox_char(ref_slew)] >= 0 && [lsearch -exact -real $loads $::ox_char(ref_load)] >= 0}
 }
 
-# One copy K of a timing deck: instance of SPEC's cell with PIN ramped (slew S ns) and the other inputs at
-# side state STATE's levels, load L pF, its own supply sources. Input: linear ramp 0 -> VDD at t1, back at
-# t2. Measures the input charge over each ramp (q1_K, q2_K) and, where PIN switches Y in STATE, the delays
-# (d1_K, d2_K), Y's transitions (t1_K, t2_K) and each power clock's energy over each window (p1_K, p2_K).
+# One copy K of a timing deck: two instances of SPEC's cell, the other inputs at side state STATE's levels,
+# load L pF, each with its own sources: in the first PIN ramps 0 -> VDD at t1 (edge 1), in the second
+# VDD -> 0 at t1 (edge 2), each from the operating point with PIN at its level before the edge (slew S
+# ns). Measures the input charge over each ramp (q1_K, q2_K) and, where PIN switches Y in STATE, the
+# delays (d1_K, d2_K), Y's transitions (t1_K, t2_K) and each power clock's energy over each edge's window
+# (p1_K, p2_K).
 proc ox_timing_copy {spec corner pin state s l k} {
     global ox_char
     set vdd [dict get [ox_corner $corner] vdd]
-    set pins [dict get $spec pins]
-    set roles [dict get $spec roles]
-    set out [dict get $spec out]
-    set partner [ox_spec_partner $spec $pin]
-    set t1 $ox_char(t1); set t2 [expr {$t1 + $ox_char(win)}]; set tend [expr {$t2 + $ox_char(win)}]
+    set t1 $ox_char(t1); set tend [expr {$t1 + $ox_char(win)}]
     set lo [expr {0.2 * $vdd}]; set mid [expr {0.5 * $vdd}]; set hi [expr {0.8 * $vdd}]
     set ramp [expr {$s * 1e-9 / 0.6}]
-    set d "Vin$k in$k 0 PWL(0 0 [ox_fmt $t1] 0 [ox_fmt [expr {$t1 + $ramp}]] $vdd [ox_fmt $t2] $vdd [ox_fmt [expr {$t2 + $ramp}]] 0)\n"
-    if {$partner ne ""} {
-        append d "Vinp$k inp$k 0 PWL(0 $vdd [ox_fmt $t1] $vdd [ox_fmt [expr {$t1 + $ramp}]] 0 [ox_fmt $t2] 0 [ox_fmt [expr {$t2 + $ramp}]] $vdd)\n"
+    set sense [dict get $state sense]
+    set d ""
+    foreach e {1 2} from [list 0 $vdd] to [list $vdd 0] dir {RISE FALL} {
+        set x $k$e
+        append d [ox_timing_instance $spec $corner $pin $state $l $x \
+            "PWL(0 $from [ox_fmt $t1] $from [ox_fmt [expr {$t1 + $ramp}]] $to)" \
+            "PWL(0 $to [ox_fmt $t1] $to [ox_fmt [expr {$t1 + $ramp}]] $from)"]
+        append d ".meas tran q${e}_$k INTEG i(Vin$x) FROM=[ox_fmt $t1] TO=[ox_fmt [expr {$t1 + $ramp}]]\n"
+        if {$sense eq ""} continue
+        # Y's edge: with the input (negative_unate: against it)
+        set ydir [expr {($sense eq "negative_unate") == ($dir eq "RISE") ? "FALL" : "RISE"}]
+        append d ".meas tran d${e}_$k TRIG v(in$x) VAL=$mid $dir=1 TARG v(y$x) VAL=$mid $ydir=1\n"
+        if {$ydir eq "RISE"} { set a $lo; set b $hi } else { set a $hi; set b $lo }
+        append d ".meas tran t${e}_$k TRIG v(y$x) VAL=$a $ydir=1 TARG v(y$x) VAL=$b $ydir=1\n"
+        set ph 0
+        foreach pair [ox_spec_phases $spec] {
+            set sfx [expr {$ph ? "_ph[expr {$ph + 1}]" : ""}]
+            append d ".meas tran p${e}_$k$sfx INTEG i(Vpwr$x$sfx) FROM=[ox_fmt $t1] TO=[ox_fmt $tend]\n"
+            incr ph
+        }
     }
-    set m [dict create [dict get $roles nwell] vdd [dict get $roles pwell] 0 $out y$k $pin in$k]
-    if {$partner ne ""} { dict set m $partner inp$k }
+    return $d
+}
+
+# Instance X of SPEC's cell for one edge of a timing copy: PIN driven by the source Vin<X> (PWL text
+# WAVE), its complement partner, if any, by Vinp<X> (PWAVE), the other inputs at STATE's levels, every
+# power clock pair at full rails from sources of its own (Vpwr<X>, Vpwr<X>_ph2 ...), load L pF on y<X>.
+proc ox_timing_instance {spec corner pin state l x wave pwave} {
+    set vdd [dict get [ox_corner $corner] vdd]
+    set roles [dict get $spec roles]
+    set partner [ox_spec_partner $spec $pin]
+    set d "Vin$x in$x 0 $wave\n"
+    if {$partner ne ""} { append d "Vinp$x inp$x 0 $pwave\n" }
+    set m [dict create [dict get $roles nwell] vdd [dict get $roles pwell] 0 [dict get $spec out] y$x $pin in$x]
+    if {$partner ne ""} { dict set m $partner inp$x }
     set ph 0
     foreach pair [ox_spec_phases $spec] {
         set sfx [expr {$ph ? "_ph[expr {$ph + 1}]" : ""}]
-        append d "Vpwr$k$sfx pwr$k$sfx 0 $vdd\n"
-        dict set m [lindex $pair 0] pwr$k$sfx
+        append d "Vpwr$x$sfx pwr$x$sfx 0 $vdd\n"
+        dict set m [lindex $pair 0] pwr$x$sfx
         dict set m [lindex $pair 1] 0
         incr ph
     }
     foreach p [dict get $spec inputs] b [dict get $state bits] {
         if {$p ne $pin && $p ne $partner} { dict set m $p [expr {$b ? "hi" : "0"}] }
     }
-    append d [ox_spice_inst X$k [dict get $spec cell] $pins $m]
-    append d "Cl$k y$k 0 ${l}p\n"
-    append d ".meas tran q1_$k INTEG i(Vin$k) FROM=[ox_fmt $t1] TO=[ox_fmt [expr {$t1 + $ramp}]]\n"
-    append d ".meas tran q2_$k INTEG i(Vin$k) FROM=[ox_fmt $t2] TO=[ox_fmt [expr {$t2 + $ramp}]]\n"
-    set sense [dict get $state sense]
-    if {$sense eq ""} { return $d }
-    set yr [expr {$sense eq "negative_unate" ? "FALL" : "RISE"}]   ;# Y edge on the input rise
-    set yf [expr {$sense eq "negative_unate" ? "RISE" : "FALL"}]
-    # edge 1 (input rises at t1), edge 2 (input falls at t2)
-    append d ".meas tran d1_$k TRIG v(in$k) VAL=$mid RISE=1 TARG v(y$k) VAL=$mid $yr=1\n"
-    append d ".meas tran d2_$k TRIG v(in$k) VAL=$mid FALL=1 TARG v(y$k) VAL=$mid $yf=1\n"
-    foreach e {1 2} dir_ [list $yr $yf] {
-        if {$dir_ eq "RISE"} { set a $lo; set b $hi } else { set a $hi; set b $lo }
-        append d ".meas tran t${e}_$k TRIG v(y$k) VAL=$a $dir_=1 TARG v(y$k) VAL=$b $dir_=1\n"
-    }
-    set ph 0
-    foreach pair [ox_spec_phases $spec] {
-        set sfx [expr {$ph ? "_ph[expr {$ph + 1}]" : ""}]
-        append d ".meas tran p1_$k$sfx INTEG i(Vpwr$k$sfx) FROM=[ox_fmt $t1] TO=[ox_fmt $t2]\n"
-        append d ".meas tran p2_$k$sfx INTEG i(Vpwr$k$sfx) FROM=[ox_fmt $t2] TO=[ox_fmt $tend]\n"
-        incr ph
-    }
+    append d [ox_spice_inst X$x [dict get $spec cell] [dict get $spec pins] $m]
+    append d "Cl$x y$x 0 ${l}p\n"
     return $d
 }
 
 # Time points a deck must take near its input edges EDGES (s): from each edge, every H over the ramp RAMP
-# and ox_char(dense_ps) after it, then gaps growing 1.2 times a point up to ox_char(max_step). Returned as
-# an unconnected PWL source (a breakpoint at each point), so that the deck's max step can be
-# ox_char(max_step) over the quiet rest of its windows. Measured against a 4 x finer step over the whole
+# and ox_char(dense_ps) after it, then gaps growing 1.2 times a point up to HMAX (default
+# ox_char(max_step)). Returned as an unconnected PWL source (a breakpoint at each point), so that the
+# deck's max step can be HMAX over the quiet rest of its windows. Measured against a 4 x finer step over the whole
 # deck (the fastest two slews of inv_1, mux2_1, cinv_1 at tt and ss, every load): delays within 0.04 %,
 # transitions 0.05 %, power 0.15 %, capacitance 0.08 %, where H over the whole deck was within 0.07, 0.44,
 # 0.24 and 0.06 %, in 3.4 x fewer time points.
-proc ox_step_guide {edges ramp h} {
-    set hmax $::ox_char(max_step)
+proc ox_step_guide {edges ramp h {hmax ""}} {
+    if {$hmax eq ""} { set hmax $::ox_char(max_step) }
     set pts {}
-    foreach te $edges {
+    foreach te [lsort -real $edges] {
         set t $te
         while {$t < $te + $ramp + $::ox_char(dense_ps) * 1e-12} { lappend pts $t; set t [expr {$t + $h}] }
         set g $h
         while {$g < $hmax} { lappend pts $t; set g [expr {$g * 1.2}]; set t [expr {$t + $g}] }
     }
     set w "0 0"
-    foreach t $pts { append w " [ox_fmt $t] 0" }
+    set last 0
+    foreach t [lsort -real $pts] {
+        if {[ox_fmt $t] <= $last} continue
+        set last [ox_fmt $t]
+        append w " $last 0"
+    }
     return "Vstep stp 0 PWL($w)\nRstep stp 0 1k\n"
 }
 
@@ -330,6 +354,9 @@ proc ox_step_guide {edges ramp h} {
 #   caps   per side state (ox_side_states order) {rise_cap fall_cap} (pF) at the reference point; empty
 #          when the deck does not hold it
 proc ox_parse_timing {spec corner pin slews loads log where} {
+    # every edge starts from the operating point: a deck whose DC solution fell back to a transient op
+    # (a stack's inner node short of its DC state) measures another history
+    if {[regexp -line {^Note: Transient op started} $log]} { error "$where: no operating point found (ngspice fell back to a transient op)" }
     set v [ox_spice_values $log]
     set arcs {}
     set a 0

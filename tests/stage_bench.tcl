@@ -10,7 +10,8 @@
 #  - side states of an input P: the valid vectors with P = 0 (and its complement partner = 1); an arc
 #    state is one in which P switches Y, its sense Y's as P rises in it.
 #  - timing, clocks at full rails (PC = VDD, NC = 0, VDD = VDD, VSS = 0): linear input ramp lasting
-#    slew/0.6 (20-80 % = slew); the pin rises at 1 ns and falls 10 ns later; the other inputs held at the
+#    slew/0.6 (20-80 % = slew); each edge of the pin at 1 ns from the operating point with the pin at its
+#    level before the edge (an instance a rising and a falling edge), its window 10 ns; the other inputs held at the
 #    side state's levels, every arc state of every pin simulated (one copy each, one deck a cell and
 #    corner); load = index_2 pF on Y. cell_rise/cell_fall 50 % -> 50 % for the Y edge that rises/falls;
 #    transitions 20-80 % of that edge. Points: for each table its corner (smallest slew and load) and its
@@ -39,7 +40,10 @@
 #    clocks rest at VDD/2, ramp over T, hold 10 ns, ramp back, rest 10 ns, two cycles from 1 ns, energy of
 #    PC + NC + n-well bias + inputs over the second cycle, residual V(Y) at its end) at every column, which
 #    must be ramps_ns of tech/signoff.tcl; the minimum-energy ramps (energy at T equal, at 0.8 T and
-#    1.25 T not below the reported minimum); parked (PC = NC = VDD/2) and full-rail leakage per vector.
+#    1.25 T not below the reported minimum); parked (PC = NC = VDD/2) and full-rail leakage per vector,
+#    and its "What leaks" break-down: at the same operating points, summed over the cell's transistors,
+#    |igidl * vdb| + |igisl * vsb| (GIDL/GISL), |id * vds| (channel), |ibd * vbd| + |ibs * vbs| (junction),
+#    and the largest of the three named as what dominates.
 #  Cells of several levels and dual-rail selects (issue 7), read by the bench's own readers:
 #  - clock pairs from the netlist's pins, in level order: PC NC, or PC1 NC1, PC2 NC2 (level 1, level 2).
 #    Full rails: every PCk = VDD, every NCk = 0, each PCk its own source. Leakage: every source, the
@@ -81,7 +85,7 @@
 # T / 0.25 ns. Decks hold one cell each, so that they stay small and run side by side. The test "bench
 # step convergence" re-runs with the step halved (and the graded points' first step with it) the decks of
 # the hardest cell of each kind (bn_conv_cells: single-level, two-level, level-0; the most vectors, then
-# the largest netlist): its ff timing deck (and the kit twins'), and its fastest and slowest Bennett decks;
+# the largest netlist): its ff timing decks (and the kit twins'), and its fastest and slowest Bennett decks;
 # each value must move by at most half its gate's limit. Measured (ff, the worst point of each quantity,
 # the same as when every cell's ff deck was re-run): delays <= 0.047 %, transitions <= 0.24 %, internal
 # power <= 0.14 %, input capacitance <= 0.15 %; Bennett
@@ -109,6 +113,7 @@
 #   rep_cap      0.5 %              <= 0.14 %
 #   rep_energy   0.5 %              <= 0.032 %
 #   rep_leak     0.2 %              <= 0.028 %
+#   leak_part    0.2 %              <= 0.031 %  (the "What leaks" break-down: the report's 4 printed digits)
 #   ben_energy   1 % + 0.02 aJ      <= 0.64 % above 1 aJ, 1.6 % on nand2_1 A=1,B=1's 0.72 aJ "of it
 #                                   PC + NC" at 1 us (0.42 of the limit), since the report's energy bench
 #                                   resolves every corner as a step of 1/50 of the hold would (at ramp /
@@ -274,7 +279,8 @@ if {$bn_R ne ""} {
     foreach corner $ox_corner_order { lappend bn_rgroups "full rails $corner" [list full_rail $corner] }
     lappend bn_rgroups "Bennett sweep" {bennett {Bennett dissipated fJ} {Bennett of it PC + NC fJ} {Bennett residual}} \
         "Bennett ramps" bennett_ramps "minimum-energy ramps" {minimum {minimum energy} {minimum ramp}} \
-        "parked and full-rail leakage" {parked {parked leakage} {full-rail leakage}}
+        "parked and full-rail leakage" {parked {parked leakage} {full-rail leakage}} \
+        "what leaks (GIDL/GISL, channel, junction, dominates)" {leak_part}
     foreach {title sel} $bn_rgroups {
         ox_test "bench report $title" {
             if {[string match "full rails *" $title]} {
@@ -923,5 +929,42 @@ if {$bn_R ne ""} {
             lappend det "$k: [expr {[llength $u] ? "never seen: [join $u {; }]" : "seen"}]"
         }
         join $det {; }
+    }
+
+    # The report's "What leaks" break-down (GIDL/GISL, channel, junction, dominates) against the bench's own
+    # transistor currents (bn_leak_parts): a copy with every GIDL/GISL figure doubled, and one with the GIDL
+    # and channel columns swapped, fail on those entries alone; the inverter's full-rail A=1 GIDL figure
+    # (its largest) 0.9 x its limit off passes, 1.1 x fails.
+    # Report text T with every row of the "What leaks" table passed through lambda F (its list of cells).
+    proc bn_gc_leak_rows {t f} {
+        set out {}; set in 0
+        foreach l [split $t \n] {
+            if {[string match "| cell | supplies | vector | leakage pW | GIDL/GISL pW |*" $l]} { set in 1 } \
+            elseif {$in && [string match "|---*" $l]} {} \
+            elseif {$in && [string match "|*" $l]} {
+                set l "| [join [apply $f [lmap x [split [string trim $l |] |] {string trim $x}]] { | }] |"
+            } else { set in 0 }
+            lappend out $l
+        }
+        return [join $out \n]
+    }
+    ox_test "bench gate report (what leaks): every GIDL/GISL figure x 2, and the GIDL and channel columns swapped, fail on those entries alone" {
+        set t [ox_read [dict get $bn_gc_cmp rep]]
+        set d [bn_gc_leak_rows $t {c {lset c 4 [format %.4g [expr {2 * [lindex $c 4]}]]; return $c}}]
+        ox_expect {$d ne $t} "no \"What leaks\" table in [file tail [dict get $bn_gc_cmp rep]]"
+        set r1 [bn_gc_must_fail_on rep $d {{leakage GIDL }} leak_part]
+        set w [bn_gc_leak_rows $t {c {lassign [lrange $c 4 5] g ch; lset c 4 $ch; lset c 5 $g; return $c}}]
+        set r2 [bn_gc_must_fail_on rep $w {{leakage GIDL } {leakage channel }} leak_part]
+        string cat $r1 " | " $r2
+    }
+    ox_test "bench gate report (what leaks): the inverter's full-rail A=1 GIDL/GISL figure just inside passes, just past fails" {
+        set t [ox_read [dict get $bn_gc_cmp rep]]
+        set rec [bn_gc_rec rep "leakage GIDL oxrail__inv_1 full rails A=1"]
+        bn_gc_margin rep $rec [list apply {{t fig} {
+            bn_gc_leak_rows $t [list c [string map [list @F $fig] {
+                if {[lindex $c 0] eq "oxrail__inv_1" && [lindex $c 1] eq "full rails" && [lindex $c 2] eq "A=1"} { lset c 4 @F }
+                return $c
+            }]]
+        }} $t]
     }
 }

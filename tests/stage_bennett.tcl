@@ -198,10 +198,10 @@ if {$bb_R ne ""} {
     set bt_jc [lindex [dict keys [dict get $bt_plan judge]] 0]
     set bt_jT [lindex [dict keys [dict get $bt_plan judge $bt_jc]] 0]
     ox_test "bennett bench gate: the judged table ($bt_jc $bt_jT ns): worst margin and residuals 1.1 x the limit off fail alone, 0.9 x pass" {
-        set s [dict get $bt_F judge $bt_jc $bt_jT]
+        set bt_s [dict get $bt_F judge $bt_jc $bt_jT]
         set det {}
         foreach {k kind} {margin margin rmin resid rmax resid} {
-            set x [dict get $s $k]
+            set x [dict get $bt_s $k]
             foreach m {1.1 -1.1 0.9 -0.9} {
                 set y [expr {$x + $m * [bb_limit0 $x $kind]}]
                 set bad [bb_compare [bb_plan [bb_md_judge_set $bt_md $bt_jc $bt_jT $k [format %.8g $y]] copy] $bt_F [dict get $bb_R kit_counts]]

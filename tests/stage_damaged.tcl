@@ -242,6 +242,7 @@ proc bn_dmg_sample {R gate} {
         ben_energy - min_energy - min_side { set b }
         ben_resid  { dict get [lindex [dict values [dict get $R bennett $cell 0]] 0] y }
         parked     { expr {[lindex [dict get $R parked $cell] 0] * 1e12} }
+        leak_part  { expr {[lindex [dict get $R parts full $cell tt] 0 1] * 1e12} }
         default    { error "no sample for gate $gate" }
     }
 }

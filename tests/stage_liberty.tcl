@@ -1,10 +1,13 @@
 # Stage liberty: the regenerated views (build/views, written by the build stage with
 # char/characterize.tcl and char/write_verilog.tcl; not re-characterised here) against the committed
-# views/: Liberty through ox_lib_compare (1 %, times 1 % or 0.5 ps), oxrail.v byte for byte; one arc
-# of oxrail__inv_1, the S arc of a level-0 cell (its complement driven opposite) and an arc of a two-level
-# cell, re-simulated off the table grid, must match the tt table's bilinear interpolation
-# within 5 % or 2 ps (the larger). (A halved delay is among the damaged copies, tests/stage_damaged.tcl.)
-# Every arc state of those pins (char/charlib.tcl ox_arc_states) against the table of its `when`.
+# views/: Liberty through ox_lib_compare (1 %, times 1 % or 0.5 ps), oxrail.v byte for byte; off the
+# grid, at every corner, each input's grid cells where its committed tables bend most (lib_bend_cells)
+# re-simulated at their midpoints in every arc state (char/charlib.tcl ox_arc_states) must match the
+# bilinear interpolation of the table of its `when` within 5 % or 2 ps (the larger), and so must the
+# points of ../shared/cases/c-6-between-grid-points. (A halved delay is among the damaged copies,
+# tests/stage_damaged.tcl.)
+# The NOR2's A->Y rise after the input histories of ../shared/cases/c-3-nor2-stack-history against the
+# committed tables (a table holds the slowest history: each edge from the operating point).
 # The form of every cell (ox_lib_form: pg_pins and voltage_map per power clock, related pins per level,
 # leakage "when" over the valid vectors only, one arc per arc state with its sense, `when` and sdf_cond
 # where an input has several, one internal_power per arc and clock), with copies each one step off that
@@ -74,35 +77,269 @@ dict for {c -} [ox_cells] {
     if {[llength [dict get $sp phases]] > 1} { lappend lib_two $c }
 }
 
-# Off-grid arcs: the inverter's A, a complement pin's arc, and a two-level cell's first arc.
-set lib_offgrid [list oxrail__inv_1 A]
-foreach c $lib_comp { lappend lib_offgrid $c [lindex [dict get $lib_specs $c complements] 0 1] }
-foreach c $lib_two { lappend lib_offgrid $c [lindex [dict get $lib_specs $c inputs] 0] }
-foreach {cell pin} $lib_offgrid {
-    ox_test "liberty off-grid arc $cell $pin->Y tt" {
-        set libf [file join $ox_root build views [lindex $lib_names 0]]
-        ox_expect {[file exists $libf]} "$libf is missing"
-        set flat [ox_lib_parse $libf]
-        set slew 0.17; set load 0.017
-        set spec [ox_spec_oxrail $cell]
-        set job [ox_bench_timing $spec tt $pin [list $slew] [list $load] [file join $lib_dir offgrid_$cell]]
-        set log [ox_spice_run {*}$job]
-        set r [ox_parse_timing $spec tt $pin [list $slew] [list $load] $log [file join {*}[lrange $job 0 1]].sp]
-        set out {}
-        # every arc state against the table of its `when`
-        foreach arc [dict get $r arcs] {
-            set w [dict get $arc when]
-            foreach t {cell_rise cell_fall rise_transition fall_transition} {
-                set sim [lindex [dict get $arc $t] 0 0]
-                set tab [ox_lib_interp [ox_lib_table $flat $cell Y $pin $t "" $w] $slew $load]
-                set bad [ox_resim_judge "$t[ox_lib_in $w] at $slew ns / $load pF" $sim $tab]
-                if {$bad ne ""} { ox_fail $bad }
-                lappend out [format "%s%s sim %.1f ps table %.1f ps" $t [ox_lib_in $w] [expr {$sim * 1e3}] [expr {$tab * 1e3}]]
+# Off the grid: STA interpolates each table bilinearly between its grid points, so the grid must be fine
+# enough that the interpolation stays within the re-simulation gate of the cell everywhere between them.
+# Where it bends most is read from the committed tables themselves: along each axis, each interval's
+# midpoint error of the straight line against the parabolas through it and its neighbour on either side
+# (lib_bend); each grid cell scores the largest over its edges, every arc state and the four timing tables,
+# over the gate's limit there. At every corner the lib_offgrid_n highest-scoring cells of each input are
+# re-simulated at their geometric midpoints, every arc state, and each table's interpolation must lie within
+# 5 % or 2 ps (the larger) of the cell.
+set lib_offgrid_n 4
+# Midpoint error estimate of the interval [X(I), X(I+1)] of values F (same length as X): the largest gap at
+# the geometric midpoint between the line through the interval's ends and the parabola through them and the
+# point before, or after.
+proc lib_bend {x f i} {
+    set a [lindex $x $i]; set b [lindex $x $i+1]
+    set m [expr {sqrt($a * $b)}]
+    set lin [expr {[lindex $f $i] + ([lindex $f $i+1] - [lindex $f $i]) * ($m - $a) / ($b - $a)}]
+    set e 0.0
+    foreach k [list [expr {$i - 1}] [expr {$i + 2}]] {
+        if {$k < 0 || $k >= [llength $x]} continue
+        set q 0.0
+        foreach p [list $k $i [expr {$i + 1}]] {
+            set l 1.0
+            foreach r [list $k $i [expr {$i + 1}]] {
+                if {$r != $p} { set l [expr {$l * ($m - [lindex $x $r]) / ([lindex $x $p] - [lindex $x $r])}] }
+            }
+            set q [expr {$q + $l * [lindex $f $p]}]
+        }
+        set e [expr {max($e, abs($q - $lin))}]
+    }
+    return $e
+}
+# The grid cells {i j score} of the tables TABS ({i1 i2 rows} each) by score: each cell's largest midpoint
+# error estimate (lib_bend) on its four edges over all TABS, divided by the gate's limit at the cell.
+proc lib_bend_cells {tabs} {
+    set score [dict create]
+    foreach tb $tabs {
+        lassign $tb i1 i2 rows
+        for {set i 0} {$i < [llength $i1] - 1} {incr i} {
+            for {set j 0} {$j < [llength $i2] - 1} {incr j} {
+                set e 0.0
+                foreach jj [list $j [expr {$j + 1}]] {
+                    set e [expr {max($e, [lib_bend $i1 [lmap r $rows {lindex $r $jj}] $i])}]
+                }
+                foreach ii [list $i [expr {$i + 1}]] {
+                    set e [expr {max($e, [lib_bend $i2 [lindex $rows $ii] $j])}]
+                }
+                set v [expr {min([lindex $rows $i $j], [lindex $rows $i+1 $j+1])}]
+                set sc [expr {$e / max(0.05 * abs($v), 0.002)}]
+                if {![dict exists $score "$i $j"] || $sc > [dict get $score "$i $j"]} { dict set score "$i $j" $sc }
             }
         }
-        set partner [ox_spec_partner $spec $pin]
-        return "at $slew ns / [expr {$load * 1e3}] fF[expr {$partner ne "" ? " ($partner driven opposite)" : ""}]: [join $out {, }]"
     }
+    lsort -real -decreasing -index 2 [lmap {k v} $score {list {*}$k $v}]
+}
+ox_test "liberty off the grid: the bend score ranks first the grid cell where a table bends, and a plane scores 0" {
+    set x {0.01 0.1 1 10}; set y {0.001 0.01 0.1 1}
+    set plane [list $x $y [lmap a $x {lmap b $y {expr {0.2 + 0.01 * $a + 0.3 * $b}}}]]
+    ox_expect {[lindex [lib_bend_cells [list $plane]] 0 2] < 1e-9} "a plane scores [lindex [lib_bend_cells [list $plane]] 0 2]"
+    # the same plane with its last slew row raised 0.5 ns: it bends between 1 and 10 ns
+    set bent [list $x $y [lmap a $x {lmap b $y {expr {0.2 + 0.01 * $a + 0.3 * $b + ($a == 10 ? 0.5 : 0)}}}]]
+    set top [lindex [lib_bend_cells [list $bent]] 0]
+    ox_expect {[lindex $top 0] == 2} "the first cell is [lrange $top 0 1], not in the slew interval 1 .. 10"
+    format "plane: 0; bent between 1 and 10 ns: cell %d %d first (score %.3g)" {*}$top
+}
+# The off-grid decks of every corner (one a pin and midpoint slew, the cells' midpoint loads), run together.
+set lib_og_jobs {}; set lib_og_what {}
+foreach corner $ox_corner_order {
+    set flat [ox_lib_parse [file join $ox_root views oxrail__[dict get [ox_corner $corner] name].lib]]
+    dict for {cell spec} $lib_specs {
+        foreach pin [dict get $spec inputs] {
+            set arcs [ox_arc_states $spec $pin]
+            if {![llength $arcs]} continue
+            set tabs {}
+            foreach st $arcs {
+                foreach t {cell_rise cell_fall rise_transition fall_transition} {
+                    lappend tabs [ox_lib_table $flat $cell Y $pin $t "" [ox_arc_when $spec $pin $st]]
+                }
+            }
+            lassign [lindex $tabs 0] i1 i2
+            set pts [dict create]
+            foreach c [lrange [lib_bend_cells $tabs] 0 [expr {$lib_offgrid_n - 1}]] {
+                lassign $c i j
+                dict lappend pts [format %.6g [expr {sqrt([lindex $i1 $i] * [lindex $i1 $i+1])}]] \
+                    [format %.6g [expr {sqrt([lindex $i2 $j] * [lindex $i2 $j+1])}]]
+            }
+            set k 0
+            dict for {slew loads} $pts {
+                lappend lib_og_jobs [ox_bench_timing $spec $corner $pin [list $slew] $loads [file join $lib_dir offgrid_$corner ${cell}_${pin}_[incr k]]]
+                lappend lib_og_what [list $corner $cell $pin $slew $loads]
+            }
+        }
+    }
+}
+set lib_og_logs [ox_spice_parallel [ox_nproc] $lib_og_jobs]
+foreach corner $ox_corner_order {
+    ox_test "liberty off the grid, $corner: every input's $lib_offgrid_n most bending grid cells re-simulated at their midpoints within 5 % or 2 ps" {
+        set flat [ox_lib_parse [file join $ox_root views oxrail__[dict get [ox_corner $corner] name].lib]]
+        set bad {}; set n 0; set worst {0 ""}
+        foreach w $lib_og_what job $lib_og_jobs log $lib_og_logs {
+            lassign $w c cell pin slew loads
+            if {$c ne $corner} continue
+            set spec [dict get $lib_specs $cell]
+            set r [ox_parse_timing $spec $corner $pin [list $slew] $loads $log [file join {*}[lrange $job 0 1]].sp]
+            foreach arc [dict get $r arcs] {
+                set wh [dict get $arc when]
+                foreach t {cell_rise cell_fall rise_transition fall_transition} {
+                    foreach load $loads sim [lindex [dict get $arc $t] 0] {
+                        set tab [ox_lib_interp [ox_lib_table $flat $cell Y $pin $t "" $wh] $slew $load]
+                        set what "$cell $pin->Y $t[ox_lib_in $wh] at $slew ns / $load pF"
+                        set why [ox_resim_judge $what $sim $tab]
+                        if {$why ne ""} { lappend bad $why }
+                        set x [expr {abs($tab - $sim) / max(0.05 * abs($sim), 0.002)}]
+                        if {$x > [lindex $worst 0]} { set worst [list $x [format "%s: %.5f ns, table %.5f" $what $sim $tab]] }
+                        incr n
+                    }
+                }
+            }
+        }
+        ox_expect {$n} "nothing re-simulated off the grid at $corner"
+        if {[llength $bad]} { ox_fail "[llength $bad] of $n past the gate: [join [lrange $bad 0 5] {; }]" }
+        format "%d values within the gate; the closest %.2f of its limit (%s)" $n {*}$worst
+    }
+}
+
+# ---- ../shared/cases/c-3-nor2-stack-history, as it stands: the NOR2's A->Y rise (A falls, B = 0) after A
+# was high 10 ns, 100 ns, 1000 ns and for ever (the operating point), at each point of the case's table
+# (corner, slew, load); the committed cell_rise must be no faster than any of them beyond the bench's
+# delay gate (0.5 % + 0.05 ps + half the table's last digit): a table holds the slowest history.
+# The cell's delay D (ns) past table value T (ns, printed to 6 decimals) beyond the bench's delay gate.
+proc lib_past_table {d t} { expr {$d - $t > 0.005 * $d + 5e-5 + 5e-7} }
+ox_test "liberty gate history: a delay 1.1 x the gate above the table fails, 0.9 x passes, below passes" {
+    set t 0.080000
+    set out {}
+    foreach k {1.1 0.9 -1.1} want {1 0 0} {
+        # d - t = k * (0.005 d + 5.05e-5)  =>  d = (t + k * 5.05e-5) / (1 - 0.005 k)
+        set d [expr {($t + $k * 5.05e-5) / (1 - 0.005 * $k)}]
+        ox_expect {[lib_past_table $d $t] == $want} "$k x: delay $d against $t judged [expr {$want ? "inside" : "past"}]"
+        lappend out [format "%.6f %s" $d [expr {$want ? "fails" : "passes"}]]
+    }
+    string cat "table $t: " [join $out ", "]
+}
+# Cells of the case README's table row LINE: {corner slew_ns load_pf} or "" for another line.
+proc lib_case_point {line} {
+    if {![regexp {^\| (tt|ss|ff) [^|]*\| ([0-9.]+) ns, ([0-9.]+) pF \|} $line - c s l]} { return "" }
+    list $c $s $l
+}
+# Deck of the NOR2 at CORNER: per point {slew load} of PTS and per hold H of HOLDS (s, "op" for the
+# operating point) one instance: A rises at 1 ns and falls H later, or is high from the start and falls at
+# 1 ns; B = 0; measures the delay of A's fall to Y's rise (dK_M, M the hold's index).
+proc lib_history_deck {corner pts holds dir} {
+    set cell oxrail__nor2_1
+    set nl [file join $::ox_root build cells $cell.rc.spice]
+    set pins [ox_subckt_pins $nl $cell]
+    set vdd [dict get [ox_corner $corner] vdd]
+    set d [ox_spice_header $corner gmin=$::ox_bennett(gmin)]
+    append d ".include $nl\nVvdd vdd 0 $vdd\n"
+    set tend 0
+    set edges {1e-9}
+    set k 0
+    foreach p $pts {
+        lassign $p slew load
+        set ramp [expr {$slew * 1e-9 / 0.6}]
+        set m 0
+        foreach h $holds {
+            set x ${k}_$m
+            if {$h eq "op"} {
+                set tf 1e-9
+                append d "Va$x a$x 0 PWL(0 $vdd [ox_fmt $tf] $vdd [ox_fmt [expr {$tf + $ramp}]] 0)\n"
+            } else {
+                set tf [expr {1e-9 + $ramp + $h}]
+                append d "Va$x a$x 0 PWL(0 0 1e-9 0 [ox_fmt [expr {1e-9 + $ramp}]] $vdd [ox_fmt $tf] $vdd [ox_fmt [expr {$tf + $ramp}]] 0)\n"
+            }
+            set tend [expr {max($tend, $tf + 10e-9)}]
+            lappend edges $tf
+            append d "Vpc$x pc$x 0 $vdd\n"
+            append d [ox_spice_inst X$x $cell $pins [dict create A a$x B 0 Y y$x PC pc$x NC 0 VDD vdd VSS 0]]
+            append d "Cl$x y$x 0 ${load}p\n"
+            append d ".meas tran d$x TRIG v(a$x) VAL=[expr {$vdd / 2}] FALL=1 TARG v(y$x) VAL=[expr {$vdd / 2}] TD=[ox_fmt $tf] RISE=1\n"
+            incr m
+        }
+        incr k
+    }
+    # the characterisation's steps at each edge (ox_step_guide), up to 1 ns in the holds between them
+    set ramp0 [expr {[tcl::mathfunc::min {*}[lmap p $pts {lindex $p 0}]] * 1e-9 / 0.6}]
+    set h [expr {min($::ox_char(max_step), $ramp0 / $::ox_char(steps_per_ramp))}]
+    append d [ox_step_guide [lsort -real -unique $edges] $ramp0 $h 1e-9]
+    append d ".tran [ox_fmt [expr {$h / 5}]] [ox_fmt $tend] 0 1e-9\n.end\n"
+    return [list $dir history_$corner $d]
+}
+ox_test "liberty: the NOR2's A->Y rise after every history of ../shared/cases/c-3-nor2-stack-history no slower than the committed table" {
+    set f [file normalize [file join $ox_root .. shared cases c-3-nor2-stack-history README.md]]
+    ox_expect {[file readable $f]} "$f: no such case file"
+    set pts [dict create]
+    foreach line [split [ox_read $f] \n] {
+        set p [lib_case_point $line]
+        if {$p ne ""} { dict lappend pts [lindex $p 0] [lrange $p 1 2] }
+    }
+    ox_expect {[dict size $pts]} "$f: no table row \"| CORNER ... | SLEW ns, LOAD pF | ...\""
+    set holds {10e-9 100e-9 1000e-9 op}
+    set bad {}; set det {}
+    dict for {corner ps} $pts {
+        set flat [ox_lib_parse [file join $ox_root views oxrail__[dict get [ox_corner $corner] name].lib]]
+        set tab [ox_lib_table $flat oxrail__nor2_1 Y A cell_rise]
+        set job [lib_history_deck $corner $ps $holds [file join $lib_dir history]]
+        set v [ox_spice_values [ox_spice_run {*}$job]]
+        set k 0
+        foreach p $ps {
+            lassign $p slew load
+            set t [ox_lib_interp $tab $slew $load]
+            set sims {}
+            for {set m 0} {$m < [llength $holds]} {incr m} {
+                set d [expr {[ox_need $v d${k}_$m history_$corner] * 1e9}]
+                lappend sims $d
+                if {[lib_past_table $d $t]} {
+                    lappend bad [format "%s %s ns / %s pF, A high %s: %.5f ns, table %.6f" $corner $slew $load \
+                        [expr {[lindex $holds $m] eq "op" ? "from the start" : "[expr {[lindex $holds $m] * 1e9}] ns"}] $d $t]
+                }
+            }
+            lappend det [format "%s %s/%s: %s ns (10, 100, 1000 ns, for ever), table %.5f" $corner $slew $load \
+                [join [lmap d $sims {format %.5f $d}] ", "] $t]
+            incr k
+        }
+    }
+    if {[llength $bad]} { ox_fail "the table is faster than the cell: [join $bad {; }]" }
+    join $det {; }
+}
+
+# ---- ../shared/cases/c-6-between-grid-points, as it stands: each arc, slew and load of the case's table,
+# re-simulated (char/'s own decks) against the committed tt Liberty's bilinear interpolation there,
+# every arc state, within the re-simulation gate (5 % or 2 ps).
+ox_test "liberty: the points of ../shared/cases/c-6-between-grid-points, re-simulated, within 5 % or 2 ps of the tt tables' interpolation" {
+    set f [file normalize [file join $ox_root .. shared cases c-6-between-grid-points README.md]]
+    ox_expect {[file readable $f]} "$f: no such case file"
+    set pts [dict create]
+    foreach line [split [ox_read $f] \n] {
+        if {[regexp {^\| (oxrail__\w+) (\w+)->Y (cell_rise|cell_fall|rise_transition|fall_transition) \| ([0-9.]+) \| ([0-9.]+) \|} $line - cell pin t slew load]} {
+            dict lappend pts [list $cell $pin $slew] [list $load $t]
+        }
+    }
+    ox_expect {[dict size $pts]} "$f: no row \"| CELL PIN->Y TABLE | SLEW | LOAD | ...\""
+    set flat [ox_lib_parse [file join $ox_root views [lindex $lib_names 0]]]
+    set bad {}; set det {}
+    dict for {cps lts} $pts {
+        lassign $cps cell pin slew
+        set loads [lsort -real -unique [lmap x $lts {lindex $x 0}]]
+        set spec [ox_spec_oxrail $cell]
+        set job [ox_bench_timing $spec tt $pin [list $slew] $loads [file join $lib_dir c6_${cell}_$pin]]
+        set r [ox_parse_timing $spec tt $pin [list $slew] $loads [ox_spice_run {*}$job] [file join {*}[lrange $job 0 1]].sp]
+        foreach lt $lts {
+            lassign $lt load t
+            set j [lsearch -exact -real $loads $load]
+            foreach arc [dict get $r arcs] {
+                set w [dict get $arc when]
+                set sim [lindex [dict get $arc $t] 0 $j]
+                set tab [ox_lib_interp [ox_lib_table $flat $cell Y $pin $t "" $w] $slew $load]
+                set why [ox_resim_judge "$cell $pin->Y $t[ox_lib_in $w] at $slew ns / $load pF" $sim $tab]
+                if {$why ne ""} { lappend bad $why }
+                lappend det [format "%s %s %s%s %s/%s: %.5f vs table %.5f (%+.1f %%)" $cell $pin $t [ox_lib_in $w] $slew $load $sim $tab [expr {($tab / $sim - 1) * 100}]]
+            }
+        }
+    }
+    if {[llength $bad]} { ox_fail "[llength $bad] past the gate: [join $bad {; }]" }
+    join $det {; }
 }
 
 # ---- the form of every cell

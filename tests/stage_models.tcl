@@ -225,9 +225,9 @@ set md_groups {
     "characterisation leakage" build   char/*/leak_*/*.sp
     "characterisation timing"  build   char/*/timing_*/*.sp
     "sim"                      sim     tests/sim/oxrail__*/*.sp
-    "liberty off-grid"         liberty tests/liberty/offgrid_*/*.sp
+    "liberty off-grid"         liberty tests/liberty/offgrid_*/*/*.sp
     "bench leakage"            bench   tests/bench/runs/leak_*/deck.sp
-    "bench kit timing"         bench   tests/bench/runs/timing_*_kit/deck.sp
+    "bench kit timing"         bench   tests/bench/runs/timing_*_kit_*/deck.sp
     "bennett block kit"        bennett tests/bennett/run/kit/*.sp
     "damaged"                  damaged tests/damaged/*/sim/*.sp
     "lab planted pfet_01v8"    lab     labs/01_inv_1/oxrail__inv_1_pfet01v8.mag-*/sim_tt/*.sp

@@ -137,7 +137,7 @@ module oxrail__nor2_1 (
     assign Y = ~(A|B);
 
     specify
-        (A => Y) = (0.151, 0.049);
+        (A => Y) = (0.155, 0.049);
         (B => Y) = (0.125, 0.044);
     endspecify
 endmodule

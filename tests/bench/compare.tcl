@@ -34,13 +34,15 @@ set bn_tol [dict create \
     min_energy {rel 0.01  abs 2e-5   unit fJ} \
     min_side   {rel 0.01  abs 2e-5   unit fJ} \
     parked     {rel 0.01  abs 0      unit pW} \
+    leak_part  {rel 0.002 abs 0      unit pW} \
 ]
 
 # Half a unit of the last printed digit of the number text S (0 for a number with no text).
 proc bn_quantum {s} {
     set s [string trim $s]
     if {![regexp {\d} $s] || ![regexp {^[-+]?(\d*)(?:\.(\d*))?(?:[eE]([-+]?\d+))?$} $s - ip fp ex]} { return 0 }
-    if {$ex eq ""} { set ex 0 }
+    # the exponent in decimal (Tcl reads "-09" as an invalid octal number)
+    set ex [expr {$ex eq "" ? 0 : [scan $ex %d]}]
     return [expr {0.5 * pow(10.0, -[string length $fp] + $ex)}]
 }
 
@@ -887,7 +889,8 @@ proc bn_cmp_minima {tabs R} {
     }
     return $recs
 }
-# The leakage tables of TABS (tt): parked and full-rail leakage per vector.
+# The leakage tables of TABS (tt): parked and full-rail leakage per vector; the rows of a later table that
+# opens with the same columns (the "What leaks" break-down) on their leakage and their break-down.
 proc bn_cmp_leak_tables {tabs R} {
     set recs {}
     set cells [bn_logic_cells]
@@ -924,6 +927,7 @@ proc bn_cmp_leak_tables {tabs R} {
             if {$first && $i >= 0} { dict set seen "$name $mode $i" 1 }
             if {$i < 0 || ![dict exists $R {*}$key]} { lappend recs [bn_bad $kind $e "not simulated (not a valid vector?)"]; continue }
             lappend recs [bn_rec $kind $e $gate $fig [expr {[lindex [dict get $R {*}$key] $i] * 1e12}]]
+            if {!$first} { lappend recs {*}[bn_cmp_leak_parts [lrange $row 4 end] $R $mode $name $i "$name $sup $vname"] }
         }
         set need {}
         foreach cell $cells { lappend need [list $cell parked] [list $cell full] }
@@ -940,6 +944,22 @@ proc bn_cmp_leak_tables {tabs R} {
             }
         }
     }
+    return $recs
+}
+# Records of the break-down cells PARTS of one row of the report's "What leaks" table (GIDL/GISL pW,
+# channel pW, junction pW, dominates) of cell NAME, supplies MODE (full, parked), vector index I, at tt,
+# against the bench's own (bn_leak_parts): each part within its gate, the largest named.
+proc bn_cmp_leak_parts {parts R mode name i e} {
+    set key [list parts $mode $name tt]
+    if {![dict exists $R {*}$key] || [lindex [dict get $R {*}$key] $i] eq ""} { return [list [bn_bad leak_part "leakage break-down $e" "not simulated"]] }
+    set sim [lindex [dict get $R {*}$key] $i]
+    if {[llength $parts] != 4} { return [list [bn_bad leak_part "leakage break-down $e" "[llength $parts] cells after the leakage, want GIDL/GISL, channel, junction, dominates"]] }
+    set recs {}
+    foreach what {GIDL channel junction} fig [lrange $parts 0 2] x $sim {
+        lappend recs [bn_rec leak_part "leakage $what $e" leak_part $fig [expr {$x * 1e12}]]
+    }
+    set dom [lindex [lsort -real -decreasing -index 1 [list [list GIDL [lindex $sim 0]] [list channel [lindex $sim 1]] [list junction [lindex $sim 2]]]] 0 0]
+    lappend recs [list [expr {[lindex $parts 3] eq $dom}] leak_part "leakage dominates $e" = [lindex $parts 3] $dom ""]
     return $recs
 }
 # What the report's Bennett quantity QTY of cell C sums: "residual" for `residual V(Y) V`, else a list of

@@ -21,9 +21,11 @@
 # ---------------------------------------------------------------------------------------------------
 # 1. Definitions
 # ---------------------------------------------------------------------------------------------------
-# Timing bench (clocks held at full rails): the related input rises at t1 and falls win later;
-# each edge owns the window [edge, edge + win]. Input ramps are linear; 0-100 % lasts slew/0.6 (slew is
-# the 20-80 % time). Input capacitance at ref_slew / ref_load, integrated over the ramp only.
+# Timing bench (clocks held at full rails): each edge of the related input from the operating point with
+# the input at its level before the edge (held there for ever: a series stack's inner node has leaked to
+# its steady state, the slowest history, ../shared/cases/c-3-nor2-stack-history), the edge at t1 and its
+# window [t1, t1 + win]. Input ramps are linear; 0-100 % lasts slew/0.6 (slew is the 20-80 % time). Input
+# capacitance at ref_slew / ref_load, integrated over the ramp only.
 array set bn {
     t1          1e-9
     win         10e-9
@@ -58,6 +60,14 @@ array set bn {
 # too) on the hardest decks of each kind of cell (bn_conv_cells) and reports how far every value moves
 # (tests/stage_bench.tcl).
 set bn(t_div) 20
+# Copies (items) of a timing deck at most: a cell's items at a corner in decks of this many, in order (the
+# cinv's 30 copies, 60 instances, in one deck took several times the time of the same work in small decks).
+set bn(t_copies) 4
+# Newton iterations of a timing deck's operating point (ngspice's itl1, default 100): with 100 the ff NOR2
+# deck's dynamic gmin stepping gave up and ngspice fell back to a transient op, which leaves a series
+# stack's inner node short of its DC state (A->Y cell_rise 0.8 % fast at 0.01 ns / 0.5 fF); with 1000 it
+# converges (bn_result_timing refuses a deck whose operating point fell back).
+set bn(op_itl) 1000
 set bn(b_div) 400
 set bn(b_graded) 2
 set bn(b_opts) {reltol=1e-6 abstol=1e-15 vntol=1e-8 chgtol=1e-19}
@@ -112,7 +122,7 @@ proc bn_includes {cells {key netlist}} {
 # every timing deck of a run takes the step of the smallest slew of all).
 proc bn_deck_timing {name corner items div {minslew ""}} {
     global bn
-    set txt [bn_header $corner "timing $name" ""]
+    set txt [bn_header $corner "timing $name" "itl1=$bn(op_itl)"]
     append txt [bn_includes [lsort -unique [lmap it $items {lindex $it 0}]]]
     append txt "Vbias vbias 0 [dict get $::ox_corners($corner) vdd]\n"
     set minramp [expr {$minslew eq "" ? Inf : [bn_ramp $minslew]}]
@@ -123,7 +133,7 @@ proc bn_deck_timing {name corner items div {minslew ""}} {
         incr k
     }
     set tmax [expr {$minramp / $div}]
-    set tend [expr {$bn(t1) + 2 * $bn(win)}]
+    set tend [expr {$bn(t1) + $bn(win)}]
     append txt ".tran [bn_num $tmax] [bn_num $tend] 0 [bn_num $tmax]\n.end\n"
     return [dict create name $name kind timing corner $corner items $items tmax $tmax text $txt \
         work [bn_work $items [expr {$tend / $tmax}]]]
@@ -131,11 +141,13 @@ proc bn_deck_timing {name corner items div {minslew ""}} {
 # The 0-100 % time (s) of a linear input ramp of 20-80 % slew SLEW (ns).
 proc bn_ramp {slew} { expr {$slew * 1e-9 / (($::ox_conv(slew_upper_pct) - $::ox_conv(slew_lower_pct)) / 100.0)} }
 
-# Copy K of a timing deck at CORNER for item IT (see bn_deck_timing): its own input source (rising at t1,
-# falling win later), a complement partner's source with the opposite ramp, power clock sources (every PCk
-# at VDD, every NCk at 0: full rails), the other inputs held at the side state's levels, the load, and its
-# measurements: per edge E (1 rising input, 2 falling) the input charge kKqE over the ramp, and for an arc
-# the delay kKdE and transition kKsE of Y's edge and each clock's charge kKeE<sfx> over the edge's window.
+# Copy K of a timing deck at CORNER for item IT (see bn_deck_timing): two instances of the cell, one for
+# each input edge E (1 rising, 2 falling), each starting from the operating point with the input at its
+# level before the edge (as if held there for ever) and ramping at t1; in each its own input source, a
+# complement partner's source with the opposite ramp, power clock sources (every PCk at VDD, every NCk at
+# 0: full rails), the other inputs held at the side state's levels, the load; and its measurements: the
+# input charge kKqE over the ramp, and for an arc the delay kKdE and transition kKsE of Y's edge and each
+# clock's charge kKeE<sfx> over the edge's window.
 proc bn_timing_copy {k corner it} {
     global bn
     lassign $it cell pin vec slew load what
@@ -144,45 +156,43 @@ proc bn_timing_copy {k corner it} {
     if {$what ni {arc cap}} { error "bench: timing item $it: '$what' is neither arc nor cap" }
     if {$what eq "arc" && [dict get $st sense] eq ""} { error "bench: $cell input $pin does not switch Y in side state [dict get $st when]" }
     set vdd [dict get $::ox_corners($corner) vdd]
-    set t1 $bn(t1); set t2 [expr {$t1 + $bn(win)}]
-    set ramp [bn_ramp $slew]
-    set txt "* copy $k: $cell $pin side state $vec ([dict get $st when]) slew $slew ns load $load pF ($what)\n"
-    append txt "Vi$k i$k 0 PWL(0 0 [bn_num $t1] 0 [bn_num [expr {$t1 + $ramp}]] $vdd [bn_num $t2] $vdd [bn_num [expr {$t2 + $ramp}]] 0)\n"
-    set nodes [dict create [dict get $c nwell] vbias [dict get $c pwell] 0 [dict get $c out] y$k $pin i$k]
-    set partner [dict get $st partner]
-    if {$partner ne ""} {
-        append txt "Vic$k ic$k 0 PWL(0 $vdd [bn_num $t1] $vdd [bn_num [expr {$t1 + $ramp}]] 0 [bn_num $t2] 0 [bn_num [expr {$t2 + $ramp}]] $vdd)\n"
-        dict set nodes $partner ic$k
-    }
-    set j 0
-    foreach pr [dict get $c phases] {
-        set sx [bn_sfx $c $j]
-        append txt "Vp$k$sx p$k$sx 0 $vdd\n"
-        dict set nodes [lindex $pr 0] p$k$sx
-        dict set nodes [lindex $pr 1] 0
-        incr j
-    }
-    foreach p [dict get $c inputs] b [dict get $st side] {
-        if {$p ne $pin && $p ne $partner} { dict set nodes $p [expr {$b ? "vbias" : "0"}] }
-    }
-    append txt [bn_inst $k $c $nodes]
-    append txt "Cl$k y$k 0 [bn_num [expr {$load * 1e-12}]]\n"
-    foreach e {1 2} te [list $t1 $t2] {
-        append txt ".meas tran k${k}q$e INTEG i(Vi$k) FROM=[bn_num $te] TO=[bn_num [expr {$te + $ramp}]]\n"
-    }
-    if {$what eq "cap"} { return $txt }
+    set t1 $bn(t1); set ramp [bn_ramp $slew]
     set mid [expr {$vdd * $::ox_conv(delay_pct) / 100.0}]
     set lo [expr {$vdd * $::ox_conv(slew_lower_pct) / 100.0}]
     set hi [expr {$vdd * $::ox_conv(slew_upper_pct) / 100.0}]
+    set partner [dict get $st partner]
     set y1 [string toupper [dict get $st ydir_rise]]
-    set y2 [expr {$y1 eq "RISE" ? "FALL" : "RISE"}]
-    foreach e {1 2} te [list $t1 $t2] idir {RISE FALL} ydir [list $y1 $y2] {
-        append txt ".meas tran k${k}d$e TRIG v(i$k) VAL=$mid $idir=1 TARG v(y$k) VAL=$mid TD=[bn_num $te] $ydir=1\n"
+    set txt "* copy $k: $cell $pin side state $vec ([dict get $st when]) slew $slew ns load $load pF ($what)\n"
+    foreach e {1 2} v0 [list 0 $vdd] idir {RISE FALL} ydir [list $y1 [expr {$y1 eq "RISE" ? "FALL" : "RISE"}]] {
+        set x ${k}_$e
+        set v1 [expr {$vdd - $v0}]
+        append txt "Vi$x i$x 0 PWL(0 $v0 [bn_num $t1] $v0 [bn_num [expr {$t1 + $ramp}]] $v1)\n"
+        set nodes [dict create [dict get $c nwell] vbias [dict get $c pwell] 0 [dict get $c out] y$x $pin i$x]
+        if {$partner ne ""} {
+            append txt "Vic$x ic$x 0 PWL(0 $v1 [bn_num $t1] $v1 [bn_num [expr {$t1 + $ramp}]] $v0)\n"
+            dict set nodes $partner ic$x
+        }
+        set j 0
+        foreach pr [dict get $c phases] {
+            set sx [bn_sfx $c $j]
+            append txt "Vp$x$sx p$x$sx 0 $vdd\n"
+            dict set nodes [lindex $pr 0] p$x$sx
+            dict set nodes [lindex $pr 1] 0
+            incr j
+        }
+        foreach p [dict get $c inputs] b [dict get $st side] {
+            if {$p ne $pin && $p ne $partner} { dict set nodes $p [expr {$b ? "vbias" : "0"}] }
+        }
+        append txt [bn_inst $x $c $nodes]
+        append txt "Cl$x y$x 0 [bn_num [expr {$load * 1e-12}]]\n"
+        append txt ".meas tran k${k}q$e INTEG i(Vi$x) FROM=[bn_num $t1] TO=[bn_num [expr {$t1 + $ramp}]]\n"
+        if {$what eq "cap"} continue
+        append txt ".meas tran k${k}d$e TRIG v(i$x) VAL=$mid $idir=1 TARG v(y$x) VAL=$mid TD=[bn_num $t1] $ydir=1\n"
         lassign [expr {$ydir eq "RISE" ? [list $lo $hi] : [list $hi $lo]}] a b
-        append txt ".meas tran k${k}s$e TRIG v(y$k) VAL=$a TD=[bn_num $te] $ydir=1 TARG v(y$k) VAL=$b TD=[bn_num $te] $ydir=1\n"
+        append txt ".meas tran k${k}s$e TRIG v(y$x) VAL=$a TD=[bn_num $t1] $ydir=1 TARG v(y$x) VAL=$b TD=[bn_num $t1] $ydir=1\n"
         for {set j 0} {$j < [llength [dict get $c phases]]} {incr j} {
             set sx [bn_sfx $c $j]
-            append txt ".meas tran k${k}e$e$sx INTEG i(Vp$k$sx) FROM=[bn_num $te] TO=[bn_num [expr {$te + $bn(win)}]]\n"
+            append txt ".meas tran k${k}e$e$sx INTEG i(Vp$x$sx) FROM=[bn_num $t1] TO=[bn_num [expr {$t1 + $bn(win)}]]\n"
         }
     }
     return $txt
@@ -199,6 +209,9 @@ proc bn_power_key {c tab pg} { expr {[llength [dict get $c phases]] == 1 ? $tab 
 # energy PG delivers over the window of the input edge that makes Y rise (fall); the output stage's clock
 # (the last pair) less C_load*VDD^2 for the rising Y, unless the cell is level 0 (no device on its clocks).
 proc bn_result_timing {deck vals log} {
+    if {[regexp -line {^Note: Transient op started} [ox_read $log]]} {
+        error "$log: the operating point was not found (ngspice fell back to a transient op): the edges would not start from it"
+    }
     set vdd [dict get $::ox_corners([dict get $deck corner]) vdd]
     set out {}
     set k 0
@@ -282,15 +295,54 @@ proc bn_deck_leak {name corner items} {
         if {[dict get $c out] in [dict get $c pins]} { dict set nodes [dict get $c out] y$k }
         append txt [bn_inst $k $c $nodes]
         append ctl "let lk$k = -([join [lmap s $srcs {string cat "v($s)*i(v$s)"}] { + }])\nprint lk$k\n"
+        if {[string match oxrail__* $cell]} { append ctl [bn_leak_parts $k $c] }
         incr k
     }
     append txt $ctl ".endc\n.end\n"
     return [dict create name $name kind leak corner $corner items $items tmax - text $txt work [bn_work $items 1]]
 }
 
+# The break-down of copy K's leakage (cell C) into what its transistors themselves draw, from their BSIM4
+# operating point (the report's "What leaks" definitions): gate-induced drain and source leakage
+# |igidl * vdb| + |igisl * vsb| (lg<K>), the channel |id * vds| (lc<K>), the source/drain junctions
+# |ibd * vbd| + |ibs * vbs| (lj<K>), each summed over the cell's transistors (W). Control lines after `op`.
+proc bn_leak_parts {k c} {
+    set g {}; set ch {}; set j {}
+    foreach d [bn_devices [dict get $c dcnetlist] [dict get $c name]] {
+        lassign $d dev model
+        # a kit fet is a subcircuit of one BSIM4 instance, m<model>, inside the cell's instance
+        set m "@m.x$k.[string tolower $dev].m[string tolower $model]"
+        lappend g "abs($m\[igidl\]*($m\[vds\]-$m\[vbs\]))" "abs($m\[igisl\]*$m\[vbs\])"
+        lappend ch "abs($m\[id\]*$m\[vds\])"
+        lappend j "abs($m\[ibd\]*($m\[vbs\]-$m\[vds\]))" "abs($m\[ibs\]*$m\[vbs\])"
+    }
+    if {![llength $ch]} { return "" }
+    return "let lg$k = [join $g +]\nlet lc$k = [join $ch +]\nlet lj$k = [join $j +]\nprint lg$k lc$k lj$k\n"
+}
+# The transistors of subcircuit CELL in netlist FILE: {instance model} for each X line naming a kit fet.
+proc bn_devices {file cell} {
+    set t [regsub -all {\n\+} [ox_read $file] " "]
+    set out {}; set in 0
+    foreach l [split $t \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $l]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\.ends} $l]} break
+        if {$in && [regexp {^([Xx]\S*)\s.*?\m(sky130_fd_pr__[np]fet\w*)\M} $l - x m]} { lappend out [list $x $m] }
+    }
+    return $out
+}
+
+# Per item its leakage (W); for an oxrail cell {leakage gidl channel junction} (W, bn_leak_parts).
 proc bn_result_leak {deck vals log} {
     set out {}
-    for {set k 0} {$k < [llength [dict get $deck items]]} {incr k} { lappend out [bn_need $vals lk$k $log] }
+    set k 0
+    foreach it [dict get $deck items] {
+        set r [bn_need $vals lk$k $log]
+        if {[string match oxrail__* [lindex $it 0]]} {
+            lappend r [bn_need $vals lg$k $log] [bn_need $vals lc$k $log] [bn_need $vals lj$k $log]
+        }
+        lappend out $r
+        incr k
+    }
     return $out
 }
 
@@ -584,7 +636,8 @@ proc bn_ref {} { list [bn_key $::bn(ref_slew)] [bn_key $::bn(ref_load)] }
 
 # Timing items (bn_deck_timing) of oxrail cell CELL: every arc state of every input at every point of PLAN
 # and the input's own limits points; every other side state at the reference point, its input charge
-# alone (the pin capacitance is the largest over every side state). One deck a cell and corner holds them.
+# alone (the pin capacitance is the largest over every side state). Decks of bn(t_copies) of them, a cell and
+# corner at a time, hold them.
 proc bn_timing_items {cell plan} {
     set c [bn_cell $cell]
     set items {}
@@ -633,7 +686,7 @@ proc bn_bennett_items {cells plan} {
     return [lsort -unique $bitems]
 }
 
-# Every deck of PLAN. One deck a cell (timing per corner, Bennett per ramp group), so that decks stay small
+# Every deck of PLAN. Decks of a cell (timing per corner, bn(t_copies) copies a deck; Bennett per ramp group), so that decks stay small
 # (every copy of a deck takes the deck's time steps) and run side by side; every timing deck takes its step
 # from the smallest slew of all (the kit cells' deck, at the reference slew only, too). Leakage: one deck a
 # cell and mode, full rails for all, parked for the oxrail cells at tt (the report's table): the sources'
@@ -653,9 +706,15 @@ proc bn_plan_decks {plan} {
     set decks {}
     foreach corner $::ox_corner_order {
         dict for {who items} $titems {
-            lappend decks [bn_deck_timing timing_${corner}_$who $corner $items $bn(t_div) $minslew]
-            if {$corner eq "ff" && ($who eq "kit" || $who in $conv_cells)} {
-                lappend decks [bn_deck_timing timing_${corner}_${who}_half $corner $items [expr {2 * $bn(t_div)}] $minslew]
+            # decks of at most t_copies copies, in order: ngspice's time a unit of work grows with the matrix
+            set n 0
+            for {set i 0} {$i < [llength $items]} {incr i $bn(t_copies)} {
+                set part [lrange $items $i [expr {$i + $bn(t_copies) - 1}]]
+                lappend decks [bn_deck_timing timing_${corner}_${who}_$n $corner $part $bn(t_div) $minslew]
+                if {$corner eq "ff" && ($who eq "kit" || $who in $conv_cells)} {
+                    lappend decks [bn_deck_timing timing_${corner}_${who}_${n}_half $corner $part [expr {2 * $bn(t_div)}] $minslew]
+                }
+                incr n
             }
         }
         foreach cell [concat $cells $kit] {
@@ -688,6 +747,7 @@ proc bn_plan_decks {plan} {
 # Every simulation of PLAN, run JOBS at a time in DIR. Returns the results dict:
 #   timing CELL CORNER PIN VEC {slew load} -> dict (bn_result_timing; VEC the side state, bn_sides)
 #   leak CELL CORNER -> list (per vector, W; "" for an invalid one);  parked CELL -> list (W)
+#   parts MODE CELL CORNER -> list (per vector {gidl channel junction}, W; oxrail cells; MODE full or parked)
 #   bennett CELL VECTOR T_ns -> dict ep eb y (bn_result_bennett)
 #   conv -> list of {what quantity gate value value_at_half_step}
 #   decks -> list of {name kind corner copies tmax seconds}
@@ -728,8 +788,14 @@ proc bn_store {R d res} {
                 # per vector index; "" for the vectors that are not valid
                 lassign $it cell i mode
                 set key [expr {$mode eq "parked" ? [list parked $cell] : [list leak $cell $corner]}]
-                set l [expr {[dict exists $R {*}$key] ? [dict get $R {*}$key] : [lrepeat [expr {1 << [llength [dict get [bn_cell $cell] inputs]]}] ""]}]
-                dict set R {*}$key [lreplace $l $i $i $r]
+                set n [expr {1 << [llength [dict get [bn_cell $cell] inputs]]}]
+                set l [expr {[dict exists $R {*}$key] ? [dict get $R {*}$key] : [lrepeat $n ""]}]
+                dict set R {*}$key [lreplace $l $i $i [lindex $r 0]]
+                if {[llength $r] > 1} {
+                    set pk [list parts $mode $cell $corner]
+                    set l [expr {[dict exists $R {*}$pk] ? [dict get $R {*}$pk] : [lrepeat $n ""]}]
+                    dict set R {*}$pk [lreplace $l $i $i [lrange $r 1 end]]
+                }
             }
             bennett {
                 lassign $it cell i T

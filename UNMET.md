@@ -9,9 +9,10 @@ no release is cut while it holds a row. Each cell and planted fault of the roste
 |---|---|---|---|
 | `oxrail__nand2_1 Bennett energy, ramps >= 8000 ns` (reports/characterisation.md: the minimum-energy ramps of A=0,B=0, A=0,B=1 and A=1,B=0, 10 to 100 us, and the bench's 0.8 T and 1.25 T beside them) | each figure reproduced by the independent bench (tests/bench) within its gate (1 % + 0.02 aJ), and the bench's own halved-step re-run within half of it | minima -0.3988 aJ (A=0,B=0, 100 us: below zero, the floor itself) against 11.43 simulated by the bench, 21.07 against 21.87 (A=1,B=0, 100 us); a one-off halved-step re-run of every Bennett deck of the bench moved A=0,B=0 at 100 us from 11.43 to 13.30 aJ (28 x half the gate), A=0,B=1 at 10 us from 0.4172 to 0.4657 (4.0 x) and at 8 us from 0.4855 to 0.4529 (2.6 x), nothing below 8000 ns past half the gate (the 300 and 1000 ns columns and A=1,B=1's minimum at 733.6 ns agree and settle) | at microsecond cycles the dissipated energy is aJ, of the order of the sources' current rounding (a few fA in the R+C netlist, measured in `.op`) integrated over the cycle, and of what the series stack's inner node holds between the nfets; char/ and the bench integrate it in decks of different copies. The bench lists these entries under UNMET.md instead of failing them (tests/bench/compare.tcl `bn_unmet`); without this row they fail again. Next: a C-only extraction (no sub-ohm resistors) or the devices' own currents for the energy, then the same comparison |
 | `oxrail__nor2_1 Bennett energy, ramps >= 3000 ns` (reports/characterisation.md: the minimum-energy ramps of 11 and 39 us) | the bench's halved-step re-run of those entries within half its gate (0.5 % + 0.01 aJ) | a one-off halved-step re-run of every Bennett deck of the bench: A=0,B=0 at 8872 ns (0.8 T of its 11.09 us minimum) 1.0256 aJ, 1.0416 with the step halved (1.6 %, 1.07 x half the gate); the stage's own re-run (the slowest deck, A=1,B=0 at 31 to 49 us) and the comparison with the report are within their gates | the same floor as the NAND2 row: about 1 aJ of dissipation over an 18 to 28 us cycle (A=0,B=0), of the order of the sources' current rounding integrated over it. Listed by the bench instead of failed (`bn_unmet`), failed again without this row |
-| `oxrail__cinv_1 count budget` | its ngspice work over `make test` (time points x circuit equations, the stages' ledgers) within tests/budget.tcl, 125583374: the share at which the roster's 19 cells fit 50 minutes on 2 cores (tests/calibrate_budget.tcl, from a whole measured 2-core run) | 837772769: the characterisation 413 M, the bench 418 M, the rest 7 M | every arc state of its two inputs (two each) is simulated: in char/ a copy a state and load of 7 x 7 tables at 3 corners, in the bench a copy a state and point at 3 corners; a characterisation deck of its (14 copies) solves 1797 circuit equations, the inverter's (7 copies) 166; the bench steps its timing decks at 0.83 ps over their 21 ns for their fastest copies, and re-runs its ff deck at half the step (the hardest two-level cell). Listed by stage budget instead of failed (`ox_budget_verdict`), failed again without this row. Next: the bench's copies into 49 and 50 fF in decks of their own at a 5 ps step (measured on its ff deck against the 0.83 ps one: within 0.41 %; 8 of its 20 copies at a sixth of the time points, about a third of its timing work); the 10 ns window of an edge stays (the cinv's PC2 energy at ss moved 3.6 % with a 7.5 ns one) |
-| `oxrail__mux2_1 count budget` | as above | 537123475: the characterisation 265 M (its limits' confirming decks 12 of its 99 runs), the bench 268 M, the rest 4 M | its four inputs have two arc states each, simulated as the cinv's; the bench re-runs its ff deck at half the step (the level-0 cell). Listed, not failed, as above. Next: as above |
-| `oxrail__nor2_1 count budget` | as above | 223960331: the characterisation 106 M, the bench 116 M (its ff deck re-run at half the step, the hardest one-level cell: 33 M) | one arc state an input, but 7 x 7 tables at 3 corners, a characterisation deck of 460 circuit equations (7 copies), and the bench's decks as above. Listed, not failed, as above. Next: as above |
+| `oxrail__cinv_1 count budget` | its ngspice work over `make test` (time points x circuit equations, the stages' ledgers) within tests/budget.tcl, 125583374: the share at which the roster's 19 cells fit 50 minutes on 2 cores (tests/calibrate_budget.tcl, from a whole measured 2-core run) | 1065311533: the characterisation 599 M, the bench 433 M, the rest 33 M (stage liberty's off-grid and history decks 27 M) | every arc state of its two inputs (two each) is simulated: in char/ a deck a slew and load of 12 x 9 tables (the grid the interpolation needs: docs/design.md, How the Liberty figures are measured) at 3 corners, each arc state a rising and a falling edge from the operating point in instances of their own (648 decks; the A deck at tt solves 519 circuit equations over 3169 time points, the inverter's 53); in the bench a copy a state and point at 3 corners, stepped for the fastest copy of a deck, its ff decks re-run at half the step (the hardest two-level cell: 136 M). Listed by stage budget instead of failed (`ox_budget_verdict`), failed again without this row. Next: a grid of its own for each table, dense only where that table bends (Liberty allows one per table; the bend is measured by stage liberty's `lib_bend_cells`); the bench's slowest-load copies in decks of their own at a coarser step |
+| `oxrail__mux2_1 count budget` | as above | 683472665: the characterisation 386 M (with its limits' confirming decks), the bench 281 M, the rest 17 M | its four inputs have two arc states each, simulated as the cinv's; the bench re-runs its ff decks at half the step (the level-0 cell). Listed, not failed, as above. Next: as above |
+| `oxrail__nor2_1 count budget` | as above | 286807622: the characterisation 157 M, the bench 120 M (its ff decks re-run at half the step, the hardest one-level cell), the rest 10 M | one arc state an input, but 12 x 9 tables at 3 corners (its A deck 137 circuit equations), and the bench's decks as above. Listed, not failed, as above. Next: as above |
+| `oxrail__nand2_1 count budget` | as above | 158057213: the characterisation 104 M, the bench 47 M, the rest 7 M | one arc state an input, 12 x 9 tables at 3 corners (its A deck 91 circuit equations over 3169 time points); on the 7 x 7 grid with an edge 10 ns after the other in one instance it was within the budget. Listed, not failed, as above. Next: as above |
 | `oxrail__inv_4` | the roster's cell built (../shared/spec/library.tcl): lab 06, labs/06_*/ with its schematic, layout source, function.txt and check.tcl; LEF, Liberty at every corner, Verilog; every stage testing it | not in the project: no lab folder, no views (stage spec, roster) | not built yet |
 | `oxrail__nand3_1` | as above, lab 07 | not in the project: no lab folder, no views (stage spec, roster) | not built yet |
 | `oxrail__nand4_1` | as above, lab 08 | not in the project: no lab folder, no views (stage spec, roster) | not built yet |

@@ -105,6 +105,13 @@ every value with the sign-off spec `../shared/spec/signoff.tcl` (never generated
 
 - Delays go from 50 % of the input to 50 % of Y. Transitions are the 20-80 % time of Y. The input is a
   linear ramp whose 20-80 % time is the table's slew, so its 0-100 % ramp lasts slew / 0.6.
+- History. Each input edge starts from the cell's operating point with the input at its level before
+  the edge, as if it had been held there for ever (one instance of the cell for the rising edge, one for
+  the falling edge). A Liberty table cannot carry the input's history, so it holds the slowest: in a
+  series stack the inner node leaks toward its steady state while the input holds, and the next edge
+  must move it further. The NOR2's A->Y rise (A falls, B = 0) at tt, 0.01 ns, 0.5 fF: 0.07621 ns 10 ns
+  after A rose, 0.07756 after 100 ns, 0.07853 after 1000 ns, 0.08043 from the operating point
+  (../shared/cases/c-3-nor2-stack-history, run by stage liberty).
 - Side states. The other inputs of a timing deck are held at the levels of one side state of the
   input: a valid vector with the input at 0 (a complement partner at 1: the two switch together). An
   input that switches Y in one side state only (inv, nand2, nor2) has one arc, with no condition. One
@@ -133,9 +140,10 @@ every value with the sign-off spec `../shared/spec/signoff.tcl` (never generated
   stays within the limit at that load. Both are read off the tables by linear interpolation between grid
   points, rounded down to 0.01 ns and 1 fF, and confirmed by a deck per input and corner at exactly that
   point (a miss steps the tightened limit down by one step and runs again, at most 5 times). Measured:
-  the mux's A0 and A1 1.02 ns (a transmission gate passes its input's edge: 1.85 ns out for 1.5 ns in
-  at 50 fF), Y's worst transition there 1.48 ns; the cinv's Y 0.049 pF, A 0.82 ns and C 0.77 ns, its
-  worst there 1.49 ns. The Liberty tables still reach the library's limits.
+  the mux's A0 and A1 1.03 ns (a transmission gate passes its input's edge: 1.85 ns out for 1.5 ns in
+  at 50 fF), Y's worst transition there 1.4912 ns; the cinv's Y 0.049 pF, A 1.04 ns and C 0.86 ns, its
+  worst there 1.4980 ns (on the 12 x 9 grid: the 7 x 7 one's coarser interpolation gave 1.02, 0.82 and
+  0.77 ns). The Liberty tables still reach the library's limits.
 - Leakage is the `.op` power of every source, per input vector, with gmin 1e-18, on the extraction
   without parasitics (build/cells/<cell>.lvs.spice: the same devices with their junction areas). The
   R+C netlist's resistors of 0.07 ohm leave the sources' `.op` currents with a rounding floor of a few
@@ -144,18 +152,28 @@ every value with the sign-off spec `../shared/spec/signoff.tcl` (never generated
 - Timing decks run with gmin 1e-18 too: the default 1e-12 S pulled the inner node of the NAND2's nfet
   stack, whose DC voltage is set by pA leakages, off its state, and moved the B->Y fall 0.7 % at the
   fastest table point.
-- Each (cell, corner, pin, slew) is one ngspice deck. Its time step is at most 1/30 of the 0-100 % input
-  ramp, and never more than 5 ps. This was measured at the fastest table corner (0.01 ns, 0.5 fF, tt):
+- Each (cell, corner, pin, slew, load) is one ngspice deck (few copies keep its matrix small: the cinv's
+  36 instances of a slew's 9 loads in one deck took 3.5 x the time of 9 decks of 4). Its time step is
+  at most 1/30 of the 0-100 % input ramp, and never more than 5 ps. This was measured at the fastest
+  table corner (0.01 ns, 0.5 fF, tt):
   - with a fixed 5 ps step, fall_transition was 11.80 ps, 4 % off;
   - with 1 ps it was 11.32 ps, with 0.5 ps 11.31 ps, with 0.25 and 0.1 ps 11.31 ps;
   - the step now used there is 0.56 ps.
 
   That fine step is needed only near the edges: from each input edge, over its ramp and the 300 ps after
-  it, then in gaps growing 1.2 times a point up to 5 ps (`ox_step_guide`: breakpoints of an unconnected
-  PWL source; the deck's max step is 5 ps). Against a 4 x finer step over the whole deck (the two fastest
+  it, then in gaps growing 1.2 times a point up to 20 ps (`ox_step_guide`: breakpoints of an unconnected
+  PWL source; the deck's max step is 20 ps). Against a 4 x finer step over the whole deck (the two fastest
   slews of inv_1, mux2_1 and cinv_1 at tt and ss, every load) delays came out within 0.04 %, transitions
   0.05 %, power 0.15 % and capacitance 0.08 %, where the fine step over the whole deck was within 0.07,
-  0.44, 0.24 and 0.06 %, in 3.4 x fewer time points.
+  0.44, 0.24 and 0.06 %, in 3.4 x fewer time points (with a 5 ps tail; the 20 ps tail against it, on
+  inv_1, nor2_1, mux2_1 and cinv_1 at four slews and 9 loads at tt and ff: delays and transitions within
+  0.1 %, power 0.16 %, in 0.6 x the time points).
+- The grid: 12 input slews (0.01 to 1.5 ns) by 9 loads (0.5 to 50 fF), as fine as the tables bend, for
+  STA interpolates linearly between grid points: on the former 7 x 7 grid the interpolation missed the
+  cell by up to 15 % between 0.6 and 1.5 ns (the inverter's, NAND2's and NOR2's cell_fall), and the
+  mux's transitions by 8.8 % near 0.16 ns; on every arc state simulated at the grid's geometric midpoints
+  (and quarter steps from 0.25 to 1.5 ns) at tt, ss and ff, 702 of 35088 values lay past 5 % or 2 ps on
+  the 7 x 7 grid, none of 23052 on this one (char/charlib.tcl; ../shared/cases/c-6-between-grid-points).
 - Magic lists the parasitic R and C of an R+C netlist in hash order, which differs between runs.
   ngspice's last digits depend on that order, so scripts/magic_out.tcl sorts the elements into one
   canonical order. That makes `make` repeat its reports digit for digit.

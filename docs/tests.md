@@ -61,12 +61,12 @@ run prints a note saying so.
 | spec | tech/signoff.tcl, block/oxrail.sdc and views/oxrail__<corner>.lib carry every value of ../shared/spec/signoff.tcl (numbers compared numerically): the library's and the design's values equal (default_max_transition, default_max_capacitance, default_max_fanout, the SDC's set_max_transition, set_max_capacitance, set_max_fanout among them); each mismatch names the file, the key and both values. A pin's own limit is a ceiling, not a value to equal (the spec lets a pin of a cell that cannot meet the library's limits carry a tighter one, never a looser): every input pin carries a max_transition and every output pin a max_capacitance, and each max_transition, max_capacitance or max_fanout of a pin lies in (0, the spec's value]; a looser one, 0, a negative, a word or a missing one fails naming the cell, the pin and the value (`ox_spec_check_pin_limits`). The roster ../shared/spec/library.tcl: every cell and planted fault is built or is one row of UNMET.md whose reason is `not built yet` (see [The roster](#the-roster)) |
 | template | size, rails, clock stripes, SITE, SYMMETRY and pins of every cell follow the template (its single or double-height form, by the schematic's phase pairs) |
 | drc | Magic drc(full) and KLayout sky130A_mr.drc report 0 on tap \| cell \| tap and on the abutment array: every cell beside every cell (the tap and each cell itself included), left and right, in three stacked rows R0/MX/R0, and, with a double-height cell, two R0+MX bands of every cell between the MX row and the last R0 row (single cells R0 with themselves MX on top, double cells across both rows; the upper band runs reversed, so double cells also stand on double cells; tap \| cell \| tap of a double cell has taps R0 with taps MX on top). The rows run an Euler circuit of all ordered pairs (`ox_pair_sequence`), so the array grows by itself as cells are added; a run of cells longer than 2 x `ox(tap_dist)` (28 um) gets a tap, with the cell before it repeated so that every pair stays (`ox_tap_runs`, latch-up); a check reads the array back and fails on any pair missing in R0 or MX. The array's GDS is assembled by KLayout from the cells' own GDS |
-| lvs | netgen: each cell against its xschem netlist |
+| lvs | netgen: each cell against its xschem netlist, its layout's ports in the schematic's order |
 | tap | tap DC test: in the tap's own extraction the n-well is on VDD and the substrate on VSS |
 | sim | extracted R+C simulation at every corner (tt, ss, ff): full-rail vectors match the Verilog model run in iverilog; the Bennett-clocked swing reaches 95 % of the rail; the residual is reported. The Bennett energy sweep of reports/characterisation.md falls at every step up to 300 ns. A deck run with an empty `.spiceinit`, or one cut before its last line, fails (`ox_spice_check_log`); with the whole file it passes. A deck run before in the test run is reused (its netlist at another path, with other comments), a netlist one value apart or a run without the cache runs |
 | lef | the regenerated LEF equals the committed one; every port of the layout is a pin with at least one shape, and every pin shape lies on its layout shape |
-| liberty | Liberty (every corner) and Verilog regenerated vs committed; the inverter's arc, a complement pin's and a two-level cell's re-simulated off the table grid in every arc state vs the table of its `when` (5 % or 2 ps); the form of every cell (`ox_lib_form`); the Verilog's specify paths against the Liberty's arcs, and iverilog taking each state's delay; the limits' reading and steps (char/limits.tcl) |
-| bench | independent SPICE benches (tests/bench/simulate.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements and output parser; tests/bench/compare.tcl: the plan read from the files under test, its own Liberty and markdown readers and the comparisons; neither shares code with char/ or scripts/sim.tcl) re-simulate every simulated figure of the committed Liberty views (every corner: every arc state of every input, i.e. every valid side state in which it switches Y with its own sense, at each table's corner, its middle point, the 0.05 ns / 5 fF reference, the library's limits point and the pin's own limits point; every other side state at the reference point for its input charge alone; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows, one per arc state, beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage). Each arc state is compared with the entry that covers it: the timing group (and internal_power groups) of the pin whose `when` names the state's other inputs (timing_sense the state's own, tables that state's), or the pin's one group without a `when`, which covers every arc state of the pin and must equal the worst (largest) of them within the gate; a `when` naming no arc state, a state covered twice or by nothing fail. Pin capacitance: rise and fall the largest over every side state, capacitance the largest of the states' means. Limits: each input's max_transition and Y's max_capacitance above 0 and no looser than the library's; the limits gate reads them from each corner's Liberty and simulates there. One deck a cell (timing per corner with the step of the smallest slew, every side state a copy; leakage per corner and mode, Bennett per group of ramps within a factor 1.6, every vector in it: each sweep ramp a deck, each minimum with its 0.8 T and 1.25 T neighbours a deck, the step from the deck's own shortest ramp (its 1/400; past 100 ns its 1/800, with PWL points graded from every clock corner in place of a 0.25 ns step over the whole cycle)), so that decks stay small and run side by side; a halved-step re-run proves its own convergence on the hardest cell of each kind (single-level, two-level, level-0: the most vectors, then the largest netlist): its ff timing deck (and the kit twins'), its fastest and its slowest Bennett deck. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. Results go to build/tests/bench/results.tcl, which the damaged stage reads |
+| liberty | Liberty (every corner) and Verilog regenerated vs committed; off the grid, at every corner: the 4 grid cells of every input where its committed tables bend most (each interval's midpoint error of the straight line against the parabolas through its neighbours, `lib_bend`, over the gate's limit) re-simulated at their geometric midpoints in every arc state vs the bilinear interpolation of the table of its `when` (5 % or 2 ps); the points of ../shared/cases/c-6-between-grid-points the same way; the NOR2's A->Y rise after A was high 10, 100 and 1000 ns and from the operating point, at each point of ../shared/cases/c-3-nor2-stack-history, no slower than the committed cell_rise beyond the bench's delay gate (a table holds the slowest history); the form of every cell (`ox_lib_form`); the Verilog's specify paths against the Liberty's arcs, and iverilog taking each state's delay; the limits' reading and steps (char/limits.tcl) |
+| bench | independent SPICE benches (tests/bench/simulate.tcl: its own decks, ngspice runner, `.meas`/`.op` measurements and output parser; tests/bench/compare.tcl: the plan read from the files under test, its own Liberty and markdown readers and the comparisons; neither shares code with char/ or scripts/sim.tcl) re-simulate every simulated figure of the committed Liberty views (every corner: every arc state of every input, i.e. every valid side state in which it switches Y with its own sense, at each table's corner, its middle point, the 0.05 ns / 5 fF reference, the library's limits point and the pin's own limits point; every other side state at the reference point for its input charge alone; capacitances, internal power, leakage per `when`, timing_sense, the limits) and of reports/characterisation.md (full-rail rows, one per arc state, beside the kit twin, the whole Bennett sweep and residuals, the minimum-energy ramps at T, 0.8 T and 1.25 T, parked and full-rail leakage, and the "What leaks" break-down: GIDL/GISL, channel and junction power from the transistors' own BSIM4 currents at the operating point, and the part that dominates). Each arc state is compared with the entry that covers it: the timing group (and internal_power groups) of the pin whose `when` names the state's other inputs (timing_sense the state's own, tables that state's), or the pin's one group without a `when`, which covers every arc state of the pin and must equal the worst (largest) of them within the gate; a `when` naming no arc state, a state covered twice or by nothing fail. Pin capacitance: rise and fall the largest over every side state, capacitance the largest of the states' means. Limits: each input's max_transition and Y's max_capacitance above 0 and no looser than the library's; the limits gate reads them from each corner's Liberty and simulates there. Decks of one cell (timing per corner, 4 copies a deck, with the step of the smallest slew, every side state a copy; leakage per corner and mode, Bennett per group of ramps within a factor 1.6, every vector in it: each sweep ramp a deck, each minimum with its 0.8 T and 1.25 T neighbours a deck, the step from the deck's own shortest ramp (its 1/400; past 100 ns its 1/800, with PWL points graded from every clock corner in place of a 0.25 ns step over the whole cycle)), so that decks stay small and run side by side; a halved-step re-run proves its own convergence on the hardest cell of each kind (single-level, two-level, level-0: the most vectors, then the largest netlist): its ff timing decks (and the kit twins'), its fastest and its slowest Bennett deck. An UNMET.md row whose figure opens with `CELL Bennett energy, ramps >= T ns` makes the bench list that cell's Bennett-sweep, minimum-energy and convergence entries at T ns and longer ramps as unmet instead of failing them (`bn_unmet`); without the row they fail. Results go to build/tests/bench/results.tcl, which the damaged stage reads |
 | block | the Bennett block block/oxrail_addsub2.v (2-bit adder/subtractor with a conditional inverter a b bit and the TG multiplexer for carry or borrow) from RTL: yosys maps it onto the tt Liberty (block/synth.tcl) using every logic cell, the mux and cinv only as the RTL's instances, with no assign and no constant; the mapped netlist and the RTL equal the behavioural model on all 32 vectors (iverilog); its logic levels (`ox_blk_levels`) give one row each, level 1 at the bottom, row k on its own power clocks PC_k/NC_k, the conditional inverter over rows k-1 (R0) and k, the mux in the row of its data; OpenROAD places every cell in its rows (checked on the placed and routed DEF) and routes with 0 violations; check_power_grid connects VDD, VSS and every PC_k/NC_k; the merged GDS passes both DRCs; netgen LVS matches it against the mapped netlist expanded with the cells' xschem netlists (ports a0 a1 b0 b1 sub s0 s1 co PC_k NC_k VDD VSS), property errors included; OpenRCX writes one SPEF per RC corner; KLayout draws the merged GDS as a PNG (build/block/oxrail_addsub2.png from `make block`) |
 | bennett | the merged GDS of the block (synthesised, placed, routed and merged in build/tests/bennett). The independent bench tests/bench/block.tcl, which shares no code with block/bennett.tcl (its own Magic extraction with parasitic C, expected outputs from its own iverilog testbench, its own yosys mapping of the kit twin, decks with one power integral a source and operation, report reader and comparison), simulates it as reports/block.md says it was simulated (every corner and ramp of its tables, the vectors in its decks and warm-ups): every operation's outputs match the behavioural model at the spec's swing, the kit twin's at full rails; the block's mean energy per operation falls at every ramp step up to 300 ns; every figure of the report's two Bennett sections (operations judged, verdict, worst margin and residuals a corner and ramp; operation length, Bennett mean, its PC+NC part, min, max, the kit's and the ratio a ramp) agrees with it within the tolerances of the Gates table. The project's own flow (block/bennett.tcl, the report's decks) at tt and 10 ns: its outputs match the RTL, the kit twin in iverilog and ngspice, and its Bennett and kit energies equal the report's within 1 % (the committed report is what the committed code gives; a check of consistency, not of the figures) |
 | sta | OpenSTA reads every corner's Liberty without error or warning; the routed block is timed per corner (tt+nom, ss+max, ff+min) with its OpenRCX SPEF and block/oxrail.sdc: setup and hold slack >= 0, no max_transition, max_capacitance or max_fanout violation, each pin against the tighter of the SDC's limit and its own in the Liberty; all_inputs/all_outputs take the signal ports only, never a supply or phase net; the worst setup path of each corner names the timing arc at each cell (block/sta_arcs.tcl): its state (the `when`, - for none) a timing group of the corner's Liberty for that cell, pin and related pin whose timing_sense allows the path's transitions, and the path's cell delay the SDC's late derate times that arc's delay; the same path and arcs on a second run; the worst paths of reports/block.md name states of each corner's Liberty |
@@ -117,7 +117,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | DRC zero, Magic | 0 errors, drc(full), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_magic_drc` | `gates DRC past: li1 gap 0.165 (gate_drc_li3_short): Magic flags li.3 only`; `... li1 width 0.165 (gate_drc_li1_narrow): Magic flags li.1 only`; `... met1 past mcon top 0.025 (gate_drc_m14_short): Magic flags met1.4 only`; each message names the rule, what it asks, how many areas and the first three as (x1, y1)-(x2, y2) in um | `gates DRC inside: ...(all at rule): Magic passes` (gate_drc_at_rule: li1 gap 0.170, width 0.170, met1 0.030 past the mcon) |
 | DRC zero, KLayout | 0 errors, kit sky130A_mr.drc (feol, beol, offgrid, floating_met), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_klayout_drc` | the same three cells, `...: KLayout flags li.3 only`, li.1 only, 791_m1.4 only, each message as Magic's: the rule, what it asks, the count and the first three areas | `gates DRC inside: ...: KLayout passes` |
 | abutment pairs | every ordered pair of cells (tap included, each cell beside itself) side by side in an R0 row and in an MX row of the array | scripts/checks.tcl: `ox_pairs_missing` (stage drc) | `array pair check`: the R0 row without its only tap\|tap pair (exactly that pair reported missing); the R0+MX band of every cell without its double cell's only pair with itself (exactly that pair reported missing, in R0 and MX) | `array: every ordered pair ...`: the array as built |
-| LVS match | netgen "Circuits match uniquely" with no property errors; W and L within the kit's 0.01, which netgen applies as 2\|a-b\|/(a+b) <= 1 % (measured) | scripts/checks.tcl: `ox_chk_lvs` | `gates LVS past:` nfet W 0.65 -> 0.65654 and -> 0.64353; pfet W 1 -> 1.01006 and -> 0.99004; nfet and pfet L 0.15 -> 0.151508 and -> 0.148507 | `gates LVS inside:` the netlist unchanged; nfet W -> 0.65653, 0.64354; pfet W -> 1.01005, 0.99005; L -> 0.151507, 0.148508 |
+| LVS match | netgen "Circuits match uniquely" with no property errors; W and L within the kit's 0.01, which netgen applies as 2\|a-b\|/(a+b) <= 1 % (measured); the ports of the layout's .subckt line in the schematic's order (netgen pairs pins by name) | scripts/checks.tcl: `ox_chk_lvs`, `ox_port_order_problem` | `gates LVS past:` ../shared/cases/c-1-ports-swapped (inv_1 A and Y, PC and NC; nand2_1 A and B; mux2_1 S and S_N swapped on the .subckt line): each fails naming the two; nfet W 0.65 -> 0.65654 and -> 0.64353; pfet W 1 -> 1.01006 and -> 0.99004; nfet and pfet L 0.15 -> 0.151508 and -> 0.148507 | `gates LVS inside:` the netlist unchanged (inv_1, nand2_1, mux2_1); the inverter's .subckt line over a continuation line; nfet W -> 0.65653, 0.64354; pfet W -> 1.01005, 0.99005; L -> 0.151507, 0.148508 |
 | template | height 6.12, or 12.24 for a cell with PC1 NC1 PC2 NC2 (within 0.0005); width a whole number of 0.46 sites (within 0.001 site); SITE oxrail_site and SYMMETRY X Y, or oxrail_site_dbl and Y; VDD/VSS met1 rails and PC/NC (PC1 NC1 PC2 NC2) met2 stripes exactly where tech/template.tcl puts them (within 0.0005); pins as the schematic's | scripts/checks.tcl: `ox_chk_template` | `gates template past:` height 6.125, 6.115; width 1.385, 1.375; each of VDD VSS PC NC moved up, down, top or bottom edge in, left or right end in by 0.005; oxrail__inv_1 with SITE oxrail_site_dbl, with SYMMETRY Y; oxrail__cinv_1 height 12.245, 12.235; each of its PC1 NC1 PC2 NC2 VDD and both VSS rails moved or cut in the same six ways; with SITE oxrail_site, with SYMMETRY X Y | `gates template inside:` oxrail__inv_1.lef as built; width 1.840 (4 sites); oxrail__cinv_1.lef as built |
 | pin grid | each signal pin covers a point (0.23 + 0.46 i, 0.17 + 0.34 j), edges inclusive | scripts/checks.tcl: `ox_chk_template` | `gates pin grid: A's left / right / bottom / top edge ...`: the edge 0.005 short of the grid point | the same tests: the edge exactly on the grid point |
 | full-rail logic levels | Y=1 above 90 % of VDD, Y=0 below 10 % (strict) | scripts/sim.tcl: `ox_sim_judge` (in `ox_sim_check`) | `gates sim levels past: full rails` Y=1 at 89 %, Y=0 at 11 %; `at the limit` Y=1 at 90 %, Y=0 at 10 % | `gates sim levels inside: full rails` Y=1 at 91 %, Y=0 at 9 % |
@@ -126,7 +126,8 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | Liberty form | per cell: a voltage_map and a pg_pin per power clock (PCk primary_power, NCk primary_ground), VDD nwell, VSS pwell; inputs related to level 1's pair, Y to the last level's; one leakage `when` per valid vector and none other; a timing group per arc state of each input (a valid side state in which it switches Y, a complement pin switching with its partner) with that state's sense, and, for an input of several, its `when` (any literal order) and `sdf_cond`; one internal_power per power clock per arc | char/libcheck.tcl: `ox_lib_form` (stage liberty) | `liberty form past:` the mux with a leakage `when` where S_N == S added, a valid one dropped; its A0 arc of the first state: sense flipped, dropped, its `when` made the other state's (one twice, one missing), its sdf_cond the other state's, its internal_power dropped; the cinv without A's PC2 internal_power, Y related to PC1, A related to NC2, NC2 primary_power, PC2's voltage_map dropped | `liberty form inside:` a leakage `when` and an arc's `when` written in another literal order; `liberty form: every cell of` each corner's Liberty as built |
 | Verilog specify paths | one path per Liberty timing group of Y, a conditional arc's as `if (<its sdf_cond>) (P => Y)`; iverilog's delays the state's | tests/stage_liberty.tcl: `lib_paths_bad` | `liberty oxrail.v past:` the mux's first conditional A0 path dropped; made unconditional | `liberty oxrail.v: one specify path per Liberty arc`; iverilog timing the cinv's A->Y in each C state (0.195/0.177 and 0.168/0.093 ns, the tables') |
 | cell limits (char/limits.tcl) | Y's worst transition at a cell's own limits <= max_transition (the confirming decks); limits read off the tables at the crossing, rounded down to 0.01 ns / 1 fF | char/limits.tcl: `ox_limit_met`, `ox_limit_crossing`, `ox_limit_step` | `liberty limits gate`: 1.0001 x max_transition; a curve past the limit at its first point gives none | 1.0 x and 0.9999 x; a curve reaching exactly 1.5 at the last point keeps it |
-| re-simulation | the off-grid arcs (inv_1 A, the mux's S with S_N driven opposite, the cinv's A) re-simulated within 5 % or 2 ps (the larger) of the table's interpolation | tests/stage_liberty.tcl: `ox_resim_judge` | `liberty re-simulation gate`: 100 ps simulated against 105.1 and 94.9 ps; 20 ps against 22.1 and 17.9 ps | the same test: 104.9 and 95.1 ps; 21.9 and 18.1 ps |
+| table and input history | the cell's delay after each history of ../shared/cases/c-3-nor2-stack-history (the input held 10, 100, 1000 ns, for ever) no more than 0.5 % + 0.05 ps (+ the table's rounding) above the committed cell_rise | tests/stage_liberty.tcl: `lib_past_table` | `liberty gate history`: 1.1 x the gate above the table | the same test: 0.9 x above, and 1.1 x below |
+| re-simulation | every input's 4 most bending grid cells (every corner) and the points of ../shared/cases/c-6-between-grid-points re-simulated within 5 % or 2 ps (the larger) of the table's interpolation | tests/stage_liberty.tcl: `ox_resim_judge` | `liberty re-simulation gate`: 100 ps simulated against 105.1 and 94.9 ps; 20 ps against 22.1 and 17.9 ps | the same test: 104.9 and 95.1 ps; 21.9 and 18.1 ps |
 | LEF equality | regenerated LEF (and Verilog) line for line equal to the committed one | scripts/checks.tcl: `ox_chk_same_file` | `gates LEF equality past:` one character changed; one newline added, one dropped at the end | `gates LEF equality inside:` an identical copy of views/oxrail.lef |
 | LEF pin on shape | every port of the layout a LEF pin, every pin at least one shape (RECT), each pin rectangle on its layer's layout paint (no more than 1e-6 um2 off) | scripts/checks.tcl: `ox_chk_lef_pins` | `gates LEF pins past:` A 0.005 past its shape on the left, right, bottom, top; PC 0.005 past on the top; `gates input LEF pins:` pin A without its RECT (../shared/cases/c-4-gate-inputs-garbled), every RECT left out (each pin named), pin A left out | `gates LEF pins inside:` views/oxrail.lef as committed (pins exactly on the shapes' edges); `gates input LEF pins inside:` the inverter's LEF as built |
 | gate inputs removed or garbled | each check refuses an input that is missing, empty, cut short or not what it claims, its message naming the input and the problem | scripts/checks.tcl: `ox_chk_klayout_drc`, `ox_chk_magic_drc` (Magic's read errors, `ox_magic_read_errors`), `ox_chk_lvs` (`ox_netlist_problem`), `ox_chk_template` (`ox_lef_macro`), `ox_chk_lef_pins`, `ox_chk_tap_dc` | `gates input KLayout DRC:` the case's row GDS cut at 3000 bytes, a text file named .gds, no GDS; `gates input Magic DRC:` no layout of the cell, the cut GDS, a .mag cut short; `gates input LVS:` the case's empty schematic netlist, its .subckt without .ends, no schematic netlist, one of another cell, one without devices, the case's empty layout netlist; `gates input template:` an empty LEF, no LEF, another cell's LEF, a MACRO without SIZE; `gates input LEF pins:` no layout; `gates input tap DC:` no layout, an empty .mag, a garbled rect line | the inputs as built (the gates' inside cases) |
@@ -170,8 +171,9 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | bench: Bennett energy | 1 % + 0.02 aJ + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
 | bench: Bennett residual | 0.5 mV + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
 | bench: minimum energy | 1 % + 0.02 aJ; at 0.8 T and 1.25 T not lower than the minimum by more | the same | 1.1 x, both sides; a neighbour 1.1 x the limit below | 0.9 x; a neighbour 0.9 x below, or above |
+| bench: what leaks | GIDL/GISL, channel and junction power each within 0.2 % + rounding of the bench's own (the transistors' BSIM4 igidl/igisl, id, ibd/ibs at the operating point); the part named dominant the bench's largest | tests/bench/compare.tcl: `bn_cmp_leak_parts` (stage bench) | `bench gate report (what leaks):` every GIDL/GISL figure x 2; the GIDL and channel columns swapped (each fails on those entries alone); the inverter's full-rail A=1 GIDL 1.1 x the limit, both sides | 0.9 x the limit, both sides |
 | bench: parked leakage | 1 % + rounding | the same | 1.1 x, both sides | 0.9 x, both sides |
-| bench: step convergence | each value of the halved-step re-run (the hardest cell of each kind, `bn_conv_cells`: its ff timing deck, its fastest and slowest Bennett decks) moves by at most half its gate's limit | tests/stage_bench.tcl: `bn_conv_judge` | `bench gate step convergence:` a delay and a Bennett energy moved 1.01 x half the limit, up and down | the same moved 0.99 x; the cells taken are one of each kind, none with fewer vectors than another of its kind |
+| bench: step convergence | each value of the halved-step re-run (the hardest cell of each kind, `bn_conv_cells`: its ff timing decks, its fastest and slowest Bennett decks) moves by at most half its gate's limit | tests/stage_bench.tcl: `bn_conv_judge` | `bench gate step convergence:` a delay and a Bennett energy moved 1.01 x half the limit, up and down | the same moved 0.99 x; the cells taken are one of each kind, none with fewer vectors than another of its kind |
 | bench: rise/fall swap seen | every timing group's cell_rise/cell_fall and rise_transition/fall_transition differ beyond their gate (either table against the other) at one compared point at least, every corner | tests/bench/compare.tcl: `bn_swap_points` (stage bench) | `bench gate swap seen`: the inverter's cell_fall set to its cell_rise at every compared point; the same with one point 0.9 x the delay limit apart: each fails on that group alone | the same with one point 1.1 x the delay limit apart |
 | bench: limits | Y transitions, every arc state, at the pin's own max_transition input slew and Y's own max_capacitance load (each corner's Liberty) <= the library's max_transition | tests/bench/compare.tcl: `bn_check_limits` | `damaged bench gate limits`: 1.001 x max_transition; `bench gate Liberty (side states): a cell's limits loosened to the library's ...` (a cell whose own limits are tighter, where Y's transition at the library's exceeds it): fails on that cell's limits-gate entries only | 0.999 x max_transition; the views as committed |
 | bench: Liberty limit attributes | each input's max_transition and Y's max_capacitance a number above 0 and <= tech/signoff.tcl's | tests/bench/compare.tcl: `bn_rec_le` | `damaged bench gate Liberty limit attributes`: 1.001 x, 0, below 0, empty; `bench gate Liberty (side states): a pin's max_transition and a Y max_capacitance 1.001 x the library's`: each fails on that attribute only | the library's value, 0.999 x |

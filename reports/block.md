@@ -95,17 +95,17 @@ design limits). Gate: every slack >= 0 and no limit violated.
 
 | corner | Liberty | rc corner (rules) | nets | net C total (fF) | setup slack (ns) | hold slack (ns) | path |
 |---|---|---|---|---|---|---|---|
-| tt | oxrail__tt_025C_1v80.lib | nom (rules.openrcx.sky130A.nom.calibre) | 36 | 103.28 | 7.8758 | 1.0490 | b0 -> co |
-| ss | oxrail__ss_100C_1v60.lib | max (rules.openrcx.sky130A.max.calibre) | 36 | 111.37 | 7.3049 | 1.0661 | b0 -> co |
-| ff | oxrail__ff_n40C_1v95.lib | min (rules.openrcx.sky130A.min.calibre) | 36 | 94.88 | 8.1517 | 1.0382 | b0 -> co |
+| tt | oxrail__tt_025C_1v80.lib | nom (rules.openrcx.sky130A.nom.calibre) | 36 | 103.28 | 7.8739 | 1.0490 | b0 -> co |
+| ss | oxrail__ss_100C_1v60.lib | max (rules.openrcx.sky130A.max.calibre) | 36 | 111.37 | 7.2987 | 1.0661 | b0 -> co |
+| ff | oxrail__ff_n40C_1v95.lib | min (rules.openrcx.sky130A.min.calibre) | 36 | 94.88 | 8.1501 | 1.0384 | b0 -> co |
 
 Worst pin of each design-rule check (measured / limit, with the pin):
 
 | corner | max_transition | max_capacitance | max_fanout | limits violated |
 |---|---|---|---|---|
-| tt | 0.0513 / 0.77 ns (u5/C) | 0.0371 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
-| ss | 0.0515 / 0.77 ns (u5/C) | 0.0372 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
-| ff | 0.0512 / 0.77 ns (u5/C) | 0.0371 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
+| tt | 0.0513 / 0.86 ns (u5/C) | 0.0371 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
+| ss | 0.0515 / 0.86 ns (u5/C) | 0.0372 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
+| ff | 0.0512 / 0.86 ns (u5/C) | 0.0371 / 0.05 pF (sub) | 6 / 8 (sub) | 0 |
 
 ### Worst setup path of each corner
 
@@ -120,54 +120,54 @@ transition with its delay before the derate. Gate: every state is a timing group
 Liberty for that cell and pin, of a timing_sense that allows the path's transitions, and each cell
 delay is the derate times the named arc's delay within 1e-6 ns.
 
-tt: b0 -> co, arrival 1.6242 ns, slack 7.8758 ns.
+tt: b0 -> co, arrival 1.6261 ns, slack 7.8739 ns.
 
 | instance | cell | arc | state (`when`) | timing_sense | cell delay (ns) | arrival (ns) | arcs of this transition (delay before derate, ns) |
 |---|---|---|---|---|---|---|---|
 | u4 | oxrail__cinv_1 | A rise -> Y rise | `!C` | positive_unate | 0.2705 | 0.7706 | `!C` 0.2576 |
-| u9 | oxrail__inv_1 | A rise -> Y fall | - | negative_unate | 0.1160 | 0.8870 | - 0.1104 |
-| u11 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0958 | 0.9830 | - 0.0912 |
-| u15 | oxrail__nand2_1 | B rise -> Y fall | - | negative_unate | 0.0863 | 1.0694 | - 0.0822 |
-| u18 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0857 | 1.1554 | - 0.0816 |
-| u22 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.0794 | 1.2349 | - 0.0756 |
-| u25 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0924 | 1.3275 | - 0.0880 |
-| u28 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.1021 | 1.4298 | - 0.0973 |
-| u30 | oxrail__inv_1 | A fall -> Y rise | - | negative_unate | 0.1269 | 1.5570 | - 0.1208 |
-| u31 | oxrail__mux2_1 | A1 rise -> Y rise | `A0&S&!S_N` | positive_unate | 0.0668 | 1.6240 | `!A0&S&!S_N` 0.0636, `A0&S&!S_N` 0.0636 |
+| u9 | oxrail__inv_1 | A rise -> Y fall | - | negative_unate | 0.1189 | 0.8900 | - 0.1133 |
+| u11 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0962 | 0.9864 | - 0.0917 |
+| u15 | oxrail__nand2_1 | B rise -> Y fall | - | negative_unate | 0.0864 | 1.0730 | - 0.0823 |
+| u18 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0852 | 1.1584 | - 0.0811 |
+| u22 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.0795 | 1.2380 | - 0.0757 |
+| u25 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0918 | 1.3300 | - 0.0874 |
+| u28 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.1020 | 1.4322 | - 0.0972 |
+| u30 | oxrail__inv_1 | A fall -> Y rise | - | negative_unate | 0.1262 | 1.5587 | - 0.1202 |
+| u31 | oxrail__mux2_1 | A1 rise -> Y rise | `A0&S&!S_N` | positive_unate | 0.0670 | 1.6259 | `!A0&S&!S_N` 0.0638, `A0&S&!S_N` 0.0638 |
 
-States apart by less than 1e-6 ns, which the path's delay does not tell apart (the one named is the larger): u31 A1 rise: `!A0&S&!S_N`'s arc is 3.3e-07 ns from `A0&S&!S_N`'s.
+States apart by less than 1e-6 ns, which the path's delay does not tell apart (the one named is the larger): u31 A1 rise: `!A0&S&!S_N`'s arc is 5.5e-08 ns from `A0&S&!S_N`'s.
 
-ss: b0 -> co, arrival 2.1951 ns, slack 7.3049 ns.
+ss: b0 -> co, arrival 2.2013 ns, slack 7.2987 ns.
 
 | instance | cell | arc | state (`when`) | timing_sense | cell delay (ns) | arrival (ns) | arcs of this transition (delay before derate, ns) |
 |---|---|---|---|---|---|---|---|
 | u4 | oxrail__cinv_1 | A rise -> Y rise | `!C` | positive_unate | 0.3953 | 0.8954 | `!C` 0.3765 |
-| u9 | oxrail__inv_1 | A rise -> Y fall | - | negative_unate | 0.2008 | 1.0967 | - 0.1913 |
-| u11 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.1380 | 1.2350 | - 0.1315 |
-| u15 | oxrail__nand2_1 | B rise -> Y fall | - | negative_unate | 0.1374 | 1.3725 | - 0.1308 |
-| u18 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.1279 | 1.5007 | - 0.1218 |
-| u22 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.1254 | 1.6262 | - 0.1194 |
-| u25 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.1350 | 1.7615 | - 0.1286 |
-| u28 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.1528 | 1.9145 | - 0.1456 |
-| u30 | oxrail__inv_1 | A fall -> Y rise | - | negative_unate | 0.1760 | 2.0908 | - 0.1676 |
-| u31 | oxrail__mux2_1 | A1 rise -> Y rise | `A0&S&!S_N` | positive_unate | 0.1039 | 2.1949 | `!A0&S&!S_N` 0.0990, `A0&S&!S_N` 0.0990 |
+| u9 | oxrail__inv_1 | A rise -> Y fall | - | negative_unate | 0.2069 | 1.1028 | - 0.1971 |
+| u11 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.1395 | 1.2425 | - 0.1328 |
+| u15 | oxrail__nand2_1 | B rise -> Y fall | - | negative_unate | 0.1374 | 1.3801 | - 0.1309 |
+| u18 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.1272 | 1.5075 | - 0.1211 |
+| u22 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.1254 | 1.6331 | - 0.1195 |
+| u25 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.1347 | 1.7680 | - 0.1283 |
+| u28 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.1528 | 1.9210 | - 0.1455 |
+| u30 | oxrail__inv_1 | A fall -> Y rise | - | negative_unate | 0.1754 | 2.0967 | - 0.1670 |
+| u31 | oxrail__mux2_1 | A1 rise -> Y rise | `A0&S&!S_N` | positive_unate | 0.1042 | 2.2011 | `!A0&S&!S_N` 0.0993, `A0&S&!S_N` 0.0993 |
 
-ff: b0 -> co, arrival 1.3483 ns, slack 8.1517 ns.
+States apart by less than 1e-6 ns, which the path's delay does not tell apart (the one named is the larger): u31 A1 rise: `!A0&S&!S_N`'s arc is 9.9e-07 ns from `A0&S&!S_N`'s.
+
+ff: b0 -> co, arrival 1.3499 ns, slack 8.1501 ns.
 
 | instance | cell | arc | state (`when`) | timing_sense | cell delay (ns) | arrival (ns) | arcs of this transition (delay before derate, ns) |
 |---|---|---|---|---|---|---|---|
-| u4 | oxrail__cinv_1 | A rise -> Y rise | `!C` | positive_unate | 0.2150 | 0.7152 | `!C` 0.2048 |
-| u9 | oxrail__inv_1 | A rise -> Y fall | - | negative_unate | 0.0707 | 0.7863 | - 0.0673 |
-| u11 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0766 | 0.8630 | - 0.0729 |
-| u15 | oxrail__nand2_1 | B rise -> Y fall | - | negative_unate | 0.0606 | 0.9238 | - 0.0577 |
-| u18 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0673 | 0.9913 | - 0.0641 |
-| u22 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.0563 | 1.0477 | - 0.0536 |
-| u25 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0732 | 1.1211 | - 0.0697 |
-| u28 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.0758 | 1.1971 | - 0.0722 |
-| u30 | oxrail__inv_1 | A fall -> Y rise | - | negative_unate | 0.1057 | 1.3031 | - 0.1007 |
-| u31 | oxrail__mux2_1 | A1 rise -> Y rise | `A0&S&!S_N` | positive_unate | 0.0449 | 1.3481 | `!A0&S&!S_N` 0.0427, `A0&S&!S_N` 0.0427 |
-
-States apart by less than 1e-6 ns, which the path's delay does not tell apart (the one named is the larger): u31 A1 rise: `!A0&S&!S_N`'s arc is 1.2e-07 ns from `A0&S&!S_N`'s.
+| u4 | oxrail__cinv_1 | A rise -> Y rise | `!C` | positive_unate | 0.2151 | 0.7152 | `!C` 0.2048 |
+| u9 | oxrail__inv_1 | A rise -> Y fall | - | negative_unate | 0.0717 | 0.7873 | - 0.0683 |
+| u11 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0767 | 0.8643 | - 0.0731 |
+| u15 | oxrail__nand2_1 | B rise -> Y fall | - | negative_unate | 0.0609 | 0.9253 | - 0.0580 |
+| u18 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0669 | 0.9924 | - 0.0637 |
+| u22 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.0567 | 1.0492 | - 0.0540 |
+| u25 | oxrail__nand2_1 | A fall -> Y rise | - | negative_unate | 0.0732 | 1.1226 | - 0.0697 |
+| u28 | oxrail__nand2_1 | A rise -> Y fall | - | negative_unate | 0.0759 | 1.1987 | - 0.0723 |
+| u30 | oxrail__inv_1 | A fall -> Y rise | - | negative_unate | 0.1054 | 1.3044 | - 0.1004 |
+| u31 | oxrail__mux2_1 | A1 rise -> Y rise | `!A0&S&!S_N` or `A0&S&!S_N` | positive_unate | 0.0452 | 1.3497 | `!A0&S&!S_N` 0.0430, `A0&S&!S_N` 0.0430 |
 
 ## Bennett-clocked simulation of oxrail_addsub2
 
