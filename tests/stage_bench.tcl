@@ -100,16 +100,13 @@
 # capacitance set to min(rise, fall) (2.7 % below the mean for oxrail inv_1). Measured agreement now
 # (every side state; a fresh clone on 2 cores):
 #   gate         tolerance          measured agreement
-#   delay        0.5 % + 0.05 ps    <= 0.16 %
-#   transition   1 % + 0.05 ps      <= 0.85 %   (0.85 of the gate: nor2_1 A fall_transition at ff, 0.1 ns /
-#                                   5 fF, the table's 0.03909 ns against 0.03876: char/'s own deck gives
-#                                   0.03877 at a 1 ps step instead of its 5 ps, which at 0.1 ns spans the
-#                                   fall of 39 ps; every cell's fall there is 0.3 to 0.85 % long; the
-#                                   bench's own step error 0.24 %)
-#   cap          0.5 %              <= 0.087 %
-#   power        1 % + 5 aJ         <= 0.59 %   (cinv_1 C when A, PC2's fall energy at ff, 0.1 ns / 5 fF)
+#   delay        0.5 % + 0.05 ps    <= 0.056 %  (ff)
+#   transition   1 % + 0.05 ps      <= 0.29 %   (ff; 0.85 % on the views before each edge started from
+#                                   the operating point: nor2_1 A fall_transition at ff, 0.1 ns / 5 fF)
+#   cap          0.5 %              <= 0.09 %
+#   power        1 % + 5 aJ         <= 0.48 %   (ff)
 #   leak         0.2 %              <= 0.00036 %
-#   rep_delay    0.5 %              <= 0.22 %   (report prints 0.1 ps: the rounding is added)
+#   rep_delay    0.5 %              <= 0.33 %   (ss; the report prints 0.1 ps: the rounding is added)
 #   rep_cap      0.5 %              <= 0.14 %
 #   rep_energy   0.5 %              <= 0.032 %
 #   rep_leak     0.2 %              <= 0.028 %

@@ -38,9 +38,10 @@ source [file join $ox_root tests bench block.tcl]
 set bt_tol 0.01
 
 # The case of a separate simulation (../shared/cases/c-5-block-energy: its own flat extraction with C,
-# decks and energy integral): its vector energies lie within 2.1 % of the bench's (measured: +0.2 to +2.1 %
-# at 10 ns, -0.7 to -1.7 % at 1 ns; its means 1.1 % and 1.2 % apart, its kit 0.001 %), the spread of two
-# extractions; 3 % sits above it and far below a factor of 2 or a source left out.
+# decks and energy integral): its vector energies, their means, min and max at 10 and 1 ns and its kit lie
+# within 2.3 % of the bench's (measured on the block as placed with the committed views: 2.30 %; 2.09 %
+# with the views of the 7 x 7 grid before them), the spread of two extractions; 3 %
+# sits above it and far below a factor of 2 or a source left out.
 set bt_case_tol 0.03
 # The figures of FILE, a separate simulation's README: dict bennett (ramp_ns -> {pervec {fJ ...} mean min
 # max}: each "T = N ns ... vectors 0..M:" list with its "Mean X fJ/op (min A, max B)"), kit (ramp_ns -> fJ:

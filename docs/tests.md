@@ -182,8 +182,8 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | count budget | a cell's work (time points x circuit equations) <= `ox_budget(work)` (tests/budget.tcl), summed over the stages' ledgers, runs that ran only; a cell of an UNMET.md row `CELL count budget` listed instead of failed | tests/stage_budget.tcl: `ox_budget_judge`, `ox_budget_verdict` | `budget gate:` work one past; a cell one unit past among two cells within (only it fails); two stages' ledgers whose work sums to one past; another cell past beside a row for inv_1, and inv_1 past without the row; a ledger line without ngspice's counts (refused naming the file and line) | `budget gate:` work at the budget and one inside; 500 runs within the work; reused runs and decks of no cell past the budget (not counted); inv_1 past with its row (listed) |
 
 The bench tolerances sit above the agreement measured between the characteriser and the independent
-bench (tests/stage_bench.tcl's header lists each with where it was measured: delays within 0.16 %,
-transitions 0.85 %, capacitances 0.087 %, internal power 0.59 %, Liberty leakage 0.00036 %, Bennett
+bench (tests/stage_bench.tcl's header lists each with where it was measured: delays within 0.056 %,
+transitions 0.29 %, capacitances 0.09 %, internal power 0.48 %, Liberty leakage 0.00036 %, Bennett
 energies 0.64 % above 1 aJ (1.6 % on a 0.72 aJ clock energy, within the 0.02 aJ), the minimum energies
 0.33 %, parked leakage at fW 0.58 %), and every one is tight enough to catch a factor of 2, a flipped
 timing_sense, the capacitance set to the smaller of rise and fall (2.7 % from the mean for
