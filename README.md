@@ -96,17 +96,17 @@ iverilog, vvp).
 
 ## Run times
 
-Measured on fresh clones with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`, that is `make test`):
-- 2 cores (`taskset -c 0,1`): 2371 s, 39 min 31 s (build 648 s, bench 626 s, bennett 695 s, lab 138 s,
-  models 99 s);
-- 8 cores: 965 s, 16 min 5 s (build 268 s, bench 241 s, bennett 192 s, lab 42 s).
-537 tests passed in each. This machine's speed varied from run to run: the same 2-core run, with the
-same ngspice work, took 2020 s an hour earlier (build 416 s, bench 459 s), and the stages whose work
-this version did not change (bennett, lab, models) took 1.7 to 2.9 times as long as when they were
-first measured.
+Measured on fresh clones with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`, that is `make test`),
+602 tests passed in each:
+- 2 cores (`taskset -c 0,1`, commit 9a2a7a9): 2242 s, 37 min 22 s (build 772 s, bench 421 s, bennett
+  668 s, lab 117 s, models 75 s);
+- 8 cores (commit ca8e27d, the same code): 990 s, 16 min 30 s (build 340 s, bench 122 s, bennett 252 s,
+  lab 44 s).
+This machine's speed varies from run to run: an earlier version's 2-core run, with the same ngspice
+work, took 2020 s and 2371 s an hour apart.
 
-`make` on 2 cores (`taskset -c 0,1`, a fresh clone): 1382 s, 23 min; it rewrote every report byte for
-byte.
+`make` on 2 cores (`taskset -c 0,1`, a fresh clone of commit ca8e27d): 1678 s, 28 min; it rewrote every
+report byte for byte.
 
 Most of it is ngspice. Every run of `make test` prints each stage's ngspice runs and their work
 (transient time points x circuit equations), per cell, and stage budget fails a cell whose work
