@@ -12,14 +12,18 @@ proc bn_kit_spice {} { return [file join [ox_kit] libs.ref sky130_fd_sc_hd spice
 # The model include of the kit's section SECTION (scripts/spice_models.tcl).
 proc bn_models {section} { return [ox_spice_models_include $section] }
 
-# Pins of subcircuit CELL in spice FILE, in order.
-proc bn_subckt_pins {file cell} {
+# The text of SPICE netlist FILE with its continuation lines joined (read once a run).
+proc bn_netlist_text {file} {
     global bn_cache
     if {![dict exists $bn_cache text $file]} {
         if {![file readable $file]} { error "$file: no such netlist" }
         dict set bn_cache text $file [regsub -all {\n\+} [ox_read $file] " "]
     }
-    set t [dict get $bn_cache text $file]
+    return [dict get $bn_cache text $file]
+}
+# Pins of subcircuit CELL in spice FILE, in order.
+proc bn_subckt_pins {file cell} {
+    set t [bn_netlist_text $file]
     if {![regexp -nocase -line "^\\.subckt\\s+[string map {. \\.} $cell]\\s+(\[^\\n\]*)$" $t - pins]} {
         error "$file: no subcircuit $cell"
     }

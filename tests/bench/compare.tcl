@@ -958,7 +958,7 @@ proc bn_cmp_leak_parts {parts R mode name i e} {
     foreach what {GIDL channel junction} fig [lrange $parts 0 2] x $sim {
         lappend recs [bn_rec leak_part "leakage $what $e" leak_part $fig [expr {$x * 1e12}]]
     }
-    set dom [lindex [lsort -real -decreasing -index 1 [list [list GIDL [lindex $sim 0]] [list channel [lindex $sim 1]] [list junction [lindex $sim 2]]]] 0 0]
+    set dom [lindex [lsort -real -decreasing -index 1 [lmap w {GIDL channel junction} x $sim {list $w $x}]] 0 0]
     lappend recs [list [expr {[lindex $parts 3] eq $dom}] leak_part "leakage dominates $e" = [lindex $parts 3] $dom ""]
     return $recs
 }

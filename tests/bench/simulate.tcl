@@ -321,10 +321,9 @@ proc bn_leak_parts {k c} {
 }
 # The transistors of subcircuit CELL in netlist FILE: {instance model} for each X line naming a kit fet.
 proc bn_devices {file cell} {
-    set t [regsub -all {\n\+} [ox_read $file] " "]
     set out {}; set in 0
-    foreach l [split $t \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $l]} { set in 1; continue }
+    foreach l [split [bn_netlist_text $file] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+[string map {. \\.} $cell]\\s" $l]} { set in 1; continue }
         if {$in && [regexp -nocase {^\.ends} $l]} break
         if {$in && [regexp {^([Xx]\S*)\s.*?\m(sky130_fd_pr__[np]fet\w*)\M} $l - x m]} { lappend out [list $x $m] }
     }
@@ -744,6 +743,13 @@ proc bn_plan_decks {plan} {
     return $decks
 }
 
+# Results R with value V at vector index I of the per-vector list under KEY of CELL (a list as long as
+# CELL has vectors, "" where nothing is stored yet).
+proc bn_store_vector {R key cell i v} {
+    set n [expr {1 << [llength [dict get [bn_cell $cell] inputs]]}]
+    set l [expr {[dict exists $R {*}$key] ? [dict get $R {*}$key] : [lrepeat $n ""]}]
+    dict set R {*}$key [lreplace $l $i $i $v]
+}
 # Every simulation of PLAN, run JOBS at a time in DIR. Returns the results dict:
 #   timing CELL CORNER PIN VEC {slew load} -> dict (bn_result_timing; VEC the side state, bn_sides)
 #   leak CELL CORNER -> list (per vector, W; "" for an invalid one);  parked CELL -> list (W)
@@ -788,14 +794,8 @@ proc bn_store {R d res} {
                 # per vector index; "" for the vectors that are not valid
                 lassign $it cell i mode
                 set key [expr {$mode eq "parked" ? [list parked $cell] : [list leak $cell $corner]}]
-                set n [expr {1 << [llength [dict get [bn_cell $cell] inputs]]}]
-                set l [expr {[dict exists $R {*}$key] ? [dict get $R {*}$key] : [lrepeat $n ""]}]
-                dict set R {*}$key [lreplace $l $i $i [lindex $r 0]]
-                if {[llength $r] > 1} {
-                    set pk [list parts $mode $cell $corner]
-                    set l [expr {[dict exists $R {*}$pk] ? [dict get $R {*}$pk] : [lrepeat $n ""]}]
-                    dict set R {*}$pk [lreplace $l $i $i [lrange $r 1 end]]
-                }
+                set R [bn_store_vector $R $key $cell $i [lindex $r 0]]
+                if {[llength $r] > 1} { set R [bn_store_vector $R [list parts $mode $cell $corner] $cell $i [lrange $r 1 end]] }
             }
             bennett {
                 lassign $it cell i T
