@@ -964,4 +964,17 @@ if {$bn_R ne ""} {
             }]]
         }} $t]
     }
+
+    # A timing deck whose DC solution fell back to a transient op starts its edges from another history:
+    # bn_result_timing refuses its log, naming it; the log as run is read.
+    ox_test "bench gate operating point: a timing log with ngspice's 'Transient op started' note is refused naming it, without it read" {
+        foreach x [bn_plan_decks [bn_plan]] { if {[dict get $x kind] eq "timing"} { set d $x; break } }
+        set log [file join $bn_dir runs [dict get $d name] run.log]
+        ox_expect {![catch {bn_result_timing $d [bn_values $log] $log}]} "$log as run was refused"
+        set bad [file join $bn_dir fell_back.log]
+        ox_write $bad [regsub {\n} [ox_read $log] "\nNote: Transient op started\n"]
+        ox_expect {[catch {bn_result_timing $d [bn_values $bad] $bad} e]} "the log with the note was read"
+        ox_expect {[string match "$bad: *transient op*" $e]} "the refusal does not name the log and the cause: $e"
+        set e
+    }
 }

@@ -124,33 +124,75 @@ if {$bb_R ne ""} {
             [llength [concat {*}[lmap {c r} [dict get $bt_plan judge] {dict keys $r}]]] [dict size [dict get $bt_plan energy]] [expr {$worst * 100}] $at
     }
 
-    ox_test "bennett bench: the separate simulation of ../shared/cases/c-5-block-energy agrees within [expr {$bt_case_tol * 100}] %" {
-        set f [file normalize [file join $ox_root .. shared cases c-5-block-energy README.md]]
-        set c [bt_case_figures $f [dict get $bb_R nl]]
+    # The case's figures C (bt_case_figures) against the bench's F: {bad n worst}, the lines past
+    # bt_case_tol, the vector energies compared and the largest relative difference of any figure.
+    proc bt_case_compare {c F} {
         set bad {}; set n 0; set worst 0
+        set judge {{what x y} {
+            upvar bad bad worst worst
+            set d [expr {$x / $y - 1}]
+            set worst [expr {max($worst, abs($d))}]
+            if {abs($d) > $::bt_case_tol} { lappend bad [format "%s: case %s fJ, bench %.5g (%+.2f %%)" $what $x $y [expr {$d * 100}]] }
+        }}
         dict for {T v} [dict get $c bennett] {
-            if {![dict exists $bt_F energy $T]} { lappend bad "$T ns: not simulated by the bench"; continue }
-            set e [dict get $bt_F energy $T]
+            if {![dict exists $F energy $T]} { lappend bad "$T ns: not simulated by the bench"; continue }
+            set e [dict get $F energy $T]
             set i 0
             foreach x [dict get $v pervec] {
-                set y [dict get $e pervec $i]
-                set d [expr {$x / $y - 1}]
-                set worst [expr {max($worst, abs($d))}]
-                if {abs($d) > $bt_case_tol} { lappend bad [format "%s ns vector %d: case %s fJ, bench %.5g (%+.2f %%)" $T $i $x $y [expr {$d * 100}]] }
+                apply $judge "$T ns vector $i" $x [dict get $e pervec $i]
                 incr i; incr n
             }
-            foreach k {mean min max} b {ben min max} {
-                set d [expr {[dict get $v $k] / [dict get $e $b] - 1}]
-                if {abs($d) > $bt_case_tol} { lappend bad [format "%s ns %s: case %s fJ, bench %.5g (%+.2f %%)" $T $k [dict get $v $k] [dict get $e $b] [expr {$d * 100}]] }
-            }
+            foreach k {mean min max} b {ben min max} { apply $judge "$T ns $k" [dict get $v $k] [dict get $e $b] }
         }
-        dict for {T k} [dict get $c kit] {
-            set d [expr {$k / [dict get $bt_F energy $T kit] - 1}]
-            if {abs($d) > $bt_case_tol} { lappend bad [format "%s ns kit: case %s fJ, bench %.5g (%+.2f %%)" $T $k [dict get $bt_F energy $T kit] [expr {$d * 100}]] }
-        }
-        if {[llength $bad]} { ox_fail "[join [lrange $bad 0 5] {; }] ($f)" }
+        dict for {T k} [dict get $c kit] { apply $judge "$T ns kit" $k [dict get $F energy $T kit] }
+        list $bad $n $worst
+    }
+    set bt_case_file [file normalize [file join $ox_root .. shared cases c-5-block-energy README.md]]
+    ox_test "bennett bench: the separate simulation of ../shared/cases/c-5-block-energy agrees within [expr {$bt_case_tol * 100}] %" {
+        set c [bt_case_figures $bt_case_file [dict get $bb_R nl]]
+        lassign [bt_case_compare $c $bt_F] bad n worst
+        if {[llength $bad]} { ox_fail "[join [lrange $bad 0 5] {; }] ($bt_case_file)" }
         format "%d vector energies at %s ns, their means, min and max, the kit at %s ns: largest difference %.2f %%" $n \
             [join [dict keys [dict get $c bennett]] " and "] [join [dict keys [dict get $c kit]] ,] [expr {$worst * 100}]
+    }
+    # The case's figures C with each set to the bench's own (F; its pervec a dict by vector index): the base
+    # of the gate cases below.
+    proc bt_case_at_bench {c F} {
+        dict for {T v} [dict get $c bennett] {
+            set e [dict get $F energy $T]
+            set i -1
+            dict set c bennett $T [dict create pervec [lmap x [dict get $v pervec] {dict get $e pervec [incr i]}] \
+                mean [dict get $e ben] min [dict get $e min] max [dict get $e max]]
+        }
+        dict for {T k} [dict get $c kit] { dict set c kit $T [dict get $F energy $T kit] }
+        return $c
+    }
+    ox_test "bennett bench gate: the c-5 comparison: one vector energy or the kit's 1.001 x the tolerance off the bench fails alone, 0.999 x passes, either side" {
+        set c0 [bt_case_at_bench [bt_case_figures $bt_case_file [dict get $bb_R nl]] $bt_F]
+        set bad [lindex [bt_case_compare $c0 $bt_F] 0]
+        ox_expect {![llength $bad]} "the case at the bench's own figures fails: [join $bad {; }]"
+        set T [lindex [dict keys [dict get $c0 bennett]] 0]
+        set Tk [lindex [dict keys [dict get $c0 kit]] 0]
+        set det {}
+        foreach what {vector kit} {
+            foreach m {1.001 0.999 -1.001 -0.999} {
+                set f [expr {1 + $m * $bt_case_tol}]
+                set c $c0
+                if {$what eq "vector"} {
+                    dict set c bennett $T pervec [lreplace [dict get $c0 bennett $T pervec] 0 0 [expr {$f * [dict get $bt_F energy $T pervec 0]}]]
+                } else {
+                    dict set c kit $Tk [expr {$f * [dict get $bt_F energy $Tk kit]}]
+                }
+                set bad [lindex [bt_case_compare $c $bt_F] 0]
+                if {abs($m) > 1} {
+                    ox_expect {[llength $bad] == 1} "$what at $m x the tolerance: [llength $bad] fail ([join $bad {; }])"
+                    lappend det [lindex $bad 0]
+                } else {
+                    ox_expect {![llength $bad]} "$what at $m x the tolerance: [join $bad {; }]"
+                }
+            }
+        }
+        string cat [join $det {; }] " fail; 0.999 x passes"
     }
 
     # ---- gate cases of the bench's comparison: copies of the report as the bench would have printed it ----

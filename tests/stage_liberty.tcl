@@ -201,6 +201,21 @@ foreach corner $ox_corner_order {
     }
 }
 
+# A timing deck whose DC solution fell back to a transient op starts its edges from another history:
+# ox_parse_timing refuses its log, naming the deck; the same log without ngspice's note is read.
+ox_test "liberty gate operating point: a timing log with ngspice's 'Transient op started' note is refused naming the deck, without it read" {
+    lassign [lindex $lib_og_what 0] corner cell pin slew loads
+    set job [lindex $lib_og_jobs 0]
+    set where [file join {*}[lrange $job 0 1]].sp
+    set log [lindex $lib_og_logs 0]
+    set spec [dict get $lib_specs $cell]
+    ox_expect {![catch {ox_parse_timing $spec $corner $pin [list $slew] $loads $log $where}]} "the log as run was refused"
+    set bad [regsub {\n} $log "\nNote: Transient op started\n"]
+    ox_expect {[catch {ox_parse_timing $spec $corner $pin [list $slew] $loads $bad $where} e]} "the log with the note was read"
+    ox_expect {[string match "$where: *transient op*" $e]} "the refusal does not name the deck and the cause: $e"
+    set e
+}
+
 # ---- ../shared/cases/c-3-nor2-stack-history, as it stands: the NOR2's A->Y rise (A falls, B = 0) after A
 # was high 10 ns, 100 ns, 1000 ns and for ever (the operating point), at each point of the case's table
 # (corner, slew, load); the committed cell_rise must be no faster than any of them beyond the bench's

@@ -127,6 +127,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | Verilog specify paths | one path per Liberty timing group of Y, a conditional arc's as `if (<its sdf_cond>) (P => Y)`; iverilog's delays the state's | tests/stage_liberty.tcl: `lib_paths_bad` | `liberty oxrail.v past:` the mux's first conditional A0 path dropped; made unconditional | `liberty oxrail.v: one specify path per Liberty arc`; iverilog timing the cinv's A->Y in each C state (0.195/0.177 and 0.168/0.093 ns, the tables') |
 | cell limits (char/limits.tcl) | Y's worst transition at a cell's own limits <= max_transition (the confirming decks); limits read off the tables at the crossing, rounded down to 0.01 ns / 1 fF | char/limits.tcl: `ox_limit_met`, `ox_limit_crossing`, `ox_limit_step` | `liberty limits gate`: 1.0001 x max_transition; a curve past the limit at its first point gives none | 1.0 x and 0.9999 x; a curve reaching exactly 1.5 at the last point keeps it |
 | table and input history | the cell's delay after each history of ../shared/cases/c-3-nor2-stack-history (the input held 10, 100, 1000 ns, for ever) no more than 0.5 % + 0.05 ps (+ the table's rounding) above the committed cell_rise | tests/stage_liberty.tcl: `lib_past_table` | `liberty gate history`: 1.1 x the gate above the table | the same test: 0.9 x above, and 1.1 x below |
+| operating point of a timing deck | a timing log in which ngspice fell back to a transient op (its note "Transient op started": the edges would not start from the operating point) is refused, naming the deck or log, by char/ and by the bench | char/charlib.tcl: `ox_parse_timing` (stage liberty); tests/bench/simulate.tcl: `bn_result_timing` (stage bench) | `liberty gate operating point`, `bench gate operating point`: a log as run with the note added | the same tests: the log as run |
 | re-simulation | every input's 4 most bending grid cells (every corner) and the points of ../shared/cases/c-6-between-grid-points re-simulated within 5 % or 2 ps (the larger) of the table's interpolation | tests/stage_liberty.tcl: `ox_resim_judge` | `liberty re-simulation gate`: 100 ps simulated against 105.1 and 94.9 ps; 20 ps against 22.1 and 17.9 ps | the same test: 104.9 and 95.1 ps; 21.9 and 18.1 ps |
 | LEF equality | regenerated LEF (and Verilog) line for line equal to the committed one | scripts/checks.tcl: `ox_chk_same_file` | `gates LEF equality past:` one character changed; one newline added, one dropped at the end | `gates LEF equality inside:` an identical copy of views/oxrail.lef |
 | LEF pin on shape | every port of the layout a LEF pin, every pin at least one shape (RECT), each pin rectangle on its layer's layout paint (no more than 1e-6 um2 off) | scripts/checks.tcl: `ox_chk_lef_pins` | `gates LEF pins past:` A 0.005 past its shape on the left, right, bottom, top; PC 0.005 past on the top; `gates input LEF pins:` pin A without its RECT (../shared/cases/c-4-gate-inputs-garbled), every RECT left out (each pin named), pin A left out | `gates LEF pins inside:` views/oxrail.lef as committed (pins exactly on the shapes' edges); `gates input LEF pins inside:` the inverter's LEF as built |
@@ -151,6 +152,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | bench: block energies | \|figure - simulated\| <= 1 % for a mean over the vectors (Bennett, PC+NC, kit, their ratio, and the operation's length), 2 % for one operation's (min, max), + half the last printed digit | tests/bench/block.tcl: `bb_compare` (stage bennett) | `bennett bench gate:` each figure at the first ramp 1.1 x its limit above and below (fails on it alone) and x2; the figures recomputed with the NC_k, the PC_k or the input sources left out; min and max swapped | 0.9 x the limit above and below; the report rewritten from the bench's own figures |
 | bench: block judged table | operations judged equal; the verdict "all match" exactly when the bench finds every output right; worst margin within 0.05 mV, and the sample named one of the bench's worst (within 0.05 mV of it); residual min and max within 1 mV; + rounding | the same | the worst margin and each residual 1.1 x the limit above and below; one operation more; a verdict FAIL | 0.9 x the limit |
 | bench: block outputs | every operation of every deck at every corner and ramp the report names: 1 at least 95 % of VDD, 0 at most 5 %; the kit twin 1 above 90 %, 0 below 10 % | `bb_figures` (stage bennett) | the bench's worst sample 1 mV past its limit (fails alone); the expected outputs with s1 inverted (every operation fails) | the worst sample 1 mV inside |
+| bench: block against a separate simulation | each vector energy, mean, min and max of ../shared/cases/c-5-block-energy and its kit figure within 3 % of the bench's | tests/stage_bennett.tcl: `bt_case_compare` (stage bennett) | `bennett bench gate: the c-5 comparison`: one vector energy, and the kit's, 1.001 x the tolerance above and below the bench (each fails alone) | 0.999 x the tolerance above and below; every figure at the bench's own |
 | bench: block inputs | the report states its decks, operation, load, kit cells and edge and holds both tables with numbers; the GDS exists | `bb_plan`, `bb_extract` | the report without its energy table, with a word for a figure, without the statement of its decks; a missing GDS: each refused naming the file | reports/block.md as committed |
 | STA setup slack | >= 0 at every corner | block/block_lib.tcl: `ox_blk_sta_problems` (stage sta) | -0.001 ns (the clock period moved) | +0.001 ns |
 | STA hold slack | >= 0 at every corner | `ox_blk_sta_problems` (stage sta) | -0.001 ns (the min output delay moved) | +0.001 ns |
