@@ -3,31 +3,7 @@
 # when it does not. Sourced after scripts/oxrail.tcl.
 
 source [file join [file dirname [info script]] sim.tcl]
-
-# Parse a LEF macro: dict with size {w h}, class, site, symmetry, and pins: name -> list of {layer x1 y1 x2 y2}.
-proc ox_lef_macro {lef cell} {
-    if {![file readable $lef]} { error "$lef: no such LEF" }
-    set t [ox_read $lef]
-    if {![regexp "(?w)^MACRO $cell\$.*?^END $cell\$" $t m]} { error "$lef: no MACRO $cell" }
-    set d [dict create class "" site "" symmetry "" size {} pins {}]
-    regexp {(?w)^\s*CLASS ([^;]*?) ;} $m - cls
-    dict set d class [string trim $cls]
-    if {[regexp {(?w)^\s*SITE (\S+) ;} $m - s]} { dict set d site $s }
-    if {[regexp {(?w)^\s*SYMMETRY ([^;]*?) ;} $m - s]} { dict set d symmetry [string trim $s] }
-    if {[regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $m - w h]} { dict set d size [list $w $h] }
-    foreach {- name body} [regexp -all -inline {(?w)^\s*PIN (\S+)$(.*?)^\s*END \1$} $m] {
-        set layer ""
-        set rects {}
-        foreach line [split $body \n] {
-            if {[regexp {LAYER (\S+) ;} $line - layer]} continue
-            if {[regexp {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $line - x1 y1 x2 y2]} {
-                lappend rects [list $layer $x1 $y1 $x2 $y2]
-            }
-        }
-        dict set d pins $name $rects
-    }
-    return $d
-}
+source [file join [file dirname [info script]] lef.tcl]
 
 proc ox_near {a b} { expr {abs($a - $b) < 0.0005} }
 

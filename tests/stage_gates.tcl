@@ -711,6 +711,72 @@ foreach {what setup why} {
 ox_test "gates input LEF pins inside: the inverter's LEF as built passes" {
     gates_passes { ox_chk_lef_pins $g_lef_cell $g_inv [file join $g_cells $g_inv.mag] }
 }
+# A LEF line the reader cannot take (scripts/lef.tcl), in each block of a MACRO and outside it, fails
+# both checks that read a LEF, naming the file and the line: the two files of
+# ../shared/cases/c-8-lef-unparsed-line as they stand (a RECT of three numbers, a RECT with a letter O
+# for a zero, each on line 19, in PIN A's PORT), and copies of the built LEF with one line put in.
+# The template check and the LEF-pin check of LEF file F.
+proc gates_lef_check {check f} {
+    if {$check eq "template"} { return [ox_chk_template $::g_inv $f $::g_sch] }
+    ox_chk_lef_pins $f $::g_inv [file join $::g_cells $::g_inv.mag]
+}
+# The built LEF with LINES put after its first line matching regexp AFTER, written as NAME.lef; returns
+# {file number-of-the-last-line-put}.
+proc gates_lef_put {name after lines} {
+    set t [split $::g_lef0 \n]
+    set k [lsearch -regexp $t $after]
+    if {$k < 0} { ox_fail "$::g_lef_cell: no line /$after/" }
+    set f [file join $::g_in $name.lef]
+    ox_write $f [join [linsert $t [expr {$k + 1}] {*}[split $lines \n]] \n]
+    list $f [expr {$k + 1 + [llength [split $lines \n]]}]
+}
+set g_c8 [file normalize [file join $ox_root .. shared cases c-8-lef-unparsed-line]]
+set g_lef_lines {}
+foreach {name line} {rect_three_numbers "RECT 0.145 2.805 0.560 ;" rect_letter "RECT 0.145 2.805 0.56O 3.315 ;"} {
+    set f [file join $g_c8 oxrail__inv_1.$name.lef]
+    lappend g_lef_lines "the case's $name.lef" $f "$name\\.lef line 19: '[regsub -all {\.} $line {\.}]' is no RECT of a LEF: RECT takes four numbers"
+}
+foreach {name after lines why} {
+    rect_five    {^\s+RECT }          "        RECT 0.145 2.805 0.560 3.315 0.100 ;"  {'RECT 0\.145 2\.805 0\.560 3\.315 0\.100 ;' is no RECT of a LEF}
+    obs_letter   {^\s*OBS$}           "      LAYER li1 ;\n        RECT 0.100 6.020 1.38O 6.120 ;" {'RECT 0\.100 6\.020 1\.38O 6\.120 ;' is no RECT of a LEF}
+    pin_unknown  {^\s*DIRECTION INPUT} "    DIRECTON INPUT ;"                        {PIN A of MACRO oxrail__inv_1 takes no 'DIRECTON'}
+    size_no_by   {^\s*SIZE }          "  SIZE 1.380 6.120 ;"                          {'SIZE 1\.380 6\.120 ;' is no SIZE of a LEF: SIZE takes a width BY a height}
+    size_twice   {^\s*SIZE }          "  SIZE 1.380 BY 6.120 ;"                       {a second SIZE in MACRO oxrail__inv_1}
+    rect_no_semi {^\s+RECT }          "        RECT 0.145 2.805 0.560 3.315"         {'RECT 0\.145 2\.805 0\.560 3\.315 END END A PIN Y \.\.\.' is no RECT of a LEF: RECT takes four numbers, x1 y1 x2 y2 \(it runs on to the ';' on line 23\)}
+    rect_first   {^\s*PORT$}          "        RECT 0.145 2.805 0.560 3.315 ;"       {a RECT of PIN A before any LAYER}
+    file_unknown {^VERSION }          "LIBRARY oxrail ;"                               {the file takes no 'LIBRARY'}
+} {
+    lassign [gates_lef_put $name $after $lines] f n
+    lappend g_lef_lines "$name: '[lindex [split $lines \n] end]' put in" $f "$name\\.lef line $n: $why"
+}
+# cut short inside PIN Y's PORT; PIN A closed by END B; a line after END LIBRARY
+set f [file join $g_in cut.lef]
+ox_write $f [lindex [regexp -inline {^.*?\n\s*RECT 0\.820 [^\n]*\n} $g_lef0] 0]
+lappend g_lef_lines "cut after PIN Y's RECT" $f {cut\.lef: PORT of PIN Y of MACRO oxrail__inv_1 \(line \d+\) has no END: cut short}
+set f [file join $g_in end_b.lef]
+ox_write $f [regsub -line {^  END A$} $g_lef0 "  END B"]
+lappend g_lef_lines "PIN A closed by 'END B'" $f {end_b\.lef line \d+: PIN A of MACRO oxrail__inv_1 \(line 12\) ends with 'END B', not 'END A'}
+set f [file join $g_in after_end.lef]
+ox_write $f "[string trimright $g_lef0]\nEND oxrail__inv_1\n"
+lappend g_lef_lines "a line after END LIBRARY" $f {after_end\.lef line \d+: 'END' after END LIBRARY}
+foreach {what f why} $g_lef_lines {
+    foreach check {template pins} {
+        ox_test "gates input LEF line ($check check): $what fails naming the file and the line" {
+            gates_fails { gates_lef_check $check $f } $why
+        }
+    }
+}
+# Inside: the built LEF with a comment line, a RECT over two lines and tabs: both checks as on the LEF as built.
+set f [file join $g_in spread.lef]
+ox_write $f [regsub -line {^(\s+RECT \S+ \S+) (\S+ \S+ ;)$} "# a comment line\n$g_lef0" "\\1\t\n\t\\2"]
+foreach check {template pins} {
+    ox_test "gates input LEF line inside ($check check): a comment line and a RECT over two lines read as the LEF as built" {
+        set want [gates_lef_check $check $g_lef_cell]
+        set got [gates_passes { gates_lef_check $check $f }]
+        ox_expect {$got eq $want} "'$got', as built '$want'"
+        set got
+    }
+}
 foreach {what setup why} {
     "a folder without the tap's layout" { set d [gates_in_dir tap_none] }
         {oxrail__tap_1\.mag: no such layout}

@@ -19,6 +19,7 @@
 # values; the same value written differently but equal, or a tighter pin limit (just inside), adds
 # none. Bad input (a missing spec, a Tcl error) is an error naming the file.
 
+source [file join $ox_root scripts lef.tcl]
 set spec_file [file normalize [file join $ox_root .. shared spec signoff.tcl]]
 set spec_dir [ox_scratch spec]
 
@@ -735,11 +736,13 @@ proc ox_roster_cell_problems {p cell entry} {
         }
     }
     set views [ox_spec_rel [dict get $p views]]
-    if {![regexp "(?w)^MACRO $cell\$.*?^END $cell\$" [dict get $p lef] m]} {
-        lappend out "no MACRO in $views/oxrail.lef"
+    set lef "$views/oxrail.lef"
+    if {[catch {ox_lef_macro_of [ox_lef_parse [dict get $p lef] $lef] $lef $cell} m]} {
+        lappend out [expr {[string match "*: no MACRO $cell" $m] ? "no MACRO in $lef" : $m}]
     } elseif {$levels > 0} {
-        if {![regexp {SIZE [0-9.]+ BY ([0-9.]+) ;} $m - h] || abs($h - $levels * $::ox(height)) > 0.0005} {
-            lappend out "its MACRO in $views/oxrail.lef is not $levels rows ([expr {$levels * $::ox(height)}] um) high"
+        set h [lindex [dict get $m size] 1]
+        if {$h eq "" || abs($h - $levels * $::ox(height)) > 0.0005} {
+            lappend out "its MACRO in $lef is not $levels rows ([expr {$levels * $::ox(height)}] um) high"
         }
     }
     dict for {lib flat} [dict get $p libs] {
