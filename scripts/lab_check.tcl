@@ -271,6 +271,15 @@ proc ox_lab_shorts_text {shorts} {
     join [lmap p $shorts {string cat "pins [join $p { and }] are one net in your layout (Magic: ports \"[lindex $p 1]\" and \"[lindex $p 0]\" are electrically shorted)"}] "; "
 }
 
+# What to do about a layout whose ports stand in another order than on the schematic's .subckt line
+# PINS: Magic's commands that number every port by its place on that line (ext2spice writes the ports
+# in the order of their index; every label of a port's name takes the index).
+proc ox_lab_port_order_fix {pins} {
+    set i 0
+    set cmds [lmap p $pins { string cat "port $p index [incr i]" }]
+    return "number every port by its place on the schematic's line, in Magic: [join $cmds {; }]; then save"
+}
+
 # Error "not run: WHY" for the first of the views KEYS (ox_lab_views) that could not be made.
 proc ox_lab_need {views args} {
     foreach k $args {
@@ -319,6 +328,10 @@ proc ox_lab_check {cell labdir argv} {
             ox_lab_need $views lvs sch
             set sh [dict get $views shorts]
             if {[catch {ox_chk_lvs $dir $cell [file join $dir $cell.lvs.spice] [file join $dir $cell.spice]} res]} {
+                if {[string match "ports in another order*" $res]} {
+                    set fix [ox_lab_port_order_fix [ox_subckt_pins [file join $dir $cell.spice] $cell {}]]
+                    set res [expr {[regexp {^(.*)( \(see [^()]*\))$} $res - head see] ? "$head; $fix$see" : "$res; $fix"}]
+                }
                 error [expr {[llength $sh] ? "[ox_lab_shorts_text $sh]; $res" : $res}]
             }
             if {[llength $sh]} { error "[ox_lab_shorts_text $sh], yet netgen matched: $res" }

@@ -59,6 +59,26 @@ lappend what [list pfet 01_inv_1 [ox_read_bytes $pfet]]
 set short [file normalize [file join $ox_root .. shared cases c-2-pins-shorted oxrail__inv_1.A_Y_shorted.mag]]
 lappend jobs [list [lab_cmd $lab1 $short]]
 lappend what [list short 01_inv_1 [expr {[file readable $short] ? [ox_read_bytes $short] : ""}]]
+# ../shared/cases/c-10-port-order-mag: the reference with the port numbers of A and Y exchanged, graded
+# as it stands; and a copy mended as docs/labs.md says (Reading the result, LVS lines): the Magic
+# commands of the FAIL line the guide shows, run in batch after a box is drawn
+set order [file normalize [file join $ox_root .. shared cases c-10-port-order-mag $inv.mag]]
+lappend jobs [list [lab_cmd $lab1 $order]]
+lappend what [list order 01_inv_1 [expr {[file readable $order] ? [ox_read_bytes $order] : ""}]]
+set guide [lsearch -inline -glob [split [ox_read [file join $ox_root docs labs.md]] \n] "    FAIL LVS: ports in another order*"]
+if {![regexp {in Magic: (port .*?); then save} $guide - cmds] || ![file readable $order]} {
+    ox_test "lab 01_inv_1: c-10 mended as docs/labs.md says passes every check" {
+        ox_fail "no case file $order, or docs/labs.md shows no 'FAIL LVS: ports in another order' line with Magic's commands"
+    }
+} else {
+    set d [ox_scratch lab/order]
+    file copy $order $d
+    file attributes [file join $d $inv.mag] -permissions u+rw
+    ox_write [file join $d mend.tcl] "load $inv\nbox 0 0 0 0\n[join [split $cmds {;}] \n]\nsave\nquit -noprompt\n"
+    ox_magic $d mend.log [file join $d mend.tcl]
+    lappend jobs [list [lab_cmd $lab1 [file join $d $inv.mag]]]
+    lappend what [list ordermended 01_inv_1 $cmds]
+}
 foreach fc [ox_fault_cases] {
     set c [dict get $fc cell]
     set lab [dict get [ox_cells] $c]
@@ -108,6 +128,23 @@ foreach w $what r [ox_exec_all $jobs [ox_nproc]] {
                 set bad [lsearch -all -inline -regexp [lab_lines $out "FAIL *"] {no such netlist|couldn't open|no such file}]
                 ox_expect {![llength $bad]} "a FAIL line names only a file the grader did not make: [join $bad { | }]"
                 string range $lvs 0 200
+            }
+        }
+        order {
+            ox_test "lab $l: ports numbered in another order (../shared/cases/c-10-port-order-mag): only LVS fails, with the line docs/labs.md shows" {
+                ox_expect {[file readable $order]} "$order: no such case file"
+                ox_expect {[ox_read_bytes $order] eq [lindex $w 2]} "the check changed its input $order"
+                ox_expect {$rc == 1} "exit $rc, not 1: $out"
+                ox_expect {[lab_failed $out] eq {LVS}} "failed: [join [lab_failed $out] {, }], not LVS alone: $out"
+                set lvs [regsub {\(see [^()]*/([^/()]*)\)$} [lindex [lab_lines $out "FAIL LVS*"] 0] {(see .../\1)}]
+                ox_expect {"    $lvs" eq $guide} "the grading says\n    $lvs\nthe guide shows\n$guide"
+                string range $lvs 0 200
+            }
+        }
+        ordermended {
+            ox_test "lab $l: c-10 mended as docs/labs.md says ([lindex $w 2]) passes every check" {
+                ox_expect {$rc == 0} "exit $rc: [join [lab_lines $out FAIL*] { | }]"
+                format "%d checks passed" [llength [lab_lines $out PASS*]]
             }
         }
         fault {

@@ -116,6 +116,15 @@ has every number):
 - **Pins.** The schematic's pins, no more and no fewer, as Magic ports (labels made ports). Each
   signal pin lies on li1 and covers a point of the pin grid (0.23 + 0.46 i, 0.17 + 0.34 j),
   edges inclusive.
+- **Port order.** The ports numbered in the order of the schematic's `.subckt` line: the first pin
+  on it is port 1, the next port 2, and so on (the inverter: A 1, Y 2, PC 3, NC 4, VDD 5, VSS 6).
+  Magic writes the extracted netlist's `.subckt` line, and the LEF's pins, in the order of the
+  port numbers, and whatever instantiates the cell by position goes by that line, so LVS fails a
+  layout whose ports stand in another order even where every name matches
+  ([below](#lvs-lines)). Magic numbers the ports in the order they are made; in Magic's console,
+  `port A index` prints the number of port A and `port A index 1` sets it (every label of the
+  name, such as VDD's on met1 and on the n-well, takes it). A GDS written by Magic keeps the
+  numbers; in a GDS without them Magic numbers the ports as it reads them.
 - **Devices.** As the schematic: pull-ups `sky130_fd_pr__pfet_01v8_hvt`, pull-downs
   `sky130_fd_pr__nfet_01v8`, the same W and L (netgen allows 1 % of their mean), the same
   connections. Well ties are in the separate tap cell, which the grader places on each side of
@@ -215,6 +224,22 @@ its A and B nfets swapped in the series stack (tests/cases/oxrail__nand2_1_ab_sw
 the same devices and nets but not the same pins:
 
     FAIL LVS: netgen: Top level cell failed pin matching.; netgen's pin pairs (layout|schematic): B|A, A|B (see .../oxrail__nand2_1.lvs.out)
+
+Ports numbered in another order than the schematic's: the reference inverter with the numbers of
+A and Y exchanged (../shared/cases/c-10-port-order-mag; the same shapes, labels and names) passes
+every other check, and LVS says
+
+    FAIL LVS: ports in another order than the schematic's .subckt line, A and Y swapped: layout Y A PC NC VDD VSS, schematic A Y PC NC VDD VSS; netgen, which pairs pins by name: circuits match uniquely; number every port by its place on the schematic's line, in Magic: port A index 1; port Y index 2; port PC index 3; port NC index 4; port VDD index 5; port VSS index 6; then save (see .../oxrail__inv_1.lvs.out)
+
+netgen pairs the pins by name and finds the circuits equal; the order of the `.subckt` line is
+compared apart from it. Do what the line says: with the layout open in Magic, type those commands
+and `save`. Without a display, the same in batch, in the layout's folder (Magic's `port` needs a
+box, which a batch run has not yet drawn):
+
+    printf 'box 0 0 0 0\nport A index 1\nport Y index 2\nport PC index 3\nport NC index 4\nport VDD index 5\nport VSS index 6\nsave\nquit -noprompt\n' | \
+      magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc oxrail__inv_1.mag
+
+The copy of the case mended this way passes every check.
 
 Two pins joined in the layout are named first, in Magic's words, then netgen's finding. The inverter
 with one li1 rectangle from the input pad A to the output Y (../shared/cases/c-2-pins-shorted, DRC
