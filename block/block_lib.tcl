@@ -27,7 +27,7 @@
 #   ox_blk_path_state_problems ARCS LIBARCS  why the worst path's states are not the Liberty's
 #   ox_blk_path_delay_problems ARCS DERATE   why the worst path's cell delays are not its named arcs'
 #   ox_blk_merge OUT          Magic: DEF + cells' .mag -> <top>.gds
-#   ox_blk_magic_drc OUT      Magic drc(full) of the GDS -> magic_drc.rpt; count
+#   ox_blk_magic_drc OUT      Magic DRC in the sign-off style of the GDS -> magic_drc.rpt; count
 #   ox_blk_klayout_drc OUT    kit KLayout deck on the GDS -> klayout_drc.lyrdb; count and rules
 #   ox_blk_lvs OUT ?GDS? ?DIR?  Magic extraction vs the mapped netlist + levels + xschem cells, in netgen
 #   ox_blk_paint_gds ...      a copy of a GDS with one rectangle painted (damaged-block cases)
@@ -47,6 +47,7 @@ set ox_blk(threads) 1
 set ox_blk(arc_delay_tol) 1e-6
 
 source [file join $::ox_root scripts sim.tcl]
+source [file join $::ox_root scripts checks.tcl]
 # the Liberty reader (ox_lib_parse), for the states of the worst path's arcs
 source [file join $::ox_root char libcheck.tcl]
 
@@ -923,22 +924,18 @@ proc ox_blk_merge {out} {
     return $gds
 }
 
-# Magic drc(full) on the merged GDS. Returns {count N rules {N why ...}}.
+# Magic DRC of the merged GDS in the sign-off style (scripts/checks.tcl, ox_magic_drc). Returns {style S
+# count N rules {"N RULE (WHY)" ...}}.
 proc ox_blk_magic_drc {out} {
     set out [file normalize $out]
     set gds [ox_blk_need [ox_blk_file $out .gds] "merged GDS"]
     set dir [file join $out magic_drc]
     file delete -force $dir
     file mkdir $dir
-    set rpt [file join $out magic_drc.rpt]
-    file delete $rpt
-    ox_magic $dir magic_drc.log [file join $::ox_root scripts magic_drc.tcl] $rpt $gds
-    if {![file exists $rpt]} { error "Magic DRC wrote no $rpt (see [file join $dir magic_drc.log])" }
-    set lines [split [string trim [ox_read $rpt]] \n]
-    if {![regexp {^count (\d+)$} [lindex $lines 0] - n]} { error "$rpt: no count line" }
+    set r [ox_magic_drc $dir $gds magic_drc.log [file join $out magic_drc.rpt]]
     set by [dict create]
-    foreach l [lrange $lines 1 end] { if {[regexp {^error \S+ \S+ \S+ \S+ (.*)$} $l - why]} { dict incr by $why } }
-    return [list count $n rules [lmap {why k} $by {string cat "$k $why"}]]
+    foreach f [dict get $r findings] { dict incr by "[lindex $f 0] ([lindex $f 1])" }
+    return [list style [dict get $r style] count [dict get $r count] rules [lmap {why k} $by {string cat "$k $why"}]]
 }
 
 # The kit's KLayout deck on the merged GDS. Returns {count N rules {rule n ...}}.

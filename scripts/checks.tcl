@@ -127,32 +127,57 @@ proc ox_drc_markers {file findings} {
     ox_write $file [join [lmap f $findings { join [concat [lrange $f 2 5] [lindex $f 0]] " " }] \n]
 }
 
-# Magic full DRC of TOP (a .mag in DIR); returns "0 errors" or errors with each rule, its count and
-# its first areas in um relative to ORIGIN (ox_drc_text). Writes the areas as DIR/TOP.magic_drc.markers.
-proc ox_chk_magic_drc {dir top {origin {0 0}}} {
-    set rpt [file join $dir $top.magic_drc.rpt]
+# The Magic DRC style of sign-off: the full style, the only one of the two DRC tools here that checks
+# the latch-up and well-tap rules (LU.2, LU.3, nwell.4). Magic starts in drc(fast), which checks none.
+set ::ox_magic_drc_style drc(full)
+
+# Magic DRC of TOP (a .mag in DIR, or a .gds path) in the sign-off style (scripts/magic_drc.tcl), its log
+# DIR/LOGNAME, its report RPT (ox_magic_drc_read). Errors naming the layout when Magic read it only in
+# part (its DRC would see what was read) or wrote no report.
+proc ox_magic_drc {dir top logname rpt} {
     file delete $rpt
-    set log [ox_magic $dir $top.magic_drc.log [file join $::ox_root scripts magic_drc.tcl] $rpt $top]
-    # a layout Magic read only in part is no layout to judge: its DRC would see what was read
+    set log [ox_magic $dir $logname [file join $::ox_root scripts magic_drc.tcl] $rpt $top $::ox_magic_drc_style]
     set layout [expr {[string match *.gds $top] ? $top : [file join $dir $top.mag]}]
     set rd [ox_magic_read_errors $log]
     if {[llength $rd]} { error "$layout: Magic cannot read it: [string trim [lindex $rd 0]] (see [ox_rel $log])" }
     if {![file exists $rpt]} {
         set why [lsearch -inline -regexp [split [ox_read $log] \n] {^magic_drc: }]
-        error "Magic DRC of $top: [expr {$why ne "" ? [string range $why 11 end] : "no report"}] (see [ox_rel $log])"
+        error "Magic DRC of [file tail $top]: [expr {$why ne "" ? [string range $why 11 end] : "no report"}] (see [ox_rel $log])"
     }
+    ox_magic_drc_read $rpt
+}
+
+# A report of scripts/magic_drc.tcl: dict style (the style Magic ran), count (Magic's count of the top
+# cell's errors) and findings, each {rule why x1 y1 x2 y2} in the top cell's um. Errors naming RPT on a
+# line it cannot read, and when Magic ran another style than the sign-off's.
+proc ox_magic_drc_read {rpt} {
     set lines [split [string trim [ox_read $rpt]] \n]
-    if {![regexp {^count (\d+)$} [lindex $lines 0] - n]} { error "$rpt: no count" }
+    if {![regexp {^style (\S+)$} [lindex $lines 0] - style]} { error "$rpt: no style line (the DRC style Magic ran)" }
+    if {$style ne $::ox_magic_drc_style} {
+        error "$rpt: Magic ran DRC style $style, not the sign-off's $::ox_magic_drc_style (the only one that checks LU.2, LU.3 and nwell.4)"
+    }
+    if {![regexp {^count (\d+)$} [lindex $lines 1] - n]} { error "$rpt: no count" }
     set findings {}
-    foreach l [lrange $lines 1 end] {
+    foreach l [lrange $lines 2 end] {
         if {![regexp {^error (\S+) (\S+) (\S+) (\S+) (.*)$} $l - x1 y1 x2 y2 why]} { error "$rpt: not understood: $l" }
         set rule [expr {[regexp {\(([^()]+)\)\s*$} $why - r] ? $r : $why}]
         lappend findings [list $rule [regsub {\s*\([^()]+\)\s*$} $why ""] $x1 $y1 $x2 $y2]
     }
+    dict create style $style count $n findings $findings
+}
+
+# Magic DRC of TOP (a .mag in DIR, or a .gds path) in the sign-off style; returns "0 errors" or errors
+# with each rule, its count and its first areas in um relative to ORIGIN (ox_drc_text). Writes the areas
+# as DIR/TOP.magic_drc.markers.
+proc ox_chk_magic_drc {dir top {origin {0 0}}} {
+    set rpt [file join $dir $top.magic_drc.rpt]
+    set r [ox_magic_drc $dir $top $top.magic_drc.log $rpt]
+    set findings [dict get $r findings]
+    set tool "Magic [dict get $r style]"
     ox_drc_markers [file join $dir $top.magic_drc.markers] $findings
-    if {[llength $findings]} { error [ox_drc_text "Magic drc(full)" $findings $origin] }
-    if {$n != 0} { error "Magic drc(full) counts $n errors but lists no area (see [ox_rel $rpt])" }
-    return "Magic drc(full) 0 errors"
+    if {[llength $findings]} { error [ox_drc_text $tool $findings $origin] }
+    if {[dict get $r count] != 0} { error "$tool counts [dict get $r count] errors but lists no area (see [ox_rel $rpt])" }
+    return "$tool 0 errors"
 }
 
 # KLayout DRC with the kit deck (feol, beol, offgrid; floating_met as asked) on GDS; returns "0 errors"

@@ -1,10 +1,11 @@
-# Magic batch: full DRC of one top cell.
-#   magic -dnull -noconsole -rcfile <magicrc> scripts/magic_drc.tcl <report> <top>
+# Magic batch: DRC of one top cell in a given style (the checks give drc(full), ox_magic_drc_style).
+#   magic -dnull -noconsole -rcfile <magicrc> scripts/magic_drc.tcl <report> <top> <style>
 # Reads <top>.gds if given as a .gds path, else <top>.mag from the current folder.
-# Writes to <report> "count N" (Magic's count of the top cell's errors, `drc list count total`) and
-# one line per error area, "error x1 y1 x2 y2 WHY" (`drc listall why`), in um in the top cell's
-# coordinates; WHY is Magic's text, its rule in parentheses at the end.
-lassign [lrange $argv end-1 end] out top
+# Writes to <report> "style S" (the style Magic then says it runs, `drc list style`), "count N"
+# (Magic's count of the top cell's errors, `drc list count total`) and one line per error area,
+# "error x1 y1 x2 y2 WHY" (`drc listall why`), in um in the top cell's coordinates; WHY is Magic's
+# text, its rule in parentheses at the end.
+lassign [lrange $argv end-2 end] out top style
 if {[string match *.gds $top]} {
     gds read $top
     set top [file rootname [file tail $top]]
@@ -15,7 +16,7 @@ if {[lsearch [cellname list allcells] $top] < 0 && ![file exists $top.mag]} {
     quit -noprompt
 }
 if {[catch {load $top -silent} err]} { puts stderr "magic_drc: $top: $err"; quit -noprompt }
-drc style drc(full)
+drc style $style
 select top cell
 drc check
 drc catchup
@@ -27,6 +28,7 @@ foreach {why boxes} [drc listall why] {
     }
 }
 set f [open $out w]
+puts $f "style [drc list style]"
 puts $f "count [drc list count total]"
 if {[llength $lines]} { puts $f [join $lines \n] }
 close $f

@@ -26,7 +26,7 @@ foreach c [dict keys [ox_cells]] {
     set d [expr {[string match oxrail__tap_* $c] ? [ox_outcome { ox_chk_tap_dc $cdir $c }] : "-"}]
     append md "| $c | $t | $l | $d |\n"
 }
-append md "\n| DRC context | Magic drc(full) | KLayout sky130A_mr.drc (feol beol offgrid floating_met) |\n|---|---|---|\n"
+append md "\n| DRC context | Magic $::ox_magic_drc_style | KLayout sky130A_mr.drc (feol beol offgrid floating_met) |\n|---|---|---|\n"
 foreach top [ox_drc_contexts $cdir $dir [ox_logic_cells] oxrail__tap_1] {
     set m [ox_outcome { ox_chk_magic_drc $dir $top }]
     set k [ox_outcome { ox_chk_klayout_drc [file join $dir $top.gds] 1 }]

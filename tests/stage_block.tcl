@@ -283,13 +283,29 @@ ox_test "block gate: a log and drt.rpt that disagree are an error" {
 }
 
 # ---- the merged GDS -----------------------------------------------------------------
-ox_test "block: Magic drc(full) 0 on the merged GDS" {
+ox_test "block: Magic $ox_magic_drc_style 0 on the merged GDS" {
     ox_blk_merge $bdir
     set blk_r [ox_blk_magic_drc $bdir]
     if {[dict get $blk_r count] != 0} {
-        ox_fail "Magic drc(full): [dict get $blk_r count] errors: [join [dict get $blk_r rules] {; }]"
+        ox_fail "Magic [dict get $blk_r style]: [dict get $blk_r count] errors: [join [dict get $blk_r rules] {; }]"
     }
-    string cat "Magic drc(full) 0 errors on [file tail [ox_blk_file $bdir .gds]]"
+    string cat "Magic [dict get $blk_r style] 0 errors on [file tail [ox_blk_file $bdir .gds]]"
+}
+# The same gate fed the row of ../shared/cases/c-7-drc-full-style (tap, 24 inverters, tap), flattened
+# under the block's name as the merged GDS of a folder of its own: only the full style flags its
+# latch-up distances (drc(fast) and the KLayout deck find nothing).
+ox_test "block gate: the merged GDS's Magic DRC flags LU.2 and LU.3 on the row of ../shared/cases/c-7-drc-full-style" {
+    set c7 [file normalize [file join $ox_root .. shared cases c-7-drc-full-style row_tap_inv24_tap.gds]]
+    ox_expect {[file readable $c7]} "$c7: no such case file"
+    set d [file join $bcase c7]
+    file mkdir $d
+    ox_run $d [file join $d flatten.log] $::env(PYTHON_EXE) [file join $ox_root scripts gds_flatten.py] \
+        $c7 [ox_blk_file $d .gds] row_tap_inv24_tap $ox_blk(top)
+    set r [ox_blk_magic_drc $d]
+    set rules [lsort -unique [lmap x [dict get $r rules] {lindex $x 1}]]
+    ox_expect {[dict get $r style] eq "drc(full)" && [dict get $r count] > 0 && $rules eq {LU.2 LU.3}} \
+        "Magic [dict get $r style]: [dict get $r count] errors: [join [dict get $r rules] {; }], want LU.2 and LU.3 only"
+    string cat "Magic [dict get $r style]: [dict get $r count] errors: [join [dict get $r rules] {; }]"
 }
 
 ox_test "block: KLayout sky130A_mr.drc 0 on the merged GDS" {

@@ -150,6 +150,53 @@ if {$g_drc_ok} {
     }
 }
 
+# The Magic DRC style: sign-off runs drc(full) (ox_magic_drc_style), the only style, and of the two
+# tools the only one, that checks the latch-up and well-tap rules; Magic starts in drc(fast), which
+# passes every case below. The row of ../shared/cases/c-7-drc-full-style as it stands (tap, 24
+# inverters, tap: 34.04 um), tap | inverters | tap just past and just inside LU.2/LU.3's 15 um (the
+# middle diffusion of 22 inverters lies past it from both taps, that of 21 within it: measured), the
+# inverter alone (no tap); and the report's style line read back, another style refused.
+set g_style [file join $gdir drc_style]
+file mkdir $g_style
+foreach c [list $g_tap $g_inv] { file copy -force [file join $g_cells $c.mag] $g_style }
+set g_c7 [file normalize [file join $ox_root .. shared cases c-7-drc-full-style row_tap_inv24_tap.gds]]
+foreach {what top rules} {
+    "the case's row tap | 24 inverters | tap (../shared/cases/c-7-drc-full-style)" c7   {LU.2 LU.3}
+    "tap | 22 inverters | tap (31.28 um)"                                          n22  {LU.2 LU.3}
+    "the inverter alone, no tap"                                                   inv  {LU.2 LU.3 nwell.4}
+} {
+    ox_test "gates DRC style past: $what: Magic flags [join $rules {, }] only" {
+        switch -- $top {
+            c7 {
+                ox_expect {[file readable $g_c7]} "$g_c7: no such case file"
+                file copy -force $g_c7 $g_style
+                set top [file join $g_style [file tail $g_c7]]
+            }
+            n22 { ox_array_mag $g_style n22 [list [concat R0 $g_tap [lrepeat 22 $g_inv] $g_tap]] }
+            inv { set top $g_inv }
+        }
+        set msg [gates_fails { ox_chk_magic_drc $g_style $top } {^Magic drc\(full\): }]
+        set r [gates_drc_rules $msg]
+        ox_expect {$r eq $rules} "flagged rules {$r}, want only {$rules}: $msg"
+        set msg
+    }
+}
+ox_test "gates DRC style inside: tap | 21 inverters | tap (29.90 um): Magic passes" {
+    ox_array_mag $g_style n21 [list [concat R0 $g_tap [lrepeat 21 $g_inv] $g_tap]]
+    gates_passes { ox_chk_magic_drc $g_style n21 }
+}
+foreach {what text why} {
+    "that says Magic ran drc(fast)" "style drc(fast)\ncount 0\n"  {Magic ran DRC style drc\(fast\), not the sign-off's drc\(full\)}
+    "without its style line"        "count 0\n"                     {no style line}
+    "without its count line"        "style drc(full)\nerror 0 0 1 1\n" {no count}
+} {
+    ox_test "gates DRC style: a Magic DRC report $what is refused naming it" {
+        set f [file join $g_style report.rpt]
+        ox_write $f $text
+        gates_fails { ox_magic_drc_read $f } "report\\.rpt: $why"
+    }
+}
+
 # ---------------------------------------------------------------- b. LVS match (netgen)
 # Copies of the schematic netlist build/sch/oxrail__inv_1.spice with one device property changed,
 # against the built layout netlist. The kit's netgen setup gives W and L a tolerance of 0.01;

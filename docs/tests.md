@@ -115,6 +115,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | gate | limit | file: proc | past (must fail) | inside (must pass) |
 |---|---|---|---|---|
 | DRC zero, Magic | 0 errors, drc(full), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_magic_drc` | `gates DRC past: li1 gap 0.165 (gate_drc_li3_short): Magic flags li.3 only`; `... li1 width 0.165 (gate_drc_li1_narrow): Magic flags li.1 only`; `... met1 past mcon top 0.025 (gate_drc_m14_short): Magic flags met1.4 only`; each message names the rule, what it asks, how many areas and the first three as (x1, y1)-(x2, y2) in um | `gates DRC inside: ...(all at rule): Magic passes` (gate_drc_at_rule: li1 gap 0.170, width 0.170, met1 0.030 past the mcon) |
+| DRC style, Magic | drc(full) (scripts/checks.tcl `ox_magic_drc_style`), the only style, and of the two tools the only one, that checks the latch-up and well-tap rules LU.2, LU.3 and nwell.4 (Magic starts in drc(fast)); scripts/magic_drc.tcl writes the style Magic says it ran, and the report is refused in any other | scripts/checks.tcl: `ox_magic_drc`, `ox_magic_drc_read` (every Magic DRC: `ox_chk_magic_drc`, the block's `ox_blk_magic_drc`) | `gates DRC style past:` the row of ../shared/cases/c-7-drc-full-style (tap, 24 inverters, tap), tap \| 22 inverters \| tap (31.28 um): LU.2 and LU.3 only; the inverter alone: LU.2, LU.3 and nwell.4 only; `gates DRC style:` a report that says drc(fast), one without its style line, one without its count line: refused naming it; `block gate: the merged GDS's Magic DRC flags LU.2 and LU.3 on the row of ../shared/cases/c-7-drc-full-style` (flattened under the block's name) | `gates DRC style inside: tap \| 21 inverters \| tap (29.90 um): Magic passes` |
 | DRC zero, KLayout | 0 errors, kit sky130A_mr.drc (feol, beol, offgrid, floating_met), tap \| cell \| tap | scripts/checks.tcl: `ox_chk_klayout_drc` | the same three cells, `...: KLayout flags li.3 only`, li.1 only, 791_m1.4 only, each message as Magic's: the rule, what it asks, the count and the first three areas | `gates DRC inside: ...: KLayout passes` |
 | abutment pairs | every ordered pair of cells (tap included, each cell beside itself) side by side in an R0 row and in an MX row of the array | scripts/checks.tcl: `ox_pairs_missing` (stage drc) | `array pair check`: the R0 row without its only tap\|tap pair (exactly that pair reported missing); the R0+MX band of every cell without its double cell's only pair with itself (exactly that pair reported missing, in R0 and MX) | `array: every ordered pair ...`: the array as built |
 | LVS match | netgen "Circuits match uniquely" with no property errors; W and L within the kit's 0.01, which netgen applies as 2\|a-b\|/(a+b) <= 1 % (measured); the ports of the layout's .subckt line in the schematic's order (netgen pairs pins by name) | scripts/checks.tcl: `ox_chk_lvs`, `ox_port_order_problem` | `gates LVS past:` ../shared/cases/c-1-ports-swapped (inv_1 A and Y, PC and NC; nand2_1 A and B; mux2_1 S and S_N swapped on the .subckt line): each fails naming the two; nfet W 0.65 -> 0.65654 and -> 0.64353; pfet W 1 -> 1.01006 and -> 0.99004; nfet and pfet L 0.15 -> 0.151508 and -> 0.148507 | `gates LVS inside:` the netlist unchanged (inv_1, nand2_1, mux2_1); the inverter's .subckt line over a continuation line; nfet W -> 0.65653, 0.64354; pfet W -> 1.01005, 0.99005; L -> 0.151507, 0.148508 |
