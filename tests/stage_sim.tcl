@@ -11,6 +11,7 @@
 # pin list, and their refusals.
 # (c) the Bennett energy sweep of reports/characterisation.md falls at every step up to falls_through_ns.
 # (d) a deck run without its whole .spiceinit fails (ox_spice_check_log).
+# (e) each corner's models and temperature decide a verdict of the check (../shared/cases/c-9-slow-corner-models).
 source [file join $ox_root scripts sim.tcl]
 
 set sim_dir [ox_scratch sim]
@@ -70,6 +71,54 @@ if {[llength $sim_cells]} {
         ox_expect {$rc2 == 1 && [string match "*empty.spice*$cell*" $msg]} "expected an error naming the file, got: $msg"
         set msg
     }
+}
+
+# (e) The corner decides: the function check at a corner simulates that corner's models and temperature
+# (ox_spice_header), and each is shown to decide a verdict, with a corner made for the test beside it
+# (sim_at_corner) that differs from ss in that one setting. ../shared/cases/c-9-slow-corner-models (the
+# inverter's R+C netlist, its pull-up 5.5 um long) passes at tt and fails at ss, and the tt models at ss's
+# 100 C and 1.6 V pass it: the models decide. The built inverter with its pull-up 5.36 um long (made here)
+# passes at ss and fails with the ss models at 25 C: the temperature decides (measured: 1.525 V and
+# 1.516 V against 1.52 V).
+# The function check of netlist RC (cell oxrail__inv_1) at a corner NAME that is ss with SET (dict) put over it.
+proc sim_at_corner {rc name set} {
+    set ::ox_corners($name) [dict merge [ox_corner ss] $set [list name $name]]
+    try {
+        return [ox_sim_check oxrail__inv_1 $rc $name [file join $::sim_dir corner] $::sim_v]
+    } finally {
+        unset ::ox_corners($name)
+    }
+}
+set sim_c9 [file normalize [file join $ox_root .. shared cases c-9-slow-corner-models oxrail__inv_1.weak_pullup.rc.spice]]
+foreach {corner want} {tt pass ss fail} {
+    ox_test "sim corner: ../shared/cases/c-9-slow-corner-models [expr {$want eq "pass" ? "passes" : "fails"}] the function check at $corner" {
+        ox_expect {[file readable $sim_c9]} "$sim_c9: no such case file"
+        lassign [ox_sim_check oxrail__inv_1 $sim_c9 $corner [file join $sim_dir corner] $sim_v] ok msg
+        if {$want eq "pass"} {
+            ox_expect {$ok} "fails: $msg"
+        } else {
+            ox_expect {!$ok && [string match "ss A=0 Bennett: Y=* V at end of hold, model Y=1 (limit >= 1.520 V)*" $msg]} "passes, or not on A=0's swing: $msg"
+        }
+        string range $msg 0 160
+    }
+}
+ox_test "sim corner: the models decide c-9's verdict at ss: with the tt models at 100 C and 1.6 V it passes" {
+    ox_expect {[file readable $sim_c9]} "$sim_c9: no such case file"
+    lassign [sim_at_corner $sim_c9 ss_tt_models {models tt}] ok msg
+    ox_expect {$ok} "fails with the tt models too, so the models do not decide it: $msg"
+    string range $msg 0 160
+}
+set sim_l536 [file join $sim_dir corner oxrail__inv_1.pullup_l5.36.rc.spice]
+file mkdir [file dirname $sim_l536]
+set sim_l536_n [regsub {(\n[Xx]\S* [^\n]*sky130_fd_pr__pfet_01v8_hvt [^\n]* l=)0\.15(\s|$)} [ox_read [file join $ox_root build cells oxrail__inv_1.rc.spice]] {\15.36\2} t]
+ox_write $sim_l536 $t
+ox_test "sim corner: the temperature decides: the inverter with its pull-up 5.36 um long passes at ss (100 C), fails with the ss models at 25 C" {
+    ox_expect {$sim_l536_n == 1} "build/cells/oxrail__inv_1.rc.spice: no pull-up with l=0.15 to lengthen"
+    lassign [ox_sim_check oxrail__inv_1 $sim_l536 ss [file join $sim_dir corner] $sim_v] ok msg
+    ox_expect {$ok} "fails at ss: $msg"
+    lassign [sim_at_corner $sim_l536 ss_25C {temp 25}] ok25 msg25
+    ox_expect {!$ok25 && [string match "ss_25C A=0 Bennett:*" $msg25]} "passes at 25 C too, so the temperature does not decide it: $msg25"
+    string cat [string range $msg 0 120] " | at 25 C: " [string range $msg25 0 120]
 }
 
 # One run a deck in a test run (ox_spice_reuse, OX_SPICE_CACHE): a deck whose netlist equals one run
