@@ -167,21 +167,17 @@ proc ox_lef_parse {text src} {
     return $items
 }
 
-# The RECTs of the PORTs among ITEMS (a PIN's) as {layer x1 y1 x2 y2}, each RECT on the LAYER before it
-# in its PORT. WHAT names the pin in errors, SRC the file.
-proc ox_lef_rects {src what items} {
+# The RECTs of one PORT or OBS, whose items are BODY, as {layer x1 y1 x2 y2}, each on the LAYER before
+# it. WHAT names the PIN or OBS in errors, SRC the file.
+proc ox_lef_shapes {src what body} {
     set rects {}
-    foreach port $items {
-        lassign $port - kw - ln body
-        if {$kw ne "PORT"} continue
-        set layer ""
-        foreach st $body {
-            lassign $st - k words l
-            if {$k eq "LAYER"} { set layer [lindex $words 0]; continue }
-            if {$k ne "RECT"} continue
-            if {$layer eq ""} { error "$src line $l: a RECT of $what before any LAYER" }
-            lappend rects [concat $layer $words]
-        }
+    set layer ""
+    foreach st $body {
+        lassign $st - k words l
+        if {$k eq "LAYER"} { set layer [lindex $words 0]; continue }
+        if {$k ne "RECT"} continue
+        if {$layer eq ""} { error "$src line $l: a RECT of $what before any LAYER" }
+        lappend rects [concat $layer $words]
     }
     return $rects
 }
@@ -201,7 +197,14 @@ proc ox_lef_macro_of {items src cell} {
         switch -- $kw {
             CLASS - SITE - SYMMETRY { dict set d [string tolower $kw] [join $words " "] }
             SIZE { dict set d size [list [lindex $words 0] [lindex $words 2]] }
-            PIN  { dict set d pins $words [ox_lef_rects $src "PIN $words" $body] }
+            PIN  {
+                set rects {}
+                foreach port [lsearch -all -inline -exact -index 1 $body PORT] {
+                    lappend rects {*}[ox_lef_shapes $src "PIN $words" [lindex $port 4]]
+                }
+                dict set d pins $words $rects
+            }
+            OBS  { ox_lef_shapes $src "OBS of MACRO $cell" $body }
         }
     }
     return $d

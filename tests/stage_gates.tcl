@@ -791,6 +791,7 @@ foreach {name after lines why} {
     size_twice   {^\s*SIZE }          "  SIZE 1.380 BY 6.120 ;"                       {a second SIZE in MACRO oxrail__inv_1}
     rect_no_semi {^\s+RECT }          "        RECT 0.145 2.805 0.560 3.315"         {'RECT 0\.145 2\.805 0\.560 3\.315 END END A PIN Y \.\.\.' is no RECT of a LEF: RECT takes four numbers, x1 y1 x2 y2 \(it runs on to the ';' on line 23\)}
     rect_first   {^\s*PORT$}          "        RECT 0.145 2.805 0.560 3.315 ;"       {a RECT of PIN A before any LAYER}
+    obs_first    {^\s*OBS$}           "        RECT 0.100 6.020 1.380 6.120 ;"       {a RECT of OBS of MACRO oxrail__inv_1 before any LAYER}
     file_unknown {^VERSION }          "LIBRARY oxrail ;"                               {the file takes no 'LIBRARY'}
 } {
     lassign [gates_lef_put $name $after $lines] f n

@@ -133,7 +133,7 @@ or key; an "inside" case sits on or just within the limit and must pass. The cas
 | re-simulation | every input's 4 most bending grid cells (every corner) and the points of ../shared/cases/c-6-between-grid-points re-simulated within 5 % or 2 ps (the larger) of the table's interpolation | tests/stage_liberty.tcl: `ox_resim_judge` | `liberty re-simulation gate`: 100 ps simulated against 105.1 and 94.9 ps; 20 ps against 22.1 and 17.9 ps | the same test: 104.9 and 95.1 ps; 21.9 and 18.1 ps |
 | LEF equality | regenerated LEF (and Verilog) line for line equal to the committed one | scripts/checks.tcl: `ox_chk_same_file` | `gates LEF equality past:` one character changed; one newline added, one dropped at the end | `gates LEF equality inside:` an identical copy of views/oxrail.lef |
 | LEF pin on shape | every port of the layout a LEF pin, every pin at least one shape (RECT), each pin rectangle on its layer's layout paint (no more than 1e-6 um2 off) | scripts/checks.tcl: `ox_chk_lef_pins` | `gates LEF pins past:` A 0.005 past its shape on the left, right, bottom, top; PC 0.005 past on the top; `gates input LEF pins:` pin A without its RECT (../shared/cases/c-4-gate-inputs-garbled), every RECT left out (each pin named), pin A left out | `gates LEF pins inside:` views/oxrail.lef as committed (pins exactly on the shapes' edges); `gates input LEF pins inside:` the inverter's LEF as built |
-| gate inputs removed or garbled | each check refuses an input that is missing, empty, cut short or not what it claims, its message naming the input and the problem | scripts/checks.tcl: `ox_chk_klayout_drc`, `ox_chk_magic_drc` (Magic's read errors, `ox_magic_read_errors`), `ox_chk_lvs` (`ox_netlist_problem`), `ox_chk_template` and `ox_chk_lef_pins` (both through scripts/lef.tcl, `ox_lef_macro`, which reads every statement of the LEF against its grammar and refuses the first it cannot take, naming the line), `ox_chk_tap_dc` | `gates input KLayout DRC:` the case's row GDS cut at 3000 bytes, a text file named .gds, no GDS; `gates input Magic DRC:` no layout of the cell, the cut GDS, a .mag cut short; `gates input LVS:` the case's empty schematic netlist, its .subckt without .ends, no schematic netlist, one of another cell, one without devices, the case's empty layout netlist; `gates input template:` an empty LEF, no LEF, another cell's LEF, a MACRO without SIZE; `gates input LEF pins:` no layout; `gates input LEF line (template check)` and `(pins check)`: the two files of ../shared/cases/c-8-lef-unparsed-line (a RECT of three numbers, a RECT with a letter O, line 19), and the built LEF with a RECT of five numbers in PIN A's PORT, a RECT with a letter in OBS, a misspelt keyword in PIN A, a SIZE without BY, a second SIZE, a RECT without its ';', a RECT before any LAYER, an unknown keyword outside the MACRO, the file cut inside PIN Y's PORT, PIN A closed by END B, a line after END LIBRARY, each naming the file and the line; `gates input tap DC:` no layout, an empty .mag, a garbled rect line | the inputs as built (the gates' inside cases); `gates input LEF line inside`: the built LEF with a comment line and a RECT over two lines reads as the LEF as built |
+| gate inputs removed or garbled | each check refuses an input that is missing, empty, cut short or not what it claims, its message naming the input and the problem | scripts/checks.tcl: `ox_chk_klayout_drc`, `ox_chk_magic_drc` (Magic's read errors, `ox_magic_read_errors`), `ox_chk_lvs` (`ox_netlist_problem`), `ox_chk_template` and `ox_chk_lef_pins` (both through scripts/lef.tcl, `ox_lef_macro`, which reads every statement of the LEF against its grammar and refuses the first it cannot take, naming the line), `ox_chk_tap_dc` | `gates input KLayout DRC:` the case's row GDS cut at 3000 bytes, a text file named .gds, no GDS; `gates input Magic DRC:` no layout of the cell, the cut GDS, a .mag cut short; `gates input LVS:` the case's empty schematic netlist, its .subckt without .ends, no schematic netlist, one of another cell, one without devices, the case's empty layout netlist; `gates input template:` an empty LEF, no LEF, another cell's LEF, a MACRO without SIZE; `gates input LEF pins:` no layout; `gates input LEF line (template check)` and `(pins check)`: the two files of ../shared/cases/c-8-lef-unparsed-line (a RECT of three numbers, a RECT with a letter O, line 19), and the built LEF with a RECT of five numbers in PIN A's PORT, a RECT with a letter in OBS, a misspelt keyword in PIN A, a SIZE without BY, a second SIZE, a RECT without its ';', a RECT before any LAYER in PIN A's PORT and in OBS, an unknown keyword outside the MACRO, the file cut inside PIN Y's PORT, PIN A closed by END B, a line after END LIBRARY, each naming the file and the line; `gates input tap DC:` no layout, an empty .mag, a garbled rect line | the inputs as built (the gates' inside cases); `gates input LEF line inside`: the built LEF with a comment line and a RECT over two lines reads as the LEF as built |
 | XOR not equal to a kit cell | no oxrail cell has an empty XOR (diff/tap, poly, li1, met1) with a same-width sky130_fd_sc_hd cell | scripts/kit_xor.py (stage xor) | stage xor `xor self-test: kit inv_1 as a fake oxrail cell is equal` (an exact copy: reported equal) | `gates XOR past: kit inv_1 with its li1 input pad 0.005 wider is not equal, XOR 0.0012 um2` (one step from the copy: reported not equal, XOR 0.005 x 0.240) |
 | tap DC | in the tap's own extraction the n-well is node VDD and the substrate VSS | scripts/checks.tcl: `ox_chk_tap_dc` | (stage damaged: n-tap contact removed) | (stage tap) |
 | lab input: a whole .mag | a `<< end >>` line, a `magic` header, `tech sky130A`; Magic reads every line | scripts/lab_check.tcl: `ox_lab_input`, `ox_lab_take` (stage lab) | tests/cases/oxrail__inv_1_truncated.mag (no `<< end >>`), an empty .mag, `tech nokit`, one `rect` line malformed: each refused, exit 2, naming the file | every .mag of the class of 8 (the reference's own lines): graded |
