@@ -96,12 +96,13 @@ iverilog, vvp).
 
 ## Run times
 
-Measured on fresh clones with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`, that is `make test`),
-602 tests passed in each:
-- 2 cores (`taskset -c 0,1`, commit 9a2a7a9): 2242 s, 37 min 22 s (build 772 s, bench 421 s, bennett
+Measured on fresh clones with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`, that is `make test`):
+- 2 cores (`taskset -c 0,1`, commit f4e0978, 649 tests passed): 2889 s, 48 min 9 s (build 788 s, bench
+  533 s, bennett 1038 s, lab 182 s, models 106 s);
+- 2 cores (commit 9a2a7a9, 602 tests passed): 2242 s, 37 min 22 s (build 772 s, bench 421 s, bennett
   668 s, lab 117 s, models 75 s);
-- 8 cores (commit ca8e27d, the same code): 990 s, 16 min 30 s (build 340 s, bench 122 s, bennett 252 s,
-  lab 44 s).
+- 8 cores (commit ca8e27d, the same code as 9a2a7a9, 602 passed): 990 s, 16 min 30 s (build 340 s, bench
+  122 s, bennett 252 s, lab 44 s).
 This machine's speed varies from run to run: an earlier version's 2-core run, with the same ngspice
 work, took 2020 s and 2371 s an hour apart.
 
